@@ -1,0 +1,142 @@
+"""Runs ngspice decks for the project's command benches.
+
+A command bench of signoff runs from the project's root with SIGNOFF_HEADER (the corner's models,
+temperature and vdd), SIGNOFF_NETLIST (the bench's cells) and SIGNOFF_DIR (its run folder) set.
+Outside signoff (make demo, a designer at the shell) `local_corner` writes the same two files for
+the typical corner from the kit and cells/.
+
+Every deck gets one thread, the trapezoidal rule and the corner's header; a deck whose log shows an
+ngspice error, a failed measure that is not allowed, or no analysis raises SpiceError, so a bench
+that calls `run` exits non-zero when a simulation fails.
+"""
+
+import concurrent.futures
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["bias", "pfd", "cp", "lf", "vwin", "ring", "monitor", "mmd", "dtc", "buf"]
+CORNERS = {  # the locked limits' corners, for runs outside signoff
+    "tt": ("tt", 1.8, 27, "nom"),
+    "ss_hot": ("ss", 1.71, 105, "high"),
+    "ff_cold": ("ff", 1.89, -40, "low"),
+}
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"no such command|Unable to open input file|^Undefined parameter|"
+                   r"^Too (few|many) parameters", re.I | re.M)
+FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def workdir():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "run"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def vdd():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def local_corner(name="tt", folder=None):
+    """Write header.spice and cells.spice for a corner, as signoff would, and point the environment at them."""
+    process, volts, temp, passive = CORNERS[name]
+    folder = Path(folder or ROOT / "build" / f"local_{name}")
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lines = [f".lib {kit} {process}"]
+    if passive != "nom":  # the kit pairs its passive corners with typical devices: signoff swaps them in
+        lines = _section_text(kit, process).replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        lines = [lines.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")]
+    lines += [".option seed=1", f".temp {temp}", f".param vdd={volts}"]
+    (folder / "header.spice").write_text("\n".join(lines) + "\n")
+    (folder / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
+    os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
+                      SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name, SIGNOFF_VDD=str(volts), SIGNOFF_TEMP=str(temp),
+                      SIGNOFF_PROCESS=process)
+    return folder
+
+
+def _section_text(path, name):
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
+    out = []
+    for line in body.split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            out.append(_section_text(path.parent / words[1], words[2]))
+        elif line.startswith(".include "):
+            out.append(f".include {path.parent / words[1]}")
+        elif line.startswith("."):
+            out.append(line)
+    return "\n".join(out)
+
+
+def deck_text(title, body, with_cells=True):
+    header = os.environ["SIGNOFF_HEADER"]
+    parts = [f"* {title}", f'.include "{header}"']
+    if with_cells:
+        parts.append(f'.include "{os.environ["SIGNOFF_NETLIST"]}"')
+    parts += [body.replace("$ROOT", str(ROOT)), ".end", ""]
+    return "\n".join(parts)
+
+
+def run(name, body, may_fail=(), timeout=3600, folder=None):
+    """Run one deck (body: netlist, analyses and .control) in the run folder. Returns {name: value}."""
+    folder = Path(folder or workdir())
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text(name, body))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
+                                  env=env, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SpiceError(f"{name}: ngspice ran past {timeout} s; see {log}") from None
+    text = log.read_text(errors="replace")
+    errors = [line for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+    failed = [m[0] or m[1] for m in FAILED.findall(text)]
+    failed = [n for n in failed if n.lower() not in {m.lower() for m in may_fail}]
+    if done.returncode != 0 or errors:
+        raise SpiceError(f"{name}: ngspice failed ({(errors or ['exit %d' % done.returncode])[0].strip()}); see {log}")
+    if failed:
+        raise SpiceError(f"{name}: measure {failed[0]} failed; see {log}")
+    values = {}
+    for key, number in VALUE.findall(text):
+        values[key.lower()] = float(number)
+    return values
+
+
+def run_many(jobs, workers=None):
+    """Run several decks at once, one ngspice thread each. jobs: [(name, body, may_fail)]."""
+    workers = workers or int(os.environ.get("KANTO_JOBS", "1"))
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run, name, body, may_fail) for name, body, may_fail in jobs]
+        return [future.result() for future in futures]
+
+
+def figure(name, value, unit=""):
+    """Print a figure as signoff reads it: 'name = number'."""
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        raise SpiceError(f"figure {name} has no value")
+    print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+
+def say(text):
+    """Progress and tables go to stderr, so that stdout holds only figures."""
+    print(text, file=sys.stderr)
+    sys.stderr.flush()

@@ -1,0 +1,3 @@
+* monitor: placeholder until the block is designed (ports as the architecture sets them)
+.subckt monitor VDD VSS REF IB BYP IREP ICOMP
+.ends monitor
