@@ -56,10 +56,11 @@ def local_corner(name="tt", folder=None):
     folder = Path(folder or ROOT / "build" / f"local_{name}")
     folder.mkdir(parents=True, exist_ok=True)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    lines = [f".lib {kit} {process}"]
+    text = _section_text(kit, process)  # the section's cards written out: far faster than ngspice's .lib
     if passive != "nom":  # the kit pairs its passive corners with typical devices: signoff swaps them in
-        lines = _section_text(kit, process).replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
-        lines = [lines.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")]
+        text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+    lines = [text]
     lines += [".option seed=1", f".temp {temp}", f".param vdd={volts}"]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
@@ -100,6 +101,10 @@ def run(name, body, may_fail=(), timeout=3600, folder=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text(name, body))
     env = dict(os.environ, OMP_NUM_THREADS="1")
+    if "SPICE_USERINIT_DIR" not in env:  # outside signoff: the same start-up lines that signoff gives
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n"
+                                           "set numdgt=10\nset ngbehavior=hsa\n")
+        env["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
         try:
             done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
