@@ -1,3 +1,154 @@
-* dtc: placeholder until the block is designed (ports as the architecture sets them)
+* dtc: switched-load digital-to-time converter on the divider output (9 bits, D0 = LSB).
+*
+* IN rising -> node X falls through a poly resistor -> three restoring inverters -> OUT rising.
+* The falling ramp on X is loaded by NMOS gate capacitors (gate = X) whose source/drain "line" is
+* driven low (load on, channel inverted over the whole swing 1.8 V -> VDD/2) or held at VDD (load
+* off, channel empty, only depletion and overlap charge) by a driver inverter per bank.
+*   delay(D) = t0 + R*(C0 + D*dC)*ln(VDD/Vth) : with every bank built of identical units the time
+*   scales with the total charge, so the delay is linear in D whatever the shape of I(V) or C(V).
+* Why these choices:
+*   - poly R sets the ramp (corner spread 1.34 ss_hot/ff_cold) and the gate-oxide load barely
+*     moves over corners (+-1.5 %), so range(ss_hot)/range(ff_cold) ~ 1.3: range >= 1.5 ns at
+*     ff_cold with LSB <= 5 ps at ss_hot (needs < 1.70);
+*   - a falling ramp: the restoring threshold Vth/VDD is higher at ss_hot (0.51) than at ff_cold
+*     (0.47), and ln(VDD/Vth) shrinks with it, taking another 11 % off the corner ratio;
+*   - the load's charge returns through its line driver; driver R x unit C (tau_s) lags the load
+*     behind X and bends the transfer (INL ~ 0.3 tau_s), so drivers are scaled 1:1 with the units
+*     (0.6 um of NMOS per unit: tau_s ~ 4 ps at ss_hot).
+*   - bits D8..D6 are decoded into seven equal 64-unit banks (thermometer) by transmission-gate
+*     multiplexers; D5..D0 drive binary banks of 32..1 units.
+* Unit load: NMOS W 0.5 L 0.4 (gate 0.2 um^2): 1.8 fF on, 0.4 fF off (depletion + overlaps) at
+* 1.8..0.9 V, from an .ac sweep of the kit device at the three corners.
+* Devices: 71 MOSFETs (13 loads, 13 line drivers = 26, decoder 24, ramp 2, restoring 6) and 1 poly
+* resistor. Wire loads (explicit capacitors) until drawn by layout/dtc.py.
+* Timing: D may change while IN is high or low, but only once X has left the ramp
+* (>= 3.5 ns after IN rises at ss_hot); the architecture changes D >= 4 ns after DIVOUT rises.
 .subckt dtc VDD VSS IN D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT
+
+* ---- ramp stage: precharge PMOS, discharge NMOS + poly resistor ----
+* PMOS 4 um: 0.9 kOhm x 0.95 pF -> X back at VDD within 8 tau = 7 ns of IN falling
+XMP0 X IN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NMOS 4 um: ~0.2 kOhm in triode, 6 % of the ramp resistance (keeps the MOS corner spread out)
+XMN0 XR IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ramp resistor: high_po 0.35 x 3.0 um = 3.95 kOhm tt (3.4 ff_cold, 4.5 ss_hot):
+* range = R*511*dC*ln(VDD/Vth) ~ 3.4k*0.72p*0.76 ~ 1.8 ns at ff_cold
+XR0 X XR VSS sky130_fd_pr__res_high_po_0p35 l=3.0
+
+* ---- restoring inverters: small first stage on X (its gate is part of the fixed load) ----
+* inv1 Wp/Wn = 2: threshold near VDD/2 (0.47..0.51 VDD over corners)
+XMP1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* inv2, inv3: fan-out ~3 taper to the PFD's FB input (~5 fF + wire), edges < 60 ps
+XMP2 Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN2 Y2 Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+XMP3 OUT Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+* ---- switched loads: unit = NMOS W 0.5 L 0.4, gate on X, source/drain on the bank's line ----
+* channel 0.8 square: distributed R*C/12 < 1 ps; m = units in the bank
+XC0 L0 X L0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC1 L1 X L1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC2 L2 X L2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC3 L3 X L3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC4 L4 X L4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC5 L5 X L5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC6 M1 X M1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC7 M2 X M2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC8 M3 X M3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC9 M4 X M4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC10 M5 X M5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC11 M6 X M6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---- line drivers: NMOS 0.6 um per unit (1.3 kOhm.um at ss_hot: tau_s = 2.1k x 1.8 fF ~ 4 ps);
+*      PMOS only restores the line to VDD between edges (>= 10 ns), 0.42 um per 16 units ----
+XDN0 L0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP0 L0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN1 L1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP1 L1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN2 L2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP2 L2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN3 L3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP3 L3 D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN4 L4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP4 L4 D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN5 L5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP5 L5 D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN6 M1 T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP6 M1 T1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN7 M2 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP7 M2 T2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN8 M3 T3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP8 M3 T3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN9 M4 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP9 M4 D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN10 M5 T5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP10 M5 T5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN11 M6 T6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP11 M6 T6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDN12 M7 T7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDP12 M7 T7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ---- thermometer decoder of D8..D6 (Tk = 1 when 4*D8 + 2*D7 + D6 >= k; T4 is D8 itself) ----
+* minimum transmission-gate multiplexers: static, settle in < 1 ns into the driver gates (~100 fF)
+*   T2 = D7 ? 1 : D8    T6 = D7 ? D8 : 0
+*   T1 = D6 ? 1 : T2    T3 = D6 ? T2 : D8    T5 = D6 ? D8 : T6    T7 = D6 ? T6 : 0
+XIP6 D6B D6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN6 D6B D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIP7 D7B D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIN7 D7B D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T2
+XT2P T2 D7B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT2GN T2 D7B D8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT2GP T2 D7 D8 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T6
+XT6GN T6 D7 D8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT6GP T6 D7B D8 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT6N T6 D7B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T1
+XT1P T1 D6B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT1GN T1 D6B T2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT1GP T1 D6 T2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T7
+XT7GN T7 D6 T6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT7GP T7 D6B T6 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT7N T7 D6B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T3
+XT3AN T3 D6 T2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT3AP T3 D6B T2 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT3BN T3 D6B D8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT3BP T3 D6 D8 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T5
+XT5AN T5 D6 D8 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT5AP T5 D6B D8 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XT5BN T5 D6B T6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XT5BP T5 D6 T6 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ---- wire loads until drawn: 2 fF a net + 1 fF a fan-out ----
+CWX X VSS 16f
+CWXR XR VSS 3f
+CWY1 Y1 VSS 3f
+CWY2 Y2 VSS 3f
+CWOUT OUT VSS 3f
+CWL0 L0 VSS 3f
+CWL1 L1 VSS 3f
+CWL2 L2 VSS 3f
+CWL3 L3 VSS 3f
+CWL4 L4 VSS 3f
+CWL5 L5 VSS 3f
+CWM1 M1 VSS 3f
+CWM2 M2 VSS 3f
+CWM3 M3 VSS 3f
+CWM4 M4 VSS 3f
+CWM5 M5 VSS 3f
+CWM6 M6 VSS 3f
+CWM7 M7 VSS 3f
+CWT1 T1 VSS 3f
+CWT2 T2 VSS 5f
+CWT3 T3 VSS 3f
+CWT5 T5 VSS 3f
+CWT6 T6 VSS 5f
+CWT7 T7 VSS 3f
+CWD6B D6B VSS 9f
+CWD7B D7B VSS 5f
 .ends dtc

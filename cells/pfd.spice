@@ -1,3 +1,127 @@
-* pfd: placeholder until the block is designed (ports as the architecture sets them)
+* pfd: tri-state phase-frequency detector of two dynamic (TSPC-style) flip-flops with delayed reset,
+* with EARLY (who came first, from a mutual-exclusion element) and LOCKWIN (pulse shorter than 0.5 ns)
+*
+* 70 transistors, 29 wire-load capacitors.
+*
+* Flip-flop (one per input, D tied high): stage 1 precharges X high while CLK and RST are low and
+* RST pulls X low; stage 2 pulls QB low on CLK's rising edge while X is high, and X low holds QB high
+* statically. QB and X are dynamic for at most one half reference period (10 ns): safe at 105 C.
+* Q1 = NOT QB is the flip-flop's output for the internal logic. The outputs to the pump are aligned:
+* UP = INV(TG(QB)) and UPB = INV(INV(QB)), the always-on transmission gate standing for one inverter.
+* Reset: RST = NAND(NAND(UQ1, DQ1), EN), so EN = 0 holds both flip-flops in reset; the loop
+* flip-flop -> NAND -> NAND -> flip-flop -> output is the reset delay. Reset pulse (shortest UP/DN) ~200 ps at tt (see benches/pump.py).
+* EARLY: a NAND mutual-exclusion element decides which of UQ1 and DQ1 rose first (symmetric, so no
+* systematic offset from the decision itself: the offset is the difference of the two flip-flops'
+* clock-to-Q, zero by symmetry); an SR latch holds it until the next comparison. EARLY = 1: REF first.
+* LOCKWIN: OR(UP, DN) = NAND(UQB, DQB), delayed ~0.4 ns by a long-channel inverter and a normal one into W, is
+* sampled by a static latch transparent while RST is high and holding after; the latch ends its
+* window when RST falls (after UP and DN have fallen), so LOCKWIN = 1 when the longer of the UP/DN
+* pulses ended before W rose, i.e. it was shorter than ~0.5 ns. A pulse shorter than the delay is
+* swallowed by the slow inverter, which can only read as "short", as it should.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
+* ---------------- REF flip-flop ----------------
+XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
+XMu2 UX  RST ua1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMu3 UX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ reset pulls X low
+XMu4 UQB UX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $ X low -> QB high (static hold after reset)
+XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ clock edge pulls QB low (stack of 2: 2x W)
+XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
+XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   $ Q1 for the reset NAND, mutex and UPB
+XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $
+XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
+XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $ switches cross low and make before they break (no spike on nup)
+XMu11 ut  VDD UQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG: one inverter's delay, so UP and UPB switch together
+XMu12 ut  VSS UQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
+XMu13 UP  ut  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
+XMu14 UP  ut  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+* ---------------- FB flip-flop (mirror of the REF one) ----------------
+XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ as Mu1
+XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMd3 DX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
+XMd4 DQB DX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $
+XMd5 DQB FB  da2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
+XMd6 da2 DX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
+XMd7 DQ1 DQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   $
+XMd8 DQ1 DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $
+XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
+XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ two NMOS switches cross high and make before they break
+XMd11 dt  VDD DQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG, as Mu11/Mu12
+XMd12 dt  VSS DQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
+XMd13 DN  dt  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
+XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $
+* ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
+XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ NAND(UQ1, DQ1): low = both flip-flops set
+XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMr3 nr1 UQ1 nr1s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15  $
+XMr4 nr1s DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15  $
+XMr5 RST nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $ RST = NAND(nr1, EN): drives 4 flip-flop gates and the LOCKWIN latch
+XMr6 RST EN  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $
+XMr7 RST nr1 r0s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
+XMr8 r0s EN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
+XMr9  r1b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ RSTB for the LOCKWIN latch's transmission gates only
+XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $
+* ---------------- EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch ----------------
+XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
+XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $
+XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
+XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
+XMe5 eb DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ eb = NAND(DQ1, ea): falls if FB's flip-flop won
+XMe6 eb ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $
+XMe7 eb DQ1 ebs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
+XMe8 ebs ea VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
+XMe9  EARLY ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $ EARLY = NAND(ea, eq): set by ea low
+XMe10 EARLY eq  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
+XMe11 EARLY ea  ees VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMe12 ees   eq  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ eq = NAND(eb, EARLY): reset by eb low
+XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
+XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+* ---------------- LOCKWIN: OR(UP,DN) delayed ~0.5 ns, sampled while RST is high ----------------
+XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ wor = NAND(UQB, DQB) = UP OR DN
+XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMw5 wd1 wor VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 $ lock-window delay: slow fall of wd1 when UP or DN rises
+XMw6 wd1 wor VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 $ long-L pull-down sets ~0.4 ns; swallows shorter pulses (read as short)
+XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ normal inverter: W must drive the latch input firmly
+XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $
+XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  $ latch input TG, on while RST = 1
+XMw10 lm  r1b W  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
+XMw11 LOCKWIN lm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ LOCKWIN = NOT W (captured)
+XMw12 LOCKWIN lm VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $
+XMw13 lf  LOCKWIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 $ weak feedback inverter: the input gate overrides it
+XMw14 lf  LOCKWIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $
+XMw15 lm  r1b lf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  $ feedback TG, on while RST = 0
+XMw16 lm  RST lf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15  $
+* ---------------- wire load until drawn: 2 fF a net plus 1 fF a fan-out ----------------
+Cw1  ua1 VSS 3f  $ wire load until drawn
+Cw2  UX  VSS 5f  $ wire load until drawn
+Cw3  UQB VSS 6f  $ wire load until drawn (Mu7/8, TG, NAND wor)
+Cw4  ua2 VSS 3f  $ wire load until drawn
+Cw5  UQ1 VSS 6f  $ wire load until drawn (UPB inverter, reset NAND, mutex)
+Cw6  ut  VSS 3f  $ wire load until drawn
+Cw7  UP  VSS 3f  $ wire load until drawn
+Cw8  UPB VSS 3f  $ wire load until drawn
+Cw9  da1 VSS 3f  $ wire load until drawn
+Cw10 DX  VSS 5f  $ wire load until drawn
+Cw11 DQB VSS 6f  $ wire load until drawn
+Cw12 da2 VSS 3f  $ wire load until drawn
+Cw13 DQ1 VSS 6f  $ wire load until drawn
+Cw14 dt  VSS 3f  $ wire load until drawn
+Cw15 DN  VSS 3f  $ wire load until drawn
+Cw16 DNB VSS 3f  $ wire load until drawn
+Cw17 nr1 VSS 3f  $ wire load until drawn
+Cw19 r1b VSS 5f  $ wire load until drawn
+Cw20 RST VSS 7f  $ wire load until drawn (5 gates)
+Cw21 ea  VSS 4f  $ wire load until drawn
+Cw22 eb  VSS 4f  $ wire load until drawn
+Cw23 EARLY VSS 4f $ wire load until drawn
+Cw24 eq  VSS 3f  $ wire load until drawn
+Cw25 wor VSS 3f  $ wire load until drawn
+Cw26 wd1 VSS 3f  $ wire load until drawn
+Cw27 W   VSS 3f  $ wire load until drawn
+Cw28 lm  VSS 4f  $ wire load until drawn
+Cw29 LOCKWIN VSS 4f $ wire load until drawn
+Cw30 lf  VSS 3f  $ wire load until drawn
 .ends pfd

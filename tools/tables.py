@@ -2,9 +2,10 @@
 """Device tables of the kit, from which kanto-clock's cells are sized.
 
 gm/ID tables: sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at
-L = 0.15, 0.3, 0.5 and 1.0 um, W = 5 um (nf = 1), |Vds| = 0.9 V (VDD/2), Vsb = 0, swept over
-|Vgs| with an ngspice DC sweep; gm, ID, gds, Cgg, Vth and Vdsat are the BSIM4 operating-point
-vectors of each device (@m.xN.msky130_fd_pr__<dev>[gm] ...).
+L = 0.15, 0.3, 0.5, 1.0 and 2.0 um (pfet_01v8_lvt: 0.35, 0.5, 1.0, 2.0 um, its least L is
+0.35 um), W = 5 um (nf = 1), |Vds| = 0.9 V (VDD/2), Vsb = 0, swept over |Vgs| with an ngspice
+DC sweep; gm, ID, gds, Cgg, Vth and Vdsat are the BSIM4 operating-point vectors of each device
+(@m.xN.msky130_fd_pr__<dev>[gm] ...).
 
 Delay table: at L = 0.3 um (2 L_min) and three inverter sizes, the FO1 and FO4 delay of a plain
 inverter driven by an inverter of its own size, and the delay of a current-starved inverter stage
@@ -20,6 +21,7 @@ Writes docs/tables/gmid_<dev>_L<l>_<corner>.csv and docs/tables/delay_<corner>.c
 import argparse
 import concurrent.futures
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -31,7 +33,14 @@ sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402  (local_corner writes the corner's model section)
 
 DEVICES = ["nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"]
-LENGTHS = [0.15, 0.3, 0.5, 1.0]
+LENGTHS = [0.15, 0.3, 0.5, 1.0, 2.0]
+LENGTHS_PLVT = [0.35, 0.5, 1.0, 2.0]   # the kit's pfet_01v8_lvt starts at L = 0.35 um
+
+
+def lengths(dev):
+    return LENGTHS_PLVT if dev == "pfet_01v8_lvt" else LENGTHS
+
+
 W_GMID = 5.0            # um, the width of the gm/ID devices (per-um columns are divided by it)
 VDS = 0.9               # V, |Vds| of the gm/ID sweep (VDD/2 of 1.8 V)
 L_DELAY = 0.3           # um, 2 L_min: the ring's and the monitor's length
@@ -68,7 +77,7 @@ def gmid_deck(header, vdd):
              f"vdn dn 0 {VDS}", f"vdp dp 0 {vdd - VDS}", "egp gp 0 vdd g 1", ".options method=trap"]
     saves = []
     for i, dev in enumerate(DEVICES):
-        for j, length in enumerate(LENGTHS):
+        for j, length in enumerate(lengths(dev)):
             inst = f"xm{i}{j}"
             if dev.startswith("n"):
                 lines.append(f"{inst} dn g 0 0 sky130_fd_pr__{dev} w={W_GMID} l={length}")
@@ -87,7 +96,7 @@ def gmid(folder, corner, vdd):
     columns = data[:, 1::2]        # wrdata writes (sweep, value) pairs
     k = 0
     for dev in DEVICES:
-        for length in LENGTHS:
+        for length in lengths(dev):
             gm, idd, gds, cgg, vth, vdsat = (np.abs(columns[:, k + n]) for n in range(len(QUANTITIES)))
             k += len(QUANTITIES)
             keep = idd > 1e-10                      # below 0.1 nA the ratios are noise
@@ -178,6 +187,7 @@ def one_corner(corner):
     vdd = spicerun.CORNERS[corner][1]
     gmid(folder, corner, vdd)
     delay(folder, corner, vdd)
+    shutil.rmtree(folder)          # decks and logs stay only when a run failed
     return corner
 
 
@@ -190,6 +200,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
         for corner in pool.map(one_corner, corners):
             print(f"tables written for {corner}", file=sys.stderr)
+    shutil.rmtree(f"/tmp/kanto_tables_{os.getpid()}", ignore_errors=True)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,35 @@
+* loop bench, step 3: the whole kanto-clock loop at transistor level (model/loop.py fills @...@)
+* Every block is its transistor cell (pll/kanto_pll.spice); the modulator is rtl/kanto_dsm.sv in Icarus.
+* Started settled: VCTRL and C1 at the measured VCTRL, the bias filters at their DC level, the band
+* and the modulator's gain preset. PEN rises just before the first reference edge that the probe
+* run found on a feedback edge.
+.options method=trap
+.param vdd=1.8
+.include $ROOT/pll/kanto_pll.spice
+Vsup vdd 0 {vdd}
+Vref ref 0 PULSE(0 {vdd} @REFDELAY@ 50p 50p 9.95n 20n)
+Ven en 0 {vdd}
+Vfast fast 0 0
+Vpen pen 0 PWL(0 0 @PENAT@ 0 {@PENAT@+100p} {vdd})
+Vpre pre 0 0
+Vbyp byp 0 0
+* the preset band, B0 first
+Vb b0 0 {@B0@}
+Vb1 b1 0 {@B1@}
+Vb2 b2 0 {@B2@}
+Vb3 b3 0 {@B3@}
+Vb4 b4 0 {@B4@}
+Vb5 b5 0 {@B5@}
+xpll vdd 0 ref en fast pen pre byp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 divout early lockwin vhi vlo ckout vctrl fb kanto_pll
+Cload ckout 0 @LOAD@
+@COSIM@
+* the DTC code as one number, for the log of D's change times (DR2)
+Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(d7)+256*v(d8))/vdd}
+.ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@
+.tran 20p @STOP@
+.control
+run
+set wr_singlescale
+wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup)
+.endc

@@ -1,0 +1,24 @@
+* loop bench, step 2: the ring's frequency at each band of a stepped bus, monitor on (model/loop.py fills @...@)
+* The ring, its monitor (BYP = 0, clocked by a 50 MHz REF) and the bias cell (EN = 1, FAST = 0),
+* VCTRL held by a source; the bias filters start at their DC level (the operating point).
+.options method=trap
+.param vdd=1.8
+Vdd vdd 0 {vdd}
+Vref ref 0 PULSE(0 {vdd} 1n 50p 50p 9.95n 20n)
+Ven en 0 {vdd}
+Vfast fast 0 0
+Vbyp byp 0 0
+Vctl vctrl 0 @VCTRL@
+@BBITS@
+xbias vdd 0 en fast ib_cp ib_ring ib_mon vref bias
+xring vdd 0 vctrl ib_ring icomp irep b0 b1 b2 b3 b4 b5 ck fbck ring
+xmon vdd 0 ref ib_mon byp irep icomp monitor
+Cck ck 0 15f
+Cfbck fbck 0 10f
+Rcp ib_cp 0 40k
+.tran 20p @STOP@
+.control
+run
+set wr_singlescale
+wrdata @DATA@ v(fbck)
+.endc

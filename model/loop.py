@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""loop: the whole kanto-clock loop at transistor level, at one corner (signoff command bench `loop`).
+
+What it does, in order, at the corner that signoff (or --corner) gives:
+  1. the DTC's gain: its delay at nine codes (benches/loop_dtc.spice), LSB by a least-squares line,
+     and G = 8 / (f_out * LSB) for the modulator (three fraction bits);
+  2. the ring's preset band: the ring with its monitor (on, clocked by REF) and the bias cell, every
+     band at VCTRL = 0.9 V (benches/loop_ring.spice); the band nearest the target; then that band at
+     three control voltages, whose line gives the VCTRL of the target and the ring's Kvco;
+  3. the whole transistor deck (pll/kanto_pll.spice, every cell transistors, the modulator
+     rtl/kanto_dsm.sv in Icarus through d_cosim), started settled: VCTRL and C1 at the measured
+     VCTRL, the bias filters at their DC level, the preset band and G. A first short run with the
+     pump off (PEN = 0) gives the feedback edges' phase; the second run starts REF on that phase,
+     releases PEN just before the first aligned edge, lets the loop run SETTLE cycles and measures
+     MEASURE = 64 cycles.
+Figures (stdout): lock_error_ps, the peak |FB rise - REF rise| over the 64 measured cycles;
+power_mw, the mean supply power over them (output buffer and its 200 fF load included); and the
+deck's settings (f_target_ghz, band, vctrl0_v, kvco_mhz_v, dtc_lsb_ps, g_code). To stderr (the
+bench's log): progress, the per-cycle phase error, and per cycle the time of D's first change after
+DIVOUT rises against FB's rise (DR2), and the run's wall time per simulated microsecond.
+
+The target is a fractional output frequency in the top 5 % of 0.80-1.00 GHz (default 0.9961 GHz);
+--freq sets another inside 0.80-1.00 GHz (make demo), and anything outside is refused.
+"""
+
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tb"))
+import spicerun  # noqa: E402
+import cosim  # noqa: E402
+
+F_REF = 50e6
+T_REF = 1 / F_REF
+V_LO, V_HI, V_MID = 0.5, 1.3, 0.9       # the pump's linear range and the filter's preset (deck constants)
+F_MIN, F_MAX = 0.80e9, 1.00e9           # the specification's output range
+DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 % of the range
+SETTLE = 16                             # reference cycles after PEN before the measured window
+MEASURE = 64                            # reference cycles measured (specification: 64)
+LOAD_F = 200e-15                        # the converter's clock input and its wire
+DTC_CODES = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+
+
+def bits(code, width):
+    return [(code >> i) & 1 for i in range(width)]
+
+
+def pwl_bits(codes, window, width, vdd, edge=50e-12, name="b"):
+    """PWL sources that step a bus through codes, one code a window (bit 0 first)."""
+    lines = []
+    for bit in range(width):
+        points, level = [(0.0, ((codes[0] >> bit) & 1) * vdd)], ((codes[0] >> bit) & 1) * vdd
+        for k, code in enumerate(codes[1:], start=1):
+            new = ((code >> bit) & 1) * vdd
+            if new != level:
+                points += [(k * window, level), (k * window + edge, new)]
+                level = new
+        text = " ".join(f"{t:.6g} {v:.4g}" for t, v in points)
+        lines.append(f"V{name}{bit} {name}{bit} 0 PWL({text})")
+    return "\n".join(lines)
+
+
+def template(name, **values):
+    text = (ROOT / "benches" / name).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
+        raise spicerun.SpiceError(f"{name}: a placeholder was left unfilled")
+    return text
+
+
+# ---- 1. the DTC's gain ----
+
+def measure_dtc(vdd):
+    window = 20e-9
+    body = template("loop_dtc.spice", DBITS=pwl_bits(DTC_CODES, window, 9, vdd, name="d"),
+                    STOP=f"{len(DTC_CODES) * window:.6g}",
+                    MEAS="\n".join(f".meas tran dly{k} trig v(in) val={{vdd/2}} rise={k + 1} "
+                                   f"targ v(out) val={{vdd/2}} rise={k + 1}" for k in range(len(DTC_CODES))))
+    values = spicerun.run("loop_dtc", body)
+    delays = np.array([values[f"dly{k}"] for k in range(len(DTC_CODES))])
+    lsb, offset = np.polyfit(DTC_CODES, delays, 1)
+    if lsb <= 0:
+        raise spicerun.SpiceError("the DTC's delay does not grow with its code")
+    return lsb, delays
+
+
+# ---- 2. the ring's preset band and VCTRL ----
+
+def ring_frequencies(name, codes, vctrl, vdd, window=20e-9, skip=6e-9):
+    """f (Hz) of the ring at each code of a stepped band bus, VCTRL fixed, monitor on."""
+    stop = len(codes) * window
+    body = template("loop_ring.spice", BBITS=pwl_bits(codes, window, 6, vdd, name="b"), VCTRL=f"{vctrl:.4f}",
+                    STOP=f"{stop:.6g}", DATA=f"{name}.txt")
+    spicerun.run(name, body)
+    data = np.loadtxt(spicerun.workdir() / f"{name}.txt")
+    t, v = data[:, 0], data[:, 1]
+    rises = crossings(t, v, vdd / 2, rising=True)
+    result = []
+    for k in range(len(codes)):
+        inside = rises[(rises > k * window + skip) & (rises < (k + 1) * window - 0.5e-9)]
+        if len(inside) < 4:
+            raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {codes[k]}")
+        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
+    return np.array(result)
+
+
+def measure_ring(f_target, vdd):
+    codes = list(range(64))
+    f_mid = ring_frequencies("loop_ring_bands", codes, V_MID, vdd)
+    band = int(np.argmin(np.abs(f_mid - f_target)))
+    volts = [0.7, 0.9, 1.1]
+    f_v = np.array([ring_frequencies(f"loop_ring_v{int(volt * 100)}", [band] * 3, volt, vdd).mean() for volt in volts])
+    slope, f0 = np.polyfit(volts, f_v, 1)
+    vctrl = (f_target - f0) / slope
+    if not V_LO <= vctrl <= V_HI:
+        raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, "
+                                  f"outside V_LO-V_HI")
+    return band, vctrl, slope, f_mid
+
+
+# ---- 3. the whole loop ----
+
+def crossings(t, v, level, rising=True):
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def loop_body(name, vvp, band, vctrl, vdd, ref_delay, pen_at, stop, data):
+    return template(
+        "loop.spice", COSIM=cosim.lines(vvp.name), **{f"B{i}": f"{b * vdd:g}" for i, b in enumerate(bits(band, 6))},
+        VCTRL=f"{vctrl:.5f}", REFDELAY=f"{ref_delay:.6g}", PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}",
+        DATA=data, LOAD=f"{LOAD_F:.4g}")
+
+
+def run_loop(f_target, lsb, band, vctrl, vdd):
+    folder = spicerun.workdir()
+    n_int, frac = cosim.word(f_target)
+    g = cosim.gain(f_target, lsb)
+    if g / 8 > 511:
+        raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
+    vvp = cosim.build(folder, "loop_dsm", n_int, frac, g)
+
+    # pass 1: pump off, REF on an arbitrary phase: where do the feedback edges fall?
+    started = time.time()
+    probe_stop = 140e-9
+    spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, 10e-9, 1.0, probe_stop, "loop_probe.txt"),
+                 timeout=3600)
+    probe_wall = time.time() - started
+    data = np.loadtxt(folder / "loop_probe.txt")
+    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
+    fb = fb[fb > 60e-9]
+    if len(fb) < 2:
+        raise spicerun.SpiceError("no feedback edge in the probe run: the divider or the ring does not run")
+    t_align = fb[0]
+    ref_delay = t_align - T_REF * math.floor(t_align / T_REF)     # REF's phase that puts a rise on t_align
+    spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (probe run {probe_wall:.0f} s); REF delay "
+                 f"{ref_delay * 1e9:.3f} ns")
+
+    stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
+    started = time.time()
+    spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, ref_delay, t_align - 5e-9, stop,
+                                        "loop_main.txt"), timeout=3 * 3600)
+    wall = time.time() - started
+    return analyse(folder / "loop_main.txt", vdd, t_align, wall, stop, g, n_int, frac)
+
+
+def analyse(path, vdd, t_align, wall, stop, g, n_int, frac):
+    data = np.loadtxt(path)
+    t, ref, fb, divout, code, vctrl, isup = (data[:, i] for i in (0, 1, 2, 3, 4, 5, 6))
+    ref_r = crossings(t, ref, vdd / 2)
+    fb_r = crossings(t, fb, vdd / 2)
+    div_r = crossings(t, divout, vdd / 2)
+    first = t_align + SETTLE * T_REF - T_REF / 2
+    window_refs = ref_r[(ref_r > first)][:MEASURE]
+    if len(window_refs) < MEASURE:
+        raise spicerun.SpiceError(f"only {len(window_refs)} reference edges in the measured window")
+    errors = []
+    for r in window_refs:
+        near = fb_r[np.abs(fb_r - r) < T_REF / 2]
+        if len(near) != 1:
+            raise spicerun.SpiceError(f"no single feedback edge near the reference edge at {r * 1e9:.2f} ns: "
+                                      "the loop slipped or lost lock")
+        errors.append(near[0] - r)
+    errors = np.array(errors)
+    # power over the measured window
+    lo, hi = window_refs[0], window_refs[-1] + T_REF
+    sel = (t >= lo) & (t <= hi)
+    power = vdd * np.trapezoid(-isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    spicerun.say("cycle  ref_ns      fb-ref_ps   vctrl_v")
+    for k, r in enumerate(window_refs):
+        spicerun.say(f"{k:5d}  {r * 1e9:10.3f}  {errors[k] * 1e12:9.2f}   {np.interp(r, t, vctrl):.4f}")
+    # DR2: per cycle, D's first change after DIVOUT rises, against FB's rise
+    spicerun.say("DR2: cycle  divout_rise_ns  fb_rise_ns  d_change_ns  d_change_minus_fb_ns")
+    changes = t[1:][np.abs(np.diff(code)) > 0.5]
+    for k, rise in enumerate(div_r[div_r > t_align - T_REF]):
+        after = changes[changes > rise]
+        fbs = fb_r[fb_r > rise]
+        if len(after) and len(fbs) and after[0] < rise + T_REF:
+            spicerun.say(f"DR2: {k:5d}  {rise * 1e9:12.3f}  {fbs[0] * 1e9:10.3f}  {after[0] * 1e9:10.3f}  "
+                         f"{(after[0] - fbs[0]) * 1e9:8.3f}")
+    spicerun.say(f"loop: wall {wall:.0f} s for {stop * 1e6:.3f} us simulated = {wall / (stop * 1e6):.0f} s/us")
+    return {"errors": errors, "power": power, "wall": wall, "stop": stop, "data": data, "t_align": t_align,
+            "refs": window_refs}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("--freq", type=float, default=DEFAULT_F / 1e9, help="output frequency, GHz (0.80-1.00)")
+    parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold, outside signoff")
+    parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
+    args = parser.parse_args()
+    f_target = args.freq * 1e9
+    if not F_MIN <= f_target <= F_MAX:
+        sys.exit(f"loop: {args.freq} GHz is outside the output range 0.80-1.00 GHz; give --freq between 0.80 and 1.00")
+    if "SIGNOFF_HEADER" not in os.environ or args.corner:
+        spicerun.local_corner(args.corner or "tt")
+    vdd = spicerun.vdd()
+    spicerun.say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
+    try:
+        spicerun.say("loop: [1/3] the DTC's gain")
+        lsb, delays = measure_dtc(vdd)
+        spicerun.say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay at code 0 {delays[0] * 1e9:.3f} ns, "
+                     f"at 511 {delays[-1] * 1e9:.3f} ns")
+        spicerun.say("loop: [2/3] the ring's band and VCTRL")
+        band, vctrl, kvco, f_mid = measure_ring(f_target, vdd)
+        spicerun.say(f"loop: band {band} ({f_mid[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
+                     f"Kvco {kvco / 1e6:.1f} MHz/V")
+        spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
+        result = run_loop(f_target, lsb, band, vctrl, vdd)
+    except spicerun.SpiceError as error:
+        sys.exit(f"loop: {error}")
+    errors = result["errors"]
+    spicerun.figure("f_target_ghz", f_target / 1e9)
+    spicerun.figure("band", band)
+    spicerun.figure("vctrl0_v", vctrl)
+    spicerun.figure("kvco_mhz_v", kvco / 1e6)
+    spicerun.figure("dtc_lsb_ps", lsb * 1e12)
+    spicerun.figure("g_code", cosim.gain(f_target, lsb))
+    spicerun.figure("phase_mean_ps", float(np.mean(errors)) * 1e12)
+    spicerun.figure("lock_error_ps", float(np.max(np.abs(errors))) * 1e12)
+    spicerun.figure("power_mw", result["power"] * 1e3)
+    spicerun.figure("sim_s_per_us", result["wall"] / (result["stop"] * 1e6))
+    if args.plot:
+        plot(result, args.plot, f_target, vdd)
+
+
+def plot(result, path, f_target, vdd):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    data = result["data"]
+    t = data[:, 0]
+    fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
+    top.plot(t * 1e6, data[:, 5], lw=0.8)
+    top.set_ylabel("VCTRL (V)")
+    top.set_title(f"kanto-clock, whole transistor loop at {spicerun.corner()}, {f_target / 1e9:.4f} GHz")
+    bottom.plot(result["refs"] * 1e6, result["errors"] * 1e12, "o-", ms=2, lw=0.8)
+    bottom.set_ylabel("FB - REF (ps)")
+    bottom.set_xlabel("time (us)")
+    bottom.grid(alpha=0.3)
+    top.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(path, dpi=90)
+
+
+if __name__ == "__main__":
+    main()

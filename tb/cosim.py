@@ -1,0 +1,71 @@
+"""The logic's modulator (rtl/kanto_dsm.sv) in an ngspice deck, through d_cosim and Icarus.
+
+For a whole-loop bench: build one .vvp per run in the run folder (benches share no results), then put
+`lines(...)` into the deck. ngspice runs with the run folder as its working folder (benches/spicerun.py),
+so the .vvp is named relative to it: ngspice lowers the case of a sim_args path, and a relative lower-case
+name is safe wherever the project lives.
+
+    from tb import cosim   (or importlib from tb/cosim.py)
+    n_int, frac = cosim.word(0.99e9)
+    vvp = cosim.build(folder, "dsm", n_int, frac, cosim.gain(0.99e9, lsb_s=3.1e-12))
+    body += cosim.lines(vvp.name, divout="divout", p="p3 p2 p1 p0", d="d8 d7 d6 d5 d4 d3 d2 d1 d0")
+
+Restriction met here: one transient per ngspice process. Icarus cannot be started twice in one process
+(after `reset` and a second `tran` the d_cosim instance finds no ports and drives zeros), so a bench that
+needs two runs writes two decks.
+"""
+
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+F_REF = 50e6
+
+
+def word(f_out, f_ref=F_REF):
+    """N_INT and FRAC (alpha * 2^24, rounded) for an output frequency."""
+    n = f_out / f_ref
+    n_int = int(n)
+    frac = int(round((n - n_int) * 2 ** 24))
+    if frac == 2 ** 24:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac
+
+
+def gain(f_out, lsb_s):
+    """G = DTC codes per VCO period, times 8 (12 bits), from the DTC's LSB in seconds."""
+    return max(0, min(4095, int(round(8.0 / (f_out * lsb_s)))))
+
+
+def build(folder, name, n_int, frac, g, p_ahead=1, tcq_ps=400):
+    """Compile the wrapper at one operating point into folder/name.vvp; returns its path."""
+    if name != name.lower() or "/" in name:
+        raise ValueError("the .vvp name must be lower case, without a slash")
+    out = Path(folder) / f"{name}.vvp"
+    params = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps}
+    command = ["iverilog", "-g2012", "-s", "kanto_dsm_cosim", "-o", str(out)]
+    for key, value in params.items():
+        command += ["-P", f"kanto_dsm_cosim.{key}={int(value)}"]
+    command += [str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")]
+    subprocess.run(command, check=True)
+    return out
+
+
+def lines(vvp, divout="divout", p="p3 p2 p1 p0", d="d8 d7 d6 d5 d4 d3 d2 d1 d0", vdd="{vdd}"):
+    """The deck lines: DIVOUT -> adc_bridge -> d_cosim -> dac_bridge -> P3..P0, D8..D0 (MSB first)."""
+    p, d = p.split(), d.split()
+    if len(p) != 4 or len(d) != 9:
+        raise ValueError("P has 4 nodes and D 9, MSB first")
+    digital = " ".join(f"{node}_dsm" for node in p + d)
+    return "\n".join([
+        "* logic: kanto_dsm in Icarus (tb/kanto_dsm_cosim.sv); P, D change 0.4 ns after DIVOUT falls",
+        f"adsm_in [{divout}] [{divout}_dsm] kanto_dsm_adc",
+        f".model kanto_dsm_adc adc_bridge in_low={{{vdd.strip('{}')}/2}} in_high={{{vdd.strip('{}')}/2}} "
+        "rise_delay=1p fall_delay=1p",
+        f"adsm [{divout}_dsm] [{digital}] kanto_dsm_vlog",
+        f'.model kanto_dsm_vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
+        f"adsm_out [{digital}] [{' '.join(p + d)}] kanto_dsm_dac",
+        f".model kanto_dsm_dac dac_bridge out_low=0 out_high={vdd} out_undef={{{vdd.strip('{}')}/2}} "
+        "t_rise=20p t_fall=20p",
+        "",
+    ])

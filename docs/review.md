@@ -1,0 +1,22 @@
+# kanto-clock: the project's review table
+
+One line per finding of the design review of the plan ("Design review of the plan, 2026-12-20",
+DR1–DR12): what the finding asks, the test or run that covers it here, and where it stands. "Built"
+means the part exists; "passing" means its test or row ran and met its limit in the run named;
+"pending" means it is listed in `signoff/pending` under the key given, and no issue has been filed
+for it yet unless one is named.
+
+| finding | what it asks | covered by | stands |
+|---|---|---|---|
+| DR1 LMS direction and pairing | `G −= μ·sign(EARLY(k))·sign(r(k) − r̄)`; EARLY of edge k with r(k) | logic bench with a behavioural phase loop; fault patch with the sign flipped | pending (`lms`, `bench_logic`, `fault_lms_sign`); the modulator already puts out R_D, the residue behind each D (rtl/kanto_dsm.sv) |
+| DR2 D changed inside the DTC | DIVOUT high ≥ 4 ns; logic on DIVOUT's falling edge | loop bench logs, per cycle, D's first change after DIVOUT rises against FB's rise, at every corner; divider bench prints DIVOUT's high time | built: @DR2@ |
+| DR3 band search one side of target | nearer of band and neighbour; PRE to VREF; counts in DIVOUT domain; vwin steps the band | logic bench with ring tables; one SEARCH run at ss_hot | pending (`sequencer`, `bench_logic`); built so far: VREF in the bias cell, the `vwin` cell |
+| DR4 enables had no wires | PEN on the PFD, EN on bias and buffer, FAST on the filters, IB on the monitor | the wiring of pll/kanto_pll.spice; a power-up run through BIAS, SEARCH, TRACK | wiring built; the run pending (`dr4_powerup_run`, needs the sequencer) |
+| DR5 DTC INL used up the spur row | 9 bits, 3 thermometer MSBs, INL ≤ 3 ps; model reads the delay table | DTC bench (per-code delay, INL and harmonics, every corner); fault with the MSB cap 3 % high | @DR5@ |
+| DR6 supply step set LOL | LOL on slips or uncured window only; supply bench with AUTO off | supply bench; logic-bench cases | pending (`bench_supply`, `lock_detector`, `bench_logic`) |
+| DR7 register words one at a time | shadow registers committed by GO; re-search rules; N_INT clamped | logic-bench cases | pending (`register_block`, `bench_logic`); N_INT is clamped in rtl/kanto_dsm.sv |
+| DR8 LMS could only start when calibrated | LMS from TRACK after 64 slip-free cycles; G reset rules; D clamped | logic bench, G ±50 % off | pending (`lms`, `bench_logic`); D is clamped to 511 in rtl/kanto_dsm.sv |
+| DR9 monitor noise broke jitter | compare in time, k = ½, quiet line, 6 ps and 6 mW | `.noise` and seeded transient of the monitor (σ_δ); model's monitor term | monitor built as the plan says (@DR9@); σ_δ pending (`model`) |
+| DR10 chain could not steer the ring | replica line starved from IB only; 64 bands, steps ≤ 4 %, tuning ≥ 6 % | ring bench, monitor on and bypassed, every corner, ICOMP/IREP per band; ring_monitor bench; divider bench at the fastest setting | @DR10@ |
+| DR11 loop runs too long | decks start settled; ≤ 45 min a run; CI ≤ 100 min | docs/verification.md: wall time of each whole-loop run and of `.ci/run` | @DR11@ |
+| DR12 ring bias noise | IB_RING, IB_MON through gate RC filters (τ ≥ 40 µs), FAST shorts them | bias cell and its bench; `.noise` of the bias with the ring's mirror in the model | filters built (cells/bias.spice, @DR12@); the noise term pending (`dr12_bias_noise`) |
