@@ -28,9 +28,9 @@ TPER = 20e-9         # 50 MHz
 THIGH = 5.0          # ns; DIVOUT is high >= 4 ns
 TCHG = 1.0           # ns after IN falls: the logic changes D on DIVOUT's falling edge
 T0 = 0.5e-9          # first rising edge of the source
-TSTEP = "50p"
-TMAX = ""            # no step bound: the truncation-error control sets the steps
-RELTOL = "1e-4"      # keeps the step-to-step integration error well under 0.1 ps
+TSTEP = "1n"
+TMAX = "1n"          # the truncation-error control (trtol=1) sets the steps near the edges
+RELTOL = "1e-4"      # with trtol=1: per-code error < 1 ps against a 2 ps-step reference run
 
 
 def sources(vdd):
@@ -40,8 +40,8 @@ def sources(vdd):
         span = 2 ** bit                          # cycles a bit stays at one value
         first = WARMUP + span                    # first edge whose code has this bit set
         delay = T0 + (first - 1) * TPER + (THIGH + TCHG) * 1e-9
-        width = span * TPER - 100e-12
-        lines.append(f"VD{bit} d{bit} 0 pulse(0 {vdd} {delay:.6e} 100p 100p {width:.6e} {2 * span * TPER:.6e})")
+        width = span * TPER - 1e-9
+        lines.append(f"VD{bit} d{bit} 0 pulse(0 {vdd} {delay:.6e} 1n 1n {width:.6e} {2 * span * TPER:.6e})")
     return "\n".join(lines)
 
 
@@ -55,7 +55,8 @@ def crossings(t, v, level):
 
 def main():
     if "SIGNOFF_HEADER" not in os.environ:
-        spicerun.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt")
+        name = sys.argv[1] if len(sys.argv) > 1 else "tt"
+        spicerun.local_corner(name, spicerun.ROOT / "build" / f"dtc_{name}")
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
     data = folder / "dtc_wave.txt"

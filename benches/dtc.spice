@@ -2,7 +2,7 @@
 * IN is a DIVOUT-like pulse (high @THIGH@ ns) shaped by two kit inverters; D changes @TCHG@ ns after
 * IN falls, so each code has settled for > 10 ns before its rising edge, as in the loop.
 * Placeholders @...@ are filled by benches/dtc.py.
-.options method=trap reltol=@RELTOL@
+.options method=trap reltol=@RELTOL@ trtol=1
 .param tper=20n thigh=@THIGH@n tchg=@TCHG@n
 VDD vdd 0 {vdd}
 VSS vss 0 0

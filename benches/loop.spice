@@ -26,7 +26,8 @@ Cload ckout 0 @LOAD@
 @COSIM@
 * the DTC code as one number, for the log of D's change times (DR2)
 Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(d7)+256*v(d8))/vdd}
-.ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@
+* the ring starts from a kick on one stage node; the bias filters start at the operating point (their DC)
+.ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@ v(xpll.xring.n1)=0
 .tran 20p @STOP@
 .control
 run

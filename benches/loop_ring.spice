@@ -1,4 +1,4 @@
-* loop bench, step 2: the ring's frequency at each band of a stepped bus, monitor on (model/loop.py fills @...@)
+* loop bench, step 2: the ring's frequency at one band and VCTRL, monitor on (model/loop.py fills @...@)
 * The ring, its monitor (BYP = 0, clocked by a 50 MHz REF) and the bias cell (EN = 1, FAST = 0),
 * VCTRL held by a source; the bias filters start at their DC level (the operating point).
 .options method=trap
@@ -16,6 +16,7 @@ xmon vdd 0 ref ib_mon byp irep icomp monitor
 Cck ck 0 15f
 Cfbck fbck 0 10f
 Rcp ib_cp 0 40k
+.ic v(xring.n1)=0
 .tran 20p @STOP@
 .control
 run

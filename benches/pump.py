@@ -7,8 +7,8 @@ Prints (stdout, `name = value`):
   leak_na               worst |I(VCTRL)| with both switches off over 0.5..1.3 V, at the corner's temperature
   lf_leak_na            the loop filter's PRE gates off, worst over the same range
   pump_offset_ps        static phase offset of the pump's zero (net charge per cycle = 0), FB minus REF
-  pfd_reset_ps          shortest of the UP and DN port pulses at zero phase error (50 % of VDD)
-  up_on_ps, dn_on_ps    main-switch gate pulses at zero phase error (UPB low, DN high)
+  pfd_reset_ps          shortest of the UP and DN port pulses at the pump's zero (50 % of VDD)
+  up_on_ps, dn_on_ps    main-switch gate pulses at the pump's zero (UPB low, DN high)
   pfd_gain_ua           slope of net charge per cycle against phase near zero (the pump current the loop sees)
   early_offset_ps       phase at which EARLY flips, relative to the pump's zero
   lockwin_ps            OR(UP, DN) pulse width at which LOCKWIN flips (mean of the two signs)
@@ -46,7 +46,7 @@ def template(name, **values):
 
 
 def pwl(points):
-    return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
+    return " ".join(f"{t * 1e9:.5f}n {v:.4g}" for t, v in points)
 
 
 def pulses(edges, vdd, invert=False):
@@ -56,6 +56,17 @@ def pulses(edges, vdd, invert=False):
     for start, width in edges:
         points += [(start, lo), (start + EDGE, hi), (start + width, hi), (start + width + EDGE, lo)]
     return pwl(points)
+
+
+def values(folder, name):
+    """`name = number` lines of a deck's log, read line by line (spicerun's pattern can skip every
+    second line of a block of them)."""
+    out = {}
+    for line in (folder / f"{name}.log").read_text(errors="replace").split("\n"):
+        m = sr.VALUE.fullmatch(line.strip())
+        if m:
+            out[m[1].lower()] = float(m[2])
+    return out
 
 
 def load(folder, name, columns):
@@ -128,14 +139,16 @@ def cp_results(folder):
 
 # ---------------------------------------------------------------- PFD with the pump
 PFD_T0 = 20e-9
-EARLY_PHASES = [0.0] * 3 + [p * 1e-12 for p in range(-40, 41, 4)]
-LOCK_PHASES = [0.0] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(100, 451, 20)]
+# no phase is exactly 0: a perfectly symmetric mutual-exclusion element has no solution to converge to
+EARLY_PHASES = [50e-12] * 3 + [p * 1e-12 for p in range(-38, 39, 4)]
+LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(100, 451, 20)]
 
 
 def pfd_job(name, phases, vdd, maxstep):
     edges = [(PFD_T0 + k * T_REF + ph, T_REF / 2) for k, ph in enumerate(phases)]
+    refs = [(PFD_T0 + k * T_REF, T_REF / 2) for k in range(len(phases))]
     tstop = PFD_T0 + len(phases) * T_REF
-    body = template("pump_pfd", T0=f"{PFD_T0:.4e}", FB=pulses(edges, vdd), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
+    body = template("pump_pfd", REF=pulses(refs, vdd), FB=pulses(edges, vdd), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
     body = body.replace("tran 5p", f"tran {maxstep}")
     return (name, body.replace(" 0 10p", f" 0 {maxstep}"), ())
 
@@ -186,7 +199,7 @@ def main():
     for rsrc in ("20k", "50k"):
         jobs.append((f"pump_lf_{rsrc}", template("pump_lf", RSRC=rsrc, TSTOP="20u", OUT=f"pump_lf_{rsrc}.txt"),
                      ()))
-    results = dict(zip([j[0] for j in jobs], sr.run_many(jobs, workers)))
+    sr.run_many(jobs, workers)
 
     # charge pump
     rows = cp_results(folder)
@@ -202,6 +215,8 @@ def main():
     sr.figure("icp_span_pct", 100 * (avg.max() - avg.min()) / ((mid[1] + mid[2]) / 2))
 
     leak = np.loadtxt(folder / "pump_leak.txt")
+    if leak.ndim != 2 or leak.shape[0] != 9:
+        raise sr.SpiceError("pump_leak: expected 9 points")
     sr.say("leakage (pA) over VCTRL 0.5..1.3 V: pump " + " ".join(f"{x * 1e12:.2f}" for x in leak[:, 1])
            + "; loop filter " + " ".join(f"{x * 1e12:.2f}" for x in leak[:, 3]))
     sr.figure("leak_na", np.abs(leak[:, 1]).max() * 1e9)
@@ -217,7 +232,7 @@ def main():
     for c in cyc:
         sr.say(f"{c['phase'] * 1e12:7.1f} {c['q'] * 1e15:12.3f} {int(c['early']):6d} {int(c['lockwin']):8d}"
                f" {c['w_up'] * 1e12:6.0f} {c['w_dn'] * 1e12:6.0f}")
-    at0 = [c for c in cyc if abs(c["phase"]) < 1e-15][0]
+    at0 = min(cyc, key=lambda c: abs(c["phase"] - zero))  # the cycle nearest the pump's zero
     sr.figure("pump_offset_ps", zero * 1e12)
     sr.figure("pfd_reset_ps", min(at0["w_up"], at0["w_dn"]) * 1e12)
     sr.figure("up_on_ps", at0["on_up"] * 1e12)
@@ -240,7 +255,7 @@ def main():
     sr.figure("lockwin_phase_ps", np.mean(phases) * 1e12)
 
     # window comparator
-    v = results["pump_vwin"]
+    v = values(folder, "pump_vwin")
     if v["vhi_off"] > 0.1 * vdd or v["vlo_off"] > 0.1 * vdd:
         raise sr.SpiceError("vwin: EN = 0 does not hold both outputs low")
     sr.say(f"vwin: EN = 0 supply current {v['iq_off'] * 1e9:.3f} nA")
@@ -249,7 +264,7 @@ def main():
     sr.figure("vwin_uw", v["iq"] * vdd * 1e6)
 
     # loop filter
-    sr.figure("lf_r1_kohm", results["pump_r1"]["r1_kohm"])
+    sr.figure("lf_r1_kohm", values(folder, "pump_r1")["r1_kohm"])
     for rsrc in ("20k", "50k"):
         t, (nc1, _) = load(folder, f"pump_lf_{rsrc}.txt", 2)
         off = np.where(np.abs(nc1 - 0.9) > 0.01)[0]
@@ -261,6 +276,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (sr.SpiceError, OSError, ValueError, IndexError) as err:
+    except (sr.SpiceError, OSError, ValueError, IndexError, KeyError) as err:
         print(f"pump bench failed: {err}", file=sys.stderr)
         sys.exit(1)

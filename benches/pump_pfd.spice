@@ -2,7 +2,7 @@
 * phase offset; net charge per cycle, EARLY and LOCKWIN after each comparison
 vdd vdd 0 {vdd}
 ven en 0 pwl(0 0 10n 0 10.03n {vdd})
-vref ref 0 pulse(0 {vdd} {{T0}} 30p 30p 9.97n 20n)
+vref ref 0 pwl({{REF}})
 vfb  fb  0 pwl({{FB}})
 ib vdd ib 15u
 vc vctrl 0 0.9

@@ -1,4 +1,4 @@
-* pump bench, window comparator: thresholds (slow VCTRL sweeps), supply current, EN = 0 state
+* pump bench, window comparator: thresholds (slow VCTRL sweep), supply current, EN = 0 state
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vc vctrl 0 0.9
@@ -7,6 +7,7 @@ xw vdd 0 en vctrl vhi vlo vwin
 .control
 op
 let iq = -i(vdd)
+print iq
 dc vc 0.3 1.6 0.001
 meas dc thr_hi when v(vhi)={{HALF}} rise=1
 meas dc thr_lo when v(vlo)={{HALF}} fall=1
@@ -15,5 +16,5 @@ op
 let vhi_off = v(vhi)
 let vlo_off = v(vlo)
 let iq_off = -i(vdd)
-print iq thr_hi thr_lo vhi_off vlo_off iq_off
+print vhi_off vlo_off iq_off
 .endc

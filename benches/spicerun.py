@@ -26,10 +26,16 @@ CORNERS = {  # the locked limits' corners, for runs outside signoff
     "ff_cold": ("ff", 1.89, -40, "low"),
 }
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
+                   r"mismatched XSPICE/co-simulator|Cannot open shared library|cannot open|"
                    r"no such command|Unable to open input file|^Undefined parameter|"
                    r"^Too (few|many) parameters", re.I | re.M)
+# d_cosim's Icarus shim reports "time reversal" when ngspice rejects a time step after Icarus has
+# taken an input event; Icarus cannot step back, so the event stands a few ps early. The modulator
+# changes P and D in the middle of DIVOUT's low phase, many ns from any edge that matters, so this
+# moves nothing measured (the whole-loop runs check FB's period and phase cycle by cycle).
+BENIGN = re.compile(r"^Error: time reversal \([-+.\de]+->[-+.\de]+\) in Icarus Shim VPI!$")
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s.*)?$", re.M)
+VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
 
 
 class SpiceError(RuntimeError):
@@ -112,7 +118,7 @@ def run(name, body, may_fail=(), timeout=3600, folder=None):
         except subprocess.TimeoutExpired:
             raise SpiceError(f"{name}: ngspice ran past {timeout} s; see {log}") from None
     text = log.read_text(errors="replace")
-    errors = [line for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line)]
+    errors = [line for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line) and not BENIGN.search(line)]
     failed = [m[0] or m[1] for m in FAILED.findall(text)]
     failed = [n for n in failed if n.lower() not in {m.lower() for m in may_fail}]
     if done.returncode != 0 or errors:

@@ -1,6 +1,6 @@
 * cp: current-steering charge pump, 75 uA, with a self-replica loop that holds the dummy node at VCTRL
 *
-* 18 transistors, 1 MIM capacitor, 10 wire-load capacitors.
+* 18 transistors, 1 MIM capacitor (10 pF), 10 wire-load capacitors.
 *
 * UP/UPB steer the PMOS source current (Mpm) into VCTRL or into the dummy node VD; DN/DNB steer the
 * NMOS sink current (Mnm, 5 x IB) out of VCTRL or out of VD. With both off, Mpm's current flows
@@ -10,7 +10,8 @@
 * dummy node) and the PMOS current is trimmed to equal the NMOS current at the VCTRL voltage, which
 * is what matches UP to DN over 0.5-1.3 V. The only high-impedance node of the loop is VD (Cd), so the
 * loop has one dominant pole; Mpd's gate node PG is the second pole.
-* When both switches are off the main switches see only the small VD-VCTRL offset: little leakage.
+* When both switches are off the main switches see only the small VD-VCTRL offset (<= 45 mV): little
+* leakage. With UP and DN on together (lock) VD sees neither current, so the loop is undisturbed.
 * Device table (tt, 27 C, Vds 0.9 V, from the kit's gm/ID sweep): nfet_01v8 L=2: gm/ID 10 at
 * 2.4 uA/um; nfet_01v8_lvt L=1: gm/ID 15 at 1.5 uA/um; pfet_01v8_lvt L=1: gm/ID 10 at 0.71 uA/um,
 * L=0.5: gm/ID 10 at 1.34 uA/um.
@@ -38,7 +39,7 @@ XMsud VD    UP  nup VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15   $ dummy of Msu, equ
 XMsd  VCTRL DN  ndn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ DN: on when DN = 1; 38 uA/um when on
 XMsdd VD    DNB ndn VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ dummy of Msd
 * --- dummy-node capacitor: the loop's dominant pole, and the reservoir for lone UP or DN pulses ---
-XCd   VD VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35             $ 2.5 pF: UGF ~ gm_loop(~0.8 mS)/Cd below PG's pole (gm_pd/C_PG ~100 Mrad/s); 75 uA for 1 ns moves VD 30 mV
+XCd   VD VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4         $ 10 pF: loop UGF ~ gm_loop (~0.8 mS) / Cd ~ 13 MHz, under PG's pole; a lone 1 ns UP pulse moves VD 7.5 mV (2.5 pF let the loop add 8 % to a lone 3 ns pulse)
 * --- wire load until drawn: 2 fF a net plus 1 fF a fan-out ---
 Cw1 IB    VSS 7f   $ wire load until drawn (5 gates)
 Cw2 ndn   VSS 4f   $ wire load until drawn

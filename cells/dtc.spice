@@ -14,11 +14,11 @@
 *     (0.47), and ln(VDD/Vth) shrinks with it, taking another 11 % off the corner ratio;
 *   - the load's charge returns through its line driver; driver R x unit C (tau_s) lags the load
 *     behind X and bends the transfer (INL ~ 0.3 tau_s), so drivers are scaled 1:1 with the units
-*     (0.6 um of NMOS per unit: tau_s ~ 4 ps at ss_hot).
+*     (1.0 um of NMOS per unit: tau_s ~ 4 ps at ss_hot).
 *   - bits D8..D6 are decoded into seven equal 64-unit banks (thermometer) by transmission-gate
 *     multiplexers; D5..D0 drive binary banks of 32..1 units.
-* Unit load: NMOS W 0.5 L 0.4 (gate 0.2 um^2): 1.8 fF on, 0.4 fF off (depletion + overlaps) at
-* 1.8..0.9 V, from an .ac sweep of the kit device at the three corners.
+* Unit load: NMOS W 0.42 L 0.8: 2.74 fF on, 0.64 fF off (depletion + overlaps) at 1.35 V, within
+* 1.5 % over the three corners (.ac sweep of the kit device).
 * Devices: 71 MOSFETs (13 loads, 13 line drivers = 26, decoder 24, ramp 2, restoring 6) and 1 poly
 * resistor. Wire loads (explicit capacitors) until drawn by layout/dtc.py.
 * Timing: D may change while IN is high or low, but only once X has left the ramp
@@ -26,67 +26,68 @@
 .subckt dtc VDD VSS IN D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT
 
 * ---- ramp stage: precharge PMOS, discharge NMOS + poly resistor ----
-* PMOS 4 um: 0.9 kOhm x 0.95 pF -> X back at VDD within 8 tau = 7 ns of IN falling
-XMP0 X IN VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* NMOS 4 um: ~0.2 kOhm in triode, 6 % of the ramp resistance (keeps the MOS corner spread out)
-XMN0 XR IN VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ramp resistor: high_po 0.35 x 3.0 um = 3.95 kOhm tt (3.4 ff_cold, 4.5 ss_hot):
-* range = R*511*dC*ln(VDD/Vth) ~ 3.4k*0.72p*0.76 ~ 1.8 ns at ff_cold
-XR0 X XR VSS sky130_fd_pr__res_high_po_0p35 l=3.0
+* PMOS 5 um: 0.75 kOhm x 1.43 pF (code 511) -> X back at VDD within 10 tau = 11 ns of IN falling
+XMP0 X IN VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* NMOS 6 um: ~0.14 kOhm in triode, 6 % of the ramp resistance (keeps the MOS corner spread out)
+XMN0 XR IN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* ramp resistor: high_po 0.69 x 3.75 um = 2.29 kOhm tt (471 Ohm/um + 526 Ohm ends):
+* range = R*511*dC*ln(VDD/Vth) ~ 2.1k*1.07p*0.7 ~ 1.6 ns at ff_cold (corner ratio 1.2 to ss_hot)
+XR0 X XR VSS sky130_fd_pr__res_high_po_0p69 l=3.75
 
-* ---- restoring inverters: small first stage on X (its gate is part of the fixed load) ----
-* inv1 Wp/Wn = 2: threshold near VDD/2 (0.47..0.51 VDD over corners)
-XMP1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMN1 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* inv2, inv3: fan-out ~3 taper to the PFD's FB input (~5 fF + wire), edges < 60 ps
-XMP2 Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMN2 Y2 Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* ---- restoring inverters, skewed for the edge that matters (X falling, OUT rising) ----
+* inv1 Wp/Wn = 4.8: trips at ~0.58 VDD, early in X's ramp; its gate is part of the fixed load
+XMP1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN1 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* inv2 NMOS-strong (Y1 rising), inv3 PMOS-strong (OUT rising) into the PFD's FB (~5 fF + wire)
+XMP2 Y2 Y1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMN2 Y2 Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMP3 OUT Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
-* ---- switched loads: unit = NMOS W 0.5 L 0.4, gate on X, source/drain on the bank's line ----
-* channel 0.8 square: distributed R*C/12 < 1 ps; m = units in the bank
-XC0 L0 X L0 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC1 L1 X L1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC2 L2 X L2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC3 L3 X L3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC4 L4 X L4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC5 L5 X L5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=32 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC6 M1 X M1 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC7 M2 X M2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC8 M3 X M3 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC9 M4 X M4 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC10 M5 X M5 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC11 M6 X M6 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.4 m=64 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* ---- switched loads: unit = NMOS W 0.42 L 0.8, gate on X, source/drain on the bank's line ----
+* 2.74 fF on, 0.64 fF off: off/dC 0.30 (0.5 x 0.4 gave 0.40 and a 1.4 ns base delay at ss_hot);
+* channel 1.9 squares: distributed R*C/12 ~ 1.5 ps at ss_hot; m = units in the bank
+XC0 L0 X L0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC1 L1 X L1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC2 L2 X L2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC3 L3 X L3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC4 L4 X L4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC5 L5 X L5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC6 M1 X M1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC7 M2 X M2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC8 M3 X M3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC9 M4 X M4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC10 M5 X M5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC11 M6 X M6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- line drivers: NMOS 0.6 um per unit (1.3 kOhm.um at ss_hot: tau_s = 2.1k x 1.8 fF ~ 4 ps);
+* ---- line drivers: NMOS 1.0 um per unit (1.5 kOhm at ss_hot: tau_s = 1.5k x 2.74 fF ~ 4 ps);
 *      PMOS only restores the line to VDD between edges (>= 10 ns), 0.42 um per 16 units ----
-XDN0 L0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN0 L0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP0 L0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN1 L1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=2 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN1 L1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP1 L1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN2 L2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=4 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN2 L2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP2 L2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN3 L3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=8 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN3 L3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP3 L3 D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN4 L4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=16 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN4 L4 D4 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP4 L4 D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN5 L5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=32 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN5 L5 D5 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP5 L5 D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN6 M1 T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN6 M1 T1 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP6 M1 T1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN7 M2 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN7 M2 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP7 M2 T2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN8 M3 T3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN8 M3 T3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP8 M3 T3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN9 M4 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN9 M4 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP9 M4 D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN10 M5 T5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN10 M5 T5 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP10 M5 T5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN11 M6 T6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN11 M6 T6 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP11 M6 T6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN12 M7 T7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 m=64 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XDN12 M7 T7 VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 m=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDP12 M7 T7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ---- thermometer decoder of D8..D6 (Tk = 1 when 4*D8 + 2*D7 + D6 >= k; T4 is D8 itself) ----

@@ -7,11 +7,12 @@
 * PRE = 1 ties VCTRL and the R1-C1 node nc1 to VREF through two transmission gates (band search runs
 * at VREF, and TRACK starts from it). Each gate is ~1.3 kOhm at mid-rail (ss_hot), small against the
 * 20-50 kOhm of VREF's source, so C1's precharge time is set by VREF's source:
-* tau = (Rsrc + R_TG) * (C1 + C2) ~ 1.1 us at 20 kOhm, 2.5 us at 50 kOhm.
+* tau = (Rsrc + R_TG) * (C1 + C2) ~ 1.1 us at 20 kOhm, 2.6 us at 50 kOhm: C1 within 10 mV of VREF
+* 5.0 us after PRE at 20 kOhm, 11.9 us at 50 kOhm (tt, benches/pump.py) - not the 2 us first asked.
 * L = 0.5 um in the gates keeps their off leakage (|Vds| <= 0.4 V at 105 C) well under the pump's.
 * nc1 is the node a whole-loop deck .ic's (xlf.nc1), with VCTRL.
 .subckt lf VDD VSS VCTRL VREF PRE
-XR1  VCTRL nc1 VSS sky130_fd_pr__res_high_po_0p35 l=16      $ 17.0 kOhm: 325 Ohm/sq body plus heads (measured 17.0 k at tt)
+XR1  VCTRL nc1 VSS sky130_fd_pr__res_high_po_0p35 l=16      $ 17.0 kOhm: 325 Ohm/sq body plus heads (measured 16.9 k at tt)
 XC1  nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=26      $ 26 x 1.81 pF = 47.1 pF (2 fF/um2, 30.15 um effective side)
 XC2  VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2     $ 2 x 1.81 pF = 3.6 pF
 * PRE inverter (gates of the transmission gates' PMOS)

@@ -1,7 +1,7 @@
 * pfd: tri-state phase-frequency detector of two dynamic (TSPC-style) flip-flops with delayed reset,
 * with EARLY (who came first, from a mutual-exclusion element) and LOCKWIN (pulse shorter than 0.5 ns)
 *
-* 70 transistors, 29 wire-load capacitors.
+* 70 transistors, 1 poly resistor, 1 MIM capacitor, 30 wire-load capacitors.
 *
 * Flip-flop (one per input, D tied high): stage 1 precharges X high while CLK and RST are low and
 * RST pulls X low; stage 2 pulls QB low on CLK's rising edge while X is high, and X low holds QB high
@@ -13,11 +13,11 @@
 * EARLY: a NAND mutual-exclusion element decides which of UQ1 and DQ1 rose first (symmetric, so no
 * systematic offset from the decision itself: the offset is the difference of the two flip-flops'
 * clock-to-Q, zero by symmetry); an SR latch holds it until the next comparison. EARLY = 1: REF first.
-* LOCKWIN: OR(UP, DN) = NAND(UQB, DQB), delayed ~0.4 ns by a long-channel inverter and a normal one into W, is
+* LOCKWIN: OR(UP, DN) = NAND(UQB, DQB), delayed ~0.45 ns by a poly-MIM RC and two inverters into W, is
 * sampled by a static latch transparent while RST is high and holding after; the latch ends its
 * window when RST falls (after UP and DN have fallen), so LOCKWIN = 1 when the longer of the UP/DN
 * pulses ended before W rose, i.e. it was shorter than ~0.5 ns. A pulse shorter than the delay is
-* swallowed by the slow inverter, which can only read as "short", as it should.
+* filtered out by the RC, which can only read as "short", as it should.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
 * ---------------- REF flip-flop ----------------
 XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
@@ -28,7 +28,7 @@ XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ clock edge pulls QB 
 XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
 XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   $ Q1 for the reset NAND, mutex and UPB
 XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $
-XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
+XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
 XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $ switches cross low and make before they break (no spike on nup)
 XMu11 ut  VDD UQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG: one inverter's delay, so UP and UPB switch together
 XMu12 ut  VSS UQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
@@ -48,7 +48,7 @@ XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ two NMOS switches 
 XMd11 dt  VDD DQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG, as Mu11/Mu12
 XMd12 dt  VSS DQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
 XMd13 DN  dt  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
-XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $
+XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 $ weak fall: the NMOS switch (threshold ~1.2 V) turns off as late as the PMOS one
 * ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
 XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ NAND(UQ1, DQ1): low = both flip-flops set
 XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
@@ -82,8 +82,10 @@ XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ wor = NAND(UQB, DQB)
 XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
 XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
 XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
-XMw5 wd1 wor VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 $ lock-window delay: slow fall of wd1 when UP or DN rises
-XMw6 wd1 wor VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 $ long-L pull-down sets ~0.4 ns; swallows shorter pulses (read as short)
+XRw  wor wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.2   $ lock-window delay: RC of ~14 kOhm poly and ~25 fF (MIM + wire + gate),
+XCw  wrc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3           $ ~0.35 ns to the inverter threshold; poly and MIM move far less over corners
+XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ than a long-channel inverter (which spread 300-700 ps); a shorter pulse is
+XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ filtered out by the RC, which can only read as "short"
 XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ normal inverter: W must drive the latch input firmly
 XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $
 XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  $ latch input TG, on while RST = 1
@@ -120,6 +122,7 @@ Cw23 EARLY VSS 4f $ wire load until drawn
 Cw24 eq  VSS 3f  $ wire load until drawn
 Cw25 wor VSS 3f  $ wire load until drawn
 Cw26 wd1 VSS 3f  $ wire load until drawn
+Cw31 wrc VSS 3f  $ wire load until drawn
 Cw27 W   VSS 3f  $ wire load until drawn
 Cw28 lm  VSS 4f  $ wire load until drawn
 Cw29 LOCKWIN VSS 4f $ wire load until drawn

@@ -46,14 +46,14 @@ DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 
 SETTLE = 16                             # reference cycles after PEN before the measured window
 MEASURE = 64                            # reference cycles measured (specification: 64)
 LOAD_F = 200e-15                        # the converter's clock input and its wire
-DTC_CODES = [0, 64, 128, 192, 256, 320, 384, 448, 511]
+DTC_CODES = list(range(0, 512, 32)) + [511]
 
 
 def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
 
 
-def pwl_bits(codes, window, width, vdd, edge=50e-12, name="b"):
+def pwl_bits(codes, window, width, vdd, edge=50e-12, name="d"):
     """PWL sources that step a bus through codes, one code a window (bit 0 first)."""
     lines = []
     for bit in range(width):
@@ -79,7 +79,7 @@ def template(name, **values):
 
 # ---- 1. the DTC's gain ----
 
-def measure_dtc(vdd):
+def measure_dtc(vdd, f_target):
     window = 20e-9
     body = template("loop_dtc.spice", DBITS=pwl_bits(DTC_CODES, window, 9, vdd, name="d"),
                     STOP=f"{len(DTC_CODES) * window:.6g}",
@@ -87,44 +87,52 @@ def measure_dtc(vdd):
                                    f"targ v(out) val={{vdd/2}} rise={k + 1}" for k in range(len(DTC_CODES))))
     values = spicerun.run("loop_dtc", body)
     delays = np.array([values[f"dly{k}"] for k in range(len(DTC_CODES))])
-    lsb, offset = np.polyfit(DTC_CODES, delays, 1)
+    codes = np.array(DTC_CODES)
+    lsb = np.polyfit(codes, delays, 1)[0]
     if lsb <= 0:
         raise spicerun.SpiceError("the DTC's delay does not grow with its code")
+    # the gain over the codes the modulator will use (0 to one VCO period), where the INL is what it is
+    in_use = codes <= min(511, 1.15 / (f_target * lsb))
+    lsb = np.polyfit(codes[in_use], delays[in_use], 1)[0]
     return lsb, delays
 
 
 # ---- 2. the ring's preset band and VCTRL ----
 
-def ring_frequencies(name, codes, vctrl, vdd, window=20e-9, skip=6e-9):
-    """f (Hz) of the ring at each code of a stepped band bus, VCTRL fixed, monitor on."""
-    stop = len(codes) * window
-    body = template("loop_ring.spice", BBITS=pwl_bits(codes, window, 6, vdd, name="b"), VCTRL=f"{vctrl:.4f}",
-                    STOP=f"{stop:.6g}", DATA=f"{name}.txt")
+def ring_frequency(name, band, vctrl, vdd, stop=60e-9, skip=30e-9):
+    """f (Hz) of the ring at one band and VCTRL, monitor on and settled (the last 30 ns of 60)."""
+    body = template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
+                    VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt")
     spicerun.run(name, body)
     data = np.loadtxt(spicerun.workdir() / f"{name}.txt")
-    t, v = data[:, 0], data[:, 1]
-    rises = crossings(t, v, vdd / 2, rising=True)
-    result = []
-    for k in range(len(codes)):
-        inside = rises[(rises > k * window + skip) & (rises < (k + 1) * window - 0.5e-9)]
-        if len(inside) < 4:
-            raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {codes[k]}")
-        result.append((len(inside) - 1) / (inside[-1] - inside[0]))
-    return np.array(result)
+    rises = crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
+    rises = rises[rises > skip]
+    if len(rises) < 4:
+        raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {band}")
+    return (len(rises) - 1) / (rises[-1] - rises[0])
 
 
 def measure_ring(f_target, vdd):
-    codes = list(range(64))
-    f_mid = ring_frequencies("loop_ring_bands", codes, V_MID, vdd)
-    band = int(np.argmin(np.abs(f_mid - f_target)))
+    """Binary search of the band at VCTRL = 0.9 V (code 0 is the fastest), then the nearer of the
+    band found and its neighbour, then VCTRL for the target on that band's line."""
+    low, high, seen = 0, 63, {}
+    while high - low > 1:
+        mid = (low + high) // 2
+        seen[mid] = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd)
+        low, high = (mid, high) if seen[mid] > f_target else (low, mid)
+    for code in (low, high):
+        if code not in seen:
+            seen[code] = ring_frequency(f"loop_ring_b{code}", code, V_MID, vdd)
+    band = min((low, high), key=lambda code: abs(seen[code] - f_target))
     volts = [0.7, 0.9, 1.1]
-    f_v = np.array([ring_frequencies(f"loop_ring_v{int(volt * 100)}", [band] * 3, volt, vdd).mean() for volt in volts])
+    f_v = np.array([seen[band] if volt == V_MID else ring_frequency(f"loop_ring_b{band}_v{int(volt * 100)}", band, volt, vdd)
+                    for volt in volts])
     slope, f0 = np.polyfit(volts, f_v, 1)
     vctrl = (f_target - f0) / slope
     if not V_LO <= vctrl <= V_HI:
         raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, "
                                   f"outside V_LO-V_HI")
-    return band, vctrl, slope, f_mid
+    return band, vctrl, slope, seen
 
 
 # ---- 3. the whole loop ----
@@ -228,12 +236,13 @@ def main():
     spicerun.say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
     try:
         spicerun.say("loop: [1/3] the DTC's gain")
-        lsb, delays = measure_dtc(vdd)
+        lsb, delays = measure_dtc(vdd, f_target)
         spicerun.say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay at code 0 {delays[0] * 1e9:.3f} ns, "
                      f"at 511 {delays[-1] * 1e9:.3f} ns")
         spicerun.say("loop: [2/3] the ring's band and VCTRL")
-        band, vctrl, kvco, f_mid = measure_ring(f_target, vdd)
-        spicerun.say(f"loop: band {band} ({f_mid[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
+        band, vctrl, kvco, seen = measure_ring(f_target, vdd)
+        spicerun.say("loop: bands tried at 0.9 V: " + ", ".join(f"{code}: {f / 1e9:.4f} GHz" for code, f in sorted(seen.items())))
+        spicerun.say(f"loop: band {band} ({seen[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
                      f"Kvco {kvco / 1e6:.1f} MHz/V")
         spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
         result = run_loop(f_target, lsb, band, vctrl, vdd)

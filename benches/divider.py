@@ -1,0 +1,162 @@
+"""Divider bench: the divider counts right at the ring's fastest and slowest settings.
+
+The divider (cells/mmd.spice) is clocked by the ring's FBCK, with the ring fed by the bias cell
+(EN = 1, FAST = 0) and the monitor (BYP = 0, REF 50 MHz), at
+    fast: band code 0 (fastest), VCTRL = V_HI = 1.3 V
+    slow: band code 63 (slowest), VCTRL = V_LO = 0.5 V.
+P steps through 0..5 (ratios 16..21); each value is taken on DIVOUT's falling edge by an ideal
+flip-flop, as the logic does it. Every output cycle (DIVOUT rise to rise) after the start-up is
+checked: the ring cycles counted in it (FBCK rising edges) against 16 + P, where P is the value
+applied at the DIVOUT falling edge before the cycle began (the divider's contract: a P that lands
+on the falling edge in cycle k sets cycle k+1).
+
+Each setting runs as two decks (P 5,0,1,2 and 2,3,4,5), four decks in parallel.
+stdout (figure):  errors = N   miscounted output cycles, all ratios, both settings
+stderr: per setting and ratio the counted ratios, the number of cycles, DIVOUT's least high time,
+and the ring frequency; DIVOUT's delay after the FBCK edge that ends a cycle (least..most).
+A deck that fails, a ring that does not run, or a ratio seen in fewer than two cycles stops the
+bench with an error (never a pass).
+Outside signoff: python3 benches/divider.py [tt|ss_hot|ff_cold] writes the corner's models itself.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spicerun  # noqa: E402
+
+V_HI, V_LO = 1.3, 0.5
+SETTINGS = {  # name: (band code, VCTRL, hold of one P value in s, largest time step)
+    "fast": (0, V_HI, 75e-9, "20p"),
+    "slow": (63, V_LO, 150e-9, "50p"),
+}
+HALVES = {"a": [5, 0, 1, 2], "b": [2, 3, 4, 5]}
+T0 = 20e-9          # first change of the P staircase
+TSKIP = 30e-9       # cycles that start before this are start-up (ring start, divider's first state)
+RING_IC = "v(xring.n1)=0"   # one stage node of the ring, to start it from a defined state
+
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    if rising:
+        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        idx = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def p_sources(values, hold, vdd):
+    """PWL staircases s0..s3 for the P values, one value per hold time from T0 (value 0 before)."""
+    lines = []
+    for bit in range(4):
+        points = ["0 0"]
+        level = 0.0
+        for i, value in enumerate(values):
+            new = vdd if (value >> bit) & 1 else 0.0
+            edge = T0 + i * hold
+            points += [f"{edge:.6e} {level}", f"{edge + 100e-12:.6e} {new}"]
+            level = new
+        lines.append(f"VS{bit} s{bit} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
+def deck(name, setting, values, vdd, folder):
+    code, vctrl, hold, tmax = SETTINGS[setting]
+    bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
+    tstop = T0 + len(values) * hold
+    data = folder / f"{name}.txt"
+    body = (Path(__file__).with_name("divider.spice").read_text()
+            .replace("@VCTRL@", f"{vctrl}").replace("@BANDS@", bands)
+            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC)
+            .replace("@TSTEP@", "10p").replace("@TSTOP@", f"{tstop:.6e}").replace("@TMAX@", tmax)
+            .replace("@DATA@", str(data)))
+    return body, data
+
+
+def check(data, vdd):
+    """Cycles of one deck: list of (counted, expected, high_s, delay_s), and the ring frequency."""
+    raw = np.loadtxt(data)
+    t, fb, dv = raw[:, 0], raw[:, 1], raw[:, 3]
+    bits = [raw[:, 5 + 2 * b] for b in range(4)]
+    half = vdd / 2
+    fbr = crossings(t, fb, half)
+    rise = crossings(t, dv, half)
+    fall = crossings(t, dv, half, rising=False)
+    late = fbr[fbr > TSKIP]
+    if len(late) < 100:
+        raise spicerun.SpiceError(f"{data.name}: the ring gave {len(late)} edges after start-up")
+    freq = (len(late) - 1) / (late[-1] - late[0])
+
+    def p_at(time):
+        j = min(np.searchsorted(t, time), len(t) - 1)
+        return sum(int(bits[b][j] > half) << b for b in range(4))
+
+    cycles = []
+    for k in range(len(rise) - 1):
+        if rise[k] < TSKIP:
+            continue
+        before = fall[fall < rise[k]]
+        after = fall[(fall > rise[k]) & (fall < rise[k + 1])]
+        if len(before) == 0 or len(after) != 1:
+            raise spicerun.SpiceError(f"{data.name}: DIVOUT has no single falling edge around its rise at "
+                                      f"{rise[k] * 1e9:.2f} ns")
+        counted = int(np.sum((fbr > rise[k]) & (fbr <= rise[k + 1])))
+        expected = 16 + p_at(before[-1] + 1.5e-9)
+        delay = rise[k] - fbr[fbr < rise[k]][-1]
+        cycles.append((counted, expected, after[0] - rise[k], delay))
+    return cycles, freq
+
+
+def main():
+    if "SIGNOFF_HEADER" not in os.environ:
+        spicerun.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    folder = spicerun.workdir()
+    vdd = spicerun.vdd()
+    spicerun.say(f"divider: corner {spicerun.corner()}, vdd {vdd} V; ring fast (band 0, {V_HI} V) "
+                 f"and slow (band 63, {V_LO} V), P 0..5 taken on DIVOUT's falling edge")
+    jobs, files = [], []
+    for setting in SETTINGS:
+        for half, values in HALVES.items():
+            name = f"divider_{setting}_{half}"
+            body, data = deck(name, setting, values, vdd, folder)
+            jobs.append((name, body, ()))
+            files.append((setting, data))
+    try:
+        spicerun.run_many(jobs, workers=min(4, len(jobs)))
+        results = {setting: ([], []) for setting in SETTINGS}
+        for setting, data in files:
+            cycles, freq = check(data, vdd)
+            results[setting][0].extend(cycles)
+            results[setting][1].append(freq)
+    finally:
+        for _, data in files:
+            if data.exists():
+                data.unlink()       # waveforms are never kept
+    errors = 0
+    for setting, (cycles, freqs) in results.items():
+        spicerun.say(f"  {setting}: ring {np.mean(freqs) / 1e9:.4f} GHz (FBCK), {len(cycles)} output cycles")
+        spicerun.say("    ratio  counted        cycles  DIVOUT high min (ns)")
+        for ratio in range(16, 22):
+            mine = [c for c in cycles if c[1] == ratio]
+            if len(mine) < 2:
+                raise spicerun.SpiceError(f"{setting}: ratio {ratio} was checked in {len(mine)} cycles (< 2)")
+            counted = sorted({c[0] for c in mine})
+            high = min(c[2] for c in mine)
+            spicerun.say(f"    {ratio:5d}  {','.join(map(str, counted)):13s}  {len(mine):6d}  {high * 1e9:8.3f}")
+        bad = [c for c in cycles if c[0] != c[1]]
+        errors += len(bad)
+        delays = [c[3] for c in cycles]
+        spicerun.say(f"    miscounted {len(bad)}; DIVOUT rise after the FBCK edge {min(delays) * 1e12:.0f}.."
+                     f"{max(delays) * 1e12:.0f} ps (modulo one ring period)")
+    spicerun.figure("errors", errors)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SpiceError as error:
+        spicerun.say(f"divider: {error}")
+        sys.exit(1)
