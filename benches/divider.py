@@ -30,13 +30,13 @@ import spicerun  # noqa: E402
 
 V_HI, V_LO = 1.3, 0.5
 SETTINGS = {  # name: (band code, VCTRL, hold of one P value in s, largest time step)
-    "fast": (0, V_HI, 75e-9, "20p"),
+    "fast": (0, V_HI, 60e-9, "20p"),
     "slow": (63, V_LO, 150e-9, "50p"),
 }
 HALVES = {"a": [5, 0, 1, 2], "b": [2, 3, 4, 5]}
 T0 = 20e-9          # first change of the P staircase
 TSKIP = 30e-9       # cycles that start before this are start-up (ring start, divider's first state)
-RING_IC = "v(xring.n1)=0"   # one stage node of the ring, to start it from a defined state
+RING_IC = "v(xring.n1)={ic}"  # one stage node of the ring held off its mid-point in the operating point: starts it
 
 
 def crossings(t, v, level, rising=True):

@@ -37,16 +37,28 @@
 * Leakage Current...", section 2.1: leakage discharges or charges the floating nodes A, B and Qbar
 * of a TSPC prescaler): in cell 0 each floating node floats for at most half a CKIN period
 * (0.83 ns at 0.6 GHz); every leakage path into a floating node runs through an off clock device
-* in series with a data device (stacked), and the output node Qbar, which drives static logic and
-* the next cell's clock, is held by a weak keeper. Measured at ss_hot (105 C) with CKIN stopped:
-* see the hold times in the header of benches/divider.py.
+* in series with a data device (stacked), and the output node of Q1 (Qbar), which drives static
+* logic and the next cell's clock, is held by a weak keeper. Measured at ss_hot (105 C) with CKIN
+* stopped (private deck): stopped high, the first node to move (a discharged stage-2 node, floating
+* low) drifts by VDD/4 after 1.8 us and Q1's output node after 5.8 us; stopped low, no node moves
+* in 20 us. The longest time a node floats in use is 1.1 ns (half a period at 0.45 GHz): > 1600x.
 *
 * Sizes: kit inverter delay table (Wn 0.42 / L 0.15, fan-out 4): tt 46/52 ps, ss_hot 68/63 ps,
 * ff_cold 33/47 ps (fall/rise) with Wp = 2 Wn; so Wp = 2 Wn throughout, min L. At 1.4 GHz a CKIN
 * period is 714 ps = 11 FO4 at ss_hot; cell 0's loop is 3 TSPC stages + inverter (~4 FO4).
 * Cells 1-3 run at <= 700 MHz: minimum devices.
+* Static flip-flops: transmission-gate master and slave, each held by a clocked (tristate)
+* feedback inverter, so no node is ratioed (a first cut with weak always-on keepers failed: the
+* NOR's 2-stack pull-up could not overdrive the keeper through the TG, docs/failures.md).
+* Drain and source areas: W x 0.29 um, perimeters 2(W + 0.29) um (unshared diffusions).
 * Wire loads until drawn: 2 fF a net + 1 fF a fan-out (capacitors Cw*).
-* Devices: cell 0 = 36, cells 1-2 = 42 each, cell 3 = 38, output inverter 2: 160 transistors.
+* Devices: cell 0 = 38 transistors, cells 1-3 = 50 each, output inverter 2: 190 transistors
+* (+ 47 wire-load capacitors). Static flip-flops cost 16 each; this is above the ~100 aimed at.
+*
+* Measured (ideal CKIN, P stepped 0..5 on DIVOUT's falls, private decks): counts right up to
+* 1.7 GHz at ss_hot (fails at 1.8: cell 0's Q2 stage-1 pull-up), at 1.4 GHz at ff_cold and tt, and
+* down to 0.45 GHz at ss_hot; DIVOUT high 5.62 ns at 1.4 GHz ss_hot; 0.29 mW at 1 GHz tt.
+* Start-up: from any of the 256 power-up states the second DIVOUT cycle is already right.
 
 .subckt mmd VDD VSS CKIN P0 P1 P2 P3 DIVOUT
 

@@ -4,7 +4,7 @@
 *   REF    50 MHz reference, CMOS levels, duty k = 45-55 %.
 *   IB     NMOS diode input; the bias cell sources IB_MON (50 uA) into it. The line is starved from
 *          this current only, never from VCTRL or ICOMP.
-*   BYP    1: HOLD is tied to VR, zero error, ICOMP = 0 (the pair's own offset only).
+*   BYP    1: the window stays shut, HOLD = VR, zero error, ICOMP = 0 (the pair's own offset only).
 *   IREP   PMOS diode: the ring sinks a 1:1 copy of its IB + V-I here; it becomes the V-I's tail.
 *   ICOMP  signed output current into the ring's summing diode (near 1.1 V): positive (sourced) when
 *          the line is slower than kT, which speeds the ring.
@@ -21,9 +21,9 @@
 * to VR. An NMOS pair with tail IREP turns HOLD - VR into
 *   ICOMP = IREP (gm/ID)/2 (HOLD - VR) = IREP g (t_d - kT)/kT,  g = (gm/ID)/2 I_INT kT / CINT.
 *
-* Device count: bias chain 6; line 16 x (4 + 1 MIM) = 80; tap and REF inverters 10; integrator 8 +
-*   current-source bias 2; switches 5; CINT, CHOLD 2; VR divider 2 + 1 MIM; V-I 8.
-*   Total 124 devices, plus wire-load capacitors.
+* Device count: bias chain 7; line 16 x (4 + 1 MIM) = 80; inverters 10 and the window NAND 4;
+*   integrator 8 + current-source bias 3; reset/sample switches 4 + dummy 1; CINT, CHOLD 2;
+*   VR divider 2 + 1 MIM, VRF filter 2; V-I 8. Total 131 devices, plus 74 wire-load capacitors.
 
 .subckt monitor VDD VSS REF IB BYP IREP ICOMP
 * ---- line bias: the ring's chain without the V-I, from IB only ----
@@ -58,7 +58,13 @@ XL15 VDD VSS S T L14 L15 monitor_stage
 XL16 VDD VSS S T L15 L16 monitor_stage
 * ---- clean logic levels for the window and the comparison (minimum inverters, L = 0.15 um) ----
 * AMB = not AM (tap 8), AM = buffered tap, A = buffered output, REFB = not REF
-XIA1 VDD VSS L8   AMB  monitor_inv
+* AMB = NAND(L8, BYPB): BYP = 1 holds the window shut (AM = 0), so INT is only reset to VR and
+* sampled: HOLD = VR, zero error. (A low-Vt PMOS from HOLD to VR, the first cut's bypass, stopped
+* the transient: time step too small at its body node.)
+XNAP1 AMB  L8   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15
+XNAP2 AMB  BYPB VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15
+XNAN1 AMB  L8   NAX  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15
+XNAN2 NAX  BYPB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15
 XIA2 VDD VSS AMB  AM   monitor_inv
 XIO1 VDD VSS L16  AOB  monitor_inv
 XIO2 VDD VSS AOB  A    monitor_inv
@@ -94,9 +100,8 @@ XSA2   SA   AM   HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
 XSAD   HOLD AMB  HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * CHOLD 150 fF (8.5 x 8.5 um) plus the pair's gate: CINT/CHOLD = 6 (86 % of a step a cycle)
 XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* BYP: HOLD tied to VR (zero error) by a low-Vt PMOS driven by not BYP
+* BYP: not BYP for the window's NAND
 XIB  VDD VSS BYP  BYPB monitor_inv
-XBYP   HOLD BYPB VR  VDD sky130_fd_pr__pfet_01v8_lvt w=2   l=0.35
 * ---- VR = 0.6 VDD: 80 k / 120 k xhigh-poly divider (9 uA), 2 pF MIM against the switches' kicks ----
 XRT    VDD  VR   VSS sky130_fd_pr__res_xhigh_po_0p35 l=14
 XRB    VR   VSS  VSS sky130_fd_pr__res_xhigh_po_0p35 l=21
@@ -128,6 +133,23 @@ CWRB  REFB VSS 3f
 CWI   INT  VSS 6f
 CWH   HOLD VSS 4f
 CWO   ICOMP VSS 3f
+CWBB  BYPB VSS 3f
+CWNX  NAX  VSS 2f
+CWP   P    VSS 4f
+CWPB  PB   VSS 4f
+CWPI  PI   VSS 3f
+CWPI2 PI2  VSS 3f
+CWPI3 PI3  VSS 3f
+CWNI  NI   VSS 3f
+CWNI2 NI2  VSS 3f
+CWNI3 NI3  VSS 3f
+CWRS  RS   VSS 3f
+CWSA  SA   VSS 3f
+CWAO  AOB  VSS 3f
+CWD1  D1   VSS 4f
+CWTL  TL   VSS 4f
+CWTD  TD   VSS 4f
+CWVR  VR   VSS 5f
 .ends monitor
 
 * One replica of the ring's stage at half width (half the current, same current density and lengths),
@@ -142,6 +164,9 @@ XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3
 XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * stage node wire load: 30 % of its device capacitance (as the ring's stage nodes) until drawn
 CW   OUT VSS 8f
+* internal nets (starver drains) until drawn
+CWA  A   VSS 3f
+CWB  B   VSS 3f
 .ends monitor_stage
 
 * Minimum inverter for the window logic.

@@ -43,7 +43,7 @@ T_REF = 1 / F_REF
 V_LO, V_HI, V_MID = 0.5, 1.3, 0.9       # the pump's linear range and the filter's preset (deck constants)
 F_MIN, F_MAX = 0.80e9, 1.00e9           # the specification's output range
 DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 % of the range
-SETTLE = 16                             # reference cycles after PEN before the measured window
+SETTLE = 8                              # reference cycles after PEN before the measured window
 MEASURE = 64                            # reference cycles measured (specification: 64)
 LOAD_F = 200e-15                        # the converter's clock input and its wire
 DTC_CODES = list(range(0, 512, 32)) + [511]
@@ -160,7 +160,7 @@ def run_loop(f_target, lsb, band, vctrl, vdd):
 
     # pass 1: pump off, REF on an arbitrary phase: where do the feedback edges fall?
     started = time.time()
-    probe_stop = 140e-9
+    probe_stop = 100e-9
     spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, 10e-9, 1.0, probe_stop, "loop_probe.txt"),
                  timeout=3600)
     probe_wall = time.time() - started
