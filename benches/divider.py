@@ -10,7 +10,10 @@ checked: the ring cycles counted in it (FBCK rising edges) against 16 + P, where
 applied at the DIVOUT falling edge before the cycle began (the divider's contract: a P that lands
 on the falling edge in cycle k sets cycle k+1).
 
-Each setting runs as two decks (P 5,0,1,2 and 2,3,4,5), four decks in parallel.
+Each setting runs as two decks (P 5,0,1,2 and 2,3,4,5), four decks in parallel. The transient
+starts from the DC operating point (bias filter and monitor nodes settled) with one ring node held
+off its mid-point to start the ring; as that operating point converges only for some holds, each
+setting first tries a few in 0.3 ns decks and uses the first that converges (printed on stderr).
 stdout (figure):  errors = N   miscounted output cycles, all ratios, both settings
 stderr: per setting and ratio the counted ratios, the number of cycles, DIVOUT's least high time,
 and the ring frequency; DIVOUT's delay after the FBCK edge that ends a cycle (least..most).
@@ -37,6 +40,11 @@ HALVES = {"a": [5, 0, 1, 2], "b": [2, 3, 4, 5]}
 T0 = 20e-9          # first change of the P staircase
 TSKIP = 30e-9       # cycles that start before this are start-up (ring start, divider's first state)
 RING_IC = "v(xring.n1)={ic}"  # one stage node of the ring held off its mid-point in the operating point: starts it
+# The operating point of bias + monitor + ring + divider converges or not depending on where the ring
+# node is held (ngspice then falls back to a slow transient operating point): each setting first
+# tries these holds (fractions of VDD) in a 0.3 ns deck and keeps the first that converges in time.
+IC_FRACTIONS = (0.0, 0.33, 0.25, 0.45, 0.6)
+IC_TIMEOUT = 100    # s for one trial operating point
 
 
 def crossings(t, v, level, rising=True):
@@ -63,14 +71,53 @@ def p_sources(values, hold, vdd):
     return "\n".join(lines)
 
 
-def deck(name, setting, values, vdd, folder):
+# gmin stepping in the operating point can overflow an expression of a kit poly-resistor model
+# ("Error: 1.3e+233, 2 out of range for ^") and still converge; spicerun counts that line as an error.
+# A deck is accepted when that is its only error line and its analysis ran to the end.
+BENIGN = "out of range for ^"
+
+
+def run_deck(name, body, timeout=3600):
+    try:
+        return spicerun.run(name, body, timeout=timeout)
+    except spicerun.SpiceError:
+        log = (spicerun.workdir() / f"{name}.log").read_text(errors="replace")
+        others = [line for line in log.split("\n") if spicerun.ERROR.search(line) and BENIGN not in line]
+        if others or "Simulation executed from .control section" not in log or "out of range" not in log:
+            raise
+        spicerun.say(f"  {name}: accepted with the kit model's overflow note during gmin stepping")
+        return {}
+
+
+def pick_ic(setting, vdd, folder):
+    """First ring hold (V) whose operating point converges within IC_TIMEOUT, tried in parallel."""
+    import concurrent.futures
+    trials = []
+    for frac in IC_FRACTIONS:
+        body, _ = deck(f"divider_op_{setting}_{int(frac * 100)}", setting, [0], vdd, folder, frac * vdd)
+        body = body.replace(body[body.index("tran "):body.index(".endc")], "tran 10p 0.3n 0 20p\n")
+        trials.append((frac * vdd, f"divider_op_{setting}_{int(frac * 100)}", body))
+
+    def attempt(trial):
+        try:
+            run_deck(trial[1], trial[2], timeout=IC_TIMEOUT)
+            return True
+        except spicerun.SpiceError:
+            return False
+    for trial in trials:
+        if attempt(trial):
+            return trial[0]
+    raise spicerun.SpiceError(f"{setting}: no operating point converged (ring node held at {IC_FRACTIONS} x VDD)")
+
+
+def deck(name, setting, values, vdd, folder, ic=0.0):
     code, vctrl, hold, tmax = SETTINGS[setting]
     bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
     tstop = T0 + len(values) * hold
     data = folder / f"{name}.txt"
     body = (Path(__file__).with_name("divider.spice").read_text()
             .replace("@VCTRL@", f"{vctrl}").replace("@BANDS@", bands)
-            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC)
+            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC.format(ic=f"{ic:.3f}"))
             .replace("@TSTEP@", "10p").replace("@TSTOP@", f"{tstop:.6e}").replace("@TMAX@", tmax)
             .replace("@DATA@", str(data)))
     return body, data
@@ -118,14 +165,19 @@ def main():
     spicerun.say(f"divider: corner {spicerun.corner()}, vdd {vdd} V; ring fast (band 0, {V_HI} V) "
                  f"and slow (band 63, {V_LO} V), P 0..5 taken on DIVOUT's falling edge")
     jobs, files = [], []
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        holds = dict(zip(SETTINGS, pool.map(lambda s: pick_ic(s, vdd, folder), SETTINGS)))
+    spicerun.say("  ring node held in the operating point at " + ", ".join(f"{s} {v:.3f} V" for s, v in holds.items()))
     for setting in SETTINGS:
         for half, values in HALVES.items():
             name = f"divider_{setting}_{half}"
-            body, data = deck(name, setting, values, vdd, folder)
+            body, data = deck(name, setting, values, vdd, folder, holds[setting])
             jobs.append((name, body, ()))
             files.append((setting, data))
     try:
-        spicerun.run_many(jobs, workers=min(4, len(jobs)))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+            list(pool.map(lambda job: run_deck(job[0], job[1]), jobs))
         results = {setting: ([], []) for setting in SETTINGS}
         for setting, data in files:
             cycles, freq = check(data, vdd)

@@ -3,7 +3,11 @@
 * Started settled: VCTRL and C1 at the measured VCTRL, the bias filters at their DC level, the band
 * and the modulator's gain preset. PEN rises just before the first reference edge that the probe
 * run found on a feedback edge.
-.options method=trap
+* Tolerances: reltol 2e-3, vntol 10 uV, abstol 100 pA cut the run by about 30 % against the defaults;
+* on a 40 ns window they moved the free-running feedback edges by 2.5 ps at 9 ns and 4.7 ps at 25 ns
+* (a frequency error of 0.02 %, which the closed loop removes). Device bypass was tried and refused:
+* it lost a divider edge.
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5
 .param vdd=1.8
 .include $ROOT/pll/kanto_pll.spice
 Vsup vdd 0 {vdd}
@@ -26,8 +30,9 @@ Cload ckout 0 @LOAD@
 @COSIM@
 * the DTC code as one number, for the log of D's change times (DR2)
 Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(d7)+256*v(d8))/vdd}
-* the ring starts from a kick on one stage node; the bias filters start at the operating point (their DC)
-.ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@ v(xpll.xring.n1)=0
+* the ring starts from a kick on one stage node; the bias filters start at the operating point (their DC);
+* the monitor's held nodes start where the ring measurement (step 2) left them
+.ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@ v(xpll.xring.n1)=0 @MONIC@
 .tran 20p @STOP@
 .control
 run

@@ -16,8 +16,12 @@ xmon vdd 0 ref ib_mon byp irep icomp monitor
 Cck ck 0 15f
 Cfbck fbck 0 10f
 Rcp ib_cp 0 40k
-.ic v(xring.n1)=0
+* the ring starts from a kick on one stage node; the monitor's held nodes start where an earlier run
+* of this deck left them (the first run of a corner starts them at the operating point)
+.ic v(xring.n1)=0 @MONIC@
 .tran 20p @STOP@
+.meas tran hold_end find v(xmon.hold) at=@TEND@
+.meas tran vrs_end find v(xmon.vrs) at=@TEND@
 .control
 run
 set wr_singlescale

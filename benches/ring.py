@@ -7,7 +7,9 @@ period is measured in each window, with ICOMP and IREP averaged over it.
 
 Figures (stdout):
   fmin_ghz, fmax_ghz, overlap_pct                 monitor on, worst over duty 45/50/55 %
+  fmin_d45_ghz, fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz   monitor on at duty 45 and 55 % (the duty's effect)
   fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct  monitor bypassed
+Each window waits 4 ns after its code or VCTRL step (VCTRL ramps over 0.5 ns) and measures one period.
 fmin is the lowest f of any code at V_LO, fmax the highest at V_HI. overlap, for adjacent codes c
 (faster) and c+1 (slower): f(c+1, V_HI) - f(c, V_LO), in % of f(c, 0.9 V) - f(c+1, 0.9 V); the least
 over the pairs whose 0.9 V frequencies both lie inside 0.78-1.03 GHz.
@@ -27,7 +29,8 @@ V_LO, V_MID, V_HI = 0.5, 0.9, 1.3
 LEVELS = (V_LO, V_MID, V_HI)
 T_REF = 20e-9
 T_SETTLE = 200e-9      # monitor settling before the first window (10 REF cycles)
-T_WAIT = 1.3e-9        # after a code or VCTRL step, before the measured period starts (ramp 0.5 ns + 0.8 ns)
+T_WAIT = 4e-9          # after a code or VCTRL step, before the measured periods (ramp 0.5 ns; at 1.3 ns the
+                       # starver gates and the monitor's output were still 0.4 % off their settled frequency)
 EDGE = 500e-12         # VCTRL ramps (the loop filter moves far slower): the end of 50 ps ramps stopped runs
                        # with "time step too small" at a repeatable instant (also with KLU and gmin 1e-10)
 BIT_EDGE = 300e-12     # band bits ramp slowly as well
@@ -57,7 +60,7 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(vdd, duty, bypass):
+def deck(vdd, duty, bypass, tmax=20e-12):
     wins, tstop = windows()
     vc = [(0, LEVELS[0])]
     bits = [[(0, 0.0)] for _ in range(6)]
@@ -76,7 +79,8 @@ def deck(vdd, duty, bypass):
     meas.append(f".meas tran pavg avg i(vdd) from={T_SETTLE:.5e} to={tstop:.5e}")
     text = (Path(__file__).resolve().parent / "ring_tran.spice").read_text()
     fill = {"VDD": f"{vdd}", "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "BYP": f"{vdd if bypass else 0}",
-            "VC": pwl(vc), "MEAS": "\n".join(meas), "TSTOP": f"{tstop:.5e}"}
+            "VC": pwl(vc), "MEAS": "\n".join(meas), "TSTOP": f"{tstop:.5e}",
+            "TMAX": f"{tmax:.4g}", "VIC": f"{0.63 * vdd:.4g}"}
     for i in range(6):
         fill[f"B{i}"] = pwl(bits[i])
     for key, value in fill.items():
@@ -124,6 +128,27 @@ def setting_for(f, target):
     return best
 
 
+def run_one(vdd, name, duty, byp):
+    """One transient; a "time step too small" stop is retried once with a 17 ps step ceiling instead of 20 ps.
+    The stop is numerical (Newton at a breakpoint, named on a source's branch or a body-network node, at an
+    instant that moves with any change of the deck), so a retry with another step ceiling is a new try of the
+    same circuit; a deck that fails twice fails the bench."""
+    try:
+        return spicerun.run(f"ring_{name}", deck(vdd, duty, byp))
+    except spicerun.SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        spicerun.say(f"ring_{name}: {error}; retrying with a 17 ps step ceiling")
+        return spicerun.run(f"ring_{name}_r", deck(vdd, duty, byp, tmax=17e-12))
+
+
+def run_cases(vdd, cases):
+    import concurrent.futures
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ["KANTO_JOBS"])) as pool:
+        futures = [pool.submit(run_one, vdd, name, duty, byp) for name, duty, byp in cases]
+        return [future.result() for future in futures]
+
+
 def main():
     if "SIGNOFF_HEADER" not in os.environ:
         spicerun.local_corner(spicerun.corner())
@@ -132,8 +157,7 @@ def main():
     cases = [("on45", 0.45, False), ("on50", 0.50, False), ("on55", 0.55, False), ("byp", 0.50, True)]
     spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V: {len(cases)} transients of "
                  f"{windows()[1] * 1e9:.0f} ns, {os.environ['KANTO_JOBS']} at a time")
-    jobs = [(f"ring_{name}", deck(vdd, duty, byp), ()) for name, duty, byp in cases]
-    results = spicerun.run_many(jobs, workers=int(os.environ["KANTO_JOBS"]))
+    results = run_cases(vdd, cases)
     tables = {name: table(values) for (name, _, _), values in zip(cases, results)}
     power = {name: -values["pavg"] * vdd * 1e3 for (name, _, _), values in zip(cases, results)}
 

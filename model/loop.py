@@ -43,7 +43,7 @@ T_REF = 1 / F_REF
 V_LO, V_HI, V_MID = 0.5, 1.3, 0.9       # the pump's linear range and the filter's preset (deck constants)
 F_MIN, F_MAX = 0.80e9, 1.00e9           # the specification's output range
 DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 % of the range
-SETTLE = 8                              # reference cycles after PEN before the measured window
+SETTLE = 4                              # reference cycles after PEN before the measured window
 MEASURE = 64                            # reference cycles measured (specification: 64)
 LOAD_F = 200e-15                        # the converter's clock input and its wire
 DTC_CODES = list(range(0, 512, 32)) + [511]
@@ -99,40 +99,57 @@ def measure_dtc(vdd, f_target):
 
 # ---- 2. the ring's preset band and VCTRL ----
 
-def ring_frequency(name, band, vctrl, vdd, stop=60e-9, skip=30e-9):
-    """f (Hz) of the ring at one band and VCTRL, monitor on and settled (the last 30 ns of 60)."""
+def monitor_ic(held, prefix):
+    """.ic cards for the monitor's held nodes (INT reset to VRS's level, HOLD, VRS)."""
+    if not held:
+        return ""
+    return (f"v({prefix}xmon.hold)={held['hold']:.5f} v({prefix}xmon.vrs)={held['vrs']:.5f} "
+            f"v({prefix}xmon.int)={held['vrs']:.5f}")
+
+
+def ring_frequency(name, band, vctrl, vdd, held=None, stop=80e-9, skip=40e-9):
+    """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 40 ns of 80; and the
+    monitor's held levels at the end (for the next run's .ic)."""
     body = template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
-                    VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt")
-    spicerun.run(name, body)
+                    VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", MONIC=monitor_ic(held, ""),
+                    TEND=f"{stop - 1e-9:.6g}")
+    values = spicerun.run(name, body)
     data = np.loadtxt(spicerun.workdir() / f"{name}.txt")
     rises = crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
     rises = rises[rises > skip]
     if len(rises) < 4:
         raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {band}")
-    return (len(rises) - 1) / (rises[-1] - rises[0])
+    return (len(rises) - 1) / (rises[-1] - rises[0]), {"hold": values["hold_end"], "vrs": values["vrs_end"]}
 
 
 def measure_ring(f_target, vdd):
     """Binary search of the band at VCTRL = 0.9 V (code 0 is the fastest), then the nearer of the
-    band found and its neighbour, then VCTRL for the target on that band's line."""
-    low, high, seen = 0, 63, {}
+    band found and its neighbour, then VCTRL for the target on that band's line. The monitor's held
+    levels do not depend on the band or VCTRL (they hold the line's timing error), so each run starts
+    them where the run before left them."""
+    low, high, seen, held = 0, 63, {}, None
     while high - low > 1:
         mid = (low + high) // 2
-        seen[mid] = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd)
+        seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, held)
         low, high = (mid, high) if seen[mid] > f_target else (low, mid)
     for code in (low, high):
         if code not in seen:
-            seen[code] = ring_frequency(f"loop_ring_b{code}", code, V_MID, vdd)
+            seen[code], held = ring_frequency(f"loop_ring_b{code}", code, V_MID, vdd, held)
     band = min((low, high), key=lambda code: abs(seen[code] - f_target))
     volts = [0.7, 0.9, 1.1]
-    f_v = np.array([seen[band] if volt == V_MID else ring_frequency(f"loop_ring_b{band}_v{int(volt * 100)}", band, volt, vdd)
-                    for volt in volts])
-    slope, f0 = np.polyfit(volts, f_v, 1)
+    f_v = []
+    for volt in volts:
+        if volt == V_MID:
+            f_v.append(seen[band])
+        else:
+            f, held = ring_frequency(f"loop_ring_b{band}_v{int(volt * 100)}", band, volt, vdd, held)
+            f_v.append(f)
+    slope, f0 = np.polyfit(volts, np.array(f_v), 1)
     vctrl = (f_target - f0) / slope
     if not V_LO <= vctrl <= V_HI:
         raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, "
                                   f"outside V_LO-V_HI")
-    return band, vctrl, slope, seen
+    return band, vctrl, slope, seen, held
 
 
 # ---- 3. the whole loop ----
@@ -143,14 +160,14 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def loop_body(name, vvp, band, vctrl, vdd, ref_delay, pen_at, stop, data):
+def loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, pen_at, stop, data):
     return template(
         "loop.spice", COSIM=cosim.lines(vvp.name), **{f"B{i}": f"{b * vdd:g}" for i, b in enumerate(bits(band, 6))},
         VCTRL=f"{vctrl:.5f}", REFDELAY=f"{ref_delay:.6g}", PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}",
-        DATA=data, LOAD=f"{LOAD_F:.4g}")
+        DATA=data, LOAD=f"{LOAD_F:.4g}", MONIC=monitor_ic(held, "xpll."))
 
 
-def run_loop(f_target, lsb, band, vctrl, vdd):
+def run_loop(f_target, lsb, band, vctrl, vdd, held):
     folder = spicerun.workdir()
     n_int, frac = cosim.word(f_target)
     g = cosim.gain(f_target, lsb)
@@ -161,7 +178,7 @@ def run_loop(f_target, lsb, band, vctrl, vdd):
     # pass 1: pump off, REF on an arbitrary phase: where do the feedback edges fall?
     started = time.time()
     probe_stop = 100e-9
-    spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, 10e-9, 1.0, probe_stop, "loop_probe.txt"),
+    spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, held, 10e-9, 1.0, probe_stop, "loop_probe.txt"),
                  timeout=3600)
     probe_wall = time.time() - started
     data = np.loadtxt(folder / "loop_probe.txt")
@@ -176,7 +193,7 @@ def run_loop(f_target, lsb, band, vctrl, vdd):
 
     stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
     started = time.time()
-    spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, ref_delay, t_align - 5e-9, stop,
+    spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay, t_align - 5e-9, stop,
                                         "loop_main.txt"), timeout=3 * 3600)
     wall = time.time() - started
     return analyse(folder / "loop_main.txt", vdd, t_align, wall, stop, g, n_int, frac)
@@ -192,13 +209,17 @@ def analyse(path, vdd, t_align, wall, stop, g, n_int, frac):
     window_refs = ref_r[(ref_r > first)][:MEASURE]
     if len(window_refs) < MEASURE:
         raise spicerun.SpiceError(f"only {len(window_refs)} reference edges in the measured window")
-    errors = []
+    errors, slips = [], 0
     for r in window_refs:
         near = fb_r[np.abs(fb_r - r) < T_REF / 2]
         if len(near) != 1:
-            raise spicerun.SpiceError(f"no single feedback edge near the reference edge at {r * 1e9:.2f} ns: "
-                                      "the loop slipped or lost lock")
-        errors.append(near[0] - r)
+            # a cycle slip: no feedback edge within half a reference period. A PFD reads at most half a
+            # period, so the cycle counts as that much error; the log says where it happened.
+            slips += 1
+            spicerun.say(f"loop: slip at the reference edge at {r * 1e9:.2f} ns ({len(near)} feedback edges near it)")
+            errors.append(T_REF / 2)
+        else:
+            errors.append(near[0] - r)
     errors = np.array(errors)
     # power over the measured window
     lo, hi = window_refs[0], window_refs[-1] + T_REF
@@ -217,7 +238,7 @@ def analyse(path, vdd, t_align, wall, stop, g, n_int, frac):
             spicerun.say(f"DR2: {k:5d}  {rise * 1e9:12.3f}  {fbs[0] * 1e9:10.3f}  {after[0] * 1e9:10.3f}  "
                          f"{(after[0] - fbs[0]) * 1e9:8.3f}")
     spicerun.say(f"loop: wall {wall:.0f} s for {stop * 1e6:.3f} us simulated = {wall / (stop * 1e6):.0f} s/us")
-    return {"errors": errors, "power": power, "wall": wall, "stop": stop, "data": data, "t_align": t_align,
+    return {"errors": errors, "slips": slips, "power": power, "wall": wall, "stop": stop, "data": data, "t_align": t_align,
             "refs": window_refs}
 
 
@@ -240,12 +261,12 @@ def main():
         spicerun.say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay at code 0 {delays[0] * 1e9:.3f} ns, "
                      f"at 511 {delays[-1] * 1e9:.3f} ns")
         spicerun.say("loop: [2/3] the ring's band and VCTRL")
-        band, vctrl, kvco, seen = measure_ring(f_target, vdd)
+        band, vctrl, kvco, seen, held = measure_ring(f_target, vdd)
         spicerun.say("loop: bands tried at 0.9 V: " + ", ".join(f"{code}: {f / 1e9:.4f} GHz" for code, f in sorted(seen.items())))
         spicerun.say(f"loop: band {band} ({seen[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
                      f"Kvco {kvco / 1e6:.1f} MHz/V")
         spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
-        result = run_loop(f_target, lsb, band, vctrl, vdd)
+        result = run_loop(f_target, lsb, band, vctrl, vdd, held)
     except spicerun.SpiceError as error:
         sys.exit(f"loop: {error}")
     errors = result["errors"]
@@ -256,6 +277,7 @@ def main():
     spicerun.figure("dtc_lsb_ps", lsb * 1e12)
     spicerun.figure("g_code", cosim.gain(f_target, lsb))
     spicerun.figure("phase_mean_ps", float(np.mean(errors)) * 1e12)
+    spicerun.figure("slips", result["slips"])
     spicerun.figure("lock_error_ps", float(np.max(np.abs(errors))) * 1e12)
     spicerun.figure("power_mw", result["power"] * 1e3)
     spicerun.figure("sim_s_per_us", result["wall"] / (result["stop"] * 1e6))

@@ -50,3 +50,73 @@ blocks last. Figures name the run or command that showed them.
   edge's error instead.
 - **The rounding term was written `(a + 1) << n`.** Cause: `+` binds tighter than `<<`. Fix:
   `a + (1 << n)`, found before the first run.
+
+## PFD, charge pump, loop filter, window comparator
+
+- **A single five-transistor amplifier could not buffer the dummy node over VCTRL 0.5–1.3 V at
+  1.71 V.** Cause: one input pair cannot span the range, and an NMOS pair cannot pull the PMOS gate
+  low enough at 1.3 V. Fix: a two-sided (NMOS and PMOS) current-output pair feeding the PMOS source's
+  diode, the dummy node the loop's only high-impedance node.
+- **ngspice refused the pump: "device already exists".** Cause: `XMpd` and `XMpD` are one name to
+  ngspice, which ignores case. Fix: distinct names.
+- **Reset pulse 750 ps, then 400 ps.** Cause: a long-L delay inverter, four gates in the reset path,
+  undersized gates against the wire loads. Fix: a two-gate reset path, larger flip-flop, NAND and
+  reset devices: 256 ps inside the PFD at tt.
+- **10 fC a cycle at zero phase (about 140 ps of static offset).** Cause: UP's dummy edge led UPB
+  by about 70 ps, leaving both PMOS switches off, so the source node spiked and dumped charge; the
+  PMOS and NMOS switches also turn on at different gate voltages. Fix: edge-skewed final inverters
+  (UPB pull-up W = 1, DN pull-down L = 0.45): the pump's zero is within 9 ps at every corner
+  (`python3 benches/pump.py CORNER`: −4.6, +5.0, −8.5 ps at tt, ss_hot, ff_cold).
+- **LOCKWIN stuck at 1.** Cause: the weak long-L driver lost to the latch's feedback gate. Fix: a
+  normal inverter drives it, and the feedback inverter is the weak one.
+- **LOCKWIN's threshold spread from 300 to over 700 ps across corners.** Cause: a long-L inverter
+  delay. Fix: a poly–MIM RC: 336–681 ps, still wide (open).
+- **A lone UP pulse read 8 % high.** Cause: the 2.5 pF dummy capacitor drooped during a lone pulse.
+  Fix: 10 pF; 2.5 % on a lone 3 ns pulse (lone pulses occur only while acquiring).
+- **"Timestep too small" in the pump bench.** Cause: REF and FB edges exactly together left the
+  symmetric EARLY element no solution to converge to. Fix: both edges built from the same numbers,
+  no sweep phase exactly zero.
+- **Open:** the UP port pulse is 141 ps at ff_cold (the reset inside the PFD is 210 ps); PRE settles
+  C1 in 5–12 µs, not 2 µs, from VREF's 6 kΩ source (VREF needs ≤ 5 kΩ, or SEARCH waits ~12 µs);
+  VHI's threshold moves ±59 mV with VDD at the corners (±50 mV asked).
+
+## Divider
+
+- **The static flip-flops never switched (master node stuck near 0.7 V).** Cause: the NOR's
+  two-high pull-up through the transmission gate could not overpower an always-on weak keeper.
+  Fix: clocked feedback inverters in place of every keeper.
+- **The first timing results were too optimistic (1.8 GHz at ss_hot passed).** Cause: the kit's
+  models default the drain and source areas to zero, so there were no junction capacitances. Fix:
+  every device carries areas of W·0.29 µm; the limit fell to 1.7 GHz at ss_hot.
+- **The divider bench's operating point hung at ss_hot** ("singular matrix" on the monitor's VRF,
+  then ngspice's slow fallback). Cause: where the operating point converges depends on where the
+  ring node is held. Fix: the bench tries a few holds in 0.3 ns decks and uses the first that
+  converges, and prints it.
+- **Converged decks were refused.** Cause: while converging, a kit resistor model's expression
+  prints "Error: ... out of range for ^". Fix: `benches/divider.py` accepts a deck whose only error
+  line is that one and whose analysis ran to its end.
+- **Open: two miscounted cycles at ff_cold in the fast setting** (18 for 17, 21 for 20), with the
+  real ring, monitor and bias (`python3 benches/divider.py` through a local corner). DIVOUT's delay
+  after the ring's edge spreads 6–864 ps there, so the ring's output may carry runt edges from the
+  monitor's kicks; the divider alone counted right at 1.4 GHz at ff_cold with an ideal clock.
+  Cause not yet found.
+
+## DTC and output buffer
+
+- **Base delay 1.2 ns at tt, longest 3.4 ns at ss_hot.** Cause: a 0.5/0.4 µm load unit's off-state
+  capacitance is 0.40 of its on-state one, and the restoring inverter took 0.4–0.5 ns. Fix: a
+  0.42/0.8 µm unit (ratio 0.30) and skewed restoring inverters: 2.90 ns longest at ss_hot.
+- **The corner spread was feared near 1.9×** (MIM ±25 %, poly ±15 %, MOS pull-down about 2×). Fix: a
+  poly-resistor ramp into gate-oxide loads, on a falling ramp: range ratio ss_hot/ff_cold 1.22.
+- **INL of 15–20 ps (a concave bow).** Cause: a slow ramp makes an inverter's delay grow less than in
+  proportion to the ramp time. Partly fixed: a strong first inverter into a minimum load, and line
+  drivers of 0.42/2.0 µm whose lag bends the other way: 4.1–4.6 ps (`python3 benches/dtc.py
+  CORNER`). Positive feedback on the ramp node made it worse (19 ps); extra capacitance on the first
+  inverter's output gave a sawtooth. **Open: INL ≤ 3 ps is not met** (row `dtc_inl`).
+- **+2.2 ps DNL at codes 63→64 at ss_hot.** First suspect, unscaled line pull-ups, was fixed; 2.0 ps
+  remains. Cause not yet found.
+- **The first DTC bench was too slow and stopped with "Timestep too small".** Cause: a 10 ps maximum
+  step and 100 ps edges on the code inputs. Fix: 1 ns code edges, trtol = 1, reltol = 1e-4; per-code
+  error under 0.8 ps against a 2 ps-step reference run.
+- **The buffer's rise was slower than its fall (75.6 ps at ss_hot).** Cause: PMOS only twice the
+  NMOS. Fix: about 2.6×: 62.7 ps.
