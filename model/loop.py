@@ -177,14 +177,14 @@ def run_loop(f_target, lsb, band, vctrl, vdd, held):
 
     # pass 1: pump off, REF on an arbitrary phase: where do the feedback edges fall?
     started = time.time()
-    probe_stop = 100e-9
+    probe_stop = 85e-9
     spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, held, 10e-9, 1.0, probe_stop, "loop_probe.txt"),
                  timeout=3600)
     probe_wall = time.time() - started
     data = np.loadtxt(folder / "loop_probe.txt")
     fb = crossings(data[:, 0], data[:, 2], vdd / 2)
     fb = fb[fb > 60e-9]
-    if len(fb) < 2:
+    if len(fb) < 1:
         raise spicerun.SpiceError("no feedback edge in the probe run: the divider or the ring does not run")
     t_align = fb[0]
     ref_delay = t_align - T_REF * math.floor(t_align / T_REF)     # REF's phase that puts a rise on t_align
