@@ -27,6 +27,19 @@ Vb5 b5 0 {@B5@}
 xpll vdd 0 ref en fast pen pre byp b0 b1 b2 b3 b4 b5 p0 p1 p2 p3
 + d0 d1 d2 d3 d4 d5 d6 d7 d8 divout early lockwin vhi vlo ckout vctrl fb kanto_pll
 Cload ckout 0 @LOAD@
+* sources that drive only gates get a resistive load: a branch current of pure gate charge stalls
+* ngspice's Newton steps after a breakpoint ("Timestep too small" on such a source)
+Rlen en 0 10k
+Rlfast fast 0 10k
+Rlpen pen 0 10k
+Rlpre pre 0 10k
+Rlbyp byp 0 10k
+Rlb0 b0 0 10k
+Rlb1 b1 0 10k
+Rlb2 b2 0 10k
+Rlb3 b3 0 10k
+Rlb4 b4 0 10k
+Rlb5 b5 0 10k
 @COSIM@
 * the DTC code as one number, for the log of D's change times (DR2)
 Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(d7)+256*v(d8))/vdd}

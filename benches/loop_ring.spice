@@ -16,10 +16,22 @@ xmon vdd 0 ref ib_mon byp irep icomp monitor
 Cck ck 0 15f
 Cfbck fbck 0 10f
 Rcp ib_cp 0 40k
+* sources that drive only gates get a resistive load: a branch current of pure gate charge stalls
+* ngspice's Newton steps after a breakpoint ("Timestep too small" on such a source)
+Rlen en 0 10k
+Rlfast fast 0 10k
+Rlbyp byp 0 10k
+Rlctl vctrl 0 10k
+Rlb0 b0 0 10k
+Rlb1 b1 0 10k
+Rlb2 b2 0 10k
+Rlb3 b3 0 10k
+Rlb4 b4 0 10k
+Rlb5 b5 0 10k
 * the ring starts from a kick on one stage node; the monitor's held nodes start where an earlier run
 * of this deck left them (the first run of a corner starts them at the operating point)
 .ic v(xring.n1)=0 @MONIC@
-.tran 20p @STOP@
+.tran @TMAX@ @STOP@
 .meas tran hold_end find v(xmon.hold) at=@TEND@
 .meas tran vrs_end find v(xmon.vrs) at=@TEND@
 .control

@@ -23,7 +23,13 @@ only by an ideal 50 % reference cannot see it.
 wider span. The ring_monitor bench (sensitivity) and the model take the same three duty cycles
 when they are written.
 
-**Stands.** @CASE1@
+**Stands.** Fixed for the ring bench: it drives the monitor's REF at 45, 50 and 55 % and the band
+rows take the worst; the project's own rows ``duty45_band_low`` (``ring.fmin_d45_ghz`` ≤ 0.78) and
+``duty55_band_high`` (``ring.fmax_d55_ghz`` ≥ 1.03) keep the case. The ring bench of 2026-12-20
+showed it real: at tt the highest band reaches 1.446 GHz at 45 % and 1.227 GHz at 55 %; the bands
+are wide enough at every corner (lowest 0.457, 0.332, 0.383 GHz at 45 %; highest 1.227, 1.149,
+1.553 GHz at 55 %, at tt, ss_hot, ff_cold). The ring_monitor bench and the model are not built yet;
+the rule stands in their rows of ``signoff/pending``.
 
 Case 2: an offset of the EARLY sampler stops the LMS
 =====================================================
@@ -40,7 +46,10 @@ offset is measured at each corner by the pump bench (``early_offset_ps``) and ca
 model's LMS. The LMS tests start from a wrong G with an EARLY offset of at least the measured one.
 
 **Stands.** Not built yet: the LMS (``rtl/kanto_lms.sv``) does not exist; the rule stands in its
-row of ``signoff/pending`` (``lms``, ``case_early_offset``). @CASE2@
+row of ``signoff/pending`` (``lms``, ``case_early_offset``). The PFD's EARLY element already decides from the order of
+its own two flip-flops' edges, and the pump bench measures its offset from the pump's zero:
+4.6, −5.0 and 8.5 ps at tt, ss_hot and ff_cold (no mismatch run yet), well under the 50 ps of the
+case.
 
 Case 3: near an integer ratio, the LMS drives a right gain away
 ================================================================

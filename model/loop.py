@@ -27,6 +27,7 @@ import argparse
 import math
 import os
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -110,10 +111,17 @@ def monitor_ic(held, prefix):
 def ring_frequency(name, band, vctrl, vdd, held=None, stop=80e-9, skip=40e-9):
     """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 40 ns of 80; and the
     monitor's held levels at the end (for the next run's .ic)."""
-    body = template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
-                    VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", MONIC=monitor_ic(held, ""),
-                    TEND=f"{stop - 1e-9:.6g}")
-    values = spicerun.run(name, body)
+    def body(tmax):
+        return template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
+                        VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", MONIC=monitor_ic(held, ""),
+                        TEND=f"{stop - 1e-9:.6g}", TMAX=tmax)
+    try:
+        values = spicerun.run(name, body("20p"))
+    except spicerun.SpiceError as error:      # once more with another step ceiling, as the ring bench does
+        if "Timestep too small" not in str(error):
+            raise
+        spicerun.say(f"loop: {name}: timestep too small; run again with a 17 ps step ceiling")
+        values = spicerun.run(name, body("17p"))
     data = np.loadtxt(spicerun.workdir() / f"{name}.txt")
     rises = crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
     rises = rises[rises > skip]
@@ -193,8 +201,20 @@ def run_loop(f_target, lsb, band, vctrl, vdd, held):
 
     stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
     started = time.time()
-    spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay, t_align - 5e-9, stop,
-                                        "loop_main.txt"), timeout=3 * 3600)
+    pace = probe_wall / probe_stop                        # seconds of wall time per simulated second
+    done = threading.Event()
+
+    def progress():                                       # the main run prints nothing until it ends
+        while not done.wait(60):
+            spent = time.time() - started
+            spicerun.say(f"loop: main run {spent / 60:.0f} min in, about {pace * stop / 60:.0f} min at the probe's pace")
+
+    threading.Thread(target=progress, daemon=True).start()
+    try:
+        spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay, t_align - 5e-9, stop,
+                                            "loop_main.txt"), timeout=3 * 3600)
+    finally:
+        done.set()
     wall = time.time() - started
     return analyse(folder / "loop_main.txt", vdd, t_align, wall, stop, g, n_int, frac)
 

@@ -120,3 +120,71 @@ blocks last. Figures name the run or command that showed them.
   error under 0.8 ps against a 2 ps-step reference run.
 - **The buffer's rise was slower than its fall (75.6 ps at ss_hot).** Cause: PMOS only twice the
   NMOS. Fix: about 2.6×: 62.7 ps.
+
+## Ring and monitor
+
+- **The V–I gave no tuning (its PMOS diode node at 0.26–0.5 V).** Cause: the standard PMOS diode needs
+  1.3 V of source-gate voltage. Fix: a low-Vt PMOS diode 10/0.5 µm: the node sits at 1.09 V.
+- **The ring stuck near 1.05 GHz with 1 % of tuning or less.** Cause: the weak standard PMOS at
+  0.3 µm and heavy self-loading. Fix: the low-Vt PMOS at 0.35 µm (its least length): band 0 reaches
+  1.33 GHz at tt.
+- **The ring's frequency follows its current only weakly (d ln f / d ln I = 0.25–0.3 at tt).**
+  Cause: lightly starved stages, whose inverters set much of the delay. Kept (flicker); the V–I and
+  the monitor's gain g are sized for it. **Open:** the slope is 0.21 at ss_hot and 0.5–0.65 at
+  ff_cold, so the tuning runs from 1.8–2.1 % (ss_hot, monitor on) to 12–13 % (ff_cold): band_overlap
+  fails at ss_hot (ring bench, `signoff sim signoff/kanto.toml ring --corner ss_hot`).
+- **Tuning 5.0–5.7 % at tt with the first V–I resistor.** Cause: the xhigh-poly resistor drawn for
+  45 kΩ is 58 kΩ at tt. Fix: 36.5 kΩ of high poly: 6.4–6.8 % bypassed, 7.3–7.7 % on, at tt.
+- **The ring bench and a band-stepping loop deck stopped with "Timestep too small"** (on the band
+  bits' sources, BYP or VCTRL). Cause: ideal sources that drive only gates, whose branch current is
+  pure gate charge; Newton could not meet it after a breakpoint (KLU, gmin, abstol, xmu, itl4, a
+  10 ps step and 100 Ω in series all failed). Fix: 10 kΩ to each rail on such sources in the ring
+  bench, 0.5 ns VCTRL ramps, one retry with a 17 ps step ceiling; the loop bench measures one band a
+  run (a binary search, as the sequencer will) instead of stepping the code.
+- **The band table was erratic (Kvco 20–40 MHz/V, f(V_LO) above f(0.9 V)).** Cause: measured 1.3 ns
+  after each step. Fix: wait 4 ns.
+- **3 fF of wire load on the bank's switch nodes broke the binary weights** (LSB at 42 % of its
+  weight, 5–6 % steps at 7/8, 15/16, 31/32). Cause: a fixed capacitor in series with an off bit's
+  MIM. Fix: none there (the bottom plate sits on the switch's drain; there is no route to load).
+- **Monitor: the reference sample gave g = 0.25.** Cause: tap 9 is inverted, so the sample fell in
+  the integration. Fix: polarity; then tap 8, as tap 9 saw the charge at ss_hot (t_d = 1.34·kT).
+- **Monitor: charge current about 30 µA against 50 µA of discharge.** Cause: the current sources'
+  gate references ignored three series-switch drops. Fix: replica drops in the bias branches.
+- **Monitor: a zero-error offset of +38 mV (ICOMP/IREP +0.12 to +0.18).** Cause: turn-on kicks at
+  the reset's end and the window's start, and the line's output lagging REF by about 0.2 ns. Fix:
+  correlated double sampling (VRS samples INT after the reset), REF buffered like the line's output,
+  a 90 fF trim: −0.014 at tt, +0.020 at ff_cold (monitor alone, a helper's harness, not committed).
+- **Monitor: BYP gave −0.84.** Cause: the NMOS bypass switch was off with HOLD and VRS high. Fix: a
+  PMOS switch: +0.017 at tt, +0.004 at ss_hot, **+0.041 at ff_cold (open: the pair's drain mismatch)**.
+- **Open: the replica line sits −25 % (ff_cold) and +34 % (ss_hot) from kT.** The line moves with
+  the corners as the ring does (DR10's intent), so the monitor tries to hold the ring's frequency
+  across corners too; its pair saturates (ICOMP/IREP −0.6 to −0.7 at ff_cold, +0.58 at ss_hot) and
+  the gain for supply changes falls to about 1.1 at ss_hot. A proposal, not done since it changes the
+  architecture's proportional law: high-pass the correction (the pair's reference a τ ≈ 50 µs
+  average of HOLD), so only supply changes are corrected and the loop takes the static part.
+
+## The whole loop
+
+- **The loop bench's first whole-loop run slipped at tt** (run of 2026-12-20 16:06, `model/loop.py
+  --corner tt`): the feedback period grew from 19.1 to 20.8 ns over the first 200 ns, VCTRL rose to
+  1.7 V and the loop slipped at 417 ns. Cause: the monitor's held nodes started at the operating point
+  and settled over hundreds of nanoseconds, slowing the ring by 7 % (a separate ring, monitor and bias
+  run showed 1.044 GHz falling to 0.946 GHz over 300 ns); the band's VCTRL had been measured in a 60 ns
+  window, before they settled. Fix: the monitor's new correlated double sampling settles in a cycle,
+  the ring measurement runs 80 ns and reads the held levels at its end, and every later run (and the
+  whole-loop deck) starts the held nodes there.
+- **The whole-loop deck ran at about 3,000 s per simulated µs** (600 devices, about 5 Newton
+  iterations a point, 28 % of points rejected; measured with `rusage` on 10 and 40 ns windows).
+  Tried: KLU (5 %), device bypass (lost a divider edge: refused), gear (slower), wider tolerances
+  (reltol 2e-3, vntol 10 µV, abstol 100 pA: 30 % faster, feedback edges moved by 2.5–4.7 ps over
+  25 ns free-running: taken). The probe and the settling window were cut (100 → 85 ns, 16 → 4
+  cycles). **Open:** a run is still longer than the 45 minutes budgeted (DR11).
+- **The loop bench's ring measurement stopped with "Timestep too small" at ss_hot** (on the band
+  bit source B4, at the run's last point; CI run of 2026-12-20 on commit c14c586). Cause: as in the
+  ring bench, sources that drive only gates. Fix: 10 kΩ loads on those sources in both loop decks,
+  and one retry with a 17 ps step ceiling for the ring measurement (the retry was needed at ss_hot,
+  band 31, and passed).
+- **d_cosim's Icarus shim prints "Error: time reversal ... in Icarus Shim VPI!"** whenever ngspice
+  rejects a time step after Icarus took an input event. Checked on a run with transistor PFD, pump,
+  filter, divider and DTC around an ideal oscillator: the feedback period stayed within 2.5 ps of
+  20 ns, so the message moves nothing measured; `benches/spicerun.py` accepts exactly that line.
