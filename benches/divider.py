@@ -166,7 +166,8 @@ def main():
                  f"and slow (band 63, {V_LO} V), P 0..5 taken on DIVOUT's falling edge")
     jobs, files = [], []
     import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    workers = max(1, int(os.environ.get("KANTO_JOBS", "4")))  # make test sets 1: signoff runs the corners side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
         holds = dict(zip(SETTINGS, pool.map(lambda s: pick_ic(s, vdd, folder), SETTINGS)))
     spicerun.say("  ring node held in the operating point at " + ", ".join(f"{s} {v:.3f} V" for s, v in holds.items()))
     for setting in SETTINGS:
@@ -176,7 +177,7 @@ def main():
             jobs.append((name, body, ()))
             files.append((setting, data))
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, len(jobs))) as pool:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
             list(pool.map(lambda job: run_deck(job[0], job[1]), jobs))
         results = {setting: ([], []) for setting in SETTINGS}
         for setting, data in files:
