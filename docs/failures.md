@@ -99,7 +99,9 @@ blocks last. Figures name the run or command that showed them.
   real ring, monitor and bias (`python3 benches/divider.py` through a local corner). DIVOUT's delay
   after the ring's edge spreads 6–864 ps there, so the ring's output may carry runt edges from the
   monitor's kicks; the divider alone counted right at 1.4 GHz at ff_cold with an ideal clock.
-  Cause not yet found.
+  Cause not found; with the ring and monitor of this cut's end the divider bench counts every cycle
+  right at all three corners (`signoff run` on a clean clone of commit c14c586), so the earlier
+  miscounts most likely came from the first monitor's kicks on the ring.
 
 ## DTC and output buffer
 
