@@ -1,8 +1,9 @@
 * loop bench, step 3: the whole kanto-clock loop at transistor level (model/loop.py fills @...@)
 * Every block is its transistor cell (pll/kanto_pll.spice); the modulator is rtl/kanto_dsm.sv in Icarus.
 * Started settled: VCTRL and C1 at the measured VCTRL, the bias filters at their DC level, the band
-* and the modulator's gain preset. PEN rises just before the first reference edge that the probe
-* run found on a feedback edge.
+* and the modulator's gain preset. Two probe runs with the pump off come first: the first reads the
+* ring's frequency in this whole deck and corrects VCTRL, the second finds the feedback edges' phase;
+* PEN rises just before the first reference edge that falls on a feedback edge.
 * Tolerances: reltol 2e-3, vntol 10 uV, abstol 100 pA cut the run by about 30 % against the defaults;
 * on a 40 ns window they moved the free-running feedback edges by 2.5 ps at 9 ns and 4.7 ps at 25 ns
 * (a frequency error of 0.02 %, which the closed loop removes). Device bypass was tried and refused:
@@ -50,5 +51,5 @@ Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(
 .control
 run
 set wr_singlescale
-wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup)
+wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck)
 .endc

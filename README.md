@@ -42,7 +42,46 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-@RESULTS@
+From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit c14c586 on
+2026-12-20 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
+schematics with wire loads; 4,937 s on 8 cores). Verdict: **SIGNOFF OPEN** (not signed off): every
+unmet or unmeasured row is in `signoff/pending`. "Worst" is the worst corner's figure.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.57266 | GHz | ff_cold | 0.33177 | 0.57266 | met on the schematic |
+| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.1487 | GHz | ss_hot | 1.1487 | 1.2266 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of their band step | at least 30 | -51.827 | % | ss_hot | -51.827 | 504.99 | missed on the schematic |
+| Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 |  | %/% |  |  |  | not measured |
+| The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit |  | %/% |  |  |  | not measured (stretch) |
+| Whole transistor loop, fractional output near 1 GHz: peak phase error over 64 reference cycles once locked | at most 50 |  | ps |  |  |  | not measured |
+| Model against transistors on the phase-error response to a reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured |
+| Power of the locked transistor loop near 1 GHz, output buffer and its load included | at most 36 | 5.2471 | mW | tt | 5.2471 | 5.2471 | met on the schematic |
+| Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured |
+| Peak phase error after the supply step, compensation on | no limit |  | ps |  |  |  | not measured (stretch) |
+| Peak phase error after the supply step, monitor bypassed | no limit |  | ps |  |  |  | not measured (stretch) |
+| Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.6025 | ns | ff_cold | 1.6025 | 1.9554 | met on the schematic |
+| Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured |
+| Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 |  | ps |  |  |  | not measured (stretch) |
+| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured |
+| Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 |  | dBc |  |  |  | not measured |
+| Lock from preset codes, worst output frequency | at most 20 |  | us |  |  |  | not measured |
+| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 |  | MHz |  |  |  | not measured |
+| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 |  | MHz |  |  |  | not measured |
+| Least phase margin over the output frequencies | at least 45 |  | deg |  |  |  | not measured |
+| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
+| Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
+| Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured |
+| DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 4.5513 | ps | ss_hot | 4.1283 | 4.5513 | missed on the schematic |
+
+The whole-loop row `lock` has no figure in the table because one of its three runs (ss_hot) gave no
+value. Its runs: **tt 885 ps** (no slip; the loop started about 0.6 % off frequency and was still
+pulling in, see `docs/failures.md`; 118 ps by the 64th measured cycle), **ff_cold 21 slips**, ss_hot
+no value. So the loop is **not yet shown locked within 50 ps at any corner**. The lock transient at tt
+of that run is `docs/plots/lock_transient_tt.png`; the ring's tuning at tt `docs/plots/tuning_tt.png`.
 
 What is not met or not built yet is listed, with its reason, in [`signoff/pending`](signoff/pending);
 CI prints that list. The project's review table (findings DR1–DR12 of the design review and what
@@ -70,7 +109,8 @@ make test            # the modulator's bench, the co-simulation check, then sign
 `make demo` measures the DTC's gain and the ring's preset band at tt, then runs the whole transistor
 loop (the modulator in co-simulation) started settled, printing its progress and its figures
 (`lock_error_ps`, `power_mw`, ...) and writing the lock transient to `build/demo/lock_transient.png`.
-It takes @DEMOTIME@ on one core. `make test` is what CI runs (`.ci/run`); it fails on SIGNOFF FAIL or
+It takes about an hour on one core (the tt run of the sign-off above: 43 minutes for the
+whole-loop transient alone, about 1,800 s per simulated µs). `make test` is what CI runs (`.ci/run`); it fails on SIGNOFF FAIL or
 ERROR.
 
 ## Repository

@@ -50,10 +50,14 @@ Figures from the block benches at tt / ss_hot / ff_cold. The ring, DTC and divid
 
 ## The whole loop
 
-@LOOP@
+The whole transistor loop at 0.9961 GHz (sign-off run of commit c14c586): power 5.25 mW at tt
+(limit 36, buffer and 200 fF included); lock not yet shown (885 ps at tt while still pulling in, see
+the README). D changes 10.5–11.5 ns after FB's rise in every cycle at tt (DR2: the edge has long left
+the DTC).
 
 ## Plots
 
 - `docs/plots/tuning_tt.png`: the 64 bands' tuning at tt, monitor on and bypassed (`tools/plot_tuning.py`
   on the ring bench's log of the run named above).
-@PLOTS@
+- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the tt whole-loop run of the same
+  sign-off run (`model/loop.py`'s plot, drawn from that run's data).

@@ -181,6 +181,15 @@ blocks last. Figures name the run or command that showed them.
   (reltol 2e-3, vntol 10 µV, abstol 100 pA: 30 % faster, feedback edges moved by 2.5–4.7 ps over
   25 ns free-running: taken). The probe and the settling window were cut (100 → 85 ns, 16 → 4
   cycles). **Open:** a run is still longer than the 45 minutes budgeted (DR11).
+- **The lock row missed at tt: 885 ps** (sign-off run on a clean clone of commit c14c586,
+  2026-12-20, whole loop at 0.9961 GHz). The loop did not slip: the phase error rose from 251 ps to
+  885 ps in the first 12 measured cycles and fell to 118 ps by the 64th, with VCTRL moving from 0.927
+  to 0.987 V. Cause: the VCTRL preset, taken from the ring measured with its monitor and bias alone,
+  was about 60 mV low: in the whole deck the ring ran about 0.6 % slower at that VCTRL (Kvco 101 MHz/V),
+  so the deck did not start settled and the 1 MHz loop was still pulling in. Fix (in
+  `model/loop.py`): a first probe run of the whole deck with the pump off measures the ring's
+  frequency there and corrects VCTRL on the measured Kvco; a second probe at the corrected VCTRL finds
+  the feedback edges' phase. **Not yet run through a whole-loop run** (the session ended first).
 - **The loop bench's ring measurement stopped with "Timestep too small" at ss_hot** (on the band
   bit source B4, at the run's last point; CI run of 2026-12-20 on commit c14c586). Cause: as in the
   ring bench, sources that drive only gates. Fix: 10 kΩ loads on those sources in both loop decks,

@@ -12,12 +12,39 @@ ring, monitor and bias, then two more control voltages), and the whole transisto
 a probe of 100 ns with the pump off that finds the feedback edges' phase, then the measured run
 (PEN released just before the first aligned REF edge, 8 cycles to settle, 64 cycles measured).
 
-@LOOPRUNS@
+Runs of the sign-off run by `.ci/run` on a clean clone of commit c14c586, 2026-12-20 (8 cores;
+`signoff run -j 8` with the ring and divider benches using up to 4 ngspice each, so the load was
+18–26 for the first 30 minutes and about 2 after):
+
+| corner | DTC gain | ring measurement | probe (85 ns) | whole-loop transient | s per simulated µs | result |
+|---|---|---|---|---|---|---|
+| tt | 1.5 min | 20 min (8 runs, loaded) | 471 s (loaded) | 2,577 s for 1.428 µs | 1,804 | lock_error 885 ps, no slip; power 5.25 mW |
+| ff_cold | 1.5 min | about 20 min (loaded) | 481 s (loaded) | 1.43 µs simulated | 2,191 | 21 slips |
+| ss_hot | — | stopped on a time step at band 31 | — | — | — | no figure (fixed since by a retry) |
+
+The tt bench took 69 minutes from start to figures, the transient alone 43 minutes: over the 45
+minutes a run that DR11 budgets (pending, `dr11_run_time`). At full speed (no other load) the same deck
+ran at about 1,500–1,900 s per simulated µs in earlier runs of the session (a 100 ns probe in 192 s at
+load 5). `make test` now runs each bench with one ngspice at a time (KANTO_JOBS=1), so that the three
+whole-loop runs keep a core each.
 
 ## The development runs that closed the loop
 
-@DEVRUNS@
+- `benches/loop_behavioural.spice` (ideal VCO, divider and DTC; XSPICE PFD; ideal pump; the real
+  filter values): from 50 mV off, VCTRL settles at 0.9000 V and the phase error within 0.2 ps in
+  about 3 µs (`ngspice -b benches/loop_behavioural.spice`, 7–9 s).
+- Transistor PFD, pump, filter, bias, divider and DTC around an ideal XSPICE oscillator (68 MHz/V),
+  the modulator in Icarus: the feedback period stayed within 2.5 ps of 20 ns in the probe, and the
+  closed loop held without a slip over 0.87 µs (a private deck, not committed; 1,027 s at load ~30).
+- The first all-transistor loop (ring with its first monitor) slipped at 417 ns; see `docs/failures.md`.
+- Simulator settings were timed on 40 ns and 90 ns windows of the whole deck: defaults 257 s, wider
+  tolerances 220 s, KLU about 5 % faster, device bypass faster but wrong (lost a divider edge), gear
+  slower (628 s for 90 ns against 509 s).
 
 ## `.ci/run`
 
-@CIRUN@
+The whole `.ci/run` on a clean clone of commit c14c586 with an empty HOME (`env -i`, CI=true):
+**4,937 s (82 minutes)** on this 8-core machine, exit 0, verdict SIGNOFF OPEN. Its last part, the
+three whole-loop runs, set the time. The commits after it change the loop bench (two probes instead of
+one, resistive loads on gate-only sources, a retry of the ring measurement), the documents and the
+pending list; `.ci/run` has not been run on them in full.
