@@ -1,9 +1,8 @@
 * loop bench, step 3: the whole kanto-clock loop at transistor level (model/loop.py fills @...@)
 * Every block is its transistor cell (pll/kanto_pll.spice); the modulator is rtl/kanto_dsm.sv in Icarus.
 * Started settled: VCTRL and C1 at the measured VCTRL, the bias filters at their DC level, the band
-* and the modulator's gain preset. Two probe runs with the pump off come first: the first reads the
-* ring's frequency in this whole deck and corrects VCTRL, the second finds the feedback edges' phase;
-* PEN rises just before the first reference edge that falls on a feedback edge.
+* and the modulator's gain preset. A probe run with the pump off comes first and finds the feedback
+* edges' phase; PEN rises just before the first reference edge that falls on a feedback edge.
 * Tolerances: reltol 2e-3, vntol 10 uV, abstol 100 pA cut the run by about 30 % against the defaults;
 * on a 40 ns window they moved the free-running feedback edges by 2.5 ps at 9 ns and 4.7 ps at 25 ns
 * (a frequency error of 0.02 %, which the closed loop removes). Device bypass was tried and refused:

@@ -183,37 +183,29 @@ def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
         raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
     vvp = cosim.build(folder, "loop_dsm", n_int, frac, g)
 
-    # Two probe runs, pump off (PEN = 0), REF on an arbitrary phase. The first reads the ring's frequency
-    # in the whole deck (its loads and bias differ a little from the ring measurement's: 0.6 % at tt in
-    # the sign-off run of commit c14c586) and corrects VCTRL on the measured Kvco; the second, at the
-    # corrected VCTRL, finds where the feedback edges fall.
+    # pass 1: pump off (PEN = 0), REF on an arbitrary phase: where do the feedback edges fall?
+    # (A second probe that corrected VCTRL from the ring's frequency in this deck was tried and taken
+    # out: see docs/failures.md, "The lock row missed at tt".)
     probe_stop = 85e-9
-
-    def probe(name, volts):
-        begun = time.time()
-        spicerun.run(name, loop_body(name, vvp, band, volts, vdd, held, 10e-9, 1.0, probe_stop, f"{name}.txt"),
-                     timeout=3600)
-        data = np.loadtxt(folder / f"{name}.txt")
-        ring = crossings(data[:, 0], data[:, 7], vdd / 2)
-        ring = ring[ring > 30e-9]
-        if len(ring) < 10:
-            raise spicerun.SpiceError(f"{name}: the ring does not run in the whole deck")
-        fb = crossings(data[:, 0], data[:, 2], vdd / 2)
-        return (len(ring) - 1) / (ring[-1] - ring[0]), fb[fb > 60e-9], time.time() - begun
-
-    f_first, _, probe_wall = probe("loop_probe1", vctrl)
-    vctrl_set = vctrl + (f_target - f_first) / kvco
-    if not V_LO <= vctrl_set <= V_HI:
-        raise spicerun.SpiceError(f"the whole deck needs VCTRL = {vctrl_set:.3f} V, outside V_LO-V_HI")
-    f_second, fb, _ = probe("loop_probe2", vctrl_set)
-    spicerun.say(f"loop: probe 1 at VCTRL {vctrl:.4f} V: ring {f_first / 1e9:.5f} GHz; probe 2 at {vctrl_set:.4f} V: "
-                 f"{f_second / 1e9:.5f} GHz (target {f_target / 1e9:.5f})")
+    started = time.time()
+    spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, held, 10e-9, 1.0, probe_stop,
+                                         "loop_probe.txt"), timeout=3600)
+    probe_wall = time.time() - started
+    data = np.loadtxt(folder / "loop_probe.txt")
+    ring = crossings(data[:, 0], data[:, 7], vdd / 2)
+    ring = ring[ring > 30e-9]
+    if len(ring) >= 10:
+        spicerun.say(f"loop: probe at VCTRL {vctrl:.4f} V: ring {(len(ring) - 1) / (ring[-1] - ring[0]) / 1e9:.5f} GHz "
+                     f"over 30-85 ns (target {f_target / 1e9:.5f})")
+    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
+    fb = fb[fb > 60e-9]
     if len(fb) < 1:
         raise spicerun.SpiceError("no feedback edge in the probe run: the divider or the ring does not run")
     t_align = fb[0]
     ref_delay = t_align - T_REF * math.floor(t_align / T_REF)     # REF's phase that puts a rise on t_align
-    spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (a probe run {probe_wall:.0f} s); REF delay "
+    spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (probe run {probe_wall:.0f} s); REF delay "
                  f"{ref_delay * 1e9:.3f} ns")
+    vctrl_set = vctrl
 
     stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
     started = time.time()

@@ -183,13 +183,19 @@ blocks last. Figures name the run or command that showed them.
   cycles). **Open:** a run is still longer than the 45 minutes budgeted (DR11).
 - **The lock row missed at tt: 885 ps** (sign-off run on a clean clone of commit c14c586,
   2026-12-20, whole loop at 0.9961 GHz). The loop did not slip: the phase error rose from 251 ps to
-  885 ps in the first 12 measured cycles and fell to 118 ps by the 64th, with VCTRL moving from 0.927
-  to 0.987 V. Cause: the VCTRL preset, taken from the ring measured with its monitor and bias alone,
-  was about 60 mV low: in the whole deck the ring ran about 0.6 % slower at that VCTRL (Kvco 101 MHz/V),
-  so the deck did not start settled and the 1 MHz loop was still pulling in. Fix (in
-  `model/loop.py`): a first probe run of the whole deck with the pump off measures the ring's
-  frequency there and corrects VCTRL on the measured Kvco; a second probe at the corrected VCTRL finds
-  the feedback edges' phase. **Not yet run through a whole-loop run** (the session ended first).
+  885 ps in the first 12 measured cycles and fell to 118 ps by the 64th, while VCTRL rose from its
+  preset 0.927 V to about 1.0 V and settled back towards 0.98 V. So the deck did not start settled,
+  and the 1 MHz loop was still pulling in over the measured window. First suspicion, a VCTRL preset
+  off because the ring measured alone differs from the ring in the whole deck, was tried and proved
+  wrong: a probe of the whole deck with the pump off read the ring at 1.00022 GHz at the preset VCTRL
+  over 30–85 ns (0.4 % fast, not slow), and a bench that corrected VCTRL from that probe (to 0.886 V)
+  would have started the loop further from where it settles; it was taken out again before any
+  whole-loop run. Cause, still open: the ring slows by about 1 % over the first microsecond of the
+  run, most likely a slow node of the monitor that the deck does not start settled (its reference
+  divider VR, about 90 ns of time constant, is left at its operating point and moves with the
+  reset's charge each cycle; ff_cold's ring measurement, Kvco read as 468 MHz/V, points the same
+  way). Next: settle ring, monitor and bias for a microsecond, and start VR, HOLD and VRS of every run
+  from there.
 - **The loop bench's ring measurement stopped with "Timestep too small" at ss_hot** (on the band
   bit source B4, at the run's last point; CI run of 2026-12-20 on commit c14c586). Cause: as in the
   ring bench, sources that drive only gates. Fix: 10 kΩ loads on those sources in both loop decks,
