@@ -78,7 +78,7 @@ unmet or unmeasured row is in `signoff/pending`. "Worst" is the worst corner's f
 | DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 4.5513 | ps | ss_hot | 4.1283 | 4.5513 | missed on the schematic |
 
 The whole-loop row `lock` has no figure in the table because one of its three runs (ss_hot) gave no
-value. Its runs: **tt 885 ps** (no slip; the loop started about 0.6 % off frequency and was still
+value. Its runs: **tt 885 ps** (no slip; the deck did not start settled and the loop was still
 pulling in, see `docs/failures.md`; 118 ps by the 64th measured cycle), **ff_cold 21 slips**, ss_hot
 no value. So the loop is **not yet shown locked within 50 ps at any corner**. The lock transient at tt
 of that run is `docs/plots/lock_transient_tt.png`; the ring's tuning at tt `docs/plots/tuning_tt.png`.
