@@ -175,7 +175,7 @@ def loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, pen_at, stop, data):
         DATA=data, LOAD=f"{LOAD_F:.4g}", MONIC=monitor_ic(held, "xpll."))
 
 
-def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
+def run_loop(f_target, lsb, band, vctrl, vdd, held):
     folder = spicerun.workdir()
     n_int, frac = cosim.word(f_target)
     g = cosim.gain(f_target, lsb)
@@ -205,8 +205,6 @@ def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
     ref_delay = t_align - T_REF * math.floor(t_align / T_REF)     # REF's phase that puts a rise on t_align
     spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (probe run {probe_wall:.0f} s); REF delay "
                  f"{ref_delay * 1e9:.3f} ns")
-    vctrl_set = vctrl
-
     stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
     started = time.time()
     pace = probe_wall / probe_stop                        # seconds of wall time per simulated second
@@ -219,17 +217,15 @@ def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
 
     threading.Thread(target=progress, daemon=True).start()
     try:
-        spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl_set, vdd, held, ref_delay, t_align - 5e-9, stop,
+        spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay, t_align - 5e-9, stop,
                                             "loop_main.txt"), timeout=3 * 3600)
     finally:
         done.set()
     wall = time.time() - started
-    result = analyse(folder / "loop_main.txt", vdd, t_align, wall, stop, g, n_int, frac)
-    result["vctrl_set"] = vctrl_set
-    return result
+    return analyse(folder / "loop_main.txt", vdd, t_align, wall, stop)
 
 
-def analyse(path, vdd, t_align, wall, stop, g, n_int, frac):
+def analyse(path, vdd, t_align, wall, stop):
     data = np.loadtxt(path)
     t, ref, fb, divout, code, vctrl, isup = (data[:, i] for i in (0, 1, 2, 3, 4, 5, 6))
     ref_r = crossings(t, ref, vdd / 2)
@@ -296,14 +292,13 @@ def main():
         spicerun.say(f"loop: band {band} ({seen[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
                      f"Kvco {kvco / 1e6:.1f} MHz/V")
         spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
-        result = run_loop(f_target, lsb, band, vctrl, kvco, vdd, held)
+        result = run_loop(f_target, lsb, band, vctrl, vdd, held)
     except spicerun.SpiceError as error:
         sys.exit(f"loop: {error}")
     errors = result["errors"]
     spicerun.figure("f_target_ghz", f_target / 1e9)
     spicerun.figure("band", band)
-    spicerun.figure("vctrl_ring_v", vctrl)
-    spicerun.figure("vctrl0_v", result["vctrl_set"])
+    spicerun.figure("vctrl0_v", vctrl)
     spicerun.figure("kvco_mhz_v", kvco / 1e6)
     spicerun.figure("dtc_lsb_ps", lsb * 1e12)
     spicerun.figure("g_code", cosim.gain(f_target, lsb))
