@@ -4,8 +4,7 @@
 #                             figures, and a lock-transient PNG in build/demo/
 #   make test                 the modulator's bench and co-simulation check, then `signoff run
 #                             signoff/kanto.toml` (every bench at every corner); fails on SIGNOFF FAIL
-#                             or ERROR; prints signoff/pending. Each bench runs one ngspice at a time
-#                             (KANTO_JOBS=1), since signoff already runs benches and corners side by side
+#                             or ERROR; prints signoff/pending
 #   make deps                 the pinned PyPI packages of requirements.txt, in build/venv
 #   make cosim                the modulator compiled for ngspice's d_cosim (tb/cosim.mk)
 #   make tables               the kit's gm/ID and delay tables in docs/tables/ (tools/tables.py)
@@ -36,7 +35,7 @@ demo: deps
 test: deps cosim dsm-test cosim-check
 	@mkdir -p build
 	@echo "test: signoff run signoff/kanto.toml (every bench at every corner; the whole-loop runs take the longest)"
-	@KANTO_JOBS=1 signoff run signoff/kanto.toml -v > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
+	@signoff run signoff/kanto.toml -v > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; \
 	  last=$$(tail -n 1 build/signoff.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] ;; *) echo "test: $$last" >&2; exit 1 ;; esac

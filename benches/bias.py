@@ -38,6 +38,7 @@ def deck(name, **subst):
 
 
 def main():
+    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
         spicerun.local_corner(corner, spicerun.ROOT / "build" / f"bias_{corner}")

@@ -45,6 +45,7 @@ def edges(t, v, lo, hi, rising):
 
 
 def main():
+    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         name = sys.argv[1] if len(sys.argv) > 1 else "tt"
         spicerun.local_corner(name, spicerun.ROOT / "build" / f"buf_{name}")

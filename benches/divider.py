@@ -158,6 +158,7 @@ def check(data, vdd):
 
 
 def main():
+    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         spicerun.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt")
     folder = spicerun.workdir()

@@ -8,7 +8,7 @@
 * (a frequency error of 0.02 %, which the closed loop removes). Device bypass was tried and refused:
 * it lost a divider edge.
 .options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5
-.param vdd=1.8
+* vdd comes from the corner's header ($SIGNOFF_HEADER): a .param vdd here would override it
 .include $ROOT/pll/kanto_pll.spice
 Vsup vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} @REFDELAY@ 50p 50p 9.95n 20n)
@@ -46,6 +46,10 @@ Bcode code 0 V={(v(d0)+2*v(d1)+4*v(d2)+8*v(d3)+16*v(d4)+32*v(d5)+64*v(d6)+128*v(
 * the ring starts from a kick on one stage node; the bias filters start at the operating point (their DC);
 * the monitor's held nodes start where the ring measurement (step 2) left them
 .ic v(vctrl)=@VCTRL@ v(xpll.xlf.nc1)=@VCTRL@ v(xpll.xring.n1)=0 @MONIC@
+* the operating point's start: an earlier run's operating point (.nodeset), where the bench has one.
+* The whole deck's operating point is fragile (its latches and dynamic nodes): Newton, gmin and source
+* stepping from ngspice's own start failed at ff_cold for one VCTRL and passed for another 21 mV away.
+@NODESET@
 .tran 20p @STOP@
 .control
 run

@@ -1,7 +1,7 @@
 * loop bench, step 1: the DTC's delay at nine codes, for the modulator's gain G (model/loop.py fills @...@)
 * IN is DIVOUT-like: a 50 MHz clock through an inverter pair; D steps to the next code at mid-low.
 .options method=trap
-.param vdd=1.8
+* vdd comes from the corner's header ($SIGNOFF_HEADER): a .param vdd here would override it
 Vdd vdd 0 {vdd}
 Vclk clk0 0 PULSE(0 {vdd} 5n 50p 50p 10n 20n)
 xi1 vdd 0 clk0 clkb loop_inv

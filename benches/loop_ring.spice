@@ -2,7 +2,7 @@
 * The ring, its monitor (BYP = 0, clocked by a 50 MHz REF) and the bias cell (EN = 1, FAST = 0),
 * VCTRL held by a source; the bias filters start at their DC level (the operating point).
 .options method=trap
-.param vdd=1.8
+* vdd comes from the corner's header ($SIGNOFF_HEADER): a .param vdd here would override it
 Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 1n 50p 50p 9.95n 20n)
 Ven en 0 {vdd}
@@ -34,6 +34,7 @@ Rlb5 b5 0 10k
 .tran @TMAX@ @STOP@
 .meas tran hold_end find v(xmon.hold) at=@TEND@
 .meas tran vrs_end find v(xmon.vrs) at=@TEND@
+.meas tran vr_end find v(xmon.vr) at=@TEND@
 .control
 run
 set wr_singlescale

@@ -183,6 +183,7 @@ def flip(xs, flags, name):
 
 # ---------------------------------------------------------------- main
 def main():
+    sr.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         sr.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt", sys.argv[2] if len(sys.argv) > 2 else None)
     folder = sr.workdir()

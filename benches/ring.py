@@ -150,6 +150,7 @@ def run_cases(vdd, cases):
 
 
 def main():
+    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         spicerun.local_corner(spicerun.corner())
     vdd = spicerun.vdd()

@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -40,6 +41,17 @@ VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)
 
 class SpiceError(RuntimeError):
     pass
+
+
+# signoff runs every bench at every corner side by side, more ngspice processes than cores. The
+# whole-loop runs are the longest chain, so the block benches run their ngspice at a lower priority
+# (nice 10) and leave the loop's runs their cores; they finish later, inside their own time-outs.
+NICE = 0
+
+
+def lower_priority():
+    global NICE
+    NICE = 10
 
 
 def workdir():
@@ -100,8 +112,38 @@ def deck_text(title, body, with_cells=True):
     return "\n".join(parts)
 
 
-def run(name, body, may_fail=(), timeout=3600, folder=None):
-    """Run one deck (body: netlist, analyses and .control) in the run folder. Returns {name: value}."""
+class NoOperatingPoint(SpiceError):
+    """ngspice's Newton, gmin and source stepping all failed and it fell back to its slow transient
+    operating point (see `run`'s `abandon_slow_op`)."""
+
+
+SLOW_OP = "Transient op started"
+
+
+def initial_solution(log_path):
+    """{node: volts} of a run's operating point, from the 'Initial Transient Solution' its log prints."""
+    nodes, inside = {}, False
+    for line in Path(log_path).read_text(errors="replace").split("\n"):
+        if line.startswith("Initial Transient Solution"):
+            inside = True
+            continue
+        if inside:
+            words = line.split()
+            if line.startswith("Source") or (words and words[0].endswith("#branch")):
+                break
+            if len(words) == 2 and words[0] not in ("Node", "----"):
+                try:
+                    nodes[words[0]] = float(words[1])
+                except ValueError:
+                    pass
+    return nodes
+
+
+def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=False):
+    """Run one deck (body: netlist, analyses and .control) in the run folder. Returns {name: value}.
+    abandon_slow_op: stop the run as soon as its log shows that ngspice fell back to its transient
+    operating point (which takes far longer than the run itself on a whole-loop deck) and raise
+    NoOperatingPoint, so that the caller can try the deck once more with a better start."""
     folder = Path(folder or workdir())
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -112,11 +154,24 @@ def run(name, body, may_fail=(), timeout=3600, folder=None):
                                            "set numdgt=10\nset ngbehavior=hsa\n")
         env["SPICE_USERINIT_DIR"] = str(folder)
     with open(log, "w") as out:
-        try:
-            done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
-                                  env=env, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SpiceError(f"{name}: ngspice ran past {timeout} s; see {log}") from None
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
+                                env=env, preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
+        started = time.time()
+        while True:
+            try:
+                proc.wait(timeout=5)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if time.time() - started > timeout:
+                proc.kill()
+                proc.wait()
+                raise SpiceError(f"{name}: ngspice ran past {timeout} s; see {log}")
+            if abandon_slow_op and SLOW_OP in log.read_text(errors="replace")[:200000]:
+                proc.kill()
+                proc.wait()
+                raise NoOperatingPoint(f"{name}: no operating point by Newton, gmin or source stepping; see {log}")
+        done = proc
     text = log.read_text(errors="replace")
     errors = [line for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line) and not BENIGN.search(line)]
     failed = [m[0] or m[1] for m in FAILED.findall(text)]

@@ -40,7 +40,8 @@
 *   VRS sample 3 + bypass switch + CVRS; VR divider 2 + 1 MIM; V-I 8. Total 125 devices (first cut 131),
 *   plus 42 wire-load capacitors.
 * Nodes a whole-loop deck should .ic (the operating point leaves INT, HOLD and VRS floating near 1.58 V):
-*   XMON.INT, XMON.HOLD and XMON.VRS at VR (tt 1.13 V, see the final report for the corners).
+*   XMON.INT, XMON.HOLD, XMON.VRS and XMON.VR, at their settled levels (model/loop.py settles them once a
+*   corner in a 1.2 us run of ring, monitor and bias and carries them from run to run).
 
 .subckt monitor VDD VSS REF IB BYP IREP ICOMP
 * ---- line bias: the ring's chain without the V-I, from IB only ----
@@ -140,10 +141,13 @@ XSRD   VRS  L8B  VRS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
 * high, and BYP gave ICOMP/IREP = -0.84)
 XBYS   HOLD BYPB VRS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
 XCVRS  VRS  VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-* ---- VR = 0.6 VDD: 80 k / 120 k xhigh-poly divider (9 uA), 2 pF MIM; the reset's charge lifts it about
-*      50 mV (tt), which no longer matters: only HOLD - VRS reaches the pair ----
-XRT    VDD  VR   VSS sky130_fd_pr__res_xhigh_po_0p35 l=14
-XRB    VR   VSS  VSS sky130_fd_pr__res_xhigh_po_0p35 l=21
+* ---- VR = 0.6 VDD: 77 k / 116 k high-poly divider (9.3 uA at tt), 2 pF MIM; the reset's charge pulls it
+*      55 mV below its DC level (tt: 1.025 V settled), which no longer matters: only HOLD - VRS reaches
+*      the pair; it settles over about a microsecond, so whole-loop decks start it settled (.ic).
+*      High poly, not xhigh: the xhigh model's voltage-dependent body gave an operating point with VR at
+*      -2.5e9 V at ss_hot that the transient kept (docs/failures.md), as it once did in the bias cell ----
+XRT    VDD  VR   VSS sky130_fd_pr__res_high_po_0p35 l=77
+XRB    VR   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=116
 XCVR   VR   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- V-I: NMOS pair, tail = IREP ----
 * IREP diode: low-Vt 10/0.5 as the ring's XMPD, so the ring's IREP copies see the Vds of their originals

@@ -4,15 +4,20 @@
 What it does, in order, at the corner that signoff (or --corner) gives:
   1. the DTC's gain: its delay at nine codes (benches/loop_dtc.spice), LSB by a least-squares line,
      and G = 8 / (f_out * LSB) for the modulator (three fraction bits);
-  2. the ring's preset band: the ring with its monitor (on, clocked by REF) and the bias cell, every
-     band at VCTRL = 0.9 V (benches/loop_ring.spice); the band nearest the target; then that band at
-     three control voltages, whose line gives the VCTRL of the target and the ring's Kvco;
+  2. the ring's preset band: the ring with its monitor (on, clocked by REF) and the bias cell
+     (benches/loop_ring.spice). A first run of MON_SETTLE at band 31 settles the monitor's slow nodes
+     from VR's DC level; every later run starts them where the run before left them (.ic) and
+     measures the last 50 ns of 200. A binary search of the band at VCTRL = 0.9 V, the band nearest the target, then that band at
+     0.7 and 1.1 V, whose line gives the VCTRL of the target and the ring's Kvco;
   3. the whole transistor deck (pll/kanto_pll.spice, every cell transistors, the modulator
      rtl/kanto_dsm.sv in Icarus through d_cosim), started settled: VCTRL and C1 at the measured
-     VCTRL, the bias filters at their DC level, the preset band and G. A first short run with the
-     pump off (PEN = 0) gives the feedback edges' phase; the second run starts REF on that phase,
-     releases PEN just before the first aligned edge, lets the loop run SETTLE cycles and measures
-     MEASURE = 64 cycles.
+     VCTRL, the monitor's slow nodes where step 2 left them, the bias filters at their DC level, the
+     preset band and G. Every run keeps the pump off (PEN = 0) for its first PRE = 160 ns, while the
+     monitor's sampled nodes settle. A probe run (PRE + 80 ns) reads the ring's frequency in the whole
+     deck and the feedback edges' phase; if the ring misses the target by more than PROBE_TOL, VCTRL
+     moves by Kvco and the probe runs again. The main run starts REF on the last probe's phase,
+     releases PEN just before the first aligned edge after PRE, lets the loop run SETTLE cycles and
+     measures MEASURE = 64 cycles.
 Figures (stdout): lock_error_ps, the peak |FB rise - REF rise| over the 64 measured cycles;
 power_mw, the mean supply power over them (output buffer and its 200 fF load included); and the
 deck's settings (f_target_ghz, band, vctrl0_v, kvco_mhz_v, dtc_lsb_ps, g_code). To stderr (the
@@ -44,9 +49,16 @@ T_REF = 1 / F_REF
 V_LO, V_HI, V_MID = 0.5, 1.3, 0.9       # the pump's linear range and the filter's preset (deck constants)
 F_MIN, F_MAX = 0.80e9, 1.00e9           # the specification's output range
 DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 % of the range
-SETTLE = 4                              # reference cycles after PEN before the measured window
+SETTLE = 8                              # reference cycles after PEN before the measured window
 MEASURE = 64                            # reference cycles measured (specification: 64)
+PROBE_TOL = 2e-4                        # the whole-deck probe's frequency error that moves VCTRL
+MON_SETTLE = 1.2e-6                     # from its DC level the monitor's VR settles within about 1 us
+                                        # (tt: the ring moved -0.9 % in 200 ns, +0.02 % from 0.6 to 1.2 us)
+PRE = 160e-9                            # pump off (PEN = 0) this long at the start of every whole-loop run:
+                                        # even from .ic the monitor's sampled nodes take about 100 ns, and
+                                        # the ring 0.8 %, to settle (tt, ring deck)
 LOAD_F = 200e-15                        # the converter's clock input and its wire
+REF_EDGE = 50e-12                       # REF's rise and fall in the whole deck (benches/loop.spice)
 DTC_CODES = list(range(0, 512, 32)) + [511]
 
 
@@ -101,16 +113,21 @@ def measure_dtc(vdd, f_target):
 # ---- 2. the ring's preset band and VCTRL ----
 
 def monitor_ic(held, prefix):
-    """.ic cards for the monitor's held nodes (INT reset to VRS's level, HOLD, VRS)."""
+    """.ic cards for the monitor's slow nodes: HOLD, VRS, INT (reset to VRS's level) and the reset
+    level VR, whose divider and 2 pF settle over about a microsecond below their DC level."""
     if not held:
         return ""
     return (f"v({prefix}xmon.hold)={held['hold']:.5f} v({prefix}xmon.vrs)={held['vrs']:.5f} "
-            f"v({prefix}xmon.int)={held['vrs']:.5f}")
+            f"v({prefix}xmon.int)={held['vrs']:.5f} v({prefix}xmon.vr)={held['vr']:.5f}")
 
 
-def ring_frequency(name, band, vctrl, vdd, held=None, stop=80e-9, skip=40e-9):
-    """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 40 ns of 80; and the
-    monitor's held levels at the end (for the next run's .ic)."""
+RING_RUNS = []      # the ring deck's runs, in order (the last one's operating point starts the whole deck's)
+
+
+def ring_frequency(name, band, vctrl, vdd, held=None, stop=200e-9, skip=150e-9):
+    """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 50 ns of 200 (the monitor's
+    sampled nodes take about 100 ns, five REF cycles, to settle after the start, even from .ic); and
+    the monitor's slow levels at the end (for the next run's .ic)."""
     def body(tmax):
         return template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
                         VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", MONIC=monitor_ic(held, ""),
@@ -127,7 +144,11 @@ def ring_frequency(name, band, vctrl, vdd, held=None, stop=80e-9, skip=40e-9):
     rises = rises[rises > skip]
     if len(rises) < 4:
         raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {band}")
-    return (len(rises) - 1) / (rises[-1] - rises[0]), {"hold": values["hold_end"], "vrs": values["vrs_end"]}
+    RING_RUNS.append(name)
+    held = {"hold": values["hold_end"], "vrs": values["vrs_end"], "vr": values["vr_end"]}
+    if not all(0 < level < vdd for level in held.values()):
+        raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held}): not a physical state")
+    return (len(rises) - 1) / (rises[-1] - rises[0]), held
 
 
 def measure_ring(f_target, vdd):
@@ -138,7 +159,14 @@ def measure_ring(f_target, vdd):
     low, high, seen, held = 0, 63, {}, None
     while high - low > 1:
         mid = (low + high) // 2
-        seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, held)
+        if held is None:      # the first run settles the monitor's slow nodes, from VR's DC level (0.6 VDD)
+            start = {"hold": 0.6 * vdd, "vrs": 0.6 * vdd, "vr": 0.6 * vdd}
+            seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, start, stop=MON_SETTLE,
+                                             skip=MON_SETTLE - 50e-9)
+            spicerun.say(f"loop: monitor settled over {MON_SETTLE * 1e6:.1f} us: VR {held['vr']:.4f} V, "
+                         f"HOLD - VRS {(held['hold'] - held['vrs']) * 1e3:.1f} mV")
+        else:
+            seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, held)
         low, high = (mid, high) if seen[mid] > f_target else (low, mid)
     for code in (low, high):
         if code not in seen:
@@ -168,14 +196,80 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, pen_at, stop, data):
+def loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, pen_at, stop, data, nodeset=None):
     return template(
         "loop.spice", COSIM=cosim.lines(vvp.name), **{f"B{i}": f"{b * vdd:g}" for i, b in enumerate(bits(band, 6))},
         VCTRL=f"{vctrl:.5f}", REFDELAY=f"{ref_delay:.6g}", PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}",
-        DATA=data, LOAD=f"{LOAD_F:.4g}", MONIC=monitor_ic(held, "xpll."))
+        DATA=data, LOAD=f"{LOAD_F:.4g}", MONIC=monitor_ic(held, "xpll."), NODESET=nodeset_lines(nodeset))
 
 
-def run_loop(f_target, lsb, band, vctrl, vdd, held):
+# nodes that the decks start by .ic: never given a .nodeset as well
+IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1", "xpll.xmon.hold", "xpll.xmon.vrs", "xpll.xmon.int", "xpll.xmon.vr"}
+# the ring deck's nets that are internal nets of the whole deck (kanto_pll.spice)
+RING_DECK_NETS = {"ib_cp", "ib_ring", "ib_mon", "vref", "icomp", "irep", "ck", "fbck"}
+
+
+def nodeset_lines(nodes):
+    if not nodes:
+        return "* (none: ngspice's own start)"
+    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodes.items()) if node not in IC_NODES)
+
+
+def ring_deck_nodeset(log):
+    """The ring deck's operating point, renamed into the whole deck (bias, ring and monitor only)."""
+    nodes = {}
+    for node, volts in spicerun.initial_solution(log).items():
+        if node.startswith("x"):
+            nodes[f"xpll.{node}"] = volts
+        elif node in RING_DECK_NETS:
+            nodes[f"xpll.{node}"] = volts
+    return nodes
+
+
+def whole_deck(name, body_for, starts, timeout):
+    """Run a whole-loop deck, trying its operating point's starts in turn (a count, not a time): each
+    start is a .nodeset (None: ngspice's own). Returns the converged run's operating point."""
+    for k, nodes in enumerate(starts):
+        try:
+            spicerun.run(name, body_for(nodes), timeout=timeout, abandon_slow_op=True)
+            return spicerun.initial_solution(spicerun.workdir() / f"{name}.log")
+        except spicerun.NoOperatingPoint as error:
+            spicerun.say(f"loop: {error} (start {k + 1} of {len(starts)})")
+    raise spicerun.SpiceError(f"{name}: no operating point from any of {len(starts)} starts")
+
+
+def probe(vvp, band, vctrl, vdd, held, f_target, name, ref_delay, starts):
+    """The whole deck with the pump off: the ring's frequency over PRE to PRE + 80 ns and the first
+    feedback edge after PRE + 10 ns; and the run's operating point."""
+    stop = PRE + 80e-9
+    folder = spicerun.workdir()
+    started = time.time()
+    op = whole_deck(name, lambda nodes: loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, 1.0, stop,
+                                                   f"{name}.txt", nodes), starts, 3600)
+    wall = time.time() - started
+    data = np.loadtxt(folder / f"{name}.txt")
+    ring = crossings(data[:, 0], data[:, 7], vdd / 2)
+    ring = ring[ring > PRE]
+    if len(ring) < 10:
+        raise spicerun.SpiceError(f"{name}: the ring does not run in the whole deck")
+    f_ring = (len(ring) - 1) / (ring[-1] - ring[0])
+    spicerun.say(f"loop: {name} at VCTRL {vctrl:.4f} V: ring {f_ring / 1e9:.5f} GHz over {PRE * 1e9:.0f}-{stop * 1e9:.0f} ns "
+                 f"(target {f_target / 1e9:.5f}, {(f_ring / f_target - 1) * 100:+.3f} %), {wall:.0f} s")
+    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
+    fb = fb[fb > PRE + 10e-9]
+    if len(fb) < 1:
+        raise spicerun.SpiceError(f"{name}: no feedback edge: the divider or the ring does not run")
+    return f_ring, fb[0], wall, op
+
+
+def ref_phase(t_align):
+    """REF's PULSE delay that puts its mid-swing crossing on t_align: the delay starts the 50 ps rise,
+    which crosses VDD/2 25 ps later (a delay of t_align itself put every run 25 ps off at the start)."""
+    t = t_align - REF_EDGE / 2
+    return t - T_REF * math.floor(t / T_REF)
+
+
+def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
     folder = spicerun.workdir()
     n_int, frac = cosim.word(f_target)
     g = cosim.gain(f_target, lsb)
@@ -183,31 +277,31 @@ def run_loop(f_target, lsb, band, vctrl, vdd, held):
         raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
     vvp = cosim.build(folder, "loop_dsm", n_int, frac, g)
 
-    # pass 1: pump off (PEN = 0), REF on an arbitrary phase: where do the feedback edges fall?
-    # (A second probe that corrected VCTRL from the ring's frequency in this deck was tried and taken
-    # out: see docs/failures.md, "The lock row missed at tt".)
-    probe_stop = 85e-9
-    started = time.time()
-    spicerun.run("loop_probe", loop_body("loop_probe", vvp, band, vctrl, vdd, held, 10e-9, 1.0, probe_stop,
-                                         "loop_probe.txt"), timeout=3600)
-    probe_wall = time.time() - started
-    data = np.loadtxt(folder / "loop_probe.txt")
-    ring = crossings(data[:, 0], data[:, 7], vdd / 2)
-    ring = ring[ring > 30e-9]
-    if len(ring) >= 10:
-        spicerun.say(f"loop: probe at VCTRL {vctrl:.4f} V: ring {(len(ring) - 1) / (ring[-1] - ring[0]) / 1e9:.5f} GHz "
-                     f"over 30-85 ns (target {f_target / 1e9:.5f})")
-    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
-    fb = fb[fb > 60e-9]
-    if len(fb) < 1:
-        raise spicerun.SpiceError("no feedback edge in the probe run: the divider or the ring does not run")
-    t_align = fb[0]
-    ref_delay = t_align - T_REF * math.floor(t_align / T_REF)     # REF's phase that puts a rise on t_align
+    # Probes: the whole deck with the pump off. The ring deck of step 2 carries lighter loads than
+    # the whole deck (at tt its VCTRL put the ring 0.47 % fast here), so VCTRL moves by Kvco from the
+    # first probe's frequency. REF clocks the monitor, whose settling in the first 100 ns moves the
+    # ring's phase with REF's, so the second probe runs on the phase that the first one asks for, and
+    # the main run on the second's (a shift of well under a nanosecond).
+    # The first probe starts its operating point from ngspice's own guess, then from the ring deck's
+    # operating point; every later run from the run before (the same circuit, VCTRL a few mV apart).
+    ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
+    f_ring, t_align, probe_wall, op = probe(vvp, band, vctrl, vdd, held, f_target, "loop_probe", 10e-9,
+                                            [None, ring_op])
+    ref_delay = ref_phase(t_align)
+    if abs(f_ring / f_target - 1) > PROBE_TOL:
+        moved = vctrl + (f_target - f_ring) / kvco
+        if not V_LO <= moved <= V_HI:
+            raise spicerun.SpiceError(f"the probe asks VCTRL = {moved:.4f} V, outside V_LO-V_HI")
+        spicerun.say(f"loop: VCTRL {vctrl:.4f} -> {moved:.4f} V from the probe")
+        vctrl = moved
+    f_ring, t_align, probe_wall, op = probe(vvp, band, vctrl, vdd, held, f_target, "loop_probe2", ref_delay,
+                                            [op, ring_op, None])
+    ref_delay = ref_phase(t_align)
     spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (probe run {probe_wall:.0f} s); REF delay "
                  f"{ref_delay * 1e9:.3f} ns")
     stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
     started = time.time()
-    pace = probe_wall / probe_stop                        # seconds of wall time per simulated second
+    pace = probe_wall / (PRE + 80e-9)                     # seconds of wall time per simulated second
     done = threading.Event()
 
     def progress():                                       # the main run prints nothing until it ends
@@ -217,12 +311,15 @@ def run_loop(f_target, lsb, band, vctrl, vdd, held):
 
     threading.Thread(target=progress, daemon=True).start()
     try:
-        spicerun.run("loop_main", loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay, t_align - 5e-9, stop,
-                                            "loop_main.txt"), timeout=3 * 3600)
+        whole_deck("loop_main", lambda nodes: loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay,
+                                                        t_align - 5e-9, stop, "loop_main.txt", nodes),
+                   [op, ring_op, None], 3 * 3600)
     finally:
         done.set()
     wall = time.time() - started
-    return analyse(folder / "loop_main.txt", vdd, t_align, wall, stop)
+    result = analyse(folder / "loop_main.txt", vdd, t_align, wall, stop)
+    result["vctrl"] = vctrl
+    return result
 
 
 def analyse(path, vdd, t_align, wall, stop):
@@ -292,13 +389,13 @@ def main():
         spicerun.say(f"loop: band {band} ({seen[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
                      f"Kvco {kvco / 1e6:.1f} MHz/V")
         spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
-        result = run_loop(f_target, lsb, band, vctrl, vdd, held)
+        result = run_loop(f_target, lsb, band, vctrl, kvco, vdd, held)
     except spicerun.SpiceError as error:
         sys.exit(f"loop: {error}")
     errors = result["errors"]
     spicerun.figure("f_target_ghz", f_target / 1e9)
     spicerun.figure("band", band)
-    spicerun.figure("vctrl0_v", vctrl)
+    spicerun.figure("vctrl0_v", result["vctrl"])
     spicerun.figure("kvco_mhz_v", kvco / 1e6)
     spicerun.figure("dtc_lsb_ps", lsb * 1e12)
     spicerun.figure("g_code", cosim.gain(f_target, lsb))

@@ -196,11 +196,44 @@ blocks last. Figures name the run or command that showed them.
   reset's charge each cycle; ff_cold's ring measurement, Kvco read as 468 MHz/V, points the same
   way). Next: settle ring, monitor and bias for a microsecond, and start VR, HOLD and VRS of every run
   from there.
+  Cause found (ring deck of the loop bench at tt, band 10, 2026-12-20, runs of 1.2 µs and 300 ns):
+  two slow starts, both of the monitor. (1) VR, started at its divider's DC level by the operating
+  point, settles about 73 mV lower over a microsecond, and the ring with it (−0.9 % in the first
+  200 ns, +0.02 % from 0.6 to 1.2 µs). (2) Even with VR, HOLD, VRS and INT started by .ic at their
+  settled levels, the sampled nodes take about five REF cycles to settle after any start (HOLD
+  jumps about 10 mV at the first sample), and the ring moves 0.8 % with them over the first 100 ns.
+  The probe's window (30–85 ns) and the ring measurement's (40–80 ns) both lay inside that start, so
+  the preset VCTRL was 55 mV low and the probe read the ring fast. Fix: the loop bench settles the
+  monitor once for 1.2 µs, runs each ring measurement 200 ns and measures its last 50 ns, keeps the
+  pump off for the first 160 ns of every whole-loop run, and reads the probe over 160–240 ns; the
+  whole deck's ring then read 0.055 % fast at the ring deck's VCTRL, and a second probe after a
+  5 mV correction −0.002 %. The whole-loop run at tt then held 47.0 ps peak, no slip (loop bench
+  through `signoff sim` at tt, before the monitor's VR divider became high poly).
 - **The loop bench's ring measurement stopped with "Timestep too small" at ss_hot** (on the band
   bit source B4, at the run's last point; CI run of 2026-12-20 on commit c14c586). Cause: as in the
   ring bench, sources that drive only gates. Fix: 10 kΩ loads on those sources in both loop decks,
   and one retry with a 17 ps step ceiling for the ring measurement (the retry was needed at ss_hot,
   band 31, and passed).
+- **The CI run of commit 419f46d failed** (exit 2 after 3,534 s, SIGNOFF FAIL in the spec group).
+  Cause, inferred from run times because the run's spec section was not kept: that commit made
+  every bench run its decks one at a time (KANTO_JOBS=1), so that the three whole-loop runs would
+  keep a core each; the ring and divider benches, whose decks had taken 5,976 s and 4,965 s of
+  summed run time at tt in the sign-off run of c14c586, then pass their 40- and 30-minute
+  time-outs. Fix: the benches run their decks side by side again; the block benches run ngspice at
+  nice 10 (benches/spicerun.py), so the whole-loop runs keep their cores, and their time-outs allow
+  for the lower priority (ring and divider 90 min, DTC 60 min).
+- **The loop decks ran every corner at 1.8 V.** Each loop deck (benches/loop.spice, loop_ring.spice,
+  loop_dtc.spice) set `.param vdd=1.8` after the corner's header, and ngspice takes the later
+  definition: the whole-loop runs at ss_hot and ff_cold of every earlier sign-off run were at 1.8 V,
+  with the band bits at the corner's 1.71 or 1.89 V. Seen in the operating point of a ss_hot ring
+  measurement (vdd 1.8, b0 1.71). Fix: the decks take vdd from the header only.
+- **At ss_hot the monitor's VR sat at −2.5·10⁹ V for the whole run** (the loop bench's ring
+  measurement, band 31, 1.2 µs; VR's operating point was that, and the transient kept it; the
+  reset node RS at −6.9 kV). Cause: the kit's xhigh-poly model has a voltage-dependent body, and the
+  VR divider was xhigh poly although it carries DC: the bias cell's rule (resistors that carry DC
+  are high poly) was not applied to the monitor. The ring and divider benches' decks, which start
+  INT, HOLD and VRS by .ic, had found the physical point (VR 1.027 V at ss_hot). Fix: the divider is
+  high poly (77 k / 116 k), and the loop bench starts the monitor's slow nodes at VR's DC level.
 - **d_cosim's Icarus shim prints "Error: time reversal ... in Icarus Shim VPI!"** whenever ngspice
   rejects a time step after Icarus took an input event. Checked on a run with transistor PFD, pump,
   filter, divider and DTC around an ideal oscillator: the feedback period stayed within 2.5 ps of

@@ -25,8 +25,15 @@ Runs of the sign-off run by `.ci/run` on a clean clone of commit c14c586, 2026-1
 The tt bench took 69 minutes from start to figures, the transient alone 43 minutes: over the 45
 minutes a run that DR11 budgets (pending, `dr11_run_time`). At full speed (no other load) the same deck
 ran at about 1,500–1,900 s per simulated µs in earlier runs of the session (a 100 ns probe in 192 s at
-load 5). `make test` now runs each bench with one ngspice at a time (KANTO_JOBS=1), so that the three
-whole-loop runs keep a core each.
+load 5).
+
+The CI run of commit 419f46d failed (exit 2 after 3,534 s, SIGNOFF FAIL in the spec group). Its
+log's spec section was not kept, so the item is inferred, not read: that commit ran every bench with
+one ngspice at a time (KANTO_JOBS=1), and the ring and divider benches, whose decks took 5,976 s and
+4,965 s side by side at tt in the run of c14c586, then pass their 40- and 30-minute time-outs. Since
+then the benches run their decks side by side again, the block benches at nice 10 so that the
+whole-loop runs keep their cores (benches/spicerun.py), and their time-outs allow for the lower
+priority (signoff/kanto.toml).
 
 ## The development runs that closed the loop
 
