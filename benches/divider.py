@@ -39,12 +39,17 @@ SETTINGS = {  # name: (band code, VCTRL, hold of one P value in s, largest time 
 HALVES = {"a": [5, 0, 1, 2], "b": [2, 3, 4, 5]}
 T0 = 20e-9          # first change of the P staircase
 TSKIP = 30e-9       # cycles that start before this are start-up (ring start, divider's first state)
-RING_IC = "v(xring.n1)={ic}"  # one stage node of the ring held off its mid-point in the operating point: starts it
+# One stage node of the ring held off its mid-point in the operating point starts it. The monitor's
+# integrator and sampled nodes float in the operating point (about 1.58 V), and its VR settles over
+# a microsecond: all four start at 0.6 VDD (VR's DC level), as in the ring and loop benches. Left
+# floating, the operating point's state at ff_cold once put the fast ring at 0.90 GHz in place of
+# 1.33 GHz, where the divider miscounted (docs/failures.md).
+RING_IC = "v(xring.n1)={ic} v(xmon.int)={mon} v(xmon.hold)={mon} v(xmon.vrs)={mon} v(xmon.vr)={mon}"
 # The operating point of bias + monitor + ring + divider converges or not depending on where the ring
 # node is held (ngspice then falls back to a slow transient operating point): each setting first
-# tries these holds (fractions of VDD) in a 0.3 ns deck and keeps the first that converges in time.
+# tries these holds (fractions of VDD) in a 0.3 ns deck and keeps the first whose operating point
+# converges without that fall-back (a count of holds, not a time).
 IC_FRACTIONS = (0.0, 0.33, 0.25, 0.45, 0.6)
-IC_TIMEOUT = 100    # s for one trial operating point
 
 
 def crossings(t, v, level, rising=True):
@@ -77,9 +82,11 @@ def p_sources(values, hold, vdd):
 BENIGN = "out of range for ^"
 
 
-def run_deck(name, body, timeout=3600):
+def run_deck(name, body, timeout=3600, abandon_slow_op=False):
     try:
-        return spicerun.run(name, body, timeout=timeout)
+        return spicerun.run(name, body, timeout=timeout, abandon_slow_op=abandon_slow_op)
+    except spicerun.NoOperatingPoint:
+        raise
     except spicerun.SpiceError:
         log = (spicerun.workdir() / f"{name}.log").read_text(errors="replace")
         others = [line for line in log.split("\n") if spicerun.ERROR.search(line) and BENIGN not in line]
@@ -90,8 +97,7 @@ def run_deck(name, body, timeout=3600):
 
 
 def pick_ic(setting, vdd, folder):
-    """First ring hold (V) whose operating point converges within IC_TIMEOUT, tried in parallel."""
-    import concurrent.futures
+    """First ring hold (V) whose operating point converges without ngspice's slow fall-back, in order."""
     trials = []
     for frac in IC_FRACTIONS:
         body, _ = deck(f"divider_op_{setting}_{int(frac * 100)}", setting, [0], vdd, folder, frac * vdd)
@@ -100,7 +106,7 @@ def pick_ic(setting, vdd, folder):
 
     def attempt(trial):
         try:
-            run_deck(trial[1], trial[2], timeout=IC_TIMEOUT)
+            run_deck(trial[1], trial[2], abandon_slow_op=True)
             return True
         except spicerun.SpiceError:
             return False
@@ -117,7 +123,7 @@ def deck(name, setting, values, vdd, folder, ic=0.0):
     data = folder / f"{name}.txt"
     body = (Path(__file__).with_name("divider.spice").read_text()
             .replace("@VCTRL@", f"{vctrl}").replace("@BANDS@", bands)
-            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC.format(ic=f"{ic:.3f}"))
+            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC.format(ic=f"{ic:.3f}", mon=f"{0.6 * vdd:.4f}"))
             .replace("@TSTEP@", "10p").replace("@TSTOP@", f"{tstop:.6e}").replace("@TMAX@", tmax)
             .replace("@DATA@", str(data)))
     return body, data

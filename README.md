@@ -42,26 +42,29 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit c14c586 on
+From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit 8b682b8 on
 2026-12-20 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
-schematics with wire loads; 4,937 s on 8 cores). Verdict: **SIGNOFF OPEN** (not signed off): every
-unmet or unmeasured row is in `signoff/pending`. "Worst" is the worst corner's figure.
+schematics with wire loads; 5,032 s on 8 cores). Verdict of that run: **SIGNOFF FAIL**, for one
+item only: `divider_ratios` missed at ff_cold (4 miscounted cycles) and was not on the pending list.
+The divider deck was changed after the run and its row is now pending (ff_cold 2, tt and ss_hot 0,
+by `signoff sim` at each corner; see `signoff/pending`); every other unmet or unmeasured row was on
+the pending list. "Worst" is the worst corner's figure. Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.57266 | GHz | ff_cold | 0.33177 | 0.57266 | met on the schematic |
-| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.1487 | GHz | ss_hot | 1.1487 | 1.2266 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of their band step | at least 30 | -51.827 | % | ss_hot | -51.827 | 504.99 | missed on the schematic |
+| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.57324 | GHz | ff_cold | 0.33331 | 0.57324 | met on the schematic |
+| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.1497 | GHz | ss_hot | 1.1497 | 1.2215 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of their band step | at least 30 | -49.283 | % | ss_hot | -49.283 | 497.55 | missed on the schematic |
 | Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 |  | %/% |  |  |  | not measured |
 | The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit |  | %/% |  |  |  | not measured (stretch) |
-| Whole transistor loop, fractional output near 1 GHz: peak phase error over 64 reference cycles once locked | at most 50 |  | ps |  |  |  | not measured |
+| Whole transistor loop, fractional output near 1 GHz: peak phase error over 64 reference cycles once locked | at most 50 | 3912.6 | ps | ff_cold | 55.836 | 3912.6 | missed on the schematic |
 | Model against transistors on the phase-error response to a reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured |
-| Power of the locked transistor loop near 1 GHz, output buffer and its load included | at most 36 | 5.2471 | mW | tt | 5.2471 | 5.2471 | met on the schematic |
+| Power of the locked transistor loop near 1 GHz, output buffer and its load included | at most 36 | 5.2447 | mW | tt | 5.2447 | 5.2447 | met on the schematic |
 | Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured |
 | Peak phase error after the supply step, compensation on | no limit |  | ps |  |  |  | not measured (stretch) |
 | Peak phase error after the supply step, monitor bypassed | no limit |  | ps |  |  |  | not measured (stretch) |
 | Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.6025 | ns | ff_cold | 1.6025 | 1.9554 | met on the schematic |
-| Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 4 |  | ff_cold | 0 | 4 | missed on the schematic |
 | Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 |  | ps |  |  |  | not measured (stretch) |
 | Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured |
@@ -76,12 +79,22 @@ unmet or unmeasured row is in `signoff/pending`. "Worst" is the worst corner's f
 | Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured |
 | DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 4.5513 | ps | ss_hot | 4.1283 | 4.5513 | missed on the schematic |
+| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.4575 | GHz | tt | 0.33331 | 0.4575 | met on the schematic |
+| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.1497 | GHz | ss_hot | 1.1497 | 1.4973 | met on the schematic |
+| Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.58774 | GHz | ff_cold | 0.30387 | 0.58774 | met on the schematic |
+| Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.09 | GHz | ss_hot | 1.09 | 1.7197 | met on the schematic |
+| Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 1.6567 | % | ss_hot | 1.6567 | 416.65 | missed on the schematic |
 
-The whole-loop row `lock` has no figure in the table because one of its three runs (ss_hot) gave no
-value. Its runs: **tt 885 ps** (no slip; the deck did not start settled and the loop was still
-pulling in, see `docs/failures.md`; 118 ps by the 64th measured cycle), **ff_cold 21 slips**, ss_hot
-no value. So the loop is **not yet shown locked within 50 ps at any corner**. The lock transient at tt
-of that run is `docs/plots/lock_transient_tt.png`; the ring's tuning at tt `docs/plots/tuning_tt.png`.
+The whole-loop row `lock` is **not met**: in this run the tt loop held without a slip but peaked at
+**55.8 ps** (limit 50): the error starts at −15 ps after PEN, grows to −55 ps at about 1 µs and is
+back to −37 ps by the 64th measured cycle, while VCTRL falls 4.5 mV. The ring creeps about 0.044 %
+faster over the 1.5 µs after any start (a cause not yet found, see `docs/failures.md`), and the loop's
+filter must follow that ramp, which costs a steady DN phase of about 35 ps. ss_hot peaked at 98.7 ps
+(no slip; the ring's tuning there is only 26 MHz/V); ff_cold 3,913 ps without a counted slip: the
+probe's VCTRL correction overshot (21 mV moved the ring in the whole deck from −0.64 % to +0.95 %,
+750 MHz/V against the ring deck's 305 MHz/V), so the loop started 0.95 % fast. The lock transient at
+tt of this run is `docs/plots/lock_transient_tt.png`; the ring's tuning at tt (run of c14c586)
+`docs/plots/tuning_tt.png`.
 
 What is not met or not built yet is listed, with its reason, in [`signoff/pending`](signoff/pending);
 CI prints that list. The project's review table (findings DR1–DR12 of the design review and what
@@ -109,8 +122,9 @@ make test            # the modulator's bench, the co-simulation check, then sign
 `make demo` measures the DTC's gain and the ring's preset band at tt, then runs the whole transistor
 loop (the modulator in co-simulation) started settled, printing its progress and its figures
 (`lock_error_ps`, `power_mw`, ...) and writing the lock transient to `build/demo/lock_transient.png`.
-It takes about an hour on one core (the tt run of the sign-off above: 43 minutes for the
-whole-loop transient alone, about 1,800 s per simulated µs). `make test` is what CI runs (`.ci/run`); it fails on SIGNOFF FAIL or
+It takes about 75 minutes on one core (the tt run of the sign-off above: 31 minutes to settle the
+monitor, find the band and run two probes, then 45 minutes for the whole-loop transient, about
+1,640 s per simulated µs). `make test` is what CI runs (`.ci/run`); it fails on SIGNOFF FAIL or
 ERROR.
 
 ## Repository

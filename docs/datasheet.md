@@ -26,9 +26,11 @@ first cut is simulated from schematics with wire loads (nothing is drawn yet). W
 
 ## Blocks, as measured by their benches
 
-Figures from the block benches at tt / ss_hot / ff_cold. The ring, DTC and divider figures are from
-`signoff run signoff/kanto.toml` on a clean clone of commit c14c586 (2026-12-20, see
-`docs/verification.md`); the others from the commands named, run on 2026-12-20 on the same cells.
+Figures from the block benches at tt / ss_hot / ff_cold. The ring and DTC figures are from
+`signoff run signoff/kanto.toml` by `.ci/run` on a clean clone of commit 8b682b8 (2026-12-20, see
+`docs/verification.md`); the divider's from `signoff sim signoff/kanto.toml divider` at each corner
+after its deck started the monitor's slow nodes (2026-12-20); the others from the commands named,
+run on 2026-12-20 on the cells before the monitor's VR divider became high poly.
 
 | block | figure | tt | ss_hot | ff_cold | from |
 |---|---|---|---|---|---|
@@ -39,25 +41,26 @@ Figures from the block benches at tt / ss_hot / ff_cold. The ring, DTC and divid
 | pump | mismatch over 0.5–1.3 V (%) | 0.90 | 1.06 | 0.95 | same |
 | pump | static offset (ps), EARLY offset (ps) | −4.6, 4.6 | 5.0, −5.0 | −8.5, 8.5 | same |
 | window | VHI / VLO thresholds (V) | 1.246 / 0.552 | 1.187 / 0.528 | 1.304 / 0.577 | same |
-| ring | lowest / highest band reach, worst REF duty (GHz) | 0.457 / 1.227 | 0.332 / 1.149 | 0.573 / 1.202 | ring bench |
-| ring | least band overlap, monitor on / bypassed (%) | 102 / 174 | −52 / 1.5 | 505 / 407 | ring bench |
+| ring | lowest / highest band reach, worst REF duty (GHz) | 0.458 / 1.221 | 0.333 / 1.150 | 0.573 / 1.182 | ring bench |
+| ring | least band overlap, monitor on / bypassed (%) | 106 / 174 | −49 / 1.7 | 498 / 417 | ring bench |
 | ring, monitor, bias | supply power (mW) | 3.2 | — | — | ring bench log |
 | DTC | range (ns), LSB (ps) | 1.822, 3.57 | 1.955, 3.83 | 1.602, 3.14 | DTC bench |
 | DTC | INL (ps), limit 3 | 4.13 | 4.55 | 4.22 | DTC bench |
-| divider | miscounted cycles, ratios 16–21, fastest and slowest ring | 0 | 0 | 0 | divider bench |
+| divider | miscounted cycles, ratios 16–21, fastest and slowest ring | 0 | 0 | 2 (fast setting; limit 0) | divider bench |
 | buffer | 20–80 % rise / fall into 200 fF (ps) | 52 / 46 | 63 / 61 | 45 / 37 | `python3 benches/buf.py CORNER` |
 | buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | same |
 
 ## The whole loop
 
-The whole transistor loop at 0.9961 GHz (sign-off run of commit c14c586): power 5.25 mW at tt
-(limit 36, buffer and 200 fF included); lock not yet shown (885 ps at tt while still pulling in, see
-the README). D changes 10.5–11.5 ns after FB's rise in every cycle at tt (DR2: the edge has long left
-the DTC).
+The whole transistor loop at 0.9961 GHz (sign-off run by `.ci/run` of commit 8b682b8, 2026-12-20):
+power 5.24 mW at tt and 4.82 mW at ss_hot (limit 36, buffer and 200 fF included); no slip at tt or
+ss_hot, but the lock row is not met: peak phase error 55.8 ps at tt and 98.7 ps at ss_hot (limit
+50; see the README and `docs/failures.md`). D changes 10.5–11.5 ns after FB's rise in every cycle at
+tt (DR2: the edge has long left the DTC).
 
 ## Plots
 
 - `docs/plots/tuning_tt.png`: the 64 bands' tuning at tt, monitor on and bypassed (`tools/plot_tuning.py`
   on the ring bench's log of the run named above).
-- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the tt whole-loop run of the same
-  sign-off run (`model/loop.py`'s plot, drawn from that run's data).
+- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the tt whole-loop run of the
+  sign-off run of commit 8b682b8 (`model/loop.py`'s `analyse` and `plot`, drawn from that run's data).

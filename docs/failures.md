@@ -103,6 +103,18 @@ blocks last. Figures name the run or command that showed them.
   right at all three corners (`signoff run` on a clean clone of commit c14c586), so the earlier
   miscounts most likely came from the first monitor's kicks on the ring.
 
+- **The divider miscounted again at ff_cold after the monitor's VR divider became high poly**
+  (4 cycles in the fast setting; sign-off run by `.ci/run` on commit 8b682b8). The divider deck
+  holds one ring node in its operating point and leaves the monitor's INT, HOLD and VRS floating
+  there; with the new divider the operating point held at 0 V fell back to ngspice's transient one,
+  the bench took its next hold (0.6 VDD), and from that start the fast ring ran at 0.90 GHz instead
+  of 1.33 GHz. Fix: the divider deck starts the monitor's slow nodes at 0.6 VDD by .ic, as the ring
+  and loop benches do, and an operating-point trial is dropped when ngspice falls back to its
+  transient operating point (a count of holds, no longer a 100 s time-out). Then (divider bench
+  through `signoff sim` at each corner): tt 0, ss_hot 0, **ff_cold 2** miscounted cycles in the fast
+  setting (ring 1.058 GHz; DIVOUT's rise spreads 20–864 ps after the FBCK edge). Open (pending
+  `divider_ratios`): runt ring edges at ff_cold, as in the first cut, are the suspect.
+
 ## DTC and output buffer
 
 - **Base delay 1.2 ns at tt, longest 3.4 ns at ss_hot.** Cause: a 0.5/0.4 µm load unit's off-state
@@ -208,7 +220,34 @@ blocks last. Figures name the run or command that showed them.
   pump off for the first 160 ns of every whole-loop run, and reads the probe over 160–240 ns; the
   whole deck's ring then read 0.055 % fast at the ring deck's VCTRL, and a second probe after a
   5 mV correction −0.002 %. The whole-loop run at tt then held 47.0 ps peak, no slip (loop bench
-  through `signoff sim` at tt, before the monitor's VR divider became high poly).
+  through `signoff sim` at tt, before the monitor's VR divider became high poly; 52.8 ps after it).
+- **Every whole-loop run started 25 ps off.** The bench set REF's PULSE delay to the probe's feedback
+  edge, but the delay starts REF's 50 ps rise, which crosses VDD/2 25 ps later: the first comparison
+  after PEN saw FB 28 ps early (a shortened run at tt, 2026-12-20). Fix: REF's delay is the feedback
+  edge less half its rise (`ref_phase` in model/loop.py). Left after it (a shortened run at tt, 16
+  measured cycles): −15 ps at the first aligned edge, because REF's phase moves between the probe
+  and the main run and the monitor, clocked by REF, moves the ring's phase with it before PEN; and
+  the error still grows to −47 ps by the 24th cycle after PEN.
+- **Open: the ring creeps +0.044 % over the 1.5 µs after any start.** The ring deck started from the
+  monitor's settled levels at tt (band 10, VCTRL 0.9758 V) read 0.99593 GHz at 200–300 ns and
+  0.99637 GHz at 1.5 µs, while VR, HOLD − VRS, ICOMP, T, P, IB_RING, the filter node and the band
+  nodes' swing stayed constant to 0.1 mV or better (runs of 2026-12-20). In the closed loop this is
+  a frequency ramp that C1 must follow: VCTRL falls about 4.5 mV over the run, and the charge C1
+  needs is a DN phase of about −35 ps every cycle (47 pF × 3 mV/µs × 20 ns / 79 µA), so the peak
+  error of the tt run sits near the 50 ps limit. With the monitor bypassed the ring creeps +0.020 %
+  over the same time (1.01880 to 1.01900 GHz), so about half is the ring's own and half comes through
+  the monitor; with a 10 ps step ceiling in place of 20 ps the ring runs 0.08 % faster and creeps
+  +0.046 %, so the creep is not the time step's. The node that creeps is not found yet; next: the
+  kit's device-internal nodes (the MIM and low-Vt device models' subcircuits) and a longer settled
+  start for the ring.
+- **The whole deck's operating point failed at ff_cold for one VCTRL and passed 21 mV away**
+  (Newton, gmin and source stepping failed, "singular matrix" on the PFD's lock-window RC node and
+  then on the window comparator's ladder, both xhigh poly; ngspice then fell back to its transient
+  operating point, still unfinished after 30 minutes). High poly in those two cells did not cure it
+  on its own. Fix (bench): every whole-loop run starts its operating point from the run before
+  (.nodeset of the converged run's every node, which converged at once), the first probe from
+  ngspice's own start and then from the ring deck's operating point; a run whose log shows the
+  fall-back is stopped and tried from the next start (a count of starts, not a time).
 - **The loop bench's ring measurement stopped with "Timestep too small" at ss_hot** (on the band
   bit source B4, at the run's last point; CI run of 2026-12-20 on commit c14c586). Cause: as in the
   ring bench, sources that drive only gates. Fix: 10 kΩ loads on those sources in both loop decks,

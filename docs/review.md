@@ -17,6 +17,6 @@ for it yet unless one is named.
 | DR7 register words one at a time | shadow registers committed by GO; re-search rules; N_INT clamped | logic-bench cases | pending (`register_block`, `bench_logic`); N_INT is clamped in rtl/kanto_dsm.sv |
 | DR8 LMS could only start when calibrated | LMS from TRACK after 64 slip-free cycles; G reset rules; D clamped | logic bench, G ±50 % off | pending (`lms`, `bench_logic`); D is clamped to 511 in rtl/kanto_dsm.sv |
 | DR9 monitor noise broke jitter | compare in time, k = ½, quiet line, 6 ps and 6 mW | `.noise` and seeded transient of the monitor (σ_δ); model's monitor term | monitor built as the plan says (a 12-stage replica line, compared in time with REF's falling edge (k = ½), correlated double sampling, sampled once a cycle; g = 3.3 to cancel the ring's 0.3 current slope); σ_δ pending (`model`) |
-| DR10 chain could not steer the ring | replica line starved from IB only; 64 bands, steps ≤ 4 %, tuning ≥ 6 % | ring bench, monitor on and bypassed, every corner, ICOMP/IREP per band; ring_monitor bench; divider bench at the fastest setting | built: replica line starved from IB_MON only; 64 binary bands; the ring bench runs monitor on (REF at 45, 50, 55 %) and bypassed at every corner, printing f(V_LO), f(V_HI) and ICOMP/IREP per band. Band reach is met at every corner; overlap is met at tt and ff_cold and unmet at ss_hot (`band_overlap`, `band_overlap_bypassed` pending: the tuning there is 1.8–4.0 %). The ring_monitor bench is written, not yet run (`bench_ring_monitor`); the divider bench runs at the fastest and slowest settings and counts every cycle right at all three corners |
-| DR11 loop runs too long | decks start settled; ≤ 45 min a run; CI ≤ 100 min | docs/verification.md: wall time of each whole-loop run and of `.ci/run` | decks start settled (VCTRL and C1 by `.ic`, the bias filters at their DC operating point, the monitor's held nodes from the ring measurement); the measured times are in docs/verification.md: the tt run took 69 minutes (43 for its transient, 1,804 s per simulated µs) and `.ci/run` 82 minutes; a run is over the 45 minutes budgeted (`dr11_run_time`, pending) |
+| DR10 chain could not steer the ring | replica line starved from IB only; 64 bands, steps ≤ 4 %, tuning ≥ 6 % | ring bench, monitor on and bypassed, every corner, ICOMP/IREP per band; ring_monitor bench; divider bench at the fastest setting | built: replica line starved from IB_MON only; 64 binary bands; the ring bench runs monitor on (REF at 45, 50, 55 %) and bypassed at every corner, printing f(V_LO), f(V_HI) and ICOMP/IREP per band. Band reach is met at every corner; overlap is met at tt and ff_cold and unmet at ss_hot (`band_overlap`, `band_overlap_bypassed` pending: the tuning there is 1.8–4.0 %). The ring_monitor bench is written, not yet run (`bench_ring_monitor`); the divider bench runs at the fastest and slowest settings: every cycle right at tt and ss_hot, 2 miscounted at ff_cold in the fast setting (`divider_ratios`, pending; `signoff sim` at each corner after its deck started the monitor's slow nodes, 2026-12-20) |
+| DR11 loop runs too long | decks start settled; ≤ 45 min a run; CI ≤ 100 min | docs/verification.md: wall time of each whole-loop run and of `.ci/run` | decks start settled: VCTRL and C1 by `.ic`, the bias filters at their DC operating point, the monitor's slow nodes (VR, HOLD, VRS, INT) settled once a corner and carried by `.ic`, 160 ns with the pump off before PEN, VCTRL corrected from a whole-deck probe. Measured (sign-off run of commit 8b682b8): 76 minutes for the tt bench (45 for its transient, 1,641 s per simulated µs), 73 at ss_hot; `.ci/run` 84 minutes. A run is over the 45 minutes budgeted (`dr11_run_time`, pending) |
 | DR12 ring bias noise | IB_RING, IB_MON through gate RC filters (τ ≥ 40 µs), FAST shorts them | bias cell and its bench; `.noise` of the bias with the ring's mirror in the model | filters built (cells/bias.spice, one shared gate filter, τ 70–91 µs, corner 1.7–2.3 kHz by the bias bench); the noise term pending (`dr12_bias_noise`) |

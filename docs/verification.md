@@ -6,11 +6,27 @@ ngspice thread a run.
 
 ## Whole-loop runs (bench `loop`, `model/loop.py`)
 
-A whole-loop run is three steps at one corner: the DTC's gain (17 codes, one short transient), the
-ring's preset band (a binary search over the band code at VCTRL = 0.9 V, each a 60 ns transient of
-ring, monitor and bias, then two more control voltages), and the whole transistor deck in two passes:
-a probe of 100 ns with the pump off that finds the feedback edges' phase, then the measured run
-(PEN released just before the first aligned REF edge, 8 cycles to settle, 64 cycles measured).
+A whole-loop run is three steps at one corner: the DTC's gain (17 codes, one short transient); the
+ring's preset band (one 1.2 µs run of ring, monitor and bias that settles the monitor, then a binary
+search over the band code at VCTRL = 0.9 V and two more control voltages, each a 200 ns run measured
+over its last 50 ns); and the whole transistor deck: a probe of 240 ns with the pump off (the ring's
+frequency over 160–240 ns and the feedback edges' phase), a second probe after VCTRL's correction,
+then the measured run (pump off for 160 ns, PEN released just before the first aligned REF edge, 8
+cycles to settle, 64 measured; 1.61–1.63 µs).
+
+Development runs of this session (2026-12-20), each `signoff sim signoff/kanto.toml loop --corner C`
+on this machine with two to four other ngspice runs beside it:
+
+| run | corner | ring and probes | main run | s per simulated µs | result |
+|---|---|---|---|---|---|
+| monitor VR xhigh poly, REF 25 ps late | tt | 25 min | 2,434 s for 1.628 µs | 1,495 | lock_error 47.0 ps, no slip; power 5.24 mW |
+| VR high poly, REF 25 ps late | tt | 25 min | 2,615 s for 1.628 µs | 1,606 | lock_error 52.8 ps, no slip; power 5.24 mW |
+| VR high poly, REF 25 ps late | ss_hot | 30 min | 2,155 s for 1.612 µs | 1,337 | lock_error 97.0 ps, no slip; power 4.82 mW |
+| VR high poly | ff_cold | — | — | — | stopped: the second probe's operating point fell back to ngspice's transient operating point (see docs/failures.md) |
+| REF fixed, 16 measured cycles (a shortened check, not the bench) | tt | 14 min (no ring search) | 0.506 µs | — | −15 ps at the first aligned edge, −47 ps at the 16th measured cycle |
+
+The benches took 66, 69 and 66 minutes from start to figures (the "ring and probes" column includes
+the DTC's gain): over the 45 minutes a run that DR11 budgets (pending, `dr11_run_time`).
 
 Runs of the sign-off run by `.ci/run` on a clean clone of commit c14c586, 2026-12-20 (8 cores;
 `signoff run -j 8` with the ring and divider benches using up to 4 ngspice each, so the load was
@@ -49,6 +65,17 @@ priority (signoff/kanto.toml).
   slower (628 s for 90 ns against 509 s).
 
 ## `.ci/run`
+
+The whole `.ci/run` on a clean clone of commit 8b682b8 with an empty HOME (`env -i`, CI=true), on
+this 8-core machine with development runs beside it for its first 75 minutes (two to four ngspice
+runs at normal priority, and for 17 minutes the divider bench at three corners at nice 10): **5,032 s (84
+minutes)**, exit 2, verdict SIGNOFF FAIL (the spec group). Its bench times (start to figures): ring 31, 30, 33 minutes (tt,
+ss_hot, ff_cold, at nice 10), divider 27, 13, 16, DTC 12, 12, 16, loop 76 (tt), 73 (ss_hot) and
+83 (ff_cold). The spec item that failed without a pending row was `divider_ratios` (4 miscounted
+cycles at ff_cold); its deck was changed after the run (docs/failures.md) and its row added to
+`signoff/pending`; the divider bench was then run through `signoff sim` at each corner (0, 0, 2), and
+`.ci/run` was not run again on the result.
+
 
 The whole `.ci/run` on a clean clone of commit c14c586 with an empty HOME (`env -i`, CI=true):
 **4,937 s (82 minutes)** on this 8-core machine, exit 0, verdict SIGNOFF OPEN. Its last part, the
