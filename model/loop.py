@@ -7,8 +7,9 @@ What it does, in order, at the corner that signoff (or --corner) gives:
   2. the ring's preset band: the ring with its monitor (on, clocked by REF) and the bias cell
      (benches/loop_ring.spice). A first run of MON_SETTLE at band 31 settles the monitor's slow nodes
      from VR's DC level; every later run starts them where the run before left them (.ic) and
-     measures the last 50 ns of 200. A binary search of the band at VCTRL = 0.9 V, the band nearest the target, then that band at
-     0.7 and 1.1 V, whose line gives the VCTRL of the target and the ring's Kvco;
+     measures the last 50 ns of 200. A binary search of the band at VCTRL = 0.9 V, the band nearest
+     the target, then that band at 0.7 and 1.1 V, whose line gives the VCTRL of the target and the
+     ring's Kvco;
   3. the whole transistor deck (pll/kanto_pll.spice, every cell transistors, the modulator
      rtl/kanto_dsm.sv in Icarus through d_cosim), started settled: VCTRL and C1 at the measured
      VCTRL, the monitor's slow nodes where step 2 left them, the bias filters at their DC level, the
@@ -219,9 +220,7 @@ def ring_deck_nodeset(log):
     """The ring deck's operating point, renamed into the whole deck (bias, ring and monitor only)."""
     nodes = {}
     for node, volts in spicerun.initial_solution(log).items():
-        if node.startswith("x"):
-            nodes[f"xpll.{node}"] = volts
-        elif node in RING_DECK_NETS:
+        if node.startswith("x") or node in RING_DECK_NETS:
             nodes[f"xpll.{node}"] = volts
     return nodes
 
@@ -278,10 +277,11 @@ def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
     vvp = cosim.build(folder, "loop_dsm", n_int, frac, g)
 
     # Probes: the whole deck with the pump off. The ring deck of step 2 carries lighter loads than
-    # the whole deck (at tt its VCTRL put the ring 0.47 % fast here), so VCTRL moves by Kvco from the
-    # first probe's frequency. REF clocks the monitor, whose settling in the first 100 ns moves the
-    # ring's phase with REF's, so the second probe runs on the phase that the first one asks for, and
-    # the main run on the second's (a shift of well under a nanosecond).
+    # the whole deck (at tt its VCTRL put the ring 0.05 % fast here, at ff_cold 0.6 % slow), so VCTRL
+    # moves by Kvco from the first probe's frequency. REF clocks the monitor, whose settling in the
+    # first 100 ns moves the ring's phase with REF's, so the second probe runs on the phase that the
+    # first one asks for, and the main run on the second's (tt: a few ps apart; ff_cold, where the
+    # correction moved the ring 1.6 %, about 3 ns).
     # The first probe starts its operating point from ngspice's own guess, then from the ring deck's
     # operating point; every later run from the run before (the same circuit, VCTRL a few mV apart).
     ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
