@@ -237,8 +237,12 @@ blocks last. Figures name the run or command that showed them.
   error of the tt run sits near the 50 ps limit. With the monitor bypassed the ring creeps +0.020 %
   over the same time (1.01880 to 1.01900 GHz), so about half is the ring's own and half comes through
   the monitor; with a 10 ps step ceiling in place of 20 ps the ring runs 0.08 % faster and creeps
-  +0.046 %, so the creep is not the time step's. The node that creeps is not found yet; next: the
-  kit's device-internal nodes (the MIM and low-Vt device models' subcircuits) and a longer settled
+  +0.046 %, so the creep is not the time step's. With the bias cell replaced by ideal 50.2 µA
+  sources (monitor bypassed) it is +0.022 % at band 10 (1.01892 to 1.01914 GHz), so not the bias;
+  at band 0, where all six bank bits are off, +0.042 % (1.34358 to 1.34414 GHz). So it is in the
+  ring's core and grows with the number of off bits: the off bits' bottom plates (K nodes) float on
+  their switches' junctions, and their low level moved about 1 mV over the run. The node is not
+  proven yet; next: a defined DC for the off bits' bottom plates (a keeper), or a longer settled
   start for the ring.
 - **The whole deck's operating point failed at ff_cold for one VCTRL and passed 21 mV away**
   (Newton, gmin and source stepping failed, "singular matrix" on the PFD's lock-window RC node and
