@@ -241,9 +241,12 @@ blocks last. Figures name the run or command that showed them.
   sources (monitor bypassed) it is +0.022 % at band 10 (1.01892 to 1.01914 GHz), so not the bias;
   at band 0, where all six bank bits are off, +0.042 % (1.34358 to 1.34414 GHz). So it is in the
   ring's core and grows with the number of off bits: the off bits' bottom plates (K nodes) float on
-  their switches' junctions, and their low level moved about 1 mV over the run. The node is not
-  proven yet; next: a defined DC for the off bits' bottom plates (a keeper), or a longer settled
-  start for the ring.
+  their switches' junctions, and their low level moved about 1 mV over the run. A trial (not
+  adopted; a copy of the cells with a 10 MΩ resistor from each bank node to VSS, band 0, monitor
+  bypassed, ideal bias currents) settled in 0.7 µs and then held 1.33178–1.33180 GHz to 1.5 µs: the
+  floating bank nodes are the creep. The keepers also slowed band 0 by 0.9 % and their own settling
+  is 0.7 µs, so they are not a fix as they stand; next: a defined DC for the off bits' bottom plates
+  that settles fast (a switched keeper or a complementary switch), sized with the band table.
 - **The whole deck's operating point failed at ff_cold for one VCTRL and passed 21 mV away**
   (Newton, gmin and source stepping failed, "singular matrix" on the PFD's lock-window RC node and
   then on the window comparator's ladder, both xhigh poly; ngspice then fell back to its transient
