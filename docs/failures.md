@@ -239,11 +239,12 @@ blocks last. Figures name the run or command that showed them.
   the monitor; with a 10 ps step ceiling in place of 20 ps the ring runs 0.08 % faster and creeps
   +0.046 %, so the creep is not the time step's. With the bias cell replaced by ideal 50.2 µA
   sources (monitor bypassed) it is +0.022 % at band 10 (1.01892 to 1.01914 GHz), so not the bias;
-  at band 0, where all six bank bits are off, +0.042 % (1.34358 to 1.34414 GHz). So it is in the
+  at band 0, where all six bank bits are off (bias cell in, monitor bypassed), +0.042 % (1.34358 to
+  1.34414 GHz). So it is in the
   ring's core and grows with the number of off bits: the off bits' bottom plates (K nodes) float on
   their switches' junctions, and their low level moved about 1 mV over the run. A trial (not
   adopted; a copy of the cells with a 10 MΩ resistor from each bank node to VSS, band 0, monitor
-  bypassed, ideal bias currents) settled in 0.7 µs and then held 1.33178–1.33180 GHz to 1.5 µs: the
+  bypassed, bias cell in) settled in 0.7 µs and then held 1.33178–1.33180 GHz to 1.5 µs: the
   floating bank nodes are the creep. The keepers also slowed band 0 by 0.9 % and their own settling
   is 0.7 µs, so they are not a fix as they stand; next: a defined DC for the off bits' bottom plates
   that settles fast (a switched keeper or a complementary switch), sized with the band table.
