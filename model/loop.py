@@ -116,8 +116,6 @@ def measure_dtc(vdd, f_target):
 def monitor_ic(held, prefix):
     """.ic cards for the monitor's slow nodes: HOLD, VRS, INT (reset to VRS's level) and the reset
     level VR, whose divider and 2 pF settle over about a microsecond below their DC level."""
-    if not held:
-        return ""
     return (f"v({prefix}xmon.hold)={held['hold']:.5f} v({prefix}xmon.vrs)={held['vrs']:.5f} "
             f"v({prefix}xmon.int)={held['vrs']:.5f} v({prefix}xmon.vr)={held['vr']:.5f}")
 
@@ -125,7 +123,7 @@ def monitor_ic(held, prefix):
 RING_RUNS = []      # the ring deck's runs, in order (the last one's operating point starts the whole deck's)
 
 
-def ring_frequency(name, band, vctrl, vdd, held=None, stop=200e-9, skip=150e-9):
+def ring_frequency(name, band, vctrl, vdd, held, stop=200e-9, skip=150e-9):
     """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 50 ns of 200 (the monitor's
     sampled nodes take about 100 ns, five REF cycles, to settle after the start, even from .ic); and
     the monitor's slow levels at the end (for the next run's .ic)."""
