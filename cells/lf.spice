@@ -16,14 +16,14 @@ XR1  VCTRL nc1 VSS sky130_fd_pr__res_high_po_0p35 l=16      $ 17.0 kOhm: 325 Ohm
 XC1  nc1 VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=26      $ 26 x 1.81 pF = 47.1 pF (2 fF/um2, 30.15 um effective side)
 XC2  VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2     $ 2 x 1.81 pF = 3.6 pF
 * PRE inverter (gates of the transmission gates' PMOS)
-XMip PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ drives 4 um of TG gate; speed irrelevant (PRE is slow)
-XMin PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  $
+XMip PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ drives 4 um of TG gate; speed irrelevant (PRE is slow)
+XMin PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $
 * transmission gate VREF <-> VCTRL
-XMtn1 VCTRL PRE  VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 $ with Mtp1 ~1.3 kOhm at 0.9 V (ss_hot)
-XMtp1 VCTRL PREB VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 $ pfet is ~3x weaker per um: 2x W
+XMtn1 VCTRL PRE  VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with Mtp1 ~1.3 kOhm at 0.9 V (ss_hot)
+XMtp1 VCTRL PREB VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pfet is ~3x weaker per um: 2x W
 * transmission gate VREF <-> nc1 (C1 charged directly, not through R1)
-XMtn2 nc1 PRE  VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5   $ as Mtn1
-XMtp2 nc1 PREB VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5   $ as Mtp1
+XMtn2 nc1 PRE  VREF VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ as Mtn1
+XMtp2 nc1 PREB VREF VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ as Mtp1
 * --- wire load until drawn: 2 fF a net plus 1 fF a fan-out ---
 Cw1 PREB  VSS 4f   $ wire load until drawn
 Cw2 nc1   VSS 4f   $ wire load until drawn

@@ -46,17 +46,17 @@
 .subckt monitor VDD VSS REF IB BYP IREP ICOMP
 * ---- line bias: the ring's chain without the V-I, from IB only ----
 * IB input diode 8/1: as the ring's XMIB, 50 uA at Vgs 0.8 V
-XMB    IB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
+XMB    IB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * 1:1 copy into the PMOS diode (as the ring's XMIBC)
-XMBC   P    IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
+XMBC   P    IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS diode and copy as the ring's XMPD/XMPS (low-Vt 10/0.5)
-XMPD   P    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMPS   S    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
+XMPD   P    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPS   S    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * summing diode and T-branch as the ring's XMNS/XMNS2/XMPT: same densities, so each half-width stage
 * carries half the ring stage's current
-XMNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=0.7 l=0.3
-XMNS2  T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=0.7 l=0.3
-XMPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35
+XMNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMNS2  T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=0.7 l=0.3 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.1 l=0.35 ad=0.609 as=0.609 pd=4.78 ps=4.78
 * ---- the line: 12 replicas, launched by REF (even taps follow REF, odd taps are inverted) ----
 XL1  VDD VSS S T REF L1  monitor_stage
 XL2  VDD VSS S T L1  L2  monitor_stage
@@ -72,10 +72,10 @@ XL11 VDD VSS S T L10 L11 monitor_stage
 XL12 VDD VSS S T L11 L12 monitor_stage
 * ---- logic levels (minimum inverters and NAND, L = 0.15 um) ----
 * AMB = NAND(L6, BYPB), AM = not AMB: the window; BYP = 1 holds it shut (AM = 0)
-XNAP1 AMB  L6   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15
-XNAP2 AMB  BYPB VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15
-XNAN1 AMB  L6   NAX  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15
-XNAN2 NAX  BYPB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15
+XNAP1 AMB  L6   VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAP2 AMB  BYPB VDD  VDD sky130_fd_pr__pfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN1 AMB  L6   NAX  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNAN2 NAX  BYPB VSS  VSS sky130_fd_pr__nfet_01v8 w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIA2 VDD VSS AMB  AM   monitor_inv
 * A = L12 through two inverters; REFD = REF through two inverters, so both compared edges pass the same gates
 XIO1 VDD VSS L12  AOB  monitor_inv
@@ -100,46 +100,46 @@ XIB  VDD VSS BYP  BYPB monitor_inv
 * source sits below VDD when the path is on; XMPC copies it into the NMOS diode XMND, which sits likewise on
 * XMNBS (the discharge path's three 1/0.15 switches in one). Without these replicas the paths' switch drops
 * cut the charging current to about 30 uA and left the gain one-sided (charge 0.5x, discharge 0.8x).
-XMBP   PB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
-XMPB   PB   PB   PBS VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMPBS  PBS  VSS  VDD VDD sky130_fd_pr__pfet_01v8     w=1.33 l=0.15
-XMPC   NB   PB   PBS VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMND   NB   NB   NBS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
-XMNBS  NBS  VDD  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.19
+XMBP   PB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB   PB   PB   PBS VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMPBS  PBS  VSS  VDD VDD sky130_fd_pr__pfet_01v8     w=1.33 l=0.15 ad=0.3857 as=0.3857 pd=3.24 ps=3.24
+XMPC   NB   PB   PBS VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMND   NB   NB   NBS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNBS  NBS  VDD  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * charge while (AM and not REFD and not A): line slower than kT. Switches on the supply side, the current
 * source next to INT; switches 2/0.15 (PMOS) and 1/0.15 (NMOS): about 40 and 20 mV each at 50 uA
-XSP1   PI2  REFD VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15
-XSP2   PI3  A    PI2 VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15
-XSP3   PI   AMB  PI3 VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15
-XMPI   INT  PB   PI  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
+XSP1   PI2  REFD VDD VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP2   PI3  A    PI2 VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP3   PI   AMB  PI3 VDD sky130_fd_pr__pfet_01v8     w=2   l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPI   INT  PB   PI  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * discharge while (AM and REFD and A): line faster than kT
-XMNI   INT  NB   NI  VSS sky130_fd_pr__nfet_01v8     w=8   l=1
-XSN3   NI   AM   NI3 VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15
-XSN2   NI3  A    NI2 VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15
-XSN1   NI2  REFD VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15
+XMNI   INT  NB   NI  VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XSN3   NI   AM   NI3 VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN2   NI3  A    NI2 VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSN1   NI2  REFD VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CINT 0.45 pF (14.2 x 14.2 um): 50 uA x 10 ns / 0.45 pF = 1.1 V per unit of error, so g = 3.1/V x 1.1 V = 3.4
 * (measured 3.3); 10 % error is 110 mV, inside the pair's linear range
 XCINT  INT  VSS sky130_fd_pr__cap_mim_m3_1 w=14.2 l=14.2
 * reset INT to VR while REF high and AM low (0 to t_d/2): low-Vt PMOS 10/0.35 in series (an NMOS at
 * Vgs = VDD - VR = 0.7 V was off: first cut failure), gates REFB and AM: tau 0.4 ns on 0.45 pF
-XRS1   INT  REFB RS  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35
-XRS2   RS   AM   VR  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35
+XRS1   INT  REFB RS  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRS2   RS   AM   VR  VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * sample INT onto HOLD while REF low and AM low (t_d/2 after REF falls, to REF's rise): gates REFD and AM
-XSA1   INT  REFD SA  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35
-XSA2   SA   AM   HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
+XSA1   INT  REFD SA  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSA2   SA   AM   HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * half-size dummy on HOLD driven by AMB: cancels XSA2's gate kick at each AM edge (15 mV on HOLD without it)
-XSAD   HOLD AMB  HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XSAD   HOLD AMB  HOLD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * CHOLD 160 fF (8.5 x 8.5 um): CINT/CHOLD = 2.8, 74 % of a step a cycle
 XCHOLD HOLD VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * sample INT onto VRS while AM high and L8 not yet risen (t_d/2 to 2t_d/3): the reset level, after the
 * reset switches' and the window's turn-on kicks; the same switches, dummy and cap as the HOLD sample, so
 * their own kicks cancel in HOLD - VRS
-XSR1   INT  AMB  SR  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35
-XSR2   SR   L8D  VRS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
-XSRD   VRS  L8B  VRS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+XSR1   INT  AMB  SR  VDD sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR2   SR   L8D  VRS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XSRD   VRS  L8B  VRS VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * bypass: HOLD tied to VRS (low-Vt PMOS, Vsg 1.1-1.6 V: an NMOS here was off once the floating nodes sat
 * high, and BYP gave ICOMP/IREP = -0.84)
-XBYS   HOLD BYPB VRS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
+XBYS   HOLD BYPB VRS VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCVRS  VRS  VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * ---- VR = 0.6 VDD: 77 k / 116 k high-poly divider (9.3 uA at tt), 2 pF MIM; the reset's charge pulls it
 *      55 mV below its DC level (tt: 1.025 V settled), which no longer matters: only HOLD - VRS reaches
@@ -151,17 +151,17 @@ XRB    VR   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=116
 XCVR   VR   VSS  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * ---- V-I: NMOS pair, tail = IREP ----
 * IREP diode: low-Vt 10/0.5 as the ring's XMPD, so the ring's IREP copies see the Vds of their originals
-XMR    IREP IREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMRC   TD   IREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMTD   TD   TD   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
-XMT    TL   TD   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1
+XMR    IREP IREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRC   TD   IREP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTD   TD   TD   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT    TL   TD   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pair: low-Vt 1.5/0.5, 28 uA each = 19 uA/um, gm/ID 6 (Vgs 0.8 V; at 10/0.5 it sat at gm/ID 15 and
 * saturated at 30 mV): linear to about +-0.15 V; the tail near 0.35 V keeps XMT saturated
-XM1    D1   HOLD TL  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5
-XM2    ICOMP VRS TL  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5
+XM1    D1   HOLD TL  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XM2    ICOMP VRS TL  VSS sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * load: low-Vt PMOS diode on the HOLD side, copied into ICOMP: ICOMP = I(XM1) - I(XM2)
-XML    D1   D1   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
-XMLC   ICOMP D1  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5
+XML    D1   D1   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMLC   ICOMP D1  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
 CWS   S    VSS 19f
 CWT   T    VSS 19f
@@ -203,10 +203,10 @@ CWVR  VR   VSS 5f
 * loaded so that 12 of them make t_d = T_ref/2 at tt (9.87 ns measured).
 .subckt monitor_stage VDD VSS S T IN OUT
 * as ring_stage XPS/XP/XN/XNS at half width
-XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35
-XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35
-XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=2  l=0.3
-XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3
+XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=2  l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * load: 230 fF MIM (10.1 x 10.1 um): 12 stages of 0.82 ns; the first cut's 16 stages of 160 fF cost 20 devices
 * more for the same t_d (fewer, more heavily loaded replicas, as the architecture allows)
 XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=10.1 l=10.1
@@ -219,6 +219,6 @@ CWB  B   VSS 3f
 
 * Minimum inverter for the window logic.
 .subckt monitor_inv VDD VSS IN OUT
-XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15
+XP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN OUT IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends monitor_inv

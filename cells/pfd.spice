@@ -20,82 +20,82 @@
 * filtered out by the RC, which can only read as "short", as it should.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
 * ---------------- REF flip-flop ----------------
-XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
-XMu2 UX  RST ua1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMu3 UX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ reset pulls X low
-XMu4 UQB UX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $ X low -> QB high (static hold after reset)
-XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $ clock edge pulls QB low (stack of 2: 2x W)
-XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
-XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   $ Q1 for the reset NAND, mutex and UPB
-XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $
-XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
-XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $ switches cross low and make before they break (no spike on nup)
-XMu11 ut  VDD UQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG: one inverter's delay, so UP and UPB switch together
-XMu12 ut  VSS UQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
-XMu13 UP  ut  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
-XMu14 UP  ut  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
+XMu2 UX  RST ua1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMu3 UX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reset pulls X low
+XMu4 UQB UX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ X low -> QB high (static hold after reset)
+XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ clock edge pulls QB low (stack of 2: 2x W)
+XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
+XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Q1 for the reset NAND, mutex and UPB
+XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
+XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
+XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches cross low and make before they break (no spike on nup)
+XMu11 ut  VDD UQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on TG: one inverter's delay, so UP and UPB switch together
+XMu12 ut  VSS UQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMu13 UP  ut  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
+XMu14 UP  ut  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 * ---------------- FB flip-flop (mirror of the REF one) ----------------
-XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ as Mu1
-XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMd3 DX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
-XMd4 DQB DX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $
-XMd5 DQB FB  da2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
-XMd6 da2 DX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15   $
-XMd7 DQ1 DQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15   $
-XMd8 DQ1 DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 $
-XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
-XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $ two NMOS switches cross high and make before they break
-XMd11 dt  VDD DQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ always-on TG, as Mu11/Mu12
-XMd12 dt  VSS DQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
-XMd13 DN  dt  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
-XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 $ weak fall: the NMOS switch (threshold ~1.2 V) turns off as late as the PMOS one
+XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as Mu1
+XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMd3 DX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
+XMd4 DQB DX  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $
+XMd5 DQB FB  da2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
+XMd6 da2 DX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
+XMd7 DQ1 DQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
+XMd8 DQ1 DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
+XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
+XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two NMOS switches cross high and make before they break
+XMd11 dt  VDD DQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on TG, as Mu11/Mu12
+XMd12 dt  VSS DQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMd13 DN  dt  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
+XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak fall: the NMOS switch (threshold ~1.2 V) turns off as late as the PMOS one
 * ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
-XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ NAND(UQ1, DQ1): low = both flip-flops set
-XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMr3 nr1 UQ1 nr1s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15  $
-XMr4 nr1s DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15  $
-XMr5 RST nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $ RST = NAND(nr1, EN): drives 4 flip-flop gates and the LOCKWIN latch
-XMr6 RST EN  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15   $
-XMr7 RST nr1 r0s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
-XMr8 r0s EN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
-XMr9  r1b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 $ RSTB for the LOCKWIN latch's transmission gates only
-XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 $
+XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NAND(UQ1, DQ1): low = both flip-flops set
+XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMr3 nr1 UQ1 nr1s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
+XMr4 nr1s DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
+XMr5 RST nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ RST = NAND(nr1, EN): drives 4 flip-flop gates and the LOCKWIN latch
+XMr6 RST EN  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $
+XMr7 RST nr1 r0s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMr8 r0s EN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMr9  r1b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RSTB for the LOCKWIN latch's transmission gates only
+XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $
 * ---------------- EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch ----------------
-XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
-XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $
-XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
-XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
-XMe5 eb DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $ eb = NAND(DQ1, ea): falls if FB's flip-flop won
-XMe6 eb ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15    $
-XMe7 eb DQ1 ebs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
-XMe8 ebs ea VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15    $
-XMe9  EARLY ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $ EARLY = NAND(ea, eq): set by ea low
-XMe10 EARLY eq  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15  $
-XMe11 EARLY ea  ees VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
-XMe12 ees   eq  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
-XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ eq = NAND(eb, EARLY): reset by eb low
-XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15   $
-XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
+XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe5 eb DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ eb = NAND(DQ1, ea): falls if FB's flip-flop won
+XMe6 eb ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe7 eb DQ1 ebs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe8 ebs ea VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe9  EARLY ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ EARLY = NAND(ea, eq): set by ea low
+XMe10 EARLY eq  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMe11 EARLY ea  ees VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMe12 ees   eq  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ eq = NAND(eb, EARLY): reset by eb low
+XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 * ---------------- LOCKWIN: OR(UP,DN) delayed ~0.5 ns, sampled while RST is high ----------------
-XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ wor = NAND(UQB, DQB) = UP OR DN
-XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
-XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15  $
+XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wor = NAND(UQB, DQB) = UP OR DN
+XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 XRw  wor wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.2   $ lock-window delay: RC of ~14 kOhm poly and ~25 fF (MIM + wire + gate),
 XCw  wrc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3           $ ~0.35 ns to the inverter threshold; poly and MIM move far less over corners
-XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ than a long-channel inverter (which spread 300-700 ps); a shorter pulse is
-XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $ filtered out by the RC, which can only read as "short"
-XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $ normal inverter: W must drive the latch input firmly
-XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $
-XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15  $ latch input TG, on while RST = 1
-XMw10 lm  r1b W  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15   $
-XMw11 LOCKWIN lm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 $ LOCKWIN = NOT W (captured)
-XMw12 LOCKWIN lm VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 $
-XMw13 lf  LOCKWIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 $ weak feedback inverter: the input gate overrides it
-XMw14 lf  LOCKWIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 $
-XMw15 lm  r1b lf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15  $ feedback TG, on while RST = 0
-XMw16 lm  RST lf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15  $
+XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ than a long-channel inverter (which spread 300-700 ps); a shorter pulse is
+XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ filtered out by the RC, which can only read as "short"
+XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ normal inverter: W must drive the latch input firmly
+XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $
+XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ latch input TG, on while RST = 1
+XMw10 lm  r1b W  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMw11 LOCKWIN lm VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ LOCKWIN = NOT W (captured)
+XMw12 LOCKWIN lm VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $
+XMw13 lf  LOCKWIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak feedback inverter: the input gate overrides it
+XMw14 lf  LOCKWIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $
+XMw15 lm  r1b lf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback TG, on while RST = 0
+XMw16 lm  RST lf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $
 * ---------------- wire load until drawn: 2 fF a net plus 1 fF a fan-out ----------------
 Cw1  ua1 VSS 3f  $ wire load until drawn
 Cw2  UX  VSS 5f  $ wire load until drawn
