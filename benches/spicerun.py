@@ -1,13 +1,23 @@
 """Runs ngspice decks for the project's command benches.
 
 A command bench of signoff runs from the project's root with SIGNOFF_HEADER (the corner's models,
-temperature and vdd), SIGNOFF_NETLIST (the bench's cells) and SIGNOFF_DIR (its run folder) set.
-Outside signoff (make demo, a designer at the shell) `local_corner` writes the same two files for
-the typical corner from the kit and cells/.
+temperature, seed and vdd), SIGNOFF_NETLIST (the bench's cells) and SIGNOFF_DIR (its run folder)
+set. Outside signoff (make demo, a designer at the shell) `local_corner` writes the same two files
+from the kit and cells/; its header is line for line the one that `signoff sim` writes at each of
+the three corners.
 
-Every deck gets one thread, the trapezoidal rule and the corner's header; a deck whose log shows an
-ngspice error, a failed measure that is not allowed, or no analysis raises SpiceError, so a bench
-that calls `run` exits non-zero when a simulation fails.
+Every deck gets one thread, the trapezoidal rule and the corner's header. `check_log` judges a
+finished run: an ngspice error, a failed measure not listed in may_fail, a vector that ngspice
+reports missing, a log with no analysis, or a value printed under a name that is not a plain finite
+number raises SpiceError, so a bench that calls `run` exits non-zero when a simulation fails.
+
+Mismatch. For a row with `samples`, signoff writes `.param MC_MM_SWITCH=1` and `.option seed=N`
+(N the sample, also in SIGNOFF_SEED) into the header; the kit draws every device's mismatch when
+ngspice expands the netlist, in the order of the instance lines. So a deck draws the sample's
+mismatch only by including $SIGNOFF_HEADER first and setting no seed or MC_MM_SWITCH of its own,
+and two decks of one sample give a device the same draw only when every kit device before it comes
+in the same order: instance the cells first, in one order, and the bench's own kit devices after
+them. `local_corner(name, seed=N)` writes such a header outside signoff.
 """
 
 import concurrent.futures
@@ -37,10 +47,71 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timeste
 BENIGN = re.compile(r"^Error: time reversal \([-+.\de]+->[-+.\de]+\) in Icarus Shim VPI!$")
 FAILED = re.compile(r"^\s*(?:error: measure\s+(\S+)|\.?meas(?:ure)?\s+\w+\s+(\S+).*failed!)", re.I | re.M)
 VALUE = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:[ \t].*)?$", re.M)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+NAMED = re.compile(r"^[ \t]*([A-Za-z_]\w*)[ \t]*=[ \t]*(\S*)")
+MISSING = re.compile(r"^Warning from checkvalid: vector (\S+) is not available", re.M)
+ANALYSIS = "No. of Data Rows"          # ngspice prints it when any analysis (op, dc, ac, tran, noise) ends
 
 
 class SpiceError(RuntimeError):
     pass
+
+
+def check(ok, message):
+    """Raise SpiceError(message) unless ok: a bench's own "fails" is an error, never a note."""
+    if not ok:
+        raise SpiceError(message)
+
+
+def number(text):
+    """A plain finite number, or SpiceError: '1.5e-3' reads, '1.5.3', '1e', 'nan', '0,1' do not."""
+    if not isinstance(text, str) or not NUMBER.fullmatch(text.strip()):
+        raise SpiceError(f"not a number: {text!r}")
+    value = float(text)
+    if not math.isfinite(value):
+        raise SpiceError(f"not a finite number: {text!r}")
+    return value
+
+
+def parse_values(text, may_fail=()):
+    """{name: value} of every `name = number` line of a log, names lower case, the last one kept.
+    A line `name = ...` whose first word is not a plain finite number (garbled, nan, a complex pair,
+    nothing) raises SpiceError unless its name is in may_fail; words that start with a letter other
+    than nan and inf, or with a bracket, are text and are skipped."""
+    allowed = {m.lower() for m in may_fail}
+    values = {}
+    for line in text.split("\n"):
+        m = NAMED.match(line)
+        if not m:
+            continue
+        key, word = m[1].lower(), m[2]
+        if word and word[0] not in "+-.0123456789" and word.lower() not in ("nan", "inf", "infinity"):
+            continue
+        try:
+            values[key] = number(word)
+        except SpiceError as err:
+            if key not in allowed:
+                raise SpiceError(f"value {key}: {err}") from None
+    return values
+
+
+def check_log(text, name="deck", may_fail=(), returncode=0):
+    """Judge an ngspice log; returns its values (parse_values) or raises SpiceError."""
+    allowed = {m.lower() for m in may_fail}
+    errors = [line for line in text.split("\n")
+              if ERROR.search(line) and not FAILED.match(line) and not BENIGN.search(line)]
+    if returncode != 0 or errors:
+        raise SpiceError(f"{name}: ngspice failed ({(errors or ['exit %d' % returncode])[0].strip()})")
+    failed = [m[0] or m[1] for m in FAILED.findall(text)]
+    failed = [n for n in failed if n.lower() not in allowed]
+    if failed:
+        raise SpiceError(f"{name}: measure {failed[0]} failed")
+    missing = [n for n in MISSING.findall(text) if n.lower() not in allowed]
+    if missing:
+        raise SpiceError(f"{name}: vector {missing[0]} is missing")
+    if ANALYSIS not in text:
+        raise SpiceError(f"{name}: no analysis ran")
+    return parse_values(text, may_fail)
 
 
 # signoff runs every bench at every corner side by side, more ngspice processes than cores. The
@@ -68,8 +139,9 @@ def vdd():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
 
 
-def local_corner(name="tt", folder=None):
-    """Write header.spice and cells.spice for a corner, as signoff would, and point the environment at them."""
+def local_corner(name="tt", folder=None, seed=None):
+    """Write header.spice and cells.spice for a corner, as signoff would, and point the environment at them.
+    seed: a mismatch sample as signoff draws it for a row with samples (MC_MM_SWITCH=1, .option seed)."""
     process, volts, temp, passive = CORNERS[name]
     folder = Path(folder or ROOT / "build" / f"local_{name}")
     folder.mkdir(parents=True, exist_ok=True)
@@ -78,13 +150,16 @@ def local_corner(name="tt", folder=None):
     if passive != "nom":  # the kit pairs its passive corners with typical devices: signoff swaps them in
         text = text.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
         text = text.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+    if seed is not None:
+        text = re.sub(r"(?im)^\.param mc_mm_switch=0", ".param MC_MM_SWITCH=1", text)
     lines = [text]
-    lines += [".option seed=1", f".temp {temp}", f".param vdd={volts}"]
+    lines += [f".option seed={seed or 1}", f".temp {temp}", f".param vdd={volts}"]
     (folder / "header.spice").write_text("\n".join(lines) + "\n")
     (folder / "cells.spice").write_text("\n".join((ROOT / "cells" / f"{cell}.spice").read_text() for cell in CELLS))
     os.environ.update(SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(folder / "cells.spice"),
                       SIGNOFF_DIR=str(folder), SIGNOFF_CORNER=name, SIGNOFF_VDD=str(volts), SIGNOFF_TEMP=str(temp),
-                      SIGNOFF_PROCESS=process)
+                      SIGNOFF_PROCESS=process, SIGNOFF_SEED="" if seed is None else str(seed),
+                      SIGNOFF_RES={"nom": "typ"}.get(passive, passive), SIGNOFF_CAP={"nom": "typ"}.get(passive, passive))
     return folder
 
 
@@ -172,18 +247,10 @@ def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=Fals
                 proc.wait()
                 raise NoOperatingPoint(f"{name}: no operating point by Newton, gmin or source stepping; see {log}")
         done = proc
-    text = log.read_text(errors="replace")
-    errors = [line for line in text.split("\n") if ERROR.search(line) and not FAILED.match(line) and not BENIGN.search(line)]
-    failed = [m[0] or m[1] for m in FAILED.findall(text)]
-    failed = [n for n in failed if n.lower() not in {m.lower() for m in may_fail}]
-    if done.returncode != 0 or errors:
-        raise SpiceError(f"{name}: ngspice failed ({(errors or ['exit %d' % done.returncode])[0].strip()}); see {log}")
-    if failed:
-        raise SpiceError(f"{name}: measure {failed[0]} failed; see {log}")
-    values = {}
-    for key, number in VALUE.findall(text):
-        values[key.lower()] = float(number)
-    return values
+    try:
+        return check_log(log.read_text(errors="replace"), name, may_fail, done.returncode)
+    except SpiceError as err:
+        raise SpiceError(f"{err}; see {log}") from None
 
 
 def run_many(jobs, workers=None):
@@ -196,8 +263,12 @@ def run_many(jobs, workers=None):
 
 def figure(name, value, unit=""):
     """Print a figure as signoff reads it: 'name = number'."""
-    if value is None or (isinstance(value, float) and not math.isfinite(value)):
-        raise SpiceError(f"figure {name} has no value")
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise SpiceError(f"figure {name} has no value ({value!r})") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"figure {name} has no value ({value})")
     print(f"{name} = {value:.6g}")
     sys.stdout.flush()
 

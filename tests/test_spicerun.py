@@ -1,0 +1,172 @@
+import contextlib
+import io
+import os
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spicerun  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / f"spicerun_{name}.log").read_text()
+
+
+class Number(unittest.TestCase):
+    def test_plain(self):
+        self.assertEqual(spicerun.number("1.5e-3"), 1.5e-3)
+        self.assertEqual(spicerun.number("-2"), -2.0)
+        self.assertEqual(spicerun.number(".25"), 0.25)
+        self.assertEqual(spicerun.number("+3.0E+02"), 300.0)
+
+    def test_garbled(self):
+        for text in ["1.5.3", "1e", "1,5", "12abc", "nan", "-nan", "inf", "", "-", "0.0e+00,1.0e+00", None]:
+            with self.subTest(text=text), self.assertRaises(spicerun.SpiceError):
+                spicerun.number(text)
+
+
+class ParseValues(unittest.TestCase):
+    def test_clean_log(self):
+        values = spicerun.check_log(case("clean"), "clean")
+        self.assertAlmostEqual(values["tr"], 1.38508e-10, delta=1e-16)
+        self.assertAlmostEqual(values["tr_ps"], 138.508, places=6)
+        self.assertEqual(values["width"], 3.0)
+        self.assertNotIn("v", values)             # v(b) is not a figure name
+
+    def test_consecutive_lines_all_read(self):
+        values = spicerun.parse_values("a = 1\nb = 2\nc = 3e1 targ= 4\n")
+        self.assertEqual(values, {"a": 1.0, "b": 2.0, "c": 30.0})
+
+    def test_last_value_kept_and_lower_case(self):
+        self.assertEqual(spicerun.parse_values("PK = 1\npk = 2\n"), {"pk": 2.0})
+
+    def test_text_is_skipped(self):
+        text = "mode = fast\nDoing analysis at TEMP = 27.0 and TNOM = 27.0\nset = {vdd}\nx = 5\n"
+        self.assertEqual(spicerun.parse_values(text), {"x": 5.0})
+
+    def test_garbled_raises(self):
+        for line in ["x = 1.2.3", "x = nan", "x = -inf", "x = 4e", "x = 1,5", "x ="]:
+            with self.subTest(line=line), self.assertRaises(spicerun.SpiceError):
+                spicerun.parse_values(f"y = 1\n{line}\n")
+
+    def test_complex_print_raises(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "value x"):
+            spicerun.check_log(case("garbled"), "garbled")
+
+    def test_garbled_allowed_by_may_fail(self):
+        values = spicerun.check_log(case("garbled"), "garbled", may_fail=["X"])
+        self.assertEqual(values, {"y": 2.0})
+
+
+class CheckLog(unittest.TestCase):
+    def test_ngspice_error(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "unknown subckt"):
+            spicerun.check_log(case("error"), "error")
+
+    def test_exit_status(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "exit 1"):
+            spicerun.check_log(case("clean"), "clean", returncode=1)
+
+    def test_failed_measure(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "measure tr failed"):
+            spicerun.check_log(case("failed_measure"), "m")
+
+    def test_every_failed_measure_counts(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "measure tb failed"):
+            spicerun.check_log(case("failed_measure"), "m", may_fail=["tr"])
+
+    def test_failed_measures_allowed(self):
+        self.assertEqual(spicerun.check_log(case("failed_measure"), "m", may_fail=["tr", "tb"]), {})
+
+    def test_failed_measure_that_is_used(self):
+        # an allowed failure whose vector a later line uses still voids the run
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.check_log(case("missing_vector"), "m", may_fail=["tr"])
+
+    def test_missing_vector(self):
+        text = case("clean").replace("width = ", "Warning from checkvalid: vector w is not available "
+                                     "or has zero length.\nwidth = ")
+        with self.assertRaisesRegex(spicerun.SpiceError, "vector w is missing"):
+            spicerun.check_log(text, "m")
+        self.assertEqual(spicerun.check_log(text, "m", may_fail=["w"])["width"], 3.0)
+
+    def test_no_analysis(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "no analysis"):
+            spicerun.check_log(case("no_analysis"), "n")
+
+    def test_empty_log(self):
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.check_log("", "empty")
+
+    def test_benign_icarus_line_only(self):
+        self.assertEqual(spicerun.check_log(case("benign"), "b")["width"], 3.0)
+        other = case("benign").replace("time reversal", "time travel")
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.check_log(other, "b")
+
+    def test_cosim_input_mismatch(self):
+        text = case("clean") + "Warning: mismatched XSPICE/co-simulator input counts: 1/0\n"
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.check_log(text, "c")
+
+
+class Figures(unittest.TestCase):
+    def printed(self, *args):
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            spicerun.figure(*args)
+        return out.getvalue()
+
+    def test_format(self):
+        self.assertEqual(self.printed("rise_ps", 52.10742), "rise_ps = 52.1074\n")
+
+    def test_missing_raises(self):
+        for value in [None, float("nan"), float("inf"), "x"]:
+            with self.subTest(value=value), self.assertRaises(spicerun.SpiceError):
+                self.printed("f", value)
+
+    def test_check(self):
+        spicerun.check(True, "fine")
+        with self.assertRaisesRegex(spicerun.SpiceError, "holds"):
+            spicerun.check(False, "OUT holds high")
+
+
+class LocalCorner(unittest.TestCase):
+    def setUp(self):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        if not kit.exists():
+            self.skipTest("no SKY130 kit under PDK_ROOT")
+        self.saved = dict(os.environ)
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+        self.folder.cleanup()
+
+    def test_nominal(self):
+        spicerun.local_corner("ss_hot", self.folder.name)
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.assertIn(".param MC_MM_SWITCH=0", text)
+        self.assertIn("parameters_res_high.spice", text)
+        self.assertIn("res_high__cap_high.spice", text)
+        self.assertTrue(text.rstrip().endswith(".option seed=1\n.temp 105\n.param vdd=1.71"))
+        self.assertEqual((os.environ["SIGNOFF_SEED"], os.environ["SIGNOFF_RES"]), ("", "high"))
+        self.assertEqual(spicerun.vdd(), 1.71)
+
+    def test_mismatch_sample(self):
+        spicerun.local_corner("tt", self.folder.name, seed=3)
+        text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.assertIn(".param MC_MM_SWITCH=1", text)
+        self.assertNotIn("MC_MM_SWITCH=0", text)
+        self.assertIn(".option seed=3", text)
+        self.assertEqual(os.environ["SIGNOFF_SEED"], "3")
+
+
+if __name__ == "__main__":
+    unittest.main()
