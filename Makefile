@@ -1,20 +1,20 @@
-# kanto-clock: the project's commands. `make demo` and `make test` are the two a newcomer needs.
+# kanto-clock: the project's commands.
 #
-#   make demo [FREQ=0.9961]   the whole transistor loop at tt, locking at FREQ GHz (0.80-1.00): progress,
-#                             figures, and a lock-transient PNG in build/demo/
-#   make test                 the modulator's bench and co-simulation check, then `signoff run
-#                             signoff/kanto.toml` (every bench at every corner); fails on SIGNOFF FAIL
-#                             or ERROR; prints signoff/pending
-#   make deps                 the pinned PyPI packages of requirements.txt, in build/venv
-#   make cosim                the modulator compiled for ngspice's d_cosim (tb/cosim.mk)
-#   make tables               the kit's gm/ID and delay tables in docs/tables/ (tools/tables.py)
+#   make demo [FREQ=0.85]   the whole transistor loop at tt, locking at FREQ GHz (0.80-1.00; no FREQ:
+#                           the loop bench's own default), lock transient in build/demo/
+#   make lock-tt            the whole transistor loop at tt from a phase error (make target, not CI)
+#   make test               unit tests, the modulator's bench and co-simulation check, then
+#                           `signoff run signoff/kanto.toml -v`; fails when signoff run fails
+#   make unit               the unit tests alone (no ngspice)
+#   make deps               the pinned PyPI packages of requirements.txt, in build/venv
+#   make cosim              the modulator compiled for ngspice's d_cosim (tb/cosim.mk)
+#   make tables             the kit's gm/ID and delay tables, in build/tables/
 
 VENV    := build/venv
-PYTHON  := $(VENV)/bin/python
-FREQ    ?= 0.9961
+PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps demo test tables clean
+.PHONY: all deps unit demo lock-tt test tables clean
 
 all: test
 
@@ -27,21 +27,23 @@ $(VENV)/.installed: requirements.txt
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
+unit: deps
+	python3 -m unittest discover -s tests
+
 demo: deps
 	@mkdir -p build/demo
-	$(PYTHON) model/loop.py --freq $(FREQ) --corner tt --plot build/demo/lock_transient.png
-	@echo "demo: lock transient in build/demo/lock_transient.png"
+	python3 benches/loop.py --demo --corner tt $(if $(FREQ),--freq $(FREQ)) --plot build/demo/lock_transient.png
 
-test: deps cosim dsm-test cosim-check
-	@mkdir -p build
-	@echo "test: signoff run signoff/kanto.toml (every bench at every corner; the whole-loop runs take the longest)"
-	@signoff run signoff/kanto.toml -v > build/signoff.log 2>&1; status=$$?; cat build/signoff.log; \
-	  echo "---- signoff/pending ----"; cat signoff/pending; \
-	  last=$$(tail -n 1 build/signoff.log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$status -eq 0 ] ;; *) echo "test: $$last" >&2; exit 1 ;; esac
+lock-tt: deps
+	@mkdir -p build/lock-tt
+	python3 benches/loop.py --full --corner tt --plot build/lock-tt/lock_transient.png
+
+# signoff's exit status is the verdict: 0 for PASS and OPEN, non-zero for FAIL and ERROR
+test: unit cosim dsm-test cosim-check
+	signoff run signoff/kanto.toml -v
 
 tables: deps
-	$(PYTHON) tools/tables.py
+	python3 tools/tables.py --corner all
 
 clean:
 	rm -rf build
