@@ -1,21 +1,41 @@
 #!/usr/bin/env python3
-"""Device tables of the kit, from which kanto-clock's cells are sized.
+"""The kit's device tables, from which kanto-clock's cells are sized.
 
-gm/ID tables: sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at
-L = 0.15, 0.3, 0.5, 1.0 and 2.0 um (pfet_01v8_lvt: 0.35, 0.5, 1.0, 2.0 um, its least L is
-0.35 um), W = 5 um (nf = 1), |Vds| = 0.9 V (VDD/2), Vsb = 0, swept over |Vgs| with an ngspice
-DC sweep; gm, ID, gds, Cgg, Vth and Vdsat are the BSIM4 operating-point vectors of each device
-(@m.xN.msky130_fd_pr__<dev>[gm] ...).
+    python3 tools/tables.py                  # tt: 1.8 V, 27 C (about 40 s)
+    python3 tools/tables.py --corner all     # tt, ss_hot (ss, 1.71 V, 105 C), ff_cold (ff, 1.89 V, -40 C)
 
-Delay table: at L = 0.3 um (2 L_min) and three inverter sizes, the FO1 and FO4 delay of a plain
-inverter driven by an inverter of its own size, and the delay of a current-starved inverter stage
-(NMOS and PMOS starving devices 2x the inverter's widths at L = 0.3 um, 1:1 mirrors of an ideal
-current) that drives one equal stage, vs the starving current.
+Writes build/tables/gmid_<device>_L<l>_<corner>.csv and build/tables/delay_<corner>.csv from the
+kit under $PDK_ROOT, with the corners' headers of benches/spicerun.py (`local_corner`, the same as
+signoff's). Each CSV's first line says how it was made.
 
-    python3 tools/tables.py                  # tt (27 C, 1.8 V)
-    python3 tools/tables.py --corner all     # tt, ss_hot, ff_cold
+gm/ID tables. sky130_fd_pr__nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_lvt at L = 0.15, 0.3,
+0.5, 1.0 and 2.0 um (pfet_01v8_lvt: 0.35, 0.5, 1.0, 2.0 um, its least length; "L0p3" is 0.3 um).
+One device, W = 5 um, nf = 1, |Vds| = 0.9 V, source on bulk, |Vgs| swept from 0.1 to 1.8 V in
+20 mV steps; the values are BSIM4's operating-point vectors (@m.xN.msky130_fd_pr__<dev>[gm], [id],
+[gds], [cgg], [vth], [vdsat]). Rows under 0.1 nA are left out. For pfets every voltage and current
+is a magnitude. Columns:
 
-Writes docs/tables/gmid_<dev>_L<l>_<corner>.csv and docs/tables/delay_<corner>.csv. NumPy only.
+    vgs_v            |Vgs|, V
+    id_ua            |ID| of the 5 um device, uA
+    gm_id_per_v      gm/ID, 1/V
+    id_w_ua_per_um   ID/W, uA/um: the current density that sizes W for a chosen gm/ID
+    gm_gds           intrinsic gain at |Vds| = 0.9 V
+    ft_ghz           gm / (2 pi Cgg), GHz
+    cgg_w_ff_per_um  Cgg/W, fF/um, overlaps included
+    vth_v, vdsat_v   threshold and saturation voltage of the model at this bias, V
+    gm_us            gm of the 5 um device, uS
+
+Choose gm/ID for the job (about 20 in weak inversion for gain and low Vdsat, 8-12 for matching and
+noise in mirrors, 5 or less for speed), read ID/W at that gm/ID and L, and W = ID / (ID/W); Vgs,
+Vdsat and Cgg/W follow from the same row.
+
+Delay tables. At L = 0.3 um (2 L_min, the ring's length), inverters of Wn/Wp = 0.5/1, 1/2 and
+2/4 um: "fo1" and "fo4", a plain inverter driven by an equal inverter into one or four equal
+inverters; "starved", an inverter between an NMOS and a PMOS starving device (each twice its
+width, L = 0.3 um, 1:1 mirrors of an ideal current istarve_ua), driven by an equal starved stage
+and loading one, with no wire load. Columns: kind, wn_um, wp_um, l_um, istarve_ua, and the 50-50 %
+delays tplh_ps (output rising), tphl_ps and their mean tpd_ps. A three-stage ring's period is about
+6 tpd of its stage at the stage's own load; add bank and wire capacitance as dC VDD/2 / I an edge.
 """
 
 import argparse
@@ -46,8 +66,16 @@ VDS = 0.9               # V, |Vds| of the gm/ID sweep (VDD/2 of 1.8 V)
 L_DELAY = 0.3           # um, 2 L_min: the ring's and the monitor's length
 INVERTERS = [(0.5, 1.0), (1.0, 2.0), (2.0, 4.0)]   # (Wn, Wp) in um at L_DELAY
 STARVE_UA = [5, 10, 20, 50, 100, 200]
-OUT = ROOT / "docs" / "tables"
+OUT = ROOT / "build" / "tables"
 QUANTITIES = ["gm", "id", "gds", "cgg", "vth", "vdsat"]
+
+
+def areas(w):
+    """Junction areas of an nf = 1 device (the kit defaults them to zero): 0.29 um of diffusion a side.
+    w: a width in um, or a parameter expression."""
+    if isinstance(w, str):
+        return f"ad={{{w}*0.29}} as={{{w}*0.29}} pd={{2*({w}+0.29)}} ps={{2*({w}+0.29)}}"
+    return f"ad={w * 0.29:.4g} as={w * 0.29:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"
 
 
 def name_of(dev, length):
@@ -63,12 +91,33 @@ def ngspice(folder, name, text):
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
                               env=env, timeout=600)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0 or "rror" in text and "no error" not in text.lower():
-        bad = [line for line in text.split("\n") if "rror" in line]
-        if done.returncode != 0 or bad:
-            raise RuntimeError(f"{name}: ngspice failed ({(bad or ['exit %d' % done.returncode])[0]}); see {log}")
-    return text
+    try:
+        return spicerun.check_log(log.read_text(errors="replace"), name, returncode=done.returncode)
+    except spicerun.SpiceError as err:
+        raise spicerun.SpiceError(f"{err}; see {log}") from None
+
+
+def wrdata_columns(data, count):
+    """The sweep and `count` value columns of a wrdata file, which writes (sweep, value) pairs."""
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise spicerun.SpiceError(f"wrdata: expected {count} (sweep, value) pairs, got shape {data.shape}")
+    sweep = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(data[:, 2::2] != sweep[:, None]):
+        raise spicerun.SpiceError("wrdata: sweep columns disagree or values are not finite")
+    return sweep, data[:, 1::2]
+
+
+def gmid_table(vgs, gm, idd, gds, cgg, vth, vdsat, width=None):
+    """Rows of one gm/ID table (columns as in the docstring) from BSIM4's vectors, in SI units."""
+    width = width or W_GMID
+    gm, idd, gds, cgg, vth, vdsat = (np.abs(np.asarray(x, dtype=float)) for x in (gm, idd, gds, cgg, vth, vdsat))
+    keep = idd > 1e-10                      # below 0.1 nA the ratios are noise
+    if not np.any(keep):
+        raise spicerun.SpiceError("gm/ID table: no row carries current")
+    ft = gm / (2 * np.pi * cgg)
+    return np.column_stack([vgs, idd * 1e6, gm / idd, idd / width * 1e6, gm / gds, ft * 1e-9,
+                            cgg / width * 1e15, vth, vdsat, gm * 1e6])[keep]
 
 
 def gmid_deck(header, vdd):
@@ -80,9 +129,9 @@ def gmid_deck(header, vdd):
         for j, length in enumerate(lengths(dev)):
             inst = f"xm{i}{j}"
             if dev.startswith("n"):
-                lines.append(f"{inst} dn g 0 0 sky130_fd_pr__{dev} w={W_GMID} l={length}")
+                lines.append(f"{inst} dn g 0 0 sky130_fd_pr__{dev} w={W_GMID} l={length} {areas(W_GMID)}")
             else:
-                lines.append(f"{inst} dp gp vdd vdd sky130_fd_pr__{dev} w={W_GMID} l={length}")
+                lines.append(f"{inst} dp gp vdd vdd sky130_fd_pr__{dev} w={W_GMID} l={length} {areas(W_GMID)}")
             saves += [f"@m.{inst}.msky130_fd_pr__{dev}[{q}]" for q in QUANTITIES]
     lines += [".control", "save " + " ".join(saves), "dc vg 0.1 1.8 0.02",
               "wrdata gmid.txt " + " ".join(saves), ".endc", ".end", ""]
@@ -91,18 +140,13 @@ def gmid_deck(header, vdd):
 
 def gmid(folder, corner, vdd):
     ngspice(folder, "gmid", gmid_deck(folder / "header.spice", vdd))
-    data = np.loadtxt(folder / "gmid.txt")
-    vgs = data[:, 0]
-    columns = data[:, 1::2]        # wrdata writes (sweep, value) pairs
+    count = sum(len(lengths(dev)) for dev in DEVICES) * len(QUANTITIES)
+    vgs, columns = wrdata_columns(np.loadtxt(folder / "gmid.txt"), count)
     k = 0
     for dev in DEVICES:
         for length in lengths(dev):
-            gm, idd, gds, cgg, vth, vdsat = (np.abs(columns[:, k + n]) for n in range(len(QUANTITIES)))
+            table = gmid_table(vgs, *(columns[:, k + n] for n in range(len(QUANTITIES))))
             k += len(QUANTITIES)
-            keep = idd > 1e-10                      # below 0.1 nA the ratios are noise
-            ft = gm / (2 * np.pi * cgg)
-            table = np.column_stack([vgs, idd * 1e6, gm / idd, idd / W_GMID * 1e6, gm / gds, ft * 1e-9,
-                                     cgg / W_GMID * 1e15, vth, vdsat, gm * 1e6])[keep]
             path = OUT / f"gmid_{name_of(dev, length)}_{corner}.csv"
             head = (f"# generated by tools/tables.py --corner {corner}: sky130_fd_pr__{dev} W={W_GMID:g}um "
                     f"L={length:g}um nf=1, |Vds|={VDS:g} V, Vsb=0, DC sweep of |Vgs|, BSIM4 op vectors\n"
@@ -116,13 +160,13 @@ def delay_deck(header, vdd):
     lines = ["* delay table", f'.include "{header}"', f"vdd vdd 0 {vdd}",
              f"vin in 0 pulse(0 {vdd} 0.5n 20p 20p 6n 14n)", ".options method=trap"]
     lines += [".subckt tinv a y vdd wn=1 wp=2",
-              f"mn y a 0 0 sky130_fd_pr__nfet_01v8 w={{wn}} l={L}".replace("mn", "xn"),
-              f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={L}", ".ends",
+              f"xn y a 0 0 sky130_fd_pr__nfet_01v8 w={{wn}} l={L} {areas('wn')}",
+              f"xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={L} {areas('wp')}", ".ends",
               ".subckt tstarve a y vdd bn bp wn=1 wp=2",
-              f"xn y a sn 0 sky130_fd_pr__nfet_01v8 w={{wn}} l={L}",
-              f"xsn sn bn 0 0 sky130_fd_pr__nfet_01v8 w={{2*wn}} l={L}",
-              f"xp y a sp vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={L}",
-              f"xsp sp bp vdd vdd sky130_fd_pr__pfet_01v8 w={{2*wp}} l={L}", ".ends"]
+              f"xn y a sn 0 sky130_fd_pr__nfet_01v8 w={{wn}} l={L} {areas('wn')}",
+              f"xsn sn bn 0 0 sky130_fd_pr__nfet_01v8 w={{2*wn}} l={L} {areas('2*wn')}",
+              f"xp y a sp vdd sky130_fd_pr__pfet_01v8 w={{wp}} l={L} {areas('wp')}",
+              f"xsp sp bp vdd vdd sky130_fd_pr__pfet_01v8 w={{2*wp}} l={L} {areas('2*wp')}", ".ends"]
     meas = []
     rows = []
     for i, (wn, wp) in enumerate(INVERTERS):
@@ -137,9 +181,9 @@ def delay_deck(header, vdd):
             tag = f"s{i}_{current}"
             # mirror: an ideal current into an NMOS diode (2 Wn), whose copy feeds a PMOS diode (2 Wp)
             lines += [f"i{tag} vdd bn{tag} {current}u",
-                      f"xdn{tag} bn{tag} bn{tag} 0 0 sky130_fd_pr__nfet_01v8 w={2 * wn} l={L}",
-                      f"xcn{tag} bp{tag} bn{tag} 0 0 sky130_fd_pr__nfet_01v8 w={2 * wn} l={L}",
-                      f"xdp{tag} bp{tag} bp{tag} vdd vdd sky130_fd_pr__pfet_01v8 w={2 * wp} l={L}"]
+                      f"xdn{tag} bn{tag} bn{tag} 0 0 sky130_fd_pr__nfet_01v8 w={2 * wn} l={L} {areas(2 * wn)}",
+                      f"xcn{tag} bp{tag} bn{tag} 0 0 sky130_fd_pr__nfet_01v8 w={2 * wn} l={L} {areas(2 * wn)}",
+                      f"xdp{tag} bp{tag} bp{tag} vdd vdd sky130_fd_pr__pfet_01v8 w={2 * wp} l={L} {areas(2 * wp)}"]
             stage = f"vdd bn{tag} bp{tag} tstarve {size}"
             lines += [f"xa{tag} in a{tag} vdd tinv {size}",
                       f"xb{tag} a{tag} b{tag} {stage}",      # starved stage: sets the input edge
@@ -156,24 +200,23 @@ def delay_deck(header, vdd):
     return "\n".join(lines), rows
 
 
-def delay(folder, corner, vdd):
-    text, rows = delay_deck(folder / "header.spice", vdd)
-    log = ngspice(folder, "delay", text)
-    values = {}
-    for line in log.split("\n"):
-        parts = line.replace("=", " = ").split()
-        if len(parts) >= 3 and parts[1] == "=" and parts[0].startswith(("lh_", "hl_")):
-            try:
-                values[parts[0].lower()] = float(parts[2])
-            except ValueError:
-                pass
+def delay_lines(values, rows):
+    """CSV lines of the delay table from the deck's measures (lh_TAG: output rising, hl_TAG: falling)."""
     out = []
     for kind, wn, wp, current, tag in rows:
         lh, hl = values.get(f"lh_{tag.lower()}"), values.get(f"hl_{tag.lower()}")
         if lh is None or hl is None:
-            raise RuntimeError(f"delay {tag}: measure failed; see {folder / 'delay.log'}")
+            raise spicerun.SpiceError(f"delay {tag}: no measure")
+        if not (0 < lh < 1e-7 and 0 < hl < 1e-7):
+            raise spicerun.SpiceError(f"delay {tag}: {lh}, {hl} s is no gate delay")
         out.append(f"{kind},{wn:g},{wp:g},{L_DELAY:g},{current},{lh * 1e12:.2f},{hl * 1e12:.2f},"
                    f"{(lh + hl) * 0.5e12:.2f}")
+    return out
+
+
+def delay(folder, corner, vdd):
+    text, rows = delay_deck(folder / "header.spice", vdd)
+    out = delay_lines(ngspice(folder, "delay", text), rows)
     head = (f"# generated by tools/tables.py --corner {corner}: inverters at L={L_DELAY:g}um; fo1/fo4 = plain "
             "inverter into 1/4 equal inverters; starved = inverter with 2x-wide NMOS/PMOS starving devices "
             "(1:1 mirrors of istarve_ua) into one equal stage; delays 50%-50%, input edge from an equal stage\n"
@@ -182,7 +225,7 @@ def delay(folder, corner, vdd):
 
 
 def one_corner(corner):
-    folder = Path(f"/tmp/kanto_tables_{os.getpid()}/{corner}")
+    folder = ROOT / "build" / "tables" / f"run_{corner}"
     spicerun.local_corner(corner, folder)
     vdd = spicerun.CORNERS[corner][1]
     gmid(folder, corner, vdd)
@@ -192,16 +235,23 @@ def one_corner(corner):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[1])
     parser.add_argument("--corner", default="tt", help="tt, ss_hot, ff_cold or all")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run side by side")
     args = parser.parse_args()
     corners = list(spicerun.CORNERS) if args.corner == "all" else [args.corner]
+    if any(c not in spicerun.CORNERS for c in corners):
+        parser.error(f"unknown corner {args.corner}")
     OUT.mkdir(parents=True, exist_ok=True)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(corners)) as pool:
-        for corner in pool.map(one_corner, corners):
-            print(f"tables written for {corner}", file=sys.stderr)
-    shutil.rmtree(f"/tmp/kanto_tables_{os.getpid()}", ignore_errors=True)
+    try:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            for corner in pool.map(one_corner, corners):
+                print(f"tables written for {corner} in {OUT}", file=sys.stderr)
+    except spicerun.SpiceError as err:
+        print(f"tables: {err}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
