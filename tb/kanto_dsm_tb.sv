@@ -1,12 +1,5 @@
-// Bench of rtl/kanto_dsm.sv: both pipeline conventions (P_AHEAD = 1 and 0) side by side, against a
-// reference model in full precision (64-bit accumulator, real-valued D), at the operating points
-// 16 + 0.001, 17.5, 19.999 and 20 + 0, plus N_INT clamping, D saturation and a reset in mid-run.
-//
-// Per rising edge of DIVOUT it writes the P and D that the divider and the DTC see at that edge
-// (presented at the previous fall) to the dump file (+dump=PATH), one line each:
-//     edge <case> <n_int_used> <frac> <g> <p_ahead> <k> <P> <D>
-// tb/dsm_check.py reads that file and runs the phase-domain check. The bench's own result is the
-// last line of the dump and of stdout: "tb: N passed, M failed".
+// rtl/kanto_dsm.sv under both pipeline conventions against a full-precision model.
+// the dump's lines (edge <case> <n_int_used> <frac> <g> <p_ahead> <k> <P> <D>) feed tb/dsm_check.py.
 
 `timescale 1ps / 1ps
 
