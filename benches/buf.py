@@ -1,13 +1,11 @@
 """Output-buffer bench: edges and power at 1 GHz into 200 fF at the corner.
 
 benches/buf.spice drives IN with a 1 GHz clock shaped by a kit inverter, EN high for NON cycles and
-then low; OUT carries 200 fF. Prints on stdout (figures):
-    rise_ps    20-80 % rise time of OUT, mean over the measured cycles
-    fall_ps    80-20 % fall time of OUT
-    power_mw   mean supply power of the buffer (its load included) over whole cycles, EN high
-and on stderr the worst single edges, OUT's largest excursion while EN is low (it must stay low) and
-the input capacitance at IN = 0 and IN = VDD (benches/buf_cin.spice).
-Outside signoff: python3 benches/buf.py [tt|ss_hot|ff_cold] writes the corner's models itself.
+then low, and OUT carries 200 fF. Figures: rise_ps and fall_ps, the 20-80 % transition times of OUT
+averaged over the measured cycles, and power_mw, the buffer's mean supply power with its load over
+whole cycles. The log holds the worst single edges, IN-to-OUT delays, OUT while EN is low (it must
+stay below 10 % of VDD, or the bench fails) and the input capacitance (benches/buf_cin.spice).
+Outside signoff: python3 benches/buf.py [tt|ss_hot|ff_cold].
 """
 
 import os
@@ -20,80 +18,133 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 TPER = 1e-9
-NON = 20             # cycles with EN high; the first 5 settle, the next 15 are measured
-SKIP = 5
+T0 = 0.2e-9          # first edge of the source
+NON = 20             # cycles with EN high
+SKIP = 5             # of which the first settle
 NOFF = 6             # cycles with EN low
+HOLD_LOW = 0.1       # OUT's ceiling with EN low, share of VDD
 
 
-def edges(t, v, lo, hi, rising):
-    """20-80 % transition times of every full edge of v."""
-    a, b = (lo, hi) if rising else (hi, lo)
-    times = []
-    for level in (a, b):
-        if rising:
-            idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-        else:
-            idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-        times.append(t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx]))
-    start, stop = times
+def crossings(t, v, level, rising):
+    """Times at which v crosses level upwards (rising) or downwards, by linear interpolation."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise spicerun.SpiceError("crossings: no usable waveform")
+    if rising:
+        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    else:
+        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def transitions(t, v, lo, hi, rising, start, stop):
+    """Transition times of the edges that start inside [start, stop): from lo to hi for a rising
+    edge, hi to lo for a falling one. An edge that turns back before its far level (a runt) or
+    never reaches it raises."""
+    near, far = (lo, hi) if rising else (hi, lo)
+    begins = crossings(t, v, near, rising)
+    ends = crossings(t, v, far, rising)
     out = []
-    for s in start:
-        after = stop[stop > s]
-        if len(after):
-            out.append(after[0] - s)
-    return np.array(out), start
+    for k, begin in enumerate(begins):
+        if not start <= begin < stop:
+            continue
+        after = ends[ends > begin]
+        limit = begins[k + 1] if k + 1 < len(begins) else np.inf
+        if not len(after) or after[0] >= limit:
+            raise spicerun.SpiceError(f"a {'rising' if rising else 'falling'} edge at {begin * 1e9:.3f} ns "
+                                      "does not reach its far level")
+        out.append(after[0] - begin)
+    return np.array(out)
+
+
+def mean_power(t, i_supply, vdd, start, stop):
+    """Mean power drawn from a supply over [start, stop]; i_supply is ngspice's source current
+    (negative when the source delivers)."""
+    t, i_supply = np.asarray(t, dtype=float), np.asarray(i_supply, dtype=float)
+    sel = (t >= start) & (t <= stop)
+    if np.count_nonzero(sel) < 2 or stop <= start:
+        raise spicerun.SpiceError("mean_power: no samples in the window")
+    span = t[sel][-1] - t[sel][0]
+    energy = -np.sum(0.5 * (i_supply[sel][1:] + i_supply[sel][:-1]) * np.diff(t[sel])) * vdd
+    power = energy / span
+    spicerun.check(power > 0, f"the supply delivers no power ({power * 1e3:.3g} mW): wrong sign or no load")
+    return power
+
+
+def delays(t, vin, vout, half, start, stop):
+    """Mean IN-to-OUT delays at half swing of the output's rising and falling edges (non-inverting)."""
+    out = []
+    for rising in (True, False):
+        a = crossings(t, vin, half, rising)
+        b = crossings(t, vout, half, rising)
+        a = a[(a >= start) & (a < stop)]
+        d = [b[b > x][0] - x for x in a if np.any(b > x)]
+        spicerun.check(len(d) == len(a) and len(d) > 0, "OUT does not follow IN")
+        out.append(float(np.mean(d)))
+    return tuple(out)
+
+
+def held_low(t, v, after, ceiling):
+    """OUT's highest value after `after`; raises when it passes the ceiling."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    quiet = t > after
+    spicerun.check(np.count_nonzero(quiet) > 1, "no samples with EN low")
+    peak = float(np.max(v[quiet]))
+    spicerun.check(peak < ceiling, f"OUT rises to {peak * 1e3:.1f} mV with EN low "
+                                   f"(ceiling {ceiling * 1e3:.0f} mV): it does not hold low")
+    return peak
+
+
+def measure(t, vin, vout, idd, vdd):
+    """The bench's figures from its waveforms: rise_ps, fall_ps, power_mw, and the log's extras."""
+    toff = T0 + NON * TPER
+    start, stop = T0 + SKIP * TPER, toff
+    expected = NON - SKIP
+    rise = transitions(t, vout, 0.2 * vdd, 0.8 * vdd, True, start, stop)
+    fall = transitions(t, vout, 0.2 * vdd, 0.8 * vdd, False, start, stop)
+    spicerun.check(len(rise) == expected and len(fall) == expected,
+                   f"OUT made {len(rise)} rising and {len(fall)} falling edges in the window, expected {expected}")
+    power = mean_power(t, idd, vdd, start, stop)
+    tplh, tphl = delays(t, vin, vout, vdd / 2, start, stop)
+    low = held_low(t, vout, toff + 1.5 * TPER, HOLD_LOW * vdd)
+    return {"rise_ps": float(np.mean(rise)) * 1e12, "fall_ps": float(np.mean(fall)) * 1e12,
+            "power_mw": power * 1e3, "worst_rise_ps": float(np.max(rise)) * 1e12,
+            "worst_fall_ps": float(np.max(fall)) * 1e12, "tplh_ps": tplh * 1e12, "tphl_ps": tphl * 1e12,
+            "en_low_mv": low * 1e3}
 
 
 def main():
-    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
+    spicerun.lower_priority()      # the whole-loop runs keep their cores
     if "SIGNOFF_HEADER" not in os.environ:
         name = sys.argv[1] if len(sys.argv) > 1 else "tt"
         spicerun.local_corner(name, spicerun.ROOT / "build" / f"buf_{name}")
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
     data = folder / "buf_wave.txt"
-    toff = 0.2e-9 + NON * TPER
-    tstop = toff + NOFF * TPER
+    toff = T0 + NON * TPER
     body = (Path(__file__).with_name("buf.spice").read_text()
-            .replace("@NON@", str(NON)).replace("@TOFF@", f"{toff:.4e}")
-            .replace("@TSTOP@", f"{tstop:.4e}").replace("@DATA@", str(data)))
+            .replace("@TOFF@", f"{toff:.4e}").replace("@TSTOP@", f"{toff + NOFF * TPER:.4e}")
+            .replace("@DATA@", str(data)))
     spicerun.say(f"buf: corner {spicerun.corner()}, vdd {vdd} V, 1 GHz into 200 fF")
     try:
         spicerun.run("buf_tran", body)
-        raw = np.loadtxt(data)
+        t, (vin, vout, idd) = spicerun.wrdata_columns(np.loadtxt(data), 3)
     finally:
-        if data.exists():
-            data.unlink()
-    t, vout, idd = raw[:, 0], raw[:, 3], raw[:, 5]
-    lo, hi = 0.2 * vdd, 0.8 * vdd
-    window = (SKIP * TPER, toff)
-    rise, rs = edges(t, vout, lo, hi, True)
-    fall, fs = edges(t, vout, lo, hi, False)
-    rise = rise[(rs[:len(rise)] > window[0]) & (rs[:len(rise)] < window[1])]
-    fall = fall[(fs[:len(fall)] > window[0]) & (fs[:len(fall)] < window[1])]
-    if len(rise) < NON - SKIP - 1 or len(fall) < NON - SKIP - 1:
-        raise spicerun.SpiceError(f"OUT toggled {len(rise)} / {len(fall)} times in the window, "
-                                  f"expected {NON - SKIP}")
-    a, b = 0.2e-9 + SKIP * TPER, 0.2e-9 + NON * TPER
-    sel = (t >= a) & (t <= b)
-    trap = np.trapezoid if hasattr(np, "trapezoid") else np.trapz
-    power = -trap(idd[sel], t[sel]) * vdd / (b - a)
-    quiet = t > toff + 1.5 * TPER          # EN low, after the last edge has left
-    en_low_max = float(np.max(vout[quiet]))
+        data.unlink(missing_ok=True)
+    m = measure(t, vin, vout, idd, vdd)
     cin = spicerun.run("buf_cin", Path(__file__).with_name("buf_cin.spice").read_text())
-    spicerun.say(f"edges measured: {len(rise)} rising, {len(fall)} falling; "
-                 f"worst rise {rise.max() * 1e12:.1f} ps, worst fall {fall.max() * 1e12:.1f} ps")
-    spicerun.say(f"EN low: OUT stays below {en_low_max * 1e3:.1f} mV "
-                 f"({'holds low' if en_low_max < 0.1 * vdd else 'FAILS to hold low'})")
+    spicerun.check({"cin_low_ff", "cin_high_ff"} <= cin.keys(), "buf_cin printed no input capacitance")
+    spicerun.say(f"edges: worst rise {m['worst_rise_ps']:.1f} ps, worst fall {m['worst_fall_ps']:.1f} ps; "
+                 f"IN to OUT {m['tplh_ps']:.1f} ps rising, {m['tphl_ps']:.1f} ps falling")
+    spicerun.say(f"EN low: OUT stays below {m['en_low_mv']:.1f} mV")
     spicerun.say(f"input capacitance: {cin['cin_low_ff']:.2f} fF at IN = 0, {cin['cin_high_ff']:.2f} fF at IN = VDD")
-    spicerun.figure("rise_ps", float(rise.mean() * 1e12))
-    spicerun.figure("fall_ps", float(fall.mean() * 1e12))
-    spicerun.figure("power_mw", float(power * 1e3))
+    for key in ("rise_ps", "fall_ps", "power_mw"):
+        spicerun.figure(key, m[key])
 
 
 if __name__ == "__main__":
     try:
         main()
     except spicerun.SpiceError as err:
-        spicerun.say(f"buf bench failed: {err}")
+        spicerun.say(f"buf bench: {err}")
         sys.exit(1)

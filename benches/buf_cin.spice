@@ -1,4 +1,4 @@
-* Output-buffer input capacitance: small-signal C at IN, EN high, at IN = 0 and IN = VDD.
+* output buffer's input capacitance, EN high, IN at 0 and at VDD
 .options method=trap
 VDD vdd 0 {vdd}
 VSS vss 0 0
@@ -13,8 +13,6 @@ CL1 o1 0 200f
 ac lin 1 100e6 100e6
 let cin_low_ff=abs(imag(i(vin0)))/(2*pi*100e6)*1e15
 let cin_high_ff=abs(imag(i(vin1)))/(2*pi*100e6)*1e15
-* (an empty echo between prints: spicerun's value pattern skips a line that follows another)
 print cin_low_ff
-echo
 print cin_high_ff
 .endc

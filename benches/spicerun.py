@@ -95,6 +95,19 @@ def parse_values(text, may_fail=()):
     return values
 
 
+def wrdata_columns(data, count):
+    """The sweep and `count` value columns of ngspice's wrdata, which writes (sweep, value) pairs;
+    raises on a wrong shape, sweeps that disagree or values that are not finite."""
+    import numpy as np
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise SpiceError(f"wrdata: expected {count} (sweep, value) pairs, got shape {data.shape}")
+    sweep = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(data[:, 2::2] != sweep[:, None]):
+        raise SpiceError("wrdata: sweep columns disagree or values are not finite")
+    return sweep, data[:, 1::2].T
+
+
 def check_log(text, name="deck", may_fail=(), returncode=0):
     """Judge an ngspice log; returns its values (parse_values) or raises SpiceError."""
     allowed = {m.lower() for m in may_fail}

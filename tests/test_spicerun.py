@@ -115,6 +115,22 @@ class CheckLog(unittest.TestCase):
             spicerun.check_log(text, "c")
 
 
+class Wrdata(unittest.TestCase):
+    def test_pairs(self):
+        data = [[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.2, 4.0]]
+        sweep, columns = spicerun.wrdata_columns(data, 2)
+        self.assertEqual(list(sweep), [0.1, 0.2])
+        self.assertEqual(columns.tolist(), [[1.0, 3.0], [2.0, 4.0]])
+
+    def test_garbled(self):
+        good = [[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.2, 4.0]]
+        bad_sweep = [[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.3, 4.0]]
+        bad_value = [[0.1, 1.0, 0.1, float("nan")], [0.2, 3.0, 0.2, 4.0]]
+        for data, count in [(good, 3), (good[:1], 2), (bad_sweep, 2), (bad_value, 2), ([0, 0, 0, 0], 2)]:
+            with self.subTest(data=data), self.assertRaises(spicerun.SpiceError):
+                spicerun.wrdata_columns(data, count)
+
+
 class Figures(unittest.TestCase):
     def printed(self, *args):
         out = io.StringIO()

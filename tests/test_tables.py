@@ -2,8 +2,6 @@ import sys
 import unittest
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 import tables  # noqa: E402
@@ -57,24 +55,6 @@ class GmId(unittest.TestCase):
         self.assertEqual(list(table[:, 0]), [0.3])
         with self.assertRaises(SpiceError):
             tables.gmid_table([0.1], [1e-12], [1e-12], [1e-9], [1e-14], [0.4], [0.1])
-
-
-class Wrdata(unittest.TestCase):
-    def test_pairs(self):
-        data = np.array([[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.2, 4.0]])
-        sweep, columns = tables.wrdata_columns(data, 2)
-        self.assertEqual(list(sweep), [0.1, 0.2])
-        self.assertEqual(columns.tolist(), [[1.0, 2.0], [3.0, 4.0]])
-
-    def test_garbled(self):
-        good = np.array([[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.2, 4.0]])
-        bad_sweep = good.copy()
-        bad_sweep[1, 2] = 0.3
-        bad_value = good.copy()
-        bad_value[0, 3] = np.nan
-        for data, count in [(good, 3), (good[:1], 2), (bad_sweep, 2), (bad_value, 2), (np.zeros(4), 2)]:
-            with self.subTest(data=data), self.assertRaises(SpiceError):
-                tables.wrdata_columns(data, count)
 
 
 class Delay(unittest.TestCase):
