@@ -1,37 +1,10 @@
 #!/usr/bin/env python3
-"""loop: the whole kanto-clock loop at transistor level, at one corner (signoff command bench `loop`).
-
-What it does, in order, at the corner that signoff (or --corner) gives:
-  1. the DTC's gain: its delay at nine codes (benches/loop_dtc.spice), LSB by a least-squares line,
-     and G = 8 / (f_out * LSB) for the modulator (three fraction bits);
-  2. the ring's preset band: the ring with its monitor (on, clocked by REF) and the bias cell
-     (benches/loop_ring.spice). A first run of MON_SETTLE at band 31 settles the monitor's slow nodes
-     from VR's DC level; every later run starts them where the run before left them (.ic) and
-     measures the last 50 ns of 200. A binary search of the band at VCTRL = 0.9 V, the band nearest
-     the target, then that band at 0.7 and 1.1 V, whose line gives the VCTRL of the target and the
-     ring's Kvco;
-  3. the whole transistor deck (pll/kanto_pll.spice, every cell transistors, the modulator
-     rtl/kanto_dsm.sv in Icarus through d_cosim), started settled: VCTRL and C1 at the measured
-     VCTRL, the monitor's slow nodes where step 2 left them, the bias filters at their DC level, the
-     preset band and G. Every run keeps the pump off (PEN = 0) for its first PRE = 160 ns, while the
-     monitor's sampled nodes settle. A probe run (PRE + 80 ns) reads the ring's frequency in the whole
-     deck and the feedback edges' phase; if the ring misses the target by more than PROBE_TOL, VCTRL
-     moves by Kvco and the probe runs again. The main run starts REF on the last probe's phase,
-     releases PEN just before the first aligned edge after PRE, lets the loop run SETTLE cycles and
-     measures MEASURE = 64 cycles.
-Figures (stdout): lock_error_ps, the peak |FB rise - REF rise| over the 64 measured cycles;
-power_mw, the mean supply power over them (output buffer and its 200 fF load included); and the
-deck's settings (f_target_ghz, band, vctrl0_v, kvco_mhz_v, dtc_lsb_ps, g_code). To stderr (the
-bench's log): progress, the per-cycle phase error, and per cycle the time of D's first change after
-DIVOUT rises against FB's rise (DR2), and the run's wall time per simulated microsecond.
-
-The target is a fractional output frequency in the top 5 % of 0.80-1.00 GHz (default 0.9961 GHz);
---freq sets another inside 0.80-1.00 GHz (make demo), and anything outside is refused.
-"""
+"""loop: the whole-loop bench of kanto-clock at one corner (signoff command bench `loop`)."""
 
 import argparse
 import math
 import os
+import re
 import sys
 import threading
 import time
@@ -47,24 +20,317 @@ import cosim  # noqa: E402
 
 F_REF = 50e6
 T_REF = 1 / F_REF
-V_LO, V_HI, V_MID = 0.5, 1.3, 0.9       # the pump's linear range and the filter's preset (deck constants)
-F_MIN, F_MAX = 0.80e9, 1.00e9           # the specification's output range
+V_LO, V_HI = 0.5, 1.3                   # the pump's linear range
+F_MIN, F_MAX = 0.80e9, 1.00e9
 DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 % of the range
-SETTLE = 8                              # reference cycles after PEN before the measured window
-MEASURE = 64                            # reference cycles measured (specification: 64)
-PROBE_TOL = 2e-4                        # the whole-deck probe's frequency error that moves VCTRL
-MON_SETTLE = 1.2e-6                     # from its DC level the monitor's VR settles within about 1 us
-                                        # (tt: the ring moved -0.9 % in 200 ns, +0.02 % from 0.6 to 1.2 us)
-PRE = 160e-9                            # pump off (PEN = 0) this long at the start of every whole-loop run:
-                                        # even from .ic the monitor's sampled nodes take about 100 ns, and
-                                        # the ring 0.8 %, to settle (tt, ring deck)
 LOAD_F = 200e-15                        # the converter's clock input and its wire
-REF_EDGE = 50e-12                       # REF's rise and fall in the whole deck (benches/loop.spice)
+REF_EDGE = 50e-12                       # REF's rise and fall in every deck
 DTC_CODES = list(range(0, 512, 32)) + [511]
+MON_SETTLE = 1.2e-6                     # the monitor's slow nodes settle within about 1 us from VR's DC level
+
+# settling run (specification, whole-loop runs)
+SETTLE_STOP = 6e-6
+PHASE0 = 2e-9                           # FB - REF at the first compared edges
+LAST = 64                               # cycles judged at the end
+SETTLE_TMAX = "100p"                    # the step ceiling away from edges (d_osc's events add points)
+OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
+
+# pump-off probe and transistor run
+PROBE_PRE = 50e-9                       # pump off, the monitor's sampled nodes settle (5 REF cycles)
+PROBE_STOP = 100e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
+FIT_TOL = 2e-4                          # the behavioural oscillator against the probe
+RUN_PRE = 40e-9                         # pump off at the start of the transistor run
+RUN_CYCLES = 10                         # reference cycles before the step
+STEP = 200e-12                          # REF's phase step (REF later: FB leads)
+RESPONSE = 0.6e-6
+SIGN_FLOOR = 5e-12                      # cycles under this error are not judged for the pump's sign
+HOLD_LIMIT = 100e-12                    # before the step, the loop holds within this
+
+# pump code (architecture, Loop): 75 uA at Kvco/f = 0.083/V gave 1.23 MHz; 1.0 MHz is the design point
+ICP_LSB = 3.125e-6
+ICP_KF_DESIGN = 75e-6 * 0.083 * 1.0 / 1.23
+ICP_WIDE = 75e-6                        # the pump as it stands until its six-bit code lands
+
+# full mode (make lock-tt): the whole transistor loop from a 2 ns phase error
+FULL_STOP = 3e-6
+
+
+class Fault(spicerun.SpiceError):
+    """A measurement's input is missing or garbled."""
+
+
+# ---- measurement functions (no simulation) ----
+
+def crossings(t, v, level, rising=True):
+    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise Fault("crossings: time and value arrays must be one-dimensional, equal and at least 2 long")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise Fault("crossings: non-finite samples")
+    if np.any(np.diff(t) < 0):
+        raise Fault("crossings: time runs backwards")
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def phase_errors(ref_rises, fb_rises, period=T_REF):
+    """FB rise - REF rise at each REF rise: the FB rise within half a period of it. A REF rise with
+    none (or two) is a slip and scores half a period, the most a PFD can read, with the sign of the
+    nearest FB edge. Returns (errors, slips)."""
+    ref_rises, fb_rises = np.asarray(ref_rises, float), np.asarray(fb_rises, float)
+    if len(ref_rises) == 0 or len(fb_rises) == 0:
+        raise Fault("phase_errors: no reference or feedback edges")
+    errors, slips = [], []
+    for k, r in enumerate(ref_rises):
+        near = fb_rises[np.abs(fb_rises - r) < period / 2]
+        if len(near) == 1:
+            errors.append(near[0] - r)
+        else:
+            nearest = fb_rises[np.argmin(np.abs(fb_rises - r))]
+            errors.append(math.copysign(period / 2, nearest - r))
+            slips.append(k)
+    return np.array(errors), slips
+
+
+def peak_error(errors, last=LAST):
+    """Peak |error| over the last `last` cycles."""
+    errors = np.asarray(errors, float)
+    if len(errors) < last:
+        raise Fault(f"peak_error: {len(errors)} cycles, {last} needed")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise Fault("peak_error: non-finite errors")
+    return float(np.max(np.abs(errors[-last:])))
+
+
+def ratio_errors(div_rises, fbck_rises, p_codes, t_div):
+    """Cycles whose count of FBCK rises differs from 16 + P. Cycle k runs from DIVOUT rise k to rise
+    k+1; its FBCK edges are those in (rise k - t_div, rise k+1 - t_div] (t_div half a period short of
+    the divider's delay keeps the bounds between edges); P is sampled at rise k.
+    Returns (errors, counts)."""
+    div_rises, fbck_rises = np.asarray(div_rises, float), np.asarray(fbck_rises, float)
+    p_codes = np.asarray(p_codes, float)
+    if len(div_rises) < 2 or len(p_codes) != len(div_rises):
+        raise Fault("ratio_errors: need two or more DIVOUT rises and one P a rise")
+    if np.any(np.abs(p_codes - np.round(p_codes)) > 0.25):
+        raise Fault("ratio_errors: P is between codes at a DIVOUT rise")
+    counts, errors = [], 0
+    for k in range(len(div_rises) - 1):
+        lo, hi = div_rises[k] - t_div, div_rises[k + 1] - t_div
+        n = int(np.count_nonzero((fbck_rises > lo) & (fbck_rises <= hi)))
+        counts.append(n)
+        errors += n != 16 + int(round(p_codes[k]))
+    return errors, counts
+
+
+def high_time(t, v, level, lo, hi):
+    """Time that v spends above level within [lo, hi] (linear between samples)."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if not lo < hi or t[0] > lo or t[-1] < hi:
+        raise Fault(f"high_time: window {lo:.4g}-{hi:.4g} s outside the samples")
+    grid = np.concatenate(([lo], t[(t > lo) & (t < hi)], [hi]))
+    x = np.interp(grid, t, v) - level
+    total = 0.0
+    for a, b, ta, tb in zip(x[:-1], x[1:], grid[:-1], grid[1:]):
+        if a >= 0 and b >= 0:
+            total += tb - ta
+        elif a >= 0 or b >= 0:
+            frac = (a if a >= 0 else b) / (abs(a) + abs(b))
+            total += frac * (tb - ta)
+    return total
+
+
+def sign_errors(errors, net_charge, floor=SIGN_FLOOR):
+    """Cycles whose pump charge has the wrong sign against the phase error (FB late, error > 0, must
+    pump up: charge > 0); cycles under `floor` are not judged."""
+    errors, net_charge = np.asarray(errors, float), np.asarray(net_charge, float)
+    if len(errors) != len(net_charge) or len(errors) == 0:
+        raise Fault("sign_errors: one charge a cycle needed")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(net_charge))):
+        raise Fault("sign_errors: non-finite input")
+    judged = np.abs(errors) >= floor
+    return int(np.count_nonzero(judged & (np.sign(net_charge) != np.sign(errors))))
+
+
+def mean_power(t, i_supply, vdd, lo, hi):
+    """Mean power drawn from a supply source (its branch current is negative when it delivers)."""
+    t, i_supply = np.asarray(t, float), np.asarray(i_supply, float)
+    if not lo < hi or t[0] > lo or t[-1] < hi or len(t) != len(i_supply):
+        raise Fault("mean_power: window outside the samples")
+    grid = np.concatenate(([lo], t[(t > lo) & (t < hi)], [hi]))
+    current = np.interp(grid, t, i_supply)
+    return -vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid))) / (hi - lo)
+
+
+def fbpath_period(log_rows):
+    """The oscillator's mean period from the feedback path's log (cycle, FBCK edge ps, ratio, D, delay):
+    the time between the first and last logged edges over the periods counted between them."""
+    rows = np.asarray(log_rows, float)
+    if rows.ndim != 2 or rows.shape[0] < 3 or rows.shape[1] < 3:
+        raise Fault("fbpath_period: fewer than three cycles logged")
+    if np.any(np.diff(rows[:, 0]) != 1) or np.any(np.diff(rows[:, 1]) <= 0):
+        raise Fault("fbpath_period: cycles missing or out of order")
+    return (rows[-1, 1] - rows[0, 1]) * 1e-12 / np.sum(rows[:-1, 2])
+
+
+REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\)")
+
+
+def reversals(log_text):
+    """(from, to) of each step that ngspice took back after Icarus had gone on (d_cosim's shim)."""
+    return [(float(a), float(b)) for a, b in REVERSAL.findall(log_text)]
+
+
+def reversal_hits(spans, edges, margin=1e-12):
+    """Edges that fall inside a span taken back: Icarus saw them late, by up to the span."""
+    edges = np.asarray(edges, float)
+    hits = set()
+    for a, b in spans:
+        if not b <= a:
+            raise Fault("reversal_hits: a span must run backwards")
+        hits.update(np.nonzero((edges >= b - margin) & (edges <= a + margin))[0].tolist())
+    return sorted(hits)
+
+
+def pump_code(kvco_over_f):
+    """Pump code that holds Icp.(Kvco/f) at its design value; Icp = 3.125 uA (code + 1)."""
+    if not kvco_over_f > 0:
+        raise Fault("pump_code: Kvco/f must be positive")
+    return int(min(63, max(0, round(ICP_KF_DESIGN / kvco_over_f / ICP_LSB - 1))))
+
+
+def dtc_table(codes, delays):
+    """Delay at every code 0..511, linear between the measured codes."""
+    codes, delays = np.asarray(codes, float), np.asarray(delays, float)
+    if len(codes) < 2 or len(codes) != len(delays) or codes[0] != 0 or codes[-1] != 511:
+        raise Fault("dtc_table: codes must run from 0 to 511 with one delay each")
+    if np.any(np.diff(codes) <= 0) or not np.all(np.isfinite(delays)):
+        raise Fault("dtc_table: codes not rising or delays not finite")
+    return np.interp(np.arange(512), codes, delays)
+
+
+def divider_delays(fbck_rises, div_rises, span=3e-9):
+    """Candidates for the FBCK-to-DIVOUT delay: from the last DIVOUT rise back to each FBCK rise
+    within `span` before it, nearest first (one of them is the edge that raised it)."""
+    fbck_rises, div_rises = np.asarray(fbck_rises, float), np.asarray(div_rises, float)
+    if len(div_rises) == 0 or len(fbck_rises) == 0:
+        raise Fault("divider_delays: no edges")
+    delays = div_rises[-1] - fbck_rises
+    delays = np.sort(delays[(delays > 0) & (delays < span)])
+    if len(delays) == 0:
+        raise Fault("divider_delays: no FBCK edge before DIVOUT's rise")
+    return delays
+
+
+def divider_delay(first, second):
+    """The delay that two runs at different clock periods agree on (their candidates differ by
+    whole periods, the delay itself hardly moves)."""
+    pairs = [(abs(a - b), a) for a in first for b in second]
+    if not pairs:
+        raise Fault("divider_delay: no candidates")
+    return min(pairs)[1]
+
+
+def ref_phase(t_align):
+    """REF's PULSE delay that puts its mid-swing rise on t_align (the delay starts the 50 ps rise)."""
+    t = t_align - REF_EDGE / 2
+    return t - T_REF * math.floor(t / T_REF)
+
+
+def ref_pwl(first, stop, vdd, step_after=None, step=0.0):
+    """REF as a PWL whose mid-swing rises fall at first + k T_REF, later by `step` from rise
+    `step_after` on; 50 % duty, 50 ps edges."""
+    points, k = [(0.0, 0.0)], -math.ceil(first / T_REF) - 1
+    while True:
+        shift = step if step_after is not None and k >= step_after else 0.0
+        rise = first + k * T_REF + shift - REF_EDGE / 2
+        if rise < 0:
+            k += 1
+            continue
+        if rise > stop:
+            break
+        fall = rise + T_REF / 2
+        for a, b in ((rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)):
+            if a > points[-1][0]:
+                points.append((a, b))
+        k += 1
+    return "Vref ref 0 PWL(" + " ".join(f"{a:.6g} {b:.4g}" for a, b in points) + ")"
+
+
+# ---- decks ----
+
+def template(name, **values):
+    text = (ROOT / "benches" / name).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
+        raise spicerun.SpiceError(f"{name}: a placeholder was left unfilled")
+    return text
+
+
+def subckt_text(text, name):
+    """The body of `.subckt name` in a netlist, with its port list (continuation lines joined)."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = re.search(rf"^\.subckt\s+{name}\s+(.*?)$(.*?)^\.ends", joined, re.M | re.S | re.I)
+    if not found:
+        raise Fault(f"no .subckt {name} in the netlist")
+    ports = [word for word in found[1].split() if "=" not in word]
+    return ports, found[2]
+
+
+def instance(label, cell, ports, nets):
+    """An instance line, each port wired to nets[PORT] or else to the net of its own name (lower
+    case): a port added to a cell meets its partner of the same name without a change here."""
+    return f"x{label} " + " ".join(nets.get(port.upper(), port.lower()) for port in ports) + f" {cell}"
+
+
+def netlist_text():
+    return Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+
+SUPPLY = {"VDD": "vdd", "VSS": "0"}
+SETTLE_CELLS = [  # (label, cell, port renames); every other port keeps its own name
+    ("bias", "bias", {}),
+    ("pfd", "pfd", {"EN": "pen", "UP": "up", "DN": "dn"}),
+    ("cp", "cp", {"IB": "ib_cp"}),
+    ("lf", "lf", {}),
+    ("vwin", "vwin", {}),
+]
+
+
+RING_CELLS = [("bias", "bias", {}), ("ring", "ring", {"IB": "ib_ring"}), ("mon", "monitor", {"IB": "ib_mon"})]
+
+
+def ring_cells(netlist):
+    lines = []
+    for label, cell, renames in RING_CELLS:
+        ports, _ = subckt_text(netlist, cell)
+        lines.append(instance(label, cell, ports, {**SUPPLY, **renames}))
+    return "\n".join(lines)
+
+
+def ring_ic(netlist, prefix=""):
+    """The ring's start kick on its first stage node, where the ring has one named N1."""
+    _, ring = subckt_text(netlist, "ring")
+    return f"v({prefix}xring.n1)=0" if re.search(r"\sN1(\s|$)", ring, re.I | re.M) else ""
+
+
+def settle_cells(netlist):
+    lines = []
+    for label, cell, renames in SETTLE_CELLS:
+        ports, _ = subckt_text(netlist, cell)
+        lines.append(instance(label, cell, ports, {**SUPPLY, **renames}))
+    return "\n".join(lines)
 
 
 def bits(code, width):
     return [(code >> i) & 1 for i in range(width)]
+
+
+def code_sources(prefix, code, width, vdd):
+    return "\n".join(f"V{prefix}{i} {prefix}{i} 0 {b * vdd:g}\nRl{prefix}{i} {prefix}{i} 0 10k"
+                     for i, b in enumerate(bits(code, width)))
 
 
 def pwl_bits(codes, window, width, vdd, edge=50e-12, name="d"):
@@ -82,18 +348,18 @@ def pwl_bits(codes, window, width, vdd, edge=50e-12, name="d"):
     return "\n".join(lines)
 
 
-def template(name, **values):
-    text = (ROOT / "benches" / name).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
-        raise spicerun.SpiceError(f"{name}: a placeholder was left unfilled")
-    return text
+def load(path, columns):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] < columns or len(data) < 10:
+        raise spicerun.SpiceError(f"{path.name}: the run wrote no usable waveforms")
+    return data
 
 
-# ---- 1. the DTC's gain ----
+# ---- block measurements ----
 
 def measure_dtc(vdd, f_target):
+    """The DTC's delay at 17 codes with the loop's DIVOUT timing; the delay at every code by
+    interpolation (the INL is a smooth bow); the LSB over the codes in use (0 to one VCO period)."""
     window = 20e-9
     body = template("loop_dtc.spice", DBITS=pwl_bits(DTC_CODES, window, 9, vdd, name="d"),
                     STOP=f"{len(DTC_CODES) * window:.6g}",
@@ -102,120 +368,188 @@ def measure_dtc(vdd, f_target):
     values = spicerun.run("loop_dtc", body)
     delays = np.array([values[f"dly{k}"] for k in range(len(DTC_CODES))])
     codes = np.array(DTC_CODES)
-    lsb = np.polyfit(codes, delays, 1)[0]
-    if lsb <= 0:
-        raise spicerun.SpiceError("the DTC's delay does not grow with its code")
-    # the gain over the codes the modulator will use (0 to one VCO period), where the INL is what it is
-    in_use = codes <= min(511, 1.15 / (f_target * lsb))
+    in_use = codes <= min(511, 1.15 / (f_target * np.polyfit(codes, delays, 1)[0]))
     lsb = np.polyfit(codes[in_use], delays[in_use], 1)[0]
-    return lsb, delays
+    if not lsb > 0:
+        raise spicerun.SpiceError("the DTC's delay does not grow with its code")
+    return lsb, dtc_table(codes, delays)
 
 
-# ---- 2. the ring's preset band and VCTRL ----
+def divider_run(vdd, f_clock, n_int, name):
+    period = 1 / f_clock
+    body = template("loop_div.spice", WIDTH=f"{period / 2 - 40e-12:.6g}", PERIOD=f"{period:.6g}",
+                    PBITS="\n".join(f"Vp{i} p{i} 0 {b * vdd:g}" for i, b in enumerate(bits(n_int - 16, 4))),
+                    STOP=f"{1e-9 + 3.5 * n_int * period:.6g}", DATA=f"{name}.txt")
+    spicerun.run(name, body)
+    data = load(spicerun.workdir() / f"{name}.txt", 3)
+    fbck = crossings(data[:, 0], data[:, 1], vdd / 2)
+    div = crossings(data[:, 0], data[:, 2], vdd / 2)
+    if len(div) < 3:
+        raise spicerun.SpiceError(f"{name}: the divider gave {len(div)} rises in 3.5 cycles")
+    count = np.count_nonzero((fbck > div[-2] - 0.5 * period) & (fbck <= div[-1] - 0.5 * period))
+    if count != n_int:
+        raise spicerun.SpiceError(f"{name}: the divider counted {count}, not {n_int}")
+    return divider_delays(fbck, div)
+
+
+def measure_divider(vdd, f_target, n_int):
+    """FBCK rise to DIVOUT rise at the target frequency; a second run at 0.85 of it picks the edge."""
+    return divider_delay(divider_run(vdd, f_target, n_int, "loop_div"),
+                         divider_run(vdd, 0.85 * f_target, n_int, "loop_div2"))
+
+
+def monitor_nodes(netlist):
+    """The monitor's held nodes (named on a '* held nodes:' line of its file, else the first cut's)."""
+    _, body = subckt_text(netlist, "monitor")
+    named = re.search(r"^\*\s*held nodes?:\s*(.+)$", netlist, re.M | re.I)
+    names = named[1].replace(",", " ").split() if named else ["INT", "HOLD", "VRS", "VR"]
+    return [n.lower() for n in names if re.search(rf"\s{re.escape(n)}(\s|$)", body, re.I | re.M)]
+
 
 def monitor_ic(held, prefix):
-    """.ic cards for the monitor's slow nodes: HOLD, VRS, INT (reset to VRS's level) and the reset
-    level VR, whose divider and 2 pF settle over about a microsecond below their DC level."""
-    return (f"v({prefix}xmon.hold)={held['hold']:.5f} v({prefix}xmon.vrs)={held['vrs']:.5f} "
-            f"v({prefix}xmon.int)={held['vrs']:.5f} v({prefix}xmon.vr)={held['vr']:.5f}")
+    return " ".join(f"v({prefix}xmon.{node})={volts:.5f}" for node, volts in held.items())
 
 
-RING_RUNS = []      # the ring deck's runs, in order (the last one's operating point starts the whole deck's)
+RING_RUNS = []
 
 
-def ring_frequency(name, band, vctrl, vdd, held, stop=200e-9, skip=150e-9):
-    """f (Hz) of the ring at one band and VCTRL, monitor on, over the last 50 ns of 200 (the monitor's
-    sampled nodes take about 100 ns, five REF cycles, to settle after the start, even from .ic); and
-    the monitor's slow levels at the end (for the next run's .ic)."""
+def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9):
+    """f of the ring, monitor on, over the last 50 ns of the run; the monitor's levels at its end."""
+    meas = "\n".join(f"meas tran {n}_end find v(xmon.{n}) at={stop - 1e-9:.6g}" for n in nodes)
+
     def body(tmax):
-        return template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {bit * vdd:g}" for i, bit in enumerate(bits(band, 6))),
-                        VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", MONIC=monitor_ic(held, ""),
-                        TEND=f"{stop - 1e-9:.6g}", TMAX=tmax)
+        return template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {b * vdd:g}" for i, b in enumerate(bits(band, 6))),
+                        VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", CELLS=ring_cells(netlist_text()),
+                        IC=ring_ic(netlist_text()) + " " + monitor_ic(held, ""), TMAX=tmax, MEAS=meas,
+                        TEND=f"{stop - 1e-9:.6g}")
     try:
         values = spicerun.run(name, body("20p"))
-    except spicerun.SpiceError as error:      # once more with another step ceiling, as the ring bench does
+    except spicerun.SpiceError as error:
         if "Timestep too small" not in str(error):
             raise
-        spicerun.say(f"loop: {name}: timestep too small; run again with a 17 ps step ceiling")
+        spicerun.say(f"loop: {name}: timestep too small; again with a 17 ps step ceiling")
         values = spicerun.run(name, body("17p"))
-    data = np.loadtxt(spicerun.workdir() / f"{name}.txt")
-    rises = crossings(data[:, 0], data[:, 1], vdd / 2, rising=True)
+    data = load(spicerun.workdir() / f"{name}.txt", 2)
+    rises = crossings(data[:, 0], data[:, 1], vdd / 2)
     rises = rises[rises > skip]
     if len(rises) < 4:
         raise spicerun.SpiceError(f"{name}: the ring does not oscillate at band {band}")
     RING_RUNS.append(name)
-    held = {"hold": values["hold_end"], "vrs": values["vrs_end"], "vr": values["vr_end"]}
+    held = {n: values[f"{n}_end"] for n in nodes}
     if not all(0 < level < vdd for level in held.values()):
-        raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held}): not a physical state")
-    return (len(rises) - 1) / (rises[-1] - rises[0]), held
+        raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held})")
+    return (len(rises) - 1) / (rises[-1] - rises[0]), held, values["vref_v"]
 
 
-def measure_ring(f_target, vdd):
-    """Binary search of the band at VCTRL = 0.9 V (code 0 is the fastest), then the nearer of the
-    band found and its neighbour, then VCTRL for the target on that band's line. The monitor's held
-    levels do not depend on the band or VCTRL (they hold the line's timing error), so each run starts
-    them where the run before left them."""
+def measure_ring(f_target, vdd, nodes):
+    """Binary search of the band at VCTRL = VREF (code 0 the fastest), then the nearer of the band
+    found and its neighbour; then that band 0.2 V either side, whose line gives Kvco and the VCTRL of
+    the target. The monitor's held levels carry from run to run."""
+    vmid = 0.9
     low, high, seen, held = 0, 63, {}, None
     while high - low > 1:
         mid = (low + high) // 2
-        if held is None:      # the first run settles the monitor's slow nodes, from VR's DC level (0.6 VDD)
-            start = {"hold": 0.6 * vdd, "vrs": 0.6 * vdd, "vr": 0.6 * vdd}
-            seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, start, stop=MON_SETTLE,
-                                             skip=MON_SETTLE - 50e-9)
-            spicerun.say(f"loop: monitor settled over {MON_SETTLE * 1e6:.1f} us: VR {held['vr']:.4f} V, "
-                         f"HOLD - VRS {(held['hold'] - held['vrs']) * 1e3:.1f} mV")
+        if held is None:
+            start = {n: 0.6 * vdd for n in nodes}
+            seen[mid], held, vmid = ring_frequency(f"loop_ring_b{mid}", mid, vmid, vdd, start, nodes,
+                                                   stop=MON_SETTLE, skip=MON_SETTLE - 50e-9)
+            spicerun.say(f"loop: monitor settled over {MON_SETTLE * 1e6:.1f} us: "
+                         + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()) + f"; VREF {vmid:.4f} V")
         else:
-            seen[mid], held = ring_frequency(f"loop_ring_b{mid}", mid, V_MID, vdd, held)
+            seen[mid], held, _ = ring_frequency(f"loop_ring_b{mid}", mid, vmid, vdd, held, nodes)
         low, high = (mid, high) if seen[mid] > f_target else (low, mid)
     for code in (low, high):
         if code not in seen:
-            seen[code], held = ring_frequency(f"loop_ring_b{code}", code, V_MID, vdd, held)
+            seen[code], held, _ = ring_frequency(f"loop_ring_b{code}", code, vmid, vdd, held, nodes)
     band = min((low, high), key=lambda code: abs(seen[code] - f_target))
-    volts = [0.7, 0.9, 1.1]
-    f_v = []
+    volts, f_v = [vmid - 0.2, vmid, vmid + 0.2], []
     for volt in volts:
-        if volt == V_MID:
+        if volt == vmid:
             f_v.append(seen[band])
         else:
-            f, held = ring_frequency(f"loop_ring_b{band}_v{int(volt * 100)}", band, volt, vdd, held)
+            f, held, _ = ring_frequency(f"loop_ring_b{band}_v{int(round(volt * 1000))}", band, volt, vdd, held, nodes)
             f_v.append(f)
     slope, f0 = np.polyfit(volts, np.array(f_v), 1)
     vctrl = (f_target - f0) / slope
     if not V_LO <= vctrl <= V_HI:
-        raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, "
-                                  f"outside V_LO-V_HI")
-    return band, vctrl, slope, seen, held
+        raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, outside V_LO-V_HI")
+    return band, vctrl, slope, seen, held, vmid
 
 
-# ---- 3. the whole loop ----
+# ---- the behavioural feedback path ----
 
-def crossings(t, v, level, rising=True):
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+def fbpath_build(folder, name, n_int, frac, g, t_div, table):
+    import subprocess
+    hexfile = f"{name}_dtc.hex"
+    (Path(folder) / hexfile).write_text("".join(f"{int(round(d * 1e15)):x}\n" for d in table))
+    out = Path(folder) / f"{name}.vvp"
+    params = {"N_INT": n_int, "FRAC": frac, "G": g}
+    command = ["iverilog", "-g2012", "-s", "kanto_fbpath_cosim", "-o", str(out)]
+    command += [f"-Pkanto_fbpath_cosim.{key}={int(value)}" for key, value in params.items()]
+    command += [f"-Pkanto_fbpath_cosim.T_DIV={t_div * 1e12:.4f}", f'-Pkanto_fbpath_cosim.TABLE="{hexfile}"',
+                f'-Pkanto_fbpath_cosim.LOG="{name}.txt"']
+    command += [str(ROOT / "tb/kanto_fbpath_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")]
+    subprocess.run(command, check=True)
+    return out
 
 
-def loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, pen_at, stop, data, nodeset=None):
-    return template(
-        "loop.spice", COSIM=cosim.lines(vvp.name), **{f"B{i}": f"{b * vdd:g}" for i, b in enumerate(bits(band, 6))},
-        VCTRL=f"{vctrl:.5f}", REFDELAY=f"{ref_delay:.6g}", PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}",
-        DATA=data, LOAD=f"{LOAD_F:.4g}", MONIC=monitor_ic(held, "xpll."), NODESET=nodeset_lines(nodeset))
+def osc_table(f_fit, v_fit, kvco):
+    """d_osc's control and frequency arrays: a line through the fitted point (d_osc extrapolates)."""
+    volts = [0.0, 1.8]
+    return " ".join(f"{v:g}" for v in volts), " ".join(f"{f_fit + kvco * (v - v_fit):.9g}" for v in volts)
 
 
-# nodes that the decks start by .ic: never given a .nodeset as well
-IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1", "xpll.xmon.hold", "xpll.xmon.vrs", "xpll.xmon.int", "xpll.xmon.vr"}
-# the ring deck's nets that are internal nets of the whole deck (kanto_pll.spice)
+def check_osc(vdd, word, g, t_div, table, f_fit, v_fit, kvco, netlist):
+    """The behavioural path at VCTRL = VREF over 6 us: d_osc's period against its table (within
+    OSC_TOL); the free-running feedback edges that the settling run's REF is placed against."""
+    folder = spicerun.workdir()
+    name = "loop_osc"
+    vvp = fbpath_build(folder, name, *word, g, t_div, table)
+    vlist, flist = osc_table(f_fit, v_fit, kvco)
+    ports, _ = subckt_text(netlist, "bias")
+    values = spicerun.run(name, template("loop_osc.spice", CELLS=instance("bias", "bias", ports, SUPPLY),
+                                         VLIST=vlist, FLIST=flist, VVP=vvp.name, STOP=f"{SETTLE_STOP:.6g}"))
+    rows = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    vref = values["vref_v"]
+    expected = f_fit + kvco * (vref - v_fit)
+    period = fbpath_period(rows)
+    error = period * expected - 1
+    spicerun.say(f"loop: d_osc at VREF {vref:.4f} V over {SETTLE_STOP * 1e6:.0f} us: period {period * 1e12:.5f} ps, "
+                 f"table {1e12 / expected:.5f} ps ({error * 100:+.5f} %)")
+    if abs(error) > OSC_TOL:
+        raise spicerun.SpiceError(f"d_osc's period is {error * 100:+.4f} % off its table (limit {OSC_TOL * 100:g} %)")
+    return rows, vref
+
+
+# ---- whole transistor deck ----
+
+def xpll_line(netlist_pll):
+    ports, _ = subckt_text(netlist_pll, "kanto_pll")
+    return instance("pll", "kanto_pll", ports, SUPPLY)
+
+
+def whole_body(name, vvp, band, icp, vctrl, nc1, vdd, held, refsrc, pen_at, stop, nodeset):
+    pll = (ROOT / "pll/kanto_pll.spice").read_text()
+    ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", monitor_ic(held, "xpll."),
+           ring_ic(netlist_text(), "xpll.")]
+    return template("loop.spice", REFSRC=refsrc, PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}", DATA=f"{name}.txt",
+                    SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
+                    XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim.lines(vvp.name), IC=" ".join(ics),
+                    NODESET=nodeset_lines(nodeset))
+
+
+IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1"}
 RING_DECK_NETS = {"ib_cp", "ib_ring", "ib_mon", "vref", "icomp", "irep", "ck", "fbck"}
 
 
 def nodeset_lines(nodes):
     if not nodes:
         return "* (none: ngspice's own start)"
-    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodes.items()) if node not in IC_NODES)
+    return "\n".join(f".nodeset v({node})={volts:.6g}" for node, volts in sorted(nodes.items())
+                     if node not in IC_NODES and ".xmon." not in node)
 
 
 def ring_deck_nodeset(log):
-    """The ring deck's operating point, renamed into the whole deck (bias, ring and monitor only)."""
     nodes = {}
     for node, volts in spicerun.initial_solution(log).items():
         if node.startswith("x") or node in RING_DECK_NETS:
@@ -224,8 +558,7 @@ def ring_deck_nodeset(log):
 
 
 def whole_deck(name, body_for, starts, timeout):
-    """Run a whole-loop deck, trying its operating point's starts in turn (a count, not a time): each
-    start is a .nodeset (None: ngspice's own). Returns the converged run's operating point."""
+    """Run a whole deck, trying its operating point's starts in turn (.nodeset; None: ngspice's own)."""
     for k, nodes in enumerate(starts):
         try:
             spicerun.run(name, body_for(nodes), timeout=timeout, abandon_slow_op=True)
@@ -235,132 +568,144 @@ def whole_deck(name, body_for, starts, timeout):
     raise spicerun.SpiceError(f"{name}: no operating point from any of {len(starts)} starts")
 
 
-def probe(vvp, band, vctrl, vdd, held, f_target, name, ref_delay, starts):
-    """The whole deck with the pump off: the ring's frequency over PRE to PRE + 80 ns and the first
-    feedback edge after PRE + 10 ns; and the run's operating point."""
-    stop = PRE + 80e-9
-    folder = spicerun.workdir()
+def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
+    """The whole deck with the pump off: the ring's frequency over PROBE_PRE..PROBE_STOP and the
+    first feedback edge after PROBE_PRE; the run's operating point."""
+    name = "loop_probe"
     started = time.time()
-    op = whole_deck(name, lambda nodes: loop_body(name, vvp, band, vctrl, vdd, held, ref_delay, 1.0, stop,
-                                                   f"{name}.txt", nodes), starts, 3600)
+    refsrc = f"Vref ref 0 PULSE(0 {{vdd}} {ref_phase(10e-9):.6g} 50p 50p 9.95n 20n)"
+    op = whole_deck(name, lambda nodes: whole_body(name, vvp, band, icp, vctrl, vctrl, vdd, held, refsrc, 1.0,
+                                                   PROBE_STOP, nodes), starts, 3600)
     wall = time.time() - started
-    data = np.loadtxt(folder / f"{name}.txt")
+    data = load(spicerun.workdir() / f"{name}.txt", 11)
     ring = crossings(data[:, 0], data[:, 7], vdd / 2)
-    ring = ring[ring > PRE]
+    ring = ring[ring > PROBE_PRE]
     if len(ring) < 10:
         raise spicerun.SpiceError(f"{name}: the ring does not run in the whole deck")
     f_ring = (len(ring) - 1) / (ring[-1] - ring[0])
-    spicerun.say(f"loop: {name} at VCTRL {vctrl:.4f} V: ring {f_ring / 1e9:.5f} GHz over {PRE * 1e9:.0f}-{stop * 1e9:.0f} ns "
-                 f"(target {f_target / 1e9:.5f}, {(f_ring / f_target - 1) * 100:+.3f} %), {wall:.0f} s")
     fb = crossings(data[:, 0], data[:, 2], vdd / 2)
-    fb = fb[fb > PRE + 10e-9]
+    fb = fb[fb > PROBE_PRE]
     if len(fb) < 1:
-        raise spicerun.SpiceError(f"{name}: no feedback edge: the divider or the ring does not run")
+        raise spicerun.SpiceError(f"{name}: no feedback edge after {PROBE_PRE * 1e9:.0f} ns")
+    spicerun.say(f"loop: probe at VCTRL {vctrl:.4f} V: ring {f_ring / 1e9:.6f} GHz over "
+                 f"{PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns (target {f_target / 1e9:.6f}, "
+                 f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; {wall:.0f} s")
     return f_ring, fb[0], wall, op
 
 
-def ref_phase(t_align):
-    """REF's PULSE delay that puts its mid-swing crossing on t_align: the delay starts the 50 ps rise,
-    which crosses VDD/2 25 ps later (a delay of t_align itself put every run 25 ps off at the start)."""
-    t = t_align - REF_EDGE / 2
-    return t - T_REF * math.floor(t / T_REF)
+def columns(data):
+    """wrdata with wr_singlescale: time, then one column a vector."""
+    return data[:, 0], data[:, 1:]
 
 
-def run_loop(f_target, lsb, band, vctrl, kvco, vdd, held):
-    folder = spicerun.workdir()
-    n_int, frac = cosim.word(f_target)
-    g = cosim.gain(f_target, lsb)
-    if g / 8 > 511:
-        raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
-    vvp = cosim.build(folder, "loop_dsm", n_int, frac, g)
+# ---- the settling run ----
 
-    # Probes: the whole deck with the pump off. The ring deck of step 2 carries lighter loads than
-    # the whole deck (at tt its VCTRL put the ring 0.05 % fast here, at ff_cold 0.6 % slow), so VCTRL
-    # moves by Kvco from the first probe's frequency. REF clocks the monitor, whose settling in the
-    # first 100 ns moves the ring's phase with REF's, so the second probe runs on the phase that the
-    # first one asks for, and the main run on the second's (tt: a few ps apart; ff_cold, where the
-    # correction moved the ring 1.6 %, about 3 ns).
-    # The first probe starts its operating point from ngspice's own guess, then from the ring deck's
-    # operating point; every later run from the run before (the same circuit, VCTRL a few mV apart).
-    ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
-    f_ring, t_align, probe_wall, op = probe(vvp, band, vctrl, vdd, held, f_target, "loop_probe", 10e-9,
-                                            [None, ring_op])
-    ref_delay = ref_phase(t_align)
-    if abs(f_ring / f_target - 1) > PROBE_TOL:
-        moved = vctrl + (f_target - f_ring) / kvco
-        if not V_LO <= moved <= V_HI:
-            raise spicerun.SpiceError(f"the probe asks VCTRL = {moved:.4f} V, outside V_LO-V_HI")
-        spicerun.say(f"loop: VCTRL {vctrl:.4f} -> {moved:.4f} V from the probe")
-        vctrl = moved
-    f_ring, t_align, probe_wall, op = probe(vvp, band, vctrl, vdd, held, f_target, "loop_probe2", ref_delay,
-                                            [op, ring_op, None])
-    ref_delay = ref_phase(t_align)
-    spicerun.say(f"loop: feedback edge at {t_align * 1e9:.3f} ns (probe run {probe_wall:.0f} s); REF delay "
-                 f"{ref_delay * 1e9:.3f} ns")
-    stop = t_align + (SETTLE + MEASURE) * T_REF + 2e-9
+def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, stop=SETTLE_STOP):
+    """The settling run. REF is placed PHASE0 before the second free-running feedback edge (from the
+    check's log); PRE lets VCTRL and C1 go and PEN starts the pump 3 ns before that REF edge."""
+    name = "loop_settle"
+    t_fb = osc_rows[1, 1] * 1e-12 + osc_rows[1, 4] * 1e-12
+    t_ref = t_fb - PHASE0
+    pen_at = t_ref - 3e-9
+    vlist, flist = osc_table(f_fit, v_fit, kvco)
+    _, lf_body = subckt_text(netlist, "lf")
+    nc1 = "xlf.nc1" if re.search(r"\snc1(\s|$)", lf_body, re.I | re.M) else None
+    if nc1 is None:
+        raise spicerun.SpiceError("the filter's C1 node (nc1) is not in cells/lf.spice")
+    body = template("loop_settle.spice", REFDELAY=f"{ref_phase(t_ref):.6g}", PENAT=f"{pen_at:.6g}",
+                    ICP=code_sources("icp", icp, 6, vdd), CELLS=settle_cells(netlist), VLIST=vlist, FLIST=flist,
+                    VVP=vvp.name, STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1,
+                    DATA=f"{name}.txt")
     started = time.time()
-    pace = probe_wall / (PRE + 80e-9)                     # seconds of wall time per simulated second
+    values = spicerun.run(name, body, timeout=3600)
+    wall = time.time() - started
+    data = load(spicerun.workdir() / f"{name}.txt", 4)
+    t, ref, fb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+    ref_r = crossings(t, ref, vdd / 2)
+    fb_r = crossings(t, fb, vdd / 2)
+    ref_r = ref_r[(ref_r > pen_at) & (ref_r < stop - T_REF / 2)]
+    errors, slips = phase_errors(ref_r, fb_r)
+    # a counted FBCK edge that Icarus saw late (a step taken back) moves its FB edge: none may fall in
+    # the judged cycles
+    path = np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2)
+    spans = reversals((spicerun.workdir() / f"{name}.log").read_text(errors="replace"))
+    late = path[reversal_hits(spans, path[:, 1] * 1e-12), 1] * 1e-12
+    spicerun.say(f"loop: {len(spans)} steps taken back after Icarus went on; {len(late)} counted FBCK edges among them"
+                 + (" at " + ", ".join(f"{x * 1e9:.2f}" for x in late) + " ns" if len(late) else ""))
+    judged_from = ref_r[-LAST] - T_REF if len(ref_r) >= LAST else 0.0
+    if np.any(late > judged_from - 5e-9):
+        raise spicerun.SpiceError("a counted FBCK edge reached Icarus late inside the judged cycles")
+    return {"errors": errors, "slips": slips, "refs": ref_r, "wall": wall, "t": t, "vctrl": vctrl,
+            "vctrl_end": values["vctrl_end"], "nc1_end": values["nc1_end"], "t_ref0": t_ref, "pen_at": pen_at,
+            "stop": stop}
+
+
+# ---- the transistor run ----
+
+def transistor_run(vvp, band, icp, vdd, held, t_align, state, op_starts, t_div, stop_after_step=RESPONSE,
+                   step_after=RUN_CYCLES, name="loop_main"):
+    """Every block transistors, started in lock: VCTRL and C1 from the settling run, the monitor's
+    held levels, REF's rises on the probe's feedback edge; pump on from the first REF rise after
+    RUN_PRE; `step_after` cycles later REF steps STEP later, then `stop_after_step` of response."""
+    k0 = math.ceil((RUN_PRE - t_align) / T_REF)
+    first = t_align + k0 * T_REF                           # first compared REF rise
+    t_step = first + step_after * T_REF
+    stop = t_step + stop_after_step
+    refsrc = ref_pwl(t_align, stop, vdd, step_after=k0 + step_after, step=STEP)
+    started = time.time()
     done = threading.Event()
 
-    def progress():                                       # the main run prints nothing until it ends
-        while not done.wait(60):
-            spent = time.time() - started
-            spicerun.say(f"loop: main run {spent / 60:.0f} min in, about {pace * stop / 60:.0f} min at the probe's pace")
+    def progress():
+        while not done.wait(120):
+            spicerun.say(f"loop: {name} {(time.time() - started) / 60:.0f} min in ({stop * 1e6:.2f} us to simulate)")
 
     threading.Thread(target=progress, daemon=True).start()
     try:
-        whole_deck("loop_main", lambda nodes: loop_body("loop_main", vvp, band, vctrl, vdd, held, ref_delay,
-                                                        t_align - 5e-9, stop, "loop_main.txt", nodes),
-                   [op, ring_op, None], 3 * 3600)
+        whole_deck(name, lambda nodes: whole_body(name, vvp, band, icp, state["vctrl"], state["nc1"], vdd, held,
+                                                  refsrc, first - 2e-9, stop, nodes), op_starts, 4 * 3600)
     finally:
         done.set()
     wall = time.time() - started
-    result = analyse(folder / "loop_main.txt", vdd, t_align, wall, stop)
-    result["vctrl"] = vctrl
-    return result
+    data = load(spicerun.workdir() / f"{name}.txt", 11)
+    return analyse_run(data, vdd, first, t_step, stop, t_div) | {"wall": wall, "stop": stop, "first": first,
+                                                                   "t_step": t_step}
 
 
-def analyse(path, vdd, t_align, wall, stop):
-    data = np.loadtxt(path)
-    t, ref, fb, divout, code, vctrl, isup = (data[:, i] for i in (0, 1, 2, 3, 4, 5, 6))
+def analyse_run(data, vdd, first, t_step, stop, t_div):
+    t = data[:, 0]
+    ref, fb, divout, vctrl, isup, fbck, pcode, up, dn = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9, 10))
     ref_r = crossings(t, ref, vdd / 2)
+    ref_r = ref_r[(ref_r > first - T_REF / 4) & (ref_r < stop - T_REF / 2)]
     fb_r = crossings(t, fb, vdd / 2)
+    errors, slips = phase_errors(ref_r, fb_r)
+    before = ref_r < t_step - T_REF / 4
+    if np.count_nonzero(before) < RUN_CYCLES:
+        raise spicerun.SpiceError(f"only {np.count_nonzero(before)} reference cycles before the step")
+    # (a) ring periods between feedback edges against the modulator's ratio
     div_r = crossings(t, divout, vdd / 2)
-    first = t_align + SETTLE * T_REF - T_REF / 2
-    window_refs = ref_r[(ref_r > first)][:MEASURE]
-    if len(window_refs) < MEASURE:
-        raise spicerun.SpiceError(f"only {len(window_refs)} reference edges in the measured window")
-    errors, slips = [], 0
-    for r in window_refs:
-        near = fb_r[np.abs(fb_r - r) < T_REF / 2]
-        if len(near) != 1:
-            # a cycle slip: no feedback edge within half a reference period. A PFD reads at most half a
-            # period, so the cycle counts as that much error; the log says where it happened.
-            slips += 1
-            spicerun.say(f"loop: slip at the reference edge at {r * 1e9:.2f} ns ({len(near)} feedback edges near it)")
-            errors.append(T_REF / 2)
-        else:
-            errors.append(near[0] - r)
-    errors = np.array(errors)
-    # power over the measured window
-    lo, hi = window_refs[0], window_refs[-1] + T_REF
-    sel = (t >= lo) & (t <= hi)
-    power = vdd * np.trapezoid(-isup[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    spicerun.say("cycle  ref_ns      fb-ref_ps   vctrl_v")
-    for k, r in enumerate(window_refs):
-        spicerun.say(f"{k:5d}  {r * 1e9:10.3f}  {errors[k] * 1e12:9.2f}   {np.interp(r, t, vctrl):.4f}")
-    # DR2: per cycle, D's first change after DIVOUT rises, against FB's rise
-    spicerun.say("DR2: cycle  divout_rise_ns  fb_rise_ns  d_change_ns  d_change_minus_fb_ns")
-    changes = t[1:][np.abs(np.diff(code)) > 0.5]
-    for k, rise in enumerate(div_r[div_r > t_align - T_REF]):
-        after = changes[changes > rise]
-        fbs = fb_r[fb_r > rise]
-        if len(after) and len(fbs) and after[0] < rise + T_REF:
-            spicerun.say(f"DR2: {k:5d}  {rise * 1e9:12.3f}  {fbs[0] * 1e9:10.3f}  {after[0] * 1e9:10.3f}  "
-                         f"{(after[0] - fbs[0]) * 1e9:8.3f}")
-    spicerun.say(f"loop: wall {wall:.0f} s for {stop * 1e6:.3f} us simulated = {wall / (stop * 1e6):.0f} s/us")
-    return {"errors": errors, "slips": slips, "power": power, "wall": wall, "stop": stop, "data": data, "t_align": t_align,
-            "refs": window_refs}
+    div_r = div_r[(div_r > first - T_REF) & (div_r < stop - 1e-9)]
+    p_at = np.interp(div_r, t, pcode)
+    fbck_r = crossings(t, fbck, vdd / 2)
+    half = np.median(np.diff(fbck_r[fbck_r > first])) / 2
+    ratio_bad, counts = ratio_errors(div_r, fbck_r, p_at, t_div - half)
+    # (b) the pump's net charge (UP width - DN width around each REF rise) against the phase error
+    net = np.array([high_time(t, up, vdd / 2, r - 5e-9, r + 5e-9) - high_time(t, dn, vdd / 2, r - 5e-9, r + 5e-9)
+                    for r in ref_r])
+    sign_bad = sign_errors(errors, net)
+    # (c) cycles before the step outside the hold limit
+    hold_bad = int(np.count_nonzero(np.abs(errors[before]) > HOLD_LIMIT))
+    power = mean_power(t, isup, vdd, t_step - RUN_CYCLES * T_REF, t_step)
+    return {"errors": errors, "slips": slips, "refs": ref_r, "net": net, "ratio_bad": ratio_bad, "counts": counts,
+            "p_at": p_at, "sign_bad": sign_bad, "hold_bad": hold_bad, "power": power, "t": t, "vctrl": vctrl}
+
+
+# ---- the bench ----
+
+def log_errors(title, refs, errors, extra=None):
+    spicerun.say(title)
+    for k, (r, e) in enumerate(zip(refs, errors)):
+        more = "" if extra is None else f"  {extra[k]}"
+        spicerun.say(f"{k:5d}  {r * 1e9:10.3f}  {e * 1e12:9.2f}{more}")
 
 
 def main():
@@ -368,59 +713,137 @@ def main():
     parser.add_argument("--freq", type=float, default=DEFAULT_F / 1e9, help="output frequency, GHz (0.80-1.00)")
     parser.add_argument("--corner", default=None, help="tt, ss_hot or ff_cold, outside signoff")
     parser.add_argument("--plot", default=None, help="write the lock transient to this PNG")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--demo", action="store_true", help="block measurements and the settling run at tt")
+    mode.add_argument("--full", action="store_true", help="the whole transistor loop at tt from a 2 ns error")
     args = parser.parse_args()
     f_target = args.freq * 1e9
     if not F_MIN <= f_target <= F_MAX:
         sys.exit(f"loop: {args.freq} GHz is outside the output range 0.80-1.00 GHz; give --freq between 0.80 and 1.00")
+    if args.demo or args.full:
+        if args.corner not in (None, "tt"):
+            sys.exit("loop: --demo and --full run at tt")
+        args.corner = "tt"
     if "SIGNOFF_HEADER" not in os.environ or args.corner:
         spicerun.local_corner(args.corner or "tt")
-    vdd = spicerun.vdd()
-    spicerun.say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
     try:
-        spicerun.say("loop: [1/3] the DTC's gain")
-        lsb, delays = measure_dtc(vdd, f_target)
-        spicerun.say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay at code 0 {delays[0] * 1e9:.3f} ns, "
-                     f"at 511 {delays[-1] * 1e9:.3f} ns")
-        spicerun.say("loop: [2/3] the ring's band and VCTRL")
-        band, vctrl, kvco, seen, held = measure_ring(f_target, vdd)
-        spicerun.say("loop: bands tried at 0.9 V: " + ", ".join(f"{code}: {f / 1e9:.4f} GHz" for code, f in sorted(seen.items())))
-        spicerun.say(f"loop: band {band} ({seen[band] / 1e9:.4f} GHz at 0.9 V), VCTRL {vctrl:.4f} V, "
-                     f"Kvco {kvco / 1e6:.1f} MHz/V")
-        spicerun.say("loop: [3/3] the whole transistor loop (the longest step)")
-        result = run_loop(f_target, lsb, band, vctrl, kvco, vdd, held)
+        run_bench(args, f_target)
     except spicerun.SpiceError as error:
         sys.exit(f"loop: {error}")
-    errors = result["errors"]
-    spicerun.figure("f_target_ghz", f_target / 1e9)
-    spicerun.figure("band", band)
-    spicerun.figure("vctrl0_v", result["vctrl"])
-    spicerun.figure("kvco_mhz_v", kvco / 1e6)
-    spicerun.figure("dtc_lsb_ps", lsb * 1e12)
-    spicerun.figure("g_code", cosim.gain(f_target, lsb))
-    spicerun.figure("phase_mean_ps", float(np.mean(errors)) * 1e12)
-    spicerun.figure("slips", result["slips"])
-    spicerun.figure("lock_error_ps", float(np.max(np.abs(errors))) * 1e12)
-    spicerun.figure("power_mw", result["power"] * 1e3)
-    spicerun.figure("sim_s_per_us", result["wall"] / (result["stop"] * 1e6))
+
+
+def run_bench(args, f_target):
+    vdd = spicerun.vdd()
+    netlist = netlist_text()
+    started = time.time()
+    say = spicerun.say
+    say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
+    n_int, frac = cosim.word(f_target)
+
+    say("loop: [1] the DTC's delay per code")
+    lsb, table = measure_dtc(vdd, f_target)
+    g = cosim.gain(f_target, lsb)
+    if g / 8 > 511:
+        raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
+    say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay {table[0] * 1e12:.1f} ps at code 0, {table[-1] * 1e12:.1f} ps at 511; "
+        f"G {g} ({g / 8:.1f} codes a VCO period)")
+
+    say("loop: [2] the divider's delay")
+    t_div = measure_divider(vdd, f_target, n_int)
+    say(f"loop: divider FBCK to DIVOUT {t_div * 1e12:.1f} ps at {f_target / 1e9:.4f} GHz")
+
+    say("loop: [3] the ring's band and VCTRL (ring, monitor and bias)")
+    nodes = monitor_nodes(netlist)
+    band, vctrl, kvco, seen, held, vref = measure_ring(f_target, vdd, nodes)
+    say("loop: bands at VREF: " + ", ".join(f"{c}: {f / 1e9:.4f} GHz" for c, f in sorted(seen.items())))
+    kf = kvco / f_target
+    icp = pump_code(kf)
+    say(f"loop: band {band}, VCTRL {vctrl:.4f} V for the target, Kvco {kvco / 1e6:.1f} MHz/V (Kvco/f {kf:.4f}/V)")
+    say(f"loop: pump code {icp} ({ICP_LSB * (icp + 1) * 1e6:.2f} uA) from this bench's Kvco, holding Icp.Kvco/f at "
+        f"{ICP_KF_DESIGN * 1e6:.3f} uA/V for 1.0 MHz (until the phase-domain model sets it); the pump as it stands "
+        f"gives {ICP_WIDE * 1e6:.0f} uA whatever the code until its six-bit code lands")
+
+    say("loop: [4] pump-off probe of the whole transistor deck")
+    vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
+    ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
+    f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target, [None, ring_op])
+    fit = f_probe
+    say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {kvco / 1e6:.2f} MHz/V (VCTRL - {vctrl:.4f} V)")
+
+    if args.full:
+        say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
+        cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
+        r = transistor_run(vvp_main, band, icp, vdd, held, t_align - PHASE0, {"vctrl": vctrl, "nc1": vctrl},
+                           [op, ring_op, None], t_div, step_after=cycles, name="loop_full")
+        before = r["refs"] < r["t_step"] - T_REF / 4
+        log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  up-dn_ps", r["refs"], r["errors"],
+                   [f"{n * 1e12:8.1f}" for n in r["net"]])
+        say(f"loop: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, slips {len(r['slips'])}; "
+            f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us")
+        spicerun.figure("lock_error_ps", peak_error(r["errors"][before]) * 1e12)
+        spicerun.figure("cycle_errors", r["ratio_bad"] + r["sign_bad"])
+        spicerun.figure("power_mw", r["power"] * 1e3)
+        if args.plot:
+            plot_settle(r | {"stop": r["stop"]}, args.plot, f_target, "whole transistor loop")
+        return
+
+    say("loop: [5] check of the behavioural path (d_osc at a fixed VCTRL, 6 us)")
+    osc_rows, vref_bias = check_osc(vdd, (n_int, frac), g, t_div, table, fit, vctrl, kvco, netlist)
+
+    say(f"loop: [6] settling run ({SETTLE_STOP * 1e6:.0f} us)")
+    vvp_path = fbpath_build(spicerun.workdir(), "loop_path", n_int, frac, g, t_div, table)
+    s = settle(vvp_path, vdd, icp, fit, vctrl, kvco, osc_rows, t_div, table, netlist)
+    settle_ps = peak_error(s["errors"]) * 1e12
+    log_errors("settling run: cycle  ref_ns  fb-ref_ps", s["refs"], s["errors"])
+    ratio_bad = path_ratio_errors(np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2), n_int, frac)
+    say(f"loop: settling run {s['wall']:.0f} s for {s['stop'] * 1e6:.1f} us ({s['wall'] / (s['stop'] * 1e6):.0f} s/us); "
+        f"slips {len(s['slips'])}; VCTRL {s['vctrl_end']:.4f} V, C1 {s['nc1_end']:.4f} V at the end "
+        f"(the fit's VCTRL for the target {vctrl + (f_target - fit) / kvco:.4f} V); the behavioural divider's "
+        f"mean ratio off the word's by {ratio_bad:.2e}")
     if args.plot:
-        plot(result, args.plot, f_target, vdd)
+        plot_settle(s, args.plot, f_target, "settling run")
+
+    if args.demo:
+        spicerun.figure("settle_error_ps", settle_ps)
+        say(f"loop: demo done in {(time.time() - started) / 60:.1f} min")
+        return
+
+    say("loop: [7] transistor run (every block transistors, started in lock)")
+    r = transistor_run(vvp_main, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
+                       [op, ring_op, None], t_div)
+    log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  up-dn_ps (REF {STEP * 1e12:.0f} ps later from cycle "
+               f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e12:8.1f}" for n in r["net"]])
+    say("transistor run: ring periods a cycle: " + " ".join(str(c) for c in r["counts"]))
+    say(f"loop: transistor run: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, cycles over "
+        f"{HOLD_LIMIT * 1e12:.0f} ps before the step {r['hold_bad']}, slips {len(r['slips'])}; "
+        f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us ({r['wall'] / (r['stop'] * 1e6):.0f} s/us)")
+    say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
+    spicerun.figure("settle_error_ps", settle_ps)
+    spicerun.figure("cycle_errors", r["ratio_bad"] + r["sign_bad"] + r["hold_bad"])
+    spicerun.figure("power_mw", r["power"] * 1e3)
 
 
-def plot(result, path, f_target, vdd):
+def path_ratio_errors(rows, n_int, frac):
+    """The behavioural divider's mean ratio over its log against N_INT + FRAC/2^24."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or len(rows) < 3:
+        raise Fault("path_ratio_errors: fewer than three cycles logged")
+    return abs(np.mean(rows[1:, 2]) - (n_int + frac / 2 ** 24))
+
+
+def plot_settle(s, path, f_target, what):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    data = result["data"]
-    t = data[:, 0]
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
-    top.plot(t * 1e6, data[:, 5], lw=0.8)
+    top.plot(s["t"] * 1e6, s["vctrl"], lw=0.6)
     top.set_ylabel("VCTRL (V)")
-    top.set_title(f"kanto-clock, whole transistor loop at {spicerun.corner()}, {f_target / 1e9:.4f} GHz")
-    bottom.plot(result["refs"] * 1e6, result["errors"] * 1e12, "o-", ms=2, lw=0.8)
+    top.set_title(f"kanto-clock {what} at {spicerun.corner()}, {f_target / 1e9:.4f} GHz")
+    bottom.plot(s["refs"] * 1e6, s["errors"] * 1e12, "o-", ms=2, lw=0.6)
     bottom.set_ylabel("FB - REF (ps)")
     bottom.set_xlabel("time (us)")
-    bottom.grid(alpha=0.3)
-    top.grid(alpha=0.3)
+    for ax in (top, bottom):
+        ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path, dpi=90)
 

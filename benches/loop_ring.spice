@@ -1,8 +1,7 @@
-* loop bench, step 2: the ring's frequency at one band and VCTRL, monitor on (model/loop.py fills @...@)
-* The ring, its monitor (BYP = 0, clocked by a 50 MHz REF) and the bias cell (EN = 1, FAST = 0),
-* VCTRL held by a source; the bias filters start at their DC level (the operating point).
+* loop bench: the ring's frequency at one band and VCTRL, monitor on, with the bias cell
+* (benches/loop.py fills @...@); the bias filters start at their DC level (the operating point)
 .options method=trap
-* vdd comes from the corner's header ($SIGNOFF_HEADER): a .param vdd here would override it
+* vdd comes from the corner's header ($SIGNOFF_HEADER)
 Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 1n 50p 50p 9.95n 20n)
 Ven en 0 {vdd}
@@ -10,14 +9,12 @@ Vfast fast 0 0
 Vbyp byp 0 0
 Vctl vctrl 0 @VCTRL@
 @BBITS@
-xbias vdd 0 en fast ib_cp ib_ring ib_mon vref bias
-xring vdd 0 vctrl ib_ring icomp irep b0 b1 b2 b3 b4 b5 ck fbck ring
-xmon vdd 0 ref ib_mon byp irep icomp monitor
+@CELLS@
 Cck ck 0 15f
 Cfbck fbck 0 10f
+* the pump's input diode
 Rcp ib_cp 0 40k
-* sources that drive only gates get a resistive load: a branch current of pure gate charge stalls
-* ngspice's Newton steps after a breakpoint ("Timestep too small" on such a source)
+* gate-only sources get a resistive load (timestep too small otherwise)
 Rlen en 0 10k
 Rlfast fast 0 10k
 Rlbyp byp 0 10k
@@ -28,15 +25,13 @@ Rlb2 b2 0 10k
 Rlb3 b3 0 10k
 Rlb4 b4 0 10k
 Rlb5 b5 0 10k
-* the ring starts from a kick on one stage node; the monitor's held nodes start where an earlier run
-* of this deck left them (the first run of a corner starts them at the operating point)
-.ic v(xring.n1)=0 @MONIC@
-.tran @TMAX@ @STOP@
-.meas tran hold_end find v(xmon.hold) at=@TEND@
-.meas tran vrs_end find v(xmon.vrs) at=@TEND@
-.meas tran vr_end find v(xmon.vr) at=@TEND@
+* the ring starts from a kick on one stage node; the monitor's held nodes where an earlier run left them
+.ic @IC@
+* the analysis and its measures sit in .control: a .meas beside a .tran made batch mode run twice
 .control
-run
+tran @TMAX@ @STOP@
+@MEAS@
+meas tran vref_v find v(vref) at=@TEND@
 set wr_singlescale
 wrdata @DATA@ v(fbck)
 .endc

@@ -1,0 +1,254 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import loop  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+T = loop.T_REF
+
+
+def square(t, rises, width, vdd=1.8, edge=20e-12):
+    v = np.zeros_like(t)
+    for r in rises:
+        v = np.maximum(v, np.clip((t - r + edge / 2) / edge, 0, 1) * np.clip((r + width + edge / 2 - t) / edge, 0, 1))
+    return v * vdd
+
+
+class Crossings(unittest.TestCase):
+    def test_sine(self):
+        t = np.linspace(0, 1e-6, 20001)
+        v = 0.9 + 0.9 * np.sin(2 * np.pi * 10e6 * t)
+        rises = loop.crossings(t, v, 0.9)
+        falls = loop.crossings(t, v, 0.9, rising=False)
+        np.testing.assert_allclose(rises[:3], [1e-7, 2e-7, 3e-7], atol=1e-12)
+        np.testing.assert_allclose(falls[:3], [0.5e-7, 1.5e-7, 2.5e-7], atol=1e-12)
+
+    def test_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.crossings([0, 1, 2], [0, 1], 0.5)
+        with self.assertRaises(loop.Fault):
+            loop.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+        with self.assertRaises(loop.Fault):
+            loop.crossings([0, 2, 1], [0, 1, 0], 0.5)
+
+
+class PhaseErrors(unittest.TestCase):
+    def test_known(self):
+        refs = np.arange(5) * T
+        fbs = refs + np.array([10e-12, -20e-12, 0, 30e-12, -5e-12])
+        errors, slips = loop.phase_errors(refs, fbs)
+        np.testing.assert_allclose(errors, [10e-12, -20e-12, 0, 30e-12, -5e-12], atol=1e-18)
+        self.assertEqual(slips, [])
+
+    def test_slip_scores_half_period_with_sign(self):
+        refs = np.arange(4) * T
+        fbs = np.array([0.0, T + 1e-12, 3 * T + 2e-12, 3 * T + 12e-9])   # none near edge 2
+        errors, slips = loop.phase_errors(refs, fbs)
+        self.assertEqual(slips, [2])
+        self.assertAlmostEqual(abs(errors[2]), T / 2)
+
+    def test_empty(self):
+        with self.assertRaises(loop.Fault):
+            loop.phase_errors([], [1e-9])
+
+
+class PeakError(unittest.TestCase):
+    def test_last_cycles_only_both_orders(self):
+        early = [1e-9] * 10
+        a = early + [0.0] * 62 + [-30e-12, 20e-12]
+        b = early + [0.0] * 62 + [20e-12, -30e-12]
+        self.assertAlmostEqual(loop.peak_error(a), 30e-12)
+        self.assertAlmostEqual(loop.peak_error(b), 30e-12)
+
+    def test_too_few(self):
+        with self.assertRaises(loop.Fault):
+            loop.peak_error([0.0] * 63)
+        with self.assertRaises(loop.Fault):
+            loop.peak_error([0.0] * 63 + [np.nan])
+
+
+class RatioErrors(unittest.TestCase):
+    def setUp(self):
+        tv, t_div = 1.004e-9, 1.1e-9
+        self.p = [3, 4, 3, 3, 4, 3]
+        counted = [5 * tv]
+        for p in self.p:
+            counted.append(counted[-1] + (16 + p) * tv)
+        self.fbck = np.arange(0, counted[-1] / tv + 5) * tv
+        self.div = np.array(counted) + t_div
+        self.t_div = t_div - tv / 2
+
+    def test_right_counts(self):
+        errors, counts = loop.ratio_errors(self.div, self.fbck, self.p + [3], self.t_div)
+        self.assertEqual(errors, 0)
+        self.assertEqual(counts, [16 + p for p in self.p])
+
+    def test_wrong_ratio_counted(self):
+        p = list(self.p)
+        p[1] = 3
+        errors, _ = loop.ratio_errors(self.div, self.fbck, p + [3], self.t_div)
+        self.assertEqual(errors, 1)
+        fbck = np.delete(self.fbck, 30)          # a lost ring edge
+        errors, _ = loop.ratio_errors(self.div, fbck, self.p + [3], self.t_div)
+        self.assertEqual(errors, 1)
+
+    def test_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.ratio_errors(self.div, self.fbck, self.p, self.t_div)       # one P short
+        with self.assertRaises(loop.Fault):
+            loop.ratio_errors(self.div, self.fbck, [3.5] * 7, self.t_div)
+
+
+class Pump(unittest.TestCase):
+    def test_high_time(self):
+        t = np.linspace(0, 10e-9, 10001)
+        v = square(t, [2e-9], 300e-12)
+        self.assertAlmostEqual(loop.high_time(t, v, 0.9, 0, 10e-9), 300e-12, delta=1e-13)
+        self.assertAlmostEqual(loop.high_time(t, v, 0.9, 0, 2.1e-9), 100e-12, delta=1e-13)
+        with self.assertRaises(loop.Fault):
+            loop.high_time(t, v, 0.9, 5e-9, 11e-9)
+
+    def test_sign(self):
+        errors = [10e-12, -10e-12, 2e-12, -3e-12]
+        self.assertEqual(loop.sign_errors(errors, [1e-12, -1e-12, -1e-12, 1e-12]), 0)
+        self.assertEqual(loop.sign_errors(errors, [-1e-12, -1e-12, 1e-12, 1e-12]), 1)
+        self.assertEqual(loop.sign_errors(errors, [-1e-12, 1e-12, 0, 0]), 2)
+        self.assertEqual(loop.sign_errors(errors, [0, 0, 0, 0]), 2)
+
+    def test_sign_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.sign_errors([1e-11, 2e-11], [1.0])
+        with self.assertRaises(loop.Fault):
+            loop.sign_errors([1e-11], [np.nan])
+
+    def test_code(self):
+        self.assertEqual(loop.pump_code(0.083), 19)          # 62.5 uA: 75 uA x 1.0 / 1.23
+        self.assertEqual(loop.pump_code(0.166), 9)
+        self.assertEqual(loop.pump_code(1e-4), 63)
+        self.assertEqual(loop.pump_code(10.0), 0)
+        self.assertGreater(loop.pump_code(0.06), loop.pump_code(0.12))
+        with self.assertRaises(loop.Fault):
+            loop.pump_code(0.0)
+
+
+class Power(unittest.TestCase):
+    def test_mean_power(self):
+        t = np.linspace(0, 200e-9, 2001)
+        i = -3e-3 - 1e-3 * np.sin(2 * np.pi * 50e6 * t)
+        self.assertAlmostEqual(loop.mean_power(t, i, 1.8, 0, 200e-9) * 1e3, 5.4, places=4)
+        i2 = np.where(t < 100e-9, -1e-3, -2e-3)
+        self.assertAlmostEqual(loop.mean_power(t, i2, 1.8, 0, 100e-9) * 1e3, 1.8, places=2)
+        self.assertAlmostEqual(loop.mean_power(t, i2, 1.8, 100.1e-9, 200e-9) * 1e3, 3.6, places=6)
+
+    def test_window(self):
+        t = np.linspace(0, 1e-6, 11)
+        with self.assertRaises(loop.Fault):
+            loop.mean_power(t, -np.ones(11), 1.8, 0, 2e-6)
+
+
+class Oscillator(unittest.TestCase):
+    def test_fbpath_log_at_one_ghz(self):
+        # d_osc at a fixed VCTRL whose table gives 1.000 GHz, 6 us, through tb/kanto_fbpath_cosim.sv
+        rows = np.loadtxt(CASES / "loop_fbpath_1ghz.txt")
+        self.assertLess(abs(loop.fbpath_period(rows) * 1e9 - 1), 1e-6)
+        self.assertLess(loop.path_ratio_errors(rows, 19, 15468838), 1 / len(rows))
+
+    def test_fbpath_known(self):
+        ratios = [19, 20, 20, 19, 20]
+        edges = np.cumsum([0] + ratios[:-1]) * 1003.0
+        rows = np.column_stack([np.arange(5), edges, ratios, np.zeros(5), np.zeros(5)])
+        self.assertAlmostEqual(loop.fbpath_period(rows), 1003e-12, delta=1e-18)
+
+    def test_fbpath_garbled(self):
+        rows = np.column_stack([[0, 1, 3], [0, 19e3, 40e3], [19, 20, 20]])
+        with self.assertRaises(loop.Fault):
+            loop.fbpath_period(rows)
+        with self.assertRaises(loop.Fault):
+            loop.fbpath_period(np.zeros((2, 5)))
+
+    def test_table_line(self):
+        volts, freqs = loop.osc_table(1e9, 0.9, 70e6)
+        v = [float(x) for x in volts.split()]
+        f = [float(x) for x in freqs.split()]
+        self.assertAlmostEqual(np.interp(0.9, v, f), 1e9, delta=1)
+        self.assertAlmostEqual((f[1] - f[0]) / (v[1] - v[0]), 70e6, delta=1)
+
+    def test_reversals(self):
+        spans = loop.reversals((CASES / "loop_reversal.log").read_text())
+        self.assertEqual(len(spans), 3)
+        self.assertAlmostEqual(spans[0][0], 2.0754248e-08)
+        edges = np.array([20.750e-9, 30e-9, 80.98e-9, 81.01e-9])
+        self.assertEqual(loop.reversal_hits(spans, edges), [0, 2])
+        with self.assertRaises(loop.Fault):
+            loop.reversal_hits([(1e-9, 2e-9)], edges)
+
+
+class Divider(unittest.TestCase):
+    def test_delay_picks_the_agreeing_edge(self):
+        for true in (0.3e-9, 1.1e-9, 2.05e-9):
+            sets = []
+            for period in (1.004e-9, 1.18e-9):
+                fbck = np.arange(40) * period
+                div = np.array([fbck[20] + true])
+                sets.append(loop.divider_delays(fbck, div))
+            self.assertAlmostEqual(loop.divider_delay(*sets), true, delta=1e-15)
+
+    def test_no_edges(self):
+        with self.assertRaises(loop.Fault):
+            loop.divider_delays([], [1e-9])
+
+
+class Tables(unittest.TestCase):
+    def test_dtc_table(self):
+        codes = list(range(0, 512, 32)) + [511]
+        delays = [1e-9 + 3.5e-12 * c for c in codes]
+        table = loop.dtc_table(codes, delays)
+        self.assertEqual(len(table), 512)
+        self.assertAlmostEqual(table[100], 1e-9 + 350e-12, delta=1e-18)
+        with self.assertRaises(loop.Fault):
+            loop.dtc_table(codes[1:], delays[1:])
+        with self.assertRaises(loop.Fault):
+            loop.dtc_table(codes[::-1], delays)
+
+
+class Reference(unittest.TestCase):
+    def rises(self, text):
+        words = text.split("PWL(")[1].rstrip(")").split()
+        pts = np.array(words, float).reshape(-1, 2)
+        return loop.crossings(pts[:, 0], pts[:, 1], 0.9)
+
+    def test_pwl_step(self):
+        rises = self.rises(loop.ref_pwl(55e-9, 300e-9, 1.8, step_after=3, step=200e-12))
+        self.assertAlmostEqual(rises[0], 15e-9, delta=1e-15)      # earlier edges run from t = 0
+        k = np.argmin(np.abs(rises - 55e-9))
+        self.assertAlmostEqual(rises[k], 55e-9, delta=1e-15)
+        self.assertAlmostEqual(rises[k + 2] - rises[k], 2 * T, delta=1e-15)
+        self.assertAlmostEqual(rises[k + 3] - rises[k], 3 * T + 200e-12, delta=1e-15)
+
+    def test_phase(self):
+        delay = loop.ref_phase(55e-9)
+        self.assertAlmostEqual(delay + loop.REF_EDGE / 2 + 2 * T, 55e-9, delta=1e-15)
+
+
+class Netlist(unittest.TestCase):
+    TEXT = ".subckt cp VDD VSS UP UPB DN DNB IB\n+ ICP0 VCTRL\nM1 a b c d n\n.ends cp\n"
+
+    def test_instance_by_name(self):
+        ports, body = loop.subckt_text(self.TEXT, "cp")
+        self.assertEqual(ports, ["VDD", "VSS", "UP", "UPB", "DN", "DNB", "IB", "ICP0", "VCTRL"])
+        line = loop.instance("cp", "cp", ports, {"VDD": "vdd", "VSS": "0", "IB": "ib_cp"})
+        self.assertEqual(line, "xcp vdd 0 up upb dn dnb ib_cp icp0 vctrl cp")
+
+    def test_missing(self):
+        with self.assertRaises(loop.Fault):
+            loop.subckt_text(self.TEXT, "lf")
+
+
+if __name__ == "__main__":
+    unittest.main()
