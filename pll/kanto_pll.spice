@@ -9,7 +9,7 @@ xpfd  VDD VSS PEN REF FB up upb dn dnb EARLY LOCKWIN pfd
 xcp   VDD VSS up upb dn dnb ib_cp ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 VCTRL cp
 xlf   VDD VSS VCTRL vref vrefh PRE PREH lf
 xvwin VDD VSS EN VCTRL vwhi vwlo VHI VLO vwin
-xring VDD VSS VCTRL ib_ring icomp irep B0 B1 B2 B3 B4 B5 ck fbck ring
+xring VDD VSS VCTRL vref ib_ring icomp B0 B1 B2 B3 B4 B5 ck fbck ring
 xmon  VDD VSS REF ib_mon BYP icomp monitor
 xmmd  VDD VSS fbck P0 P1 P2 P3 DIVOUT mmd
 xdtc  VDD VSS DIVOUT D0 D1 D2 D3 D4 D5 D6 D7 D8 FB dtc
