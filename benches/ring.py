@@ -1,22 +1,28 @@
-"""Ring bench: the ring, its monitor (REF 50 MHz) and the bias cell, at every band code and at VCTRL =
-V_LO, 0.9 V and V_HI; monitor on at REF duty 45, 50 and 55 %, and bypassed (duty 50 %).
+"""Ring bench: the ring, its monitor and the bias cell at every band code and at VCTRL 0.5, 0.9 and 1.3 V;
+monitor on at REF duty 45, 50 and 55 %, and bypassed.
 
-One transient per (monitor state, duty): after 200 ns for the monitor to settle, the band code steps
-through all 64 codes on PWL sources and, inside each code, VCTRL steps V_LO -> 0.9 V -> V_HI; one
-period is measured in each window, with ICOMP and IREP averaged over it.
+The monitor's servo depends on its own line alone, not on the ring's band or VCTRL, so it is run once a
+duty: a monitor deck (monitor and bias, the ring's ICOMP diode and its 50 uA source in place of the ring)
+runs T_MON and gives the settled sink current out of ICOMP, the mean over its last MON_AVG. The band
+decks then hold that current at ICOMP (none when bypassed) with the bias cell and the ring: each steps
+CODES_PER_DECK codes and, inside each, VCTRL over 0.5, 0.9 and 1.3 V, and measures the mean of NPER periods a
+window after T_WAIT. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL = VREF, monitor bypassed:
+drift_pct is the change of the mean frequency from the window at 0.5 us to the one at 2 us.
 
-Figures (stdout):
-  fmin_ghz, fmax_ghz, overlap_pct                 monitor on, worst over duty 45/50/55 %
-  fmin_d45_ghz, fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz   monitor on at duty 45 and 55 % (the duty's effect)
-  fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct  monitor bypassed
-Each window waits 4 ns after its code or VCTRL step (VCTRL ramps over 0.5 ns) and measures one period.
-fmin is the lowest f of any code at V_LO, fmax the highest at V_HI. overlap, for adjacent codes c
-(faster) and c+1 (slower): f(c+1, V_HI) - f(c, V_LO), in % of f(c, 0.9 V) - f(c+1, 0.9 V); the least
-over the pairs whose 0.9 V frequencies both lie inside 0.78-1.03 GHz.
-The log (stderr) has the per-band table, Kvco, and the band and VCTRL for 0.98 GHz.
+Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
+fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
+drift_pct. fmin is the lowest f of any code at V_LO, fmax the highest at V_HI; overlap of adjacent codes c
+(faster) and c + 1 is f(c + 1, V_HI) - f(c, V_LO) in % of f(c, V_MID) - f(c + 1, V_MID), least over the
+pairs whose V_MID frequencies both lie in 0.78-1.03 GHz. The log (stderr) has each table with Kvco/f.
+
+    python3 benches/ring.py                  # signoff's way: the monitor cell sets the sink
+    python3 benches/ring.py --x 0.3,0.6,1    # ideal sinks (1 - x) IB_RING instead of the monitor
 """
 
+import argparse
+import concurrent.futures
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -27,30 +33,42 @@ import spicerun  # noqa: E402
 
 V_LO, V_MID, V_HI = 0.5, 0.9, 1.3
 LEVELS = (V_LO, V_MID, V_HI)
+IB_RING = 50e-6
 T_REF = 20e-9
-T_SETTLE = 200e-9      # monitor settling before the first window (10 REF cycles)
-T_WAIT = 4e-9          # after a code or VCTRL step, before the measured periods (ramp 0.5 ns; at 1.3 ns the
-                       # starver gates and the monitor's output were still 0.4 % off their settled frequency)
-EDGE = 500e-12         # VCTRL ramps (the loop filter moves far slower): the end of 50 ps ramps stopped runs
-                       # with "time step too small" at a repeatable instant (also with KLU and gmin 1e-10)
-BIT_EDGE = 300e-12     # band bits ramp slowly as well
-REF_EDGE = 50e-12      # REF rise and fall
+DUTIES = {"on45": 0.45, "on50": 0.50, "on55": 0.55}
 CODES = range(64)
+CODES_PER_DECK = 16
+T_START = 6e-9         # the ring's start from its .ic kick
+T_WAIT = 6e-9          # after a code or VCTRL step (VCTRL ramps over EDGE): the starver gates follow a 0.4 V
+                       # step of VCTRL to 0.3 % in 3 ns and 0.05 % in 6 ns (tt)
+NPER = 2               # periods measured a window
+EDGE = 500e-12
+BIT_EDGE = 300e-12
 BAND = (0.78, 1.03)
 TARGET = 0.98
+DRIFT_CODE = 32
+DRIFT_T = (0.45e-6, 1.9e-6)   # window starts: about 0.5 us and the end of a 2 us run
+DRIFT_N = 40                 # periods a window (under 100 ns in band 32 at ss_hot)
+DRIFT_STOP = 2.0e-6
+T_MON = 2.0e-6         # the monitor's servo settles within 2 us
+MON_AVG = 100e-9       # 5 REF cycles
+MON_TOL = 0.002        # settled: the last two MON_AVG means agree within 0.2 % of IB_RING
+REF_EDGE = 50e-12
 
 
 def period_guess(code):
-    """A generous period for the window length: 1.0 ns in band 0 (ss_hot, V_LO), 3.5 ns in band 63."""
+    """A generous period for the window: 1.0 ns in band 0, 3.5 ns in band 63."""
     return 1.0e-9 * (1 + 2.5 * code / 63)
 
 
-def windows():
-    """[(code, level index, start time, window length)] in time order."""
-    out, t = [], T_SETTLE
-    for code in CODES:
-        for j in range(len(LEVELS)):
-            length = T_WAIT + 2 * period_guess(code) + 0.1e-9
+def windows(codes):
+    """[(code, level index, start, length)] in time order, and the stop time. VCTRL runs up through the
+    levels in even codes and down in odd ones, so that no step is larger than 0.4 V."""
+    out, t = [], T_START
+    for n, code in enumerate(codes):
+        order = range(len(LEVELS)) if n % 2 == 0 else reversed(range(len(LEVELS)))
+        for j in order:
+            length = T_WAIT + (NPER + 0.5) * period_guess(code)
             out.append((code, j, t, length))
             t += length
     return out, t
@@ -60,48 +78,141 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(vdd, duty, bypass, tmax=20e-12):
-    wins, tstop = windows()
+def subckt_ports(netlist_text, name):
+    """Port names of `.subckt name` in a netlist (continuation lines joined), upper case."""
+    text = re.sub(r"\n\+", " ", netlist_text)
+    m = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)$", text, re.I | re.M)
+    if not m:
+        raise spicerun.SpiceError(f"no .subckt {name} in the netlist")
+    return [w.upper() for w in m[1].split() if "=" not in w]
+
+
+def bias_line(ports):
+    """The bias cell's instance line, wired by port name."""
+    wiring = {"VDD": "VDD", "VSS": "0", "EN": "VDD", "FAST": "0", "IB_CP": "IBCP", "IB_RING": "IBR",
+              "IB_MON": "IBM", "VREF": "VREF", "VREFH": "VREFH", "VWHI": "VWHI", "VWLO": "VWLO"}
+    unknown = [p for p in ports if p not in wiring]
+    if unknown:
+        raise spicerun.SpiceError(f"bias port {unknown[0]} is unknown to the ring bench")
+    return " ".join(wiring[p] for p in ports)
+
+
+def band_deck(vdd, codes, sink, bias, tmax=20e-12):
+    """A deck of the bias cell and the ring stepping `codes`, ICOMP sunk by `sink` amperes."""
+    wins, tstop = windows(codes)
     vc = [(0, LEVELS[0])]
-    bits = [[(0, 0.0)] for _ in range(6)]
+    bits = [[(0, vdd if (codes[0] >> i) & 1 else 0.0)] for i in range(6)]
     meas = []
-    for code, j, t0, length in wins:
-        vc += [(t0, vc[-1][1]), (t0 + EDGE, LEVELS[j])]
-        if j == 0:
-            for i in range(6):
-                level = vdd if (code >> i) & 1 else 0.0
-                bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, level)]
+    for n, (code, j, t0, length) in enumerate(wins):
+        if n:
+            vc += [(t0, vc[-1][1]), (t0 + EDGE, LEVELS[j])]
+            if code != wins[n - 1][0]:
+                for i in range(6):
+                    level = vdd if (code >> i) & 1 else 0.0
+                    bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, level)]
         ts = t0 + T_WAIT
         meas.append(f".meas tran p_{code}_{j} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
-                    f"targ v(ck) val={vdd / 2} rise=2 td={ts:.5e}")
-        for node in ("mcomp", "rcomp", "mrep", "rrep"):  # a .meas avg takes one node: the meters' drops by difference
-            meas.append(f".meas tran {node}_{code}_{j} avg v({node}) from={ts:.5e} to={t0 + length:.5e}")
-    meas.append(f".meas tran pavg avg i(vdd) from={T_SETTLE:.5e} to={tstop:.5e}")
+                    f"targ v(ck) val={vdd / 2} rise={NPER + 1} td={ts:.5e}")
+    meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={tstop:.5e}")
+    return fill(vdd, bias, vc, bits, sink, meas, tstop, tmax)
+
+
+def drift_deck(vdd, bias, tmax=20e-12):
+    """The ring 2 us at DRIFT_CODE, VCTRL 0.9 V (VREF's nominal level), monitor bypassed: the times of the
+    first and the (DRIFT_N + 1)th rise after the start of each window."""
+    bits = [[(0, vdd if (DRIFT_CODE >> i) & 1 else 0.0)] for i in range(6)]
+    meas = []
+    for k, t in enumerate(DRIFT_T):
+        meas.append(f".meas tran n{k}a when v(ck)={vdd / 2} rise=1 td={t:.5e}")
+        meas.append(f".meas tran n{k}b when v(ck)={vdd / 2} rise={DRIFT_N + 1} td={t:.5e}")
+    return fill(vdd, bias, [(0, V_MID)], bits, 0.0, meas, DRIFT_STOP, tmax)
+
+
+def fill(vdd, bias, vc, bits, sink, meas, tstop, tmax):
     text = (Path(__file__).resolve().parent / "ring_tran.spice").read_text()
-    fill = {"VDD": f"{vdd}", "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "BYP": f"{vdd if bypass else 0}",
-            "VC": pwl(vc), "MEAS": "\n".join(meas), "TSTOP": f"{tstop:.5e}",
-            "TMAX": f"{tmax:.4g}", "VIC": f"{0.63 * vdd:.4g}"}
+    values = {"VDD": f"{vdd}", "BIAS": bias, "VC": pwl(vc), "ISINK": f"{sink:.6g}", "MEAS": "\n".join(meas),
+              "TSTOP": f"{tstop:.5e}", "TMAX": f"{tmax:.4g}"}
     for i in range(6):
-        fill[f"B{i}"] = pwl(bits[i])
-    for key, value in fill.items():
+        values[f"B{i}"] = pwl(bits[i])
+    for key, value in values.items():
         text = text.replace("{" + key + "}", value)
     return text
 
 
-def table(values):
-    """f[code, level] in GHz and ICOMP/IREP[code, level] from one run's measures."""
-    f = np.full((64, 3), np.nan)
-    ratio = np.full((64, 3), np.nan)
-    for code in CODES:
-        for j in range(3):
-            f[code, j] = 1e-9 / values[f"p_{code}_{j}"]
-            icomp = values[f"mcomp_{code}_{j}"] - values[f"rcomp_{code}_{j}"]
-            irep = values[f"mrep_{code}_{j}"] - values[f"rrep_{code}_{j}"]
-            ratio[code, j] = icomp / irep
-    return f, ratio
+MONITOR_DECK = """* ring bench: the monitor's settled sink out of ICOMP
+.options method=trap
+VDD VDD 0 {VDD}
+XBIAS {BIAS} bias
+VIBCP IBCP 0 0
+* the ring's input diode on IB_RING, and its ICOMP: a 50 uA source (the ring's filtered copy) into the 8/1 diode
+XMIBR IBR IBR 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+IICOMP VDD ICR {IB}
+XMC ICR ICR 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 1 kOhm meter: a 0 V source there closed a loop of capacitors and a source
+RMETER ICR ICOMP 1k
+VREFCK REF 0 pulse(0 {VDD} 0 {EDGE} {EDGE} {THIGH} {PERIOD})
+VBYP BYP 0 0
+VLD LD 0 {VDD}
+RLHREF REF LD 10k
+RLLREF REF 0 10k
+RLLBYP BYP 0 10k
+XMON {MON} monitor
+.tran 20p {TSTOP} 0 50p
+.meas tran m1 avg v(icr,icomp) from={T1} to={T2}
+.meas tran m2 avg v(icr,icomp) from={T2} to={TSTOP}
+"""
+
+
+def monitor_line(ports):
+    wiring = {"VDD": "VDD", "VSS": "0", "REF": "REF", "IB": "IBM", "BYP": "BYP", "ICOMP": "ICOMP"}
+    unknown = [p for p in ports if p not in wiring]
+    if unknown:
+        raise spicerun.SpiceError(f"monitor port {unknown[0]} is unknown to the ring bench "
+                                  "(the servo's ports are VDD VSS REF IB BYP ICOMP)")
+    return " ".join(wiring[p] for p in ports)
+
+
+def monitor_deck(vdd, duty, bias, mon):
+    values = {"VDD": f"{vdd}", "BIAS": bias, "MON": mon, "IB": f"{IB_RING:.6g}", "EDGE": f"{REF_EDGE:.4g}",
+              "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "PERIOD": f"{T_REF:.5e}",
+              "T1": f"{T_MON - 2 * MON_AVG:.5e}", "T2": f"{T_MON - MON_AVG:.5e}", "TSTOP": f"{T_MON:.5e}"}
+    text = MONITOR_DECK
+    for key, value in values.items():
+        text = text.replace("{" + key + "}", value)
+    return text
+
+
+def settled_sink(values):
+    """The monitor's sink out of ICOMP in amperes from its deck's two last means; an unsettled servo raises."""
+    m1, m2 = values["m1"] / 1e3, values["m2"] / 1e3
+    if abs(m2 - m1) > MON_TOL * IB_RING:
+        raise spicerun.SpiceError(f"the monitor's sink moved {1e6 * (m2 - m1):+.3f} uA over its last "
+                                  f"{1e9 * MON_AVG:.0f} ns: not settled in {1e6 * T_MON:.1f} us")
+    if not -0.05 * IB_RING <= m2 <= IB_RING:
+        raise spicerun.SpiceError(f"the monitor's sink {1e6 * m2:.2f} uA lies outside 0-50 uA")
+    return m2
+
+
+def table(values, codes):
+    """f[code, level] in GHz from a band deck's measures (periods of NPER cycles in seconds)."""
+    f = np.full((64, len(LEVELS)), np.nan)
+    for code in codes:
+        for j in range(len(LEVELS)):
+            key = f"p_{code}_{j}"
+            if key not in values:
+                raise spicerun.SpiceError(f"measure {key} is missing")
+            period = values[key] / NPER
+            if not period > 0:
+                raise spicerun.SpiceError(f"measure {key} is not a period: {values[key]}")
+            f[code, j] = 1e-9 / period
+    return f
 
 
 def figures(f):
+    """(fmin, fmax, least overlap %) of a full 64 x 3 table; a table with a hole raises."""
+    f = np.asarray(f, dtype=float)
+    if f.shape != (64, 3) or not np.all(np.isfinite(f)):
+        raise spicerun.SpiceError("the band table is not a full 64 x 3 table")
     fmin = float(np.min(f[:, 0]))
     fmax = float(np.max(f[:, 2]))
     overlaps = []
@@ -109,18 +220,19 @@ def figures(f):
         if BAND[0] <= f[c + 1, 1] <= BAND[1] and BAND[0] <= f[c, 1] <= BAND[1]:
             step = f[c, 1] - f[c + 1, 1]
             overlaps.append(100 * (f[c + 1, 2] - f[c, 0]) / step if step > 0 else -100.0)
-    overlap = min(overlaps) if overlaps else float("nan")
-    return fmin, fmax, overlap
+    if not overlaps:
+        raise spicerun.SpiceError("no adjacent bands lie inside 0.78-1.03 GHz")
+    return fmin, fmax, min(overlaps)
 
 
 def setting_for(f, target):
-    """Band and VCTRL for a target frequency: the band whose V_LO-V_HI range holds it nearest its 0.9 V point."""
+    """(band, VCTRL) for a target in GHz: the band whose V_LO-V_HI range holds it nearest V_MID; None if none."""
     best = None
-    for c in CODES:
+    for c in range(len(f)):
         lo, mid, hi = f[c]
         if lo <= target <= hi:
             if target <= mid:
-                v = V_LO + (V_MID - V_LO) * (target - lo) / (mid - lo)
+                v = V_LO + (V_MID - V_LO) * (target - lo) / (mid - lo) if mid > lo else V_MID
             else:
                 v = V_MID + (V_HI - V_MID) * (target - mid) / (hi - mid)
             if best is None or abs(v - V_MID) < abs(best[1] - V_MID):
@@ -128,67 +240,116 @@ def setting_for(f, target):
     return best
 
 
-def run_one(vdd, name, duty, byp):
-    """One transient; a "time step too small" stop is retried once with a 17 ps step ceiling instead of 20 ps.
-    The stop is numerical (Newton at a breakpoint, named on a source's branch or a body-network node, at an
-    instant that moves with any change of the deck), so a retry with another step ceiling is a new try of the
-    same circuit; a deck that fails twice fails the bench."""
+def drift_pct(values):
+    """Change of the mean frequency from the first window to the second, in %, from the crossing times."""
+    for key in ("n0a", "n0b", "n1a", "n1b"):
+        if key not in values:
+            raise spicerun.SpiceError(f"measure {key} is missing")
+    p0 = values["n0b"] - values["n0a"]
+    p1 = values["n1b"] - values["n1a"]
+    if not (p0 > 0 and p1 > 0):
+        raise spicerun.SpiceError("the drift windows hold no periods")
+    return 100 * (p0 / p1 - 1)
+
+
+def chunks(codes, size):
+    codes = list(codes)
+    return [codes[i:i + size] for i in range(0, len(codes), size)]
+
+
+def log_table(name, f, power):
+    spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f at 0.9 V in 1/V (mean slope over"
+                 f" 0.5-1.3 V over f(0.9)); step to the code before in % of f; ring and bias {power:.2f} mW")
+    spicerun.say(" code  f(0.5)  f(0.9)  f(1.3)  Kvco/f  tune%  step%")
+    for c in CODES:
+        kf = (f[c, 2] - f[c, 0]) / (V_HI - V_LO) / f[c, 1]
+        step = 100 * (f[c - 1, 1] - f[c, 1]) / f[c, 1] if c else float("nan")
+        spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {kf:6.3f}  {100 * kf * 0.8:5.2f}  {step:5.2f}")
+
+
+def run_deck(name, text, retry=None):
+    """One deck; a "time step too small" stop is retried once with a 17 ps step ceiling (a numerical stop
+    at a breakpoint, at an instant that moves with any change of the deck)."""
     try:
-        return spicerun.run(f"ring_{name}", deck(vdd, duty, byp))
+        return spicerun.run(name, text)
     except spicerun.SpiceError as error:
-        if "Timestep too small" not in str(error):
+        if retry is None or "Timestep too small" not in str(error):
             raise
-        spicerun.say(f"ring_{name}: {error}; retrying with a 17 ps step ceiling")
-        return spicerun.run(f"ring_{name}_r", deck(vdd, duty, byp, tmax=17e-12))
-
-
-def run_cases(vdd, cases):
-    import concurrent.futures
-    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ["KANTO_JOBS"])) as pool:
-        futures = [pool.submit(run_one, vdd, name, duty, byp) for name, duty, byp in cases]
-        return [future.result() for future in futures]
+        spicerun.say(f"{name}: {error}; retrying with a 17 ps step ceiling")
+        return spicerun.run(f"{name}_r", retry)
 
 
 def main():
-    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--x", help="ideal sinks (1 - x) IB_RING in place of the monitor, e.g. 0.3,0.6,1")
+    args = parser.parse_args()
+    spicerun.lower_priority()
     if "SIGNOFF_HEADER" not in os.environ:
         spicerun.local_corner(spicerun.corner())
     vdd = spicerun.vdd()
-    os.environ["KANTO_JOBS"] = str(min(4, int(os.environ.get("KANTO_JOBS", "4")) or 1))
-    cases = [("on45", 0.45, False), ("on50", 0.50, False), ("on55", 0.55, False), ("byp", 0.50, True)]
-    spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V: {len(cases)} transients of "
-                 f"{windows()[1] * 1e9:.0f} ns, {os.environ['KANTO_JOBS']} at a time")
-    results = run_cases(vdd, cases)
-    tables = {name: table(values) for (name, _, _), values in zip(cases, results)}
-    power = {name: -values["pavg"] * vdd * 1e3 for (name, _, _), values in zip(cases, results)}
+    jobs = max(1, int(os.environ.get("KANTO_JOBS", "4")))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    bias = bias_line(subckt_ports(netlist, "bias"))
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
 
-    for name, _, _ in cases:
-        f, ratio = tables[name]
-        spicerun.say(f"\n[{name}] f in GHz at V_LO / 0.9 V / V_HI, Kvco at 0.9 V (MHz/V), ICOMP/IREP at V_LO / V_HI;"
-                     f" supply power {power[name]:.2f} mW (ring, monitor and bias)")
-        spicerun.say(" code  f(V_LO)  f(0.9)  f(V_HI)  Kvco   tune%  step%  ICOMP/IREP")
-        for c in CODES:
-            kvco = 1e3 * (f[c, 2] - f[c, 0]) / (V_HI - V_LO)
-            tune = 100 * (f[c, 2] - f[c, 0]) / f[c, 1]
-            step = 100 * (f[c - 1, 1] - f[c, 1]) / f[c, 1] if c else float("nan")
-            spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {kvco:5.1f}  {tune:5.2f}  "
-                         f"{step:5.2f}  {ratio[c, 0]:+.3f} {ratio[c, 2]:+.3f}")
+    if args.x:
+        xs = [float(s) for s in args.x.split(",")]
+        sinks = {f"x{x:g}": (1 - x) * IB_RING for x in xs}
+    else:
+        mon = monitor_line(subckt_ports(netlist, "monitor"))
+        futures = {name: pool.submit(spicerun.run, f"ring_mon_{name}", monitor_deck(vdd, duty, bias, mon))
+                   for name, duty in DUTIES.items()}
+        drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
+        sinks = {name: settled_sink(future.result()) for name, future in futures.items()}
+        sinks["byp"] = 0.0
+    spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V; sinks out of ICOMP: "
+                 + ", ".join(f"{n} {1e6 * s:.2f} uA (x {1 - s / IB_RING:.3f})" for n, s in sinks.items()))
+
+    decks = {}
+    for name, sink in sinks.items():
+        for k, codes in enumerate(chunks(CODES, CODES_PER_DECK)):
+            decks[(name, k)] = pool.submit(run_deck, f"ring_{name}_{k}", band_deck(vdd, codes, sink, bias),
+                                           band_deck(vdd, codes, sink, bias, 17e-12))
+    if args.x:
+        drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
+    tables, power = {}, {}
+    for name in sinks:
+        f = np.full((64, 3), np.nan)
+        watts = []
+        for k, codes in enumerate(chunks(CODES, CODES_PER_DECK)):
+            values = decks[(name, k)].result()
+            part = table(values, codes)
+            f[codes] = part[codes]
+            watts.append(-values["pavg"] * vdd * 1e3)
+        tables[name], power[name] = f, float(np.mean(watts))
+        log_table(name, f, power[name])
         fmin, fmax, overlap = figures(f)
-        spicerun.say(f"[{name}] fmin {fmin:.4f} GHz, fmax {fmax:.4f} GHz, least overlap {overlap:.1f} %")
         hit = setting_for(f, TARGET)
-        spicerun.say(f"[{name}] {TARGET} GHz: " + (f"band {hit[0]} at VCTRL {hit[1]:.3f} V" if hit else "not reached"))
+        spicerun.say(f"[{name}] fmin {fmin:.4f} GHz, fmax {fmax:.4f} GHz, least overlap {overlap:.1f} %; {TARGET} GHz: "
+                     + (f"band {hit[0]} at VCTRL {hit[1]:.3f} V" if hit else "not reached"))
+    drift = drift_pct(drift_future.result())
+    spicerun.say(f"drift at band {DRIFT_CODE}, VCTRL 0.9 V, bypassed: {drift:+.4f} % from 0.5 to 2 us")
+    pool.shutdown()
 
-    on = [figures(tables[name][0]) for name in ("on45", "on50", "on55")]
-    bare = figures(tables["byp"][0])
-    spicerun.figure("fmin_ghz", max(x[0] for x in on))
-    spicerun.figure("fmax_ghz", min(x[1] for x in on))
-    spicerun.figure("overlap_pct", min(x[2] for x in on))
-    for name, (fmin, fmax, _) in (("d45", on[0]), ("d55", on[2])):
-        spicerun.figure(f"fmin_{name}_ghz", fmin)
-        spicerun.figure(f"fmax_{name}_ghz", fmax)
-    spicerun.figure("fmin_bare_ghz", bare[0])
-    spicerun.figure("fmax_bare_ghz", bare[1])
-    spicerun.figure("overlap_bare_pct", bare[2])
+    if args.x:
+        for name in sinks:
+            fmin, fmax, overlap = figures(tables[name])
+            spicerun.figure(f"fmin_{name.replace('.', 'p')}_ghz", fmin)
+            spicerun.figure(f"fmax_{name.replace('.', 'p')}_ghz", fmax)
+            spicerun.figure(f"overlap_{name.replace('.', 'p')}_pct", overlap)
+    else:
+        on = {name: figures(tables[name]) for name in DUTIES}
+        bare = figures(tables["byp"])
+        spicerun.figure("fmin_ghz", max(x[0] for x in on.values()))
+        spicerun.figure("fmax_ghz", min(x[1] for x in on.values()))
+        spicerun.figure("overlap_pct", min(x[2] for x in on.values()))
+        for name in ("on45", "on55"):
+            spicerun.figure(f"fmin_d{name[2:]}_ghz", on[name][0])
+            spicerun.figure(f"fmax_d{name[2:]}_ghz", on[name][1])
+        spicerun.figure("fmin_bare_ghz", bare[0])
+        spicerun.figure("fmax_bare_ghz", bare[1])
+        spicerun.figure("overlap_bare_pct", bare[2])
+    spicerun.figure("drift_pct", drift)
 
 
 if __name__ == "__main__":

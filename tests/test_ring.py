@@ -1,0 +1,191 @@
+import math
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+import plot_tuning  # noqa: E402
+import ring  # noqa: E402
+import spicerun  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def geometric(f0=1.1, ratio=0.985, tune=0.04):
+    """Bands f_mid(c) = f0 ratio^c, f(V_LO) and f(V_HI) at -tune and +tune of it."""
+    mid = f0 * ratio ** np.arange(64)
+    return np.stack([mid * (1 - tune), mid, mid * (1 + tune)], axis=1)
+
+
+class Figures(unittest.TestCase):
+    def test_known(self):
+        f = geometric()
+        fmin, fmax, overlap = ring.figures(f)
+        self.assertAlmostEqual(fmin, 1.1 * 0.985 ** 63 * 0.96, places=12)
+        self.assertAlmostEqual(fmax, 1.1 * 1.04, places=12)
+        # (0.985 * 1.04 - 0.96) / (1 - 0.985) for every pair
+        self.assertAlmostEqual(overlap, 100 * (0.985 * 1.04 - 0.96) / 0.015, places=6)
+
+    def test_columns_not_swapped(self):
+        f = geometric()
+        swapped = f[:, ::-1]
+        self.assertLess(ring.figures(swapped)[2], 0)
+        self.assertAlmostEqual(ring.figures(swapped)[0], 1.1 * 1.04 * 0.985 ** 63, places=12)
+
+    def test_worst_pair_either_place(self):
+        base = geometric()
+        for c in (5, 40):
+            f = base.copy()
+            if not (0.78 <= f[c + 1, 1] <= 1.03 and 0.78 <= f[c, 1] <= 1.03):
+                continue
+            f[c + 1, 2] = f[c, 0] + 0.25 * (f[c, 1] - f[c + 1, 1])   # 25 % at this pair
+            with self.subTest(pair=c):
+                self.assertAlmostEqual(ring.figures(f)[2], 25.0, places=6)
+        first, second = base.copy(), base.copy()
+        codes = [c for c in range(63) if 0.78 <= base[c, 1] <= 1.03 and 0.78 <= base[c + 1, 1] <= 1.03]
+        a, b = codes[1], codes[-2]
+        for f, (ca, cb) in ((first, (a, b)), (second, (b, a))):
+            f[ca + 1, 2] = f[ca, 0] + 0.10 * (f[ca, 1] - f[ca + 1, 1])
+            f[cb + 1, 2] = f[cb, 0] + 0.60 * (f[cb, 1] - f[cb + 1, 1])
+        # the 10 % pair is the figure whether it comes first or last
+        self.assertAlmostEqual(ring.figures(first)[2], 10.0, places=6)
+        self.assertAlmostEqual(ring.figures(second)[2], 10.0, places=6)
+
+    def test_pairs_outside_the_span_not_judged(self):
+        f = geometric()
+        f[0, 0] = 5.0     # band 0 lies above 1.03 GHz: its overlap is no figure
+        self.assertAlmostEqual(ring.figures(f)[2], ring.figures(geometric())[2], places=9)
+
+    def test_non_monotonic_pair(self):
+        f = geometric()
+        c = [c for c in range(63) if 0.78 <= f[c, 1] <= 1.03 and 0.78 <= f[c + 1, 1] <= 1.03][3]
+        f[c + 1, 1] = f[c, 1]
+        self.assertEqual(ring.figures(f)[2], -100.0)
+
+    def test_garbled(self):
+        f = geometric()
+        f[7, 2] = math.nan
+        for bad in (f, geometric()[:63], np.zeros((64, 2)), geometric(f0=3.0)):
+            with self.subTest(shape=np.shape(bad)), self.assertRaises(spicerun.SpiceError):
+                ring.figures(bad)
+
+
+class SettingFor(unittest.TestCase):
+    def test_known(self):
+        f = np.array([[1.0, 1.1, 1.2], [0.9, 1.0, 1.1], [0.8, 0.9, 1.0]])
+        self.assertEqual(ring.setting_for(f, 1.0), (1, 0.9))
+        band, v = ring.setting_for(f, 1.04)
+        self.assertEqual(band, 1)
+        self.assertAlmostEqual(v, 1.06, places=9)
+        band, v = ring.setting_for(f, 0.85)
+        self.assertEqual(band, 2)
+        self.assertAlmostEqual(v, 0.7, places=9)
+
+    def test_out_of_reach(self):
+        f = np.array([[1.0, 1.1, 1.2]])
+        self.assertIsNone(ring.setting_for(f, 1.3))
+        self.assertIsNone(ring.setting_for(f, 0.9))
+
+
+class Table(unittest.TestCase):
+    def values(self, codes, period=1e-9):
+        return {f"p_{c}_{j}": ring.NPER * period * (1 + 0.01 * c - 0.02 * j) for c in codes for j in range(3)}
+
+    def test_known(self):
+        f = ring.table(self.values([3, 4]), [3, 4])
+        self.assertAlmostEqual(f[3, 0], 1 / 1.03, places=9)
+        self.assertAlmostEqual(f[4, 2], 1 / (1.04 - 0.04), places=9)
+        self.assertTrue(np.isnan(f[0, 0]))
+
+    def test_missing_or_garbled(self):
+        values = self.values([3, 4])
+        del values["p_4_1"]
+        with self.assertRaises(spicerun.SpiceError):
+            ring.table(values, [3, 4])
+        values = self.values([3])
+        values["p_3_2"] = -1e-9
+        with self.assertRaises(spicerun.SpiceError):
+            ring.table(values, [3])
+
+    def test_from_a_log(self):
+        values = spicerun.check_log((CASES / "ring_band.log").read_text(), "ring_band")
+        f = ring.table(values, [0, 1])
+        self.assertAlmostEqual(f[0, 0], 2e-9 / 1.6e-9, places=9)
+        self.assertAlmostEqual(f[1, 2], 2e-9 / 1.5e-9, places=9)
+
+
+class Drift(unittest.TestCase):
+    def test_known(self):
+        # 40 periods of 1 ns, then 40 periods 0.01 % shorter: +0.01 %
+        v = {"n0a": 0.45e-6, "n0b": 0.45e-6 + 40e-9, "n1a": 1.9e-6, "n1b": 1.9e-6 + 40e-9 / 1.0001}
+        self.assertAlmostEqual(ring.drift_pct(v), 0.01, places=9)
+        v["n1b"] = 1.9e-6 + 40e-9 * 1.0001
+        self.assertLess(ring.drift_pct(v), 0)
+
+    def test_garbled(self):
+        v = {"n0a": 0.45e-6, "n0b": 0.45e-6 + 40e-9, "n1a": 1.9e-6}
+        with self.assertRaises(spicerun.SpiceError):
+            ring.drift_pct(v)
+        v["n1b"] = v["n1a"]
+        with self.assertRaises(spicerun.SpiceError):
+            ring.drift_pct(v)
+
+
+class Sink(unittest.TestCase):
+    def test_known(self):
+        # 35 uA across the 1 kOhm meter: x = 0.3
+        self.assertAlmostEqual(ring.settled_sink({"m1": 0.03501, "m2": 0.035}), 35e-6, places=12)
+
+    def test_unsettled_or_garbled(self):
+        for m1, m2 in ((0.030, 0.035), (0.035, 0.030), (0.06, 0.06), (-0.01, -0.01)):
+            with self.subTest(m1=m1, m2=m2), self.assertRaises(spicerun.SpiceError):
+                ring.settled_sink({"m1": m1, "m2": m2})
+        with self.assertRaises(KeyError):
+            ring.settled_sink({"m1": 0.035})
+
+
+class Decks(unittest.TestCase):
+    def test_ports(self):
+        text = ".subckt bias VDD VSS EN FAST IB_CP IB_RING\n+ IB_MON VREF VREFH\nx1 a b c\n.ends"
+        self.assertEqual(ring.subckt_ports(text, "bias"),
+                         ["VDD", "VSS", "EN", "FAST", "IB_CP", "IB_RING", "IB_MON", "VREF", "VREFH"])
+        self.assertEqual(ring.bias_line(ring.subckt_ports(text, "bias")), "VDD 0 VDD 0 IBCP IBR IBM VREF VREFH")
+        with self.assertRaises(spicerun.SpiceError):
+            ring.subckt_ports(text, "monitor")
+        with self.assertRaises(spicerun.SpiceError):
+            ring.bias_line(["VDD", "VSS", "TRIM"])
+        with self.assertRaises(spicerun.SpiceError):
+            ring.monitor_line(["VDD", "VSS", "REF", "IB", "BYP", "IREP", "ICOMP"])
+        self.assertEqual(ring.monitor_line(["VDD", "VSS", "REF", "IB", "BYP", "ICOMP"]), "VDD 0 REF IBM BYP ICOMP")
+
+    def test_windows(self):
+        wins, stop = ring.windows([0, 1, 2])
+        self.assertEqual([(c, j) for c, j, _, _ in wins],
+                         [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)])
+        levels = [ring.LEVELS[j] for _, j, _, _ in wins]
+        self.assertLessEqual(max(abs(a - b) for a, b in zip(levels, levels[1:])), 0.4 + 1e-12)
+        for (_, _, t0, n), (_, _, t1, _) in zip(wins, wins[1:]):
+            self.assertAlmostEqual(t0 + n, t1, places=18)
+        self.assertGreater(wins[0][3], ring.T_WAIT + ring.NPER * ring.period_guess(0))
+        self.assertAlmostEqual(stop, wins[-1][2] + wins[-1][3], places=18)
+
+
+class PlotTables(unittest.TestCase):
+    def test_known_and_garbled(self):
+        text = (CASES / "ring_tables.log").read_text()
+        found = plot_tuning.tables(text)
+        self.assertEqual(sorted(found), ["byp", "on50"])
+        self.assertEqual(found["on50"][0], (0, 1.5, 1.6, 1.7))
+        self.assertEqual(found["byp"][63][0], 63)
+        with self.assertRaises(ValueError):
+            plot_tuning.tables("\n".join(line for line in text.split("\n") if not line.startswith("   17")))
+        with self.assertRaises(ValueError):
+            plot_tuning.tables("nothing here")
+
+
+if __name__ == "__main__":
+    unittest.main()
