@@ -1,14 +1,5 @@
-* cosim_check: rtl/kanto_dsm.sv in Icarus under ngspice's d_cosim, clocked by a 50 MHz DIVOUT
-*
-* Proves the co-simulation that the whole-loop decks use: adc_bridge on DIVOUT, the d_cosim instance
-* (one input vector, one output vector), dac_bridge on P and D. The modulator runs at N = 17.37
-* (N_INT 17, FRAC 6207570) with G = 2880 (360 DTC codes per VCO period); the expected P, D per rising
-* edge come from the modulator's equations (rtl/kanto_dsm.sv, P_AHEAD = 1; the residues stay at least
-* 0.1 LSB away from a rounding boundary). Prints cosim_errors (edges whose P or D differ), tcq_ns (DIVOUT
-* falling edge to D at the bridge outputs) and a few P, D values.
-*
-* Run from the project's root after 'make cosim' (sim_args is relative to the working folder):
-*     ngspice -b benches/cosim_check.spice
+* modulator in icarus under d_cosim at N = 17.37, G = 2880, as the loop decks instance it
+* run from the project's root after make cosim: sim_args is relative to the working folder
 
 .param vdd=1.8
 .options method=trap
@@ -44,7 +35,8 @@ cd0 d0 0 2f
 tran 10p 400n
 let pcode = (v(p0) + 2*v(p1) + 4*v(p2) + 8*v(p3)) / 1.8
 let dcode = (v(d0) + 2*v(d1) + 4*v(d2) + 8*v(d3) + 16*v(d4) + 32*v(d5) + 64*v(d6) + 128*v(d7) + 256*v(d8)) / 1.8
-* expected P and D seen at rising edge k = 0..19 (edge 0 at 2 ns: the reset state)
+* expected P and D at rising edge k (edge 0 at 2 ns: the reset state), from the rtl's
+* equations with P_AHEAD = 1; every residue at least 0.1 LSB from a rounding boundary
 compose expp values 1 1 2 1 1 2 1 1 2 1 2 1 1 2 1 1 2 1 2 1
 compose expd values 0 133 266 40 173 306 79 212 346 119 252 25 158 292 65 198 331 104 238 11
 let errs = 0
