@@ -1,10 +1,10 @@
 """Output-buffer bench: edges and power at 1 GHz into 200 fF at the corner.
 
 benches/buf.spice drives IN with a 1 GHz clock shaped by a kit inverter, EN high for NON cycles and
-then low, and OUT carries 200 fF. Figures: rise_ps and fall_ps, the 20-80 % transition times of OUT
-averaged over the measured cycles, and power_mw, the buffer's mean supply power with its load over
-whole cycles. The log holds the worst single edges, IN-to-OUT delays, OUT while EN is low (it must
-stay below 10 % of VDD, or the bench fails) and the input capacitance (benches/buf_cin.spice).
+then low, and OUT carries 200 fF. Figures: rise_ps and fall_ps, the slowest 20-80 % transition of
+OUT over the measured cycles, and power_mw, the buffer's mean supply power with its load over whole
+cycles. The log holds the mean edges, IN-to-OUT delays, OUT while EN is low (it must stay below
+10 % of VDD, or the bench fails) and the input capacitance (benches/buf_cin.spice).
 Outside signoff: python3 benches/buf.py [tt|ss_hot|ff_cold].
 """
 
@@ -107,9 +107,9 @@ def measure(t, vin, vout, idd, vdd):
     power = mean_power(t, idd, vdd, start, stop)
     tplh, tphl = delays(t, vin, vout, vdd / 2, start, stop)
     low = held_low(t, vout, toff + 1.5 * TPER, HOLD_LOW * vdd)
-    return {"rise_ps": float(np.mean(rise)) * 1e12, "fall_ps": float(np.mean(fall)) * 1e12,
-            "power_mw": power * 1e3, "worst_rise_ps": float(np.max(rise)) * 1e12,
-            "worst_fall_ps": float(np.max(fall)) * 1e12, "tplh_ps": tplh * 1e12, "tphl_ps": tphl * 1e12,
+    return {"rise_ps": float(np.max(rise)) * 1e12, "fall_ps": float(np.max(fall)) * 1e12,
+            "power_mw": power * 1e3, "mean_rise_ps": float(np.mean(rise)) * 1e12,
+            "mean_fall_ps": float(np.mean(fall)) * 1e12, "tplh_ps": tplh * 1e12, "tphl_ps": tphl * 1e12,
             "en_low_mv": low * 1e3}
 
 
@@ -134,7 +134,7 @@ def main():
     m = measure(t, vin, vout, idd, vdd)
     cin = spicerun.run("buf_cin", Path(__file__).with_name("buf_cin.spice").read_text())
     spicerun.check({"cin_low_ff", "cin_high_ff"} <= cin.keys(), "buf_cin printed no input capacitance")
-    spicerun.say(f"edges: worst rise {m['worst_rise_ps']:.1f} ps, worst fall {m['worst_fall_ps']:.1f} ps; "
+    spicerun.say(f"edges: mean rise {m['mean_rise_ps']:.1f} ps, mean fall {m['mean_fall_ps']:.1f} ps; "
                  f"IN to OUT {m['tplh_ps']:.1f} ps rising, {m['tphl_ps']:.1f} ps falling")
     spicerun.say(f"EN low: OUT stays below {m['en_low_mv']:.1f} mV")
     spicerun.say(f"input capacitance: {cin['cin_low_ff']:.2f} fF at IN = 0, {cin['cin_high_ff']:.2f} fF at IN = VDD")

@@ -118,6 +118,18 @@ class Measure(unittest.TestCase):
         self.assertAlmostEqual(m["tplh_ps"], 230.0, places=1)
         self.assertAlmostEqual(m["tphl_ps"], 205.0, places=1)
 
+    def test_slowest_edge_either_place(self):
+        for cycle in (buf.SKIP + 1, buf.NON - 2):
+            with self.subTest(cycle=cycle):
+                t, vin, vout, idd = self.waves()
+                a = buf.T0 + 200e-12 + cycle * buf.TPER
+                slow = (t >= a) & (t < a + 0.5e-9)
+                vout[slow] = np.clip((t[slow] - a) / 150e-12, 0, 1) * VDD     # one 90 ps rise
+                m = buf.measure(t, vin, vout, idd, VDD)
+                self.assertAlmostEqual(m["rise_ps"], 90.0, places=2)
+                self.assertAlmostEqual(m["fall_ps"], 30.0, places=2)
+                self.assertAlmostEqual(m["mean_rise_ps"], (14 * 60 + 90) / 15, places=2)
+
     def test_missing_edges(self):
         with self.assertRaises(SpiceError):
             buf.measure(*self.waves(count=buf.NON - 3), VDD)
