@@ -152,6 +152,51 @@ class Figures(unittest.TestCase):
             spicerun.check(False, "OUT holds high")
 
 
+class Run(unittest.TestCase):
+    """run() end to end, with a stand-in for ngspice that prints a canned log and exits."""
+
+    def setUp(self):
+        self.saved = dict(os.environ)
+        self.folder = tempfile.TemporaryDirectory()
+        bin_dir = Path(self.folder.name) / "bin"
+        bin_dir.mkdir()
+        fake = bin_dir / "ngspice"
+        fake.write_text('#!/bin/sh\ncat "$KANTO_FAKE_LOG"\nexit "${KANTO_FAKE_RC:-0}"\n')
+        fake.chmod(0o755)
+        header = Path(self.folder.name) / "header.spice"
+        header.write_text("* header\n")
+        os.environ.update(PATH=f"{bin_dir}:{os.environ['PATH']}", SIGNOFF_HEADER=str(header),
+                          SIGNOFF_NETLIST=str(header), SIGNOFF_DIR=self.folder.name)
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+        self.folder.cleanup()
+
+    def run_case(self, name, rc=0, **kw):
+        os.environ.update(KANTO_FAKE_LOG=str(CASES / f"spicerun_{name}.log"), KANTO_FAKE_RC=str(rc))
+        return spicerun.run("deck", "r1 a 0 1k\n", **kw)
+
+    def test_clean(self):
+        self.assertEqual(self.run_case("clean")["width"], 3.0)
+        deck = (Path(self.folder.name) / "deck.sp").read_text()
+        self.assertTrue(deck.startswith("* deck\n.include"))
+        self.assertTrue(deck.rstrip().endswith(".end"))
+
+    def test_failures_name_the_log(self):
+        for name, rc in [("error", 1), ("failed_measure", 0), ("no_analysis", 0), ("clean", 3)]:
+            with self.subTest(name=name), self.assertRaisesRegex(spicerun.SpiceError, r"see .*deck\.log"):
+                self.run_case(name, rc)
+
+    def test_run_many_keeps_order(self):
+        os.environ.update(KANTO_FAKE_LOG=str(CASES / "spicerun_clean.log"), KANTO_FAKE_RC="0")
+        out = spicerun.run_many([("a", "r1 a 0 1\n", ()), ("b", "r1 a 0 1\n", ())], workers=2)
+        self.assertEqual([v["width"] for v in out], [3.0, 3.0])
+        os.environ["KANTO_FAKE_LOG"] = str(CASES / "spicerun_error.log")
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.run_many([("c", "r1 a 0 1\n", ())])
+
+
 class LocalCorner(unittest.TestCase):
     def setUp(self):
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
