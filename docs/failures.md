@@ -28,13 +28,11 @@ blocks last. Figures name the run or command that showed them.
 - **A false 0.5 % step in IB_RING when FAST fell at ff_cold.** Cause: trapezoidal ringing on the
   load nodes with the default 0.5 µs maximum step. Fix: a 20 ns maximum step and 1 µs averages in
   the bench.
-- **Open: the ring's bias noise is still about 6.7 ps rms (budget 2 ps).** Cause: the output
-  mirror's own noise lies after the gate filter, so no filter inside the bias cell removes it; a
-  50 µA source with this headroom has this floor (−149.4 dB/Hz at 1 MHz with degeneration, −145.3
-  without). Estimate: `.noise` of `benches/bias.py` at tt through a second-order loop of 0.7 MHz,
-  ζ 0.7, 10 kHz–25 MHz, with the ring's frequency following IB one to one (a helper's NumPy script,
-  not committed; the model will carry this term). Fix to come: filter the ring's high-current
-  starving mirror's gate inside the ring, on a path apart from the V–I and ICOMP.
+- **The ring's bias noise was over its 2 ps budget** (the design review's DR12 puts it at 6.7 ps
+  rms). Cause: the bias cell's output mirror's own noise lies after the gate filter, so no filter
+  inside the bias cell removes it. Fix: the ring filters its own copy of IB_RING on the copy's gate
+  (see the ring's section below); the jitter term itself comes with the phase-domain model, from
+  `.noise` of the bias cell with the ring's mirror.
 
 ## Modulator and co-simulation
 
@@ -167,7 +165,8 @@ blocks last. Figures name the run or command that showed them.
 - **Monitor: a zero-error offset of +38 mV (ICOMP/IREP +0.12 to +0.18).** Cause: turn-on kicks at
   the reset's end and the window's start, and the line's output lagging REF by about 0.2 ns. Fix:
   correlated double sampling (VRS samples INT after the reset), REF buffered like the line's output,
-  a 90 fF trim: −0.014 at tt, +0.020 at ff_cold (monitor alone, a helper's harness, not committed).
+  a 90 fF trim (the residual offset was read from a harness that the project does not hold, so no
+  figure is given here; that monitor has since been replaced by the servo).
 - **Monitor: BYP gave −0.84.** Cause: the NMOS bypass switch was off with HOLD and VRS high. Fix: a
   PMOS switch: +0.017 at tt, +0.004 at ss_hot, **+0.041 at ff_cold (open: the pair's drain mismatch)**.
 - **Open: the replica line sits −25 % (ff_cold) and +34 % (ss_hot) from kT.** The line moves with
