@@ -5,6 +5,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 import threading
 import time
@@ -26,13 +27,14 @@ DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 
 LOAD_F = 200e-15                        # the converter's clock input and its wire
 REF_EDGE = 50e-12                       # REF's rise and fall in every deck
 DTC_CODES = list(range(0, 512, 32)) + [511]
-MON_SETTLE = 1.2e-6                     # the monitor's slow nodes settle within about 1 us from VR's DC level
+MON_SETTLE = 1.2e-6                     # the monitor's servo settles from a guess at mid-supply
+SEARCH_STOP = 120e-9                    # a band-search run (the held levels carry from the run before)
 
 # settling run (specification, whole-loop runs)
 SETTLE_STOP = 6e-6
 PHASE0 = 2e-9                           # FB - REF at the first compared edges
 LAST = 64                               # cycles judged at the end
-SETTLE_TMAX = "100p"                    # the step ceiling away from edges (d_osc's events add points)
+SETTLE_TMAX = "500p"                    # the step ceiling away from edges (the oscillator adds a point a ring period)
 OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
 
 # pump-off probe and transistor run
@@ -49,7 +51,6 @@ HOLD_LIMIT = 100e-12                    # before the step, the loop holds within
 # pump code (architecture, Loop): 75 uA at Kvco/f = 0.083/V gave 1.23 MHz; 1.0 MHz is the design point
 ICP_LSB = 3.125e-6
 ICP_KF_DESIGN = 75e-6 * 0.083 * 1.0 / 1.23
-ICP_WIDE = 75e-6                        # the pump as it stands until its six-bit code lands
 
 # full mode (make lock-tt): the whole transistor loop from a 2 ns phase error
 FULL_STOP = 3e-6
@@ -423,12 +424,12 @@ def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9
                         IC=ring_ic(netlist_text()) + " " + monitor_ic(held, ""), TMAX=tmax, MEAS=meas,
                         TEND=f"{stop - 1e-9:.6g}")
     try:
-        values = spicerun.run(name, body("20p"))
+        values = spicerun.run(name, body("17p"))
     except spicerun.SpiceError as error:
         if "Timestep too small" not in str(error):
             raise
-        spicerun.say(f"loop: {name}: timestep too small; again with a 17 ps step ceiling")
-        values = spicerun.run(name, body("17p"))
+        spicerun.say(f"loop: {name}: {error}; again with a 13 ps step ceiling")
+        values = spicerun.run(name, body("13p"))
     data = load(spicerun.workdir() / f"{name}.txt", 2)
     rises = crossings(data[:, 0], data[:, 1], vdd / 2)
     rises = rises[rises > skip]
@@ -442,11 +443,16 @@ def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9
 
 
 def measure_ring(f_target, vdd, nodes):
-    """Binary search of the band at VCTRL = VREF (code 0 the fastest), then the nearer of the band
-    found and its neighbour; then that band 0.2 V either side, whose line gives Kvco and the VCTRL of
-    the target. The monitor's held levels carry from run to run."""
+    """Binary search of the band at VCTRL = VREF (code 0 the fastest; short runs, as it only ranks
+    bands), then the nearer of the band found and its neighbour; then that band 0.2 V either side of
+    VREF, whose chord gives Kvco and the VCTRL of the target. The monitor's held levels carry from
+    run to run."""
     vmid = 0.9
     low, high, seen, held = 0, 63, {}, None
+
+    def search(code):
+        return ring_frequency(f"loop_ring_b{code}", code, vmid, vdd, held, nodes, stop=SEARCH_STOP,
+                              skip=SEARCH_STOP - 40e-9)
     while high - low > 1:
         mid = (low + high) // 2
         if held is None:
@@ -456,21 +462,20 @@ def measure_ring(f_target, vdd, nodes):
             spicerun.say(f"loop: monitor settled over {MON_SETTLE * 1e6:.1f} us: "
                          + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()) + f"; VREF {vmid:.4f} V")
         else:
-            seen[mid], held, _ = ring_frequency(f"loop_ring_b{mid}", mid, vmid, vdd, held, nodes)
+            seen[mid], held, _ = search(mid)
         low, high = (mid, high) if seen[mid] > f_target else (low, mid)
     for code in (low, high):
         if code not in seen:
-            seen[code], held, _ = ring_frequency(f"loop_ring_b{code}", code, vmid, vdd, held, nodes)
+            seen[code], held, _ = search(code)
     band = min((low, high), key=lambda code: abs(seen[code] - f_target))
-    volts, f_v = [vmid - 0.2, vmid, vmid + 0.2], []
-    for volt in volts:
-        if volt == vmid:
-            f_v.append(seen[band])
-        else:
-            f, held, _ = ring_frequency(f"loop_ring_b{band}_v{int(round(volt * 1000))}", band, volt, vdd, held, nodes)
-            f_v.append(f)
-    slope, f0 = np.polyfit(volts, np.array(f_v), 1)
-    vctrl = (f_target - f0) / slope
+    ends = []
+    for volt in (vmid - 0.2, vmid + 0.2):
+        f, held, _ = ring_frequency(f"loop_ring_b{band}_v{int(round(volt * 1000))}", band, volt, vdd, held, nodes)
+        ends.append(f)
+    slope = (ends[1] - ends[0]) / 0.4
+    if not slope > 0:
+        raise spicerun.SpiceError(f"band {band}: the ring does not speed up with VCTRL ({ends[0]:.6g}, {ends[1]:.6g} Hz)")
+    vctrl = vmid + (f_target - (ends[0] + ends[1]) / 2) / slope
     if not V_LO <= vctrl <= V_HI:
         raise spicerun.SpiceError(f"band {band} needs VCTRL = {vctrl:.3f} V for {f_target / 1e9:.4f} GHz, outside V_LO-V_HI")
     return band, vctrl, slope, seen, held, vmid
@@ -494,9 +499,10 @@ def fbpath_build(folder, name, n_int, frac, g, t_div, table):
 
 
 def osc_table(f_fit, v_fit, kvco):
-    """d_osc's control and frequency arrays: a line through the fitted point (d_osc extrapolates)."""
+    """d_osc's control and frequency arrays: a line through the fitted point (d_osc extrapolates).
+    d_osc runs at half the ring's frequency (the feedback path counts both its edges)."""
     volts = [0.0, 1.8]
-    return " ".join(f"{v:g}" for v in volts), " ".join(f"{f_fit + kvco * (v - v_fit):.9g}" for v in volts)
+    return " ".join(f"{v:g}" for v in volts), " ".join(f"{(f_fit + kvco * (v - v_fit)) / 2:.9g}" for v in volts)
 
 
 def check_osc(vdd, word, g, t_div, table, f_fit, v_fit, kvco, netlist):
@@ -701,6 +707,23 @@ def analyse_run(data, vdd, first, t_step, stop, t_div):
 
 # ---- the bench ----
 
+class Clock:
+    """Wall time and the children's CPU time (ngspice, iverilog) of each step, for the log."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.time(), self.children()
+
+    @staticmethod
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, what):
+        wall, cpu = time.time(), self.children()
+        spicerun.say(f"loop: {what}: {(wall - self.wall) / 60:.1f} min wall, {(cpu - self.cpu) / 60:.1f} core-min")
+        self.wall, self.cpu = wall, cpu
+
+
 def log_errors(title, refs, errors, extra=None):
     spicerun.say(title)
     for k, (r, e) in enumerate(zip(refs, errors)):
@@ -736,6 +759,7 @@ def run_bench(args, f_target):
     vdd = spicerun.vdd()
     netlist = netlist_text()
     started = time.time()
+    clock = Clock()
     say = spicerun.say
     say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
     n_int, frac = cosim.word(f_target)
@@ -747,10 +771,12 @@ def run_bench(args, f_target):
         raise spicerun.SpiceError(f"G/8 = {g / 8:.1f} codes exceeds the DTC's 511")
     say(f"loop: DTC LSB {lsb * 1e12:.3f} ps, delay {table[0] * 1e12:.1f} ps at code 0, {table[-1] * 1e12:.1f} ps at 511; "
         f"G {g} ({g / 8:.1f} codes a VCO period)")
+    clock.lap("DTC")
 
     say("loop: [2] the divider's delay")
     t_div = measure_divider(vdd, f_target, n_int)
     say(f"loop: divider FBCK to DIVOUT {t_div * 1e12:.1f} ps at {f_target / 1e9:.4f} GHz")
+    clock.lap("divider")
 
     say("loop: [3] the ring's band and VCTRL (ring, monitor and bias)")
     nodes = monitor_nodes(netlist)
@@ -759,15 +785,20 @@ def run_bench(args, f_target):
     kf = kvco / f_target
     icp = pump_code(kf)
     say(f"loop: band {band}, VCTRL {vctrl:.4f} V for the target, Kvco {kvco / 1e6:.1f} MHz/V (Kvco/f {kf:.4f}/V)")
-    say(f"loop: pump code {icp} ({ICP_LSB * (icp + 1) * 1e6:.2f} uA) from this bench's Kvco, holding Icp.Kvco/f at "
-        f"{ICP_KF_DESIGN * 1e6:.3f} uA/V for 1.0 MHz (until the phase-domain model sets it); the pump as it stands "
-        f"gives {ICP_WIDE * 1e6:.0f} uA whatever the code until its six-bit code lands")
+    say(f"loop: pump code {icp} ({ICP_LSB * (icp + 1) * 1e6:.2f} uA), set by this bench from its own Kvco so that "
+        f"Icp.Kvco/f = {ICP_KF_DESIGN * 1e6:.3f} uA/V (1.0 MHz), until the phase-domain model sets it")
+    clock.lap("ring and monitor")
 
-    say("loop: [4] pump-off probe of the whole transistor deck")
-    vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
-    ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
-    f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target, [None, ring_op])
-    fit = f_probe
+    if args.demo:
+        say("loop: demo: no whole-deck probe; the behavioural oscillator is the ring deck's line")
+        fit = f_target
+    else:
+        say("loop: [4] pump-off probe of the whole transistor deck")
+        vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
+        ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
+        f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target, [None, ring_op])
+        fit = f_probe
+        clock.lap("probe")
     say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {kvco / 1e6:.2f} MHz/V (VCTRL - {vctrl:.4f} V)")
 
     if args.full:
@@ -789,11 +820,13 @@ def run_bench(args, f_target):
 
     say("loop: [5] check of the behavioural path (d_osc at a fixed VCTRL, 6 us)")
     osc_rows, vref_bias = check_osc(vdd, (n_int, frac), g, t_div, table, fit, vctrl, kvco, netlist)
+    clock.lap("check of the behavioural path")
 
     say(f"loop: [6] settling run ({SETTLE_STOP * 1e6:.0f} us)")
     vvp_path = fbpath_build(spicerun.workdir(), "loop_path", n_int, frac, g, t_div, table)
     s = settle(vvp_path, vdd, icp, fit, vctrl, kvco, osc_rows, t_div, table, netlist)
     settle_ps = peak_error(s["errors"]) * 1e12
+    clock.lap("settling run")
     log_errors("settling run: cycle  ref_ns  fb-ref_ps", s["refs"], s["errors"])
     ratio_bad = path_ratio_errors(np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2), n_int, frac)
     say(f"loop: settling run {s['wall']:.0f} s for {s['stop'] * 1e6:.1f} us ({s['wall'] / (s['stop'] * 1e6):.0f} s/us); "
@@ -817,6 +850,7 @@ def run_bench(args, f_target):
     say(f"loop: transistor run: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, cycles over "
         f"{HOLD_LIMIT * 1e12:.0f} ps before the step {r['hold_bad']}, slips {len(r['slips'])}; "
         f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us ({r['wall'] / (r['stop'] * 1e6):.0f} s/us)")
+    clock.lap("transistor run")
     say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
     spicerun.figure("settle_error_ps", settle_ps)
     spicerun.figure("cycle_errors", r["ratio_bad"] + r["sign_bad"] + r["hold_bad"])

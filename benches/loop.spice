@@ -30,9 +30,8 @@ Bpcode pcode 0 V={(v(p0)+2*v(p1)+4*v(p2)+8*v(p3))/vdd}
 .ic @IC@
 * an earlier run's operating point, where the bench has one (the whole deck's is fragile)
 @NODESET@
-.tran 20p @STOP@
 .control
-run
+tran 20p @STOP@
 set wr_singlescale
 wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck) v(pcode) v(xpll.up) v(xpll.dn)
 .endc

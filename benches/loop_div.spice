@@ -12,9 +12,8 @@ Rlp3 p3 0 10k
 xmmd vdd 0 fbck p0 p1 p2 p3 divout mmd
 * the dtc's input and the logic's flip-flop
 Cdiv divout 0 13f
-.tran 10p @STOP@ 0 10p
 .control
-run
+tran 10p @STOP@ 0 10p
 set wr_singlescale
 wrdata @DATA@ v(fbck) v(divout)
 .endc

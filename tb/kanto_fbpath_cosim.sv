@@ -1,6 +1,8 @@
 // kanto_fbpath_cosim: the feedback path of the settling run (divider, DTC and the modulator
 // rtl/kanto_dsm.sv) for ngspice's d_cosim, clocked by a behavioural oscillator (d_osc) on FBCK.
 // Ports in d_cosim's order: input [FBCK], output [DIVOUT FB].
+// FBCK runs at half the ring's frequency and both its edges count: one event a ring period halves
+// the analog time points that the oscillator forces.
 // Timing follows cells/mmd.spice and cells/dtc.spice: DIVOUT rises T_DIV after the FBCK edge that
 // ends a count of 16 + P, stays high 8 + P periods and low 8; the modulator runs on DIVOUT's fall
 // (P and D TCQ later); the count and D of a cycle are taken at the rise that starts it (P_AHEAD = 1).
@@ -63,7 +65,7 @@ module kanto_fbpath_cosim #(
     always @(p_q) if (!$isunknown(p_q)) p_out <= #(TCQ) p_q;
     always @(d_q) if (!$isunknown(d_q)) d_out <= #(TCQ) d_q;
 
-    always @(posedge FBCK) begin
+    always @(FBCK) begin
         count = count + 1;
         if (count == ratio) begin
             count = 0;

@@ -175,7 +175,7 @@ class Oscillator(unittest.TestCase):
     def test_table_line(self):
         volts, freqs = loop.osc_table(1e9, 0.9, 70e6)
         v = [float(x) for x in volts.split()]
-        f = [float(x) for x in freqs.split()]
+        f = [2 * float(x) for x in freqs.split()]
         self.assertAlmostEqual(np.interp(0.9, v, f), 1e9, delta=1)
         self.assertAlmostEqual((f[1] - f[0]) / (v[1] - v[0]), 70e6, delta=1)
 
