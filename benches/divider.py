@@ -1,28 +1,28 @@
-"""Divider bench: the divider counts right at the ring's fastest and slowest settings.
+"""Divider bench: the divider counts right alone up to beyond the ring's fastest, and driven by the
+ring at its fastest and slowest settings.
 
-The divider (cells/mmd.spice) is clocked by the ring's FBCK, with the ring fed by the bias cell
-(EN = 1, FAST = 0) and the monitor (BYP = 0, REF 50 MHz), at
-    fast: band code 0 (fastest), VCTRL = V_HI = 1.3 V
-    slow: band code 63 (slowest), VCTRL = V_LO = 0.5 V.
-P steps through 0..5 (ratios 16..21); each value is taken on DIVOUT's falling edge by an ideal
-flip-flop, as the logic does it. Every output cycle (DIVOUT rise to rise) after the start-up is
-checked: the ring cycles counted in it (FBCK rising edges) against 16 + P, where P is the value
-applied at the DIVOUT falling edge before the cycle began (the divider's contract: a P that lands
-on the falling edge in cycle k sets cycle k+1).
+alone: the divider (cells/mmd.spice) on its own supply, clocked from an ideal stage-node clock (edges
+of a quarter period) through a copy of the ring's output buffer, at ALONE_GHZ of the corner (above
+the fastest ring there).
+fast, slow: the divider on the ring's FBCK, the ring fed by the bias cell (EN = 1, FAST = 0) and the
+monitor (BYP = 0, REF 50 MHz), at band 0 and VCTRL = V_HI from the servo's x = 1, and at band 63
+and V_LO from its clamp (SETTINGS).
 
-Each setting runs as two decks (P 5,0,1,2 and 2,3,4,5), four decks in parallel. The transient
-starts from the DC operating point (bias filter and monitor nodes settled) with one ring node held
-off its mid-point to start the ring; as that operating point converges only for some holds, each
-setting first tries a few in 0.3 ns decks and uses the first that converges (printed on stderr).
-stdout (figure):  errors = N   miscounted output cycles, all ratios, both settings
-stderr: per setting and ratio the counted ratios, the number of cycles, DIVOUT's least high time,
-and the ring frequency; DIVOUT's delay after the FBCK edge that ends a cycle (least..most).
-A deck that fails, a ring that does not run, or a ratio seen in fewer than two cycles stops the
-bench with an error (never a pass).
-Outside signoff: python3 benches/divider.py [tt|ss_hot|ff_cold] writes the corner's models itself.
+P changes on DIVOUT's falling edge, as the logic changes it, through P_SEQUENCE. Each output cycle
+(DIVOUT rise to rise) after the start is judged against 16 + P, where P is the value latched at the
+falling edge before the cycle began (the contract stated in cells/mmd.spice). The cycle's length
+in clock periods is the difference of the two DIVOUT rises in fractional clock-edge index, so a
+DIVOUT delay near a whole clock period does not shift edges between cycles; a fraction more than a
+quarter period off a whole number is itself an error.
+stdout: errors (fast and slow), alone_errors, power_mw (divider alone at ALONE_GHZ).
+stderr: per run the counted ratios, cycles, DIVOUT's least high time, clock frequency and period
+spread, edges that do not swing rail to rail, and DIVOUT's delay spread.
+Outside signoff: python3 benches/divider.py [tt|ss_hot|ff_cold].
 """
 
+import concurrent.futures
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -30,30 +30,39 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
 
 V_HI, V_LO = 1.3, 0.5
-SETTINGS = {  # name: (band code, VCTRL, hold of one P value in s, largest time step)
-    "fast": (0, V_HI, 60e-9, "20p"),
-    "slow": (63, V_LO, 150e-9, "50p"),
+# name: (band code, VCTRL, the monitor's held nodes VI and VH at the start as a fraction of VDD, run
+# length, largest time step). The servo only takes current away from the ring: VI = VH = 0 is x = 1, the
+# ring's fastest (as bypassed), and VDD its clamp x = 0.25, the slowest; the settled x lies between, so
+# each run starts at the extreme of its setting, and the servo moves x only a step a REF cycle.
+SETTINGS = {
+    "fast": (0, V_HI, 0.0, 300e-9, "20p"),
+    "slow": (63, V_LO, 1.0, 600e-9, "50p"),
 }
-HALVES = {"a": [5, 0, 1, 2], "b": [2, 3, 4, 5]}
-T0 = 20e-9          # first change of the P staircase
-TSKIP = 30e-9       # cycles that start before this are start-up (ring start, divider's first state)
-# One stage node of the ring held off its mid-point in the operating point starts it. The monitor's
-# integrator and sampled nodes float in the operating point (about 1.58 V), and its VR settles over
-# a microsecond: all four start at 0.6 VDD (VR's DC level), as in the ring and loop benches. Left
-# floating, the operating point's state at ff_cold once put the fast ring at 0.90 GHz in place of
-# 1.33 GHz, where the divider miscounted (docs/failures.md).
-RING_IC = "v(xring.n1)={ic} v(xmon.int)={mon} v(xmon.hold)={mon} v(xmon.vrs)={mon} v(xmon.vr)={mon}"
-# The operating point of bias + monitor + ring + divider converges or not depending on where the ring
-# node is held (ngspice then falls back to a slow transient operating point): each setting first
-# tries these holds (fractions of VDD) in a 0.3 ns deck and keeps the first whose operating point
-# converges without that fall-back (a count of holds, not a time).
-IC_FRACTIONS = (0.0, 0.33, 0.25, 0.45, 0.6)
+ALONE_GHZ = {"tt": 1.4, "ss_hot": 1.3, "ff_cold": 1.6}
+ALONE_STOP = 260e-9
+TSKIP = 30e-9        # cycles that start before this are the start (ring start, divider's first state)
+MAX_RESIDUE = 0.25   # of a clock period
+# One stage node of the ring held off its mid-point in the operating point starts it.
+RING_IC = "v(xring.n1)={ic} v(xmon.vi)={mon} v(xmon.vh)={mon}"
+# The operating point of bias, monitor, ring and divider converges or not depending on where the ring
+# node is held (ngspice then falls back to its slow transient operating point): each setting tries
+# these holds (fractions of VDD) in turn and keeps the first that converges without that fall-back.
+IC_FRACTIONS = (0.6, 0.0, 0.33, 0.25, 0.45)
+# gmin stepping in the operating point can overflow an expression of a kit poly-resistor model
+# ("Error: 1.3e+233, 2 out of range for ^") and still converge. A deck is accepted when that is
+# its only error line and its analysis ran to the end.
+BENIGN = "out of range for ^"
 
 
 def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (rising or falling), linearly interpolated."""
+    """Times at which v crosses level upwards (rising) or downwards, linearly interpolated."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    if t.shape != v.shape or t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(t)) \
+            or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise SpiceError("crossings: no usable waveform")
     if rising:
         idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     else:
@@ -61,106 +70,216 @@ def crossings(t, v, level, rising=True):
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
 
 
-def p_sources(values, hold, vdd):
-    """PWL staircases s0..s3 for the P values, one value per hold time from T0 (value 0 before)."""
-    lines = []
-    for bit in range(4):
-        points = ["0 0"]
-        level = 0.0
-        for i, value in enumerate(values):
-            new = vdd if (value >> bit) & 1 else 0.0
-            edge = T0 + i * hold
-            points += [f"{edge:.6e} {level}", f"{edge + 100e-12:.6e} {new}"]
-            level = new
-        lines.append(f"VS{bit} s{bit} 0 pwl({' '.join(points)})")
-    return "\n".join(lines)
+def runts(t, v, vdd):
+    """Rising crossings of VDD/2 that are not part of a swing from below 0.2 VDD to above 0.8 VDD."""
+    mid = crossings(t, v, vdd / 2)
+    lo = crossings(t, v, 0.2 * vdd)
+    hi = crossings(t, v, 0.8 * vdd)
+    bad = 0
+    for k, edge in enumerate(mid):
+        prev = mid[k - 1] if k else -np.inf
+        nxt = mid[k + 1] if k + 1 < len(mid) else np.inf
+        if not np.any((lo > prev) & (lo <= edge)) or not np.any((hi >= edge) & (hi < nxt)):
+            bad += 1
+    return bad
 
 
-# gmin stepping in the operating point can overflow an expression of a kit poly-resistor model
-# ("Error: 1.3e+233, 2 out of range for ^") and still converge; spicerun counts that line as an error.
-# A deck is accepted when that is its only error line and its analysis ran to the end.
-BENIGN = "out of range for ^"
+def edge_index(clock, times):
+    """Fractional index of each time among the clock's rising edges: k + (t - clock[k]) / period k."""
+    clock, times = np.asarray(clock, dtype=float), np.asarray(times, dtype=float)
+    if clock.ndim != 1 or len(clock) < 2 or np.any(np.diff(clock) <= 0) or not np.all(np.isfinite(times)):
+        raise SpiceError("edge_index: no usable clock")
+    k = np.searchsorted(clock, times, side="right") - 1
+    if np.any(k < 0) or np.any(k >= len(clock) - 1):
+        raise SpiceError("edge_index: a time lies outside the clock's edges")
+    return k + (times - clock[k]) / (clock[k + 1] - clock[k])
 
 
-def run_deck(name, body, timeout=3600, abandon_slow_op=False):
+def cycle_lengths(clock, rises):
+    """Length of each output cycle (from one rise to the next) in clock periods: (whole, residue),
+    residue = exact - whole."""
+    x = edge_index(clock, rises)
+    if len(x) < 2:
+        raise SpiceError("cycle_lengths: fewer than two output rises")
+    span = np.diff(x)
+    whole = np.rint(span).astype(int)
+    return whole, span - whole
+
+
+def p_word(t, bits, times, level):
+    """P (bit 0 first in bits) read at each of times."""
+    t = np.asarray(t, dtype=float)
+    if len(bits) != 4 or any(np.shape(b) != t.shape for b in bits) or np.any(np.diff(t) <= 0):
+        raise SpiceError("p_word: garbled P waveforms")
+    times = np.asarray(times, dtype=float)
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise SpiceError("p_word: a time lies outside the waveform")
+    j = np.searchsorted(t, times)
+    return sum((np.asarray(bits[b])[j] > level).astype(int) << b for b in range(4))
+
+
+def judge(clock, rises, falls, t, bits, vdd, tskip):
+    """Cycles after tskip: arrays counted, residue, expected ratio, high time, DIVOUT's phase after
+    the clock edge (fraction of a period)."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    whole, residue = cycle_lengths(clock, rises)
+    keep, expected, high = [], [], []
+    for k in range(len(rises) - 1):
+        if rises[k] < tskip:
+            continue
+        before = falls[falls < rises[k]]
+        inside = falls[(falls > rises[k]) & (falls < rises[k + 1])]
+        if len(before) == 0 or len(inside) != 1:
+            raise SpiceError(f"DIVOUT has no single falling edge around its rise at {rises[k] * 1e9:.2f} ns")
+        keep.append(k)
+        expected.append(int(p_word(t, bits, [before[-1] + 1.5e-9], vdd / 2)[0]) + 16)
+        high.append(inside[0] - rises[k])
+    if not keep:
+        raise SpiceError("no output cycle after the start")
+    keep = np.array(keep)
+    phase = edge_index(clock, rises[keep]) % 1.0
+    return whole[keep], residue[keep], np.array(expected), np.array(high), phase
+
+
+def miscounted(counted, residue, expected):
+    """Cycles whose whole count differs from the ratio or whose length is no whole number of periods."""
+    counted, residue, expected = (np.asarray(a) for a in (counted, residue, expected))
+    if not (counted.shape == residue.shape == expected.shape) or counted.size == 0:
+        raise SpiceError("miscounted: no cycles or unequal lists")
+    return int(np.sum((counted != expected) | (np.abs(residue) > MAX_RESIDUE)))
+
+
+def phase_spread(phase):
+    """Least and most of DIVOUT's phase after the clock edge, unwrapped around its circular mean."""
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.asarray(phase))))
+    centre = (angle / (2 * np.pi)) % 1.0
+    offset = (np.asarray(phase) - centre + 0.5) % 1.0 - 0.5
+    return centre + offset.min(), centre + offset.max()
+
+
+# P's sequence, one value an output cycle: a one-hot ring of six XSPICE flip-flops on DIVOUT's falling
+# edge, started in its first state. Every ratio comes once in six cycles, after steps up and down
+# of 1 to 5.
+P_SEQUENCE = (0, 5, 1, 4, 2, 3)
+P_SEQUENCER = """* P: a one-hot ring of six flip-flops on DIVOUT's falling edge steps P through {seq}
+VINIT init 0 pwl(0 {{vdd}} 1n {{vdd}} 1.02n 0)
+.model div_adc adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}})
+.model div_dac dac_bridge(out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p)
+.model div_ff d_dff(clk_delay=20p set_delay=1p reset_delay=1p rise_delay=20p fall_delay=20p)
+.model div_inv d_inverter(rise_delay=1p fall_delay=1p)
+.model div_or d_or(rise_delay=1p fall_delay=1p)
+.model div_zero d_pulldown
+AADC [divout init] [ddiv dinit] div_adc
+AINV ddiv ddivb div_inv
+AS0 dq5 ddivb dinit null dq0 null div_ff
+{ring}
+{ors}
+AZERO dzero div_zero
+ADAC [dp0 dp1 dp2 dzero] [p0 p1 p2 p3] div_dac"""
+
+
+def p_sequencer(sequence=P_SEQUENCE):
+    """XSPICE lines of the one-hot ring that steps P through sequence (values 0..7, P3 held low)."""
+    if sorted(sequence) != list(range(6)):
+        raise SpiceError("p_sequencer: the sequence must hold each of 0..5 once")
+    ring = "\n".join(f"AS{k} dq{k - 1} ddivb null dinit dq{k} null div_ff" for k in range(1, len(sequence)))
+    ors = []
+    for bit in range(3):
+        states = [f"dq{k}" for k, value in enumerate(sequence) if (value >> bit) & 1]
+        ors.append(f"AOR{bit} [{' '.join(states)}] dp{bit} div_or")
+    return P_SEQUENCER.format(seq=", ".join(map(str, sequence)), ring="\n".join([ring]), ors="\n".join(ors))
+
+
+def fill(template, **values):
+    text = Path(__file__).with_name(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key.upper()}@", str(value))
+    if re.search(r"@[A-Z]+@", text):
+        raise SpiceError(f"{template}: a placeholder is left unfilled")
+    return text
+
+
+def alone_deck(name, ghz, vdd, folder):
+    period = 1e-9 / ghz
+    data = folder / f"{name}.txt"
+    body = fill("mmd_alone.spice", edge=f"{period / 4:.4e}", width=f"{period / 4:.4e}", period=f"{period:.4e}",
+                pseq=p_sequencer(), tstep="5p", tstop=f"{ALONE_STOP:.4e}",
+                tmax=f"{period / 50:.3e}", data=data)
+    return body, data
+
+
+def ring_deck(name, setting, vdd, folder, ic):
+    code, vctrl, servo, stop, tmax = SETTINGS[setting]
+    bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
+    data = folder / f"{name}.txt"
+    body = fill("divider.spice", vctrl=vctrl, bands=bands, pseq=p_sequencer(),
+                ringic=RING_IC.format(ic=f"{ic:.3f}", mon=f"{servo * vdd:.4f}"), tstep="10p",
+                tstop=f"{stop:.4e}", tmax=tmax, data=data)
+    return body, data
+
+
+def run_deck(name, body, abandon_slow_op=False):
     try:
-        return spicerun.run(name, body, timeout=timeout, abandon_slow_op=abandon_slow_op)
+        return spicerun.run(name, body, timeout=3600, abandon_slow_op=abandon_slow_op)
     except spicerun.NoOperatingPoint:
         raise
-    except spicerun.SpiceError:
+    except SpiceError:
         log = (spicerun.workdir() / f"{name}.log").read_text(errors="replace")
         others = [line for line in log.split("\n") if spicerun.ERROR.search(line) and BENIGN not in line]
-        if others or "Simulation executed from .control section" not in log or "out of range" not in log:
+        if others or spicerun.ANALYSIS not in log or BENIGN not in log:
             raise
         spicerun.say(f"  {name}: accepted with the kit model's overflow note during gmin stepping")
         return {}
 
 
-def pick_ic(setting, vdd, folder):
-    """First ring hold (V) whose operating point converges without ngspice's slow fall-back, in order."""
-    trials = []
+def run_ring(setting, vdd, folder):
+    """The setting's deck from the first ring hold whose operating point converges."""
     for frac in IC_FRACTIONS:
-        body, _ = deck(f"divider_op_{setting}_{int(frac * 100)}", setting, [0], vdd, folder, frac * vdd)
-        body = body.replace(body[body.index("tran "):body.index(".endc")], "tran 10p 0.3n 0 20p\n")
-        trials.append((frac * vdd, f"divider_op_{setting}_{int(frac * 100)}", body))
-
-    def attempt(trial):
+        name = f"divider_{setting}"
+        body, data = ring_deck(name, setting, vdd, folder, frac * vdd)
         try:
-            run_deck(trial[1], trial[2], abandon_slow_op=True)
-            return True
-        except spicerun.SpiceError:
-            return False
-    for trial in trials:
-        if attempt(trial):
-            return trial[0]
-    raise spicerun.SpiceError(f"{setting}: no operating point converged (ring node held at {IC_FRACTIONS} x VDD)")
-
-
-def deck(name, setting, values, vdd, folder, ic=0.0):
-    code, vctrl, hold, tmax = SETTINGS[setting]
-    bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
-    tstop = T0 + len(values) * hold
-    data = folder / f"{name}.txt"
-    body = (Path(__file__).with_name("divider.spice").read_text()
-            .replace("@VCTRL@", f"{vctrl}").replace("@BANDS@", bands)
-            .replace("@PSOURCES@", p_sources(values, hold, vdd)).replace("@RINGIC@", RING_IC.format(ic=f"{ic:.3f}", mon=f"{0.6 * vdd:.4f}"))
-            .replace("@TSTEP@", "10p").replace("@TSTOP@", f"{tstop:.6e}").replace("@TMAX@", tmax)
-            .replace("@DATA@", str(data)))
-    return body, data
-
-
-def check(data, vdd):
-    """Cycles of one deck: list of (counted, expected, high_s, delay_s), and the ring frequency."""
-    raw = np.loadtxt(data)
-    t, fb, dv = raw[:, 0], raw[:, 1], raw[:, 3]
-    bits = [raw[:, 5 + 2 * b] for b in range(4)]
-    half = vdd / 2
-    fbr = crossings(t, fb, half)
-    rise = crossings(t, dv, half)
-    fall = crossings(t, dv, half, rising=False)
-    late = fbr[fbr > TSKIP]
-    if len(late) < 100:
-        raise spicerun.SpiceError(f"{data.name}: the ring gave {len(late)} edges after start-up")
-    freq = (len(late) - 1) / (late[-1] - late[0])
-
-    def p_at(time):
-        j = min(np.searchsorted(t, time), len(t) - 1)
-        return sum(int(bits[b][j] > half) << b for b in range(4))
-
-    cycles = []
-    for k in range(len(rise) - 1):
-        if rise[k] < TSKIP:
+            run_deck(name, body, abandon_slow_op=True)
+        except spicerun.NoOperatingPoint:
+            spicerun.say(f"  {setting}: no operating point with the ring node held at {frac:.2f} VDD")
             continue
-        before = fall[fall < rise[k]]
-        after = fall[(fall > rise[k]) & (fall < rise[k + 1])]
-        if len(before) == 0 or len(after) != 1:
-            raise spicerun.SpiceError(f"{data.name}: DIVOUT has no single falling edge around its rise at "
-                                      f"{rise[k] * 1e9:.2f} ns")
-        counted = int(np.sum((fbr > rise[k]) & (fbr <= rise[k + 1])))
-        expected = 16 + p_at(before[-1] + 1.5e-9)
-        delay = rise[k] - fbr[fbr < rise[k]][-1]
-        cycles.append((counted, expected, after[0] - rise[k], delay))
-    return cycles, freq
+        spicerun.say(f"  {setting}: ring node held at {frac:.2f} VDD in the operating point")
+        return data
+    raise SpiceError(f"{setting}: no operating point converged (ring node held at {IC_FRACTIONS} x VDD)")
+
+
+def analyse(label, data, vdd, tskip):
+    """Miscounted cycles of one run, with its table on stderr; also the mean divider power if the
+    deck wrote the divider's own supply current."""
+    try:
+        raw = np.loadtxt(data, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise SpiceError(f"{label}: unreadable waveform ({err})") from None
+    t, (ck, dv, p0, p1, p2, p3, idd) = spicerun.wrdata_columns(raw, 7)
+    half = vdd / 2
+    clock = crossings(t, ck, half)
+    late = clock[clock > tskip]
+    if len(late) < 100:
+        raise SpiceError(f"{label}: the clock gave {len(late)} edges after the start")
+    periods = np.diff(late)
+    counted, residue, expected, high, phase = judge(clock, crossings(t, dv, half), crossings(t, dv, half, False),
+                                                    t, [p0, p1, p2, p3], vdd, tskip)
+    bad = miscounted(counted, residue, expected)
+    spicerun.say(f"  {label}: clock {1e-9 / np.mean(periods):.4f} GHz (period {periods.min() * 1e12:.1f}.."
+                 f"{periods.max() * 1e12:.1f} ps, {runts(t, ck, vdd)} edges short of rail to rail), "
+                 f"{len(counted)} output cycles")
+    spicerun.say("    ratio  counted        cycles  DIVOUT high min (ns)")
+    for ratio in range(16, 22):
+        mine = expected == ratio
+        if np.count_nonzero(mine) < 2:
+            raise SpiceError(f"{label}: ratio {ratio} was judged in {np.count_nonzero(mine)} cycles (< 2)")
+        seen = ",".join(str(c) for c in sorted(set(counted[mine].tolist())))
+        spicerun.say(f"    {ratio:5d}  {seen:13s}  {np.count_nonzero(mine):6d}  {high[mine].min() * 1e9:8.3f}")
+    lo, hi = phase_spread(phase)
+    spicerun.say(f"    miscounted {bad}; residue at most {np.abs(residue).max():.3f} period; DIVOUT's phase after "
+                 f"the clock edge {lo:.3f}..{hi:.3f} period ({(hi - lo) * np.mean(periods) * 1e12:.0f} ps spread)")
+    sel = t > tskip
+    power = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    return bad, power
 
 
 def main():
@@ -169,54 +288,36 @@ def main():
         spicerun.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt")
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
-    spicerun.say(f"divider: corner {spicerun.corner()}, vdd {vdd} V; ring fast (band 0, {V_HI} V) "
-                 f"and slow (band 63, {V_LO} V), P 0..5 taken on DIVOUT's falling edge")
-    jobs, files = [], []
-    import concurrent.futures
-    workers = max(1, int(os.environ.get("KANTO_JOBS", "4")))  # make test sets 1: signoff runs the corners side by side
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(2, workers)) as pool:
-        holds = dict(zip(SETTINGS, pool.map(lambda s: pick_ic(s, vdd, folder), SETTINGS)))
-    spicerun.say("  ring node held in the operating point at " + ", ".join(f"{s} {v:.3f} V" for s, v in holds.items()))
-    for setting in SETTINGS:
-        for half, values in HALVES.items():
-            name = f"divider_{setting}_{half}"
-            body, data = deck(name, setting, values, vdd, folder, holds[setting])
-            jobs.append((name, body, ()))
-            files.append((setting, data))
+    corner = spicerun.corner()
+    ghz = ALONE_GHZ.get(corner, max(ALONE_GHZ.values()))
+    spicerun.say(f"divider: corner {corner}, vdd {vdd} V; alone at {ghz} GHz; ring fast (band 0, {V_HI} V) "
+                 f"and slow (band 63, {V_LO} V); P through {P_SEQUENCE} on DIVOUT's falling edge")
+    alone_body, alone_data = alone_deck("divider_alone", ghz, vdd, folder)
+    files = []
+    workers = max(1, min(3, int(os.environ.get("KANTO_JOBS", "3"))))
     try:
-        with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-            list(pool.map(lambda job: run_deck(job[0], job[1]), jobs))
-        results = {setting: ([], []) for setting in SETTINGS}
-        for setting, data in files:
-            cycles, freq = check(data, vdd)
-            results[setting][0].extend(cycles)
-            results[setting][1].append(freq)
+        with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+            jobs = [pool.submit(run_deck, "divider_alone", alone_body)]
+            jobs += [pool.submit(run_ring, setting, vdd, folder) for setting in SETTINGS]
+            results = [job.result() for job in jobs]
+        files = [alone_data] + results[1:]
+        alone_bad, power = analyse(f"alone at {ghz} GHz", alone_data, vdd, TSKIP)
+        errors = 0
+        for setting, data in zip(SETTINGS, results[1:]):
+            errors += analyse(setting, data, vdd, TSKIP)[0]
     finally:
-        for _, data in files:
+        for data in [alone_data] + [folder / f"divider_{s}.txt" for s in SETTINGS]:
             if data.exists():
                 data.unlink()       # waveforms are never kept
-    errors = 0
-    for setting, (cycles, freqs) in results.items():
-        spicerun.say(f"  {setting}: ring {np.mean(freqs) / 1e9:.4f} GHz (FBCK), {len(cycles)} output cycles")
-        spicerun.say("    ratio  counted        cycles  DIVOUT high min (ns)")
-        for ratio in range(16, 22):
-            mine = [c for c in cycles if c[1] == ratio]
-            if len(mine) < 2:
-                raise spicerun.SpiceError(f"{setting}: ratio {ratio} was checked in {len(mine)} cycles (< 2)")
-            counted = sorted({c[0] for c in mine})
-            high = min(c[2] for c in mine)
-            spicerun.say(f"    {ratio:5d}  {','.join(map(str, counted)):13s}  {len(mine):6d}  {high * 1e9:8.3f}")
-        bad = [c for c in cycles if c[0] != c[1]]
-        errors += len(bad)
-        delays = [c[3] for c in cycles]
-        spicerun.say(f"    miscounted {len(bad)}; DIVOUT rise after the FBCK edge {min(delays) * 1e12:.0f}.."
-                     f"{max(delays) * 1e12:.0f} ps (modulo one ring period)")
+    spicerun.say(f"  divider alone: {power * 1e3:.3f} mW at {ghz} GHz")
+    spicerun.figure("alone_errors", alone_bad)
+    spicerun.figure("power_mw", power * 1e3)
     spicerun.figure("errors", errors)
 
 
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SpiceError as error:
+    except SpiceError as error:
         spicerun.say(f"divider: {error}")
         sys.exit(1)
