@@ -27,8 +27,8 @@ DEFAULT_F = 0.9961e9                    # fractional (N = 19.922), in the top 5 
 LOAD_F = 200e-15                        # the converter's clock input and its wire
 REF_EDGE = 50e-12                       # REF's rise and fall in every deck
 DTC_CODES = list(range(0, 512, 32)) + [511]
-MON_SETTLE = 1.2e-6                     # the monitor's servo settles from a guess at mid-supply
-SEARCH_STOP = 120e-9                    # a band-search run (the held levels carry from the run before)
+MON_SETTLE = 0.6e-6                     # the servo settles from a guess at mid-supply; the search runs carry on from it
+SEARCH_STOP = 80e-9                     # a band-search run (the held levels carry from the run before): it only ranks bands
 
 # settling run (specification, whole-loop runs)
 SETTLE_STOP = 6e-6
@@ -41,7 +41,8 @@ OSC_TOL = 1e-4                          # d_osc's period against its table over 
 PROBE_PRE = 50e-9                       # pump off, the monitor's sampled nodes settle (5 REF cycles)
 PROBE_STOP = 100e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
 FIT_TOL = 2e-4                          # the behavioural oscillator against the probe
-RUN_PRE = 40e-9                         # pump off at the start of the transistor run
+RUN_PRE = 30e-9                         # pump off at the start of the transistor run: the divider's
+                                        # first cycle after the operating point is not judged
 RUN_CYCLES = 10                         # reference cycles before the step
 STEP = 200e-12                          # REF's phase step (REF later: FB leads)
 RESPONSE = 0.6e-6
@@ -380,13 +381,13 @@ def divider_run(vdd, f_clock, n_int, name):
     period = 1 / f_clock
     body = template("loop_div.spice", WIDTH=f"{period / 2 - 40e-12:.6g}", PERIOD=f"{period:.6g}",
                     PBITS="\n".join(f"Vp{i} p{i} 0 {b * vdd:g}" for i, b in enumerate(bits(n_int - 16, 4))),
-                    STOP=f"{1e-9 + 3.5 * n_int * period:.6g}", DATA=f"{name}.txt")
+                    STOP=f"{1e-9 + 2.6 * n_int * period:.6g}", DATA=f"{name}.txt")
     spicerun.run(name, body)
     data = load(spicerun.workdir() / f"{name}.txt", 3)
     fbck = crossings(data[:, 0], data[:, 1], vdd / 2)
     div = crossings(data[:, 0], data[:, 2], vdd / 2)
     if len(div) < 3:
-        raise spicerun.SpiceError(f"{name}: the divider gave {len(div)} rises in 3.5 cycles")
+        raise spicerun.SpiceError(f"{name}: the divider gave {len(div)} rises in 2.6 cycles")
     count = np.count_nonzero((fbck > div[-2] - 0.5 * period) & (fbck <= div[-1] - 0.5 * period))
     if count != n_int:
         raise spicerun.SpiceError(f"{name}: the divider counted {count}, not {n_int}")
@@ -689,7 +690,7 @@ def analyse_run(data, vdd, first, t_step, stop, t_div):
         raise spicerun.SpiceError(f"only {np.count_nonzero(before)} reference cycles before the step")
     # (a) ring periods between feedback edges against the modulator's ratio
     div_r = crossings(t, divout, vdd / 2)
-    div_r = div_r[(div_r > first - T_REF) & (div_r < stop - 1e-9)]
+    div_r = div_r[(div_r > first - T_REF / 2) & (div_r < stop - 1e-9)]
     p_at = np.interp(div_r, t, pcode)
     fbck_r = crossings(t, fbck, vdd / 2)
     half = np.median(np.diff(fbck_r[fbck_r > first])) / 2
