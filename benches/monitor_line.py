@@ -44,7 +44,9 @@ def crossings(t, v, level, rising=True):
     t, v = np.asarray(t, float), np.asarray(v, float)
     spicerun.check(t.ndim == 1 and t.shape == v.shape and t.size >= 2, "crossings: t and v must be equal 1-d arrays")
     spicerun.check(np.all(np.isfinite(t)) and np.all(np.isfinite(v)), "crossings: values not finite")
-    spicerun.check(np.all(np.diff(t) > 0), "crossings: time not increasing")
+    spicerun.check(np.all(np.diff(t) >= 0), "crossings: time going back")
+    keep = np.append(np.diff(t) > 0, True)  # ngspice repeats a breakpoint's time: keep its last point
+    t, v = t[keep], v[keep]
     s = v - level if rising else level - v
     i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
     return t[i] + (0 - s[i]) * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
@@ -93,6 +95,15 @@ def settle_cycle(err, final, tol):
     bad = np.where(~(np.abs(e - final) <= tol))[0]
     spicerun.check(bad.size == 0 or bad[-1] < e.size - 1, "settle_cycle: not settled by the last cycle")
     return int(bad[-1] + 1) if bad.size else 0
+
+
+def ripple(t, x, start, stop):
+    """Peak-to-peak of x over start..stop (the once-a-cycle step and the sink's kicks)."""
+    t, x = np.asarray(t, float), np.asarray(x, float)
+    inside = (t >= start) & (t <= stop)
+    spicerun.check(np.count_nonzero(inside) >= 2, "ripple: fewer than two samples in the window")
+    spicerun.check(np.all(np.isfinite(x[inside])), "ripple: values not finite")
+    return float(np.ptp(x[inside]))
 
 
 def x_for_delay(xs, delays, target):
@@ -144,12 +155,13 @@ def servo_result(path, vdd):
     r, f, l = (crossings(t, ref, vdd / 2), crossings(t, ref, vdd / 2, rising=False), crossings(t, lo, vdd / 2))
     td, err = cycle_errors(r, f, l)
     x = np.interp(r[:-1] + 0.5 * T_REF, t, ivm / 50e-6)
-    return r[:-1], td, err, x
+    return r[:-1], td, err, x, (t, ivm / 50e-6)
 
 
 def analyse(name, path, vdd, duty):
-    starts, td, err, x = servo_result(path, vdd)
+    starts, td, err, x, (t, xt) = servo_result(path, vdd)
     step = int(np.searchsorted(starts, T_STEP))
+    ripple_pp = ripple(t, xt, starts[step - 4], starts[step])
     before = final_level(err[:step])
     after = final_level(err)
     settle = settle_cycle(err[:step], before, SETTLE_TOL)
@@ -159,9 +171,9 @@ def analyse(name, path, vdd, duty):
         spicerun.say(f"  {n:3d}  {x[n]:.4f}  {td[n] * 1e9:7.3f}  {err[n] * 1e12:9.1f}")
     spicerun.say(f"{name}: settled within {SETTLE_TOL * 1e12:.0f} ps at cycle {settle} ({settle * T_REF * 1e6:.2f} us),"
                  f" error {before * 1e12:.1f} ps, x {x[step - 1]:.4f}; after the {DK * 1e12:.0f} ps step per-cycle gain"
-                 f" {gain:.3f}")
+                 f" {gain:.3f}; ripple of x over the last 4 cycles before it {ripple_pp:.2e} peak to peak")
     spicerun.check(np.all(np.isfinite(err[settle:step])), f"{name}: a line edge missing after settling")
-    return settle * T_REF, gain, x[step - 1], before
+    return settle * T_REF, gain, x[step - 1], ripple_pp
 
 
 def main(corners):
@@ -188,9 +200,9 @@ def main(corners):
         for tag, duty, v0 in runs:
             data = str(folder / corner / f"servo_{tag}.txt")
             jobs.append((f"servo_{corner}_{tag}", servo_deck(vdd, duty, v0, data), ()))
-        results = spicerun.run_many(jobs, workers=2)
+        results = spicerun.run_many(jobs, workers=max(1, min(2, int(os.environ.get("KANTO_JOBS", "2") or 2))))
         for (tag, duty, v0), res in zip(runs, results):
-            settle, gain, x, err = analyse(f"{corner} {tag}", folder / corner / f"servo_{tag}.txt", vdd, duty)
+            settle, gain, x, ripple_pp = analyse(f"{corner} {tag}", folder / corner / f"servo_{tag}.txt", vdd, duty)
             power = (-res["pavg"] - 50e-6) * vdd * 1e3
             spicerun.say(f"{corner} {tag}: monitor power {power:.2f} mW (IB_MON included, the ring's 50 uA not)")
             if tag == "cap50":
@@ -198,6 +210,7 @@ def main(corners):
                 spicerun.figure(f"settle_us_{corner}", settle * 1e6)
                 spicerun.figure(f"power_mw_{corner}", power)
                 spicerun.figure(f"x_servo_{corner}", x)
+                spicerun.figure(f"ripple_{corner}", ripple_pp)
             else:
                 spicerun.figure(f"gain_{tag}_{corner}", gain)
 

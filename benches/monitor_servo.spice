@@ -12,10 +12,12 @@ VBYP BYP 0 0
 * sources that drive only gates get loads (time step too small otherwise)
 RLHREF REF LD 10k
 RLLREF REF 0 10k
-RLBYP BYP 0 10k
+RLHBYP BYP LD 10k
+RLLBYP BYP 0 10k
 XMON VDD 0 REF IB BYP ICOMP monitor
 .ic v(xmon.vi)={V0} v(xmon.vh)={V0}
-.tran 20p {TSTOP} 0 20p
+* 50 ps ceiling: the line's edges take about a nanosecond, the detector's pulses set their own steps
+.tran 20p {TSTOP} 0 50p
 .control
 run
 wrdata {DATA} i(vm) v(xmon.lo) v(ref)

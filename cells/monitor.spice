@@ -5,8 +5,8 @@
 * input diode 8/1: 50 uA at gm/ID 11, Vgs 0.8 V
 XMB    IB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBC   PB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* low-Vt PMOS diode 16/1: L = 1 um, as a copy at 0.5 um ran 6 % high at LX (Vsd 1.2 against 0.7 V),
-* which at x = 0.4 put the line 15 % above the ring's fraction
+* low-Vt PMOS diode 16/1: at L = 0.5 um the copy into LX (Vsd near 1.2 V against the diode's 0.7 V)
+* ran high enough to set the line's fraction well above the ring's
 XMPB   PB   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 50 uA into the line's base diode
 XMPL   LX   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -22,7 +22,7 @@ XSKL   LX   E    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32
 XSKR   ICOMP E   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- V-I and clamp: I(E diode) = min(I_VI, 37.5 uA) ----
 * degenerated low-Vt follower: I_VI = (VH - Vgs)/12 kOhm, 0 at VH = 0; 37.5 uA at VH near 1.1 V, which
-* leaves the pump's PMOS its headroom (20 kOhm put VH at 1.5 V at tt and the pump stalled)
+* leaves the pump's PMOS its headroom (at 20 kOhm VH reached the pump's PMOS at tt and the servo stalled)
 * 20/0.5: gm R >= 3 from 5 uA up keeps dI/dVH within 25 % of 1/R (the low-x end sets the least gain)
 XVI    D    VH   SV  VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 12 kOhm high poly (0.35 x 12.2 um)
@@ -40,7 +40,7 @@ XBYH   VH   BYP  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=
 * ---- REF buffer; the line launched by RB's rise ----
 XIR1 VDD VSS REF RBN monitor_inv
 XIR2 VDD VSS RBN RB  monitor_inv
-* ---- the line: 10 ring-stage replicas starved from x IB ----
+* ---- the line: ten ring-stage replicas starved from x IB ----
 XLN  VDD VSS LX RB LO monitor_line
 * ---- time comparison: tri-state PFD of REF's fall (RF) and the line's rise (LR) ----
 XIF  VDD VSS RB  RF  monitor_inv
@@ -49,7 +49,7 @@ XIL2 VDD VSS LOB LR  monitor_inv
 XPGR VDD VSS RF  SRB monitor_edge
 XPGL VDD VSS LR  SLB monitor_edge
 * both cleared at REF's rise (CSB), so the line's edge pairs with the REF edge that launched it; a free
-* tri-state detector started once in its slow state read the ss_hot line's -1.5 ns as +18.5 ns and held x = 1
+* tri-state detector started once in its slow state read a fast line as a period late and held x = 1
 XPGC VDD VSS RB  CSB monitor_edge
 * NAND latches: SLOW set by REF's fall, FAST by the line's rise
 XNR1 VDD VSS SRB SLOWB SLOW monitor_nand
@@ -117,12 +117,13 @@ CWSWB SWB  VSS 3f
 XLC    P    LX   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLPD   P    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLPS   S    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* S and T diodes 1.57x the ring's (1.1/0.3, 3.3/0.35 against 0.7/0.3, 2.1/0.35): the half-width stages
-* run at 0.64 of the ring stage's current density at equal x. At equal density the line's delay spans
-* only 1.17x from ff_cold at x = 0.3 to ss_hot at x = 0.95, short of the 1.22x that duty 45-55 % needs.
-XLNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XLNT   T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=1.1 l=0.3 ad=0.319 as=0.319 pd=2.78 ps=2.78
-XLPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.3 l=0.35 ad=0.957 as=0.957 pd=7.18 ps=7.18
+* S and T diodes 1.5/0.3 and 4.5/0.35 (the ring's 0.7/0.3, 2.1/0.35): the third-width stages run at
+* 0.27 of the ring stage's current density at equal x and mid VCTRL. At 0.57 of it the line's delay
+* spans only 1.03x from ff_cold at x = 0.3 to ss_hot at x = 0.95, against the 1.22x that duty 45-55 %
+* needs; at 0.27, 1.47x.
+XLNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLNT   T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XLPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XL1  VDD VSS S T IN  L1  monitor_stage
 XL2  VDD VSS S T L1  L2  monitor_stage
 XL3  VDD VSS S T L2  L3  monitor_stage
@@ -139,14 +140,14 @@ CWS   S    VSS 14f
 CWT   T    VSS 14f
 .ends monitor_line
 
-* ring stage replica at half width (ring_stage's XPS/XP/XN/XNS)
+* ring stage replica at a third of its widths (ring_stage's XPS/XP/XN/XNS)
 .subckt monitor_stage VDD VSS S T IN OUT
-XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=2  l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3  ad=1.74 as=1.74 pd=12.58 ps=12.58
-* load 7.6 x 7.6 um MIM, about 125 fF: ten stages make kT between x = 0.3 and 0.95 at every corner
-XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.6 l=7.6
+XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58
+* load 8.2 x 8.2 um MIM, about 140 fF: ten stages put kT at x = 0.3-0.95 at every corner and duty
+XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 * wire load: 30 % of the node's device capacitance, as the ring's
 CW   OUT VSS 8f
 CWA  A   VSS 3f

@@ -27,6 +27,9 @@ class Crossings(unittest.TestCase):
     def test_interpolates(self):
         self.assertAlmostEqual(ml.crossings([0, 1], [0, 2], 0.5)[0], 0.25)
 
+    def test_repeated_time(self):
+        self.assertAlmostEqual(ml.crossings([0, 1, 1, 2], [0, 0.2, 0.4, 1.4], 0.9)[0], 1.5)
+
     def test_garbled(self):
         for t, v in [([0, 1, 2], [0, 1]), ([0], [0]), ([0, 1], [0, np.nan]), ([1, 0], [0, 1])]:
             with self.subTest(t=t, v=v), self.assertRaises(spicerun.SpiceError):
@@ -125,6 +128,20 @@ class XForDelay(unittest.TestCase):
             ml.x_for_delay(xs, [np.nan, 5e-9], 7e-9)
 
 
+class Ripple(unittest.TestCase):
+    def test_window(self):
+        t = np.arange(10.0)
+        x = np.array([0, 0, 0.5, 0.51, 0.49, 0.5, 0.5, 0.5, 0.52, 0.3])
+        self.assertAlmostEqual(ml.ripple(t, x, 3, 8), 0.03)
+        self.assertAlmostEqual(ml.ripple(t, x, 0, 9), 0.52)
+
+    def test_garbled(self):
+        with self.assertRaises(spicerun.SpiceError):
+            ml.ripple([0, 1], [0, 1], 0.2, 0.8)
+        with self.assertRaises(spicerun.SpiceError):
+            ml.ripple([0, 1, 2], [0, np.nan, 1], 0, 2)
+
+
 class RefPwl(unittest.TestCase):
     def test_duty_and_step(self):
         words = ml.ref_pwl(1.8, 0.45, 61e-9, t_step=40e-9, dk=200e-12).split()
@@ -138,7 +155,7 @@ class RefPwl(unittest.TestCase):
 
 class Servo(unittest.TestCase):
     def test_case_file(self):
-        starts, td, err, x = ml.servo_result(CASES / "monitor_servo.txt", 1.8)
+        starts, td, err, x, _ = ml.servo_result(CASES / "monitor_servo.txt", 1.8)
         np.testing.assert_allclose(td, [6e-9, 9e-9, 10.5e-9], atol=1e-12)
         np.testing.assert_allclose(err, [-4e-9, -1e-9, 0.5e-9], atol=1e-12)
         np.testing.assert_allclose(x, [1.0, 0.6, 0.5], atol=1e-9)
