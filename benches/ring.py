@@ -3,11 +3,12 @@ monitor on at REF duty 45, 50 and 55 %, and bypassed.
 
 The monitor's servo depends on its own line alone, not on the ring's band or VCTRL, so it is run once a
 duty: a monitor deck (monitor and bias, the ring's ICOMP diode and its 50 uA source in place of the ring)
-runs T_MON and gives the settled sink current out of ICOMP, the mean over its last MON_AVG. The band
-decks then hold that current at ICOMP (none when bypassed) with the bias cell and the ring: each steps
-CODES_PER_DECK codes and, inside each, VCTRL over 0.5, 0.9 and 1.3 V, and measures the mean of NPER periods a
-window after T_WAIT. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL = VREF, monitor bypassed:
-drift_pct is the change of the mean frequency from the window at 0.5 us to the one at 2 us.
+runs T_MON and gives the settled sink out of ICOMP, the mean over its last MON_AVG. The band decks hold
+that sink at ICOMP (none when bypassed) with the bias cell and the ring, each at one VCTRL, stepping codes:
+every code at 0.9 V, the codes of SUBSET at 0.5 and 1.3 V (the others' tuning ratio interpolated over the
+code); a window measures NPER periods T_WAIT after its code step. A further deck runs the ring 2 us at band
+DRIFT_CODE, VCTRL 0.9 V, monitor bypassed: drift_pct is the change of the mean frequency from about 0.5 us
+to the end.
 
 Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
 fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
@@ -37,12 +38,13 @@ IB_RING = 50e-6
 T_REF = 20e-9
 DUTIES = {"on45": 0.45, "on50": 0.50, "on55": 0.55}
 CODES = range(64)
-CODES_PER_DECK = 16
-T_START = 6e-9         # the ring's start from its .ic kick
-T_WAIT = 6e-9          # after a code or VCTRL step (VCTRL ramps over EDGE): the starver gates follow a 0.4 V
-                       # step of VCTRL to 0.3 % in 3 ns and 0.05 % in 6 ns (tt)
+SUBSET = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # the codes measured at V_LO and V_HI
+CODES_PER_DECK = 32
+T_START = 30e-9        # the ring's start from its .ic kick, the off plates' from the operating point
+T_WAIT = 3e-9          # after a step that turns at most one bank bit off
+T_JUMP = 10e-9         # after one that turns two or more off: at 3 ns band 16 read 0.14 % fast after band 15
+                       # and band 32 0.13 % after band 24 (tt, against one-code decks)
 NPER = 2               # periods measured a window
-EDGE = 500e-12
 BIT_EDGE = 300e-12
 BAND = (0.78, 1.03)
 TARGET = 0.98
@@ -61,16 +63,27 @@ def period_guess(code):
     return 1.0e-9 * (1 + 2.5 * code / 63)
 
 
+def window_wait(before, code):
+    """T_WAIT after a step to the next code that turns at most one bank bit off; T_JUMP after any other
+    (bits turned off settle slowest: their drivers' gate charge lands on VOFF); nothing before the first
+    code, which has T_START."""
+    if before is None:
+        return 0.0
+    if code != before + 1 or bin(before & ~code).count("1") >= 2:
+        return T_JUMP
+    return T_WAIT
+
+
 def windows(codes):
-    """[(code, level index, start, length)] in time order, and the stop time. VCTRL runs up through the
-    levels in even codes and down in odd ones, so that no step is larger than 0.4 V."""
-    out, t = [], T_START
-    for n, code in enumerate(codes):
-        order = range(len(LEVELS)) if n % 2 == 0 else reversed(range(len(LEVELS)))
-        for j in order:
-            length = T_WAIT + (NPER + 0.5) * period_guess(code)
-            out.append((code, j, t, length))
-            t += length
+    """[(code, start, wait, length)] in time order, and the stop time: each window waits, then holds NPER
+    periods and a half."""
+    out, t, before = [], T_START, None
+    for code in codes:
+        wait = window_wait(before, code)
+        length = wait + (NPER + 0.5) * period_guess(code)
+        out.append((code, t, wait, length))
+        t += length
+        before = code
     return out, t
 
 
@@ -97,24 +110,20 @@ def bias_line(ports):
     return " ".join(wiring[p] for p in ports)
 
 
-def band_deck(vdd, codes, sink, bias, tmax=20e-12):
-    """A deck of the bias cell and the ring stepping `codes`, ICOMP sunk by `sink` amperes."""
+def band_deck(vdd, codes, level, sink, bias, tmax=20e-12):
+    """A deck of the bias cell and the ring at VCTRL = level stepping `codes`, ICOMP sunk by `sink` amperes."""
     wins, tstop = windows(codes)
-    vc = [(0, LEVELS[0])]
     bits = [[(0, vdd if (codes[0] >> i) & 1 else 0.0)] for i in range(6)]
     meas = []
-    for n, (code, j, t0, length) in enumerate(wins):
+    for n, (code, t0, wait, length) in enumerate(wins):
         if n:
-            vc += [(t0, vc[-1][1]), (t0 + EDGE, LEVELS[j])]
-            if code != wins[n - 1][0]:
-                for i in range(6):
-                    level = vdd if (code >> i) & 1 else 0.0
-                    bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, level)]
-        ts = t0 + T_WAIT
-        meas.append(f".meas tran p_{code}_{j} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
+            for i in range(6):
+                bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
+        ts = t0 + wait
+        meas.append(f".meas tran p_{code} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
                     f"targ v(ck) val={vdd / 2} rise={NPER + 1} td={ts:.5e}")
     meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={tstop:.5e}")
-    return fill(vdd, bias, vc, bits, sink, meas, tstop, tmax)
+    return fill(vdd, bias, [(0, level)], bits, sink, meas, tstop, tmax)
 
 
 def drift_deck(vdd, bias, tmax=20e-12):
@@ -193,18 +202,34 @@ def settled_sink(values):
     return m2
 
 
-def table(values, codes):
-    """f[code, level] in GHz from a band deck's measures (periods of NPER cycles in seconds)."""
-    f = np.full((64, len(LEVELS)), np.nan)
+def freqs(values, codes):
+    """{code: f in GHz} from a band deck's measures (periods of NPER cycles in seconds)."""
+    out = {}
     for code in codes:
-        for j in range(len(LEVELS)):
-            key = f"p_{code}_{j}"
-            if key not in values:
-                raise spicerun.SpiceError(f"measure {key} is missing")
-            period = values[key] / NPER
-            if not period > 0:
-                raise spicerun.SpiceError(f"measure {key} is not a period: {values[key]}")
-            f[code, j] = 1e-9 / period
+        key = f"p_{code}"
+        if key not in values:
+            raise spicerun.SpiceError(f"measure {key} is missing")
+        period = values[key] / NPER
+        if not period > 0:
+            raise spicerun.SpiceError(f"measure {key} is not a period: {values[key]}")
+        out[code] = 1e-9 / period
+    return out
+
+
+def table(f_mid, f_lo, f_hi):
+    """f[code, level] in GHz, 64 x 3: every code at V_MID; at V_LO and V_HI the codes of SUBSET, and the
+    others from f_mid times the ratio f(V)/f(V_MID) interpolated over the code (the load is linear in the
+    code, and the ratio moves slowly with it)."""
+    if sorted(f_mid) != list(CODES):
+        raise spicerun.SpiceError("the V_MID table does not hold every code")
+    f = np.full((64, 3), np.nan)
+    f[:, 1] = [f_mid[c] for c in CODES]
+    for j, part in ((0, f_lo), (2, f_hi)):
+        sub = sorted(part)
+        if sub != sorted(SUBSET):
+            raise spicerun.SpiceError("a tuning table does not hold the codes of SUBSET")
+        ratio = [part[c] / f_mid[c] for c in sub]
+        f[:, j] = f[:, 1] * np.interp(np.arange(64), sub, ratio)
     return f
 
 
@@ -259,12 +284,20 @@ def chunks(codes, size):
 
 def log_table(name, f, power):
     spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f at 0.9 V in 1/V (mean slope over"
-                 f" 0.5-1.3 V over f(0.9)); step to the code before in % of f; ring and bias {power:.2f} mW")
+                 f" 0.5-1.3 V over f(0.9)); step to the code before in % of f; ring and bias {power:.2f} mW at most")
     spicerun.say(" code  f(0.5)  f(0.9)  f(1.3)  Kvco/f  tune%  step%")
     for c in CODES:
         kf = (f[c, 2] - f[c, 0]) / (V_HI - V_LO) / f[c, 1]
         step = 100 * (f[c - 1, 1] - f[c, 1]) / f[c, 1] if c else float("nan")
-        spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {kf:6.3f}  {100 * kf * 0.8:5.2f}  {step:5.2f}")
+        mark = "" if c in SUBSET else "  (0.5 and 1.3 V interpolated)"
+        spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {kf:6.3f}  {100 * kf * 0.8:5.2f}  {step:5.2f}{mark}")
+
+
+def submit(pool, name, vdd, codes, level, sink, bias):
+    """A band deck on the pool; its future gives (values, codes)."""
+    codes = list(codes)
+    return pool.submit(lambda: (run_deck(name, band_deck(vdd, codes, level, sink, bias),
+                                         band_deck(vdd, codes, level, sink, bias, 17e-12)), codes))
 
 
 def run_deck(name, text, retry=None):
@@ -308,20 +341,22 @@ def main():
     decks = {}
     for name, sink in sinks.items():
         for k, codes in enumerate(chunks(CODES, CODES_PER_DECK)):
-            decks[(name, k)] = pool.submit(run_deck, f"ring_{name}_{k}", band_deck(vdd, codes, sink, bias),
-                                           band_deck(vdd, codes, sink, bias, 17e-12))
+            decks[(name, "mid", k)] = submit(pool, f"ring_{name}_mid{k}", vdd, codes, V_MID, sink, bias)
+        decks[(name, "lo", 0)] = submit(pool, f"ring_{name}_lo", vdd, SUBSET, V_LO, sink, bias)
+        decks[(name, "hi", 0)] = submit(pool, f"ring_{name}_hi", vdd, SUBSET, V_HI, sink, bias)
     if args.x:
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
     tables, power = {}, {}
     for name in sinks:
-        f = np.full((64, 3), np.nan)
+        parts = {"mid": {}, "lo": {}, "hi": {}}
         watts = []
-        for k, codes in enumerate(chunks(CODES, CODES_PER_DECK)):
-            values = decks[(name, k)].result()
-            part = table(values, codes)
-            f[codes] = part[codes]
-            watts.append(-values["pavg"] * vdd * 1e3)
-        tables[name], power[name] = f, float(np.mean(watts))
+        for (case, part, k), future in decks.items():
+            if case == name:
+                values, codes = future.result()
+                parts[part].update(freqs(values, codes))
+                watts.append(-values["pavg"] * vdd * 1e3)
+        f = table(parts["mid"], parts["lo"], parts["hi"])
+        tables[name], power[name] = f, max(watts)
         log_table(name, f, power[name])
         fmin, fmax, overlap = figures(f)
         hit = setting_for(f, TARGET)

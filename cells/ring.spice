@@ -41,10 +41,12 @@ XMPT   T     T     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as
 * an off switch's gate sits at VOFF, so the switch sinks a set subthreshold current from its plate, and the
 * plate settles in tens of ns against the switch's own reverse conduction. A plate left floating pumped
 * itself to the junction's edge over microseconds and the ring crept 0.044 % over 1.5 us.
-* VOFF: a 1/95 copy of P1 (0.53 uA, free of x) into 4 MSB switches: 130 nA an off MSB, 4 nA an LSB
-XMK    VOFF  P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKD   VOFF  VOFF  VSS  VSS sky130_fd_pr__nfet_01v8     w=13.44 l=0.15 m=4 ad=3.898 as=3.898 pd=27.46 ps=27.46
-XCK    VOFF  VSS   sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* VOFF: a 0.42 copy of P1 (21 uA, free of x) into 20 MSB switches: 1 uA an off MSB, 33 nA an LSB, so an
+* off plate settles from above in about 10 ns; the large replica current lets VOFF take a turned-off bit's
+* gate charge back in about 1.3 ns (at 2 uA that recovery left bands 8 and 16 0.15 % fast 10 ns later)
+XMK    VOFF  P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
+XMKD   VOFF  VOFF  VSS  VSS sky130_fd_pr__nfet_01v8     w=13.44 l=0.15 m=20 ad=3.898 as=3.898 pd=27.46 ps=27.46
+XCK    VOFF  VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XD0 VDD VSS VOFF B0 G0 ring_drv
 XD1 VDD VSS VOFF B1 G1 ring_drv
 XD2 VDD VSS VOFF B2 G2 ring_drv

@@ -93,29 +93,53 @@ class SettingFor(unittest.TestCase):
 
 class Table(unittest.TestCase):
     def values(self, codes, period=1e-9):
-        return {f"p_{c}_{j}": ring.NPER * period * (1 + 0.01 * c - 0.02 * j) for c in codes for j in range(3)}
+        return {f"p_{c}": ring.NPER * period * (1 + 0.01 * c) for c in codes}
 
-    def test_known(self):
-        f = ring.table(self.values([3, 4]), [3, 4])
-        self.assertAlmostEqual(f[3, 0], 1 / 1.03, places=9)
-        self.assertAlmostEqual(f[4, 2], 1 / (1.04 - 0.04), places=9)
-        self.assertTrue(np.isnan(f[0, 0]))
+    def test_freqs_known(self):
+        f = ring.freqs(self.values([3, 4]), [3, 4])
+        self.assertAlmostEqual(f[3], 1 / 1.03, places=9)
+        self.assertAlmostEqual(f[4], 1 / 1.04, places=9)
 
-    def test_missing_or_garbled(self):
+    def test_freqs_missing_or_garbled(self):
         values = self.values([3, 4])
-        del values["p_4_1"]
+        del values["p_4"]
         with self.assertRaises(spicerun.SpiceError):
-            ring.table(values, [3, 4])
+            ring.freqs(values, [3, 4])
         values = self.values([3])
-        values["p_3_2"] = -1e-9
+        values["p_3"] = -1e-9
         with self.assertRaises(spicerun.SpiceError):
-            ring.table(values, [3])
+            ring.freqs(values, [3])
 
-    def test_from_a_log(self):
+    def test_freqs_from_a_log(self):
         values = spicerun.check_log((CASES / "ring_band.log").read_text(), "ring_band")
-        f = ring.table(values, [0, 1])
-        self.assertAlmostEqual(f[0, 0], 2e-9 / 1.6e-9, places=9)
-        self.assertAlmostEqual(f[1, 2], 2e-9 / 1.5e-9, places=9)
+        f = ring.freqs(values, [0, 1])
+        self.assertAlmostEqual(f[0], 2e-9 / 1.6e-9, places=9)
+        self.assertAlmostEqual(f[1], 2e-9 / 1.5e-9, places=9)
+
+    def test_table_interpolates_the_ratio(self):
+        mid = {c: 1.5 * 0.985 ** c for c in ring.CODES}
+        # tuning ratios that move linearly with the code: exact at every code
+        lo = {c: mid[c] * (0.95 - 0.0002 * c) for c in ring.SUBSET}
+        hi = {c: mid[c] * (1.04 + 0.0001 * c) for c in ring.SUBSET}
+        f = ring.table(mid, lo, hi)
+        for c in (0, 5, 17, 63):
+            self.assertAlmostEqual(f[c, 1], mid[c], places=12)
+            self.assertAlmostEqual(f[c, 0], mid[c] * (0.95 - 0.0002 * c), places=12)
+            self.assertAlmostEqual(f[c, 2], mid[c] * (1.04 + 0.0001 * c), places=12)
+
+    def test_table_holes(self):
+        mid = {c: 1.0 for c in ring.CODES}
+        sub = {c: 1.0 for c in ring.SUBSET}
+        short = dict(mid)
+        del short[40]
+        with self.assertRaises(spicerun.SpiceError):
+            ring.table(short, sub, sub)
+        part = dict(sub)
+        del part[ring.SUBSET[3]]
+        with self.assertRaises(spicerun.SpiceError):
+            ring.table(mid, part, sub)
+        with self.assertRaises(spicerun.SpiceError):
+            ring.table(mid, sub, part)
 
 
 class Drift(unittest.TestCase):
@@ -163,15 +187,23 @@ class Decks(unittest.TestCase):
         self.assertEqual(ring.monitor_line(["VDD", "VSS", "REF", "IB", "BYP", "ICOMP"]), "VDD 0 REF IBM BYP ICOMP")
 
     def test_windows(self):
-        wins, stop = ring.windows([0, 1, 2])
-        self.assertEqual([(c, j) for c, j, _, _ in wins],
-                         [(0, 0), (0, 1), (0, 2), (1, 2), (1, 1), (1, 0), (2, 0), (2, 1), (2, 2)])
-        levels = [ring.LEVELS[j] for _, j, _, _ in wins]
-        self.assertLessEqual(max(abs(a - b) for a, b in zip(levels, levels[1:])), 0.4 + 1e-12)
-        for (_, _, t0, n), (_, _, t1, _) in zip(wins, wins[1:]):
+        wins, stop = ring.windows([0, 1, 2, 3, 4, 8])
+        self.assertEqual([c for c, _, _, _ in wins], [0, 1, 2, 3, 4, 8])
+        # 3 -> 4 turns two bits off and 4 -> 8 jumps: the long wait; 0 -> 1, 1 -> 2 (one bit off), 2 -> 3: the short
+        self.assertEqual([w for _, _, w, _ in wins], [0.0, ring.T_WAIT, ring.T_WAIT, ring.T_WAIT, ring.T_JUMP, ring.T_JUMP])
+        self.assertAlmostEqual(wins[0][1], ring.T_START, places=18)
+        for (_, t0, _, n), (_, t1, _, _) in zip(wins, wins[1:]):
             self.assertAlmostEqual(t0 + n, t1, places=18)
-        self.assertGreater(wins[0][3], ring.T_WAIT + ring.NPER * ring.period_guess(0))
-        self.assertAlmostEqual(stop, wins[-1][2] + wins[-1][3], places=18)
+        for c, _, w, n in wins:
+            self.assertGreater(n - w, ring.NPER * ring.period_guess(c))
+        self.assertAlmostEqual(stop, wins[-1][1] + wins[-1][3], places=18)
+
+    def test_waits(self):
+        self.assertEqual(ring.window_wait(None, 5), 0.0)
+        self.assertEqual(ring.window_wait(6, 7), ring.T_WAIT)
+        self.assertEqual(ring.window_wait(7, 8), ring.T_JUMP)
+        self.assertEqual(ring.window_wait(8, 7), ring.T_JUMP)
+        self.assertEqual(ring.window_wait(0, 8), ring.T_JUMP)
 
 
 class PlotTables(unittest.TestCase):
