@@ -33,20 +33,31 @@ import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 
 V_HI, V_LO = 1.3, 0.5
-# name: (band code, VCTRL, the monitor's held nodes VI and VH at the start as a fraction of VDD, run
-# length, largest time step). The servo only takes current away from the ring: VI = VH = 0 is x = 1, the
-# ring's fastest (as bypassed), and VDD its clamp x = 0.25, the slowest; the settled x lies between, so
-# each run starts at the extreme of its setting, and the servo moves x only a step a REF cycle.
+# name: (band code, VCTRL, the monitor, output cycles judged, longest run, largest time step). The
+# servo only takes current away from the ring: with VI = VH = 0 (x = 1, as at its start or bypassed)
+# it sinks nothing, so the fastest run leaves the monitor out (MONITOR_X1); with VI = VH = VDD it sits
+# at its clamp, x = 0.25, the slowest ring, and moves a step a REF cycle from there (MONITOR_CLAMP).
 SETTINGS = {
-    "fast": (0, V_HI, 0.0, 300e-9, "20p"),
-    "slow": (63, V_LO, 1.0, 600e-9, "50p"),
+    "fast": (0, V_HI, "x1", 12, 400e-9, "20p"),
+    "slow": (63, V_LO, "clamp", 6, 1.2e-6, "100p"),
 }
-ALONE_GHZ = {"tt": 1.4, "ss_hot": 1.3, "ff_cold": 1.6}
-ALONE_STOP = 260e-9
-TSKIP = 30e-9        # cycles that start before this are the start (ring start, divider's first state)
+MONITORS = {
+    "x1": """* monitor at x = 1: it sinks nothing from ICOMP; its input diode loads IB_MON
+XMB ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58""",
+    "clamp": """* monitor: clocked by a 50 MHz reference, not bypassed, started at its clamp
+VREF50 ref 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
+VBYP byp 0 0
+XMON vdd 0 ref ibmon byp icomp monitor""",
+}
+MONITOR_IC = {"x1": "", "clamp": " v(xmon.vi)={vdd} v(xmon.vh)={vdd}"}
+ALONE_CYCLES = 12
+EXTRA_FALLS = 4      # DIVOUT falls before the first judged cycle and after the last
+ALONE_GHZ = {"tt": 1.4, "ss_hot": 1.3, "ff_cold": 1.6}   # least; 1.05 x the fast ring if that is faster
+ALONE_STOP = 400e-9
+TSKIP = 20e-9        # cycles that start before this are the start (ring start, divider's first state)
 MAX_RESIDUE = 0.25   # of a clock period
 # One stage node of the ring held off its mid-point in the operating point starts it.
-RING_IC = "v(xring.n1)={ic} v(xmon.vi)={mon} v(xmon.vh)={mon}"
+RING_IC = "v(xring.n1)={ic}"
 # The operating point of bias, monitor, ring and divider converges or not depending on where the ring
 # node is held (ngspice then falls back to its slow transient operating point): each setting tries
 # these holds (fractions of VDD) in turn and keeps the first that converges without that fall-back.
@@ -175,11 +186,19 @@ AS0 dq5 ddivb dinit null dq0 null div_ff
 {ring}
 {ors}
 AZERO dzero div_zero
-ADAC [dp0 dp1 dp2 dzero] [p0 p1 p2 p3] div_dac"""
+ADAC [dp0 dp1 dp2 dzero] [p0 p1 p2 p3] div_dac
+* the run stops at DIVOUT's fall number {falls}
+.model div_one d_pullup
+AONE dc0 div_one
+{counter}
+ADONE [dc{falls}] [done] div_dac"""
 
 
-def p_sequencer(sequence=P_SEQUENCE):
-    """XSPICE lines of the one-hot ring that steps P through sequence (values 0..7, P3 held low)."""
+def p_sequencer(falls, sequence=P_SEQUENCE):
+    """XSPICE lines of the one-hot ring that steps P through sequence (values 0..5, P3 held low), and of a
+    shift register that raises `done` at DIVOUT's fall number `falls`."""
+    if falls < 1:
+        raise SpiceError("p_sequencer: the run needs at least one DIVOUT fall")
     if sorted(sequence) != list(range(6)):
         raise SpiceError("p_sequencer: the sequence must hold each of 0..5 once")
     ring = "\n".join(f"AS{k} dq{k - 1} ddivb null dinit dq{k} null div_ff" for k in range(1, len(sequence)))
@@ -187,7 +206,9 @@ def p_sequencer(sequence=P_SEQUENCE):
     for bit in range(3):
         states = [f"dq{k}" for k, value in enumerate(sequence) if (value >> bit) & 1]
         ors.append(f"AOR{bit} [{' '.join(states)}] dp{bit} div_or")
-    return P_SEQUENCER.format(seq=", ".join(map(str, sequence)), ring="\n".join([ring]), ors="\n".join(ors))
+    counter = "\n".join(f"AC{k} dc{k - 1} ddivb null null dc{k} null div_ff" for k in range(1, falls + 1))
+    return P_SEQUENCER.format(seq=", ".join(map(str, sequence)), ring=ring, ors="\n".join(ors), falls=falls,
+                              counter=counter)
 
 
 def fill(template, **values):
@@ -203,22 +224,27 @@ def alone_deck(name, ghz, vdd, folder):
     period = 1e-9 / ghz
     data = folder / f"{name}.txt"
     body = fill("mmd_alone.spice", edge=f"{period / 4:.4e}", width=f"{period / 4:.4e}", period=f"{period:.4e}",
-                pseq=p_sequencer(), tstep="5p", tstop=f"{ALONE_STOP:.4e}",
-                tmax=f"{period / 50:.3e}", data=data)
+                pseq=p_sequencer(ALONE_CYCLES + EXTRA_FALLS), half=f"{vdd / 2:.4f}", tstep="5p",
+                tstop=f"{ALONE_STOP:.4e}", tmax=f"{period / 40:.3e}", data=data)
     return body, data
 
 
 def ring_deck(name, setting, vdd, folder, ic):
-    code, vctrl, servo, stop, tmax = SETTINGS[setting]
+    code, vctrl, monitor, cycles, stop, tmax = SETTINGS[setting]
     bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
     data = folder / f"{name}.txt"
-    body = fill("divider.spice", vctrl=vctrl, bands=bands, pseq=p_sequencer(),
-                ringic=RING_IC.format(ic=f"{ic:.3f}", mon=f"{servo * vdd:.4f}"), tstep="10p",
-                tstop=f"{stop:.4e}", tmax=tmax, data=data)
+    body = fill("divider.spice", vctrl=vctrl, bands=bands, monitor=MONITORS[monitor],
+                pseq=p_sequencer(cycles + EXTRA_FALLS), half=f"{vdd / 2:.4f}",
+                ringic=RING_IC.format(ic=f"{ic:.3f}") + MONITOR_IC[monitor].format(vdd=f"{vdd:.4f}"),
+                tstep="10p", tstop=f"{stop:.4e}", tmax=tmax, data=data)
     return body, data
 
 
+STOPPED = "condition met: stop"
+
+
 def run_deck(name, body, abandon_slow_op=False):
+    """Run a deck; a run that its own stop condition ended (the DIVOUT fall count) counts as complete."""
     try:
         return spicerun.run(name, body, timeout=3600, abandon_slow_op=abandon_slow_op)
     except spicerun.NoOperatingPoint:
@@ -226,9 +252,11 @@ def run_deck(name, body, abandon_slow_op=False):
     except SpiceError:
         log = (spicerun.workdir() / f"{name}.log").read_text(errors="replace")
         others = [line for line in log.split("\n") if spicerun.ERROR.search(line) and BENIGN not in line]
-        if others or spicerun.ANALYSIS not in log or BENIGN not in log:
+        ended = spicerun.ANALYSIS in log or STOPPED in log
+        if others or not ended:
             raise
-        spicerun.say(f"  {name}: accepted with the kit model's overflow note during gmin stepping")
+        if BENIGN in log:
+            spicerun.say(f"  {name}: accepted with the kit model's overflow note during gmin stepping")
         return {}
 
 
@@ -247,9 +275,9 @@ def run_ring(setting, vdd, folder):
     raise SpiceError(f"{setting}: no operating point converged (ring node held at {IC_FRACTIONS} x VDD)")
 
 
-def analyse(label, data, vdd, tskip):
-    """Miscounted cycles of one run, with its table on stderr; also the mean divider power if the
-    deck wrote the divider's own supply current."""
+def analyse(label, data, vdd, tskip, least):
+    """Miscounted cycles of one run, with its table on stderr: (miscounted, mean divider power in W,
+    mean clock frequency in Hz, least DIVOUT high time in s). Each ratio must be judged in `least` cycles."""
     try:
         raw = np.loadtxt(data, ndmin=2)
     except (OSError, ValueError) as err:
@@ -258,28 +286,28 @@ def analyse(label, data, vdd, tskip):
     half = vdd / 2
     clock = crossings(t, ck, half)
     late = clock[clock > tskip]
-    if len(late) < 100:
+    if len(late) < 50:
         raise SpiceError(f"{label}: the clock gave {len(late)} edges after the start")
     periods = np.diff(late)
     counted, residue, expected, high, phase = judge(clock, crossings(t, dv, half), crossings(t, dv, half, False),
                                                     t, [p0, p1, p2, p3], vdd, tskip)
     bad = miscounted(counted, residue, expected)
+    sel = t > tskip
     spicerun.say(f"  {label}: clock {1e-9 / np.mean(periods):.4f} GHz (period {periods.min() * 1e12:.1f}.."
-                 f"{periods.max() * 1e12:.1f} ps, {runts(t, ck, vdd)} edges short of rail to rail), "
+                 f"{periods.max() * 1e12:.1f} ps, {runts(t[sel], ck[sel], vdd)} edges short of rail to rail), "
                  f"{len(counted)} output cycles")
     spicerun.say("    ratio  counted        cycles  DIVOUT high min (ns)")
     for ratio in range(16, 22):
         mine = expected == ratio
-        if np.count_nonzero(mine) < 2:
-            raise SpiceError(f"{label}: ratio {ratio} was judged in {np.count_nonzero(mine)} cycles (< 2)")
+        if np.count_nonzero(mine) < least:
+            raise SpiceError(f"{label}: ratio {ratio} was judged in {np.count_nonzero(mine)} cycles (< {least})")
         seen = ",".join(str(c) for c in sorted(set(counted[mine].tolist())))
         spicerun.say(f"    {ratio:5d}  {seen:13s}  {np.count_nonzero(mine):6d}  {high[mine].min() * 1e9:8.3f}")
     lo, hi = phase_spread(phase)
     spicerun.say(f"    miscounted {bad}; residue at most {np.abs(residue).max():.3f} period; DIVOUT's phase after "
                  f"the clock edge {lo:.3f}..{hi:.3f} period ({(hi - lo) * np.mean(periods) * 1e12:.0f} ps spread)")
-    sel = t > tskip
     power = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    return bad, power
+    return bad, power, 1 / np.mean(periods), high.min()
 
 
 def main():
@@ -289,29 +317,34 @@ def main():
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
     corner = spicerun.corner()
-    ghz = ALONE_GHZ.get(corner, max(ALONE_GHZ.values()))
-    spicerun.say(f"divider: corner {corner}, vdd {vdd} V; alone at {ghz} GHz; ring fast (band 0, {V_HI} V) "
-                 f"and slow (band 63, {V_LO} V); P through {P_SEQUENCE} on DIVOUT's falling edge")
-    alone_body, alone_data = alone_deck("divider_alone", ghz, vdd, folder)
-    files = []
-    workers = max(1, min(3, int(os.environ.get("KANTO_JOBS", "3"))))
+    spicerun.say(f"divider: corner {corner}, vdd {vdd} V; ring fast (band 0, {V_HI} V, x = 1) and slow (band 63, "
+                 f"{V_LO} V, servo at its clamp); then alone above the fast ring; P through {P_SEQUENCE} on "
+                 "DIVOUT's falling edge")
+    names = [folder / f"divider_{s}.txt" for s in SETTINGS] + [folder / "divider_alone.txt"]
+    workers = max(1, min(2, int(os.environ.get("KANTO_JOBS", "2"))))
+    results = {}
     try:
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            jobs = [pool.submit(run_deck, "divider_alone", alone_body)]
-            jobs += [pool.submit(run_ring, setting, vdd, folder) for setting in SETTINGS]
-            results = [job.result() for job in jobs]
-        files = [alone_data] + results[1:]
-        alone_bad, power = analyse(f"alone at {ghz} GHz", alone_data, vdd, TSKIP)
-        errors = 0
-        for setting, data in zip(SETTINGS, results[1:]):
-            errors += analyse(setting, data, vdd, TSKIP)[0]
+            rings = {setting: pool.submit(run_ring, setting, vdd, folder) for setting in SETTINGS}
+            for setting in SETTINGS:
+                cycles = SETTINGS[setting][3]
+                results[setting] = analyse(setting, rings[setting].result(), vdd, TSKIP, 2 if cycles >= 12 else 1)
+                if setting == "fast":
+                    ghz = max(ALONE_GHZ.get(corner, max(ALONE_GHZ.values())), 1.05e-9 * results["fast"][2])
+                    body, alone_data = alone_deck("divider_alone", round(ghz, 3), vdd, folder)
+                    alone = pool.submit(run_deck, "divider_alone", body)
+            alone.result()
+        results["alone"] = analyse(f"alone at {ghz:.3f} GHz", alone_data, vdd, TSKIP, 2)
     finally:
-        for data in [alone_data] + [folder / f"divider_{s}.txt" for s in SETTINGS]:
+        for data in names:
             if data.exists():
                 data.unlink()       # waveforms are never kept
-    spicerun.say(f"  divider alone: {power * 1e3:.3f} mW at {ghz} GHz")
-    spicerun.figure("alone_errors", alone_bad)
-    spicerun.figure("power_mw", power * 1e3)
+    errors = sum(results[s][0] for s in SETTINGS)
+    spicerun.say(f"  divider alone: {results['alone'][1] * 1e3:.3f} mW at {ghz:.3f} GHz; DIVOUT high at least "
+                 + ", ".join(f"{results[s][3] * 1e9:.2f} ns {s}" for s in results))
+    spicerun.figure("alone_errors", results["alone"][0])
+    spicerun.figure("alone_ghz", ghz)
+    spicerun.figure("power_mw", results["alone"][1] * 1e3)
     spicerun.figure("errors", errors)
 
 

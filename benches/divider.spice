@@ -9,10 +9,7 @@ VFAST fast 0 0
 XBIAS vdd 0 en fast ibcp ibring ibmon vref vrefh vwhi vwlo bias
 * the pump's input diode stands in as a resistor (15 uA at about 0.5 V)
 RCP ibcp 0 33k
-* monitor: clocked by a 50 MHz reference, not bypassed
-VREF50 ref 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-VBYP byp 0 0
-XMON vdd 0 ref ibmon byp icomp monitor
+@MONITOR@
 * ring at the band code and control voltage of the setting
 VCTRL vctrl 0 @VCTRL@
 @BANDS@
@@ -25,10 +22,11 @@ XMMD vddm 0 fbck p0 p1 p2 p3 divout mmd
 * DIVOUT load: the DTC's input (10 fF) and the logic's flip-flop and wire (3 fF)
 CDIV divout 0 13f
 @PSEQ@
-* start the ring from a defined state
+* start the ring and the servo
 .ic @RINGIC@
-.save v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
+.save v(done) v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
 .control
+stop when v(done) > @HALF@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 wrdata @DATA@ v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
 .endc

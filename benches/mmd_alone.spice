@@ -18,8 +18,9 @@ XMMD vddm 0 fbck p0 p1 p2 p3 divout mmd
 * DIVOUT load: the DTC's input (10 fF) and the logic's flip-flop and wire (3 fF)
 CDIV divout 0 13f
 @PSEQ@
-.save v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
+.save v(done) v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
 .control
+stop when v(done) > @HALF@
 tran @TSTEP@ @TSTOP@ 0 @TMAX@
 wrdata @DATA@ v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
 .endc

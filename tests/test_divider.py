@@ -154,16 +154,21 @@ class Judge(unittest.TestCase):
 
 class Decks(unittest.TestCase):
     def test_sequencer(self):
-        text = divider.p_sequencer((0, 5, 1, 4, 2, 3))
+        text = divider.p_sequencer(16, (0, 5, 1, 4, 2, 3))
         self.assertIn("AOR0 [dq1 dq2 dq5] dp0", text)
         self.assertIn("AOR2 [dq1 dq3] dp2", text)
         self.assertNotIn("1n ", text.split("d_dff")[1].split("\n")[0])   # no 1 ns XSPICE default
+        self.assertIn("ADONE [dc16] [done]", text)
+        self.assertIn("AC16 dc15 ddivb", text)
+        self.assertNotIn("AC17", text)
         with self.assertRaises(SpiceError):
-            divider.p_sequencer((0, 1, 2, 3, 4, 4))
+            divider.p_sequencer(16, (0, 1, 2, 3, 4, 4))
+        with self.assertRaises(SpiceError):
+            divider.p_sequencer(0)
 
     def test_garbled_data(self):
         with self.assertRaises(SpiceError):
-            divider.analyse("garbled", CASES / "divider_garbled.txt", VDD, 0.0)
+            divider.analyse("garbled", CASES / "divider_garbled.txt", VDD, 0.0, 2)
 
 
 if __name__ == "__main__":
