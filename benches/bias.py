@@ -1,22 +1,9 @@
 #!/usr/bin/env python3
 """Bias bench: the bias cell at one corner.
 
-Prints (stdout, `name = value`):
-  ib_ring_ua, ib_mon_ua, ib_cp_ua  output currents into diode-connected NMOS loads (1/0.5 um, m = 5, 5, 2)
-  vref_v                           VREF, unloaded
-  power_mw                         supply power with the three loads connected
-  startup_us                       EN rising with FAST = 1: time to 99 % of IB_RING
-  filter_corner_khz                -3 dB corner of the gate filter (GFILT) of IB_RING and IB_MON
-  vref_settle_us                   PRE to a 47 pF C1 at 0 V through 500 Ohm: time to within 1 mV of VREF
-  ib_supply_pct                    largest change of any output current over VDD -5 % / +5 %, % of nominal
-  ib_off_na                        largest output current with EN = 0, nA
-  ib_ring_noise_1m_dbhz            IB_RING's own relative current noise S_I/I^2 at 1 MHz, dB/Hz (the cell
-                                   into an ideal 0.83 V sink; the consumer's diode adds its own)
-Progress, the filter nodes' DC voltages and the noise at 10 kHz go to stderr. The kit's xhigh poly
-model has a noiseless body, so the filter resistor's noise (kT/C-limited, below -135 dB/Hz at 10 kHz
-and falling as 1/f^2) is missing from the .noise result.
-
 Outside signoff: `python3 benches/bias.py [tt|ss_hot|ff_cold]` writes the corner's models itself.
+The kit's xhigh poly model has a noiseless body, so the filter resistor's noise (kT/C-limited, below
+-135 dB/Hz at 10 kHz and falling as 1/f^2) is missing from the .noise result.
 """
 
 import os
@@ -37,6 +24,20 @@ def deck(name, **subst):
     return text
 
 
+def supply_change_pct(nominal, runs, names):
+    """Largest change of any named figure over the runs at other supplies, in % of its nominal value."""
+    if not runs or not names:
+        raise ValueError("no runs or no figures to compare")
+    changes = []
+    for name in names:
+        if name not in nominal or any(name not in run for run in runs):
+            raise KeyError(f"{name} missing from a run")
+        if nominal[name] == 0:
+            raise ValueError(f"{name} is zero at the nominal supply")
+        changes += [abs(run[name] / nominal[name] - 1) * 100 for run in runs]
+    return max(changes)
+
+
 def main():
     spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
@@ -52,13 +53,16 @@ def main():
     outputs = ("ib_ring_ua", "ib_mon_ua", "ib_cp_ua")
     for name in outputs:
         figure(name, nom[name])
-    figure("vref_v", nom["vref_v"])
+    for name in ("vref_v", "vrefh_v", "vwhi_v", "vwlo_v"):
+        figure(name, nom[name])
+    figure("vref_step_v", nom["vrefh_v"] - nom["vref_v"])
+    figure("vref_thev_kohm", nom["vref_thev_kohm"])
+    figure("vrefh_thev_kohm", nom["vrefh_thev_kohm"])
     figure("power_mw", nom["power_mw"])
     figure("startup_us", tran["startup_us"])
     figure("filter_corner_khz", ac["filter_corner_khz"])
     figure("vref_settle_us", tran["vref_settle_us"])
-    supply = max(abs(run[name] / nom[name] - 1) * 100 for run in (low, high) for name in outputs)
-    figure("ib_supply_pct", supply)
+    figure("ib_supply_pct", supply_change_pct(nom, (low, high), outputs))
     figure("ib_off_na", max(abs(off[name]) * 1e3 for name in outputs))
     figure("ib_ring_noise_1m_dbhz", ac["rin_ring_1m_db"])
 
@@ -66,7 +70,8 @@ def main():
         f"N1 {nom['v_n1']:.4f}  SU {nom['v_su']:.4f}")
     say(f"loads (V): ring diode {nom['v_ring']:.3f}  pump diode {nom['v_cp']:.3f}")
     for tag, run in (("VDD -5 %", low), ("VDD +5 %", high)):
-        say(f"{tag}: " + "  ".join(f"{name} {run[name]:.3f}" for name in outputs) + f"  vref_v {run['vref_v']:.4f}")
+        say(f"{tag}: " + "  ".join(f"{name} {run[name]:.3f}" for name in outputs)
+            + "".join(f"  {name} {run[name]:.4f}" for name in ("vref_v", "vrefh_v", "vwhi_v", "vwlo_v")))
     say(f"EN = 0: VREF {off['vref_v'] * 1e3:.2f} mV, supply {off['power_mw'] * 1e3:.3f} uW")
     say(f"start-up to 99 %: ring {tran['startup_us']:.2f} us, monitor {tran['startup_mon_us']:.2f} us, "
         f"pump {tran['startup_cp_us']:.2f} us; step of IB_RING when FAST falls {tran['fast_step_pct']:.3f} %")
@@ -77,6 +82,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except spicerun.SpiceError as error:
+    except (spicerun.SpiceError, KeyError, ValueError, OSError) as error:
         say(f"bias bench failed: {error}")
         sys.exit(1)

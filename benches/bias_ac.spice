@@ -6,7 +6,7 @@
 vsup vdd 0 dc {vdd} ac 1
 ven en 0 {vdd}
 vfast fast 0 0
-x1 vdd 0 en fast cp ring mon vref bias
+x1 vdd 0 en fast cp ring mon vref vrefh vwhi vwlo bias
 vcp cp cpd 0
 vr ring 0 0.83
 hsense nsense 0 vr 1

@@ -5,7 +5,7 @@ vsup vdd 0 {vdd}
 ven en 0 pwl(0 0 1u 0 1.001u {vdd})
 vfast fast 0 pwl(0 {vdd} 20u {vdd} 20.01u 0)
 vpre pre 0 pwl(0 0 22u 0 22.001u 1)
-x1 vdd 0 en fast cp ring mon vref bias
+x1 vdd 0 en fast cp ring mon vref vrefh vwhi vwlo bias
 vcp cp cpd 0
 vr ring rd 0
 vm mon md 0

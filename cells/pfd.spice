@@ -1,23 +1,8 @@
-* pfd: tri-state phase-frequency detector of two dynamic (TSPC-style) flip-flops with delayed reset,
-* with EARLY (who came first, from a mutual-exclusion element) and LOCKWIN (pulse shorter than 0.5 ns)
-*
-* 70 transistors, 1 poly resistor, 1 MIM capacitor, 30 wire-load capacitors.
-*
-* Flip-flop (one per input, D tied high): stage 1 precharges X high while CLK and RST are low and
-* RST pulls X low; stage 2 pulls QB low on CLK's rising edge while X is high, and X low holds QB high
-* statically. QB and X are dynamic for at most one half reference period (10 ns): safe at 105 C.
-* Q1 = NOT QB is the flip-flop's output for the internal logic. The outputs to the pump are aligned:
-* UP = INV(TG(QB)) and UPB = INV(INV(QB)), the always-on transmission gate standing for one inverter.
-* Reset: RST = NAND(NAND(UQ1, DQ1), EN), so EN = 0 holds both flip-flops in reset; the loop
-* flip-flop -> NAND -> NAND -> flip-flop -> output is the reset delay. Reset pulse (shortest UP/DN) ~200 ps at tt (see benches/pump.py).
-* EARLY: a NAND mutual-exclusion element decides which of UQ1 and DQ1 rose first (symmetric, so no
-* systematic offset from the decision itself: the offset is the difference of the two flip-flops'
-* clock-to-Q, zero by symmetry); an SR latch holds it until the next comparison. EARLY = 1: REF first.
-* LOCKWIN: OR(UP, DN) = NAND(UQB, DQB), delayed ~0.45 ns by a poly-MIM RC and two inverters into W, is
-* sampled by a static latch transparent while RST is high and holding after; the latch ends its
-* window when RST falls (after UP and DN have fallen), so LOCKWIN = 1 when the longer of the UP/DN
-* pulses ended before W rose, i.e. it was shorter than ~0.5 ns. A pulse shorter than the delay is
-* filtered out by the RC, which can only read as "short", as it should.
+* pfd
+* QB and X of each flip-flop are dynamic for at most half a reference period (10 ns): safe at 105 C.
+* the mutual-exclusion element is symmetric, so EARLY has no offset of its own; what is left comes
+* from the two flip-flops' loads, which are balanced (XMu15).
+* a PFD of kit flip-flops needs a delay in its reset: here the loop flip-flop, two NANDs, flip-flop.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
 * ---------------- REF flip-flop ----------------
 XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
@@ -28,12 +13,13 @@ XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Q1 for the reset NAND, mutex and UPB
 XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
-XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ UPB to the main PMOS switch: weak rise, strong fall, so the two PMOS
-XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ switches cross low and make before they break (no spike on nup)
-XMu11 ut  VDD UQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on TG: one inverter's delay, so UP and UPB switch together
-XMu12 ut  VSS UQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-XMu13 UP  ut  VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
-XMu14 UP  ut  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
+XMu15 VSS UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 fF: UQ1 loaded as DQ1 is (DNB's wider inverter), so EARLY decides at the pump's zero
+XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 12 um main pmos switch; the two pmos switches cross low
+XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ and make before they break (no spike on nup)
+XMu11 ut VDD UQB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on TG: one inverter's delay, so UP and UPB switch together
+XMu12 ut VSS UQB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
+XMu13 UP ut VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
+XMu14 UP ut VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $
 * ---------------- FB flip-flop (mirror of the REF one) ----------------
 XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as Mu1
 XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
@@ -43,12 +29,12 @@ XMd5 DQB FB  da2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMd6 da2 DX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMd7 DQ1 DQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMd8 DQ1 DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
-XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
-XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two NMOS switches cross high and make before they break
-XMd11 dt  VDD DQB VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ always-on TG, as Mu11/Mu12
-XMd12 dt  VSS DQB VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-XMd13 DN  dt  VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
-XMd14 DN  dt  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.45 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak fall: the NMOS switch (threshold ~1.2 V) turns off as late as the PMOS one
+XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
+XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two NMOS switches cross high and make before they break
+XMd11 dt VDD DQB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on TG, as Mu11/Mu12
+XMd12 dt VSS DQB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
+XMd13 DN dt VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
+XMd14 DN dt VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.95 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak fall: the nmos switch, on only above ~1.35 V, stays on as long as the pmos one (pump zero within 6 ps)
 * ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
 XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NAND(UQ1, DQ1): low = both flip-flops set
 XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
