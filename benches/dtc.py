@@ -1,16 +1,12 @@
-"""DTC bench: delay of IN rising -> OUT rising at every code 0..511 at the corner.
+"""DTC bench: the delay from IN rising to OUT rising at every code, and the code memory.
 
-One transient (benches/dtc.spice) steps D through all 512 codes, one code per 50 MHz cycle of a
-DIVOUT-like IN; the rising crossings of VDD/2 on IN and OUT are interpolated from the written
-samples. Prints on stdout (figures):
-    range_ns   delay(511) - delay(0)
-    lsb_ps     range / 511
-    inl_ps     peak |INL| against the end-point line, all codes
-    dnl_ps     peak |delay(k+1) - delay(k) - lsb|
-and on stderr the per-code table (code, delay_ps, inl_ps), the INL's first harmonics, the longest
-delay, the INL over the lower code ranges, and the supply power at 50 MHz (mean over the sweep and
-at code 511). The table is written to $SIGNOFF_DIR/dtc_table.csv.
-Outside signoff: python3 benches/dtc.py [tt|ss_hot|ff_cold] writes the corner's models itself.
+IN has the loop's DIVOUT timing at 1.0 GHz (high 8 ns, low 8 ns, the shortest precharge) and D
+changes 1 ns after IN falls, as the logic does. The sweep steps the code 0..511, one a cycle; the
+memory chain holds each of 0, 511, 0, 256, 255, 511, 127, 384, 0 for three cycles, with D driven
+through logic cells, and compares each step's first edge with the hold's last.
+Figures: range_ns, lsb_ps, inl_ps (against the end-point line, all codes), dnl_ps, memory_ps and
+power_mw (at 50 MHz, a large code step every cycle). The log has the per-code table, the INL's
+first harmonics and each step of the chain. Outside signoff: python3 benches/dtc.py CORNER.
 """
 
 import os
@@ -22,35 +18,212 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
-CODES = 512
-WARMUP = 2           # edges at code 0 before the sweep starts
-TPER = 20e-9         # 50 MHz
-THIGH = 5.0          # ns; DIVOUT is high >= 4 ns
-TCHG = 1.0           # ns after IN falls: the logic changes D on DIVOUT's falling edge
-T0 = 0.5e-9          # first rising edge of the source
-TSTEP = "1n"
-TMAX = "1n"          # the truncation-error control (trtol=1) sets the steps near the edges
-RELTOL = "1e-4"      # with trtol=1: per-code error < 1 ps against a 2 ps-step reference run
+BITS = 9
+CODES = 2 ** BITS
+THIGH = 8e-9          # DIVOUT high 8 + P VCO periods: 8 ns at 1.0 GHz, P = 0
+TLOW = 8e-9           # DIVOUT low 8 VCO periods: the shortest precharge, at 1.0 GHz
+TCHG = 1e-9           # D changes this long after IN falls
+TEDGE = 100e-12       # edges of the ideal code sources (a logic cell's stage follows)
+T0 = 1e-9             # first rise of the IN source
+WARMUP = 2            # edges at the first code before anything is measured
+HOLD = 3              # edges a code of the memory chain is held
+# steps with every line switching, every MSB bank, and half the range each way
+CHAIN = [0, 511, 0, 256, 255, 511, 127, 384, 0]
+RELTOL = {"sweep": "1e-4", "memory": "3e-5"}
+TMAX = {"sweep": 1e-9, "memory": 0.5e-9}
 
 
-def sources(vdd):
-    """Square waves for D0..D8: code n - WARMUP at IN's edge n."""
-    lines = []
-    for bit in range(9):
-        span = 2 ** bit                          # cycles a bit stays at one value
-        first = WARMUP + span                    # first edge whose code has this bit set
-        delay = T0 + (first - 1) * TPER + (THIGH + TCHG) * 1e-9
-        width = span * TPER - 1e-9
-        lines.append(f"VD{bit} d{bit} 0 pulse(0 {vdd} {delay:.6e} 1n 1n {width:.6e} {2 * span * TPER:.6e})")
+def edge_times(n, t0=T0, period=THIGH + TLOW):
+    """Start of each rise of the IN source."""
+    return t0 + period * np.arange(n)
+
+
+LOGIC_STAGE = """.subckt dtc_logic_out VDD VSS A Y
+XP1 AB A VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 AB A VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XP2 Y AB VDD VDD sky130_fd_pr__pfet_01v8 W=@WP@ L=0.15 ad=@AP@ as=@AP@ pd=@PP@ ps=@PP@
+XN2 Y AB VSS VSS sky130_fd_pr__nfet_01v8 W=@WN@ L=0.15 ad=@AN@ as=@AN@ pd=@PN@ ps=@PN@
+.ends dtc_logic_out"""
+
+
+def logic_stage(name, wn, wp):
+    """Two inverters ending in an output stage of wn/wp um: a logic cell's drive."""
+    text = LOGIC_STAGE.replace("dtc_logic_out", name)
+    for key, value in {"WN": wn, "WP": wp, "AN": round(wn * 0.29, 4), "AP": round(wp * 0.29, 4),
+                       "PN": round(2 * (wn + 0.29), 4), "PP": round(2 * (wp + 0.29), 4)}.items():
+        text = text.replace(f"@{key}@", f"{value:g}")
+    return text
+
+
+def in_source(vdd, t0=T0, thigh=THIGH, tlow=TLOW):
+    """IN: an ideal pulse through the divider's DIVOUT stage (0.84/1.68 um)."""
+    return (f"VSRC ins 0 pulse(0 {vdd} {t0:.6e} 50p 50p {thigh - 50e-12:.6e} {thigh + tlow:.6e})\n"
+            + logic_stage("dtc_divout", 0.84, 1.68) + "\nXIN vdd vss ins in dtc_divout\nCWIN in 0 5f")
+
+
+def code_sources(codes, vdd, t0=T0, thigh=THIGH, tlow=TLOW, tchg=TCHG, edge=TEDGE, logic=True):
+    """PWL sources for D0..D8 (through a logic cell's output stage when logic): codes[n] holds at
+    IN's rise n and changes tchg after IN's fall n - 1."""
+    codes = [int(c) for c in codes]
+    if not codes or min(codes) < 0 or max(codes) >= CODES:
+        raise ValueError("codes must be 0..511")
+    period = thigh + tlow
+    lines = [logic_stage("dtc_bit", 0.65, 1.0)] if logic else []
+    for bit in range(BITS):
+        level = (codes[0] >> bit) & 1
+        points = [(0.0, level)]
+        for n in range(1, len(codes)):
+            new = (codes[n] >> bit) & 1
+            if new != level:
+                at = t0 + (n - 1) * period + thigh + tchg
+                points += [(at, level), (at + edge, new)]
+                level = new
+        text = " ".join(f"{t:.6e} {v * vdd:.4g}" for t, v in points)
+        if logic:
+            lines.append(f"VD{bit} ds{bit} 0 PWL({text})")
+            lines.append(f"XDB{bit} vdd vss ds{bit} d{bit} dtc_bit")
+        else:
+            lines.append(f"VD{bit} d{bit} 0 PWL({text})")
     return "\n".join(lines)
 
 
+def deck(codes, vdd, data, reltol="1e-4", tmax=1e-9, thigh=THIGH, tlow=TLOW, tchg=TCHG, logic=True):
+    """The bench deck's body for one code a cycle (benches/dtc.spice); waveforms go to data.
+    IN comes through the divider's output stage; D through logic cells' stages when logic, else
+    from ideal sources (100 ps edges)."""
+    period = thigh + tlow
+    stop = T0 + len(codes) * period
+    values = {"RELTOL": reltol, "THIGH": f"{thigh * 1e9:g}", "TLOW": f"{tlow * 1e9:g}",
+              "TCHG": f"{tchg * 1e9:g}", "INSOURCE": in_source(vdd, T0, thigh, tlow),
+              "DSOURCES": code_sources(codes, vdd, T0, thigh, tlow, tchg, TEDGE, logic),
+              "TSTEP": "100p", "TSTOP": f"{stop:.6e}", "TMAX": f"{tmax:.6e}", "DATA": str(data)}
+    text = Path(__file__).with_name("dtc.spice").read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
+        raise ValueError("dtc.spice: a placeholder was left unfilled")
+    return text
+
+
 def crossings(t, v, level):
-    """Times of rising crossings of level, linearly interpolated."""
-    below = v[:-1] < level
-    above = v[1:] >= level
-    idx = np.nonzero(below & above)[0]
+    """Times of the rising crossings of level, linearly interpolated."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise ValueError("crossings needs two equal 1-D arrays of two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
+        raise ValueError("crossings needs finite samples at rising times")
+    idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
     return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+
+
+def pair_delays(tin, tout, count, period):
+    """Delay from each of count IN edges to the first OUT edge after it, within one period."""
+    tin, tout = np.asarray(tin, float), np.asarray(tout, float)
+    if len(tin) != count:
+        raise ValueError(f"IN gave {len(tin)} rising edges, expected {count}")
+    if len(tout) != count:
+        raise ValueError(f"OUT gave {len(tout)} rising edges, expected {count}")
+    delay = np.empty(count)
+    for n, te in enumerate(tin):
+        after = tout[(tout > te) & (tout < te + period)]
+        if len(after) != 1:
+            raise ValueError(f"IN edge {n} has {len(after)} OUT edges within a period")
+        delay[n] = after[0] - te
+    return delay
+
+
+def endpoint_inl(delay):
+    """(lsb, inl) of a delay table indexed by code, against the line through its end points."""
+    d = np.asarray(delay, float)
+    if d.ndim != 1 or len(d) < 3 or not np.all(np.isfinite(d)):
+        raise ValueError("endpoint_inl needs three finite delays or more")
+    lsb = (d[-1] - d[0]) / (len(d) - 1)
+    return lsb, d - (d[0] + lsb * np.arange(len(d)))
+
+
+def harmonics(inl, count=5):
+    """Amplitudes of the INL's first harmonics over the code range."""
+    inl = np.asarray(inl, float)
+    if len(inl) < 2 * count + 1:
+        raise ValueError("too few codes for the harmonics asked")
+    return np.abs(np.fft.rfft(inl) / len(inl) * 2)[1:count + 1]
+
+
+def memory(codes, delay, hold=HOLD):
+    """Steps of a chain of held codes: [(before, code, first - last)] for each hold after the first,
+    the delay of the hold's first edge minus that of its last (held) edge."""
+    codes, delay = [int(c) for c in codes], np.asarray(delay, float)
+    if len(codes) != len(delay) or not np.all(np.isfinite(delay)):
+        raise ValueError("memory needs one finite delay for each code")
+    starts = [0] + [n for n in range(1, len(codes)) if codes[n] != codes[n - 1]]
+    ends = starts[1:] + [len(codes)]
+    if any(b - a < hold for a, b in zip(starts, ends)):
+        raise ValueError(f"every code of the chain must be held {hold} edges")
+    if len(starts) < 2:
+        raise ValueError("the chain has no step")
+    return [(codes[a - 1], codes[a], delay[a] - delay[b - 1]) for a, b in zip(starts[1:], ends[1:])]
+
+
+def worst(steps):
+    """The largest magnitude of the differences that memory() found."""
+    if not steps:
+        raise ValueError("no steps")
+    return max(abs(s[2]) for s in steps)
+
+
+def stepping_cycles(codes):
+    """Cycles in which D changes: a step's change falls in the cycle before its first edge."""
+    found = [n - 1 for n in range(1, len(codes)) if codes[n] != codes[n - 1]]
+    if not found:
+        raise ValueError("the codes never change")
+    return found
+
+
+def chain_codes(chain=CHAIN, hold=HOLD, warmup=WARMUP):
+    return [chain[0]] * warmup + [c for c in chain for _ in range(hold)]
+
+
+def simulate(name, codes, vdd, reltol="1e-4", tmax=1e-9, logic=True):
+    """Run one deck of codes; returns (delay of each edge in s, energy of each cycle in J)."""
+    folder = spicerun.workdir()
+    data = folder / f"{name}_wave.txt"
+    try:
+        spicerun.run(name, deck(codes, vdd, data, reltol, tmax, logic=logic))
+        raw = np.loadtxt(data)
+    except ValueError as err:
+        raise spicerun.SpiceError(f"{name}: unreadable waveform ({err})")
+    finally:
+        if data.exists():
+            data.unlink()       # waveforms are never kept
+    try:
+        return read_wave(raw, vdd, len(codes))
+    except ValueError as err:
+        raise spicerun.SpiceError(f"{name}: {err}")
+
+
+def read_wave(raw, vdd, count, t0=T0, period=THIGH + TLOW):
+    """(delay of each IN edge in s, supply energy of each cycle in J) from the deck's wrdata
+    columns: t, v(in), t, v(out), t, i(vdut)."""
+    raw = np.asarray(raw, float)
+    if raw.ndim != 2 or raw.shape[1] != 6:
+        raise ValueError("the waveform needs the six columns t v(in) t v(out) t i(vdut)")
+    t, vin, vout, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
+    delay = pair_delays(crossings(t, vin, vdd / 2), crossings(t, vout, vdd / 2), count, period)
+    if t[-1] < t0 + count * period - 1e-12:
+        raise ValueError("the waveform ends before its last cycle")
+    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (idd[1:] + idd[:-1]) / 2)])
+    bounds = np.interp(edge_times(count + 1, t0, period), t, charge)
+    return delay, -np.diff(bounds) * vdd
+
+
+def measure_delays(codes, name="dtc_codes", vdd=None):
+    """Delay (s) of each code at the run's corner, one code a cycle after two warm-up edges.
+    D comes from ideal sources here (a third faster to simulate); the memory chain drives it
+    through logic cells and shows that the code before does not matter."""
+    vdd = vdd or spicerun.vdd()
+    codes = [int(c) for c in codes]
+    delay, _ = simulate(name, [codes[0]] * WARMUP + codes, vdd, RELTOL["sweep"], TMAX["sweep"], logic=False)
+    return delay[WARMUP:]
 
 
 def main():
@@ -58,77 +231,36 @@ def main():
     if "SIGNOFF_HEADER" not in os.environ:
         name = sys.argv[1] if len(sys.argv) > 1 else "tt"
         spicerun.local_corner(name, spicerun.ROOT / "build" / f"dtc_{name}")
-    folder = spicerun.workdir()
     vdd = spicerun.vdd()
-    data = folder / "dtc_wave.txt"
-    tstop = T0 + (CODES + WARMUP) * TPER
-    body = (Path(__file__).with_name("dtc.spice").read_text()
-            .replace("@RELTOL@", RELTOL).replace("@THIGH@", f"{THIGH}").replace("@TCHG@", f"{TCHG}")
-            .replace("@DSOURCES@", sources(vdd)).replace("@SAVEEXTRA@", "i(vdut)")
-            .replace("@TSTEP@", TSTEP).replace("@TSTOP@", f"{tstop:.6e}")
-            .replace("@TMAXFIELD@", f"0 {TMAX}" if TMAX else "")
-            .replace("@DATA@", str(data)).replace("@EXTRA@", ""))
-    spicerun.say(f"dtc: corner {spicerun.corner()}, vdd {vdd} V, {CODES} codes in one transient")
-    try:
-        spicerun.run("dtc_sweep", body)
-        raw = np.loadtxt(data)
-    finally:
-        if data.exists():
-            data.unlink()       # waveforms are never kept
-    t, vin, vout, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
-    tin = crossings(t, vin, vdd / 2)
-    tout = crossings(t, vout, vdd / 2)
-    if len(tin) != CODES + WARMUP:
-        raise spicerun.SpiceError(f"IN gave {len(tin)} rising edges, expected {CODES + WARMUP}")
-    # pair every IN edge with the first OUT edge after it (and before the next IN edge)
-    delay = np.empty(len(tin))
-    for n, te in enumerate(tin):
-        after = tout[(tout > te) & (tout < te + TPER)]
-        if len(after) == 0:
-            raise spicerun.SpiceError(f"no OUT edge after IN edge {n}")
-        delay[n] = after[0] - te
-    if len(tout) != CODES + WARMUP:
-        raise spicerun.SpiceError(f"OUT gave {len(tout)} rising edges, expected {CODES + WARMUP}")
-    d = delay[WARMUP:] * 1e12                     # ps, code 0..511
-    codes = np.arange(CODES)
-    rng = d[-1] - d[0]
-    lsb = rng / (CODES - 1)
-    inl = d - (d[0] + lsb * codes)
+    spicerun.say(f"dtc: corner {spicerun.corner()}, vdd {vdd} V, IN high {THIGH * 1e9:g} ns, "
+                 f"low {TLOW * 1e9:g} ns, D changes {TCHG * 1e9:g} ns after IN falls")
+    chain = chain_codes()
+    md, energy = simulate("dtc_memory", chain, vdd, RELTOL["memory"], TMAX["memory"])
+    steps = memory(chain[WARMUP:], md[WARMUP:] * 1e12)
+    spicerun.say("memory: step  delay after the step minus held (ps)")
+    for before, code, diff in steps:
+        spicerun.say(f"  {before:3d} -> {code:3d}  {diff:+8.3f}")
+    d = measure_delays(range(CODES), "dtc_sweep", vdd) * 1e12
+    lsb, inl = endpoint_inl(d)
     dnl = np.diff(d) - lsb
-
-    # supply power: energy per cycle from the DUT's own supply (VDUT in the deck)
-    energy = []
-    for n in range(WARMUP, CODES + WARMUP):
-        a, b = T0 + n * TPER, T0 + (n + 1) * TPER
-        sel = (t >= a) & (t <= b)
-        energy.append(-np.trapezoid(idd[sel], t[sel]) * vdd if hasattr(np, "trapezoid")
-                      else -np.trapz(idd[sel], t[sel]) * vdd)
-    energy = np.array(energy)
-    p_mean = energy.mean() / TPER * 1e3
-    p_max = energy[-8:].mean() / TPER * 1e3
-
-    table = folder / "dtc_table.csv"
-    with open(table, "w") as out:
-        out.write("code,delay_ps,inl_ps\n")
-        for k in codes:
-            out.write(f"{k},{d[k]:.3f},{inl[k]:.3f}\n")
     spicerun.say("code  delay_ps   inl_ps")
-    for k in codes:
+    for k in range(CODES):
         spicerun.say(f"{k:4d} {d[k]:9.2f} {inl[k]:8.3f}")
-    spec = np.fft.rfft(inl) / CODES * 2
     spicerun.say("INL harmonics over the code range (ps, amplitude): "
-                 + "  ".join(f"h{h}={abs(spec[h]):.3f}" for h in range(1, 6)))
-    for top in [t for t in (127, 255, 383) if t < CODES]:
-        sub = d[:top + 1]
-        line = sub[0] + (sub[-1] - sub[0]) / top * np.arange(top + 1)
-        spicerun.say(f"INL over codes 0..{top} (own end points): {np.max(np.abs(sub - line)):.3f} ps")
-    spicerun.say(f"delay at code 0 = {d[0]:.1f} ps, at code 511 = {d[-1]:.1f} ps (longest)")
-    spicerun.say(f"power at 50 MHz: mean over codes = {p_mean:.3f} mW, at codes 504..511 = {p_max:.3f} mW")
-    spicerun.say(f"table written to {table}")
-    spicerun.figure("range_ns", rng * 1e-3)
+                 + "  ".join(f"h{h + 1}={a:.3f}" for h, a in enumerate(harmonics(inl))))
+    for top in (127, 255, 383):
+        _, sub = endpoint_inl(d[:top + 1])
+        spicerun.say(f"INL over codes 0..{top} (own end points): {np.max(np.abs(sub)):.3f} ps")
+    spicerun.say(f"delay at code 0 = {d[0]:.1f} ps, at code 511 = {d[-1]:.1f} ps")
+    spicerun.figure("range_ns", (d[-1] - d[0]) * 1e-3)
     spicerun.figure("lsb_ps", lsb)
     spicerun.figure("inl_ps", float(np.max(np.abs(inl))))
     spicerun.figure("dnl_ps", float(np.max(np.abs(dnl))))
+    spicerun.figure("memory_ps", worst(steps))
+    stepping = stepping_cycles(chain)
+    spicerun.say(f"power at 50 MHz: {energy[WARMUP:].mean() * 50e9:.3f} mW over the chain, "
+                 f"{energy[stepping].mean() * 50e9:.3f} mW in its stepping cycles")
+    spicerun.figure("power_mw", float(energy[stepping].mean()) * 50e9)
 
 
 if __name__ == "__main__":
