@@ -1,25 +1,7 @@
-"""Pump bench: PFD, charge pump, loop filter and window comparator at one corner.
+"""Pump bench: the PFD, the charge pump, the loop filter and the window comparator at one corner.
 
-Prints (stdout, `name = value`):
-  up_ua, dn_ua          pump currents at VCTRL = 0.9 V (charge of a 3 ns pulse minus a 1 ns one, over 2 ns)
-  mismatch_pct          worst |Iup - Idn| / I over VCTRL = 0.5..1.3 V (UP and DN on together: no dummy disturbance)
-  icp_span_pct          spread of (Iup + Idn)/2 over the same range, of its value at 0.9 V
-  leak_na               worst |I(VCTRL)| with both switches off over 0.5..1.3 V, at the corner's temperature
-  lf_leak_na            the loop filter's PRE gates off, worst over the same range
-  pump_offset_ps        static phase offset of the pump's zero (net charge per cycle = 0), FB minus REF
-  pfd_reset_ps          shortest of the UP and DN port pulses at the pump's zero (50 % of VDD)
-  up_on_ps, dn_on_ps    main-switch gate pulses at the pump's zero (UPB low, DN high)
-  pfd_gain_ua           slope of net charge per cycle against phase near zero (the pump current the loop sees)
-  early_offset_ps       phase at which EARLY flips, relative to the pump's zero
-  lockwin_ps            OR(UP, DN) pulse width at which LOCKWIN flips (mean of the two signs)
-  lockwin_phase_ps      the phase error at that flip (mean of the two signs)
-  vwin_hi_v, vwin_lo_v  window comparator thresholds (VHI rises, VLO falls; slow DC sweep)
-  vwin_uw               window comparator power with EN = 1
-  lf_r1_kohm            R1 from the real part of VCTRL's admittance at 10 MHz
-  lf_pre_us_20k, lf_pre_us_50k  PRE: C1 (nc1) from 0 V to within 10 mV of VREF = 0.9 V, VREF's source 20 / 50 kOhm
-
-Runs inside signoff (SIGNOFF_HEADER/NETLIST/DIR set) or alone: `python3 benches/pump.py [corner [folder]]`.
-Exits non-zero when a simulation fails or a check cannot be made.
+Runs under signoff (SIGNOFF_HEADER, _NETLIST, _DIR set) or alone: `python3 benches/pump.py [corner [folder]]`.
+Figures go to stdout as `name = number`, tables to stderr; any failed simulation or missing value exits 1.
 """
 
 import os
@@ -34,6 +16,17 @@ import spicerun as sr  # noqa: E402
 
 T_REF = 20e-9
 EDGE = 30e-12
+UNIT = 3.125e-6                   # pump current per code step: Icp = UNIT * (code + 1)
+CODES_IN_USE = range(5, 48)       # 0.25x to 2x of code 23
+NOMINAL = 23
+VCTRL_LO, VCTRL_HI = 0.5, 1.3
+DC_STEP = 0.2
+TRAN_POINTS = ((NOMINAL, 0.9), (5, VCTRL_LO), (5, VCTRL_HI), (47, VCTRL_LO), (47, VCTRL_HI))
+LEAK_CODES = (5, 23, 47)
+
+
+class BenchError(ValueError):
+    pass
 
 
 def template(name, **values):
@@ -41,7 +34,7 @@ def template(name, **values):
     for key, value in values.items():
         text = text.replace("{{" + key + "}}", str(value))
     if "{{" in text:
-        raise sr.SpiceError(f"{name}: unfilled placeholder")
+        raise BenchError(f"{name}: unfilled placeholder")
     return text
 
 
@@ -58,27 +51,30 @@ def pulses(edges, vdd, invert=False):
     return pwl(points)
 
 
-def values(folder, name):
-    """`name = number` lines of a deck's log, read line by line (spicerun's pattern can skip every
-    second line of a block of them)."""
-    out = {}
-    for line in (folder / f"{name}.log").read_text(errors="replace").split("\n"):
-        m = sr.VALUE.fullmatch(line.strip())
-        if m:
-            out[m[1].lower()] = float(m[2])
-    return out
+def code_sources(code, vdd):
+    """Sources for the six code bits; each carries a 10 kOhm load, since a source that drives only
+    gates stops a transient with "timestep too small" on its branch current."""
+    if not 0 <= code < 64:
+        raise BenchError(f"pump code {code} outside 0..63")
+    return "\n".join(f"vb{k} icp{k} 0 {vdd if code >> k & 1 else 0}\nrb{k} icp{k} 0 10k" for k in range(6))
 
 
-def load(folder, name, columns):
-    data = np.loadtxt(folder / name)
-    if data.ndim != 2 or data.shape[0] < 2:
-        raise sr.SpiceError(f"{name}: no data")
-    t = data[:, 0]
-    return t, [data[:, 2 * k + 1] for k in range(columns)]
+# ---------------------------------------------------------------- measurement functions
+def load(path, columns):
+    """Columns 1, 3, 5... of an ngspice wrdata file (time or sweep first)."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
+        raise BenchError(f"{Path(path).name}: no data or too few columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{Path(path).name}: values that are not numbers")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
 
 
 def integral(t, y, a, b):
+    """Trapezoidal integral of y over [a, b] (the samples inside it)."""
     m = (t >= a) & (t <= b)
+    if m.sum() < 2:
+        raise BenchError(f"no samples between {a:.4g} and {b:.4g} s")
     tm, ym = t[m], y[m]
     return float(np.sum(0.5 * (ym[1:] + ym[:-1]) * np.diff(tm)))
 
@@ -90,22 +86,112 @@ def crossings(t, y, level, rising):
 
 
 def width(t, y, level, a, b, high=True):
-    """Width of the first high (or low) pulse of y inside [a, b]."""
+    """Width of the first high (or low) pulse of y inside [a, b]; a window without one raises."""
     m = (t >= a) & (t <= b)
-    up = crossings(t[m], y[m], level, rising=high)
-    down = crossings(t[m], y[m], level, rising=not high)
-    if not len(up):
-        return 0.0
-    down = down[down > up[0]]
-    if not len(down):
-        raise sr.SpiceError("pulse without an end inside its window")
-    return down[0] - up[0]
+    start = crossings(t[m], y[m], level, rising=high)
+    if not len(start):
+        raise BenchError(f"no pulse between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
+    end = crossings(t[m], y[m], level, rising=not high)
+    end = end[end > start[0]]
+    if not len(end):
+        raise BenchError(f"pulse at {start[0] * 1e9:.3f} ns has no end before {b * 1e9:.2f} ns")
+    return float(end[0] - start[0])
 
 
-# ---------------------------------------------------------------- charge pump alone
 CP_EVENTS = [("both", 1e-9), ("both", 3e-9), ("up", 1e-9), ("up", 3e-9), ("dn", 1e-9), ("dn", 3e-9)]
-CP_T0, CP_DT = 100e-9, 40e-9
-VCTRLS = [0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3]
+CP_T0, CP_DT = 40e-9, 40e-9     # the operating point is the pump's settled state: no run-in needed
+
+
+def pump_currents(t, i):
+    """Iup, Idn and Iup - Idn from the charge of the six events of pump_cp.spice, i being the current
+    that the pump pushes into VCTRL's source: each from a 3 ns pulse less a 1 ns one, over 2 ns, so
+    switching charge cancels; each event's charge is taken against the mean current of the 3 ns
+    before it."""
+    q = {}
+    for k, event in enumerate(CP_EVENTS):
+        t0 = CP_T0 + k * CP_DT
+        base = integral(t, i, t0 - 4e-9, t0 - 1e-9) / 3e-9
+        q[event] = integral(t, i, t0 - 0.5e-9, t0 + event[1] + 8e-9) - base * (event[1] + 8.5e-9)
+    up = (q[("up", 3e-9)] - q[("up", 1e-9)]) / 2e-9
+    dn = -(q[("dn", 3e-9)] - q[("dn", 1e-9)]) / 2e-9
+    net = (q[("both", 3e-9)] - q[("both", 1e-9)]) / 2e-9
+    if up <= 0 or dn <= 0:
+        raise BenchError(f"pump currents of the wrong sign: up {up:.3g} A, dn {dn:.3g} A")
+    return up, dn, net
+
+
+def mismatch_pct(up, dn):
+    """(Iup - Idn) over their mean, in %."""
+    up, dn = np.asarray(up, float), np.asarray(dn, float)
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise BenchError("a pump current that is not positive")
+    return 100 * (up - dn) / ((up + dn) / 2)
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, float).ravel()
+    if not len(values) or not np.all(np.isfinite(values)):
+        raise BenchError("no values, or values that are not numbers")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def split_sweeps(data, count, points):
+    """An appended wrdata file of `count` DC sweeps of `points` rows each, as (count, points, columns)."""
+    data = np.asarray(data, float)
+    if data.ndim != 2 or data.shape[0] != count * points:
+        raise BenchError(f"expected {count} sweeps of {points} points, got {data.shape[0] if data.ndim == 2 else 0} rows")
+    sweeps = data.reshape(count, points, data.shape[1])
+    if not np.allclose(sweeps[:, :, 0], sweeps[0, :, 0]):
+        raise BenchError("the sweeps do not share one axis")
+    return sweeps
+
+
+def upward(data, points):
+    """Appended sweeps of `points` rows, every other one run downwards, each turned to run upwards."""
+    data = np.array(data, float)
+    if data.ndim != 2 or data.shape[0] % points:
+        raise BenchError(f"{data.shape[0] if data.ndim == 2 else 0} rows are not whole sweeps of {points} points")
+    for start in range(points, data.shape[0], 2 * points):
+        data[start:start + points] = data[start:start + points][::-1]
+    return data
+
+
+def code_error_pct(code, icp):
+    """Icp of a code against UNIT * (code + 1), in %."""
+    if icp <= 0:
+        raise BenchError(f"code {code}: pump current {icp:.3g} A is not positive")
+    return 100 * (icp / (UNIT * (code + 1)) - 1)
+
+
+def flip(xs, flags, name):
+    """The x at which a 0/1 flag changes, from a sweep over which it changes once; midway between
+    the two samples. No change, or more than one, raises."""
+    xs, flags = np.asarray(xs, float), np.asarray(flags, bool)
+    if len(xs) != len(flags) or len(xs) < 2:
+        raise BenchError(f"{name}: sweep too short")
+    order = np.argsort(xs)
+    xs, flags = xs[order], flags[order]
+    changes = np.where(flags[1:] != flags[:-1])[0]
+    if len(changes) != 1:
+        raise BenchError(f"{name} changes {len(changes)} times over the sweep, not once")
+    k = changes[0]
+    return 0.5 * (xs[k] + xs[k + 1])
+
+
+def settle_time(t, y, target, tol, start):
+    """Time from `start` after which y stays within tol of target to the end of the run."""
+    off = np.where(np.abs(np.asarray(y) - target) > tol)[0]
+    if not len(off):
+        raise BenchError("already settled at the run's start: nothing measured")
+    if off[-1] == len(t) - 1:
+        raise BenchError(f"not within {tol * 1e3:.1f} mV of {target:.4f} V by the run's end")
+    return float(t[off[-1] + 1] - start)
+
+
+# ---------------------------------------------------------------- charge pump decks
+def cp_name(code, vc):
+    return f"pump_cp_{code}_{int(round(vc * 1000))}"
 
 
 def cp_jobs(vdd):
@@ -113,48 +199,52 @@ def cp_jobs(vdd):
     dns = [(CP_T0 + k * CP_DT, w) for k, (kind, w) in enumerate(CP_EVENTS) if kind in ("both", "dn")]
     tstop = CP_T0 + len(CP_EVENTS) * CP_DT
     jobs = []
-    for vc in VCTRLS:
-        name = f"pump_cp_{int(round(vc * 1000))}"
+    for code, vc in TRAN_POINTS:
+        name = cp_name(code, vc)
         body = template("pump_cp", VC=vc, UP=pulses(ups, vdd), UPB=pulses(ups, vdd, True), DN=pulses(dns, vdd),
-                        DNB=pulses(dns, vdd, True), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
+                        DNB=pulses(dns, vdd, True), CODE=code_sources(code, vdd), TSTOP=f"{tstop:.4e}",
+                        OUT=f"{name}.txt")
         jobs.append((name, body, ()))
     return jobs
 
 
-def cp_results(folder):
-    rows = []
-    for vc in VCTRLS:
-        t, (i,) = load(folder, f"pump_cp_{int(round(vc * 1000))}.txt", 1)
-        q = {}
-        for k, (kind, w) in enumerate(CP_EVENTS):
-            t0 = CP_T0 + k * CP_DT
-            base = integral(t, i, t0 - 4e-9, t0 - 1e-9) / 3e-9  # leakage and any slow residue
-            q[(kind, w)] = integral(t, i, t0 - 0.5e-9, t0 + w + 8e-9) - base * (w + 8.5e-9)
-        up = (q[("up", 3e-9)] - q[("up", 1e-9)]) / 2e-9
-        dn = -(q[("dn", 3e-9)] - q[("dn", 1e-9)]) / 2e-9
-        net = (q[("both", 3e-9)] - q[("both", 1e-9)]) / 2e-9
-        rows.append((vc, up, dn, net, q[("both", 1e-9)] - net * 1e-9))
-    return rows
+def cpdc_job(vdd):
+    lines = []
+    for n, code in enumerate(CODES_IN_USE):
+        lines += [f"alter vb{k} dc = {vdd if code >> k & 1 else 0}" for k in range(6)]
+        # every other sweep runs down, so each starts where the one before ended (Newton then needs no gmin stepping)
+        sweep = f"{VCTRL_LO} {VCTRL_HI} {DC_STEP}" if n % 2 == 0 else f"{VCTRL_HI} {VCTRL_LO} {-DC_STEP}"
+        lines += [f"dc vc {sweep}", "wrdata pump_cpdc.txt i(vsb) i(vsc)"]
+    return ("pump_cpdc", template("pump_cpdc", CODE=code_sources(0, vdd), SWEEPS="\n".join(lines)), ())
+
+
+def leak_job(vdd):
+    lines = []
+    for code in LEAK_CODES:
+        lines += [f"alter vb{k} dc = {vdd if code >> k & 1 else 0}" for k in range(6)]
+        lines += [f"dc vc {VCTRL_LO} {VCTRL_HI} 0.1", "let ipump = i(vc) + i(vsense)", "let ilf = i(vsense)",
+                  "wrdata pump_leak.txt ipump ilf"]
+    return ("pump_leak", template("pump_leak", CODE=code_sources(0, vdd), SWEEPS="\n".join(lines)), ())
 
 
 # ---------------------------------------------------------------- PFD with the pump
 PFD_T0 = 20e-9
 # no phase is exactly 0: a perfectly symmetric mutual-exclusion element has no solution to converge to
-EARLY_PHASES = [50e-12] * 3 + [p * 1e-12 for p in range(-38, 39, 4)]
-LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(100, 451, 20)]
+EARLY_PHASES = [50e-12] * 2 + [p * 1e-12 for p in range(-33, 34, 6)]
+LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(150, 391, 30)]
 
 
 def pfd_job(name, phases, vdd, maxstep):
     edges = [(PFD_T0 + k * T_REF + ph, T_REF / 2) for k, ph in enumerate(phases)]
     refs = [(PFD_T0 + k * T_REF, T_REF / 2) for k in range(len(phases))]
     tstop = PFD_T0 + len(phases) * T_REF
-    body = template("pump_pfd", REF=pulses(refs, vdd), FB=pulses(edges, vdd), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
-    body = body.replace("tran 5p", f"tran {maxstep}")
-    return (name, body.replace(" 0 10p", f" 0 {maxstep}"), ())
+    body = template("pump_pfd", REF=pulses(refs, vdd), FB=pulses(edges, vdd), CODE=code_sources(NOMINAL, vdd),
+                    TSTOP=f"{tstop:.4e}", STEP=maxstep, OUT=f"{name}.txt")
+    return (name, body, ())
 
 
-def pfd_cycles(folder, name, phases, vdd):
-    t, (i, up, upb, dn, dnb, early, lockwin, wor, uqb, dqb) = load(folder, f"{name}.txt", 10)
+def pfd_cycles(path, phases, vdd):
+    t, (i, up, upb, dn, dnb, early, lockwin, wor) = load(path, 8)
     out = []
     for k, ph in enumerate(phases):
         t0 = PFD_T0 + k * T_REF
@@ -163,22 +253,8 @@ def pfd_cycles(folder, name, phases, vdd):
         out.append(dict(phase=ph, q=integral(t, i, a, b), early=early[sample] > vdd / 2,
                         lockwin=lockwin[sample] > vdd / 2, w_or=width(t, wor, vdd / 2, a, b),
                         w_up=width(t, up, vdd / 2, a, b), w_dn=width(t, dn, vdd / 2, a, b),
-                        on_up=width(t, upb, vdd / 2, a, b, high=False), on_dn=width(t, dn, vdd / 2, a, b)))
+                        on_up=width(t, upb, vdd / 2, a, b, high=False), w_dnb=width(t, dnb, vdd / 2, a, b, high=False)))
     return out
-
-
-def flip(xs, flags, name):
-    """The x where the flags change, from a sweep in which they should change once."""
-    xs, flags = np.asarray(xs), np.asarray(flags)
-    order = np.argsort(xs)
-    xs, flags = xs[order], flags[order]
-    changes = np.where(flags[1:] != flags[:-1])[0]
-    if not len(changes):
-        raise sr.SpiceError(f"{name} never flips over the sweep")
-    if len(changes) > 1:
-        sr.say(f"warning: {name} flips {len(changes)} times over the sweep")
-    k = changes[0]
-    return 0.5 * (xs[k] + xs[k + 1])
 
 
 # ---------------------------------------------------------------- main
@@ -190,59 +266,78 @@ def main():
     vdd = sr.vdd()
     workers = int(os.environ.get("KANTO_JOBS", "1"))
     sr.say(f"pump bench at {sr.corner()} (vdd {vdd} V), {workers} worker(s), in {folder}")
+    for name in ("pump_cpdc.txt", "pump_leak.txt"):  # appended by their decks
+        (folder / name).unlink(missing_ok=True)
 
-    jobs = cp_jobs(vdd)
-    jobs.append(("pump_leak", template("pump_leak", OUT="pump_leak.txt"), ()))
-    jobs.append(pfd_job("pump_pfd_early", EARLY_PHASES, vdd, "4p"))
+    jobs = [cpdc_job(vdd), leak_job(vdd)] + cp_jobs(vdd)
+    jobs.append(pfd_job("pump_pfd_early", EARLY_PHASES, vdd, "10p"))
     jobs.append(pfd_job("pump_pfd_lock", LOCK_PHASES, vdd, "10p"))
     jobs.append(("pump_vwin", template("pump_vwin", HALF=f"{vdd / 2:.4f}"), ()))
     jobs.append(("pump_r1", template("pump_r1"), ()))
-    for rsrc in ("20k", "50k"):
-        jobs.append((f"pump_lf_{rsrc}", template("pump_lf", RSRC=rsrc, TSTOP="20u", OUT=f"pump_lf_{rsrc}.txt"),
-                     ()))
+    jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
     sr.run_many(jobs, workers)
 
-    # charge pump
-    rows = cp_results(folder)
-    sr.say("VCTRL   Iup uA   Idn uA   (Iup-Idn) uA   mismatch %   switching charge fC")
-    for vc, up, dn, net, qsw in rows:
-        sr.say(f"{vc:5.2f} {up * 1e6:8.3f} {dn * 1e6:8.3f} {net * 1e6:12.4f} {100 * net / ((up + dn) / 2):10.3f}"
-               f" {qsw * 1e15:14.3f}")
-    mid = [r for r in rows if abs(r[0] - 0.9) < 1e-6][0]
-    sr.figure("up_ua", mid[1] * 1e6)
-    sr.figure("dn_ua", mid[2] * 1e6)
-    sr.figure("mismatch_pct", max(abs(100 * net / ((up + dn) / 2)) for _, up, dn, net, _ in rows))
-    avg = np.array([(up + dn) / 2 for _, up, dn, _, _ in rows])
-    sr.figure("icp_span_pct", 100 * (avg.max() - avg.min()) / ((mid[1] + mid[2]) / 2))
+    # charge pump, every code in use by DC: Idn - Iup with the replica loop's gate held, and Idn alone
+    # (currents the pump draws from VCTRL)
+    points = int(round((VCTRL_HI - VCTRL_LO) / DC_STEP)) + 1
+    sweeps = split_sweeps(upward(np.loadtxt(folder / "pump_cpdc.txt", ndmin=2), points), len(CODES_IN_USE), points)
+    vc = sweeps[0, :, 0]
+    mid = int(np.argmin(abs(vc - 0.9)))
+    sr.say("code  Icp(0.9 V) uA  error %   Icp span %   worst (Iup-Idn)/I % over 0.5-1.3 V")
+    table = {}
+    for n, code in enumerate(CODES_IN_USE):
+        dn = sweeps[n, :, 3]
+        up = dn - sweeps[n, :, 1]
+        table[code] = dict(icp=dn[mid], err=code_error_pct(code, dn[mid]), span=100 * (dn.max() - dn.min()) / dn[mid],
+                           mm=worst(mismatch_pct(up, dn)), up=up, dn=dn)
+        row = table[code]
+        sr.say(f"{code:4d} {row['icp'] * 1e6:12.3f} {row['err']:9.3f} {row['span']:10.3f} {row['mm']:12.3f}")
 
-    leak = np.loadtxt(folder / "pump_leak.txt")
-    if leak.ndim != 2 or leak.shape[0] != 9:
-        raise sr.SpiceError("pump_leak: expected 9 points")
-    sr.say("leakage (pA) over VCTRL 0.5..1.3 V: pump " + " ".join(f"{x * 1e12:.2f}" for x in leak[:, 1])
-           + "; loop filter " + " ".join(f"{x * 1e12:.2f}" for x in leak[:, 3]))
-    sr.figure("leak_na", np.abs(leak[:, 1]).max() * 1e9)
-    sr.figure("lf_leak_na", np.abs(leak[:, 3]).max() * 1e9)
+    # charge pump, transient at the nominal point and the corners of the code and VCTRL ranges
+    sr.say("code  VCTRL   Iup uA   Idn uA   (Iup-Idn)/I % transient   by DC")
+    tran_mm = []
+    for code, v in TRAN_POINTS:
+        t, (i,) = load(folder / f"{cp_name(code, v)}.txt", 1)
+        up, dn, net = pump_currents(t, i)
+        mm = 100 * net / ((up + dn) / 2)
+        k = int(np.argmin(abs(vc - v)))
+        dc_mm = float(mismatch_pct(table[code]["up"][k], table[code]["dn"][k]))
+        tran_mm.append(mm)
+        sr.say(f"{code:4d} {v:6.2f} {up * 1e6:8.3f} {dn * 1e6:8.3f} {mm:12.3f} {dc_mm:14.3f}")
+        if code == NOMINAL:
+            nominal = (up, dn)
+    sr.figure("up_ua", nominal[0] * 1e6)
+    sr.figure("dn_ua", nominal[1] * 1e6)
+    sr.figure("icp_nominal_ua", table[NOMINAL]["icp"] * 1e6)
+    sr.figure("icp_code_error_pct", abs(worst([row["err"] for row in table.values()])))
+    sr.figure("icp_span_pct", max(row["span"] for row in table.values()))
+    sr.figure("mismatch_pct", abs(worst([row["mm"] for row in table.values()] + tran_mm)))
 
-    # PFD: pump zero, reset pulse, EARLY
-    cyc = pfd_cycles(folder, "pump_pfd_early", EARLY_PHASES, vdd)[3:]
+    leak = split_sweeps(np.loadtxt(folder / "pump_leak.txt", ndmin=2), len(LEAK_CODES), 9)
+    for n, code in enumerate(LEAK_CODES):
+        sr.say(f"leakage at code {code} (pA) over VCTRL 0.5..1.3 V: pump "
+               + " ".join(f"{x * 1e12:.2f}" for x in leak[n, :, 1]) + "; filter "
+               + " ".join(f"{x * 1e12:.2f}" for x in leak[n, :, 3]))
+    sr.figure("leak_na", abs(worst(leak[:, :, 1])) * 1e9)
+    sr.figure("lf_leak_na", abs(worst(leak[:, :, 3])) * 1e9)
+
+    # PFD: the pump's zero, the reset pulse at the pump's ports, EARLY
+    cyc = pfd_cycles(folder / "pump_pfd_early.txt", EARLY_PHASES, vdd)[2:]
     ph = np.array([c["phase"] for c in cyc])
     q = np.array([c["q"] for c in cyc])
     slope, icpt = np.polyfit(ph, q, 1)
     zero = -icpt / slope
-    sr.say("phase ps  net charge fC  EARLY  LOCKWIN  UP ps  DN ps")
+    sr.say("phase ps  net charge fC  EARLY  LOCKWIN  UP ps  DN ps  UPB ps  DNB ps")
     for c in cyc:
         sr.say(f"{c['phase'] * 1e12:7.1f} {c['q'] * 1e15:12.3f} {int(c['early']):6d} {int(c['lockwin']):8d}"
-               f" {c['w_up'] * 1e12:6.0f} {c['w_dn'] * 1e12:6.0f}")
-    at0 = min(cyc, key=lambda c: abs(c["phase"] - zero))  # the cycle nearest the pump's zero
+               f" {c['w_up'] * 1e12:6.0f} {c['w_dn'] * 1e12:6.0f} {c['on_up'] * 1e12:7.0f} {c['w_dnb'] * 1e12:7.0f}")
+    at0 = min(cyc, key=lambda c: abs(c["phase"] - zero))
     sr.figure("pump_offset_ps", zero * 1e12)
-    sr.figure("pfd_reset_ps", min(at0["w_up"], at0["w_dn"]) * 1e12)
-    sr.figure("up_on_ps", at0["on_up"] * 1e12)
-    sr.figure("dn_on_ps", at0["on_dn"] * 1e12)
+    sr.figure("pfd_reset_ps", min(at0["w_up"], at0["w_dn"], at0["on_up"], at0["w_dnb"]) * 1e12)
     sr.figure("pfd_gain_ua", slope * 1e6)
     sr.figure("early_offset_ps", (flip(ph, [c["early"] for c in cyc], "EARLY") - zero) * 1e12)
 
-    # LOCKWIN
-    cyc = pfd_cycles(folder, "pump_pfd_lock", LOCK_PHASES, vdd)[2:]
+    cyc = pfd_cycles(folder / "pump_pfd_lock.txt", LOCK_PHASES, vdd)[2:]
     widths, phases = [], []
     for sign in (1, -1):
         side = [c for c in cyc if c["phase"] * sign > 0]
@@ -255,28 +350,46 @@ def main():
     sr.figure("lockwin_ps", np.mean(widths) * 1e12)
     sr.figure("lockwin_phase_ps", np.mean(phases) * 1e12)
 
-    # window comparator
-    v = values(folder, "pump_vwin")
+    # window comparator against ideal references at 1.25 and 0.55 V
+    v = read_values(folder / "pump_vwin.log")
+    for key in ("thr_hi", "thr_lo", "iq", "vhi_off", "vlo_off", "iq_off"):
+        if key not in v:
+            raise BenchError(f"pump_vwin: {key} missing from the log")
     if v["vhi_off"] > 0.1 * vdd or v["vlo_off"] > 0.1 * vdd:
-        raise sr.SpiceError("vwin: EN = 0 does not hold both outputs low")
-    sr.say(f"vwin: EN = 0 supply current {v['iq_off'] * 1e9:.3f} nA")
-    sr.figure("vwin_hi_v", v["thr_hi"])
-    sr.figure("vwin_lo_v", v["thr_lo"])
+        raise BenchError("vwin: EN = 0 does not hold both outputs low")
+    sr.say(f"vwin: trips at {v['thr_hi']:.4f} V (VHI) and {v['thr_lo']:.4f} V (VLO); EN = 0 supply "
+           f"{v['iq_off'] * 1e9:.3f} nA")
+    sr.figure("vwin_hi_offset_mv", (v["thr_hi"] - 1.25) * 1e3)
+    sr.figure("vwin_lo_offset_mv", (v["thr_lo"] - 0.55) * 1e3)
     sr.figure("vwin_uw", v["iq"] * vdd * 1e6)
 
     # loop filter
-    sr.figure("lf_r1_kohm", values(folder, "pump_r1")["r1_kohm"])
-    for rsrc in ("20k", "50k"):
-        t, (nc1, _) = load(folder, f"pump_lf_{rsrc}.txt", 2)
-        off = np.where(np.abs(nc1 - 0.9) > 0.01)[0]
-        if off[-1] == len(t) - 1:
-            raise sr.SpiceError(f"lf: C1 not within 10 mV of VREF after {t[-1] * 1e6:.0f} us ({rsrc})")
-        sr.figure(f"lf_pre_us_{rsrc}", (t[off[-1] + 1] - 10.1e-9) * 1e6)
+    r1 = read_values(folder / "pump_r1.log")
+    if "r1_kohm" not in r1:
+        raise BenchError("pump_r1: r1_kohm missing from the log")
+    sr.figure("lf_r1_kohm", r1["r1_kohm"])
+    t, (nc1, vctrl) = load(folder / "pump_lf.txt", 2)
+    pre = t <= LF_PREH_AT
+    sr.figure("lf_pre_us", max(settle_time(t[pre], y[pre], 0.9, 1e-3, LF_PRE_AT) for y in (nc1, vctrl)) * 1e6)
+    sr.figure("lf_preh_us", max(settle_time(t[~pre], y[~pre], 1.1, 1e-3, LF_PREH_AT) for y in (nc1, vctrl)) * 1e6)
+
+
+LF_PRE_AT, LF_PREH_AT = 10e-9, 5e-6
+
+
+def read_values(path):
+    """`name = number` lines of a deck's log, line by line."""
+    out = {}
+    for line in Path(path).read_text(errors="replace").split("\n"):
+        m = sr.VALUE.fullmatch(line.strip())
+        if m:
+            out[m[1].lower()] = float(m[2])
+    return out
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (sr.SpiceError, OSError, ValueError, IndexError, KeyError) as err:
+    except (sr.SpiceError, BenchError, OSError, ValueError, IndexError, KeyError) as err:
         print(f"pump bench failed: {err}", file=sys.stderr)
         sys.exit(1)

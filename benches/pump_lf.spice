@@ -1,15 +1,16 @@
-* pump bench, loop filter: R1 by a DC current, precharge of C1 and C2 from 0 V to VREF through
-* PRE's gates and a {{RSRC}} source resistance
+* pump bench, loop filter preset: C1 and C2 from 0 V to VREF (PRE at 10 ns), then to VREFH (PREH
+* at 5 us), each reference behind 4 kOhm, the bias cell's Thevenin resistance
 vdd vdd 0 {vdd}
-vref0 vr0 0 0.9
-rsrc vr0 vref {{RSRC}}
+vr0 vr0 0 0.9
+rr vr0 vref 4k
+vh0 vh0 0 1.1
+rh vh0 vrefh 4k
 vpre pre 0 pwl(0 0 10n 0 10.1n {vdd})
-xlf vdd 0 vctrl vref pre lf
+vpreh preh 0 pwl(0 0 5u 0 5.0001u {vdd})
+xlf vdd 0 vctrl vref vrefh pre preh lf
 .ic v(vctrl)=0 v(xlf.nc1)=0
 .options method=trap
 .control
-tran 2n {{TSTOP}} uic
-meas tran t_settle when v(xlf.nc1)=0.89 rise=1
+tran 2n 10u 0 10n uic
 wrdata {{OUT}} v(xlf.nc1) v(vctrl)
-print t_settle
 .endc

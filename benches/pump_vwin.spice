@@ -1,8 +1,11 @@
-* pump bench, window comparator: thresholds (slow VCTRL sweep), supply current, EN = 0 state
+* pump bench, window comparator against ideal references: trip points (slow VCTRL sweep), supply
+* current, and the EN = 0 state
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vc vctrl 0 0.9
-xw vdd 0 en vctrl vhi vlo vwin
+vwh vwhi 0 1.25
+vwl vwlo 0 0.55
+xw vdd 0 en vctrl vwhi vwlo vhi vlo vwin
 .options method=trap
 .control
 op

@@ -20,7 +20,7 @@ XMb4 nha PREH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMb5 SH SHB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb6 SH SHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * ---- transmission gates: C1 is charged directly, not through R1 ----
-XMtn1 VCTRL SL  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ ~1.3 kOhm with Mtp1 at 0.9 V, ss_hot
+XMtn1 VCTRL SL  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ low Vt: with Mtp1 ~1.8 kOhm at 1.1 V, ss_hot; standard devices were 36 kOhm there
 XMtp1 VCTRL SLB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pfet ~3x weaker per um: 2x W; L 0.5 for low off leakage
 XMtn2 nc1 SL  VREF VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMtp2 nc1 SLB VREF VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58

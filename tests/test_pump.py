@@ -1,0 +1,181 @@
+import sys
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import pump  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def pump_wave(up, dn, leak=0.0, kick=0.0, dt=5e-12):
+    """Current into VCTRL for the six events of pump_cp.spice: UP pushes +up, DN draws dn, each switch
+    edge adds a 20 ps spike of `kick` A (switching charge, equal for 1 and 3 ns pulses)."""
+    tstop = pump.CP_T0 + len(pump.CP_EVENTS) * pump.CP_DT
+    n = np.arange(int(round(tstop / dt)))
+    t = n * dt
+    i = np.full(len(t), leak)
+    for k, (kind, width) in enumerate(pump.CP_EVENTS):
+        n0 = int(round((pump.CP_T0 + k * pump.CP_DT) / dt))
+        on = (n >= n0) & (n < n0 + int(round(width / dt)))
+        if kind in ("both", "up"):
+            i[on] += up
+        if kind in ("both", "dn"):
+            i[on] -= dn
+        i[(n >= n0) & (n < n0 + 4)] += kick
+    return t, i
+
+
+class Integral(unittest.TestCase):
+    def test_ramp(self):
+        t = np.linspace(0, 1, 1001)
+        self.assertAlmostEqual(pump.integral(t, 2 * t, 0, 1), 1.0, places=6)
+        self.assertAlmostEqual(pump.integral(t, 2 * t, 0.5, 1), 0.75, places=6)
+
+    def test_empty_window_raises(self):
+        t = np.linspace(0, 1, 11)
+        with self.assertRaises(pump.BenchError):
+            pump.integral(t, t, 2, 3)
+
+
+class Width(unittest.TestCase):
+    def setUp(self):
+        self.t = np.linspace(0, 10e-9, 10001)
+        self.y = np.where((self.t > 2e-9) & (self.t < 2.3e-9), 1.8, 0.0)
+
+    def test_high_pulse(self):
+        self.assertAlmostEqual(pump.width(self.t, self.y, 0.9, 0, 5e-9) * 1e12, 300, delta=2)
+
+    def test_low_pulse_of_the_complement(self):
+        self.assertAlmostEqual(pump.width(self.t, 1.8 - self.y, 0.9, 0, 5e-9, high=False) * 1e12, 300, delta=2)
+
+    def test_missing_pulse_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.width(self.t, self.y, 0.9, 3e-9, 9e-9)
+
+    def test_pulse_without_end_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.width(self.t, self.y, 0.9, 0, 2.2e-9)
+
+
+class PumpCurrents(unittest.TestCase):
+    def test_known_currents(self):
+        t, i = pump_wave(76e-6, 74e-6, leak=2e-9, kick=50e-6)
+        up, dn, net = pump.pump_currents(t, i)
+        self.assertAlmostEqual(up * 1e6, 76, delta=0.05)
+        self.assertAlmostEqual(dn * 1e6, 74, delta=0.05)
+        self.assertAlmostEqual(net * 1e6, 2, delta=0.05)
+
+    def test_swapped(self):
+        t, i = pump_wave(74e-6, 76e-6)
+        up, dn, net = pump.pump_currents(t, i)
+        self.assertAlmostEqual(up * 1e6, 74, delta=0.05)
+        self.assertAlmostEqual(net * 1e6, -2, delta=0.05)
+
+    def test_inverted_current_raises(self):
+        t, i = pump_wave(75e-6, 75e-6)
+        with self.assertRaises(pump.BenchError):
+            pump.pump_currents(t, -i)
+
+
+class Mismatch(unittest.TestCase):
+    def test_sign_and_size(self):
+        self.assertAlmostEqual(float(pump.mismatch_pct(101, 99)), 2.0, places=6)
+        self.assertAlmostEqual(float(pump.mismatch_pct(99, 101)), -2.0, places=6)
+
+    def test_non_positive_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.mismatch_pct([1, 0], [1, 1])
+
+
+class Worst(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertEqual(pump.worst([0.5, -1.5, 1.0]), -1.5)
+        self.assertEqual(pump.worst([1.0, -1.5, 0.5]), -1.5)
+        self.assertEqual(pump.worst([-1.0, 2.5]), 2.5)
+        self.assertEqual(pump.worst([2.5, -1.0]), 2.5)
+
+    def test_empty_or_nan_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.worst([])
+        with self.assertRaises(pump.BenchError):
+            pump.worst([1.0, float("nan")])
+
+
+class SplitSweeps(unittest.TestCase):
+    def test_case_file(self):
+        data = np.loadtxt(CASES / "pump_cpdc_two_codes.txt")
+        sweeps = pump.split_sweeps(data, 2, 5)
+        self.assertEqual(sweeps.shape, (2, 5, 4))
+        self.assertAlmostEqual(sweeps[1, 2, 3], 75e-6)
+        self.assertAlmostEqual(sweeps[0, 4, 0], 1.3)
+
+    def test_wrong_count_raises(self):
+        data = np.loadtxt(CASES / "pump_cpdc_two_codes.txt")
+        with self.assertRaises(pump.BenchError):
+            pump.split_sweeps(data, 3, 5)
+
+    def test_garbled_axis_raises(self):
+        data = np.loadtxt(CASES / "pump_cpdc_two_codes.txt")
+        data[7, 0] = 0.77
+        with self.assertRaises(pump.BenchError):
+            pump.split_sweeps(data, 2, 5)
+
+    def test_truncated_file_raises(self):
+        with self.assertRaises((pump.BenchError, ValueError)):
+            pump.load(CASES / "pump_truncated.txt", 2)
+
+
+class CodeError(unittest.TestCase):
+    def test_formula(self):
+        self.assertAlmostEqual(pump.code_error_pct(23, 75e-6), 0.0, places=9)
+        self.assertAlmostEqual(pump.code_error_pct(5, 18.75e-6 * 1.02), 2.0, places=6)
+        self.assertAlmostEqual(pump.code_error_pct(47, 150e-6 * 0.99), -1.0, places=6)
+
+    def test_off_by_one_is_caught(self):
+        self.assertGreater(abs(pump.code_error_pct(23, 3.125e-6 * 23)), 4)
+
+    def test_bad_current_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.code_error_pct(23, 0.0)
+
+    def test_code_sources(self):
+        text = pump.code_sources(23, 1.8)
+        levels = [line.split()[3] for line in text.split("\n") if line.startswith("vb")]
+        self.assertEqual(levels, ["1.8", "1.8", "1.8", "0", "1.8", "0"])
+        with self.assertRaises(pump.BenchError):
+            pump.code_sources(64, 1.8)
+
+
+class Flip(unittest.TestCase):
+    def test_flip_point(self):
+        xs = [-10, -5, 0, 5, 10]
+        self.assertEqual(pump.flip(xs, [0, 0, 1, 1, 1], "x"), -2.5)
+        self.assertEqual(pump.flip(xs[::-1], [1, 1, 1, 0, 0], "x"), -2.5)
+
+    def test_no_flip_or_two_raise(self):
+        with self.assertRaises(pump.BenchError):
+            pump.flip([1, 2, 3], [1, 1, 1], "x")
+        with self.assertRaises(pump.BenchError):
+            pump.flip([1, 2, 3, 4], [0, 1, 0, 1], "x")
+
+
+class Settle(unittest.TestCase):
+    def test_exponential(self):
+        t = np.linspace(0, 10e-6, 10001)
+        tau = 0.5e-6
+        y = 0.9 * (1 - np.exp(-t / tau))
+        got = pump.settle_time(t, y, 0.9, 1e-3, 0.0)
+        self.assertAlmostEqual(got / tau, np.log(900), delta=0.02)
+
+    def test_unsettled_raises(self):
+        t = np.linspace(0, 1e-6, 101)
+        with self.assertRaises(pump.BenchError):
+            pump.settle_time(t, 0.5 * t / t[-1], 0.9, 1e-3, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
