@@ -412,6 +412,14 @@ def monitor_ic(held, prefix):
     return " ".join(f"v({prefix}xmon.{node})={volts:.5f}" for node, volts in held.items())
 
 
+def monitor_start(held, prefix):
+    """The whole deck's start of the held nodes: the last named by .ic, the others by .nodeset (an .ic
+    on both of the servo's nodes stopped the whole deck at its first time step)."""
+    names = list(held)
+    return (f"v({prefix}xmon.{names[-1]})={held[names[-1]]:.5f}",
+            "\n".join(f".nodeset v({prefix}xmon.{n})={held[n]:.5f}" for n in names[:-1]))
+
+
 RING_RUNS = []
 
 
@@ -537,12 +545,12 @@ def xpll_line(netlist_pll):
 
 def whole_body(name, vvp, band, icp, vctrl, nc1, vdd, held, refsrc, pen_at, stop, nodeset):
     pll = (ROOT / "pll/kanto_pll.spice").read_text()
-    ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", monitor_ic(held, "xpll."),
-           ring_ic(netlist_text(), "xpll.")]
+    mon_ic, mon_nodeset = monitor_start(held, "xpll.")
+    ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", mon_ic, ring_ic(netlist_text(), "xpll.")]
     return template("loop.spice", REFSRC=refsrc, PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}", DATA=f"{name}.txt",
                     SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
                     XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim.lines(vvp.name), IC=" ".join(ics),
-                    NODESET=nodeset_lines(nodeset))
+                    NODESET=mon_nodeset + "\n" + nodeset_lines(nodeset))
 
 
 IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1"}
