@@ -29,6 +29,9 @@ XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.0
 
 * ---- switched loads: NMOS gate on X, source and drain on the bank's line ----
 * unit 0.42/0.8: 2.74 fF with its line low, 0.64 fF with it at VDD (ratio 0.30)
+* 48 units always on: C_on/C_total grows less steeply at low codes, which halves the
+* S-shaped part of the lag's correction
+XCF VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=48 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC0 L0 X L0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC1 L1 X L1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC2 L2 X L2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -43,110 +46,119 @@ XC10 M5 X M5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=
 XC11 M6 X M6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- line drivers: one inverter a unit ----
-* the loads' charge returns through NMOS 0.42/2.0: its lag behind X takes delay off in proportion
-* to the code, and bends the other way from inv1's bow. PMOS 0.42 a unit gives every bank the same
-* lag for the off-loads' overlap charge.
-* L 2.0 is a compromise between corners: the lag outweighs the bow at ss_hot (an S-shaped INL) and
-* falls short at tt and ff_cold (a bow); 1.8 or 2.4 um worsens one side or the other.
-XDN0 L0 D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* ---- line drivers: one inverter a unit, the pull-down through high poly ----
+* the on-loads' charge returns through 27.5 kOhm a unit (tt): their lag behind X takes delay off
+* as the code grows and bends the other way from inv1's bow. Poly tracks the ramp's own poly over
+* corners; an NMOS 0.42/2.0 in its place lagged most at ss_hot and least at ff_cold, so the bow
+* could not be cancelled at all three. Widths follow the bank (0.35 um a unit, 5.73 um per 16),
+* all 29 um long; the PMOS, 0.42 um a unit, gives every bank the same lag for the off-loads.
+XDN0 L0R D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP0 L0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN1 L1 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD0 L0 L0R VSS sky130_fd_pr__res_high_po_0p35 l=28.50
+XDN1 L1R D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP1 L1 D1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN2 L2 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD1 L1 L1R VSS sky130_fd_pr__res_high_po_0p69 l=28.08
+XDN2 L2R D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP2 L2 D2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN3 L3 D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD2 L2 L2R VSS sky130_fd_pr__res_high_po_1p41 l=28.71
+XDN3 L3R D3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP3 L3 D3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN4 L4 G4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDP4 L4 G4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN5 L5 G5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDP5 L5 G5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN6 M1 T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD3 L3 L3R VSS sky130_fd_pr__res_high_po_2p85 l=29.03
+XDN4 L4R D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP4 L4 D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD4 L4 L4R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN5 L5R D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDP5 L5 D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=32 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD5a L5 L5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD5b L5 L5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN6 M1R T1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP6 M1 T1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN7 M2 T2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD6a M1 M1R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD6b M1 M1R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD6c M1 M1R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD6d M1 M1R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN7 M2R T2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP7 M2 T2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN8 M3 T3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD7a M2 M2R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD7b M2 M2R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD7c M2 M2R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD7d M2 M2R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN8 M3R T3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP8 M3 T3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN9 M4 T4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD8a M3 M3R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD8b M3 M3R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD8c M3 M3R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD8d M3 M3R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN9 M4R T4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP9 M4 T4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN10 M5 T5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD9a M4 M4R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD9b M4 M4R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD9c M4 M4R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD9d M4 M4R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN10 M5R T5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP10 M5 T5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN11 M6 T6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD10a M5 M5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD10b M5 M5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD10c M5 M5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD10d M5 M5R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN11 M6R T6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP11 M6 T6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDN12 M7 T7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2.0 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD11a M6 M6R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD11b M6 M6R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD11c M6 M6R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD11d M6 M6R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XDN12 M7R T7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP12 M7 T7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRD12a M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD12b M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD12c M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
+XRD12d M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
 
-* ---- code buffers ----
-* the line drivers' gates are 7.5 fF a unit: D0..D3 take them directly (60 fF at most); a logic
-* cell on D4..D8 (0.12-0.48 pF) would take several ns, and a line still moving at IN's rise is
-* code memory. Those bits see one small inverter; the second drives the bank.
-XE4AP D4N D4 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE4AN D4N D4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE4BP G4 D4N VDD VDD sky130_fd_pr__pfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XE4BN G4 D4N VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XE5AP D5N D5 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE5AN D5N D5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE5BP G5 D5N VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XE5BN G5 D5N VSS VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* D6..D8 buffered true (A, B, C) for the decoder's gates
-XE6AP D6N D6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE6AN D6N D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE6BP A D6N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XE6BN A D6N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE7AP D7N D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE7AN D7N D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE7BP B D7N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XE7BN B D7N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE8AP D8N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XE8AN D8N D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XE8BP C D8N VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XE8BN C D8N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-
-* ---- thermometer decoder: Tk = 1 when 4C + 2B + A >= k ----
+* ---- thermometer decoder: Tk = 1 when 4*D8 + 2*D7 + D6 >= k ----
 * static gates give TkN and an inverter drives each bank: multiplexers of pass gates left the
-* banks' lines a slow tail, 10.7 ps of memory at ss_hot on a step 0 -> 511
-* T1N = nor3(A, B, C)
-XK1PA K1P1 A VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XK1PB K1P2 B K1P1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XK1PC T1N C K1P2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XK1NA T1N A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK1NB T1N B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK1NC T1N C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* T2N = nor2(B, C)
-XK2PB K2P1 B VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK2PC T2N C K2P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK2NB T2N B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK2NC T2N C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* T3N = not(C + A.B)
-XK3PC K3P1 C VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK3PA T3N A K3P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK3PB T3N B K3P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK3NC T3N C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XK3NA T3N A K3N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK3NB K3N1 B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* T4N = not C
-XK4P T4N C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK4N T4N C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* T5N = not(C.(A + B))
-XK5PC T5N C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK5PA K5P1 A VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK5PB T5N B K5P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-XK5NC T5N C K5N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK5NA K5N1 A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK5NB K5N1 B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* T6N = nand2(B, C)
-XK6PB T6N B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK6PC T6N C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK6NB T6N B K6N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK6NC K6N1 C VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-* T7N = nand3(A, B, C)
-XK7PA T7N A VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK7PB T7N B VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK7PC T7N C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XK7NA T7N A K7N1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XK7NB K7N1 B K7N2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-XK7NC K7N2 C VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* bank drivers 2/6 um: 0.48 pF in ~0.3 ns at ss_hot
+* banks' lines a slow tail, which is code memory
+* T1N = nor3(D6, D7, D8)
+XK1PA K1P1 D6 VDD VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XK1PB K1P2 D7 K1P1 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XK1PC T1N D8 K1P2 VDD sky130_fd_pr__pfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XK1NA T1N D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK1NB T1N D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK1NC T1N D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T2N = nor2(D7, D8)
+XK2PB K2P1 D7 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK2PC T2N D8 K2P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK2NB T2N D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK2NC T2N D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T3N = not(D8 + D6.D7)
+XK3PC K3P1 D8 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK3PA T3N D6 K3P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK3PB T3N D7 K3P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK3NC T3N D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XK3NA T3N D6 K3N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK3NB K3N1 D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T4N = not D8
+XK4P T4N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK4N T4N D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* T5N = not(D8.(D6 + D7))
+XK5PC T5N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK5PA K5P1 D6 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK5PB T5N D7 K5P1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XK5NC T5N D8 K5N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK5NA K5N1 D6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK5NB K5N1 D7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T6N = nand2(D7, D8)
+XK6PB T6N D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK6PC T6N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK6NB T6N D7 K6N1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK6NC K6N1 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* T7N = nand3(D6, D7, D8)
+XK7PA T7N D6 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK7PB T7N D7 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK7PC T7N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XK7NA T7N D6 K7N1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XK7NB K7N1 D7 K7N2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+XK7NC K7N2 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* bank drivers 2/6 um: a bank's 64 line drivers in ~0.1 ns
 XF1P T1 T1N VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XF1N T1 T1N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF2P T2 T2N VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -183,16 +195,6 @@ CWM4 M4 VSS 3f
 CWM5 M5 VSS 3f
 CWM6 M6 VSS 3f
 CWM7 M7 VSS 3f
-CWD4 D4N VSS 3f
-CWD5 D5N VSS 3f
-CWD6 D6N VSS 3f
-CWD7 D7N VSS 3f
-CWD8 D8N VSS 3f
-CWG4 G4 VSS 3f
-CWG5 G5 VSS 3f
-CWA A VSS 7f
-CWB B VSS 8f
-CWC C VSS 9f
 CWT1 T1 VSS 3f
 CWT2 T2 VSS 3f
 CWT3 T3 VSS 3f
@@ -207,4 +209,17 @@ CWT4N T4N VSS 3f
 CWT5N T5N VSS 3f
 CWT6N T6N VSS 3f
 CWT7N T7N VSS 3f
+CWL0R L0R VSS 3f
+CWL1R L1R VSS 3f
+CWL2R L2R VSS 3f
+CWL3R L3R VSS 3f
+CWL4R L4R VSS 3f
+CWL5R L5R VSS 3f
+CWM1R M1R VSS 3f
+CWM2R M2R VSS 3f
+CWM3R M3R VSS 3f
+CWM4R M4R VSS 3f
+CWM5R M5R VSS 3f
+CWM6R M6R VSS 3f
+CWM7R M7R VSS 3f
 .ends dtc
