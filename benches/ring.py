@@ -52,7 +52,7 @@ DRIFT_CODE = 32
 DRIFT_T = (0.45e-6, 1.9e-6)   # window starts: about 0.5 us and the end of a 2 us run
 DRIFT_N = 40                 # periods a window (under 100 ns in band 32 at ss_hot)
 DRIFT_STOP = 2.0e-6
-T_MON = 2.0e-6         # the monitor's servo settles within 2 us
+T_MON = 1.2e-6         # the monitor's servo, started from its operating point
 MON_AVG = 100e-9       # 5 REF cycles
 MON_TOL = 0.002        # settled: the last two MON_AVG means agree within 0.2 % of IB_RING
 REF_EDGE = 50e-12
@@ -167,8 +167,10 @@ RLLREF REF 0 10k
 RLLBYP BYP 0 10k
 XMON {MON} monitor
 .tran 20p {TSTOP} 0 50p
-.meas tran m1 avg v(icr,icomp) from={T1} to={T2}
-.meas tran m2 avg v(icr,icomp) from={T2} to={TSTOP}
+.meas tran a1 avg v(icr) from={T1} to={T2}
+.meas tran b1 avg v(icomp) from={T1} to={T2}
+.meas tran a2 avg v(icr) from={T2} to={TSTOP}
+.meas tran b2 avg v(icomp) from={T2} to={TSTOP}
 """
 
 
@@ -192,8 +194,10 @@ def monitor_deck(vdd, duty, bias, mon):
 
 
 def settled_sink(values):
-    """The monitor's sink out of ICOMP in amperes from its deck's two last means; an unsettled servo raises."""
-    m1, m2 = values["m1"] / 1e3, values["m2"] / 1e3
+    """The monitor's sink out of ICOMP in amperes from its deck's two last means of the meter's ends (a .meas
+    avg takes one node); an unsettled servo raises."""
+    m1 = (values["a1"] - values["b1"]) / 1e3
+    m2 = (values["a2"] - values["b2"]) / 1e3
     if abs(m2 - m1) > MON_TOL * IB_RING:
         raise spicerun.SpiceError(f"the monitor's sink moved {1e6 * (m2 - m1):+.3f} uA over its last "
                                   f"{1e9 * MON_AVG:.0f} ns: not settled in {1e6 * T_MON:.1f} us")

@@ -162,14 +162,15 @@ class Drift(unittest.TestCase):
 class Sink(unittest.TestCase):
     def test_known(self):
         # 35 uA across the 1 kOhm meter: x = 0.3
-        self.assertAlmostEqual(ring.settled_sink({"m1": 0.03501, "m2": 0.035}), 35e-6, places=12)
+        v = {"a1": 0.73501, "b1": 0.7, "a2": 0.745, "b2": 0.71}
+        self.assertAlmostEqual(ring.settled_sink(v), 35e-6, places=12)
 
     def test_unsettled_or_garbled(self):
         for m1, m2 in ((0.030, 0.035), (0.035, 0.030), (0.06, 0.06), (-0.01, -0.01)):
             with self.subTest(m1=m1, m2=m2), self.assertRaises(spicerun.SpiceError):
-                ring.settled_sink({"m1": m1, "m2": m2})
+                ring.settled_sink({"a1": 0.7 + m1, "b1": 0.7, "a2": 0.7 + m2, "b2": 0.7})
         with self.assertRaises(KeyError):
-            ring.settled_sink({"m1": 0.035})
+            ring.settled_sink({"a1": 0.735, "b1": 0.7, "a2": 0.735})
 
 
 class Decks(unittest.TestCase):

@@ -59,7 +59,7 @@ def main():
     axes[0][0].set_ylabel("f (GHz), one line a band")
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
-    fig.savefig(png, dpi=72)
+    fig.savefig(png, dpi=60)
 
 
 if __name__ == "__main__":
