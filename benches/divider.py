@@ -2,11 +2,11 @@
 ring at its fastest and slowest settings.
 
 alone: the divider (cells/mmd.spice) on its own supply, clocked from an ideal stage-node clock (edges
-of a quarter period) through a copy of the ring's output buffer, at ALONE_GHZ of the corner (above
-the fastest ring there).
+of a quarter period) through a copy of the ring's output buffer, at 1.05 times the fast run's ring
+frequency (at least ALONE_GHZ of the corner).
 fast, slow: the divider on the ring's FBCK, the ring fed by the bias cell (EN = 1, FAST = 0) and the
-monitor (BYP = 0, REF 50 MHz), at band 0 and VCTRL = V_HI from the servo's x = 1, and at band 63
-and V_LO from its clamp (SETTINGS).
+monitor in its two extreme states, at band 0 and VCTRL = V_HI with the servo at x = 1 (no sink), and
+at band 63 and V_LO with the servo at its clamp (SETTINGS). Each run stops after a count of DIVOUT falls.
 
 P changes on DIVOUT's falling edge, as the logic changes it, through P_SEQUENCE. Each output cycle
 (DIVOUT rise to rise) after the start is judged against 16 + P, where P is the value latched at the
@@ -14,7 +14,7 @@ falling edge before the cycle began (the contract stated in cells/mmd.spice). Th
 in clock periods is the difference of the two DIVOUT rises in fractional clock-edge index, so a
 DIVOUT delay near a whole clock period does not shift edges between cycles; a fraction more than a
 quarter period off a whole number is itself an error.
-stdout: errors (fast and slow), alone_errors, power_mw (divider alone at ALONE_GHZ).
+stdout: errors (fast and slow), alone_errors, alone_ghz, power_mw (the divider alone at alone_ghz).
 stderr: per run the counted ratios, cycles, DIVOUT's least high time, clock frequency and period
 spread, edges that do not swing rail to rail, and DIVOUT's delay spread.
 Outside signoff: python3 benches/divider.py [tt|ss_hot|ff_cold].
@@ -33,23 +33,23 @@ import spicerun  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 
 V_HI, V_LO = 1.3, 0.5
-# name: (band code, VCTRL, the monitor, output cycles judged, longest run, largest time step). The
-# servo only takes current away from the ring: with VI = VH = 0 (x = 1, as at its start or bypassed)
-# it sinks nothing, so the fastest run leaves the monitor out (MONITOR_X1); with VI = VH = VDD it sits
-# at its clamp, x = 0.25, the slowest ring, and moves a step a REF cycle from there (MONITOR_CLAMP).
+# name: (band code, VCTRL, the monitor's state, output cycles judged, DIVOUT falls besides, longest run,
+# largest time step). The servo only takes current away from the ring, a step a REF cycle: at x = 1 (its
+# start, and bypassed) it sinks nothing, the ring's fastest; at its clamp it sinks 0.75 IB_MON, the
+# slowest. The runs hold those two states (the servo's own runs are the ring and monitor benches'): the
+# monitor cell itself made a run at the slow setting cost 1.6 s a simulated ns against 0.9 without it.
 SETTINGS = {
-    "fast": (0, V_HI, "x1", 12, 400e-9, "20p"),
-    "slow": (63, V_LO, "clamp", 6, 1.2e-6, "100p"),
+    "fast": (0, V_HI, "x1", 12, 4, 400e-9, "20p"),
+    "slow": (63, V_LO, "sink", 6, 3, 1.2e-6, "100p"),
 }
 MONITORS = {
     "x1": """* monitor at x = 1: it sinks nothing from ICOMP; its input diode loads IB_MON
 XMB ibmon ibmon 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58""",
-    "clamp": """* monitor: clocked by a 50 MHz reference, not bypassed, started at its clamp
-VREF50 ref 0 pulse(0 {vdd} 2n 100p 100p 9.9n 20n)
-VBYP byp 0 0
-XMON vdd 0 ref ibmon byp icomp monitor""",
+    "sink": """* monitor at its clamp: its sinks take 0.75 of IB_MON from ICOMP
+VMB ibmon ibm 0
+XMB ibm ibm 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+FSINK icomp 0 VMB 0.75""",
 }
-MONITOR_IC = {"x1": "", "clamp": " v(xmon.vi)={vdd} v(xmon.vh)={vdd}"}
 ALONE_CYCLES = 12
 EXTRA_FALLS = 4      # DIVOUT falls before the first judged cycle and after the last
 ALONE_GHZ = {"tt": 1.4, "ss_hot": 1.3, "ff_cold": 1.6}   # least; 1.05 x the fast ring if that is faster
@@ -230,12 +230,12 @@ def alone_deck(name, ghz, vdd, folder):
 
 
 def ring_deck(name, setting, vdd, folder, ic):
-    code, vctrl, monitor, cycles, stop, tmax = SETTINGS[setting]
+    code, vctrl, monitor, cycles, extra, stop, tmax = SETTINGS[setting]
     bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
     data = folder / f"{name}.txt"
     body = fill("divider.spice", vctrl=vctrl, bands=bands, monitor=MONITORS[monitor],
-                pseq=p_sequencer(cycles + EXTRA_FALLS), half=f"{vdd / 2:.4f}",
-                ringic=RING_IC.format(ic=f"{ic:.3f}") + MONITOR_IC[monitor].format(vdd=f"{vdd:.4f}"),
+                pseq=p_sequencer(cycles + extra), half=f"{vdd / 2:.4f}",
+                ringic=RING_IC.format(ic=f"{ic:.3f}"),
                 tstep="10p", tstop=f"{stop:.4e}", tmax=tmax, data=data)
     return body, data
 
@@ -318,7 +318,7 @@ def main():
     vdd = spicerun.vdd()
     corner = spicerun.corner()
     spicerun.say(f"divider: corner {corner}, vdd {vdd} V; ring fast (band 0, {V_HI} V, x = 1) and slow (band 63, "
-                 f"{V_LO} V, servo at its clamp); then alone above the fast ring; P through {P_SEQUENCE} on "
+                 f"{V_LO} V, the servo's clamp); then alone above the fast ring; P through {P_SEQUENCE} on "
                  "DIVOUT's falling edge")
     names = [folder / f"divider_{s}.txt" for s in SETTINGS] + [folder / "divider_alone.txt"]
     workers = max(1, min(2, int(os.environ.get("KANTO_JOBS", "2"))))

@@ -1,6 +1,7 @@
-* Divider on the ring: the ring fed by the bias cell and the monitor as in the loop, at one band
-* code and one control voltage. Placeholders @...@ are filled by benches/divider.py.
-.options method=trap
+* Divider on the ring: the ring fed by the bias cell, with the monitor in one of its two extreme
+* states, at one band code and one control voltage. Placeholders @...@ are filled by benches/divider.py.
+.options method=trap reltol=2e-3 vntol=1e-5 abstol=1e-10
+* tolerances as the loop decks': edges move a few ps, and the bench counts periods
 VDD vdd 0 {vdd}
 * bias: enabled, filters not shorted (FAST = 0); the transient starts from the DC operating point,
 * where the filter nodes are settled
@@ -22,7 +23,7 @@ XMMD vddm 0 fbck p0 p1 p2 p3 divout mmd
 * DIVOUT load: the DTC's input (10 fF) and the logic's flip-flop and wire (3 fF)
 CDIV divout 0 13f
 @PSEQ@
-* start the ring and the servo
+* start the ring
 .ic @RINGIC@
 .save v(done) v(fbck) v(divout) v(p0) v(p1) v(p2) v(p3) i(vddm)
 .control
