@@ -7,6 +7,7 @@
 * the CKIN edge that raises DIVOUT, P2, P1 and P0 4, 6 and 7 CKIN periods (and a clock-to-Q) after
 * it, and they set the cycle that this rise begins. DIVOUT stays high 8 + P periods, so P may change
 * on DIVOUT's fall: a P changed on the fall after rise k sets the cycle from rise k+1 to rise k+2.
+* sizes from the kit's L 0.15 inverter delay rows: Wp = 2 Wn; minimum devices off the CKIN path.
 
 *================ cell 0: TSPC, clock CKIN ================
 * FF1_0: Q1b_0 <= NAND(q1b_0, q2b_0) = Q1 + Q2 = NOT(Q1 next)
@@ -24,7 +25,8 @@ XA08 n01c CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 p
 XA09 q1b_0 y1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives 3 gates + inverter: 1.5x the stack below
 XA10 q1b_0 CKIN n01d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack at 2x min
 XA11 n01d y1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA10
-* weak keeper on the output node (the node that floats for half a CKIN period and feeds static logic)
+* weak keeper: q1b_0 floats half a CKIN period and feeds static logic; every leakage path into a
+* floating node of cell 0 runs through an off clock device in series with a data device
 XA12 q1b_0 q1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: 1/7 of the stage-3 drive, holds against leakage
 XA13 q1b_0 q1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up half of the keeper
 * Q1 of cell 0 = C_1, the clock of cell 1 (6 gates + wire)
@@ -135,14 +137,11 @@ Cw19 an VSS 3f $ wire load until drawn
 Cw11 P0 VSS 3f $ wire load until drawn
 .ends mmd
 
-* One static 2/3 cell (cells 1-3): C clock, P program bit, Q1N/Q2N = Q1, Q2 of the next cell
-* (its mod line mo = Q1N.Q2N; tie both to VDD in the last cell), Q1/Q2 outputs. 42 transistors
-* (the last cell's AOI loses 4 through the ties, which leave those devices on: kept for symmetry,
-* count 42). Wire loads per net inside.
+* static 2/3 cell; Q1N, Q2N are the next cell's Q1, Q2 (its mod line), tied high in the last cell
 .subckt mmd_cell VDD VSS C P Q1N Q2N Q1 Q2 D1
 XI1 cb C VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ local inverted clock: 4 TG gates, min inverter
 XI2 cb C VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
-* D1 = NOR(Q1, Q2): next Q1, and "state B" for the mod term
+* D1 = NOR(Q1, Q2): next Q1, and state B
 XN1 D1 Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
 XN2 D1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
 XN3 nn1 Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack of 2x min: rises in ~2 FO4, << a 1.43 ns period
