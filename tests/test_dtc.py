@@ -55,6 +55,14 @@ class ReadWave(unittest.TestCase):
         np.testing.assert_allclose(delay, [1e-9, 2e-9, 1.5e-9], atol=1e-15)
         np.testing.assert_allclose(energy, 1e-3 * 1.8 * 16e-9, rtol=1e-9)
 
+    def test_energy_by_cycle(self):
+        raw = np.loadtxt(CASES / "dtc_wave3.txt")
+        k = 1e5                                             # a current falling as -k*t (A/s)
+        raw[:, 5] = -k * raw[:, 0]
+        _, energy = dtc.read_wave(raw, 1.8, 3, t0=1e-9, period=16e-9)
+        ends = 1e-9 + 16e-9 * np.arange(4)
+        np.testing.assert_allclose(energy, 1.8 * k * (ends[1:] ** 2 - ends[:-1] ** 2) / 2, rtol=1e-9)
+
     def test_wrong_count_or_columns(self):
         raw = np.loadtxt(CASES / "dtc_wave3.txt")
         with self.assertRaises(ValueError):
