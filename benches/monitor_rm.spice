@@ -38,6 +38,8 @@ CCK CK 0 15f
 CFB FBCK 0 10f
 * the ring starts off its symmetric point; the servo's held nodes at a settled level
 .ic v(xring.n1)=0 v(xring.n2)={VDD} v(xring.n3)=0
-.ic v(xmon.vi)={VH} v(xmon.vh)={VH}
+* the detector's latches start cleared: an operating point that latched SLOW pulled VI down before
+* REF's first rise cleared it, a start kick of tens of mV
+.ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
 .tran 20p {TSTOP} 0 20p
 {MEAS}

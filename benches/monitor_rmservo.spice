@@ -15,7 +15,9 @@ RLLREF REF 0 10k
 RLHBYP BYP LD 10k
 RLLBYP BYP 0 10k
 XMON VDD 0 REF IBM BYP ICOMP monitor
-.ic v(xmon.vi)={VH} v(xmon.vh)={VH}
+* the detector's latches start cleared: an operating point that latched SLOW pulled VI down before
+* REF's first rise cleared it, a start kick of tens of mV
+.ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
 * 100 ps ceiling: the line's edges take about a nanosecond and the detector's pulses set their own steps
 .tran 50p {TSTOP} 0 100p
 .meas tran vh_end find v(xmon.vh) at={TEND}

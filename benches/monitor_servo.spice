@@ -15,7 +15,9 @@ RLLREF REF 0 10k
 RLHBYP BYP LD 10k
 RLLBYP BYP 0 10k
 XMON VDD 0 REF IB BYP ICOMP monitor
-.ic v(xmon.vi)={V0} v(xmon.vh)={V0}
+* the detector's latches start cleared: an operating point that latched SLOW pulled VI down before
+* REF's first rise cleared it, a start kick of tens of mV
+.ic v(xmon.vi)={V0} v(xmon.vh)={V0} v(xmon.slow)=0 v(xmon.fast)=0
 * 50 ps ceiling: the line's edges take about a nanosecond, the detector's pulses set their own steps
 .tran 20p {TSTOP} 0 50p
 .control

@@ -11,7 +11,8 @@ XMPB   PB   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64
 * 50 uA into the line's base diode
 XMPL   LX   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 37.5 uA limits: the sinks never take more than 0.75 IB, so x >= 0.25 and the line's edge comes
-* before REF's next rise (17.5 ns at ss_hot), which the per-cycle reset of the detector needs
+* before REF's next rise, which the per-cycle reset of the detector needs (t_d 17.45 ns at x = 0.25,
+* monitor_line bench, ss_hot, 2026-12-21)
 XMPD   D    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPE   E    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
 * ---- servoed fraction x: matched sinks at LX and ICOMP ----
@@ -60,7 +61,8 @@ XNL2 VDD VSS RSTD CSB FAST FASTB monitor_nand3
 XNRS VDD VSS SLOW FAST RST monitor_nand
 XIRS1 VDD VSS RST RSTN monitor_inv
 XIRS2 VDD VSS RSTN RSTD monitor_inv
-* ---- pump: x 18 uA each way, so the per-cycle gain follows the line's slope, not 1/x ----
+* ---- pump: x 18 uA each way, so the per-cycle gain follows the line's slope, not 1/x: 0.20 (ss_hot,
+*      duty 45 %) to 0.67 (ff_cold, 50 %) (monitor_line bench, 2026-12-21) ----
 XPN    QN   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=2.88 l=1  ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 XPN2   PX   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=2.88 l=1  ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 XPPD   PX   PX   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.76 l=1  ad=1.67 as=1.67 pd=12.1 ps=12.1
@@ -78,8 +80,9 @@ XISW VDD VSS SWB SW monitor_inv
 XTGN   VI   SW   VH  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XTGP   VI   SWB  VH  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * servo capacitor 50 fF (5 x 5 um); the charge pools with CI at each sample, so the step is Q/300 fF.
-* held nodes: VI VH
-* A whole-loop deck starts both by .ic at the settled level of its corner (both equal once settled).
+* held nodes: VI VH SLOW FAST
+* A whole-loop deck starts VI and VH by .ic at the settled level of its corner (equal once settled),
+* and the detector's latches SLOW and FAST at 0: an operating point may latch SLOW and kick VI.
 XCH    VH   VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
 CWPB  PB   VSS 6f
@@ -117,10 +120,11 @@ CWSWB SWB  VSS 3f
 XLC    P    LX   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XLPD   P    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XLPS   S    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* S and T diodes 1.5/0.3 and 4.5/0.35 (the ring's 0.7/0.3, 2.1/0.35): the third-width stages run at
-* 0.27 of the ring stage's current density at equal x and mid VCTRL. At 0.57 of it the line's delay
-* spans only 1.03x from ff_cold at x = 0.3 to ss_hot at x = 0.95, against the 1.22x that duty 45-55 %
-* needs; at 0.27, 1.47x.
+* S and T diodes 2/0.3 and 6/0.35 (the ring's 0.7/0.3, 2.1/0.35): the third-width stages run at about
+* 0.2 of the ring stage's current density at equal x and mid VCTRL. A line at the ring's density is
+* hardly starved at x = 0.3-0.95 (starvers 5x the inverter), so x cannot move it across the corners'
+* spread; at 0.2 it spans ss_hot at x = 0.95 (8.32 ns) to ff_cold at x = 0.3 (12.00 ns), enough for
+* kT of 9 to 11 ns (monitor_line bench, 2026-12-21)
 XLNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNT   T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
