@@ -386,7 +386,7 @@ def divider_run(vdd, f_clock, n_int, name):
     data = load(spicerun.workdir() / f"{name}.txt", 3)
     fbck = crossings(data[:, 0], data[:, 1], vdd / 2)
     div = crossings(data[:, 0], data[:, 2], vdd / 2)
-    if len(div) < 3:
+    if len(div) < 2:
         raise spicerun.SpiceError(f"{name}: the divider gave {len(div)} rises in 2.6 cycles")
     count = np.count_nonzero((fbck > div[-2] - 0.5 * period) & (fbck <= div[-1] - 0.5 * period))
     if count != n_int:
@@ -401,22 +401,35 @@ def measure_divider(vdd, f_target, n_int):
 
 
 def monitor_nodes(netlist):
-    """The monitor's held nodes (named on a '* held nodes:' line of its file, else the first cut's)."""
+    """The monitor's held nodes, named on a '* held nodes:' line of cells/monitor.spice (the netlist
+    that signoff hands over has no comments), else the first cut's; those in the netlist's monitor."""
     _, body = subckt_text(netlist, "monitor")
-    named = re.search(r"^\*\s*held nodes?:\s*(.+)$", netlist, re.M | re.I)
+    text = (ROOT / "cells/monitor.spice").read_text()
+    named = re.search(r"^\*\s*held nodes?:\s*(.+)$", text, re.M | re.I)
     names = named[1].replace(",", " ").split() if named else ["INT", "HOLD", "VRS", "VR"]
-    return [n.lower() for n in names if re.search(rf"\s{re.escape(n)}(\s|$)", body, re.I | re.M)]
+    names = [n.lower() for n in names if re.search(rf"\s{re.escape(n)}(\s|$)", body, re.I | re.M)]
+    return [n for n in names if n not in monitor_latches()]
+
+
+def monitor_latches():
+    """Latches that the monitor's file asks a deck to start at 0 ('... latches A and B at 0')."""
+    found = re.search(r"latches\s+(.+?)\s+at\s+0", (ROOT / "cells/monitor.spice").read_text().replace("\n*", " "), re.I)
+    return [w.lower() for w in re.findall(r"\b[A-Z][A-Z0-9_]*\b", found[1])] if found else []
 
 
 def monitor_ic(held, prefix):
-    return " ".join(f"v({prefix}xmon.{node})={volts:.5f}" for node, volts in held.items())
+    return " ".join([f"v({prefix}xmon.{node})={volts:.5f}" for node, volts in held.items()]
+                    + [f"v({prefix}xmon.{node})=0" for node in monitor_latches()])
 
 
 def monitor_start(held, prefix):
     """The whole deck's start of the held nodes: the last named by .ic, the others by .nodeset (an .ic
     on both of the servo's nodes stopped the whole deck at its first time step)."""
     names = list(held)
-    return (f"v({prefix}xmon.{names[-1]})={held[names[-1]]:.5f}",
+    latches = " ".join(f"v({prefix}xmon.{node})=0" for node in monitor_latches())
+    if not names:
+        return latches, ""
+    return (f"v({prefix}xmon.{names[-1]})={held[names[-1]]:.5f} {latches}",
             "\n".join(f".nodeset v({prefix}xmon.{n})={held[n]:.5f}" for n in names[:-1]))
 
 
