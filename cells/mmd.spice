@@ -74,46 +74,48 @@ Xc3 VDD VSS q1_2 P3 VDD VDD q1_3 q2_3 b_3 mmd_cell
 * takes cell 3's next NOT Q1, else it holds (DIVOUT+ = B1.B2 ? NOT B3 : DIVOUT). So DIVOUT follows its
 * CKIN edge by cell 0's clock-to-Q and one flop, and the flop's inputs settle a q1_0 period early.
 * A flop on CKIN itself, fed from cell 0's state, missed its edge at ss_hot: its data came too late.
-* h = AND(b_1, b_2)
-XR01 nh b_1 nr1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min: settled a q1_0 period early
-XR02 nr1 b_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR03 nh b_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR04 nh b_2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR05 h nh VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR06 h nh VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
+* nh = NAND(b_1, b_2)
+XR01 nh b_1 nr1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack at 2x min: b_1 is the late input
+XR02 nr1 b_2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR01
+XR03 nh b_1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x min
+XR04 nh b_2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR03
 * NOT B3, settled eight CKIN periods before it is used
-XR07 nb3 b_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR08 nb3 b_3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
-* an = NOT DIVOUT+ = NOT(h.nb3 + nh.DIVOUT), a = DIVOUT+
-XR09 an h nr4 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack at 2x min
-XR10 nr4 nb3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR09
-XR11 an nh nr5 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR09
-XR12 nr5 DIVOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR09
-XR13 nr6 h VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2-stack at 4x min
-XR14 nr6 nb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR13
-XR15 an nh nr6 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR13
-XR16 an DIVOUT nr6 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR13
-XR17 a an VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min: before the flop, off the clock path
-XR18 a an VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
+XR05 nb3 b_3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
+XR06 nb3 b_3 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
+* an = NOT DIVOUT+ = NOT(b_1.b_2.nb3 + nh.DIVOUT): b_1 reaches an through one gate (set) or two (reset).
+* B1 comes a cell-1 clock-to-Q after one q1_0 edge and must reach the master before the next, two
+* CKIN periods later; with an AND and an inverter more on this path the divider stuck at ss_hot.
+XR07 an b_1 nr2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 3-stack at 3x min, late input next to an
+XR08 nr2 b_2 nr3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as XR07
+XR09 nr3 nb3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as XR07
+XR10 an nh nr4 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack at 2x min
+XR11 nr4 DIVOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XR10
+XR12 nr5 b_1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 2-stack at 4x min
+XR13 nr5 b_2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR12
+XR14 nr5 nb3 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR12
+XR15 an nh nr5 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR12
+XR16 an DIVOUT nr5 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ as XR12
 * static master-slave flop on q1_0: no dynamic node, so DIVOUT has no clock glitch
-XR19 ckb q1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ local inverted clock, 4 TG gates, as in the cells
-XR20 ckb q1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
-XR21 a ckb rm VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master TG, open while q1_0 low
-XR22 a q1_0 rm VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ TG pMOS
-XR23 rmb rm VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x min: drives the slave TG
-XR24 rmb rm VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ Wp = 2 Wn
-XR25 kr1 rmb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked feedback (on while q1_0 high): min
-XR26 rm ckb kr1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
-XR27 rm q1_0 kr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
-XR28 kr2 rmb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XR29 rmb q1_0 rs VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave TG, open while q1_0 high
-XR30 rmb ckb rs VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ TG pMOS, 2x the nMOS: drives the output inverter
-XR31 kr3 DIVOUT VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked feedback (on while q1_0 low): min
+XR17 ckb q1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ local inverted clock, 4 TG gates, as in the cells
+XR18 ckb q1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
+XR19 an ckb rm VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ master TG, open while q1_0 low
+XR20 an q1_0 rm VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ TG pMOS
+XR21 rmb rm VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x min: drives the slave TG
+XR22 rmb rm VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ Wp = 2 Wn
+XR23 kr1 rmb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked feedback (on while q1_0 high): min
+XR24 rm ckb kr1 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
+XR25 rm q1_0 kr2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
+XR26 kr2 rmb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
+XR27 rmb q1_0 rs VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ slave TG, open while q1_0 high
+XR28 rmb ckb rs VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ TG pMOS
+XR29 rq rs VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ rq = NOT DIVOUT: drives the output inverter
+XR30 rq rs VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ Wp = 2 Wn
+XR31 kr3 rq VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clocked feedback (on while q1_0 low): min
 XR32 rs q1_0 kr3 VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
 XR33 rs ckb kr4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ its clock device, min
-XR34 kr4 DIVOUT VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
-XD1 DIVOUT rs VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x min: DTC input 10 fF, logic and AOI in ~1 FO4
-XD2 DIVOUT rs VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ Wp = 2 Wn
+XR34 kr4 rq VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ min
+XD1 DIVOUT rq VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x min: DTC input 10 fF, logic and AOI in ~1 FO4
+XD2 DIVOUT rq VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ Wp = 2 Wn
 
 * wire load until drawn: 2 fF a net + 1 fF a fan-out
 Cw01 CKIN VSS 8f $ wire load until drawn: 6 clocked stages
@@ -126,13 +128,12 @@ Cw07 y2_0 VSS 3f $ wire load until drawn
 Cw08 q2b_0 VSS 5f $ wire load until drawn: FF1, FF2, inverter
 Cw09 q2_0 VSS 3f $ wire load until drawn: FF2
 Cw10 DIVOUT VSS 3f $ wire load until drawn: AOI (the DTC and the logic are the deck's loads)
-Cw12 nh VSS 4f $ wire load until drawn
-Cw13 h VSS 4f $ wire load until drawn
-Cw14 a VSS 3f $ wire load until drawn
+Cw12 nh VSS 3f $ wire load until drawn
+Cw14 rq VSS 4f $ wire load until drawn
 Cw15 ckb VSS 6f $ wire load until drawn: 4 TG gates
 Cw16 rm VSS 3f $ wire load until drawn
 Cw17 rmb VSS 4f $ wire load until drawn
-Cw18 rs VSS 4f $ wire load until drawn: output inverter, keeper
+Cw18 rs VSS 3f $ wire load until drawn
 Cw19 an VSS 3f $ wire load until drawn
 Cw11 P0 VSS 3f $ wire load until drawn
 .ends mmd
