@@ -8,8 +8,9 @@ XBA2P GR INB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58
 XBA2N GR INB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * ---- ramp: precharge, discharge switch, poly resistor ----
-* precharge 16 um: ~0.18 kOhm x 1.45 pF at ss_hot. A code change kicks X by up to 1 V through
+* precharge 16 um: ~0.18 kOhm x 1.6 pF at ss_hot. A code change kicks X by up to 1 V through
 * the loads' gates, 1 ns after IN falls; X must be back within 0.5 mV (1 ps) 6 ns later.
+* dtc bench, 2026-12-21: memory 0.05, 0.03, 0.04 ps at ss_hot, tt, ff_cold.
 XMP0 X GR VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 6 % of the ramp resistance: keeps the MOS corner spread out of the range
 XMN0 XR GR VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -29,7 +30,7 @@ XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.0
 
 * ---- switched loads: NMOS gate on X, source and drain on the bank's line ----
 * unit 0.42/0.8: 2.74 fF with its line low, 0.64 fF with it at VDD (ratio 0.30)
-* 48 units always on: C_on/C_total grows less steeply at low codes, which halves the
+* 48 units always on: C_on/C_total grows less steeply at low codes, which flattens the
 * S-shaped part of the lag's correction
 XCF VSS X VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=48 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC0 L0 X L0 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -52,6 +53,9 @@ XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=
 * corners; an NMOS 0.42/2.0 in its place lagged most at ss_hot and least at ff_cold, so the bow
 * could not be cancelled at all three. Widths follow the bank (0.35 um a unit, 5.73 um per 16),
 * all 29 um long; the PMOS, 0.42 um a unit, gives every bank the same lag for the off-loads.
+* D0..D5 take their drivers' gates directly: 1.1 fF a unit, 35 fF on D5.
+* dtc bench, 2026-12-21, at ss_hot, tt, ff_cold: INL 1.97, 1.74, 1.25 ps; LSB 3.81, 3.54, 3.11 ps;
+* range 1.95, 1.81, 1.59 ns; 0.30-0.36 mW at 50 MHz with a large code step every cycle.
 XDN0 L0R D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP0 L0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRD0 L0 L0R VSS sky130_fd_pr__res_high_po_0p35 l=28.50
@@ -158,7 +162,7 @@ XK7PC T7N D8 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=
 XK7NA T7N D6 K7N1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XK7NB K7N1 D7 K7N2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 XK7NC K7N2 D8 VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-* bank drivers 2/6 um: a bank's 64 line drivers in ~0.1 ns
+* bank drivers 2/6 um: a bank's 64 line drivers (70 fF) in ~0.1 ns
 XF1P T1 T1N VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XF1N T1 T1N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF2P T2 T2N VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
