@@ -190,8 +190,8 @@ def simulate(name, codes, vdd, reltol="1e-4", tmax=1e-9, logic=True):
     try:
         spicerun.run(name, deck(codes, vdd, data, reltol, tmax, logic=logic))
         raw = np.loadtxt(data)
-    except ValueError as err:
-        raise spicerun.SpiceError(f"{name}: unreadable waveform ({err})")
+    except (OSError, ValueError) as err:
+        raise spicerun.SpiceError(f"{name}: no readable waveform ({err})")
     finally:
         if data.exists():
             data.unlink()       # waveforms are never kept
