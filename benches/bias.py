@@ -62,6 +62,9 @@ def main():
     figure("startup_us", tran["startup_us"])
     figure("filter_corner_khz", ac["filter_corner_khz"])
     figure("vref_settle_us", tran["vref_settle_us"])
+    for name in ("vwhi", "vwlo"):  # the window reference has a state of no current: its start-up must leave it
+        if abs(tran[f"{name}_end"] - nom[f"{name}_v"]) > 5e-3:
+            raise ValueError(f"{name.upper()} at {tran[f'{name}_end']:.4f} V after start-up, {nom[f'{name}_v']:.4f} V at DC")
     figure("ib_supply_pct", supply_change_pct(nom, (low, high), outputs))
     figure("ib_off_na", max(abs(off[name]) * 1e3 for name in outputs))
     figure("ib_ring_noise_1m_dbhz", ac["rin_ring_1m_db"])

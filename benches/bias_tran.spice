@@ -33,6 +33,8 @@ let startup_us = (t_ring99 - 1u)*1e6
 let startup_mon_us = (t_mon99 - 1u)*1e6
 let startup_cp_us = (t_cp99 - 1u)*1e6
 meas tran vref_end find v(c1) at=25.9u
+meas tran vwhi_end find v(vwhi) at=19.9u
+meas tran vwlo_end find v(vwlo) at=19.9u
 let vsettle = vref_end - 1m
 meas tran t_settle when v(c1)=vsettle rise=1 from=22u
 let vref_settle_us = (t_settle - 22u)*1e6

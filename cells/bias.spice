@@ -41,13 +41,38 @@ XDR VDD SPR VSS sky130_fd_pr__res_high_po_2p85 L=33.8         $ 4 kOhm = 40 kOhm
 XMPM IB_MON GFILT SPM VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=10 $ 50 uA, as XMPR
 XDM VDD SPM VSS sky130_fd_pr__res_high_po_2p85 L=33.8         $ as XDR
 
-* ---- reference string: VWHI 1.25, VREFH 1.1, VREF 0.9, VWLO 0.55 V at 1.8 V ----
+* ---- reference string: VREFH 1.1, VREF 0.9 V at 1.8 V ----
 XMPV VT ENB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ switch ~ 300 Ohm, taken off XRV1
-XRV1 VT VWHI VSS sky130_fd_pr__res_high_po_1p41 L=18.72        $ 4.59 kOhm; 1p41: heads 0.28 kOhm, 230 Ohm/um
-XRV2 VWHI VREFH VSS sky130_fd_pr__res_high_po_1p41 L=4.58      $ 1.33 kOhm
-XRV3 VREFH VREF VSS sky130_fd_pr__res_high_po_1p41 L=6.51      $ 1.78 kOhm: VREFH - VREF = 0.2 V
-XRV4 VREF VWLO VSS sky130_fd_pr__res_high_po_1p41 L=12.30      $ 3.11 kOhm
-XRV5 VWLO VSS VSS sky130_fd_pr__res_high_po_1p41 L=20.03       $ 4.89 kOhm; 16 kOhm in all: Thevenin 4.0 k at VREF, 3.8 k at VREFH
+XRV1 VT VREFH VSS sky130_fd_pr__res_high_po_1p41 L=24.5         $ 5.92 kOhm; 1p41: heads 0.28 kOhm, 230 Ohm/um
+XRV3 VREFH VREF VSS sky130_fd_pr__res_high_po_1p41 L=6.51       $ 1.78 kOhm: VREFH - VREF = 0.2 V
+XRV5 VREF VSS VSS sky130_fd_pr__res_high_po_1p41 L=33.53        $ 8.0 kOhm; 16 kOhm in all: Thevenin 4.0 k at VREF, 3.8 k at VREFH
+
+* ---- window thresholds from a supply-independent current: VWHI 1.25, VWLO 0.55 V ----
+* the current is dVBE/R0 + VBE/R1 (zero TC), so I R = bandgap x resistor ratio: no R corner.
+XB1 GA GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ ~5.4 uA, weak inversion; L 8 for the supply (11 mV at -5 %)
+XB2 GB GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XB3 VWHI GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ copy into the window string: drain near GA's
+XNA GA GA EA VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ equal gates and currents hold EB at EA
+XNB GB GA EB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ20 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40       $ 8 of Q1 (m= is ignored on the kit's pnp)
+XQ21 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ22 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ23 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ24 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ25 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ26 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XQ27 VSS VSS EQ sky130_fd_pr__pnp_05v5_W3p40L3p40
+XR0 EB EQ VSS sky130_fd_pr__res_high_po_0p35 L=26.2              $ 27 kOhm: dVBE/R0 ~2 uA
+XR1A EA VSS VSS sky130_fd_pr__res_high_po_0p35 L=203.57         $ 203.5 kOhm: VBE/R1 ~3.4 uA; R1/R0 set by runs at -40, 27, 105 C
+XR1B EB VSS VSS sky130_fd_pr__res_high_po_0p35 L=203.57
+XRS1 VWHI VWLO VSS sky130_fd_pr__res_high_po_0p35 L=130.69       $ 131 kOhm
+XRS2 VWLO VSS VSS sky130_fd_pr__res_high_po_0p35 L=102.55        $ 103 kOhm: centred between ss_hot and ff_cold
+XSP SU2 ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42     $ start-up as the core's
+XSN SU2 EA VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSK GB SU2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSE SU2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPE GB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ EN = 0: off
 
 * ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
 CW1 ENB VSS 6f      $ wire load until drawn (4 fan-outs)
@@ -61,6 +86,12 @@ CW9 VREF VSS 3f     $ wire load until drawn
 CW17 VREFH VSS 3f   $ wire load until drawn
 CW18 VWHI VSS 3f    $ wire load until drawn
 CW19 VWLO VSS 3f    $ wire load until drawn
+CW20 GA VSS 5f      $ wire load until drawn
+CW21 GB VSS 6f      $ wire load until drawn
+CW22 EA VSS 3f      $ wire load until drawn
+CW23 EB VSS 3f      $ wire load until drawn
+CW24 EQ VSS 3f      $ wire load until drawn
+CW25 SU2 VSS 3f     $ wire load until drawn
 CW10 IB_CP VSS 3f   $ wire load until drawn
 CW11 IB_RING VSS 3f $ wire load until drawn
 CW12 IB_MON VSS 3f  $ wire load until drawn

@@ -2,7 +2,7 @@
 * the code is static, so segments are switched at their gates and no switch sits in a current path.
 * PG's current is a replica of the sink's, In/2, drawn by an nmos bank on the sink's gates; two
 * transconductors (nmos input above ~0.6 V, pmos below ~1.1 V) add or take only the trim that
-* makes the dummy node VD carry no net current, so VD sits within a few mV of VCTRL at every code.
+* makes the dummy node VD carry no net current, so VD sits within 40 mV of VCTRL at every code.
 .subckt cp VDD VSS UP UPB DN DNB IB ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 VCTRL
 * ---- bias from IB_CP (15 uA sourced into Mnb) ----
 XMnb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.963 l=2 ad=0.2793 as=0.2793 pd=2.506 ps=2.506 m=10   $ 9.6 fingers: 1.5625 uA a finger at 1.56 uA/um, gm/ID ~11; trimmed to the formula at code 23, tt
