@@ -218,7 +218,7 @@ def read_wave(raw, vdd, count, t0=T0, period=THIGH + TLOW):
 
 def measure_delays(codes, name="dtc_codes", vdd=None):
     """Delay (s) of each code at the run's corner, one code a cycle after two warm-up edges.
-    D comes from ideal sources here (a third faster to simulate); the memory chain drives it
+    D comes from ideal sources here (faster to simulate); the memory chain drives it
     through logic cells and shows that the code before does not matter."""
     vdd = vdd or spicerun.vdd()
     codes = [int(c) for c in codes]
