@@ -139,9 +139,11 @@ def judge(clock, rises, falls, t, bits, vdd, tskip):
         if rises[k] < tskip:
             continue
         before = falls[falls < rises[k]]
+        if len(before) == 0:
+            continue                # DIVOUT's first rise from its power-up state: no P was taken before it
         inside = falls[(falls > rises[k]) & (falls < rises[k + 1])]
-        if len(before) == 0 or len(inside) != 1:
-            raise SpiceError(f"DIVOUT has no single falling edge around its rise at {rises[k] * 1e9:.2f} ns")
+        if len(inside) != 1:
+            raise SpiceError(f"DIVOUT has no single falling edge after its rise at {rises[k] * 1e9:.2f} ns")
         keep.append(k)
         expected.append(int(p_word(t, bits, [before[-1] + 1.5e-9], vdd / 2)[0]) + 16)
         high.append(inside[0] - rises[k])

@@ -144,6 +144,15 @@ class Judge(unittest.TestCase):
         with self.assertRaises(SpiceError):         # no falling edge at all: no input
             divider.judge(self.clock, rises, np.array([]), self.t, self.bits, VDD, 10e-9)
 
+    def test_first_rise_from_power_up_skipped(self):
+        v = square(self.t, self.rises, 8e-9)
+        v[self.t < self.rises[1]] = 0.0         # no fall before the first rise that is judged
+        rises = divider.crossings(self.t, v, VDD / 2)
+        falls = divider.crossings(self.t, v, VDD / 2, rising=False)
+        counted, residue, expected, _, _ = divider.judge(self.clock, rises, falls, self.t, self.bits, VDD, 0.0)
+        self.assertEqual(counted.tolist(), [17, 20, 18, 19, 16])
+        self.assertEqual(expected.tolist(), [17, 20, 18, 19, 16])
+
     def test_p_word(self):
         self.assertEqual(divider.p_word(self.t, self.bits, [self.rises[2] + 9e-9], VDD / 2).tolist(), [4])
         with self.assertRaises(SpiceError):
