@@ -42,9 +42,8 @@ SUBSET = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # the codes measured at V_LO and V
 CODES_PER_DECK = 32
 T_START = 30e-9        # the ring's start from its .ic kick, the off plates' from the operating point
 T_WAIT = 3e-9          # after a step that turns at most one bank bit off
-T_JUMP = 10e-9         # after one that turns two or more off: at 3 ns band 16 read 0.14 % fast after band 15
-                       # and band 32 0.13 % after band 24 (tt, against one-code decks)
-NPER = 2               # periods measured a window
+T_JUMP = 10e-9         # after one that turns two or more off, or a jump: bands read fast 3 ns after those
+NPER = 1               # periods measured a window (the run has no noise: one period reads as well as two)
 BIT_EDGE = 300e-12
 BAND = (0.78, 1.03)
 TARGET = 0.98
@@ -59,8 +58,8 @@ REF_EDGE = 50e-12
 
 
 def period_guess(code):
-    """A generous period for the window: 1.0 ns in band 0, 3.5 ns in band 63."""
-    return 1.0e-9 * (1 + 2.5 * code / 63)
+    """A generous period for the window: 1.0 ns in band 0, 6.0 ns in band 63 (ss_hot, x = 0.3, 0.5 V)."""
+    return 1.0e-9 * (1 + 5.0 * code / 63)
 
 
 def window_wait(before, code):
@@ -75,12 +74,12 @@ def window_wait(before, code):
 
 
 def windows(codes):
-    """[(code, start, wait, length)] in time order, and the stop time: each window waits, then holds NPER
-    periods and a half."""
+    """[(code, start, wait, length)] in time order, and the stop time: each window waits, then holds NPER + 1
+    guessed periods."""
     out, t, before = [], T_START, None
     for code in codes:
         wait = window_wait(before, code)
-        length = wait + (NPER + 0.5) * period_guess(code)
+        length = wait + (NPER + 1) * period_guess(code)
         out.append((code, t, wait, length))
         t += length
         before = code

@@ -29,7 +29,7 @@ XM2    VDD   VREF  S2   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.
 XRD    S1    S2    VSS  sky130_fd_pr__res_high_po_0p35 l=12
 * summing diode: low-Vt 40/0.5 keeps P near VDD - 0.65 V, so XM1 keeps its Vds at VCTRL 1.3 V
 XMPD   P     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 2x copy into the gate diodes: their gm sets how fast S and T follow VCTRL and ICOMP (T 1.2 ns)
+* 2x copy into the gate diodes: their gm sets how fast S and T follow VCTRL and ICOMP (T about 1.2 ns)
 XMPS   S     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
 * ---- starver gates ----
 * NMOS gate diode 1.4/0.3: gm/ID 3.5 keeps the starvers' flicker small; starvers 21.4x
@@ -43,7 +43,7 @@ XMPT   T     T     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as
 * itself to the junction's edge over microseconds and the ring crept 0.044 % over 1.5 us.
 * VOFF: a 0.42 copy of P1 (21 uA, free of x) into 20 MSB switches: 1 uA an off MSB, 33 nA an LSB, so an
 * off plate settles from above in about 10 ns; the large replica current lets VOFF take a turned-off bit's
-* gate charge back in about 1.3 ns (at 2 uA that recovery left bands 8 and 16 0.15 % fast 10 ns later)
+* gate charge back in about 1.3 ns (a 2 uA replica recovered so slowly that a band read fast after a step)
 XMK    VOFF  P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16.8 l=4 ad=4.872 as=4.872 pd=34.18 ps=34.18
 XMKD   VOFF  VOFF  VSS  VSS sky130_fd_pr__nfet_01v8     w=13.44 l=0.15 m=20 ad=3.898 as=3.898 pd=27.46 ps=27.46
 XCK    VOFF  VSS   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -81,7 +81,7 @@ CWDUM  DUM   VSS 3f
 .subckt ring_stage VDD VSS S T IN OUT B0 B1 B2 B3 B4 B5
 * PMOS starver 90/0.35 low-Vt: 5x the inverter PMOS, lightly starved at x = 1
 XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.6 ps=180.6
-* inverter 18/0.35 low-Vt over 6/0.3: 1.24 GHz in band 0 at ss_hot, x = 1
+* inverter 18/0.35 low-Vt over 6/0.3: band 0 runs 1.23 GHz at ss_hot, x = 1 (ring bench --x, ss_hot, 2026-12-21)
 XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * NMOS starver 30/0.3: 5x the inverter NMOS

@@ -100,6 +100,16 @@ class Table(unittest.TestCase):
         self.assertAlmostEqual(f[3], 1 / 1.03, places=9)
         self.assertAlmostEqual(f[4], 1 / 1.04, places=9)
 
+    def test_freqs_counts_periods(self):
+        old = ring.NPER
+        try:
+            ring.NPER = 2
+            self.assertAlmostEqual(ring.freqs({"p_5": 2e-9}, [5])[5], 1.0, places=12)
+            ring.NPER = 1
+            self.assertAlmostEqual(ring.freqs({"p_5": 2e-9}, [5])[5], 0.5, places=12)
+        finally:
+            ring.NPER = old
+
     def test_freqs_missing_or_garbled(self):
         values = self.values([3, 4])
         del values["p_4"]
@@ -113,8 +123,8 @@ class Table(unittest.TestCase):
     def test_freqs_from_a_log(self):
         values = spicerun.check_log((CASES / "ring_band.log").read_text(), "ring_band")
         f = ring.freqs(values, [0, 1])
-        self.assertAlmostEqual(f[0], 2e-9 / 1.6e-9, places=9)
-        self.assertAlmostEqual(f[1], 2e-9 / 1.5e-9, places=9)
+        self.assertAlmostEqual(f[0], ring.NPER * 1e-9 / 1.6e-9, places=9)
+        self.assertAlmostEqual(f[1], ring.NPER * 1e-9 / 1.5e-9, places=9)
 
     def test_table_interpolates_the_ratio(self):
         mid = {c: 1.5 * 0.985 ** c for c in ring.CODES}

@@ -4,7 +4,7 @@
     python3 tools/plot_tuning.py LOG PNG [TITLE]
 
 LOG is the stderr of benches/ring.py (under signoff, the bench's command.log). Each of its 64-band
-tables becomes a panel (on50 and byp when the monitor ran; one per x with --x), each band a short line,
+tables becomes a panel (on50 and byp when the monitor ran; the least and greatest x with --x), one line a band,
 the specification's 0.78-1.03 GHz shaded. Write the PNG under build/; a copy in docs/plots/ names its run.
 """
 
@@ -46,12 +46,12 @@ def main():
     log, png = sys.argv[1], sys.argv[2]
     title = sys.argv[3] if len(sys.argv) > 3 else "ring tuning curves"
     found = tables(open(log).read())
-    names = [n for n in ("on50", "byp") if n in found] or list(found)
+    names = [n for n in ("on50", "byp") if n in found] or [list(found)[0], list(found)[-1]]
     fig, axes = plt.subplots(1, len(names), figsize=(3.2 * len(names) + 1, 3.6), sharey=True, squeeze=False)
     for ax, name in zip(axes[0], names):
         ax.axhspan(0.78, 1.03, color="0.9", zorder=0)
         for code, *f in found[name]:
-            ax.plot(V, f, color="C0" if code % 2 else "C1", lw=0.7)
+            ax.plot(V, f, color="C0" if code % 2 else "C1", lw=0.5)
         label = {"on50": "monitor on, REF 50 %", "byp": "monitor bypassed"}.get(name, name.replace("x", "x = "))
         ax.set_title(label, fontsize=9)
         ax.set_xlabel("VCTRL (V)")
@@ -59,7 +59,7 @@ def main():
     axes[0][0].set_ylabel("f (GHz), one line a band")
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
-    fig.savefig(png, dpi=60)
+    fig.savefig(png, dpi=50)
 
 
 if __name__ == "__main__":
