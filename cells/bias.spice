@@ -26,10 +26,6 @@ XMSE SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd
 XMPEN VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ overrides the core (MS1 is held off then)
 XMPEF GFILT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long L: off-leakage x 6.45 MOhm stays in uV at 105 C
 
-* ---- IB_CP: 3 units straight from VBP (the pump's own noise budget covers it) ----
-XMPCP IB_CP VBP SPC VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=3  $ 15 uA; Vsd ~ 0.8 V vs 1.2 V in MP2, degenerated: < 1 % error
-XDC VDD SPC VSS sky130_fd_pr__res_high_po_0p69 L=27.15        $ 13.3 kOhm = 40 kOhm / 3 units
-
 * ---- IB_RING and IB_MON: one gate RC filter (GFILT) feeds both 10-unit outputs ----
 * (shared: half the charge to move at start-up; the filtered core noise is then common to the
 * ring and the monitor, which the monitor sees as the ring's own shift)
@@ -52,6 +48,7 @@ XRV5 VREF VSS VSS sky130_fd_pr__res_high_po_1p41 L=33.53        $ 8.0 kOhm; 16 k
 XB1 GA GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ ~5.4 uA, weak inversion; L 8 for the supply (11 mV at -5 %)
 XB2 GB GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XB3 VWHI GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58      $ copy into the window string: drain near GA's
+XMPCP IB_CP GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=110.98 L=8 ad=32.18 as=32.18 pd=222.54 ps=222.54  $ IB_CP 15 uA at tt: 2.8 x the branch, so Icp R1 = bandgap x poly ratio
 XNA GA GA EA VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58       $ equal gates and currents hold EB at EA
 XNB GB GA EB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XQ1 VSS VSS EA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -97,7 +94,6 @@ CW11 IB_RING VSS 3f $ wire load until drawn
 CW12 IB_MON VSS 3f  $ wire load until drawn
 CW13 SP1 VSS 3f     $ wire load until drawn
 CW14 SP2 VSS 3f     $ wire load until drawn
-CW15 SPC VSS 3f     $ wire load until drawn
 CW16 SPR VSS 3f     $ wire load until drawn
 CW7 SPM VSS 3f      $ wire load until drawn
 .ends bias
