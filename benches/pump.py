@@ -231,7 +231,7 @@ def leak_job(vdd):
 PFD_T0 = 20e-9
 # no phase is exactly 0: a perfectly symmetric mutual-exclusion element has no solution to converge to
 EARLY_PHASES = [50e-12] * 2 + [p * 1e-12 for p in range(-33, 34, 6)]
-LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(40, 441, 40)]
+LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(50, 451, 50)]
 
 
 def pfd_job(name, phases, vdd, maxstep):
