@@ -176,6 +176,21 @@ def fbpath_period(log_rows):
     return (rows[-1, 1] - rows[0, 1]) * 1e-12 / np.sum(rows[:-1, 2])
 
 
+def lost_edges(log_rows, tol=0.01):
+    """Cycles of the feedback path's log whose mean oscillator period (interval over the counted
+    ratio) is more than tol off the median of its neighbours: an edge lost or counted twice."""
+    rows = np.asarray(log_rows, float)
+    if rows.ndim != 2 or rows.shape[0] < 6 or rows.shape[1] < 3:
+        raise Fault("lost_edges: fewer than six cycles logged")
+    period = np.diff(rows[:, 1]) / rows[:-1, 2]
+    bad = []
+    for k in range(len(period)):
+        near = np.median(period[max(0, k - 3):k + 4])
+        if abs(period[k] / near - 1) > tol:
+            bad.append(k)
+    return bad
+
+
 REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\)")
 
 
@@ -423,14 +438,8 @@ def monitor_ic(held, prefix):
 
 
 def monitor_start(held, prefix):
-    """The whole deck's start of the held nodes: the last named by .ic, the others by .nodeset (an .ic
-    on both of the servo's nodes stopped the whole deck at its first time step)."""
-    names = list(held)
-    latches = " ".join(f"v({prefix}xmon.{node})=0" for node in monitor_latches())
-    if not names:
-        return latches, ""
-    return (f"v({prefix}xmon.{names[-1]})={held[names[-1]]:.5f} {latches}",
-            "\n".join(f".nodeset v({prefix}xmon.{n})={held[n]:.5f}" for n in names[:-1]))
+    """The whole deck's start of the monitor: its held nodes and latches by .ic, as its file asks."""
+    return monitor_ic(held, prefix), ""
 
 
 RING_RUNS = []
@@ -538,6 +547,8 @@ def check_osc(vdd, word, g, t_div, table, f_fit, v_fit, kvco, netlist):
     values = spicerun.run(name, template("loop_osc.spice", CELLS=instance("bias", "bias", ports, SUPPLY),
                                          VLIST=vlist, FLIST=flist, VVP=vvp.name, STOP=f"{SETTLE_STOP:.6g}"))
     rows = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+    if lost_edges(rows):
+        raise spicerun.SpiceError(f"{name}: the feedback path lost oscillator edges in cycles {lost_edges(rows)}")
     vref = values["vref_v"]
     expected = f_fit + kvco * (vref - v_fit)
     period = fbpath_period(rows)
@@ -656,6 +667,8 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
     # a counted FBCK edge that Icarus saw late (a step taken back) moves its FB edge: none may fall in
     # the judged cycles
     path = np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2)
+    if lost_edges(path):
+        raise spicerun.SpiceError(f"{name}: the feedback path lost oscillator edges in cycles {lost_edges(path)}")
     spans = reversals((spicerun.workdir() / f"{name}.log").read_text(errors="replace"))
     late = path[reversal_hits(spans, path[:, 1] * 1e-12), 1] * 1e-12
     spicerun.say(f"loop: {len(spans)} steps taken back after Icarus went on; {len(late)} counted FBCK edges among them"

@@ -14,5 +14,6 @@ aosc vref fbck kanto_osc
 + rise_delay=1e-12 fall_delay=1e-12)
 apath [fbck] [divout_d fb_d] kanto_path
 .model kanto_path d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-12
-.tran 100p @STOP@
+* the step ceiling keeps d_osc from stepping over its own edges (a longer step lost four)
+.tran 100p @STOP@ 0 200p
 .meas tran vref_v find v(vref) at=1n

@@ -172,6 +172,19 @@ class Oscillator(unittest.TestCase):
         with self.assertRaises(loop.Fault):
             loop.fbpath_period(np.zeros((2, 5)))
 
+    def test_lost_edges(self):
+        ratios = [19, 20, 20, 19, 20, 20, 20, 19, 20, 20]
+        edges = np.cumsum([0] + ratios[:-1]) * 1003.0
+        rows = np.column_stack([np.arange(10), edges, ratios])
+        self.assertEqual(loop.lost_edges(rows), [])
+        rows[5:, 1] += 4 * 1003.0                 # four edges lost before cycle 5
+        self.assertEqual(loop.lost_edges(rows), [4])
+        rows = np.column_stack([np.arange(10), edges, ratios])
+        rows[3:, 1] -= 1003.0                     # one counted twice before cycle 3
+        self.assertEqual(loop.lost_edges(rows), [2])
+        with self.assertRaises(loop.Fault):
+            loop.lost_edges(rows[:4])
+
     def test_table_line(self):
         volts, freqs = loop.osc_table(1e9, 0.9, 70e6)
         v = [float(x) for x in volts.split()]
