@@ -12,7 +12,7 @@ to the end.
 
 Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
 fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
-drift_pct. fmin is the lowest f of any code at V_LO, fmax the highest at V_HI; overlap of adjacent codes c
+drift_pct (its magnitude; the log has its sign). fmin is the lowest f of any code at V_LO, fmax the highest at V_HI; overlap of adjacent codes c
 (faster) and c + 1 is f(c + 1, V_HI) - f(c, V_LO) in % of f(c, V_MID) - f(c + 1, V_MID), least over the
 pairs whose V_MID frequencies both lie in 0.78-1.03 GHz. The log (stderr) has each table with Kvco/f.
 
@@ -387,7 +387,7 @@ def main():
         spicerun.figure("fmin_bare_ghz", bare[0])
         spicerun.figure("fmax_bare_ghz", bare[1])
         spicerun.figure("overlap_bare_pct", bare[2])
-    spicerun.figure("drift_pct", drift)
+    spicerun.figure("drift_pct", abs(drift))     # a magnitude: a row's lone max must not pass a negative creep
 
 
 if __name__ == "__main__":
