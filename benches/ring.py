@@ -14,7 +14,8 @@ Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/
 fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
 drift_pct (its magnitude; the log has its sign). fmin is the lowest f of any code at V_LO, fmax the highest
 at V_HI; overlap of adjacent codes c (faster) and c + 1 is f(c + 1, V_HI) - f(c, V_LO) in % of
-f(c, V_MID) - f(c + 1, V_MID), least over the pairs whose V_MID frequencies both lie in 0.78-1.03 GHz. The log (stderr) has each table with Kvco/f.
+f(c, V_MID) - f(c + 1, V_MID), least over the pairs whose V_MID frequencies both lie in 0.78-1.03 GHz.
+The log (stderr) has each table with Kvco/f.
 
     python3 benches/ring.py                  # signoff's way: the monitor cell sets the sink
     python3 benches/ring.py --x 0.3,0.6,1    # ideal sinks (1 - x) IB_RING instead of the monitor
