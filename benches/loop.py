@@ -708,11 +708,11 @@ def transistor_run(vvp, band, icp, vdd, held, t_align, state, op_starts, t_div, 
         done.set()
     wall = time.time() - started
     data = load(spicerun.workdir() / f"{name}.txt", 11)
-    return analyse_run(data, vdd, first, t_step, stop, t_div) | {"wall": wall, "stop": stop, "first": first,
+    return analyse_run(data, vdd, first, t_step, stop, t_div, step_after) | {"wall": wall, "stop": stop, "first": first,
                                                                    "t_step": t_step}
 
 
-def analyse_run(data, vdd, first, t_step, stop, t_div):
+def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES):
     t = data[:, 0]
     ref, fb, divout, vctrl, isup, fbck, pcode, up, dn = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9, 10))
     ref_r = crossings(t, ref, vdd / 2)
@@ -720,7 +720,7 @@ def analyse_run(data, vdd, first, t_step, stop, t_div):
     fb_r = crossings(t, fb, vdd / 2)
     errors, slips = phase_errors(ref_r, fb_r)
     before = ref_r < t_step - T_REF / 4
-    if np.count_nonzero(before) < RUN_CYCLES:
+    if np.count_nonzero(before) < cycles:
         raise spicerun.SpiceError(f"only {np.count_nonzero(before)} reference cycles before the step")
     # (a) ring periods between feedback edges against the modulator's ratio
     div_r = crossings(t, divout, vdd / 2)
@@ -735,7 +735,7 @@ def analyse_run(data, vdd, first, t_step, stop, t_div):
     sign_bad = sign_errors(errors, net)
     # (c) cycles before the step outside the hold limit
     hold_bad = int(np.count_nonzero(np.abs(errors[before]) > HOLD_LIMIT))
-    power = mean_power(t, isup, vdd, t_step - RUN_CYCLES * T_REF, t_step)
+    power = mean_power(t, isup, vdd, t_step - cycles * T_REF, t_step)
     return {"errors": errors, "slips": slips, "refs": ref_r, "net": net, "ratio_bad": ratio_bad, "counts": counts,
             "p_at": p_at, "sign_bad": sign_bad, "hold_bad": hold_bad, "power": power, "t": t, "vctrl": vctrl}
 
