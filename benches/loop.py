@@ -774,6 +774,8 @@ def main():
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--demo", action="store_true", help="block measurements and the settling run at tt")
     mode.add_argument("--full", action="store_true", help="the whole transistor loop at tt from a 2 ns error")
+    mode.add_argument("--transistor", action="store_true",
+                      help="after the settling run, the 0.8 us transistor run (over its time budget: not in sign-off)")
     args = parser.parse_args()
     f_target = args.freq * 1e9
     if not F_MIN <= f_target <= F_MAX:
@@ -874,6 +876,15 @@ def run_bench(args, f_target):
     if args.demo:
         spicerun.figure("settle_error_ps", settle_ps)
         say(f"loop: demo done in {(time.time() - started) / 60:.1f} min")
+        return
+
+    if not args.transistor:
+        # the whole deck runs at about 4,100 core-s a simulated us, so the 0.8 us transistor run costs about 57
+        # core-minutes against the 22 of the architecture's time table: sign-off does not run it, and the rows
+        # on cycle_errors and power_mw stay unmeasured and pending until it fits
+        say("loop: the transistor run is not run here (over its time budget); --transistor runs it")
+        say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
+        spicerun.figure("settle_error_ps", settle_ps)
         return
 
     say("loop: [7] transistor run (every block transistors, started in lock)")
