@@ -1,7 +1,7 @@
 # kanto-clock: the project's commands.
 #
-#   make demo [FREQ=0.85]   the whole transistor loop at tt, locking at FREQ GHz (0.80-1.00; no FREQ:
-#                           the loop bench's own default), lock transient in build/demo/
+#   make demo [FREQ=0.85]   the loop bench's block measurements and settling run at tt, locking at FREQ GHz
+#                           (0.80-1.00; no FREQ: the bench's own default), lock transient in build/demo/
 #   make lock-tt            the whole transistor loop at tt from a phase error (make target, not CI)
 #   make test               unit tests, the modulator's bench and co-simulation check, then
 #                           `signoff run signoff/kanto.toml -v`; fails when signoff run fails
