@@ -1,84 +1,183 @@
-=====================================================
-kanto-clock: cases from the second review of the plan
-=====================================================
+=======================================
+kanto-clock: the project's review table
+=======================================
 
-The second review of the plan (issue 4) raised four cases by reading the plan and the
-specification; nothing was simulated by the review. Each case below held for the plan as it stood.
-For each, this page says why it holds, the rule that answers it, and where the project stands on
-it. The project's review table of the first round (DR1–DR12) is ``docs/review.md``.
+One row for each finding of the design reviews: DR1–DR12 from the review of the plan, DR13–DR22
+from the review of the first transistor loop, and cases 1–4 from the second review of the plan.
+Each row gives the failing case in short, its severity (high: a row of the specification fails or
+the loop does not lock; medium: a limit's margin or a calibration; low: a check or a document),
+the fix or the reason for none, the test or run that covers it, and where it stands. "Pending"
+names the key of ``signoff/pending``; figures name their run.
 
-Case 1: REF's duty cycle moves the ring out of its range
-=========================================================
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 7 25 28
 
-**Why it holds.** The monitor compares its line delay with REF's high time, which is ``k·T`` with
-``k`` the duty cycle, and the specification allows 45 to 55 %. With the line matched at 50 %, a
-45 % reference reads the line as about 11 % slow; a monitor that corrects most of a delay error
-then speeds the ring by about 8 %, and a 55 % reference slows it by about as much. A ring whose
-bands only just reach 0.78 and 1.03 GHz at 50 % loses an end of the output range. A bench driven
-only by an ideal 50 % reference cannot see it.
-
-**Rule.** The ring bench drives the monitor's REF at 45, 50 and 55 % duty and prints the worst
-``fmin_ghz``, ``fmax_ghz`` and ``overlap_pct`` over the three, monitor on (the rows ``band_low``,
-``band_high`` and ``band_overlap``); the bands and the monitor's linear range are sized for the
-wider span. The ring_monitor bench (sensitivity) and the model take the same three duty cycles
-when they are written.
-
-**Stands.** Fixed for the ring bench: it drives the monitor's REF at 45, 50 and 55 % and the band
-rows take the worst; the project's own rows ``duty45_band_low`` (``ring.fmin_d45_ghz`` ≤ 0.78) and
-``duty55_band_high`` (``ring.fmax_d55_ghz`` ≥ 1.03) keep the case. The ring bench of 2026-12-20
-showed it real: at tt the highest band reaches 1.446 GHz at 45 % and 1.227 GHz at 55 %; the bands
-are wide enough at every corner (lowest 0.457, 0.332, 0.383 GHz at 45 %; highest 1.227, 1.149,
-1.553 GHz at 55 %, at tt, ss_hot, ff_cold). The ring_monitor bench and the model are not built yet;
-the rule stands in their rows of ``signoff/pending``.
-
-Case 2: an offset of the EARLY sampler stops the LMS
-=====================================================
-
-**Why it holds.** The pump sets the locked phase; EARLY comes from a separate sampling flip-flop,
-and nothing bounds the offset between the two. When that offset is larger than the sawtooth that a
-wrong DTC gain leaves (±25 ps for a 4 % error at 0.8 GHz), EARLY hardly ever changes, its product
-with ``sign(r − r̄)`` averages to zero, and sign-sign LMS leaves the gain wrong: about −28 dBc of
-spur and 16 ps of jitter, past both limits. Decks that start with G converged never show it.
-
-**Rule.** The EARLY decision is servoed to the pump's zero: a small trimmed delay ahead of the
-EARLY sampler is adjusted until EARLY is high half the time (its own slow loop), and the residual
-offset is measured at each corner by the pump bench (``early_offset_ps``) and carried into the
-model's LMS. The LMS tests start from a wrong G with an EARLY offset of at least the measured one.
-
-**Stands.** Not built yet: the LMS (``rtl/kanto_lms.sv``) does not exist; the rule stands in its
-row of ``signoff/pending`` (``lms``, ``case_early_offset``). The PFD's EARLY element already decides from the order of
-its own two flip-flops' edges, and the pump bench measures its offset from the pump's zero:
-4.6, −5.0 and 8.5 ps at tt, ss_hot and ff_cold (no mismatch run yet), well under the 50 ps of the
-case.
-
-Case 3: near an integer ratio, the LMS drives a right gain away
-================================================================
-
-**Why it holds.** At a fraction such as 0.0001 the residue ramps over 10,000 reference cycles. The
-1 MHz loop follows a slow gain error, so EARLY carries gain information only for a few tens of
-cycles after each wrap. If ``r̄`` averages over fewer cycles than the ramp, ``r − r̄`` keeps one
-sign for most of the ramp and G integrates EARLY's bias; a 2 % bias moves G by about 200 ppm a ramp,
-more than the wrap restores. However long ``r̄`` is, a smaller fraction outlasts it.
-
-**Rule.** For a fraction within a set distance of 0 or 1, the LMS calibrates G at a mid-range
-fraction first and then holds it (frozen) at the requested fraction; the logic bench tests a
-biased EARLY with a ramp longer than ``r̄``'s window.
-
-**Stands.** Not built yet: the LMS does not exist; the rule stands in ``signoff/pending``
-(``lms``, ``case_near_integer``).
-
-Case 4: normal acquisition is read as a cycle slip
-===================================================
-
-**Why it holds.** The divider has no reset, so its phase is arbitrary when PEN rises. While the loop
-pulls FB onto the next REF edge, DIVOUT's transition passes REF's falling edge, where the planned
-detector samples it; two equal samples read as a slip although the PFD never slipped. LOL is set,
-and with AUTO the sequencer leaves TRACK and searches again, so lock can take several attempts and
-exceed 20 µs. The model's lock_time has no sequencer in it, so it passes.
-
-**Rule.** A slip is two edges of one PFD input with none of the other between them (from the
-PFD's own edge order), and a slip sets LOL only once LOCKED has been reached; TRACK has a timeout
-of its own. The logic bench starts the loop from every starting phase of the divider.
-
-**Stands.** Not built yet: the lock detector and the sequencer do not exist; the rule stands in
-``signoff/pending`` (``lock_detector``, ``sequencer``, ``case_slip_from_edge_order``).
+   * - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by, and where it stands
+   * - DR1 LMS direction and pairing
+     - ``G += μ·sign(EARLY)·sign(r − ½)`` ran G to a rail; EARLY of edge k was paired with r(k+1)
+     - high
+     - ``G −= μ·sign(EARLY(k))·sign(r(k) − r̄)``, r(k) the residue that set D(k)
+     - logic bench with G started ±10 % off, and the fault patch with the sign flipped. Not built
+       (pending ``lms``, ``bench_logic``, ``fault_lms_sign``); the modulator already puts out the
+       residue behind each D
+   * - DR2 D changed inside the DTC
+     - D changed one clock-to-Q after DIVOUT rose, while the edge still ramped the DTC's load
+     - high
+     - the DIVOUT domain runs on DIVOUT's falling edge; DIVOUT high ≥ 4 ns
+     - the modulator runs on DIVOUT's falling edge; the divider holds DIVOUT high 8 + P VCO periods
+       (in lock at least 7.8 ns; 3.6 ns only at ff_cold's fastest ring, 2.19 GHz, outside the loop's
+       range; divider bench, 2026-12-21); the DTC's longest delay is 3.37 ns at ss_hot (DTC bench).
+       The mmd, dtc and logic deck is pending (``dr2_timing_deck``)
+   * - DR3 band search one side of the target
+     - a binary search at mid VCTRL could end a whole band step away; PRE was not the window's middle
+     - high
+     - the nearer of the chosen band and its neighbour; PRE to VREF; counts in the DIVOUT domain;
+       the window comparator steps the band
+     - the loop bench's own band search takes the nearer band at VREF; VREF and the window
+       comparator are built (window thresholds 1.227–1.272 V and 0.540–0.560 V over the corners,
+       bias bench). The sequencer is pending (``sequencer``, ``bench_logic``)
+   * - DR4 enables had no wires
+     - no enable reached PFD, pump, bias or buffer; SEARCH ran with the pump on
+     - high
+     - PEN on the PFD, EN on bias and buffer, FAST on the filters, IB on the monitor
+     - wired in ``pll/kanto_pll.spice``; the power-up run needs the sequencer (``dr4_powerup_run``)
+   * - DR5 DTC INL used up the spur row
+     - 10 ps of INL is −30 dBc in band; an S-shaped INL fails
+     - high
+     - 9 bits, 3 thermometer MSBs of unit caps, INL ≤ 3 ps
+     - project row ``dtc_inl``: 1.74, 1.97, 1.25 ps at tt, ss_hot, ff_cold (DTC bench, 2026-12-21),
+       met. The MSB fault patch is pending (``fault_dtc_msb``); the model's frac_spur is pending
+   * - DR6 a supply step set LOL
+     - bypassed, 36 mV moved VCTRL 0.3–0.4 V and LOCKWIN misses set LOL and a re-search
+     - medium
+     - LOL on slips or an uncured window only; the supply bench with AUTO off
+     - pending (``bench_supply``, ``lock_detector``, ``bench_logic``)
+   * - DR7 register words one at a time
+     - separate SPI writes ran the modulator on a mixed word
+     - medium
+     - shadow registers committed by GO; re-search rules; N_INT clamped
+     - pending (``register_block``, ``bench_logic``); N_INT is clamped in the modulator
+   * - DR8 LMS could start only once calibrated
+     - the LMS ran only in LOCKED, which a G 30 % off never reached
+     - high
+     - the LMS from TRACK after 64 slip-free cycles; G reset rules; D clamped
+     - pending (``lms``, ``bench_logic``); D is clamped to 511 in the modulator
+   * - DR9 the monitor's noise broke the jitter limit
+     - a charge comparison with k = ⅛–¼ gave 11–100 ps
+     - high
+     - compare in time with k = ½; a line as quiet as the ring
+     - the servo compares the line's edge with REF's fall (k = ½). The line's κ and the monitor's
+       share of jitter are pending (``monitor_jitter``, ``model``)
+   * - DR10 a plain chain could not steer the ring
+     - the chain and the ring moved opposite ways over corners
+     - high
+     - a line of ring-stage replicas starved from IB only; 64 bands, tuning ≥ 6 %
+     - superseded by DR13's servo; band rows met at tt with the servo and with ideal sinks at
+       x = 0.3–1 at every corner (ring bench, 2026-12-21; sign-off run below)
+   * - DR11 whole-loop runs too long
+     - 7–9 µs a run at 0.5–2 h
+     - medium
+     - decks start settled
+     - replaced by DR17's two runs; see DR17
+   * - DR12 the ring's bias noise
+     - IB_RING's own noise gave 15–30 ps through the loop
+     - high
+     - gate RC filters in the bias cell, and the ring's own copy filtered inside the ring
+     - the ring filters its copy's gate (τ 2 µs) apart from ICOMP and the V–I. Its ``.noise`` term
+       comes with the model (``dr12_bias_noise``)
+   * - DR13 an untrimmed proportional monitor spread the loop gain
+     - the line ran 34 % slow and 25 % fast against kT; the pair saturated; Kvco 20–470 MHz/V
+     - high
+     - the monitor as a servo that holds its line at kT and takes the same fraction x from the ring
+     - built: the servo settles at x = 0.64 (ss_hot), 0.48 (tt), 0.39 (ff_cold) at 50 % duty,
+       per-cycle gain 0.20–0.67, capture from x = 1 and no false lock from the clamp (monitor_line
+       bench, 2026-12-21). supply_sensitivity is not met: 0.93, 1.12, 0.45 %/% (ring_monitor bench),
+       pending with its cause (the line's density, DR18)
+   * - DR14 seven cells had no junction capacitance
+     - the ring ran 13–15 % fast without its areas
+     - high
+     - every MOSFET carries ad, as, pd, ps
+     - every MOSFET of every cell carries its areas (also the table decks'); the ring re-centred
+       (ring bench)
+   * - DR15 the ring crept after every start
+     - off bank plates floated; +0.044 % over 1.5 µs; 55.8 ps locked error
+     - high
+     - a defined DC on each off plate
+     - the off switches' gates sit at VOFF, a replica bias: drift 0.002 % at tt (ring bench,
+       2026-12-21), project row ``ring_drift`` ≤ 0.02 %
+   * - DR16 the DTC remembered the code before
+     - with the loop's timing a step 0 → 511 moved the next edge 102 ps
+     - high
+     - the precharge completes before D changes
+     - DTC rebuilt (buffered bits, static decoder, 16 µm precharge); memory 0.03–0.05 ps with the
+       loop's DIVOUT duty and D timing (DTC bench), project row ``dtc_memory`` ≤ 1 ps
+   * - DR17 a whole transistor run cost 1,600 s a simulated µs
+     - CI took 84 of its 120 minutes
+     - high
+     - the settling run and the short transistor run; a time table
+     - the settling run is built (6–7 core-minutes for 6 µs). The whole deck now costs about 4,100
+       core-s a simulated µs, so the transistor run (about 57 core-minutes against 22) is not in
+       sign-off: pending (``transistor_run_time``, ``lock_cycles_typical``, ``lock_cycles``,
+       ``power_analog``)
+   * - DR18 the servo could not reach kT at ss_hot
+     - at x = 1 the line was already 1.06 kT of fixed delay
+     - high
+     - the servo only takes current away from a level where the line is ≤ 0.85 kT at ss_hot
+     - the line is 0.815 kT at x = 1 at ss_hot; every target lies at x = 0.34–0.79 (monitor_line
+       bench). Its price, a line at 0.2 of the ring's density, is what leaves supply_sensitivity
+       unmet (failures note; pending)
+   * - DR19 two pump bits and 256-cycle counts
+     - ff_cold's Kvco/f 2.5–3× tt's; one count a 23–38 % error
+     - high
+     - a six-bit pump code; 2,048-cycle counts; 1.0 MHz design point
+     - the six-bit pump is built (Icp 75.03 µA at code 23, within 0.34 % of 3.125 µA·(code + 1) at
+       tt; mismatch ≤ 1.48 % over codes 5–47, pump bench). The ring's Kvco/f is 0.23/V (tt) and
+       0.46/V (ff_cold), so the bench's code falls to 2 at ff_cold, below the 0.25× floor
+       (``pump_code_range``). KCAL is pending (``sequencer``, ``model``)
+   * - DR20 the settling run could not fail as the first loop did
+     - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
+     - high
+     - the oscillator fitted from a pump-off probe of the whole deck; the transistor run's hold check
+     - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the hold
+       check lives in the transistor run, which is not in sign-off (pending)
+   * - DR21 the time table did not close
+     - 480 core-minutes; a 10 µs settling run with a transistor monitor
+     - medium
+     - a behavioural monitor in the settling run; 6 µs; CI ≤ 60 minutes
+     - the settling run's oscillator is behavioural (d_osc checked against its table within
+       0.01 % over 6 µs); bench times in ``docs/verification.md``; steps over their lines are pending
+       (``ring_bench_time``, ``loop_step_time``, ``loop_demo_time``, ``transistor_run_time``)
+   * - DR22 measurements untested, failures passing quietly
+     - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
+     - medium
+     - known-answer tests; every missing value an error; bridges at 1 ps
+     - ``make unit`` (tests/, about 250 cases, under 2 s) runs first in ``make test``; the runner
+       judges every log (``check_log``); the buffer and bias benches fail on a failed check
+   * - case 1: REF's duty moves the ring out of range
+     - at 45 % duty the monitor reads the line 11 % slow and speeds the ring about 8 %
+     - high
+     - the ring and ring_monitor benches run 45, 50 and 55 %; bands sized for it
+     - the ring bench's band rows take the worst of 45, 50, 55 % (project rows ``duty45_band_low``,
+       ``duty55_band_high``); with the servo, x lands at 0.58, 0.49, 0.41 at tt; the ring_monitor
+       bench takes the worst duty; the model is pending (``model``). Fixed for the benches
+   * - case 2: an EARLY offset stops the LMS
+     - with a 50 ps offset EARLY hardly changes and G stays wrong
+     - medium
+     - EARLY's decision servoed to the pump's zero; the measured offset in the model
+     - EARLY from the PFD's own edge order, −3.0, −0.7, −2.8 ps from the pump's zero (pump bench);
+       the servo and the LMS test are not built (``case_early_offset``)
+   * - case 3: near an integer ratio the LMS drives G away
+     - r − r̄ keeps one sign over a long ramp and G integrates EARLY's bias
+     - medium
+     - learn G at a mid-range fraction and hold it near an integer
+     - not built (``case_near_integer``)
+   * - case 4: acquisition read as a slip
+     - DIVOUT's toggle passes REF's falling edge while the loop pulls in; LOL and a re-search
+     - medium
+     - slips from the PFD's edge order; LOL only after LOCKED; TRACK's timeout
+     - not built (``case_slip_from_edge_order``)

@@ -3,9 +3,10 @@
 kanto-clock is a fractional-N ring PLL on SKY130 (1.8 V ±5 %, −40 to 105 °C) that makes any
 frequency from 0.80 to 1.00 GHz from a 50 MHz on-die reference. It clocks the sampling of a data
 converter that shares its die and its supply with noisy logic. Its own technique is an untrimmed
-inverter-chain delay monitor on the ring's supply: a line of ring-stage replicas, starved from a
-bias of its own, compared in time with REF's falling edge once a cycle, whose delay error becomes a
-current added to or taken from the ring's bias, so that a supply step moves the ring much less.
+delay monitor on the ring's supply: a line of ring-stage replicas, starved from a bias of its own,
+whose edge a servo holds at REF's falling edge (half the reference period) by taking a fraction x of
+its current away; the same fraction x is taken from the ring's base current, so that the ring's
+stage delay is pinned to REF's period as far as stage and replica match.
 
 It is product IP: hand-written SPICE cells on the kit's devices, synthesisable SystemVerilog for the
 logic, plain ngspice decks as benches, and a sign-off configuration that judges every row of the
@@ -14,30 +15,30 @@ specification at three corners.
 ## Block diagram
 
 ```
-        ┌───── logic: REF, DIVOUT, EARLY, LOCKWIN, VHI, VLO in; P, D, B, BYP, PRE, EN, PEN, FAST out ─────┐
-        │ P[3:0]         D[8:0]            PEN             PRE                B[5:0]  BYP                 │
-        ▼                  ▼                 ▼               ▼                  ▼      ▼                   │
-FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL─┬─ LF ◄─VREF      ┌──► RING ─CK─► BUF ─► CKOUT (200 fF)
- ▲                              ▲                      ├─ VWIN ─VHI,VLO   │     │ IREP
- │                       REF ───┴──► MONITOR ─ICOMP────┼──────────────────┤     │
- │                                     ▲  ▲ IREP ◄─────┼──────────────────┼─────┘
- │                            BIAS ─IB─┴──┴────────────┴─► CP, RING (IB filtered), VREF
- └──────────────────────────────────────────── FBCK ───────────────────────────────────┘
+   logic: REF, DIVOUT, EARLY, LOCKWIN, VHI, VLO in; P, D, B, ICP[5:0], BYP, PRE, PREH, EN, PEN, FAST out
+
+FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL─┬──────────────────────► RING ─CK─► BUF ─► CKOUT (200 fF)
+ ▲       ▲ P[3:0]      ▲ D[8:0] ▲     PEN      ▲ ICP    ├─ LF ◄─ VREF, VREFH      ▲ ▲ B[5:0]  │
+ │                              │                       └─ VWIN ─► VHI, VLO      │ │          │
+ │                       REF ───┴──────────────────────────► MONITOR ─ICOMP──────┘ │          │
+ │                                                             ▲ BYP               │          │
+ │            BIAS ─► IB_CP (CP), IB_RING (RING), IB_MON (MONITOR), VREF, VREFH, VWHI, VWLO    │
+ └──────────────────────────────────────────── FBCK ◄──────────────────────────────────────────┘
 ```
 
 | block | file | what it is |
 |---|---|---|
-| bias | `cells/bias.spice` | constant-gm reference; IB_CP 15 µA, IB_RING and IB_MON 50 µA through a gate RC filter (FAST shorts it at start-up); VREF |
-| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay; EARLY and LOCKWIN for the logic; EN (= PEN) holds it in reset |
-| cp | `cells/cp.spice` | current-steering charge pump, 75 µA, with a unity-gain buffer on the dummy node |
-| lf | `cells/lf.spice` | passive second-order filter, R1 17 kΩ, C1 47 pF, C2 3.6 pF; PRE ties VCTRL and C1 to VREF |
-| vwin | `cells/vwin.spice` | window comparator on VCTRL (VHI, VLO) |
-| ring | `cells/ring.spice` | three-stage current-starved ring, 64 bands of binary MIM banks, V–I tuning, ICOMP summing node, IREP copy |
-| monitor | `cells/monitor.spice` | the supply-noise compensation: replica delay line, time comparison with REF's falling edge, sample and hold, V–I into ICOMP; BYP bypasses it |
-| mmd | `cells/mmd.spice` | Vaucher chain of four 2/3 cells, ratio 16 + P, first cell TSPC; DIVOUT high ≥ 4 ns |
-| dtc | `cells/dtc.spice` | 9-bit switched-load digital-to-time converter, 3 thermometer MSBs |
+| bias | `cells/bias.spice` | constant-gm core for IB_RING and IB_MON (50 µA each through one gate RC filter, FAST shorts it); a PNP-based supply-independent current for IB_CP (15 µA, in the filter's R1 poly, so Icp·R1 tracks) and the window's thresholds VWHI, VWLO; VREF ≈ 0.9 V and VREFH = VREF + 0.2 V from one string |
+| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay (≥ 190 ps at the pump's ports); EARLY from its own edge order; LOCKWIN; EN (= PEN) holds it in reset |
+| cp | `cells/cp.spice` | current-steering pump, Icp = 3.125 µA·(code + 1) from ICP[5:0] (75 µA at code 23); its PMOS gate a replica of the sink, the dummy node held at VCTRL |
+| lf | `cells/lf.spice` | passive second-order filter, R1 17 kΩ, C1 47 pF, C2 3.6 pF; PRE ties VCTRL and C1 to VREF, PRE with PREH to VREFH |
+| vwin | `cells/vwin.spice` | window comparator on VCTRL against VWHI and VWLO (VHI, VLO) |
+| ring | `cells/ring.spice` | three-stage current-starved ring, 64 bands of binary MIM banks with off plates held at VOFF; IB_RING's copy filtered on its gate; base current = the ICOMP diode's x·IB_RING; VCTRL against VREF steers 0 to 1.5 of the base |
+| monitor | `cells/monitor.spice` | the servo: ten ring-stage replicas starved from x·IB_MON, their edge timed against REF's fall, a pump into a sampled servo node whose voltage sets the matched sinks at its own line and at ICOMP (x ≥ 0.25); BYP holds x = 1 |
+| mmd | `cells/mmd.spice` | Vaucher chain of four 2/3 cells, ratio 16 + P, first cell TSPC; DIVOUT retimed on cell 0's output |
+| dtc | `cells/dtc.spice` | 9-bit switched-load DTC, 3 thermometer MSBs, buffered inputs and a static decoder, precharged before D changes |
 | buf | `cells/buf.spice` | tapered CMOS buffer into the converter's 200 fF |
-| analog top | `pll/kanto_pll.spice` | the cells wired as above (included by decks) |
+| analog top | `pll/kanto_pll.spice` | the cells wired as above (included by decks, never listed as a cell) |
 | modulator | `rtl/kanto_dsm.sv` | 24-bit first-order modulator on DIVOUT's falling edge: P and the DTC code D for the same cycle |
 
 ## Results
@@ -109,29 +110,32 @@ fix, in [`docs/failures.md`](docs/failures.md); run times in [`docs/verification
   specification. Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
   means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog, the SKY130 kit under
-  `$PDK_ROOT`, GNU make and Python 3 (NumPy; matplotlib for the plot, installed by `make deps`).
+  `$PDK_ROOT`, GNU make and Python 3 (NumPy; matplotlib for the plots, installed by `make deps`).
 
-## Two commands
+## Commands
 
 ```
-make demo            # the locked loop at tt, all blocks transistors, at 0.9961 GHz
+make demo            # the loop bench's block measurements and settling run at tt, 0.9961 GHz
 make demo FREQ=0.85  # another output frequency (0.80 to 1.00 GHz; anything else is refused)
-make test            # the modulator's bench, the co-simulation check, then signoff run (all corners)
+make test            # unit tests, the modulator's bench and co-simulation check, then signoff run
+make unit            # the unit tests of every measurement alone (no ngspice, about 2 s)
+make lock-tt         # the whole transistor loop at tt from a 2 ns phase error, 3 us (not in CI)
+make tables          # the kit's gm/ID and delay tables, in build/tables/
 ```
 
-`make demo` measures the DTC's gain and the ring's preset band at tt, then runs the whole transistor
-loop (the modulator in co-simulation) started settled, printing its progress and its figures
-(`lock_error_ps`, `power_mw`, ...) and writing the lock transient to `build/demo/lock_transient.png`.
-It takes about 75 minutes on one core (the tt run of the sign-off above: 31 minutes to settle the
-monitor, find the band and run two probes, then 45 minutes for the whole-loop transient, about
-1,640 s per simulated µs). `make test` is what CI runs (`.ci/run`); it fails on SIGNOFF FAIL or
-ERROR.
+`make demo` measures the DTC's per-code delay, the divider's delay and the ring's band and Kvco at
+tt, then runs the settling run (the oscillator and dividers behavioural, fitted to those
+measurements; bias, PFD, pump, filter and window comparator transistors; the modulator in Icarus)
+from a 2 ns phase error for 6 µs, prints its progress and `settle_error_ps`, and writes the lock
+transient to `build/demo/lock_transient.png`. It took about 25 minutes on one core at tt
+(2026-12-21), over the 15 minutes it is meant to take (pending, `loop_demo_time`). `make test` is
+what CI runs (`.ci/run`), and it exits with `signoff run`'s own status.
 
 ## Repository
 
-`cells/` blocks · `pll/` analog top · `rtl/` logic · `tb/` the modulator's bench and co-simulation
-wrapper · `benches/` ngspice decks and the block benches · `model/` the loop bench (and, later, the
-phase-domain model) · `tools/tables.py` the kit's gm/ID and delay tables (`docs/tables/`) ·
-`signoff/` the configuration, the locked limits and the pending list · `tests/` cases, fixtures and
-fault patches · `docs/` datasheet, review table, failures, verification, plots · `Makefile` ·
-`.ci/run`.
+`cells/` blocks · `pll/` analog top · `rtl/` logic · `tb/` the modulator's bench, the co-simulation
+wrappers and the settling run's behavioural feedback path · `benches/` ngspice decks and the benches
+(the loop bench among them) · `model/` the phase-domain model (not written yet) · `tools/` the kit's
+tables and the tuning plot · `signoff/` the configuration, the locked limits and the pending list ·
+`tests/` unit tests, their cases · `docs/` datasheet, design failures, verification, plots ·
+`doc/design_review.rst` the review table · `Makefile` · `.ci/run`.

@@ -1,8 +1,8 @@
-# kanto-clock datasheet (first cut)
+# kanto-clock datasheet (second cut)
 
-Fractional-N ring PLL, SKY130, 1.8 V ±5 %, −40 to 105 °C; 50 MHz reference in, 0.80–1.00 GHz out into
-200 fF. Every block is hand-written transistors; the first-order modulator is SystemVerilog. This
-first cut is simulated from schematics with wire loads (nothing is drawn yet). What is not met is in
+Fractional-N ring PLL, SKY130, 1.8 V ±5 %, −40 to 105 °C; 50 MHz reference in, 0.80–1.00 GHz out
+into 200 fF. Every block is hand-written transistors; the first-order modulator is SystemVerilog.
+The cells are simulated from schematics with wire loads (nothing is drawn yet). What is not met is in
 `signoff/pending`; the specification's table of the sign-off run is in the README.
 
 ## Ports of the analog top (`pll/kanto_pll.spice`)
@@ -12,55 +12,80 @@ first cut is simulated from schematics with wire loads (nothing is drawn yet). W
 | VDD, VSS | supply | one 1.8 V supply, shared with the logic |
 | REF | in | 50 MHz reference, CMOS levels, duty 45–55 % |
 | EN | in | powers the bias, the window comparator and the output buffer |
-| FAST | in | shorts the bias filters' resistors during start-up |
+| FAST | in | shorts the bias filter's resistor during start-up |
 | PEN | in | releases the PFD (low: both flip-flops held in reset, no pump current) |
-| PRE | in | ties VCTRL and C1 to VREF (band search) |
-| BYP | in | bypasses the supply-noise monitor (zero error) |
+| PRE, PREH | in | PRE ties VCTRL and C1 to VREF; PRE with PREH ties them to VREFH (KCAL's second count) |
+| BYP | in | bypasses the monitor: its sinks off, x = 1 (plain bias) |
 | B0..B5 | in | band code, binary; 0 is the fastest band |
-| P0..P3 | in | divider ratio 16 + P (P = 0..5), taken during DIVOUT's high phase |
-| D0..D8 | in | DTC code, delay grows with code |
+| ICP0..ICP5 | in | pump code: Icp = 3.125 µA·(code + 1) |
+| P0..P3 | in | divider ratio 16 + P (P = 0..5); P changes on DIVOUT's fall (timing stated in `cells/mmd.spice`) |
+| D0..D8 | in | DTC code, delay grows with code; changes on DIVOUT's fall |
 | DIVOUT | out | divider output, high 8 + P VCO periods; the logic's DIVOUT domain runs on its falling edge |
-| EARLY, LOCKWIN | out | REF before FB; this cycle's pump pulse under about 0.5 ns |
-| VHI, VLO | out | VCTRL above 1.25 V, below 0.55 V |
+| EARLY, LOCKWIN | out | REF before FB; this cycle's pump pulse shorter than the LOCKWIN threshold |
+| VHI, VLO | out | VCTRL above VWHI (≈ 1.25 V), below VWLO (≈ 0.55 V) |
 | CKOUT | out | the converter's sampling clock |
 
 ## Blocks, as measured by their benches
 
-Figures from the block benches at tt / ss_hot / ff_cold. The ring and DTC figures are from
-`signoff run signoff/kanto.toml` by `.ci/run` on a clean clone of commit 8b682b8 (2026-12-20, see
-`docs/verification.md`); the divider's from `signoff sim signoff/kanto.toml divider` at each corner
-after its deck started the monitor's slow nodes (2026-12-20); the others from the commands named,
-run on 2026-12-20 on the cells before the monitor's VR divider became high poly.
+Figures at tt / ss_hot / ff_cold from the block benches of 2026-12-21, each run through
+`signoff sim signoff/kanto.toml BENCH --corner C` or `python3 benches/BENCH.py C` on the cells as
+committed; the sign-off run named in the README repeats every one that a row judges.
 
-| block | figure | tt | ss_hot | ff_cold | from |
+| block | figure | tt | ss_hot | ff_cold | bench |
 |---|---|---|---|---|---|
-| bias | IB_RING / IB_CP (µA) | 50.2 / 15.1 | 51.5 / 15.6 | 49.7 / 14.8 | `python3 benches/bias.py CORNER` |
-| bias | VREF (V), power (mW) | 0.898, 0.45 | 0.853, 0.40 | 0.943, 0.52 | same |
-| bias | filter corner (kHz) | 1.97 | 1.74 | 2.28 | same |
-| pump | UP / DN at 0.9 V (µA) | 76.8 / 74.9 | 76.4 / 74.6 | 77.7 / 75.2 | `python3 benches/pump.py CORNER` |
-| pump | mismatch over 0.5–1.3 V (%) | 0.90 | 1.06 | 0.95 | same |
-| pump | static offset (ps), EARLY offset (ps) | −4.6, 4.6 | 5.0, −5.0 | −8.5, 8.5 | same |
-| window | VHI / VLO thresholds (V) | 1.246 / 0.552 | 1.187 / 0.528 | 1.304 / 0.577 | same |
-| ring | lowest / highest band reach, worst REF duty (GHz) | 0.458 / 1.221 | 0.333 / 1.150 | 0.573 / 1.182 | ring bench |
-| ring | least band overlap, monitor on / bypassed (%) | 106 / 174 | −49 / 1.7 | 498 / 417 | ring bench |
-| ring, monitor, bias | supply power (mW) | 3.2 | — | — | ring bench log |
-| DTC | range (ns), LSB (ps) | 1.822, 3.57 | 1.955, 3.83 | 1.602, 3.14 | DTC bench |
-| DTC | INL (ps), limit 3 | 4.13 | 4.55 | 4.22 | DTC bench |
-| divider | miscounted cycles, ratios 16–21, fastest and slowest ring | 0 | 0 | 2 (fast setting; limit 0) | divider bench |
-| buffer | 20–80 % rise / fall into 200 fF (ps) | 52 / 46 | 63 / 61 | 45 / 37 | `python3 benches/buf.py CORNER` |
-| buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | same |
+| bias | VREF (V) | 0.898 | 0.854 | 0.942 | bias |
+| bias | VREFH − VREF (V) | 0.200 | 0.189 | 0.211 | bias |
+| bias | Thevenin of VREF / VREFH (kΩ) | 4.01 / 3.82 | 4.73 / 4.50 | 3.35 / 3.19 | bias |
+| bias | VWHI / VWLO (V) | 1.254 / 0.552 | 1.227 / 0.540 | 1.272 / 0.560 | bias |
+| bias | IB_CP (µA), power (mW), start-up (µs) | 15.00, 0.48, 5.2 | 12.75, 0.41, 6.3 | 17.73, 0.57, 3.6 | bias |
+| pump | Icp at code 23 (µA, ideal 15 µA in) | 75.03 | 74.83 | 76.06 | pump |
+| pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.52 | 1.48 | 0.57 | pump |
+| pump | leakage (nA) | 0.0008 | 0.0056 | 0.0009 | pump |
+| PFD | shortest reset at the pump's ports (ps) | 263 | 327 | 213 | pump |
+| PFD | pump's zero, EARLY from it (ps) | −3.1, −3.0 | −5.3, −0.7 | +2.8, −2.8 | pump |
+| PFD | LOCKWIN threshold (ps; 500 asked) | 480 | 677 | 320 | pump |
+| filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump |
+| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | see README | see README | ring |
+| ring | band reach, worst duty, monitor on (GHz) | 0.470–1.522 | see README | see README | ring |
+| ring | band reach bypassed (GHz), least overlap (%) | 0.527–1.660, 260 | 0.363–1.252, 133 | 0.759–2.181, 698 | ring (`--x`, x = 1) |
+| ring | Kvco/f at mid-range (1/V) | 0.23 | — | 0.46 | loop |
+| ring | drift over the last 1.5 µs of 2 µs (%) | 0.002 | 0.000 | 0.006 | ring |
+| monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line |
+| monitor | per-cycle gain (50 %) | — | 0.24 | 0.67 | monitor_line |
+| ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.93 / 1.28 | 1.12 / 1.35 | 0.45 / 1.17 | ring_monitor |
+| divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider |
+| divider | alone: clock (GHz), errors, power (mW) | 1.743, 0, 0.55 | 1.314, 0, 0.38 | 2.294, 0, 0.79 | divider |
+| DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc |
+| DTC | INL, DNL (ps) | 1.74, 0.52 | 1.97, 0.41 | 1.25, 0.44 | dtc |
+| DTC | code memory (ps), power (mW) | 0.033, 0.33 | 0.050, 0.31 | 0.036, 0.36 | dtc |
+| buffer | slowest 20–80 % rise / fall into 200 fF (ps) | 52.1 / 45.9 | 62.7 / 60.5 | 44.7 / 36.5 | buf |
+| buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | buf |
+
+The ring's bypassed figures at ss_hot and ff_cold are from its `--x` run with an ideal sink at x = 1
+(equal to bypass); the monitor's line and servo figures from `python3 benches/monitor_line.py`, a
+study bench outside the configuration, with the ring's side stood in by an ideal 50 µA into an 8/1
+diode.
 
 ## The whole loop
 
-The whole transistor loop at 0.9961 GHz (sign-off run by `.ci/run` of commit 8b682b8, 2026-12-20):
-power 5.24 mW at tt and 4.82 mW at ss_hot (limit 36, buffer and 200 fF included); no slip at tt or
-ss_hot, but the lock row is not met: peak phase error 55.8 ps at tt and 98.7 ps at ss_hot (limit
-50; see the README and `docs/failures.md`). D changes 10.5–11.5 ns after FB's rise in every cycle at
-tt (DR2: the edge has long left the DTC).
+The loop bench (`benches/loop.py`) measures the DTC, the divider and the ring at its corner, probes
+the whole transistor deck with the pump off to fit the settling run's oscillator, and runs the 6 µs
+settling run from a 2 ns phase error at 0.9961 GHz. The pump code is set by the bench from its own
+Kvco measurement (Icp·Kvco/f held at the 1.0 MHz design value) until the phase-domain model sets it.
+The transistor run (0.8 µs, every block transistors) is written and not run in sign-off: the whole
+deck costs about 4,100 core-seconds a simulated µs, so it would take about 57 core-minutes against
+its 22. Its settling figures are in the README's results.
+
+## Device tables
+
+`make tables` writes the kit's gm/ID and delay tables under `build/tables/` at tt, ss_hot and
+ff_cold, about a core-minute a corner; `tools/tables.py`'s docstring gives their columns. The cells'
+sizing comments cite them by name.
 
 ## Plots
 
-- `docs/plots/tuning_tt.png`: the 64 bands' tuning at tt, monitor on and bypassed (`tools/plot_tuning.py`
-  on the ring bench's log of the run named above).
-- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the tt whole-loop run of the
-  sign-off run of commit 8b682b8 (`model/loop.py`'s `analyse` and `plot`, drawn from that run's data).
+- `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`: the 64 bands' tuning,
+  monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
+  run named in the README).
+- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt of the
+  same sign-off run.
