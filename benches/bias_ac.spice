@@ -11,8 +11,8 @@ vcp cp cpd 0
 vr ring 0 0.83
 hsense nsense 0 vr 1
 vm mon md 0
-xlc cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2
-xlm md md 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5
+xlc cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xlm md md 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 .options method=trap
 .control
 op

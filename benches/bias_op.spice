@@ -9,9 +9,9 @@ x1 vdd 0 en fast cp ring mon vref vrefh vwhi vwlo bias
 vcp cp cpd 0
 vr ring rd 0
 vm mon md 0
-xlc cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=2
-xlr rd rd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5
-xlm md md 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=5
+xlc cpd cpd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xlr rd rd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
+xlm md md 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
 iref vref 0 0
 irefh vrefh 0 0
 .options method=trap
