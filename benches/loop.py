@@ -596,6 +596,57 @@ def ring_deck_nodeset(log):
     return nodes
 
 
+RING_SIDE = ("xring", "xmon")          # the cells whose operating point the ring deck gives
+
+
+def parts_body(whole):
+    """The whole deck's text with the ring and the monitor taken out (FBCK and CK held low, their bias
+    currents into resistors), the logic's codes held at 0, no .ic or .nodeset, and a 40 ps transient
+    whose log prints the operating point."""
+    pll = (ROOT / "pll/kanto_pll.spice").read_text()
+    ports, body = subckt_text(pll, "kanto_pll")
+    out, nets = [], None
+    for line in whole.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == "xpll":
+            nets = dict(zip([port.upper() for port in ports], words[1:-1]))
+            for cell in re.findall(r"^(x\w+\s.*)$", body, re.M):
+                if cell.split()[0].lower() in RING_SIDE:
+                    continue
+                out.append(" ".join([cell.split()[0]] + [nets.get(w.upper(), w.lower()) for w in cell.split()[1:-1]]
+                                    + [cell.split()[-1]]))
+            out += ["Vfbck fbck 0 0", "Vck ck 0 0", "Rlib_ring ib_ring 0 16k", "Rlib_mon ib_mon 0 16k"]
+            out += [f"V{n} {n} 0 0\nRl{n} {n} 0 10k" for n in ("p0 p1 p2 p3 " + " ".join(f"d{i}" for i in range(9))).split()]
+        elif words and words[0].lower() == ".ic":
+            # VCTRL and C1 keep their start: with the pump off nothing else defines them at DC
+            out.append(" ".join([".ic"] + [w.replace("xpll.", "") for w in words[1:]
+                                           if w.lower().startswith(("v(vctrl)", "v(xpll.xlf."))]))
+        elif words and (words[0].lower().startswith("adsm") or line.lower().startswith(".model kanto_dsm")
+                        or words[0].lower() == ".nodeset"):
+            continue
+        elif line.lower().startswith(".control"):
+            out += [".control", "tran 20p 40p", ".endc"]
+            break
+        else:
+            out.append(line)
+    if nets is None:
+        raise Fault("parts_body: no xpll line in the whole deck")
+    inside = {w.lower() for cell in re.findall(r"^x\w+\s+(.*)\s\S+$", body, re.M) for w in cell.split()}
+    return "\n".join(out) + "\n", inside - {port.lower() for port in ports}
+
+
+def parts_nodeset(name, whole, ring_op):
+    """A start for the whole deck's operating point: the operating point of its other cells at this corner,
+    named as in the whole deck, under the ring deck's (bias, ring, monitor). At ss_hot and ff_cold neither
+    ngspice's own start nor the ring deck's alone converged (singular matrix at the PFD's lock-window RC and
+    the ring's gate filter, 2026-12-21); this merged start converged at ss_hot by gmin stepping."""
+    text, inside = parts_body(whole)
+    spicerun.run(name, text)
+    nodes = {f"xpll.{node}": volts for node, volts in spicerun.initial_solution(spicerun.workdir() / f"{name}.log").items()
+             if node.startswith("x") or node in inside}
+    return {**nodes, **ring_op}
+
+
 def whole_deck(name, body_for, starts, timeout):
     """Run a whole deck, trying its operating point's starts in turn (.nodeset; None: ngspice's own)."""
     for k, nodes in enumerate(starts):
@@ -833,7 +884,11 @@ def run_bench(args, f_target):
         say("loop: [4] pump-off probe of the whole transistor deck")
         vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
         ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
-        f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target, [None, ring_op])
+        whole = whole_body("loop_probe", vvp_main, band, icp, vctrl, vctrl, vdd, held, "Vref ref 0 0", 1.0,
+                           PROBE_STOP, None)
+        merged = parts_nodeset("loop_parts", whole, ring_op)
+        f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target,
+                                                 [None, ring_op, merged])
         fit = f_probe
         clock.lap("probe")
     say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {kvco / 1e6:.2f} MHz/V (VCTRL - {vctrl:.4f} V)")

@@ -265,3 +265,28 @@ class Netlist(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class PartsDeck(unittest.TestCase):
+    WHOLE = "\n".join([
+        "* whole", "Vsup vdd 0 {vdd}",
+        "xpll vdd 0 ref en fast pen pre preh byp b0 b1 b2 b3 b4 b5 icp0 icp1 icp2 icp3 icp4 icp5 p0 p1 p2 p3 "
+        "d0 d1 d2 d3 d4 d5 d6 d7 d8 divout early lockwin vhi vlo ckout vctrl fb kanto_pll",
+        "adsm [divout_dsm] [p3_dsm] kanto_dsm_vlog", ".model kanto_dsm_vlog d_cosim simulation=\"ivlng\"",
+        ".ic v(vctrl)=0.9 v(xpll.xlf.nc1)=0.9 v(xpll.xmon.vi)=0.8 v(xpll.xring.n1)=0",
+        ".nodeset v(xpll.vref)=0.9", ".control", "tran 20p 1n", ".endc"])
+
+    def test_ring_side_out_and_starts_kept(self):
+        text, inside = loop.parts_body(self.WHOLE)
+        lines = text.split("\n")
+        self.assertFalse(any(l.startswith(("xring", "xmon", "xpll", "adsm", ".nodeset")) for l in lines))
+        self.assertIn(".ic v(vctrl)=0.9 v(xlf.nc1)=0.9", lines)
+        self.assertIn("xpfd vdd 0 pen ref fb up upb dn dnb early lockwin pfd", lines)
+        self.assertIn("Vfbck fbck 0 0", lines)
+        self.assertIn("tran 20p 40p", lines)
+        self.assertIn("vrefh", inside)
+        self.assertNotIn("vctrl", inside)
+
+    def test_no_top(self):
+        with self.assertRaises(loop.Fault):
+            loop.parts_body("* nothing\n.control\ntran 1p 2p\n.endc")
