@@ -87,5 +87,6 @@ sizing comments cite them by name.
 - `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`: the 64 bands' tuning,
   monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
   run named in the README).
-- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt of the
-  same sign-off run.
+- `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt from a
+  2 ns phase error, drawn by `make demo` at commit 1da0e90 (2026-12-21; the demo's oscillator is
+  fitted from the ring deck, not the whole-deck probe; settle_error_ps 31.0, 19.6 minutes on one core).
