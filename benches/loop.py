@@ -648,8 +648,13 @@ def parts_nodeset(name, whole, ring_op):
 
 
 def whole_deck(name, body_for, starts, timeout):
-    """Run a whole deck, trying its operating point's starts in turn (.nodeset; None: ngspice's own)."""
+    """Run a whole deck, trying its operating point's starts in turn (.nodeset; None: ngspice's own; a
+    callable is made only when its turn comes and may give None, when it has no start to offer)."""
     for k, nodes in enumerate(starts):
+        if callable(nodes):
+            nodes = nodes()
+            if nodes is None:
+                continue
         try:
             spicerun.run(name, body_for(nodes), timeout=timeout, abandon_slow_op=True)
             return spicerun.initial_solution(spicerun.workdir() / f"{name}.log")
@@ -886,7 +891,16 @@ def run_bench(args, f_target):
         ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
         whole = whole_body("loop_probe", vvp_main, band, icp, vctrl, vctrl, vdd, held, "Vref ref 0 0", 1.0,
                            PROBE_STOP, None)
-        merged = parts_nodeset("loop_parts", whole, ring_op)
+
+        def merged():
+            # made only when the first two starts fail; its own deck stopped on "timestep too small" at its
+            # first point at tt (sign-off run of ab37684), so a failure here leaves the start out
+            try:
+                return parts_nodeset("loop_parts", whole, ring_op)
+            except spicerun.SpiceError as error:
+                say(f"loop: no start from the other cells' operating point ({error})")
+                return None
+
         f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target,
                                                  [None, ring_op, merged])
         fit = f_probe

@@ -290,3 +290,36 @@ class PartsDeck(unittest.TestCase):
     def test_no_top(self):
         with self.assertRaises(loop.Fault):
             loop.parts_body("* nothing\n.control\ntran 1p 2p\n.endc")
+
+
+class Starts(unittest.TestCase):
+    def setUp(self):
+        self.saved = loop.spicerun.run, loop.spicerun.initial_solution, loop.spicerun.say
+        self.ran = []
+
+        def run(name, body, timeout=None, abandon_slow_op=False):
+            self.ran.append(body)
+            if body != "good":
+                raise loop.spicerun.NoOperatingPoint("no operating point")
+        loop.spicerun.run = run
+        loop.spicerun.initial_solution = lambda path: {"node": 1.0}
+        loop.spicerun.say = lambda text: None
+
+    def tearDown(self):
+        loop.spicerun.run, loop.spicerun.initial_solution, loop.spicerun.say = self.saved
+
+    def test_late_start_made_only_when_reached(self):
+        made = []
+        starts = ["good", lambda: made.append(1) or "good"]
+        self.assertEqual(loop.whole_deck("d", lambda nodes: nodes, starts, 1), {"node": 1.0})
+        self.assertEqual(made, [])
+        self.assertEqual(self.ran, ["good"])
+
+    def test_none_from_a_late_start_is_skipped(self):
+        starts = ["bad", lambda: None, lambda: "good"]
+        self.assertEqual(loop.whole_deck("d", lambda nodes: nodes, starts, 1), {"node": 1.0})
+        self.assertEqual(self.ran, ["bad", "good"])
+
+    def test_no_start_converges(self):
+        with self.assertRaises(loop.spicerun.SpiceError):
+            loop.whole_deck("d", lambda nodes: nodes, ["bad", lambda: None], 1)
