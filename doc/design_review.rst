@@ -77,8 +77,8 @@ names the key of ``signoff/pending``; figures name their run.
      - the chain and the ring moved opposite ways over corners
      - high
      - a line of ring-stage replicas starved from IB only; 64 bands, tuning ≥ 6 %
-     - superseded by DR13's servo; band rows met at tt with the servo and with ideal sinks at
-       x = 0.3–1 at every corner (ring bench, 2026-12-21; sign-off run below)
+     - superseded by DR13's servo; the band rows are met at every corner and duty with the servo
+       and bypassed (ring bench in the sign-off run of ab37684, 2026-12-21)
    * - DR11 whole-loop runs too long
      - 7–9 µs a run at 0.5–2 h
      - medium
@@ -96,8 +96,9 @@ names the key of ``signoff/pending``; figures name their run.
      - the monitor as a servo that holds its line at kT and takes the same fraction x from the ring
      - built: the servo settles at x = 0.64 (ss_hot), 0.48 (tt), 0.39 (ff_cold) at 50 % duty,
        per-cycle gain 0.20–0.67, capture from x = 1 and no false lock from the clamp (monitor_line
-       bench, 2026-12-21). supply_sensitivity is not met: 0.93, 1.12, 0.45 %/% (ring_monitor bench),
-       pending with its cause (the line's density, DR18)
+       bench, 2026-12-21). supply_sensitivity is not met: 0.93, 1.12, 0.45 %/% at tt, ss_hot,
+       ff_cold and 0.86–1.00 in the five mismatch samples (sign-off run of ab37684), pending with its
+       cause (the line's density, DR18)
    * - DR14 seven cells had no junction capacitance
      - the ring ran 13–15 % fast without its areas
      - high
@@ -120,7 +121,8 @@ names the key of ``signoff/pending``; figures name their run.
      - CI took 84 of its 120 minutes
      - high
      - the settling run and the short transistor run; a time table
-     - the settling run is built (6–7 core-minutes for 6 µs). The whole deck now costs about 4,100
+     - the settling run is built (6–7 core-minutes for 6 µs): 27.5 ps at tt (``lock_typical``
+       met), 69.9 ps at ff_cold, none at ss_hot (pending ``lock``). The whole deck now costs about 4,100
        core-s a simulated µs, so the transistor run (about 57 core-minutes against 22) is not in
        sign-off: pending (``transistor_run_time``, ``lock_cycles_typical``, ``lock_cycles``,
        ``power_analog``)

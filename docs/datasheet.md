@@ -45,14 +45,14 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | PFD | pump's zero, EARLY from it (ps) | −3.1, −3.0 | −5.3, −0.7 | +2.8, −2.8 | pump |
 | PFD | LOCKWIN threshold (ps; 500 asked) | 480 | 677 | 320 | pump |
 | filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump |
-| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | see README | see README | ring |
-| ring | band reach, worst duty, monitor on (GHz) | 0.470–1.522 | see README | see README | ring |
-| ring | band reach bypassed (GHz), least overlap (%) | 0.527–1.660, 260 | 0.363–1.252, 133 | 0.759–2.181, 698 | ring (`--x`, x = 1) |
-| ring | Kvco/f at mid-range (1/V) | 0.23 | — | 0.46 | loop |
-| ring | drift over the last 1.5 µs of 2 µs (%) | 0.002 | 0.000 | 0.006 | ring |
+| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring (sign-off run) |
+| ring | band reach, worst duty, monitor on (GHz), least overlap (%) | 0.470–1.522, 635 | 0.356–1.204, 164 | 0.584–1.861, 1,123 | ring (sign-off run) |
+| ring | band reach bypassed (GHz), least overlap (%) | 0.527–1.660, 261 | 0.363–1.252, 133 | 0.759–2.182, 733 | ring (sign-off run) |
+| ring | Kvco/f at the loop's band (1/V); pump code | 0.23; 6 | —; 11 | 0.46; 2 | loop (sign-off run; tt through `signoff sim`) |
+| ring | drift over the last 1.5 µs of 2 µs (%) | 0.002 | 0.000 | 0.003 | ring (sign-off run) |
 | monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line |
 | monitor | per-cycle gain (50 %) | — | 0.24 | 0.67 | monitor_line |
-| ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.93 / 1.28 | 1.12 / 1.35 | 0.45 / 1.17 | ring_monitor |
+| ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.93 / 1.28 | 1.12 / 1.35 | 0.45 / 1.17 | ring_monitor (sign-off run; mismatch samples at tt 0.86–1.00) |
 | divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider |
 | divider | alone: clock (GHz), errors, power (mW) | 1.743, 0, 0.55 | 1.314, 0, 0.38 | 2.294, 0, 0.79 | divider |
 | DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc |
@@ -61,10 +61,9 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | buffer | slowest 20–80 % rise / fall into 200 fF (ps) | 52.1 / 45.9 | 62.7 / 60.5 | 44.7 / 36.5 | buf |
 | buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | buf |
 
-The ring's bypassed figures at ss_hot and ff_cold are from its `--x` run with an ideal sink at x = 1
-(equal to bypass); the monitor's line and servo figures from `python3 benches/monitor_line.py`, a
-study bench outside the configuration, with the ring's side stood in by an ideal 50 µA into an 8/1
-diode.
+"Sign-off run" is the run by `.ci/run` on a clean clone of ab37684 named in the README. The monitor's
+line and servo figures are from `python3 benches/monitor_line.py`, a study bench outside the
+configuration, with the ring's side stood in by an ideal 50 µA into an 8/1 diode.
 
 ## The whole loop
 
@@ -74,7 +73,8 @@ settling run from a 2 ns phase error at 0.9961 GHz. The pump code is set by the 
 Kvco measurement (Icp·Kvco/f held at the 1.0 MHz design value) until the phase-domain model sets it.
 The transistor run (0.8 µs, every block transistors) is written and not run in sign-off: the whole
 deck costs about 4,100 core-seconds a simulated µs, so it would take about 57 core-minutes against
-its 22. Its settling figures are in the README's results.
+its 22. Settling run: 27.5 ps at tt, no figure at ss_hot (the oscillator check refused the run), 69.9 ps
+at ff_cold (limit 50); the README gives the runs.
 
 ## Device tables
 
@@ -86,7 +86,7 @@ sizing comments cite them by name.
 
 - `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`: the 64 bands' tuning,
   monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
-  run named in the README).
+  run of ab37684).
 - `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt from a
   2 ns phase error, drawn by `make demo` at commit 1da0e90 (2026-12-21; the demo's oscillator is
   fitted from the ring deck, not the whole-deck probe; settle_error_ps 31.0, 19.6 minutes on one core).

@@ -442,3 +442,12 @@ project does not keep, so such a line gives a direction and no figure.
 - **Open: ff_cold's settling run ended on a steady +62 ps** (66.8 ps peak, `--demo` path, 2026-12-21)
   with the pump at code 2 (9.4 µA): the ring's Kvco/f there is 0.46/V, about five times the first
   cut's, which pushes the pump code below its 0.25× floor, where its offset weighs most.
+- **The third start's own deck stopped the tt bench.** The deck of the cells other than ring and
+  monitor (the start added for ss_hot and ff_cold) stopped on "timestep too small" at its first
+  point at tt, and the bench, which ran it before any start, ended with it (sign-off run of ab37684:
+  `lock_typical` unmeasured). Fix (0077519): the start is made only when the first two fail, and a
+  failure of its deck leaves it out.
+- **Open: the settling run at ss_hot was refused by its own check** (sign-off run of ab37684): the
+  behavioural oscillator lost an edge in cycle 40 with the settling run's 500 ps step ceiling, which
+  the feedback path's log showed; the check deck's 200 ps ceiling had cured the same at tt. Next: the
+  settling run's ceiling tied to the oscillator's half period.
