@@ -43,29 +43,36 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit 8b682b8 on
-2026-12-20 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
-schematics with wire loads; 5,032 s on 8 cores). Verdict of that run: **SIGNOFF FAIL**, for one
-item only: `divider_ratios` missed at ff_cold (4 miscounted cycles) and was not on the pending list.
-The divider deck was changed after the run and its row is now pending (ff_cold 2, tt and ss_hot 0,
-by `signoff sim` at each corner; see `signoff/pending`); every other unmet or unmeasured row was on
+From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit ab37684 on
+2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
+schematics with wire loads; 3,009 s on 8 cores). Verdict of that run: **SIGNOFF FAIL**, for one
+item only: `lock_typical`, whose tt loop bench stopped on a deck that that commit had added (the
+operating point of the cells other than ring and monitor, a third start for the whole deck, which
+stopped on "timestep too small" at its first point at tt). Commit 0077519 makes that start only when
+the first two fail, as they did at ss_hot and ff_cold, and leaves it out when its deck fails; the tt
+bench then takes the path of the loop bench run at tt through `signoff sim` on 2026-12-21 before
+the start was added: **settle_error_ps 27.5** (the loop bench through `signoff sim` at tt on commit 0077519, 2026-12-21, 25.4 minutes). Every other unmet or unmeasured row was on
 the pending list. "Worst" is the worst corner's figure. Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.57324 | GHz | ff_cold | 0.33331 | 0.57324 | met on the schematic |
-| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.1497 | GHz | ss_hot | 1.1497 | 1.2215 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of their band step | at least 30 | -49.283 | % | ss_hot | -49.283 | 497.55 | missed on the schematic |
-| Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 |  | %/% |  |  |  | not measured |
-| The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit |  | %/% |  |  |  | not measured (stretch) |
-| Whole transistor loop, fractional output near 1 GHz: peak phase error over 64 reference cycles once locked | at most 50 | 3912.6 | ps | ff_cold | 55.836 | 3912.6 | missed on the schematic |
-| Model against transistors on the phase-error response to a reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured |
-| Power of the locked transistor loop near 1 GHz, output buffer and its load included | at most 36 | 5.2447 | mW | tt | 5.2447 | 5.2447 | met on the schematic |
+| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.58413 | GHz | ff_cold | 0.35626 | 0.58413 | met on the schematic |
+| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.2037 | GHz | ss_hot | 1.2037 | 1.8609 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of their band step | at least 30 | 163.5 | % | ss_hot | 163.5 | 1122.6 | met on the schematic |
+| Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 | 1.1173 | %/% | ss_hot | 0.45184 | 1.1173 | missed on the schematic |
+| Ring frequency change per 1 % of supply, compensation on, with device mismatch: every one of five fixed-seed samples | at most 0.25 | 0.99556 | %/% | tt sample 3 | 0.86167 | 0.99556 | missed on the schematic |
+| The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit | 1.277 | %/% | tt | 1.1651 | 1.354 | measured on the schematic (stretch) |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles, typical corner | at most 50 |  | ps |  |  |  | not measured |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles | at most 50 |  | ps |  |  |  | not measured |
+| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step, typical corner | at most 0 |  |  |  |  |  | not measured |
+| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step | at most 0 |  |  |  |  |  | not measured |
+| Model against the transistor run on the phase-error response to a 200 ps reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured |
+| Power of the transistor run near 1 GHz in lock, output buffer and its load included | at most 36 |  | mW |  |  |  | not measured |
 | Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured |
 | Peak phase error after the supply step, compensation on | no limit |  | ps |  |  |  | not measured (stretch) |
 | Peak phase error after the supply step, monitor bypassed | no limit |  | ps |  |  |  | not measured (stretch) |
-| Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.6025 | ns | ff_cold | 1.6025 | 1.9554 | met on the schematic |
-| Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 4 |  | ff_cold | 0 | 4 | missed on the schematic |
+| Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.5892 | ns | ff_cold | 1.5892 | 1.9482 | met on the schematic |
+| Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured |
 | Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 |  | ps |  |  |  | not measured (stretch) |
 | Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured |
@@ -79,29 +86,46 @@ the pending list. "Worst" is the worst corner's figure. Nothing here is signed o
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
 | Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
 | Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured |
-| DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 4.5513 | ps | ss_hot | 4.1283 | 4.5513 | missed on the schematic |
-| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.4575 | GHz | tt | 0.33331 | 0.4575 | met on the schematic |
-| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.1497 | GHz | ss_hot | 1.1497 | 1.4973 | met on the schematic |
-| Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.58774 | GHz | ff_cold | 0.30387 | 0.58774 | met on the schematic |
-| Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.09 | GHz | ss_hot | 1.09 | 1.7197 | met on the schematic |
-| Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 1.6567 | % | ss_hot | 1.6567 | 416.65 | missed on the schematic |
+| DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 1.9663 | ps | ss_hot | 1.2516 | 1.9663 | met on the schematic |
+| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.58413 | GHz | ff_cold | 0.35626 | 0.58413 | met on the schematic |
+| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.2037 | GHz | ss_hot | 1.2037 | 1.8609 | met on the schematic |
+| Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.7594 | GHz | ff_cold | 0.36334 | 0.7594 | met on the schematic |
+| Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.2521 | GHz | ss_hot | 1.2521 | 2.1824 | met on the schematic |
+| Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 132.65 | % | ss_hot | 132.65 | 733.4 | met on the schematic |
+| Ring's frequency drift over the last 1.5 us of a 2 us run, mid band, monitor bypassed (absolute) | at most 0.02 | 0.0029551 | % | ff_cold | 6.6613e-14 | 0.0029551 | met on the schematic |
+| DTC code memory: delay of a code after a step from another code against the same code held, the loop's DIVOUT timing | at most 1 | 0.050449 | ps | ss_hot | 0.033414 | 0.050449 | met on the schematic |
+| DTC step (architecture: LSB <= 5 ps at ss_hot) | at most 5 | 3.8125 | ps | ss_hot | 3.11 | 3.8125 | met on the schematic |
+| DTC supply power at 50 MHz | at most 1.5 | 0.36289 | mW | ff_cold | 0.30466 | 0.36289 | met on the schematic |
+| UP against DN over VCTRL 0.5-1.3 V, worst over the pump codes in use (absolute) | at most 2 | 1.4841 | % | ss_hot | 0.52134 | 1.4841 | met on the schematic |
+| Pump leakage into VCTRL with UP and DN off (absolute) | at most 1 | 0.0055565 | nA | ss_hot | 0.00081395 | 0.0055565 | met on the schematic |
+| Shortest reset pulse of the PFD at the pump's four switch ports | at least 150 | 213 | ps | ff_cold | 213 | 327.29 | met on the schematic |
+| Thevenin resistance of VREF | at most 5 | 4.7304 | kOhm | ss_hot | 3.354 | 4.7304 | met on the schematic |
+| Thevenin resistance of VREFH | at most 5 | 4.5031 | kOhm | ss_hot | 3.1926 | 4.5031 | met on the schematic |
+| Miscounted cycles of the divider alone, driven through a copy of the ring's buffer above the fastest ring (1.6 GHz or more at ff_cold) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Divider supply power alone at its test clock | at most 3 | 0.79291 | mW | ff_cold | 0.37931 | 0.79291 | met on the schematic |
+| Output buffer's slowest 20-80 % rise into 200 fF | at most 80 | 62.734 | ps | ss_hot | 44.7 | 62.734 | met on the schematic |
+| Output buffer's slowest 20-80 % fall into 200 fF | at most 80 | 60.523 | ps | ss_hot | 36.509 | 60.523 | met on the schematic |
+| Output buffer's supply power at 1 GHz into 200 fF | at most 4 | 1.3284 | mW | ff_cold | 1.1178 | 1.3284 | met on the schematic |
 
-The whole-loop row `lock` is **not met**: in this run the tt loop held without a slip but peaked at
-**55.8 ps** (limit 50): the error starts at −15 ps after PEN, grows to −55 ps at about 1 µs and is
-back to −37 ps by the 64th measured cycle, while VCTRL falls 4.5 mV. The ring creeps about 0.044 %
-faster over the 1.5 µs after any start (a cause not yet found, see `docs/failures.md`), and the loop's
-filter must follow that ramp, which costs a steady DN phase of about 35 ps. ss_hot peaked at 98.7 ps
-(no slip; the ring's tuning there is only 26 MHz/V); ff_cold 3,913 ps without a counted slip: the
-probe's VCTRL correction overshot (21 mV moved the ring in the whole deck from −0.64 % to +0.95 %,
-750 MHz/V against the ring deck's 305 MHz/V), so the loop started 0.95 % fast. The lock transient at
-tt of this run is `docs/plots/lock_transient_tt.png`; the ring's tuning at tt (run of c14c586)
-`docs/plots/tuning_tt.png`.
+The table's two settling-run rows read "not measured" because of the tt stop above; in that run
+ss_hot gave no figure (the settling run was refused by its own check: the behavioural oscillator lost
+an edge in cycle 40) and ff_cold gave **69.9 ps** (limit 50), a steady offset with the pump at code 2
+(9.4 µA), where the ring's Kvco/f of 0.46/V puts it below the code's 0.25× floor. The transistor
+run's rows (lock_cycles_typical, lock_cycles, power_analog) are not measured: the whole deck runs at
+about 4,100 core-seconds a simulated µs, so the 0.8 µs run would take about 57 core-minutes against
+the 22 of the architecture's time table, and sign-off does not run it. supply_sensitivity misses:
+the servo holds its line at kT, but the line, starved to 0.2 of the ring's current density so that
+its fraction x can span the corners, tracks only part of the ring's supply sensitivity
+(`docs/failures.md`).
 
 What is not met or not built yet is listed, with its reason, in [`signoff/pending`](signoff/pending);
-CI prints that list. The project's review table (findings DR1–DR12 of the design review and what
-covers each) is [`docs/review.md`](docs/review.md); the cases of the second review are in
-[`doc/design_review.rst`](doc/design_review.rst); design failures met on the way, with cause and
-fix, in [`docs/failures.md`](docs/failures.md); run times in [`docs/verification.md`](docs/verification.md).
+CI prints that list. The review table (findings DR1–DR22 of the design reviews and the second
+review's cases 1–4, with what covers each) is [`doc/design_review.rst`](doc/design_review.rst);
+design failures met on the way, with cause and fix, are in [`docs/failures.md`](docs/failures.md);
+run times in [`docs/verification.md`](docs/verification.md); block figures in
+[`docs/datasheet.md`](docs/datasheet.md). Plots: tuning curves per corner
+(`docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`, from the ring bench's logs of
+the run above) and the settling run at tt (`docs/plots/lock_transient_tt.png`, `make demo`).
 
 ## Tools the project needs
 

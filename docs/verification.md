@@ -23,8 +23,9 @@ run folder's first and last file:
 | pump | 8 min | 7 min | 9 min | — |
 | bias, buf | under 1 min | under 1 min | under 1 min | — |
 
-A whole tt loop bench, as 0077519 runs it, took 27.0 minutes through `signoff sim` on 2026-12-21
-(commit 92bfb5f, before the third start, load about 8), so a clean `.ci/run` on 0077519 is
+The tt loop bench of commit 0077519 ran through `signoff sim` afterwards: settle_error_ps 27.5 in
+25.4 minutes (2026-12-21, with the end of the sign-off run beside it), the same figure as before the
+third start was added (27.5 at commit 92bfb5f, 27.0 minutes). A clean `.ci/run` on 0077519 is so
 expected near 50–55 minutes; it has not been run again as a whole. The project's CI budget is 50
 minutes (aim 30).
 
