@@ -319,9 +319,10 @@ SETTLE_CELLS = [  # (label, cell, port renames); every other port keeps its own 
 RING_CELLS = [("bias", "bias", {}), ("ring", "ring", {"IB": "ib_ring"}), ("mon", "monitor", {"IB": "ib_mon"})]
 
 
-def ring_cells(netlist):
+def cell_lines(netlist, cells):
+    """Instance lines of (label, cell, port renames), each wired by port name."""
     lines = []
-    for label, cell, renames in RING_CELLS:
+    for label, cell, renames in cells:
         ports, _ = subckt_text(netlist, cell)
         lines.append(instance(label, cell, ports, {**SUPPLY, **renames}))
     return "\n".join(lines)
@@ -331,14 +332,6 @@ def ring_ic(netlist, prefix=""):
     """The ring's start kick on its first stage node, where the ring has one named N1."""
     _, ring = subckt_text(netlist, "ring")
     return f"v({prefix}xring.n1)=0" if re.search(r"\sN1(\s|$)", ring, re.I | re.M) else ""
-
-
-def settle_cells(netlist):
-    lines = []
-    for label, cell, renames in SETTLE_CELLS:
-        ports, _ = subckt_text(netlist, cell)
-        lines.append(instance(label, cell, ports, {**SUPPLY, **renames}))
-    return "\n".join(lines)
 
 
 def bits(code, width):
@@ -451,7 +444,7 @@ def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9
 
     def body(tmax):
         return template("loop_ring.spice", BBITS="\n".join(f"Vb{i} b{i} 0 {b * vdd:g}" for i, b in enumerate(bits(band, 6))),
-                        VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", CELLS=ring_cells(netlist_text()),
+                        VCTRL=f"{vctrl:.4f}", STOP=f"{stop:.6g}", DATA=f"{name}.txt", CELLS=cell_lines(netlist_text(), RING_CELLS),
                         IC=ring_ic(netlist_text()) + " " + monitor_ic(held, ""), TMAX=tmax, MEAS=meas,
                         TEND=f"{stop - 1e-9:.6g}")
     try:
@@ -708,7 +701,7 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
     if nc1 is None:
         raise spicerun.SpiceError("the filter's C1 node (nc1) is not in cells/lf.spice")
     body = template("loop_settle.spice", REFDELAY=f"{ref_phase(t_ref):.6g}", PENAT=f"{pen_at:.6g}",
-                    ICP=code_sources("icp", icp, 6, vdd), CELLS=settle_cells(netlist), VLIST=vlist, FLIST=flist,
+                    ICP=code_sources("icp", icp, 6, vdd), CELLS=cell_lines(netlist, SETTLE_CELLS), VLIST=vlist, FLIST=flist,
                     VVP=vvp.name, STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1,
                     DATA=f"{name}.txt")
     started = time.time()
