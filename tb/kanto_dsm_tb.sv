@@ -121,7 +121,7 @@ module kanto_dsm_tb;
             $finish;
         end
         clk = 1'b1;
-        // The operating points of the brief; G near the DTC's codes per VCO period at that frequency.
+        // The operating points of the specification; G near the DTC's codes per VCO period at that frequency.
         run_case(16, 16777,    3333, 6000, "16 + 0.001");      // 0.80005 GHz
         run_case(17, 8388608,  2900, 2000, "17.5");            // 0.875 GHz
         run_case(19, 16760439, 2400, 6000, "19.999");          // 0.99995 GHz
