@@ -46,13 +46,12 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit ab37684 on
 2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
 schematics with wire loads; 3,009 s on 8 cores). Verdict of that run: **SIGNOFF FAIL**, for one
-item only: `lock_typical`, whose tt loop bench stopped on a deck that that commit had added (the
-operating point of the cells other than ring and monitor, a third start for the whole deck, which
-stopped on "timestep too small" at its first point at tt). Commit 0077519 makes that start only when
-the first two fail, as they did at ss_hot and ff_cold, and leaves it out when its deck fails; the tt
-bench then takes the path of the loop bench run at tt through `signoff sim` on 2026-12-21 before
-the start was added: **settle_error_ps 27.5** (the loop bench through `signoff sim` at tt on commit 0077519, 2026-12-21, 25.4 minutes). Every other unmet or unmeasured row was on
-the pending list. "Worst" is the worst corner's figure. Nothing here is signed off.
+item only: `lock_typical`, whose tt loop bench stopped on a deck that the commit had added (a third
+start for the whole deck's operating point, which stopped on "timestep too small" at tt). Commit
+0077519 makes that start only when the first two fail, as they do at ss_hot and ff_cold; the loop
+bench through `signoff sim` at tt on 0077519 then gave **settle_error_ps 27.5** (2026-12-21, 25.4
+minutes), and the whole `.ci/run` has not been repeated on it. Every other unmet or unmeasured row
+was on the pending list. "Worst" is the worst corner's figure. Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
