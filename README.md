@@ -43,15 +43,14 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit ab37684 on
+From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit 05fd22b on
 2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
-schematics with wire loads; 3,009 s on 8 cores). Verdict of that run: **SIGNOFF FAIL**, for one
-item only: `lock_typical`, whose tt loop bench stopped on a deck that the commit had added (a third
-start for the whole deck's operating point, which stopped on "timestep too small" at tt). Commit
-0077519 makes that start only when the first two fail, as they do at ss_hot and ff_cold; the loop
-bench through `signoff sim` at tt on 0077519 then gave **settle_error_ps 27.5** (2026-12-21, 25.4
-minutes), and the whole `.ci/run` has not been repeated on it. Every other unmet or unmeasured row
-was on the pending list. "Worst" is the worst corner's figure. Nothing here is signed off.
+schematics with wire loads; 2,621 s on 8 cores): **SIGNOFF OPEN**, every unmet or unmeasured row on
+the pending list; `lock_typical` met at **27.5 ps**. The table below is the run before it, of
+ab37684 (3,009 s, SIGNOFF FAIL on `lock_typical` alone, whose tt bench stopped on a start deck that
+commit added and 0077519 mended); the run of 05fd22b repeated its figures, with the settling rows
+27.5 ps at tt, no figure at ss_hot and 69.9 ps at ff_cold. "Worst" is the worst corner's figure.
+Nothing here is signed off.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

@@ -6,6 +6,10 @@ run; a core-minute is a minute of one ngspice process.
 
 ## The sign-off run
 
+`.ci/run` on a clean clone of commit 05fd22b with an empty HOME (`env -i`, `CI=true`), alone on this
+8-core machine: **2,621 s (44 minutes)**, exit 0, verdict SIGNOFF OPEN; loop benches 27.5 ps at tt,
+refused by the oscillator check at ss_hot, 69.9 ps at ff_cold. The run before it:
+
 `.ci/run` on a clean clone of commit ab37684 with an empty HOME (`env -i`, `CI=true`), on this
 8-core machine with one other loop bench run beside it for its last 17 minutes: **3,009 s (50
 minutes)**, exit 2, verdict SIGNOFF FAIL for one item, `lock_typical` (the tt loop bench stopped on
