@@ -29,8 +29,8 @@ run folder's first and last file:
 
 The tt loop bench of commit 0077519 ran through `signoff sim` afterwards: settle_error_ps 27.5 in
 25.4 minutes (2026-12-21, with the end of the sign-off run beside it), the same figure as before the
-third start was added (27.5 at commit 92bfb5f, 27.0 minutes). A clean `.ci/run` on 0077519 is so
-expected near 50–55 minutes; it has not been run again as a whole. The project's CI budget is 50
+third start was added (27.5 at commit 92bfb5f, 27.0 minutes). The run of 05fd22b above then repeated
+the whole `.ci/run`. The project's CI budget is 50
 minutes (aim 30).
 
 ## Bench times at one corner (second cut, 2026-12-21)
