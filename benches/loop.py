@@ -34,7 +34,7 @@ SEARCH_STOP = 80e-9                     # a band-search run (the held levels car
 SETTLE_STOP = 6e-6
 PHASE0 = 2e-9                           # FB - REF at the first compared edges
 LAST = 64                               # cycles judged at the end
-SETTLE_TMAX = "500p"                    # the step ceiling away from edges (the oscillator adds a point a ring period)
+SETTLE_TMAX = "200p"                    # the step ceiling: at 500 ps the oscillator lost an edge at ss_hot
 OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
 
 # pump-off probe and transistor run
@@ -126,21 +126,16 @@ def ratio_errors(div_rises, fbck_rises, p_codes, t_div):
     return errors, counts
 
 
-def high_time(t, v, level, lo, hi):
-    """Time that v spends above level within [lo, hi] (linear between samples)."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
+def charge(t, i, lo, hi):
+    """The integral of i over [lo, hi] (trapezoids, the ends interpolated)."""
+    t, i = np.asarray(t, float), np.asarray(i, float)
+    if len(t) < 2 or len(t) != len(i) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
+        raise Fault("charge: time and current must be finite and of one length")
     if not lo < hi or t[0] > lo or t[-1] < hi:
-        raise Fault(f"high_time: window {lo:.4g}-{hi:.4g} s outside the samples")
+        raise Fault(f"charge: window {lo:.4g}-{hi:.4g} s outside the samples")
     grid = np.concatenate(([lo], t[(t > lo) & (t < hi)], [hi]))
-    x = np.interp(grid, t, v) - level
-    total = 0.0
-    for a, b, ta, tb in zip(x[:-1], x[1:], grid[:-1], grid[1:]):
-        if a >= 0 and b >= 0:
-            total += tb - ta
-        elif a >= 0 or b >= 0:
-            frac = (a if a >= 0 else b) / (abs(a) + abs(b))
-            total += frac * (tb - ta)
-    return total
+    current = np.interp(grid, t, i)
+    return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid)))
 
 
 def sign_errors(errors, net_charge, floor=SIGN_FLOOR):
@@ -317,6 +312,7 @@ SETTLE_CELLS = [  # (label, cell, port renames); every other port keeps its own 
 
 
 RING_CELLS = [("bias", "bias", {}), ("ring", "ring", {"IB": "ib_ring"}), ("mon", "monitor", {"IB": "ib_mon"})]
+MON_CELLS = [("bias", "bias", {}), ("mon", "monitor", {"IB": "ib_mon"})]
 
 
 def cell_lines(netlist, cells):
@@ -466,27 +462,36 @@ def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9
     return (len(rises) - 1) / (rises[-1] - rises[0]), held, values["vref_v"]
 
 
+def monitor_settle(vdd, nodes, stop=MON_SETTLE):
+    """The monitor and the bias cell alone from a guess at 0.6 VDD: the servo's held levels and VREF."""
+    name = "loop_mon"
+    meas = "\n".join(f"meas tran {n}_end find v(xmon.{n}) at={stop - 1e-9:.6g}" for n in nodes)
+    start = {n: 0.6 * vdd for n in nodes}
+    values = spicerun.run(name, template("loop_mon.spice", CELLS=cell_lines(netlist_text(), MON_CELLS),
+                                         IC=monitor_ic(start, ""), STOP=f"{stop:.6g}", MEAS=meas,
+                                         TEND=f"{stop - 1e-9:.6g}"))
+    held = {n: values[f"{n}_end"] for n in nodes}
+    if not all(0 < level < vdd for level in held.values()):
+        raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held})")
+    return held, values["vref_v"]
+
+
 def measure_ring(f_target, vdd, nodes):
-    """Binary search of the band at VCTRL = VREF (code 0 the fastest; short runs, as it only ranks
-    bands), then the nearer of the band found and its neighbour; then that band 0.2 V either side of
-    VREF, whose chord gives Kvco and the VCTRL of the target. The monitor's held levels carry from
-    run to run."""
-    vmid = 0.9
-    low, high, seen, held = 0, 63, {}, None
+    """The monitor settled alone; then a binary search of the band at VCTRL = VREF (code 0 the
+    fastest; short runs, as it only ranks bands), then the nearer of the band found and its neighbour;
+    then that band 0.2 V either side of VREF, whose chord gives Kvco and the VCTRL of the target. The
+    monitor's held levels carry from run to run."""
+    low, high, seen = 0, 63, {}
+    held, vmid = monitor_settle(vdd, nodes)
+    spicerun.say(f"loop: monitor settled alone over {MON_SETTLE * 1e6:.1f} us: "
+                 + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()) + f"; VREF {vmid:.4f} V")
 
     def search(code):
         return ring_frequency(f"loop_ring_b{code}", code, vmid, vdd, held, nodes, stop=SEARCH_STOP,
                               skip=SEARCH_STOP - 40e-9)
     while high - low > 1:
         mid = (low + high) // 2
-        if held is None:
-            start = {n: 0.6 * vdd for n in nodes}
-            seen[mid], held, vmid = ring_frequency(f"loop_ring_b{mid}", mid, vmid, vdd, start, nodes,
-                                                   stop=MON_SETTLE, skip=MON_SETTLE - 50e-9)
-            spicerun.say(f"loop: monitor settled over {MON_SETTLE * 1e6:.1f} us: "
-                         + ", ".join(f"{n} {v:.4f} V" for n, v in held.items()) + f"; VREF {vmid:.4f} V")
-        else:
-            seen[mid], held, _ = search(mid)
+        seen[mid], held, _ = search(mid)
         low, high = (mid, high) if seen[mid] > f_target else (low, mid)
     for code in (low, high):
         if code not in seen:
@@ -494,7 +499,8 @@ def measure_ring(f_target, vdd, nodes):
     band = min((low, high), key=lambda code: abs(seen[code] - f_target))
     ends = []
     for volt in (vmid - 0.2, vmid + 0.2):
-        f, held, _ = ring_frequency(f"loop_ring_b{band}_v{int(round(volt * 1000))}", band, volt, vdd, held, nodes)
+        f, held, _ = ring_frequency(f"loop_ring_b{band}_v{int(round(volt * 1000))}", band, volt, vdd, held, nodes,
+                                    stop=SEARCH_STOP, skip=SEARCH_STOP - 40e-9)
         ends.append(f)
     slope = (ends[1] - ends[0]) / 0.4
     if not slope > 0:
@@ -665,7 +671,7 @@ def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
     op = whole_deck(name, lambda nodes: whole_body(name, vvp, band, icp, vctrl, vctrl, vdd, held, refsrc, 1.0,
                                                    PROBE_STOP, nodes), starts, 3600)
     wall = time.time() - started
-    data = load(spicerun.workdir() / f"{name}.txt", 11)
+    data = load(spicerun.workdir() / f"{name}.txt", 10)
     ring = crossings(data[:, 0], data[:, 7], vdd / 2)
     ring = ring[ring > PROBE_PRE]
     if len(ring) < 10:
@@ -756,14 +762,14 @@ def transistor_run(vvp, band, icp, vdd, held, t_align, state, op_starts, t_div, 
     finally:
         done.set()
     wall = time.time() - started
-    data = load(spicerun.workdir() / f"{name}.txt", 11)
+    data = load(spicerun.workdir() / f"{name}.txt", 10)
     return analyse_run(data, vdd, first, t_step, stop, t_div, step_after) | {"wall": wall, "stop": stop, "first": first,
                                                                    "t_step": t_step}
 
 
 def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES):
     t = data[:, 0]
-    ref, fb, divout, vctrl, isup, fbck, pcode, up, dn = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9, 10))
+    ref, fb, divout, vctrl, isup, fbck, pcode, ipump = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9))
     ref_r = crossings(t, ref, vdd / 2)
     ref_r = ref_r[(ref_r > first - T_REF / 4) & (ref_r < stop - T_REF / 2)]
     fb_r = crossings(t, fb, vdd / 2)
@@ -778,9 +784,8 @@ def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES):
     fbck_r = crossings(t, fbck, vdd / 2)
     half = np.median(np.diff(fbck_r[fbck_r > first])) / 2
     ratio_bad, counts = ratio_errors(div_r, fbck_r, p_at, t_div - half)
-    # (b) the pump's net charge (UP width - DN width around each REF rise) against the phase error
-    net = np.array([high_time(t, up, vdd / 2, r - 5e-9, r + 5e-9) - high_time(t, dn, vdd / 2, r - 5e-9, r + 5e-9)
-                    for r in ref_r])
+    # (b) the pump's net charge into VCTRL around each REF rise against the phase error
+    net = np.array([charge(t, ipump, r - 5e-9, r + 5e-9) for r in ref_r])
     sign_bad = sign_errors(errors, net)
     # (c) cycles before the step outside the hold limit
     hold_bad = int(np.count_nonzero(np.abs(errors[before]) > HOLD_LIMIT))
@@ -823,8 +828,6 @@ def main():
     mode = parser.add_mutually_exclusive_group()
     mode.add_argument("--demo", action="store_true", help="block measurements and the settling run at tt")
     mode.add_argument("--full", action="store_true", help="the whole transistor loop at tt from a 2 ns error")
-    mode.add_argument("--transistor", action="store_true",
-                      help="after the settling run, the 0.8 us transistor run (over its time budget: not in sign-off)")
     args = parser.parse_args()
     f_target = args.freq * 1e9
     if not F_MIN <= f_target <= F_MAX:
@@ -906,8 +909,8 @@ def run_bench(args, f_target):
         r = transistor_run(vvp_main, band, icp, vdd, held, t_align - PHASE0, {"vctrl": vctrl, "nc1": vctrl},
                            [op, ring_op, None], t_div, step_after=cycles, name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
-        log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  up-dn_ps", r["refs"], r["errors"],
-                   [f"{n * 1e12:8.1f}" for n in r["net"]])
+        log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
+                   [f"{n * 1e15:8.2f}" for n in r["net"]])
         say(f"loop: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, slips {len(r['slips'])}; "
             f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us")
         spicerun.figure("lock_error_ps", peak_error(r["errors"][before]) * 1e12)
@@ -940,20 +943,11 @@ def run_bench(args, f_target):
         say(f"loop: demo done in {(time.time() - started) / 60:.1f} min")
         return
 
-    if not args.transistor:
-        # the whole deck runs at about 4,100 core-s a simulated us, so the 0.8 us transistor run costs about 57
-        # core-minutes against the 22 of the architecture's time table: sign-off does not run it, and the rows
-        # on cycle_errors and power_mw stay unmeasured and pending until it fits
-        say("loop: the transistor run is not run here (over its time budget); --transistor runs it")
-        say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
-        spicerun.figure("settle_error_ps", settle_ps)
-        return
-
     say("loop: [7] transistor run (every block transistors, started in lock)")
     r = transistor_run(vvp_main, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
                        [op, ring_op, None], t_div)
-    log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  up-dn_ps (REF {STEP * 1e12:.0f} ps later from cycle "
-               f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e12:8.1f}" for n in r["net"]])
+    log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
+               f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])
     say("transistor run: ring periods a cycle: " + " ".join(str(c) for c in r["counts"]))
     say(f"loop: transistor run: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, cycles over "
         f"{HOLD_LIMIT * 1e12:.0f} ps before the step {r['hold_bad']}, slips {len(r['slips'])}; "

@@ -31,7 +31,10 @@ Bpcode pcode 0 V={(v(p0)+2*v(p1)+4*v(p2)+8*v(p3))/vdd}
 * an earlier run's operating point, where the bench has one (the whole deck's is fragile)
 @NODESET@
 .control
+* ngspice cuts trtol from 7 to 1 for any XSPICE device (the modulator): the whole deck took about
+* 1.5 times as long at tt (its ring moved 0.03 %), so the default is set back
+set xtrtol=7
 tran 20p @STOP@
 set wr_singlescale
-wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck) v(pcode) v(xpll.up) v(xpll.dn)
+wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck) v(pcode) i(v.xpll.vcpo)
 .endc

@@ -35,6 +35,9 @@ Rlfb fb 0 100k
 Rldiv divout 0 100k
 * the analysis and its measures sit in .control: a .meas beside a .tran made batch mode run twice
 .control
+* trtol back to its default from the 1 that ngspice sets for XSPICE devices: 27.25 ps against
+* 27.51 at tt, a quarter faster (loop bench's settling deck, tt, 2026-12-21)
+set xtrtol=7
 tran 20p @STOP@ 0 @TMAX@
 meas tran vctrl_end avg v(vctrl) from=@TLAST@ to=@STOP@
 meas tran nc1_end find v(@NC1@) at=@STOP@

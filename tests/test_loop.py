@@ -106,13 +106,23 @@ class RatioErrors(unittest.TestCase):
 
 
 class Pump(unittest.TestCase):
-    def test_high_time(self):
+    def test_charge(self):
+        # 20 uA for 300 ps at 2 ns, then -20 uA for 100 ps at 6 ns: 6 fC and -2 fC
         t = np.linspace(0, 10e-9, 10001)
-        v = square(t, [2e-9], 300e-12)
-        self.assertAlmostEqual(loop.high_time(t, v, 0.9, 0, 10e-9), 300e-12, delta=1e-13)
-        self.assertAlmostEqual(loop.high_time(t, v, 0.9, 0, 2.1e-9), 100e-12, delta=1e-13)
+        i = 20e-6 * square(t, [2e-9], 300e-12) / 1.8 - 20e-6 * square(t, [6e-9], 100e-12) / 1.8
+        self.assertAlmostEqual(loop.charge(t, i, 0, 4e-9) * 1e15, 6.0, delta=0.01)
+        self.assertAlmostEqual(loop.charge(t, i, 4e-9, 10e-9) * 1e15, -2.0, delta=0.01)
+        self.assertAlmostEqual(loop.charge(t, i, 0, 10e-9) * 1e15, 4.0, delta=0.01)
+        self.assertAlmostEqual(loop.charge(t, i, 2.05e-9, 2.15e-9) * 1e15, 2.0, delta=0.01)
+
+    def test_charge_garbled(self):
+        t = np.linspace(0, 10e-9, 101)
         with self.assertRaises(loop.Fault):
-            loop.high_time(t, v, 0.9, 5e-9, 11e-9)
+            loop.charge(t, np.zeros(101), 5e-9, 11e-9)
+        with self.assertRaises(loop.Fault):
+            loop.charge(t, np.zeros(100), 0, 5e-9)
+        with self.assertRaises(loop.Fault):
+            loop.charge(t, np.full(101, np.nan), 0, 5e-9)
 
     def test_sign(self):
         errors = [10e-12, -10e-12, 2e-12, -3e-12]
