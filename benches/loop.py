@@ -186,6 +186,14 @@ def lost_edges(log_rows, tol=0.01):
     return bad
 
 
+def moved_outputs(log_rows):
+    """Output edges that the feedback path moved clear of an FBCK edge (its log's last column, a running count)."""
+    rows = np.asarray(log_rows, float)
+    if rows.ndim != 2 or rows.shape[0] < 1 or rows.shape[1] < 6:
+        raise Fault("moved_outputs: the feedback path's log has no count of moved edges")
+    return int(rows[-1, 5])
+
+
 REVERSAL = re.compile(r"time reversal \(([-+.\de]+)->([-+.\de]+)\)")
 
 
@@ -552,6 +560,7 @@ def check_osc(vdd, word, g, t_div, table, f_fit, v_fit, kvco, netlist):
     expected = f_fit + kvco * (vref - v_fit)
     period = fbpath_period(rows)
     error = period * expected - 1
+    spicerun.say(f"loop: {name}: {moved_outputs(rows)} of the path's output edges moved up to 2 ps clear of an FBCK edge")
     spicerun.say(f"loop: d_osc at VREF {vref:.4f} V over {SETTLE_STOP * 1e6:.0f} us: period {period * 1e12:.5f} ps, "
                  f"table {1e12 / expected:.5f} ps ({error * 100:+.5f} %)")
     if abs(error) > OSC_TOL:
@@ -722,6 +731,7 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
     # a counted FBCK edge that Icarus saw late (a step taken back) moves its FB edge: none may fall in
     # the judged cycles
     path = np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2)
+    spicerun.say(f"loop: {name}: {moved_outputs(path)} of the path's output edges moved up to 2 ps clear of an FBCK edge")
     if lost_edges(path):
         raise spicerun.SpiceError(f"{name}: the feedback path lost oscillator edges in cycles {lost_edges(path)}")
     spans = reversals((spicerun.workdir() / f"{name}.log").read_text(errors="replace"))

@@ -17,7 +17,8 @@ module kanto_fbpath_cosim #(
     parameter int  TCQ   = 400,              // ps
     parameter real T_DIV = 300.0,            // ps, FBCK rise to DIVOUT rise (the divider's run)
     parameter      TABLE = "dtc_fs.hex",     // DTC delay per code in fs, 512 words (the DTC's run)
-    parameter      LOG   = "fbpath.txt"      // one line a DIVOUT rise
+    parameter      LOG   = "fbpath.txt",     // one line a DIVOUT rise
+    parameter real GUARD = 1.0               // ps, outputs kept this far from a predicted FBCK edge
 ) (
     input  wire FBCK,
     output reg  DIVOUT,
@@ -39,9 +40,28 @@ module kanto_fbpath_cosim #(
     wire [8:0] d_q;
     wire [13:0] r_q;
 
-    integer count, ratio, high, fd, cycle;
+    integer count, ratio, high, fd, cycle, moved;
     reg [8:0] d_cyc;
-    real t_fb;
+    real t_fb, t_div, t_edge, t_half;
+
+    // d_cosim drops an FBCK edge that comes a few femtoseconds after one of this module's own output
+    // events (ngspice runs the two as one time point: an FBCK edge 21 fs after FB was lost at tt,
+    // loop bench, 2026-12-21). An output due within GUARD of a predicted FBCK edge (the last edge
+    // plus whole half periods) goes GUARD after that edge instead, and is counted.
+    function real clear_of_edges(input real delay);
+        real k, gap;
+        begin
+            clear_of_edges = delay;
+            if (t_half > 0.0) begin
+                k   = $floor(delay / t_half + 0.5);
+                gap = delay - k * t_half;
+                if (gap > -GUARD && gap < GUARD) begin
+                    clear_of_edges = k * t_half + GUARD;
+                    moved = moved + 1;
+                end
+            end
+        end
+    endfunction
 
     kanto_dsm #(.P_AHEAD(1'b1)) dsm (
         .clk(ck), .rst_n(rst_n), .N_INT(N_W), .FRAC(F_W), .G(G_W), .P(p_q), .D(d_q), .R_D(r_q));
@@ -57,6 +77,9 @@ module kanto_fbpath_cosim #(
         high   = N_C - 8;
         count  = N_C - 1;                    // the first FBCK edge starts a cycle
         cycle  = 0;
+        moved  = 0;
+        t_edge = 0.0;
+        t_half = 0.0;
         d_cyc  = 9'd0;
         #1 boot = 1'b0;
     end
@@ -66,22 +89,29 @@ module kanto_fbpath_cosim #(
     always @(d_q) if (!$isunknown(d_q)) d_out <= #(TCQ) d_q;
 
     always @(FBCK) begin
+        if (t_edge > 0.0)
+            t_half = $realtime - t_edge;
+        t_edge = $realtime;
         count = count + 1;
         if (count == ratio) begin
             count = 0;
             ratio = 16 + p_out;
             high  = 8 + p_out;
             d_cyc = d_out;
-            t_fb  = T_DIV + dtc_fs[d_cyc] / 1000.0;
-            DIVOUT <= #(T_DIV) 1'b1;
+            t_div = clear_of_edges(T_DIV);
+            t_fb  = clear_of_edges(T_DIV + dtc_fs[d_cyc] / 1000.0);
+            DIVOUT <= #(t_div) 1'b1;
             FB     <= #(t_fb) 1'b1;
-            // time of this FBCK edge (ps), the cycle's ratio and D, FB's delay after the edge (ps)
-            $fdisplay(fd, "%0d %.3f %0d %0d %.3f", cycle, $realtime, ratio, d_cyc, t_fb);
+            // time of this FBCK edge (ps), the cycle's ratio and D, FB's delay after the edge (ps),
+            // outputs moved clear of FBCK edges so far
+            $fdisplay(fd, "%0d %.3f %0d %0d %.3f %0d", cycle, $realtime, ratio, d_cyc, t_fb, moved);
             $fflush(fd);
             cycle = cycle + 1;
         end else if (count == high) begin
-            DIVOUT <= #(T_DIV) 1'b0;
-            FB     <= #(T_DIV + dtc_fs[d_cyc] / 1000.0) 1'b0;
+            t_div = clear_of_edges(T_DIV);
+            t_fb  = clear_of_edges(T_DIV + dtc_fs[d_cyc] / 1000.0);
+            DIVOUT <= #(t_div) 1'b0;
+            FB     <= #(t_fb) 1'b0;
         end
     end
 

@@ -273,10 +273,6 @@ class Netlist(unittest.TestCase):
             loop.subckt_text(self.TEXT, "lf")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class PartsDeck(unittest.TestCase):
     WHOLE = "\n".join([
         "* whole", "Vsup vdd 0 {vdd}",
@@ -333,3 +329,46 @@ class Starts(unittest.TestCase):
     def test_no_start_converges(self):
         with self.assertRaises(loop.spicerun.SpiceError):
             loop.whole_deck("d", lambda nodes: nodes, ["bad", lambda: None], 1)
+
+
+class FeedbackPathGuard(unittest.TestCase):
+    """tb/kanto_fbpath_cosim.sv keeps its outputs 1 ps clear of a predicted FBCK edge."""
+
+    def run_path(self, delay_ps):
+        import subprocess
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            (folder / "dtc.hex").write_text(f"{int(round(delay_ps * 1000)):x}\n" * 512)
+            vvp = folder / "tb.vvp"
+            subprocess.run(["iverilog", "-g2012", "-s", "kanto_fbpath_tb", "-o", str(vvp),
+                            '-Pkanto_fbpath_tb.TABLE="dtc.hex"', '-Pkanto_fbpath_tb.LOG="path.txt"',
+                            str(ROOT / "tb/kanto_fbpath_tb.sv"), str(ROOT / "tb/kanto_fbpath_cosim.sv"),
+                            str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
+            out = subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True).stdout
+            rows = np.loadtxt(folder / "path.txt", ndmin=2)
+        fb = np.array([float(line.split()[1]) for line in out.splitlines() if line.startswith("fb ")])
+        return rows, fb
+
+    def test_clear_of_an_edge(self):
+        # FB due 0.3 ps before the edge two half periods on (500 + 1499.7 = 1999.7 ps): moved to 2001 ps
+        rows, fb = self.run_path(1499.7)
+        later = rows[1:]
+        np.testing.assert_allclose(later[:, 4], 2001.0, atol=1e-3)
+        self.assertGreaterEqual(loop.moved_outputs(rows), 2)
+        edges = later[:len(fb) - 1, 1]
+        np.testing.assert_allclose(fb[1:len(edges) + 1] - edges, 2001.0, atol=1e-3)
+
+    def test_far_from_an_edge(self):
+        rows, fb = self.run_path(1497.0)
+        np.testing.assert_allclose(rows[1:, 4], 1997.0, atol=1e-3)
+        self.assertEqual(loop.moved_outputs(rows), 0)
+
+    def test_moved_outputs_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.moved_outputs(np.zeros((3, 5)))
+        self.assertEqual(loop.moved_outputs(np.array([[0, 0, 16, 0, 1.0, 0], [1, 1, 16, 0, 1.0, 3]])), 3)
+
+
+if __name__ == "__main__":
+    unittest.main()
