@@ -6,8 +6,8 @@
 XMIB   IB    IB    VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate filter 250 kOhm, 8 pF: tau 2 us (corner 80 kHz)
 * the bias cell's output device lies after its own filter; this one takes that noise off the ring.
-* the resistor carries no DC, so xhigh poly; its own noise above the corner is 5e-16/Hz of I (relative)
-XRF    IB    G     VSS  sky130_fd_pr__res_xhigh_po_0p35 l=34
+* high poly 0.35 um, 770 squares: an xhigh-poly resistor here left the whole deck's operating point singular
+XRF    IB    G     VSS  sky130_fd_pr__res_high_po_0p35 l=270
 * gate capacitor 800 um2
 XCF    VSS   G     VSS  VSS sky130_fd_pr__nfet_01v8     w=20 l=10 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * filtered 1:1 copy, turned into a PMOS source
@@ -16,21 +16,50 @@ XMP1   P1    P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 p
 XMP1C  ICOMP P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * ---- ICOMP diode: carries x IB_RING once the monitor sinks (1 - x) IB_RING; its twin is in the monitor ----
 XMC    ICOMP ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- base current and V-I, summed in the PMOS diode P; no filter after ICOMP ----
-* base: 1:1 copy of the ICOMP diode
+* ---- V-I: VCTRL sets a ratio on fixed currents; two gain cells apply it to x IB_RING ----
+* the ring's current slope rises as x falls (0.13 at x = 1 to 0.3 at x = 0.32, ff_cold), so the
+* second cell's diodes carry a fixed current besides the first cell's x-scaled one: its ratio, and
+* the V-I's relative gain, then fall with x, and Kvco/f holds 0.09-0.22 over corners and duty
+* first pair's tails from the filtered IB: 10 uA each
+XMT1   S1    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+XMT2   S2    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+* pair low-Vt 8/0.5, gm/ID 15: S1 stays above the tail's saturation down to VCTRL 0.55 V
+XM1    DA    VCTRL S1   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2    DB    VREF  S2   VSS sky130_fd_pr__nfet_01v8_lvt w=8  l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* degeneration 37 kOhm: ratio r0 about +-0.7 at +-0.4 V
+XRD    S1    S2    VSS  sky130_fd_pr__res_high_po_0p35 l=40
+* first cell's diodes low-Vt 20/0.5, near weak inversion
+XDPA   DA    DA    YP   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDPB   DB    DB    YP   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* YP 0.26 V below VDD: headroom for the first cell's tail
+XRYP   VDD   YP    VSS  sky130_fd_pr__res_high_po_0p35 l=12
+* first cell's tail: 0.4 x IB_RING through a PMOS copy of the ICOMP diode
+XMXN   PX    ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=3.2 l=1 ad=0.928 as=0.928 pd=7.04 ps=7.04
+XMXP   PX    PX    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMXT   X1    PX    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1A   EA    DA    X1   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XN1B   EB    DB    X1   VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* fixed 20 uA into each second-cell diode (copies of P1)
+XMFA   EA    P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMFB   EB    P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* second cell's diodes 20/0.5, near weak inversion
+XDNA   EA    EA    Y    VSS sky130_fd_pr__nfet_01v8     w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XDNB   EB    EB    Y    VSS sky130_fd_pr__nfet_01v8     w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Y about 0.33 V: headroom for the second tail; its noise is common to both diodes
+XRY    Y     VSS   VSS  sky130_fd_pr__res_high_po_0p35 l=5
+* second cell's tail 18/1: 2.25 x IB_RING
+XMT    X     ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* second pair 50/0.5: one side into P, the other taken out of P through Q
+XMA    P     EA    X    VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMBB   Q     EB    X    VSS sky130_fd_pr__nfet_01v8     w=50 l=0.5 ad=14.5 as=14.5 pd=100.6 ps=100.6
+XMQ    Q     Q     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMQC   P     Q     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* base: 1:1 copy of the ICOMP diode, x IB_RING at VCTRL = VREF
 XMB    P     ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pair tails: 0.75 of the base each, so VCTRL steers 0 to 1.5 of the base into P (a ratio)
-XMT1   S1    ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=6  l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMT2   S2    ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=6  l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* pair: low-Vt 4/0.5; VCTRL above VREF adds to P (faster)
-XM1    P     VCTRL S1   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM2    VDD   VREF  S2   VSS sky130_fd_pr__nfet_01v8_lvt w=4  l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* degeneration 12.8 kOhm: the whole tail steers over about +-0.45 V at x = 1, over less below
-XRD    S1    S2    VSS  sky130_fd_pr__res_high_po_0p35 l=12
-* summing diode: low-Vt 40/0.5 keeps P near VDD - 0.65 V, so XM1 keeps its Vds at VCTRL 1.3 V
+* summing diode: low-Vt 40/0.5 keeps P near VDD - 0.55 V, so XMA keeps its Vds
 XMPD   P     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* 2x copy into the gate diodes: their gm sets how fast S and T follow VCTRL and ICOMP (T about 1.2 ns)
-XMPS   S     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.6 ps=160.6
+* 3.5x copy into the gate diodes: S carries 3.5 x IB_RING at VCTRL = VREF
+XMPS   S     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
 * ---- starver gates ----
 * NMOS gate diode 1.4/0.3: gm/ID 3.5 keeps the starvers' flicker small; starvers 21.4x
 XMNS   S     S     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
@@ -70,6 +99,16 @@ CWC    ICOMP VSS 8f
 CWP    P     VSS 5f
 CWS1   S1    VSS 3f
 CWS2   S2    VSS 3f
+CWDA   DA    VSS 3f
+CWDB   DB    VSS 3f
+CWEA   EA    VSS 4f
+CWEB   EB    VSS 4f
+CWYP   YP    VSS 4f
+CWPX   PX    VSS 4f
+CWX1   X1    VSS 3f
+CWQ    Q     VSS 4f
+CWY    Y     VSS 4f
+CWX    X     VSS 4f
 CWS    S     VSS 6f
 CWT    T     VSS 5f
 CWOFF  VOFF  VSS 8f
