@@ -4,18 +4,21 @@ monitor on at REF duty 45, 50 and 55 %, and bypassed.
 The monitor's servo depends on its own line alone, not on the ring's band or VCTRL, so it is run once a
 duty: a monitor deck (monitor and bias, the ring's ICOMP diode and its 50 uA source in place of the ring)
 runs T_MON and gives the settled sink out of ICOMP, the mean over its last MON_AVG. The band decks hold
-that sink at ICOMP (none when bypassed) with the bias cell and the ring, each at one VCTRL, stepping codes:
-every code at 0.9 V, the codes of SUBSET at 0.5 and 1.3 V (the others' tuning ratio interpolated over the
-code); a window measures NPER periods T_WAIT after its code step. A further deck runs the ring 2 us at band
-DRIFT_CODE, VCTRL 0.9 V, monitor bypassed: drift_pct is the change of the mean frequency from about 0.5 us
-to the end.
+that sink at ICOMP (none when bypassed) with the bias cell and the ring, stepping codes at a held VCTRL;
+a window measures NPER periods T_WAIT after its code step. For each case the low deck runs first: the
+codes of SUBSET at V_LO, then at V_LO_LOCAL; its periods, the longest of each code, size the windows of
+the others: every code at V_MID (two decks), and the codes of SUBSET at V_HI, then V_HI_LOCAL. The other
+codes' tuning ratios are interpolated over the code. Kvco/f at 0.9 V is the chord from V_LO_LOCAL to
+V_HI_LOCAL over f(0.9 V), as the loop bench measures it about VREF; the mean slope is the chord from
+V_LO to V_HI. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL 0.9 V, monitor bypassed:
+drift_pct is the change of the mean frequency from about 0.5 us to the end.
 
 Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
 fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
 drift_pct (its magnitude; the log has its sign). fmin is the lowest f of any code at V_LO, fmax the highest
 at V_HI; overlap of adjacent codes c (faster) and c + 1 is f(c + 1, V_HI) - f(c, V_LO) in % of
 f(c, V_MID) - f(c + 1, V_MID), least over the pairs whose V_MID frequencies both lie in 0.78-1.03 GHz.
-The log (stderr) has each table with Kvco/f.
+The log (stderr) has each table with Kvco/f at 0.9 V, the mean slope and the steps.
 
     python3 benches/ring.py                  # signoff's way: the monitor cell sets the sink
     python3 benches/ring.py --x 0.3,0.6,1    # ideal sinks (1 - x) IB_RING instead of the monitor
@@ -34,17 +37,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 V_LO, V_MID, V_HI = 0.5, 0.9, 1.3
-LEVELS = (V_LO, V_MID, V_HI)
+V_LO_LOCAL, V_HI_LOCAL = 0.7, 1.1   # the chord about 0.9 V that gives the local Kvco/f
 IB_RING = 50e-6
 T_REF = 20e-9
 DUTIES = {"on45": 0.45, "on50": 0.50, "on55": 0.55}
 CODES = range(64)
-SUBSET = (0, 8, 16, 24, 32, 40, 48, 56, 63)   # the codes measured at V_LO and V_HI
+SUBSET = (0, 8, 16, 32, 48, 63)   # the codes measured at V_LO and V_HI (the ratio moves slowly with the code)
 CODES_PER_DECK = 32
 T_START = 30e-9        # the ring's start from its .ic kick, the off plates' from the operating point
 T_WAIT = 3e-9          # after a step that turns at most one bank bit off
 T_JUMP = 10e-9         # after one that turns two or more off, or a jump: bands read fast 3 ns after those
 NPER = 1               # periods measured a window (the run has no noise: one period reads as well as two)
+T_VSTEP = 20e-9        # after a 0.2 V step of VCTRL (0.5 ns edge): within 0.02 % (tt, code 0, 15 ns)
+V_EDGE = 0.5e-9
+MARGIN = 1.3           # windows sized from the low deck's periods: this much longer
 BIT_EDGE = 300e-12
 BAND = (0.78, 1.03)
 TARGET = 0.98
@@ -74,17 +80,43 @@ def window_wait(before, code):
     return T_WAIT
 
 
-def windows(codes):
-    """[(code, start, wait, length)] in time order, and the stop time: each window waits, then holds NPER + 1
-    guessed periods."""
-    out, t, before = [], T_START, None
-    for code in codes:
+def windows(codes, guess=None, start=T_START, first_wait=0.0, before=None):
+    """[(code, start, wait, length)] in time order, and the stop time: each window waits (first_wait at
+    least before the first), then holds NPER + 1 periods of guess(code) (period_guess by default)."""
+    guess = guess or period_guess
+    out, t = [], start
+    for n, code in enumerate(codes):
         wait = window_wait(before, code)
-        length = wait + (NPER + 1) * period_guess(code)
+        if n == 0:
+            wait = max(wait, first_wait)
+        length = wait + (NPER + 1) * guess(code)
         out.append((code, t, wait, length))
         t += length
         before = code
     return out, t
+
+
+def guess_from(periods, margin=MARGIN):
+    """A period guess for every code from measured periods {code: seconds} at a slower VCTRL: their
+    linear interpolation over the code (the load is linear in the code), times margin. Fewer than two
+    periods, or one that is not positive, raise."""
+    codes = sorted(periods)
+    if len(codes) < 2 or not all(periods[c] > 0 for c in codes):
+        raise spicerun.SpiceError("the window sizes need two or more measured periods")
+    values = [periods[c] for c in codes]
+    return lambda code: margin * float(np.interp(code, codes, values))
+
+
+def check_windows(values, wins, tag=""):
+    """Each measured window's NPER periods must lie inside it after its wait: a longer one read the next
+    code's edges. A missing or non-positive period raises."""
+    for code, _, wait, length in wins:
+        key = f"p{tag}_{code}"
+        if key not in values:
+            raise spicerun.SpiceError(f"measure {key} is missing")
+        if not 0 < values[key] < length - wait:
+            raise spicerun.SpiceError(f"measure {key} = {values[key]:.4g} s does not fit its window "
+                                      f"({(length - wait) * 1e9:.3f} ns after the wait)")
 
 
 def pwl(points):
@@ -110,30 +142,42 @@ def bias_line(ports):
     return " ".join(wiring[p] for p in ports)
 
 
-def band_deck(vdd, codes, level, sink, bias, tmax=20e-12):
-    """A deck of the bias cell and the ring at VCTRL = level stepping `codes`, ICOMP sunk by `sink` amperes."""
-    wins, tstop = windows(codes)
-    bits = [[(0, vdd if (codes[0] >> i) & 1 else 0.0)] for i in range(6)]
-    meas = []
-    for n, (code, t0, wait, length) in enumerate(wins):
-        if n:
-            for i in range(6):
-                bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
-        ts = t0 + wait
-        meas.append(f".meas tran p_{code} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
-                    f"targ v(ck) val={vdd / 2} rise={NPER + 1} td={ts:.5e}")
-    meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={tstop:.5e}")
-    return fill(vdd, bias, [(0, level)], bits, sink, meas, tstop, tmax)
+def band_deck(vdd, segments, sink, bias, tmax=20e-12):
+    """A deck of the bias cell and the ring, ICOMP sunk by `sink` amperes, holding VCTRL at each segment's
+    level in turn: segments [(tag, level, codes, guess)]; measures p{tag}_{code}. A level change waits
+    T_VSTEP before its first window. Returns (deck text, {tag: windows})."""
+    first = segments[0][2][0]
+    bits = [[(0, vdd if (first >> i) & 1 else 0.0)] for i in range(6)]
+    vc = [(0, segments[0][1])]
+    meas, wins_of, t, before, level = [], {}, T_START, None, segments[0][1]
+    for tag, volts, codes, guess in segments:
+        step = volts != level
+        if step:
+            vc += [(t, level), (t + V_EDGE, volts)]
+            level = volts
+        wins, t = windows(codes, guess, start=t, first_wait=T_VSTEP if step else 0.0, before=before)
+        wins_of[tag] = wins
+        for code, t0, wait, length in wins:
+            if before is not None and code != before:
+                for i in range(6):
+                    bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
+            ts = t0 + wait
+            meas.append(f".meas tran p{tag}_{code} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
+                        f"targ v(ck) val={vdd / 2} rise={NPER + 1} td={ts:.5e}")
+            before = code
+    meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={t:.5e}")
+    return fill(vdd, bias, vc, bits, sink, meas, t, tmax), wins_of
 
 
 def drift_deck(vdd, bias, tmax=20e-12):
-    """The ring 2 us at DRIFT_CODE, VCTRL 0.9 V (VREF's nominal level), monitor bypassed: the times of the
-    first and the (DRIFT_N + 1)th rise after the start of each window."""
+    """The ring 2 us at DRIFT_CODE, VCTRL 0.9 V (VREF's nominal level), monitor bypassed: the span of
+    DRIFT_N periods from the first rise after the start of each window, as one trig-targ measure (.meas prints
+    six digits: the times of two crossings near 2 us would carry 10 ps steps, 0.02 % of 40 periods)."""
     bits = [[(0, vdd if (DRIFT_CODE >> i) & 1 else 0.0)] for i in range(6)]
     meas = []
     for k, t in enumerate(DRIFT_T):
-        meas.append(f".meas tran n{k}a when v(ck)={vdd / 2} rise=1 td={t:.5e}")
-        meas.append(f".meas tran n{k}b when v(ck)={vdd / 2} rise={DRIFT_N + 1} td={t:.5e}")
+        meas.append(f".meas tran n{k} trig v(ck) val={vdd / 2} rise=1 td={t:.5e} "
+                    f"targ v(ck) val={vdd / 2} rise={DRIFT_N + 1} td={t:.5e}")
     return fill(vdd, bias, [(0, V_MID)], bits, 0.0, meas, DRIFT_STOP, tmax)
 
 
@@ -206,11 +250,11 @@ def settled_sink(values):
     return m2
 
 
-def freqs(values, codes):
-    """{code: f in GHz} from a band deck's measures (periods of NPER cycles in seconds)."""
+def freqs(values, codes, tag=""):
+    """{code: f in GHz} from a band deck's measures p{tag}_{code} (periods of NPER cycles in seconds)."""
     out = {}
     for code in codes:
-        key = f"p_{code}"
+        key = f"p{tag}_{code}"
         if key not in values:
             raise spicerun.SpiceError(f"measure {key} is missing")
         period = values[key] / NPER
@@ -235,6 +279,20 @@ def table(f_mid, f_lo, f_hi):
         ratio = [part[c] / f_mid[c] for c in sub]
         f[:, j] = f[:, 1] * np.interp(np.arange(64), sub, ratio)
     return f
+
+
+def local_kvco(f_mid, f_a, f_b, va=V_LO_LOCAL, vb=V_HI_LOCAL):
+    """Kvco/f in 1/V at every code: (f(vb) - f(va)) / (vb - va) / f(V_MID) at the codes of f_a and f_b (the
+    same codes), linear over the code between them. Different codes, a missing code or a frequency that is
+    not positive raise."""
+    if sorted(f_a) != sorted(f_b) or len(f_a) < 2:
+        raise spicerun.SpiceError("the local tuning tables do not hold the same codes")
+    codes = sorted(f_a)
+    for c in codes:
+        if c not in f_mid or not (f_a[c] > 0 and f_b[c] > 0 and f_mid[c] > 0):
+            raise spicerun.SpiceError(f"code {c}: no local tuning")
+    k = [(f_b[c] - f_a[c]) / (vb - va) / f_mid[c] for c in codes]
+    return np.interp(np.arange(64), codes, k)
 
 
 def figures(f):
@@ -270,12 +328,12 @@ def setting_for(f, target):
 
 
 def drift_pct(values):
-    """Change of the mean frequency from the first window to the second, in %, from the crossing times."""
-    for key in ("n0a", "n0b", "n1a", "n1b"):
+    """Change of the mean frequency from the first window to the second, in %, from their spans of DRIFT_N
+    periods."""
+    for key in ("n0", "n1"):
         if key not in values:
             raise spicerun.SpiceError(f"measure {key} is missing")
-    p0 = values["n0b"] - values["n0a"]
-    p1 = values["n1b"] - values["n1a"]
+    p0, p1 = values["n0"], values["n1"]
     if not (p0 > 0 and p1 > 0):
         raise spicerun.SpiceError("the drift windows hold no periods")
     return 100 * (p0 / p1 - 1)
@@ -286,22 +344,62 @@ def chunks(codes, size):
     return [codes[i:i + size] for i in range(0, len(codes), size)]
 
 
-def log_table(name, f, power):
-    spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f at 0.9 V in 1/V (mean slope over"
-                 f" 0.5-1.3 V over f(0.9)); step to the code before in % of f; ring and bias {power:.2f} mW at most")
-    spicerun.say(" code  f(0.5)  f(0.9)  f(1.3)  Kvco/f  tune%  step%")
+def log_table(name, f, local, power):
+    spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f in 1/V at 0.9 V (chord 0.7-1.1 V) and"
+                 f" mean (chord 0.5-1.3 V), over f(0.9); step to the code before in % of f; ring and bias"
+                 f" {power:.2f} mW at most")
+    spicerun.say(" code  f(0.5)  f(0.9)  f(1.3)  K/f0.9   mean  tune%  step%")
     for c in CODES:
         kf = (f[c, 2] - f[c, 0]) / (V_HI - V_LO) / f[c, 1]
         step = 100 * (f[c - 1, 1] - f[c, 1]) / f[c, 1] if c else float("nan")
-        mark = "" if c in SUBSET else "  (0.5 and 1.3 V interpolated)"
-        spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {kf:6.3f}  {100 * kf * 0.8:5.2f}  {step:5.2f}{mark}")
+        mark = "" if c in SUBSET else "  (0.5, 0.7, 1.1 and 1.3 V interpolated)"
+        spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {local[c]:6.3f}  {kf:6.3f}"
+                     f"  {100 * kf * 0.8:5.2f}  {step:5.2f}{mark}")
 
 
-def submit(pool, name, vdd, codes, level, sink, bias):
-    """A band deck on the pool; its future gives (values, codes)."""
-    codes = list(codes)
-    return pool.submit(lambda: (run_deck(name, band_deck(vdd, codes, level, sink, bias),
-                                         band_deck(vdd, codes, level, sink, bias, 17e-12)), codes))
+def in_band_steps(f):
+    """The greatest step between adjacent codes, in % of the slower one's f(V_MID), over the pairs whose
+    V_MID frequencies both lie in 0.78-1.03 GHz; none there raises."""
+    steps = [100 * (f[c, 1] - f[c + 1, 1]) / f[c + 1, 1] for c in range(63)
+             if BAND[0] <= f[c, 1] <= BAND[1] and BAND[0] <= f[c + 1, 1] <= BAND[1]]
+    if not steps:
+        raise spicerun.SpiceError("no adjacent bands lie inside 0.78-1.03 GHz")
+    return max(steps)
+
+
+def case_tables(pool, name, vdd, sink, bias):
+    """One case (a sink): the low deck, then the mid and high decks sized from it. Returns the 64 x 3 table,
+    the local Kvco/f at every code and the greatest supply power of its decks."""
+    def deck(tag, segments):
+        return pool.submit(lambda: run_band(f"ring_{name}_{tag}", vdd, segments, sink, bias))
+
+    down = SUBSET[::-1]   # the level changes at the same code, so no bit turns off with it
+    (values, power), _ = deck("lo", [("lo", V_LO, SUBSET, None), ("l7", V_LO_LOCAL, down, None)]).result()
+    parts = {tag: freqs(values, SUBSET, tag) for tag in ("lo", "l7")}
+    watts = [power]
+    guess = guess_from({c: 1e-9 / parts["lo"][c] for c in SUBSET})
+    futures = [deck(f"mid{k}", [(f"m{k}", V_MID, codes, guess)]) for k, codes in enumerate(chunks(CODES, CODES_PER_DECK))]
+    futures.append(deck("hi", [("hi", V_HI, SUBSET, guess), ("h11", V_HI_LOCAL, down, guess)]))
+    mid = {}
+    for k, future in enumerate(futures[:-1]):
+        (vals, power), _ = future.result()
+        mid.update(freqs(vals, chunks(CODES, CODES_PER_DECK)[k], f"m{k}"))
+        watts.append(power)
+    (vals, power), _ = futures[-1].result()
+    parts.update({tag: freqs(vals, SUBSET, tag) for tag in ("hi", "h11")})
+    watts.append(power)
+    f = table(mid, parts["lo"], parts["hi"])
+    return f, local_kvco(mid, parts["l7"], parts["h11"]), max(watts)
+
+
+def run_band(name, vdd, segments, sink, bias):
+    """A band deck with its window checks: ((values, supply power in mW), windows); a "time step too small"
+    stop is retried once with a 17 ps step ceiling."""
+    text, wins = band_deck(vdd, segments, sink, bias)
+    values = run_deck(name, text, band_deck(vdd, segments, sink, bias, 17e-12)[0])
+    for tag, ws in wins.items():
+        check_windows(values, ws, tag)
+    return (values, -values["pavg"] * vdd * 1e3), wins
 
 
 def run_deck(name, text, retry=None):
@@ -329,45 +427,42 @@ def main():
     bias = bias_line(subckt_ports(netlist, "bias"))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
 
+    cases = concurrent.futures.ThreadPoolExecutor(max_workers=4)
+    flows = {}
     if args.x:
         xs = [float(s) for s in args.x.split(",")]
         sinks = {f"x{x:g}": (1 - x) * IB_RING for x in xs}
+        flows = {name: cases.submit(case_tables, pool, name, vdd, sink, bias) for name, sink in sinks.items()}
     else:
         mon = monitor_line(subckt_ports(netlist, "monitor"))
         futures = {name: pool.submit(spicerun.run, f"ring_mon_{name}", monitor_deck(vdd, duty, bias, mon))
                    for name, duty in DUTIES.items()}
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
-        sinks = {name: settled_sink(future.result()) for name, future in futures.items()}
+        flows["byp"] = cases.submit(case_tables, pool, "byp", vdd, 0.0, bias)
+        sinks = {}
+        for name, future in futures.items():
+            sinks[name] = settled_sink(future.result())
+            flows[name] = cases.submit(case_tables, pool, name, vdd, sinks[name], bias)
         sinks["byp"] = 0.0
     spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V; sinks out of ICOMP: "
                  + ", ".join(f"{n} {1e6 * s:.2f} uA (x {1 - s / IB_RING:.3f})" for n, s in sinks.items()))
 
-    decks = {}
-    for name, sink in sinks.items():
-        for k, codes in enumerate(chunks(CODES, CODES_PER_DECK)):
-            decks[(name, "mid", k)] = submit(pool, f"ring_{name}_mid{k}", vdd, codes, V_MID, sink, bias)
-        decks[(name, "lo", 0)] = submit(pool, f"ring_{name}_lo", vdd, SUBSET, V_LO, sink, bias)
-        decks[(name, "hi", 0)] = submit(pool, f"ring_{name}_hi", vdd, SUBSET, V_HI, sink, bias)
     if args.x:
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
-    tables, power = {}, {}
+    tables = {}
     for name in sinks:
-        parts = {"mid": {}, "lo": {}, "hi": {}}
-        watts = []
-        for (case, part, k), future in decks.items():
-            if case == name:
-                values, codes = future.result()
-                parts[part].update(freqs(values, codes))
-                watts.append(-values["pavg"] * vdd * 1e3)
-        f = table(parts["mid"], parts["lo"], parts["hi"])
-        tables[name], power[name] = f, max(watts)
-        log_table(name, f, power[name])
+        f, local, power = flows[name].result()
+        tables[name] = f
+        log_table(name, f, local, power)
         fmin, fmax, overlap = figures(f)
         hit = setting_for(f, TARGET)
-        spicerun.say(f"[{name}] fmin {fmin:.4f} GHz, fmax {fmax:.4f} GHz, least overlap {overlap:.1f} %; {TARGET} GHz: "
-                     + (f"band {hit[0]} at VCTRL {hit[1]:.3f} V" if hit else "not reached"))
+        spicerun.say(f"[{name}] fmin {fmin:.4f} GHz, fmax {fmax:.4f} GHz, least overlap {overlap:.1f} %, greatest step"
+                     f" in 0.78-1.03 GHz {in_band_steps(f):.2f} %; {TARGET} GHz: "
+                     + (f"band {hit[0]} at VCTRL {hit[1]:.3f} V, Kvco/f {local[hit[0]]:.3f}/V at 0.9 V" if hit
+                        else "not reached"))
     drift = drift_pct(drift_future.result())
     spicerun.say(f"drift at band {DRIFT_CODE}, VCTRL 0.9 V, bypassed: {drift:+.4f} % from 0.5 to 2 us")
+    cases.shutdown()
     pool.shutdown()
 
     if args.x:

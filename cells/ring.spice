@@ -17,9 +17,9 @@ XMP1C  ICOMP P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 p
 * ---- ICOMP diode: carries x IB_RING once the monitor sinks (1 - x) IB_RING; its twin is in the monitor ----
 XMC    ICOMP ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * ---- V-I: VCTRL sets a ratio on fixed currents; two gain cells apply it to x IB_RING ----
-* the ring's current slope rises as x falls (0.13 at x = 1 to 0.3 at x = 0.32, ff_cold), so the
-* second cell's diodes carry a fixed current besides the first cell's x-scaled one: its ratio, and
-* the V-I's relative gain, then fall with x, and Kvco/f holds 0.09-0.22 over corners and duty
+* the ring's current slope rises as x falls, so the second cell's diodes carry a fixed current beside
+* the first cell's x-scaled one, and the V-I's relative gain falls with x. Kvco/f at 0.9 V: 0.07-0.10/V
+* at ss_hot, 0.11-0.15 at tt, 0.17-0.26 at ff_cold, on and bypassed (ring bench, 2026-12-21)
 * first pair's tails from the filtered IB: 10 uA each
 XMT1   S1    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMT2   S2    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78

@@ -155,18 +155,25 @@ class Table(unittest.TestCase):
 class Drift(unittest.TestCase):
     def test_known(self):
         # 40 periods of 1 ns, then 40 periods 0.01 % shorter: +0.01 %
-        v = {"n0a": 0.45e-6, "n0b": 0.45e-6 + 40e-9, "n1a": 1.9e-6, "n1b": 1.9e-6 + 40e-9 / 1.0001}
+        v = {"n0": 40e-9, "n1": 40e-9 / 1.0001}
         self.assertAlmostEqual(ring.drift_pct(v), 0.01, places=9)
-        v["n1b"] = 1.9e-6 + 40e-9 * 1.0001
-        self.assertLess(ring.drift_pct(v), 0)
+        v["n1"] = 40e-9 * 1.0001
+        self.assertAlmostEqual(ring.drift_pct(v), 100 * (1 / 1.0001 - 1), places=9)
 
     def test_garbled(self):
-        v = {"n0a": 0.45e-6, "n0b": 0.45e-6 + 40e-9, "n1a": 1.9e-6}
+        v = {"n0": 40e-9}
         with self.assertRaises(spicerun.SpiceError):
             ring.drift_pct(v)
-        v["n1b"] = v["n1a"]
-        with self.assertRaises(spicerun.SpiceError):
-            ring.drift_pct(v)
+        for bad in (0.0, -40e-9):
+            v["n1"] = bad
+            with self.subTest(n1=bad), self.assertRaises(spicerun.SpiceError):
+                ring.drift_pct(v)
+
+    def test_deck_spans(self):
+        text = ring.drift_deck(1.8, "B")
+        for k, t in enumerate(ring.DRIFT_T):
+            self.assertIn(f".meas tran n{k} trig v(ck) val=0.9 rise=1 td={t:.5e} targ v(ck) val=0.9 "
+                          f"rise={ring.DRIFT_N + 1} td={t:.5e}", text)
 
 
 class Sink(unittest.TestCase):
@@ -228,6 +235,112 @@ class PlotTables(unittest.TestCase):
             plot_tuning.tables("\n".join(line for line in text.split("\n") if not line.startswith("   17")))
         with self.assertRaises(ValueError):
             plot_tuning.tables("nothing here")
+
+
+class Sizing(unittest.TestCase):
+    def test_guess_known(self):
+        guess = ring.guess_from({0: 1e-9, 63: 4.15e-9}, margin=1.2)
+        self.assertAlmostEqual(guess(0), 1.2e-9, places=18)
+        self.assertAlmostEqual(guess(63), 1.2 * 4.15e-9, places=18)
+        self.assertAlmostEqual(guess(21), 1.2 * 2.05e-9, places=18)   # linear over the code
+
+    def test_guess_order_of_input(self):
+        a = ring.guess_from({0: 1e-9, 32: 2e-9, 63: 3e-9})
+        b = ring.guess_from({63: 3e-9, 0: 1e-9, 32: 2e-9})
+        for c in (0, 10, 40, 63):
+            self.assertEqual(a(c), b(c))
+
+    def test_guess_garbled(self):
+        for bad in ({}, {5: 1e-9}, {0: 1e-9, 63: 0.0}, {0: -1e-9, 63: 2e-9}):
+            with self.subTest(bad=bad), self.assertRaises(spicerun.SpiceError):
+                ring.guess_from(bad)
+
+    def test_windows_from_a_guess(self):
+        wins, stop = ring.windows([5, 6], lambda c: 2e-9, start=100e-9, first_wait=15e-9, before=63)
+        self.assertEqual(wins[0][2], 15e-9)             # the level change's wait, longer than the jump's
+        self.assertEqual(wins[1][2], ring.T_WAIT)
+        self.assertAlmostEqual(wins[0][1], 100e-9, places=18)
+        self.assertAlmostEqual(wins[0][3], 15e-9 + (ring.NPER + 1) * 2e-9, places=18)
+        self.assertAlmostEqual(stop, 100e-9 + wins[0][3] + wins[1][3], places=18)
+        wins, _ = ring.windows([8], lambda c: 2e-9, first_wait=1e-9, before=7)
+        self.assertEqual(wins[0][2], ring.T_JUMP)       # the jump's wait, longer than the level change's
+
+    def test_check_windows(self):
+        wins = [(3, 0.0, 3e-9, 7e-9), (4, 7e-9, 3e-9, 7e-9)]
+        ring.check_windows({"pm_3": 3.9e-9, "pm_4": 1e-9}, wins, "m")
+        for bad in ({"pm_3": 4.1e-9, "pm_4": 1e-9}, {"pm_3": 1e-9, "pm_4": 4.1e-9},
+                    {"pm_3": 1e-9}, {"pm_3": 1e-9, "pm_4": -1e-9}, {"p_3": 1e-9, "p_4": 1e-9}):
+            with self.subTest(bad=bad), self.assertRaises(spicerun.SpiceError):
+                ring.check_windows(bad, wins, "m")
+
+
+class Local(unittest.TestCase):
+    def test_known(self):
+        mid = {c: 1.0 + 0.01 * c for c in ring.CODES}
+        a = {c: mid[c] * (1 - 0.2 * 0.15) for c in ring.SUBSET}
+        b = {c: mid[c] * (1 + 0.2 * 0.15) for c in ring.SUBSET}
+        k = ring.local_kvco(mid, a, b)
+        self.assertEqual(k.shape, (64,))
+        for c in (0, 9, 63):
+            self.assertAlmostEqual(k[c], 0.15, places=12)
+
+    def test_interpolated_and_signed(self):
+        mid = {c: 1.0 for c in ring.CODES}
+        a = {0: 0.98, 63: 0.9}
+        b = {0: 1.02, 63: 1.1}
+        k = ring.local_kvco(mid, a, b)
+        self.assertAlmostEqual(k[0], 0.1, places=12)
+        self.assertAlmostEqual(k[63], 0.5, places=12)
+        self.assertAlmostEqual(k[21], 0.1 + 0.4 / 3, places=12)
+        self.assertAlmostEqual(ring.local_kvco(mid, b, a)[0], -0.1, places=12)   # the ends swapped
+
+    def test_garbled(self):
+        mid = {c: 1.0 for c in ring.CODES}
+        good = {0: 1.0, 63: 1.0}
+        for a, b in (({0: 1.0}, {0: 1.0}), ({0: 1.0, 63: 1.0}, {0: 1.0, 62: 1.0}), ({0: 1.0, 63: 0.0}, good),
+                     ({0: 1.0, 64: 1.0}, {0: 1.0, 64: 1.0})):
+            with self.subTest(a=a, b=b), self.assertRaises(spicerun.SpiceError):
+                ring.local_kvco(mid, a, b)
+
+
+class Steps(unittest.TestCase):
+    def test_known(self):
+        f = geometric(ratio=0.98)
+        # every step is 1/0.98 - 1 of the slower band
+        self.assertAlmostEqual(ring.in_band_steps(f), 100 * (1 / 0.98 - 1), places=9)
+
+    def test_worst_either_place(self):
+        base = geometric(ratio=0.98)
+        codes = [c for c in range(63) if 0.78 <= base[c, 1] <= 1.03 and 0.78 <= base[c + 1, 1] <= 1.03]
+        for c in (codes[0], codes[-3]):
+            f = base.copy()
+            f[c + 1, 1] = f[c, 1] / 1.03
+            with self.subTest(pair=c):
+                self.assertAlmostEqual(ring.in_band_steps(f), 3.0, places=9)
+
+    def test_outside_or_none(self):
+        f = geometric(ratio=0.98)
+        f[0, 1] = 5.0                 # a pair above 1.03 GHz is not judged
+        self.assertAlmostEqual(ring.in_band_steps(f), 100 * (1 / 0.98 - 1), places=9)
+        with self.assertRaises(spicerun.SpiceError):
+            ring.in_band_steps(geometric(f0=3.0))
+
+
+class BandDeck(unittest.TestCase):
+    def test_segments(self):
+        text, wins = ring.band_deck(1.8, [("lo", 0.5, [0, 8], None), ("l7", 0.7, [0, 8], None)], 1e-6, "B")
+        self.assertEqual(sorted(wins), ["l7", "lo"])
+        start = wins["l7"][0][1]
+        self.assertEqual(wins["l7"][0][2], ring.T_VSTEP)
+        vc = next(line for line in text.split("\n") if line.startswith("VCTRL"))
+        volts = [float(v) for v in vc[vc.index("(") + 1:-1].split()]
+        # held at 0.5 V to the level change, then 0.7 V from V_EDGE later
+        self.assertEqual(volts[1::2], [0.5, 0.5, 0.7])
+        self.assertAlmostEqual(volts[2], start, places=12)
+        self.assertAlmostEqual(volts[4], start + ring.V_EDGE, places=12)
+        for tag, code in (("lo", 0), ("lo", 8), ("l7", 0), ("l7", 8)):
+            self.assertIn(f".meas tran p{tag}_{code} trig", text)
+        self.assertIn("ISINK ICOMP 0 1e-06", text)
 
 
 if __name__ == "__main__":
