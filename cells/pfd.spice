@@ -63,16 +63,20 @@ XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-* ---------------- LOCKWIN: OR(UP,DN) delayed ~0.5 ns, sampled while RST is high ----------------
+* ---------------- LOCKWIN: the OR pulse charges an RC, read by the latch as RST ends ----------------
 XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wor = NAND(UQB, DQB) = UP OR DN
 XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-XRw  wor wrc VSS sky130_fd_pr__res_xhigh_po_0p35 l=2.2   $ lock-window delay: RC of ~14 kOhm poly and ~25 fF (MIM + wire + gate),
-XCw  wrc VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3           $ ~0.35 ns to the inverter threshold; poly and MIM move far less over corners
-XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ than a long-channel inverter (which spread 300-700 ps); a shorter pulse is
-XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ filtered out by the RC, which can only read as "short"
-XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ normal inverter: W must drive the latch input firmly
+XMw17 wn wor VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wn = NOT wor, sized for the 4 um switch
+XMw18 wn wor VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMw19 wp wn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1.2 kOhm on, a tenth of Rw
+XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm; high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
+XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 fF gate, inverted over 0-1 V; thin oxide at ff offsets a little of the poly's low corner
+XMw20 wrc wn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties wrc between pulses
+XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, where the gate capacitor is still inverted
+XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ W drives the latch input firmly
 XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $
 XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ latch input TG, on while RST = 1
 XMw10 lm  r1b W  VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
@@ -109,6 +113,8 @@ Cw24 eq  VSS 3f  $ wire load until drawn
 Cw25 wor VSS 3f  $ wire load until drawn
 Cw26 wd1 VSS 3f  $ wire load until drawn
 Cw31 wrc VSS 3f  $ wire load until drawn
+Cw32 wn  VSS 4f  $ wire load until drawn
+Cw33 wp  VSS 3f  $ wire load until drawn
 Cw27 W   VSS 3f  $ wire load until drawn
 Cw28 lm  VSS 4f  $ wire load until drawn
 Cw29 LOCKWIN VSS 4f $ wire load until drawn
