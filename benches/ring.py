@@ -48,9 +48,10 @@ T_START = 30e-9        # the ring's start from its .ic kick, the off plates' fro
 T_WAIT = 3e-9          # after a step that turns at most one bank bit off
 T_JUMP = 10e-9         # after one that turns two or more off, or a jump: bands read fast 3 ns after those
 NPER = 1               # periods measured a window (the run has no noise: one period reads as well as two)
-T_VSTEP = 20e-9        # after a 0.2 V step of VCTRL (0.5 ns edge): within 0.02 % (tt, code 0, 15 ns)
+T_VSTEP = 20e-9        # after a 0.2 V step of VCTRL (0.5 ns edge)
 V_EDGE = 0.5e-9
-MARGIN = 1.3           # windows sized from the low deck's periods: this much longer
+MARGIN = 1.3           # windows sized from the low deck's periods (the slowest): this much longer
+# shorter windows step the bits faster, and the bands after a multi-bit step then read off by over 1 %
 BIT_EDGE = 300e-12
 BAND = (0.78, 1.03)
 TARGET = 0.98
@@ -108,13 +109,14 @@ def guess_from(periods, margin=MARGIN):
 
 
 def check_windows(values, wins, tag=""):
-    """Each measured window's NPER periods must lie inside it after its wait: a longer one read the next
-    code's edges. A missing or non-positive period raises."""
+    """Each window must hold NPER + 1 of its measured periods after its wait (the first rise may come a whole
+    period after the wait): a shorter one may have read the next code's edges. A missing or non-positive
+    period raises."""
     for code, _, wait, length in wins:
         key = f"p{tag}_{code}"
         if key not in values:
             raise spicerun.SpiceError(f"measure {key} is missing")
-        if not 0 < values[key] < length - wait:
+        if not 0 < values[key] * (NPER + 1) / NPER <= length - wait:
             raise spicerun.SpiceError(f"measure {key} = {values[key]:.4g} s does not fit its window "
                                       f"({(length - wait) * 1e9:.3f} ns after the wait)")
 

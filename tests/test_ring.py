@@ -266,9 +266,10 @@ class Sizing(unittest.TestCase):
         self.assertEqual(wins[0][2], ring.T_JUMP)       # the jump's wait, longer than the level change's
 
     def test_check_windows(self):
+        # 4 ns after the wait: two periods of up to 2 ns (NPER = 1)
         wins = [(3, 0.0, 3e-9, 7e-9), (4, 7e-9, 3e-9, 7e-9)]
-        ring.check_windows({"pm_3": 3.9e-9, "pm_4": 1e-9}, wins, "m")
-        for bad in ({"pm_3": 4.1e-9, "pm_4": 1e-9}, {"pm_3": 1e-9, "pm_4": 4.1e-9},
+        ring.check_windows({"pm_3": 1.99e-9, "pm_4": 1e-9}, wins, "m")
+        for bad in ({"pm_3": 2.01e-9, "pm_4": 1e-9}, {"pm_3": 1e-9, "pm_4": 2.01e-9},
                     {"pm_3": 1e-9}, {"pm_3": 1e-9, "pm_4": -1e-9}, {"p_3": 1e-9, "p_4": 1e-9}):
             with self.subTest(bad=bad), self.assertRaises(spicerun.SpiceError):
                 ring.check_windows(bad, wins, "m")
