@@ -257,6 +257,26 @@ def pfd_cycles(path, phases, vdd):
     return out
 
 
+# ---------------------------------------------------------------- operating point
+def op_start(text):
+    """How ngspice found the one operating point of a log: "newton" when it printed no stepping note,
+    else "gmin" or "source" for the stepping that completed. A log that fell back to the transient
+    operating point, holds no analysis or more than one, or notes a stepping that did not complete,
+    raises."""
+    if sr.SLOW_OP in text:
+        raise BenchError("the operating point fell back to ngspice's transient start")
+    if text.count(sr.ANALYSIS) != 1:
+        raise BenchError(f"{text.count(sr.ANALYSIS)} analyses in the log, not one")
+    low = text.lower()
+    if "source stepping completed" in low:
+        return "source"
+    if "gmin stepping completed" in low:
+        return "gmin"
+    if "stepping" in low:
+        raise BenchError("a stepping note with no completed stepping")
+    return "newton"
+
+
 # ---------------------------------------------------------------- main
 def main():
     sr.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
@@ -275,7 +295,11 @@ def main():
     jobs.append(("pump_vwin", template("pump_vwin", HALF=f"{vdd / 2:.4f}"), ()))
     jobs.append(("pump_r1", template("pump_r1"), ()))
     jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
+    jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
     sr.run_many(jobs, workers)
+
+    starts = [op_start((folder / f"pump_op_en{en}.log").read_text(errors="replace")) for en in (0, 1)]
+    sr.say(f"PFD and pump operating point from ngspice's own start: EN low by {starts[0]}, EN high by {starts[1]}")
 
     # charge pump, every code in use by DC: Idn - Iup with the replica loop's gate held, and Idn alone
     # (currents the pump draws from VCTRL)

@@ -177,5 +177,31 @@ class Settle(unittest.TestCase):
             pump.settle_time(t, 0.5 * t / t[-1], 0.9, 1e-3, 0.0)
 
 
+class OpStart(unittest.TestCase):
+    def read(self, name):
+        return (CASES / f"pump_op_{name}.log").read_text()
+
+    def test_each_start(self):
+        self.assertEqual(pump.op_start(self.read("newton")), "newton")
+        self.assertEqual(pump.op_start(self.read("gmin")), "gmin")
+        self.assertEqual(pump.op_start(self.read("source")), "source")
+
+    def test_transient_fallback_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.op_start(self.read("fallback"))
+
+    def test_stepping_without_completion_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.op_start(self.read("unfinished"))
+
+    def test_no_analysis_or_two_raise(self):
+        with self.assertRaises(pump.BenchError):
+            pump.op_start(self.read("empty"))
+        with self.assertRaises(pump.BenchError):
+            pump.op_start(self.read("two"))
+        with self.assertRaises(pump.BenchError):
+            pump.op_start("")
+
+
 if __name__ == "__main__":
     unittest.main()
