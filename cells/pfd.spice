@@ -1,5 +1,6 @@
 * pfd
 * QB and X of each flip-flop are dynamic for at most half a reference period (10 ns): safe at 105 C.
+* at DC with EN high and REF, FB low they float, so ngspice finds the operating point by gmin stepping.
 * the mutual-exclusion element is symmetric, so EARLY has no offset of its own; what is left comes
 * from the two flip-flops' loads, which are balanced (XMu15).
 * a PFD of kit flip-flops needs a delay in its reset: here the loop flip-flop, two NANDs, flip-flop.
@@ -71,8 +72,8 @@ XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMw17 wn wor VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wn = NOT wor, sized for the 4 um switch
 XMw18 wn wor VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMw19 wp wn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1.2 kOhm on, a tenth of Rw
-XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm; high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
-XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 31 fF gate, inverted over 0-1 V; thin oxide at ff offsets a little of the poly's low corner
+XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm, l sets the threshold (498 ps tt, 611 ss_hot, 409 ff_cold: pump bench, 2026-12-21); high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
+XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 fF of gate, inverted over 0-1 V; thin oxide at ff offsets a little of the poly's low corner
 XMw20 wrc wn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties wrc between pulses
 XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, where the gate capacitor is still inverted
 XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
