@@ -2,7 +2,9 @@
 * benches/loop.py fills @...@ for the pump-off probe and for the transistor run.
 * reltol 2e-3, vntol 10 uV and abstol 100 pA cut the run by about 30 %; device bypass lost a
 * divider edge and stays off.
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
+* rshunt 1 TOhm on every node (1 pA a volt): with signoff's start-up settings the operating
+* point failed by Newton, gmin and source stepping at tt, and converged with it
 * vdd comes from the corner's header ($SIGNOFF_HEADER)
 .include $ROOT/pll/kanto_pll.spice
 Vsup vdd 0 {vdd}

@@ -434,11 +434,13 @@ project does not keep, so such a line gives a direction and no figure.
   runs at different clock periods, keeping the value both agree on.
 - **Icarus saw some counted edges up to 35 ps late** where ngspice stepped back after Icarus had
   taken an event. Fix: the bench refuses a figure when such an edge falls in the judged cycles.
-- **Open: the whole deck runs at about 4,100 core-seconds a simulated µs** (a 100 ns probe at tt took
-  458 s), against the 1,600 that the time table was built on, so the 0.8 µs transistor run would take
-  about 57 core-minutes against 22. The cells grew: the DTC from 71 MOSFETs and 1 resistor to 100 and
-  36, the servo monitor's latches and pump, the ring's filter and VOFF. Sign-off runs the settling run
-  only until the transistor run fits; its rows are pending.
+- **The whole deck ran at about 4,100 core-seconds a simulated µs** (a 100 ns probe at tt took
+  458 s under load), against the 1,600 that the time table was built on. Causes: ngspice lowers the
+  transient's trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device (here the
+  modulator in Icarus), which cut its steps and added rejected ones; and the figure was read with
+  eight runs sharing the machine and the operating point included. Fix: `set xtrtol=7` in the whole
+  deck and the settling deck (the ring moved 0.03 % in the probe); the transistor run's own time is in
+  `docs/verification.md`.
 - **Open: ff_cold's settling run ended on a steady +62 ps** (66.8 ps peak, `--demo` path, 2026-12-21)
   with the pump at code 2 (9.4 µA): the ring's Kvco/f there is 0.46/V, about five times the first
   cut's, which pushes the pump code below its 0.25× floor, where its offset weighs most.
@@ -447,7 +449,24 @@ project does not keep, so such a line gives a direction and no figure.
   point at tt, and the bench, which ran it before any start, ended with it (sign-off run of ab37684:
   `lock_typical` unmeasured). Fix (0077519): the start is made only when the first two fail, and a
   failure of its deck leaves it out.
-- **Open: the settling run at ss_hot was refused by its own check** (sign-off run of ab37684): the
-  behavioural oscillator lost an edge in cycle 40 with the settling run's 500 ps step ceiling, which
-  the feedback path's log showed; the check deck's 200 ps ceiling had cured the same at tt. Next: the
-  settling run's ceiling tied to the oscillator's half period.
+- **The behavioural path lost FBCK edges, at ss_hot in the settling run (sign-off run of ab37684)
+  and at tt in the oscillator check.** Cause: d_cosim drops an input edge that comes a few
+  femtoseconds after one of the module's own output events: ngspice runs the two as one time point
+  and Icarus never sees the input (an FBCK edge 21 fs after FB, whose delay T_DIV + DTC had come to
+  two ring periods, lost a pair of edges twice in one cycle at tt). The step ceiling was not the cause.
+  Fix: the path keeps each output 1 ps clear of its predicted FBCK edge (the last edge plus whole half
+  periods), moving it by at most 2 ps and counting the moves in its log (1–2 a 6 µs run); a test
+  bench (`tests/test_loop.py`) puts FB 0.3 ps before an edge and reads it 1 ps after. The settling
+  run's ceiling is now the check's 200 ps.
+- **The pump-sign measure read about 190 ps below the phase error** in a 0.15 µs trial of the
+  transistor run at tt. Cause: it took UP's and DN's widths at mid-swing, and the two gates' edges
+  differ in shape (DN's weak fall). Fix: a 0 V source in series with the pump's output in the analog
+  top, and the charge it carries around each REF rise.
+- **The whole deck's operating point failed by Newton, gmin and source stepping** at tt with
+  signoff's start-up settings (the probe and the transistor run fell back to their later starts, and
+  ss_hot and ff_cold found none). Fix: `rshunt` of 1 TΩ on every node of the whole deck (1 pA a volt,
+  under a thousandth of the pump's leakage limit); the xhigh-poly resistors of the ring's gate filter
+  and the PFD's lock-window RC had also left it singular.
+- **The band search took 11–13 core-minutes.** Its first run settled the servo with the ring beside
+  it for 0.6 µs. Fix: the servo settles alone with the bias cell (its held levels do not depend on
+  the ring), and the ring runs, which only rank bands and read Kvco, last 80 ns: 5–6 minutes.
