@@ -258,28 +258,6 @@ def ref_phase(t_align):
     return t - T_REF * math.floor(t / T_REF)
 
 
-def ref_pwl(first, stop, vdd, step_after=None, step=0.0):
-    """REF as a PWL whose mid-swing rises fall at first + k T_REF, later by `step` from rise
-    `step_after` on; 50 % duty, 50 ps edges."""
-    points, k = [(0.0, 0.0)], -math.ceil(first / T_REF) - 1
-    while True:
-        shift = step if step_after is not None and k >= step_after else 0.0
-        rise = first + k * T_REF + shift - REF_EDGE / 2
-        if rise < 0:
-            k += 1
-            continue
-        if rise > stop:
-            break
-        fall = rise + T_REF / 2
-        for a, b in ((rise, 0.0), (rise + REF_EDGE, vdd), (fall, vdd), (fall + REF_EDGE, 0.0)):
-            if a > points[-1][0]:
-                points.append((a, b))
-        k += 1
-    return "Vref ref 0 PWL(" + " ".join(f"{a:.6g} {b:.4g}" for a, b in points) + ")"
-
-
-# ---- decks ----
-
 def template(name, **values):
     text = (ROOT / "benches" / name).read_text()
     for key, value in values.items():
@@ -575,14 +553,18 @@ def xpll_line(netlist_pll):
     return instance("pll", "kanto_pll", ports, SUPPLY)
 
 
-def whole_body(name, vvp, band, icp, vctrl, nc1, vdd, held, refsrc, pen_at, stop, nodeset):
+def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset):
+    """The whole deck; `sources` are the REF and PEN lines (the transistor run makes both in Icarus)."""
     pll = (ROOT / "pll/kanto_pll.spice").read_text()
     mon_ic, mon_nodeset = monitor_start(held, "xpll.")
     ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", mon_ic, ring_ic(netlist_text(), "xpll.")]
-    return template("loop.spice", REFSRC=refsrc, PENAT=f"{pen_at:.6g}", STOP=f"{stop:.6g}", DATA=f"{name}.txt",
+    return template("loop.spice", SOURCES_REF=sources, STOP=f"{stop:.6g}", DATA=f"{name}.txt",
                     SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
-                    XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim.lines(vvp.name), IC=" ".join(ics),
+                    XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim_lines, IC=" ".join(ics),
                     NODESET=mon_nodeset + "\n" + nodeset_lines(nodeset))
+
+
+PEN_OFF = "Vpen pen 0 0"
 
 
 IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1"}
@@ -676,9 +658,9 @@ def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
     first feedback edge after PROBE_PRE; the run's operating point."""
     name = "loop_probe"
     started = time.time()
-    refsrc = f"Vref ref 0 PULSE(0 {{vdd}} {ref_phase(10e-9):.6g} 50p 50p 9.95n 20n)"
-    op = whole_deck(name, lambda nodes: whole_body(name, vvp, band, icp, vctrl, vctrl, vdd, held, refsrc, 1.0,
-                                                   PROBE_STOP, nodes), starts, 3600)
+    sources = f"Vref ref 0 PULSE(0 {{vdd}} {ref_phase(10e-9):.6g} 50p 50p 9.95n 20n)\n{PEN_OFF}"
+    op = whole_deck(name, lambda nodes: whole_body(name, cosim.lines(vvp.name), band, icp, vctrl, vctrl, vdd, held,
+                                                   sources, PROBE_STOP, nodes), starts, 3600)
     wall = time.time() - started
     data = load(spicerun.workdir() / f"{name}.txt", 10)
     ring = crossings(data[:, 0], data[:, 7], vdd / 2)
@@ -748,16 +730,20 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
 
 # ---- the transistor run ----
 
-def transistor_run(vvp, band, icp, vdd, held, t_align, state, op_starts, t_div, stop_after_step=RESPONSE,
-                   step_after=RUN_CYCLES, name="loop_main"):
+def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_div, phase=0.0,
+                   stop_after_step=RESPONSE, step_after=RUN_CYCLES, name="loop_main"):
     """Every block transistors, started in lock: VCTRL and C1 from the settling run, the monitor's
-    held levels, REF's rises on the probe's feedback edge; pump on from the first REF rise after
-    RUN_PRE; `step_after` cycles later REF steps STEP later, then `stop_after_step` of response."""
+    held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first FB
+    rise after RUN_PRE, and from the next free period on keeps that FB edge's phase (`phase` early), as
+    the operating point may leave the divider in another state than the probe's; the pump starts 2 ns
+    before the first aligned rise; `step_after` cycles later REF steps STEP later, then
+    `stop_after_step` of response."""
     k0 = math.ceil((RUN_PRE - t_align) / T_REF)
-    first = t_align + k0 * T_REF                           # first compared REF rise
-    t_step = first + step_after * T_REF
-    stop = t_step + stop_after_step
-    refsrc = ref_pwl(t_align, stop, vdd, step_after=k0 + step_after, step=STEP)
+    nominal = t_align + k0 * T_REF                         # the probe's first REF rise after RUN_PRE
+    stop = nominal + (1.5 + step_after) * T_REF + stop_after_step
+    log = f"{name}_ref.txt"
+    vvp = cosim.build_run(spicerun.workdir(), name, *word, g, T_REF, t_align - T_REF * math.floor(t_align / T_REF),
+                          max(RUN_PRE, nominal - T_REF / 2), phase, step_after, STEP, log)
     started = time.time()
     done = threading.Event()
 
@@ -767,14 +753,28 @@ def transistor_run(vvp, band, icp, vdd, held, t_align, state, op_starts, t_div, 
 
     threading.Thread(target=progress, daemon=True).start()
     try:
-        whole_deck(name, lambda nodes: whole_body(name, vvp, band, icp, state["vctrl"], state["nc1"], vdd, held,
-                                                  refsrc, first - 2e-9, stop, nodes), op_starts, 4 * 3600)
+        whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
+                                                  state["nc1"], vdd, held, "", stop, nodes), op_starts, 4 * 3600)
     finally:
         done.set()
     wall = time.time() - started
+    first = aligned_first(np.loadtxt(spicerun.workdir() / log, ndmin=2))
+    t_step = first + step_after * T_REF
+    spicerun.say(f"loop: {name}: REF aligned at {first * 1e9:.3f} ns ({(first - nominal) * 1e9:+.3f} ns from the "
+                 f"probe's phase, FB {phase * 1e12:.0f} ps late)")
     data = load(spicerun.workdir() / f"{name}.txt", 10)
     return analyse_run(data, vdd, first, t_step, stop, t_div, step_after) | {"wall": wall, "stop": stop, "first": first,
                                                                    "t_step": t_step}
+
+
+def aligned_first(rows):
+    """The first aligned REF rise (s) from the run's REF log (index, mid-swing time in ps)."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[0] < 1 or rows.shape[1] < 2 or rows[0, 0] != 0:
+        raise Fault("aligned_first: the REF log has no aligned rise")
+    if np.any(np.diff(rows[:, 1]) <= 0):
+        raise Fault("aligned_first: the REF log's rises do not rise")
+    return rows[0, 1] * 1e-12
 
 
 def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES):
@@ -895,8 +895,8 @@ def run_bench(args, f_target):
         say("loop: [4] pump-off probe of the whole transistor deck")
         vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
         ring_op = ring_deck_nodeset(spicerun.workdir() / f"{RING_RUNS[-1]}.log")
-        whole = whole_body("loop_probe", vvp_main, band, icp, vctrl, vctrl, vdd, held, "Vref ref 0 0", 1.0,
-                           PROBE_STOP, None)
+        whole = whole_body("loop_probe", cosim.lines(vvp_main.name), band, icp, vctrl, vctrl, vdd, held,
+                           f"Vref ref 0 0\n{PEN_OFF}", PROBE_STOP, None)
 
         def merged():
             # made only when the first two starts fail; its own deck stopped on "timestep too small" at its
@@ -916,8 +916,8 @@ def run_bench(args, f_target):
     if args.full:
         say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
         cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
-        r = transistor_run(vvp_main, band, icp, vdd, held, t_align - PHASE0, {"vctrl": vctrl, "nc1": vctrl},
-                           [op, ring_op, None], t_div, step_after=cycles, name="loop_full")
+        r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": vctrl, "nc1": vctrl},
+                           [op, ring_op, None], t_div, phase=PHASE0, step_after=cycles, name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
         log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
                    [f"{n * 1e15:8.2f}" for n in r["net"]])
@@ -954,7 +954,7 @@ def run_bench(args, f_target):
         return
 
     say("loop: [7] transistor run (every block transistors, started in lock)")
-    r = transistor_run(vvp_main, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
+    r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
                        [op, ring_op, None], t_div)
     log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
                f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])

@@ -8,10 +8,9 @@
 * vdd comes from the corner's header ($SIGNOFF_HEADER)
 .include $ROOT/pll/kanto_pll.spice
 Vsup vdd 0 {vdd}
-@REFSRC@
+@SOURCES_REF@
 Ven en 0 {vdd}
 Vfast fast 0 0
-Vpen pen 0 PWL(0 0 @PENAT@ 0 {@PENAT@+100p} {vdd})
 Vpre pre 0 0
 Vpreh preh 0 0
 Vbyp byp 0 0

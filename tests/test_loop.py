@@ -246,13 +246,48 @@ class Reference(unittest.TestCase):
         pts = np.array(words, float).reshape(-1, 2)
         return loop.crossings(pts[:, 0], pts[:, 1], 0.9)
 
-    def test_pwl_step(self):
-        rises = self.rises(loop.ref_pwl(55e-9, 300e-9, 1.8, step_after=3, step=200e-12))
-        self.assertAlmostEqual(rises[0], 15e-9, delta=1e-15)      # earlier edges run from t = 0
-        k = np.argmin(np.abs(rises - 55e-9))
-        self.assertAlmostEqual(rises[k], 55e-9, delta=1e-15)
-        self.assertAlmostEqual(rises[k + 2] - rises[k], 2 * T, delta=1e-15)
-        self.assertAlmostEqual(rises[k + 3] - rises[k], 3 * T + 200e-12, delta=1e-15)
+    def run_aligner(self, phase_ps):
+        import subprocess
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            folder = Path(folder)
+            vvp = folder / "tb.vvp"
+            subprocess.run(["iverilog", "-g2012", "-s", "kanto_run_tb", "-o", str(vvp), f"-Pkanto_run_tb.PHASE={phase_ps}",
+                            '-Pkanto_run_tb.LOG="ref.txt"', str(ROOT / "tb/kanto_run_tb.sv"),
+                            str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"),
+                            str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
+            out = subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True).stdout
+            rows = np.loadtxt(folder / "ref.txt", ndmin=2)
+        ref = np.array([float(x.split()[1]) for x in out.splitlines() if x.startswith("ref ")])
+        pen = [float(x.split()[1]) for x in out.splitlines() if x.startswith("pen ")]
+        return rows, ref, pen
+
+    def test_aligner(self):
+        # FB rises at 43.21 ns + k 20 ns; REF's free rises at 10, 30, 50 ns; the first FB rise after 30 ns
+        # sets the phase from the first pulse that leaves REF low a quarter period: 83.209 ns mid-swing
+        # (FB's crossing 1 ps before its event), then 103.209, 123.209, and 200 ps later from the fourth
+        rows, ref, pen = self.run_aligner(0)
+        lead = 26.0
+        np.testing.assert_allclose(ref[:3] + lead, [10000.0, 30000.0, 50000.0], atol=1e-3)
+        np.testing.assert_allclose(rows[:5, 1], [83209.0, 103209.0, 123209.0, 143409.0, 163409.0], atol=1e-3)
+        np.testing.assert_allclose(ref[3:8] + lead, rows[:5, 1], atol=1e-3)
+        self.assertEqual(len(pen), 1)
+        self.assertAlmostEqual(pen[0], 81209.0, delta=1e-3)
+        self.assertAlmostEqual(loop.aligned_first(rows), 83.209e-9, delta=1e-15)
+
+    def test_aligner_phase(self):
+        # 2 ns of phase error: REF 2 ns before the FB rise (FB late)
+        rows, ref, pen = self.run_aligner(2000)
+        self.assertAlmostEqual(rows[0, 1], 83209.0 - 2000.0, delta=1e-3)
+        self.assertAlmostEqual(pen[0], 83209.0 - 4000.0, delta=1e-3)
+
+    def test_aligned_first_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.aligned_first(np.zeros((0, 2)))
+        with self.assertRaises(loop.Fault):
+            loop.aligned_first(np.array([[1, 5e4], [2, 7e4]]))
+        with self.assertRaises(loop.Fault):
+            loop.aligned_first(np.array([[0, 5e4], [1, 4e4]]))
 
     def test_phase(self):
         delay = loop.ref_phase(55e-9)
