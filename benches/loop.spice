@@ -2,9 +2,10 @@
 * benches/loop.py fills @...@ for the pump-off probe and for the transistor run.
 * reltol 2e-3, vntol 10 uV and abstol 100 pA cut the run by about 30 %; device bypass lost a
 * divider edge and stays off.
-.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e12
-* rshunt 1 TOhm on every node (1 pA a volt): with signoff's start-up settings the operating
-* point failed by Newton, gmin and source stepping at tt, and converged with it
+.options method=trap reltol=2e-3 abstol=1e-10 vntol=1e-5 rshunt=1e10 itl1=500
+* rshunt 10 GOhm on every node (100 pA a volt, about 0.1 ps of static phase on the filter) and 500
+* Newton steps: with signoff's start-up settings the operating point failed by Newton, gmin and
+* source stepping at tt; with these Newton alone found it
 * vdd comes from the corner's header ($SIGNOFF_HEADER)
 .include $ROOT/pll/kanto_pll.spice
 Vsup vdd 0 {vdd}
