@@ -730,12 +730,13 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
 
 # ---- the transistor run ----
 
-def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_div, phase=0.0,
+def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_div, table, phase=0.0,
                    stop_after_step=RESPONSE, step_after=RUN_CYCLES, name="loop_main"):
     """Every block transistors, started in lock: VCTRL and C1 from the settling run, the monitor's
-    held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first FB
-    rise after RUN_PRE, and from the next free period on keeps that FB edge's phase (`phase` early), as
-    the operating point may leave the divider in another state than the probe's; the pump starts 2 ns
+    held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first
+    DIVOUT rise after RUN_PRE, and from the next free period on keeps the phase of that cycle's FB edge
+    (DIVOUT plus the DTC's delay at its code, from `table`; `phase` early), as the operating point may
+    leave the divider in another state than the probe's; the pump starts 2 ns
     before the first aligned rise; `step_after` cycles later REF steps STEP later, then
     `stop_after_step` of response."""
     k0 = math.ceil((RUN_PRE - t_align) / T_REF)
@@ -743,7 +744,7 @@ def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_d
     stop = nominal + (1.5 + step_after) * T_REF + stop_after_step
     log = f"{name}_ref.txt"
     vvp = cosim.build_run(spicerun.workdir(), name, *word, g, T_REF, t_align - T_REF * math.floor(t_align / T_REF),
-                          max(RUN_PRE, nominal - T_REF / 2), phase, step_after, STEP, log)
+                          max(RUN_PRE, nominal - T_REF / 2), phase, step_after, STEP, table, log)
     started = time.time()
     done = threading.Event()
 
@@ -917,7 +918,7 @@ def run_bench(args, f_target):
         say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
         cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
         r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": vctrl, "nc1": vctrl},
-                           [op, ring_op, None], t_div, phase=PHASE0, step_after=cycles, name="loop_full")
+                           [op, ring_op, None], t_div, table, phase=PHASE0, step_after=cycles, name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
         log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
                    [f"{n * 1e15:8.2f}" for n in r["net"]])
@@ -955,7 +956,7 @@ def run_bench(args, f_target):
 
     say("loop: [7] transistor run (every block transistors, started in lock)")
     r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
-                       [op, ring_op, None], t_div)
+                       [op, ring_op, None], t_div, table)
     log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
                f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])
     say("transistor run: ring periods a cycle: " + " ".join(str(c) for c in r["counts"]))

@@ -71,41 +71,45 @@ def lines(vvp, divout="divout", p="p3 p2 p1 p0", d="d8 d7 d6 d5 d4 d3 d2 d1 d0",
     ])
 
 
-def build_run(folder, name, n_int, frac, g, t_ref, first, align, phase, step_after, step, log, p_ahead=1,
+def build_run(folder, name, n_int, frac, g, t_ref, first, align, phase, step_after, step, table, log, p_ahead=1,
               tcq_ps=400):
     """Compile tb/kanto_run_cosim.sv (the modulator with the transistor run's REF and PEN) into
-    folder/name.vvp; times in seconds."""
+    folder/name.vvp; times in seconds; table: the DTC's delay per code (s), 512 values, written beside it."""
     if name != name.lower() or "/" in name:
         raise ValueError("the .vvp name must be lower case, without a slash")
     out = Path(folder) / f"{name}.vvp"
+    if len(table) != 512:
+        raise ValueError("the DTC table needs 512 delays")
+    (Path(folder) / f"{name}_dtc.hex").write_text("".join(f"{int(round(d * 1e15)):x}\n" for d in table))
     ints = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps, "STEP_AFTER": step_after}
     reals = {"T_REF": t_ref, "FIRST": first, "ALIGN": align, "PHASE": phase, "STEP": step}
     command = ["iverilog", "-g2012", "-s", "kanto_run_cosim", "-o", str(out)]
     command += [f"-Pkanto_run_cosim.{key}={int(value)}" for key, value in ints.items()]
     command += [f"-Pkanto_run_cosim.{key}={value * 1e12:.4f}" for key, value in reals.items()]
-    command += [f'-Pkanto_run_cosim.LOG="{log}"']
+    command += [f'-Pkanto_run_cosim.LOG="{log}"', f'-Pkanto_run_cosim.TABLE="{name}_dtc.hex"']
     command += [str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")]
     subprocess.run(command, check=True)
     return out
 
 
 def run_lines(vvp, vdd="{vdd}"):
-    """The transistor run's deck lines: DIVOUT and FB in; P3..P0, D8..D0, REF (50 ps edges) and PEN out."""
+    """The transistor run's deck lines: DIVOUT in; P3..P0, D8..D0, REF (50 ps edges) and PEN out. REF and
+    PEN sit low, not at mid-rail, while their digital value is unknown (the operating point)."""
     half = vdd.strip("{}") + "/2"
     p = "p3 p2 p1 p0".split()
     d = "d8 d7 d6 d5 d4 d3 d2 d1 d0".split()
     digital = " ".join(f"{node}_dsm" for node in p + d)
     return "\n".join([
         "* logic: kanto_dsm, REF and PEN in Icarus (tb/kanto_run_cosim.sv); REF aligned to FB once",
-        "arun_in [divout fb] [divout_dsm fb_dsm] kanto_run_adc",
+        "arun_in [divout] [divout_dsm] kanto_run_adc",
         f".model kanto_run_adc adc_bridge in_low={{{half}}} in_high={{{half}}} rise_delay=1p fall_delay=1p",
-        f"arun [divout_dsm fb_dsm] [{digital} ref_dsm pen_dsm] kanto_run_vlog",
+        f"arun [divout_dsm] [{digital} ref_dsm pen_dsm] kanto_run_vlog",
         f'.model kanto_run_vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
         f"arun_out [{digital}] [{' '.join(p + d)}] kanto_run_dac",
         f".model kanto_run_dac dac_bridge out_low=0 out_high={vdd} out_undef={{{half}}} t_rise=20p t_fall=20p",
         "arun_ref [ref_dsm] [ref] kanto_ref_dac",
-        f".model kanto_ref_dac dac_bridge out_low=0 out_high={vdd} out_undef={{{half}}} t_rise=50p t_fall=50p",
+        f".model kanto_ref_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p",
         "arun_pen [pen_dsm] [pen] kanto_pen_dac",
-        f".model kanto_pen_dac dac_bridge out_low=0 out_high={vdd} out_undef={{{half}}} t_rise=100p t_fall=100p",
+        f".model kanto_pen_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
         "",
     ])

@@ -2,12 +2,14 @@
 // modulator as tb/kanto_dsm_cosim.sv, with REF and PEN made here so that the run starts in lock
 // whatever state its operating point gave the divider.
 //
-// Ports, in d_cosim's order: input [DIVOUT FB], output [P3..P0 D8..D0 REF PEN].
+// Ports, in d_cosim's order: input [DIVOUT], output [P3..P0 D8..D0 REF PEN].
 // REF runs from the start at the probe's phase (rises at FIRST + k T_REF, mid-swing, 50 % duty).
-// The first FB rise after ALIGN sets the phase that REF keeps from then on: a rise PHASE before an
-// FB rise, whole periods on, leaving REF low at least a quarter period; PEN rises 2 ns before that
-// aligned rise. From aligned rise STEP_AFTER on, REF is STEP later. The aligned rises (mid-swing, ps)
-// go to LOG, one a line.
+// The first DIVOUT rise after ALIGN, plus the DTC's delay at that cycle's D (TABLE, from the DTC's
+// own run), sets the phase that REF keeps from then on: a rise PHASE before that FB edge, whole
+// periods on, leaving REF low at least a quarter period; PEN rises 2 ns before that aligned rise.
+// From aligned rise STEP_AFTER on, REF is STEP later. The aligned rises (mid-swing, ps) go to LOG.
+// FB is not an input: d_cosim drops an input that comes femtoseconds after one of the module's own
+// outputs, and in lock FB's edges fall on REF's.
 
 `timescale 1ps / 1fs
 
@@ -23,12 +25,12 @@ module kanto_run_cosim #(
     parameter real PHASE      = 0.0,       // ps, FB - REF at the first aligned rise
     parameter int  STEP_AFTER = 10,
     parameter real STEP       = 200.0,     // ps, REF later from aligned rise STEP_AFTER on
-    parameter real FB_LAG     = 1.0,       // ps, FB's crossing to its event (adc_bridge)
+    parameter real DIV_LAG    = 1.0,       // ps, DIVOUT's crossing to its event (adc_bridge)
     parameter real REF_LEAD   = 26.0,      // ps, REF's event to its crossing (d_cosim delay, half the 50 ps ramp)
+    parameter      TABLE      = "dtc_fs.hex",  // DTC delay per code in fs, 512 words
     parameter      LOG        = "run_ref.txt"
 ) (
     input  wire       DIVOUT,
-    input  wire       FB,
     output wire [3:0] P,
     output wire [8:0] D,
     output reg        REF,
@@ -41,8 +43,10 @@ module kanto_run_cosim #(
     real t_next, t_aligned, t_fall, t;
     reg  seen, pending, aligned;
     integer n, fd;
+    reg [31:0] dtc_fs [0:511];
 
     initial begin
+        $readmemh(TABLE, dtc_fs);
         REF = 1'b0;
         PEN = 1'b0;
         seen = 1'b0;
@@ -73,9 +77,9 @@ module kanto_run_cosim #(
     end
 
     // the fall that will take up the new phase: this pulse's if REF is high, else the next one's
-    always @(posedge FB) if (!seen && $realtime > ALIGN) begin
+    always @(posedge DIVOUT) if (!seen && $realtime > ALIGN) begin
         seen = 1'b1;
-        t = $realtime - FB_LAG + T_REF - PHASE - REF_LEAD;
+        t = $realtime - DIV_LAG + dtc_fs[D] / 1000.0 + T_REF - PHASE - REF_LEAD;
         while (t < (REF ? t_fall : t_next + T_REF / 2.0) + T_REF / 4.0)
             t = t + T_REF;
         t_aligned = t;

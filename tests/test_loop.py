@@ -252,8 +252,9 @@ class Reference(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             vvp = folder / "tb.vvp"
+            (folder / "dtc.hex").write_text(f"{1500 * 1000:x}\n" * 512)
             subprocess.run(["iverilog", "-g2012", "-s", "kanto_run_tb", "-o", str(vvp), f"-Pkanto_run_tb.PHASE={phase_ps}",
-                            '-Pkanto_run_tb.LOG="ref.txt"', str(ROOT / "tb/kanto_run_tb.sv"),
+                            '-Pkanto_run_tb.LOG="ref.txt"', '-Pkanto_run_tb.TABLE="dtc.hex"', str(ROOT / "tb/kanto_run_tb.sv"),
                             str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"),
                             str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
             out = subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True).stdout
@@ -263,9 +264,10 @@ class Reference(unittest.TestCase):
         return rows, ref, pen
 
     def test_aligner(self):
-        # FB rises at 43.21 ns + k 20 ns; REF's free rises at 10, 30, 50 ns; the first FB rise after 30 ns
-        # sets the phase from the first pulse that leaves REF low a quarter period: 83.209 ns mid-swing
-        # (FB's crossing 1 ps before its event), then 103.209, 123.209, and 200 ps later from the fourth
+        # DIVOUT rises at 41.71 ns + k 20 ns and the DTC's table holds 1.5 ns, so FB would rise at 43.21 ns;
+        # REF's free rises at 10, 30, 50 ns; the first DIVOUT rise after 30 ns sets the phase from the first
+        # pulse that leaves REF low a quarter period: 83.209 ns mid-swing (DIVOUT's crossing 1 ps before
+        # its event), then 103.209, 123.209, and 200 ps later from the fourth
         rows, ref, pen = self.run_aligner(0)
         lead = 26.0
         np.testing.assert_allclose(ref[:3] + lead, [10000.0, 30000.0, 50000.0], atol=1e-3)
