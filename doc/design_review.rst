@@ -88,8 +88,8 @@ names the key of ``signoff/pending``; figures name their run.
      - IB_RING's own noise gave 15–30 ps through the loop
      - high
      - gate RC filters in the bias cell, and the ring's own copy filtered inside the ring
-     - the ring filters its copy's gate (τ 2 µs) apart from ICOMP and the V–I. Its ``.noise`` term
-       comes with the model (``dr12_bias_noise``)
+     - the ring filters its copy's gate (τ 2 µs, high poly) apart from ICOMP and the V–I. Its
+       ``.noise`` term and the new V–I's come with the model (``dr12_bias_noise``, ``ring_vi_noise``)
    * - DR13 an untrimmed proportional monitor spread the loop gain
      - the line ran 34 % slow and 25 % fast against kT; the pair saturated; Kvco 20–470 MHz/V
      - high
@@ -138,8 +138,9 @@ names the key of ``signoff/pending``; figures name their run.
      - high
      - a six-bit pump code; 2,048-cycle counts; 1.0 MHz design point
      - the six-bit pump is built (Icp 75.03 µA at code 23, within 0.34 % of 3.125 µA·(code + 1) at
-       tt; mismatch ≤ 1.48 % over codes 5–47, pump bench). The ring's Kvco/f is 0.23/V (tt) and
-       0.46/V (ff_cold), so the bench's code falls to 2 at ff_cold, below the 0.25× floor
+       tt; mismatch ≤ 1.48 % over codes 5–47, pump bench). The ring's V–I was rebuilt so that its
+       relative gain falls with x: Kvco/f at 0.9 V 0.068–0.095/V at ss_hot, 0.109–0.151 at tt,
+       0.165–0.257 at ff_cold (ring bench, 2026-12-21), pump codes 5–23; ff_cold sits on the floor
        (``pump_code_range``). KCAL is pending (``sequencer``, ``model``)
    * - DR20 the settling run could not fail as the first loop did
      - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
@@ -171,7 +172,8 @@ names the key of ``signoff/pending``; figures name their run.
      - with a 50 ps offset EARLY hardly changes and G stays wrong
      - medium
      - EARLY's decision servoed to the pump's zero; the measured offset in the model
-     - EARLY from the PFD's own edge order, −3.0, −0.7, −2.8 ps from the pump's zero (pump bench);
+     - EARLY from the PFD's own edge order, −3.2, −1.0, −3.0 ps from the pump's zero (pump bench,
+       2026-12-21);
        the servo and the LMS test are not built (``case_early_offset``)
    * - case 3: near an integer ratio the LMS drives G away
      - r − r̄ keeps one sign over a long ramp and G integrates EARLY's bias

@@ -149,9 +149,9 @@ make tables          # the kit's gm/ID and delay tables, in build/tables/
 tt, then runs the settling run (the oscillator and dividers behavioural, fitted to those
 measurements; bias, PFD, pump, filter and window comparator transistors; the modulator in Icarus)
 from a 2 ns phase error for 6 µs, prints its progress and `settle_error_ps`, and writes the lock
-transient to `build/demo/lock_transient.png`. It took about 25 minutes on one core at tt
-(2026-12-21), over the 15 minutes it is meant to take (pending, `loop_demo_time`). `make test` is
-what CI runs (`.ci/run`), and it exits with `signoff run`'s own status.
+transient to `build/demo/lock_transient.png`. It took 12.7 minutes on one core at tt (commit
+0df7909, 2026-12-21, with four other runs beside it; settle_error_ps 16.3). `make test` is what CI
+runs (`.ci/run`), and it exits with `signoff run`'s own status.
 
 ## Repository
 

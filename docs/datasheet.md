@@ -42,8 +42,8 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.52 | 1.48 | 0.57 | pump |
 | pump | leakage (nA) | 0.0008 | 0.0056 | 0.0009 | pump |
 | PFD | shortest reset at the pump's ports (ps) | 263 | 327 | 213 | pump |
-| PFD | pump's zero, EARLY from it (ps) | −3.1, −3.0 | −5.3, −0.7 | +2.8, −2.8 | pump |
-| PFD | LOCKWIN threshold (ps; 500 asked) | 480 | 677 | 320 | pump |
+| PFD | pump's zero, EARLY from it (ps) | −2.8, −3.2 | −5.0, −1.0 | +3.0, −3.0 | pump |
+| PFD | LOCKWIN threshold (ps; 500 asked) | 498 | 611 | 409 | pump |
 | filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump |
 | ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring (sign-off run) |
 | ring | band reach, worst duty, monitor on (GHz), least overlap (%) | 0.470–1.522, 635 | 0.356–1.204, 164 | 0.584–1.861, 1,123 | ring (sign-off run) |

@@ -314,8 +314,17 @@ project does not keep, so such a line gives a direction and no figure.
   resistor ratio was set from a textbook VBE slope, and standard-Vt PMOS starved the pair. Fix: the
   ratio set by runs at −40, 27 and 105 °C, low-Vt 40/8 PMOS: VWHI 1.254, 1.227, 1.272 V and VWLO
   0.552, 0.540, 0.560 V (bias bench).
-- **Open: LOCKWIN's threshold is 320 ps (ff_cold) to 677 ps (ss_hot) against 0.5 ns** (pump bench).
-  Cause: an RC and inverter delay moves with the corners. Pending (`lockwin_window`).
+- **LOCKWIN's threshold spread 320 ps (ff_cold) to 677 ps (ss_hot) against 0.5 ns** (pump bench),
+  and the xhigh-poly resistor of its RC left the node singular at DC (the model's voltage-dependent
+  body was the node's only DC path). Fix: 13 kΩ of high poly into a low-Vt PMOS gate capacitor,
+  charged by a 4 µm switch and emptied between pulses: 498, 611, 409 ps at tt, ss_hot, ff_cold
+  (pump bench, 2026-12-21). Tried and dropped: a MIM capacitor (the kit's corners pair high R with
+  high C, about ±30 % on paper); a standard-Vt PMOS gate capacitor (it left inversion near the
+  detector's threshold at ss_hot); a PMOS-strong detector (a wider spread in a trial deck); gating
+  the latch with RST and the pulse's end (a runt of about 1 V left LOCKWIN stuck at "long"); a master
+  latch clocked by the pulse's end (it read the previous cycle). **Open:** −18/+23 % remains, the
+  poly's own corner (+15/−14 %) and the chain's gate delays; only a delay referred to REF's period
+  would remove it (`lockwin_window`).
 
 ### Monitor
 
@@ -418,6 +427,27 @@ project does not keep, so such a line gives a direction and no figure.
   after steps that turn two or more bits off.
 - **Band 63 at 0.5 V outran its window at ss_hot, x = 0.3.** Fix: windows sized for 6 ns periods.
 
+- **Kvco/f ran 0.08–0.46/V over corners and put the loop's pump code at 2 at ff_cold,** below its
+  0.25× floor. Cause: the degenerated pair on tails scaled with x had a fixed transconductance, so
+  its gain relative to the base grew as 1/x, while the ring's own current slope also rises as x
+  falls. Tried: one gain cell whose relative gain does not change with x (0.10–0.43/V, the ring's
+  own slope remains); twice the fixed share in the second cell (lower gain everywhere, little change
+  in the spread); xhigh-poly degeneration for its temperature coefficient (ss_hot to ff_cold ratio
+  0.303 → 0.309). Fix: VCTRL sets a ratio on fixed 10 µA tails, and two gain cells near weak
+  inversion apply it to x·IB_RING, the second with a fixed 20 µA beside the x-scaled share, so its
+  relative gain falls with x: Kvco/f at 0.9 V 0.068–0.095/V at ss_hot, 0.109–0.151 at tt, 0.165–0.257
+  at ff_cold, tuning ≥ 6.3 % (ring bench, 2026-12-21).
+- **drift_pct read 0.017 % at tt while every node held still to 1 µV.** Cause: `.meas` prints six
+  digits, so crossing times near 2 µs carried 10 ps steps. Fix: one trig–targ span a window; the
+  earlier 0.002 % was that rounding.
+- **A window 20 ns after the start read 0.6 % slow, and one 64-code deck with shorter windows read
+  band 16 1.2 % slow** (tt, 55 % duty): the off plates carry the history of multi-bit steps. Fix:
+  30 ns start wait, VCTRL changed at an unchanged code, two 32-code decks, windows 1.3× the period.
+- **Open: band steps reach 2.95 % at ss_hot, 55 % duty** (2.71 % bypassed) against 2.5 %. A smaller
+  unit capacitor is capped by the bypassed fmin at ff_cold (0.753 GHz against 0.78) and a fixed
+  capacitor by fmax at ss_hot; both kept, about 2.6 % is the best a binary bank on this stage gives
+  (an estimate from trial decks, not kept; `ring_steps`).
+
 ### The whole loop
 
 - **The settling deck ran its transient twice,** the second time with no Icarus ports. Cause: a
@@ -441,9 +471,21 @@ project does not keep, so such a line gives a direction and no figure.
   eight runs sharing the machine and the operating point included. Fix: `set xtrtol=7` in the whole
   deck and the settling deck (the ring moved 0.03 % in the probe); the transistor run's own time is in
   `docs/verification.md`.
-- **Open: ff_cold's settling run ended on a steady +62 ps** (66.8 ps peak, `--demo` path, 2026-12-21)
-  with the pump at code 2 (9.4 µA): the ring's Kvco/f there is 0.46/V, about five times the first
-  cut's, which pushes the pump code below its 0.25× floor, where its offset weighs most.
+- **ff_cold's settling run ended on a steady +62 ps** (66.8 ps peak, `--demo` path, 2026-12-21)
+  with the pump at code 2 (9.4 µA), where the pump's offset weighs most. Fix: the ring's V–I above
+  (Kvco/f 0.22/V at the loop's point, pump code 6).
+- **The transistor run began 2.2 ns off lock at tt and held ten cycles over 100 ps.** Cause: REF was
+  placed on the probe's feedback edge, and the run's own operating point (another start) left the
+  divider in another state. Fix: REF and PEN come from Icarus beside the modulator; REF runs at the
+  probe's phase until the run's first FB rise after 30 ns, then keeps that edge's phase from the
+  next free period on, and the pump starts 2 ns before (a test bench checks the aligner).
+- **With FB as the aligner's input, the transistor run at ss_hot lost a REF rise and jumped 78 ps in
+  one cycle, and began with an 11 mV kick on VCTRL** (loop bench, 2026-12-21: 12 cycle errors).
+  Causes: in lock FB's edges fall on REF's, and d_cosim loses events that come femtoseconds apart
+  (as in the settling path); and at the operating point REF's and PEN's bridges sat at mid-rail
+  (their digital value unknown), which left the PFD half on. Fix: the aligner takes DIVOUT's rise and
+  the DTC's own table (FB's edge estimated within the table's error), and the two bridges sit low
+  while undefined.
 - **The third start's own deck stopped the tt bench.** The deck of the cells other than ring and
   monitor (the start added for ss_hot and ff_cold) stopped on "timestep too small" at its first
   point at tt, and the bench, which ran it before any start, ended with it (sign-off run of ab37684:
@@ -462,11 +504,14 @@ project does not keep, so such a line gives a direction and no figure.
   transistor run at tt. Cause: it took UP's and DN's widths at mid-swing, and the two gates' edges
   differ in shape (DN's weak fall). Fix: a 0 V source in series with the pump's output in the analog
   top, and the charge it carries around each REF rise.
-- **The whole deck's operating point failed by Newton, gmin and source stepping** at tt with
-  signoff's start-up settings (the probe and the transistor run fell back to their later starts, and
-  ss_hot and ff_cold found none). Fix: `rshunt` of 1 TΩ on every node of the whole deck (1 pA a volt,
-  under a thousandth of the pump's leakage limit); the xhigh-poly resistors of the ring's gate filter
-  and the PFD's lock-window RC had also left it singular.
+- **The whole deck's operating point failed by Newton, gmin and source stepping** with signoff's
+  start-up settings: at tt from the first start, and at ss_hot and ff_cold from all three, and at tt
+  from all three once the PFD's latch-based lock window came in (its EARLY latch sits at its
+  metastable point in reset, and its flip-flops' QB nodes float at DC). The xhigh-poly resistors of
+  the ring's gate filter and the PFD's lock-window RC had also left the matrix singular (both now
+  high poly). Fix: `rshunt` of 10 GΩ on every node of the whole deck (100 pA a volt; on VCTRL and C1
+  about 0.1 ps of static phase with the tt pump code) and 500 Newton steps; Newton alone then finds
+  it at tt, and the probe converged from its first start at every corner (loop bench, 2026-12-21).
 - **The band search took 11–13 core-minutes.** Its first run settled the servo with the ring beside
   it for 0.6 µs. Fix: the servo settles alone with the bias cell (its held levels do not depend on
   the ring), and the ring runs, which only rank bands and read Kvco, last 80 ns: 5–6 minutes.
