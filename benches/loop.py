@@ -918,7 +918,7 @@ def run_bench(args, f_target):
         say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
         cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
         r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": vctrl, "nc1": vctrl},
-                           [op, ring_op, None], t_div, table, phase=PHASE0, step_after=cycles, name="loop_full")
+                           [op, None, ring_op], t_div, table, phase=PHASE0, step_after=cycles, name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
         log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
                    [f"{n * 1e15:8.2f}" for n in r["net"]])
@@ -956,7 +956,7 @@ def run_bench(args, f_target):
 
     say("loop: [7] transistor run (every block transistors, started in lock)")
     r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
-                       [op, ring_op, None], t_div, table)
+                       [op, None, ring_op], t_div, table)
     log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
                f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])
     say("transistor run: ring periods a cycle: " + " ".join(str(c) for c in r["counts"]))
