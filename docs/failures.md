@@ -486,6 +486,13 @@ project does not keep, so such a line gives a direction and no figure.
   (their digital value unknown), which left the PFD half on. Fix: the aligner takes DIVOUT's rise and
   the DTC's own table (FB's edge estimated within the table's error), and the two bridges sit low
   while undefined.
+- **Open: the transistor run at ss_hot begins with a −52 fC charge in its first cycle after PEN
+  rises** (error 10 ps), which walks the loop to 228 ps before the step, and it then locks 13 ps
+  early (the pump's zero at code 16), where cycles past −5 ps carry charge of the wrong sign: 25
+  cycle errors (loop bench's deck, 2026-12-21). At ff_cold a steady −0.9 fC a cycle at zero error
+  (the pump's charge offset over 21.9 µA at code 6) puts the zero near +20 ps: 4 sign errors. tt: 0 errors (its zero near +6.6 ps at code 10). Not yet found:
+  whether the PFD, released by PEN, takes an edge from a flip-flop input that stands high, or the
+  pump's dummy branch dumps charge; and the pump's charge offset at low codes (`lock_cycles`).
 - **The third start's own deck stopped the tt bench.** The deck of the cells other than ring and
   monitor (the start added for ss_hot and ff_cold) stopped on "timestep too small" at its first
   point at tt, and the bench, which ran it before any start, ended with it (sign-off run of ab37684:
