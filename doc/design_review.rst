@@ -121,11 +121,12 @@ names the key of ``signoff/pending``; figures name their run.
      - CI took 84 of its 120 minutes
      - high
      - the settling run and the short transistor run; a time table
-     - the settling run is built (6–7 core-minutes for 6 µs): 27.5 ps at tt (``lock_typical``
-       met), 69.9 ps at ff_cold, none at ss_hot (pending ``lock``). The whole deck now costs about 4,100
-       core-s a simulated µs, so the transistor run (about 57 core-minutes against 22) is not in
-       sign-off: pending (``transistor_run_time``, ``lock_cycles_typical``, ``lock_cycles``,
-       ``power_analog``)
+     - both runs are built and in sign-off. Settling run (4–5 core-minutes for 6 µs): 11.3, 8.2,
+       36.5 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
+       28–37 minutes a corner beside other runs, against 22: ``transistor_run_time``; trtol back at
+       7 from the 1 ngspice sets for XSPICE): 0 cycle errors at tt (``lock_cycles_typical`` met),
+       25 at ss_hot (``lock_cycles``); 6.2 mW at tt (``power_analog`` met). Loop bench runs of
+       2026-12-21
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
      - high
@@ -146,15 +147,17 @@ names the key of ``signoff/pending``; figures name their run.
      - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
      - high
      - the oscillator fitted from a pump-off probe of the whole deck; the transistor run's hold check
-     - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the hold
-       check lives in the transistor run, which is not in sign-off (pending)
+     - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the
+       transistor run holds within 100 ps before its step at tt (38 ps at most) and not at ss_hot,
+       where a first-cycle charge kick of −52 fC walks it to 228 ps (``lock_cycles``)
    * - DR21 the time table did not close
      - 480 core-minutes; a 10 µs settling run with a transistor monitor
      - medium
      - a behavioural monitor in the settling run; 6 µs; CI ≤ 60 minutes
      - the settling run's oscillator is behavioural (d_osc checked against its table within
-       0.01 % over 6 µs); bench times in ``docs/verification.md``; steps over their lines are pending
-       (``ring_bench_time``, ``loop_step_time``, ``loop_demo_time``, ``transistor_run_time``)
+       0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in
+       ``docs/verification.md``; ``make demo`` 12.7 minutes; over their lines and pending:
+       ``ring_bench_time`` (16.2), ``transistor_run_time`` (28–37)
    * - DR22 measurements untested, failures passing quietly
      - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
      - medium

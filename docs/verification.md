@@ -41,19 +41,23 @@ architecture's time table gives each bench its line.
 
 | bench | what it runs | core-minutes at one corner | line | stands |
 |---|---|---|---|---|
-| ring | the monitor once a duty (1.2 µs), band decks of bias and ring at its sink, a 2 µs drift run | 19.7 (tt) | 15 | over (pending `ring_bench_time`) |
+| ring | the monitor once a duty, band decks of bias and ring at its sink, a 2 µs drift run | 16.2 (tt, ff_cold), 13.1–18.6 (ss_hot) | 15 | over (pending `ring_bench_time`) |
 | ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | about 9 (tt), 10–13 (ff_cold) | 10 | at its line |
 | divider | divider alone, fast ring, slow ring | 8.7–9.0 | 10 | within |
 | dtc | per-code sweep and memory chain with the loop's DIVOUT timing | 6.3–7.5 | 10 | within |
-| pump | codes by DC, five transient points, leakage, PFD reset, EARLY, window, filter | 8.1–9.9 | 10 | within |
+| pump | codes by DC, operating-point deck, transient points, leakage, PFD reset, EARLY, window, filter | 5.8–8.3 | 10 | within |
 | bias | DC, AC noise, start-up | about 0.1 | 10 | within |
 | buf | edges, power, EN | about 0.1 | 10 | within |
-| loop | DTC 0.9, divider 1.1–1.8, ring and monitor 11–13, probe about 7, oscillator check 0.3, settling run 6–7 | about 30 (tt) | probe 4, settling 12 | probe and band search over (pending `loop_step_time`) |
-| loop, transistor run | 0.8 µs of the whole deck at about 4,100 core-s a simulated µs | about 57 (estimated from the probe's pace) | 22 | not run in sign-off (pending `transistor_run_time`) |
+| loop, block measurements | DTC 0.7–1.0, divider 0.7–1.1, monitor alone then ring band search 5.1–6.0 | 6.5–8 | 10 | within |
+| loop, probe | 0.1 µs of the whole deck, pump off | 3.3–3.7 | 4 | within |
+| loop, settling run | 6 µs, oscillator and dividers behavioural | 4.2–4.6 | 12 | within |
+| loop, transistor run | 0.87 µs of the whole deck | 28–37 (1,900–2,500 core-s a simulated µs) | 22 | over (pending `transistor_run_time`) |
 | unit tests | `make unit`, no ngspice | under 0.1 | — | — |
 
-`make demo` (the loop bench's block measurements and settling run at tt, one core): about 25
-minutes (2026-12-21), against the 15 it is meant to take (pending `loop_demo_time`).
+The loop bench's steps are from its runs at tt, ss_hot and ff_cold of 2026-12-21 (five to eight
+runs beside each); the ring and pump benches' from their runs of the same day. `make demo` (the loop
+bench's block measurements and settling run at tt, one core): 12.7 minutes at commit 0df7909 with
+four other runs beside it, within its 15.
 
 ## The settling run's behavioural oscillator
 
