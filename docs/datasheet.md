@@ -45,11 +45,12 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | PFD | pump's zero, EARLY from it (ps) | −2.8, −3.2 | −5.0, −1.0 | +3.0, −3.0 | pump |
 | PFD | LOCKWIN threshold (ps; 500 asked) | 498 | 611 | 409 | pump |
 | filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump |
-| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring (sign-off run) |
-| ring | band reach, worst duty, monitor on (GHz), least overlap (%) | 0.470–1.522, 635 | 0.356–1.204, 164 | 0.584–1.861, 1,123 | ring (sign-off run) |
-| ring | band reach bypassed (GHz), least overlap (%) | 0.527–1.660, 261 | 0.363–1.252, 133 | 0.759–2.182, 733 | ring (sign-off run) |
-| ring | Kvco/f at the loop's band (1/V); pump code | 0.23; 6 | —; 11 | 0.46; 2 | loop (sign-off run; tt through `signoff sim`) |
-| ring | drift over the last 1.5 µs of 2 µs (%) | 0.002 | 0.000 | 0.003 | ring (sign-off run) |
+| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring |
+| ring | band reach, worst duty, monitor on (GHz), least overlap (%) | 0.493–1.531, 253 | 0.364–1.215, 153 | 0.651–1.861, 588 | ring |
+| ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.691, 494 | 0.369–1.269, 148 | 0.753–2.234, 861 | ring |
+| ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.109–0.151 | 0.068–0.095 | 0.165–0.257 | ring |
+| ring | Kvco/f at the loop's band (1/V); pump code | 0.143; 10 | 0.095; 16 | 0.217; 6 | loop |
+| ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0001 | 0.003 | ring |
 | monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line |
 | monitor | per-cycle gain (50 %) | — | 0.24 | 0.67 | monitor_line |
 | ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.93 / 1.28 | 1.12 / 1.35 | 0.45 / 1.17 | ring_monitor (sign-off run; mismatch samples at tt 0.86–1.00) |
@@ -61,20 +62,28 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | buffer | slowest 20–80 % rise / fall into 200 fF (ps) | 52.1 / 45.9 | 62.7 / 60.5 | 44.7 / 36.5 | buf |
 | buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | buf |
 
-"Sign-off run" is the run by `.ci/run` on a clean clone of ab37684 named in the README. The monitor's
-line and servo figures are from `python3 benches/monitor_line.py`, a study bench outside the
-configuration, with the ring's side stood in by an ideal 50 µA into an 8/1 diode.
+The ring rows are from the ring bench's runs of the rebuilt V–I (2026-12-21) and the loop rows from
+the loop bench's runs of the same day; "sign-off run" is the run by `.ci/run` on a clean clone of
+ab37684 named in the README. The monitor's line and servo figures are from
+`python3 benches/monitor_line.py`, a study bench outside the configuration, with the ring's side
+stood in by an ideal 50 µA into an 8/1 diode.
 
 ## The whole loop
 
 The loop bench (`benches/loop.py`) measures the DTC, the divider and the ring at its corner, probes
-the whole transistor deck with the pump off to fit the settling run's oscillator, and runs the 6 µs
-settling run from a 2 ns phase error at 0.9961 GHz. The pump code is set by the bench from its own
-Kvco measurement (Icp·Kvco/f held at the 1.0 MHz design value) until the phase-domain model sets it.
-The transistor run (0.8 µs, every block transistors) is written and not run in sign-off: the whole
-deck costs about 4,100 core-seconds a simulated µs, so it would take about 57 core-minutes against
-its 22. Settling run: 27.5 ps at tt, no figure at ss_hot (the oscillator check refused the run), 69.9 ps
-at ff_cold (limit 50); the README gives the runs.
+the whole transistor deck with the pump off to fit the settling run's oscillator, runs the 6 µs
+settling run from a 2 ns phase error at 0.9961 GHz, and then the 0.87 µs transistor run (every block
+transistors), started in lock from the settling run's VCTRL and C1, with REF aligned to the run's
+own feedback edge and a 200 ps step of REF after ten cycles. The pump code is set by the bench from
+its own Kvco measurement (Icp·Kvco/f held at the 1.0 MHz design value) until the phase-domain model
+sets it. Loop bench runs of 2026-12-21:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settling run: peak error over the last 64 cycles (ps; limit 50) | 11.3 | 8.2 | 36.5 |
+| transistor run: cycle errors (count, sign, hold) | 0 | 25 (0, 18, 7) | 4 (0, 4, 0) |
+| transistor run: largest error before the step (ps) | 38 | 228 | 42 |
+| power in lock (mW) | 6.2 | 5.6 | 7.0 |
 
 ## Device tables
 
@@ -88,5 +97,5 @@ sizing comments cite them by name.
   monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
   run of ab37684).
 - `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt from a
-  2 ns phase error, drawn by `make demo` at commit 1da0e90 (2026-12-21; the demo's oscillator is
-  fitted from the ring deck, not the whole-deck probe; settle_error_ps 31.0, 19.6 minutes on one core).
+  2 ns phase error, drawn by `make demo` at commit 0df7909 (2026-12-21; the demo's oscillator is
+  fitted from the ring deck, not the whole-deck probe; settle_error_ps 16.3, 12.7 minutes on one core).
