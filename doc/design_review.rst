@@ -96,9 +96,10 @@ names the key of ``signoff/pending``; figures name their run.
      - the monitor as a servo that holds its line at kT and takes the same fraction x from the ring
      - built: the servo settles at x = 0.64 (ss_hot), 0.48 (tt), 0.39 (ff_cold) at 50 % duty,
        per-cycle gain 0.20–0.67, capture from x = 1 and no false lock from the clamp (monitor_line
-       bench, 2026-12-21). supply_sensitivity is not met: 0.93, 1.12, 0.45 %/% at tt, ss_hot,
-       ff_cold and 0.86–1.00 in the five mismatch samples (sign-off run of ab37684), pending with its
-       cause (the line's density, DR18)
+       bench, 2026-12-21). supply_sensitivity is not met: 1.00 and 0.75 %/% at tt and ff_cold, no
+       figure at ss_hot (the bench's coarse deck lost a measure with the rebuilt V–I), 0.93–1.08 in
+       the five mismatch samples (sign-off run of 56f45d5), pending with its cause (the line's
+       density, DR18)
    * - DR14 seven cells had no junction capacitance
      - the ring ran 13–15 % fast without its areas
      - high

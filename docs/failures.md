@@ -334,7 +334,9 @@ project does not keep, so such a line gives a direction and no figure.
   deck). Fix: the line's diodes at about 0.2 of the ring's density; this is what leaves
   supply_sensitivity unmet (below).
 - **Open: supply_sensitivity is 0.93 %/% at tt, 1.12 at ss_hot, 0.45 at ff_cold** (ring_monitor
-  bench, 2026-12-21; bare ring 1.28, 1.35, 1.17; limit 0.25). Cause: a line starved to 0.2 of the
+  bench, 2026-12-21; bare ring 1.28, 1.35, 1.17; limit 0.25; with the rebuilt V–I 1.00 at tt and 0.75
+  at ff_cold in the sign-off run of 56f45d5, where the bench's coarse deck lost a period measure,
+  p_8, at ss_hot: open). Cause: a line starved to 0.2 of the
   ring's density has a much smaller supply sensitivity for its current slope than the lightly starved
   ring, so holding the line at kT corrects only a part of the ring's own sensitivity. Attempts so
   far: (1) the line at the ring's density, which tracks but cannot reach kT across corners (above);
