@@ -126,7 +126,7 @@ names the key of ``signoff/pending``; figures name their run.
        36.5 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
        28–37 minutes a corner beside other runs, against 22: ``transistor_run_time``; trtol back at
        7 from the 1 ngspice sets for XSPICE): 0 cycle errors at tt (``lock_cycles_typical`` met),
-       25 at ss_hot (``lock_cycles``); 6.2 mW at tt (``power_analog`` met). Loop bench runs of
+       19 at ss_hot (``lock_cycles``); 6.2 mW at tt (``power_analog`` met). Loop bench runs of
        2026-12-21
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
@@ -150,7 +150,7 @@ names the key of ``signoff/pending``; figures name their run.
      - the oscillator fitted from a pump-off probe of the whole deck; the transistor run's hold check
      - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the
        transistor run holds within 100 ps before its step at tt (38 ps at most) and not at ss_hot,
-       where a first-cycle charge kick of −52 fC walks it to 228 ps (``lock_cycles``)
+       where a first-cycle charge kick of −52 fC walks it to 232 ps (``lock_cycles``)
    * - DR21 the time table did not close
      - 480 core-minutes; a 10 µs settling run with a transistor monitor
      - medium

@@ -489,9 +489,9 @@ project does not keep, so such a line gives a direction and no figure.
   the DTC's own table (FB's edge estimated within the table's error), and the two bridges sit low
   while undefined.
 - **Open: the transistor run at ss_hot begins with a −52 fC charge in its first cycle after PEN
-  rises** (error 10 ps), which walks the loop to 228 ps before the step, and it then locks 13 ps
-  early (the pump's zero at code 16), where cycles past −5 ps carry charge of the wrong sign: 25
-  cycle errors (loop bench's deck, 2026-12-21). At ff_cold a steady −0.9 fC a cycle at zero error
+  rises** (error 13 ps), which walks the loop to 232 ps before the step, and it then locks 13 ps
+  early (the pump's zero at code 16), where cycles past −5 ps carry charge of the wrong sign: 19
+  cycle errors (sign-off run of 56f45d5). At ff_cold a steady −0.9 fC a cycle at zero error
   (the pump's charge offset over 21.9 µA at code 6) puts the zero near +20 ps: 4 sign errors. tt: 0 errors (its zero near +6.6 ps at code 10). Not yet found:
   whether the PFD, released by PEN, takes an edge from a flip-flop input that stands high, or the
   pump's dummy branch dumps charge; and the pump's charge offset at low codes (`lock_cycles`).
