@@ -125,7 +125,8 @@ names the key of ``signoff/pending``; figures name their run.
      - both runs are built and in sign-off. Settling run (4–5 core-minutes for 6 µs): 11.3, 8.2,
        36.5 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
        28–37 minutes a corner beside other runs, against 22: ``transistor_run_time``; trtol back at
-       7 from the 1 ngspice sets for XSPICE): 0 cycle errors at tt (``lock_cycles_typical`` met),
+       7 from the 1 ngspice sets for XSPICE): 1 cycle error at tt, a cycle at +5.2 ps just short of the
+       pump's zero (``lock_cycles_typical``),
        19 at ss_hot (``lock_cycles``); 6.2 mW at tt (``power_analog`` met). Loop bench runs of
        2026-12-21
    * - DR18 the servo could not reach kT at ss_hot

@@ -81,7 +81,7 @@ sets it. Loop bench runs of 2026-12-21:
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | settling run: peak error over the last 64 cycles (ps; limit 50) | 11.3 | 8.2 | 36.5 |
-| transistor run: cycle errors (count, sign, hold) | 0 | 19 (0, 12, 7) | 4 (0, 4, 0) |
+| transistor run: cycle errors (count, sign, hold) | 1 (0, 1, 0) | 19 (0, 12, 7) | 4 (0, 4, 0) |
 | transistor run: largest error before the step (ps) | 38 | 232 | 42 |
 | power in lock (mW) | 6.2 | 5.6 | 7.0 |
 

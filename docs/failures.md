@@ -492,7 +492,7 @@ project does not keep, so such a line gives a direction and no figure.
   rises** (error 13 ps), which walks the loop to 232 ps before the step, and it then locks 13 ps
   early (the pump's zero at code 16), where cycles past −5 ps carry charge of the wrong sign: 19
   cycle errors (sign-off run of 56f45d5). At ff_cold a steady −0.9 fC a cycle at zero error
-  (the pump's charge offset over 21.9 µA at code 6) puts the zero near +20 ps: 4 sign errors. tt: 0 errors (its zero near +6.6 ps at code 10). Not yet found:
+  (the pump's charge offset over 21.9 µA at code 6) puts the zero near +20 ps: 4 sign errors. tt: 1 sign error in the sign-off run, a cycle at +5.2 ps just short of its zero near +6.6 ps at code 10. Not yet found:
   whether the PFD, released by PEN, takes an edge from a flip-flop input that stands high, or the
   pump's dummy branch dumps charge; and the pump's charge offset at low codes (`lock_cycles`).
 - **The third start's own deck stopped the tt bench.** The deck of the cells other than ring and
