@@ -43,14 +43,15 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml`, run by `.ci/run` on a clean clone of commit 05fd22b on
-2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
-schematics with wire loads; 2,621 s on 8 cores): **SIGNOFF OPEN**, every unmet or unmeasured row on
-the pending list; `lock_typical` met at **27.5 ps**. The table below is the run before it, of
-ab37684 (3,009 s, SIGNOFF FAIL on `lock_typical` alone, whose tt bench stopped on a start deck that
-commit added and 0077519 mended); the run of 05fd22b repeated its figures, with the settling rows
-27.5 ps at tt, no figure at ss_hot and 69.9 ps at ff_cold. "Worst" is the worst corner's figure.
-Nothing here is signed off.
+The sign-off run of commit 56f45d5 (`.ci/run` on a clean clone with an empty HOME, started
+2026-12-21 12:16) had not ended when this was written, 70 minutes in, with the ff_cold transistor run
+still going: settling runs 11.3, 8.2, 36.5 ps at tt, ss_hot, ff_cold (`lock_typical`, `lock` met);
+transistor runs 1 cycle error at tt (a cycle at +5.2 ps, just short of the pump's zero near +6.6 ps,
+with charge of the wrong sign: `lock_cycles_typical`, now pending) and 19 at ss_hot (`lock_cycles`),
+6.2 mW at tt (`power_analog` met); supply_sensitivity 1.00 %/% at tt and 0.75 at ff_cold, no figure
+at ss_hot (the ring_monitor bench lost a measure there). `tools/results_table.py` writes the full
+table from a run's report. The table below is still the earlier run's, of commit 05fd22b's
+predecessor ab37684, and is superseded where the figures above differ.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
