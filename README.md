@@ -44,10 +44,10 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 ## Results
 
 The sign-off run of commit 56f45d5 (`.ci/run` on a clean clone with an empty HOME, started
-2026-12-21 12:16) had not ended when this was written, 70 minutes in, with the ff_cold transistor run
-still going: settling runs 11.3, 8.2, 36.5 ps at tt, ss_hot, ff_cold (`lock_typical`, `lock` met);
+2026-12-21 12:16) took 4,281 s and ended SIGNOFF FAIL for `lock_cycles_typical` alone, pending
+since: settling runs 11.3, 8.2, 36.5 ps at tt, ss_hot, ff_cold (`lock_typical`, `lock` met);
 transistor runs 1 cycle error at tt (a cycle at +5.2 ps, just short of the pump's zero near +6.6 ps,
-with charge of the wrong sign: `lock_cycles_typical`, now pending) and 19 at ss_hot (`lock_cycles`),
+with charge of the wrong sign: `lock_cycles_typical`, now pending) 19 at ss_hot and 3 at ff_cold (`lock_cycles`),
 6.2 mW at tt (`power_analog` met); supply_sensitivity 1.00 %/% at tt and 0.75 at ff_cold, no figure
 at ss_hot (the ring_monitor bench lost a measure there). `tools/results_table.py` writes the full
 table from a run's report. The table below is still the earlier run's, of commit 05fd22b's

@@ -7,13 +7,11 @@ run; a core-minute is a minute of one ngspice process.
 ## The sign-off run
 
 `.ci/run` on a clean clone of commit 56f45d5 with an empty HOME (`env -i`, `CI=true`), started
-2026-12-21 12:16 on this 8-core machine, had not ended 70 minutes in (the ff_cold transistor run
-still going), so its total time is not recorded here: it is over the 60 minutes that the corners
-issue asks and the project's budget of 50. Signoff starts the benches in the order of the
-specification's rows, so the three loop benches (about 50 minutes a corner under load, the
-transistor run 30–38 of them) started about 10 minutes in, after ring and ring_monitor had taken
-the first workers. Its verdict will be SIGNOFF FAIL for `lock_cycles_typical` alone (1 cycle at tt),
-which its clone's pending list did not carry; the row is pending since f679bc6.
+2026-12-21 12:16 on this 8-core machine: **4,281 s (71 minutes)**, exit 2, over the 60 minutes that
+the corners issue asks and the project's budget of 50. Signoff starts the benches in the order of
+the specification's rows, so the three loop benches (about 50–60 minutes a corner under load, the
+transistor run 31–39 of them) started about 10 minutes in, after ring and ring_monitor had taken
+the first workers. Verdict SIGNOFF FAIL for `lock_cycles_typical` alone (1 cycle at tt), which its clone's pending list did not carry; the row is pending since f679bc6.
 
 
 `.ci/run` on a clean clone of commit 05fd22b with an empty HOME (`env -i`, `CI=true`), alone on this
