@@ -553,11 +553,15 @@ def xpll_line(netlist_pll):
     return instance("pll", "kanto_pll", ports, SUPPLY)
 
 
-def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset):
-    """The whole deck; `sources` are the REF and PEN lines (the transistor run makes both in Icarus)."""
+def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset, vd=None):
+    """The whole deck; `sources` are the REF and PEN lines (the transistor run makes both in Icarus).
+    The pump's dummy node VD starts at `vd` (else at VCTRL): left to the operating point it sat at
+    0.18 V against VCTRL's 0.80 at ss_hot, and its 10 pF slewed back over microseconds, each pump
+    pulse moving tens of fC (sign-off run of 56f45d5, 2026-12-21)."""
     pll = (ROOT / "pll/kanto_pll.spice").read_text()
     mon_ic, mon_nodeset = monitor_start(held, "xpll.")
-    ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", mon_ic, ring_ic(netlist_text(), "xpll.")]
+    ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", f"v(xpll.{PUMP_VD})={vctrl if vd is None else vd:.5f}",
+           mon_ic, ring_ic(netlist_text(), "xpll.")]
     return template("loop.spice", SOURCES_REF=sources, STOP=f"{stop:.6g}", DATA=f"{name}.txt",
                     SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
                     XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim_lines, IC=" ".join(ics),
@@ -567,7 +571,10 @@ def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, sto
 PEN_OFF = "Vpen pen 0 0"
 
 
-IC_NODES = {"vctrl", "xpll.xlf.nc1", "xpll.xring.n1"}
+PUMP_VD = "xcp.vd"
+# nodes that the .ic sets, and ncp, which the 0 V probe ties to VCTRL: a .nodeset of the probe's ncp
+# against an .ic of another VCTRL left ncp at 0 V in the operating point at ss_hot
+IC_NODES = {"vctrl", "xpll.ncp", "xpll.xlf.nc1", "xpll.xring.n1", f"xpll.{PUMP_VD}"}
 RING_DECK_NETS = {"ib_cp", "ib_ring", "ib_mon", "vref", "icomp", "irep", "ck", "fbck"}
 
 
@@ -637,6 +644,21 @@ def parts_nodeset(name, whole, ring_op):
     return {**nodes, **ring_op}
 
 
+def op_fault(nodes, tol=1e-3):
+    """Why a whole deck's operating point can't be used, or None: its pump probe (0 V between the pump's
+    output and VCTRL) must hold. At ss_hot a start once gave ncp 0 V against VCTRL 0.80 V with no
+    message from ngspice (sign-off run of 56f45d5, 2026-12-21)."""
+    if not nodes:
+        return "no operating point in the log"
+    missing = [n for n in ("vctrl", "xpll.ncp") if n not in nodes]
+    if missing:
+        return f"the operating point lacks {', '.join(missing)}"
+    if abs(nodes["xpll.ncp"] - nodes["vctrl"]) > tol:
+        return (f"the operating point breaks the 0 V pump probe: ncp {nodes['xpll.ncp']:.4g} V against VCTRL "
+                f"{nodes['vctrl']:.4g} V")
+    return None
+
+
 def whole_deck(name, body_for, starts, timeout):
     """Run a whole deck, trying its operating point's starts in turn (.nodeset; None: ngspice's own; a
     callable is made only when its turn comes and may give None, when it has no start to offer)."""
@@ -646,7 +668,7 @@ def whole_deck(name, body_for, starts, timeout):
             if nodes is None:
                 continue
         try:
-            spicerun.run(name, body_for(nodes), timeout=timeout, abandon_slow_op=True)
+            spicerun.run(name, body_for(nodes), timeout=timeout, abandon_slow_op=True, op_check=op_fault)
             return spicerun.initial_solution(spicerun.workdir() / f"{name}.log")
         except spicerun.NoOperatingPoint as error:
             spicerun.say(f"loop: {error} (start {k + 1} of {len(starts)})")
@@ -699,7 +721,7 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
         raise spicerun.SpiceError("the filter's C1 node (nc1) is not in cells/lf.spice")
     body = template("loop_settle.spice", REFDELAY=f"{ref_phase(t_ref):.6g}", PENAT=f"{pen_at:.6g}",
                     ICP=code_sources("icp", icp, 6, vdd), CELLS=cell_lines(netlist, SETTLE_CELLS), VLIST=vlist, FLIST=flist,
-                    VVP=vvp.name, STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1,
+                    VVP=vvp.name, STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1, VD=PUMP_VD,
                     DATA=f"{name}.txt")
     started = time.time()
     values = spicerun.run(name, body, timeout=3600)
@@ -724,7 +746,8 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
     if np.any(late > judged_from - 5e-9):
         raise spicerun.SpiceError("a counted FBCK edge reached Icarus late inside the judged cycles")
     return {"errors": errors, "slips": slips, "refs": ref_r, "wall": wall, "t": t, "vctrl": vctrl,
-            "vctrl_end": values["vctrl_end"], "nc1_end": values["nc1_end"], "t_ref0": t_ref, "pen_at": pen_at,
+            "vctrl_end": values["vctrl_end"], "nc1_end": values["nc1_end"], "vd_end": values["vd_end"],
+            "t_ref0": t_ref, "pen_at": pen_at,
             "stop": stop}
 
 
@@ -732,8 +755,8 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
 
 def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_div, table, phase=0.0,
                    stop_after_step=RESPONSE, step_after=RUN_CYCLES, name="loop_main"):
-    """Every block transistors, started in lock: VCTRL and C1 from the settling run, the monitor's
-    held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first
+    """Every block transistors, started in lock: VCTRL, C1 and the pump's VD from the settling run, the
+    monitor's held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first
     DIVOUT rise after RUN_PRE, and from the next free period on keeps the phase of that cycle's FB edge
     (DIVOUT plus the DTC's delay at its code, from `table`; `phase` early), as the operating point may
     leave the divider in another state than the probe's; the pump starts 2 ns
@@ -755,7 +778,8 @@ def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_d
     threading.Thread(target=progress, daemon=True).start()
     try:
         whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
-                                                  state["nc1"], vdd, held, "", stop, nodes), op_starts, 4 * 3600)
+                                                  state["nc1"], vdd, held, "", stop, nodes, state.get("vd")),
+                   op_starts, 4 * 3600)
     finally:
         done.set()
     wall = time.time() - started
@@ -955,7 +979,8 @@ def run_bench(args, f_target):
         return
 
     say("loop: [7] transistor run (every block transistors, started in lock)")
-    r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"]},
+    r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"],
+                                                                     "vd": s["vd_end"]},
                        [op, None, ring_op], t_div, table)
     log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
                f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])

@@ -41,6 +41,7 @@ set xtrtol=7
 tran 20p @STOP@ 0 @TMAX@
 meas tran vctrl_end avg v(vctrl) from=@TLAST@ to=@STOP@
 meas tran nc1_end find v(@NC1@) at=@STOP@
+meas tran vd_end find v(@VD@) at=@STOP@
 set wr_singlescale
 wrdata @DATA@ v(ref) v(fb) v(vctrl)
 .endc

@@ -210,28 +210,36 @@ SLOW_OP = "Transient op started"
 
 def initial_solution(log_path):
     """{node: volts} of a run's operating point, from the 'Initial Transient Solution' its log prints."""
-    nodes, inside = {}, False
-    for line in Path(log_path).read_text(errors="replace").split("\n"):
+    return solution_in(Path(log_path).read_text(errors="replace"))
+
+
+def solution_in(text):
+    """{node: volts} of the 'Initial Transient Solution' in a log's text; {} until its table has ended."""
+    nodes, inside, ended = {}, False, False
+    for line in text.split("\n"):
         if line.startswith("Initial Transient Solution"):
             inside = True
             continue
         if inside:
             words = line.split()
             if line.startswith("Source") or (words and words[0].endswith("#branch")):
+                ended = True
                 break
             if len(words) == 2 and words[0] not in ("Node", "----"):
                 try:
                     nodes[words[0]] = float(words[1])
                 except ValueError:
                     pass
-    return nodes
+    return nodes if ended else {}
 
 
-def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=False):
+def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=False, op_check=None):
     """Run one deck (body: netlist, analyses and .control) in the run folder. Returns {name: value}.
     abandon_slow_op: stop the run as soon as its log shows that ngspice fell back to its transient
     operating point (which takes far longer than the run itself on a whole-loop deck) and raise
-    NoOperatingPoint, so that the caller can try the deck once more with a better start."""
+    NoOperatingPoint, so that the caller can try the deck once more with a better start.
+    op_check(nodes): called once with the operating point as soon as the log has printed it; a message
+    back stops the run the same way."""
     folder = Path(folder or workdir())
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -245,6 +253,7 @@ def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=Fals
         proc = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder,
                                 env=env, preexec_fn=(lambda: os.nice(NICE)) if NICE else None)
         started = time.time()
+        op_seen = op_check is None
         while True:
             try:
                 proc.wait(timeout=5)
@@ -259,7 +268,15 @@ def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=Fals
                 proc.kill()
                 proc.wait()
                 raise NoOperatingPoint(f"{name}: no operating point by Newton, gmin or source stepping; see {log}")
+            if not op_seen and (nodes := solution_in(log.read_text(errors="replace"))):
+                op_seen = True
+                if (wrong := op_check(nodes)):
+                    proc.kill()
+                    proc.wait()
+                    raise NoOperatingPoint(f"{name}: {wrong}; see {log}")
         done = proc
+    if not op_seen and (wrong := op_check(solution_in(log.read_text(errors="replace")))):
+        raise NoOperatingPoint(f"{name}: {wrong}; see {log}")
     try:
         return check_log(log.read_text(errors="replace"), name, may_fail, done.returncode)
     except SpiceError as err:

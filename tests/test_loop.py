@@ -335,12 +335,40 @@ class PartsDeck(unittest.TestCase):
             loop.parts_body("* nothing\n.control\ntran 1p 2p\n.endc")
 
 
+class OperatingPoint(unittest.TestCase):
+    def test_probe_holds(self):
+        self.assertIsNone(loop.op_fault({"vctrl": 0.85035, "xpll.ncp": 0.85035, "xpll.xcp.vd": 0.8542}))
+
+    def test_probe_broken(self):
+        # the ss_hot start of the sign-off run of 56f45d5
+        wrong = loop.op_fault({"vctrl": 0.798, "xpll.ncp": 4.87e-42, "xpll.xcp.vd": 0.1785})
+        self.assertIn("0 V pump probe", wrong)
+
+    def test_small_offsets_either_side(self):
+        self.assertIsNone(loop.op_fault({"vctrl": 0.8, "xpll.ncp": 0.8005}))
+        self.assertIsNotNone(loop.op_fault({"vctrl": 0.8, "xpll.ncp": 0.802}))
+        self.assertIsNotNone(loop.op_fault({"vctrl": 0.802, "xpll.ncp": 0.8}))
+
+    def test_missing(self):
+        self.assertIn("no operating point", loop.op_fault({}))
+        self.assertIn("xpll.ncp", loop.op_fault({"vctrl": 0.8}))
+
+    def test_nodeset_leaves_tied_nodes(self):
+        lines = loop.nodeset_lines({"xpll.ncp": 0.842, "vctrl": 0.842, "xpll.xcp.vd": 0.85, "xpll.xcp.pg": 1.18})
+        self.assertEqual(lines, ".nodeset v(xpll.xcp.pg)=1.18")
+
+    def test_vd_start(self):
+        text = loop.template("loop_settle.spice", REFDELAY=1, PENAT=1, ICP="", CELLS="", VLIST="", FLIST="", VVP="v",
+                             STOP=1, TMAX=1, TLAST=1, NC1="xlf.nc1", VD=loop.PUMP_VD, DATA="d")
+        self.assertIn("meas tran vd_end find v(xcp.vd)", text)
+
+
 class Starts(unittest.TestCase):
     def setUp(self):
         self.saved = loop.spicerun.run, loop.spicerun.initial_solution, loop.spicerun.say
         self.ran = []
 
-        def run(name, body, timeout=None, abandon_slow_op=False):
+        def run(name, body, timeout=None, abandon_slow_op=False, op_check=None):
             self.ran.append(body)
             if body != "good":
                 raise loop.spicerun.NoOperatingPoint("no operating point")

@@ -115,6 +115,21 @@ class CheckLog(unittest.TestCase):
             spicerun.check_log(text, "c")
 
 
+class Solution(unittest.TestCase):
+    TABLE = ("Initial Transient Solution\n--------------------------\n\nNode      Voltage\n----      -------\n"
+             "vctrl     0.798\nxpll.ncp  4.86675e-42\n")
+
+    def test_ended_table(self):
+        nodes = spicerun.solution_in(self.TABLE + "vsup#branch  -0.00278\n")
+        self.assertEqual(nodes, {"vctrl": 0.798, "xpll.ncp": 4.86675e-42})
+
+    def test_table_still_printing(self):
+        self.assertEqual(spicerun.solution_in(self.TABLE), {})
+
+    def test_no_table(self):
+        self.assertEqual(spicerun.solution_in("Circuit: * deck\n"), {})
+
+
 class Wrdata(unittest.TestCase):
     def test_pairs(self):
         data = [[0.1, 1.0, 0.1, 2.0], [0.2, 3.0, 0.2, 4.0]]
