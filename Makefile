@@ -4,7 +4,7 @@
 #                           (0.80-1.00; no FREQ: the bench's own default), lock transient in build/demo/
 #   make lock-tt            the whole transistor loop at tt from a phase error (make target, not CI)
 #   make test               unit tests, the modulator's bench and co-simulation check, then
-#                           `signoff run signoff/kanto.toml -v`; fails when signoff run fails
+#                           `signoff run signoff/kanto.toml -v -j 16`; fails when signoff run fails
 #   make unit               the unit tests alone (no ngspice)
 #   make deps               the pinned PyPI packages of requirements.txt, in build/venv
 #   make cosim              the modulator compiled for ngspice's d_cosim (tb/cosim.mk)
@@ -38,9 +38,14 @@ lock-tt: deps
 	@mkdir -p build/lock-tt
 	python3 benches/loop.py --full --corner tt --plot build/lock-tt/lock_transient.png
 
+# signoff starts its runs in the order of the specification's rows, the ring's and monitor's eleven
+# before the three whole-loop runs, the longest chain; with 16 workers all of them start at once, and
+# the block benches' ngspice (nice 10) leaves the loop's runs their cores.
+SIGNOFF_WORKERS ?= 16
+
 # signoff's exit status is the verdict: 0 for PASS and OPEN, non-zero for FAIL and ERROR
 test: unit cosim dsm-test cosim-check
-	signoff run signoff/kanto.toml -v
+	signoff run signoff/kanto.toml -v -j $(SIGNOFF_WORKERS)
 
 tables: deps
 	python3 tools/tables.py --corner all

@@ -501,8 +501,7 @@ def measure_ring(f_target, vdd, nodes):
 
 def fbpath_build(folder, name, n_int, frac, g, t_div, table):
     import subprocess
-    hexfile = f"{name}_dtc.hex"
-    (Path(folder) / hexfile).write_text("".join(f"{int(round(d * 1e15)):x}\n" for d in table))
+    hexfile = cosim.dtc_table(folder, name, table)
     out = Path(folder) / f"{name}.vvp"
     params = {"N_INT": n_int, "FRAC": frac, "G": g}
     command = ["iverilog", "-g2012", "-s", "kanto_fbpath_cosim", "-o", str(out)]
@@ -788,7 +787,7 @@ def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_d
     spicerun.say(f"loop: {name}: REF aligned at {first * 1e9:.3f} ns ({(first - nominal) * 1e9:+.3f} ns from the "
                  f"probe's phase, FB {phase * 1e12:.0f} ps late)")
     data = load(spicerun.workdir() / f"{name}.txt", 10)
-    return analyse_run(data, vdd, first, t_step, stop, t_div, step_after) | {"wall": wall, "stop": stop, "first": first,
+    return analyse_run(data, vdd, first, t_step, stop, t_div, step_after, stop_after_step) | {"wall": wall, "stop": stop, "first": first,
                                                                    "t_step": t_step}
 
 
@@ -802,7 +801,17 @@ def aligned_first(rows):
     return rows[0, 1] * 1e-12
 
 
-def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES):
+def response_window(stop, t_step, response=RESPONSE):
+    """The run's time after the step; an error when it is shorter than the response asked (a REF
+    aligned late would otherwise cut the judged response silently)."""
+    if not (math.isfinite(stop) and math.isfinite(t_step)) or stop - t_step < response:
+        raise spicerun.SpiceError(f"the run stops {(stop - t_step) * 1e9:.1f} ns after the step, short of "
+                                  f"the {response * 1e9:.0f} ns of response")
+    return stop - t_step
+
+
+def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES, response=RESPONSE):
+    response_window(stop, t_step, response)
     t = data[:, 0]
     ref, fb, divout, vctrl, isup, fbck, pcode, ipump = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9))
     ref_r = crossings(t, ref, vdd / 2)

@@ -71,6 +71,19 @@ def lines(vvp, divout="divout", p="p3 p2 p1 p0", d="d8 d7 d6 d5 d4 d3 d2 d1 d0",
     ])
 
 
+def dtc_table(folder, name, table):
+    """The DTC's delay per code (s, 512 values) as the hex file of femtoseconds that the Icarus
+    modules read with $readmemh; returns its file name."""
+    if len(table) != 512:
+        raise ValueError("the DTC table needs 512 delays")
+    femto = [int(round(d * 1e15)) for d in table]
+    if min(femto) < 0:
+        raise ValueError("the DTC table holds a negative delay")
+    hexfile = f"{name}_dtc.hex"
+    (Path(folder) / hexfile).write_text("".join(f"{d:x}\n" for d in femto))
+    return hexfile
+
+
 def build_run(folder, name, n_int, frac, g, t_ref, first, align, phase, step_after, step, table, log, p_ahead=1,
               tcq_ps=400):
     """Compile tb/kanto_run_cosim.sv (the modulator with the transistor run's REF and PEN) into
@@ -78,15 +91,13 @@ def build_run(folder, name, n_int, frac, g, t_ref, first, align, phase, step_aft
     if name != name.lower() or "/" in name:
         raise ValueError("the .vvp name must be lower case, without a slash")
     out = Path(folder) / f"{name}.vvp"
-    if len(table) != 512:
-        raise ValueError("the DTC table needs 512 delays")
-    (Path(folder) / f"{name}_dtc.hex").write_text("".join(f"{int(round(d * 1e15)):x}\n" for d in table))
+    hexfile = dtc_table(folder, name, table)
     ints = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps, "STEP_AFTER": step_after}
     reals = {"T_REF": t_ref, "FIRST": first, "ALIGN": align, "PHASE": phase, "STEP": step}
     command = ["iverilog", "-g2012", "-s", "kanto_run_cosim", "-o", str(out)]
     command += [f"-Pkanto_run_cosim.{key}={int(value)}" for key, value in ints.items()]
     command += [f"-Pkanto_run_cosim.{key}={value * 1e12:.4f}" for key, value in reals.items()]
-    command += [f'-Pkanto_run_cosim.LOG="{log}"', f'-Pkanto_run_cosim.TABLE="{name}_dtc.hex"']
+    command += [f'-Pkanto_run_cosim.LOG="{log}"', f'-Pkanto_run_cosim.TABLE="{hexfile}"']
     command += [str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")]
     subprocess.run(command, check=True)
     return out

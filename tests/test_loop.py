@@ -335,6 +335,37 @@ class PartsDeck(unittest.TestCase):
             loop.parts_body("* nothing\n.control\ntran 1p 2p\n.endc")
 
 
+class DtcTable(unittest.TestCase):
+    def test_hex_femtoseconds(self):
+        import tempfile
+        with tempfile.TemporaryDirectory() as folder:
+            name = loop.cosim.dtc_table(folder, "t", [1.2015e-9 + k * 3.5e-12 for k in range(512)])
+            lines = (Path(folder) / name).read_text().split()
+        self.assertEqual(name, "t_dtc.hex")
+        self.assertEqual(len(lines), 512)
+        self.assertEqual(int(lines[0], 16), 1201500)
+        self.assertEqual(int(lines[2], 16), 1208500)
+
+    def test_wrong_length_or_sign(self):
+        with self.assertRaises(ValueError):
+            loop.cosim.dtc_table("/nonexistent", "t", [1e-9] * 511)
+        with self.assertRaises(ValueError):
+            loop.cosim.dtc_table("/nonexistent", "t", [-1e-12] + [1e-9] * 511)
+
+
+class ResponseWindow(unittest.TestCase):
+    def test_whole(self):
+        self.assertAlmostEqual(loop.response_window(900e-9, 270e-9, 600e-9), 630e-9)
+
+    def test_cut(self):
+        with self.assertRaises(loop.spicerun.SpiceError):
+            loop.response_window(860e-9, 270e-9, 600e-9)
+
+    def test_garbled(self):
+        with self.assertRaises(loop.spicerun.SpiceError):
+            loop.response_window(float("nan"), 270e-9, 600e-9)
+
+
 class OperatingPoint(unittest.TestCase):
     def test_probe_holds(self):
         self.assertIsNone(loop.op_fault({"vctrl": 0.85035, "xpll.ncp": 0.85035, "xpll.xcp.vd": 0.8542}))
