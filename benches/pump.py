@@ -42,12 +42,12 @@ def pwl(points):
     return " ".join(f"{t * 1e9:.5f}n {v:.4g}" for t, v in points)
 
 
-def pulses(edges, vdd, invert=False):
+def pulses(edges, vdd, invert=False, edge=EDGE):
     """PWL of high pulses (start, width); invert gives the complement with the same edge times."""
     lo, hi = (vdd, 0.0) if invert else (0.0, vdd)
     points = [(0.0, lo)]
     for start, width in edges:
-        points += [(start, lo), (start + EDGE, hi), (start + width, hi), (start + width + EDGE, lo)]
+        points += [(start, lo), (start + edge, hi), (start + width, hi), (start + width + edge, lo)]
     return pwl(points)
 
 
@@ -62,7 +62,10 @@ def code_sources(code, vdd):
 # ---------------------------------------------------------------- measurement functions
 def load(path, columns):
     """Columns 1, 3, 5... of an ngspice wrdata file (time or sweep first)."""
-    data = np.loadtxt(path, ndmin=2)
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as err:
+        raise BenchError(f"{Path(path).name}: unreadable ({err})") from None
     if data.shape[0] < 2 or data.shape[1] < 2 * columns:
         raise BenchError(f"{Path(path).name}: no data or too few columns")
     if not np.all(np.isfinite(data)):
@@ -257,6 +260,86 @@ def pfd_cycles(path, phases, vdd):
     return out
 
 
+# ---------------------------------------------------------------- the pump's zero at the loop's codes
+ZERO_CODES = (5, 6, 10, 16, 23)
+ZERO_VCTRL = (0.75, 0.95)
+REF_EDGE = 50e-12                 # the loop's REF source (0-100 %)
+Y1_EDGE = 50e-12                  # the DTC's inv1 output, into the copy of its inv2 and inv3
+# the two inverters' delay (this bench, 2026-12-21), so that the sweep is centred on zero phase
+FB_LAG = {"tt": 76e-12, "ss_hot": 98e-12, "ff_cold": 59e-12}
+ZERO_RUNIN = 1
+# no phase is exactly 0 (see EARLY_PHASES); each is FB's crossing less REF's as set, read back from the run
+ZERO_PHASES = [p * 1e-12 for p in range(-39, 42, 20)]
+
+
+def zero_name(code, vc):
+    return f"pump_zero_{code}_{int(round(vc * 1000))}"
+
+
+def zero_job(code, vc, vdd, corner="tt"):
+    t0s = [PFD_T0 + k * T_REF for k in range(ZERO_RUNIN + len(ZERO_PHASES))]
+    phases = [ZERO_PHASES[0]] * ZERO_RUNIN + ZERO_PHASES
+    refs = [(t - REF_EDGE / 2, T_REF / 2) for t in t0s]
+    lag = FB_LAG.get(corner, FB_LAG["tt"])
+    y1 = [(t + ph - lag - Y1_EDGE / 2, T_REF / 2) for t, ph in zip(t0s, phases)]
+    tstop = t0s[-1] + T_REF
+    name = zero_name(code, vc)
+    body = template("pump_zero", REF=pulses(refs, vdd, edge=REF_EDGE), Y1=pulses(y1, vdd, edge=Y1_EDGE),
+                    VC=vc, CODE=code_sources(code, vdd), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
+    return (name, body, ())
+
+
+def zero_cycles(t, i, ref, fb, vdd, count, t0=PFD_T0):
+    """Phase (FB's rise less REF's, at vdd/2) and net charge into VCTRL of each of `count` reference
+    cycles that start at t0, t0 + T_REF...; the charge over 3 ns before to 7 ns after REF's rise. A
+    cycle without exactly one rise of each input near REF's raises."""
+    out = []
+    for k in range(count):
+        tk = t0 + k * T_REF
+        m = (t >= tk - 3e-9) & (t <= tk + 3e-9)
+        r = crossings(t[m], ref[m], vdd / 2, rising=True)
+        f = crossings(t[m], fb[m], vdd / 2, rising=True)
+        if len(r) != 1 or len(f) != 1:
+            raise BenchError(f"cycle {k}: {len(r)} REF and {len(f)} FB rises near {tk * 1e9:.1f} ns, not one each")
+        out.append((float(f[0] - r[0]), integral(t, i, tk - 3e-9, tk + 7e-9)))
+    return np.array(out)
+
+
+def charge_zero(phases, charges):
+    """The phase at which the net charge a cycle crosses zero, by a straight line through the two
+    points either side of the crossing (the charge is linear in phase near zero). The charge must
+    rise with the phase (a late FB pumps UP) and change sign exactly once over the sweep; otherwise,
+    or on a short or garbled sweep, raises."""
+    ph, q = np.asarray(phases, float).ravel(), np.asarray(charges, float).ravel()
+    if len(ph) != len(q) or len(ph) < 3 or not (np.all(np.isfinite(ph)) and np.all(np.isfinite(q))):
+        raise BenchError("zero: a short sweep, or values that are not numbers")
+    order = np.argsort(ph)
+    ph, q = ph[order], q[order]
+    if np.any(np.diff(ph) <= 0):
+        raise BenchError("zero: two cycles at one phase")
+    pos = q > 0
+    changes = np.where(pos[1:] != pos[:-1])[0]
+    if len(changes) != 1:
+        raise BenchError(f"zero: the charge changes sign {len(changes)} times over the sweep, not once")
+    k = changes[0]
+    if pos[k]:
+        raise BenchError("zero: the charge falls with the phase (a late FB pumps DN)")
+    return float(ph[k] - q[k] * (ph[k + 1] - ph[k]) / (q[k + 1] - q[k]))
+
+
+def zero_table(folder, vdd):
+    """{(code, vctrl): (zero s, charge at zero phase C, VD - VCTRL V)} from the zero decks' data."""
+    rows = {}
+    for code in ZERO_CODES:
+        for vc in ZERO_VCTRL:
+            t, (i, ref, fb, vd) = load(folder / f"{zero_name(code, vc)}.txt", 4)
+            cyc = zero_cycles(t, i, ref, fb, vdd, ZERO_RUNIN + len(ZERO_PHASES))[ZERO_RUNIN:]
+            z = charge_zero(cyc[:, 0], cyc[:, 1])
+            slope, icpt = np.polyfit(cyc[:, 0], cyc[:, 1], 1)
+            rows[(code, vc)] = (z, icpt, float(np.mean(vd[t > t[-1] - 5e-9])) - vc)
+    return rows
+
+
 # ---------------------------------------------------------------- operating point
 def op_start(text):
     """How ngspice found the one operating point of a log: "newton" when it printed no stepping note,
@@ -296,6 +379,7 @@ def main():
     jobs.append(("pump_r1", template("pump_r1"), ()))
     jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
     jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
+    jobs = [zero_job(code, vc, vdd, sr.corner()) for code in ZERO_CODES for vc in ZERO_VCTRL] + jobs
     sr.run_many(jobs, workers)
 
     starts = [op_start((folder / f"pump_op_en{en}.log").read_text(errors="replace")) for en in (0, 1)]
@@ -360,6 +444,13 @@ def main():
     sr.figure("pfd_reset_ps", min(at0["w_up"], at0["w_dn"], at0["on_up"], at0["w_dnb"]) * 1e12)
     sr.figure("pfd_gain_ua", slope * 1e6)
     sr.figure("early_offset_ps", (flip(ph, [c["early"] for c in cyc], "EARLY") - zero) * 1e12)
+
+    # the pump's zero at the loop's codes and edges, in the loop's convention (FB late gives UP)
+    rows = zero_table(folder, vdd)
+    sr.say("code  VCTRL V  Icp uA  zero ps  charge at zero phase fC  VD - VCTRL mV")
+    for (code, vc), (z, q0, dv) in rows.items():
+        sr.say(f"{code:4d} {vc:8.2f} {UNIT * (code + 1) * 1e6:7.2f} {z * 1e12:8.2f} {q0 * 1e15:14.3f} {dv * 1e3:17.2f}")
+    sr.figure("pump_zero_ps", worst([z for z, _, _ in rows.values()]) * 1e12)
 
     cyc = pfd_cycles(folder / "pump_pfd_lock.txt", LOCK_PHASES, vdd)[2:]
     widths, phases = [], []

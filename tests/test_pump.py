@@ -205,3 +205,87 @@ class OpStart(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def zero_wave(phases, charges, vdd=1.8, dt=2e-12, drop_fb=None, extra_fb=None):
+    """REF and FB at 50 ps ramps, FB's rise `phase` after REF's in each cycle, and a 200 ps current
+    pulse in each cycle that carries `charge`."""
+    n = len(phases)
+    t = np.arange(int(round((pump.PFD_T0 + n * pump.T_REF) / dt))) * dt
+    ref, fb, i = np.zeros(len(t)), np.zeros(len(t)), np.zeros(len(t))
+
+    def rise(at):
+        return np.clip((t - at) / 50e-12 + 0.5, 0, 1) * vdd
+
+    for k, (ph, q) in enumerate(zip(phases, charges)):
+        t0 = pump.PFD_T0 + k * pump.T_REF
+        end = t0 + pump.T_REF / 2
+        ref = np.maximum(ref, np.minimum(rise(t0), vdd - rise(end)))
+        if k != drop_fb:
+            fb = np.maximum(fb, np.minimum(rise(t0 + ph), vdd - rise(end + ph)))
+        if k == extra_fb:
+            fb = np.maximum(fb, np.minimum(rise(t0 - 2e-9), vdd - rise(t0 - 1.5e-9)))
+        i[(t >= t0 + 1e-9) & (t < t0 + 1.2e-9)] = q / 200e-12
+    return t, i, ref, fb
+
+
+class ZeroCycles(unittest.TestCase):
+    phases = [-20e-12, 7e-12, 31e-12]
+    charges = [-0.4e-15, 0.1e-15, 0.6e-15]
+
+    def test_known_phases_and_charges(self):
+        t, i, ref, fb = zero_wave(self.phases, self.charges)
+        cyc = pump.zero_cycles(t, i, ref, fb, 1.8, 3)
+        for (ph, q), want_ph, want_q in zip(cyc, self.phases, self.charges):
+            self.assertAlmostEqual(ph * 1e12, want_ph * 1e12, delta=0.1)
+            self.assertAlmostEqual(q * 1e15, want_q * 1e15, delta=0.01)
+
+    def test_missing_fb_edge_raises(self):
+        t, i, ref, fb = zero_wave(self.phases, self.charges, drop_fb=1)
+        with self.assertRaises(pump.BenchError):
+            pump.zero_cycles(t, i, ref, fb, 1.8, 3)
+
+    def test_two_fb_edges_raise(self):
+        t, i, ref, fb = zero_wave(self.phases, self.charges, extra_fb=2)
+        with self.assertRaises(pump.BenchError):
+            pump.zero_cycles(t, i, ref, fb, 1.8, 3)
+
+    def test_case_file_too_short_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.load(CASES / "pump_zero_truncated.txt", 4)
+
+
+class ChargeZero(unittest.TestCase):
+    phases = np.array(pump.ZERO_PHASES)
+
+    def test_late_and_early_zero(self):
+        for z in (7e-12, -7e-12):
+            q = 20e-6 * (self.phases - z)
+            self.assertAlmostEqual(pump.charge_zero(self.phases, q) * 1e12, z * 1e12, delta=0.01)
+
+    def test_independent_of_gain_and_order(self):
+        q = 80e-6 * (self.phases - 3e-12)
+        order = np.arange(len(q))[::-1]
+        self.assertAlmostEqual(pump.charge_zero(self.phases[order], q[order]) * 1e12, 3, delta=0.01)
+
+    def test_local_to_the_crossing(self):
+        # a bend far from the crossing does not move it
+        q = 20e-6 * (self.phases - 2e-12) + np.where(self.phases > 30e-12, 0.5e-15, 0)
+        self.assertAlmostEqual(pump.charge_zero(self.phases, q) * 1e12, 2, delta=0.01)
+
+    def test_falling_charge_raises(self):
+        with self.assertRaises(pump.BenchError):
+            pump.charge_zero(self.phases, -20e-6 * self.phases)
+
+    def test_no_crossing_or_two_raise(self):
+        with self.assertRaises(pump.BenchError):
+            pump.charge_zero(self.phases, 20e-6 * (self.phases + 60e-12))
+        with self.assertRaises(pump.BenchError):
+            pump.charge_zero(self.phases, 1e-3 * (self.phases ** 2 - (10e-12) ** 2))
+
+    def test_garbled_raises(self):
+        q = 20e-6 * self.phases
+        q[2] = np.nan
+        for ph, qq in ((self.phases, q), (self.phases[:2], q[:2]), ([1e-12, 1e-12, 2e-12], [-1e-15, 1e-15, 2e-15])):
+            with self.assertRaises(pump.BenchError):
+                pump.charge_zero(ph, qq)
