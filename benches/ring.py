@@ -3,15 +3,19 @@ monitor on at REF duty 45, 50 and 55 %, and bypassed.
 
 The monitor's servo depends on its own line alone, not on the ring's band or VCTRL, so it is run once a
 duty: a monitor deck (monitor and bias, the ring's ICOMP diode and its 50 uA source in place of the ring)
-runs T_MON and gives the settled sink out of ICOMP, the mean over its last MON_AVG. The band decks hold
-that sink at ICOMP (none when bypassed) with the bias cell and the ring, stepping codes at a held VCTRL;
-a window measures NPER periods T_WAIT after its code step. For each case the low deck runs first: the
-codes of SUBSET at V_LO, then at V_LO_LOCAL; its periods, the longest of each code, size the windows of
-the others: every code at V_MID (two decks), and the codes of SUBSET at V_HI, then V_HI_LOCAL. The other
-codes' tuning ratios are interpolated over the code. Kvco/f at 0.9 V is the chord from V_LO_LOCAL to
-V_HI_LOCAL over f(0.9 V), as the loop bench measures it about VREF; the mean slope is the chord from
-V_LO to V_HI. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL 0.9 V, monitor bypassed:
-drift_pct is the change of the mean frequency from about 0.5 us to the end.
+gives the settled sink out of ICOMP, the mean over its last MON_AVG; the 50 % deck starts at x = 1 and runs
+T_MON_FIRST, the 45 and 55 % decks start at its final level and run T_MON. The band decks hold that sink
+at ICOMP (none when bypassed) with the bias cell and the ring, stepping codes at a held VCTRL; a window
+measures NPER periods T_WAIT after its code step. For each case the low deck runs first: the codes of
+SUBSET at V_LO, then at V_LO_LOCAL; its periods, the longest of each code, size the windows of the next
+deck: at V_MID the codes of SUBSET and every code estimated to lie in 0.78-1.03 GHz there (the step from
+V_LO to V_LO_LOCAL once more) with EDGE_MARGIN more at each end, then the codes of SUBSET at V_HI and
+V_HI_LOCAL. Codes at V_MID are added until EDGE_MARGIN measured codes lie past each end of the band, so
+every pair that the overlap judges is measured; the others' V_MID frequencies are filled in (periods
+linear over the code), and every code's tuning ratios are interpolated over the code. Kvco/f at 0.9 V is
+the chord from V_LO_LOCAL to V_HI_LOCAL over f(0.9 V), as the loop bench measures it about VREF; the mean
+slope is the chord from V_LO to V_HI. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL 0.9 V,
+monitor bypassed: drift_pct is the change of the mean frequency from about 0.5 us to the end.
 
 Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
 fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
@@ -59,10 +63,14 @@ DRIFT_CODE = 32
 DRIFT_T = (0.45e-6, 1.9e-6)   # window starts: about 0.5 us and the end of a 2 us run
 DRIFT_N = 40                 # periods a window (under 100 ns in band 32 at ss_hot)
 DRIFT_STOP = 2.0e-6
-T_MON = 1.2e-6         # the monitor's servo, started from its operating point
+T_MON_FIRST = 0.8e-6   # the servo at 50 % duty, started at x = 1 (ss_hot: about 40 cycles)
+T_MON = 0.5e-6         # at 45 and 55 %, started at the 50 % level; once more from where it got to if unsettled
 MON_AVG = 100e-9       # 5 REF cycles
 MON_TOL = 0.002        # settled: the last two MON_AVG means agree within 0.2 % of IB_RING
 REF_EDGE = 50e-12
+EDGE_MARGIN = 2        # codes measured at V_MID past each end of 0.78-1.03 GHz
+EXTEND = 4             # codes added at an end that the first mid deck did not pass
+LOW_POWER, HIGH_POWER = 0.3, 1.5   # f(V_MID) / f(V_LO_LOCAL) as powers of f(V_LO_LOCAL) / f(V_LO)
 
 
 def period_guess(code):
@@ -212,11 +220,16 @@ RLHREF REF LD 10k
 RLLREF REF 0 10k
 RLLBYP BYP 0 10k
 XMON {MON} monitor
-.tran 20p {TSTOP} 0 50p
+* the servo's held nodes at a start level, the detector's latches cleared (an operating point that latched
+* SLOW kicked VI by tens of mV before REF's first rise)
+.ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
+* 100 ps ceiling: the line's edges take about a nanosecond and the detector's pulses set their own steps
+.tran 50p {TSTOP} 0 100p
 .meas tran a1 avg v(icr) from={T1} to={T2}
 .meas tran b1 avg v(icomp) from={T1} to={T2}
 .meas tran a2 avg v(icr) from={T2} to={TSTOP}
 .meas tran b2 avg v(icomp) from={T2} to={TSTOP}
+.meas tran vh_end find v(xmon.vh) at={TSTOP}
 """
 
 
@@ -229,27 +242,89 @@ def monitor_line(ports):
     return " ".join(wiring[p] for p in ports)
 
 
-def monitor_deck(vdd, duty, bias, mon):
+def monitor_deck(vdd, duty, bias, mon, vh=0.0, tstop=T_MON_FIRST):
     values = {"VDD": f"{vdd}", "BIAS": bias, "MON": mon, "IB": f"{IB_RING:.6g}", "EDGE": f"{REF_EDGE:.4g}",
-              "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "PERIOD": f"{T_REF:.5e}",
-              "T1": f"{T_MON - 2 * MON_AVG:.5e}", "T2": f"{T_MON - MON_AVG:.5e}", "TSTOP": f"{T_MON:.5e}"}
+              "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "PERIOD": f"{T_REF:.5e}", "VH": f"{vh:.5f}",
+              "T1": f"{tstop - 2 * MON_AVG:.5e}", "T2": f"{tstop - MON_AVG:.5e}", "TSTOP": f"{tstop:.5e}"}
     text = MONITOR_DECK
     for key, value in values.items():
         text = text.replace("{" + key + "}", value)
     return text
 
 
+class Unsettled(spicerun.SpiceError):
+    pass
+
+
 def settled_sink(values):
     """The monitor's sink out of ICOMP in amperes from its deck's two last means of the meter's ends (a .meas
-    avg takes one node); an unsettled servo raises."""
+    avg takes one node); an unsettled servo raises Unsettled."""
     m1 = (values["a1"] - values["b1"]) / 1e3
     m2 = (values["a2"] - values["b2"]) / 1e3
     if abs(m2 - m1) > MON_TOL * IB_RING:
-        raise spicerun.SpiceError(f"the monitor's sink moved {1e6 * (m2 - m1):+.3f} uA over its last "
-                                  f"{1e9 * MON_AVG:.0f} ns: not settled in {1e6 * T_MON:.1f} us")
+        raise Unsettled(f"the monitor's sink moved {1e6 * (m2 - m1):+.3f} uA over its last "
+                        f"{1e9 * MON_AVG:.0f} ns: not settled")
     if not -0.05 * IB_RING <= m2 <= IB_RING:
         raise spicerun.SpiceError(f"the monitor's sink {1e6 * m2:.2f} uA lies outside 0-50 uA")
     return m2
+
+
+def monitor_sink(name, vdd, duty, bias, mon, vh, tstop):
+    """(settled sink in amperes, VH at the end) of a monitor deck started at VH = vh; an unsettled servo runs
+    on once from its last level for T_MON."""
+    values = spicerun.run(name, monitor_deck(vdd, duty, bias, mon, vh, tstop))
+    try:
+        return settled_sink(values), values["vh_end"]
+    except Unsettled as error:
+        spicerun.say(f"{name}: {error}; running on from VH {values['vh_end']:.4f} V")
+        values = spicerun.run(f"{name}_on", monitor_deck(vdd, duty, bias, mon, values["vh_end"], T_MON))
+        return settled_sink(values), values["vh_end"]
+
+
+def mid_codes(f_lo, f_l7, margin=EDGE_MARGIN):
+    """Codes to measure at V_MID, rising: the codes of SUBSET, and every code that may lie in 0.78-1.03 GHz
+    there with margin more at each end. From f at V_LO and V_LO_LOCAL at the codes of SUBSET, f(V_MID) is
+    taken to lie between f(V_LO_LOCAL) r^0.3 and f(V_LO_LOCAL) r^1.5, r = f(V_LO_LOCAL) / f(V_LO) (the ring
+    bench's runs of 2026-12-21 put the power at 0.5-1.2, the curve bending either way over the corners);
+    both bounds are spread over the code with periods linear between the codes of SUBSET. A missing code,
+    a frequency that is not positive or no code that may lie in the band raises."""
+    spicerun.check(sorted(f_lo) == sorted(SUBSET) == sorted(f_l7), "mid_codes: the SUBSET codes are not all there")
+    spicerun.check(all(f_lo[c] > 0 and f_l7[c] > 0 for c in SUBSET), "mid_codes: a frequency is not positive")
+    low = np.interp(CODES, SUBSET, [1 / (f_l7[c] * (f_l7[c] / f_lo[c]) ** LOW_POWER) for c in SUBSET])
+    high = np.interp(CODES, SUBSET, [1 / (f_l7[c] * (f_l7[c] / f_lo[c]) ** HIGH_POWER) for c in SUBSET])
+    inside = [c for c in CODES if 1 / low[c] <= BAND[1] and 1 / high[c] >= BAND[0]]
+    spicerun.check(inside, "no band may lie inside 0.78-1.03 GHz at V_MID")
+    span = range(max(0, min(inside) - margin), min(63, max(inside) + margin) + 1)
+    return sorted(set(span) | set(SUBSET))
+
+
+def missing_ends(f_mid, margin=EDGE_MARGIN):
+    """Codes still to measure at V_MID: every code from margin before the first measured code inside
+    0.78-1.03 GHz to margin after the last, so that no pair judged for overlap holds a code that was not
+    measured. None inside raises."""
+    inside = [c for c in f_mid if BAND[0] <= f_mid[c] <= BAND[1]]
+    spicerun.check(inside, "no band measured at V_MID lies inside 0.78-1.03 GHz")
+    span = range(max(0, min(inside) - margin), min(63, max(inside) + margin) + 1)
+    return [c for c in span if c not in f_mid]
+
+
+def fill_mid(f_mid):
+    """({code: f} for every code, the codes filled in): codes not measured at V_MID get periods linear over
+    the code between the measured ones (0 and 63 must be measured). A filled code inside 0.78-1.03 GHz
+    raises: every code there must be measured."""
+    codes = sorted(f_mid)
+    spicerun.check(codes and codes[0] == 0 and codes[-1] == 63, "fill_mid: codes 0 and 63 must be measured")
+    spicerun.check(all(f_mid[c] > 0 for c in codes), "fill_mid: a frequency is not positive")
+    periods = [1.0 / f_mid[c] for c in codes]
+    full, filled = {}, []
+    for c in CODES:
+        if c in f_mid:
+            full[c] = f_mid[c]
+        else:
+            full[c] = 1.0 / float(np.interp(c, codes, periods))
+            filled.append(c)
+            spicerun.check(not BAND[0] <= full[c] <= BAND[1], f"fill_mid: code {c}, not measured, falls inside the band")
+    return full, filled
 
 
 def freqs(values, codes, tag=""):
@@ -346,7 +421,7 @@ def chunks(codes, size):
     return [codes[i:i + size] for i in range(0, len(codes), size)]
 
 
-def log_table(name, f, local, power):
+def log_table(name, f, local, power, filled=()):
     spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f in 1/V at 0.9 V (chord 0.7-1.1 V) and"
                  f" mean (chord 0.5-1.3 V), over f(0.9); step to the code before in % of f; ring and bias"
                  f" {power:.2f} mW at most")
@@ -354,7 +429,8 @@ def log_table(name, f, local, power):
     for c in CODES:
         kf = (f[c, 2] - f[c, 0]) / (V_HI - V_LO) / f[c, 1]
         step = 100 * (f[c - 1, 1] - f[c, 1]) / f[c, 1] if c else float("nan")
-        mark = "" if c in SUBSET else "  (0.5, 0.7, 1.1 and 1.3 V interpolated)"
+        mark = "" if c in SUBSET else ("  (interpolated, outside 0.78-1.03 GHz)" if c in filled
+                                       else "  (0.5, 0.7, 1.1 and 1.3 V interpolated)")
         spicerun.say(f" {c:4d}  {f[c, 0]:.4f}  {f[c, 1]:.4f}  {f[c, 2]:.4f}  {local[c]:6.3f}  {kf:6.3f}"
                      f"  {100 * kf * 0.8:5.2f}  {step:5.2f}{mark}")
 
@@ -370,28 +446,38 @@ def in_band_steps(f):
 
 
 def case_tables(pool, name, vdd, sink, bias):
-    """One case (a sink): the low deck, then the mid and high decks sized from it. Returns the 64 x 3 table,
-    the local Kvco/f at every code and the greatest supply power of its decks."""
+    """One case (a sink): the low deck, then one deck sized from it with the codes at V_MID in and next to
+    0.78-1.03 GHz and the codes of SUBSET at V_HI and V_HI_LOCAL, then more V_MID codes if the band's ends
+    were not passed. Returns the 64 x 3 table, the local Kvco/f at every code, the greatest supply power of
+    its decks and the codes whose V_MID frequency was filled in."""
     def deck(tag, segments):
-        return pool.submit(lambda: run_band(f"ring_{name}_{tag}", vdd, segments, sink, bias))
+        return pool.submit(lambda: run_band(f"ring_{name}_{tag}", vdd, segments, sink, bias)).result()
 
     down = SUBSET[::-1]   # the level changes at the same code, so no bit turns off with it
-    (values, power), _ = deck("lo", [("lo", V_LO, SUBSET, None), ("l7", V_LO_LOCAL, down, None)]).result()
+    (values, power), _ = deck("lo", [("lo", V_LO, SUBSET, None), ("l7", V_LO_LOCAL, down, None)])
     parts = {tag: freqs(values, SUBSET, tag) for tag in ("lo", "l7")}
     watts = [power]
     guess = guess_from({c: 1e-9 / parts["lo"][c] for c in SUBSET})
-    futures = [deck(f"mid{k}", [(f"m{k}", V_MID, codes, guess)]) for k, codes in enumerate(chunks(CODES, CODES_PER_DECK))]
-    futures.append(deck("hi", [("hi", V_HI, SUBSET, guess), ("h11", V_HI_LOCAL, down, guess)]))
-    mid = {}
-    for k, future in enumerate(futures[:-1]):
-        (vals, power), _ = future.result()
-        mid.update(freqs(vals, chunks(CODES, CODES_PER_DECK)[k], f"m{k}"))
-        watts.append(power)
-    (vals, power), _ = futures[-1].result()
-    parts.update({tag: freqs(vals, SUBSET, tag) for tag in ("hi", "h11")})
+    codes = mid_codes(parts["lo"], parts["l7"])
+    (values, power), _ = deck("mid", [("m", V_MID, codes, guess), ("hi", V_HI, down, guess),
+                                      ("h11", V_HI_LOCAL, SUBSET, guess)])
+    mid = freqs(values, codes, "m")
+    parts.update({tag: freqs(values, SUBSET, tag) for tag in ("hi", "h11")})
     watts.append(power)
-    f = table(mid, parts["lo"], parts["hi"])
-    return f, local_kvco(mid, parts["l7"], parts["h11"]), max(watts)
+    for k in range(1, 4):
+        extra = missing_ends(mid)
+        if not extra:
+            break
+        extra = sorted(set(extra) | {c + s for c in extra for s in range(-EXTEND, EXTEND + 1)
+                                     if 0 <= c + s <= 63 and c + s not in mid})
+        spicerun.say(f"[{name}] V_MID: codes {extra[0]}-{extra[-1]} added, the first deck did not pass the band's end")
+        (values, power), _ = deck(f"mid{k}", [(f"m{k}", V_MID, extra, guess)])
+        mid.update(freqs(values, extra, f"m{k}"))
+        watts.append(power)
+    spicerun.check(not missing_ends(mid), f"[{name}] V_MID: the band's ends not passed after three more decks")
+    full, filled = fill_mid(mid)
+    f = table(full, parts["lo"], parts["hi"])
+    return f, local_kvco(full, parts["l7"], parts["h11"]), max(watts), filled
 
 
 def run_band(name, vdd, segments, sink, bias):
@@ -437,13 +523,17 @@ def main():
         flows = {name: cases.submit(case_tables, pool, name, vdd, sink, bias) for name, sink in sinks.items()}
     else:
         mon = monitor_line(subckt_ports(netlist, "monitor"))
-        futures = {name: pool.submit(spicerun.run, f"ring_mon_{name}", monitor_deck(vdd, duty, bias, mon))
-                   for name, duty in DUTIES.items()}
+        # the servo at 50 % from x = 1, then at 45 and 55 % from the 50 % level
+        first = pool.submit(monitor_sink, "ring_mon_on50", vdd, DUTIES["on50"], bias, mon, 0.0, T_MON_FIRST)
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
         flows["byp"] = cases.submit(case_tables, pool, "byp", vdd, 0.0, bias)
         sinks = {}
+        sinks["on50"], vh50 = first.result()
+        flows["on50"] = cases.submit(case_tables, pool, "on50", vdd, sinks["on50"], bias)
+        futures = {name: pool.submit(monitor_sink, f"ring_mon_{name}", vdd, DUTIES[name], bias, mon, vh50, T_MON)
+                   for name in ("on45", "on55")}
         for name, future in futures.items():
-            sinks[name] = settled_sink(future.result())
+            sinks[name] = future.result()[0]
             flows[name] = cases.submit(case_tables, pool, name, vdd, sinks[name], bias)
         sinks["byp"] = 0.0
     spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V; sinks out of ICOMP: "
@@ -453,9 +543,9 @@ def main():
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
     tables = {}
     for name in sinks:
-        f, local, power = flows[name].result()
+        f, local, power, filled = flows[name].result()
         tables[name] = f
-        log_table(name, f, local, power)
+        log_table(name, f, local, power, filled)
         fmin, fmax, overlap = figures(f)
         hit = setting_for(f, TARGET)
         spicerun.say(f"[{name}] fmin {fmin:.4f} GHz, fmax {fmax:.4f} GHz, least overlap {overlap:.1f} %, greatest step"

@@ -186,8 +186,76 @@ class Sink(unittest.TestCase):
         for m1, m2 in ((0.030, 0.035), (0.035, 0.030), (0.06, 0.06), (-0.01, -0.01)):
             with self.subTest(m1=m1, m2=m2), self.assertRaises(spicerun.SpiceError):
                 ring.settled_sink({"a1": 0.7 + m1, "b1": 0.7, "a2": 0.7 + m2, "b2": 0.7})
+        # an unsettled servo is told apart, so that it can run on
+        for m1, m2 in ((0.030, 0.035), (0.035, 0.030)):
+            with self.subTest(m1=m1, m2=m2), self.assertRaises(ring.Unsettled):
+                ring.settled_sink({"a1": 0.7 + m1, "b1": 0.7, "a2": 0.7 + m2, "b2": 0.7})
+
+    def test_deck_starts(self):
+        text = ring.monitor_deck(1.8, 0.45, "B", "M", 0.61234, 0.5e-6)
+        self.assertIn(".ic v(xmon.vi)=0.61234 v(xmon.vh)=0.61234 v(xmon.slow)=0 v(xmon.fast)=0", text)
+        self.assertIn(".tran 50p 5.00000e-07 0 100p", text)
+        self.assertIn(".meas tran a2 avg v(icr) from=4.00000e-07 to=5.00000e-07", text)
+        self.assertIn("pulse(0 1.8 0 5e-11 5e-11 8.95000e-09 2.00000e-08)", text)
         with self.assertRaises(KeyError):
             ring.settled_sink({"a1": 0.735, "b1": 0.7, "a2": 0.735})
+
+
+class MidCodes(unittest.TestCase):
+    def test_span_from_the_low_deck(self):
+        # f(V_LO_LOCAL) = 1.2 GHz at code 0 falling 2 % a code, r = 1.05: every code whose V_MID frequency
+        # may lie in 0.78-1.03 GHz (powers 0.3 to 1.5 of r) and two more at each end, with SUBSET
+        f7 = {c: 1.2 * 0.98 ** c for c in ring.SUBSET}
+        lo = {c: f7[c] / 1.05 for c in ring.SUBSET}
+        codes = ring.mid_codes(lo, f7)
+        self.assertEqual(codes, sorted(codes))
+        self.assertTrue(set(ring.SUBSET) <= set(codes))
+        period = lambda c, p: float(np.interp(c, ring.SUBSET, [1 / (f7[s] * 1.05 ** p) for s in ring.SUBSET]))
+        maybe = [c for c in ring.CODES if 1 / period(c, 0.3) <= 1.03 and 1 / period(c, 1.5) >= 0.78]
+        expected = set(range(maybe[0] - 2, maybe[-1] + 3)) | set(ring.SUBSET)
+        self.assertEqual(set(codes), expected)
+        # a faster ring moves the span to slower codes
+        fast = ring.mid_codes({c: 1.1 * v for c, v in lo.items()}, {c: 1.1 * v for c, v in f7.items()})
+        self.assertGreater(min(set(fast) - set(ring.SUBSET)), min(set(codes) - set(ring.SUBSET)))
+
+    def test_garbled(self):
+        f7 = {c: 1.2 * 0.98 ** c for c in ring.SUBSET}
+        lo = {c: f7[c] / 1.05 for c in ring.SUBSET}
+        short = dict(lo)
+        del short[16]
+        bad = dict(lo)
+        bad[16] = 0.0
+        for a, b in ((short, f7), (lo, short), (bad, f7), ({c: 3.0 for c in ring.SUBSET}, {c: 3.1 for c in ring.SUBSET})):
+            with self.assertRaises(spicerun.SpiceError):
+                ring.mid_codes(a, b)
+
+    def test_missing_ends(self):
+        f = {c: 1.2 * 0.98 ** c for c in ring.CODES}            # in band: codes 8-21
+        inside = [c for c in ring.CODES if 0.78 <= f[c] <= 1.03]
+        full = {c: f[c] for c in range(inside[0] - 2, inside[-1] + 3)}
+        self.assertEqual(ring.missing_ends(full), [])
+        for drop in (inside[0] - 2, inside[-1] + 2, inside[0] - 1):
+            part = {c: v for c, v in full.items() if c != drop}
+            with self.subTest(drop=drop):
+                self.assertEqual(ring.missing_ends(part), [drop])
+        # an end not yet passed: the codes up to margin past the last measured one inside
+        part = {c: v for c, v in full.items() if c <= inside[-1] - 3}
+        self.assertEqual(ring.missing_ends(part), [inside[-1] - 2, inside[-1] - 1])
+        with self.assertRaises(spicerun.SpiceError):
+            ring.missing_ends({0: 1.5, 63: 0.5})
+
+    def test_fill(self):
+        mid = {0: 1.0, 2: 0.5, 63: 0.25}
+        full, filled = ring.fill_mid(mid)
+        self.assertEqual(sorted(full), list(ring.CODES))
+        self.assertAlmostEqual(full[1], 1 / 1.5, places=12)     # periods 1 and 2 ns about it
+        self.assertEqual(full[2], 0.5)
+        self.assertEqual(filled, [1] + list(range(3, 63)))
+        for bad in ({0: 1.0, 62: 0.5}, {1: 1.0, 63: 0.5}, {0: 1.0, 63: 0.0}):
+            with self.subTest(bad=bad), self.assertRaises(spicerun.SpiceError):
+                ring.fill_mid(bad)
+        with self.assertRaises(spicerun.SpiceError):
+            ring.fill_mid({0: 1.2, 63: 0.6})                    # code 20 or so, in the band, not measured
 
 
 class Decks(unittest.TestCase):
