@@ -31,8 +31,10 @@ RLHREF REF LD 10k
 RLLREF REF 0 10k
 RLHBYP BYP LD 10k
 RLLBYP BYP 0 10k
-XRING VDD 0 VC VREF IBR ICOMP B0 B1 B2 B3 B4 B5 CK FBCK ring
+* the monitor before the ring: the servo runs hold bias and monitor alone, and a mismatch sample draws
+* its devices in instance order
 XMON VDD 0 REF IBM BYP ICOMP monitor
+XRING VDD 0 VC VREF IBR ICOMP B0 B1 B2 B3 B4 B5 CK FBCK ring
 * CK into buf, FBCK into the divider's first stage
 CCK CK 0 15f
 CFB FBCK 0 10f
@@ -41,5 +43,8 @@ CFB FBCK 0 10f
 * the detector's latches start cleared: an operating point that latched SLOW pulled VI down before
 * REF's first rise cleared it, a start kick of tens of mV
 .ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
-.tran 20p {TSTOP} 0 20p
-{MEAS}
+.control
+tran 20p {TSTOP} 0 20p
+wrdata {DATA} v(ck)
+meas tran vh_end find v(xmon.vh) at={READ}
+.endc

@@ -64,7 +64,8 @@ DRIFT_T = (0.45e-6, 1.9e-6)   # window starts: about 0.5 us and the end of a 2 u
 DRIFT_N = 40                 # periods a window (under 100 ns in band 32 at ss_hot)
 DRIFT_STOP = 2.0e-6
 T_MON_FIRST = 0.8e-6   # the servo at 50 % duty, started at x = 1 (ss_hot: about 40 cycles)
-T_MON = 0.5e-6         # at 45 and 55 %, started at the 50 % level; once more from where it got to if unsettled
+T_MON = 0.6e-6         # at 45 and 55 % from the 50 % level; 0.5 us left 0.19 uA to go (ring bench, ss_hot, 45 %, 2026-12-21)
+T_MON_ON = 0.3e-6      # once more from where it got to, if unsettled
 MON_AVG = 100e-9       # 5 REF cycles
 MON_TOL = 0.002        # settled: the last two MON_AVG means agree within 0.2 % of IB_RING
 REF_EDGE = 50e-12
@@ -271,13 +272,13 @@ def settled_sink(values):
 
 def monitor_sink(name, vdd, duty, bias, mon, vh, tstop):
     """(settled sink in amperes, VH at the end) of a monitor deck started at VH = vh; an unsettled servo runs
-    on once from its last level for T_MON."""
+    on once from its last level for T_MON_ON."""
     values = spicerun.run(name, monitor_deck(vdd, duty, bias, mon, vh, tstop))
     try:
         return settled_sink(values), values["vh_end"]
     except Unsettled as error:
         spicerun.say(f"{name}: {error}; running on from VH {values['vh_end']:.4f} V")
-        values = spicerun.run(f"{name}_on", monitor_deck(vdd, duty, bias, mon, values["vh_end"], T_MON))
+        values = spicerun.run(f"{name}_on", monitor_deck(vdd, duty, bias, mon, values["vh_end"], T_MON_ON))
         return settled_sink(values), values["vh_end"]
 
 

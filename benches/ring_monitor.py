@@ -4,18 +4,24 @@ The bias cell, the ring and its monitor on one supply. For each target 0.8, 0.9 
 finds its own operating point (benches share no results):
   1. the servo's settled level VH at REF duty 45, 50 and 55 % and the corner's supply -1 % and +1 %,
      from runs of the monitor and the bias cell alone (the monitor does not see the ring; its ICOMP
-     sink works into an 8/1 diode on IB_RING), each started from the level of the run before;
-  2. ring runs, duty 50 %, VH between its -1 % and +1 % levels: f at VCTRL = 0.9 V at every eighth band
-     code, then at the codes next to each target, then the nearest codes at V_LO and V_HI: VCTRL for
-     the target by interpolation;
+     sink works into an 8/1 diode on IB_RING), each started from a level of the runs before and read
+     at its last three cycles, whose geometric approach gives the settled level;
+  2. ring runs at duty 50 %, VH between its -1 % and +1 % levels: f at VCTRL = 0.9 V at every 16th
+     band code, then at the codes next to each target, then each chosen code at V_LO or V_HI, on the
+     target's side: VCTRL for the target by interpolation. Each window is sized from the periods of
+     the run before; the first run's windows hold two periods down to F_FLOOR, and a code slower than
+     that is only known to lie below it;
   3. at each duty and supply, one ring run from the operating point at that supply (the bias cell and
      the ring's filters settled) with the servo started at its level: the frequency of each point over
      about one REF cycle; bypassed likewise, once.
+Ring runs write CK's waveform and the bench reads its rising edges; a window that holds fewer periods
+than it needs is an error.
 sens = |(f(+1 %) - f(-1 %)) / f(mean)| / 0.02 in %/% (1 = a bare ring's 1 %/%); the figure is the worst
 of the three points and the three duty cycles.
 
 With samples, signoff's header carries the kit's mismatch switch and the sample's seed, and every deck
-of a run includes it, so all of a sample's decks hold the same devices; the seed goes to the log.
+of a run includes it, so all of a sample's decks hold the same devices: every deck instances bias and
+monitor, then the ring where it has one, before any device of its own.
 
 Figures (stdout): sens_pct (compensation on), bare_sens_pct (bypassed). The log has each point.
 """
@@ -36,16 +42,23 @@ DUTIES = (0.45, 0.5, 0.55)
 DV = 0.01                      # supply -1 % and +1 %
 V_LO, V_MID, V_HI = 0.5, 0.9, 1.3
 T_REF = 20e-9
+REF_DELAY = 1e-9               # REF's first rise
+READ_AT = 4e-9                 # servo runs read VH this long after a REF rise, with the sample switch open
 SETTLE = 0.8e-6                # from x = 1 (ss_hot: about 40 cycles)
-SETTLE_FAR = 0.6e-6            # from the 50 % level to the 45 or 55 % level
-SETTLE_NEAR = 0.3e-6           # from a level of the same duty at the other supply
-START = 10e-9                  # ring runs: the ring's start from its .ic
+SETTLE_FAR = 0.5e-6            # from the 50 % level to the 45 or 55 % level
+SETTLE_NEAR = 0.25e-6          # to the other supply, from a level moved by the 50 % levels' difference
+SERVO_TOL = 3e-3               # the geometric extrapolation may add this much to the last cycle's level
+SERVO_STILL = 0.1e-3           # a level that moved less than this in its last cycle is settled as it is
+START = 4e-9                   # ring runs: the ring's start from its .ic, a few periods
 WAIT = 6e-9                    # after a band or VCTRL step (ramps 0.3 and 0.5 ns)
+WAIT_V = 20e-9                 # after a VCTRL step over 0.2 V (an 0.8 V step read 0.7 % low 6 ns after it)
 EDGE = 0.5e-9
 BIT_EDGE = 0.3e-9
 T_AVG = 20e-9                  # one REF cycle: the servo's once-a-cycle step averages out
-PERIOD_GUESS = 2.5e-9          # longest period a short window allows for (0.4 GHz)
-COARSE = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+COARSE = (0, 16, 32, 48, 63)   # the period is linear in the code to 1/30 of a code step (tt, 2026-12-21)
+F_FLOOR = 0.5e9                # coarse windows hold two periods down to here, well under the lowest target
+MARGIN = 1.3                   # windows from a period measured at another code or VCTRL
+MARGIN_AVG = 1.12              # sens windows: a duty or supply moves f a few % from the 50 % point
 
 
 # ---- measurement functions (no simulation) ----
@@ -75,13 +88,13 @@ def nearest_band(freqs, target):
 
 
 def band_guess(codes, freqs, target):
-    """Code whose frequency is target, interpolating log f against code between measured codes
-    (f falls as the code rises); the nearest end when outside."""
+    """Code whose frequency is target, interpolating the period linearly against code between measured
+    codes (the bank's load is linear in the code; f falls as the code rises); the nearest end when outside."""
     codes, freqs = np.asarray(codes, float), np.asarray(freqs, float)
     spicerun.check(codes.size == freqs.size >= 2 and np.all(np.isfinite(freqs)) and np.all(freqs > 0),
                    "band_guess: a missing band")
     spicerun.check(np.all(np.diff(codes) > 0) and np.all(np.diff(freqs) < 0), "band_guess: f not falling with code")
-    return int(round(np.interp(-np.log(target), -np.log(freqs), codes)))
+    return int(round(np.interp(1 / target, 1 / freqs, codes)))
 
 
 def vctrl_for(target, levels, freqs):
@@ -100,14 +113,104 @@ def frequency(count, span):
     return count / span
 
 
+def rises(t, v, level):
+    """Times at which v crosses level going up, linear between samples. Samples that print at one instant
+    (ngspice's tiny steps at a breakpoint, under wrdata's ten digits) keep the last; time that runs back, a
+    sample that is not finite, unequal lengths or fewer than two samples raise."""
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    spicerun.check(t.ndim == 1 and t.shape == v.shape and t.size >= 2, "rises: not a waveform")
+    spicerun.check(bool(np.all(np.isfinite(t)) and np.all(np.isfinite(v))), "rises: a sample is not finite")
+    spicerun.check(bool(np.all(np.diff(t) >= 0)), "rises: time runs back")
+    keep = np.append(np.diff(t) > 0, True)
+    t, v = t[keep], v[keep]
+    spicerun.check(t.size >= 2, "rises: not a waveform")
+    below = v < level
+    k = np.nonzero(below[:-1] & ~below[1:])[0]
+    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def window_frequency(edges, t0, t1, count):
+    """Frequency in Hz of `count` periods from the first rising edge at or after t0; the last of them must
+    come by t1, or the window is too short (or the ring too slow) and it raises."""
+    edges = np.asarray(edges, float)
+    spicerun.check(count >= 1 and t1 > t0, f"window_frequency: bad window {t0!r}-{t1!r}, {count!r} periods")
+    i = int(np.searchsorted(edges, t0))
+    spicerun.check(i + count < edges.size and edges[i + count] <= t1,
+                   f"the window at {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns holds fewer than {count} periods")
+    return frequency(count, edges[i + count] - edges[i])
+
+
+def floor_frequency(edges, t0, t1, count, floor):
+    """window_frequency, or None when the ring is slower than floor (Hz): the window holds fewer than
+    `count` periods, or their frequency is under the floor (which of the two depends on where the first
+    edge falls, so both read alike)."""
+    spicerun.check(count >= 1 and t1 > t0 and floor > 0, f"floor_frequency: bad window {t0!r}-{t1!r}")
+    try:
+        f = window_frequency(edges, t0, t1, count)
+    except spicerun.SpiceError:
+        return None
+    return f if f >= floor else None
+
+
+def measured(codes, freqs):
+    """(codes, frequencies) of a coarse run's codes above its floor: those must come first, in rising code
+    with falling f, and every code after them must lie below the floor (None). Fewer than two raise."""
+    spicerun.check(len(codes) == len(freqs), "measured: codes and frequencies differ in number")
+    n = next((k for k, f in enumerate(freqs) if f is None), len(freqs))
+    spicerun.check(all(f is None for f in freqs[n:]), "measured: a code above the floor after one below it")
+    spicerun.check(n >= 2, "measured: fewer than two codes above the floor")
+    c, f = np.asarray(codes[:n], float), np.asarray(freqs[:n], float)
+    spicerun.check(bool(np.all(np.isfinite(f)) and np.all(f > 0)), "measured: a frequency is not positive")
+    spicerun.check(bool(np.all(np.diff(c) > 0) and np.all(np.diff(f) < 0)), "measured: f not falling with code")
+    return [int(x) for x in c], [float(x) for x in f]
+
+
+def period_at(codes, freqs, code):
+    """The period in seconds at a code, linear over the code between measured codes (the load is linear
+    in the code); a code outside the measured ones raises."""
+    spicerun.check(len(codes) >= 2 and codes[0] <= code <= codes[-1], f"period_at: code {code} not bracketed")
+    return float(np.interp(code, codes, [1.0 / f for f in freqs]))
+
+
+def settled_level(v1, v2, v3, tol=SERVO_TOL, still=SERVO_STILL):
+    """The servo's settled level from its level at three successive cycles: the last one if it moved less
+    than `still` in its last cycle, else the limit of their geometric approach (Aitken). An approach
+    that is not geometric (a ratio outside -0.9..0.9) or that would move the level more than tol past
+    the last one raises: the run is not settled."""
+    for v in (v1, v2, v3):
+        spicerun.check(isinstance(v, (int, float)) and np.isfinite(v), f"settled_level: bad level {v!r}")
+    d1, d2 = v2 - v1, v3 - v2
+    if abs(d2) < still:
+        return float(v3)
+    spicerun.check(d1 != 0 and -0.9 < d2 / d1 < 0.9,
+                   f"settled_level: the servo moved {1e3 * d1:+.2f} then {1e3 * d2:+.2f} mV a cycle: not settling")
+    r = d2 / d1
+    extra = d2 * r / (1 - r)
+    spicerun.check(abs(extra) <= tol, f"settled_level: {1e3 * extra:+.2f} mV still to go after the last cycle")
+    return float(v3 + extra)
+
+
+def run_on_level(v1, v2, v3, reach=0.1):
+    """Where an unsettled servo run goes on from: the limit of a monotone geometric approach (a ratio in
+    0..0.98), but no further than `reach` volts past the last level; the last level otherwise."""
+    for v in (v1, v2, v3):
+        spicerun.check(isinstance(v, (int, float)) and np.isfinite(v), f"run_on_level: bad level {v!r}")
+    d1, d2 = v2 - v1, v3 - v2
+    if d1 == 0 or not 0 < d2 / d1 < 0.98:
+        return float(v3)
+    r = d2 / d1
+    return float(v3 + np.clip(d2 * r / (1 - r), -reach, reach))
+
+
 # ---- decks ----
 
 def pwl(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
-def deck(vdd, duty, bypass, vh, steps, start, tstop, meas):
-    """steps: [(t, code, vctrl)] applied from t on (the first at 0)."""
+def deck(vdd, duty, bypass, vh, steps, tstop, data):
+    """steps: [(t, code, vctrl)] applied from t on (the first at 0). CK's waveform goes to `data`; the
+    servo's level is read after its last REF rise, as the servo runs read it."""
     vc = [(0.0, steps[0][2])]
     bits = [[(0.0, vdd if (steps[0][1] >> i) & 1 else 0.0)] for i in range(6)]
     for t, code, v in steps[1:]:
@@ -115,7 +218,8 @@ def deck(vdd, duty, bypass, vh, steps, start, tstop, meas):
         for i in range(6):
             bits[i] += [(t, bits[i][-1][1]), (t + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
     fill = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "BYP": f"{vdd if bypass else 0}",
-            "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": f"{tstop:.5e}", "MEAS": "\n".join(meas)}
+            "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": f"{tstop:.5e}", "DATA": str(data),
+            "READ": f"{read_times(tstop)[-1]:.5e}"}
     for i in range(6):
         fill[f"B{i}"] = pwl(bits[i])
     text = (HERE / "monitor_rm.spice").read_text()
@@ -124,15 +228,17 @@ def deck(vdd, duty, bypass, vh, steps, start, tstop, meas):
     return text
 
 
-def period_meas(name, vdd, t0, count):
-    return (f".meas tran {name} trig v(ck) val={vdd / 2:.4g} rise=1 td={t0:.5e} "
-            f"targ v(ck) val={vdd / 2:.4g} rise={count + 1} td={t0:.5e}")
+def read_times(settle):
+    """The three instants at which a servo run of `settle` reads VH: READ_AT after its last three REF rises."""
+    last = REF_DELAY + T_REF * np.floor((settle - REF_DELAY - READ_AT) / T_REF) + READ_AT
+    return [last - 2 * T_REF, last - T_REF, last]
 
 
 def servo_deck(vdd, duty, vh, settle):
     text = (HERE / "monitor_rmservo.spice").read_text()
+    t1, t2, t3 = read_times(settle)
     fill = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "VH": f"{vh:.5f}",
-            "TSTOP": f"{settle + 2e-9:.5e}", "TEND": f"{settle:.5e}", "TPREV": f"{settle - T_REF:.5e}"}
+            "TSTOP": f"{t3 + 0.5e-9:.5e}", "T1": f"{t1:.5e}", "T2": f"{t2:.5e}", "T3": f"{t3:.5e}"}
     for key, value in fill.items():
         text = text.replace("{" + key + "}", value)
     return text
@@ -146,27 +252,53 @@ def servo_levels(vdd, workers):
         jobs = [(f"rm_servo_{int(d * 100)}_{'m' if g < 0 else 'p'}", servo_deck(vdd * (1 + g * DV), d, v, t), ())
                 for d, g, v, t in specs]
         for (d, g, v, t), values in zip(specs, spicerun.run_many(jobs, workers=workers)):
-            levels[(d, g)] = values["vh_end"]
-            spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: VH {values['vh_end']:.4f} V "
-                         f"(a cycle before {values['vh_prev']:.4f} V), from {v:.4f} V over {t * 1e6:.2f} us")
+            v1, v2, v3 = values["vh_1"], values["vh_2"], values["vh_3"]
+            try:
+                level = settled_level(v1, v2, v3)
+            except spicerun.SpiceError as error:
+                # once more from where it got to: a start far off takes the servo longer
+                start = run_on_level(v1, v2, v3)
+                spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: {error}; running on "
+                             f"from {start:.4f} V")
+                name = f"rm_servo_{int(d * 100)}_{'m' if g < 0 else 'p'}_on"
+                more = spicerun.run(name, servo_deck(vdd * (1 + g * DV), d, start, SETTLE_NEAR))
+                v1, v2, v3 = more["vh_1"], more["vh_2"], more["vh_3"]
+                level, t = settled_level(v1, v2, v3), t + SETTLE_NEAR
+            levels[(d, g)] = level
+            spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: VH {level:.4f} V (its last three "
+                         f"cycles {v1:.4f} {v2:.4f} {v3:.4f} V), from {v:.4f} V over {t * 1e6:.2f} us")
 
     batch([(0.5, -1, 0.0, SETTLE)])
     base = levels[(0.5, -1)]
     batch([(0.5, 1, base, SETTLE_NEAR), (0.45, -1, base, SETTLE_FAR), (0.55, -1, base, SETTLE_FAR)])
-    batch([(0.45, 1, levels[(0.45, -1)], SETTLE_NEAR), (0.55, 1, levels[(0.55, -1)], SETTLE_NEAR)])
+    step = levels[(0.5, 1)] - base
+    batch([(0.45, 1, levels[(0.45, -1)] + step, SETTLE_NEAR), (0.55, 1, levels[(0.55, -1)] + step, SETTLE_NEAR)])
     return levels
 
 
-def windows_run(name, vdd, duty, bypass, vh, points, counts):
-    """One ring run; points [(code, vctrl)], one window each after START, counts[k] periods in window k.
-    Returns f in GHz of each point."""
-    steps, meas, t = [(0.0, points[0][0], points[0][1])], [], START
-    for k, ((code, v), count) in enumerate(zip(points, counts)):
+def ring_run(name, vdd, duty, bypass, vh, points):
+    """One ring run; points [(code, vctrl, count, period)]: a window each after START, WAIT and then
+    `count` periods sized from `period` (s, an upper bound on the ring's); count None: two periods if the
+    ring is at least F_FLOOR, else None. Returns f in GHz of each point (None below the floor)."""
+    steps, wins, t, before = [(0.0, points[0][0], points[0][1])], [], START, points[0][1]
+    for code, v, count, period in points:
         steps.append((t, code, v))
-        meas.append(period_meas(f"p_{k}", vdd, t + WAIT, count))
-        t += WAIT + (count + 1) * PERIOD_GUESS if count <= 4 else WAIT + T_AVG * 1.25
-    values = spicerun.run(name, deck(vdd, duty, bypass, vh, steps, 0, t, meas))
-    return [frequency(c, values[f"p_{k}"]) * 1e-9 for k, c in enumerate(counts)]
+        wait = WAIT_V if abs(v - before) > 0.2 else WAIT
+        n = 2 if count is None else count
+        length = (n + 1) / F_FLOOR if count is None else (n + 1) * period
+        wins.append((t + wait, t + wait + length, count))
+        t += wait + length
+        before = v
+    data = spicerun.workdir() / f"{name}.txt"
+    values = spicerun.run(name, deck(vdd, duty, bypass, vh, steps, t, data))
+    t_ck, v_ck = spicerun.wrdata_columns(np.loadtxt(data, ndmin=2), 1)
+    edges = rises(t_ck, v_ck[0], 0.5 * vdd)
+    out = []
+    for t0, t1, count in wins:
+        f = floor_frequency(edges, t0, t1, 2, F_FLOOR) if count is None else window_frequency(edges, t0, t1, count)
+        out.append(None if f is None else f * 1e-9)
+    spicerun.say(f"{name}: VH {vh:.4f} V at the start, {values['vh_end']:.4f} V after the last REF rise")
+    return out
 
 
 def main():
@@ -174,30 +306,41 @@ def main():
         spicerun.local_corner(spicerun.corner(), spicerun.ROOT / "build" / "ring_monitor")
     vdd = spicerun.vdd()
     seed = os.environ.get("SIGNOFF_SEED", "")
-    workers = max(1, min(2, int(os.environ.get("KANTO_JOBS", "2") or 2)))
+    workers = max(1, min(3, int(os.environ.get("KANTO_JOBS", "3") or 3)))
     spicerun.say(f"ring_monitor bench at {spicerun.corner()}, VDD {vdd} V, "
                  f"{'mismatch sample, seed ' + seed if seed else 'no mismatch'}")
 
     levels = servo_levels(vdd, workers)
     vh50 = 0.5 * (levels[(0.5, -1)] + levels[(0.5, 1)])
 
-    f_coarse = windows_run("rm_coarse", vdd, 0.5, False, vh50, [(c, V_MID) for c in COARSE], [2] * len(COARSE))
-    spicerun.say("f at 0.9 V (GHz): " + ", ".join(f"code {c} {f:.4f}" for c, f in zip(COARSE, f_coarse)))
+    f_coarse = ring_run("rm_coarse", vdd, 0.5, False, vh50, [(c, V_MID, None, None) for c in COARSE])
+    spicerun.say("f at 0.9 V (GHz): " + ", ".join(f"code {c} " + (f"{f:.4f}" if f else f"below {F_FLOOR * 1e-9:g}")
+                                                  for c, f in zip(COARSE, f_coarse)))
+    codes, freqs = measured(COARSE, f_coarse)
     candidates = []
     for target in TARGETS:
-        code = band_guess(COARSE, f_coarse, target)
-        candidates += [c for c in (code - 1, code, code + 1) if 0 <= c <= 63 and c not in candidates]
-    f_cand = windows_run("rm_candidates", vdd, 0.5, False, vh50, [(c, V_MID) for c in candidates],
-                         [2] * len(candidates))
+        spicerun.check(target >= freqs[-1] or codes[-1] == COARSE[-1],
+                       f"{target} GHz lies below code {codes[-1]}, and the next coarse code is below the floor")
+        code = band_guess(codes, freqs, target)
+        candidates += [c for c in (code - 1, code, code + 1)
+                       if 0 <= c <= codes[-1] and c not in candidates]
+    f_cand = ring_run("rm_candidates", vdd, 0.5, False, vh50,
+                      [(c, V_MID, 2, MARGIN * period_at(codes, [f * 1e9 for f in freqs], c)) for c in candidates])
     bands = [candidates[nearest_band(f_cand, t)] for t in TARGETS]
-    f_tune = windows_run("rm_tune", vdd, 0.5, False, vh50, [(b, v) for b in bands for v in (V_LO, V_HI)],
-                         [2] * (2 * len(bands)))
+    mids = [f_cand[candidates.index(b)] for b in bands]
+    # the chosen code at the level on its target's side: VCTRL lies between it and 0.9 V; V_HI's first,
+    # so that VCTRL steps once
+    sides = [V_LO if m > t else V_HI for t, m in zip(TARGETS, mids)]
+    order = sorted(range(len(TARGETS)), key=lambda k: -sides[k])
+    f_run = ring_run("rm_tune", vdd, 0.5, False, vh50,
+                     [(bands[k], sides[k], 2, MARGIN * 1e-9 / mids[k]) for k in order])
+    f_side = [f_run[order.index(k)] for k in range(len(TARGETS))]
     points = []
-    for i, (t, b) in enumerate(zip(TARGETS, bands)):
-        row = [f_tune[2 * i], f_cand[candidates.index(b)], f_tune[2 * i + 1]]
-        v, inside = vctrl_for(t, (V_LO, V_MID, V_HI), row)
+    for t, b, m, s, fs in zip(TARGETS, bands, mids, sides, f_side):
+        levels_v, row = ((s, V_MID), (fs, m)) if s < V_MID else ((V_MID, s), (m, fs))
+        v, inside = vctrl_for(t, levels_v, row)
         points.append((t, b, v))
-        spicerun.say(f"{t} GHz: code {b}, f(V_LO, 0.9, V_HI) = {row[0]:.4f} {row[1]:.4f} {row[2]:.4f} GHz, "
+        spicerun.say(f"{t} GHz: code {b}, f({levels_v[0]}, {levels_v[1]} V) = {row[0]:.4f} {row[1]:.4f} GHz, "
                      f"VCTRL {v:.3f} V{'' if inside else ' (outside the band: its nearer end)'}")
 
     counts = [max(8, int(round(T_AVG * t * 1e9))) for t, _, _ in points]
@@ -210,7 +353,8 @@ def main():
 
     def one(job):
         name, v, duty, bypass, vh = job
-        return windows_run(f"rm_{name}", v, duty, bypass, vh, [(b, c) for _, b, c in points], counts)
+        pts = [(b, c, n, MARGIN_AVG * 1e-9 / t) for (t, b, c), n in zip(points, counts)]
+        return ring_run(f"rm_{name}", v, duty, bypass, vh, pts)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         results = dict(zip([job[0] for job in jobs], pool.map(one, jobs)))
