@@ -4,8 +4,8 @@ The bias cell, the ring and its monitor on one supply. For each target 0.8, 0.9 
 finds its own operating point (benches share no results):
   1. the servo's settled level VH at REF duty 45, 50 and 55 % and the corner's supply -1 % and +1 %,
      from runs of the monitor and the bias cell alone (the monitor does not see the ring; its ICOMP
-     sink works into an 8/1 diode on IB_RING), each started from a level of the runs before and read
-     at its last three cycles, whose geometric approach gives the settled level;
+     sink works into an 8/1 diode on IB_RING), each started from a level of the runs before, read at
+     its last three cycles and run on once from its last level if it still moved;
   2. ring runs at duty 50 %, VH between its -1 % and +1 % levels: f at VCTRL = 0.9 V at every 16th
      band code, then at the codes next to each target, then each chosen code at V_LO or V_HI, on the
      target's side: VCTRL for the target by interpolation. Each window is sized from the periods of
@@ -47,8 +47,7 @@ READ_AT = 4e-9                 # servo runs read VH this long after a REF rise, 
 SETTLE = 0.8e-6                # from x = 1 (ss_hot: about 40 cycles)
 SETTLE_FAR = 0.5e-6            # from the 50 % level to the 45 or 55 % level
 SETTLE_NEAR = 0.25e-6          # to the other supply, from a level moved by the 50 % levels' difference
-SERVO_TOL = 3e-3               # the geometric extrapolation may add this much to the last cycle's level
-SERVO_STILL = 0.1e-3           # a level that moved less than this in its last cycle is settled as it is
+SERVO_STILL = 0.5e-3           # settled: the level moved less than this in each of its last two cycles
 START = 4e-9                   # ring runs: the ring's start from its .ic, a few periods
 WAIT = 6e-9                    # after a band or VCTRL step (ramps 0.3 and 0.5 ns)
 WAIT_V = 20e-9                 # after a VCTRL step over 0.2 V (an 0.8 V step read 0.7 % low 6 ns after it)
@@ -172,34 +171,17 @@ def period_at(codes, freqs, code):
     return float(np.interp(code, codes, [1.0 / f for f in freqs]))
 
 
-def settled_level(v1, v2, v3, tol=SERVO_TOL, still=SERVO_STILL):
-    """The servo's settled level from its level at three successive cycles: the last one if it moved less
-    than `still` in its last cycle, else the limit of their geometric approach (Aitken). An approach
-    that is not geometric (a ratio outside -0.9..0.9) or that would move the level more than tol past
-    the last one raises: the run is not settled."""
+def settled_level(v1, v2, v3, still=SERVO_STILL):
+    """The servo's level from its level at three successive cycles, once it moved less than `still` in each
+    of the last two cycles; else it raises (the run is not settled). Near its level the servo at ss_hot
+    steps about 0.4 mV a cycle and then stops (ring_monitor bench, 2026-12-21), so no geometric approach
+    is extrapolated."""
     for v in (v1, v2, v3):
         spicerun.check(isinstance(v, (int, float)) and np.isfinite(v), f"settled_level: bad level {v!r}")
     d1, d2 = v2 - v1, v3 - v2
-    if abs(d2) < still:
-        return float(v3)
-    spicerun.check(d1 != 0 and -0.9 < d2 / d1 < 0.9,
-                   f"settled_level: the servo moved {1e3 * d1:+.2f} then {1e3 * d2:+.2f} mV a cycle: not settling")
-    r = d2 / d1
-    extra = d2 * r / (1 - r)
-    spicerun.check(abs(extra) <= tol, f"settled_level: {1e3 * extra:+.2f} mV still to go after the last cycle")
-    return float(v3 + extra)
-
-
-def run_on_level(v1, v2, v3, reach=0.1):
-    """Where an unsettled servo run goes on from: the limit of a monotone geometric approach (a ratio in
-    0..0.98), but no further than `reach` volts past the last level; the last level otherwise."""
-    for v in (v1, v2, v3):
-        spicerun.check(isinstance(v, (int, float)) and np.isfinite(v), f"run_on_level: bad level {v!r}")
-    d1, d2 = v2 - v1, v3 - v2
-    if d1 == 0 or not 0 < d2 / d1 < 0.98:
-        return float(v3)
-    r = d2 / d1
-    return float(v3 + np.clip(d2 * r / (1 - r), -reach, reach))
+    spicerun.check(max(abs(d1), abs(d2)) <= still,
+                   f"settled_level: the servo moved {1e3 * d1:+.2f} then {1e3 * d2:+.2f} mV a cycle: not settled")
+    return float(v3)
 
 
 # ---- decks ----
@@ -257,11 +239,9 @@ def servo_levels(vdd, workers):
                 level = settled_level(v1, v2, v3)
             except spicerun.SpiceError as error:
                 # once more from where it got to: a start far off takes the servo longer
-                start = run_on_level(v1, v2, v3)
-                spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: {error}; running on "
-                             f"from {start:.4f} V")
+                spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: {error}; running on")
                 name = f"rm_servo_{int(d * 100)}_{'m' if g < 0 else 'p'}_on"
-                more = spicerun.run(name, servo_deck(vdd * (1 + g * DV), d, start, SETTLE_NEAR))
+                more = spicerun.run(name, servo_deck(vdd * (1 + g * DV), d, v3, SETTLE_NEAR))
                 v1, v2, v3 = more["vh_1"], more["vh_2"], more["vh_3"]
                 level, t = settled_level(v1, v2, v3), t + SETTLE_NEAR
             levels[(d, g)] = level

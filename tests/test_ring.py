@@ -194,7 +194,7 @@ class Sink(unittest.TestCase):
     def test_deck_starts(self):
         text = ring.monitor_deck(1.8, 0.45, "B", "M", 0.61234, 0.5e-6)
         self.assertIn(".ic v(xmon.vi)=0.61234 v(xmon.vh)=0.61234 v(xmon.slow)=0 v(xmon.fast)=0", text)
-        self.assertIn(".tran 50p 5.00000e-07 0 100p", text)
+        self.assertIn(".tran 20p 5.00000e-07 0 50p", text)
         self.assertIn(".meas tran a2 avg v(icr) from=4.00000e-07 to=5.00000e-07", text)
         self.assertIn("pulse(0 1.8 0 5e-11 5e-11 8.95000e-09 2.00000e-08)", text)
         with self.assertRaises(KeyError):

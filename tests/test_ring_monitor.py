@@ -210,23 +210,14 @@ class Measured(unittest.TestCase):
 
 
 class Settled(unittest.TestCase):
-    def test_geometric(self):
-        # v_n = 0.8 - 0.01 r^n, the last three of them: the limit 0.8, approached from either side
-        for r, n in ((0.3, 1), (0.7, 4), (-0.5, 4)):
-            v = [0.8 - 0.01 * r ** k for k in (n, n + 1, n + 2)]
-            with self.subTest(r=r):
-                self.assertAlmostEqual(rm.settled_level(*v), 0.8, places=12)
-            v = [0.8 + 0.01 * r ** k for k in (n, n + 1, n + 2)]
-            with self.subTest(r=r, above=True):
-                self.assertAlmostEqual(rm.settled_level(*v), 0.8, places=12)
-
-    def test_still(self):
-        self.assertEqual(rm.settled_level(0.8, 0.80002, 0.80004), 0.80004)
+    def test_settled(self):
+        self.assertEqual(rm.settled_level(0.8, 0.8003, 0.8006), 0.8006)
+        self.assertEqual(rm.settled_level(0.8006, 0.8003, 0.8), 0.8)
         self.assertEqual(rm.settled_level(0.8, 0.8, 0.8), 0.8)
 
     def test_not_settled(self):
-        for v in ((0.7, 0.71, 0.72), (0.7, 0.705, 0.715), (0.80, 0.81, 0.80), (0.80, 0.80, 0.81),
-                  (0.70, 0.75, 0.78)):   # the last: 4.5 mV still to go, over the tolerance
+        # a step of 0.6 mV in either cycle, in either direction, is not settled
+        for v in ((0.8, 0.8006, 0.8008), (0.8, 0.8002, 0.8008), (0.8008, 0.8002, 0.8), (0.8, 0.8006, 0.8)):
             with self.subTest(v=v), self.assertRaises(spicerun.SpiceError):
                 rm.settled_level(*v)
 
@@ -234,19 +225,6 @@ class Settled(unittest.TestCase):
         for v in ((0.8, math.nan, 0.8), (None, 0.8, 0.8), (0.8, 0.8, "0.8")):
             with self.subTest(v=v), self.assertRaises(spicerun.SpiceError):
                 rm.settled_level(*v)
-
-    def test_run_on(self):
-        # a slow geometric approach (0.92 a cycle) goes on from its limit; one that turns or grows from its last level
-        v = [0.8 - 0.01 * 0.92 ** k for k in (20, 21, 22)]
-        self.assertAlmostEqual(rm.run_on_level(*v), 0.8, places=12)
-        self.assertAlmostEqual(rm.run_on_level(*[2 * 0.8 - x for x in v]), 0.8, places=12)
-        self.assertEqual(rm.run_on_level(0.5, 0.51, 0.505), 0.505)
-        self.assertEqual(rm.run_on_level(0.5, 0.51, 0.53), 0.53)
-        self.assertEqual(rm.run_on_level(0.5, 0.5, 0.5), 0.5)
-        # a ratio near 1 reaches no further than 0.1 V
-        self.assertAlmostEqual(rm.run_on_level(0.5, 0.51, 0.5197), 0.6197, places=12)
-        with self.assertRaises(spicerun.SpiceError):
-            rm.run_on_level(0.5, math.nan, 0.5)
 
     def test_read_times(self):
         # 4 ns after REF's rises, which come at 1 ns + k 20 ns, and inside the run
