@@ -224,7 +224,7 @@ XMON {MON} monitor
 * the servo's held nodes at a start level, the detector's latches cleared (an operating point that latched
 * SLOW kicked VI by tens of mV before REF's first rise)
 .ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
-* 50 ps ceiling: at 100 ps the settled sink read 0.11 uA lower at ss_hot, 45 % (ring bench, 2026-12-21)
+* 50 ps ceiling: runs at 100 ps settled the ss_hot sinks about 0.1 uA away (ring bench, 2026-12-21)
 .tran 20p {TSTOP} 0 50p
 .meas tran a1 avg v(icr) from={T1} to={T2}
 .meas tran b1 avg v(icomp) from={T1} to={T2}
