@@ -524,3 +524,13 @@ project does not keep, so such a line gives a direction and no figure.
 - **The band search took 11–13 core-minutes.** Its first run settled the servo with the ring beside
   it for 0.6 µs. Fix: the servo settles alone with the bias cell (its held levels do not depend on
   the ring), and the ring runs, which only rank bands and read Kvco, last 80 ns: 5–6 minutes.
+- **A first-cycle charge of −52 fC at ss_hot walked the transistor run's error to 232 ps** (sign-off
+  run of 56f45d5: 12 wrong-sign and 7 hold errors). Cause: the run's operating point was not one:
+  the start carried the probe's ncp (0.842 V) as a .nodeset against an .ic of the settled VCTRL
+  (0.798 V), two nodes that the pump's 0 V probe ties, and ngspice ended with ncp at 0 V and the
+  pump's dummy node VD at 0.18 V without a message; VD's 10 pF then slewed back over microseconds and
+  every pump pulse carried (C_nup + C_ndn)(VD − VCTRL) into VCTRL. Fix: no .nodeset on ncp, VD
+  started from the settling run's end, and a start whose operating point breaks the 0 V probe is
+  stopped and the next start tried. The loop bench at ss_hot on d7477a4 (`signoff sim`, 2026-12-21):
+  first cycle −0.04 fC at −16 ps, `cycle_errors` 0 (was 19); at tt still 1 (a cycle at +5.3 ps with
+  −0.04 fC, the pump's zero near +6.5 ps).
