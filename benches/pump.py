@@ -4,6 +4,7 @@ Runs under signoff (SIGNOFF_HEADER, _NETLIST, _DIR set) or alone: `python3 bench
 Figures go to stdout as `name = number`, tables to stderr; any failed simulation or missing value exits 1.
 """
 
+import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -269,7 +270,7 @@ Y1_EDGE = 50e-12                  # the DTC's inv1 output, into the copy of its 
 FB_LAG = {"tt": 76e-12, "ss_hot": 98e-12, "ff_cold": 59e-12}
 ZERO_RUNIN = 1
 # no phase is exactly 0 (see EARLY_PHASES); each is FB's crossing less REF's as set, read back from the run
-ZERO_PHASES = [p * 1e-12 for p in range(-39, 42, 20)]
+ZERO_PHASES = [p * 1e-12 for p in range(-44, 47, 30)]
 
 
 def zero_name(code, vc):
@@ -285,8 +286,27 @@ def zero_job(code, vc, vdd, corner="tt"):
     tstop = t0s[-1] + T_REF
     name = zero_name(code, vc)
     body = template("pump_zero", REF=pulses(refs, vdd, edge=REF_EDGE), Y1=pulses(y1, vdd, edge=Y1_EDGE),
-                    VC=vc, CODE=code_sources(code, vdd), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
+                    VC=vc, BITS=code_rails(code), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
     return (name, body, ())
+
+
+def run_zero(name, body, may_fail):
+    """A zero deck, once more with a 6 ps step ceiling if ngspice stops it with "timestep too small"
+    (with 8 ps every deck did so at an FB edge, tt, 2026-12-21)."""
+    try:
+        return sr.run(name, body, may_fail)
+    except sr.SpiceError as err:
+        if "timestep too small" not in str(err).lower() or "tran 7p" not in body:
+            raise
+        sr.say(f"{name}: timestep too small; run again with a 6 ps step ceiling")
+        return sr.run(name, body.replace("tran 7p", "tran 6p").replace(" 0 7p", " 0 6p"), may_fail)
+
+
+def code_rails(code):
+    """The six code bits as rail nodes, bit 0 first."""
+    if not 0 <= code < 64:
+        raise BenchError(f"pump code {code} outside 0..63")
+    return " ".join("vdd" if code >> k & 1 else "0" for k in range(6))
 
 
 def zero_cycles(t, i, ref, fb, vdd, count, t0=PFD_T0):
@@ -379,8 +399,12 @@ def main():
     jobs.append(("pump_r1", template("pump_r1"), ()))
     jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
     jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
-    jobs = [zero_job(code, vc, vdd, sr.corner()) for code in ZERO_CODES for vc in ZERO_VCTRL] + jobs
-    sr.run_many(jobs, workers)
+    zero_jobs = [zero_job(code, vc, vdd, sr.corner()) for code in ZERO_CODES for vc in ZERO_VCTRL]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        futures = [pool.submit(run_zero, *job) for job in zero_jobs]
+        futures += [pool.submit(sr.run, *job) for job in jobs]
+        for future in futures:
+            future.result()
 
     starts = [op_start((folder / f"pump_op_en{en}.log").read_text(errors="replace")) for en in (0, 1)]
     sr.say(f"PFD and pump operating point from ngspice's own start: EN low by {starts[0]}, EN high by {starts[1]}")

@@ -13,11 +13,13 @@ cy2 y2 0 3f   $ the dtc cell's wire loads
 cfb fb 0 3f
 ib vdd ib 15u
 vc vctrl 0 {{VC}}
-{{CODE}}
 xpfd vdd 0 en ref fb up upb dn dnb early lockwin pfd
-xcp vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 icp5 vctrl cp
+* the code bits tied to the rails, so the deck needs no sources on gates alone
+xcp vdd 0 up upb dn dnb ib {{BITS}} vctrl cp
 .options method=trap
 .control
-tran 10p {{TSTOP}} 0 10p
+* 8 and 10 ps ceilings stopped these decks with "timestep too small" at FB edges (tt, 2026-12-21);
+* pump.py runs a deck that stops so again at 6 ps
+tran 7p {{TSTOP}} 0 7p
 wrdata {{OUT}} i(vc) v(ref) v(fb) v(xcp.vd)
 .endc

@@ -281,7 +281,7 @@ class ChargeZero(unittest.TestCase):
         with self.assertRaises(pump.BenchError):
             pump.charge_zero(self.phases, 20e-6 * (self.phases + 60e-12))
         with self.assertRaises(pump.BenchError):
-            pump.charge_zero(self.phases, 1e-3 * (self.phases ** 2 - (10e-12) ** 2))
+            pump.charge_zero(self.phases, 1e-3 * (self.phases ** 2 - (30e-12) ** 2))
 
     def test_garbled_raises(self):
         q = 20e-6 * self.phases
@@ -289,3 +289,14 @@ class ChargeZero(unittest.TestCase):
         for ph, qq in ((self.phases, q), (self.phases[:2], q[:2]), ([1e-12, 1e-12, 2e-12], [-1e-15, 1e-15, 2e-15])):
             with self.assertRaises(pump.BenchError):
                 pump.charge_zero(ph, qq)
+
+
+class CodeRails(unittest.TestCase):
+    def test_bits_in_order(self):
+        self.assertEqual(pump.code_rails(5), "vdd 0 vdd 0 0 0")
+        self.assertEqual(pump.code_rails(40), "0 0 0 vdd 0 vdd")
+
+    def test_out_of_range_raises(self):
+        for code in (-1, 64):
+            with self.assertRaises(pump.BenchError):
+                pump.code_rails(code)
