@@ -92,14 +92,14 @@ def window_wait(before, code):
 
 def windows(codes, guess=None, start=T_START, first_wait=0.0, before=None):
     """[(code, start, wait, length)] in time order, and the stop time: each window waits (first_wait at
-    least before the first), then holds NPER + 1 periods of guess(code) (period_guess by default)."""
+    least before the first), then holds NPER + 2 periods of guess(code) (period_guess by default)."""
     guess = guess or period_guess
     out, t = [], start
     for n, code in enumerate(codes):
         wait = window_wait(before, code)
         if n == 0:
             wait = max(wait, first_wait)
-        length = wait + (NPER + 1) * guess(code)
+        length = wait + (NPER + 2) * guess(code)
         out.append((code, t, wait, length))
         t += length
         before = code
@@ -118,14 +118,14 @@ def guess_from(periods, margin=MARGIN):
 
 
 def check_windows(values, wins, tag=""):
-    """Each window must hold NPER + 1 of its measured periods after its wait (the first rise may come a whole
-    period after the wait): a shorter one may have read the next code's edges. A missing or non-positive
-    period raises."""
+    """Each window must hold NPER + 2 of its measured periods after its wait (the measure starts at the
+    second rise, which may come two periods after the wait): a shorter one may have read the next code's
+    edges. A missing or non-positive period raises."""
     for code, _, wait, length in wins:
         key = f"p{tag}_{code}"
         if key not in values:
             raise spicerun.SpiceError(f"measure {key} is missing")
-        if not 0 < values[key] * (NPER + 1) / NPER <= length - wait:
+        if not 0 < values[key] * (NPER + 2) / NPER <= length - wait:
             raise spicerun.SpiceError(f"measure {key} = {values[key]:.4g} s does not fit its window "
                                       f"({(length - wait) * 1e9:.3f} ns after the wait)")
 
@@ -173,8 +173,9 @@ def band_deck(vdd, segments, sink, bias, tmax=20e-12):
                 for i in range(6):
                     bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
             ts = t0 + wait
-            meas.append(f".meas tran p{tag}_{code} trig v(ck) val={vdd / 2} rise=1 td={ts:.5e} "
-                        f"targ v(ck) val={vdd / 2} rise={NPER + 1} td={ts:.5e}")
+            # from the second rise: .meas put a rise just after td 11 ps early (ring bench, ff_cold, 2026-12-21)
+            meas.append(f".meas tran p{tag}_{code} trig v(ck) val={vdd / 2} rise=2 td={ts:.5e} "
+                        f"targ v(ck) val={vdd / 2} rise={NPER + 2} td={ts:.5e}")
             before = code
     meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={t:.5e}")
     return fill(vdd, bias, vc, bits, sink, meas, t, tmax), wins_of
@@ -182,13 +183,13 @@ def band_deck(vdd, segments, sink, bias, tmax=20e-12):
 
 def drift_deck(vdd, bias, tmax=20e-12):
     """The ring 2 us at DRIFT_CODE, VCTRL 0.9 V (VREF's nominal level), monitor bypassed: the span of
-    DRIFT_N periods from the first rise after the start of each window, as one trig-targ measure (.meas prints
+    DRIFT_N periods from the second rise after the start of each window, as one trig-targ measure (.meas prints
     six digits: the times of two crossings near 2 us would carry 10 ps steps, 0.02 % of 40 periods)."""
     bits = [[(0, vdd if (DRIFT_CODE >> i) & 1 else 0.0)] for i in range(6)]
     meas = []
     for k, t in enumerate(DRIFT_T):
-        meas.append(f".meas tran n{k} trig v(ck) val={vdd / 2} rise=1 td={t:.5e} "
-                    f"targ v(ck) val={vdd / 2} rise={DRIFT_N + 1} td={t:.5e}")
+        meas.append(f".meas tran n{k} trig v(ck) val={vdd / 2} rise=2 td={t:.5e} "
+                    f"targ v(ck) val={vdd / 2} rise={DRIFT_N + 2} td={t:.5e}")
     return fill(vdd, bias, [(0, V_MID)], bits, 0.0, meas, DRIFT_STOP, tmax)
 
 

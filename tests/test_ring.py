@@ -172,8 +172,8 @@ class Drift(unittest.TestCase):
     def test_deck_spans(self):
         text = ring.drift_deck(1.8, "B")
         for k, t in enumerate(ring.DRIFT_T):
-            self.assertIn(f".meas tran n{k} trig v(ck) val=0.9 rise=1 td={t:.5e} targ v(ck) val=0.9 "
-                          f"rise={ring.DRIFT_N + 1} td={t:.5e}", text)
+            self.assertIn(f".meas tran n{k} trig v(ck) val=0.9 rise=2 td={t:.5e} targ v(ck) val=0.9 "
+                          f"rise={ring.DRIFT_N + 2} td={t:.5e}", text)
 
 
 class Sink(unittest.TestCase):
@@ -328,14 +328,14 @@ class Sizing(unittest.TestCase):
         self.assertEqual(wins[0][2], 15e-9)             # the level change's wait, longer than the jump's
         self.assertEqual(wins[1][2], ring.T_WAIT)
         self.assertAlmostEqual(wins[0][1], 100e-9, places=18)
-        self.assertAlmostEqual(wins[0][3], 15e-9 + (ring.NPER + 1) * 2e-9, places=18)
+        self.assertAlmostEqual(wins[0][3], 15e-9 + (ring.NPER + 2) * 2e-9, places=18)
         self.assertAlmostEqual(stop, 100e-9 + wins[0][3] + wins[1][3], places=18)
         wins, _ = ring.windows([8], lambda c: 2e-9, first_wait=1e-9, before=7)
         self.assertEqual(wins[0][2], ring.T_JUMP)       # the jump's wait, longer than the level change's
 
     def test_check_windows(self):
-        # 4 ns after the wait: two periods of up to 2 ns (NPER = 1)
-        wins = [(3, 0.0, 3e-9, 7e-9), (4, 7e-9, 3e-9, 7e-9)]
+        # 6 ns after the wait: three periods of up to 2 ns (NPER = 1, from the second rise)
+        wins = [(3, 0.0, 3e-9, 9e-9), (4, 9e-9, 3e-9, 9e-9)]
         ring.check_windows({"pm_3": 1.99e-9, "pm_4": 1e-9}, wins, "m")
         for bad in ({"pm_3": 2.01e-9, "pm_4": 1e-9}, {"pm_3": 1e-9, "pm_4": 2.01e-9},
                     {"pm_3": 1e-9}, {"pm_3": 1e-9, "pm_4": -1e-9}, {"p_3": 1e-9, "p_4": 1e-9}):
@@ -409,6 +409,9 @@ class BandDeck(unittest.TestCase):
         self.assertAlmostEqual(volts[4], start + ring.V_EDGE, places=12)
         for tag, code in (("lo", 0), ("lo", 8), ("l7", 0), ("l7", 8)):
             self.assertIn(f".meas tran p{tag}_{code} trig", text)
+        # each measure starts at the second rise after its wait and spans NPER periods
+        for line in (s for s in text.split("\n") if s.startswith(".meas tran p") and " trig " in s):
+            self.assertRegex(line, rf"trig v\(ck\) val=0.9 rise=2 td=\S+ targ v\(ck\) val=0.9 rise={ring.NPER + 2} td=")
         self.assertIn("ISINK ICOMP 0 1e-06", text)
 
 
