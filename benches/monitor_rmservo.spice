@@ -18,10 +18,11 @@ RLHBYP BYP LD 10k
 RLLBYP BYP 0 10k
 * the detector's latches start cleared: an operating point that latched SLOW pulled VI down before
 * REF's first rise cleared it, a start kick of tens of mV
-.ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
+.ic v(xmon.vi)={VI} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
 * 100 ps ceiling: the line's edges take about a nanosecond and the detector's pulses set their own steps
 .tran 50p {TSTOP} 0 100p
 * VH at the same phase of its last three cycles, the sample switch open
 .meas tran vh_1 find v(xmon.vh) at={T1}
 .meas tran vh_2 find v(xmon.vh) at={T2}
 .meas tran vh_3 find v(xmon.vh) at={T3}
+.meas tran vi_3 find v(xmon.vi) at={T3}

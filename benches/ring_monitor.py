@@ -5,7 +5,7 @@ finds its own operating point (benches share no results):
   1. the servo's settled level VH at REF duty 45, 50 and 55 % and the corner's supply -1 % and +1 %,
      from runs of the monitor and the bias cell alone (the monitor does not see the ring; its ICOMP
      sink works into an 8/1 diode on IB_RING), each started from a level of the runs before, read at
-     its last three cycles and run on once from its last level if it still moved;
+     its last three cycles and run on once from its last state if it still moved;
   2. ring runs at duty 50 %, VH between its -1 % and +1 % levels: f at VCTRL = 0.9 V at every 16th
      band code, then at the codes next to each target, then each chosen code at V_LO or V_HI, on the
      target's side: VCTRL for the target by interpolation. Each window is sized from the periods of
@@ -220,10 +220,13 @@ def read_times(settle):
     return [last - 2 * T_REF, last - T_REF, last]
 
 
-def servo_deck(vdd, duty, vh, settle):
+def servo_deck(vdd, duty, vh, settle, vi=None):
+    """A servo run started at VH = vh and VI = vi (vh when None: VI and VH differ a little in steady state,
+    so only a run that goes on from a run before starts VI apart)."""
     text = (HERE / "monitor_rmservo.spice").read_text()
     t1, t2, t3 = read_times(settle)
     fill = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "VH": f"{vh:.5f}",
+            "VI": f"{vh if vi is None else vi:.5f}",
             "TSTOP": f"{t3 + 0.5e-9:.5e}", "T1": f"{t1:.5e}", "T2": f"{t2:.5e}", "T3": f"{t3:.5e}"}
     for key, value in fill.items():
         text = text.replace("{" + key + "}", value)
@@ -245,7 +248,8 @@ def servo_levels(vdd, workers):
                 # once more from where it got to: a start far off takes the servo longer
                 spicerun.say(f"servo at duty {d:.2f}, supply {'-' if g < 0 else '+'}1 %: {error}; running on")
                 name = f"rm_servo_{int(d * 100)}_{'m' if g < 0 else 'p'}_on"
-                more = spicerun.run(name, servo_deck(vdd * (1 + g * DV), d, v3, SETTLE_NEAR))
+                # from the state it reached, VI too: started at VI = VH a settled servo was kicked off its level
+                more = spicerun.run(name, servo_deck(vdd * (1 + g * DV), d, v3, SETTLE_NEAR, values["vi_3"]))
                 v1, v2, v3 = more["vh_1"], more["vh_2"], more["vh_3"]
                 level, t = settled_level(v1, v2, v3), t + SETTLE_NEAR
             levels[(d, g)] = level

@@ -289,7 +289,11 @@ class Deck(unittest.TestCase):
             self.assertIn(f".meas tran vh_{k} find v(xmon.vh) at={t:.5e}", text)
         stop = float(re.search(r"^\.tran 50p (\S+) 0 100p$", text, re.M)[1])
         self.assertGreater(stop, times[-1])
-        self.assertIn("v(xmon.vh)=0.50000", text)
+        self.assertIn(".ic v(xmon.vi)=0.50000 v(xmon.vh)=0.50000", text)
+        self.assertIn(f".meas tran vi_3 find v(xmon.vi) at={times[-1]:.5e}", text)
+        # a run that goes on starts VI where the run before left it
+        text = rm.servo_deck(1.71, 0.55, 0.5, 0.25e-6, 0.5123)
+        self.assertIn(".ic v(xmon.vi)=0.51230 v(xmon.vh)=0.50000", text)
 
 
 if __name__ == "__main__":
