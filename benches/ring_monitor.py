@@ -47,8 +47,7 @@ READ_AT = 4e-9                 # servo runs read VH this long after a REF rise, 
 SETTLE = 0.8e-6                # from x = 1 (ss_hot: about 40 cycles)
 SETTLE_FAR = 0.5e-6            # from the 50 % level to the 45 or 55 % level
 SETTLE_NEAR = 0.25e-6          # to the other supply, from a level moved by the 50 % levels' difference
-SERVO_STILL = 0.5e-3           # settled: the level moved less than this in each of its last two cycles
-SERVO_DITHER = 2e-3            # or it turned between them, by less than this a cycle
+SERVO_BAND = 1.5e-3            # settled: the last three cycles' levels lie within this
 START = 4e-9                   # ring runs: the ring's start from its .ic, a few periods
 WAIT = 6e-9                    # after a band or VCTRL step (ramps 0.3 and 0.5 ns)
 WAIT_V = 20e-9                 # after a VCTRL step over 0.2 V (an 0.8 V step read 0.7 % low 6 ns after it)
@@ -172,20 +171,17 @@ def period_at(codes, freqs, code):
     return float(np.interp(code, codes, [1.0 / f for f in freqs]))
 
 
-def settled_level(v1, v2, v3, still=SERVO_STILL, dither=SERVO_DITHER):
-    """The servo's level from its level at three successive cycles: the last one once it moved less than
-    `still` in each of the last two cycles; the mean of the three when it turned between them by less than
-    `dither` a cycle (at ff_cold the settled servo steps about 1 mV up and down); else it raises (the run
-    is not settled). Near its level the servo at ss_hot steps about 0.4 mV a cycle and then stops
-    (ring_monitor bench, 2026-12-21), so no geometric approach is extrapolated."""
+def settled_level(v1, v2, v3, band=SERVO_BAND):
+    """The servo's level from its level at three successive cycles, once the three lie within `band`: the
+    last one while it still moves one way, their mean when it turned (at ff_cold and in mismatch samples
+    the settled servo steps about a millivolt up and down, and at ss_hot about 0.4 mV a cycle one way
+    before it stops; ring_monitor bench, 2026-12-21). A wider spread raises: the run is not settled."""
     for v in (v1, v2, v3):
         spicerun.check(isinstance(v, (int, float)) and np.isfinite(v), f"settled_level: bad level {v!r}")
     d1, d2 = v2 - v1, v3 - v2
-    if max(abs(d1), abs(d2)) <= still:
-        return float(v3)
-    spicerun.check(d1 * d2 < 0 and max(abs(d1), abs(d2)) <= dither,
+    spicerun.check(max(v1, v2, v3) - min(v1, v2, v3) <= band,
                    f"settled_level: the servo moved {1e3 * d1:+.2f} then {1e3 * d2:+.2f} mV a cycle: not settled")
-    return float((v1 + v2 + v3) / 3)
+    return float(v3) if d1 * d2 >= 0 else float((v1 + v2 + v3) / 3)
 
 
 # ---- decks ----

@@ -211,19 +211,17 @@ class Measured(unittest.TestCase):
 
 class Settled(unittest.TestCase):
     def test_settled(self):
-        self.assertEqual(rm.settled_level(0.8, 0.8003, 0.8006), 0.8006)
-        self.assertEqual(rm.settled_level(0.8006, 0.8003, 0.8), 0.8)
+        # still moving one way: the last; turned: the mean
+        self.assertEqual(rm.settled_level(0.8, 0.8004, 0.8008), 0.8008)
+        self.assertEqual(rm.settled_level(0.8008, 0.8004, 0.8), 0.8)
         self.assertEqual(rm.settled_level(0.8, 0.8, 0.8), 0.8)
-
-    def test_dither(self):
-        # a servo that steps about 1 mV up and down about its level: the mean of the three
-        self.assertAlmostEqual(rm.settled_level(0.9950, 0.9940, 0.9955), 0.99483333333, places=9)
-        self.assertAlmostEqual(rm.settled_level(0.9940, 0.9955, 0.9945), 0.99466666667, places=9)
+        self.assertAlmostEqual(rm.settled_level(0.9950, 0.9940, 0.9954), 0.9948, places=9)
+        self.assertAlmostEqual(rm.settled_level(0.9940, 0.9954, 0.9945), 0.99463333333, places=9)
 
     def test_not_settled(self):
-        # a step of 0.6 mV in either cycle in one direction, or a turn of over 2 mV a cycle, is not settled
-        for v in ((0.8, 0.8006, 0.8008), (0.8, 0.8002, 0.8008), (0.8008, 0.8002, 0.8), (0.8, 0.8025, 0.8),
-                  (0.8, 0.799, 0.8015)):
+        # a spread over 1.5 mV, one way or turning, in either order
+        for v in ((0.8, 0.8008, 0.8016), (0.8016, 0.8008, 0.8), (0.8, 0.8002, 0.8017), (0.8, 0.8017, 0.8),
+                  (0.8, 0.799, 0.8008)):
             with self.subTest(v=v), self.assertRaises(spicerun.SpiceError):
                 rm.settled_level(*v)
 
