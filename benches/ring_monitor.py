@@ -286,6 +286,7 @@ def ring_run(name, vdd, duty, bypass, vh, points):
 
 
 def main():
+    spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
     if "SIGNOFF_HEADER" not in os.environ:
         spicerun.local_corner(spicerun.corner(), spicerun.ROOT / "build" / "ring_monitor")
     vdd = spicerun.vdd()
