@@ -534,3 +534,42 @@ project does not keep, so such a line gives a direction and no figure.
   stopped and the next start tried. The loop bench at ss_hot on d7477a4 (`signoff sim`, 2026-12-21):
   first cycle −0.04 fC at −16 ps, `cycle_errors` 0 (was 19); at tt still 1 (a cycle at +5.3 ps with
   −0.04 fC, the pump's zero near +6.5 ps).
+
+### The pump's zero at the loop's codes (2026-12-21, later)
+
+The pump bench now measures the zero (`pump_zero_ps`) at several codes and two VCTRL levels with the
+loop's REF and FB edges. On the cells of 56ac9ef it lay at 22.3 (tt), 30.0 (ss_hot) and 40.3 ps
+(ff_cold) at its worst, code 5, and moved by about 25 ps from code 5 to 23.
+
+- **The pump's dummy-node charge was taken for the cause, and is not the main one.** VD − VCTRL is
+  2–7 mV, and VD held at VCTRL moved the zeros by about 3 ps. Current probes on the main switches
+  (tt, 0.85 V) found the UP side losing about 1 fC a pulse whatever the code: body effect puts the
+  PMOS switches' |Vt| near 0.78 V (sources at nup near 0.95 V), so they conduct only with the gate
+  below about 0.2 V, and UP (the dummy's gate) starts rising before UPB gets there; nup charges in
+  the gap and drains to VD over nanoseconds. DN's slow fall added a fixed length that balanced code
+  23 only. Trials, none kept: fast DN fall with a strong UPB rise (the NMOS pair broke before it made
+  at the pulse's end, −64 ps at code 23); symmetric overlap drivers with balancing loads (overlaps
+  pulled nup and ndn 25 mV, −24/+27 ps); PMOS bodies tied to nup (+74 ps at code 5); a slow UPB rise
+  (−48/−32 ps); UP = NOR(UQB, UPB) alone (+63 ps, code-independent, DN's slow fall left).
+- **The zero decks stopped on "timestep too small"** at FB's edges with 10 and 8 ps step ceilings.
+  Fix: the code bits on the rails, a 7 ps ceiling and one retry at 6 ps.
+
+### Ring and ring-and-monitor benches (2026-12-21, later)
+
+- **ring_monitor stopped at ss_hot** ("rm_coarse: measure p_8 failed", sign-off run of 56f45d5).
+  Cause: its coarse windows were sized from a fixed 2.5 ns period guess, and code 63 ran 2.7 ns with
+  the rebuilt V–I. Fix: windows hold two periods down to 0.5 GHz, slower codes read as below that
+  floor, and later windows are sized from periods already measured.
+- **The tune run read 3 % off at V_LO** (tt, code 17: 0.9572 against 0.9273 GHz). Cause: it read 6
+  ns after a 0.8 V VCTRL step. Fix: one level a band on the target's side, 20 ns after a step.
+- **Servo levels were taken unsettled** (ss_hot, 45 % duty, +1 %: 0.6221 V while still moving 1.4
+  mV a cycle; it settles at 0.6264 V); extrapolating the approach overshot by 3.7 mV, since the
+  servo steps about 0.4 mV a cycle near its level and stops. Fix: settled when its last three cycles
+  lie within 1.5 mV, else run on once from its whole state.
+- **A .meas rise just after its td read 11 ps early**: code 62 read 1 % slow at ff_cold bypassed and
+  the bypassed overlap −100 %. Fix: every window and the drift spans measure from the second rise.
+- **A 100 ps step ceiling in the ring bench's monitor decks** settled the ss_hot sinks 0.1 µA off.
+  Kept at 50 ps.
+- **In mismatch samples the servo deck's monitor was not the ring run's**: another device came
+  before it in instance order, so the sample drew other values. Fix: cells first in every deck, bias,
+  monitor, ring, then the bench's devices.
