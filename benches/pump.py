@@ -262,15 +262,17 @@ def pfd_cycles(path, phases, vdd):
 
 
 # ---------------------------------------------------------------- the pump's zero at the loop's codes
-ZERO_CODES = (5, 6, 10, 16, 23)
-ZERO_VCTRL = (0.75, 0.95)
+# the worst zero lay at code 5 or 23 at a VCTRL end in every run (this bench at tt, ss_hot and
+# ff_cold, 2026-12-21, over codes 5, 6, 10, 16, 23 at 0.75 and 0.95 V), so codes 10 and 16 run mid-range only
+ZERO_POINTS = ((5, 0.75), (5, 0.95), (23, 0.75), (23, 0.95), (10, 0.85), (16, 0.85))
 REF_EDGE = 50e-12                 # the loop's REF source (0-100 %)
 Y1_EDGE = 50e-12                  # the DTC's inv1 output, into the copy of its inv2 and inv3
 # the two inverters' delay (this bench, 2026-12-21), so that the sweep is centred on zero phase
 FB_LAG = {"tt": 76e-12, "ss_hot": 98e-12, "ff_cold": 59e-12}
 ZERO_RUNIN = 1
 # no phase is exactly 0 (see EARLY_PHASES); each is FB's crossing less REF's as set, read back from the run
-ZERO_PHASES = [p * 1e-12 for p in range(-44, 47, 30)]
+# three phases 45 ps apart: the charge is linear in phase while UP and DN overlap (the reset pulse, >= 150 ps)
+ZERO_PHASES = [p * 1e-12 for p in range(-44, 47, 45)]
 
 
 def zero_name(code, vc):
@@ -350,13 +352,12 @@ def charge_zero(phases, charges):
 def zero_table(folder, vdd):
     """{(code, vctrl): (zero s, charge at zero phase C, VD - VCTRL V)} from the zero decks' data."""
     rows = {}
-    for code in ZERO_CODES:
-        for vc in ZERO_VCTRL:
-            t, (i, ref, fb, vd) = load(folder / f"{zero_name(code, vc)}.txt", 4)
-            cyc = zero_cycles(t, i, ref, fb, vdd, ZERO_RUNIN + len(ZERO_PHASES))[ZERO_RUNIN:]
-            z = charge_zero(cyc[:, 0], cyc[:, 1])
-            slope, icpt = np.polyfit(cyc[:, 0], cyc[:, 1], 1)
-            rows[(code, vc)] = (z, icpt, float(np.mean(vd[t > t[-1] - 5e-9])) - vc)
+    for code, vc in ZERO_POINTS:
+        t, (i, ref, fb, vd) = load(folder / f"{zero_name(code, vc)}.txt", 4)
+        cyc = zero_cycles(t, i, ref, fb, vdd, ZERO_RUNIN + len(ZERO_PHASES))[ZERO_RUNIN:]
+        z = charge_zero(cyc[:, 0], cyc[:, 1])
+        slope, icpt = np.polyfit(cyc[:, 0], cyc[:, 1], 1)
+        rows[(code, vc)] = (z, icpt, float(np.mean(vd[t > t[-1] - 5e-9])) - vc)
     return rows
 
 
@@ -399,7 +400,7 @@ def main():
     jobs.append(("pump_r1", template("pump_r1"), ()))
     jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
     jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
-    zero_jobs = [zero_job(code, vc, vdd, sr.corner()) for code in ZERO_CODES for vc in ZERO_VCTRL]
+    zero_jobs = [zero_job(code, vc, vdd, sr.corner()) for code, vc in ZERO_POINTS]
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         futures = [pool.submit(run_zero, *job) for job in zero_jobs]
         futures += [pool.submit(sr.run, *job) for job in jobs]
@@ -471,6 +472,8 @@ def main():
 
     # the pump's zero at the loop's codes and edges, in the loop's convention (FB late gives UP)
     rows = zero_table(folder, vdd)
+    sr.say("pump's zero at (code, VCTRL V) " + ", ".join(f"({c}, {v})" for c, v in ZERO_POINTS)
+           + "; phases " + ", ".join(f"{p * 1e12:.0f}" for p in ZERO_PHASES) + " ps")
     sr.say("code  VCTRL V  Icp uA  zero ps  charge at zero phase fC  VD - VCTRL mV")
     for (code, vc), (z, q0, dv) in rows.items():
         sr.say(f"{code:4d} {vc:8.2f} {UNIT * (code + 1) * 1e6:7.2f} {z * 1e12:8.2f} {q0 * 1e15:14.3f} {dv * 1e3:17.2f}")

@@ -256,7 +256,11 @@ class ZeroCycles(unittest.TestCase):
 
 
 class ChargeZero(unittest.TestCase):
-    phases = np.array(pump.ZERO_PHASES)
+    phases = np.array([-44, -14, 16, 46]) * 1e-12
+
+    def test_bench_phases(self):
+        ph = np.array(pump.ZERO_PHASES)
+        self.assertAlmostEqual(pump.charge_zero(ph, 30e-6 * (ph + 5e-12)) * 1e12, -5, delta=0.01)
 
     def test_late_and_early_zero(self):
         for z in (7e-12, -7e-12):
