@@ -100,8 +100,8 @@ XMnr6 PG GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.965 l=2 ad=0.2798 as=0.2798 pd=
 * ---- steering switches, min L for speed; wide, so the sink and source keep their headroom at 2x ----
 XMsu VCTRL UPB nup VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ UP on when UPB = 0
 XMsud VD UP nup VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ dummy, equal size: nup keeps its voltage
-XMsd VCTRL DN ndn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ DN on when DN = 1
-XMsdd VD DNB ndn VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ dummy
+XMsd VCTRL DN ndn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ low Vt: more overdrive at VCTRL 0.95 V; wider ones load ndn and move the zero at low codes
+XMsdd VD DNB ndn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ dummy
 XCd   VD VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4   $ 10 pF: the loop's dominant pole
 * ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
 Cw1 IB VSS 24f   $ wire load until drawn

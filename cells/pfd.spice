@@ -1,8 +1,8 @@
 * pfd
 * QB and X of each flip-flop are dynamic for at most half a reference period (10 ns): safe at 105 C.
 * at DC with EN high and REF, FB low they float, so ngspice finds the operating point by gmin stepping.
-* the mutual-exclusion element is symmetric, so EARLY has no offset of its own; what is left comes
-* from the two flip-flops' loads, which are balanced (XMu15).
+* each switch of a pair leaves only once the other's gate has switched (UP by a NOR, DN and DNB by
+* NANDs): a pair that broke before it made left a node charge that moved the pump's zero.
 * a PFD of kit flip-flops needs a delay in its reset: here the loop flip-flop, two NANDs, flip-flop.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
 * ---------------- REF flip-flop ----------------
@@ -14,13 +14,13 @@ XMu5 UQB REF ua2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMu6 ua2 UX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMu7 UQ1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ Q1 for the reset NAND, mutex and UPB
 XMu8 UQ1 UQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
-XMu15 VSS UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 fF: UQ1 loaded as DQ1 is (DNB's wider inverter), so EARLY decides at the pump's zero
-XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the 12 um main pmos switch; the two pmos switches cross low
-XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ and make before they break (no spike on nup)
-XMu11 ut VDD UQB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on TG: one inverter's delay, so UP and UPB switch together
-XMu12 ut VSS UQB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
-XMu13 UP ut VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ UP to the dummy PMOS switch: weak rise, strong fall, as Mu9/Mu10
-XMu14 UP ut VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $
+XMu15 VSS UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.9 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 4 fF on UQ1, with XMe3/XMe4 EARLY's balance
+XMu9  UPB UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ UPB = NOT Q1, the main pmos switch
+XMu10 UPB UQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMu11 un1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ UP = NOR(UQB, UPB): the dummy leaves only once UPB is low
+XMu12 UP UPB un1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMu13 UP UQB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ and comes back as QB rises, a gate before UPB
+XMu14 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * ---------------- FB flip-flop (mirror of the REF one) ----------------
 XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as Mu1
 XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
@@ -30,18 +30,26 @@ XMd5 DQB FB  da2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 XMd6 da2 DX  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMd7 DQ1 DQB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
 XMd8 DQ1 DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $
-XMd9  DNB DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ DNB = INV(Q1), like UPB; dummy NMOS switch: strong rise, weak fall, so the
-XMd10 DNB DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two NMOS switches cross high and make before they break
-XMd11 dt VDD DQB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on TG, as Mu11/Mu12
+XMd9 dab DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ dab = NOT Q1 and da = NOT TG(QB): the pulse both ways
+XMd10 dab DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd11 dt VDD DQB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on TG: one inverter's delay, so da and dab switch together
 XMd12 dt VSS DQB VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
-XMd13 DN dt VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ DN = INV(TG(QB)); main NMOS switch: strong rise, weak fall
-XMd14 DN dt VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.95 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ weak fall: the nmos switch, on only above ~1.35 V, stays on as long as the pmos one (pump zero within 6 ps)
+XMd13 da dt VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd14 da dt VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMd16 DN dab VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ DN = NAND(dab, DNB): the main nmos switch leaves only once DNB is high
+XMd17 DN DNB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd18 DN dab dn1 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd19 dn1 DNB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd20 DNB da VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ DNB = NAND(da, DN): the dummy leaves only once DN is high
+XMd21 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMd22 DNB da dn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMd23 dn2 DN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
 XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NAND(UQ1, DQ1): low = both flip-flops set
 XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMr3 nr1 UQ1 nr1s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
 XMr4 nr1s DQ1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
-XMr5 RST nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ RST = NAND(nr1, EN): drives 4 flip-flop gates and the LOCKWIN latch
+XMr5 RST nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98   $ RST = NAND(nr1, EN); a slow rise keeps the dummies' pulses over 150 ps
 XMr6 RST EN  VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $
 XMr7 RST nr1 r0s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMr8 r0s EN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
@@ -50,8 +58,8 @@ XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * ---------------- EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch ----------------
 XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
 XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
-XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
-XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
+XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38    $ 1.4 um: EARLY decides at the pump's zero, not 12 ps after it
+XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38    $
 XMe5 eb DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ eb = NAND(DQ1, ea): falls if FB's flip-flop won
 XMe6 eb ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
 XMe7 eb DQ1 ebs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
@@ -93,7 +101,7 @@ Cw2  UX  VSS 5f  $ wire load until drawn
 Cw3  UQB VSS 6f  $ wire load until drawn (Mu7/8, TG, NAND wor)
 Cw4  ua2 VSS 3f  $ wire load until drawn
 Cw5  UQ1 VSS 6f  $ wire load until drawn (UPB inverter, reset NAND, mutex)
-Cw6  ut  VSS 3f  $ wire load until drawn
+Cw48 un1 VSS 2f  $ wire load until drawn
 Cw7  UP  VSS 3f  $ wire load until drawn
 Cw8  UPB VSS 3f  $ wire load until drawn
 Cw9  da1 VSS 3f  $ wire load until drawn
@@ -120,4 +128,8 @@ Cw27 W   VSS 3f  $ wire load until drawn
 Cw28 lm  VSS 4f  $ wire load until drawn
 Cw29 LOCKWIN VSS 4f $ wire load until drawn
 Cw30 lf  VSS 3f  $ wire load until drawn
+Cw42 dab VSS 3f  $ wire load until drawn
+Cw43 da VSS 3f  $ wire load until drawn
+Cw46 dn1 VSS 2f  $ wire load until drawn
+Cw47 dn2 VSS 2f  $ wire load until drawn
 .ends pfd
