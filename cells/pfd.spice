@@ -58,8 +58,8 @@ XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 * ---------------- EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch ----------------
 XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
 XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
-XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38    $ 1.4 um: EARLY decides at the pump's zero, not 12 ps after it
-XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38    $
+XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08    $ 1.25 um: EARLY decides at the pump's zero, not 12 ps after it
+XMe4 eas eb VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08    $
 XMe5 eb DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ eb = NAND(DQ1, ea): falls if FB's flip-flop won
 XMe6 eb ea  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
 XMe7 eb DQ1 ebs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
