@@ -553,6 +553,17 @@ loop's REF and FB edges. On the cells of 56ac9ef it lay at 22.3 (tt), 30.0 (ss_h
   (−48/−32 ps); UP = NOR(UQB, UPB) alone (+63 ps, code-independent, DN's slow fall left).
 - **The zero decks stopped on "timestep too small"** at FB's edges with 10 and 8 ps step ceilings.
   Fix: the code bits on the rails, a 7 ps ceiling and one retry at 6 ps.
+- **Gated switch drivers (46a2722) brought the worst zero to 15.7 / 19.2 / 11.6 ps** (tt / ss_hot /
+  ff_cold; pump bench, 2026-12-21): UP = NOR(UQB, UPB), DN and DNB from cross-coupled NANDs, so each
+  switch of a pair leaves only once the other's gate has switched; low-Vt nmos switches; RST's rise
+  slowed (XMr5 1.2 µm) to keep the reset above 150 ps; EARLY's mutex skewed onto the zero. What is
+  left follows VCTRL: DN's charge grows by about 20 ps from 0.75 to 0.95 V (code 10, tt), as the
+  switches work near the rails with little overdrive and the hand-over dips ndn, which carries the
+  sink bank. Trials, none kept: low-Vt PMOS switches 24/0.35 µm (+64 ps at code 10, 0.95 V: 4.7
+  times the gate area on the same drivers); low-Vt NMOS switches at 24 µm (code 5 at 24 ps, ndn's
+  capacitance); weaker NAND pull-downs (18.5 ps span); stronger ones with 12 µm switches (DN 28 ps
+  short); faster UP rise (every zero −10 ps, span unchanged); RST pull-up 0.42 µm (reset 396 ps, near
+  LOCKWIN's threshold); EARLY's mutex at 2 µm (EARLY moved 33 ps).
 
 ### Ring and ring-and-monitor benches (2026-12-21, later)
 
