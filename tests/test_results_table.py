@@ -22,6 +22,21 @@ class Line(unittest.TestCase):
         self.assertEqual(rt.line(item, ABOUT),
                          "| Settling run | at most 50 | 69.9 | ps | tt sample 3 | 12.5 | 69.9 | missed on the schematic (pending) |")
 
+    def test_one_corner(self):
+        item = {"name": "lock", "status": "pass", "text": "13.797 ps (at most 50) at tt"}
+        self.assertEqual(rt.line(item, ABOUT),
+                         "| Settling run | at most 50 | 13.797 | ps | tt | 13.797 | 13.797 | met on the schematic |")
+
+    def test_two_bounds(self):
+        item = {"name": "lock", "status": "fail", "pending": "why",
+                "text": "19.163 ps (at least -2.5, at most 2.5) at ss_hot; 3 values from 11.642 to 19.163, 3 outside"}
+        self.assertEqual(rt.line(item, ABOUT), "| Settling run | at least -2.5, at most 2.5 | 19.163 | ps | ss_hot | "
+                         "11.642 | 19.163 | missed on the schematic (pending) |")
+
+    def test_trailing_words_not_read(self):
+        item = {"name": "lock", "status": "pass", "text": "13.797 ps (at most 50) at tt and more"}
+        self.assertEqual(rt.line(item, ABOUT), "| Settling run | at most 50 |  | ps |  |  |  | pass |")
+
     def test_no_value(self):
         item = {"name": "lock", "status": "fail", "pending": "why", "text": "3 of 3 runs gave no value: at ff_cold"}
         self.assertEqual(rt.line(item, ABOUT), "| Settling run | at most 50 |  | ps |  |  |  | not measured (pending) |")

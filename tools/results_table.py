@@ -4,8 +4,8 @@
     python3 tools/results_table.py [build/signoff/kanto/report.json] > build/results.md
 
 Each row's words come from its `about` in signoff/kanto.limits.toml or signoff/kanto.toml; its
-figures from the report's item text ("VALUE UNIT (at most|at least LIMIT) at CORNER; N values from
-LEAST to GREATEST"). A row whose text does not read so is shown with its status and no figures.
+figures from the report's item text ("VALUE UNIT (at most|at least LIMIT[, at most LIMIT]) at CORNER",
+then "; N values from LEAST to GREATEST" where the row has more than one value). A row whose text does not read so is shown with its status and no figures.
 """
 
 import json
@@ -15,9 +15,10 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-ITEM = re.compile(r"^(?P<value>[-+\d.e]+) ?(?P<unit>\S*) \((?P<bound>at most|at least) (?P<limit>[-+\d.e]+)\) "
-                  r"at (?P<where>[\w]+(?: sample \d+)?); (?:(?P<n>\d+) values? from (?P<least>[-+\d.e]+) to "
-                  r"(?P<greatest>[-+\d.e]+)|one value)")
+ITEM = re.compile(r"^(?P<value>[-+\d.e]+) ?(?P<unit>\S*) \((?P<limits>(?:at most|at least) [-+\d.e]+"
+                  r"(?:, at most [-+\d.e]+)?)\) at (?P<where>[\w]+(?: sample \d+)?)"
+                  r"(?:; (?:(?P<n>\d+) values? from (?P<least>[-+\d.e]+) to (?P<greatest>[-+\d.e]+)|one value))?"
+                  r"(?:, \d+ outside)?$")
 STATUS = {"pass": "met on the schematic", "fail": "missed on the schematic"}
 
 
@@ -39,7 +40,7 @@ def line(item, about):
     if item["status"] in STATUS and found:
         least = found["least"] if found["least"] is not None else found["value"]
         greatest = found["greatest"] if found["greatest"] is not None else found["value"]
-        figures = [f"{found['bound']} {found['limit']}", found["value"], unit, found["where"], least, greatest]
+        figures = [found["limits"], found["value"], unit, found["where"], least, greatest]
         status = STATUS[item["status"]]
     else:
         figures = [bound, "", unit, "", "", ""]

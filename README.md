@@ -43,79 +43,74 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-The sign-off run of commit 56f45d5 (`.ci/run` on a clean clone with an empty HOME, started
-2026-12-21 12:16) took 4,281 s and ended SIGNOFF FAIL for `lock_cycles_typical` alone, pending
-since: settling runs 11.3, 8.2, 36.5 ps at tt, ss_hot, ff_cold (`lock_typical`, `lock` met);
-transistor runs 1 cycle error at tt (a cycle at +5.2 ps, just short of the pump's zero near +6.6 ps,
-with charge of the wrong sign: `lock_cycles_typical`, now pending) 19 at ss_hot and 3 at ff_cold (`lock_cycles`),
-6.2 mW at tt (`power_analog` met); supply_sensitivity 1.00 %/% at tt and 0.75 at ff_cold, no figure
-at ss_hot (the ring_monitor bench lost a measure there). `tools/results_table.py` writes the full
-table from a run's report. The table below is still the earlier run's, of commit 05fd22b's
-predecessor ab37684, and is superseded where the figures above differ.
+From `signoff run signoff/kanto.toml -j 16`, run by `.ci/run` on a clean clone of commit 7e50712 on
+2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
+schematics with wire loads; 3,091 s on 8 cores). The table is written by `tools/results_table.py`
+from that run's report; "worst" is the worst corner's figure, and "(pending)" marks a row on the
+pending list. Nothing here is signed off. That run's verdict was SIGNOFF FAIL for one item alone,
+its last line: the pending row of `lock_cycles_typical`, which the run met (0 at tt) and so had to
+leave the list; the row was removed in eb08a0b, and with it every item that the run missed is on the
+list (SIGNOFF OPEN), which no later run has repeated yet.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.58413 | GHz | ff_cold | 0.35626 | 0.58413 | met on the schematic |
-| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.2037 | GHz | ss_hot | 1.2037 | 1.8609 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of their band step | at least 30 | 163.5 | % | ss_hot | 163.5 | 1122.6 | met on the schematic |
-| Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 | 1.1173 | %/% | ss_hot | 0.45184 | 1.1173 | missed on the schematic |
-| Ring frequency change per 1 % of supply, compensation on, with device mismatch: every one of five fixed-seed samples | at most 0.25 | 0.99556 | %/% | tt sample 3 | 0.86167 | 0.99556 | missed on the schematic |
-| The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit | 1.277 | %/% | tt | 1.1651 | 1.354 | measured on the schematic (stretch) |
-| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles, typical corner | at most 50 |  | ps |  |  |  | not measured |
-| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles | at most 50 |  | ps |  |  |  | not measured |
-| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step, typical corner | at most 0 |  |  |  |  |  | not measured |
-| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step | at most 0 |  |  |  |  |  | not measured |
-| Model against the transistor run on the phase-error response to a 200 ps reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured |
-| Power of the transistor run near 1 GHz in lock, output buffer and its load included | at most 36 |  | mW |  |  |  | not measured |
-| Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured |
-| Peak phase error after the supply step, compensation on | no limit |  | ps |  |  |  | not measured (stretch) |
-| Peak phase error after the supply step, monitor bypassed | no limit |  | ps |  |  |  | not measured (stretch) |
-| Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.5892 | ns | ff_cold | 1.5892 | 1.9482 | met on the schematic |
+| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.65127 | GHz | ff_cold | 0.36355 | 0.65127 | met on the schematic |
+| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.21428 | GHz | ss_hot | 1.2143 | 1.8636 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of their band step | at least 30 | 150.947 | % | ss_hot | 150.95 | 757.54 | met on the schematic |
+| Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 | 1.10373 | %/% | ss_hot | 0.75496 | 1.1037 | missed on the schematic (pending) |
+| Ring frequency change per 1 % of supply, compensation on, with device mismatch: every one of five fixed-seed samples | at most 0.25 | 1.01828 | %/% | tt sample 3 | 0.96227 | 1.0183 | missed on the schematic (pending) |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles, typical corner | at most 50 | 13.797 | ps | tt | 13.797 | 13.797 | met on the schematic |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles | at most 50 | 18.439 | ps | ff_cold | 5.641 | 18.439 | met on the schematic |
+| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step | at most 0 | 2 |  | ss_hot | 0 | 2 | missed on the schematic (pending) |
+| Model against the transistor run on the phase-error response to a 200 ps reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured (pending) |
+| Power of the transistor run near 1 GHz in lock, output buffer and its load included | at most 36 | 6.19627 | mW | tt | 6.19627 | 6.19627 | met on the schematic |
+| Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured (pending) |
+| Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.58923 | ns | ff_cold | 1.5892 | 1.9482 | met on the schematic |
 | Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured |
-| Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 |  | ps |  |  |  | not measured (stretch) |
-| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured |
-| Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 |  | dBc |  |  |  | not measured |
-| Lock from preset codes, worst output frequency | at most 20 |  | us |  |  |  | not measured |
-| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 |  | MHz |  |  |  | not measured |
-| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 |  | MHz |  |  |  | not measured |
-| Least phase margin over the output frequencies | at least 45 |  | deg |  |  |  | not measured |
-| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured |
-| Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured |
-| Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured |
-| DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 1.9663 | ps | ss_hot | 1.2516 | 1.9663 | met on the schematic |
-| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.58413 | GHz | ff_cold | 0.35626 | 0.58413 | met on the schematic |
-| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.2037 | GHz | ss_hot | 1.2037 | 1.8609 | met on the schematic |
-| Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.7594 | GHz | ff_cold | 0.36334 | 0.7594 | met on the schematic |
-| Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.2521 | GHz | ss_hot | 1.2521 | 2.1824 | met on the schematic |
-| Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 132.65 | % | ss_hot | 132.65 | 733.4 | met on the schematic |
-| Ring's frequency drift over the last 1.5 us of a 2 us run, mid band, monitor bypassed (absolute) | at most 0.02 | 0.0029551 | % | ff_cold | 6.6613e-14 | 0.0029551 | met on the schematic |
-| DTC code memory: delay of a code after a step from another code against the same code held, the loop's DIVOUT timing | at most 1 | 0.050449 | ps | ss_hot | 0.033414 | 0.050449 | met on the schematic |
-| DTC step (architecture: LSB <= 5 ps at ss_hot) | at most 5 | 3.8125 | ps | ss_hot | 3.11 | 3.8125 | met on the schematic |
-| DTC supply power at 50 MHz | at most 1.5 | 0.36289 | mW | ff_cold | 0.30466 | 0.36289 | met on the schematic |
-| UP against DN over VCTRL 0.5-1.3 V, worst over the pump codes in use (absolute) | at most 2 | 1.4841 | % | ss_hot | 0.52134 | 1.4841 | met on the schematic |
-| Pump leakage into VCTRL with UP and DN off (absolute) | at most 1 | 0.0055565 | nA | ss_hot | 0.00081395 | 0.0055565 | met on the schematic |
-| Shortest reset pulse of the PFD at the pump's four switch ports | at least 150 | 213 | ps | ff_cold | 213 | 327.29 | met on the schematic |
+| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured (pending) |
+| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured (pending) |
+| Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 |  | dBc |  |  |  | not measured (pending) |
+| Lock from preset codes, worst output frequency | at most 20 |  | us |  |  |  | not measured (pending) |
+| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 |  | MHz |  |  |  | not measured (pending) |
+| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 |  | MHz |  |  |  | not measured (pending) |
+| Least phase margin over the output frequencies | at least 45 |  | deg |  |  |  | not measured (pending) |
+| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured (pending) |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
+| Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured (pending) |
+| Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured (pending) |
+| DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 1.96632 | ps | ss_hot | 1.2516 | 1.9663 | met on the schematic |
+| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.65127 | GHz | ff_cold | 0.36355 | 0.65127 | met on the schematic |
+| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.21428 | GHz | ss_hot | 1.2143 | 1.8636 | met on the schematic |
+| Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.753039 | GHz | ff_cold | 0.36875 | 0.75304 | met on the schematic |
+| Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.26889 | GHz | ss_hot | 1.2689 | 2.2339 | met on the schematic |
+| Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 147.354 | % | ss_hot | 147.35 | 908.79 | met on the schematic |
+| Ring's frequency drift over the last 1.5 us of a 2 us run, mid band, monitor bypassed (absolute) | at most 0.02 | 0.00342053 | % | ff_cold | 0 | 0.0034205 | met on the schematic |
+| DTC code memory: delay of a code after a step from another code against the same code held, the loop's DIVOUT timing | at most 1 | 0.0504494 | ps | ss_hot | 0.033414 | 0.050449 | met on the schematic |
+| DTC step (architecture: LSB <= 5 ps at ss_hot) | at most 5 | 3.81255 | ps | ss_hot | 3.11 | 3.8125 | met on the schematic |
+| DTC supply power at 50 MHz | at most 1.5 | 0.362891 | mW | ff_cold | 0.30466 | 0.36289 | met on the schematic |
+| UP against DN over VCTRL 0.5-1.3 V, worst over the pump codes in use (absolute) | at most 2 | 1.63314 | % | ss_hot | 0.58362 | 1.6331 | met on the schematic |
+| Pump leakage into VCTRL with UP and DN off (absolute) | at most 1 | 0.00550524 | nA | ss_hot | 0.00081394 | 0.0055052 | met on the schematic |
+| Shortest reset pulse of the PFD at the pump's four switch ports | at least 150 | 172.31 | ps | ff_cold | 172.31 | 256.77 | met on the schematic |
+| Pump's zero (FB - REF where the net charge a cycle is nil), worst over codes and VCTRL, the loop's REF and FB edges | at least -2.5, at most 2.5 | 19.163 | ps | ss_hot | 11.642 | 19.163 | missed on the schematic (pending) |
 | Thevenin resistance of VREF | at most 5 | 4.7304 | kOhm | ss_hot | 3.354 | 4.7304 | met on the schematic |
-| Thevenin resistance of VREFH | at most 5 | 4.5031 | kOhm | ss_hot | 3.1926 | 4.5031 | met on the schematic |
+| Thevenin resistance of VREFH | at most 5 | 4.50306 | kOhm | ss_hot | 3.1926 | 4.5031 | met on the schematic |
 | Miscounted cycles of the divider alone, driven through a copy of the ring's buffer above the fastest ring (1.6 GHz or more at ff_cold) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Divider supply power alone at its test clock | at most 3 | 0.79291 | mW | ff_cold | 0.37931 | 0.79291 | met on the schematic |
-| Output buffer's slowest 20-80 % rise into 200 fF | at most 80 | 62.734 | ps | ss_hot | 44.7 | 62.734 | met on the schematic |
+| Divider supply power alone at its test clock | at most 3 | 0.809437 | mW | ff_cold | 0.38469 | 0.80944 | met on the schematic |
+| Output buffer's slowest 20-80 % rise into 200 fF | at most 80 | 62.7336 | ps | ss_hot | 44.7 | 62.734 | met on the schematic |
 | Output buffer's slowest 20-80 % fall into 200 fF | at most 80 | 60.523 | ps | ss_hot | 36.509 | 60.523 | met on the schematic |
-| Output buffer's supply power at 1 GHz into 200 fF | at most 4 | 1.3284 | mW | ff_cold | 1.1178 | 1.3284 | met on the schematic |
+| Output buffer's supply power at 1 GHz into 200 fF | at most 4 | 1.32845 | mW | ff_cold | 1.1178 | 1.3284 | met on the schematic |
+| pending/lock_cycles_typical |  |  |  |  |  |  | not measured |
 
-The table's two settling-run rows read "not measured" because of the tt stop above; in that run
-ss_hot gave no figure (the settling run was refused by its own check: the behavioural oscillator lost
-an edge in cycle 40) and ff_cold gave **69.9 ps** (limit 50), a steady offset with the pump at code 2
-(9.4 µA), where the ring's Kvco/f of 0.46/V puts it below the code's 0.25× floor. The transistor
-run's rows (lock_cycles_typical, lock_cycles, power_analog) are not measured: the whole deck runs at
-about 4,100 core-seconds a simulated µs, so the 0.8 µs run would take about 57 core-minutes against
-the 22 of the architecture's time table, and sign-off does not run it. supply_sensitivity misses:
-the servo holds its line at kT, but the line, starved to 0.2 of the ring's current density so that
-its fraction x can span the corners, tracks only part of the ring's supply sensitivity
-(`docs/failures.md`).
+The loop locks at every corner in both of its runs: the settling run's peak error over its last 64
+cycles is 13.8, 5.6 and 18.4 ps (tt, ss_hot, ff_cold), and the transistor run holds lock before
+its step with no count error at any corner and no wrong-sign cycle at tt and ff_cold. At ss_hot two
+cycles at −8.9 and −10.2 ps carry charge of the wrong sign: the loop drifts early through the pump's
+zero, which at code 16 and VCTRL 0.80 V lies near −8 to −12 ps (`pump_zero`, `lock_cycles`).
+supply_sensitivity misses: the servo holds its line at kT, but the line, starved to 0.2 of the
+ring's current density so that its fraction x can span the corners, tracks only part of the ring's
+supply sensitivity (`docs/failures.md`).
 
 What is not met or not built yet is listed, with its reason, in [`signoff/pending`](signoff/pending);
 CI prints that list. The review table (findings DR1–DR22 of the design reviews and the second

@@ -39,21 +39,23 @@ committed; the sign-off run named in the README repeats every one that a row jud
 | bias | VWHI / VWLO (V) | 1.254 / 0.552 | 1.227 / 0.540 | 1.272 / 0.560 | bias |
 | bias | IB_CP (µA), power (mW), start-up (µs) | 15.00, 0.48, 5.2 | 12.75, 0.41, 6.3 | 17.73, 0.57, 3.6 | bias |
 | pump | Icp at code 23 (µA, ideal 15 µA in) | 75.03 | 74.83 | 76.06 | pump |
-| pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.52 | 1.48 | 0.57 | pump |
+| pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.62 | 1.63 | 0.58 | pump |
 | pump | leakage (nA) | 0.0008 | 0.0056 | 0.0009 | pump |
-| PFD | shortest reset at the pump's ports (ps) | 263 | 327 | 213 | pump |
-| PFD | pump's zero, EARLY from it (ps) | −2.8, −3.2 | −5.0, −1.0 | +3.0, −3.0 | pump |
-| PFD | LOCKWIN threshold (ps; 500 asked) | 498 | 611 | 409 | pump |
+| PFD | shortest reset at the pump's ports (ps) | 205 | 257 | 172 | pump |
+| PFD | pump's zero, worst over codes 5–23 and VCTRL 0.75–0.95 V (ps; row ±2.5) | 15.7 | 19.2 | 11.6 | pump |
+| PFD | pump's zero at the loop's code and VCTRL (ps) | about +1 (code 10) | −8 to −12 (code 16) | +7 to +11 (code 6) | pump |
+| PFD | EARLY from the zero (ps) | +5.1 | −2.3 | +3.3 | pump |
+| PFD | LOCKWIN threshold (ps; 500 asked) | 516 | 609 | 399 | pump |
 | filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump |
 | ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring |
-| ring | band reach, worst duty, monitor on (GHz), least overlap (%) | 0.493–1.531, 253 | 0.364–1.215, 153 | 0.651–1.861, 588 | ring |
-| ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.691, 494 | 0.369–1.269, 148 | 0.753–2.234, 861 | ring |
+| ring | band reach, worst duty, monitor on (GHz), least overlap at 50 % (%) | 0.493–1.529, 436 | 0.364–1.214, 151 | 0.651–1.864, 758 | ring (sign-off run) |
+| ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.694, 494 | 0.369–1.269, 147 | 0.753–2.234, 909 | ring (sign-off run) |
 | ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.109–0.151 | 0.068–0.095 | 0.165–0.257 | ring |
 | ring | Kvco/f at the loop's band (1/V); pump code | 0.143; 10 | 0.095; 16 | 0.217; 6 | loop |
 | ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0001 | 0.003 | ring |
 | monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line |
 | monitor | per-cycle gain (50 %) | — | 0.24 | 0.67 | monitor_line |
-| ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.93 / 1.28 | 1.12 / 1.35 | 0.45 / 1.17 | ring_monitor (sign-off run; mismatch samples at tt 0.86–1.00) |
+| ring + monitor | supply sensitivity, on / bypassed (%/%) | 1.00 / 1.25 | 1.10 / 1.36 | 0.75 / 1.12 | ring_monitor (sign-off run; mismatch samples at tt 0.96–1.02) |
 | divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider |
 | divider | alone: clock (GHz), errors, power (mW) | 1.743, 0, 0.55 | 1.314, 0, 0.38 | 2.294, 0, 0.79 | divider |
 | DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc |
@@ -64,7 +66,7 @@ committed; the sign-off run named in the README repeats every one that a row jud
 
 The ring rows are from the ring bench's runs of the rebuilt V–I (2026-12-21) and the loop rows from
 the loop bench's runs of the same day; "sign-off run" is the run by `.ci/run` on a clean clone of
-ab37684 named in the README. The monitor's line and servo figures are from
+7e50712 named in the README. The monitor's line and servo figures are from
 `python3 benches/monitor_line.py`, a study bench outside the configuration, with the ring's side
 stood in by an ideal 50 µA into an 8/1 diode.
 
@@ -76,14 +78,14 @@ settling run from a 2 ns phase error at 0.9961 GHz, and then the 0.87 µs transi
 transistors), started in lock from the settling run's VCTRL and C1, with REF aligned to the run's
 own feedback edge and a 200 ps step of REF after ten cycles. The pump code is set by the bench from
 its own Kvco measurement (Icp·Kvco/f held at the 1.0 MHz design value) until the phase-domain model
-sets it. Loop bench runs of 2026-12-21:
+sets it. Loop bench, in the sign-off run of 7e50712 (2026-12-21):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| settling run: peak error over the last 64 cycles (ps; limit 50) | 11.3 | 8.2 | 36.5 |
-| transistor run: cycle errors (count, sign, hold) | 1 (0, 1, 0) | 19 (0, 12, 7) | 4 (0, 4, 0) |
-| transistor run: largest error before the step (ps) | 38 | 232 | 42 |
+| settling run: peak error over the last 64 cycles (ps; limit 50) | 13.8 | 5.6 | 18.4 |
+| transistor run: cycle errors (count, sign, hold) | 0 | 2 (0, 2, 0) | 0 |
 | power in lock (mW) | 6.2 | 5.6 | 7.0 |
+| whole bench, of it the transistor run (minutes, under load) | 46.2, 31.0 | 44.2, 28.5 | 51.1, 33.7 |
 
 ## Device tables
 
@@ -95,7 +97,8 @@ sizing comments cite them by name.
 
 - `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`: the 64 bands' tuning,
   monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
-  run of ab37684).
+  run of 7e50712; the bench measures mid-VCTRL only at codes that may reach 0.78-1.03 GHz and fills in
+  the others, which its log marks).
 - `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt from a
   2 ns phase error, drawn by `make demo` at commit 0df7909 (2026-12-21; the demo's oscillator is
   fitted from the ring deck, not the whole-deck probe; settle_error_ps 16.3, 12.7 minutes on one core).
