@@ -6,6 +6,29 @@ run; a core-minute is a minute of one ngspice process.
 
 ## The sign-off run
 
+`.ci/run` on a clean clone of commit 7e50712 with an empty HOME (`env -i`, `CI=true`), started
+2026-12-21 17:43 on this 8-core machine, with one `make lock-tt` run beside it (reniced to 19 after
+30 minutes): **3,091 s (52 minutes)**, exit 2, within the 60 minutes that the corners issue asks and
+over the project's budget of 50. Its verdict, SIGNOFF FAIL, came from one item alone: the pending
+row of `lock_cycles_typical`, which the run met and so had to leave the list (removed in eb08a0b;
+every other item it missed is on the list, so the same run on eb08a0b reads SIGNOFF OPEN; that has
+not been run). `make test` now gives signoff 16 workers, so the three loop benches start with the
+ring and monitor benches in place of after them, and every block bench runs its ngspice at nice 10.
+Wall times (minutes) from each run folder's first and last file, all runs side by side:
+
+| bench | runs (corner or sample, minutes) |
+|---|---|
+| loop | tt 46, ss_hot 44, ff_cold 51 (transistor run 31.0, 28.5, 33.7) |
+| ring | tt 33, ss_hot 30, ff_cold 34 |
+| ring_monitor | tt 35, ss_hot 35, ff_cold 36, five samples at tt 34–35 |
+| dtc | tt 37, ss_hot 36, ff_cold 13 |
+| pump | tt 14, ss_hot 14, ff_cold 15 |
+| divider | tt 9, ss_hot 7, ff_cold 8 |
+| bias, buf | under 1 |
+
+The loop benches' lengths set the run's; the block benches, at nice 10 beside 30 other processes,
+took about three times their one-core times and finished inside the loop's.
+
 `.ci/run` on a clean clone of commit 56f45d5 with an empty HOME (`env -i`, `CI=true`), started
 2026-12-21 12:16 on this 8-core machine: **4,281 s (71 minutes)**, exit 2, over the 60 minutes that
 the corners issue asks and the project's budget of 50. Signoff starts the benches in the order of
@@ -49,21 +72,22 @@ architecture's time table gives each bench its line.
 
 | bench | what it runs | core-minutes at one corner | line | stands |
 |---|---|---|---|---|
-| ring | the monitor once a duty, band decks of bias and ring at its sink, a 2 µs drift run | 16.2 (tt, ff_cold), 13.1–18.6 (ss_hot) | 15 | over (pending `ring_bench_time`) |
-| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | about 9 (tt), 10–13 (ff_cold) | 10 | at its line |
+| ring | the monitor once a duty (45 and 55 % from the 50 % level), mid-VCTRL decks at the codes that may reach 0.78–1.03 GHz, a 2 µs drift run | 12.3 (tt), 13.4 (ss_hot), 16.1 (ff_cold) | 15 | over at ff_cold (pending `ring_bench_time`) |
+| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | 8.6 (tt sample), 10.4 (ss_hot), 11.2 (ff_cold) | 10 | over at ss_hot and ff_cold (pending `ring_monitor_bench_time`) |
 | divider | divider alone, fast ring, slow ring | 8.7–9.0 | 10 | within |
 | dtc | per-code sweep and memory chain with the loop's DIVOUT timing | 6.3–7.5 | 10 | within |
-| pump | codes by DC, operating-point deck, transient points, leakage, PFD reset, EARLY, window, filter | 5.8–8.3 | 10 | within |
+| pump | codes by DC, operating-point deck, transient points, leakage, PFD reset, EARLY, window, filter, the zero at six code and VCTRL points | 9.0 (tt), 8.6 (ss_hot), 9.7 (ff_cold) | 10 | within |
 | bias | DC, AC noise, start-up | about 0.1 | 10 | within |
 | buf | edges, power, EN | about 0.1 | 10 | within |
 | loop, block measurements | DTC 0.7–1.0, divider 0.7–1.1, monitor alone then ring band search 5.1–6.0 | 6.5–8 | 10 | within |
 | loop, probe | 0.1 µs of the whole deck, pump off | 3.3–3.7 | 4 | within |
 | loop, settling run | 6 µs, oscillator and dividers behavioural | 4.2–4.6 | 12 | within |
-| loop, transistor run | 0.87 µs of the whole deck | 28–37 (1,900–2,500 core-s a simulated µs) | 22 | over (pending `transistor_run_time`) |
+| loop, transistor run | 0.87 µs of the whole deck | 26.8–32.1 in the sign-off run of 7e50712 (1,960–2,310 core-s a simulated µs) | 22 | over (pending `transistor_run_time`) |
 | unit tests | `make unit`, no ngspice | under 0.1 | — | — |
 
 The loop bench's steps are from its runs at tt, ss_hot and ff_cold of 2026-12-21 (five to eight
-runs beside each); the ring and pump benches' from their runs of the same day. `make demo` (the loop
+runs beside each) and the sign-off run of 7e50712; the ring, ring_monitor and pump benches' from
+their runs of the same day after their last changes, with other runs beside them. `make demo` (the loop
 bench's block measurements and settling run at tt, one core): 12.7 minutes at commit 0df7909 with
 four other runs beside it, within its 15.
 
