@@ -96,10 +96,9 @@ names the key of ``signoff/pending``; figures name their run.
      - the monitor as a servo that holds its line at kT and takes the same fraction x from the ring
      - built: the servo settles at x = 0.64 (ss_hot), 0.48 (tt), 0.39 (ff_cold) at 50 % duty,
        per-cycle gain 0.20–0.67, capture from x = 1 and no false lock from the clamp (monitor_line
-       bench, 2026-12-21). supply_sensitivity is not met: 1.00 and 0.75 %/% at tt and ff_cold, no
-       figure at ss_hot (the bench's coarse deck lost a measure with the rebuilt V–I), 0.93–1.08 in
-       the five mismatch samples (sign-off run of 56f45d5), pending with its cause (the line's
-       density, DR18)
+       bench, 2026-12-21). supply_sensitivity is not met: 1.00, 1.10 and 0.75 %/% at tt, ss_hot and
+       ff_cold, 0.96–1.02 in the five mismatch samples (sign-off run of 7e50712), pending with its
+       cause (the line's density, DR18)
    * - DR14 seven cells had no junction capacitance
      - the ring ran 13–15 % fast without its areas
      - high
@@ -122,13 +121,13 @@ names the key of ``signoff/pending``; figures name their run.
      - CI took 84 of its 120 minutes
      - high
      - the settling run and the short transistor run; a time table
-     - both runs are built and in sign-off. Settling run (4–5 core-minutes for 6 µs): 11.3, 8.2,
-       36.5 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
-       28–37 minutes a corner beside other runs, against 22: ``transistor_run_time``; trtol back at
-       7 from the 1 ngspice sets for XSPICE): 1 cycle error at tt, a cycle at +5.2 ps just short of the
-       pump's zero (``lock_cycles_typical``),
-       19 at ss_hot (``lock_cycles``); 6.2 mW at tt (``power_analog`` met). Loop bench runs of
-       2026-12-21
+     - both runs are built and in sign-off. Settling run (4–6 core-minutes for 6 µs): 13.8, 5.6,
+       18.4 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
+       27–32 core-minutes a corner, against 22: ``transistor_run_time``; trtol back at 7 from the 1
+       ngspice sets for XSPICE): no cycle error at tt and ff_cold (``lock_cycles_typical`` met), 2 of
+       sign at ss_hot near the pump's zero (``lock_cycles``, ``pump_zero``); 6.2 mW at tt
+       (``power_analog`` met). CI 52 minutes with the loop benches started first. Sign-off run of
+       7e50712, 2026-12-21
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
      - high
@@ -150,8 +149,9 @@ names the key of ``signoff/pending``; figures name their run.
      - high
      - the oscillator fitted from a pump-off probe of the whole deck; the transistor run's hold check
      - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the
-       transistor run holds within 100 ps before its step at tt (38 ps at most) and not at ss_hot,
-       where a first-cycle charge kick of −52 fC walks it to 232 ps (``lock_cycles``)
+       transistor run holds within 100 ps before its step at every corner (sign-off run of 7e50712);
+       the −52 fC first-cycle kick at ss_hot of 56f45d5 was an operating point that broke the
+       pump's 0 V probe, now refused, with the pump's VD started from the settling run
    * - DR21 the time table did not close
      - 480 core-minutes; a 10 µs settling run with a transistor monitor
      - medium
@@ -177,8 +177,8 @@ names the key of ``signoff/pending``; figures name their run.
      - with a 50 ps offset EARLY hardly changes and G stays wrong
      - medium
      - EARLY's decision servoed to the pump's zero; the measured offset in the model
-     - EARLY from the PFD's own edge order, −3.2, −1.0, −3.0 ps from the pump's zero (pump bench,
-       2026-12-21);
+     - EARLY from the PFD's own edge order, +5.1, −2.3, +3.3 ps from the pump's zero (pump bench at
+       46a2722, 2026-12-21);
        the servo and the LMS test are not built (``case_early_offset``)
    * - case 3: near an integer ratio the LMS drives G away
      - r − r̄ keeps one sign over a long ramp and G integrates EARLY's bias
