@@ -158,8 +158,9 @@ names the key of ``signoff/pending``; figures name their run.
      - a behavioural monitor in the settling run; 6 µs; CI ≤ 60 minutes
      - the settling run's oscillator is behavioural (d_osc checked against its table within
        0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in
-       ``docs/verification.md``; ``make demo`` 12.7 minutes; over their lines and pending:
-       ``ring_bench_time`` (16.2), ``transistor_run_time`` (28–37)
+       ``docs/verification.md``; ``make demo`` 12.7 minutes; CI 52 minutes (sign-off run of
+       7e50712); over their lines and pending: ``ring_bench_time`` (16.1 at ff_cold),
+       ``ring_monitor_bench_time`` (11.2), ``transistor_run_time`` (27–32)
    * - DR22 measurements untested, failures passing quietly
      - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
      - medium
