@@ -64,6 +64,20 @@ third start was added (27.5 at commit 92bfb5f, 27.0 minutes). The run of 05fd22b
 the whole `.ci/run`. The project's CI budget is 50
 minutes (aim 30).
 
+## make lock-tt
+
+`make lock-tt` (the loop bench's `--full` mode: every block transistors at tt, from a 2 ns phase
+error, 3.08 µs with REF's 200 ps step after 120 cycles) ran once, on the cells of 03eeec2 (before
+the pump's gated switch drivers of 026c42a), from 2026-12-21 16:49 on one core, with the sign-off run
+of 7e50712 beside it for its middle hour (reniced to 19 then): **7,468 s (124 minutes)**, 6,839 s of
+it the 3.08 µs run (2,220 core-s a simulated µs). Its figures: no ratio error, no wrong-sign cycle,
+no slip (`cycle_errors` 0); power 6.19 mW. The run starts at the probe's VCTRL, where the ring ran
+0.50 % fast, so it acquires frequency as well as phase: the error falls from +1,888 ps through zero
+at cycle 11 to −1,346 ps at cycle 30, and back to −32 ps by cycle 119; after the step (−229 ps at
+cycle 120) it decays with no overshoot to about 0 by 0.6 µs. The bench's `lock_error_ps` (785 ps)
+is the peak over the 64 cycles before the step (56–119) and reads the end of the pull-in: the run
+was not yet settled for 64 cycles when its step came, as the make target asks. Plot: `docs/plots/lock_tt_transistor.png`. Not yet repeated on the cells as they stand.
+
 ## Bench times at one corner (second cut, 2026-12-21)
 
 Development runs of each bench through `signoff sim signoff/kanto.toml BENCH --corner C` (or the
