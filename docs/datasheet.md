@@ -99,6 +99,9 @@ sizing comments cite them by name.
   monitor on (REF 50 %) and bypassed (`tools/plot_tuning.py` on the ring bench's log of the sign-off
   run of 7e50712; the bench measures mid-VCTRL only at codes that may reach 0.78-1.03 GHz and fills in
   the others, which its log marks).
+- `docs/plots/lock_tt_transistor.png`: VCTRL and FB − REF per cycle of `make lock-tt` (every block
+  transistors at tt, from a 2 ns phase error and a 0.5 % fast start, the 200 ps step at 2.45 µs), on
+  the cells of 03eeec2 (2026-12-21; `docs/verification.md`).
 - `docs/plots/lock_transient_tt.png`: VCTRL and FB − REF per cycle of the settling run at tt from a
   2 ns phase error, drawn by `make demo` at commit 0df7909 (2026-12-21; the demo's oscillator is
   fitted from the ring deck, not the whole-deck probe; settle_error_ps 16.3, 12.7 minutes on one core).
