@@ -147,7 +147,9 @@ measurements; bias, PFD, pump, filter and window comparator transistors; the mod
 from a 2 ns phase error for 6 µs, prints its progress and `settle_error_ps`, and writes the lock
 transient to `build/demo/lock_transient.png`. It took 12.7 minutes on one core at tt (commit
 0df7909, 2026-12-21, with four other runs beside it; settle_error_ps 16.3). `make test` is what CI
-runs (`.ci/run`), and it exits with `signoff run`'s own status.
+runs (`.ci/run`), and it exits with `signoff run`'s own status; it gives signoff 16 workers on the
+8 cores (`SIGNOFF_WORKERS`), so the three whole-loop runs start at once while the block benches run
+at nice 10 beside them. `make lock-tt` took 124 minutes (2026-12-21, `docs/verification.md`).
 
 ## Repository
 
