@@ -513,6 +513,13 @@ def fbpath_build(folder, name, n_int, frac, g, t_div, table):
     return out
 
 
+def fitted_vctrl(v_probe, f_probe, f_target, kvco):
+    """VCTRL at which the probe's fit gives the target: the probe's VCTRL moved along Kvco."""
+    if not (kvco > 0 and f_probe > 0 and f_target > 0 and math.isfinite(v_probe)):
+        raise Fault("fitted_vctrl: needs a positive Kvco and frequencies and a finite VCTRL")
+    return v_probe + (f_target - f_probe) / kvco
+
+
 def osc_table(f_fit, v_fit, kvco):
     """d_osc's control and frequency arrays: a line through the fitted point (d_osc extrapolates).
     d_osc runs at half the ring's frequency (the feedback path counts both its edges)."""
@@ -950,7 +957,10 @@ def run_bench(args, f_target):
     if args.full:
         say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
         cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
-        r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": vctrl, "nc1": vctrl},
+        # started where the probe's fit gives the target, so the run acquires phase alone (from the probe's
+        # own VCTRL, where the ring ran 0.5 % fast at tt, it pulled in over about 110 cycles, 2026-12-21)
+        v_start = fitted_vctrl(vctrl, fit, f_target, kvco)
+        r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": v_start, "nc1": v_start},
                            [op, None, ring_op], t_div, table, phase=PHASE0, step_after=cycles, name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
         log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
@@ -977,7 +987,7 @@ def run_bench(args, f_target):
     ratio_bad = path_ratio_errors(np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2), n_int, frac)
     say(f"loop: settling run {s['wall']:.0f} s for {s['stop'] * 1e6:.1f} us ({s['wall'] / (s['stop'] * 1e6):.0f} s/us); "
         f"slips {len(s['slips'])}; VCTRL {s['vctrl_end']:.4f} V, C1 {s['nc1_end']:.4f} V at the end "
-        f"(the fit's VCTRL for the target {vctrl + (f_target - fit) / kvco:.4f} V); the behavioural divider's "
+        f"(the fit's VCTRL for the target {fitted_vctrl(vctrl, fit, f_target, kvco):.4f} V); the behavioural divider's "
         f"mean ratio off the word's by {ratio_bad:.2e}")
     if args.plot:
         plot_settle(s, args.plot, f_target, "settling run")

@@ -335,6 +335,23 @@ class PartsDeck(unittest.TestCase):
             loop.parts_body("* nothing\n.control\ntran 1p 2p\n.endc")
 
 
+class FittedVctrl(unittest.TestCase):
+    def test_fast_probe_moves_down(self):
+        # tt, 2026-12-21: probe 1.001073 GHz at 0.8851 V, Kvco 142.77 MHz/V, target 0.9961 GHz
+        v = loop.fitted_vctrl(0.8851, 1.001073e9, 0.9961e9, 142.77e6)
+        self.assertAlmostEqual(v, 0.8851 - 4.973e6 / 142.77e6, places=6)
+        self.assertLess(v, 0.8851)
+
+    def test_slow_probe_moves_up(self):
+        self.assertAlmostEqual(loop.fitted_vctrl(0.8, 0.99e9, 1.0e9, 100e6), 0.9)
+
+    def test_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.fitted_vctrl(0.8, 1e9, 1e9, 0.0)
+        with self.assertRaises(loop.Fault):
+            loop.fitted_vctrl(float("nan"), 1e9, 1e9, 1e8)
+
+
 class DtcTable(unittest.TestCase):
     def test_hex_femtoseconds(self):
         import tempfile
