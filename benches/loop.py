@@ -561,9 +561,10 @@ def xpll_line(netlist_pll):
 
 def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset, vd=None):
     """The whole deck; `sources` are the REF and PEN lines (the transistor run makes both in Icarus).
-    The pump's dummy node VD starts at `vd` (else at VCTRL): left to the operating point it sat at
-    0.18 V against VCTRL's 0.80 at ss_hot, and its 10 pF slewed back over microseconds, each pump
-    pulse moving tens of fC (sign-off run of 56f45d5, 2026-12-21)."""
+    The pump's dummy node VD starts at `vd` (else at VCTRL), the state it holds in lock: its 10 pF
+    takes microseconds to come back from a wrong start (0.18 V against VCTRL's 0.80 in a false
+    operating point at ss_hot, sign-off run of 56f45d5, 2026-12-21), and each pump pulse meanwhile
+    moves tens of fC."""
     pll = (ROOT / "pll/kanto_pll.spice").read_text()
     mon_ic, mon_nodeset = monitor_start(held, "xpll.")
     ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", f"v(xpll.{PUMP_VD})={vctrl if vd is None else vd:.5f}",

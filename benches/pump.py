@@ -4,7 +4,6 @@ Runs under signoff (SIGNOFF_HEADER, _NETLIST, _DIR set) or alone: `python3 bench
 Figures go to stdout as `name = number`, tables to stderr; any failed simulation or missing value exits 1.
 """
 
-import concurrent.futures
 import os
 import sys
 from pathlib import Path
@@ -400,12 +399,8 @@ def main():
     jobs.append(("pump_r1", template("pump_r1"), ()))
     jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
     jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
-    zero_jobs = [zero_job(code, vc, vdd, sr.corner()) for code, vc in ZERO_POINTS]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run_zero, *job) for job in zero_jobs]
-        futures += [pool.submit(sr.run, *job) for job in jobs]
-        for future in futures:
-            future.result()
+    zero_jobs = [zero_job(code, vc, vdd, sr.corner()) + (run_zero,) for code, vc in ZERO_POINTS]
+    sr.run_many(zero_jobs + jobs, workers)
 
     starts = [op_start((folder / f"pump_op_en{en}.log").read_text(errors="replace")) for en in (0, 1)]
     sr.say(f"PFD and pump operating point from ngspice's own start: EN low by {starts[0]}, EN high by {starts[1]}")

@@ -284,10 +284,12 @@ def run(name, body, may_fail=(), timeout=3600, folder=None, abandon_slow_op=Fals
 
 
 def run_many(jobs, workers=None):
-    """Run several decks at once, one ngspice thread each. jobs: [(name, body, may_fail)]."""
+    """Run several decks at once, one ngspice thread each. jobs: [(name, body, may_fail)], or
+    [(name, body, may_fail, runner)] where a deck has its own runner (one with run's first three
+    arguments, e.g. one that retries)."""
     workers = workers or int(os.environ.get("KANTO_JOBS", "1"))
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        futures = [pool.submit(run, name, body, may_fail) for name, body, may_fail in jobs]
+        futures = [pool.submit(job[3] if len(job) > 3 else run, *job[:3]) for job in jobs]
         return [future.result() for future in futures]
 
 

@@ -115,6 +115,25 @@ class CheckLog(unittest.TestCase):
             spicerun.check_log(text, "c")
 
 
+class RunMany(unittest.TestCase):
+    def test_own_runner_and_order(self):
+        saved, calls = spicerun.run, []
+        spicerun.run = lambda name, body, may_fail: calls.append(("run", name)) or {name: 1.0}
+        try:
+            own = lambda name, body, may_fail: calls.append(("own", name)) or {name: 2.0}  # noqa: E731
+            out = spicerun.run_many([("a", "x", ()), ("b", "y", (), own)], 2)
+        finally:
+            spicerun.run = saved
+        self.assertEqual(out, [{"a": 1.0}, {"b": 2.0}])
+        self.assertEqual(sorted(calls), [("own", "b"), ("run", "a")])
+
+    def test_failure_raises(self):
+        def bad(name, body, may_fail):
+            raise spicerun.SpiceError("deck failed")
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.run_many([("a", "x", (), bad)], 1)
+
+
 class Solution(unittest.TestCase):
     TABLE = ("Initial Transient Solution\n--------------------------\n\nNode      Voltage\n----      -------\n"
              "vctrl     0.798\nxpll.ncp  4.86675e-42\n")
