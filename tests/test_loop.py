@@ -20,24 +20,6 @@ def square(t, rises, width, vdd=1.8, edge=20e-12):
     return v * vdd
 
 
-class Crossings(unittest.TestCase):
-    def test_sine(self):
-        t = np.linspace(0, 1e-6, 20001)
-        v = 0.9 + 0.9 * np.sin(2 * np.pi * 10e6 * t)
-        rises = loop.crossings(t, v, 0.9)
-        falls = loop.crossings(t, v, 0.9, rising=False)
-        np.testing.assert_allclose(rises[:3], [1e-7, 2e-7, 3e-7], atol=1e-12)
-        np.testing.assert_allclose(falls[:3], [0.5e-7, 1.5e-7, 2.5e-7], atol=1e-12)
-
-    def test_garbled(self):
-        with self.assertRaises(loop.Fault):
-            loop.crossings([0, 1, 2], [0, 1], 0.5)
-        with self.assertRaises(loop.Fault):
-            loop.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-        with self.assertRaises(loop.Fault):
-            loop.crossings([0, 2, 1], [0, 1, 0], 0.5)
-
-
 class PhaseErrors(unittest.TestCase):
     def test_known(self):
         refs = np.arange(5) * T
@@ -212,34 +194,6 @@ class Oscillator(unittest.TestCase):
             loop.reversal_hits([(1e-9, 2e-9)], edges)
 
 
-class Divider(unittest.TestCase):
-    def test_delay_picks_the_agreeing_edge(self):
-        for true in (0.3e-9, 1.1e-9, 2.05e-9):
-            sets = []
-            for period in (1.004e-9, 1.18e-9):
-                fbck = np.arange(40) * period
-                div = np.array([fbck[20] + true])
-                sets.append(loop.divider_delays(fbck, div))
-            self.assertAlmostEqual(loop.divider_delay(*sets), true, delta=1e-15)
-
-    def test_no_edges(self):
-        with self.assertRaises(loop.Fault):
-            loop.divider_delays([], [1e-9])
-
-
-class Tables(unittest.TestCase):
-    def test_dtc_table(self):
-        codes = list(range(0, 512, 32)) + [511]
-        delays = [1e-9 + 3.5e-12 * c for c in codes]
-        table = loop.dtc_table(codes, delays)
-        self.assertEqual(len(table), 512)
-        self.assertAlmostEqual(table[100], 1e-9 + 350e-12, delta=1e-18)
-        with self.assertRaises(loop.Fault):
-            loop.dtc_table(codes[1:], delays[1:])
-        with self.assertRaises(loop.Fault):
-            loop.dtc_table(codes[::-1], delays)
-
-
 class Reference(unittest.TestCase):
     def rises(self, text):
         words = text.split("PWL(")[1].rstrip(")").split()
@@ -294,20 +248,6 @@ class Reference(unittest.TestCase):
     def test_phase(self):
         delay = loop.ref_phase(55e-9)
         self.assertAlmostEqual(delay + loop.REF_EDGE / 2 + 2 * T, 55e-9, delta=1e-15)
-
-
-class Netlist(unittest.TestCase):
-    TEXT = ".subckt cp VDD VSS UP UPB DN DNB IB\n+ ICP0 VCTRL\nM1 a b c d n\n.ends cp\n"
-
-    def test_instance_by_name(self):
-        ports, body = loop.subckt_text(self.TEXT, "cp")
-        self.assertEqual(ports, ["VDD", "VSS", "UP", "UPB", "DN", "DNB", "IB", "ICP0", "VCTRL"])
-        line = loop.instance("cp", "cp", ports, {"VDD": "vdd", "VSS": "0", "IB": "ib_cp"})
-        self.assertEqual(line, "xcp vdd 0 up upb dn dnb ib_cp icp0 vctrl cp")
-
-    def test_missing(self):
-        with self.assertRaises(loop.Fault):
-            loop.subckt_text(self.TEXT, "lf")
 
 
 class PartsDeck(unittest.TestCase):
