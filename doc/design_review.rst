@@ -3,11 +3,13 @@ kanto-clock: the project's review table
 =======================================
 
 One row for each finding of the design reviews: DR1–DR12 from the review of the plan, DR13–DR22
-from the review of the first transistor loop, and cases 1–4 from the second review of the plan.
-Each row gives the failing case in short, its severity (high: a row of the specification fails or
-the loop does not lock; medium: a limit's margin or a calibration; low: a check or a document),
-the fix or the reason for none, the test or run that covers it, and where it stands. "Pending"
-names the key of ``signoff/pending``; figures name their run.
+from the review of the first transistor loop, DR23–DR33 from the review of the loop at its corners,
+DR34–DR38 from the review of that change, and cases 1–4 from the second review of the plan. Each row
+gives the failing case in short, its severity (high: a row of the specification fails or the loop
+does not lock; medium: a limit's margin or a calibration; low: a check or a document), the fix or the
+reason for none, the test or run that covers it, and where it stands. "Pending" names the key of
+``signoff/pending``; a key marked "proposed" is not on that list yet. Figures name their run: "the
+sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench run names its commit.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +33,8 @@ names the key of ``signoff/pending``; figures name their run.
      - the DIVOUT domain runs on DIVOUT's falling edge; DIVOUT high ≥ 4 ns
      - the modulator runs on DIVOUT's falling edge; the divider holds DIVOUT high 8 + P VCO periods
        (in lock at least 7.8 ns; 3.6 ns only at ff_cold's fastest ring, 2.19 GHz, outside the loop's
-       range; divider bench, 2026-12-21); the DTC's longest delay is 3.37 ns at ss_hot (DTC bench).
-       The mmd, dtc and logic deck is pending (``dr2_timing_deck``)
+       range); the DTC's longest delay is 3.37 ns at ss_hot (both from bench runs of 2026-12-21 whose
+       commit is not recorded). The mmd, dtc and logic deck is pending (``dr2_timing_deck``)
    * - DR3 band search one side of the target
      - a binary search at mid VCTRL could end a whole band step away; PRE was not the window's middle
      - high
@@ -40,7 +42,7 @@ names the key of ``signoff/pending``; figures name their run.
        the window comparator steps the band
      - the loop bench's own band search takes the nearer band at VREF; VREF and the window
        comparator are built (window thresholds 1.227–1.272 V and 0.540–0.560 V over the corners,
-       bias bench). The sequencer is pending (``sequencer``, ``bench_logic``)
+       bias bench at 6c180ee). The sequencer is pending (``sequencer``, ``bench_logic``)
    * - DR4 enables had no wires
      - no enable reached PFD, pump, bias or buffer; SEARCH ran with the pump on
      - high
@@ -50,8 +52,8 @@ names the key of ``signoff/pending``; figures name their run.
      - 10 ps of INL is −30 dBc in band; an S-shaped INL fails
      - high
      - 9 bits, 3 thermometer MSBs of unit caps, INL ≤ 3 ps
-     - project row ``dtc_inl``: 1.74, 1.97, 1.25 ps at tt, ss_hot, ff_cold (DTC bench, 2026-12-21),
-       met. The MSB fault patch is pending (``fault_dtc_msb``); the model's frac_spur is pending
+     - project row ``dtc_inl``: at most 1.97 ps (ss_hot), least 1.25 ps (sign-off run), met; at the
+       crossings see DR29. The MSB fault patch is pending (``fault_dtc_msb``); the model's frac_spur is pending
    * - DR6 a supply step set LOL
      - bypassed, 36 mV moved VCTRL 0.3–0.4 V and LOCKWIN misses set LOL and a re-search
      - medium
@@ -78,7 +80,7 @@ names the key of ``signoff/pending``; figures name their run.
      - high
      - a line of ring-stage replicas starved from IB only; 64 bands, tuning ≥ 6 %
      - superseded by DR13's servo; the band rows are met at every corner and duty with the servo
-       and bypassed (ring bench in the sign-off run of ab37684, 2026-12-21)
+       and bypassed (ring bench in the sign-off run); the "on" rows used an ideal sink (DR26)
    * - DR11 whole-loop runs too long
      - 7–9 µs a run at 0.5–2 h
      - medium
@@ -96,9 +98,9 @@ names the key of ``signoff/pending``; figures name their run.
      - the monitor as a servo that holds its line at kT and takes the same fraction x from the ring
      - built: the servo settles at x = 0.64 (ss_hot), 0.48 (tt), 0.39 (ff_cold) at 50 % duty,
        per-cycle gain 0.20–0.67, capture from x = 1 and no false lock from the clamp (monitor_line
-       bench, 2026-12-21). supply_sensitivity is not met: 1.00, 1.10 and 0.75 %/% at tt, ss_hot and
-       ff_cold, 0.96–1.02 in the five mismatch samples (sign-off run of 7e50712), pending with its
-       cause (the line's density, DR18)
+       bench, a study bench outside the configuration; the run's commit is not recorded).
+       supply_sensitivity is not met: 1.00, 1.10 and 0.75 %/% at tt, ss_hot and ff_cold, 0.96–1.02
+       in the five mismatch samples (sign-off run), pending with its cause (DR23)
    * - DR14 seven cells had no junction capacitance
      - the ring ran 13–15 % fast without its areas
      - high
@@ -109,14 +111,15 @@ names the key of ``signoff/pending``; figures name their run.
      - off bank plates floated; +0.044 % over 1.5 µs; 55.8 ps locked error
      - high
      - a defined DC on each off plate
-     - the off switches' gates sit at VOFF, a replica bias: drift 0.002 % at tt (ring bench,
-       2026-12-21), project row ``ring_drift`` ≤ 0.02 %
+     - the off switches' gates sit at VOFF, a replica bias: drift at most 0.0034 % (ff_cold; ring
+       bench in the sign-off run), project row ``ring_drift`` ≤ 0.02 %, met
    * - DR16 the DTC remembered the code before
      - with the loop's timing a step 0 → 511 moved the next edge 102 ps
      - high
      - the precharge completes before D changes
-     - DTC rebuilt (buffered bits, static decoder, 16 µm precharge); memory 0.03–0.05 ps with the
-       loop's DIVOUT duty and D timing (DTC bench), project row ``dtc_memory`` ≤ 1 ps
+     - DTC rebuilt (buffered bits, static decoder, 16 µm precharge); memory 0.033–0.050 ps with the
+       loop's DIVOUT duty and D timing (DTC bench in the sign-off run), project row ``dtc_memory``
+       ≤ 1 ps, met
    * - DR17 a whole transistor run cost 1,600 s a simulated µs
      - CI took 84 of its 120 minutes
      - high
@@ -126,30 +129,30 @@ names the key of ``signoff/pending``; figures name their run.
        27–32 core-minutes a corner, against 22: ``transistor_run_time``; trtol back at 7 from the 1
        ngspice sets for XSPICE): no cycle error at tt and ff_cold (``lock_cycles_typical`` met), 2 of
        sign at ss_hot near the pump's zero (``lock_cycles``, ``pump_zero``); 6.2 mW at tt
-       (``power_analog`` met). CI 52 minutes with the loop benches started first. Sign-off run of
-       7e50712, 2026-12-21
+       (``power_analog`` met). CI 52 minutes with the loop benches started first. All from the
+       sign-off run
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
      - high
      - the servo only takes current away from a level where the line is ≤ 0.85 kT at ss_hot
-     - the line is 0.815 kT at x = 1 at ss_hot; every target lies at x = 0.34–0.79 (monitor_line
-       bench). Its price, a line at 0.2 of the ring's density, is what leaves supply_sensitivity
-       unmet (failures note; pending)
+     - the line is 0.815 kT at x = 1 at ss_hot (monitor_line bench at 9062faa); every target lies
+       at x = 0.34–0.79 (monitor_line bench, commit not recorded). Its price, a line at 0.2 of the
+       ring's density, is what leaves supply_sensitivity unmet (DR23)
    * - DR19 two pump bits and 256-cycle counts
      - ff_cold's Kvco/f 2.5–3× tt's; one count a 23–38 % error
      - high
      - a six-bit pump code; 2,048-cycle counts; 1.0 MHz design point
-     - the six-bit pump is built (Icp 75.03 µA at code 23, within 0.34 % of 3.125 µA·(code + 1) at
-       tt; mismatch ≤ 1.48 % over codes 5–47, pump bench). The ring's V–I was rebuilt so that its
+     - the six-bit pump is built (Icp 75.03 µA at code 23 at tt, pump bench at 73ff56a; mismatch at
+       most 1.63 % over codes 5–47, sign-off run). The ring's V–I was rebuilt so that its
        relative gain falls with x: Kvco/f at 0.9 V 0.068–0.095/V at ss_hot, 0.109–0.151 at tt,
-       0.165–0.257 at ff_cold (ring bench, 2026-12-21), pump codes 5–23; ff_cold sits on the floor
-       (``pump_code_range``). KCAL is pending (``sequencer``, ``model``)
+       0.165–0.257 at ff_cold (ring bench at 61ee089), pump codes 5–23; ff_cold sits on the floor
+       (``pump_code_range``, DR36). KCAL is pending (``sequencer``, ``model``)
    * - DR20 the settling run could not fail as the first loop did
      - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
      - high
      - the oscillator fitted from a pump-off probe of the whole deck; the transistor run's hold check
      - the probe fits the oscillator within 0.02 % before the settling run (loop bench); the
-       transistor run holds within 100 ps before its step at every corner (sign-off run of 7e50712);
+       transistor run holds within 100 ps before its step at every corner (sign-off run);
        the −52 fC first-cycle kick at ss_hot of 56f45d5 was an operating point that broke the
        pump's 0 V probe, now refused, with the pump's VD started from the settling run
    * - DR21 the time table did not close
@@ -158,8 +161,8 @@ names the key of ``signoff/pending``; figures name their run.
      - a behavioural monitor in the settling run; 6 µs; CI ≤ 60 minutes
      - the settling run's oscillator is behavioural (d_osc checked against its table within
        0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in
-       ``docs/verification.md``; ``make demo`` 12.7 minutes; CI 52 minutes (sign-off run of
-       7e50712); over their lines and pending: ``ring_bench_time`` (16.1 at ff_cold),
+       the project's verification notes; ``make demo`` 12.7 minutes at 0df7909; CI 52 minutes
+       (sign-off run); over their lines and pending: ``ring_bench_time`` (16.1 at ff_cold),
        ``ring_monitor_bench_time`` (11.2), ``transistor_run_time`` (27–32)
    * - DR22 measurements untested, failures passing quietly
      - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
@@ -167,12 +170,137 @@ names the key of ``signoff/pending``; figures name their run.
      - known-answer tests; every missing value an error; bridges at 1 ps
      - ``make unit`` (tests/, about 250 cases, under 2 s) runs first in ``make test``; the runner
        judges every log (``check_log``); the buffer and bias benches fail on a failed check
+   * - DR23 the ring starved too lightly to be compensated
+     - at x = 1 only 9 % of the ring's period follows its current (1.084 + 0.112/x ns at tt); the line
+       at 0.2 of the ring's density moves x 0.74 % per 1 % of supply where the ring needs 8.3 %
+     - high
+     - a ring whose stage delay is mostly set by its current (t1 ≥ 0.5·(t0 + t1) at x = 1, every
+       corner), the line the same stage at the same density, flicker held by the starvers' area
+     - ring_monitor bench (sign-off run): 1.00, 1.10, 0.75 %/% at tt, ss_hot, ff_cold against 1.25,
+       1.36, 1.12 bypassed, 0.96–1.02 in the mismatch samples. Open: ``supply_sensitivity``,
+       ``supply_sensitivity_mismatch``, ``ring_starving`` (proposed: the new stage and the period
+       against x at every corner)
+   * - DR24 a target at REF's fall carried REF's duty
+     - a line at the ring's density cannot reach a 9 ns target at 45 % duty with x ≤ 1; a REF/2
+       toggle halves the update rate and leaves a 36 mV step's ratio at 0.6–1
+     - high
+     - the line's edge timed against the REF edge of the same polarity one whole period after its
+       launch, updated every cycle
+     - ring_monitor runs duty 45, 50 and 55 % (sign-off run) on the half-period monitor as built;
+       the capture test and the supply bench do not exist yet. Open: ``monitor_whole_period``
+       (proposed), ``bench_supply``, ``supply_step``
+   * - DR25 x does not scale the ring's whole current
+     - the V–I's second gain cell runs on fixed 20 µA, so the share of the ring's current that
+       follows x is 0.26–1.23 over VCTRL 0.5–1.3 V; compensation holds only near VREF
+     - high
+     - x scales every current of the ring; KCAL absorbs the Kvco that results
+     - no run holds VCTRL near 0.6 and 1.2 V yet (ring_monitor's points fall where their bands put
+       VCTRL). Open: ``ring_x_scaling`` (proposed)
+   * - DR26 the ring bench's "monitor on" rows used an ideal sink
+     - the band decks held ICOMP with an ideal sink sized from a monitor deck, the same at every
+       corner, while five rows said "compensation on"
+     - medium
+     - the band decks carry the monitor cell, started at its settled state
+     - ring bench's band rows: in progress
+   * - DR27 the transistor run's start decided its sign count
+     - REF was placed on the DTC table's estimate of FB; the loop then drifted toward the pump's
+       zero and cycles between ±5 ps and the zero counted as wrong sign (2 at ss_hot)
+     - medium
+     - FB measured in the whole deck's probe; the start at the measured equilibrium; a second probe
+       at the settling run's final VCTRL within 0.02 %
+     - loop bench's ``cycle_errors`` at every corner: in progress
+   * - DR28 the pump's zero lies 12–19 ps from zero
+     - the switches conduct only near the rails, so make-before-break at the logic is
+       break-before-make at the devices; each steered node carries a whole bank (125–170 fF); the
+       DN path is one gate longer
+     - high
+     - cascoded banks, so the steered node holds tens of fF, and drivers whose crossing lets both
+       switches of a pair conduct
+     - pump bench's ``pump_zero`` (sign-off run): worst 15.7, 19.2, 11.6 ps at tt, ss_hot, ff_cold
+       against ±2.5; ``lock_cycles`` 2 at ss_hot. Open: ``pump_zero``, ``lock_cycles``,
+       ``pump_cascode`` (proposed: the cell change, with DR38)
+   * - DR29 the DTC's INL comes back at the cold corner
+     - at ss, 1.71 V, −40 °C one concave bow of 14.5 ps (LSB 4.45 ps), against 1.97 ps at ss_hot:
+       the poly RC lag that cancels the input inverter's bow is fitted at three corners
+     - high
+     - a DTC whose transfer rests on no fitted cancellation, checked at the crossings; one LMS gain
+       per eighth of the residue range where a bow remains
+     - the DTC bench runs tt, ss_hot and ff_cold only (``dtc_inl`` met there); no project run at
+       the crossings. Open: ``dtc_crossings`` (proposed), ``frac_spur``
+   * - DR30 the bias core may leave saturation at the cold corner
+     - its standard-Vt PMOS pair gains about 0.22 V of threshold from 105 to −40 °C, leaving MN2
+       about 0.08 V of drain-source voltage at ss, 1.71 V, −40 °C; IB_RING then follows VDD
+     - medium
+     - low-Vt PMOS in the core and its copies, or less degeneration
+     - the bias bench runs tt, ss_hot and ff_cold only; no project run at the crossings. Open:
+       ``bias_crossings`` (proposed)
+   * - DR31 the settled servo may alternate from cycle to cycle
+     - at ff_cold the held servo voltage reads 0.99465, 0.99493, 0.99465 V over three cycles: a
+       25 MHz FM of roughly −44 to −30 dBc
+     - high
+     - the ring's frequency per reference cycle in a ring-and-monitor run; the detector mended if it
+       alternates; the ripple carried into the model's spurs
+     - ring_monitor's ripple figure and ``ref_spur``: in progress
+   * - DR32 the results table read a sign-off check as an unmeasured row
+     - README's table listed ``pending/lock_cycles_typical`` as "not measured"; a crashed bench
+       would read the same way
+     - low
+     - rows of the specification alone; errors written as errors
+     - the results table's own tests: in progress
+   * - DR33 the analog top carried a meter
+     - a 0 V source between the pump and the filter in the product's top, which already broke one
+       start
+     - low
+     - the loop bench places its own meter in its deck
+     - reading the analog top: in progress
+   * - DR34 a fast path into a heavily starved ring carries its noise unfiltered
+     - nothing filters ICOMP; the sink and its diode at 25 µA give about 1.3·10⁻¹⁴/Hz of relative
+       current noise, about 25 ps at tt and 32 ps at ff_cold against 2 ps budgeted (estimate)
+     - high
+     - the starvers take a filtered level (τ ≥ 2 µs) carrying IB_RING and the held fraction; the
+       fast correction and the tuning enter as small branches beside it (≤ 1·10⁻¹⁶/Hz unfiltered)
+     - none yet; the model's jitter by source is being written. Open: ``ring_fast_branch``
+       (proposed), ``ring_vi_noise``, ``jitter``
+   * - DR35 bypass at x = 1 leaves the bypassed ring out of the band's reach
+     - the line runs 1.26 times faster at tt than at ss_hot at x = 1, so the bypassed ring at tt
+       runs 1.2–1.5 times faster than with the servo on, and the two supply runs cannot share a band
+     - high
+     - BYP holds a plain-bias level x_B from the bias cell, near the servo's level at tt and 1.8 V;
+       the residue aimed within 0.4 of the bypassed sensitivity
+     - ring_monitor's bypassed figure today is at x = 1 (1.25, 1.36, 1.12 %/%, sign-off run); the
+       supply bench does not exist. Open: ``monitor_bypass_level`` (proposed), ``bench_supply``,
+       ``supply_step``
+   * - DR36 the new ring's Kvco/f would lie outside the pump's range
+     - 1.0 MHz needs Icp·Kvco/f ≈ 5.1 µA/V; a window of 0.25–0.75/V puts the pump's steps at
+       1.33–1.5× and the bandwidth ±24 % off; R1's noise grows to 3 ps
+     - medium
+     - VCTRL steers about ±5–8 % of the ring's current, holding Kvco/f within 0.08–0.25/V
+     - ring bench at 61ee089: Kvco/f at 0.9 V 0.068–0.257/V over the corners, duty and bypass, pump
+       codes 5–23. Open: ``pump_code_range``; the model's bandwidth rows (``bandwidth_low``,
+       ``bandwidth_high``)
+   * - DR37 the whole-period monitor could hold a delay of two periods
+     - the least x that reaches T_ref at ff_cold gives 2.3·T_ref at ss_hot; during the bias's start
+       the line falls through two periods with REF running, and a two-period hold halves the ring's
+       pinned frequency
+     - high
+     - the least x keeps the slowest line below 1.9·T_ref and the fastest at least 1.1·T_ref; the
+       line takes REF only after the bias has settled and the line has idled two periods
+     - none yet (the whole-period monitor is not built). Open: ``monitor_capture`` (proposed)
+   * - DR38 make-before-break at the pump's switches joins VCTRL to the dummy node
+     - while both switches of a pair conduct, VD − VCTRL drives charge through them at each
+       hand-over, about 0.8–1.6 ps of zero per mV at 75 µA; the buffer holds VD within 40 mV
+     - high
+     - each bank's current steered by two cascodes switched at their gates, both saturated at the
+       hand-over
+     - pump bench's ``pump_zero`` (sign-off run, as DR28). Open: ``pump_zero``, ``pump_cascode``
+       (proposed)
    * - case 1: REF's duty moves the ring out of range
      - at 45 % duty the monitor reads the line 11 % slow and speeds the ring about 8 %
      - high
      - the ring and ring_monitor benches run 45, 50 and 55 %; bands sized for it
      - the ring bench's band rows take the worst of 45, 50, 55 % (project rows ``duty45_band_low``,
-       ``duty55_band_high``); with the servo, x lands at 0.58, 0.49, 0.41 at tt; the ring_monitor
+       ``duty55_band_high``), met in the sign-off run; with the servo, x lands at 0.58, 0.49, 0.41
+       at tt (ring bench, commit not recorded); the ring_monitor
        bench takes the worst duty; the model is pending (``model``). Fixed for the benches
    * - case 2: an EARLY offset stops the LMS
      - with a 50 ps offset EARLY hardly changes and G stays wrong
