@@ -20,6 +20,7 @@ in the same order: instance the cells first, in one order, and the bench's own k
 them. `local_corner(name, seed=N)` writes such a header outside signoff.
 """
 
+import argparse
 import concurrent.futures
 import math
 import os
@@ -39,7 +40,8 @@ CORNERS = {  # the locked limits' corners, for runs outside signoff
 ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|Timestep too small|"
                    r"mismatched XSPICE/co-simulator|Cannot open shared library|cannot open|"
                    r"no such command|Unable to open input file|^Undefined parameter|"
-                   r"^Too (few|many) parameters", re.I | re.M)
+                   r"^Too (few|many) parameters|Simulation interrupted due to error|"
+                   r"instance line, ignored|instance name in .*ignored", re.I | re.M)
 # d_cosim's Icarus shim reports "time reversal" when ngspice rejects a time step after Icarus has
 # taken an input event; Icarus cannot step back, so the event stands a few ps early. The modulator
 # changes P and D in the middle of DIVOUT's low phase, many ns from any edge that matters, so this
@@ -95,9 +97,10 @@ def parse_values(text, may_fail=()):
     return values
 
 
-def wrdata_columns(data, count):
+def wrdata_columns(data, count, stop=None):
     """The sweep and `count` value columns of ngspice's wrdata, which writes (sweep, value) pairs;
-    raises on a wrong shape, sweeps that disagree or values that are not finite."""
+    raises on a wrong shape, sweeps that disagree or values that are not finite, and with `stop`
+    (a transient's stop time as the deck asked it) on a run whose last row falls short of it."""
     import numpy as np
     data = np.asarray(data, dtype=float)
     if data.ndim != 2 or data.shape[1] != 2 * count or data.shape[0] < 2:
@@ -105,7 +108,30 @@ def wrdata_columns(data, count):
     sweep = data[:, 0]
     if not np.all(np.isfinite(data)) or np.any(data[:, 2::2] != sweep[:, None]):
         raise SpiceError("wrdata: sweep columns disagree or values are not finite")
+    if stop is not None:
+        reached(sweep, stop)
     return sweep, data[:, 1::2].T
+
+
+# wrdata prints ten digits, so the last time point may read a few parts in 1e10 off the stop
+STOP_TOL = 1e-9
+
+
+def reached(t, stop, name="transient"):
+    """Raise unless a transient's time points run to its stop: ngspice may end a run early with no
+    error line (a stop condition, an interrupted analysis), and a bench that reads only the edges it
+    finds would measure what is left."""
+    import numpy as np
+    try:
+        t = np.asarray(t, dtype=float)
+        stop = float(stop)
+    except (TypeError, ValueError):
+        raise SpiceError(f"{name}: no time points or no stop time") from None
+    if t.ndim != 1 or t.size < 2 or not np.all(np.isfinite(t)) or not math.isfinite(stop) or stop <= 0:
+        raise SpiceError(f"{name}: no time points or no stop time")
+    if t[-1] < stop * (1 - STOP_TOL):
+        raise SpiceError(f"{name}: the run ends at {t[-1]:.6g} s, short of its stop at {stop:.6g} s")
+    return float(t[-1])
 
 
 def check_log(text, name="deck", may_fail=(), returncode=0):
@@ -189,6 +215,53 @@ def _section_text(path, name):
         elif line.startswith("."):
             out.append(line)
     return "\n".join(out)
+
+
+PLACEHOLDER = re.compile(r"@([A-Z][A-Z0-9_]*)@")
+
+
+def fill(template, **values):
+    """A deck template with each @NAME@ replaced by str(values[NAME]). A placeholder left unfilled or
+    a value given for no placeholder raises; text put in is not searched again."""
+    if not isinstance(template, str):
+        raise SpiceError("fill: the template is not text")
+    wanted = set(PLACEHOLDER.findall(template))
+    unfilled = sorted(wanted - values.keys())
+    unused = sorted(values.keys() - wanted)
+    if unfilled:
+        raise SpiceError(f"fill: placeholder {', '.join(unfilled)} left unfilled")
+    if unused:
+        raise SpiceError(f"fill: {', '.join(unused)} given for no placeholder")
+    return PLACEHOLDER.sub(lambda m: str(values[m[1]]), template)
+
+
+def template(path, **values):
+    """fill() on a deck file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as err:
+        raise SpiceError(f"{path.name}: {err}") from None
+    try:
+        return fill(text, **values)
+    except SpiceError as err:
+        raise SpiceError(f"{path.name}: {err}") from None
+
+
+def corner_option(description):
+    """The command line of a bench: --corner tt, ss_hot or ff_cold, for runs outside signoff."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--corner", choices=list(CORNERS), default=None,
+                        help="the corner's models through local_corner (outside signoff; default tt)")
+    return parser
+
+
+def use_corner(name, folder=None):
+    """Outside signoff (no SIGNOFF_HEADER), or when --corner was given, write the corner's header with
+    local_corner; under signoff with no --corner, keep signoff's. Returns the corner's name."""
+    if "SIGNOFF_HEADER" not in os.environ or name:
+        local_corner(name or "tt", folder(name or "tt") if callable(folder) else folder)
+    return corner()
 
 
 def deck_text(title, body, with_cells=True):

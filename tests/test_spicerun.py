@@ -115,6 +115,116 @@ class CheckLog(unittest.TestCase):
             spicerun.check_log(text, "c")
 
 
+class QuietFailures(unittest.TestCase):
+    def test_interrupted(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "interrupted"):
+            spicerun.check_log(case("interrupted"), "i")
+
+    def test_ignored_instance(self):
+        # ngspice drops the line, runs on and exits 0 (ngspice 45, this machine)
+        with self.assertRaisesRegex(spicerun.SpiceError, "ignored"):
+            spicerun.check_log(case("ignored"), "c")
+        text = case("clean").replace("Circuit:", "Warning: Cannot read instance name in x1, ignored\nCircuit:")
+        with self.assertRaisesRegex(spicerun.SpiceError, "ignored"):
+            spicerun.check_log(text, "c")
+
+    def test_clean_still_reads(self):
+        text = "\n".join(line for line in case("ignored").split("\n") if "ignored" not in line)
+        self.assertEqual(spicerun.check_log(text, "c")["vb"], 1.0)
+
+
+class Reached(unittest.TestCase):
+    def setUp(self):
+        import numpy as np
+        self.data = np.loadtxt(CASES / "spicerun_short_tran.txt")
+
+    def test_short_run(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "short of its stop"):
+            spicerun.reached(self.data[:, 0], 5e-9)
+        with self.assertRaisesRegex(spicerun.SpiceError, "short of its stop"):
+            spicerun.wrdata_columns(self.data, 1, stop=5e-9)
+
+    def test_full_run(self):
+        self.assertEqual(spicerun.reached(self.data[:, 0], 2.417e-9), 2.417e-9)
+        self.assertEqual(spicerun.reached(self.data[:, 0], 2.417e-9 * (1 + 1e-10)), 2.417e-9)   # wrdata's digits
+        sweep, (v,) = spicerun.wrdata_columns(self.data, 1, stop=2.4e-9)
+        self.assertEqual(v[-1], 1.8)
+
+    def test_garbled(self):
+        for t, stop in (([], 1.0), ([0.0], 1.0), ([0.0, float("nan")], 1.0), ([0.0, 1.0], None),
+                        ([0.0, 1.0], float("nan")), ([0.0, 1.0], 0.0), ("ab", 1.0)):
+            with self.subTest(t=t, stop=stop), self.assertRaises(spicerun.SpiceError):
+                spicerun.reached(t, stop)
+
+
+class Fill(unittest.TestCase):
+    def test_fills(self):
+        self.assertEqual(spicerun.fill("V1 a 0 @V@\n.tran @STEP@ @STOP@ @STEP@", V=1.8, STEP="1p", STOP=2e-9),
+                         "V1 a 0 1.8\n.tran 1p 2e-09 1p")
+
+    def test_inserted_text_not_searched(self):
+        self.assertEqual(spicerun.fill("* @A@", A="@B@"), "* @B@")
+
+    def test_ngspice_syntax_left_alone(self):
+        text = "let g = @m.xdut.m1[gm]\nV1 a 0 {vdd}\nE1 b 0 a 0 {{gain}}"
+        self.assertEqual(spicerun.fill(text), text)
+
+    def test_unfilled(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "STOP left unfilled"):
+            spicerun.fill(".tran @STEP@ @STOP@", STEP="1p")
+
+    def test_unused(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "STOPP given for no placeholder"):
+            spicerun.fill(".tran @STEP@ @STOP@", STEP="1p", STOP="1n", STOPP="2n")
+        with self.assertRaisesRegex(spicerun.SpiceError, "step given"):
+            spicerun.fill(".tran @STEP@", STEP="1p", step="1p")
+
+    def test_garbled(self):
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.fill(None, A=1)
+
+    def test_deck_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "t.spice"
+            path.write_text("R1 a 0 @R@\n")
+            self.assertEqual(spicerun.template(path, R="1k"), "R1 a 0 1k\n")
+            with self.assertRaisesRegex(spicerun.SpiceError, "t.spice"):
+                spicerun.template(path)
+            with self.assertRaisesRegex(spicerun.SpiceError, "missing.spice"):
+                spicerun.template(Path(folder) / "missing.spice", R="1k")
+
+
+class CornerOption(unittest.TestCase):
+    def setUp(self):
+        self.saved = dict(os.environ)
+
+    def tearDown(self):
+        os.environ.clear()
+        os.environ.update(self.saved)
+
+    def test_choices(self):
+        parser = spicerun.corner_option("bench")
+        self.assertEqual(parser.parse_args(["--corner", "ss_hot"]).corner, "ss_hot")
+        self.assertIsNone(parser.parse_args([]).corner)
+        with contextlib.redirect_stderr(io.StringIO()), self.assertRaises(SystemExit):
+            parser.parse_args(["--corner", "ss"])
+
+    def test_signoff_header_kept_without_option(self):
+        os.environ.update(SIGNOFF_HEADER="/signoff/header.spice", SIGNOFF_CORNER="ff_cold")
+        self.assertEqual(spicerun.use_corner(None), "ff_cold")
+        self.assertEqual(os.environ["SIGNOFF_HEADER"], "/signoff/header.spice")
+
+    def test_option_writes_the_corner(self):
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+        if not kit.exists():
+            self.skipTest("no SKY130 kit under PDK_ROOT")
+        os.environ.update(SIGNOFF_HEADER="/signoff/header.spice", SIGNOFF_CORNER="tt")
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(spicerun.use_corner("ss_hot", lambda name: Path(folder) / name), "ss_hot")
+            self.assertEqual(os.environ["SIGNOFF_HEADER"], str(Path(folder) / "ss_hot" / "header.spice"))
+            self.assertEqual(spicerun.vdd(), 1.71)
+
+
 class RunMany(unittest.TestCase):
     def test_own_runner_and_order(self):
         saved, calls = spicerun.run, []
