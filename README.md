@@ -3,10 +3,10 @@
 kanto-clock is a fractional-N ring PLL on SKY130 (1.8 V ±5 %, −40 to 105 °C) that makes any
 frequency from 0.80 to 1.00 GHz from a 50 MHz on-die reference. It clocks the sampling of a data
 converter that shares its die and its supply with noisy logic. Its own technique is an untrimmed
-delay monitor on the ring's supply: a line of ring-stage replicas, starved from a bias of its own,
-whose edge a servo holds at REF's falling edge (half the reference period) by taking a fraction x of
-its current away; the same fraction x is taken from the ring's base current, so that the ring's
-stage delay is pinned to REF's period as far as stage and replica match.
+delay monitor on the ring's supply: a line of ring-stage replicas whose edge a servo holds at REF's
+falling edge (half the reference period) by taking a fraction x of the line's current away; the same
+fraction x is taken from the ring's base current, so that the ring's stage delay follows REF's period
+as far as stage and replica match.
 
 It is product IP: hand-written SPICE cells on the kit's devices, synthesisable SystemVerilog for the
 logic, plain ngspice decks as benches, and a sign-off configuration that judges every row of the
@@ -17,23 +17,24 @@ specification at three corners.
 ```
    logic: REF, DIVOUT, EARLY, LOCKWIN, VHI, VLO in; P, D, B, ICP[5:0], BYP, PRE, PREH, EN, PEN, FAST out
 
+ ┌───────────────────────────────────────────── FBCK ◄────────────────────────────┐
+ ▼                                                                                │
 FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL─┬──────────────────────► RING ─CK─► BUF ─► CKOUT (200 fF)
- ▲       ▲ P[3:0]      ▲ D[8:0] ▲     PEN      ▲ ICP    ├─ LF ◄─ VREF, VREFH      ▲ ▲ B[5:0]  │
- │                              │                       └─ VWIN ─► VHI, VLO      │ │          │
- │                       REF ───┴──────────────────────────► MONITOR ─ICOMP──────┘ │          │
- │                                                             ▲ BYP               │          │
- │            BIAS ─► IB_CP (CP), IB_RING (RING), IB_MON (MONITOR), VREF, VREFH, VWHI, VWLO    │
- └──────────────────────────────────────────── FBCK ◄──────────────────────────────────────────┘
+         ▲ P[3:0]      ▲ D[8:0] ▲     PEN      ▲ ICP    ├─ LF ◄─ VREF, VREFH      ▲ ▲ B[5:0]
+                                │                       └─ VWIN ─► VHI, VLO      │ │
+                         REF ───┴──────────────────────────► MONITOR ─ICOMP──────┘ │
+                                                               ▲ BYP               │
+              BIAS ─► IB_CP (CP), IB_RING (RING), IB_MON (MONITOR), VREF, VREFH, VWHI, VWLO
 ```
 
 | block | file | what it is |
 |---|---|---|
 | bias | `cells/bias.spice` | constant-gm core for IB_RING and IB_MON (50 µA each through one gate RC filter, FAST shorts it); a PNP-based supply-independent current for IB_CP (15 µA, in the filter's R1 poly, so Icp·R1 tracks) and the window's thresholds VWHI, VWLO; VREF ≈ 0.9 V and VREFH = VREF + 0.2 V from one string |
-| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay (≥ 190 ps at the pump's ports); EARLY from its own edge order; LOCKWIN; EN (= PEN) holds it in reset |
+| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay (at least 150 ps at the pump's ports) and gated switch drivers, each switch of a pair leaving only once the other's gate has switched; EARLY from its own edge order; LOCKWIN; EN (= PEN) holds it in reset |
 | cp | `cells/cp.spice` | current-steering pump, Icp = 3.125 µA·(code + 1) from ICP[5:0] (75 µA at code 23); its PMOS gate a replica of the sink, the dummy node held at VCTRL |
 | lf | `cells/lf.spice` | passive second-order filter, R1 17 kΩ, C1 47 pF, C2 3.6 pF; PRE ties VCTRL and C1 to VREF, PRE with PREH to VREFH |
 | vwin | `cells/vwin.spice` | window comparator on VCTRL against VWHI and VWLO (VHI, VLO) |
-| ring | `cells/ring.spice` | three-stage current-starved ring, 64 bands of binary MIM banks with off plates held at VOFF; IB_RING's copy filtered on its gate; base current = the ICOMP diode's x·IB_RING; VCTRL against VREF steers 0 to 1.5 of the base |
+| ring | `cells/ring.spice` | three-stage current-starved ring, 64 bands of binary MIM banks with the off plates held by switches biased at VOFF; IB_RING's copy filtered on its gate (2 µs); base current = the ICOMP diode's x·IB_RING; VCTRL sets a ratio on fixed 10 µA tails, and two gain cells apply it to x·IB_RING, the second with a fixed 20 µA beside the x-scaled share |
 | monitor | `cells/monitor.spice` | the servo: ten ring-stage replicas starved from x·IB_MON, their edge timed against REF's fall, a pump into a sampled servo node whose voltage sets the matched sinks at its own line and at ICOMP (x ≥ 0.25); BYP holds x = 1 |
 | mmd | `cells/mmd.spice` | Vaucher chain of four 2/3 cells, ratio 16 + P, first cell TSPC; DIVOUT retimed on cell 0's output |
 | dtc | `cells/dtc.spice` | 9-bit switched-load DTC, 3 thermometer MSBs, buffered inputs and a static decoder, precharged before D changes |
@@ -43,14 +44,15 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml -j 16`, run by `.ci/run` on a clean clone of commit 7e50712 on
-2026-12-21 with an empty HOME (corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold = ff 1.89 V −40 °C;
-schematics with wire loads; 3,091 s on 8 cores). The table is written by `tools/results_table.py`
-from that run's report; "worst" is the worst corner's figure, and "(pending)" marks a row on the
-pending list. Nothing here is signed off. That run's verdict was SIGNOFF FAIL for one item alone,
-its last line: the pending row of `lock_cycles_typical`, which the run met (0 at tt) and so had to
-leave the list; the row was removed in eb08a0b, and with it every item that the run missed is on the
-list (SIGNOFF OPEN), which no later run has repeated yet.
+From `signoff run signoff/kanto.toml -j 16`, run by `.ci/run` on a clean clone of commit 7e50712
+with an empty HOME (2026-12-21, 3,091 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
+ff 1.89 V −40 °C; schematics with wire loads). `tools/results_table.py` writes the table from that
+run's report; "worst" is the worst corner's figure, and "(pending)" marks a row on the pending list.
+Nothing here is signed off. The run's verdict was SIGNOFF FAIL for one item alone, the table's last
+line: a check on the pending row of `lock_cycles_typical`, which the run met and which is no longer
+on the list (the table is to show rows of the specification alone, DR32). The CI run of the head
+5bb9356, whose sources differ from 7e50712 in documents, the results table's reader, time-outs and
+the pump bench's runner, passed (exit 0) in 2,898 s; its report is not kept.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -104,22 +106,24 @@ list (SIGNOFF OPEN), which no later run has repeated yet.
 | pending/lock_cycles_typical |  |  |  |  |  |  | not measured |
 
 The loop locks at every corner in both of its runs: the settling run's peak error over its last 64
-cycles is 13.8, 5.6 and 18.4 ps (tt, ss_hot, ff_cold), and the transistor run holds lock before
-its step with no count error at any corner and no wrong-sign cycle at tt and ff_cold. At ss_hot two
-cycles at −8.9 and −10.2 ps carry charge of the wrong sign: the loop drifts early through the pump's
-zero, which at code 16 and VCTRL 0.80 V lies near −8 to −12 ps (`pump_zero`, `lock_cycles`).
-supply_sensitivity misses: the servo holds its line at kT, but the line, starved to 0.2 of the
-ring's current density so that its fraction x can span the corners, tracks only part of the ring's
-supply sensitivity (`docs/failures.md`).
+cycles is 13.8, 5.6 and 18.4 ps (tt, ss_hot, ff_cold), and the transistor run holds lock before its
+step with no count error at any corner. At ss_hot two cycles at −8.9 and −10.2 ps carry charge of
+the wrong sign: the pump's zero at code 16 and VCTRL 0.80 V lies near −8 to −12 ps (`pump_zero`,
+`lock_cycles`; DR28). supply_sensitivity misses: the replica line runs at 0.2 of the ring's current
+density so that x can span the corners, and the lightly starved ring follows its current weakly, so
+holding the line at REF's half period corrects only part of the ring's sensitivity (DR23).
 
-What is not met or not built yet is listed, with its reason, in [`signoff/pending`](signoff/pending);
-CI prints that list. The review table (findings DR1–DR22 of the design reviews and the second
-review's cases 1–4, with what covers each) is [`doc/design_review.rst`](doc/design_review.rst);
-design failures met on the way, with cause and fix, are in [`docs/failures.md`](docs/failures.md);
-run times in [`docs/verification.md`](docs/verification.md); block figures in
-[`docs/datasheet.md`](docs/datasheet.md). Plots: tuning curves per corner
-(`docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png`, from the ring bench's logs of
-the run above) and the settling run at tt (`docs/plots/lock_transient_tt.png`, `make demo`).
+What is not met or not built is listed, with its reason, in [`signoff/pending`](signoff/pending);
+CI prints that list. Findings of the design reviews, with what covers each:
+[the review table](doc/design_review.rst). Design failures with cause and mend:
+[design failures](docs/failures.md). Run times: [verification](docs/verification.md). Block
+figures and plots: [datasheet](docs/datasheet.md).
+
+| plot | what | run |
+|---|---|---|
+| `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png` | the 64 bands' tuning, monitor on (REF 50 %) and bypassed | ring bench's logs in the sign-off run of 7e50712 |
+| `docs/plots/lock_transient_tt.png` | VCTRL and FB − REF per cycle of the settling run at tt | `make demo` at 0df7909 |
+| `docs/plots/lock_tt_transistor.png` | VCTRL and FB − REF per cycle of the whole transistor loop at tt | `make lock-tt` started at head be8bb1d (cells as at 03eeec2) |
 
 ## Tools the project needs
 
@@ -128,34 +132,36 @@ the run above) and the settling run at tt (`docs/plots/lock_transient_tt.png`, `
   specification. Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
   means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog, the SKY130 kit under
-  `$PDK_ROOT`, GNU make and Python 3 (NumPy; matplotlib for the plots, installed by `make deps`).
+  `$PDK_ROOT`, GNU make and Python 3 (NumPy; SciPy and matplotlib, installed by `make deps`).
 
 ## Commands
 
-```
-make demo            # the loop bench's block measurements and settling run at tt, 0.9961 GHz
-make demo FREQ=0.85  # another output frequency (0.80 to 1.00 GHz; anything else is refused)
-make test            # unit tests, the modulator's bench and co-simulation check, then signoff run
-make unit            # the unit tests of every measurement alone (no ngspice, about 2 s)
-make lock-tt         # the whole transistor loop at tt from a 2 ns phase error, 3 us (not in CI)
-make tables          # the kit's gm/ID and delay tables, in build/tables/
-```
+| command | what it does | time |
+|---|---|---|
+| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 16 workers; exits with signoff's status (what CI runs, `.ci/run`) | 3,091 s on 8 cores (7e50712) |
+| `make unit` | the unit tests of every measurement alone (no ngspice) | about 2 s |
+| `make demo [FREQ=0.85]` | the loop bench's block measurements and settling run at tt (0.80 to 1.00 GHz; anything else is refused), its lock transient in `build/demo/` | 12.7 minutes on one core (0df7909) |
+| `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
+| `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |
+| `make tables` | the kit's gm/ID and delay tables, in `build/tables/` | about a core-minute a corner |
+| `make deps` | the pinned packages of `requirements.txt`, in `build/venv` | — |
 
-`make demo` measures the DTC's per-code delay, the divider's delay and the ring's band and Kvco at
-tt, then runs the settling run (the oscillator and dividers behavioural, fitted to those
-measurements; bias, PFD, pump, filter and window comparator transistors; the modulator in Icarus)
-from a 2 ns phase error for 6 µs, prints its progress and `settle_error_ps`, and writes the lock
-transient to `build/demo/lock_transient.png`. It took 12.7 minutes on one core at tt (commit
-0df7909, 2026-12-21, with four other runs beside it; settle_error_ps 16.3). `make test` is what CI
-runs (`.ci/run`), and it exits with `signoff run`'s own status; it gives signoff 16 workers on the
-8 cores (`SIGNOFF_WORKERS`), so the three whole-loop runs start at once while the block benches run
-at nice 10 beside them. `make lock-tt` took 124 minutes (2026-12-21, `docs/verification.md`).
+`make test` gives signoff 16 workers on the 8 cores (`SIGNOFF_WORKERS`), so the three whole-loop
+runs start at once while the block benches run at nice 10 beside them.
 
 ## Repository
 
-`cells/` blocks · `pll/` analog top · `rtl/` logic · `tb/` the modulator's bench, the co-simulation
-wrappers and the settling run's behavioural feedback path · `benches/` ngspice decks and the benches
-(the loop bench among them) · `model/` the phase-domain model (not written yet) · `tools/` the kit's
-tables and the tuning plot · `signoff/` the configuration, the locked limits and the pending list ·
-`tests/` unit tests, their cases · `docs/` datasheet, design failures, verification, plots ·
-`doc/design_review.rst` the review table · `Makefile` · `.ci/run`.
+| folder | holds |
+|---|---|
+| `cells/` | one block a file, hand-written SPICE |
+| `pll/` | the analog top |
+| `rtl/` | the logic (SystemVerilog) |
+| `tb/` | the modulator's bench, the co-simulation wrappers, the settling run's behavioural feedback path |
+| `benches/` | ngspice decks and the benches that run them (the loop bench among them) |
+| `model/` | the phase-domain model |
+| `tools/` | the kit's tables, the tuning plot, the results table |
+| `signoff/` | the configuration, the locked limits, the pending list |
+| `tests/` | unit tests; `tests/cases/` inputs the project writes itself |
+| `docs/` | datasheet, design failures, verification, plots |
+| `doc/` | the review table |
+| `Makefile`, `.ci/run` | the commands; CI |
