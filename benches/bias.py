@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Bias bench: the bias cell at one corner.
 
-Outside signoff: `python3 benches/bias.py [tt|ss_hot|ff_cold]` writes the corner's models itself.
+Outside signoff: `python3 benches/bias.py [--corner tt|ss_hot|ff_cold]` writes the corner's models itself.
 The kit's xhigh poly model has a noiseless body, so the filter resistor's noise (kT/C-limited, below
 -135 dB/Hz at 10 kHz and falling as 1/f^2) is missing from the .noise result.
 """
@@ -17,11 +17,8 @@ from spicerun import figure, say  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
-def deck(name, **subst):
-    text = (HERE / f"{name}.spice").read_text()
-    for key, value in subst.items():
-        text = text.replace(f"${key}", str(value))
-    return text
+def deck(name, **values):
+    return spicerun.template(HERE / f"{name}.spice", **values)
 
 
 def supply_change_pct(nominal, runs, names):
@@ -39,11 +36,9 @@ def supply_change_pct(nominal, runs, names):
 
 
 def main():
+    args = spicerun.corner_option("Bias bench at one corner").parse_args()
     spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
-    if "SIGNOFF_HEADER" not in os.environ:
-        corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-        spicerun.local_corner(corner, spicerun.ROOT / "build" / f"bias_{corner}")
-    corner = spicerun.corner()
+    corner = spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"bias_{name}")
     say(f"bias bench at {corner}, VDD {spicerun.vdd()} V")
     jobs = [(f"bias_op_{tag}", deck("bias_op", SCALE=scale, EN=en), ())
             for tag, scale, en in (("nom", 1, 1), ("low", 0.95, 1), ("high", 1.05, 1), ("off", 1, 0))]

@@ -1,9 +1,9 @@
-* bias bench, operating point: the cell at the corner's supply times $SCALE, EN = $EN, FAST = 0,
+* bias bench, operating point: the cell at the corner's supply times @SCALE@, EN = @EN@, FAST = 0,
 * each output into a diode-connected NMOS of its consumer's kind (1/0.5 um, m = 2 for the pump,
 * m = 5 for the ring and the monitor: 0.6-0.9 V at their currents).
-.param scale=$SCALE
+.param scale=@SCALE@
 vsup vdd 0 {vdd*scale}
-ven en 0 {$EN*vdd*scale}
+ven en 0 {@EN@*vdd*scale}
 vfast fast 0 0
 x1 vdd 0 en fast cp ring mon vref vrefh vwhi vwlo bias
 vcp cp cpd 0

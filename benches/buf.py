@@ -5,7 +5,7 @@ then low, and OUT carries 200 fF. Figures: rise_ps and fall_ps, the slowest 20-8
 OUT over the measured cycles, and power_mw, the buffer's mean supply power with its load over whole
 cycles. The log holds the mean edges, IN-to-OUT delays, OUT while EN is low (it must stay below
 10 % of VDD, or the bench fails) and the input capacitance (benches/buf_cin.spice).
-Outside signoff: python3 benches/buf.py [tt|ss_hot|ff_cold].
+Outside signoff: python3 benches/buf.py [--corner tt|ss_hot|ff_cold].
 """
 
 import os
@@ -16,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 TPER = 1e-9
 T0 = 0.2e-9          # first edge of the source
@@ -25,25 +26,13 @@ NOFF = 6             # cycles with EN low
 HOLD_LOW = 0.1       # OUT's ceiling with EN low, share of VDD
 
 
-def crossings(t, v, level, rising):
-    """Times at which v crosses level upwards (rising) or downwards, by linear interpolation."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
-        raise spicerun.SpiceError("crossings: no usable waveform")
-    if rising:
-        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        idx = np.nonzero((v[:-1] > level) & (v[1:] <= level))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def transitions(t, v, lo, hi, rising, start, stop):
     """Transition times of the edges that start inside [start, stop): from lo to hi for a rising
     edge, hi to lo for a falling one. An edge that turns back before its far level (a runt) or
     never reaches it raises."""
     near, far = (lo, hi) if rising else (hi, lo)
-    begins = crossings(t, v, near, rising)
-    ends = crossings(t, v, far, rising)
+    begins = waves.crossings(t, v, near, rising)
+    ends = waves.crossings(t, v, far, rising)
     out = []
     for k, begin in enumerate(begins):
         if not start <= begin < stop:
@@ -57,26 +46,12 @@ def transitions(t, v, lo, hi, rising, start, stop):
     return np.array(out)
 
 
-def mean_power(t, i_supply, vdd, start, stop):
-    """Mean power drawn from a supply over [start, stop]; i_supply is ngspice's source current
-    (negative when the source delivers)."""
-    t, i_supply = np.asarray(t, dtype=float), np.asarray(i_supply, dtype=float)
-    sel = (t >= start) & (t <= stop)
-    if np.count_nonzero(sel) < 2 or stop <= start:
-        raise spicerun.SpiceError("mean_power: no samples in the window")
-    span = t[sel][-1] - t[sel][0]
-    energy = -np.sum(0.5 * (i_supply[sel][1:] + i_supply[sel][:-1]) * np.diff(t[sel])) * vdd
-    power = energy / span
-    spicerun.check(power > 0, f"the supply delivers no power ({power * 1e3:.3g} mW): wrong sign or no load")
-    return power
-
-
 def delays(t, vin, vout, half, start, stop):
     """Mean IN-to-OUT delays at half swing of the output's rising and falling edges (non-inverting)."""
     out = []
     for rising in (True, False):
-        a = crossings(t, vin, half, rising)
-        b = crossings(t, vout, half, rising)
+        a = waves.crossings(t, vin, half, rising)
+        b = waves.crossings(t, vout, half, rising)
         a = a[(a >= start) & (a < stop)]
         d = [b[b > x][0] - x for x in a if np.any(b > x)]
         spicerun.check(len(d) == len(a) and len(d) > 0, "OUT does not follow IN")
@@ -104,7 +79,7 @@ def measure(t, vin, vout, idd, vdd):
     fall = transitions(t, vout, 0.2 * vdd, 0.8 * vdd, False, start, stop)
     spicerun.check(len(rise) == expected and len(fall) == expected,
                    f"OUT made {len(rise)} rising and {len(fall)} falling edges in the window, expected {expected}")
-    power = mean_power(t, idd, vdd, start, stop)
+    power = waves.mean_power(t, idd, vdd, start, stop)
     tplh, tphl = delays(t, vin, vout, vdd / 2, start, stop)
     low = held_low(t, vout, toff + 1.5 * TPER, HOLD_LOW * vdd)
     return {"rise_ps": float(np.max(rise)) * 1e12, "fall_ps": float(np.max(fall)) * 1e12,
@@ -114,21 +89,20 @@ def measure(t, vin, vout, idd, vdd):
 
 
 def main():
+    args = spicerun.corner_option("Output-buffer bench at one corner").parse_args()
     spicerun.lower_priority()      # the whole-loop runs keep their cores
-    if "SIGNOFF_HEADER" not in os.environ:
-        name = sys.argv[1] if len(sys.argv) > 1 else "tt"
-        spicerun.local_corner(name, spicerun.ROOT / "build" / f"buf_{name}")
+    spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"buf_{name}")
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
     data = folder / "buf_wave.txt"
     toff = T0 + NON * TPER
-    body = (Path(__file__).with_name("buf.spice").read_text()
-            .replace("@TOFF@", f"{toff:.4e}").replace("@TSTOP@", f"{toff + NOFF * TPER:.4e}")
-            .replace("@DATA@", str(data)))
+    tstop = toff + NOFF * TPER
+    body = spicerun.template(Path(__file__).with_name("buf.spice"), TOFF=f"{toff:.4e}", TSTOP=f"{tstop:.4e}",
+                             DATA=data)
     spicerun.say(f"buf: corner {spicerun.corner()}, vdd {vdd} V, 1 GHz into 200 fF")
     try:
         spicerun.run("buf_tran", body)
-        t, (vin, vout, idd) = spicerun.wrdata_columns(np.loadtxt(data), 3)
+        t, (vin, vout, idd) = spicerun.wrdata_columns(np.loadtxt(data), 3, stop=tstop)
     finally:
         data.unlink(missing_ok=True)
     m = measure(t, vin, vout, idd, vdd)

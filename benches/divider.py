@@ -17,12 +17,11 @@ quarter period off a whole number is itself an error.
 stdout: errors (fast and slow), alone_errors, alone_ghz, power_mw (the divider alone at alone_ghz).
 stderr: per run the counted ratios, cycles, DIVOUT's least high time, clock frequency and period
 spread, edges that do not swing rail to rail, and DIVOUT's delay spread.
-Outside signoff: python3 benches/divider.py [tt|ss_hot|ff_cold].
+Outside signoff: python3 benches/divider.py [--corner tt|ss_hot|ff_cold].
 """
 
 import concurrent.futures
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -30,8 +29,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 
+HERE = Path(__file__).resolve().parent
 V_HI, V_LO = 1.3, 0.5
 # name: (band code, VCTRL, the monitor's state, output cycles judged, DIVOUT falls besides, longest run,
 # largest time step). The servo only takes current away from the ring, a step a REF cycle: at x = 1 (its
@@ -68,24 +69,11 @@ IC_FRACTIONS = (0.6, 0.0, 0.33, 0.25, 0.45)
 BENIGN = "out of range for ^"
 
 
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level upwards (rising) or downwards, linearly interpolated."""
-    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
-    if t.shape != v.shape or t.ndim != 1 or len(t) < 2 or not np.all(np.isfinite(t)) \
-            or not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
-        raise SpiceError("crossings: no usable waveform")
-    if rising:
-        idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    else:
-        idx = np.nonzero((v[:-1] >= level) & (v[1:] < level))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
-
 def runts(t, v, vdd):
     """Rising crossings of VDD/2 that are not part of a swing from below 0.2 VDD to above 0.8 VDD."""
-    mid = crossings(t, v, vdd / 2)
-    lo = crossings(t, v, 0.2 * vdd)
-    hi = crossings(t, v, 0.8 * vdd)
+    mid = waves.rises(t, v, vdd / 2)
+    lo = waves.rises(t, v, 0.2 * vdd)
+    hi = waves.rises(t, v, 0.8 * vdd)
     bad = 0
     for k, edge in enumerate(mid):
         prev = mid[k - 1] if k else -np.inf
@@ -213,21 +201,13 @@ def p_sequencer(falls, sequence=P_SEQUENCE):
                               counter=counter)
 
 
-def fill(template, **values):
-    text = Path(__file__).with_name(template).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key.upper()}@", str(value))
-    if re.search(r"@[A-Z]+@", text):
-        raise SpiceError(f"{template}: a placeholder is left unfilled")
-    return text
-
-
 def alone_deck(name, ghz, vdd, folder):
     period = 1e-9 / ghz
     data = folder / f"{name}.txt"
-    body = fill("mmd_alone.spice", edge=f"{period / 4:.4e}", width=f"{period / 4:.4e}", period=f"{period:.4e}",
-                pseq=p_sequencer(ALONE_CYCLES + EXTRA_FALLS), half=f"{vdd / 2:.4f}", tstep="5p",
-                tstop=f"{ALONE_STOP:.4e}", tmax=f"{period / 40:.3e}", data=data)
+    body = spicerun.template(HERE / "mmd_alone.spice", EDGE=f"{period / 4:.4e}", WIDTH=f"{period / 4:.4e}",
+                             PERIOD=f"{period:.4e}", PSEQ=p_sequencer(ALONE_CYCLES + EXTRA_FALLS),
+                             HALF=f"{vdd / 2:.4f}", TSTEP="5p", TSTOP=f"{ALONE_STOP:.4e}", TMAX=f"{period / 40:.3e}",
+                             DATA=data)
     return body, data
 
 
@@ -235,10 +215,10 @@ def ring_deck(name, setting, vdd, folder, ic):
     code, vctrl, monitor, cycles, extra, stop, tmax = SETTINGS[setting]
     bands = "\n".join(f"VB{i} b{i} 0 {vdd if (code >> i) & 1 else 0}" for i in range(6))
     data = folder / f"{name}.txt"
-    body = fill("divider.spice", vctrl=vctrl, bands=bands, monitor=MONITORS[monitor],
-                pseq=p_sequencer(cycles + extra), half=f"{vdd / 2:.4f}",
-                ringic=RING_IC.format(ic=f"{ic:.3f}"),
-                tstep="10p", tstop=f"{stop:.4e}", tmax=tmax, data=data)
+    body = spicerun.template(HERE / "divider.spice", VCTRL=vctrl, BANDS=bands, MONITOR=MONITORS[monitor],
+                             PSEQ=p_sequencer(cycles + extra), HALF=f"{vdd / 2:.4f}",
+                             RINGIC=RING_IC.format(ic=f"{ic:.3f}"), TSTEP="10p", TSTOP=f"{stop:.4e}", TMAX=tmax,
+                             DATA=data)
     return body, data
 
 
@@ -278,20 +258,28 @@ def run_ring(setting, vdd, folder):
 
 
 def analyse(label, data, vdd, tskip, least):
-    """Miscounted cycles of one run, with its table on stderr: (miscounted, mean divider power in W,
-    mean clock frequency in Hz, least DIVOUT high time in s). Each ratio must be judged in `least` cycles."""
+    """analyse_wave on a run's wrdata file."""
     try:
         raw = np.loadtxt(data, ndmin=2)
     except (OSError, ValueError) as err:
         raise SpiceError(f"{label}: unreadable waveform ({err})") from None
-    t, (ck, dv, p0, p1, p2, p3, idd) = spicerun.wrdata_columns(raw, 7)
+    t, columns = spicerun.wrdata_columns(raw, 7)
+    return analyse_wave(label, t, columns, vdd, tskip, least)
+
+
+def analyse_wave(label, t, columns, vdd, tskip, least):
+    """Miscounted cycles of one run, with its table on stderr: (miscounted, mean divider power in W
+    from tskip to the run's end, mean clock frequency in Hz, least DIVOUT high time in s). columns:
+    the clock, DIVOUT, P0..P3 and the divider's supply current. Each ratio must be judged in `least`
+    cycles."""
+    ck, dv, p0, p1, p2, p3, idd = columns
     half = vdd / 2
-    clock = crossings(t, ck, half)
+    clock = waves.rises(t, ck, half)
     late = clock[clock > tskip]
     if len(late) < 50:
         raise SpiceError(f"{label}: the clock gave {len(late)} edges after the start")
     periods = np.diff(late)
-    counted, residue, expected, high, phase = judge(clock, crossings(t, dv, half), crossings(t, dv, half, False),
+    counted, residue, expected, high, phase = judge(clock, waves.rises(t, dv, half), waves.falls(t, dv, half),
                                                     t, [p0, p1, p2, p3], vdd, tskip)
     bad = miscounted(counted, residue, expected)
     sel = t > tskip
@@ -308,14 +296,14 @@ def analyse(label, data, vdd, tskip, least):
     lo, hi = phase_spread(phase)
     spicerun.say(f"    miscounted {bad}; residue at most {np.abs(residue).max():.3f} period; DIVOUT's phase after "
                  f"the clock edge {lo:.3f}..{hi:.3f} period ({(hi - lo) * np.mean(periods) * 1e12:.0f} ps spread)")
-    power = -vdd * np.trapezoid(idd[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    power = waves.mean_power(t, idd, vdd, tskip, t[-1])
     return bad, power, 1 / np.mean(periods), high.min()
 
 
 def main():
+    args = spicerun.corner_option("Divider bench at one corner").parse_args()
     spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
-    if "SIGNOFF_HEADER" not in os.environ:
-        spicerun.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt")
+    spicerun.use_corner(args.corner)
     folder = spicerun.workdir()
     vdd = spicerun.vdd()
     corner = spicerun.corner()

@@ -24,19 +24,6 @@ def clock(t, period, t0, rise, fall, high, count, delay=0.0):
     return v
 
 
-class Crossings(unittest.TestCase):
-    def test_interpolated(self):
-        t = np.array([0.0, 1.0, 2.0, 3.0])
-        v = np.array([0.0, 1.0, 0.0, 1.0])
-        self.assertEqual(buf.crossings(t, v, 0.25, True).tolist(), [0.25, 2.25])
-        self.assertEqual(buf.crossings(t, v, 0.25, False).tolist(), [1.75])
-
-    def test_garbled(self):
-        for t, v in [([0, 1], [0, 1, 2]), ([0, 1, 1], [0, 1, 0]), ([0, 1, 2], [0, np.nan, 1]), ([0], [0])]:
-            with self.subTest(t=t, v=v), self.assertRaises(SpiceError):
-                buf.crossings(np.array(t, dtype=float), np.array(v, dtype=float), 0.5, True)
-
-
 class Transitions(unittest.TestCase):
     t = np.arange(0, 5e-9, 1e-12)
 
@@ -61,23 +48,6 @@ class Transitions(unittest.TestCase):
         v[runt] = np.minimum(v[runt], 0.5 * VDD)       # the second edge turns back at half swing
         with self.assertRaisesRegex(SpiceError, "far level"):
             buf.transitions(self.t, v, 0.2 * VDD, 0.8 * VDD, True, 0, 5e-9)
-
-
-class Power(unittest.TestCase):
-    def test_known(self):
-        t = np.linspace(0, 10e-9, 1001)
-        i = np.where((t % 1e-9) < 0.5e-9, -2e-3, 0.0)   # 2 mA half the time: 1 mA mean
-        self.assertAlmostEqual(buf.mean_power(t, i, VDD, 1e-9, 9e-9), 1.8e-3, delta=0.02e-3)
-
-    def test_sign(self):
-        t = np.linspace(0, 10e-9, 101)
-        with self.assertRaises(SpiceError):
-            buf.mean_power(t, np.full_like(t, 1e-3), VDD, 0, 10e-9)
-
-    def test_empty_window(self):
-        t = np.linspace(0, 10e-9, 101)
-        with self.assertRaises(SpiceError):
-            buf.mean_power(t, np.full_like(t, -1e-3), VDD, 20e-9, 30e-9)
 
 
 class HeldLow(unittest.TestCase):

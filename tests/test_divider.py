@@ -1,3 +1,5 @@
+import contextlib
+import io
 import sys
 import unittest
 from pathlib import Path
@@ -7,6 +9,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import divider  # noqa: E402
+import waves  # noqa: E402
 from spicerun import SpiceError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -23,12 +26,11 @@ def square(t, rises, high):
     return v
 
 
-class Crossings(unittest.TestCase):
-    def test_interpolated_and_not_swapped(self):
+class Runts(unittest.TestCase):
+    def test_full_swings(self):
         t = np.array([0.0, 1.0, 2.0, 3.0])
         v = np.array([0.0, 1.0, 0.0, 1.0])
-        self.assertEqual(divider.crossings(t, v, 0.25).tolist(), [0.25, 2.25])
-        self.assertEqual(divider.crossings(t, v, 0.25, rising=False).tolist(), [1.75])
+        self.assertEqual(waves.falls(t, v, 0.25).tolist(), [1.75])
 
     def test_garbled(self):
         for t, v in [([0, 1], [0, 1, 2]), ([0, 1, 1], [0, 1, 0]), ([0, 1, 2], [0, np.nan, 1]), ([0], [0])]:
@@ -113,8 +115,8 @@ class Judge(unittest.TestCase):
         self.v = square(self.t, self.rises, 8e-9)
 
     def test_counts_and_expected(self):
-        rises = divider.crossings(self.t, self.v, VDD / 2)
-        falls = divider.crossings(self.t, self.v, VDD / 2, rising=False)
+        rises = waves.rises(self.t, self.v, VDD / 2)
+        falls = waves.falls(self.t, self.v, VDD / 2)
         counted, residue, expected, high, phase = divider.judge(self.clock, rises, falls, self.t, self.bits,
                                                                 VDD, 10e-9)
         self.assertEqual(counted.tolist(), [21, 17, 20, 18, 19, 16])
@@ -127,8 +129,8 @@ class Judge(unittest.TestCase):
         late = self.rises.copy()
         late[3] += 1e-9             # one DIVOUT edge a period late: cycle 2 long, cycle 3 short
         v = square(self.t, late, 8e-9)
-        rises = divider.crossings(self.t, v, VDD / 2)
-        falls = divider.crossings(self.t, v, VDD / 2, rising=False)
+        rises = waves.rises(self.t, v, VDD / 2)
+        falls = waves.falls(self.t, v, VDD / 2)
         counted, residue, expected, _, _ = divider.judge(self.clock, rises, falls, self.t, self.bits, VDD, 10e-9)
         self.assertEqual(counted.tolist()[1:3], [18, 19])
         self.assertEqual(divider.miscounted(counted, residue, expected), 2)
@@ -136,8 +138,8 @@ class Judge(unittest.TestCase):
     def test_missing_edge(self):
         v = square(self.t, self.rises, 8e-9)
         v[(self.t > self.rises[3]) & (self.t < self.rises[4] + 1e-9)] = VDD    # one output edge lost
-        rises = divider.crossings(self.t, v, VDD / 2)
-        falls = divider.crossings(self.t, v, VDD / 2, rising=False)
+        rises = waves.rises(self.t, v, VDD / 2)
+        falls = waves.falls(self.t, v, VDD / 2)
         counted, residue, expected, _, _ = divider.judge(self.clock, rises, falls, self.t, self.bits, VDD, 10e-9)
         self.assertIn(38, counted.tolist())
         self.assertGreaterEqual(divider.miscounted(counted, residue, expected), 1)
@@ -147,11 +149,33 @@ class Judge(unittest.TestCase):
     def test_first_rise_from_power_up_skipped(self):
         v = square(self.t, self.rises, 8e-9)
         v[self.t < self.rises[1]] = 0.0         # no fall before the first rise that is judged
-        rises = divider.crossings(self.t, v, VDD / 2)
-        falls = divider.crossings(self.t, v, VDD / 2, rising=False)
+        rises = waves.rises(self.t, v, VDD / 2)
+        falls = waves.falls(self.t, v, VDD / 2)
         counted, residue, expected, _, _ = divider.judge(self.clock, rises, falls, self.t, self.bits, VDD, 0.0)
         self.assertEqual(counted.tolist(), [17, 20, 18, 19, 16])
         self.assertEqual(expected.tolist(), [17, 20, 18, 19, 16])
+
+    def test_analyse_known_answer(self):
+        ck = square(self.t, self.clock, 0.5e-9)
+        idd = np.where(self.t < 10e-9, -4e-3, -1e-3)        # a start of 4 mA, then 1 mA: 1.8 mW after tskip
+        columns = [ck, self.v] + self.bits + [idd]
+        with contextlib.redirect_stderr(io.StringIO()):
+            bad, power, f, high = divider.analyse_wave("known", self.t, columns, VDD, 10e-9, 1)
+        self.assertEqual(bad, 0)
+        self.assertAlmostEqual(power / 1.8e-3, 1.0, places=6)
+        self.assertAlmostEqual(f / 1e9, 1.0, places=6)
+        self.assertAlmostEqual(high / 8e-9, 1.0, places=3)
+        late = self.rises.copy()
+        late[3] += 1e-9
+        columns[1] = square(self.t, late, 8e-9)
+        with contextlib.redirect_stderr(io.StringIO()):
+            self.assertEqual(divider.analyse_wave("late", self.t, columns, VDD, 10e-9, 1)[0], 2)
+
+    def test_analyse_garbled_power(self):
+        ck = square(self.t, self.clock, 0.5e-9)
+        for idd in (np.full_like(self.t, 1e-3), np.full_like(self.t, np.nan)):
+            with self.subTest(idd=idd[0]), self.assertRaises(SpiceError), contextlib.redirect_stderr(io.StringIO()):
+                divider.analyse_wave("bad", self.t, [ck, self.v] + self.bits + [idd], VDD, 10e-9, 1)
 
     def test_p_word(self):
         self.assertEqual(divider.p_word(self.t, self.bits, [self.rises[2] + 9e-9], VDD / 2).tolist(), [4])
