@@ -6,7 +6,6 @@ The kit's xhigh poly model has a noiseless body, so the filter resistor's noise 
 -135 dB/Hz at 10 kHz and falling as 1/f^2) is missing from the .noise result.
 """
 
-import os
 import sys
 from pathlib import Path
 

@@ -8,7 +8,6 @@ cycles. The log holds the mean edges, IN-to-OUT delays, OUT while EN is low (it 
 Outside signoff: python3 benches/buf.py [--corner tt|ss_hot|ff_cold].
 """
 
-import os
 import sys
 from pathlib import Path
 
