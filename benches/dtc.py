@@ -5,11 +5,10 @@ changes 1 ns after IN falls, as the logic does. The sweep steps the code 0..511,
 memory chain holds each of 0, 511, 0, 256, 255, 511, 127, 384, 0 for three cycles, with D driven
 through logic cells, and compares each step's first edge with the hold's last.
 Figures: range_ns, lsb_ps, inl_ps (against the end-point line, all codes), dnl_ps, memory_ps and
-power_mw (at 50 MHz, a large code step every cycle). The log has the per-code table, the INL's
-first harmonics and each step of the chain. Outside signoff: python3 benches/dtc.py CORNER.
+power_mw (at 50 MHz, over the cycles in which D steps). The log has the per-code table, the INL's
+first harmonics and each step of the chain. Outside signoff: python3 benches/dtc.py [--corner CORNER].
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,6 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 BITS = 9
 CODES = 2 ** BITS
@@ -48,11 +48,9 @@ XN2 Y AB VSS VSS sky130_fd_pr__nfet_01v8 W=@WN@ L=0.15 ad=@AN@ as=@AN@ pd=@PN@ p
 
 def logic_stage(name, wn, wp):
     """Two inverters ending in an output stage of wn/wp um: a logic cell's drive."""
-    text = LOGIC_STAGE.replace("dtc_logic_out", name)
-    for key, value in {"WN": wn, "WP": wp, "AN": round(wn * 0.29, 4), "AP": round(wp * 0.29, 4),
-                       "PN": round(2 * (wn + 0.29), 4), "PP": round(2 * (wp + 0.29), 4)}.items():
-        text = text.replace(f"@{key}@", f"{value:g}")
-    return text
+    sizes = {"WN": wn, "WP": wp, "AN": round(wn * 0.29, 4), "AP": round(wp * 0.29, 4),
+             "PN": round(2 * (wn + 0.29), 4), "PP": round(2 * (wp + 0.29), 4)}
+    return spicerun.fill(LOGIC_STAGE.replace("dtc_logic_out", name), **{k: f"{v:g}" for k, v in sizes.items()})
 
 
 def in_source(vdd, t0=T0, thigh=THIGH, tlow=TLOW):
@@ -97,23 +95,7 @@ def deck(codes, vdd, data, reltol="1e-4", tmax=1e-9, thigh=THIGH, tlow=TLOW, tch
               "TCHG": f"{tchg * 1e9:g}", "INSOURCE": in_source(vdd, T0, thigh, tlow),
               "DSOURCES": code_sources(codes, vdd, T0, thigh, tlow, tchg, TEDGE, logic),
               "TSTEP": "100p", "TSTOP": f"{stop:.6e}", "TMAX": f"{tmax:.6e}", "DATA": str(data)}
-    text = Path(__file__).with_name("dtc.spice").read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", value)
-    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
-        raise ValueError("dtc.spice: a placeholder was left unfilled")
-    return text
-
-
-def crossings(t, v, level):
-    """Times of the rising crossings of level, linearly interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise ValueError("crossings needs two equal 1-D arrays of two samples or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))) or np.any(np.diff(t) <= 0):
-        raise ValueError("crossings needs finite samples at rising times")
-    idx = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
+    return spicerun.template(Path(__file__).with_name("dtc.spice"), **values)
 
 
 def pair_delays(tin, tout, count, period):
@@ -166,9 +148,7 @@ def memory(codes, delay, hold=HOLD):
 
 def worst(steps):
     """The largest magnitude of the differences that memory() found."""
-    if not steps:
-        raise ValueError("no steps")
-    return max(abs(s[2]) for s in steps)
+    return abs(waves.worst([s[2] for s in steps]))
 
 
 def stepping_cycles(codes):
@@ -208,12 +188,10 @@ def read_wave(raw, vdd, count, t0=T0, period=THIGH + TLOW):
     if raw.ndim != 2 or raw.shape[1] != 6:
         raise ValueError("the waveform needs the six columns t v(in) t v(out) t i(vdut)")
     t, vin, vout, idd = raw[:, 0], raw[:, 1], raw[:, 3], raw[:, 5]
-    delay = pair_delays(crossings(t, vin, vdd / 2), crossings(t, vout, vdd / 2), count, period)
-    if t[-1] < t0 + count * period - 1e-12:
-        raise ValueError("the waveform ends before its last cycle")
-    charge = np.concatenate([[0.0], np.cumsum(np.diff(t) * (idd[1:] + idd[:-1]) / 2)])
-    bounds = np.interp(edge_times(count + 1, t0, period), t, charge)
-    return delay, -np.diff(bounds) * vdd
+    delay = pair_delays(waves.rises(t, vin, vdd / 2), waves.rises(t, vout, vdd / 2), count, period)
+    spicerun.reached(t, t0 + count * period, "the DTC's waveform")
+    bounds = edge_times(count + 1, t0, period)
+    return delay, -vdd * np.array([waves.charge(t, idd, a, b) for a, b in zip(bounds[:-1], bounds[1:])])
 
 
 def measure_delays(codes, name="dtc_codes", vdd=None):
@@ -226,11 +204,27 @@ def measure_delays(codes, name="dtc_codes", vdd=None):
     return delay[WARMUP:]
 
 
+def delay_figures(d):
+    """range_ns, lsb_ps, inl_ps and dnl_ps of a delay table in ps indexed by code (the INL and DNL
+    against the end-point line, as magnitudes)."""
+    lsb, inl = endpoint_inl(d)
+    dnl = np.diff(np.asarray(d, float)) - lsb
+    return {"range_ns": (d[-1] - d[0]) * 1e-3, "lsb_ps": lsb, "inl_ps": float(np.max(np.abs(inl))),
+            "dnl_ps": float(np.max(np.abs(dnl)))}
+
+
+def power_mw(energy, cycles, f_ref=50e6):
+    """Mean supply power in mW at f_ref over the given cycles of a table of energy per cycle (J)."""
+    energy = np.asarray(energy, float)
+    if not len(cycles) or min(cycles) < 0 or max(cycles) >= len(energy):
+        raise ValueError("power_mw: no cycles, or a cycle outside the run")
+    return float(np.mean(waves.values(energy[list(cycles)], "power_mw"))) * f_ref * 1e3
+
+
 def main():
+    args = spicerun.corner_option("DTC bench at one corner").parse_args()
     spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
-    if "SIGNOFF_HEADER" not in os.environ:
-        name = sys.argv[1] if len(sys.argv) > 1 else "tt"
-        spicerun.local_corner(name, spicerun.ROOT / "build" / f"dtc_{name}")
+    spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"dtc_{name}")
     vdd = spicerun.vdd()
     spicerun.say(f"dtc: corner {spicerun.corner()}, vdd {vdd} V, IN high {THIGH * 1e9:g} ns, "
                  f"low {TLOW * 1e9:g} ns, D changes {TCHG * 1e9:g} ns after IN falls")
@@ -242,7 +236,7 @@ def main():
         spicerun.say(f"  {before:3d} -> {code:3d}  {diff:+8.3f}")
     d = measure_delays(range(CODES), "dtc_sweep", vdd) * 1e12
     lsb, inl = endpoint_inl(d)
-    dnl = np.diff(d) - lsb
+    figures = delay_figures(d)
     spicerun.say("code  delay_ps   inl_ps")
     for k in range(CODES):
         spicerun.say(f"{k:4d} {d[k]:9.2f} {inl[k]:8.3f}")
@@ -252,15 +246,13 @@ def main():
         _, sub = endpoint_inl(d[:top + 1])
         spicerun.say(f"INL over codes 0..{top} (own end points): {np.max(np.abs(sub)):.3f} ps")
     spicerun.say(f"delay at code 0 = {d[0]:.1f} ps, at code 511 = {d[-1]:.1f} ps")
-    spicerun.figure("range_ns", (d[-1] - d[0]) * 1e-3)
-    spicerun.figure("lsb_ps", lsb)
-    spicerun.figure("inl_ps", float(np.max(np.abs(inl))))
-    spicerun.figure("dnl_ps", float(np.max(np.abs(dnl))))
+    for key in ("range_ns", "lsb_ps", "inl_ps", "dnl_ps"):
+        spicerun.figure(key, figures[key])
     spicerun.figure("memory_ps", worst(steps))
     stepping = stepping_cycles(chain)
-    spicerun.say(f"power at 50 MHz: {energy[WARMUP:].mean() * 50e9:.3f} mW over the chain, "
-                 f"{energy[stepping].mean() * 50e9:.3f} mW in its stepping cycles")
-    spicerun.figure("power_mw", float(energy[stepping].mean()) * 50e9)
+    spicerun.say(f"power at 50 MHz: {power_mw(energy, range(WARMUP, len(energy))):.3f} mW over the chain, "
+                 f"{power_mw(energy, stepping):.3f} mW in its stepping cycles")
+    spicerun.figure("power_mw", power_mw(energy, stepping))
 
 
 if __name__ == "__main__":

@@ -84,15 +84,21 @@ def frequency(times):
     return (e.size - 1) / (e[-1] - e[0])
 
 
+# wrdata prints ten digits: a window may end a few parts in 1e10 beyond the last sample
+END_TOL = 1e-9
+
+
 def charge(t, i, start, stop):
     """Integral of i over [start, stop], trapezoids, i interpolated at the window's ends; the window
-    must lie inside the samples."""
+    must lie inside the samples (to END_TOL of their ends)."""
     t, i = samples(t, i, name="charge")
     _check(all(isinstance(x, (int, float, np.floating)) and math.isfinite(x) for x in (start, stop)),
            f"charge: bad window {start!r}-{stop!r}")
     _check(start < stop, f"charge: window {start:.6g}-{stop:.6g} s is empty or reversed")
-    _check(t[0] <= start and stop <= t[-1],
+    tol = END_TOL * max(abs(t[0]), abs(t[-1]))
+    _check(t[0] - tol <= start and stop <= t[-1] + tol,
            f"charge: window {start:.6g}-{stop:.6g} s outside the samples {t[0]:.6g}-{t[-1]:.6g} s")
+    start, stop = max(start, t[0]), min(stop, t[-1])
     grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
     y = np.interp(grid, t, i)
     return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(grid)))

@@ -7,30 +7,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import dtc  # noqa: E402
+from spicerun import SpiceError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-class Crossings(unittest.TestCase):
-    def test_rising_only(self):
-        t = np.linspace(0, 4e-9, 4001)
-        v = 0.9 + 0.9 * np.sin(2 * np.pi * t / 2e-9)      # rises through 0.9 V at 0, 2 and 4 ns
-        got = dtc.crossings(t, v, 0.9)
-        # the first sample sits on the level, so only 2 ns (and not 1 ns or 3 ns, falling) counts
-        self.assertEqual(len(got), 1)
-        self.assertAlmostEqual(got[0], 2e-9, delta=1e-13)
-
-    def test_interpolated(self):
-        got = dtc.crossings([0, 1e-9, 2e-9], [0.0, 0.6, 1.8], 0.9)
-        self.assertAlmostEqual(got[0], 1.25e-9, delta=1e-15)
-
-    def test_garbled(self):
-        with self.assertRaises(ValueError):
-            dtc.crossings([0, 1, 2], [0, 1], 0.5)
-        with self.assertRaises(ValueError):
-            dtc.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-        with self.assertRaises(ValueError):
-            dtc.crossings([0, 2, 1], [0, 1, 2], 0.5)
 
 
 class PairDelays(unittest.TestCase):
@@ -69,7 +48,7 @@ class ReadWave(unittest.TestCase):
             dtc.read_wave(raw, 1.8, 4, t0=1e-9, period=16e-9)
         with self.assertRaises(ValueError):
             dtc.read_wave(raw[:, :4], 1.8, 3, t0=1e-9, period=16e-9)
-        with self.assertRaises(ValueError):
+        with self.assertRaises((ValueError, SpiceError)):
             dtc.read_wave(raw[: len(raw) // 2], 1.8, 3, t0=1e-9, period=16e-9)
 
 
@@ -93,6 +72,33 @@ class EndpointInl(unittest.TestCase):
             dtc.endpoint_inl([1.0, 2.0])
         with self.assertRaises(ValueError):
             dtc.endpoint_inl([1.0, np.nan, 3.0, 4.0])
+
+
+class Figures(unittest.TestCase):
+    def test_range_and_lsb(self):
+        codes = np.arange(512)
+        bow = 2.0 * np.sin(np.pi * codes / 511)
+        f = dtc.delay_figures(100.0 + 3.5 * codes + bow)
+        self.assertAlmostEqual(f["range_ns"], 511 * 3.5e-3, places=12)     # 1.7885 ns, not ps
+        self.assertAlmostEqual(f["lsb_ps"], 3.5, places=12)
+        self.assertAlmostEqual(f["inl_ps"], 2.0, delta=1e-4)
+        self.assertLess(f["dnl_ps"], 0.03)
+
+    def test_range_sign(self):
+        f = dtc.delay_figures([300.0, 200.0, 100.0])         # delay falling with code: a negative range
+        self.assertAlmostEqual(f["range_ns"], -0.2)
+        self.assertAlmostEqual(f["lsb_ps"], -100.0)
+
+    def test_power_over_the_stepping_cycles(self):
+        energy = [9e-12, 6e-12, 1e-12, 1e-12, 8e-12, 1e-12]    # J a cycle
+        self.assertAlmostEqual(dtc.power_mw(energy, [1, 4]), 7e-12 * 50e6 * 1e3, places=12)   # 0.35 mW
+        self.assertAlmostEqual(dtc.power_mw(energy, [2, 3, 5]), 0.05, places=12)
+        self.assertAlmostEqual(dtc.power_mw(energy, [1], f_ref=100e6), 0.6, places=12)
+
+    def test_power_garbled(self):
+        for energy, cycles in (([1e-12], []), ([1e-12], [1]), ([1e-12], [-1]), ([np.nan, 1e-12], [0])):
+            with self.subTest(energy=energy, cycles=cycles), self.assertRaises(ValueError):
+                dtc.power_mw(energy, cycles)
 
 
 class Harmonics(unittest.TestCase):

@@ -117,6 +117,12 @@ class Charge(unittest.TestCase):
         self.assertAlmostEqual(waves.charge(t, t, 0.5, 2.5), 3.0)      # (2.5^2 - 0.5^2) / 2
         self.assertAlmostEqual(waves.charge(t, t, 0.2, 0.7), 0.225)    # inside one interval
 
+    def test_window_at_the_printed_end(self):
+        t = [0.0, 1e-9, 4.9e-08]
+        self.assertAlmostEqual(waves.charge(t, [1.0] * 3, 1e-9, 1e-9 + 16e-9 * 3) / 48e-9, 1.0, places=9)
+        with self.assertRaises(waves.WaveError):
+            waves.charge(t, [1.0] * 3, 1e-9, 4.9001e-08)
+
     def test_sign(self):
         t = [0.0, 1.0]
         self.assertAlmostEqual(waves.charge(t, [-1.0, -1.0], 0, 1), -1.0)
