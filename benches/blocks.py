@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
+from waves import crossings  # noqa: E402,F401
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -27,21 +28,6 @@ KVCO_SPAN = 0.2                         # the chord's ends either side of VREF
 
 class Fault(spicerun.SpiceError):
     """A measurement's input is missing or garbled."""
-
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (rising or falling), linearly interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
-        raise Fault("crossings: time and value arrays must be one-dimensional, equal and at least 2 long")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise Fault("crossings: non-finite samples")
-    if np.any(np.diff(t) < 0):
-        raise Fault("crossings: time runs backwards")
-    a, b = v[:-1] - level, v[1:] - level
-    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
-    return t[idx] + (level - v[idx]) * (t[idx + 1] - t[idx]) / (v[idx + 1] - v[idx])
-
 
 
 def dtc_table(codes, delays):
@@ -78,12 +64,7 @@ def divider_delay(first, second):
 
 
 def template(name, **values):
-    text = (ROOT / "benches" / name).read_text()
-    for key, value in values.items():
-        text = text.replace(f"@{key}@", str(value))
-    if "@" in "".join(line for line in text.split("\n") if not line.lstrip().startswith("*")):
-        raise spicerun.SpiceError(f"{name}: a placeholder was left unfilled")
-    return text
+    return spicerun.template(ROOT / "benches" / name, **values)
 
 
 def subckt_text(text, name):

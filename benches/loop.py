@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tb"))
 import spicerun  # noqa: E402
 import cosim  # noqa: E402
+import waves  # noqa: E402
 from blocks import (T_REF, REF_EDGE, Fault, RING_RUNS, SUPPLY, cell_lines,  # noqa: E402
                     code_sources, crossings, instance, load, measure_divider, measure_dtc, measure_ring,
                     monitor_nodes, monitor_start, netlist_text, ring_ic, subckt_text, template)
@@ -36,9 +37,9 @@ OSC_TOL = 1e-4                          # d_osc's period against its table over 
 # pump-off probe and transistor run
 PROBE_PRE = 50e-9                       # pump off, the monitor's sampled nodes settle (5 REF cycles)
 PROBE_STOP = 100e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
-FIT_TOL = 2e-4                          # the behavioural oscillator against the probe
-RUN_PRE = 30e-9                         # pump off at the start of the transistor run: the divider's
-                                        # first cycle after the operating point is not judged
+FIT_TOL = 2e-4                          # the hand-off probe against the behavioural oscillator
+RUN_PRE = PROBE_PRE                     # pump off at the start of the transistor run, as in its probe
+ACC_AT = 5e-9                           # the carried accumulator is set at the first DIVOUT rise after this
 RUN_CYCLES = 10                         # reference cycles before the step
 STEP = 200e-12                          # REF's phase step (REF later: FB leads)
 RESPONSE = 0.6e-6
@@ -102,18 +103,6 @@ def ratio_errors(div_rises, fbck_rises, p_codes, t_div):
     return errors, counts
 
 
-def charge(t, i, lo, hi):
-    """The integral of i over [lo, hi] (trapezoids, the ends interpolated)."""
-    t, i = np.asarray(t, float), np.asarray(i, float)
-    if len(t) < 2 or len(t) != len(i) or not (np.all(np.isfinite(t)) and np.all(np.isfinite(i))):
-        raise Fault("charge: time and current must be finite and of one length")
-    if not lo < hi or t[0] > lo or t[-1] < hi:
-        raise Fault(f"charge: window {lo:.4g}-{hi:.4g} s outside the samples")
-    grid = np.concatenate(([lo], t[(t > lo) & (t < hi)], [hi]))
-    current = np.interp(grid, t, i)
-    return float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid)))
-
-
 def sign_errors(errors, net_charge, floor=SIGN_FLOOR):
     """Cycles whose pump charge has the wrong sign against the phase error (FB late, error > 0, must
     pump up: charge > 0); cycles under `floor` are not judged."""
@@ -124,16 +113,6 @@ def sign_errors(errors, net_charge, floor=SIGN_FLOOR):
         raise Fault("sign_errors: non-finite input")
     judged = np.abs(errors) >= floor
     return int(np.count_nonzero(judged & (np.sign(net_charge) != np.sign(errors))))
-
-
-def mean_power(t, i_supply, vdd, lo, hi):
-    """Mean power drawn from a supply source (its branch current is negative when it delivers)."""
-    t, i_supply = np.asarray(t, float), np.asarray(i_supply, float)
-    if not lo < hi or t[0] > lo or t[-1] < hi or len(t) != len(i_supply):
-        raise Fault("mean_power: window outside the samples")
-    grid = np.concatenate(([lo], t[(t > lo) & (t < hi)], [hi]))
-    current = np.interp(grid, t, i_supply)
-    return -vdd * float(np.sum((current[1:] + current[:-1]) / 2 * np.diff(grid))) / (hi - lo)
 
 
 def fbpath_period(log_rows):
@@ -264,9 +243,39 @@ def check_osc(vdd, word, g, t_div, table, f_fit, v_fit, kvco, netlist):
     return rows, vref
 
 
+METERED = "kanto_pll_metered"
+
+
 def xpll_line(netlist_pll):
     ports, _ = subckt_text(netlist_pll, "kanto_pll")
-    return instance("pll", "kanto_pll", ports, SUPPLY)
+    return instance("pll", METERED, ports, SUPPLY)
+
+
+def metered_top(pll, cp_ports):
+    """The bench's copy of the analog top, renamed, with a 0 V meter (vcpo) between the pump's output
+    (ncp) and the net it drives: the product's top holds the cells alone."""
+    lines = re.sub(r"\n\+", " ", pll).split("\n")
+    out, found, inside = [], 0, False
+    output = cp_ports.index("VCTRL")
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "kanto_pll":
+            inside = True
+            line = " ".join([words[0], METERED] + words[2:])
+        elif words and words[0].lower() == ".ends" and inside:
+            inside = False
+            line = f".ends {METERED}"
+        elif inside and words and words[-1].lower() == "cp" and words[0].lower().startswith("x"):
+            if len(words) != len(cp_ports) + 2:
+                raise Fault(f"metered_top: the top's pump instance has {len(words) - 2} nets, the cell {len(cp_ports)} ports")
+            net = words[1 + output]
+            words[1 + output] = "ncp"
+            line = " ".join(words) + f"\nvcpo ncp {net} 0"
+            found += 1
+        out.append(line)
+    if found != 1:
+        raise Fault(f"metered_top: {found} pump instances in the analog top, one expected")
+    return "\n".join(out)
 
 
 def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset, vd=None):
@@ -281,7 +290,7 @@ def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, sto
            mon_ic, ring_ic(netlist_text(), "xpll.")]
     return template("loop.spice", SOURCES_REF=sources, STOP=f"{stop:.6g}", DATA=f"{name}.txt",
                     SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
-                    XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim_lines, IC=" ".join(ics),
+                    TOP=metered_top(pll, subckt_text(netlist_text(), "cp")[0]), XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim_lines, IC=" ".join(ics),
                     NODESET=mon_nodeset + "\n" + nodeset_lines(nodeset))
 
 
@@ -402,6 +411,7 @@ def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
                                                    sources, PROBE_STOP, nodes), starts, 3600)
     wall = time.time() - started
     data = load(spicerun.workdir() / f"{name}.txt", 10)
+    spicerun.reached(data[:, 0], PROBE_STOP, name)
     ring = crossings(data[:, 0], data[:, 7], vdd / 2)
     ring = ring[ring > PROBE_PRE]
     if len(ring) < 10:
@@ -409,12 +419,12 @@ def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
     f_ring = (len(ring) - 1) / (ring[-1] - ring[0])
     fb = crossings(data[:, 0], data[:, 2], vdd / 2)
     fb = fb[fb > PROBE_PRE]
-    if len(fb) < 1:
-        raise spicerun.SpiceError(f"{name}: no feedback edge after {PROBE_PRE * 1e9:.0f} ns")
+    if len(fb) < 2:
+        raise spicerun.SpiceError(f"{name}: {len(fb)} feedback edges after {PROBE_PRE * 1e9:.0f} ns, two needed")
     spicerun.say(f"loop: probe at VCTRL {vctrl:.4f} V: ring {f_ring / 1e9:.6f} GHz over "
                  f"{PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns (target {f_target / 1e9:.6f}, "
                  f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; {wall:.0f} s")
-    return f_ring, fb[0], wall, op
+    return f_ring, fb, wall, op
 
 
 def columns(data):
@@ -442,6 +452,7 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
     values = spicerun.run(name, body, timeout=3600)
     wall = time.time() - started
     data = load(spicerun.workdir() / f"{name}.txt", 4)
+    spicerun.reached(data[:, 0], stop, name)
     t, ref, fb, vctrl = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     ref_r = crossings(t, ref, vdd / 2)
     fb_r = crossings(t, fb, vdd / 2)
@@ -462,25 +473,96 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, s
         raise spicerun.SpiceError("a counted FBCK edge reached Icarus late inside the judged cycles")
     return {"errors": errors, "slips": slips, "refs": ref_r, "wall": wall, "t": t, "vctrl": vctrl,
             "vctrl_end": values["vctrl_end"], "nc1_end": values["nc1_end"], "vd_end": values["vd_end"],
-            "t_ref0": t_ref, "pen_at": pen_at,
-            "stop": stop}
+            "t_ref0": t_ref, "pen_at": pen_at, "stop": stop, "mean_error": mean_error(errors),
+            "acc_end": path_accumulator(path)}
 
 
-def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_div, table, phase=0.0,
+def mean_error(errors, last=LAST):
+    """The mean phase error over the last `last` cycles: the loop's equilibrium, where REF is placed."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < last:
+        raise Fault(f"mean_error: {len(errors)} cycles, {last} needed")
+    if not np.all(np.isfinite(errors[-last:])):
+        raise Fault("mean_error: non-finite errors")
+    return float(np.mean(errors[-last:]))
+
+
+def path_accumulator(rows):
+    """The modulator's accumulator at the feedback path's last logged DIVOUT rise (its log's seventh column)."""
+    rows = np.asarray(rows, float)
+    if rows.ndim != 2 or rows.shape[0] < 1 or rows.shape[1] < 7:
+        raise Fault("path_accumulator: the feedback path's log has no accumulator")
+    acc = rows[-1, 6]
+    if not (acc == round(acc) and 0 <= acc < 2 ** 24):
+        raise Fault(f"path_accumulator: {acc} is not a 24-bit accumulator")
+    return int(acc)
+
+
+def ref_first(fb_rises, mean_error, align=RUN_PRE):
+    """REF's first rise (mid-swing, s, at least 2 ns in) that puts a rise mean_error before each FB rise
+    (FB - REF = mean_error), from the probe's FB rises after `align`, which must keep REF's period."""
+    fb = np.asarray(fb_rises, float)
+    fb = fb[fb > align]
+    if len(fb) < 2 or not math.isfinite(mean_error) or not np.all(np.isfinite(fb)):
+        raise Fault("ref_first: two or more FB rises after the alignment and a finite error needed")
+    if np.any(np.abs(np.diff(fb) - T_REF) > T_REF / 20):
+        raise Fault(f"ref_first: the probe's FB rises are not a reference period apart ({np.diff(fb) * 1e9} ns)")
+    first = (fb[0] - mean_error) % T_REF
+    return first + T_REF if first < 2e-9 else first
+
+
+def handoff_error(f_probe, f_fit):
+    """The hand-off probe's ring frequency against the behavioural oscillator's at the same VCTRL."""
+    if not (f_probe > 0 and f_fit > 0 and math.isfinite(f_probe) and math.isfinite(f_fit)):
+        raise Fault("handoff_error: two positive frequencies needed")
+    return f_probe / f_fit - 1
+
+
+def run_vvp(name, word, g, first, step_after, acc0, pen_on=True):
+    return cosim.build_run(spicerun.workdir(), name, *word, g, T_REF, first, RUN_PRE, step_after, STEP,
+                           f"{name}_ref.txt", pen_on=pen_on, acc0=acc0, acc_at=ACC_AT)
+
+
+def handoff_probe(word, g, band, icp, vdd, held, first, acc0, state, starts, f_fit):
+    """The transistor run's own deck and start with the pump kept off, over PROBE_STOP: the ring's
+    frequency over PROBE_PRE..PROBE_STOP against the behavioural oscillator at the hand-off VCTRL
+    (within FIT_TOL, an error otherwise), FB's rises after PROBE_PRE, and the run's operating point."""
+    name = "loop_handoff"
+    vvp = run_vvp(name, word, g, first, RUN_CYCLES, acc0, pen_on=False)
+    started = time.time()
+    op = whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
+                                                   state["nc1"], vdd, held, "", PROBE_STOP, nodes, state.get("vd")),
+                    starts, 3600)
+    data = load(spicerun.workdir() / f"{name}.txt", 10)
+    spicerun.reached(data[:, 0], PROBE_STOP, name)
+    ring = crossings(data[:, 0], data[:, 7], vdd / 2)
+    ring = ring[ring > PROBE_PRE]
+    if len(ring) < 10:
+        raise spicerun.SpiceError(f"{name}: the ring does not run in the whole deck")
+    f_ring = (len(ring) - 1) / (ring[-1] - ring[0])
+    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
+    error = handoff_error(f_ring, f_fit)
+    spicerun.say(f"loop: hand-off probe at VCTRL {state['vctrl']:.5f} V, C1 {state['nc1']:.5f} V: ring "
+                 f"{f_ring / 1e9:.6f} GHz over {PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns against the behavioural "
+                 f"oscillator's {f_fit / 1e9:.6f} ({error * 100:+.4f} %, limit {FIT_TOL * 100:g} %); FB rises after "
+                 f"{PROBE_PRE * 1e9:.0f} ns at " + ", ".join(f"{x * 1e9:.4f}" for x in fb[fb > PROBE_PRE]) + " ns; "
+                 f"{time.time() - started:.0f} s")
+    if abs(error) > FIT_TOL:
+        raise spicerun.SpiceError(f"the hand-off frequency is {error * 100:+.4f} % off the behavioural oscillator's "
+                                  f"(limit {FIT_TOL * 100:g} %)")
+    return fb, error, op
+
+
+def transistor_run(word, g, band, icp, vdd, held, first, state, op_starts, t_div, acc0=None,
                    stop_after_step=RESPONSE, step_after=RUN_CYCLES, name="loop_main"):
     """Every block transistors, started in lock: VCTRL, C1 and the pump's VD from the settling run, the
-    monitor's held levels. REF runs at the probe's phase (rises on its feedback edge t_align) until the first
-    DIVOUT rise after RUN_PRE, and from the next free period on keeps the phase of that cycle's FB edge
-    (DIVOUT plus the DTC's delay at its code, from `table`; `phase` early), as the operating point may
-    leave the divider in another state than the probe's; the pump starts 2 ns
-    before the first aligned rise; `step_after` cycles later REF steps STEP later, then
+    monitor's held levels, the accumulator `acc0` carried over. REF keeps the phase of its first rise
+    `first` (placed from FB's edge in the hand-off probe of this deck and start); the pump starts 2 ns
+    before the first REF rise after RUN_PRE; `step_after` cycles later REF steps STEP later, then
     `stop_after_step` of response."""
-    k0 = math.ceil((RUN_PRE - t_align) / T_REF)
-    nominal = t_align + k0 * T_REF                         # the probe's first REF rise after RUN_PRE
+    nominal = first + math.floor((RUN_PRE - first) / T_REF + 1) * T_REF      # the first aligned rise
     stop = nominal + (1.5 + step_after) * T_REF + stop_after_step
-    log = f"{name}_ref.txt"
-    vvp = cosim.build_run(spicerun.workdir(), name, *word, g, T_REF, t_align - T_REF * math.floor(t_align / T_REF),
-                          max(RUN_PRE, nominal - T_REF / 2), phase, step_after, STEP, table, log)
+    vvp = run_vvp(name, word, g, first, step_after, acc0)
     started = time.time()
     done = threading.Event()
 
@@ -496,13 +578,15 @@ def transistor_run(word, g, band, icp, vdd, held, t_align, state, op_starts, t_d
     finally:
         done.set()
     wall = time.time() - started
-    first = aligned_first(np.loadtxt(spicerun.workdir() / log, ndmin=2))
-    t_step = first + step_after * T_REF
-    spicerun.say(f"loop: {name}: REF aligned at {first * 1e9:.3f} ns ({(first - nominal) * 1e9:+.3f} ns from the "
-                 f"probe's phase, FB {phase * 1e12:.0f} ps late)")
+    rows = np.loadtxt(spicerun.workdir() / f"{name}_ref.txt", ndmin=2)
+    first_aligned = aligned_first(rows)
+    if abs(first_aligned - nominal) > 1e-12:
+        raise spicerun.SpiceError(f"{name}: the first aligned rise is at {first_aligned * 1e9:.4f} ns, not "
+                                  f"{nominal * 1e9:.4f} ns")
+    t_step = first_aligned + step_after * T_REF
     data = load(spicerun.workdir() / f"{name}.txt", 10)
-    return analyse_run(data, vdd, first, t_step, stop, t_div, step_after, stop_after_step) | {"wall": wall, "stop": stop, "first": first,
-                                                                   "t_step": t_step}
+    return analyse_run(data, vdd, first_aligned, t_step, stop, t_div, step_after, stop_after_step) | {
+        "wall": wall, "stop": stop, "first": first_aligned, "t_step": t_step, "ref_log": rows}
 
 
 def aligned_first(rows):
@@ -526,6 +610,7 @@ def response_window(stop, t_step, response=RESPONSE):
 
 def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES, response=RESPONSE):
     response_window(stop, t_step, response)
+    spicerun.reached(data[:, 0], stop, "the transistor run")
     t = data[:, 0]
     ref, fb, divout, vctrl, isup, fbck, pcode, ipump = (data[:, i] for i in (1, 2, 3, 5, 6, 7, 8, 9))
     ref_r = crossings(t, ref, vdd / 2)
@@ -543,13 +628,16 @@ def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES, respon
     half = np.median(np.diff(fbck_r[fbck_r > first])) / 2
     ratio_bad, counts = ratio_errors(div_r, fbck_r, p_at, t_div - half)
     # (b) the pump's net charge into VCTRL around each REF rise against the phase error
-    net = np.array([charge(t, ipump, r - 5e-9, r + 5e-9) for r in ref_r])
+    net = np.array([waves.charge(t, ipump, r - 5e-9, r + 5e-9) for r in ref_r])
     sign_bad = sign_errors(errors, net)
+    sign_cycles = np.nonzero((np.abs(errors) >= SIGN_FLOOR) & (np.sign(net) != np.sign(errors)))[0].tolist()
     # (c) cycles before the step outside the hold limit
-    hold_bad = int(np.count_nonzero(np.abs(errors[before]) > HOLD_LIMIT))
-    power = mean_power(t, isup, vdd, t_step - cycles * T_REF, t_step)
+    hold_cycles = np.nonzero(before & (np.abs(errors) > HOLD_LIMIT))[0].tolist()
+    ratio_cycles = [k for k, n in enumerate(counts) if n != 16 + int(round(p_at[k]))]
+    power = waves.mean_power(t, isup, vdd, t_step - cycles * T_REF, t_step)
     return {"errors": errors, "slips": slips, "refs": ref_r, "net": net, "ratio_bad": ratio_bad, "counts": counts,
-            "p_at": p_at, "sign_bad": sign_bad, "hold_bad": hold_bad, "power": power, "t": t, "vctrl": vctrl}
+            "p_at": p_at, "sign_bad": sign_bad, "hold_bad": len(hold_cycles), "power": power, "t": t, "vctrl": vctrl,
+            "sign_cycles": sign_cycles, "hold_cycles": hold_cycles, "ratio_cycles": ratio_cycles}
 
 
 class Clock:
@@ -653,7 +741,7 @@ def run_bench(args, f_target):
                 say(f"loop: no start from the other cells' operating point ({error})")
                 return None
 
-        f_probe, t_align, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target,
+        f_probe, fb_probe, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target,
                                                  [None, ring_op, merged])
         fit = f_probe
         clock.lap("probe")
@@ -665,8 +753,9 @@ def run_bench(args, f_target):
         # started where the probe's fit gives the target, so the run acquires phase alone (from the probe's
         # own VCTRL, where the ring ran 0.5 % fast at tt, it pulled in over about 110 cycles, 2026-12-21)
         v_start = fitted_vctrl(vctrl, fit, f_target, kvco)
-        r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": v_start, "nc1": v_start},
-                           [op, None, ring_op], t_div, table, phase=PHASE0, step_after=cycles, name="loop_full")
+        r = transistor_run((n_int, frac), g, band, icp, vdd, held, ref_first(fb_probe, PHASE0, PROBE_PRE),
+                           {"vctrl": v_start, "nc1": v_start}, [op, None, ring_op], t_div, step_after=cycles,
+                           name="loop_full")
         before = r["refs"] < r["t_step"] - T_REF / 4
         log_errors("whole transistor loop: cycle  ref_ns  fb-ref_ps  pump_fC", r["refs"], r["errors"],
                    [f"{n * 1e15:8.2f}" for n in r["net"]])
@@ -702,21 +791,49 @@ def run_bench(args, f_target):
         say(f"loop: demo done in {(time.time() - started) / 60:.1f} min")
         return
 
-    say("loop: [7] transistor run (every block transistors, started in lock)")
-    r = transistor_run((n_int, frac), g, band, icp, vdd, held, t_align, {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"],
-                                                                     "vd": s["vd_end"]},
-                       [op, None, ring_op], t_div, table)
+    state = {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"], "vd": s["vd_end"]}
+    f_handoff = f_fit_at(fit, vctrl, kvco, s["vctrl_end"])
+    say(f"loop: [7] hand-off probe: the transistor run's deck and start, pump off; REF placed from the first probe's "
+        f"FB and the settling run's mean error {s['mean_error'] * 1e12:+.2f} ps over its last {LAST} cycles; "
+        f"accumulator {s['acc_end']} carried over")
+    fb_handoff, handoff, op_handoff = handoff_probe((n_int, frac), g, band, icp, vdd, held,
+                                                    ref_first(fb_probe, s["mean_error"], PROBE_PRE), s["acc_end"],
+                                                    state, [op, None, ring_op], f_handoff)
+    first = ref_first(fb_handoff, s["mean_error"])
+    clock.lap("hand-off probe")
+
+    say("loop: [8] transistor run (every block transistors, started in lock)")
+    r = transistor_run((n_int, frac), g, band, icp, vdd, held, first, state, [op_handoff, op, None, ring_op], t_div,
+                       acc0=s["acc_end"])
     log_errors(f"transistor run: cycle  ref_ns  fb-ref_ps  pump_fC (REF {STEP * 1e12:.0f} ps later from cycle "
                f"{RUN_CYCLES})", r["refs"], r["errors"], [f"{n * 1e15:8.2f}" for n in r["net"]])
     say("transistor run: ring periods a cycle: " + " ".join(str(c) for c in r["counts"]))
-    say(f"loop: transistor run: ratio errors {r['ratio_bad']}, wrong pump sign {r['sign_bad']}, cycles over "
-        f"{HOLD_LIMIT * 1e12:.0f} ps before the step {r['hold_bad']}, slips {len(r['slips'])}; "
+    before = r["errors"][r["refs"] < r["t_step"] - T_REF / 4]
+    say(f"loop: transistor run: first aligned error {r['errors'][0] * 1e12:+.2f} ps (placed at "
+        f"{s['mean_error'] * 1e12:+.2f} ps); drift before the step {drift(before) * 1e12:+.2f} ps a cycle; "
+        f"hand-off frequency {handoff * 100:+.4f} % off the behavioural oscillator's")
+    say(f"loop: transistor run: ratio errors {r['ratio_bad']} (cycles {r['ratio_cycles']}), wrong pump sign "
+        f"{r['sign_bad']} (cycles {r['sign_cycles']}), cycles over {HOLD_LIMIT * 1e12:.0f} ps before the step "
+        f"{r['hold_bad']} (cycles {r['hold_cycles']}), slips {len(r['slips'])}; "
         f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us ({r['wall'] / (r['stop'] * 1e6):.0f} s/us)")
     clock.lap("transistor run")
     say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
     spicerun.figure("settle_error_ps", settle_ps)
     spicerun.figure("cycle_errors", r["ratio_bad"] + r["sign_bad"] + r["hold_bad"])
     spicerun.figure("power_mw", r["power"] * 1e3)
+
+
+def f_fit_at(f_fit, v_fit, kvco, vctrl):
+    """The behavioural oscillator's ring frequency at vctrl (its line through the probe)."""
+    return f_fit + kvco * (vctrl - v_fit)
+
+
+def drift(errors):
+    """The phase error's slope (s a cycle) by a least-squares line."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < 3 or not np.all(np.isfinite(errors)):
+        raise Fault("drift: three or more finite errors needed")
+    return float(np.polyfit(np.arange(len(errors)), errors, 1)[0])
 
 
 def path_ratio_errors(rows, n_int, frac):

@@ -7,7 +7,8 @@
 * Newton steps: with signoff's start-up settings the operating point failed by Newton, gmin and
 * source stepping at tt; with these Newton alone found it
 * vdd comes from the corner's header ($SIGNOFF_HEADER)
-.include $ROOT/pll/kanto_pll.spice
+* the analog top with the bench's pump-current meter (benches/loop.py, metered_top)
+@TOP@
 Vsup vdd 0 {vdd}
 @SOURCES_REF@
 Ven en 0 {vdd}

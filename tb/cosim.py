@@ -84,20 +84,22 @@ def dtc_table(folder, name, table):
     return hexfile
 
 
-def build_run(folder, name, n_int, frac, g, t_ref, first, align, phase, step_after, step, table, log, p_ahead=1,
-              tcq_ps=400):
+def build_run(folder, name, n_int, frac, g, t_ref, first, align, step_after, step, log, pen_on=True, acc0=None,
+              acc_at=5e-9, p_ahead=1, tcq_ps=400):
     """Compile tb/kanto_run_cosim.sv (the modulator with the transistor run's REF and PEN) into
-    folder/name.vvp; times in seconds; table: the DTC's delay per code (s), 512 values, written beside it."""
+    folder/name.vvp; times in seconds; acc0: the accumulator carried over (None: the reset's)."""
     if name != name.lower() or "/" in name:
         raise ValueError("the .vvp name must be lower case, without a slash")
+    if acc0 is not None and not 0 <= int(acc0) < 2 ** 24:
+        raise ValueError("the accumulator holds 24 bits")
     out = Path(folder) / f"{name}.vvp"
-    hexfile = dtc_table(folder, name, table)
-    ints = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps, "STEP_AFTER": step_after}
-    reals = {"T_REF": t_ref, "FIRST": first, "ALIGN": align, "PHASE": phase, "STEP": step}
+    ints = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps, "STEP_AFTER": step_after,
+            "PEN_ON": int(bool(pen_on)), "ACC0": -1 if acc0 is None else int(acc0)}
+    reals = {"T_REF": t_ref, "FIRST": first, "ALIGN": align, "STEP": step, "ACC_AT": acc_at}
     command = ["iverilog", "-g2012", "-s", "kanto_run_cosim", "-o", str(out)]
     command += [f"-Pkanto_run_cosim.{key}={int(value)}" for key, value in ints.items()]
     command += [f"-Pkanto_run_cosim.{key}={value * 1e12:.4f}" for key, value in reals.items()]
-    command += [f'-Pkanto_run_cosim.LOG="{log}"', f'-Pkanto_run_cosim.TABLE="{hexfile}"']
+    command += [f'-Pkanto_run_cosim.LOG="{log}"']
     command += [str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")]
     subprocess.run(command, check=True)
     return out
@@ -111,7 +113,7 @@ def run_lines(vvp, vdd="{vdd}"):
     d = "d8 d7 d6 d5 d4 d3 d2 d1 d0".split()
     digital = " ".join(f"{node}_dsm" for node in p + d)
     return "\n".join([
-        "* logic: kanto_dsm, REF and PEN in Icarus (tb/kanto_run_cosim.sv); REF aligned to FB once",
+        "* logic: kanto_dsm, REF and PEN in Icarus (tb/kanto_run_cosim.sv); REF placed by the bench",
         "arun_in [divout] [divout_dsm] kanto_run_adc",
         f".model kanto_run_adc adc_bridge in_low={{{half}}} in_high={{{half}}} rise_delay=1p fall_delay=1p",
         f"arun [divout_dsm] [{digital} ref_dsm pen_dsm] kanto_run_vlog",

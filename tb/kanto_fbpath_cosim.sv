@@ -103,8 +103,8 @@ module kanto_fbpath_cosim #(
             DIVOUT <= #(t_div) 1'b1;
             FB     <= #(t_fb) 1'b1;
             // time of this FBCK edge (ps), the cycle's ratio and D, FB's delay after the edge (ps),
-            // outputs moved clear of FBCK edges so far
-            $fdisplay(fd, "%0d %.3f %0d %0d %.3f %0d", cycle, $realtime, ratio, d_cyc, t_fb, moved);
+            // outputs moved clear of FBCK edges so far, the accumulator
+            $fdisplay(fd, "%0d %.3f %0d %0d %.3f %0d %0d", cycle, $realtime, ratio, d_cyc, t_fb, moved, dsm.acc);
             $fflush(fd);
             cycle = cycle + 1;
         end else if (count == high) begin

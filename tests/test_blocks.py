@@ -10,24 +10,6 @@ sys.path.insert(0, str(ROOT / "benches"))
 import blocks  # noqa: E402
 
 
-class Crossings(unittest.TestCase):
-    def test_sine(self):
-        t = np.linspace(0, 1e-6, 20001)
-        v = 0.9 + 0.9 * np.sin(2 * np.pi * 10e6 * t)
-        rises = blocks.crossings(t, v, 0.9)
-        falls = blocks.crossings(t, v, 0.9, rising=False)
-        np.testing.assert_allclose(rises[:3], [1e-7, 2e-7, 3e-7], atol=1e-12)
-        np.testing.assert_allclose(falls[:3], [0.5e-7, 1.5e-7, 2.5e-7], atol=1e-12)
-
-    def test_garbled(self):
-        with self.assertRaises(blocks.Fault):
-            blocks.crossings([0, 1, 2], [0, 1], 0.5)
-        with self.assertRaises(blocks.Fault):
-            blocks.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
-        with self.assertRaises(blocks.Fault):
-            blocks.crossings([0, 2, 1], [0, 1, 0], 0.5)
-
-
 class Divider(unittest.TestCase):
     def test_delay_picks_the_agreeing_edge(self):
         for true in (0.3e-9, 1.1e-9, 2.05e-9):

@@ -13,13 +13,6 @@ CASES = ROOT / "tests" / "cases"
 T = loop.T_REF
 
 
-def square(t, rises, width, vdd=1.8, edge=20e-12):
-    v = np.zeros_like(t)
-    for r in rises:
-        v = np.maximum(v, np.clip((t - r + edge / 2) / edge, 0, 1) * np.clip((r + width + edge / 2 - t) / edge, 0, 1))
-    return v * vdd
-
-
 class PhaseErrors(unittest.TestCase):
     def test_known(self):
         refs = np.arange(5) * T
@@ -88,24 +81,6 @@ class RatioErrors(unittest.TestCase):
 
 
 class Pump(unittest.TestCase):
-    def test_charge(self):
-        # 20 uA for 300 ps at 2 ns, then -20 uA for 100 ps at 6 ns: 6 fC and -2 fC
-        t = np.linspace(0, 10e-9, 10001)
-        i = 20e-6 * square(t, [2e-9], 300e-12) / 1.8 - 20e-6 * square(t, [6e-9], 100e-12) / 1.8
-        self.assertAlmostEqual(loop.charge(t, i, 0, 4e-9) * 1e15, 6.0, delta=0.01)
-        self.assertAlmostEqual(loop.charge(t, i, 4e-9, 10e-9) * 1e15, -2.0, delta=0.01)
-        self.assertAlmostEqual(loop.charge(t, i, 0, 10e-9) * 1e15, 4.0, delta=0.01)
-        self.assertAlmostEqual(loop.charge(t, i, 2.05e-9, 2.15e-9) * 1e15, 2.0, delta=0.01)
-
-    def test_charge_garbled(self):
-        t = np.linspace(0, 10e-9, 101)
-        with self.assertRaises(loop.Fault):
-            loop.charge(t, np.zeros(101), 5e-9, 11e-9)
-        with self.assertRaises(loop.Fault):
-            loop.charge(t, np.zeros(100), 0, 5e-9)
-        with self.assertRaises(loop.Fault):
-            loop.charge(t, np.full(101, np.nan), 0, 5e-9)
-
     def test_sign(self):
         errors = [10e-12, -10e-12, 2e-12, -3e-12]
         self.assertEqual(loop.sign_errors(errors, [1e-12, -1e-12, -1e-12, 1e-12]), 0)
@@ -127,21 +102,6 @@ class Pump(unittest.TestCase):
         self.assertGreater(loop.pump_code(0.06), loop.pump_code(0.12))
         with self.assertRaises(loop.Fault):
             loop.pump_code(0.0)
-
-
-class Power(unittest.TestCase):
-    def test_mean_power(self):
-        t = np.linspace(0, 200e-9, 2001)
-        i = -3e-3 - 1e-3 * np.sin(2 * np.pi * 50e6 * t)
-        self.assertAlmostEqual(loop.mean_power(t, i, 1.8, 0, 200e-9) * 1e3, 5.4, places=4)
-        i2 = np.where(t < 100e-9, -1e-3, -2e-3)
-        self.assertAlmostEqual(loop.mean_power(t, i2, 1.8, 0, 100e-9) * 1e3, 1.8, places=2)
-        self.assertAlmostEqual(loop.mean_power(t, i2, 1.8, 100.1e-9, 200e-9) * 1e3, 3.6, places=6)
-
-    def test_window(self):
-        t = np.linspace(0, 1e-6, 11)
-        with self.assertRaises(loop.Fault):
-            loop.mean_power(t, -np.ones(11), 1.8, 0, 2e-6)
 
 
 class Oscillator(unittest.TestCase):
@@ -195,47 +155,47 @@ class Oscillator(unittest.TestCase):
 
 
 class Reference(unittest.TestCase):
-    def rises(self, text):
-        words = text.split("PWL(")[1].rstrip(")").split()
-        pts = np.array(words, float).reshape(-1, 2)
-        return loop.crossings(pts[:, 0], pts[:, 1], 0.9)
-
-    def run_aligner(self, phase_ps):
+    def run_maker(self, **params):
         import subprocess
         import tempfile
         with tempfile.TemporaryDirectory() as folder:
             folder = Path(folder)
             vvp = folder / "tb.vvp"
-            (folder / "dtc.hex").write_text(f"{1500 * 1000:x}\n" * 512)
-            subprocess.run(["iverilog", "-g2012", "-s", "kanto_run_tb", "-o", str(vvp), f"-Pkanto_run_tb.PHASE={phase_ps}",
-                            '-Pkanto_run_tb.LOG="ref.txt"', '-Pkanto_run_tb.TABLE="dtc.hex"', str(ROOT / "tb/kanto_run_tb.sv"),
-                            str(ROOT / "tb/kanto_run_cosim.sv"), str(ROOT / "tb/kanto_dsm_cosim.sv"),
-                            str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
+            subprocess.run(["iverilog", "-g2012", "-s", "loop_run_tb", "-o", str(vvp), '-Ploop_run_tb.LOG="ref.txt"']
+                           + [f"-Ploop_run_tb.{k}={v}" for k, v in params.items()]
+                           + [str(CASES / "loop_run_tb.sv"), str(ROOT / "tb/kanto_run_cosim.sv"),
+                              str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
             out = subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True).stdout
             rows = np.loadtxt(folder / "ref.txt", ndmin=2)
         ref = np.array([float(x.split()[1]) for x in out.splitlines() if x.startswith("ref ")])
         pen = [float(x.split()[1]) for x in out.splitlines() if x.startswith("pen ")]
         return rows, ref, pen
 
-    def test_aligner(self):
-        # DIVOUT rises at 41.71 ns + k 20 ns and the DTC's table holds 1.5 ns, so FB would rise at 43.21 ns;
-        # REF's free rises at 10, 30, 50 ns; the first DIVOUT rise after 30 ns sets the phase from the first
-        # pulse that leaves REF low a quarter period: 83.209 ns mid-swing (DIVOUT's crossing 1 ps before
-        # its event), then 103.209, 123.209, and 200 ps later from the fourth
-        rows, ref, pen = self.run_aligner(0)
+    def test_fixed_phase_and_step(self):
+        # REF at 13 ns + k 20 ns from the start, never moved but by the step; the first rise after 50 ns
+        # (53 ns) is aligned rise 0, PEN 2 ns before it; REF 200 ps later from aligned rise 3
+        rows, ref, pen = self.run_maker()
         lead = 26.0
-        np.testing.assert_allclose(ref[:3] + lead, [10000.0, 30000.0, 50000.0], atol=1e-3)
-        np.testing.assert_allclose(rows[:5, 1], [83209.0, 103209.0, 123209.0, 143409.0, 163409.0], atol=1e-3)
-        np.testing.assert_allclose(ref[3:8] + lead, rows[:5, 1], atol=1e-3)
+        np.testing.assert_allclose(ref[:6] + lead, [13000.0, 33000.0, 53000.0, 73000.0, 93000.0, 113200.0], atol=1e-3)
+        np.testing.assert_allclose(rows[:5, 1], [53000.0, 73000.0, 93000.0, 113200.0, 133200.0], atol=1e-3)
+        np.testing.assert_array_equal(rows[:5, 0], np.arange(5))
         self.assertEqual(len(pen), 1)
-        self.assertAlmostEqual(pen[0], 81209.0, delta=1e-3)
-        self.assertAlmostEqual(loop.aligned_first(rows), 83.209e-9, delta=1e-15)
+        self.assertAlmostEqual(pen[0], 51000.0, delta=1e-3)
+        self.assertAlmostEqual(loop.aligned_first(rows), 53e-9, delta=1e-15)
 
-    def test_aligner_phase(self):
-        # 2 ns of phase error: REF 2 ns before the FB rise (FB late)
-        rows, ref, pen = self.run_aligner(2000)
-        self.assertAlmostEqual(rows[0, 1], 83209.0 - 2000.0, delta=1e-3)
-        self.assertAlmostEqual(pen[0], 83209.0 - 4000.0, delta=1e-3)
+    def test_accumulator_carried(self):
+        # carried at the DIVOUT rise at 7 ns; falls at 15, 35 ns... add FRAC: aligned rise n holds ACC0 + (n + 2) FRAC
+        frac, acc0 = 15468838, 16000000
+        rows, _, _ = self.run_maker(ACC0=acc0)
+        expected = [(acc0 + (n + 2) * frac) % 2 ** 24 for n in range(5)]
+        np.testing.assert_array_equal(rows[:5, 2], expected)
+        rows, _, _ = self.run_maker()            # none carried: the reset's FRAC, then FRAC a fall
+        np.testing.assert_array_equal(rows[:5, 2], [(frac + (n + 2) * frac) % 2 ** 24 for n in range(5)])
+
+    def test_first_in_the_second_period(self):
+        rows, ref, pen = self.run_maker(FIRST=41000.0)
+        np.testing.assert_allclose(rows[:2, 1], [61000.0, 81000.0], atol=1e-3)
+        self.assertAlmostEqual(pen[0], 59000.0, delta=1e-3)
 
     def test_aligned_first_garbled(self):
         with self.assertRaises(loop.Fault):
@@ -248,6 +208,37 @@ class Reference(unittest.TestCase):
     def test_phase(self):
         delay = loop.ref_phase(55e-9)
         self.assertAlmostEqual(delay + loop.REF_EDGE / 2 + 2 * T, 55e-9, delta=1e-15)
+
+
+class MeteredTop(unittest.TestCase):
+    CP = ["VDD", "VSS", "UP", "UPB", "DN", "DNB", "IB", "ICP0", "ICP1", "ICP2", "ICP3", "ICP4", "ICP5", "VCTRL"]
+
+    def test_product_top_holds_cells_alone(self):
+        ports, body = loop.subckt_text((ROOT / "pll/kanto_pll.spice").read_text(), "kanto_pll")
+        devices = [line.split()[0] for line in body.split("\n") if line.strip() and not line.startswith("*")]
+        self.assertTrue(devices)
+        self.assertEqual([d for d in devices if not d.lower().startswith("x")], [])
+
+    def test_meter_between_pump_and_vctrl(self):
+        text = loop.metered_top((ROOT / "pll/kanto_pll.spice").read_text(), self.CP)
+        ports, body = loop.subckt_text(text, loop.METERED)
+        lines = [line.split() for line in body.split("\n") if line.strip()]
+        cp = [w for w in lines if w[-1] == "cp"]
+        self.assertEqual(len(cp), 1)
+        self.assertEqual(cp[0][1 + self.CP.index("VCTRL")], "ncp")
+        self.assertIn(["vcpo", "ncp", "VCTRL", "0"], lines)
+        lf = [w for w in lines if w[-1] == "lf"][0]
+        self.assertIn("VCTRL", lf)
+        self.assertNotIn("kanto_pll\n", text)
+
+    def test_two_pumps_or_none(self):
+        top = ".subckt kanto_pll A VCTRL\nxcp1 {n} cp\nxcp2 {n} cp\n.ends kanto_pll\n".format(n=" ".join(["a"] * 13 + ["VCTRL"]))
+        with self.assertRaises(loop.Fault):
+            loop.metered_top(top, self.CP)
+        with self.assertRaises(loop.Fault):
+            loop.metered_top(".subckt kanto_pll A\nxlf a lf\n.ends kanto_pll\n", self.CP)
+        with self.assertRaises(loop.Fault):
+            loop.metered_top(".subckt kanto_pll A\nxcp a b cp\n.ends kanto_pll\n", self.CP)
 
 
 class PartsDeck(unittest.TestCase):
@@ -308,6 +299,60 @@ class DtcTable(unittest.TestCase):
             loop.cosim.dtc_table("/nonexistent", "t", [1e-9] * 511)
         with self.assertRaises(ValueError):
             loop.cosim.dtc_table("/nonexistent", "t", [-1e-12] + [1e-9] * 511)
+
+
+class Handoff(unittest.TestCase):
+    def test_ref_first(self):
+        fb = 41.3e-9 + np.arange(4) * T                  # FB rises at 41.3, 61.3, 81.3, 101.3 ns
+        # FB 12 ps late in lock: REF 12 ps before FB; only rises after 50 ns are read
+        self.assertAlmostEqual(loop.ref_first(fb, 12e-12, 50e-9), 1.3e-9 - 12e-12 + T, delta=1e-16)
+        self.assertAlmostEqual(loop.ref_first(fb, -12e-12, 50e-9), 1.3e-9 + 12e-12 + T, delta=1e-16)
+        self.assertAlmostEqual(loop.ref_first(fb + 5e-9, 12e-12, 50e-9), 6.3e-9 - 12e-12, delta=1e-16)
+
+    def test_ref_first_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.ref_first([61.3e-9], 0.0, 50e-9)                      # one rise
+        with self.assertRaises(loop.Fault):
+            loop.ref_first([61.3e-9, 71.3e-9, 81.3e-9], 0.0, 50e-9)    # not a period apart
+        with self.assertRaises(loop.Fault):
+            loop.ref_first([61.3e-9, 81.3e-9], float("nan"), 50e-9)
+
+    def test_handoff_error(self):
+        self.assertAlmostEqual(loop.handoff_error(1.0002e9, 1e9), 2e-4, places=12)
+        self.assertAlmostEqual(loop.handoff_error(0.9998e9, 1e9), -2e-4, places=12)
+        with self.assertRaises(loop.Fault):
+            loop.handoff_error(0.0, 1e9)
+        with self.assertRaises(loop.Fault):
+            loop.handoff_error(1e9, float("nan"))
+
+    def test_fit_line(self):
+        self.assertAlmostEqual(loop.f_fit_at(1e9, 0.9, 150e6, 0.92), 1.003e9, delta=1)
+        self.assertAlmostEqual(loop.f_fit_at(1e9, 0.9, 150e6, 0.88), 0.997e9, delta=1)
+
+    def test_mean_error_last_cycles(self):
+        errors = [1e-9] * 10 + [10e-12, 14e-12] * 32
+        self.assertAlmostEqual(loop.mean_error(errors), 12e-12, delta=1e-18)
+        with self.assertRaises(loop.Fault):
+            loop.mean_error([0.0] * 63)
+        with self.assertRaises(loop.Fault):
+            loop.mean_error([0.0] * 63 + [np.nan])
+
+    def test_path_accumulator(self):
+        rows = np.loadtxt(CASES / "loop_fbpath_acc.txt", ndmin=2)
+        self.assertEqual(loop.path_accumulator(rows), (1234567 + 7 * 15468838) % 2 ** 24)
+        with self.assertRaises(loop.Fault):
+            loop.path_accumulator(rows[:, :6])
+        bad = rows.copy()
+        bad[-1, 6] = 2 ** 24
+        with self.assertRaises(loop.Fault):
+            loop.path_accumulator(bad)
+
+    def test_drift(self):
+        errors = 5e-12 - 3e-12 * np.arange(10)
+        self.assertAlmostEqual(loop.drift(errors), -3e-12, delta=1e-18)
+        self.assertAlmostEqual(loop.drift(errors[::-1]), 3e-12, delta=1e-18)
+        with self.assertRaises(loop.Fault):
+            loop.drift([1e-12, 2e-12])
 
 
 class ResponseWindow(unittest.TestCase):
