@@ -11,10 +11,11 @@ the clamp (VI = VH = VDD, the slowest line), and REF's high time steps by 200 ps
 of cycle n is the line's rise minus REF's fall. The per-cycle gain is 1 - r, r the least-squares ratio
 of successive errors about the final level over the cycles after the step.
 
-Usage: python3 benches/monitor_line.py [tt ss_hot ff_cold]; figures (stdout) per corner:
+Usage: python3 benches/monitor_line.py [--corner tt --corner ss_hot ...]; figures (stdout) per corner:
 x_d45_CORNER, x_d50_CORNER, x_d55_CORNER, gain_CORNER, settle_us_CORNER, power_mw_CORNER.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -23,6 +24,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 XS = (1.0, 0.95, 0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.25, 0.2)
@@ -37,20 +39,7 @@ SETTLE_TOL = 20e-12     # settled: every later error within 20 ps of the final l
 GAIN_CYCLES = 6
 
 
-# ---- measurement functions (no simulation) ----
-
-def crossings(t, v, level, rising=True):
-    """Times at which v crosses level (upwards, or downwards with rising=False), interpolated."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    spicerun.check(t.ndim == 1 and t.shape == v.shape and t.size >= 2, "crossings: t and v must be equal 1-d arrays")
-    spicerun.check(np.all(np.isfinite(t)) and np.all(np.isfinite(v)), "crossings: values not finite")
-    spicerun.check(np.all(np.diff(t) >= 0), "crossings: time going back")
-    keep = np.append(np.diff(t) > 0, True)  # ngspice repeats a breakpoint's time: keep its last point
-    t, v = t[keep], v[keep]
-    s = v - level if rising else level - v
-    i = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    return t[i] + (0 - s[i]) * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
-
+# measurement functions (no simulation)
 
 def cycle_errors(ref_rise, ref_fall, line_rise):
     """Per REF cycle (rise to next rise): the line's delay after REF's rise and its error against
@@ -99,11 +88,11 @@ def settle_cycle(err, final, tol):
 
 def ripple(t, x, start, stop):
     """Peak-to-peak of x over start..stop (the once-a-cycle step and the sink's kicks)."""
-    t, x = np.asarray(t, float), np.asarray(x, float)
+    t, x = waves.samples(t, x, name="ripple")
     inside = (t >= start) & (t <= stop)
     spicerun.check(np.count_nonzero(inside) >= 2, "ripple: fewer than two samples in the window")
-    spicerun.check(np.all(np.isfinite(x[inside])), "ripple: values not finite")
-    return float(np.ptp(x[inside]))
+    least, most = waves.extremes(x[inside])
+    return most - least
 
 
 def x_for_delay(xs, delays, target):
@@ -130,29 +119,25 @@ def ref_pwl(vdd, duty, t_stop, t_step=None, dk=0.0):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
-# ---- decks ----
+# decks
 
 def line_deck(vdd):
     sweep = []
     for i, x in enumerate(XS):
         sweep += [f"alterparam x={x}", "reset", "tran 5p 45n 0 20p",
                   f"meas tran td_{i} trig v(in) val={vdd / 2} rise=1 targ v(out) val={vdd / 2} rise=1"]
-    text = (HERE / "monitor_line.spice").read_text()
-    return text.replace("{VDD}", f"{vdd}").replace("{SWEEP}", "\n".join(sweep))
+    return spicerun.template(HERE / "monitor_line.spice", VDD=f"{vdd}", SWEEP="\n".join(sweep))
 
 
 def servo_deck(vdd, duty, v0, data):
-    text = (HERE / "monitor_servo.spice").read_text()
-    fill = {"VDD": f"{vdd}", "REF": ref_pwl(vdd, duty, T_STOP, T_STEP, DK), "V0": f"{v0}",
-            "TSTOP": f"{T_STOP:.4e}", "TAVG": f"{T_STEP - 200e-9:.4e}", "DATA": data}
-    for key, value in fill.items():
-        text = text.replace("{" + key + "}", value)
-    return text
+    return spicerun.template(HERE / "monitor_servo.spice", VDD=f"{vdd}", REF=ref_pwl(vdd, duty, T_STOP, T_STEP, DK),
+                             V0=f"{v0}", TSTOP=f"{T_STOP:.4e}", TAVG=f"{T_STEP - 200e-9:.4e}", DATA=data)
 
 
-def servo_result(path, vdd):
-    t, (ivm, lo, ref) = spicerun.wrdata_columns(np.loadtxt(path), 3)
-    r, f, l = (crossings(t, ref, vdd / 2), crossings(t, ref, vdd / 2, rising=False), crossings(t, lo, vdd / 2))
+def servo_result(path, vdd, stop=T_STOP):
+    """The servo run's cycles from its wrdata file, which must reach `stop`."""
+    t, (ivm, lo, ref) = spicerun.wrdata_columns(np.loadtxt(path), 3, stop=stop)
+    r, f, l = (waves.rises(t, ref, vdd / 2), waves.falls(t, ref, vdd / 2), waves.rises(t, lo, vdd / 2))
     td, err = cycle_errors(r, f, l)
     x = np.interp(r[:-1] + 0.5 * T_REF, t, ivm / 50e-6)
     return r[:-1], td, err, x, (t, ivm / 50e-6)
@@ -176,7 +161,11 @@ def analyse(name, path, vdd, duty):
     return settle * T_REF, gain, x[step - 1], ripple_pp
 
 
-def main(corners):
+def main():
+    parser = argparse.ArgumentParser(description="Monitor line and servo bench, at each corner given")
+    parser.add_argument("--corner", choices=list(spicerun.CORNERS), action="append",
+                        help="a corner (repeat for more; default tt, ss_hot and ff_cold)")
+    corners = parser.parse_args().corner or list(spicerun.CORNERS)
     folder = Path(os.environ.get("SIGNOFF_DIR", spicerun.ROOT / "build" / "monitor_line"))
     for corner in corners:
         spicerun.local_corner(corner, folder / corner)
@@ -217,7 +206,7 @@ def main(corners):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:] or ["tt", "ss_hot", "ff_cold"])
+        main()
     except spicerun.SpiceError as error:
         spicerun.say(f"monitor_line bench failed: {error}")
         sys.exit(1)

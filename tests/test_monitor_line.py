@@ -8,32 +8,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import monitor_line as ml  # noqa: E402
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-
-
-class Crossings(unittest.TestCase):
-    def test_rise_and_fall(self):
-        t = np.linspace(0, 4e-9, 401)
-        v = np.where((t > 1e-9) & (t < 3e-9), 1.8, 0.0)
-        v = np.convolve(v, np.ones(11) / 11, mode="same")  # 100 ps ramps, centred on the edges
-        up = ml.crossings(t, v, 0.9)
-        down = ml.crossings(t, v, 0.9, rising=False)
-        self.assertEqual(up.size, 1)
-        self.assertEqual(down.size, 1)
-        self.assertAlmostEqual(up[0], 1.0e-9, delta=15e-12)
-        self.assertAlmostEqual(down[0], 3.0e-9, delta=15e-12)
-
-    def test_interpolates(self):
-        self.assertAlmostEqual(ml.crossings([0, 1], [0, 2], 0.5)[0], 0.25)
-
-    def test_repeated_time(self):
-        self.assertAlmostEqual(ml.crossings([0, 1, 1, 2], [0, 0.2, 0.4, 1.4], 0.9)[0], 1.5)
-
-    def test_garbled(self):
-        for t, v in [([0, 1, 2], [0, 1]), ([0], [0]), ([0, 1], [0, np.nan]), ([1, 0], [0, 1])]:
-            with self.subTest(t=t, v=v), self.assertRaises(spicerun.SpiceError):
-                ml.crossings(t, v, 0.5)
 
 
 class CycleErrors(unittest.TestCase):
@@ -147,15 +124,15 @@ class RefPwl(unittest.TestCase):
         words = ml.ref_pwl(1.8, 0.45, 61e-9, t_step=40e-9, dk=200e-12).split()
         t = np.array(words[0::2], float)
         v = np.array(words[1::2], float)
-        rise = ml.crossings(t, v, 0.9)
-        fall = ml.crossings(t, v, 0.9, rising=False)
+        rise = waves.rises(t, v, 0.9)
+        fall = waves.falls(t, v, 0.9)
         np.testing.assert_allclose(np.diff(rise), 20e-9, rtol=1e-9)
         np.testing.assert_allclose(fall - rise, [9e-9, 9e-9, 9.2e-9, 9.2e-9][:rise.size], atol=1e-15)
 
 
 class Servo(unittest.TestCase):
     def test_case_file(self):
-        starts, td, err, x, _ = ml.servo_result(CASES / "monitor_servo.txt", 1.8)
+        starts, td, err, x, _ = ml.servo_result(CASES / "monitor_servo.txt", 1.8, stop=70e-9)
         np.testing.assert_allclose(td, [6e-9, 9e-9, 10.5e-9], atol=1e-12)
         np.testing.assert_allclose(err, [-4e-9, -1e-9, 0.5e-9], atol=1e-12)
         np.testing.assert_allclose(x, [1.0, 0.6, 0.5], atol=1e-9)
@@ -163,6 +140,10 @@ class Servo(unittest.TestCase):
     def test_garbled_file(self):
         with self.assertRaises((spicerun.SpiceError, ValueError)):
             ml.servo_result(CASES / "monitor_servo_garbled.txt", 1.8)
+
+    def test_short_run(self):
+        with self.assertRaisesRegex(spicerun.SpiceError, "short of its stop"):
+            ml.servo_result(CASES / "monitor_servo.txt", 1.8)
 
 
 if __name__ == "__main__":
