@@ -681,7 +681,9 @@ def main():
             sys.exit("loop: --demo and --full run at tt")
         args.corner = "tt"
     if "SIGNOFF_HEADER" not in os.environ or args.corner:
-        spicerun.local_corner(args.corner or "tt")
+        corner = args.corner or "tt"
+        mode = "demo" if args.demo else "full" if args.full else corner
+        spicerun.local_corner(corner, folder=ROOT / "build" / f"loop_{mode}")
     try:
         run_bench(args, f_target)
     except spicerun.SpiceError as error:
