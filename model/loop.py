@@ -1,0 +1,269 @@
+"""The loop: its linear gain, bandwidth and margin, and a cycle-by-cycle nonlinear simulation.
+
+Linear model (phase of the output over phase of the reference, Kvco in Hz/V):
+
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))
+    L(s) = Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) = Icp Z(s) Kvco / (N s)
+    H(s) = N L / (1 + L)          the output's response to the reference's phase
+
+The bandwidth is the frequency where |H| / N falls through 1/sqrt(2) above its peak; the margin is
+180 deg + arg L at |L| = 1. The linear model is continuous-time: it leaves out the pump's sampling,
+which adds a few degrees of lag near f_ref / 10 and no more.
+
+The simulation (`simulate`) follows every edge: the tri-state PFD with its reset after t_on, the pump
+(UP and DN currents with their mismatch, the leakage, and the pump's zero as an offset in time of the
+FB edge that the pump sees), the filter's exact state over each interval of constant current, the
+ring as f(V) = f0 + Kvco (V - v0), the divider's count from the first-order modulator, and the
+feedback edge delayed by the divider and by the DTC's measured delay at code D. It is noise-free.
+"""
+
+import math
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model import lms as lmsmod
+
+
+def impedance(f, r1, c1, c2):
+    """Z of R1 in series with C1, C2 across (ohm), at frequencies f (Hz)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    ct = c1 + c2
+    return (1 + s * r1 * c1) / (s * ct * (1 + s * r1 * c1 * c2 / ct))
+
+
+def open_loop(f, icp, kvco, n, r1, c1, c2):
+    """L(j 2 pi f) = Icp Z Kvco / (N s)."""
+    s = 2j * np.pi * np.asarray(f, dtype=float)
+    return icp * impedance(f, r1, c1, c2) * kvco / (n * s)
+
+
+def closed_loop(f, icp, kvco, n, r1, c1, c2):
+    """H / N = L / (1 + L): the input-side transfer, 1 at low frequency."""
+    g = open_loop(f, icp, kvco, n, r1, c1, c2)
+    return g / (1 + g)
+
+
+def crossover(icp, kvco, n, r1, c1, c2):
+    """Frequency (Hz) where |L| = 1; |L| falls monotonically, so the root is unique."""
+    def excess(logf):
+        return math.log(abs(open_loop(math.exp(logf), icp, kvco, n, r1, c1, c2)))
+    return math.exp(brentq(excess, math.log(1.0), math.log(1e12), xtol=1e-12))
+
+
+def phase_margin(icp, kvco, n, r1, c1, c2):
+    """180 deg + arg L at the crossover (deg)."""
+    fc = crossover(icp, kvco, n, r1, c1, c2)
+    return 180.0 + math.degrees(np.angle(open_loop(fc, icp, kvco, n, r1, c1, c2)))
+
+
+def bandwidth(icp, kvco, n, r1, c1, c2):
+    """Closed-loop -3 dB frequency (Hz): where |H/N| falls through 1/sqrt(2) above its peak."""
+    fc = crossover(icp, kvco, n, r1, c1, c2)
+    grid = np.geomspace(fc / 100, fc * 100, 2001)
+    mag = np.abs(closed_loop(grid, icp, kvco, n, r1, c1, c2))
+    above = np.nonzero(mag >= 1 / math.sqrt(2))[0]
+    if len(above) == 0 or above[-1] == len(grid) - 1:
+        raise ValueError("the closed loop has no -3 dB point in fc/100..100 fc")
+    lo, hi = grid[above[-1]], grid[above[-1] + 1]
+
+    def excess(logf):
+        return abs(closed_loop(math.exp(logf), icp, kvco, n, r1, c1, c2)) - 1 / math.sqrt(2)
+    return math.exp(brentq(excess, math.log(lo), math.log(hi), xtol=1e-12))
+
+
+def point(f_ref, n_int, frac, g, r1, c1, c2, icp, kvco, f0, v0, dtc_codes, dtc_delay,
+          mismatch=0.0, leak=0.0, t_on=0.0, zero=0.0, early_offset=0.0, div_delay=0.0):
+    """The operating point that `simulate` runs, from plain measured numbers.
+
+    frac is the 24-bit fractional word, g the 12-bit DTC gain (eighths of a code); icp the pump's
+    current at its code, mismatch (I_UP - I_DN) / Icp; f0 the ring's frequency at v0 in its band and
+    kvco its slope (Hz/V); dtc_codes and dtc_delay the DTC's measured table (linear between codes,
+    held beyond the ends); zero and early_offset as the contract defines them.
+    """
+    # the pump's zero as a time offset of the FB edge it sees: the equilibrium of the pulses with
+    # mismatch m alone lies at -m t_on / (1 - |m|/2); the offset supplies the rest of the zero
+    z_x = zero + mismatch * t_on / (1.0 - abs(mismatch) / 2.0)
+    codes = np.arange(512)
+    table = np.interp(codes, np.asarray(dtc_codes, float), np.asarray(dtc_delay, float))
+    return {
+        "f_ref": float(f_ref), "n_int": int(n_int), "frac": int(frac), "g": int(g),
+        "r1": float(r1), "c1": float(c1), "c2": float(c2),
+        "icp": float(icp), "icp_up": icp * (1 + mismatch / 2), "icp_dn": icp * (1 - mismatch / 2),
+        "leak": float(leak), "t_on": float(t_on), "zero": float(zero), "z_x": z_x,
+        "early_offset": float(early_offset), "kvco": float(kvco), "f0": float(f0), "v0": float(v0),
+        "div_delay": float(div_delay), "dtc": table.tolist(),
+    }
+
+
+def n_ratio(op):
+    return op["n_int"] + op["frac"] / float(1 << 24)
+
+
+def vctrl_for(op, f_out):
+    """VCTRL (V) at which the ring runs at f_out."""
+    return op["v0"] + (f_out - op["f0"]) / op["kvco"]
+
+
+def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
+    """Run the loop for n_cycles reference cycles from a given state; noise-free.
+
+    op: from `point`. start: {"vctrl": V, "vc1": V, "phase_error": s, "acc": int}: VCTRL and C1's
+    voltage, FB - REF of the cycle before the first (its pump pulse over), and the modulator's 24-bit
+    accumulator after the addition that chose that cycle's ratio. The state is taken at that cycle's
+    DIVOUT edge; the first REF edge counted is one period after that cycle's REF edge.
+    ref_phase: None, or n_cycles REF phase offsets (s, positive = later). lms: None for a fixed
+    G = op["g"], or a model.lms.Lms (updated in place). stop: None, or a function (k, error) that
+    returns True to end the run after cycle k.
+
+    Returns a dict of per-cycle arrays: error (FB - REF, s), vctrl (V, at REF), p, d, g (the gain
+    that set d), early (0/1), slip (0/1), t_ref (s), cycles (the ring's cycles since the start at each
+    REF edge), and n (the cycles run).
+    """
+    f_ref = op["f_ref"]
+    T = 1.0 / f_ref
+    r1, c1, c2 = op["r1"], op["c1"], op["c2"]
+    ct = c1 + c2
+    tau2 = r1 * c1 * c2 / ct
+    k_v = op["kvco"]
+    a_f = op["f0"] - k_v * op["v0"]
+    i_up, i_dn, leak, t_on = op["icp_up"], op["icp_dn"], op["leak"], op["t_on"]
+    dtc = op["dtc"]
+    n_int, frac = op["n_int"], op["frac"]
+    mask = (1 << 24) - 1
+    div_delay, z_x = op["div_delay"], op["z_x"]
+    threshold = op["zero"] + op["early_offset"]
+    gain = lms if lms is not None else lmsmod.Lms(op["g"], enabled=False, servo_step=0.0)
+    if ref_phase is None:
+        ref_phase = np.zeros(n_cycles)
+    ref_phase = np.asarray(ref_phase, dtype=float)
+    if len(ref_phase) < n_cycles:
+        raise ValueError("ref_phase needs one value a cycle")
+
+    v2 = float(start["vctrl"])
+    v1 = float(start["vc1"])
+    q = c1 * v1 + c2 * v2
+    dd = v2 - v1
+    acc = int(start["acc"]) & mask
+    d_prev, _ = gain.code(acc)
+    t = float(start["phase_error"]) - div_delay - dtc[d_prev]
+    phi = 0.0
+
+    def advance(q, dd, i, tau):
+        x = tau / tau2
+        em = -math.expm1(-x)
+        k = i * tau2 / c2
+        ind = dd * tau2 * em + k * (tau - tau2 * em)
+        intv = (q * tau + 0.5 * i * tau * tau + c1 * ind) / ct
+        return q + i * tau, dd * (1 - em) + k * em, intv
+
+    def crossing(q, dd, i, target):
+        """Time after now at which the ring's cycle count reaches target under current i."""
+        f_now = a_f + k_v * (q + c1 * dd) / ct
+        tau = max(target / f_now, 0.0)
+        for _ in range(30):
+            q1, d1, intv = advance(q, dd, i, tau)
+            err = a_f * tau + k_v * intv - target
+            f1 = a_f + k_v * (q1 + c1 * d1) / ct
+            step = err / f1
+            tau -= step
+            if abs(step) * f1 < 1e-9:
+                return tau
+        raise RuntimeError("the ring's crossing did not converge")
+
+    out = {key: np.zeros(n_cycles) for key in
+           ["error", "vctrl", "p", "d", "g", "early", "slip", "t_ref", "cycles"]}
+    up = dn = False
+    t_reset = math.inf
+    k_ref = k_fb = 0
+    t_ref_next = T + ref_phase[0]
+    s = acc + frac
+    carry, acc = s >> 24, s & mask
+    d_next, r_next = gain.code(acc)
+    g_next = gain.g
+    target = n_int + carry
+    t_fb = math.inf
+    fb_real = None
+    pending = []
+    slip_run = 0
+    slipped = False
+    ref_t = {}
+    fb_t = {}
+    code_of = {}
+    n_done = n_cycles
+
+    while True:
+        i = (i_up if up else 0.0) - (i_dn if dn else 0.0) + leak
+        t_next = min(t_ref_next, t_fb, t_reset)
+        if t_fb == math.inf and k_fb < n_cycles:
+            tau = crossing(q, dd, i, target - phi)
+            if t + tau < t_next:
+                q, dd, _ = advance(q, dd, i, tau)
+                t += tau
+                phi = target
+                delay = div_delay + dtc[d_next]
+                fb_real = t + delay
+                t_fb = max(fb_real - z_x, t)
+                out["p"][k_fb] = n_int - 16 + carry
+                out["d"][k_fb] = d_next
+                out["g"][k_fb] = g_next
+                code_of[k_fb] = r_next
+                fb_t[k_fb] = fb_real
+                s = acc + frac
+                carry, acc = s >> 24, s & mask
+                d_next, r_next = gain.code(acc)
+                g_next = gain.g
+                target = phi + n_int + carry
+                continue
+        if t_next == math.inf:
+            break
+        q, dd, intv = advance(q, dd, i, t_next - t)
+        phi += a_f * (t_next - t) + k_v * intv
+        t = t_next
+        if t_next == t_reset:
+            up = dn = False
+            t_reset = math.inf
+        elif t_next == t_ref_next:
+            k = k_ref
+            if up and not dn:
+                slipped = True
+            up = True
+            ref_t[k] = t
+            out["t_ref"][k] = t
+            out["vctrl"][k] = (q + c1 * dd) / ct
+            out["cycles"][k] = phi
+            k_ref += 1
+            t_ref_next = (k_ref + 1) * T + ref_phase[k_ref] if k_ref < n_cycles else math.inf
+            pending.append(k)
+        else:
+            if dn and not up:
+                slipped = True
+            dn = True
+            t_fb = math.inf
+            k_fb += 1
+        if up and dn and t_reset == math.inf:
+            t_reset = t + t_on
+        # a pair is complete once REF k and FB k have both arrived
+        while pending and pending[0] in fb_t:
+            k = pending.pop(0)
+            err = fb_t[k] - ref_t[k]
+            out["error"][k] = err
+            early = gain.early(err, threshold)
+            out["early"][k] = early
+            out["slip"][k] = slipped
+            slip_run = 0 if slipped else slip_run + 1
+            gain.update(early, code_of[k], slip_run >= gain.start_after and not slipped)
+            slipped = False
+            del fb_t[k], ref_t[k], code_of[k]
+            if stop is not None and stop(k, err):
+                n_done = k + 1
+                t_ref_next = t_fb = t_reset = math.inf
+                k_fb = n_cycles
+                pending.clear()
+                break
+        if k_ref >= n_cycles and k_fb >= n_cycles and not up and not dn and not pending:
+            break
+    for key in out:
+        out[key] = out[key][:n_done]
+    out["n"] = n_done
+    return out
