@@ -1,6 +1,6 @@
 """Pump bench: the PFD, the charge pump, the loop filter and the window comparator at one corner.
 
-Runs under signoff (SIGNOFF_HEADER, _NETLIST, _DIR set) or alone: `python3 benches/pump.py [corner [folder]]`.
+Runs under signoff (SIGNOFF_HEADER, _NETLIST, _DIR set) or alone: `python3 benches/pump.py [--corner C] [--folder F]`.
 Figures go to stdout as `name = number`, tables to stderr; any failed simulation or missing value exits 1.
 """
 
@@ -13,6 +13,7 @@ import numpy as np
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import spicerun as sr  # noqa: E402
+import waves  # noqa: E402
 
 T_REF = 20e-9
 EDGE = 30e-12
@@ -30,12 +31,7 @@ class BenchError(ValueError):
 
 
 def template(name, **values):
-    text = (HERE / f"{name}.spice").read_text()
-    for key, value in values.items():
-        text = text.replace("{{" + key + "}}", str(value))
-    if "{{" in text:
-        raise BenchError(f"{name}: unfilled placeholder")
-    return text
+    return sr.template(HERE / f"{name}.spice", **values)
 
 
 def pwl(points):
@@ -59,42 +55,28 @@ def code_sources(code, vdd):
     return "\n".join(f"vb{k} icp{k} 0 {vdd if code >> k & 1 else 0}\nrb{k} icp{k} 0 10k" for k in range(6))
 
 
-# ---------------------------------------------------------------- measurement functions
-def load(path, columns):
-    """Columns 1, 3, 5... of an ngspice wrdata file (time or sweep first)."""
+# measurement functions
+def load(path, columns, stop=None):
+    """The time and `columns` value columns of an ngspice wrdata file; with `stop`, the run must
+    reach it."""
     try:
         data = np.loadtxt(path, ndmin=2)
-    except ValueError as err:
+    except (OSError, ValueError) as err:
         raise BenchError(f"{Path(path).name}: unreadable ({err})") from None
-    if data.shape[0] < 2 or data.shape[1] < 2 * columns:
-        raise BenchError(f"{Path(path).name}: no data or too few columns")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{Path(path).name}: values that are not numbers")
-    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
-
-
-def integral(t, y, a, b):
-    """Trapezoidal integral of y over [a, b] (the samples inside it)."""
-    m = (t >= a) & (t <= b)
-    if m.sum() < 2:
-        raise BenchError(f"no samples between {a:.4g} and {b:.4g} s")
-    tm, ym = t[m], y[m]
-    return float(np.sum(0.5 * (ym[1:] + ym[:-1]) * np.diff(tm)))
-
-
-def crossings(t, y, level, rising):
-    s = y - level
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0] if rising else np.where((s[:-1] > 0) & (s[1:] <= 0))[0]
-    return t[idx] + (t[idx + 1] - t[idx]) * (-s[idx]) / (s[idx + 1] - s[idx])
+    try:
+        t, values = sr.wrdata_columns(data, columns, stop=stop)
+    except sr.SpiceError as err:
+        raise BenchError(f"{Path(path).name}: {err}") from None
+    return t, list(values)
 
 
 def width(t, y, level, a, b, high=True):
     """Width of the first high (or low) pulse of y inside [a, b]; a window without one raises."""
     m = (t >= a) & (t <= b)
-    start = crossings(t[m], y[m], level, rising=high)
+    start = waves.crossings(t[m], y[m], level, rising=high)
     if not len(start):
         raise BenchError(f"no pulse between {a * 1e9:.2f} and {b * 1e9:.2f} ns")
-    end = crossings(t[m], y[m], level, rising=not high)
+    end = waves.crossings(t[m], y[m], level, rising=not high)
     end = end[end > start[0]]
     if not len(end):
         raise BenchError(f"pulse at {start[0] * 1e9:.3f} ns has no end before {b * 1e9:.2f} ns")
@@ -103,6 +85,7 @@ def width(t, y, level, a, b, high=True):
 
 CP_EVENTS = [("both", 1e-9), ("both", 3e-9), ("up", 1e-9), ("up", 3e-9), ("dn", 1e-9), ("dn", 3e-9)]
 CP_T0, CP_DT = 40e-9, 40e-9     # the operating point is the pump's settled state: no run-in needed
+CP_STOP = CP_T0 + len(CP_EVENTS) * CP_DT
 
 
 def pump_currents(t, i):
@@ -113,8 +96,8 @@ def pump_currents(t, i):
     q = {}
     for k, event in enumerate(CP_EVENTS):
         t0 = CP_T0 + k * CP_DT
-        base = integral(t, i, t0 - 4e-9, t0 - 1e-9) / 3e-9
-        q[event] = integral(t, i, t0 - 0.5e-9, t0 + event[1] + 8e-9) - base * (event[1] + 8.5e-9)
+        base = waves.charge(t, i, t0 - 4e-9, t0 - 1e-9) / 3e-9
+        q[event] = waves.charge(t, i, t0 - 0.5e-9, t0 + event[1] + 8e-9) - base * (event[1] + 8.5e-9)
     up = (q[("up", 3e-9)] - q[("up", 1e-9)]) / 2e-9
     dn = -(q[("dn", 3e-9)] - q[("dn", 1e-9)]) / 2e-9
     net = (q[("both", 3e-9)] - q[("both", 1e-9)]) / 2e-9
@@ -129,14 +112,6 @@ def mismatch_pct(up, dn):
     if np.any(up <= 0) or np.any(dn <= 0):
         raise BenchError("a pump current that is not positive")
     return 100 * (up - dn) / ((up + dn) / 2)
-
-
-def worst(values):
-    """The value of largest magnitude, with its sign."""
-    values = np.asarray(values, float).ravel()
-    if not len(values) or not np.all(np.isfinite(values)):
-        raise BenchError("no values, or values that are not numbers")
-    return float(values[np.argmax(np.abs(values))])
 
 
 def split_sweeps(data, count, points):
@@ -192,7 +167,7 @@ def settle_time(t, y, target, tol, start):
     return float(t[off[-1] + 1] - start)
 
 
-# ---------------------------------------------------------------- charge pump decks
+# charge pump decks
 def cp_name(code, vc):
     return f"pump_cp_{code}_{int(round(vc * 1000))}"
 
@@ -200,7 +175,7 @@ def cp_name(code, vc):
 def cp_jobs(vdd):
     ups = [(CP_T0 + k * CP_DT, w) for k, (kind, w) in enumerate(CP_EVENTS) if kind in ("both", "up")]
     dns = [(CP_T0 + k * CP_DT, w) for k, (kind, w) in enumerate(CP_EVENTS) if kind in ("both", "dn")]
-    tstop = CP_T0 + len(CP_EVENTS) * CP_DT
+    tstop = CP_STOP
     jobs = []
     for code, vc in TRAN_POINTS:
         name = cp_name(code, vc)
@@ -230,7 +205,7 @@ def leak_job(vdd):
     return ("pump_leak", template("pump_leak", CODE=code_sources(0, vdd), SWEEPS="\n".join(lines)), ())
 
 
-# ---------------------------------------------------------------- PFD with the pump
+# PFD with the pump
 PFD_T0 = 20e-9
 # no phase is exactly 0: a perfectly symmetric mutual-exclusion element has no solution to converge to
 EARLY_PHASES = [50e-12] * 2 + [p * 1e-12 for p in range(-33, 34, 6)]
@@ -240,27 +215,31 @@ LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(50, 
 def pfd_job(name, phases, vdd, maxstep):
     edges = [(PFD_T0 + k * T_REF + ph, T_REF / 2) for k, ph in enumerate(phases)]
     refs = [(PFD_T0 + k * T_REF, T_REF / 2) for k in range(len(phases))]
-    tstop = PFD_T0 + len(phases) * T_REF
+    tstop = pfd_stop(phases)
     body = template("pump_pfd", REF=pulses(refs, vdd), FB=pulses(edges, vdd), CODE=code_sources(NOMINAL, vdd),
                     TSTOP=f"{tstop:.4e}", STEP=maxstep, OUT=f"{name}.txt")
     return (name, body, ())
 
 
+def pfd_stop(phases):
+    return PFD_T0 + len(phases) * T_REF
+
+
 def pfd_cycles(path, phases, vdd):
-    t, (i, up, upb, dn, dnb, early, lockwin, wor) = load(path, 8)
+    t, (i, up, upb, dn, dnb, early, lockwin, wor) = load(path, 8, stop=pfd_stop(phases))
     out = []
     for k, ph in enumerate(phases):
         t0 = PFD_T0 + k * T_REF
         a, b = t0 - 3e-9, t0 + 7e-9
         sample = np.argmin(abs(t - (t0 + 8e-9)))
-        out.append(dict(phase=ph, q=integral(t, i, a, b), early=early[sample] > vdd / 2,
+        out.append(dict(phase=ph, q=waves.charge(t, i, a, b), early=early[sample] > vdd / 2,
                         lockwin=lockwin[sample] > vdd / 2, w_or=width(t, wor, vdd / 2, a, b),
                         w_up=width(t, up, vdd / 2, a, b), w_dn=width(t, dn, vdd / 2, a, b),
                         on_up=width(t, upb, vdd / 2, a, b, high=False), w_dnb=width(t, dnb, vdd / 2, a, b, high=False)))
     return out
 
 
-# ---------------------------------------------------------------- the pump's zero at the loop's codes
+# the pump's zero at the loop's codes
 # the worst zero lay at code 5 or 23 at a VCTRL end in every run (this bench at tt, ss_hot and
 # ff_cold, 2026-12-21, over codes 5, 6, 10, 16, 23 at 0.75 and 0.95 V), so codes 10 and 16 run mid-range only
 ZERO_POINTS = ((5, 0.75), (5, 0.95), (23, 0.75), (23, 0.95), (10, 0.85), (16, 0.85))
@@ -284,7 +263,7 @@ def zero_job(code, vc, vdd, corner="tt"):
     refs = [(t - REF_EDGE / 2, T_REF / 2) for t in t0s]
     lag = FB_LAG.get(corner, FB_LAG["tt"])
     y1 = [(t + ph - lag - Y1_EDGE / 2, T_REF / 2) for t, ph in zip(t0s, phases)]
-    tstop = t0s[-1] + T_REF
+    tstop = zero_stop()
     name = zero_name(code, vc)
     body = template("pump_zero", REF=pulses(refs, vdd, edge=REF_EDGE), Y1=pulses(y1, vdd, edge=Y1_EDGE),
                     VC=vc, BITS=code_rails(code), TSTOP=f"{tstop:.4e}", OUT=f"{name}.txt")
@@ -318,11 +297,11 @@ def zero_cycles(t, i, ref, fb, vdd, count, t0=PFD_T0):
     for k in range(count):
         tk = t0 + k * T_REF
         m = (t >= tk - 3e-9) & (t <= tk + 3e-9)
-        r = crossings(t[m], ref[m], vdd / 2, rising=True)
-        f = crossings(t[m], fb[m], vdd / 2, rising=True)
+        r = waves.rises(t[m], ref[m], vdd / 2)
+        f = waves.rises(t[m], fb[m], vdd / 2)
         if len(r) != 1 or len(f) != 1:
             raise BenchError(f"cycle {k}: {len(r)} REF and {len(f)} FB rises near {tk * 1e9:.1f} ns, not one each")
-        out.append((float(f[0] - r[0]), integral(t, i, tk - 3e-9, tk + 7e-9)))
+        out.append((float(f[0] - r[0]), waves.charge(t, i, tk - 3e-9, tk + 7e-9)))
     return np.array(out)
 
 
@@ -348,19 +327,38 @@ def charge_zero(phases, charges):
     return float(ph[k] - q[k] * (ph[k + 1] - ph[k]) / (q[k + 1] - q[k]))
 
 
+def zero_stop():
+    """The zero decks' stop time."""
+    return PFD_T0 + (ZERO_RUNIN + len(ZERO_PHASES)) * T_REF
+
+
+def zero_row(t, i, ref, fb, vd, vc, vdd):
+    """(zero s, charge at zero phase C, VD - VCTRL V) of one zero deck's waveforms."""
+    cyc = zero_cycles(t, i, ref, fb, vdd, ZERO_RUNIN + len(ZERO_PHASES))[ZERO_RUNIN:]
+    z = charge_zero(cyc[:, 0], cyc[:, 1])
+    slope, icpt = np.polyfit(cyc[:, 0], cyc[:, 1], 1)
+    return z, icpt, float(np.mean(vd[t > t[-1] - 5e-9])) - vc
+
+
 def zero_table(folder, vdd):
-    """{(code, vctrl): (zero s, charge at zero phase C, VD - VCTRL V)} from the zero decks' data."""
+    """{(code, vctrl): zero_row} from the zero decks' data."""
     rows = {}
     for code, vc in ZERO_POINTS:
-        t, (i, ref, fb, vd) = load(folder / f"{zero_name(code, vc)}.txt", 4)
-        cyc = zero_cycles(t, i, ref, fb, vdd, ZERO_RUNIN + len(ZERO_PHASES))[ZERO_RUNIN:]
-        z = charge_zero(cyc[:, 0], cyc[:, 1])
-        slope, icpt = np.polyfit(cyc[:, 0], cyc[:, 1], 1)
-        rows[(code, vc)] = (z, icpt, float(np.mean(vd[t > t[-1] - 5e-9])) - vc)
+        t, (i, ref, fb, vd) = load(folder / f"{zero_name(code, vc)}.txt", 4, stop=zero_stop())
+        rows[(code, vc)] = zero_row(t, i, ref, fb, vd, vc, vdd)
     return rows
 
 
-# ---------------------------------------------------------------- operating point
+def reset_minimum(cycles, zero):
+    """The shortest of the four switch ports' pulses (UP, DN, UPB low, DNB low) in the cycle whose
+    phase lies nearest the pump's zero: the PFD's reset pulse as the pump sees it."""
+    if not cycles:
+        raise BenchError("reset_minimum: no cycles")
+    at0 = min(cycles, key=lambda c: abs(c["phase"] - zero))
+    return float(min(waves.values([at0[k] for k in ("w_up", "w_dn", "on_up", "w_dnb")], "reset_minimum")))
+
+
+# operating point
 def op_start(text):
     """How ngspice found the one operating point of a log: "newton" when it printed no stepping note,
     else "gmin" or "source" for the stepping that completed. A log that fell back to the transient
@@ -380,11 +378,13 @@ def op_start(text):
     return "newton"
 
 
-# ---------------------------------------------------------------- main
+# main
 def main():
+    parser = sr.corner_option("Pump bench at one corner")
+    parser.add_argument("--folder", default=None, help="run folder outside signoff (default build/local_CORNER)")
+    args = parser.parse_args()
     sr.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
-    if "SIGNOFF_HEADER" not in os.environ:
-        sr.local_corner(sys.argv[1] if len(sys.argv) > 1 else "tt", sys.argv[2] if len(sys.argv) > 2 else None)
+    sr.use_corner(args.corner, args.folder)
     folder = sr.workdir()
     vdd = sr.vdd()
     workers = int(os.environ.get("KANTO_JOBS", "1"))
@@ -397,7 +397,7 @@ def main():
     jobs.append(pfd_job("pump_pfd_lock", LOCK_PHASES, vdd, "10p"))
     jobs.append(("pump_vwin", template("pump_vwin", HALF=f"{vdd / 2:.4f}"), ()))
     jobs.append(("pump_r1", template("pump_r1"), ()))
-    jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt"), ()))
+    jobs.append(("pump_lf", template("pump_lf", OUT="pump_lf.txt", TSTOP=f"{LF_STOP:.4e}"), ()))
     jobs += [(f"pump_op_en{en}", template("pump_op", EN=en * vdd, CODE=code_sources(NOMINAL, vdd)), ()) for en in (0, 1)]
     zero_jobs = [zero_job(code, vc, vdd, sr.corner()) + (run_zero,) for code, vc in ZERO_POINTS]
     sr.run_many(zero_jobs + jobs, workers)
@@ -417,7 +417,7 @@ def main():
         dn = sweeps[n, :, 3]
         up = dn - sweeps[n, :, 1]
         table[code] = dict(icp=dn[mid], err=code_error_pct(code, dn[mid]), span=100 * (dn.max() - dn.min()) / dn[mid],
-                           mm=worst(mismatch_pct(up, dn)), up=up, dn=dn)
+                           mm=waves.worst(mismatch_pct(up, dn)), up=up, dn=dn)
         row = table[code]
         sr.say(f"{code:4d} {row['icp'] * 1e6:12.3f} {row['err']:9.3f} {row['span']:10.3f} {row['mm']:12.3f}")
 
@@ -425,7 +425,7 @@ def main():
     sr.say("code  VCTRL   Iup uA   Idn uA   (Iup-Idn)/I % transient   by DC")
     tran_mm = []
     for code, v in TRAN_POINTS:
-        t, (i,) = load(folder / f"{cp_name(code, v)}.txt", 1)
+        t, (i,) = load(folder / f"{cp_name(code, v)}.txt", 1, stop=CP_STOP)
         up, dn, net = pump_currents(t, i)
         mm = 100 * net / ((up + dn) / 2)
         k = int(np.argmin(abs(vc - v)))
@@ -437,17 +437,17 @@ def main():
     sr.figure("up_ua", nominal[0] * 1e6)
     sr.figure("dn_ua", nominal[1] * 1e6)
     sr.figure("icp_nominal_ua", table[NOMINAL]["icp"] * 1e6)
-    sr.figure("icp_code_error_pct", abs(worst([row["err"] for row in table.values()])))
+    sr.figure("icp_code_error_pct", abs(waves.worst([row["err"] for row in table.values()])))
     sr.figure("icp_span_pct", max(row["span"] for row in table.values()))
-    sr.figure("mismatch_pct", abs(worst([row["mm"] for row in table.values()] + tran_mm)))
+    sr.figure("mismatch_pct", abs(waves.worst([row["mm"] for row in table.values()] + tran_mm)))
 
     leak = split_sweeps(np.loadtxt(folder / "pump_leak.txt", ndmin=2), len(LEAK_CODES), 9)
     for n, code in enumerate(LEAK_CODES):
         sr.say(f"leakage at code {code} (pA) over VCTRL 0.5..1.3 V: pump "
                + " ".join(f"{x * 1e12:.2f}" for x in leak[n, :, 1]) + "; filter "
                + " ".join(f"{x * 1e12:.2f}" for x in leak[n, :, 3]))
-    sr.figure("leak_na", abs(worst(leak[:, :, 1])) * 1e9)
-    sr.figure("lf_leak_na", abs(worst(leak[:, :, 3])) * 1e9)
+    sr.figure("leak_na", abs(waves.worst(leak[:, :, 1])) * 1e9)
+    sr.figure("lf_leak_na", abs(waves.worst(leak[:, :, 3])) * 1e9)
 
     # PFD: the pump's zero, the reset pulse at the pump's ports, EARLY
     cyc = pfd_cycles(folder / "pump_pfd_early.txt", EARLY_PHASES, vdd)[2:]
@@ -459,9 +459,8 @@ def main():
     for c in cyc:
         sr.say(f"{c['phase'] * 1e12:7.1f} {c['q'] * 1e15:12.3f} {int(c['early']):6d} {int(c['lockwin']):8d}"
                f" {c['w_up'] * 1e12:6.0f} {c['w_dn'] * 1e12:6.0f} {c['on_up'] * 1e12:7.0f} {c['w_dnb'] * 1e12:7.0f}")
-    at0 = min(cyc, key=lambda c: abs(c["phase"] - zero))
     sr.figure("pump_offset_ps", zero * 1e12)
-    sr.figure("pfd_reset_ps", min(at0["w_up"], at0["w_dn"], at0["on_up"], at0["w_dnb"]) * 1e12)
+    sr.figure("pfd_reset_ps", reset_minimum(cyc, zero) * 1e12)
     sr.figure("pfd_gain_ua", slope * 1e6)
     sr.figure("early_offset_ps", (flip(ph, [c["early"] for c in cyc], "EARLY") - zero) * 1e12)
 
@@ -472,7 +471,7 @@ def main():
     sr.say("code  VCTRL V  Icp uA  zero ps  charge at zero phase fC  VD - VCTRL mV")
     for (code, vc), (z, q0, dv) in rows.items():
         sr.say(f"{code:4d} {vc:8.2f} {UNIT * (code + 1) * 1e6:7.2f} {z * 1e12:8.2f} {q0 * 1e15:14.3f} {dv * 1e3:17.2f}")
-    sr.figure("pump_zero_ps", worst([z for z, _, _ in rows.values()]) * 1e12)
+    sr.figure("pump_zero_ps", waves.worst([z for z, _, _ in rows.values()]) * 1e12)
 
     cyc = pfd_cycles(folder / "pump_pfd_lock.txt", LOCK_PHASES, vdd)[2:]
     widths, phases = [], []
@@ -505,13 +504,13 @@ def main():
     if "r1_kohm" not in r1:
         raise BenchError("pump_r1: r1_kohm missing from the log")
     sr.figure("lf_r1_kohm", r1["r1_kohm"])
-    t, (nc1, vctrl) = load(folder / "pump_lf.txt", 2)
+    t, (nc1, vctrl) = load(folder / "pump_lf.txt", 2, stop=LF_STOP)
     pre = t <= LF_PREH_AT
     sr.figure("lf_pre_us", max(settle_time(t[pre], y[pre], 0.9, 1e-3, LF_PRE_AT) for y in (nc1, vctrl)) * 1e6)
     sr.figure("lf_preh_us", max(settle_time(t[~pre], y[~pre], 1.1, 1e-3, LF_PREH_AT) for y in (nc1, vctrl)) * 1e6)
 
 
-LF_PRE_AT, LF_PREH_AT = 10e-9, 5e-6
+LF_PRE_AT, LF_PREH_AT, LF_STOP = 10e-9, 5e-6, 10e-6
 
 
 def read_values(path):

@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vc vctrl 0 0.9
 vh hi 0 {vdd}
-{{CODE}}
+@CODE@
 ia vdd iba 15u
 xa vdd 0 0 hi 0 hi iba icp0 icp1 icp2 icp3 icp4 icp5 vctrl cp
 ib vdd ibb 15u
@@ -20,5 +20,5 @@ evc xc.vd 0 xa.vd 0 1
 .options method=trap
 .control
 set appendwrite
-{{SWEEPS}}
+@SWEEPS@
 .endc

@@ -7,7 +7,7 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-{{CODE}}
+@CODE@
 xcp vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 icp5 vctrl cp
 vref vref 0 0.9
 vrefh vrefh 0 1.1
@@ -18,5 +18,5 @@ xlf vdd 0 lfc vref vrefh pre preh lf
 .options method=trap
 .control
 set appendwrite
-{{SWEEPS}}
+@SWEEPS@
 .endc

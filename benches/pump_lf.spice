@@ -11,6 +11,6 @@ xlf vdd 0 vctrl vref vrefh pre preh lf
 .ic v(vctrl)=0 v(xlf.nc1)=0
 .options method=trap
 .control
-tran 2n 10u 0 10n uic
-wrdata {{OUT}} v(xlf.nc1) v(vctrl)
+tran 2n @TSTOP@ 0 10n uic
+wrdata @OUT@ v(xlf.nc1) v(vctrl)
 .endc

@@ -12,8 +12,8 @@ op
 let iq = -i(vdd)
 print iq
 dc vc 0.3 1.6 0.001
-meas dc thr_hi when v(vhi)={{HALF}} rise=1
-meas dc thr_lo when v(vlo)={{HALF}} fall=1
+meas dc thr_hi when v(vhi)=@HALF@ rise=1
+meas dc thr_lo when v(vlo)=@HALF@ fall=1
 alter ven dc = 0
 op
 let vhi_off = v(vhi)

@@ -1,4 +1,5 @@
 import sys
+import tempfile
 import unittest
 from pathlib import Path
 
@@ -7,6 +8,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import pump  # noqa: E402
+import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -27,18 +29,6 @@ def pump_wave(up, dn, leak=0.0, kick=0.0, dt=5e-12):
             i[on] -= dn
         i[(n >= n0) & (n < n0 + 4)] += kick
     return t, i
-
-
-class Integral(unittest.TestCase):
-    def test_ramp(self):
-        t = np.linspace(0, 1, 1001)
-        self.assertAlmostEqual(pump.integral(t, 2 * t, 0, 1), 1.0, places=6)
-        self.assertAlmostEqual(pump.integral(t, 2 * t, 0.5, 1), 0.75, places=6)
-
-    def test_empty_window_raises(self):
-        t = np.linspace(0, 1, 11)
-        with self.assertRaises(pump.BenchError):
-            pump.integral(t, t, 2, 3)
 
 
 class Width(unittest.TestCase):
@@ -89,20 +79,6 @@ class Mismatch(unittest.TestCase):
     def test_non_positive_raises(self):
         with self.assertRaises(pump.BenchError):
             pump.mismatch_pct([1, 0], [1, 1])
-
-
-class Worst(unittest.TestCase):
-    def test_both_orders(self):
-        self.assertEqual(pump.worst([0.5, -1.5, 1.0]), -1.5)
-        self.assertEqual(pump.worst([1.0, -1.5, 0.5]), -1.5)
-        self.assertEqual(pump.worst([-1.0, 2.5]), 2.5)
-        self.assertEqual(pump.worst([2.5, -1.0]), 2.5)
-
-    def test_empty_or_nan_raises(self):
-        with self.assertRaises(pump.BenchError):
-            pump.worst([])
-        with self.assertRaises(pump.BenchError):
-            pump.worst([1.0, float("nan")])
 
 
 class SplitSweeps(unittest.TestCase):
@@ -203,9 +179,6 @@ class OpStart(unittest.TestCase):
             pump.op_start("")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
 
 def zero_wave(phases, charges, vdd=1.8, dt=2e-12, drop_fb=None, extra_fb=None):
     """REF and FB at 50 ps ramps, FB's rise `phase` after REF's in each cycle, and a 200 ps current
@@ -304,3 +277,91 @@ class CodeRails(unittest.TestCase):
         for code in (-1, 64):
             with self.assertRaises(pump.BenchError):
                 pump.code_rails(code)
+
+
+class ZeroTable(unittest.TestCase):
+    """Six zero decks' waveforms with known zeros, written as wrdata files."""
+
+    ZEROS = {(5, 0.75): 3e-12, (5, 0.95): -9e-12, (23, 0.75): 1e-12, (23, 0.95): 6e-12,
+             (10, 0.85): -2e-12, (16, 0.85): 0.5e-12}
+
+    def write(self, folder, zeros, short=None):
+        """Each wave as straight lines between its corners, sampled at every corner of all of them, so
+        crossings and charges are exact."""
+        phases = [pump.ZERO_PHASES[0]] * pump.ZERO_RUNIN + pump.ZERO_PHASES
+        stop = pump.zero_stop()
+        for (code, vc), z in zeros.items():
+            gain = 25e-6 * (code + 1) / 24                  # charge per phase, C/s
+            ref, fb, i = [(0.0, 0.0)], [(0.0, 0.0)], [(0.0, 0.0)]
+            for k, ph in enumerate(phases):
+                t0 = pump.PFD_T0 + k * pump.T_REF
+                for wave, at in ((ref, t0), (fb, t0 + ph)):
+                    half = at + pump.T_REF / 2
+                    wave += [(at - 25e-12, 0.0), (at + 25e-12, 1.8), (half - 25e-12, 1.8), (half + 25e-12, 0.0)]
+                h = gain * (ph - z) / 200e-12
+                i += [(t0 + 1e-9, 0.0), (t0 + 1.001e-9, h), (t0 + 1.2e-9, h), (t0 + 1.201e-9, 0.0)]
+            t = np.unique(np.concatenate([[x for x, _ in w] for w in (ref, fb, i)] + [[stop]]))
+            cols = [np.interp(t, *zip(*w)) for w in (i, ref, fb)] + [np.full_like(t, vc + 0.01)]
+            if (code, vc) == short:
+                keep = t < stop - 5e-9
+                t, cols = t[keep], [c[keep] for c in cols]
+            rows = np.column_stack([x for c in cols for x in (t, c)])
+            np.savetxt(Path(folder) / f"{pump.zero_name(code, vc)}.txt", rows)
+
+    def test_known_zeros(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.ZEROS)
+            rows = pump.zero_table(Path(folder), 1.8)
+        self.assertEqual(set(rows), set(pump.ZERO_POINTS))
+        for point, (z, q0, dv) in rows.items():
+            self.assertAlmostEqual(z * 1e12, self.ZEROS[point] * 1e12, delta=0.01)
+            self.assertAlmostEqual(dv, 0.01, places=9)
+        self.assertAlmostEqual(np.sign(rows[(5, 0.95)][1]), 1.0)     # an early zero leaves charge at zero phase
+        worst = waves.worst([z for z, _, _ in rows.values()])
+        self.assertAlmostEqual(worst * 1e12, -9, delta=0.01)
+
+    def test_worst_either_order(self):
+        flipped = {point: -z for point, z in self.ZEROS.items()}
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, flipped)
+            rows = pump.zero_table(Path(folder), 1.8)
+        self.assertAlmostEqual(waves.worst([z for z, _, _ in rows.values()]) * 1e12, 9, delta=0.01)
+
+    def test_short_or_missing_run_raises(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.write(folder, self.ZEROS, short=(23, 0.95))
+            with self.assertRaisesRegex(pump.BenchError, "short of its stop"):
+                pump.zero_table(Path(folder), 1.8)
+            (Path(folder) / f"{pump.zero_name(23, 0.95)}.txt").unlink()
+            with self.assertRaises(pump.BenchError):
+                pump.zero_table(Path(folder), 1.8)
+
+
+class ResetMinimum(unittest.TestCase):
+    def cycle(self, phase, up, dn, upb, dnb):
+        return dict(phase=phase, w_up=up, w_dn=dn, on_up=upb, w_dnb=dnb)
+
+    def test_cycle_nearest_the_zero(self):
+        cycles = [self.cycle(-30e-12, 150e-12, 180e-12, 175e-12, 182e-12),
+                  self.cycle(3e-12, 205e-12, 210e-12, 207e-12, 201e-12),
+                  self.cycle(33e-12, 240e-12, 120e-12, 236e-12, 125e-12)]
+        self.assertAlmostEqual(pump.reset_minimum(cycles, 5e-12), 201e-12)
+        self.assertAlmostEqual(pump.reset_minimum(cycles[::-1], 5e-12), 201e-12)
+        self.assertAlmostEqual(pump.reset_minimum(cycles, 30e-12), 120e-12)
+
+    def test_each_port_counts(self):
+        for k in ("w_up", "w_dn", "on_up", "w_dnb"):
+            c = self.cycle(0.0, 200e-12, 200e-12, 200e-12, 200e-12)
+            c[k] = 100e-12
+            with self.subTest(port=k):
+                self.assertAlmostEqual(pump.reset_minimum([c], 0.0), 100e-12)
+
+    def test_garbled(self):
+        with self.assertRaises(pump.BenchError):
+            pump.reset_minimum([], 0.0)
+        with self.assertRaises(ValueError):
+            pump.reset_minimum([self.cycle(0.0, float("nan"), 1e-12, 1e-12, 1e-12)], 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
