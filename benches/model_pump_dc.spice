@@ -10,7 +10,7 @@ vup up 0 0
 vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
-{{CODE}}
+@CODE@
 vhp hp 0 0.9
 vhd hd 0 0.9
 vhold hold 0 0
@@ -20,5 +20,5 @@ shd xcp.vd hd hold 0 swhold
 .model swhold sw vt=0.5 vh=0 ron=1m roff=1e15
 .options method=trap
 .control
-{{POINTS}}
+@POINTS@
 .endc

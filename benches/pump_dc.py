@@ -49,7 +49,7 @@ def deck(vdd, codes=CODES, vctrl=VCTRL):
     for k, (code, vc) in enumerate(points):
         lines += point_lines(code, vc, vdd, k)
     lines += [f"echo pumpdc {code} {vc} $up{k} $dn{k} $pg{k} $vd{k}" for k, (code, vc) in enumerate(points)]
-    return pump.template("model_pump_dc", CODE=pump.code_sources(0, vdd), POINTS="\n".join(lines))
+    return sr.template(HERE / "model_pump_dc.spice", CODE=pump.code_sources(0, vdd), POINTS="\n".join(lines))
 
 
 def read_points(text, codes=CODES, vctrl=VCTRL):
