@@ -51,9 +51,9 @@ run's report; "worst" is the worst corner's figure, and "(pending)" marks a row 
 Nothing here is signed off. The run's verdict was SIGNOFF FAIL for one item alone, the table's last
 line: a check on the pending row of `lock_cycles_typical`, which the run met and which is no longer
 on the list (the table is to show rows of the specification alone, DR32). The CI run of the head
-5bb9356, whose sources differ from 7e50712 in documents, the results table's reader, bench time-outs,
-`make lock-tt`'s start and the pump bench's runner, passed (exit 0) in 2,898 s; its report is not
-kept.
+5bb9356, whose sources differ from 7e50712 in documents, the pending list, the results table's
+reader, bench time-outs, `make lock-tt`'s start and the pump bench's runner, passed (exit 0) in
+2,898 s; its report is not kept.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
