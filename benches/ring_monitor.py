@@ -35,6 +35,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
 TARGETS = (0.8, 0.9, 1.0)
@@ -60,7 +61,7 @@ MARGIN = 1.3                   # windows from a period measured at another code 
 MARGIN_AVG = 1.12              # sens windows: a duty or supply moves f a few % from the 50 % point
 
 
-# ---- measurement functions (no simulation) ----
+# measurement functions (no simulation)
 
 def sensitivity(f_minus, f_plus, dv=DV):
     """|Δf/f| / |ΔV/V| in %/% for frequencies at supply (1 - dv) and (1 + dv)."""
@@ -68,15 +69,6 @@ def sensitivity(f_minus, f_plus, dv=DV):
         spicerun.check(isinstance(f, (int, float)) and np.isfinite(f) and f > 0, f"sensitivity: bad frequency {f!r}")
     spicerun.check(0 < dv < 0.5, f"sensitivity: bad supply step {dv!r}")
     return abs((f_plus - f_minus) / (0.5 * (f_plus + f_minus))) / (2 * dv)
-
-
-def worst(values):
-    """(key, value) of the largest value of a dict; raises when it is empty or holds a non-finite value."""
-    spicerun.check(len(values) > 0, "worst: no values")
-    for key, value in values.items():
-        spicerun.check(isinstance(value, (int, float)) and np.isfinite(value), f"worst: {key} has no value")
-    key = max(values, key=lambda k: values[k])
-    return key, values[key]
 
 
 def nearest_band(freqs, target):
@@ -106,28 +98,6 @@ def vctrl_for(target, levels, freqs):
     return float(np.interp(target, freqs, levels)), bool(inside)
 
 
-def frequency(count, span):
-    """Frequency from `count` periods that took `span` seconds."""
-    spicerun.check(count >= 1 and np.isfinite(span) and span > 0, f"frequency: bad span {span!r}")
-    return count / span
-
-
-def rises(t, v, level):
-    """Times at which v crosses level going up, linear between samples. Samples that print at one instant
-    (ngspice's tiny steps at a breakpoint, under wrdata's ten digits) keep the last; time that runs back, a
-    sample that is not finite, unequal lengths or fewer than two samples raise."""
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    spicerun.check(t.ndim == 1 and t.shape == v.shape and t.size >= 2, "rises: not a waveform")
-    spicerun.check(bool(np.all(np.isfinite(t)) and np.all(np.isfinite(v))), "rises: a sample is not finite")
-    spicerun.check(bool(np.all(np.diff(t) >= 0)), "rises: time runs back")
-    keep = np.append(np.diff(t) > 0, True)
-    t, v = t[keep], v[keep]
-    spicerun.check(t.size >= 2, "rises: not a waveform")
-    below = v < level
-    k = np.nonzero(below[:-1] & ~below[1:])[0]
-    return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
-
-
 def window_frequency(edges, t0, t1, count):
     """Frequency in Hz of `count` periods from the first rising edge at or after t0; the last of them must
     come by t1, or the window is too short (or the ring too slow) and it raises."""
@@ -136,7 +106,7 @@ def window_frequency(edges, t0, t1, count):
     i = int(np.searchsorted(edges, t0))
     spicerun.check(i + count < edges.size and edges[i + count] <= t1,
                    f"the window at {t0 * 1e9:.2f}-{t1 * 1e9:.2f} ns holds fewer than {count} periods")
-    return frequency(count, edges[i + count] - edges[i])
+    return waves.frequency(edges[i:i + count + 1])
 
 
 def floor_frequency(edges, t0, t1, count, floor):
@@ -184,7 +154,7 @@ def settled_level(v1, v2, v3, band=SERVO_BAND):
     return float(v3) if d1 * d2 >= 0 else float((v1 + v2 + v3) / 3)
 
 
-# ---- decks ----
+# decks
 
 def pwl(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
@@ -199,15 +169,12 @@ def deck(vdd, duty, bypass, vh, steps, tstop, data):
         vc += [(t, vc[-1][1]), (t + EDGE, v)]
         for i in range(6):
             bits[i] += [(t, bits[i][-1][1]), (t + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
-    fill = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "BYP": f"{vdd if bypass else 0}",
-            "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": f"{tstop:.5e}", "DATA": str(data),
-            "READ": f"{read_times(tstop)[-1]:.5e}"}
+    values = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "BYP": f"{vdd if bypass else 0}",
+              "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": f"{tstop:.5e}", "DATA": str(data),
+              "READ": f"{read_times(tstop)[-1]:.5e}"}
     for i in range(6):
-        fill[f"B{i}"] = pwl(bits[i])
-    text = (HERE / "monitor_rm.spice").read_text()
-    for key, value in fill.items():
-        text = text.replace("{" + key + "}", value)
-    return text
+        values[f"B{i}"] = pwl(bits[i])
+    return spicerun.template(HERE / "monitor_rm.spice", **values)
 
 
 def read_times(settle):
@@ -219,14 +186,10 @@ def read_times(settle):
 def servo_deck(vdd, duty, vh, settle, vi=None):
     """A servo run started at VH = vh and VI = vi (vh when None: VI and VH differ a little in steady state,
     so only a run that goes on from a run before starts VI apart)."""
-    text = (HERE / "monitor_rmservo.spice").read_text()
     t1, t2, t3 = read_times(settle)
-    fill = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "VH": f"{vh:.5f}",
-            "VI": f"{vh if vi is None else vi:.5f}",
-            "TSTOP": f"{t3 + 0.5e-9:.5e}", "T1": f"{t1:.5e}", "T2": f"{t2:.5e}", "T3": f"{t3:.5e}"}
-    for key, value in fill.items():
-        text = text.replace("{" + key + "}", value)
-    return text
+    return spicerun.template(HERE / "monitor_rmservo.spice", VDD=f"{vdd:.5g}", THIGH=f"{duty * T_REF - 50e-12:.5e}",
+                             VH=f"{vh:.5f}", VI=f"{vh if vi is None else vi:.5f}", TSTOP=f"{t3 + 0.5e-9:.5e}",
+                             T1=f"{t1:.5e}", T2=f"{t2:.5e}", T3=f"{t3:.5e}")
 
 
 def servo_levels(vdd, workers):
@@ -275,8 +238,8 @@ def ring_run(name, vdd, duty, bypass, vh, points):
         before = v
     data = spicerun.workdir() / f"{name}.txt"
     values = spicerun.run(name, deck(vdd, duty, bypass, vh, steps, t, data))
-    t_ck, v_ck = spicerun.wrdata_columns(np.loadtxt(data, ndmin=2), 1)
-    edges = rises(t_ck, v_ck[0], 0.5 * vdd)
+    t_ck, v_ck = spicerun.wrdata_columns(np.loadtxt(data, ndmin=2), 1, stop=t)
+    edges = waves.rises(t_ck, v_ck[0], 0.5 * vdd)
     out = []
     for t0, t1, count in wins:
         f = floor_frequency(edges, t0, t1, 2, F_FLOOR) if count is None else window_frequency(edges, t0, t1, count)
@@ -286,9 +249,9 @@ def ring_run(name, vdd, duty, bypass, vh, points):
 
 
 def main():
+    args = spicerun.corner_option("Ring-and-monitor bench at one corner").parse_args()
     spicerun.lower_priority()      # the whole-loop runs keep their cores (benches/spicerun.py)
-    if "SIGNOFF_HEADER" not in os.environ:
-        spicerun.local_corner(spicerun.corner(), spicerun.ROOT / "build" / "ring_monitor")
+    spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"ring_monitor_{name}")
     vdd = spicerun.vdd()
     seed = os.environ.get("SIGNOFF_SEED", "")
     workers = max(1, min(3, int(os.environ.get("KANTO_JOBS", "3") or 3)))
@@ -351,9 +314,9 @@ def main():
             s = sensitivity(lo, hi)
             (bare if key == "bare" else on)[(key, target)] = s
             spicerun.say(f"{target} GHz {key:4s}: f(-1 %) {lo:.5f} GHz, f(+1 %) {hi:.5f} GHz, {s:.3f} %/%")
-    (mode, target), s_on = worst(on)
+    (mode, target), s_on = waves.greatest(on)
     spicerun.say(f"worst on: {s_on:.3f} %/% at {target} GHz, {mode}")
-    (_, target), s_bare = worst(bare)
+    (_, target), s_bare = waves.greatest(bare)
     spicerun.say(f"worst bypassed: {s_bare:.3f} %/% at {target} GHz")
     spicerun.figure("sens_pct", s_on)
     spicerun.figure("bare_sens_pct", s_bare)

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import ring_monitor as rm  # noqa: E402
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -31,20 +32,6 @@ class Sensitivity(unittest.TestCase):
                 rm.sensitivity(lo, hi)
         with self.assertRaises(spicerun.SpiceError):
             rm.sensitivity(0.99, 1.01, dv=0.0)
-
-
-class Worst(unittest.TestCase):
-    def test_both_orders(self):
-        self.assertEqual(rm.worst({"a": 0.1, "b": 0.3}), ("b", 0.3))
-        self.assertEqual(rm.worst({"b": 0.3, "a": 0.1}), ("b", 0.3))
-
-    def test_garbled(self):
-        with self.assertRaises(spicerun.SpiceError):
-            rm.worst({})
-        with self.assertRaises(spicerun.SpiceError):
-            rm.worst({"a": 0.1, "b": math.nan})
-        with self.assertRaises(spicerun.SpiceError):
-            rm.worst({"a": None})
 
 
 class Bands(unittest.TestCase):
@@ -111,16 +98,6 @@ class Vctrl(unittest.TestCase):
             rm.vctrl_for(1.0, (0.5, 0.9), (0.9, 1.0, 1.1))
 
 
-class Frequency(unittest.TestCase):
-    def test_known(self):
-        self.assertAlmostEqual(rm.frequency(36, 40e-9), 0.9e9)
-
-    def test_garbled(self):
-        for count, span in [(0, 1e-9), (2, 0.0), (2, -1e-9), (2, math.nan)]:
-            with self.subTest(count=count, span=span), self.assertRaises(spicerun.SpiceError):
-                rm.frequency(count, span)
-
-
 def clock():
     """The case's trapezoid clock: 1.25 ns period, rising through 0.9 V at 0.3 + 1.25 k ns, k = 0..19."""
     data = np.loadtxt(CASES / "ring_monitor_ck.txt", ndmin=2)
@@ -131,7 +108,7 @@ def clock():
 class Rises(unittest.TestCase):
     def test_known(self):
         t, v = clock()
-        edges = rm.rises(t, v, 0.9)
+        edges = waves.rises(t, v, 0.9)
         self.assertEqual(edges.size, 20)
         np.testing.assert_allclose(edges, 0.3e-9 + 1.25e-9 * np.arange(20), rtol=0, atol=1e-15)
 
@@ -139,15 +116,15 @@ class Rises(unittest.TestCase):
         # a falling edge is not a rise; a sloped edge crosses where the level says
         t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
         v = np.array([0.0, 2.0, 2.0, 0.0, 2.0])
-        np.testing.assert_allclose(rm.rises(t, v, 0.5), [0.25, 3.25])
-        np.testing.assert_allclose(rm.rises(t, v, 1.5), [0.75, 3.75])
+        np.testing.assert_allclose(waves.rises(t, v, 0.5), [0.25, 3.25])
+        np.testing.assert_allclose(waves.rises(t, v, 1.5), [0.75, 3.75])
 
     def test_one_instant_twice(self):
         # ngspice's tiny steps at a breakpoint print at one instant: the last sample there stands
         t = np.array([0.0, 1.0, 1.0, 1.0, 2.0, 3.0])
         v = np.array([0.0, 0.2, 0.4, 0.6, 1.0, 0.0])
-        np.testing.assert_allclose(rm.rises(t, v, 0.8), [1.5])
-        np.testing.assert_allclose(rm.rises(t, v, 0.5), [0.5 / 0.6])     # from (0, 0) to (1, 0.6)
+        np.testing.assert_allclose(waves.rises(t, v, 0.8), [1.5])
+        np.testing.assert_allclose(waves.rises(t, v, 0.5), [0.5 / 0.6])     # from (0, 0) to (1, 0.6)
 
     def test_garbled(self):
         t, v = clock()
@@ -155,13 +132,13 @@ class Rises(unittest.TestCase):
                        (np.zeros(3), np.arange(3.0)), (t[:1], v[:1]), (np.where(t > 5e-9, np.nan, t), v),
                        (t, np.where(t > 5e-9, np.inf, v)), (np.ones((2, 3)), np.ones((2, 3)))):
             with self.assertRaises(spicerun.SpiceError):
-                rm.rises(tt, vv, 0.9)
+                waves.rises(tt, vv, 0.9)
 
 
 class Windows(unittest.TestCase):
     def setUp(self):
         t, v = clock()
-        self.edges = rm.rises(t, v, 0.9)
+        self.edges = waves.rises(t, v, 0.9)
 
     def test_known(self):
         # 8 periods of 1.25 ns: 0.8 GHz, from the first rise after 2 ns (2.8 ns) to 12.8 ns
