@@ -43,6 +43,9 @@ lock-tt: deps
 # the block benches' ngspice (nice 10) leaves the loop's runs their cores.
 SIGNOFF_WORKERS ?= 16
 
+# tb/cosim.mk's modulator check runs its Python from the venv, as the unit tests do
+dsm-test: deps
+
 # signoff's exit status is the verdict: 0 for PASS and OPEN, non-zero for FAIL and ERROR
 test: unit cosim dsm-test cosim-check
 	signoff run signoff/kanto.toml -v -j $(SIGNOFF_WORKERS)
