@@ -3,11 +3,11 @@
 * operating point settle at -9.5 kV on a degeneration node.
 .subckt bias VDD VSS EN FAST IB_CP IB_RING IB_MON VREF VREFH VWHI VWLO
 
-* ---- enable inverter ----
+* enable inverter
 XIN1 ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ minimum inverter: drives 4 small gates (~ 6 fF)
 XIP1 ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 2.4x wider PMOS for even edges (delay table)
 
-* ---- constant-gm core: 10 uA a branch at tt ----
+* constant-gm core: 10 uA a branch at tt
 XMN1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58           $ 10 uA at gm/ID 12 (nfet L=2 table: ID/W 1.7 uA/um, Vgs 0.71 V)
 XMN2 VBP N1 NS VSS sky130_fd_pr__nfet_01v8 W=6 L=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=4       $ K = 4 copies of MN1; Vds 0.24 V > Vdsat 0.11 V at ss_hot
 XRS NS VSS VSS sky130_fd_pr__res_high_po_0p35 L=6.3            $ 7.2 kOhm: 10 uA by simulation (MN1 in moderate inversion, so RS < 1/gm)
@@ -16,17 +16,17 @@ XMP2 VBP VBP SP2 VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 p
 XD1 VDD SP1 VSS sky130_fd_pr__res_high_po_0p69 L=41.3          $ 20 kOhm = 40 kOhm / 2 units: 0.2 V degeneration
 XD2 VDD SP2 VSS sky130_fd_pr__res_high_po_0p69 L=41.3          $ as XD1
 
-* ---- start-up: while N1 sits low, SU is high and MS1 pulls VBP down until current flows ----
+* start-up: while N1 sits low, SU is high and MS1 pulls VBP down until current flows
 XMS3 SU ENB VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ weak pull-up, 1.4 uA; off when EN = 0 (longer L leaves the kit's ss bins)
 XMS2 SU N1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58           $ at Vgs(MN1) ~ 0.7 V sinks ~ 8 uA >> MS3: SU < 20 mV once running
 XMS1 VBP SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ kick: ~ 50 uA at Vgs 1.8 V pulls VBP (and the 11.5 pF filter) down
 XMSE SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ EN = 0: holds SU low so the kick cannot fight MPEN
 
-* ---- enable: EN = 0 lifts every mirror gate to VDD ----
+* enable: EN = 0 lifts every mirror gate to VDD
 XMPEN VBP EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ overrides the core (MS1 is held off then)
 XMPEF GFILT EN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ long L: off-leakage x 6.45 MOhm stays in uV at 105 C
 
-* ---- IB_RING and IB_MON: one gate RC filter (GFILT) feeds both 10-unit outputs ----
+* IB_RING and IB_MON: one gate RC filter (GFILT) feeds both 10-unit outputs
 * (shared: half the charge to move at start-up; the filtered core noise is then common to the
 * ring and the monitor, which the monitor sees as the ring's own shift)
 XRF VBP GFILT VSS sky130_fd_pr__res_xhigh_po_0p35 L=875       $ 6.45 MOhm (2500 sq of 2 kOhm xhigh poly): tau with XCF
@@ -37,13 +37,13 @@ XDR VDD SPR VSS sky130_fd_pr__res_high_po_2p85 L=33.8         $ 4 kOhm = 40 kOhm
 XMPM IB_MON GFILT SPM VDD sky130_fd_pr__pfet_01v8 W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 m=10 $ 50 uA, as XMPR
 XDM VDD SPM VSS sky130_fd_pr__res_high_po_2p85 L=33.8         $ as XDR
 
-* ---- reference string: VREFH 1.1, VREF 0.9 V at 1.8 V ----
+* reference string: VREFH 1.1, VREF 0.9 V at 1.8 V
 XMPV VT ENB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ switch ~ 300 Ohm, taken off XRV1
 XRV1 VT VREFH VSS sky130_fd_pr__res_high_po_1p41 L=24.5         $ 5.92 kOhm; 1p41: heads 0.28 kOhm, 230 Ohm/um
 XRV3 VREFH VREF VSS sky130_fd_pr__res_high_po_1p41 L=6.51       $ 1.78 kOhm: VREFH - VREF = 0.2 V
 XRV5 VREF VSS VSS sky130_fd_pr__res_high_po_1p41 L=33.53        $ 8.0 kOhm; 16 kOhm in all: Thevenin 4.0 k at VREF, 3.8 k at VREFH
 
-* ---- window thresholds from a supply-independent current: VWHI 1.25, VWLO 0.55 V ----
+* window thresholds from a supply-independent current: VWHI 1.25, VWLO 0.55 V
 * the current is dVBE/R0 + VBE/R1 (zero TC), so I R = bandgap x resistor ratio: no R corner.
 XB1 GA GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58        $ ~5.4 uA, weak inversion; L 8 for the supply (11 mV at -5 %)
 XB2 GB GB VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -71,7 +71,7 @@ XSK GB SU2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.1218 as=0.1218 pd=1.4
 XSE SU2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XPE GB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58        $ EN = 0: off
 
-* ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
+* wire loads until drawn: 2 fF a net plus 1 fF a fan-out
 CW1 ENB VSS 6f      $ wire load until drawn (4 fan-outs)
 CW2 N1 VSS 5f       $ wire load until drawn (3 fan-outs)
 CW3 NS VSS 3f       $ wire load until drawn

@@ -1,23 +1,22 @@
 .subckt dtc VDD VSS IN D0 D1 D2 D3 D4 D5 D6 D7 D8 OUT
 
-* ---- input buffer ----
+* input buffer
 * IN sees 1.5 um of gate; GR drives the 22 um ramp switches with a 20-30 ps edge
 XBA1P INB IN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBA1N INB IN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XBA2P GR INB VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XBA2N GR INB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* ---- ramp: precharge, discharge switch, poly resistor ----
+* ramp: precharge, discharge switch, poly resistor
 * precharge 16 um: ~0.18 kOhm x 1.6 pF at ss_hot. A code change kicks X by up to 1 V through
 * the loads' gates, 1 ns after IN falls; X must be back within 0.5 mV (1 ps) 6 ns later.
-* dtc bench, 2026-12-21: memory 0.05, 0.03, 0.04 ps at ss_hot, tt, ff_cold.
 XMP0 X GR VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * 6 % of the ramp resistance: keeps the MOS corner spread out of the range
 XMN0 XR GR VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * high poly 0.69 x 3.75 um, 2.29 kOhm tt: range = R*511*dC*ln(VDD/Vth) ~ 1.6 ns at ff_cold
 XR0 X XR VSS sky130_fd_pr__res_high_po_0p69 l=3.75
 
-* ---- restoring inverters, skewed for X falling, OUT rising ----
+* restoring inverters, skewed for X falling, OUT rising
 * inv1 strong, Wp/Wn 4.8: trips at ~0.58 VDD; a large K keeps its slow-input bow small
 XMP1 Y1 X VDD VDD sky130_fd_pr__pfet_01v8 W=4.0 L=0.15 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN1 Y1 X VSS VSS sky130_fd_pr__nfet_01v8 W=2.5 L=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -28,7 +27,7 @@ XMN2 Y2 Y1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15 ad=0.174 as=0.174 pd=2.1
 XMP3 OUT Y2 VDD VDD sky130_fd_pr__pfet_01v8 W=3.0 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMN3 OUT Y2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.75 L=0.15 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
-* ---- switched loads: NMOS gate on X, source and drain on the bank's line ----
+* switched loads: NMOS gate on X, source and drain on the bank's line
 * unit 0.42/0.8: 2.74 fF with its line low, 0.64 fF with it at VDD (ratio 0.30)
 * 48 units always on: C_on/C_total grows less steeply at low codes, which flattens the
 * S-shaped part of the lag's correction
@@ -47,15 +46,13 @@ XC10 M5 X M5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=
 XC11 M6 X M6 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XC12 M7 X M7 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.8 m=64 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* ---- line drivers: one inverter a unit, the pull-down through high poly ----
+* line drivers: one inverter a unit, the pull-down through high poly
 * the on-loads' charge returns through 27.5 kOhm a unit (tt): their lag behind X takes delay off
 * as the code grows and bends the other way from inv1's bow. Poly tracks the ramp's own poly over
 * corners; an NMOS 0.42/2.0 in its place lagged most at ss_hot and least at ff_cold, so the bow
 * could not be cancelled at all three. Widths follow the bank (0.35 um a unit, 5.73 um per 16),
 * all 29 um long; the PMOS, 0.42 um a unit, gives every bank the same lag for the off-loads.
 * D0..D5 take their drivers' gates directly: 1.1 fF a unit, 35 fF on D5.
-* dtc bench, 2026-12-21, at ss_hot, tt, ff_cold: INL 1.97, 1.74, 1.25 ps; LSB 3.81, 3.54, 3.11 ps;
-* range 1.95, 1.81, 1.59 ns; 0.30-0.36 mW at 50 MHz with a large code step every cycle.
 XDN0 L0R D0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDP0 L0 D0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 m=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XRD0 L0 L0R VSS sky130_fd_pr__res_high_po_0p35 l=28.50
@@ -118,7 +115,7 @@ XRD12b M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
 XRD12c M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
 XRD12d M7 M7R VSS sky130_fd_pr__res_high_po_5p73 l=29.19
 
-* ---- thermometer decoder: Tk = 1 when 4*D8 + 2*D7 + D6 >= k ----
+* thermometer decoder: Tk = 1 when 4*D8 + 2*D7 + D6 >= k
 * static gates give TkN and an inverter drives each bank: multiplexers of pass gates left the
 * banks' lines a slow tail, which is code memory
 * T1N = nor3(D6, D7, D8)
@@ -178,7 +175,7 @@ XF6N T6 T6N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 p
 XF7P T7 T7N VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XF7N T7 T7N VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ---- wire loads until drawn: 2 fF a net + 1 fF a fan-out ----
+* wire loads until drawn: 2 fF a net + 1 fF a fan-out
 CWIN INB VSS 3f
 CWGR GR VSS 4f
 CWX X VSS 16f

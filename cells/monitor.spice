@@ -1,7 +1,7 @@
 * monitor: supply-noise compensation servo (kanto-clock)
 
 .subckt monitor VDD VSS REF IB BYP ICOMP
-* ---- IB_MON input and its copies ----
+* IB_MON input and its copies
 * input diode 8/1: 50 uA at gm/ID 11, Vgs 0.8 V
 XMB    IB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMBC   PB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -11,17 +11,16 @@ XMPB   PB   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64
 * 50 uA into the line's base diode
 XMPL   LX   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 37.5 uA limits: the sinks never take more than 0.75 IB, so x >= 0.25 and the line's edge comes
-* before REF's next rise, which the per-cycle reset of the detector needs (t_d 17.45 ns at x = 0.25,
-* monitor_line bench, ss_hot, 2026-12-21)
+* before REF's next rise, which the per-cycle reset of the detector needs
 XMPD   D    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMPE   E    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
-* ---- servoed fraction x: matched sinks at LX and ICOMP ----
+* servoed fraction x: matched sinks at LX and ICOMP
 * line base diode, as the ring's ICOMP diode: carries x IB
 XMLX   LX   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks: same device, gate E, and drains at equal Vgs since both diodes carry x 50 uA
 XSKL   LX   E    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSKR   ICOMP E   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- V-I and clamp: I(E diode) = min(I_VI, 37.5 uA) ----
+* V-I and clamp: I(E diode) = min(I_VI, 37.5 uA)
 * degenerated low-Vt follower: I_VI = (VH - Vgs)/12 kOhm, 0 at VH = 0; 37.5 uA at VH near 1.1 V, which
 * leaves the pump's PMOS its headroom (at 20 kOhm VH reached the pump's PMOS at tt and the servo stalled)
 * 20/0.5: gm R >= 3 from 5 uA up keeps dI/dVH within 25 % of 1/R (the low-x end sets the least gain)
@@ -34,16 +33,16 @@ XMCD   D    D    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32
 XMCC   E    D    VSS VSS sky130_fd_pr__nfet_01v8     w=8.4 l=1   ad=2.436 as=2.436 pd=17.38 ps=17.38
 * sink gate diode
 XMED   E    E    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- bypass: sinks off, servo reset to x = 1 ----
+* bypass: sinks off, servo reset to x = 1
 XBYE   E    BYP  VSS VSS sky130_fd_pr__nfet_01v8     w=1   l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBYI   VI   BYP  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBYH   VH   BYP  VSS VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- REF buffer; the line launched by RB's rise ----
+* REF buffer; the line launched by RB's rise
 XIR1 VDD VSS REF RBN monitor_inv
 XIR2 VDD VSS RBN RB  monitor_inv
-* ---- the line: ten ring-stage replicas starved from x IB ----
+* the line: ten ring-stage replicas starved from x IB
 XLN  VDD VSS LX RB LO monitor_line
-* ---- time comparison: tri-state PFD of REF's fall (RF) and the line's rise (LR) ----
+* time comparison: tri-state PFD of REF's fall (RF) and the line's rise (LR)
 XIF  VDD VSS RB  RF  monitor_inv
 XIL1 VDD VSS LO  LOB monitor_inv
 XIL2 VDD VSS LOB LR  monitor_inv
@@ -61,8 +60,7 @@ XNL2 VDD VSS RSTD CSB FAST FASTB monitor_nand3
 XNRS VDD VSS SLOW FAST RST monitor_nand
 XIRS1 VDD VSS RST RSTN monitor_inv
 XIRS2 VDD VSS RSTN RSTD monitor_inv
-* ---- pump: x 18 uA each way, so the per-cycle gain follows the line's slope, not 1/x: 0.20 (ss_hot,
-*      duty 45 %) to 0.67 (ff_cold, 50 %) (monitor_line bench, 2026-12-21) ----
+* pump: x 18 uA each way, so the per-cycle gain follows the line's slope, not 1/x
 XPN    QN   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=2.88 l=1  ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 XPN2   PX   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=2.88 l=1  ad=0.8352 as=0.8352 pd=6.34 ps=6.34
 XPPD   PX   PX   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5.76 l=1  ad=1.67 as=1.67 pd=12.1 ps=12.1
@@ -72,9 +70,9 @@ XSWP   VI   FASTB QP VDD sky130_fd_pr__pfet_01v8     w=1   l=0.15 ad=0.29 as=0.2
 XSWN   VI   SLOW  QN VSS sky130_fd_pr__nfet_01v8     w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * integrator 250 fF (11.2 x 11.2 um)
 XCI    VI   VSS sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-* ---- sample VI onto VH while REF is low and the line is high: both edges have passed, so x moves
+* sample VI onto VH while REF is low and the line is high: both edges have passed, so x moves
 *      well before the next launch (sampled at REF's rise, the launched edge saw half the step and the
-*      loop rang at ff_cold) ----
+*      loop rang at ff_cold)
 XNSW VDD VSS RBN LO SWB monitor_nand
 XISW VDD VSS SWB SW monitor_inv
 XTGN   VI   SW   VH  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -84,7 +82,7 @@ XTGP   VI   SWB  VH  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.1218 as=
 * A whole-loop deck starts VI and VH by .ic at the settled level of its corner (equal once settled),
 * and the detector's latches SLOW and FAST at 0: an operating point may latch SLOW and kick VI.
 XCH    VH   VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-* ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
+* wire loads until drawn: 2 fF a net plus 1 fF a fan-out
 CWPB  PB   VSS 6f
 CWLX  LX   VSS 7f
 CWD   D    VSS 4f
@@ -123,8 +121,7 @@ XLPS   S    P    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10  l=0.5 ad=2.9 as=2.9 p
 * S and T diodes 2/0.3 and 6/0.35 (the ring's 0.7/0.3, 2.1/0.35): the third-width stages run at about
 * 0.2 of the ring stage's current density at equal x and mid VCTRL. A line at the ring's density is
 * hardly starved at x = 0.3-0.95 (starvers 5x the inverter), so x cannot move it across the corners'
-* spread; at 0.2 it spans ss_hot at x = 0.95 (8.32 ns) to ff_cold at x = 0.3 (12.00 ns), enough for
-* kT of 9 to 11 ns (monitor_line bench, 2026-12-21)
+* spread; at 0.2 it spans ss_hot at x = 0.95 to ff_cold at x = 0.3, enough for kT of 9 to 11 ns
 XLNS   S    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLNT   T    S    VSS VSS sky130_fd_pr__nfet_01v8     w=2   l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XLPT   T    T    VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6   l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -5,7 +5,7 @@
 * NANDs): a pair that broke before it made left a node charge that moved the pump's zero.
 * a PFD of kit flip-flops needs a delay in its reset: here the loop flip-flop, two NANDs, flip-flop.
 .subckt pfd VDD VSS EN REF FB UP UPB DN DNB EARLY LOCKWIN
-* ---------------- REF flip-flop ----------------
+* REF flip-flop
 XMu1 ua1 REF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ precharge of UX (series with Mu2): 2x nmos W for equal drive
 XMu2 UX  RST ua1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMu3 UX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ reset pulls X low
@@ -21,7 +21,7 @@ XMu11 un1 UQB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 XMu12 UP UPB un1 VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMu13 UP UQB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   $ and comes back as QB rises, a gate before UPB
 XMu14 UP UPB VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* ---------------- FB flip-flop (mirror of the REF one) ----------------
+* FB flip-flop (mirror of the REF one)
 XMd1 da1 FB  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ as Mu1
 XMd2 DX  RST da1 VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMd3 DX  RST VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $
@@ -44,7 +44,7 @@ XMd20 DNB da VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMd21 DNB DN VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMd22 DNB da dn2 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMd23 dn2 DN VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* ---------------- reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates ----------------
+* reset: RST = (UQ1 AND DQ1) OR NOT EN, two gates
 XMr1 nr1 UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ NAND(UQ1, DQ1): low = both flip-flops set
 XMr2 nr1 DQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMr3 nr1 UQ1 nr1s VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $
@@ -55,7 +55,7 @@ XMr7 RST nr1 r0s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XMr8 r0s EN  VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMr9  r1b RST VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ RSTB for the LOCKWIN latch's transmission gates only
 XMr10 r1b RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $
-* ---------------- EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch ----------------
+* EARLY: mutual exclusion of UQ1 and DQ1, held by an SR latch
 XMe1 ea UQ1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ ea = NAND(UQ1, eb): falls if REF's flip-flop won
 XMe2 ea eb  VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $
 XMe3 ea UQ1 eas VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08    $ 1.25 um: EARLY decides at the pump's zero, not 12 ps after it
@@ -72,7 +72,7 @@ XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-* ---------------- LOCKWIN: the OR pulse charges an RC, read by the latch as RST ends ----------------
+* LOCKWIN: the OR pulse charges an RC, read by the latch as RST ends
 XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wor = NAND(UQB, DQB) = UP OR DN
 XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
@@ -80,7 +80,7 @@ XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMw17 wn wor VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wn = NOT wor, sized for the 4 um switch
 XMw18 wn wor VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMw19 wp wn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1.2 kOhm on, a tenth of Rw
-XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm, l sets the threshold (498 ps tt, 611 ss_hot, 409 ff_cold: pump bench, 2026-12-21); high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
+XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm, l sets the threshold; high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
 XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 fF of gate, inverted over 0-1 V; thin oxide at ff offsets a little of the poly's low corner
 XMw20 wrc wn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties wrc between pulses
 XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, where the gate capacitor is still inverted
@@ -95,7 +95,7 @@ XMw13 lf  LOCKWIN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.12
 XMw14 lf  LOCKWIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $
 XMw15 lm  r1b lf VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback TG, on while RST = 0
 XMw16 lm  RST lf VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $
-* ---------------- wire load until drawn: 2 fF a net plus 1 fF a fan-out ----------------
+* wire load until drawn: 2 fF a net plus 1 fF a fan-out
 Cw1  ua1 VSS 3f  $ wire load until drawn
 Cw2  UX  VSS 5f  $ wire load until drawn
 Cw3  UQB VSS 6f  $ wire load until drawn (Mu7/8, TG, NAND wor)

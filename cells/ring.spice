@@ -1,7 +1,7 @@
 * ring: three-stage current-starved ring with a 64-band binary MIM bank
 
 .subckt ring VDD VSS VCTRL VREF IB ICOMP B0 B1 B2 B3 B4 B5 CK FBCK
-* ---- IB_RING input, filtered again on the copy's gate ----
+* IB_RING input, filtered again on the copy's gate
 * input diode 8/1: 50 uA at gm/ID 11, Vgs 0.8 V
 XMIB   IB    IB    VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * gate filter 250 kOhm, 8 pF: tau 2 us (corner 80 kHz)
@@ -14,12 +14,11 @@ XCF    VSS   G     VSS  VSS sky130_fd_pr__nfet_01v8     w=20 l=10 m=4 ad=5.8 as=
 XMIBC  P1    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP1   P1    P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMP1C  ICOMP P1    VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* ---- ICOMP diode: carries x IB_RING once the monitor sinks (1 - x) IB_RING; its twin is in the monitor ----
+* ICOMP diode: carries x IB_RING once the monitor sinks (1 - x) IB_RING; its twin is in the monitor
 XMC    ICOMP ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* ---- V-I: VCTRL sets a ratio on fixed currents; two gain cells apply it to x IB_RING ----
+* V-I: VCTRL sets a ratio on fixed currents; two gain cells apply it to x IB_RING
 * the ring's current slope rises as x falls, so the second cell's diodes carry a fixed current beside
-* the first cell's x-scaled one, and the V-I's relative gain falls with x. Kvco/f at 0.9 V: 0.07-0.10/V
-* at ss_hot, 0.11-0.15 at tt, 0.17-0.26 at ff_cold, on and bypassed (ring bench, 2026-12-21)
+* the first cell's x-scaled one, and the V-I's relative gain falls with x
 * first pair's tails from the filtered IB: 10 uA each
 XMT1   S1    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 XMT2   S2    G     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.6 l=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
@@ -60,13 +59,13 @@ XMB    P     ICOMP VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32
 XMPD   P     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 3.5x copy into the gate diodes: S carries 3.5 x IB_RING at VCTRL = VREF
 XMPS   S     P     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=140 l=0.5 ad=40.6 as=40.6 pd=280.6 ps=280.6
-* ---- starver gates ----
+* starver gates
 * NMOS gate diode 1.4/0.3: gm/ID 3.5 keeps the starvers' flicker small; starvers 21.4x
 XMNS   S     S     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 XMNS2  T     S     VSS  VSS sky130_fd_pr__nfet_01v8     w=1.4 l=0.3 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * PMOS gate diode 4.2/0.35 low-Vt; starvers 21.4x
 XMPT   T     T     VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=4.2 l=0.35 ad=1.218 as=1.218 pd=8.98 ps=8.98
-* ---- bank switch drivers: high VDD, low VOFF ----
+* bank switch drivers: high VDD, low VOFF
 * an off switch's gate sits at VOFF, so the switch sinks a set subthreshold current from its plate, and the
 * plate settles in tens of ns against the switch's own reverse conduction. A plate left floating pumped
 * itself to the junction's edge over microseconds and the ring crept 0.044 % over 1.5 us.
@@ -82,7 +81,7 @@ XD2 VDD VSS VOFF B2 G2 ring_drv
 XD3 VDD VSS VOFF B3 G3 ring_drv
 XD4 VDD VSS VOFF B4 G4 ring_drv
 XD5 VDD VSS VOFF B5 G5 ring_drv
-* ---- three stages, equal buffers ----
+* three stages, equal buffers
 XS1 VDD VSS S T N3 N1 G0 G1 G2 G3 G4 G5 ring_stage
 XS2 VDD VSS S T N1 N2 G0 G1 G2 G3 G4 G5 ring_stage
 XS3 VDD VSS S T N2 N3 G0 G1 G2 G3 G4 G5 ring_stage
@@ -91,7 +90,7 @@ XB2 VDD VSS N2 FBCK ring_buf
 XB3 VDD VSS N3 DUM  ring_buf
 * dummy 12 fF: between the divider's TSPC input and buf's
 XCDUM DUM VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=1
-* ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
+* wire loads until drawn: 2 fF a net plus 1 fF a fan-out
 CWIB   IB    VSS 3f
 CWG    G     VSS 4f
 CWP1   P1    VSS 5f
@@ -120,7 +119,7 @@ CWDUM  DUM   VSS 3f
 .subckt ring_stage VDD VSS S T IN OUT B0 B1 B2 B3 B4 B5
 * PMOS starver 90/0.35 low-Vt: 5x the inverter PMOS, lightly starved at x = 1
 XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=90 l=0.35 ad=26.1 as=26.1 pd=180.6 ps=180.6
-* inverter 18/0.35 low-Vt over 6/0.3: band 0 runs 1.23 GHz at ss_hot, x = 1 (ring bench --x, ss_hot, 2026-12-21)
+* inverter 18/0.35 low-Vt over 6/0.3: band 0 must pass 1.03 GHz at ss_hot, x = 1
 XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=6  l=0.3 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * NMOS starver 30/0.3: 5x the inverter NMOS
