@@ -7,9 +7,11 @@ from the kit and cells/; its header is line for line the one that `signoff sim` 
 the three corners.
 
 Every deck gets one thread, the trapezoidal rule and the corner's header. `check_log` judges a
-finished run: an ngspice error, a failed measure not listed in may_fail, a vector that ngspice
-reports missing, a log with no analysis, or a value printed under a name that is not a plain finite
-number raises SpiceError, so a bench that calls `run` exits non-zero when a simulation fails.
+finished run: an ngspice error, an interrupted simulation, an instance line that ngspice ignored, a
+failed measure not listed in may_fail, a vector that ngspice reports missing, a log with no analysis,
+or a value printed under a name that is not a plain finite number raises SpiceError, so a bench that
+calls `run` exits non-zero when a simulation fails. A transient read from wrdata must reach its stop
+(`reached`, `wrdata_columns(stop=)`): ngspice may end one early with no error line.
 
 Mismatch. For a row with `samples`, signoff writes `.param MC_MM_SWITCH=1` and `.option seed=N`
 (N the sample, also in SIGNOFF_SEED) into the header; the kit draws every device's mismatch when
