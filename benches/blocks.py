@@ -311,3 +311,67 @@ def kvco_chord(vmid, f_low, f_high, f_target, span=KVCO_SPAN):
         raise Fault(f"kvco_chord: the ring does not speed up with VCTRL ({f_low:.6g}, {f_high:.6g} Hz)")
     return slope, vmid + (f_target - (f_low + f_high) / 2) / slope
 
+
+
+def measure_pump(vdd, code, vctrl, netlist):
+    """The pump's UP and DN currents at its code and VCTRL, its bias current from the bias cell.
+    Returns (i_up, i_dn, ib_cp)."""
+    ports, _ = subckt_text(netlist, "bias")
+    bits_text = " ".join(f"icp{i}" for i in range(6))
+    values = spicerun.run("loop_icp", template("loop_icp.spice", BIAS=instance("bias", "bias", ports, SUPPLY),
+                                               VCTRL=f"{vctrl:.5f}", CODE=code_sources("icp", code, 6, vdd),
+                                               BITS=bits_text))
+    return pump_currents(values["i_b"], values["i_c"], values["ib_cp"])
+
+
+def pump_currents(i_both, i_dn_alone, ib_cp):
+    """UP and DN from the DC deck's branch currents: with both on VCTRL gives Idn - Iup, with DN alone Idn."""
+    if not all(math.isfinite(x) for x in (i_both, i_dn_alone, ib_cp)):
+        raise Fault("pump_currents: a branch current is missing or not finite")
+    i_dn = i_dn_alone
+    i_up = i_dn_alone - i_both
+    if not (i_up > 0 and i_dn > 0 and ib_cp > 0):
+        raise Fault(f"pump_currents: a current of the wrong sign (up {i_up:.4g}, dn {i_dn:.4g}, bias {ib_cp:.4g} A)")
+    return i_up, i_dn, ib_cp
+
+
+FILTER_F = (20e3, 200e3, 2e6)          # Hz: about the filter's zero and a decade either side
+
+
+def measure_filter(vdd, vctrl):
+    """R1, C1 and C2 of the filter at the corner, from its admittance at VCTRL (PRE off)."""
+    lines = []
+    for k, f in enumerate(FILTER_F):
+        lines += [f"ac lin 1 {f:g} {f:g}", f"let y{k}_re = real(-i(vc))", f"let y{k}_im = imag(-i(vc))",
+                  f"print y{k}_re y{k}_im"]
+    values = spicerun.run("loop_lf", template("loop_lf.spice", VCTRL=f"{vctrl:.5f}", AC="\n".join(lines)))
+    return filter_fit(FILTER_F, [complex(values[f"y{k}_re"], values[f"y{k}_im"]) for k in range(len(FILTER_F))])
+
+
+def filter_fit(freqs, admittances):
+    """R1, C1, C2 of Y = jwC2 + jwC1/(1 + jw R1 C1) by least squares: for each time constant R1 C1,
+    Y/jw is linear in C2 and C1; the time constant is the one that leaves the least residue."""
+    f = np.asarray(freqs, float)
+    y = np.asarray(admittances, complex)
+    if len(f) < 2 or len(f) != len(y) or not np.all(np.isfinite(f)) or not np.all(np.isfinite(y)) or np.any(f <= 0):
+        raise Fault("filter_fit: two or more finite admittances at positive frequencies needed")
+    w = 2 * np.pi * f
+    x = y / (1j * w)
+
+    def solve(tau):
+        h = 1 / (1 + 1j * w * tau)
+        a = np.vstack([np.concatenate([np.ones(len(w)), np.zeros(len(w))]), np.concatenate([h.real, h.imag])]).T
+        b = np.concatenate([x.real, x.imag])
+        coef, *_ = np.linalg.lstsq(a, b, rcond=None)
+        return coef, float(np.sum((a @ coef - b) ** 2))
+    grid = np.geomspace(0.01 / w.max(), 100 / w.min(), 400)
+    k = int(np.argmin([solve(tau)[1] for tau in grid]))
+    lo, hi = math.log(grid[max(k - 1, 0)]), math.log(grid[min(k + 1, len(grid) - 1)])
+    for _ in range(100):
+        m1, m2 = lo + (hi - lo) * 0.382, lo + (hi - lo) * 0.618
+        lo, hi = (lo, m2) if solve(math.exp(m1))[1] < solve(math.exp(m2))[1] else (m1, hi)
+    tau = math.exp((lo + hi) / 2)
+    (c2, c1), _ = solve(tau)
+    if not (c1 > 0 and c2 > 0):
+        raise Fault(f"filter_fit: C1 {c1:.4g}, C2 {c2:.4g} F not both positive")
+    return tau / c1, float(c1), float(c2)

@@ -16,11 +16,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tb"))
+sys.path.insert(0, str(ROOT))
 import spicerun  # noqa: E402
 import cosim  # noqa: E402
 import waves  # noqa: E402
-from blocks import (T_REF, REF_EDGE, Fault, RING_RUNS, SUPPLY, cell_lines,  # noqa: E402
-                    code_sources, crossings, instance, load, measure_divider, measure_dtc, measure_ring,
+from model import kcal  # noqa: E402
+from model import loop as phase_model  # noqa: E402
+from blocks import (F_REF, T_REF, REF_EDGE, KVCO_SPAN, Fault, RING_RUNS, SUPPLY, cell_lines,  # noqa: E402
+                    code_sources, crossings, instance, load, measure_divider, measure_dtc, measure_filter,
+                    measure_pump, measure_ring,
                     monitor_nodes, monitor_start, netlist_text, ring_ic, subckt_text, template)
 
 F_MIN, F_MAX = 0.80e9, 1.00e9
@@ -43,12 +47,13 @@ ACC_AT = 5e-9                           # the carried accumulator is set at the 
 RUN_CYCLES = 10                         # reference cycles before the step
 STEP = 200e-12                          # REF's phase step (REF later: FB leads)
 RESPONSE = 0.6e-6
+AVERAGE = 4                             # reference cycles a point of the step response
+STATE_AFTER = 1e-9                      # the state before the step is read this long after its REF rise
+FIT_CYCLES = 4                          # the ring's frequency and VCTRL before the step, over these cycles
 SIGN_FLOOR = 5e-12                      # cycles under this error are not judged for the pump's sign
 HOLD_LIMIT = 100e-12                    # before the step, the loop holds within this
 
-# pump code (architecture, Loop): 75 uA at Kvco/f = 0.083/V gave 1.23 MHz; 1.0 MHz is the design point
 ICP_LSB = 3.125e-6
-ICP_KF_DESIGN = 75e-6 * 0.083 * 1.0 / 1.23
 
 # full mode (make lock-tt): the whole transistor loop from a 2 ns phase error
 FULL_STOP = 3e-6
@@ -168,11 +173,12 @@ def reversal_hits(spans, edges, margin=1e-12):
     return sorted(hits)
 
 
-def pump_code(kvco_over_f):
-    """Pump code that holds Icp.(Kvco/f) at its design value; Icp = 3.125 uA (code + 1)."""
-    if not kvco_over_f > 0:
-        raise Fault("pump_code: Kvco/f must be positive")
-    return int(min(63, max(0, round(ICP_KF_DESIGN / kvco_over_f / ICP_LSB - 1))))
+def pump_code(f_vref, f_vrefh, f_target):
+    """The pump code by KCAL's arithmetic (model/kcal.py): DIVOUT counted over 2,048 reference cycles
+    with the ring at its band's frequencies at VREF and VREFH. Returns (count at VREF, at VREFH, code)."""
+    if not (f_vref > 0 and f_vrefh > 0 and f_target > 0):
+        raise Fault("pump_code: positive frequencies needed")
+    return kcal.calibrate(f_vref, f_vrefh, f_target / F_REF, F_REF)
 
 
 def ref_phase(t_align):
@@ -637,7 +643,7 @@ def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES, respon
     power = waves.mean_power(t, isup, vdd, t_step - cycles * T_REF, t_step)
     return {"errors": errors, "slips": slips, "refs": ref_r, "net": net, "ratio_bad": ratio_bad, "counts": counts,
             "p_at": p_at, "sign_bad": sign_bad, "hold_bad": len(hold_cycles), "power": power, "t": t, "vctrl": vctrl,
-            "sign_cycles": sign_cycles, "hold_cycles": hold_cycles, "ratio_cycles": ratio_cycles}
+            "sign_cycles": sign_cycles, "hold_cycles": hold_cycles, "ratio_cycles": ratio_cycles, "data": data}
 
 
 class Clock:
@@ -718,10 +724,13 @@ def run_bench(args, f_target):
     band, vctrl, kvco, seen, held, vref = measure_ring(f_target, vdd, nodes)
     say("loop: bands at VREF: " + ", ".join(f"{c}: {f / 1e9:.4f} GHz" for c, f in sorted(seen.items())))
     kf = kvco / f_target
-    icp = pump_code(kf)
+    f_vrefh = f_target + kvco * (vref + KVCO_SPAN - vctrl)
+    counts = pump_code(seen[band], f_vrefh, f_target)
+    icp = counts[2]
     say(f"loop: band {band}, VCTRL {vctrl:.4f} V for the target, Kvco {kvco / 1e6:.1f} MHz/V (Kvco/f {kf:.4f}/V)")
-    say(f"loop: pump code {icp} ({ICP_LSB * (icp + 1) * 1e6:.2f} uA), set by this bench from its own Kvco so that "
-        f"Icp.Kvco/f = {ICP_KF_DESIGN * 1e6:.3f} uA/V (1.0 MHz), until the phase-domain model sets it")
+    say(f"loop: pump code {icp} ({ICP_LSB * (icp + 1) * 1e6:.2f} uA nominal) by KCAL's arithmetic: counts {counts[0]} "
+        f"and {counts[1]} with the band at {seen[band] / 1e9:.6f} GHz (VREF) and {f_vrefh / 1e9:.6f} GHz "
+        f"(VREF + {KVCO_SPAN:g} V, on the chord)")
     clock.lap("ring and monitor")
 
     if args.demo:
@@ -794,6 +803,12 @@ def run_bench(args, f_target):
         return
 
     state = {"vctrl": s["vctrl_end"], "nc1": s["nc1_end"], "vd": s["vd_end"]}
+    filt = measure_filter(vdd, s["vctrl_end"])
+    i_up, i_dn, ib_cp = measure_pump(vdd, icp, s["vctrl_end"], netlist)
+    i_pump = (i_up + i_dn) / 2
+    say(f"loop: filter at VCTRL {s['vctrl_end']:.4f} V: R1 {filt[0] / 1e3:.3f} kOhm, C1 {filt[1] * 1e12:.3f} pF, "
+        f"C2 {filt[2] * 1e12:.3f} pF; pump at code {icp}: UP {i_up * 1e6:.3f} uA, DN {i_dn * 1e6:.3f} uA "
+        f"(IB_CP {ib_cp * 1e6:.3f} uA)")
     f_handoff = f_fit_at(fit, vctrl, kvco, s["vctrl_end"])
     say(f"loop: [7] hand-off probe: the transistor run's deck and start, pump off; REF placed from the first probe's "
         f"FB and the settling run's mean error {s['mean_error'] * 1e12:+.2f} ps over its last {LAST} cycles; "
@@ -819,10 +834,95 @@ def run_bench(args, f_target):
         f"{r['hold_bad']} (cycles {r['hold_cycles']}), slips {len(r['slips'])}; "
         f"{r['wall']:.0f} s for {r['stop'] * 1e6:.2f} us ({r['wall'] / (r['stop'] * 1e6):.0f} s/us)")
     clock.lap("transistor run")
-    say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
     spicerun.figure("settle_error_ps", settle_ps)
     spicerun.figure("cycle_errors", r["ratio_bad"] + r["sign_bad"] + r["hold_bad"])
     spicerun.figure("power_mw", r["power"] * 1e3)
+
+    say("loop: [9] the model's response to the step from the transistor run's state before it")
+    start, f0, v0 = state_before_step(r, vdd, frac, g)
+    cycles = int(round(RESPONSE / T_REF))
+    run_response = r["errors"][RUN_CYCLES:]
+    if len(r["refs"]) <= RUN_CYCLES or abs(r["refs"][RUN_CYCLES] - r["t_step"] - STEP) > T_REF / 4:
+        raise Fault("the transistor run's step cycle is not where its REF log puts it")
+    say(f"loop: model start: VCTRL {start['vctrl']:.5f} V, C1 {start['vc1']:.5f} V, phase error "
+        f"{start['phase_error'] * 1e12:+.2f} ps (the pump's zero), accumulator {start['acc']}; ring {f0 / 1e9:.6f} GHz "
+        f"at {v0:.5f} V and {kvco / 1e6:.2f} MHz/V; Icp {i_pump * 1e6:.3f} uA")
+    model = model_response((n_int, frac), g, i_pump, filt, kvco, f0, v0, table, t_div, start, cycles)
+    log_errors("step response: cycle  ref_ns  transistor_ps  model_ps", r["refs"][RUN_CYCLES:RUN_CYCLES + cycles],
+               run_response[:cycles], [f"{e * 1e12:9.2f}" for e in model])
+    say("step response, means over " + f"{AVERAGE} cycles (ps): transistor "
+        + " ".join(f"{e * 1e12:.2f}" for e in block_means(run_response[:cycles]))
+        + "; model " + " ".join(f"{e * 1e12:.2f}" for e in block_means(model)))
+    step_pct = step_error_pct(run_response, model, cycles)
+    clock.lap("model")
+    say(f"loop: whole bench {(time.time() - started) / 60:.1f} min")
+    spicerun.figure("step_error_pct", step_pct)
+
+
+def block_means(errors, cycles=AVERAGE):
+    """Means of consecutive groups of `cycles` reference cycles; a last partial group is dropped."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or len(errors) < cycles or not np.all(np.isfinite(errors)):
+        raise Fault(f"block_means: {cycles} or more finite errors needed")
+    whole = len(errors) // cycles * cycles
+    return errors[:whole].reshape(-1, cycles).mean(axis=1)
+
+
+def step_error_pct(run, model, cycles):
+    """100 RMS(run - model) / RMS(model) of the step responses over `cycles` cycles, each averaged
+    over AVERAGE cycles; a record shorter than `cycles` is an error."""
+    run, model = np.asarray(run, float), np.asarray(model, float)
+    if run.ndim != 1 or model.ndim != 1 or len(run) < cycles or len(model) < cycles:
+        raise Fault(f"step_error_pct: {len(run)} and {len(model)} cycles, {cycles} needed")
+    a, b = block_means(run[:cycles]), block_means(model[:cycles])
+    scale = math.sqrt(float(np.mean(b ** 2)))
+    if not scale > 0:
+        raise Fault("step_error_pct: the model's response is nil")
+    return 100 * math.sqrt(float(np.mean((a - b) ** 2))) / scale
+
+
+def state_before_step(r, vdd, frac, g):
+    """The transistor run's state for the model (phase_model.simulate's start) at the cycle before the
+    step, m: VCTRL and C1 STATE_AFTER past REF rise m, the mean phase error before the step, and the
+    accumulator whose code is D at FB edge m (of the two logged around it); and the ring's line (f0 at
+    v0) from its mean frequency and VCTRL over the FIT_CYCLES cycles before the step."""
+    t, data = r["t"], r["data"]
+    m = RUN_CYCLES - 1
+    refs, errors, rows = r["refs"], r["errors"], r["ref_log"]
+    if len(refs) <= m or rows.shape[0] <= m or abs(rows[m, 1] * 1e-12 - refs[m]) > 50e-12:
+        raise Fault("state_before_step: the run's REF rises do not match its REF log")
+    at = refs[m] + STATE_AFTER
+    vctrl, vc1 = float(np.interp(at, t, data[:, 5])), float(np.interp(at, t, data[:, 10]))
+    div = waves.rises(t, data[:, 3], vdd / 2)
+    div = div[(div > refs[m] - T_REF / 2) & (div < refs[m])]
+    if len(div) != 1:
+        raise Fault(f"state_before_step: {len(div)} DIVOUT rises in the half period before REF rise {m}")
+    d_at = int(round(float(np.interp(div[0], t, data[:, 4]))))
+    mask = (1 << 24) - 1
+    candidates = [int(rows[m - 1, 2]), (int(rows[m, 2]) - frac) & mask, int(rows[m, 2])]
+    codes = [phase_model.lmsmod.Lms(g, enabled=False, servo_step=0.0).code(acc)[0] for acc in candidates]
+    matching = [acc for acc, code in zip(candidates, codes) if code == d_at]
+    if not matching:
+        raise Fault(f"state_before_step: D {d_at} at FB edge {m} is the code of none of the logged accumulators "
+                    f"({dict(zip(candidates, codes))})")
+    lo, hi = refs[m + 1 - FIT_CYCLES], refs[m] + T_REF / 2
+    fbck = waves.rises(t, data[:, 7], vdd / 2)
+    f0 = waves.frequency(fbck[(fbck >= lo) & (fbck <= hi)])
+    v0 = waves.charge(t, data[:, 5], lo, hi) / (hi - lo)
+    return {"vctrl": vctrl, "vc1": vc1, "phase_error": float(np.mean(errors[:RUN_CYCLES])), "acc": matching[0]}, f0, v0
+
+
+def model_response(word, g, icp, filt, kvco, f0, v0, table, t_div, start, cycles):
+    """The phase-domain model's errors (FB - REF, s) over `cycles` cycles from `start`, REF STEP later
+    from its first cycle on; the pump's zero is the run's mean error before the step."""
+    r1, c1, c2 = filt
+    op = phase_model.point(F_REF, word[0], word[1], g, r1, c1, c2, icp, kvco, f0, v0, list(range(512)), list(table),
+                           zero=start["phase_error"], div_delay=t_div)
+    out = phase_model.simulate(op, cycles, start, ref_phase=np.full(cycles, STEP))
+    if out["n"] != cycles or np.any(out["slip"]):
+        raise Fault(f"model_response: the model ran {out['n']} of {cycles} cycles with "
+                    f"{int(np.sum(out['slip']))} slips")
+    return np.asarray(out["error"], float)
 
 
 def f_fit_at(f_fit, v_fit, kvco, vctrl):

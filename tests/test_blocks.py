@@ -95,5 +95,49 @@ class KvcoChord(unittest.TestCase):
             blocks.kvco_chord(0.9, float("nan"), 1e9, 0.99e9)
 
 
+class Filter(unittest.TestCase):
+    @staticmethod
+    def admittance(f, r1, c1, c2):
+        w = 2 * math.pi * f
+        return 1j * w * c2 + 1 / (r1 + 1 / (1j * w * c1))
+
+    def test_known(self):
+        for r1, c1, c2 in ((17e3, 47e-12, 3.6e-12), (8.5e3, 94e-12, 1.8e-12)):
+            y = [self.admittance(f, r1, c1, c2) for f in blocks.FILTER_F]
+            fit = blocks.filter_fit(blocks.FILTER_F, y)
+            np.testing.assert_allclose(fit, (r1, c1, c2), rtol=1e-6)
+
+    def test_c1_and_c2_not_swapped(self):
+        y = [self.admittance(f, 17e3, 3.6e-12, 47e-12) for f in blocks.FILTER_F]
+        np.testing.assert_allclose(blocks.filter_fit(blocks.FILTER_F, y), (17e3, 3.6e-12, 47e-12), rtol=1e-6)
+
+    def test_garbled(self):
+        y = [self.admittance(f, 17e3, 47e-12, 3.6e-12) for f in blocks.FILTER_F]
+        with self.assertRaises(blocks.Fault):
+            blocks.filter_fit(blocks.FILTER_F, y[:2])
+        with self.assertRaises(blocks.Fault):
+            blocks.filter_fit(blocks.FILTER_F, [complex(np.nan, 1)] + y[1:])
+        with self.assertRaises(blocks.Fault):
+            blocks.filter_fit(blocks.FILTER_F, [-v for v in y])       # a negative capacitance
+
+
+class PumpCurrents(unittest.TestCase):
+    def test_known(self):
+        # both on: VCTRL gives Idn - Iup = 0.3 uA; DN alone 46.9 uA
+        up, dn, ib = blocks.pump_currents(0.3e-6, 46.9e-6, 15e-6)
+        self.assertAlmostEqual(up, 46.6e-6, delta=1e-12)
+        self.assertAlmostEqual(dn, 46.9e-6, delta=1e-12)
+        up, dn, _ = blocks.pump_currents(-0.3e-6, 46.9e-6, 15e-6)
+        self.assertAlmostEqual(up, 47.2e-6, delta=1e-12)
+
+    def test_wrong_sign_or_missing(self):
+        with self.assertRaises(blocks.Fault):
+            blocks.pump_currents(0.3e-6, -46.9e-6, 15e-6)
+        with self.assertRaises(blocks.Fault):
+            blocks.pump_currents(50e-6, 46.9e-6, 15e-6)
+        with self.assertRaises(blocks.Fault):
+            blocks.pump_currents(float("nan"), 46.9e-6, 15e-6)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -94,14 +94,14 @@ class Pump(unittest.TestCase):
         with self.assertRaises(loop.Fault):
             loop.sign_errors([1e-11], [np.nan])
 
-    def test_code(self):
-        self.assertEqual(loop.pump_code(0.083), 19)          # 62.5 uA: 75 uA x 1.0 / 1.23
-        self.assertEqual(loop.pump_code(0.166), 9)
-        self.assertEqual(loop.pump_code(1e-4), 63)
-        self.assertEqual(loop.pump_code(10.0), 0)
-        self.assertGreater(loop.pump_code(0.06), loop.pump_code(0.12))
+    def test_code_by_kcal(self):
+        # 1 GHz at VREF and Kvco/f 0.11/V: 2,056 and 2,101 DIVOUT edges at N 19.922, dc 45, 668.47 / 45 = 14.9
+        counts = loop.pump_code(1e9, 1e9 * (1 + 0.11 * 0.2), 0.9961e9)
+        self.assertEqual(counts, (2056, 2101, 14))
+        # half the tuning: twice the current
+        self.assertEqual(loop.pump_code(1e9, 1e9 * (1 + 0.055 * 0.2), 0.9961e9)[2], 29)
         with self.assertRaises(loop.Fault):
-            loop.pump_code(0.0)
+            loop.pump_code(0.0, 1e9, 0.9961e9)
 
 
 class Oscillator(unittest.TestCase):
@@ -353,6 +353,186 @@ class Handoff(unittest.TestCase):
         self.assertAlmostEqual(loop.drift(errors[::-1]), 3e-12, delta=1e-18)
         with self.assertRaises(loop.Fault):
             loop.drift([1e-12, 2e-12])
+
+
+def pwl_wave(t, rises, falls, vdd=1.8, ramp=10e-12):
+    """A logic wave on the grid t whose mid-swing crossings are exactly the given rises and falls."""
+    points = [(0.0, 0.0)]
+    for when, level in sorted([(r, 1) for r in rises] + [(f, 0) for f in falls]):
+        points += [(when - ramp, (1 - level) * vdd), (when + ramp, level * vdd)]
+    points.append((t[-1], points[-1][1]))
+    pt, pv = np.array(points).T
+    return np.interp(t, pt, pv)
+
+
+class RunRecord:
+    """A transistor run's record with known answers: N 19 (P 3), the ring at 19 f_ref, FB - REF given
+    a cycle, one net pump charge of the wrong sign, one cycle over the hold limit before the step."""
+
+    def __init__(self, errors, wrong_sign=(), lost=None, first=60e-9, vdd=1.8, t_div=0.55e-9, tv=T / 19):
+        self.first, self.t_div, self.vdd = first, t_div, vdd
+        self.cycles = len(errors)
+        self.t_step = first + loop.RUN_CYCLES * T
+        self.stop = self.t_step + 1.5 * T + loop.RESPONSE
+        ref = first + np.arange(self.cycles) * T + np.where(np.arange(self.cycles) >= loop.RUN_CYCLES, loop.STEP, 0)
+        fb = ref + np.asarray(errors)
+        div = fb - 1.2e-9
+        counted = np.append(div - t_div, div[-1] - t_div + T)            # the ring edges that raise DIVOUT
+        ring = np.concatenate([a + np.arange(19) * (b - a) / 19 for a, b in zip(counted[:-1], counted[1:])])
+        ring = np.concatenate([counted[0] - np.arange(40, 0, -1) * tv, ring, counted[-1] + np.arange(40) * tv])
+        if lost is not None:                                             # a ring edge lost in cycle `lost`
+            ring = np.delete(ring, 40 + 19 * lost + 10)
+        falls = ring + np.diff(np.append(ring, ring[-1] + tv)) / 2
+        self.errors = fb - ref
+        edges = np.concatenate([ref, fb, div, ring, falls, ref + T / 2, fb + 8e-9, div + 8e-9])
+        t = np.union1d(np.arange(0, self.stop + 1e-12, 20e-12), np.concatenate([edges - 10e-12, edges + 10e-12]))
+        t = t[(t >= 0) & (t <= self.stop)]
+        net = np.sign(self.errors) * 10e-15
+        for k in wrong_sign:
+            net[k] = -net[k]
+        ipump = np.zeros_like(t)
+        for r, q in zip(ref, net):
+            ipump += np.where((t >= r) & (t < r + 1e-9), q / 1e-9, 0.0)
+        columns = [t, pwl_wave(t, ref, ref + T / 2), pwl_wave(t, fb, fb + 8e-9), pwl_wave(t, div, div + 8e-9),
+                   np.zeros_like(t), np.full_like(t, 0.85), np.full_like(t, -3e-3), pwl_wave(t, ring, falls),
+                   np.full_like(t, 3.0), ipump, np.full_like(t, 0.85)]
+        self.data = np.column_stack(columns)
+        self.ref, self.net = ref, net
+
+    def analyse(self, data=None, stop=None):
+        return loop.analyse_run(self.data if data is None else data, self.vdd, self.first, self.t_step,
+                                self.stop if stop is None else stop, self.t_div)
+
+
+class AnalyseRun(unittest.TestCase):
+    def errors(self):
+        n = loop.RUN_CYCLES + int(round(loop.RESPONSE / T)) + 1
+        e = np.full(n, 12e-12)
+        e[3] = 150e-12                                   # over the hold limit before the step
+        e[loop.RUN_CYCLES:] = -190e-12 * np.exp(-np.arange(n - loop.RUN_CYCLES) / 6.0)
+        return e
+
+    def test_known_answers(self):
+        run = RunRecord(self.errors(), wrong_sign=(5, loop.RUN_CYCLES + 2))
+        r = run.analyse()
+        np.testing.assert_allclose(r["errors"], run.errors, atol=1e-15)
+        self.assertEqual(r["ratio_bad"], 0)
+        self.assertEqual(r["counts"][:5], [19] * 5)
+        self.assertEqual(r["sign_cycles"], [5, loop.RUN_CYCLES + 2])
+        self.assertEqual(r["sign_bad"], 2)
+        self.assertEqual(r["hold_cycles"], [3])
+        self.assertAlmostEqual(r["power"] * 1e3, 5.4, places=6)
+        np.testing.assert_allclose(r["net"], run.net, rtol=0.05)
+
+    def test_lost_ring_edge(self):
+        r = RunRecord(self.errors(), lost=7).analyse()
+        self.assertEqual(r["ratio_cycles"], [7])
+        self.assertEqual(r["counts"][7], 18)
+        self.assertEqual(r["ratio_bad"], 1)
+
+    def test_swapped_edges_flip_every_sign(self):
+        run = RunRecord(self.errors())
+        data = run.data.copy()
+        data[:, [1, 2]] = data[:, [2, 1]]                # REF and FB swapped: every error changes sign
+        r = run.analyse(data)
+        np.testing.assert_allclose(r["errors"], -run.errors, atol=1e-15)
+        judged = np.abs(run.errors) >= loop.SIGN_FLOOR
+        self.assertEqual(r["sign_bad"], int(np.count_nonzero(judged)))
+
+    def test_short_or_garbled(self):
+        run = RunRecord(self.errors())
+        with self.assertRaises(loop.spicerun.SpiceError):
+            run.analyse(run.data[run.data[:, 0] < run.stop - 5e-9])          # last point short of its stop
+        with self.assertRaises(loop.spicerun.SpiceError):
+            run.analyse(stop=run.t_step + loop.RESPONSE - 1e-9)              # response cut short
+        data = run.data.copy()
+        data[100, 2] = np.nan
+        with self.assertRaises(loop.spicerun.SpiceError):
+            run.analyse(data)
+
+
+class StepComparison(unittest.TestCase):
+    def model(self):
+        k = np.arange(30)
+        return 12e-12 - 200e-12 * np.exp(-k / 6.0) * np.cos(k / 5.0)
+
+    def test_equal(self):
+        self.assertAlmostEqual(loop.step_error_pct(self.model(), self.model(), 30), 0.0, places=12)
+
+    def test_twice(self):
+        self.assertAlmostEqual(loop.step_error_pct(2 * self.model(), self.model(), 30), 100.0, places=9)
+
+    def test_sign_flipped(self):
+        self.assertAlmostEqual(loop.step_error_pct(-self.model(), self.model(), 30), 200.0, places=9)
+
+    def test_not_symmetric(self):
+        # the model's RMS is the scale: half the model against the model is 50 %, the model against half 100 %
+        self.assertAlmostEqual(loop.step_error_pct(0.5 * self.model(), self.model(), 30), 50.0, places=9)
+        self.assertAlmostEqual(loop.step_error_pct(self.model(), 0.5 * self.model(), 30), 100.0, places=9)
+
+    def test_averaged_over_four_cycles(self):
+        wobble = np.tile([5e-12, -5e-12], 15)             # cancels within every group of four
+        self.assertAlmostEqual(loop.step_error_pct(self.model() + wobble, self.model(), 30), 0.0, places=9)
+        np.testing.assert_allclose(loop.block_means(np.arange(10.0)), [1.5, 5.5])
+
+    def test_short_or_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.step_error_pct(self.model()[:29], self.model(), 30)
+        with self.assertRaises(loop.Fault):
+            loop.step_error_pct(self.model(), self.model()[:20], 30)
+        bad = self.model()
+        bad[7] = np.nan
+        with self.assertRaises(loop.Fault):
+            loop.step_error_pct(bad, self.model(), 30)
+        with self.assertRaises(loop.Fault):
+            loop.step_error_pct(self.model(), np.zeros(30), 30)
+        with self.assertRaises(loop.Fault):
+            loop.step_error_pct(self.model().reshape(5, 6), self.model(), 30)
+
+
+class StateBeforeStep(unittest.TestCase):
+    FRAC, G = 15468838, 2262
+
+    def record(self, acc0=1234567, shift=0):
+        e = np.full(loop.RUN_CYCLES + 31, 12e-12)
+        e[:loop.RUN_CYCLES] += np.linspace(-2e-12, 2e-12, loop.RUN_CYCLES)
+        run = RunRecord(e)
+        r = run.analyse()
+        mask = (1 << 24) - 1
+        accs = [(acc0 + n * self.FRAC) & mask for n in range(len(run.ref))]
+        code = loop.phase_model.lmsmod.Lms(self.G, enabled=False, servo_step=0.0).code
+        div = loop.waves.rises(r["t"], run.data[:, 3], 0.9)
+        div = div[div > run.first - T / 2]
+        levels = [code(accs[min(max(k - 1 + shift, 0), len(accs) - 1)])[0] for k in range(len(div))]
+        points = [(0.0, levels[0])] + [(d - 2e-9 + s, v) for d, before, after in zip(div, levels[:1] + levels, levels)
+                                       for s, v in ((0.0, before), (1e-12, after))]
+        pt, pv = np.array(points).T
+        run.data[:, 4] = np.interp(run.data[:, 0], pt, pv)
+        r["data"] = run.data
+        r["ref_log"] = np.column_stack([np.arange(len(run.ref)), run.ref * 1e12, accs])
+        return run, r, accs
+
+    def test_known(self):
+        run, r, accs = self.record()
+        start, f0, v0 = loop.state_before_step(r, 1.8, self.FRAC, self.G)
+        m = loop.RUN_CYCLES - 1
+        self.assertEqual(start["acc"], accs[m - 1])
+        self.assertAlmostEqual(start["vctrl"], 0.85)
+        self.assertAlmostEqual(start["vc1"], 0.85)
+        self.assertAlmostEqual(start["phase_error"], 12e-12, delta=1e-16)
+        self.assertAlmostEqual(f0 / 19e0 / loop.F_REF, 1.0, delta=2e-3)
+        self.assertAlmostEqual(v0, 0.85)
+
+    def test_code_of_no_logged_accumulator(self):
+        run, r, _ = self.record(shift=5)
+        with self.assertRaises(loop.Fault):
+            loop.state_before_step(r, 1.8, self.FRAC, self.G)
+
+    def test_log_not_the_run(self):
+        run, r, _ = self.record()
+        r["ref_log"][:, 1] += 300.0
+        with self.assertRaises(loop.Fault):
+            loop.state_before_step(r, 1.8, self.FRAC, self.G)
 
 
 class ResponseWindow(unittest.TestCase):
