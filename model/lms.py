@@ -18,7 +18,9 @@ top RB bits, as rtl/kanto_dsm.sv forms the code.
 
 The update runs from TRACK after START_AFTER slip-free cycles and skips a cycle that slipped (DR8).
 Near an integer ratio (fraction within HOLD_NEAR of an integer) the gain is learnt at a mid-range
-fraction and held (second review, case 3): see `near_integer`.
+fraction and held (second review, case 3): see `near_integer`. That fraction is LEARN_FRAC (about
+0.414, sqrt(2) - 1), whose residues spread over the whole range: at exactly 1/2 the residue takes two
+values, D = round(G / 16) leaves G free by 8 LSBs, and a gain learnt there is 0.3 % off.
 """
 
 RB = 14
@@ -28,6 +30,7 @@ MEAN_SHIFT = 6
 START_AFTER = 64
 SERVO_STEP = 0.5e-12
 HOLD_NEAR = 1.0 / 32
+LEARN_FRAC = 0x6A09E6
 
 
 def near_integer(frac_word):
@@ -73,7 +76,10 @@ class Lms:
     def code(self, acc):
         """D = min(round(sum_i G_i b_i / 8), 511) from the 24-bit accumulator, as the logic forms it."""
         r_code = acc >> (24 - RB)
-        total = sum(gi * bi for gi, bi in zip(self.gains, self.basis(r_code)))
+        if self.segments == 1:
+            total = self.gains[0] * r_code
+        else:
+            total = sum(gi * bi for gi, bi in zip(self.gains, self.basis(r_code)))
         return min((total + (1 << (RB + 2))) >> (RB + 3), 511), r_code
 
     def early(self, error, threshold):

@@ -1,0 +1,304 @@
+"""The model's figures over a list of output frequencies, at REF duty 45, 50 and 55 %.
+
+For each frequency and duty the logic's choices are made as the logic makes them: the band whose
+VCTRL for the target lies nearest VREF, the pump code from KCAL's counts, G preset from the DTC's
+LSB (DTCG = 8 / (f LSB)). Then:
+
+    bandwidth, margin   the linear loop at that band's Kvco and the code's Icp (model.loop)
+    jitter              the random rss by source (model.noise), plus the deterministic residue of
+                        the modulator after the DTC and the LMS: the rms of the settled output
+                        phase in 10 kHz-25 MHz, added in power
+    frac_spur           the largest tone of the settled output phase other than the reference's
+                        harmonics (model.spectrum), after the LMS has run
+    ref_spur            the pump's locked current waveform (UP and DN pulses with the mismatch,
+                        the pump's zero as a charge at the pulses' end, the leakage) through Z and
+                        the loop to VCTRL, as FM through Kvco at f_ref, plus the monitor's ripple:
+                        an FM at f_ref / 2 when it alternates, else at f_ref (taken as a square
+                        wave, whose fundamental bounds any shape of that peak-to-peak)
+    lock_time           from preset codes (VCTRL and C1 at VREF) and each start phase of the
+                        divider, the time at which |FB - REF| <= 100 ps has held for 64 cycles
+
+The output phase is sampled once a reference cycle (at REF's edges): tones above f_ref / 2 fold,
+and the reference's harmonics fall on DC. Each figure is the worst over frequencies and duties.
+"""
+
+import math
+import time
+
+import numpy as np
+
+from model import kcal, lms as lmsmod, loop, noise, params as contract, spectrum
+
+DUTIES = ["0.45", "0.50", "0.55"]
+LOCK_WINDOW = 100e-12
+LOCK_HOLD = 64
+LOCK_CYCLES = 1500
+START_PHASES = [j / 8 for j in (-7, -5, -3, -1, 0, 1, 3, 5, 7)]
+SETTLE = 600
+LEARN = 2500
+MIN_RECORD = 2048
+MAX_RECORD = 16384
+TONE_BINS = 12
+V_RANGE = (0.5, 1.3)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def read_cases(path):
+    """Output frequencies (Hz) from a file of one frequency in GHz a line; '#' starts a comment."""
+    freqs = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.split("#", 1)[0].strip()
+            if not text:
+                continue
+            try:
+                value = float(text)
+            except ValueError:
+                raise ModelError(f"{path}:{number}: not a frequency: {line.strip()!r}") from None
+            if not (math.isfinite(value) and 0.5 < value < 2.0):
+                raise ModelError(f"{path}:{number}: {value} GHz is outside 0.5-2 GHz")
+            freqs.append(value * 1e9)
+    if not freqs:
+        raise ModelError(f"{path} lists no frequency")
+    return freqs
+
+
+def word(f_out, f_ref):
+    """N_INT and FRAC (24 bits) for an output frequency, as the registers take it."""
+    n = f_out / f_ref
+    n_int = int(n)
+    frac = int(round((n - n_int) * 2 ** 24))
+    if frac == 2 ** 24:
+        n_int, frac = n_int + 1, 0
+    if not 16 <= n_int <= 20 or (n_int == 20 and frac):
+        raise ModelError(f"{f_out / 1e9:.6f} GHz needs N = {n:.6f}, outside 16-20")
+    return n_int, frac
+
+
+def duty_shift(params, duty):
+    return 0.0 if duty == "0.50" else float(params["ring"]["duty"][duty])
+
+
+def choose(params, f_out, duty="0.50"):
+    """The logic's choices at one frequency and duty, and the loop's operating point."""
+    f_ref = params["f_ref"]
+    filt, pump, dtc = params["filter"], params["pump"], params["dtc"]
+    vref = filt["vref"]
+    scale = 1 + duty_shift(params, duty)
+    best = None
+    for band in params["ring"]["bands"]:
+        kvco = band["kvco"] * scale
+        v = vref + (f_out - band["f_vref"] * scale) / kvco
+        if best is None or abs(v - vref) < abs(best[1] - vref):
+            best = (band, v)
+    band, v_target = best
+    if not V_RANGE[0] <= v_target <= V_RANGE[1]:
+        raise ModelError(f"no band reaches {f_out / 1e9:.5f} GHz at duty {duty} within "
+                         f"{V_RANGE[0]}-{V_RANGE[1]} V (nearest: code {band['code']} at {v_target:.3f} V)")
+    n_int, frac = word(f_out, f_ref)
+    n = n_int + frac / 2 ** 24
+    count_lo, count_hi, code = kcal.calibrate(band["f_vref"] * scale, band["f_vrefh"] * scale, n, f_ref)
+    icp = pump["icp_per_code"] * (code + 1)
+    kvco = band["kvco"] * scale
+    g = max(0, min(lmsmod.G_MAX, int(round(8 / (f_out * dtc["lsb"])))))
+    op = loop.point(f_ref, n_int, frac, g, filt["r1"], filt["c1"], filt["c2"], icp, kvco,
+                    band["f_vref"] * scale, vref, dtc["codes"], dtc["delay"],
+                    mismatch=pump["mismatch"], leak=pump["leak"], t_on=pump["t_on"],
+                    zero=pump["zero"], early_offset=pump["early_offset"],
+                    div_delay=params["divider"]["delay"])
+    return {"f_out": f_out, "duty": duty, "band": band["code"], "vctrl": v_target, "n": n,
+            "counts": (count_lo, count_hi), "code": code, "icp": icp, "kvco": kvco, "g_preset": g,
+            "op": op}
+
+
+def output_phase(run, f_out):
+    """The output's phase (rad) at each REF edge against an ideal clock at f_out."""
+    return 2 * math.pi * (run["cycles"] - f_out * run["t_ref"])
+
+
+def record_length(frac):
+    alpha = frac / 2 ** 24
+    near = min(alpha, 1 - alpha)
+    need = MAX_RECORD if near * MAX_RECORD < TONE_BINS else max(MIN_RECORD, TONE_BINS / near)
+    return int(min(MAX_RECORD, 2 ** math.ceil(math.log2(need))))
+
+
+def locked_start(choice):
+    v = choice["vctrl"]
+    return {"vctrl": v, "vc1": v, "phase_error": choice["op"]["zero"], "acc": 0}
+
+
+def learn_gain(choice, segments=1):
+    """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS), else None."""
+    op = choice["op"]
+    if not lmsmod.near_integer(op["frac"]):
+        return None
+    mid = dict(op, frac=lmsmod.LEARN_FRAC)
+    n_mid = loop.n_ratio(mid)
+    mid["g"] = lmsmod.rescale(op["g"], loop.n_ratio(op), n_mid)
+    gain = lmsmod.Lms(mid["g"], segments=segments)
+    start = dict(locked_start(choice), vctrl=loop.vctrl_for(mid, n_mid * op["f_ref"]))
+    start["vc1"] = start["vctrl"]
+    run = loop.simulate(mid, LEARN, start, lms=gain)
+    g_mid = int(round(np.mean(run["g"][-256:])))
+    return lmsmod.rescale(g_mid, n_mid, loop.n_ratio(op)), gain
+
+
+def fractional(choice, segments=1):
+    """Settled run with the LMS: (frac_spur dBc, its offset Hz, resolution Hz, deterministic jitter s,
+    G at the end, whether G had settled)."""
+    op = choice["op"]
+    f_out = choice["f_out"]
+    if op["frac"] == 0:
+        return {"spur_dbc": -math.inf, "spur_hz": 0.0, "resolution_hz": 0.0, "det_s": 0.0,
+                "g": op["g"], "settled": True}
+    held = learn_gain(choice, segments)
+    n_rec = record_length(op["frac"])
+    if held is None:
+        gain = lmsmod.Lms(op["g"], segments=segments)
+        run = loop.simulate(op, SETTLE + LEARN + n_rec, locked_start(choice), lms=gain)
+        g_trace = run["g"][SETTLE + LEARN // 2:SETTLE + LEARN]
+    else:
+        g_hold, learnt = held
+        gain = lmsmod.Lms(g_hold, segments=segments, enabled=False)
+        if segments == 8:
+            n_mid = op["n_int"] + lmsmod.LEARN_FRAC / 2 ** 24
+            gain.gains = [lmsmod.rescale(g, n_mid, loop.n_ratio(op)) for g in learnt.gains]
+        run = loop.simulate(dict(op, g=g_hold), SETTLE + n_rec, locked_start(choice), lms=gain)
+        g_trace = learnt.gains
+    phase = output_phase(run, f_out)[-n_rec:]
+    dbc, f_spur, res = spectrum.spur(phase, op["f_ref"])
+    det = spectrum.band_rms(phase, op["f_ref"], noise.F_LO, noise.F_HI) / (2 * math.pi * f_out)
+    half = len(g_trace) // 2
+    settled = held is not None or abs(np.mean(g_trace[half:]) - np.mean(g_trace[:half])) <= 4 * lmsmod.MU
+    return {"spur_dbc": dbc, "spur_hz": f_spur, "resolution_hz": res, "det_s": det,
+            "g": gain.g, "settled": bool(settled)}
+
+
+def lock_time(choice, phases=START_PHASES, cycles=LOCK_CYCLES, keep=False):
+    """Worst lock time (s) from preset codes over the start phases; math.inf if one never locks."""
+    op = choice["op"]
+    T = 1 / op["f_ref"]
+    vref = op["v0"]
+    worst, runs = 0.0, {}
+    for p in phases:
+        inside = [0]
+
+        def held(k, err):
+            inside[0] = inside[0] + 1 if abs(err) <= LOCK_WINDOW else 0
+            return inside[0] >= LOCK_HOLD
+        gain = lmsmod.Lms(op["g"], enabled=not lmsmod.near_integer(op["frac"]))
+        start = {"vctrl": vref, "vc1": vref, "phase_error": p * T, "acc": 0}
+        run = loop.simulate(op, cycles, start, lms=gain, stop=held)
+        t = run["t_ref"][-1] if inside[0] >= LOCK_HOLD else math.inf
+        worst = max(worst, t)
+        if keep:
+            runs[p] = run
+    return (worst, runs) if keep else worst
+
+
+def ref_spur(params, choice):
+    """Spur (dBc) at f_ref from the pump's locked waveform and the monitor's ripple, worst over the
+    nominal mismatch and each mismatch sample; and the ripple's own tone."""
+    pump, filt, mon = params["pump"], params["filter"], params["monitor"]
+    f_ref, f_out = params["f_ref"], choice["f_out"]
+    T, w = 1 / f_ref, 2 * math.pi * f_ref
+    icp, kvco, t_on = choice["icp"], choice["kvco"], pump["t_on"]
+    z = loop.impedance(f_ref, filt["r1"], filt["c1"], filt["c2"])
+    g = loop.open_loop(f_ref, icp, kvco, choice["n"], filt["r1"], filt["c1"], filt["c2"])
+    to_vctrl = abs(z / (1 + g))
+
+    def pulse(a, width):
+        return (np.exp(-1j * w * a) - np.exp(-1j * w * (a + width))) / (1j * w)
+
+    ripple = mon["ripple"] / 2 * f_out * 4 / math.pi
+    beta_mon = ripple / (f_ref / mon["ripple_period"])
+    worst = -math.inf
+    for m in [pump["mismatch"]] + list(pump["mismatch_samples"]):
+        i_up, i_dn = icp * (1 + m / 2), icp * (1 - m / 2)
+        z_x = pump["zero"] + m * t_on / (1 - abs(m) / 2)
+        # PFD-seen error e' where the pulses and the leakage cancel over a cycle
+        e = (i_dn * t_on - i_up * t_on - pump["leak"] * T) / i_up
+        if e < 0:
+            e = (i_dn * t_on - i_up * t_on - pump["leak"] * T) / i_dn
+        e_real = e + z_x
+        end = max(0.0, e_real) + t_on
+        q_pulses = i_up * end - i_dn * (end - e_real)
+        q_inj = -(q_pulses + pump["leak"] * T)
+        c1 = 2 / T * (i_up * pulse(0.0, end) - i_dn * pulse(e_real, end - e_real)
+                      + q_inj * np.exp(-1j * w * end))
+        beta = kvco * abs(c1) * to_vctrl / f_ref
+        if mon["ripple_period"] == 1:
+            beta += beta_mon
+        worst = max(worst, 20 * math.log10(beta / 2) if beta > 0 else -math.inf)
+    if mon["ripple_period"] == 2 and beta_mon > 0:
+        worst = max(worst, 20 * math.log10(beta_mon / 2))
+    return worst
+
+
+def evaluate(params, cases, duties=DUTIES, segments=1, lock_phases=START_PHASES):
+    """The seven figures, worst over the frequencies (Hz) in cases and the duties, with a table.
+
+    Returns {"figures": {jitter_ps, frac_spur_dbc, ref_spur_dbc, lock_time_us, bw_min_mhz,
+    bw_max_mhz, pm_min_deg}, "table": [one row per frequency and duty], "jitter_by_source":
+    {row index: {source: ps}}, "seconds": run time}.
+    """
+    contract.check(params)
+    contract.covers(params, noise.F_LO, noise.F_HI)
+    cases = [float(f) for f in cases]
+    if not cases:
+        raise ModelError("no frequency to evaluate")
+    began = time.perf_counter()
+    table, by_source = [], {}
+    for f_out in cases:
+        for duty in duties:
+            choice = choose(params, f_out, duty)
+            filt = params["filter"]
+            lp = (choice["icp"], choice["kvco"], choice["n"], filt["r1"], filt["c1"], filt["c2"])
+            rand = noise.jitter(params, f_out, choice["icp"], choice["kvco"])
+            frac = fractional(choice, segments)
+            total = math.sqrt(rand["total"] ** 2 + frac["det_s"] ** 2)
+            row = {
+                "f_ghz": f_out / 1e9, "duty": float(duty), "band": choice["band"],
+                "vctrl": choice["vctrl"], "code": choice["code"], "icp_ua": choice["icp"] * 1e6,
+                "kvco_rel": choice["kvco"] / f_out, "bw_mhz": loop.bandwidth(*lp) / 1e6,
+                "pm_deg": loop.phase_margin(*lp), "random_ps": rand["total"] * 1e12,
+                "det_ps": frac["det_s"] * 1e12, "jitter_ps": total * 1e12,
+                "frac_spur_dbc": frac["spur_dbc"], "frac_spur_mhz": frac["spur_hz"] / 1e6,
+                "resolution_khz": frac["resolution_hz"] / 1e3, "g_preset": choice["g_preset"],
+                "g": frac["g"], "lms_settled": frac["settled"],
+                "ref_spur_dbc": ref_spur(params, choice),
+                "lock_time_us": lock_time(choice, lock_phases) * 1e6,
+            }
+            by_source[len(table)] = {k: v * 1e12 for k, v in rand.items()}
+            table.append(row)
+    if not all(row["lms_settled"] for row in table):
+        unsettled = [f"{r['f_ghz']:.5f}" for r in table if not r["lms_settled"]]
+        raise ModelError(f"the LMS had not settled at {', '.join(unsettled)} GHz")
+    figures = {
+        "jitter_ps": worst(table, "jitter_ps", max),
+        "frac_spur_dbc": worst(table, "frac_spur_dbc", max),
+        "ref_spur_dbc": worst(table, "ref_spur_dbc", max),
+        "lock_time_us": worst(table, "lock_time_us", max),
+        "bw_min_mhz": worst(table, "bw_mhz", min),
+        "bw_max_mhz": worst(table, "bw_mhz", max),
+        "pm_min_deg": worst(table, "pm_deg", min),
+    }
+    return {"figures": figures, "table": table, "jitter_by_source": by_source,
+            "seconds": time.perf_counter() - began}
+
+
+def worst(table, key, pick):
+    """The worst of one column; a NaN or a missing value raises."""
+    values = []
+    for row in table:
+        value = row.get(key)
+        if value is None or (isinstance(value, float) and math.isnan(value)):
+            raise ModelError(f"{key} is missing at {row.get('f_ghz')} GHz")
+        values.append(value)
+    if not values:
+        raise ModelError(f"no value of {key}")
+    return pick(values)
