@@ -174,6 +174,15 @@ class Fractional(unittest.TestCase):
         self.assertAlmostEqual(spurs[1] - spurs[0], 20 * math.log10(4), delta=1.5)
         self.assertAlmostEqual(r["spur_hz"], 0.001 * 50e6, delta=r["resolution_hz"])
 
+    def test_eight_gains_learn_a_bow(self):
+        p = plausible()
+        codes = np.arange(512)
+        p["dtc"]["delay"] = list(0.3e-9 + codes * 3.6e-12 + 8e-12 * np.sin(np.pi * codes / 511))
+        c = figures.choose(p, 16.001 * 50e6)
+        one = figures.fractional(c, segments=1)["spur_dbc"]
+        eight = figures.fractional(c, segments=8)["spur_dbc"]
+        self.assertLess(eight, one - 6)
+
     def test_near_integer_gain_is_held(self):
         p = plausible()
         c = figures.choose(p, 16.001 * 50e6)
@@ -181,6 +190,18 @@ class Fractional(unittest.TestCase):
         ideal = 8 / (16.001 * 50e6 * 3.6e-12)
         self.assertLess(abs(g_held / ideal - 1), 0.01)
         self.assertIsNone(figures.learn_gain(figures.choose(p, 16.3 * 50e6)))
+
+
+class Plots(unittest.TestCase):
+    def test_two_pngs(self):
+        from model import plots
+        with tempfile.TemporaryDirectory() as d:
+            for name, fn in [("pn.png", plots.phase_noise), ("lock.png", plots.lock_transient)]:
+                path = Path(d) / name
+                fn(plausible(), 0.915e9, path, "test")
+                data = path.read_bytes()
+                self.assertEqual(data[:8], b"\x89PNG\r\n\x1a\n")
+                self.assertLess(len(data), 200_000)
 
 
 class Evaluate(unittest.TestCase):
