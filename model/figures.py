@@ -12,7 +12,8 @@ LSB (DTCG = 8 / (f LSB)). Then:
                         harmonics (model.spectrum), after the LMS has run
     ref_spur            the pump's locked current waveform (UP and DN pulses with the mismatch,
                         the pump's zero as a charge at the pulses' end, the leakage) through Z and
-                        the loop to VCTRL, as FM through Kvco at f_ref, plus the monitor's ripple:
+                        the loop to VCTRL, as FM through Kvco at f_ref and its first harmonics
+                        (the worst tone), plus the monitor's ripple:
                         an FM at f_ref / 2 when it alternates, else at f_ref (taken as a square
                         wave, whose fundamental bounds any shape of that peak-to-peak)
     lock_time           from preset codes (VCTRL and C1 at VREF) and each start phase of the
@@ -40,6 +41,7 @@ MIN_RECORD = 2048
 MAX_RECORD = 16384
 TONE_BINS = 12
 V_RANGE = (0.5, 1.3)
+HARMONICS = 5
 
 
 class ModelError(RuntimeError):
@@ -109,9 +111,13 @@ def choose(params, f_out, duty="0.50"):
                     mismatch=pump["mismatch"], leak=pump["leak"], t_on=pump["t_on"],
                     zero=pump["zero"], early_offset=pump["early_offset"],
                     div_delay=params["divider"]["delay"])
-    return {"f_out": f_out, "duty": duty, "band": band["code"], "vctrl": v_target, "n": n,
-            "counts": (count_lo, count_hi), "code": code, "icp": icp, "kvco": kvco, "g_preset": g,
-            "op": op}
+    choice = {"f_out": f_out, "duty": duty, "band": band["code"], "vctrl": v_target, "n": n,
+              "counts": (count_lo, count_hi), "code": code, "icp": icp, "kvco": kvco, "g_preset": g,
+              "op": op, "learn": None}
+    if frac and lmsmod.near_integer(frac):
+        # the gain is learnt at N_INT + LEARN_FRAC, a frequency of its own band and code
+        choice["learn"] = choose(params, (n_int + lmsmod.LEARN_FRAC / 2 ** 24) * f_ref, duty)
+    return choice
 
 
 def output_phase(run, f_out):
@@ -133,18 +139,14 @@ def locked_start(choice):
 
 def learn_gain(choice, segments=1):
     """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS), else None."""
-    op = choice["op"]
-    if not lmsmod.near_integer(op["frac"]):
+    if choice["learn"] is None:
         return None
-    mid = dict(op, frac=lmsmod.LEARN_FRAC)
-    n_mid = loop.n_ratio(mid)
-    mid["g"] = lmsmod.rescale(op["g"], loop.n_ratio(op), n_mid)
-    gain = lmsmod.Lms(mid["g"], segments=segments)
-    start = dict(locked_start(choice), vctrl=loop.vctrl_for(mid, n_mid * op["f_ref"]))
-    start["vc1"] = start["vctrl"]
-    run = loop.simulate(mid, LEARN, start, lms=gain)
+    mid = choice["learn"]
+    mid_op = dict(mid["op"], g=lmsmod.rescale(choice["op"]["g"], choice["n"], mid["n"]))
+    gain = lmsmod.Lms(mid_op["g"], segments=segments)
+    run = loop.simulate(mid_op, LEARN, locked_start(mid), lms=gain)
     g_mid = int(round(np.mean(run["g"][-256:])))
-    return lmsmod.rescale(g_mid, n_mid, loop.n_ratio(op)), gain
+    return lmsmod.rescale(g_mid, mid["n"], choice["n"]), gain
 
 
 def fractional(choice, segments=1):
@@ -165,8 +167,7 @@ def fractional(choice, segments=1):
         g_hold, learnt = held
         gain = lmsmod.Lms(g_hold, segments=segments, enabled=False)
         if segments == 8:
-            n_mid = op["n_int"] + lmsmod.LEARN_FRAC / 2 ** 24
-            gain.gains = [lmsmod.rescale(g, n_mid, loop.n_ratio(op)) for g in learnt.gains]
+            gain.gains = [lmsmod.rescale(g, choice["learn"]["n"], choice["n"]) for g in learnt.gains]
         run = loop.simulate(dict(op, g=g_hold), SETTLE + n_rec, locked_start(choice), lms=gain)
         g_trace = learnt.gains
     phase = output_phase(run, f_out)[-n_rec:]
@@ -200,40 +201,42 @@ def lock_time(choice, phases=START_PHASES, cycles=LOCK_CYCLES, keep=False):
     return (worst, runs) if keep else worst
 
 
-def ref_spur(params, choice):
-    """Spur (dBc) at f_ref from the pump's locked waveform and the monitor's ripple, worst over the
-    nominal mismatch and each mismatch sample; and the ripple's own tone."""
+def ref_spur(params, choice, harmonics=HARMONICS):
+    """Worst spur (dBc) at f_ref and its harmonics from the pump's locked waveform, worst over the
+    nominal mismatch and each mismatch sample, with the monitor's ripple added at its own tone."""
     pump, filt, mon = params["pump"], params["filter"], params["monitor"]
     f_ref, f_out = params["f_ref"], choice["f_out"]
-    T, w = 1 / f_ref, 2 * math.pi * f_ref
+    T = 1 / f_ref
     icp, kvco, t_on = choice["icp"], choice["kvco"], pump["t_on"]
-    z = loop.impedance(f_ref, filt["r1"], filt["c1"], filt["c2"])
-    g = loop.open_loop(f_ref, icp, kvco, choice["n"], filt["r1"], filt["c1"], filt["c2"])
-    to_vctrl = abs(z / (1 + g))
+    n = np.arange(1, harmonics + 1)
+    f = n * f_ref
+    w = 2 * np.pi * f
+    g = loop.open_loop(f, icp, kvco, choice["n"], filt["r1"], filt["c1"], filt["c2"])
+    to_vctrl = np.abs(loop.impedance(f, filt["r1"], filt["c1"], filt["c2"]) / (1 + g))
 
     def pulse(a, width):
         return (np.exp(-1j * w * a) - np.exp(-1j * w * (a + width))) / (1j * w)
 
-    ripple = mon["ripple"] / 2 * f_out * 4 / math.pi
-    beta_mon = ripple / (f_ref / mon["ripple_period"])
+    # the ripple as a square wave of frequency at f_ref / ripple_period: its fundamental's FM index
+    beta_mon = 4 / math.pi * mon["ripple"] / 2 * f_out / (f_ref / mon["ripple_period"])
     worst = -math.inf
     for m in [pump["mismatch"]] + list(pump["mismatch_samples"]):
         i_up, i_dn = icp * (1 + m / 2), icp * (1 - m / 2)
         z_x = pump["zero"] + m * t_on / (1 - abs(m) / 2)
-        # PFD-seen error e' where the pulses and the leakage cancel over a cycle
+        # the error the pump sees where the pulses and the leakage cancel over a cycle
         e = (i_dn * t_on - i_up * t_on - pump["leak"] * T) / i_up
         if e < 0:
             e = (i_dn * t_on - i_up * t_on - pump["leak"] * T) / i_dn
         e_real = e + z_x
         end = max(0.0, e_real) + t_on
-        q_pulses = i_up * end - i_dn * (end - e_real)
-        q_inj = -(q_pulses + pump["leak"] * T)
-        c1 = 2 / T * (i_up * pulse(0.0, end) - i_dn * pulse(e_real, end - e_real)
-                      + q_inj * np.exp(-1j * w * end))
-        beta = kvco * abs(c1) * to_vctrl / f_ref
+        q_inj = -(i_up * end - i_dn * (end - e_real) + pump["leak"] * T)
+        c_n = 2 / T * (i_up * pulse(0.0, end) - i_dn * pulse(e_real, end - e_real)
+                       + q_inj * np.exp(-1j * w * end))
+        beta = kvco * np.abs(c_n) * to_vctrl / f
         if mon["ripple_period"] == 1:
-            beta += beta_mon
-        worst = max(worst, 20 * math.log10(beta / 2) if beta > 0 else -math.inf)
+            beta[0] += beta_mon
+        peak = float(np.max(beta))
+        worst = max(worst, 20 * math.log10(peak / 2) if peak > 0 else -math.inf)
     if mon["ripple_period"] == 2 and beta_mon > 0:
         worst = max(worst, 20 * math.log10(beta_mon / 2))
     return worst
