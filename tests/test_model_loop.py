@@ -145,6 +145,14 @@ class Simulate(unittest.TestCase):
         # leakage charges VCTRL, so the pump must pull it down: FB ahead of REF by leak T / Icp
         self.assertAlmostEqual(out["error"][-1], -1e-9 * T / 40e-6, delta=0.05e-12)
 
+    def test_slips_flagged(self):
+        # 5 % slow with a weak pump: FB falls a whole period behind within 20 cycles
+        op = dict(ideal_point(), icp_up=1e-9, icp_dn=1e-9)
+        out = loop.simulate(op, 60, self.start(op, dv=-0.05 / 0.12))
+        self.assertGreater(np.sum(out["slip"]), 0)
+        self.assertEqual(np.sum(out["slip"][:10]), 0)
+        self.assertTrue(np.all(np.diff(out["error"]) > 0))
+
     def test_stop(self):
         op = ideal_point()
         out = loop.simulate(op, 100, self.start(op), stop=lambda k, e: k == 9)
