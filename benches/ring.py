@@ -1,44 +1,23 @@
-"""Ring bench: the ring, its monitor and the bias cell at every band code and at VCTRL 0.5, 0.9 and 1.3 V;
-monitor on at REF duty 45, 50 and 55 %, and bypassed.
+"""Ring bench: the ring's bands at every code, monitor on at REF duty 45, 50 and 55 % and bypassed.
 
-The monitor's servo depends on its own line alone, not on the ring's band or VCTRL, so it is run once a
-duty: a monitor deck (monitor and bias, the ring's ICOMP diode and its 50 uA source in place of the ring)
-gives the settled sink out of ICOMP, the mean over its last MON_AVG; the 50 % deck starts at x = 1 and runs
-T_MON_FIRST, the 45 and 55 % decks start at its final level and run T_MON. The band decks hold that sink
-at ICOMP (none when bypassed) with the bias cell and the ring, stepping codes at a held VCTRL; a window
-measures NPER periods T_WAIT after its code step. For each case the low deck runs first: the codes of
-SUBSET at V_LO, then at V_LO_LOCAL; its periods, the longest of each code, size the windows of the next
-deck: at V_MID the codes of SUBSET and every code estimated to lie in 0.78-1.03 GHz there (the step from
-V_LO to V_LO_LOCAL once more) with EDGE_MARGIN more at each end, then the codes of SUBSET at V_HI and
-V_HI_LOCAL. Codes at V_MID are added until EDGE_MARGIN measured codes lie past each end of the band, so
-every pair that the overlap judges is measured; the others' V_MID frequencies are filled in (periods
-linear over the code), and every code's tuning ratios are interpolated over the code. Kvco/f at 0.9 V is
-the chord from V_LO_LOCAL to V_HI_LOCAL over f(0.9 V), as the loop bench measures it about VREF; the mean
-slope is the chord from V_LO to V_HI. A further deck runs the ring 2 us at band DRIFT_CODE, VCTRL 0.9 V,
-monitor bypassed: drift_pct is the change of the mean frequency from about 0.5 us to the end.
-
-Figures (stdout): fmin_ghz, fmax_ghz, overlap_pct (monitor on, worst of duty 45/50/55 %); fmin_d45_ghz,
-fmax_d45_ghz, fmin_d55_ghz, fmax_d55_ghz; fmin_bare_ghz, fmax_bare_ghz, overlap_bare_pct (bypassed);
-drift_pct (its magnitude; the log has its sign). fmin is the lowest f of any code at V_LO, fmax the highest
-at V_HI; overlap of adjacent codes c (faster) and c + 1 is f(c + 1, V_HI) - f(c, V_LO) in % of
-f(c, V_MID) - f(c + 1, V_MID), least over the pairs whose V_MID frequencies both lie in 0.78-1.03 GHz.
-The log (stderr) has each table with Kvco/f at 0.9 V, the mean slope and the steps.
-
-    python3 benches/ring.py                  # signoff's way: the monitor cell sets the sink
-    python3 benches/ring.py --x 0.3,0.6,1    # ideal sinks (1 - x) IB_RING instead of the monitor
+    python3 benches/ring.py [--corner C]             # the monitor cell itself in the monitor-on decks
+    python3 benches/ring.py --x 0.3,0.6,1            # ideal sinks (1 - x) IB_RING instead of the monitor
 """
 
-import argparse
 import concurrent.futures
 import os
 import re
+import resource
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
+from blocks import monitor_ic, monitor_nodes  # noqa: E402
 
 V_LO, V_MID, V_HI = 0.5, 0.9, 1.3
 V_LO_LOCAL, V_HI_LOCAL = 0.7, 1.1   # the chord about 0.9 V that gives the local Kvco/f
@@ -64,10 +43,11 @@ DRIFT_T = (0.45e-6, 1.9e-6)   # window starts: about 0.5 us and the end of a 2 u
 DRIFT_N = 40                 # periods a window (under 100 ns in band 32 at ss_hot)
 DRIFT_STOP = 2.0e-6
 T_MON_FIRST = 0.8e-6   # the servo at 50 % duty, started at x = 1 (ss_hot: about 40 cycles)
-T_MON = 0.6e-6         # at 45 and 55 % from the 50 % level; 0.5 us left 0.19 uA to go (ring bench, ss_hot, 45 %, 2026-12-21)
+T_MON = 0.6e-6         # at 45 and 55 % from the 50 % state (0.5 us left ss_hot at 45 % unsettled)
 T_MON_ON = 0.3e-6      # once more from where it got to, if unsettled
 MON_AVG = 100e-9       # 5 REF cycles
 MON_TOL = 0.002        # settled: the last two MON_AVG means agree within 0.2 % of IB_RING
+HOLD_TOL = 1.5e-3      # a band deck's servo stays this close to its start (ring_monitor's settled band)
 REF_EDGE = 50e-12
 EDGE_MARGIN = 2        # codes measured at V_MID past each end of 0.78-1.03 GHz
 EXTEND = 4             # codes added at an end that the first mid deck did not pass
@@ -153,10 +133,49 @@ def bias_line(ports):
     return " ".join(wiring[p] for p in ports)
 
 
-def band_deck(vdd, segments, sink, bias, tmax=20e-12):
-    """A deck of the bias cell and the ring, ICOMP sunk by `sink` amperes, holding VCTRL at each segment's
-    level in turn: segments [(tag, level, codes, guess)]; measures p{tag}_{code}. A level change waits
-    T_VSTEP before its first window. Returns (deck text, {tag: windows})."""
+class Monitor:
+    """The monitor cell at ICOMP, REF at `duty`, started at `state` {node: volts}, every node of the cell
+    (a settled run's, read at a REF rise), or else at its held nodes `held` with its latches cleared."""
+
+    def __init__(self, duty, mon, held, state=None):
+        spicerun.check(0 < duty < 1, f"Monitor: duty {duty!r} is not a fraction")
+        spicerun.check(bool(held), "Monitor: no held nodes to start the servo from")
+        spicerun.check(state is None or set(held) <= set(state), "Monitor: the state lacks a held node")
+        self.duty, self.mon, self.held, self.state = duty, mon, dict(held), state and dict(state)
+
+    def ic(self):
+        """.ic lines of its start: the whole state, or the held nodes and cleared latches."""
+        if self.state:
+            return "\n".join(f".ic v(xmon.{node})={volts:.6f}" for node, volts in self.state.items())
+        return ".ic " + monitor_ic(self.held, "")
+
+
+def template(name, **values):
+    """A deck of benches/ with its @NAME@ placeholders filled (spicerun.template)."""
+    return spicerun.template(Path(__file__).resolve().parent / name, **values)
+
+
+def icomp_lines(vdd, icomp):
+    """The deck lines that hold ICOMP: the monitor cell (a Monitor) or a sink of icomp amperes."""
+    if isinstance(icomp, Monitor):
+        return template("ring_mon.spice", VDD=f"{vdd}", EDGE=f"{REF_EDGE:.4g}", PERIOD=f"{T_REF:.5e}",
+                        THIGH=f"{icomp.duty * T_REF - REF_EDGE:.5e}", MON=icomp.mon,
+                        MONIC=icomp.ic()).rstrip("\n")
+    return template("ring_sink.spice", ISINK=f"{icomp:.6g}").rstrip("\n")
+
+
+def read_times(tstop):
+    """Where a band deck reads the servo's held nodes: at REF's second rise and at its last rise by tstop,
+    the phase at which the servo deck reads its state."""
+    spicerun.check(tstop >= 2 * T_REF, f"read_times: a run of {tstop * 1e9:.1f} ns is under two REF cycles")
+    return T_REF, T_REF * np.floor(tstop / T_REF + 1e-9)
+
+
+def band_deck(vdd, segments, icomp, bias, tmax=20e-12):
+    """A deck of the bias cell and the ring, ICOMP held by `icomp` (icomp_lines), holding VCTRL at each
+    segment's level in turn: segments [(tag, level, codes, guess)]; measures p{tag}_{code}, and with the
+    monitor its held nodes after the first REF cycle and the last. A level change waits T_VSTEP before its
+    first window. Returns (deck text, {tag: windows})."""
     first = segments[0][2][0]
     bits = [[(0, vdd if (first >> i) & 1 else 0.0)] for i in range(6)]
     vc = [(0, segments[0][1])]
@@ -173,12 +192,17 @@ def band_deck(vdd, segments, sink, bias, tmax=20e-12):
                 for i in range(6):
                     bits[i] += [(t0, bits[i][-1][1]), (t0 + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
             ts = t0 + wait
-            # from the second rise: .meas put a rise just after td 11 ps early (ring bench, ff_cold, 2026-12-21)
+            # from the second rise: .meas may put a rise just after td a few ps early
             meas.append(f".meas tran p{tag}_{code} trig v(ck) val={vdd / 2} rise=2 td={ts:.5e} "
                         f"targ v(ck) val={vdd / 2} rise={NPER + 2} td={ts:.5e}")
             before = code
     meas.append(f".meas tran pavg avg i(vdd) from={T_START:.5e} to={t:.5e}")
-    return fill(vdd, bias, vc, bits, sink, meas, t, tmax), wins_of
+    if isinstance(icomp, Monitor):
+        t_first, t_last = read_times(t)
+        for node in icomp.held:
+            meas.append(f".meas tran {node}_first find v(xmon.{node}) at={t_first:.5e}")
+            meas.append(f".meas tran {node}_last find v(xmon.{node}) at={t_last:.5e}")
+    return fill(vdd, bias, vc, bits, icomp_lines(vdd, icomp), meas, t, tmax), wins_of
 
 
 def drift_deck(vdd, bias, tmax=20e-12):
@@ -190,49 +214,15 @@ def drift_deck(vdd, bias, tmax=20e-12):
     for k, t in enumerate(DRIFT_T):
         meas.append(f".meas tran n{k} trig v(ck) val={vdd / 2} rise=2 td={t:.5e} "
                     f"targ v(ck) val={vdd / 2} rise={DRIFT_N + 2} td={t:.5e}")
-    return fill(vdd, bias, [(0, V_MID)], bits, 0.0, meas, DRIFT_STOP, tmax)
+    return fill(vdd, bias, [(0, V_MID)], bits, icomp_lines(vdd, 0.0), meas, DRIFT_STOP, tmax)
 
 
-def fill(vdd, bias, vc, bits, sink, meas, tstop, tmax):
-    text = (Path(__file__).resolve().parent / "ring_tran.spice").read_text()
-    values = {"VDD": f"{vdd}", "BIAS": bias, "VC": pwl(vc), "ISINK": f"{sink:.6g}", "MEAS": "\n".join(meas),
+def fill(vdd, bias, vc, bits, icomp, meas, tstop, tmax):
+    values = {"VDD": f"{vdd}", "BIAS": bias, "VC": pwl(vc), "ICOMP": icomp, "MEAS": "\n".join(meas),
               "TSTOP": f"{tstop:.5e}", "TMAX": f"{tmax:.4g}"}
     for i in range(6):
         values[f"B{i}"] = pwl(bits[i])
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", value)
-    return text
-
-
-MONITOR_DECK = """* ring bench: the monitor's settled sink out of ICOMP
-.options method=trap
-VDD VDD 0 {VDD}
-XBIAS {BIAS} bias
-VIBCP IBCP 0 0
-* the ring's input diode on IB_RING, and its ICOMP: a 50 uA source (the ring's filtered copy) into the 8/1 diode
-XMIBR IBR IBR 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-IICOMP VDD ICR {IB}
-XMC ICR ICR 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 1 kOhm meter: a 0 V source there closed a loop of capacitors and a source
-RMETER ICR ICOMP 1k
-VREFCK REF 0 pulse(0 {VDD} 0 {EDGE} {EDGE} {THIGH} {PERIOD})
-VBYP BYP 0 0
-VLD LD 0 {VDD}
-RLHREF REF LD 10k
-RLLREF REF 0 10k
-RLLBYP BYP 0 10k
-XMON {MON} monitor
-* the servo's held nodes at a start level, the detector's latches cleared (an operating point that latched
-* SLOW kicked VI by tens of mV before REF's first rise)
-.ic v(xmon.vi)={VH} v(xmon.vh)={VH} v(xmon.slow)=0 v(xmon.fast)=0
-* 50 ps ceiling: runs at 100 ps settled the ss_hot sinks about 0.1 uA away (ring bench, 2026-12-21)
-.tran 20p {TSTOP} 0 50p
-.meas tran a1 avg v(icr) from={T1} to={T2}
-.meas tran b1 avg v(icomp) from={T1} to={T2}
-.meas tran a2 avg v(icr) from={T2} to={TSTOP}
-.meas tran b2 avg v(icomp) from={T2} to={TSTOP}
-.meas tran vh_end find v(xmon.vh) at={TSTOP}
-"""
+    return template("ring_tran.spice", **values)
 
 
 def monitor_line(ports):
@@ -244,14 +234,46 @@ def monitor_line(ports):
     return " ".join(wiring[p] for p in ports)
 
 
-def monitor_deck(vdd, duty, bias, mon, vh=0.0, tstop=T_MON_FIRST):
-    values = {"VDD": f"{vdd}", "BIAS": bias, "MON": mon, "IB": f"{IB_RING:.6g}", "EDGE": f"{REF_EDGE:.4g}",
-              "THIGH": f"{duty * T_REF - REF_EDGE:.5e}", "PERIOD": f"{T_REF:.5e}", "VH": f"{vh:.5f}",
-              "T1": f"{tstop - 2 * MON_AVG:.5e}", "T2": f"{tstop - MON_AVG:.5e}", "TSTOP": f"{tstop:.5e}"}
-    text = MONITOR_DECK
-    for key, value in values.items():
-        text = text.replace("{" + key + "}", value)
-    return text
+def servo_deck(vdd, bias, monitor, tstop=T_MON_FIRST, nodes=()):
+    """The monitor and the bias cell, the ring's ICOMP side standing in for the ring, from monitor's start:
+    the sink's means over the last two MON_AVG, and the nodes of the cell (its held nodes, and `nodes`)
+    at the REF rise at tstop, as s0, s1, ... in read_nodes' order."""
+    spicerun.check(tstop > 2 * MON_AVG and abs(tstop / T_REF - round(tstop / T_REF)) < 1e-6,
+                   f"servo_deck: {tstop * 1e9:.1f} ns is not a whole number of REF cycles over {2 * MON_AVG * 1e9:.0f} ns")
+    meas = [f".meas tran a1 avg v(icr) from={tstop - 2 * MON_AVG:.5e} to={tstop - MON_AVG:.5e}",
+            f".meas tran b1 avg v(icomp) from={tstop - 2 * MON_AVG:.5e} to={tstop - MON_AVG:.5e}",
+            f".meas tran a2 avg v(icr) from={tstop - MON_AVG:.5e} to={tstop:.5e}",
+            f".meas tran b2 avg v(icomp) from={tstop - MON_AVG:.5e} to={tstop:.5e}"]
+    meas += [f".meas tran s{k} find v(xmon.{node}) at={tstop:.5e}" for k, node in enumerate(read_nodes(monitor, nodes))]
+    return template("ring_servo.spice", VDD=f"{vdd}", BIAS=bias, MONITOR=icomp_lines(vdd, monitor),
+                    IB=f"{IB_RING:.6g}", TSTOP=f"{tstop:.5e}", MEAS="\n".join(meas))
+
+
+def read_nodes(monitor, nodes=()):
+    """The nodes that a servo deck reads: the held ones first, then the others of `nodes` in their order."""
+    return list(monitor.held) + [n for n in nodes if n not in monitor.held]
+
+
+def state_nodes(vdd, bias, monitor, name="ring_servo_nodes"):
+    """Every node inside the monitor cell, named without 'xmon.', from the operating point of a servo deck
+    a REF cycle long; one of the held nodes missing raises."""
+    # a batch run with nothing to measure runs nothing
+    held = next(iter(monitor.held))
+    text = template("ring_servo.spice", VDD=f"{vdd}", BIAS=bias, MONITOR=icomp_lines(vdd, monitor),
+                    IB=f"{IB_RING:.6g}", TSTOP=f"{T_REF:.5e}",
+                    MEAS=f".meas tran s0 find v(xmon.{held}) at={T_REF:.5e}")
+    spicerun.run(name, text)
+    nodes = cell_nodes(spicerun.initial_solution(spicerun.workdir() / f"{name}.log"))
+    spicerun.check(set(monitor.held) <= set(nodes),
+                   f"{name}: the monitor's held nodes {sorted(monitor.held)} are not all in its operating point")
+    return nodes
+
+
+def cell_nodes(solution):
+    """The nodes of xmon in an operating point {node: volts}, without the prefix, in their order there."""
+    nodes = [n[len("xmon."):] for n in solution if n.startswith("xmon.")]
+    spicerun.check(nodes, "no node of the monitor cell in the operating point")
+    return nodes
 
 
 class Unsettled(spicerun.SpiceError):
@@ -271,16 +293,58 @@ def settled_sink(values):
     return m2
 
 
-def monitor_sink(name, vdd, duty, bias, mon, vh, tstop):
-    """(settled sink in amperes, VH at the end) of a monitor deck started at VH = vh; an unsettled servo runs
-    on once from its last level for T_MON_ON."""
-    values = spicerun.run(name, monitor_deck(vdd, duty, bias, mon, vh, tstop))
+def read_state(values, nodes, held, vdd):
+    """{node: volts} of the nodes a servo deck read as s0, s1, ...; a missing one, or a held node outside
+    the rails, raises (other nodes may sit a junction's drop past a rail)."""
+    state = {}
+    for k, node in enumerate(nodes):
+        key = f"s{k}"
+        spicerun.check(key in values, f"measure {key} ({node}) is missing")
+        state[node] = values[key]
+    for node in held:
+        spicerun.check(node in state, f"the held node {node} was not read")
+        spicerun.check(0 < state[node] < vdd, f"the monitor's held node {node} is at {state[node]:.4f} V, "
+                                              "outside the rails")
+    return state
+
+
+def monitor_settle(name, vdd, bias, monitor, tstop, nodes):
+    """(settled sink in amperes, the Monitor at the state it reached) of a servo deck from monitor's start,
+    reading `nodes` at its end; an unsettled servo runs on once from that state for T_MON_ON."""
+    order = read_nodes(monitor, nodes)
+    values = spicerun.run(name, servo_deck(vdd, bias, monitor, tstop, nodes))
+    end = reached(monitor, read_state(values, order, monitor.held, vdd))
     try:
-        return settled_sink(values), values["vh_end"]
+        return settled_sink(values), end
     except Unsettled as error:
-        spicerun.say(f"{name}: {error}; running on from VH {values['vh_end']:.4f} V")
-        values = spicerun.run(f"{name}_on", monitor_deck(vdd, duty, bias, mon, values["vh_end"], T_MON_ON))
-        return settled_sink(values), values["vh_end"]
+        spicerun.say(f"{name}: {error}; running on from " + levels_text(end.held))
+        values = spicerun.run(f"{name}_on", servo_deck(vdd, bias, end, T_MON_ON, nodes))
+        return settled_sink(values), reached(monitor, read_state(values, order, monitor.held, vdd))
+
+
+def reached(monitor, state):
+    return Monitor(monitor.duty, monitor.mon, {n: state[n] for n in monitor.held}, state)
+
+
+def levels_text(held):
+    return ", ".join(f"{node.upper()} {volts:.4f} V" for node, volts in held.items())
+
+
+def servo_hold(values, held, tol=HOLD_TOL):
+    """The greatest move in volts of the monitor's held nodes in a band deck, after its first REF cycle and
+    its last, from the levels it started at; a missing reading raises, and so does a move over tol: the
+    deck did not start at the servo's settled state."""
+    worst = 0.0
+    for node, start in held.items():
+        for when in ("first", "last"):
+            key = f"{node}_{when}"
+            spicerun.check(key in values, f"measure {key} is missing")
+            move = values[key] - start
+            spicerun.check(abs(move) <= tol, f"the servo's {node.upper()} moved {1e3 * move:+.2f} mV by the "
+                                             f"{when} REF cycle of a band deck (limit {1e3 * tol:.1f} mV): not "
+                                             "started at its settled state")
+            worst = max(worst, abs(move))
+    return worst
 
 
 def mid_codes(f_lo, f_l7, margin=EDGE_MARGIN):
@@ -447,13 +511,13 @@ def in_band_steps(f):
     return max(steps)
 
 
-def case_tables(pool, name, vdd, sink, bias):
-    """One case (a sink): the low deck, then one deck sized from it with the codes at V_MID in and next to
+def case_tables(pool, name, vdd, icomp, bias):
+    """One case (what holds ICOMP, as icomp_lines takes it): the low deck, then one deck sized from it with the codes at V_MID in and next to
     0.78-1.03 GHz and the codes of SUBSET at V_HI and V_HI_LOCAL, then more V_MID codes if the band's ends
     were not passed. Returns the 64 x 3 table, the local Kvco/f at every code, the greatest supply power of
     its decks and the codes whose V_MID frequency was filled in."""
     def deck(tag, segments):
-        return pool.submit(lambda: run_band(f"ring_{name}_{tag}", vdd, segments, sink, bias)).result()
+        return pool.submit(lambda: run_band(f"ring_{name}_{tag}", vdd, segments, icomp, bias)).result()
 
     down = SUBSET[::-1]   # the level changes at the same code, so no bit turns off with it
     (values, power), _ = deck("lo", [("lo", V_LO, SUBSET, None), ("l7", V_LO_LOCAL, down, None)])
@@ -482,13 +546,17 @@ def case_tables(pool, name, vdd, sink, bias):
     return f, local_kvco(full, parts["l7"], parts["h11"]), max(watts), filled
 
 
-def run_band(name, vdd, segments, sink, bias):
-    """A band deck with its window checks: ((values, supply power in mW), windows); a "time step too small"
-    stop is retried once with a 17 ps step ceiling."""
-    text, wins = band_deck(vdd, segments, sink, bias)
-    values = run_deck(name, text, band_deck(vdd, segments, sink, bias, 17e-12)[0])
+def run_band(name, vdd, segments, icomp, bias):
+    """A band deck with its window checks, and with the monitor the check that its servo held its settled
+    state: ((values, supply power in mW), windows); a "time step too small" stop is retried once with a
+    17 ps step ceiling."""
+    text, wins = band_deck(vdd, segments, icomp, bias)
+    values = run_deck(name, text, band_deck(vdd, segments, icomp, bias, 17e-12)[0])
     for tag, ws in wins.items():
         check_windows(values, ws, tag)
+    if isinstance(icomp, Monitor):
+        move = servo_hold(values, icomp.held)
+        spicerun.say(f"{name}: the servo's held nodes within {1e3 * move:.2f} mV of their start")
     return (values, -values["pavg"] * vdd * 1e3), wins
 
 
@@ -504,47 +572,67 @@ def run_deck(name, text, retry=None):
         return spicerun.run(f"{name}_r", retry)
 
 
+def worst_on(on):
+    """(fmin, fmax, overlap) worst over REF's duties from {case: (fmin, fmax, overlap)}: the greatest fmin,
+    the least fmax and the least overlap. The cases must be those of DUTIES, each with three figures."""
+    spicerun.check(sorted(on) == sorted(DUTIES), f"worst_on: the cases {sorted(on)} are not {sorted(DUTIES)}")
+    for name, row in on.items():
+        spicerun.check(isinstance(row, (tuple, list)) and len(row) == 3, f"worst_on: {name} has no three figures")
+    columns = [waves.extremes([row[k] for row in on.values()]) for k in range(3)]
+    return columns[0][1], columns[1][0], columns[2][0]
+
+
 def main():
-    parser = argparse.ArgumentParser()
+    parser = spicerun.corner_option("Ring bench at one corner")
     parser.add_argument("--x", help="ideal sinks (1 - x) IB_RING in place of the monitor, e.g. 0.3,0.6,1")
     args = parser.parse_args()
     spicerun.lower_priority()
-    if "SIGNOFF_HEADER" not in os.environ:
-        spicerun.local_corner(spicerun.corner())
+    spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"ring_{name}")
+    clock = Clock()
     vdd = spicerun.vdd()
     jobs = max(1, int(os.environ.get("KANTO_JOBS", "4")))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     bias = bias_line(subckt_ports(netlist, "bias"))
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
+    spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V, {jobs} ngspice at once")
 
     cases = concurrent.futures.ThreadPoolExecutor(max_workers=4)
     flows = {}
     if args.x:
         xs = [float(s) for s in args.x.split(",")]
-        sinks = {f"x{x:g}": (1 - x) * IB_RING for x in xs}
-        flows = {name: cases.submit(case_tables, pool, name, vdd, sink, bias) for name, sink in sinks.items()}
+        icomps = {f"x{x:g}": (1 - x) * IB_RING for x in xs}
+        flows = {name: cases.submit(case_tables, pool, name, vdd, sink, bias) for name, sink in icomps.items()}
+        spicerun.say("sinks out of ICOMP: " + ", ".join(f"{n} {1e6 * s:.2f} uA" for n, s in icomps.items()))
     else:
         mon = monitor_line(subckt_ports(netlist, "monitor"))
-        # the servo at 50 % from x = 1, then at 45 and 55 % from the 50 % level
-        first = pool.submit(monitor_sink, "ring_mon_on50", vdd, DUTIES["on50"], bias, mon, 0.0, T_MON_FIRST)
+        held = monitor_nodes(netlist)
+        spicerun.check(held, "the monitor cell names no held nodes ('* held nodes:' in cells/monitor.spice)")
+        start = Monitor(DUTIES["on50"], mon, {n: 0.0 for n in held})
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
         flows["byp"] = cases.submit(case_tables, pool, "byp", vdd, 0.0, bias)
-        sinks = {}
-        sinks["on50"], vh50 = first.result()
-        flows["on50"] = cases.submit(case_tables, pool, "on50", vdd, sinks["on50"], bias)
-        futures = {name: pool.submit(monitor_sink, f"ring_mon_{name}", vdd, DUTIES[name], bias, mon, vh50, T_MON)
+        nodes = state_nodes(vdd, bias, start)
+        # the servo at 50 % from x = 1, then at 45 and 55 % from the 50 % state
+        sinks, icomps = {}, {}
+        sinks["on50"], icomps["on50"] = pool.submit(monitor_settle, "ring_servo_on50", vdd, bias, start,
+                                                    T_MON_FIRST, nodes).result()
+        flows["on50"] = cases.submit(case_tables, pool, "on50", vdd, icomps["on50"], bias)
+        futures = {name: pool.submit(monitor_settle, f"ring_servo_{name}", vdd, bias,
+                                     Monitor(DUTIES[name], mon, icomps["on50"].held, icomps["on50"].state),
+                                     T_MON, nodes)
                    for name in ("on45", "on55")}
         for name, future in futures.items():
-            sinks[name] = future.result()[0]
-            flows[name] = cases.submit(case_tables, pool, name, vdd, sinks[name], bias)
-        sinks["byp"] = 0.0
-    spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V; sinks out of ICOMP: "
-                 + ", ".join(f"{n} {1e6 * s:.2f} uA (x {1 - s / IB_RING:.3f})" for n, s in sinks.items()))
+            sinks[name], icomps[name] = future.result()
+            flows[name] = cases.submit(case_tables, pool, name, vdd, icomps[name], bias)
+        icomps["byp"] = 0.0
+        for name in DUTIES:
+            spicerun.say(f"[{name}] the monitor cell at REF duty {100 * DUTIES[name]:.0f} %, started at "
+                         f"its settled state ({len(icomps[name].state)} nodes: {levels_text(icomps[name].held)}); its settled sink {1e6 * sinks[name]:.2f} uA "
+                         f"(x {1 - sinks[name] / IB_RING:.3f})")
 
     if args.x:
         drift_future = pool.submit(run_deck, "ring_drift", drift_deck(vdd, bias), drift_deck(vdd, bias, 17e-12))
     tables = {}
-    for name in sinks:
+    for name in icomps:
         f, local, power, filled = flows[name].result()
         tables[name] = f
         log_table(name, f, local, power, filled)
@@ -558,9 +646,10 @@ def main():
     spicerun.say(f"drift at band {DRIFT_CODE}, VCTRL 0.9 V, bypassed: {drift:+.4f} % from 0.5 to 2 us")
     cases.shutdown()
     pool.shutdown()
+    clock.lap("ring bench")
 
     if args.x:
-        for name in sinks:
+        for name in icomps:
             fmin, fmax, overlap = figures(tables[name])
             spicerun.figure(f"fmin_{name.replace('.', 'p')}_ghz", fmin)
             spicerun.figure(f"fmax_{name.replace('.', 'p')}_ghz", fmax)
@@ -568,9 +657,10 @@ def main():
     else:
         on = {name: figures(tables[name]) for name in DUTIES}
         bare = figures(tables["byp"])
-        spicerun.figure("fmin_ghz", max(x[0] for x in on.values()))
-        spicerun.figure("fmax_ghz", min(x[1] for x in on.values()))
-        spicerun.figure("overlap_pct", min(x[2] for x in on.values()))
+        fmin, fmax, overlap = worst_on(on)
+        spicerun.figure("fmin_ghz", fmin)
+        spicerun.figure("fmax_ghz", fmax)
+        spicerun.figure("overlap_pct", overlap)
         for name in ("on45", "on55"):
             spicerun.figure(f"fmin_d{name[2:]}_ghz", on[name][0])
             spicerun.figure(f"fmax_d{name[2:]}_ghz", on[name][1])
@@ -578,6 +668,23 @@ def main():
         spicerun.figure("fmax_bare_ghz", bare[1])
         spicerun.figure("overlap_bare_pct", bare[2])
     spicerun.figure("drift_pct", abs(drift))     # a magnitude: a row's lone max must not pass a negative creep
+
+
+class Clock:
+    """Wall time and the children's CPU time (every ngspice of the bench), for the log."""
+
+    def __init__(self):
+        self.wall, self.cpu = time.time(), self.children()
+
+    @staticmethod
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, what):
+        wall, cpu = time.time(), self.children()
+        spicerun.say(f"{what}: {(wall - self.wall) / 60:.1f} min wall, {(cpu - self.cpu) / 60:.1f} core-min")
+        self.wall, self.cpu = wall, cpu
 
 
 if __name__ == "__main__":

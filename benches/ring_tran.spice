@@ -1,20 +1,18 @@
 * ring bench deck: the bias cell and the ring; filled in by benches/ring.py
 .options method=trap
-VDD VDD 0 {VDD}
-XBIAS {BIAS} bias
+VDD VDD 0 @VDD@
+XBIAS @BIAS@ bias
 VIBCP IBCP 0 0
-* IB_MON's twin of the ring's input diode (the monitor is not in this deck)
-XMIBM IBM IBM 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-VCTRL VC 0 pwl({VC})
-VB0 B0 0 pwl({B0})
-VB1 B1 0 pwl({B1})
-VB2 B2 0 pwl({B2})
-VB3 B3 0 pwl({B3})
-VB4 B4 0 pwl({B4})
-VB5 B5 0 pwl({B5})
+VCTRL VC 0 pwl(@VC@)
+VB0 B0 0 pwl(@B0@)
+VB1 B1 0 pwl(@B1@)
+VB2 B2 0 pwl(@B2@)
+VB3 B3 0 pwl(@B3@)
+VB4 B4 0 pwl(@B4@)
+VB5 B5 0 pwl(@B5@)
 * sources that drive only gates get 10 kOhm to each rail (to ground alone for VCTRL): a branch current of
 * pure gate charge stopped runs with "time step too small" at breakpoints
-VLD LD 0 {VDD}
+VLD LD 0 @VDD@
 RLHB0 B0 LD 10k
 RLLB0 B0 0 10k
 RLHB1 B1 LD 10k
@@ -28,12 +26,11 @@ RLLB4 B4 0 10k
 RLHB5 B5 LD 10k
 RLLB5 B5 0 10k
 RLLVC VC 0 10k
+@ICOMP@
 XRING VDD 0 VC VREF IBR ICOMP B0 B1 B2 B3 B4 B5 CK FBCK ring
-* the monitor's settled sink out of ICOMP: (1 - x) IB_RING, measured by the monitor deck
-ISINK ICOMP 0 {ISINK}
 * loads: CK into buf (about 15 fF), FBCK into the divider's TSPC stage (about 10 fF)
 CCK CK 0 15f
 CFB FBCK 0 10f
-.ic v(xring.n1)=0 v(xring.n2)={VDD} v(xring.n3)=0
-.tran 20p {TSTOP} 0 {TMAX}
-{MEAS}
+.ic v(xring.n1)=0 v(xring.n2)=@VDD@ v(xring.n3)=0
+.tran 20p @TSTOP@ 0 @TMAX@
+@MEAS@

@@ -192,13 +192,200 @@ class Sink(unittest.TestCase):
                 ring.settled_sink({"a1": 0.7 + m1, "b1": 0.7, "a2": 0.7 + m2, "b2": 0.7})
 
     def test_deck_starts(self):
-        text = ring.monitor_deck(1.8, 0.45, "B", "M", 0.61234, 0.5e-6)
-        self.assertIn(".ic v(xmon.vi)=0.61234 v(xmon.vh)=0.61234 v(xmon.slow)=0 v(xmon.fast)=0", text)
+        mon = ring.Monitor(0.45, "VDD 0 REF IBM BYP ICOMP", {"vi": 0.61234, "vh": 0.6123})
+        text = ring.servo_deck(1.8, "B", mon, 0.5e-6, ["vh", "xln.l3", "vi", "lo"])
+        self.assertIn(".ic v(xmon.vi)=0.61234 v(xmon.vh)=0.61230 v(xmon.slow)=0 v(xmon.fast)=0", text)
         self.assertIn(".tran 20p 5.00000e-07 0 50p", text)
-        self.assertIn(".meas tran a2 avg v(icr) from=4.00000e-07 to=5.00000e-07", text)
+        self.assertIn(".meas tran a1 avg v(icr) from=3.00000e-07 to=4.00000e-07", text)
+        self.assertIn(".meas tran b2 avg v(icomp) from=4.00000e-07 to=5.00000e-07", text)
         self.assertIn("pulse(0 1.8 0 5e-11 5e-11 8.95000e-09 2.00000e-08)", text)
+        # the held nodes first, then the rest, each at the REF rise at the stop
+        for k, node in enumerate(["vi", "vh", "xln.l3", "lo"]):
+            self.assertIn(f".meas tran s{k} find v(xmon.{node}) at=5.00000e-07", text)
+        self.assertNotIn(".meas tran s4 ", text)
+        self.assertNotIn("XMIBM", text)
+        self.assertLess(text.index("XMON "), text.index("XMIBR "))
         with self.assertRaises(KeyError):
             ring.settled_sink({"a1": 0.735, "b1": 0.7, "a2": 0.735})
+        for bad in (0.51e-6, 0.15e-6):     # not a whole number of REF cycles; too short for two means
+            with self.subTest(tstop=bad), self.assertRaises(spicerun.SpiceError):
+                ring.servo_deck(1.8, "B", mon, bad)
+
+    def test_from_a_log(self):
+        values = spicerun.check_log((CASES / "ring_servo.log").read_text(), "ring_servo")
+        self.assertAlmostEqual(ring.settled_sink(values), 33.9e-6, places=12)
+        self.assertEqual(ring.read_state(values, ["vi", "vh", "lo"], ["vi", "vh"], 1.8),
+                         {"vi": 0.64215, "vh": 0.64207, "lo": 1.8012})
+
+
+class Held(unittest.TestCase):
+    def test_state(self):
+        values = {"s0": 0.6, "s1": 0.59, "s2": -0.02}
+        self.assertEqual(ring.read_state(values, ["vi", "vh", "l1"], ["vi", "vh"], 1.8),
+                         {"vi": 0.6, "vh": 0.59, "l1": -0.02})
+        self.assertEqual(ring.read_state(values, ["vh", "vi"], ["vi"], 1.8), {"vh": 0.6, "vi": 0.59})
+        for bad, nodes in (({"s0": 0.6}, ["vi", "vh"]), ({"s0": 0.6, "s1": 0.0}, ["vi", "vh"]),
+                           ({"s0": 1.8, "s1": 0.6}, ["vi", "vh"]), ({"s0": -0.1, "s1": 0.6}, ["vi", "vh"]),
+                           ({"s0": 0.6}, ["vi"])):
+            with self.subTest(bad=bad, nodes=nodes), self.assertRaises(spicerun.SpiceError):
+                ring.read_state(bad, nodes, ["vi", "vh"], 1.8)
+
+    def test_monitor(self):
+        for duty, held, state in ((0.0, {"vh": 0.6}, None), (1.0, {"vh": 0.6}, None), (0.5, {}, None),
+                                  (0.5, {"vh": 0.6}, {"vi": 0.6})):
+            with self.subTest(duty=duty, held=held, state=state), self.assertRaises(spicerun.SpiceError):
+                ring.Monitor(duty, "M", held, state)
+
+    def test_ic(self):
+        held = ring.Monitor(0.5, "M", {"vi": 0.6, "vh": 0.59})
+        self.assertEqual(held.ic(), ".ic v(xmon.vi)=0.60000 v(xmon.vh)=0.59000 v(xmon.slow)=0 v(xmon.fast)=0")
+        # a settled state: every node as read, the latches too
+        state = ring.Monitor(0.5, "M", {"vh": 0.59}, {"vh": 0.59, "xln.l3": 1.2345678, "slow": 1.8})
+        self.assertEqual(state.ic().split("\n"), [".ic v(xmon.vh)=0.590000", ".ic v(xmon.xln.l3)=1.234568",
+                                                   ".ic v(xmon.slow)=1.800000"])
+
+    def test_cell_nodes(self):
+        nodes = ring.cell_nodes(spicerun.solution_in((CASES / "ring_servo_op.log").read_text()))
+        self.assertEqual(nodes, ["vh", "vi", "xln.l1", "xln.xl1.a", "lo", "slow"])
+        with self.assertRaises(spicerun.SpiceError):
+            ring.cell_nodes({"vdd": 1.8, "icomp": 0.7})
+        with self.assertRaises(spicerun.SpiceError):
+            ring.cell_nodes(spicerun.solution_in("Initial Transient Solution\n\nNode Voltage\nxmon.vh 0.5\n"))
+
+    def test_read_times(self):
+        first, last = ring.read_times(47.9e-9)
+        self.assertAlmostEqual(first, 20e-9, places=18)
+        self.assertAlmostEqual(last, 40e-9, places=18)
+        self.assertAlmostEqual(ring.read_times(60e-9)[1], 60e-9, places=18)   # a stop on a REF rise
+        with self.assertRaises(spicerun.SpiceError):
+            ring.read_times(39e-9)
+
+    def test_hold_known(self):
+        held = {"vi": 0.6, "vh": 0.5}
+        values = {"vi_first": 0.6002, "vi_last": 0.5995, "vh_first": 0.5, "vh_last": 0.5009}
+        self.assertAlmostEqual(ring.servo_hold(values, held), 0.9e-3, places=12)
+        # the greatest move, whichever node and reading holds it, either sign
+        for key, move in (("vi_first", -1.2e-3), ("vh_last", 1.3e-3), ("vi_last", 1.1e-3)):
+            v = dict(values)
+            v[key] = held[key[:2]] + move
+            with self.subTest(key=key):
+                self.assertAlmostEqual(ring.servo_hold(v, held), abs(move), places=12)
+
+    def test_hold_lost_or_missing(self):
+        held = {"vi": 0.6, "vh": 0.5}
+        values = {"vi_first": 0.6, "vi_last": 0.6, "vh_first": 0.5, "vh_last": 0.5}
+        self.assertEqual(ring.servo_hold(values, held), 0.0)
+        for key, move in (("vh_last", 2e-3), ("vh_last", -2e-3), ("vi_first", 1.6e-3)):
+            v = dict(values)
+            v[key] = held[key[:2]] + move
+            with self.subTest(key=key, move=move), self.assertRaises(spicerun.SpiceError):
+                ring.servo_hold(v, held)
+        self.assertEqual(ring.servo_hold(values, held, tol=0.0), 0.0)
+        del values["vi_last"]
+        with self.assertRaises(spicerun.SpiceError):
+            ring.servo_hold(values, held)
+
+
+class Settle(unittest.TestCase):
+    """monitor_settle's runs, with a stand-in for ngspice that returns each deck's measures."""
+
+    NODES = ["vh", "lo", "vi"]     # read as vi, vh, lo: s0, s1, s2
+
+    def runs(self, answers):
+        decks = []
+
+        def fake(name, body, *args, **kwargs):
+            decks.append((name, body))
+            return answers[len(decks) - 1]
+        old = spicerun.run
+        spicerun.run = fake
+        try:
+            start = ring.Monitor(0.5, "M", {"vi": 0.0, "vh": 0.0})
+            return ring.monitor_settle("s", 1.8, "B", start, 0.8e-6, self.NODES), decks
+        finally:
+            spicerun.run = old
+
+    def test_settled_at_once(self):
+        (sink, mon), decks = self.runs([{"a1": 0.735, "b1": 0.7, "a2": 0.7351, "b2": 0.7,
+                                         "s0": 0.62, "s1": 0.61, "s2": 0.1}])
+        self.assertEqual(len(decks), 1)
+        self.assertAlmostEqual(sink, 35.1e-6, places=12)
+        self.assertEqual(mon.held, {"vi": 0.62, "vh": 0.61})
+        self.assertEqual(mon.state, {"vi": 0.62, "vh": 0.61, "lo": 0.1})
+        self.assertEqual(mon.duty, 0.5)
+        self.assertIn(".ic v(xmon.vi)=0.00000 v(xmon.vh)=0.00000", decks[0][1])
+
+    def test_runs_on_from_where_it_got(self):
+        (sink, mon), decks = self.runs([{"a1": 0.730, "b1": 0.7, "a2": 0.735, "b2": 0.7, "s0": 0.62, "s1": 0.61, "s2": 0.1},
+                                        {"a1": 0.736, "b1": 0.7, "a2": 0.736, "b2": 0.7, "s0": 0.63, "s1": 0.625, "s2": 1.7}])
+        self.assertEqual([name for name, _ in decks], ["s", "s_on"])
+        self.assertIn(".ic v(xmon.vi)=0.620000\n.ic v(xmon.vh)=0.610000\n.ic v(xmon.lo)=0.100000", decks[1][1])
+        self.assertIn(f".tran 20p {ring.T_MON_ON:.5e} ", decks[1][1])
+        self.assertAlmostEqual(sink, 36e-6, places=12)
+        self.assertEqual(mon.held, {"vi": 0.63, "vh": 0.625})
+        self.assertEqual(mon.state["lo"], 1.7)
+
+    def test_still_unsettled_or_lost(self):
+        moving = {"a1": 0.730, "b1": 0.7, "a2": 0.735, "b2": 0.7, "s0": 0.62, "s1": 0.61, "s2": 0.1}
+        with self.assertRaises(ring.Unsettled):
+            self.runs([moving, moving])
+        with self.assertRaises(spicerun.SpiceError):
+            self.runs([dict(moving, s1=1.9)])
+        with self.assertRaises(spicerun.SpiceError):
+            self.runs([{k: v for k, v in moving.items() if k != "s2"}])
+
+
+class WorstOn(unittest.TestCase):
+    ON = {"on45": (0.70, 1.10, 40.0), "on50": (0.65, 1.20, 60.0), "on55": (0.60, 1.05, 80.0)}
+
+    def test_known(self):
+        # the greatest fmin (45 %), the least fmax (55 %), the least overlap (45 %)
+        self.assertEqual(ring.worst_on(self.ON), (0.70, 1.05, 40.0))
+
+    def test_any_order(self):
+        names = list(self.ON)
+        for order in (names, names[::-1], [names[1], names[2], names[0]]):
+            with self.subTest(order=order):
+                self.assertEqual(ring.worst_on({n: self.ON[n] for n in order}), (0.70, 1.05, 40.0))
+        # each worst at another duty
+        other = {"on45": (0.60, 1.20, 80.0), "on50": (0.70, 1.10, 40.0), "on55": (0.65, 1.05, 60.0)}
+        self.assertEqual(ring.worst_on(other), (0.70, 1.05, 40.0))
+        other = {"on45": (0.60, 1.05, 60.0), "on50": (0.65, 1.10, 80.0), "on55": (0.70, 1.20, 40.0)}
+        self.assertEqual(ring.worst_on(other), (0.70, 1.05, 40.0))
+
+    def test_missing_or_garbled(self):
+        for drop in self.ON:
+            with self.subTest(missing=drop), self.assertRaises(spicerun.SpiceError):
+                ring.worst_on({n: v for n, v in self.ON.items() if n != drop})
+        for bad in (dict(self.ON, byp=(0.5, 1.3, 90.0)), dict(self.ON, on50=(0.65, math.nan, 60.0)),
+                    dict(self.ON, on50=(0.65, 1.2)), dict(self.ON, on55=(0.6, None, 80.0)), {}):
+            with self.subTest(bad=bad), self.assertRaises(spicerun.SpiceError):
+                ring.worst_on(bad)
+
+
+class Template(unittest.TestCase):
+    def test_fill(self):
+        self.assertIn("ISINK ICOMP 0 1e-06", ring.template("ring_sink.spice", ISINK="1e-06"))
+        with self.assertRaises(spicerun.SpiceError):
+            ring.template("ring_sink.spice")
+        with self.assertRaises(spicerun.SpiceError):
+            ring.template("ring_sink.spice", ISINK="1e-06", TSTOP="1")
+
+    def test_icomp(self):
+        sink = ring.icomp_lines(1.8, 2e-6)
+        self.assertIn("ISINK ICOMP 0 2e-06", sink)
+        self.assertIn("XMIBM IBM IBM 0 0", sink)
+        self.assertNotIn("XMON", sink)
+        mon = ring.icomp_lines(1.89, ring.Monitor(0.55, "VDD 0 REF IBM BYP ICOMP", {"vi": 0.7, "vh": 0.69}))
+        self.assertIn("XMON VDD 0 REF IBM BYP ICOMP monitor", mon)
+        self.assertIn("VREFCK REF 0 pulse(0 1.89 0 5e-11 5e-11 1.09500e-08 2.00000e-08)", mon)
+        self.assertIn(".ic v(xmon.vi)=0.70000 v(xmon.vh)=0.69000 v(xmon.slow)=0 v(xmon.fast)=0", mon.split("\n"))
+        state = ring.icomp_lines(1.8, ring.Monitor(0.5, "M", {"vh": 0.69}, {"vh": 0.69, "lo": 1.1}))
+        self.assertEqual([line for line in state.split("\n") if line.startswith(".ic")],
+                         [".ic v(xmon.vh)=0.690000", ".ic v(xmon.lo)=1.100000"])
+        self.assertNotIn("slow", state)
+        self.assertNotIn("XMIBM", mon)
+        self.assertNotIn("ISINK", mon)
 
 
 class MidCodes(unittest.TestCase):
@@ -413,6 +600,23 @@ class BandDeck(unittest.TestCase):
         for line in (s for s in text.split("\n") if s.startswith(".meas tran p") and " trig " in s):
             self.assertRegex(line, rf"trig v\(ck\) val=0.9 rise=2 td=\S+ targ v\(ck\) val=0.9 rise={ring.NPER + 2} td=")
         self.assertIn("ISINK ICOMP 0 1e-06", text)
+        self.assertNotIn("XMON", text)
+
+    def test_monitor_on(self):
+        mon = ring.Monitor(0.5, "VDD 0 REF IBM BYP ICOMP", {"vi": 0.6, "vh": 0.59})
+        text, wins = ring.band_deck(1.8, [("lo", 0.5, [0, 8, 16], None)], mon, "B")
+        stop = wins["lo"][-1][1] + wins["lo"][-1][3]
+        first, last = ring.read_times(stop)
+        for node in ("vi", "vh"):
+            self.assertIn(f".meas tran {node}_first find v(xmon.{node}) at={first:.5e}", text)
+            self.assertIn(f".meas tran {node}_last find v(xmon.{node}) at={last:.5e}", text)
+        self.assertIn(".ic v(xmon.vi)=0.60000 v(xmon.vh)=0.59000", text)
+        self.assertEqual(first, 20e-9)
+        # the monitor's devices before the ring's, as in the ring-and-monitor decks
+        self.assertLess(text.index("XMON "), text.index("XRING "))
+        self.assertNotIn("ISINK", text)
+        self.assertNotIn("XMIBM", text)
+        self.assertNotIn("{", text)
 
 
 if __name__ == "__main__":
