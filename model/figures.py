@@ -137,16 +137,27 @@ def locked_start(choice):
     return {"vctrl": v, "vc1": v, "phase_error": choice["op"]["zero"], "acc": 0}
 
 
+def drifting(g_trace):
+    """True when G's mean over the second half of a trace moved more than 4 steps from the first's."""
+    half = len(g_trace) // 2
+    return abs(np.mean(g_trace[half:]) - np.mean(g_trace[:half])) > 4 * lmsmod.MU
+
+
 def learn_gain(choice, segments=1):
-    """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS), else None."""
+    """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS, whether it
+    settled), else None. A gain still drifting gets a run twice, then four times, as long."""
     if choice["learn"] is None:
         return None
     mid = choice["learn"]
     mid_op = dict(mid["op"], g=lmsmod.rescale(choice["op"]["g"], choice["n"], mid["n"]))
-    gain = lmsmod.Lms(mid_op["g"], segments=segments)
-    run = loop.simulate(mid_op, LEARN, locked_start(mid), lms=gain)
+    for scale in (1, 2, 4):
+        gain = lmsmod.Lms(mid_op["g"], segments=segments)
+        run = loop.simulate(mid_op, LEARN * scale, locked_start(mid), lms=gain)
+        settled = not drifting(run["g"][LEARN * scale // 2:])
+        if settled:
+            break
     g_mid = int(round(np.mean(run["g"][-256:])))
-    return lmsmod.rescale(g_mid, mid["n"], choice["n"]), gain
+    return lmsmod.rescale(g_mid, mid["n"], choice["n"]), gain, settled
 
 
 def fractional(choice, segments=1):
@@ -160,21 +171,23 @@ def fractional(choice, segments=1):
     held = learn_gain(choice, segments)
     n_rec = record_length(op["frac"])
     if held is None:
-        gain = lmsmod.Lms(op["g"], segments=segments)
-        run = loop.simulate(op, SETTLE + LEARN + n_rec, locked_start(choice), lms=gain)
-        g_trace = run["g"][SETTLE + LEARN // 2:SETTLE + LEARN]
+        # a gain still drifting at the end of its learning gets a run twice, then four times, as long
+        for scale in (1, 2, 4):
+            learn = LEARN * scale
+            gain = lmsmod.Lms(op["g"], segments=segments)
+            run = loop.simulate(op, SETTLE + learn + n_rec, locked_start(choice), lms=gain)
+            settled = not drifting(run["g"][SETTLE + learn // 2:SETTLE + learn])
+            if settled:
+                break
     else:
-        g_hold, learnt = held
+        g_hold, learnt, settled = held
         gain = lmsmod.Lms(g_hold, segments=segments, enabled=False)
         if segments == 8:
             gain.gains = [lmsmod.rescale(g, choice["learn"]["n"], choice["n"]) for g in learnt.gains]
         run = loop.simulate(dict(op, g=g_hold), SETTLE + n_rec, locked_start(choice), lms=gain)
-        g_trace = learnt.gains
     phase = output_phase(run, f_out)[-n_rec:]
     dbc, f_spur, res = spectrum.spur(phase, op["f_ref"])
     det = spectrum.band_rms(phase, op["f_ref"], noise.F_LO, noise.F_HI) / (2 * math.pi * f_out)
-    half = len(g_trace) // 2
-    settled = held is not None or abs(np.mean(g_trace[half:]) - np.mean(g_trace[:half])) <= 4 * lmsmod.MU
     return {"spur_dbc": dbc, "spur_hz": f_spur, "resolution_hz": res, "det_s": det,
             "g": gain.g, "settled": bool(settled)}
 

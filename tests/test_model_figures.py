@@ -155,6 +155,11 @@ class LockTime(unittest.TestCase):
 
 
 class Fractional(unittest.TestCase):
+    def test_drift(self):
+        self.assertFalse(figures.drifting(np.array([2400, 2401, 2399, 2400] * 50)))
+        self.assertTrue(figures.drifting(np.linspace(2400, 2420, 200)))
+        self.assertTrue(figures.drifting(np.linspace(2420, 2400, 200)))
+
     def test_integer_ratio_has_no_tone(self):
         r = figures.fractional(figures.choose(plausible(), 0.9e9))
         self.assertEqual(r["spur_dbc"], -math.inf)
@@ -186,7 +191,8 @@ class Fractional(unittest.TestCase):
     def test_near_integer_gain_is_held(self):
         p = plausible()
         c = figures.choose(p, 16.001 * 50e6)
-        g_held, _ = figures.learn_gain(c)
+        g_held, _, settled = figures.learn_gain(c)
+        self.assertTrue(settled)
         ideal = 8 / (16.001 * 50e6 * 3.6e-12)
         self.assertLess(abs(g_held / ideal - 1), 0.01)
         self.assertIsNone(figures.learn_gain(figures.choose(p, 16.3 * 50e6)))
