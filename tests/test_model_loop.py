@@ -7,11 +7,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-try:
-    from scipy import signal
-    from model import kcal, loop
-except ImportError as exc:  # scipy is pinned in requirements.txt; make unit installs it
-    raise ImportError(f"the model's tests need scipy from requirements.txt (make deps): {exc}")
+from scipy import signal  # noqa: E402
+from model import kcal, loop  # noqa: E402
 
 F_REF = 50e6
 T = 1 / F_REF
