@@ -120,6 +120,24 @@ class RefSpur(unittest.TestCase):
         beta = c["kvco"] * 2e-9 * z / 50e6
         self.assertAlmostEqual(figures.ref_spur(p, c), 20 * math.log10(beta / 2), delta=0.1)
 
+    def test_mismatch_pulses_against_a_sampled_waveform(self):
+        # m = -2 %, the zero where the pulses alone balance: UP [0, t_on + e], DN [e, t_on + e]
+        p = quiet_pump(plausible())
+        m, t_on = -0.02, 200e-12
+        e = -m * t_on / (1 + m / 2)
+        p["pump"].update(mismatch=m, t_on=t_on, zero=e)
+        c = figures.choose(p, 0.9e9)
+        i_up, i_dn = c["icp"] * (1 + m / 2), c["icp"] * (1 - m / 2)
+        t = np.linspace(0, 0.5e-9, 500001)
+        i = i_up * (t <= t_on + e) - i_dn * ((t >= e) & (t <= t_on + e))
+        self.assertLess(abs(np.trapezoid(i, t)), 1e-3 * i_up * t_on)
+        c1 = 2 * 50e6 * np.trapezoid(i * np.exp(-2j * np.pi * 50e6 * t), t)
+        f = 50e6
+        g = loop.open_loop(f, c["icp"], c["kvco"], c["n"], 17e3, 47e-12, 3.6e-12)
+        v = abs(c1) * abs(loop.impedance(f, 17e3, 47e-12, 3.6e-12) / (1 + g))
+        beta = c["kvco"] * v / f
+        self.assertAlmostEqual(figures.ref_spur(p, c), 20 * math.log10(beta / 2), delta=0.1)
+
     def test_worst_mismatch_sample_either_order(self):
         p = quiet_pump(plausible())
         c = figures.choose(p, 0.9e9)
