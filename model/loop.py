@@ -149,25 +149,21 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     t = float(start["phase_error"]) - div_delay - dtc[d_prev]
     phi = 0.0
 
-    def advance(q, dd, i, tau):
-        x = tau / tau2
-        em = -math.expm1(-x)
+    def advance(q, dd, i, tau, tau2=tau2, c1=c1, c2=c2, ct=ct, expm1=math.expm1):
+        em = -expm1(-tau / tau2)
         k = i * tau2 / c2
         ind = dd * tau2 * em + k * (tau - tau2 * em)
         intv = (q * tau + 0.5 * i * tau * tau + c1 * ind) / ct
         return q + i * tau, dd * (1 - em) + k * em, intv
 
-    def crossing(q, dd, i, target):
-        """Time after now at which the ring's cycle count reaches target under current i."""
-        f_now = a_f + k_v * (q + c1 * dd) / ct
-        tau = max(target / f_now, 0.0)
+    def crossing(q, dd, i, target, tau):
+        """Time after now at which the ring has run `target` more cycles under current i."""
         for _ in range(30):
             q1, d1, intv = advance(q, dd, i, tau)
-            err = a_f * tau + k_v * intv - target
             f1 = a_f + k_v * (q1 + c1 * d1) / ct
-            step = err / f1
+            step = (a_f * tau + k_v * intv - target) / f1
             tau -= step
-            if abs(step) * f1 < 1e-9:
+            if abs(step) * f1 < 1e-10:
                 return tau
         raise RuntimeError("the ring's crossing did not converge")
 
@@ -183,7 +179,6 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     g_next = gain.g
     target = n_int + carry
     t_fb = math.inf
-    fb_real = None
     pending = []
     slip_run = 0
     slipped = False
@@ -191,18 +186,28 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     fb_t = {}
     code_of = {}
     n_done = n_cycles
+    inf = math.inf
 
     while True:
         i = (i_up if up else 0.0) - (i_dn if dn else 0.0) + leak
         t_next = min(t_ref_next, t_fb, t_reset)
-        if t_fb == math.inf and k_fb < n_cycles:
-            tau = crossing(q, dd, i, target - phi)
-            if t + tau < t_next:
-                q, dd, _ = advance(q, dd, i, tau)
-                t += tau
+        if t_fb == inf and k_fb < n_cycles:
+            if t_next == inf:
+                f_now = a_f + k_v * (q + c1 * dd) / ct
+                cross = crossing(q, dd, i, target - phi, (target - phi) / f_now)
+            else:
+                q1, d1, intv = advance(q, dd, i, t_next - t)
+                phi1 = phi + a_f * (t_next - t) + k_v * intv
+                if phi1 < target:
+                    cross = None
+                else:
+                    guess = (t_next - t) * (target - phi) / (phi1 - phi)
+                    cross = crossing(q, dd, i, target - phi, guess)
+            if cross is not None:
+                q, dd, _ = advance(q, dd, i, cross)
+                t += cross
                 phi = target
-                delay = div_delay + dtc[d_next]
-                fb_real = t + delay
+                fb_real = t + div_delay + dtc[d_next]
                 t_fb = max(fb_real - z_x, t)
                 out["p"][k_fb] = n_int - 16 + carry
                 out["d"][k_fb] = d_next
@@ -215,14 +220,16 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
                 g_next = gain.g
                 target = phi + n_int + carry
                 continue
-        if t_next == math.inf:
+            q, dd, phi = q1, d1, phi1
+        elif t_next == inf:
             break
-        q, dd, intv = advance(q, dd, i, t_next - t)
-        phi += a_f * (t_next - t) + k_v * intv
+        else:
+            q, dd, intv = advance(q, dd, i, t_next - t)
+            phi += a_f * (t_next - t) + k_v * intv
         t = t_next
         if t_next == t_reset:
             up = dn = False
-            t_reset = math.inf
+            t_reset = inf
         elif t_next == t_ref_next:
             k = k_ref
             if up and not dn:
@@ -233,15 +240,15 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
             out["vctrl"][k] = (q + c1 * dd) / ct
             out["cycles"][k] = phi
             k_ref += 1
-            t_ref_next = (k_ref + 1) * T + ref_phase[k_ref] if k_ref < n_cycles else math.inf
+            t_ref_next = (k_ref + 1) * T + ref_phase[k_ref] if k_ref < n_cycles else inf
             pending.append(k)
         else:
             if dn and not up:
                 slipped = True
             dn = True
-            t_fb = math.inf
+            t_fb = inf
             k_fb += 1
-        if up and dn and t_reset == math.inf:
+        if up and dn and t_reset == inf:
             t_reset = t + t_on
         # a pair is complete once REF k and FB k have both arrived
         while pending and pending[0] in fb_t:
@@ -257,7 +264,7 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
             del fb_t[k], ref_t[k], code_of[k]
             if stop is not None and stop(k, err):
                 n_done = k + 1
-                t_ref_next = t_fb = t_reset = math.inf
+                t_ref_next = t_fb = t_reset = inf
                 k_fb = n_cycles
                 pending.clear()
                 break
