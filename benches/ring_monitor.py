@@ -160,6 +160,12 @@ def pwl(points):
     return " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
 
 
+def stop_text(tstop):
+    """A ring run's stop as its deck prints it; the run is checked against this, which may lie a
+    little short of tstop."""
+    return f"{tstop:.5e}"
+
+
 def deck(vdd, duty, bypass, vh, steps, tstop, data):
     """steps: [(t, code, vctrl)] applied from t on (the first at 0). CK's waveform goes to `data`; the
     servo's level is read after its last REF rise, as the servo runs read it."""
@@ -170,7 +176,7 @@ def deck(vdd, duty, bypass, vh, steps, tstop, data):
         for i in range(6):
             bits[i] += [(t, bits[i][-1][1]), (t + BIT_EDGE, vdd if (code >> i) & 1 else 0.0)]
     values = {"VDD": f"{vdd:.5g}", "THIGH": f"{duty * T_REF - 50e-12:.5e}", "BYP": f"{vdd if bypass else 0}",
-              "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": f"{tstop:.5e}", "DATA": str(data),
+              "VH": f"{vh:.5f}", "VC": pwl(vc), "TSTOP": stop_text(tstop), "DATA": str(data),
               "READ": f"{read_times(tstop)[-1]:.5e}"}
     for i in range(6):
         values[f"B{i}"] = pwl(bits[i])
@@ -238,7 +244,7 @@ def ring_run(name, vdd, duty, bypass, vh, points):
         before = v
     data = spicerun.workdir() / f"{name}.txt"
     values = spicerun.run(name, deck(vdd, duty, bypass, vh, steps, t, data))
-    t_ck, v_ck = spicerun.wrdata_columns(np.loadtxt(data, ndmin=2), 1, stop=t)
+    t_ck, v_ck = spicerun.wrdata_columns(np.loadtxt(data, ndmin=2), 1, stop=float(stop_text(t)))
     edges = waves.rises(t_ck, v_ck[0], 0.5 * vdd)
     out = []
     for t0, t1, count in wins:

@@ -236,6 +236,15 @@ class Deck(unittest.TestCase):
         self.assertIn("tran 20p 2.00000e-07 0 20p", text)
         self.assertIn(f"meas tran vh_end find v(xmon.vh) at={rm.read_times(200e-9)[-1]:.5e}", text)
 
+    def test_stop_as_printed(self):
+        # a run's stop from its windows has more digits than the deck prints; the run ends at the printed one
+        t = 97.448003e-9
+        text = rm.deck(1.8, 0.5, False, 0.9, [(0.0, 5, 0.5)], t, "ck.txt")
+        printed = float(re.search(r"^tran 20p (\S+) 0 20p$", text, re.M)[1])
+        self.assertEqual(printed, float(rm.stop_text(t)))
+        self.assertLess(printed, t * (1 - spicerun.STOP_TOL))
+        self.assertEqual(spicerun.reached([0.0, printed], float(rm.stop_text(t))), printed)
+
     def test_bypassed(self):
         text = rm.deck(1.8, 0.5, True, 0.0, [(0.0, 5, 0.5)], 50e-9, "ck.txt")
         self.assertIn("VBYP BYP 0 1.8", text)
