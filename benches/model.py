@@ -319,10 +319,35 @@ def edge_results(folder, vdd, trans, frozen, values):
     return out
 
 
+NOISE_CONTROL = """alter vup dc = @VDD@
+alter vupb dc = 0
+noise v(sense) vnin dec 10 1k 1g
+setplot noise1
+wrdata @OUT@_up.txt onoise_spectrum
+alter vup dc = 0
+alter vupb dc = @VDD@
+alter vdn dc = @VDD@
+alter vdnb dc = 0
+noise v(sense) vnin dec 10 1k 1g
+setplot noise3
+wrdata @OUT@_dn.txt onoise_spectrum"""
+
+
 def pump_noise_job(vdd, code, vc):
-    body = sr.template(HERE / "model_pump_noise.spice", VC=f"{vc:.4f}", CODE=pump.code_sources(code, vdd),
-                       OUT="model_pump_noise", VDD=vdd)
-    return ("model_pump_noise", body, ())
+    """Two runs: PG and VD with both switches off, then the noise with them held there."""
+    name = "model_pump_noise"
+    deck = HERE / "model_pump_noise.spice"
+    values = dict(VC=f"{vc:.4f}", CODE=pump.code_sources(code, vdd))
+
+    def runner(_name, _body, may_fail):
+        held = sr.run(f"{name}_op", sr.template(deck, HOLD="", CONTROL="op\nlet pg = v(xcp.pg)\nlet vdx = v(xcp.vd)\n"
+                                                "print pg vdx", **values), may_fail)
+        if "pg" not in held or "vdx" not in held:
+            raise BenchError(f"{name}_op: PG or VD missing from the log")
+        hold = f"vpg xcp.pg 0 {held['pg']:.10g}\nvvd xcp.vd 0 {held['vdx']:.10g}"
+        control = sr.fill(NOISE_CONTROL, VDD=f"{vdd:g}", OUT=name)
+        return sr.run(name, sr.template(deck, HOLD=hold, CONTROL=control, **values), may_fail)
+    return (name, None, (), runner)
 
 
 def pfd_early_job(vdd, code):

@@ -1,7 +1,8 @@
-* model bench: the pump's output current noise with UP on, then DN on, at one code and VCTRL. With
-* both switches off the loop sets PG and VD; switches then hold both there, as the 10 pF on VD does
-* over a short pulse. HS reads VCTRL's current as a voltage, 1 V an ampere, for .noise (VNIN: its
-* nominal input, which nothing reads).
+* model bench: the pump's output current noise with UP on, then DN on, at one code and VCTRL. A run
+* with both switches off gives PG and VD as the loop sets them; a second holds them there by
+* sources, as the 10 pF on VD does over a short pulse, and runs .noise. ngspice's switches, which
+* hold them in the DC deck, stay open in .noise, where the loop's noise then swamps the pump's.
+* HS reads VCTRL's current as a voltage, 1 V an ampere; VNIN is .noise's nominal input.
 xcp vdd 0 up upb dn dnb ib icp0 icp1 icp2 icp3 icp4 icp5 vctrl cp
 vdd vdd 0 {vdd}
 ib vdd ib 15u
@@ -15,31 +16,8 @@ vupb upb 0 {vdd}
 vdn dn 0 0
 vdnb dnb 0 {vdd}
 @CODE@
-vhp hp 0 0.9
-vhd hd 0 0.9
-vhold hold 0 0
-rhold hold 0 10k
-shp xcp.pg hp hold 0 swhold
-shd xcp.vd hd hold 0 swhold
-.model swhold sw vt=0.5 vh=0 ron=1m roff=1e15
+@HOLD@
 .options method=trap
 .control
-op
-let pg = v(xcp.pg)
-let vdx = v(xcp.vd)
-alter vhp dc = $&pg
-alter vhd dc = $&vdx
-alter vhold dc = @VDD@
-alter vup dc = @VDD@
-alter vupb dc = 0
-noise v(sense) vnin dec 10 1k 1g
-setplot noise1
-wrdata @OUT@_up.txt onoise_spectrum
-alter vup dc = 0
-alter vupb dc = @VDD@
-alter vdn dc = @VDD@
-alter vdnb dc = 0
-noise v(sense) vnin dec 10 1k 1g
-setplot noise3
-wrdata @OUT@_dn.txt onoise_spectrum
+@CONTROL@
 .endc
