@@ -39,8 +39,9 @@ SETTLE_TMAX = "200p"                    # the step ceiling: at 500 ps the oscill
 OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
 
 # pump-off probe and transistor run
-PROBE_PRE = 50e-9                       # pump off, the monitor's sampled nodes settle (5 REF cycles)
-PROBE_STOP = 100e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
+PROBE_PRE = 150e-9                      # pump off: the monitor settles again in the whole deck (about 100 ns)
+PROBE_STOP = 250e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
+SECANT_MIN = 0.02                       # V: the two probes give the whole deck's Kvco when this far apart
 FIT_TOL = 2e-4                          # the hand-off probe against the behavioural oscillator
 RUN_PRE = PROBE_PRE                     # pump off at the start of the transistor run, as in its probe
 ACC_AT = 5e-9                           # the carried accumulator is set at the first DIVOUT rise after this
@@ -284,6 +285,12 @@ def metered_top(pll, cp_ports):
     return "\n".join(out)
 
 
+def deck_time(seconds):
+    """A time as the deck states it, to a femtosecond: a run's last point is then its stop as the bench
+    computed it (at six digits a run 0.4 ps short of its stop was an error)."""
+    return f"{seconds:.9g}"
+
+
 def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, stop, nodeset, vd=None):
     """The whole deck; `sources` are the REF and PEN lines (the transistor run makes both in Icarus).
     The pump's dummy node VD starts at `vd` (else at VCTRL), the state it holds in lock: its 10 pF
@@ -294,10 +301,11 @@ def whole_body(name, cosim_lines, band, icp, vctrl, nc1, vdd, held, sources, sto
     mon_ic, mon_nodeset = monitor_start(held, "xpll.")
     ics = [f"v(vctrl)={vctrl:.5f}", f"v(xpll.xlf.nc1)={nc1:.5f}", f"v(xpll.{PUMP_VD})={vctrl if vd is None else vd:.5f}",
            mon_ic, ring_ic(netlist_text(), "xpll.")]
-    return template("loop.spice", SOURCES_REF=sources, STOP=f"{stop:.6g}", DATA=f"{name}.txt",
+    return template("loop.spice", SOURCES_REF=sources, STOP=deck_time(stop), DATA=f"{name}.txt",
                     SOURCES=code_sources("b", band, 6, vdd) + "\n" + code_sources("icp", icp, 6, vdd),
                     TOP=metered_top(pll, subckt_text(netlist_text(), "cp")[0]), XPLL=xpll_line(pll), LOAD=f"{LOAD_F:.4g}", COSIM=cosim_lines, IC=" ".join(ics),
-                    NODESET=mon_nodeset + "\n" + nodeset_lines(nodeset))
+                    NODESET=mon_nodeset + "\n" + nodeset_lines(nodeset),
+                    HELD=" ".join(f"v(xpll.xmon.{node})" for node in held))
 
 
 PEN_OFF = "Vpen pen 0 0"
@@ -407,16 +415,26 @@ def whole_deck(name, body_for, starts, timeout):
     raise spicerun.SpiceError(f"{name}: no operating point from any of {len(starts)} starts")
 
 
-def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
-    """The whole deck with the pump off: the ring's frequency over PROBE_PRE..PROBE_STOP and the
-    first feedback edge after PROBE_PRE; the run's operating point."""
-    name = "loop_probe"
+def probe(name, vvp, band, icp, vctrl, vdd, held, f_target, starts):
+    """The whole deck with the pump off: the ring's frequency over PROBE_PRE..PROBE_STOP, the feedback
+    edges after PROBE_PRE, the monitor's held levels at its end and the run's operating point."""
     started = time.time()
     sources = f"Vref ref 0 PULSE(0 {{vdd}} {ref_phase(10e-9):.6g} 50p 50p 9.95n 20n)\n{PEN_OFF}"
     op = whole_deck(name, lambda nodes: whole_body(name, cosim.lines(vvp.name), band, icp, vctrl, vctrl, vdd, held,
                                                    sources, PROBE_STOP, nodes), starts, 3600)
     wall = time.time() - started
-    data = load(spicerun.workdir() / f"{name}.txt", 10)
+    data = load(spicerun.workdir() / f"{name}.txt", 11 + len(held))
+    f_ring, fb, held_end = probe_figures(name, data, vdd, held)
+    spicerun.say(f"loop: {name} at VCTRL {vctrl:.5f} V: ring {f_ring / 1e9:.6f} GHz over "
+                 f"{PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns (target {f_target / 1e9:.6f}, "
+                 f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; monitor "
+                 + ", ".join(f"{n} {held[n]:.5f} to {v:.5f} V" for n, v in held_end.items()) + f"; {wall:.0f} s")
+    return f_ring, fb, held_end, op
+
+
+def probe_figures(name, data, vdd, held):
+    """A pump-off run's ring frequency over PROBE_PRE..PROBE_STOP, its FB rises after PROBE_PRE and the
+    monitor's held levels at its end (the columns after the fixed eleven, in the order of `held`)."""
     spicerun.reached(data[:, 0], PROBE_STOP, name)
     ring = crossings(data[:, 0], data[:, 7], vdd / 2)
     ring = ring[ring > PROBE_PRE]
@@ -427,10 +445,23 @@ def probe(vvp, band, icp, vctrl, vdd, held, f_target, starts):
     fb = fb[fb > PROBE_PRE]
     if len(fb) < 2:
         raise spicerun.SpiceError(f"{name}: {len(fb)} feedback edges after {PROBE_PRE * 1e9:.0f} ns, two needed")
-    spicerun.say(f"loop: probe at VCTRL {vctrl:.4f} V: ring {f_ring / 1e9:.6f} GHz over "
-                 f"{PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns (target {f_target / 1e9:.6f}, "
-                 f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; {wall:.0f} s")
-    return f_ring, fb, wall, op
+    held_end = {n: float(data[-1, 11 + k]) for k, n in enumerate(held)}
+    if not all(0 < v < vdd for v in held_end.values()):
+        raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held_end})")
+    return f_ring, fb, held_end
+
+
+def oscillator_line(v1, f1, v2, f2, chord):
+    """The behavioural oscillator's slope: the whole deck's own between its two probes when they lie
+    SECANT_MIN or more apart, else the ring deck's chord. Returns (slope, which)."""
+    if not all(math.isfinite(x) for x in (v1, f1, v2, f2, chord)) or not (f1 > 0 and f2 > 0 and chord > 0):
+        raise Fault("oscillator_line: finite probes and a positive chord needed")
+    if abs(v2 - v1) < SECANT_MIN:
+        return chord, "the ring deck's chord"
+    slope = (f2 - f1) / (v2 - v1)
+    if not slope > 0:
+        raise Fault(f"oscillator_line: the whole deck's ring slows with VCTRL ({slope / 1e6:.2f} MHz/V)")
+    return slope, "the whole deck's two probes"
 
 
 def columns(data):
@@ -539,19 +570,14 @@ def handoff_probe(word, g, band, icp, vdd, held, first, acc0, state, starts, f_f
     op = whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
                                                    state["nc1"], vdd, held, "", PROBE_STOP, nodes, state.get("vd")),
                     starts, 3600)
-    data = load(spicerun.workdir() / f"{name}.txt", 10)
-    spicerun.reached(data[:, 0], PROBE_STOP, name)
-    ring = crossings(data[:, 0], data[:, 7], vdd / 2)
-    ring = ring[ring > PROBE_PRE]
-    if len(ring) < 10:
-        raise spicerun.SpiceError(f"{name}: the ring does not run in the whole deck")
-    f_ring = (len(ring) - 1) / (ring[-1] - ring[0])
-    fb = crossings(data[:, 0], data[:, 2], vdd / 2)
+    data = load(spicerun.workdir() / f"{name}.txt", 11 + len(held))
+    f_ring, fb, held_end = probe_figures(name, data, vdd, held)
     error = handoff_error(f_ring, f_fit)
     spicerun.say(f"loop: hand-off probe at VCTRL {state['vctrl']:.5f} V, C1 {state['nc1']:.5f} V: ring "
                  f"{f_ring / 1e9:.6f} GHz over {PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns against the behavioural "
                  f"oscillator's {f_fit / 1e9:.6f} ({error * 100:+.4f} %, limit {FIT_TOL * 100:g} %); FB rises after "
-                 f"{PROBE_PRE * 1e9:.0f} ns at " + ", ".join(f"{x * 1e9:.4f}" for x in fb[fb > PROBE_PRE]) + " ns; "
+                 f"{PROBE_PRE * 1e9:.0f} ns at " + ", ".join(f"{x * 1e9:.4f}" for x in fb) + " ns; monitor "
+                 + ", ".join(f"{n} {v:.5f} V" for n, v in held_end.items()) + "; "
                  f"{time.time() - started:.0f} s")
     if abs(error) > FIT_TOL:
         raise spicerun.SpiceError(f"the hand-off frequency is {error * 100:+.4f} % off the behavioural oscillator's "
@@ -590,7 +616,7 @@ def transistor_run(word, g, band, icp, vdd, held, first, state, op_starts, t_div
         raise spicerun.SpiceError(f"{name}: the first aligned rise is at {first_aligned * 1e9:.4f} ns, not "
                                   f"{nominal * 1e9:.4f} ns")
     t_step = first_aligned + step_after * T_REF
-    data = load(spicerun.workdir() / f"{name}.txt", 10)
+    data = load(spicerun.workdir() / f"{name}.txt", 11 + len(held))
     return analyse_run(data, vdd, first_aligned, t_step, stop, t_div, step_after, stop_after_step) | {
         "wall": wall, "stop": stop, "first": first_aligned, "t_step": t_step, "ref_log": rows}
 
@@ -735,7 +761,7 @@ def run_bench(args, f_target):
 
     if args.demo:
         say("loop: demo: no whole-deck probe; the behavioural oscillator is the ring deck's line")
-        fit = f_target
+        fit, v_line, k_line, slope_from = f_target, vctrl, kvco, "the ring deck's chord"
     else:
         say("loop: [4] pump-off probe of the whole transistor deck")
         vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
@@ -752,18 +778,23 @@ def run_bench(args, f_target):
                 say(f"loop: no start from the other cells' operating point ({error})")
                 return None
 
-        f_probe, fb_probe, probe_wall, op = probe(vvp_main, band, icp, vctrl, vdd, held, f_target,
-                                                 [None, ring_op, merged])
-        fit = f_probe
-        clock.lap("probe")
-    say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {kvco / 1e6:.2f} MHz/V (VCTRL - {vctrl:.4f} V)")
+        f_first, _, held, op = probe("loop_probe", vvp_main, band, icp, vctrl, vdd, held, f_target,
+                                     [None, ring_op, merged])
+        v_line = fitted_vctrl(vctrl, f_first, f_target, kvco)
+        say(f"loop: [4b] a second probe at {v_line:.5f} V, where the first gives the target along the ring deck's chord, "
+            f"from the monitor's levels at the first one's end")
+        fit, fb_probe, held, op = probe("loop_probe2", vvp_main, band, icp, v_line, vdd, held, f_target, [op, None, ring_op])
+        k_line, slope_from = oscillator_line(vctrl, f_first, v_line, fit, kvco)
+        clock.lap("probes")
+    say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {k_line / 1e6:.2f} MHz/V (VCTRL - {v_line:.5f} V), "
+        f"the slope from {slope_from} (the chord {kvco / 1e6:.2f} MHz/V)")
 
     if args.full:
         say("loop: [5] the whole transistor loop from a 2 ns phase error (make lock-tt)")
         cycles = int(round((FULL_STOP - RESPONSE) / T_REF))
         # started where the probe's fit gives the target, so the run acquires phase alone (from the probe's
         # own VCTRL, where the ring ran 0.5 % fast at tt, it pulled in over about 110 cycles, 2026-12-21)
-        v_start = fitted_vctrl(vctrl, fit, f_target, kvco)
+        v_start = fitted_vctrl(v_line, fit, f_target, k_line)
         r = transistor_run((n_int, frac), g, band, icp, vdd, held, ref_first(fb_probe, PHASE0, PROBE_PRE),
                            {"vctrl": v_start, "nc1": v_start}, [op, None, ring_op], t_div, step_after=cycles,
                            name="loop_full")
@@ -780,19 +811,19 @@ def run_bench(args, f_target):
         return
 
     say("loop: [5] check of the behavioural path (d_osc at a fixed VCTRL, 6 us)")
-    osc_rows, vref_bias = check_osc(vdd, (n_int, frac), g, t_div, table, fit, vctrl, kvco, netlist)
+    osc_rows, vref_bias = check_osc(vdd, (n_int, frac), g, t_div, table, fit, v_line, k_line, netlist)
     clock.lap("check of the behavioural path")
 
     say(f"loop: [6] settling run ({SETTLE_STOP * 1e6:.0f} us)")
     vvp_path = fbpath_build(spicerun.workdir(), "loop_path", n_int, frac, g, t_div, table)
-    s = settle(vvp_path, vdd, icp, fit, vctrl, kvco, osc_rows, t_div, table, netlist)
+    s = settle(vvp_path, vdd, icp, fit, v_line, k_line, osc_rows, t_div, table, netlist)
     settle_ps = peak_error(s["errors"]) * 1e12
     clock.lap("settling run")
     log_errors("settling run: cycle  ref_ns  fb-ref_ps", s["refs"], s["errors"])
     ratio_bad = path_ratio_errors(np.loadtxt(spicerun.workdir() / "loop_path.txt", ndmin=2), n_int, frac)
     say(f"loop: settling run {s['wall']:.0f} s for {s['stop'] * 1e6:.1f} us ({s['wall'] / (s['stop'] * 1e6):.0f} s/us); "
         f"slips {len(s['slips'])}; VCTRL {s['vctrl_end']:.4f} V, C1 {s['nc1_end']:.4f} V at the end "
-        f"(the fit's VCTRL for the target {fitted_vctrl(vctrl, fit, f_target, kvco):.4f} V); the behavioural divider's "
+        f"(the fit's VCTRL for the target {fitted_vctrl(v_line, fit, f_target, k_line):.4f} V); the behavioural divider's "
         f"mean ratio off the word's by {ratio_bad:.2e}")
     if args.plot:
         plot_settle(s, args.plot, f_target, "settling run")
@@ -809,7 +840,7 @@ def run_bench(args, f_target):
     say(f"loop: filter at VCTRL {s['vctrl_end']:.4f} V: R1 {filt[0] / 1e3:.3f} kOhm, C1 {filt[1] * 1e12:.3f} pF, "
         f"C2 {filt[2] * 1e12:.3f} pF; pump at code {icp}: UP {i_up * 1e6:.3f} uA, DN {i_dn * 1e6:.3f} uA "
         f"(IB_CP {ib_cp * 1e6:.3f} uA)")
-    f_handoff = f_fit_at(fit, vctrl, kvco, s["vctrl_end"])
+    f_handoff = f_fit_at(fit, v_line, k_line, s["vctrl_end"])
     say(f"loop: [7] hand-off probe: the transistor run's deck and start, pump off; REF placed from the first probe's "
         f"FB and the settling run's mean error {s['mean_error'] * 1e12:+.2f} ps over its last {LAST} cycles; "
         f"accumulator {s['acc_end']} carried over")
@@ -846,8 +877,8 @@ def run_bench(args, f_target):
         raise Fault("the transistor run's step cycle is not where its REF log puts it")
     say(f"loop: model start: VCTRL {start['vctrl']:.5f} V, C1 {start['vc1']:.5f} V, phase error "
         f"{start['phase_error'] * 1e12:+.2f} ps (the pump's zero), accumulator {start['acc']}; ring {f0 / 1e9:.6f} GHz "
-        f"at {v0:.5f} V and {kvco / 1e6:.2f} MHz/V; Icp {i_pump * 1e6:.3f} uA")
-    model = model_response((n_int, frac), g, i_pump, filt, kvco, f0, v0, table, t_div, start, cycles)
+        f"at {v0:.5f} V and {k_line / 1e6:.2f} MHz/V; Icp {i_pump * 1e6:.3f} uA")
+    model = model_response((n_int, frac), g, i_pump, filt, k_line, f0, v0, table, t_div, start, cycles)
     log_errors("step response: cycle  ref_ns  transistor_ps  model_ps", r["refs"][RUN_CYCLES:RUN_CYCLES + cycles],
                run_response[:cycles], [f"{e * 1e12:9.2f}" for e in model])
     say("step response, means over " + f"{AVERAGE} cycles (ps): transistor "

@@ -39,5 +39,5 @@ Bpcode pcode 0 V={(v(p0)+2*v(p1)+4*v(p2)+8*v(p3))/vdd}
 set xtrtol=7
 tran 20p @STOP@
 set wr_singlescale
-wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck) v(pcode) i(v.xpll.vcpo) v(xpll.xlf.nc1)
+wrdata @DATA@ v(ref) v(fb) v(divout) v(code) v(vctrl) i(vsup) v(xpll.fbck) v(pcode) i(v.xpll.vcpo) v(xpll.xlf.nc1) @HELD@
 .endc

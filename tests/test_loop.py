@@ -1,4 +1,3 @@
-import math
 import sys
 import unittest
 from pathlib import Path
@@ -395,7 +394,7 @@ class RunRecord:
             ipump += np.where((t >= r) & (t < r + 1e-9), q / 1e-9, 0.0)
         columns = [t, pwl_wave(t, ref, ref + T / 2), pwl_wave(t, fb, fb + 8e-9), pwl_wave(t, div, div + 8e-9),
                    np.zeros_like(t), np.full_like(t, 0.85), np.full_like(t, -3e-3), pwl_wave(t, ring, falls),
-                   np.full_like(t, 3.0), ipump, np.full_like(t, 0.85)]
+                   np.full_like(t, 3.0), ipump, np.full_like(t, 0.85), np.full_like(t, 0.96)]
         self.data = np.column_stack(columns)
         self.ref, self.net = ref, net
 
@@ -533,6 +532,63 @@ class StateBeforeStep(unittest.TestCase):
         r["ref_log"][:, 1] += 300.0
         with self.assertRaises(loop.Fault):
             loop.state_before_step(r, 1.8, self.FRAC, self.G)
+
+
+class DeckTime(unittest.TestCase):
+    def test_stop_reached(self):
+        for stop in (8.913784567e-07, 1e-07, 3.00137891e-06):
+            self.assertLess(abs(float(loop.deck_time(stop)) - stop), 1e-15)
+            loop.spicerun.reached([0.0, float(loop.deck_time(stop))], stop)
+
+
+class Probes(unittest.TestCase):
+    def test_line_from_the_whole_deck(self):
+        # probes 1.001 GHz at 0.885 V and 0.9961 GHz at 0.850 V: 140 MHz/V, not the chord's 150
+        slope, which = loop.oscillator_line(0.885, 1.001e9, 0.850, 0.9961e9, 150e6)
+        self.assertAlmostEqual(slope, 140e6, delta=1)
+        self.assertIn("whole deck", which)
+        slope, _ = loop.oscillator_line(0.850, 0.9961e9, 0.885, 1.001e9, 150e6)
+        self.assertAlmostEqual(slope, 140e6, delta=1)
+
+    def test_close_probes_keep_the_chord(self):
+        slope, which = loop.oscillator_line(0.850, 0.9961e9, 0.855, 0.9970e9, 150e6)
+        self.assertEqual(slope, 150e6)
+        self.assertIn("chord", which)
+
+    def test_garbled(self):
+        with self.assertRaises(loop.Fault):
+            loop.oscillator_line(0.885, 1.001e9, 0.850, 1.003e9, 150e6)          # slows as VCTRL rises
+        with self.assertRaises(loop.Fault):
+            loop.oscillator_line(0.885, float("nan"), 0.850, 0.9961e9, 150e6)
+
+    def record(self, f_ring=0.9961e9, stop=loop.PROBE_STOP):
+        t = np.arange(0, stop + 1e-13, 5e-12)
+        ring = np.arange(0.3e-9, stop, 1 / f_ring)
+        fb = np.arange(1.3e-9, stop, T)
+        data = np.zeros((len(t), 13))
+        data[:, 0] = t
+        data[:, 7] = pwl_wave(t, ring, ring + 0.5 / f_ring)
+        data[:, 2] = pwl_wave(t, fb, fb + 8e-9)
+        data[:, 11] = np.linspace(0.95, 0.961, len(t))
+        data[:, 12] = 0.962
+        return data, fb
+
+    def test_probe_figures(self):
+        data, fb = self.record()
+        f, rises, held = loop.probe_figures("p", data, 1.8, {"vi": 0.95, "vh": 0.95})
+        self.assertAlmostEqual(f / 0.9961e9 - 1, 0, delta=2e-6)
+        np.testing.assert_allclose(rises, fb[fb > loop.PROBE_PRE], atol=1e-15)
+        self.assertAlmostEqual(held["vi"], 0.961, places=9)
+        self.assertAlmostEqual(held["vh"], 0.962, places=9)
+
+    def test_probe_short_or_railed(self):
+        data, _ = self.record(stop=loop.PROBE_STOP - 10e-9)
+        with self.assertRaises(loop.spicerun.SpiceError):
+            loop.probe_figures("p", data, 1.8, {"vi": 0.95, "vh": 0.95})
+        data, _ = self.record()
+        data[-1, 12] = 1.8
+        with self.assertRaises(loop.spicerun.SpiceError):
+            loop.probe_figures("p", data, 1.8, {"vi": 0.95, "vh": 0.95})
 
 
 class ResponseWindow(unittest.TestCase):
