@@ -429,6 +429,7 @@ def measure(vdd, corner, folder, netlist):
     pfd_zero = -icpt / slope
     early = pump.flip(ph, [c["early"] for c in cyc], "EARLY") - pfd_zero
     t_on = on_time(cyc, pfd_zero)
+    at0 = min(cyc, key=lambda c: abs(c["phase"] - pfd_zero))
     t, (i, ref, fb, vd) = pump.load(folder / f"{pump.zero_name(code, 0.9)}.txt", 4, stop=pump.zero_stop())
     zero, q0, dvd = pump.zero_row(t, i, ref, fb, vd, 0.9, vdd)
     f_up, s_up = noise_file(folder / "model_pump_noise_up.txt")
@@ -443,7 +444,9 @@ def measure(vdd, corner, folder, netlist):
     sr.say("pump: Icp at VCTRL 0.9 V " + ", ".join(f"code {c} {icp[c] * 1e6:.3f} uA" for c in codes)
            + f"; unit {parts['pump']['icp_per_code'] * 1e6:.4f} uA")
     sr.say(f"pump: worst (Iup-Idn)/Icp {mm * 100:+.3f} % at code {mm_code}, VCTRL {mm_vc} V; leakage into VCTRL "
-           f"(pump less filter) {leak_net * 1e12:+.3f} pA; on-time {t_on * 1e12:.1f} ps (code {code}); zero "
+           f"(pump less filter) {leak_net * 1e12:+.3f} pA; on-time {t_on * 1e12:.1f} ps (code {code}; UPB low "
+           f"{at0['on_up'] * 1e12:.1f}, DN high {at0['w_dn'] * 1e12:.1f}, UP high {at0['w_up'] * 1e12:.1f}, DNB low "
+           f"{at0['w_dnb'] * 1e12:.1f} ps); zero "
            f"{zero * 1e12:+.2f} ps at code {code}, 0.9 V (VD - VCTRL {dvd * 1e3:+.2f} mV); EARLY offset "
            f"{early * 1e12:+.2f} ps from the PFD deck's zero {pfd_zero * 1e12:+.2f} ps")
     if seeds:
