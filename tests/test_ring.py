@@ -484,6 +484,11 @@ class PlotTables(unittest.TestCase):
         text = (CASES / "ring_tables.log").read_text()
         found = plot_tuning.tables(text)
         self.assertEqual(sorted(found), ["byp", "on50"])
+        self.assertEqual(plot_tuning.panels(found), ["on50", "byp"])
+        four = {n: found["on50"] for n in ("byp", "on55", "on50", "on45")}
+        self.assertEqual(plot_tuning.panels(four), ["on45", "on50", "on55", "byp"])
+        xs = {"x0.3": found["on50"], "x0.6": found["on50"], "x1": found["byp"]}
+        self.assertEqual(plot_tuning.panels(xs), ["x0.3", "x1"])
         self.assertEqual(found["on50"][0], (0, 1.5, 1.6, 1.7))
         self.assertEqual(found["byp"][63][0], 63)
         with self.assertRaises(ValueError):

@@ -4,8 +4,9 @@
     python3 tools/plot_tuning.py LOG PNG [TITLE]
 
 LOG is the stderr of benches/ring.py (under signoff, the bench's command.log). Each of its 64-band
-tables becomes a panel (on50 and byp when the monitor ran; the least and greatest x with --x), one line a band,
-the specification's 0.78-1.03 GHz shaded. Write the PNG under build/; a copy in docs/plots/ names its run.
+tables becomes a panel (monitor on at each REF duty and bypassed; the least and greatest x with --x), one
+line a band, the specification's 0.78-1.03 GHz shaded. Write the PNG under build/; a copy in docs/plots/
+names its run.
 """
 
 import re
@@ -38,6 +39,17 @@ def tables(text):
     return found
 
 
+PANELS = ("on45", "on50", "on55", "byp")
+LABELS = {"on45": "monitor on, REF 45 %", "on50": "monitor on, REF 50 %", "on55": "monitor on, REF 55 %",
+          "byp": "monitor bypassed"}
+
+
+def panels(found):
+    """The tables to plot: the monitor's cases and bypassed, in that order, where the log has them;
+    else (a run with --x) its first and last."""
+    return [n for n in PANELS if n in found] or [list(found)[0], list(found)[-1]]
+
+
 def main():
     import matplotlib
     matplotlib.use("Agg")
@@ -46,20 +58,20 @@ def main():
     log, png = sys.argv[1], sys.argv[2]
     title = sys.argv[3] if len(sys.argv) > 3 else "ring tuning curves"
     found = tables(open(log).read())
-    names = [n for n in ("on50", "byp") if n in found] or [list(found)[0], list(found)[-1]]
-    fig, axes = plt.subplots(1, len(names), figsize=(3.2 * len(names) + 1, 3.6), sharey=True, squeeze=False)
+    names = panels(found)
+    fig, axes = plt.subplots(1, len(names), figsize=(2.6 * len(names) + 0.8, 3.2), sharey=True, squeeze=False)
     for ax, name in zip(axes[0], names):
         ax.axhspan(0.78, 1.03, color="0.9", zorder=0)
         for code, *f in found[name]:
             ax.plot(V, f, color="C0" if code % 2 else "C1", lw=0.5)
-        label = {"on50": "monitor on, REF 50 %", "byp": "monitor bypassed"}.get(name, name.replace("x", "x = "))
+        label = LABELS.get(name, name.replace("x", "x = "))
         ax.set_title(label, fontsize=9)
         ax.set_xlabel("VCTRL (V)")
         ax.grid(alpha=0.3)
     axes[0][0].set_ylabel("f (GHz), one line a band")
     fig.suptitle(title, fontsize=10)
     fig.tight_layout()
-    fig.savefig(png, dpi=50)
+    fig.savefig(png, dpi=60)
 
 
 if __name__ == "__main__":
