@@ -597,6 +597,17 @@ def main():
     spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V, {jobs} ngspice at once")
 
     cases = concurrent.futures.ThreadPoolExecutor(max_workers=4)
+    try:
+        run_cases(args, pool, cases, vdd, bias, netlist, clock)
+    except BaseException:
+        # a failed deck ends the bench: the decks still queued do not start
+        cases.shutdown(wait=False, cancel_futures=True)
+        pool.shutdown(wait=False, cancel_futures=True)
+        raise
+
+
+def run_cases(args, pool, cases, vdd, bias, netlist, clock):
+    """The bench's cases, tables and figures (main's pools and corner)."""
     flows = {}
     if args.x:
         xs = [float(s) for s in args.x.split(",")]

@@ -252,6 +252,34 @@ class Held(unittest.TestCase):
         with self.assertRaises(spicerun.SpiceError):
             ring.cell_nodes(spicerun.solution_in("Initial Transient Solution\n\nNode Voltage\nxmon.vh 0.5\n"))
 
+    def test_state_nodes(self):
+        import os
+        import shutil
+        import tempfile
+        runs = []
+        old_run, old_dir = spicerun.run, os.environ.get("SIGNOFF_DIR")
+        try:
+            with tempfile.TemporaryDirectory() as folder:
+                os.environ["SIGNOFF_DIR"] = folder
+                spicerun.run = lambda name, body, *a, **k: runs.append((name, body)) or {"s0": 0.0}
+                shutil.copy(CASES / "ring_servo_op.log", Path(folder) / "ring_servo_nodes.log")
+                mon = ring.Monitor(0.5, "VDD 0 REF IBM BYP ICOMP", {"vi": 0.0, "vh": 0.0})
+                self.assertEqual(ring.state_nodes(1.8, "B", mon), ["vh", "vi", "xln.l1", "xln.xl1.a", "lo", "slow"])
+                self.assertIn(".tran 20p 2.00000e-08 0 50p", runs[0][1])
+                self.assertIn(".meas tran s0 find v(xmon.vi) at=2.00000e-08", runs[0][1])
+                # a held node the operating point lacks
+                with self.assertRaises(spicerun.SpiceError):
+                    ring.state_nodes(1.8, "B", ring.Monitor(0.5, "M", {"vi": 0.0, "hold": 0.0}))
+                (Path(folder) / "ring_servo_nodes.log").write_text("no operating point here\n")
+                with self.assertRaises(spicerun.SpiceError):
+                    ring.state_nodes(1.8, "B", mon)
+        finally:
+            spicerun.run = old_run
+            if old_dir is None:
+                os.environ.pop("SIGNOFF_DIR", None)
+            else:
+                os.environ["SIGNOFF_DIR"] = old_dir
+
     def test_read_times(self):
         first, last = ring.read_times(47.9e-9)
         self.assertAlmostEqual(first, 20e-9, places=18)
