@@ -39,7 +39,7 @@ SETTLE_TMAX = "200p"                    # the step ceiling: at 500 ps the oscill
 OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
 
 # pump-off probe and transistor run
-PROBE_PRE = 150e-9                      # pump off: the monitor settles again in the whole deck (about 100 ns)
+PROBE_PRE = 150e-9                      # pump off: the monitor settles again in the whole deck
 PROBE_STOP = 250e-9                     # the ring's frequency is read over PROBE_PRE..PROBE_STOP
 SECANT_MIN = 0.02                       # V: the two probes give the whole deck's Kvco when this far apart
 FIT_TOL = 2e-4                          # the hand-off probe against the behavioural oscillator
@@ -286,8 +286,8 @@ def metered_top(pll, cp_ports):
 
 
 def deck_time(seconds):
-    """A time as the deck states it, to a femtosecond: a run's last point is then its stop as the bench
-    computed it (at six digits a run 0.4 ps short of its stop was an error)."""
+    """A time as the deck states it, to a femtosecond, so that a run's last point is its stop as the bench
+    computed it."""
     return f"{seconds:.9g}"
 
 
