@@ -17,7 +17,6 @@ import importlib
 import json
 import math
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -60,6 +59,9 @@ DIV_PATH = [("xmmd.q1b_0", -1, {"ckin": 1, "xmmd.y1_0": 1, "xmmd.q1_0": 0}), ("x
             ("xmmd.ckb", -1, {"ckin": 1, "xmmd.q1_0": 1}),
             ("xmmd.rs", 1, {"ckin": 1, "xmmd.rmb": 1, "xmmd.q1_0": 1, "xmmd.ckb": 0}),
             ("xmmd.rq", -1, {"ckin": 1, "xmmd.rs": 1}), ("divout", 1, {"ckin": 1, "xmmd.rq": 0})]
+PATHS = {"dtc": DTC_PATH, "pfd_up": PFD_UP, "pfd_dn": PFD_DN, "div": DIV_PATH}
+TRAN_OF = {"dtc": "dtc", "pfd_up": "pfd", "pfd_dn": "pfd", "div": "div"}
+INPUTS = {"dtc": ("in",), "pfd": ("ref", "fb"), "div": ("ckin",)}
 # how far before the path's last crossing its nodes cross (the DTC's ramp is the longest)
 EDGE_WINDOW = {"dtc": 3e-9, "pfd_up": 1e-9, "pfd_dn": 1e-9, "div": 1.5e-9}
 
@@ -253,11 +255,14 @@ def edge_frozen(block, index, node, held, vdd, code):
     """A deck that holds `node` at VDD/2 and its driver's inputs at their levels; prints the held
     source's current and writes the noise of that current."""
     name = f"model_edge_{block}_{index}"
-    ports = {"in", "ref", "fb", "ckin"}
+    ports = INPUTS[TRAN_OF[block]]
+    missing = [port for port in ports if port not in held]
+    if missing:
+        raise BenchError(f"{name}: input {', '.join(missing)} has no level")
     lines = [f"vhold {node} 0 {vdd / 2:.6g}", "hs sense 0 vhold 1", "rs sense 0 1g",
              "vnin nin 0 dc 0 ac 1", "rnin nin 0 1k"]
     for k, (other, level) in enumerate(sorted(held.items())):
-        lines.append(f"vi{k} {other} 0 {level * vdd:.6g}" if other not in ports else f"v{other} {other} 0 {level * vdd:.6g}")
+        lines.append(f"v{other} {other} 0 {level * vdd:.6g}" if other in ports else f"vi{k} {other} 0 {level * vdd:.6g}")
     if block == "dtc":
         lines += dtc_bits(DTC_CODE, vdd)
         text = "model_edge_dtc.spice"
@@ -266,20 +271,12 @@ def edge_frozen(block, index, node, held, vdd, code):
         text = "model_edge_pfd.spice"
     else:
         text = "model_edge_div.spice"
-    for port in ports:   # ports the block has and that no hold drives
-        if port not in held and ((block == "dtc" and port == "in") or (block.startswith("pfd") and port in ("ref", "fb"))
-                                 or (block == "div" and port == "ckin")):
-            raise BenchError(f"{name}: input {port} has no level")
     control = (f"op\nlet ihold = i(vhold)\nprint ihold\nnoise v(sense) vnin dec 5 1k 1g\nsetplot noise1\n"
                f"wrdata {name}.txt onoise_spectrum")
     values = dict(SOURCES="\n".join(lines), CONTROL=control)
     if block.startswith("pfd"):
         values["BITS"] = pump.code_rails(code)
     return name, sr.template(HERE / text, **values)
-
-
-PATHS = {"dtc": DTC_PATH, "pfd_up": PFD_UP, "pfd_dn": PFD_DN, "div": DIV_PATH}
-TRAN_OF = {"dtc": "dtc", "pfd_up": "pfd", "pfd_dn": "pfd", "div": "div"}
 
 
 def edge_jobs(vdd, code):
