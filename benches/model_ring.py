@@ -31,6 +31,7 @@ WINDOW = 2 * T_REF             # two REF cycles: a servo that alternates drops o
 COARSE_WINDOW = T_REF
 BIT_EDGE = 0.3e-9
 TMAX = "20p"                   # 50 steps a cycle at 1 GHz
+TMAX_RETRY = "13p"
 RIPPLE_FROM = 80e-9            # the off bank plates settle over the first tens of ns
 
 # charge kicks
@@ -45,6 +46,7 @@ ISF_RELTOL = "1e-4"
 # noise
 FMIN, FMAX, PPD = 1e3, 100e6, 5
 SERVO_RUN = 0.4e-6
+RUN_ON = 3                     # unsettled servo runs go on from their state at most this often
 READ_AT = 4e-9                 # VH is read this long after each REF rise, the sample switch open
 GAIN_FLOOR = 0.05              # steps under this share of the first are left out of the gain fit
 K_BOLTZMANN = 1.380649e-23
@@ -186,12 +188,16 @@ def update_gain(levels):
     return float(1 - np.sum(a[:, 0] * a[:, 1]) / np.sum(a[:, 0] ** 2))
 
 
-def settled(levels, band=1.5e-3):
-    """The servo's level from its last three cycles: within `band`, else not settled."""
+def settled(levels, band=1.5e-3, creep=0.6e-3):
+    """The servo's level from its last three cycles: their mean when it turned and they lie within
+    `band` (a settled servo may step a millivolt up and down), the last when it moved one way by under
+    `creep` (a slow servo still has some times its last step to go), else not settled."""
     v = finite(levels, "settled", 3)[-3:]
-    check(float(np.ptp(v)) <= band, f"settled: the servo still moves ({1e3 * np.ptp(v):.2f} mV over 3 cycles)")
     d = np.diff(v)
-    return float(v[-1] if d[0] * d[1] >= 0 else v.mean())
+    turned = d[0] * d[1] < 0
+    check(float(np.ptp(v)) <= (band if turned else creep),
+          f"settled: the servo still moves ({1e3 * d[0]:+.2f}, {1e3 * d[1]:+.2f} mV in its last cycles)")
+    return float(v.mean() if turned else v[-1])
 
 
 def log_slope(a1, a2, b1, b2):
@@ -200,6 +206,14 @@ def log_slope(a1, a2, b1, b2):
     check(bool(np.all(x > 0)), "log_slope: values must be positive")
     check(x[2] != x[3], "log_slope: the two points are one")
     return float(math.log(x[1] / x[0]) / math.log(x[3] / x[2]))
+
+
+def raw_number(word):
+    """A rawfile value; 'nan' reads as NaN: an on switch at zero drain voltage gives BSIM4's channel
+    noise 0/0, which ngspice prints for that part alone and leaves out of the device's total."""
+    if word.lower().lstrip("+-") == "nan":
+        return math.nan
+    return spicerun.number(word)
 
 
 def ascii_raw(text):
@@ -223,7 +237,7 @@ def ascii_raw(text):
     for p in range(npts):
         chunk = words[p * (nvar + 1):(p + 1) * (nvar + 1)]
         check(chunk[0] == str(p), f"ascii_raw: point {p} misnumbered")
-        rows.append([spicerun.number(w.split(",")[0]) for w in chunk[1:]])
+        rows.append([raw_number(w.split(",")[0]) for w in chunk[1:]])
     data = np.array(rows)
     return {name: data[:, i] for i, name in enumerate(names)}
 
@@ -325,11 +339,12 @@ def step_pwl(steps, level, edge):
 
 def tran_deck(netlist, held, vdd, duty, steps, stop, data, save, kick="0 0 1 0", extra="", meas="",
               tmax=TMAX, options=""):
-    """steps: [(t, (code, sel))], sel 0 for VREF, 1 for VREFH."""
+    """steps: [(t, (code, sel))], sel 0 for VREF, 1 for VREFH (one level a run)."""
+    check(len({s[1] for _, s in steps}) == 1, "tran_deck: VCTRL takes one level a run")
     bits = "\n".join(f"Vb{i} b{i} 0 PWL({step_pwl(steps, lambda s, i=i: vdd * ((s[0] >> i) & 1), BIT_EDGE)})"
                      for i in range(6))
     return shared.template("model_ring_tran.spice", OPTIONS=options, THIGH=f"{duty * T_REF - REF_EDGE:.6e}",
-                           SEL=step_pwl(steps, lambda s: float(s[1]), 0.5e-9), BITS=bits,
+                           VNODE="vrefh" if steps[0][1][1] else "vref", BITS=bits,
                            CELLS=shared.cell_lines(netlist, shared.RING_CELLS), KICK=kick,
                            IC=shared.ring_ic(netlist) + " " + shared.monitor_ic(held, ""), TSTEP="5p",
                            STOP=f"{stop:.6e}", TMAX=tmax, DATA=data, SAVE=save, EXTRA=extra, MEAS=meas)
@@ -350,8 +365,15 @@ def ring_points(name, netlist, held, vdd, points, window, duty=0.5, extra="", me
     """The ring's frequency at each (code, sel), each over `window` after its step."""
     steps, wins, stop = schedule(points, window)
     data = spicerun.workdir() / f"{name}.txt"
-    values = spicerun.run(name, tran_deck(netlist, held, vdd, duty, steps, stop, data, "v(ck)", extra=extra,
-                                          meas=meas(wins) if meas else ""))
+    try:
+        values = spicerun.run(name, tran_deck(netlist, held, vdd, duty, steps, stop, data, "v(ck)", extra=extra,
+                                              meas=meas(wins) if meas else ""))
+    except spicerun.SpiceError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        spicerun.say(f"model_ring: {name}: {error}; again with a {TMAX_RETRY} step ceiling")
+        values = spicerun.run(name, tran_deck(netlist, held, vdd, duty, steps, stop, data, "v(ck)", extra=extra,
+                                              meas=meas(wins) if meas else "", tmax=TMAX_RETRY))
     t, v = columns(data, 1)
     edges = waves.rises(t, v[0], vdd / 2)
     return [window_frequency(edges, t0, span) for t0, span in wins], values
@@ -405,7 +427,7 @@ def isf_runs(netlist, held, vdd, code, f0):
     jobs = []
     for name, q in (("model_ring_isf_free", 0.0), ("model_ring_isf_kick", KICK_Q)):
         body = tran_deck(netlist, held, vdd, 0.5, steps, stop, spicerun.workdir() / f"{name}.txt", save,
-                         kick=kick_pwl(times, sizes, q) if q else kick_pwl(times, sizes, 0.0),
+                         kick=kick_pwl(times, sizes, q),
                          tmax=ISF_TMAX, options=f"reltol={ISF_RELTOL}")
         jobs.append((name, body, ()))
     spicerun.run_many(jobs, workers=WORKERS)
@@ -417,12 +439,14 @@ def isf_runs(netlist, held, vdd, code, f0):
     free = waves.rises(tf, vf[0], vdd / 2)
     kicked = waves.rises(tk, vk[0], vdd / 2)
     free, kicked = free[free > START], kicked[kicked > START]
+    # the last edge may fall inside one run's stop and not the other's
+    n = min(free.size, kicked.size)
+    check(abs(free.size - kicked.size) <= 1, f"ISF runs: {free.size} edges without kicks, {kicked.size} with")
+    free, kicked = free[:n], kicked[:n]
     phases = kick_phases(free, times)
     shifts = kick_shifts(free, kicked, times)
-    free, kicked = free[:min(free.size, kicked.size)], kicked[:min(free.size, kicked.size)]
-    ends = np.array(times) + KICK_WIDTH
-    starts = np.array(times)
-    dv = (np.interp(ends, tk, vk[0]) - np.interp(starts, tk, vk[0])) - (np.interp(ends, tf, vf[0]) - np.interp(starts, tf, vf[0]))
+    a, b = np.array(times), np.array(times) + KICK_WIDTH
+    dv = (np.interp(b, tk, vk[0]) - np.interp(a, tk, vk[0])) - (np.interp(b, tf, vf[0]) - np.interp(a, tf, vf[0]))
     cap = node_capacitance(dv, KICK_Q * np.array(sizes))
     late = tf > t0
     swing = float(np.ptp(vf[0][late]))
@@ -499,7 +523,22 @@ def ring_and_monitor(vdd, netlist, folder=None):
     jobs = [(f"model_ring_servo_{int(d * 100)}", None, (), lambda n, b, m, d=d: servo_run(n, netlist, start, vdd, d))
             for d in (0.5,) + DUTIES]
     servo = dict(zip((0.5,) + DUTIES, spicerun.run_many(jobs, workers=WORKERS)))
-    level = {d: settled(servo[d][0]) for d in servo}
+    steps = {d: servo[d][0] for d in servo}
+    level = {}
+    for more in range(RUN_ON + 1):
+        for d in servo:
+            try:
+                level.setdefault(d, settled(servo[d][0]))
+            except Fault as error:
+                check(more < RUN_ON, f"servo at REF {d * 100:.0f} %: {error} after {RUN_ON} runs on")
+        left = [d for d in servo if d not in level]
+        if not left:
+            break
+        spicerun.say("model_ring: servo still moving at REF " + ", ".join(f"{d * 100:.0f} %" for d in left) + "; on")
+        jobs = [(f"model_ring_servo_{int(d * 100)}_on{more + 1}", None, (),
+                 lambda n, b, m, d=d: servo_run(n, netlist, {"vi": servo[d][2], "vh": servo[d][0][-1]}, vdd, d))
+                for d in left]
+        servo.update(zip(left, spicerun.run_many(jobs, workers=WORKERS)))
     held = {"vi": servo[0.5][2], "vh": level[0.5]}
     spicerun.say(f"model_ring: servo from {start['vh']:.4f} V settled at {level[0.5]:.4f} V (REF 50 %), "
                  f"{level[0.45]:.4f} V (45 %), {level[0.55]:.4f} V (55 %); VREF {vref:.4f} V")
@@ -508,9 +547,10 @@ def ring_and_monitor(vdd, netlist, folder=None):
     f_coarse, _ = ring_points("model_ring_coarse", netlist, held, vdd, [(c, 0) for c in COARSE], COARSE_WINDOW)
     periods = [1 / f for f in f_coarse]
     check(all(np.diff(periods) > 0), f"bands: f does not fall with the code ({f_coarse})")
-    guess = {t: int(round(np.interp(1 / t, periods, COARSE))) for t in TARGETS}
-    lo, hi = guess[TARGETS[-1]], guess[TARGETS[0]]
-    codes = sorted(set(range(lo, hi + 1, 2)) | set(guess.values()))
+    # the period is close to linear in the code: a code each side of the range, every other one inside
+    at = {t: float(np.interp(1 / t, periods, COARSE)) for t in TARGETS}
+    lo, hi = max(0, math.floor(at[TARGETS[-1]]) - 1), min(63, math.ceil(at[TARGETS[0]]) + 1)
+    codes = sorted(set(range(lo, hi + 1, 2)) | {hi} | {int(round(c)) for c in at.values()})
     def levels(wins):
         return (f"meas tran vref_v find v(vref) at={wins[0][0]:.6e}\n"
                 f"meas tran vrefh_v find v(vrefh) at={wins[0][0]:.6e}")
@@ -547,7 +587,7 @@ def ring_and_monitor(vdd, netlist, folder=None):
     current_gain = log_slope(duty_f[0.45], duty_f[0.55], current[0.45], current[0.55])
     tau = {d: servo[d][1] for d in DUTIES}
     ring_per_line = log_slope(duty_f[0.45], duty_f[0.55], 1 / tau[0.45], 1 / tau[0.55])
-    gains = [update_gain(servo[d][0]) for d in DUTIES]
+    gains = [update_gain(steps[d]) for d in DUTIES]
     check(level[0.55] != level[0.45], "the servo's level does not move with REF's duty")
     dlni_dvh = math.log(current[0.55] / current[0.45]) / (level[0.55] - level[0.45])
     gain = float(np.mean(gains))

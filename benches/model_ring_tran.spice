@@ -6,8 +6,8 @@ Ven en 0 {vdd}
 Vfast fast 0 0
 Vbyp byp 0 0
 * VCTRL follows VREF or VREFH of the bias cell, as the filter's preset does
-Vsel sel 0 PWL(@SEL@)
-Bctl vctrl 0 V = v(vref) + (v(vrefh) - v(vref)) * v(sel)
+Ectl vctrl 0 @VNODE@ 0 1
+Rlctl vctrl 0 10k
 @BITS@
 @CELLS@
 Cck ck 0 15f
@@ -18,7 +18,6 @@ Rcp ib_cp 0 40k
 Rlen en 0 10k
 Rlfast fast 0 10k
 Rlbyp byp 0 10k
-Rlsel sel 0 10k
 Rlb0 b0 0 10k
 Rlb1 b1 0 10k
 Rlb2 b2 0 10k

@@ -112,8 +112,13 @@ class FrozenNoise(unittest.TestCase):
         self.assertTrue(np.allclose(monitor, 4e-14 * 1e4 / f, rtol=1e-9))
         self.assertTrue(np.all(paths["vi"] == 0) and np.all(paths["icomp"] == 0))
 
+    def test_nan_part(self):
+        # a part of one device printed as nan, its total finite: the paths read as before
+        paths, monitor = mr.path_noise(mr.device_noise(mr.ascii_raw((CASES / "model_ring_bias_nanpart_raw.txt").read_text())))
+        self.assertTrue(np.allclose(paths["bias"], 1e-14, rtol=1e-9))
+
     def test_paths_garbled(self):
-        for name in ("model_ring_bias_unsummed_raw.txt", "model_ring_bias_unlisted_raw.txt", "model_ring_bias_truncated_raw.txt"):
+        for name in ("model_ring_bias_nantotal_raw.txt", "model_ring_bias_unsummed_raw.txt", "model_ring_bias_unlisted_raw.txt", "model_ring_bias_truncated_raw.txt"):
             with self.subTest(name=name), self.assertRaises(spicerun.SpiceError):
                 mr.path_noise(mr.device_noise(mr.ascii_raw((CASES / name).read_text())))
         with self.assertRaises(spicerun.SpiceError):
@@ -166,8 +171,9 @@ class Servo(unittest.TestCase):
     def test_settled(self):
         self.assertAlmostEqual(mr.settled([0.9, 0.9004, 0.9006]), 0.9006)
         self.assertAlmostEqual(mr.settled([0.9, 0.901, 0.9]), 0.9 + 0.001 / 3)
-        with self.assertRaises(spicerun.SpiceError):
-            mr.settled([0.9, 0.905, 0.91])
+        for v in ([0.9, 0.905, 0.91], [0.9, 0.9005, 0.9009], [0.9, 0.902, 0.9]):
+            with self.subTest(v=v), self.assertRaises(spicerun.SpiceError):
+                mr.settled(v)
 
     def test_log_slope(self):
         self.assertAlmostEqual(mr.log_slope(1.0, 2 ** 0.3, 1.0, 2.0), 0.3, places=12)
