@@ -489,8 +489,8 @@ def chunks(codes, size):
 
 def log_table(name, f, local, power, filled=()):
     spicerun.say(f"\n[{name}] f in GHz at VCTRL 0.5 / 0.9 / 1.3 V; Kvco/f in 1/V at 0.9 V (chord 0.7-1.1 V) and"
-                 f" mean (chord 0.5-1.3 V), over f(0.9); step to the code before in % of f; ring and bias"
-                 f" {power:.2f} mW at most")
+                 f" mean (chord 0.5-1.3 V), over f(0.9); step to the code before in % of f; the deck's"
+                 f" supply {power:.2f} mW at most")
     spicerun.say(" code  f(0.5)  f(0.9)  f(1.3)  K/f0.9   mean  tune%  step%")
     for c in CODES:
         kf = (f[c, 2] - f[c, 0]) / (V_HI - V_LO) / f[c, 1]
