@@ -555,9 +555,30 @@ def handoff_error(f_probe, f_fit):
     return f_probe / f_fit - 1
 
 
-def run_vvp(name, word, g, first, step_after, acc0, pen_on=True):
+def run_vvp(name, word, g, first, step_after, acc0):
     return cosim.build_run(spicerun.workdir(), name, *word, g, T_REF, first, RUN_PRE, step_after, STEP,
-                           f"{name}_ref.txt", pen_on=pen_on, acc0=acc0, acc_at=ACC_AT)
+                           f"{name}_ref.txt", acc0=acc0, acc_at=ACC_AT)
+
+
+def run_sources(first, stop, step_after, vdd, pen_on=True):
+    """REF (rises at `first` + k T_REF mid-swing, 50 % duty, REF_EDGE ramps; from the `step_after`-th
+    rise after RUN_PRE on, STEP later) and PEN (rising 2 ns before the first rise after RUN_PRE, or held
+    off) as PWL sources: the rises that tb/kanto_run_cosim.sv logs."""
+    if not (0 < first < stop and math.isfinite(stop) and vdd > 0):
+        raise Fault("run_sources: REF's first rise must lie inside the run")
+    rises, t, k = [], first, 0
+    while t - T_REF / 2 < stop:
+        rises.append(t)
+        k += t > RUN_PRE
+        t += T_REF + (STEP if k == step_after else 0.0)
+    half = REF_EDGE / 2
+    points = [(0.0, 0.0)]
+    for r in rises:
+        points += [(r - half, 0.0), (r + half, vdd), (r + T_REF / 2 - half, vdd), (r + T_REF / 2 + half, 0.0)]
+    ref = " ".join(f"{p:.15g} {v:g}" for p, v in points)
+    aligned = next(r for r in rises if r > RUN_PRE)
+    pen = f"Vpen pen 0 PWL(0 0 {aligned - 2e-9:.15g} 0 {aligned - 1.9e-9:.15g} {vdd:g})" if pen_on else PEN_OFF
+    return f"Vref ref 0 PWL({ref})\n{pen}"
 
 
 def handoff_probe(word, g, band, icp, vdd, held, first, acc0, state, starts, f_fit):
@@ -565,11 +586,12 @@ def handoff_probe(word, g, band, icp, vdd, held, first, acc0, state, starts, f_f
     frequency over PROBE_PRE..PROBE_STOP against the behavioural oscillator at the hand-off VCTRL
     (within FIT_TOL, an error otherwise), FB's rises after PROBE_PRE, and the run's operating point."""
     name = "loop_handoff"
-    vvp = run_vvp(name, word, g, first, RUN_CYCLES, acc0, pen_on=False)
+    vvp = run_vvp(name, word, g, first, RUN_CYCLES, acc0)
     started = time.time()
+    sources = run_sources(first, PROBE_STOP, RUN_CYCLES, vdd, pen_on=False)
     op = whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
-                                                   state["nc1"], vdd, held, "", PROBE_STOP, nodes, state.get("vd")),
-                    starts, 3600)
+                                                   state["nc1"], vdd, held, sources, PROBE_STOP, nodes,
+                                                   state.get("vd")), starts, 3600)
     data = load(spicerun.workdir() / f"{name}.txt", 11 + len(held))
     f_ring, fb, held_end = probe_figures(name, data, vdd, held)
     error = handoff_error(f_ring, f_fit)
@@ -595,6 +617,7 @@ def transistor_run(word, g, band, icp, vdd, held, first, state, op_starts, t_div
     nominal = first + math.floor((RUN_PRE - first) / T_REF + 1) * T_REF      # the first aligned rise
     stop = nominal + (1.5 + step_after) * T_REF + stop_after_step
     vvp = run_vvp(name, word, g, first, step_after, acc0)
+    sources = run_sources(first, stop, step_after, vdd)
     started = time.time()
     done = threading.Event()
 
@@ -605,7 +628,7 @@ def transistor_run(word, g, band, icp, vdd, held, first, state, op_starts, t_div
     threading.Thread(target=progress, daemon=True).start()
     try:
         whole_deck(name, lambda nodes: whole_body(name, cosim.run_lines(vvp.name), band, icp, state["vctrl"],
-                                                  state["nc1"], vdd, held, "", stop, nodes, state.get("vd")),
+                                                  state["nc1"], vdd, held, sources, stop, nodes, state.get("vd")),
                    op_starts, 4 * 3600)
     finally:
         done.set()

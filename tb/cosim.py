@@ -84,17 +84,17 @@ def dtc_table(folder, name, table):
     return hexfile
 
 
-def build_run(folder, name, n_int, frac, g, t_ref, first, align, step_after, step, log, pen_on=True, acc0=None,
-              acc_at=5e-9, p_ahead=1, tcq_ps=400):
-    """Compile tb/kanto_run_cosim.sv (the modulator with the transistor run's REF and PEN) into
-    folder/name.vvp; times in seconds; acc0: the accumulator carried over (None: the reset's)."""
+def build_run(folder, name, n_int, frac, g, t_ref, first, align, step_after, step, log, acc0=None, acc_at=5e-9,
+              p_ahead=1, tcq_ps=400):
+    """Compile tb/kanto_run_cosim.sv (the modulator, logging its accumulator at the transistor run's REF
+    rises) into folder/name.vvp; times in seconds; acc0: the accumulator carried over (None: the reset's)."""
     if name != name.lower() or "/" in name:
         raise ValueError("the .vvp name must be lower case, without a slash")
     if acc0 is not None and not 0 <= int(acc0) < 2 ** 24:
         raise ValueError("the accumulator holds 24 bits")
     out = Path(folder) / f"{name}.vvp"
     ints = {"N_INT": n_int, "FRAC": frac, "G": g, "P_AHEAD": p_ahead, "TCQ": tcq_ps, "STEP_AFTER": step_after,
-            "PEN_ON": int(bool(pen_on)), "ACC0": -1 if acc0 is None else int(acc0)}
+            "ACC0": -1 if acc0 is None else int(acc0)}
     reals = {"T_REF": t_ref, "FIRST": first, "ALIGN": align, "STEP": step, "ACC_AT": acc_at}
     command = ["iverilog", "-g2012", "-s", "kanto_run_cosim", "-o", str(out)]
     command += [f"-Pkanto_run_cosim.{key}={int(value)}" for key, value in ints.items()]
@@ -106,23 +106,18 @@ def build_run(folder, name, n_int, frac, g, t_ref, first, align, step_after, ste
 
 
 def run_lines(vvp, vdd="{vdd}"):
-    """The transistor run's deck lines: DIVOUT in; P3..P0, D8..D0, REF (50 ps edges) and PEN out. REF and
-    PEN sit low, not at mid-rail, while their digital value is unknown (the operating point)."""
+    """The transistor run's deck lines: DIVOUT in; P3..P0, D8..D0 out (REF and PEN are the deck's own)."""
     half = vdd.strip("{}") + "/2"
     p = "p3 p2 p1 p0".split()
     d = "d8 d7 d6 d5 d4 d3 d2 d1 d0".split()
     digital = " ".join(f"{node}_dsm" for node in p + d)
     return "\n".join([
-        "* logic: kanto_dsm, REF and PEN in Icarus (tb/kanto_run_cosim.sv); REF placed by the bench",
+        "* logic: kanto_dsm in Icarus (tb/kanto_run_cosim.sv), which logs its accumulator at REF's rises",
         "arun_in [divout] [divout_dsm] kanto_run_adc",
         f".model kanto_run_adc adc_bridge in_low={{{half}}} in_high={{{half}}} rise_delay=1p fall_delay=1p",
-        f"arun [divout_dsm] [{digital} ref_dsm pen_dsm] kanto_run_vlog",
+        f"arun [divout_dsm] [{digital}] kanto_run_vlog",
         f'.model kanto_run_vlog d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p',
         f"arun_out [{digital}] [{' '.join(p + d)}] kanto_run_dac",
         f".model kanto_run_dac dac_bridge out_low=0 out_high={vdd} out_undef={{{half}}} t_rise=20p t_fall=20p",
-        "arun_ref [ref_dsm] [ref] kanto_ref_dac",
-        f".model kanto_ref_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p",
-        "arun_pen [pen_dsm] [pen] kanto_pen_dac",
-        f".model kanto_pen_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p",
         "",
     ])

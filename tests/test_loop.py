@@ -164,37 +164,42 @@ class Reference(unittest.TestCase):
                            + [f"-Ploop_run_tb.{k}={v}" for k, v in params.items()]
                            + [str(CASES / "loop_run_tb.sv"), str(ROOT / "tb/kanto_run_cosim.sv"),
                               str(ROOT / "tb/kanto_dsm_cosim.sv"), str(ROOT / "rtl/kanto_dsm.sv")], check=True, cwd=folder)
-            out = subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True).stdout
-            rows = np.loadtxt(folder / "ref.txt", ndmin=2)
-        ref = np.array([float(x.split()[1]) for x in out.splitlines() if x.startswith("ref ")])
-        pen = [float(x.split()[1]) for x in out.splitlines() if x.startswith("pen ")]
-        return rows, ref, pen
+            subprocess.run(["vvp", "-n", str(vvp)], check=True, cwd=folder, capture_output=True, text=True)
+            return np.loadtxt(folder / "ref.txt", ndmin=2)
 
-    def test_fixed_phase_and_step(self):
-        # REF at 13 ns + k 20 ns from the start, never moved but by the step; the first rise after 50 ns
-        # (53 ns) is aligned rise 0, PEN 2 ns before it; REF 200 ps later from aligned rise 3
-        rows, ref, pen = self.run_maker()
-        lead = 26.0
-        np.testing.assert_allclose(ref[:6] + lead, [13000.0, 33000.0, 53000.0, 73000.0, 93000.0, 113200.0], atol=1e-3)
+    def test_logged_rises_and_step(self):
+        # REF at 13 ns + k 20 ns; the first rise after 50 ns (53 ns) is aligned rise 0; 200 ps later from rise 3
+        rows = self.run_maker()
         np.testing.assert_allclose(rows[:5, 1], [53000.0, 73000.0, 93000.0, 113200.0, 133200.0], atol=1e-3)
         np.testing.assert_array_equal(rows[:5, 0], np.arange(5))
-        self.assertEqual(len(pen), 1)
-        self.assertAlmostEqual(pen[0], 51000.0, delta=1e-3)
         self.assertAlmostEqual(loop.aligned_first(rows), 53e-9, delta=1e-15)
 
     def test_accumulator_carried(self):
         # carried at the DIVOUT rise at 7 ns; falls at 15, 35 ns... add FRAC: aligned rise n holds ACC0 + (n + 2) FRAC
-        frac, acc0 = 15468838, 16000000
-        rows, _, _ = self.run_maker(ACC0=acc0)
-        expected = [(acc0 + (n + 2) * frac) % 2 ** 24 for n in range(5)]
-        np.testing.assert_array_equal(rows[:5, 2], expected)
-        rows, _, _ = self.run_maker()            # none carried: the reset's FRAC, then FRAC a fall
+        frac, acc0 = 15468593, 16000000
+        rows = self.run_maker(ACC0=acc0)
+        np.testing.assert_array_equal(rows[:5, 2], [(acc0 + (n + 2) * frac) % 2 ** 24 for n in range(5)])
+        rows = self.run_maker()                    # none carried: the reset's FRAC, then FRAC a fall
         np.testing.assert_array_equal(rows[:5, 2], [(frac + (n + 2) * frac) % 2 ** 24 for n in range(5)])
 
-    def test_first_in_the_second_period(self):
-        rows, ref, pen = self.run_maker(FIRST=41000.0)
-        np.testing.assert_allclose(rows[:2, 1], [61000.0, 81000.0], atol=1e-3)
-        self.assertAlmostEqual(pen[0], 59000.0, delta=1e-3)
+    def test_deck_sources_match_the_log(self):
+        # the deck's REF and PEN from the same numbers: mid-swing rises on the logged ones, PEN 2 ns early
+        text = loop.run_sources(13e-9, 300e-9, 3, 1.8)
+        ref, pen = text.split("\n")
+        pts = np.array(ref.split("PWL(")[1].rstrip(")").split(), float).reshape(-1, 2)
+        rises = loop.waves.rises(pts[:, 0], pts[:, 1], 0.9)
+        falls = loop.waves.falls(pts[:, 0], pts[:, 1], 0.9)
+        aligned = rises[rises > loop.RUN_PRE]
+        self.assertGreater(len(aligned), 5)
+        first = 13e-9 + np.ceil((loop.RUN_PRE - 13e-9) / T) * T
+        expected = first + np.arange(len(aligned)) * T + np.where(np.arange(len(aligned)) >= 3, loop.STEP, 0)
+        np.testing.assert_allclose(aligned, expected, atol=1e-15)
+        np.testing.assert_allclose(falls[:len(rises)] - rises[:len(falls)], T / 2, atol=1e-15)
+        pen_pts = np.array(pen.split("PWL(")[1].rstrip(")").split(), float).reshape(-1, 2)
+        self.assertAlmostEqual(loop.waves.rises(pen_pts[:, 0], pen_pts[:, 1], 0.9)[0], first - 1.95e-9, delta=1e-15)
+        self.assertEqual(loop.run_sources(13e-9, 300e-9, 3, 1.8, pen_on=False).split("\n")[1], loop.PEN_OFF)
+        with self.assertRaises(loop.Fault):
+            loop.run_sources(0.0, 300e-9, 3, 1.8)
 
     def test_aligned_first_garbled(self):
         with self.assertRaises(loop.Fault):

@@ -1,9 +1,9 @@
-// DIVOUT rises at 7 ns + k T_REF (8 ns high) into the transistor run's REF maker; REF's and PEN's
-// rises printed.
+// DIVOUT rises at 7 ns + k T_REF (8 ns high) into the transistor run's modulator, which logs its
+// accumulator at the run's REF rises.
 `timescale 1ps / 1fs
 
 module loop_run_tb #(
-    parameter int  FRAC  = 15468838,
+    parameter int  FRAC  = 15468593,
     parameter int  ACC0  = -1,
     parameter real FIRST = 13000.0,
     parameter      LOG   = "run_ref.txt"
@@ -11,11 +11,10 @@ module loop_run_tb #(
     reg  divout = 1'b0;
     wire [3:0] p;
     wire [8:0] d;
-    wire ref_o, pen;
 
     kanto_run_cosim #(.N_INT(19), .FRAC(FRAC), .G(2400), .T_REF(20000.0), .FIRST(FIRST), .ALIGN(50000.0),
                       .STEP_AFTER(3), .STEP(200.0), .ACC_AT(5000.0), .ACC0(ACC0), .LOG(LOG))
-        run (.DIVOUT(divout), .P(p), .D(d), .REF(ref_o), .PEN(pen));
+        run (.DIVOUT(divout), .P(p), .D(d));
 
     initial begin
         #7000.0;
@@ -26,7 +25,4 @@ module loop_run_tb #(
         end
         $finish;
     end
-
-    always @(posedge ref_o) $display("ref %.3f", $realtime);
-    always @(posedge pen) $display("pen %.3f", $realtime);
 endmodule
