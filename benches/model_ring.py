@@ -21,6 +21,9 @@ F_REF = 50e6
 T_REF = 1 / F_REF
 REF_DELAY = 1e-9
 REF_EDGE = 50e-12
+# REF's fall 0.3 ps off the round 10 ns: there ngspice met two breakpoints 1e-23 s apart (ss_hot, 20 ps
+# ceiling) and stopped with its time step too small
+REF_SKEW = 0.3e-12
 DUTIES = (0.45, 0.55)
 TARGETS = (0.80e9, 0.90e9, 1.00e9)
 COARSE = (0, 31, 63)
@@ -35,20 +38,20 @@ TMAX_RETRY = "13p"
 RIPPLE_FROM = 80e-9            # the off bank plates settle over the first tens of ns
 
 # charge kicks
-KICKS = 24
+KICKS = 20
 SPACING = 6                    # ring periods between kicks
 LEAD = 2                       # edges before the next kick that read the settled shift
 KICK_Q = 3e-15
 KICK_WIDTH = 10e-12
-ISF_TMAX = "5p"
+ISF_TMAX = "6p"
 ISF_RELTOL = "1e-4"
 
-# noise
+# noise and servo
 FMIN, FMAX, PPD = 1e3, 100e6, 5
 SERVO_RUN = 0.4e-6
 RUN_ON = 3                     # unsettled servo runs go on from their state at most this often
 READ_AT = 4e-9                 # VH is read this long after each REF rise, the sample switch open
-GAIN_FLOOR = 0.05              # steps under this share of the first are left out of the gain fit
+GAIN_FLOOR = 0.05              # steps under this share of the largest are left out of the gain fit
 K_BOLTZMANN = 1.380649e-23
 
 NODES = ("n1", "n2", "n3")
@@ -83,7 +86,7 @@ def finite(values, name, least=1):
     return x
 
 
-# ---- measurement functions (no simulation) ----
+# measurement functions (no simulation)
 
 def phase_at(edges, times):
     """The ring's phase in cycles at `times`, linear in time between its rising edges."""
@@ -323,7 +326,7 @@ def kappa(gamma_sq_mean, qmax, s_white, f0):
     return float(math.sqrt(np.sum(g * s) / (2 * qmax ** 2 * (2 * math.pi * f0) ** 2)))
 
 
-# ---- decks ----
+# decks
 
 def pwl(points):
     return " ".join(f"{t:.6e} {v:.5g}" for t, v in points)
@@ -343,7 +346,7 @@ def tran_deck(netlist, held, vdd, duty, steps, stop, data, save, kick="0 0 1 0",
     check(len({s[1] for _, s in steps}) == 1, "tran_deck: VCTRL takes one level a run")
     bits = "\n".join(f"Vb{i} b{i} 0 PWL({step_pwl(steps, lambda s, i=i: vdd * ((s[0] >> i) & 1), BIT_EDGE)})"
                      for i in range(6))
-    return shared.template("model_ring_tran.spice", OPTIONS=options, THIGH=f"{duty * T_REF - REF_EDGE:.6e}",
+    return shared.template("model_ring_tran.spice", OPTIONS=options, THIGH=f"{duty * T_REF - REF_EDGE + REF_SKEW:.7e}",
                            VNODE="vrefh" if steps[0][1][1] else "vref", BITS=bits,
                            CELLS=shared.cell_lines(netlist, shared.RING_CELLS), KICK=kick,
                            IC=shared.ring_ic(netlist) + " " + shared.monitor_ic(held, ""), TSTEP="5p",
@@ -421,11 +424,12 @@ def isf_runs(netlist, held, vdd, code, f0):
     (ripple) and the ring's states at points of one cycle."""
     t0 = START + 2 * T_REF
     times, sizes = kick_times(f0, t0)
-    stop = max(times[-1] + (SPACING + 1) / f0, RIPPLE_FROM + 8 * T_REF + 2e-9)
+    stop_kick = times[-1] + (SPACING + 1) / f0
+    stop_free = max(stop_kick, RIPPLE_FROM + 8 * T_REF + 2e-9)
     steps = [(0.0, (code, 0))]
     save = "v(xring.n1) v(xring.n2) v(xring.n3) v(xring.s) v(xring.t) v(ref)"
     jobs = []
-    for name, q in (("model_ring_isf_free", 0.0), ("model_ring_isf_kick", KICK_Q)):
+    for name, q, stop in (("model_ring_isf_free", 0.0, stop_free), ("model_ring_isf_kick", KICK_Q, stop_kick)):
         body = tran_deck(netlist, held, vdd, 0.5, steps, stop, spicerun.workdir() / f"{name}.txt", save,
                          kick=kick_pwl(times, sizes, q),
                          tmax=ISF_TMAX, options=f"reltol={ISF_RELTOL}")
@@ -439,12 +443,12 @@ def isf_runs(netlist, held, vdd, code, f0):
     free = waves.rises(tf, vf[0], vdd / 2)
     kicked = waves.rises(tk, vk[0], vdd / 2)
     free, kicked = free[free > START], kicked[kicked > START]
-    # the last edge may fall inside one run's stop and not the other's
-    n = min(free.size, kicked.size)
-    check(abs(free.size - kicked.size) <= 1, f"ISF runs: {free.size} edges without kicks, {kicked.size} with")
-    free, kicked = free[:n], kicked[:n]
-    phases = kick_phases(free, times)
-    shifts = kick_shifts(free, kicked, times)
+    # the kick-free run goes on for the ripple; its last edge in the kicked run's span may shift out of it
+    paired = free[free < tk[-1]]
+    n = min(paired.size, kicked.size)
+    check(abs(paired.size - kicked.size) <= 1, f"ISF runs: {paired.size} edges without kicks, {kicked.size} with")
+    phases = kick_phases(paired[:n], times)
+    shifts = kick_shifts(paired[:n], kicked[:n], times)
     a, b = np.array(times), np.array(times) + KICK_WIDTH
     dv = (np.interp(b, tk, vk[0]) - np.interp(a, tk, vk[0])) - (np.interp(b, tf, vf[0]) - np.interp(a, tf, vf[0]))
     cap = node_capacitance(dv, KICK_Q * np.array(sizes))
@@ -509,7 +513,7 @@ def bias_noise(netlist, vdd, code, vref, held):
     return vectors["frequency"], paths, monitor, values
 
 
-# ---- the measurement ----
+# the measurement
 
 def ring_and_monitor(vdd, netlist, folder=None):
     """The `ring` and `monitor` parts of the model's parameters at the corner of $SIGNOFF_HEADER."""

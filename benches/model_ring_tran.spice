@@ -18,6 +18,7 @@ Rcp ib_cp 0 40k
 Rlen en 0 10k
 Rlfast fast 0 10k
 Rlbyp byp 0 10k
+Rlref ref 0 10k
 Rlb0 b0 0 10k
 Rlb1 b1 0 10k
 Rlb2 b2 0 10k
