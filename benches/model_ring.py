@@ -35,6 +35,7 @@ COARSE_WINDOW = T_REF
 BIT_EDGE = 0.3e-9
 TMAX = "20p"                   # 50 steps a cycle at 1 GHz
 TMAX_RETRY = "13p"
+STOP_AFTER = 3.0004e-9          # off a round ns: ngspice stopped at a round 90 ns with its time step too small
 RIPPLE_FROM = 80e-9            # the off bank plates settle over the first tens of ns
 
 # charge kicks
@@ -361,7 +362,7 @@ def schedule(points, window, wait=WAIT_BAND, start=START):
             steps.append((t, p))
         wins.append((t + wait, window))
         t += wait + window
-    return steps, wins, t + 3e-9
+    return steps, wins, t + STOP_AFTER
 
 
 def ring_points(name, netlist, held, vdd, points, window, duty=0.5, extra="", meas=""):
