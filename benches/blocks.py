@@ -13,6 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import spicerun  # noqa: E402
+import waves  # noqa: E402
 from waves import crossings  # noqa: E402,F401
 
 F_REF = 50e6
@@ -249,7 +250,7 @@ def ring_frequency(name, band, vctrl, vdd, held, nodes, stop=200e-9, skip=150e-9
     held = {n: values[f"{n}_end"] for n in nodes}
     if not all(0 < level < vdd for level in held.values()):
         raise spicerun.SpiceError(f"{name}: the monitor's held levels left the rails ({held})")
-    return (len(rises) - 1) / (rises[-1] - rises[0]), held, values["vref_v"]
+    return waves.frequency(rises), held, values["vref_v"]
 
 
 def monitor_settle(vdd, nodes, stop=MON_SETTLE):
