@@ -36,6 +36,7 @@ BIT_EDGE = 0.3e-9
 TMAX = "20p"                   # 50 steps a cycle at 1 GHz
 TMAX_RETRY = "13p"
 STOP_AFTER = 3.0004e-9          # off a round ns: ngspice stopped at a round 90 ns with its time step too small
+RIPPLE_BINS = 16
 RIPPLE_FROM = 80e-9            # the off bank plates settle over the first tens of ns
 
 # charge kicks
@@ -126,6 +127,25 @@ def ripple(freqs, least=8):
     d = a * sign + rest
     period = 2 if abs(a) > 2 * float(np.sqrt(np.mean(rest ** 2))) and abs(a) > 1e-9 else 1
     return float(np.ptp(d)), period, float(slope)
+
+
+def synchronous_ripple(edges, ref_rises, bins=RIPPLE_BINS, least=8):
+    """Peak to peak, over the mean, of the ring's frequency period by period folded on REF's cycle
+    (`bins` phases, less the straight-line drift): the FM at REF that the servo's once-a-cycle
+    activity leaves on the ring."""
+    e = waves.edges(edges, 4, "synchronous_ripple")
+    r = waves.edges(ref_rises, least + 1, "synchronous_ripple REF")
+    mid, f = (e[1:] + e[:-1]) / 2, 1 / np.diff(e)
+    inside = (mid > r[0]) & (mid < r[-1])
+    mid, f = mid[inside], f[inside]
+    basis = np.stack([np.ones_like(mid), mid - mid.mean()], axis=1)
+    rest = f - basis @ np.linalg.lstsq(basis, f, rcond=None)[0]
+    k = np.searchsorted(r, mid, side="right") - 1
+    where = np.minimum((bins * (mid - r[k]) / (r[k + 1] - r[k])).astype(int), bins - 1)
+    counts = np.bincount(where, minlength=bins)
+    check(bool(np.all(counts >= 3)), f"synchronous_ripple: a phase of REF's cycle holds {counts.min()} periods")
+    pattern = np.bincount(where, weights=rest, minlength=bins) / counts
+    return float(np.ptp(pattern) / f.mean())
 
 
 def kick_phases(free_edges, kick_times, width=KICK_WIDTH):
@@ -459,10 +479,11 @@ def isf_runs(netlist, held, vdd, code, f0):
     ref = waves.rises(tf, vf[5], vdd / 2)
     ref = ref[ref > RIPPLE_FROM]
     cycles = cycle_frequencies(free, ref)
+    synchronous = synchronous_ripple(free, ref)
     f_mean = window_frequency(free, ref[0], ref[-1] - ref[0])
     gamma = isf(shifts, f_mean, KICK_Q, qmax) / np.array(sizes)
     return dict(phases=phases, gamma=gamma, sizes=sizes, cap=cap, swing=swing, qmax=qmax, cycles=cycles,
-                f=f_mean, free=free, wave=(tf, vf))
+                synchronous=synchronous, f=f_mean, free=free, wave=(tf, vf))
 
 
 def frozen_states(free, wave, phases):
@@ -618,9 +639,12 @@ def ring_and_monitor(vdd, netlist, folder=None):
     spicerun.say(f"model_ring: node capacitance {kick['cap'] * 1e15:.1f} fF, swing {kick['swing']:.3f} V, "
                  f"q_max {kick['qmax'] * 1e15:.1f} fC; at phase {kick['phases'][a]:.3f} a double kick gives "
                  f"{linearity:.3f} of a single one's Γ, and a single one {repeat:.3f} of the curve's")
-    ripple_pp, ripple_period, drift = ripple(kick["cycles"])
+    # a servo that alternates moves the ring from cycle to cycle (FM at REF/2); else its FM is at REF
+    cycle_pp, ripple_period, drift = ripple(kick["cycles"])
+    ripple_pp = cycle_pp if ripple_period == 2 else kick["synchronous"]
     spicerun.say("model_ring: f per REF cycle (GHz): " + " ".join(f"{f / 1e9:.5f}" for f in kick["cycles"])
-                 + f"; ripple {ripple_pp:.3g} peak to peak, period {ripple_period}, drift {drift:.3g} a cycle")
+                 + f"; from cycle to cycle {cycle_pp:.3g} peak to peak, period {ripple_period}, drift {drift:.3g} "
+                 f"a cycle; within REF's cycle {kick['synchronous']:.3g} peak to peak")
     isf_nodes = {n: {"gamma": [float(x) for x in periodic(phases, gamma, phases - NODE_SHIFT[n])],
                      "qmax": float(kick["qmax"])} for n in NODES}
 

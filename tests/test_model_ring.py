@@ -151,6 +151,21 @@ class Ripple(unittest.TestCase):
             with self.subTest(f=f), self.assertRaises(spicerun.SpiceError):
                 mr.ripple(f)
 
+    def test_synchronous(self):
+        # ring at 0.9 GHz with a sine FM of +-3e-4 at REF (and a drift): the folded pattern's peak to
+        # peak is 6e-4 less a few % of the bins' and periods' averaging; without FM it is nil
+        t = np.linspace(0, 300e-9, 600001)
+        for a, want in ((3e-4, 5.82e-4), (0.0, 0.0)):
+            f = 0.9e9 * (1 + a * np.sin(2 * np.pi * (t - 1e-9) / 20e-9) + 1e-7 * t / 1e-9)
+            phase = np.concatenate(([0.0], np.cumsum((f[1:] + f[:-1]) / 2 * np.diff(t))))
+            edges = np.interp(np.arange(1, int(phase[-1])), phase, t)
+            ref = 1e-9 + 20e-9 * np.arange(15)
+            self.assertAlmostEqual(mr.synchronous_ripple(edges, ref), want, delta=1.5e-5)
+        with self.assertRaises(spicerun.SpiceError):
+            mr.synchronous_ripple(edges, ref[:5])          # too few cycles
+        with self.assertRaises(spicerun.SpiceError):
+            mr.synchronous_ripple(edges[::40], ref)        # a phase of the cycle with no period
+
     def test_cycle_frequencies(self):
         edges = 0.3e-9 + np.arange(100) / 1.2e9
         ref = 1e-9 + 20e-9 * np.arange(4)
