@@ -503,13 +503,13 @@ def main():
     vdd, corner = sr.vdd(), sr.corner()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     started = time.time()
+    commit = git_commit()
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     parts = measure(vdd, corner, folder, netlist)
     params = assemble(corner, vdd, temp, parts)
     contract.check(params)
     (folder / "model_params.json").write_text(json.dumps(params, indent=1))
     sr.say("params: " + json.dumps(params))
-    commit = git_commit()
     result = run_model(params, args.plot_dir, f"{corner}, commit {commit}")
     for key in FIGURES:
         if key not in result:
