@@ -35,7 +35,6 @@ LOAD_F = 200e-15                        # the converter's clock input and its wi
 SETTLE_STOP = 6e-6
 PHASE0 = 2e-9                           # FB - REF at the first compared edges
 LAST = 64                               # cycles judged at the end
-FB_RAMP_DEMO = 20e-12                   # FB's edge in the demo, which has no whole-deck probe
 SETTLE_TMAX = "200p"                    # the step ceiling: at 500 ps the oscillator lost an edge at ss_hot
 OSC_TOL = 1e-4                          # d_osc's period against its table over 6 us
 
@@ -426,28 +425,11 @@ def probe(name, vvp, band, icp, vctrl, vdd, held, f_target, starts):
     wall = time.time() - started
     data = load(spicerun.workdir() / f"{name}.txt", 11 + len(held))
     f_ring, fb, held_end = probe_figures(name, data, vdd, held)
-    ramp = edge_ramp(data[:, 0], data[:, 2], vdd)
     spicerun.say(f"loop: {name} at VCTRL {vctrl:.5f} V: ring {f_ring / 1e9:.6f} GHz over "
                  f"{PROBE_PRE * 1e9:.0f}-{PROBE_STOP * 1e9:.0f} ns (target {f_target / 1e9:.6f}, "
-                 f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; FB's edge "
-                 f"{ramp * 1e12:.1f} ps as a ramp; monitor "
+                 f"{(f_ring / f_target - 1) * 100:+.4f} %); first feedback edge {fb[0] * 1e9:.3f} ns; monitor "
                  + ", ".join(f"{n} {held[n]:.5f} to {v:.5f} V" for n, v in held_end.items()) + f"; {wall:.0f} s")
-    return f_ring, fb, held_end, op, ramp
-
-
-def edge_ramp(t, v, vdd):
-    """The full-swing ramp with the same 20-80 % time as the wave's rises (the median): the settling
-    run's FB takes the whole deck's edge, whose shape against the PFD's input threshold moves the
-    loop's zero."""
-    lo, hi = waves.rises(t, v, 0.2 * vdd), waves.rises(t, v, 0.8 * vdd)
-    lo = lo[lo < hi[-1]] if len(hi) else lo
-    pairs = [h - l for l in lo for h in hi[(hi > l)][:1]]
-    if len(pairs) < 2:
-        raise Fault("edge_ramp: fewer than two whole rises")
-    width = float(np.median(pairs))
-    if not 0 < width < T_REF / 100:
-        raise Fault(f"edge_ramp: a 20-80 % rise of {width * 1e12:.1f} ps")
-    return width / 0.6
+    return f_ring, fb, held_end, op
 
 
 def probe_figures(name, data, vdd, held):
@@ -487,7 +469,7 @@ def columns(data):
     return data[:, 0], data[:, 1:]
 
 
-def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, fb_ramp, stop=SETTLE_STOP):
+def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, stop=SETTLE_STOP):
     """The settling run. REF is placed PHASE0 before the second free-running feedback edge (from the
     check's log); PRE lets VCTRL and C1 go and PEN starts the pump 3 ns before that REF edge."""
     name = "loop_settle"
@@ -501,7 +483,7 @@ def settle(vvp, vdd, icp, f_fit, v_fit, kvco, osc_rows, t_div, table, netlist, f
         raise spicerun.SpiceError("the filter's C1 node (nc1) is not in cells/lf.spice")
     body = template("loop_settle.spice", REFDELAY=f"{ref_phase(t_ref):.6g}", PENAT=f"{pen_at:.6g}",
                     ICP=code_sources("icp", icp, 6, vdd), CELLS=cell_lines(netlist, SETTLE_CELLS), VLIST=vlist, FLIST=flist,
-                    VVP=vvp.name, FBEDGE=f"{fb_ramp:.4g}", STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1, VD=PUMP_VD,
+                    VVP=vvp.name, STOP=f"{stop:.6g}", TMAX=SETTLE_TMAX, TLAST=f"{stop - T_REF:.6g}", NC1=nc1, VD=PUMP_VD,
                     DATA=f"{name}.txt")
     started = time.time()
     values = spicerun.run(name, body, timeout=3600)
@@ -803,7 +785,6 @@ def run_bench(args, f_target):
     if args.demo:
         say("loop: demo: no whole-deck probe; the behavioural oscillator is the ring deck's line")
         fit, v_line, k_line, slope_from = f_target, vctrl, kvco, "the ring deck's chord"
-        fb_ramp = FB_RAMP_DEMO
     else:
         say("loop: [4] pump-off probe of the whole transistor deck")
         vvp_main = cosim.build(spicerun.workdir(), "loop_dsm", n_int, frac, g)
@@ -820,12 +801,12 @@ def run_bench(args, f_target):
                 say(f"loop: no start from the other cells' operating point ({error})")
                 return None
 
-        f_first, _, held, op, _ = probe("loop_probe", vvp_main, band, icp, vctrl, vdd, held, f_target,
+        f_first, _, held, op = probe("loop_probe", vvp_main, band, icp, vctrl, vdd, held, f_target,
                                      [None, ring_op, merged])
         v_line = fitted_vctrl(vctrl, f_first, f_target, kvco)
         say(f"loop: [4b] a second probe at {v_line:.5f} V, where the first gives the target along the ring deck's chord, "
             f"from the monitor's levels at the first one's end")
-        fit, fb_probe, held, op, fb_ramp = probe("loop_probe2", vvp_main, band, icp, v_line, vdd, held, f_target, [op, None, ring_op])
+        fit, fb_probe, held, op = probe("loop_probe2", vvp_main, band, icp, v_line, vdd, held, f_target, [op, None, ring_op])
         k_line, slope_from = oscillator_line(vctrl, f_first, v_line, fit, kvco)
         clock.lap("probes")
     say(f"loop: behavioural oscillator f = {fit / 1e9:.6f} GHz + {k_line / 1e6:.2f} MHz/V (VCTRL - {v_line:.5f} V), "
@@ -858,7 +839,7 @@ def run_bench(args, f_target):
 
     say(f"loop: [6] settling run ({SETTLE_STOP * 1e6:.0f} us)")
     vvp_path = fbpath_build(spicerun.workdir(), "loop_path", n_int, frac, g, t_div, table)
-    s = settle(vvp_path, vdd, icp, fit, v_line, k_line, osc_rows, t_div, table, netlist, fb_ramp)
+    s = settle(vvp_path, vdd, icp, fit, v_line, k_line, osc_rows, t_div, table, netlist)
     settle_ps = peak_error(s["errors"]) * 1e12
     clock.lap("settling run")
     log_errors("settling run: cycle  ref_ns  fb-ref_ps", s["refs"], s["errors"])

@@ -29,9 +29,8 @@ aosc vctrl fbck kanto_osc
 + rise_delay=1e-12 fall_delay=1e-12)
 apath [fbck] [divout_d fb_d] kanto_path
 .model kanto_path d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1e-12
-* fb's ramp is the whole deck's edge: its shape against the pfd's threshold moves the loop's zero
 afb [fb_d divout_d] [fb divout] kanto_fbdac
-.model kanto_fbdac dac_bridge out_low=0 out_high={vdd} t_rise=@FBEDGE@ t_fall=@FBEDGE@
+.model kanto_fbdac dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p
 Rlfb fb 0 100k
 Rldiv divout 0 100k
 * the analysis and its measures sit in .control: a .meas beside a .tran made batch mode run twice

@@ -596,27 +596,6 @@ class Probes(unittest.TestCase):
             loop.probe_figures("p", data, 1.8, {"vi": 0.95, "vh": 0.95})
 
 
-class EdgeRamp(unittest.TestCase):
-    def test_linear_and_rounded(self):
-        t = np.arange(0, 100e-9, 1e-12)
-        rises = np.arange(5e-9, 95e-9, 20e-9)
-        v = pwl_wave(t, rises, rises + 10e-9, ramp=30e-12)          # 60 ps full swing: 36 ps 20-80 %
-        self.assertAlmostEqual(loop.edge_ramp(t, v, 1.8), 60e-12, delta=0.01e-12)
-        # an RC edge of 20 ps: 20-80 % is tau ln 4 = 27.7 ps, a 46.2 ps ramp
-        rc = np.zeros_like(t)
-        for r in rises:
-            on = (t >= r) & (t < r + 10e-9)
-            rc[on] = 1.8 * (1 - np.exp(-(t[on] - r) / 20e-12))
-        self.assertAlmostEqual(loop.edge_ramp(t, rc, 1.8), 20e-12 * np.log(4) / 0.6, delta=0.05e-12)
-
-    def test_too_few_or_stuck(self):
-        t = np.arange(0, 10e-9, 1e-12)
-        with self.assertRaises(loop.Fault):
-            loop.edge_ramp(t, pwl_wave(t, [5e-9], [7e-9]), 1.8)
-        with self.assertRaises(loop.spicerun.SpiceError):
-            loop.edge_ramp(t, np.full_like(t, 0.9), 1.8)
-
-
 class ResponseWindow(unittest.TestCase):
     def test_whole(self):
         self.assertAlmostEqual(loop.response_window(900e-9, 270e-9, 600e-9), 630e-9)
@@ -653,7 +632,7 @@ class OperatingPoint(unittest.TestCase):
         self.assertEqual(lines, ".nodeset v(xpll.xcp.pg)=1.18")
 
     def test_vd_start(self):
-        text = loop.template("loop_settle.spice", REFDELAY=1, PENAT=1, ICP="", CELLS="", VLIST="", FLIST="", VVP="v", FBEDGE=1,
+        text = loop.template("loop_settle.spice", REFDELAY=1, PENAT=1, ICP="", CELLS="", VLIST="", FLIST="", VVP="v",
                              STOP=1, TMAX=1, TLAST=1, NC1="xlf.nc1", VD=loop.PUMP_VD, DATA="d")
         self.assertIn("meas tran vd_end find v(xcp.vd)", text)
 
