@@ -538,7 +538,13 @@ def bias_noise(netlist, vdd, code, vref, held):
 # the measurement
 
 def ring_and_monitor(vdd, netlist, folder=None):
-    """The `ring` and `monitor` parts of the model's parameters at the corner of $SIGNOFF_HEADER."""
+    """The `ring` and `monitor` parts of the model's parameters at the corner of $SIGNOFF_HEADER.
+
+    kvco is the chord from VREF to VREFH. Γ is measured on n1; n2 and n3 take n1's curve a third and
+    two thirds of a cycle on, as their edges lag. bias_noise.icomp holds the ring's own ICOMP devices;
+    the monitor's devices, whose noise reaches the line as well as the ring, go to monitor.noise with
+    the held node's sampled kT/C, both through the servo's high-pass. delta_rms is the line's jitter
+    estimated from the ring stage's κ; the comparison's own noise is not in it."""
     if folder:
         os.environ["SIGNOFF_DIR"] = str(Path(folder).resolve())
     started, cpu0 = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
