@@ -579,10 +579,11 @@ def ring_and_monitor(vdd, netlist, folder=None):
     f_coarse, _ = ring_points("model_ring_coarse", netlist, held, vdd, [(c, 0) for c in COARSE], COARSE_WINDOW)
     periods = [1 / f for f in f_coarse]
     check(all(np.diff(periods) > 0), f"bands: f does not fall with the code ({f_coarse})")
-    # the period is close to linear in the code: a code each side of the range, every other one inside
+    # the period is close to linear in the code: a code each side of the range and every one inside,
+    # since at ss_hot a band tunes about as far as one band step and every other band left gaps
     at = {t: float(np.interp(1 / t, periods, COARSE)) for t in TARGETS}
     lo, hi = max(0, math.floor(at[TARGETS[-1]]) - 1), min(63, math.ceil(at[TARGETS[0]]) + 1)
-    codes = sorted(set(range(lo, hi + 1, 2)) | {hi} | {int(round(c)) for c in at.values()})
+    codes = list(range(lo, hi + 1))
     def levels(wins):
         return (f"meas tran vref_v find v(vref) at={wins[0][0]:.6e}\n"
                 f"meas tran vrefh_v find v(vrefh) at={wins[0][0]:.6e}")
