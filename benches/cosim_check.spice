@@ -8,7 +8,7 @@ vdd vdd 0 {vdd}
 * DIVOUT: 50 MHz, high 5 ns (the divider's DIVOUT is high >= 4 ns), 50 ps edges
 vdiv divout 0 pulse(0 {vdd} 2n 50p 50p 5n 20n)
 
-* ---- the logic, as a loop deck instantiates it ----
+* the logic, as a loop deck instantiates it
 adiv [divout] [divout_d] kanto_adc
 .model kanto_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 adsm [divout_d] [p3_d p2_d p1_d p0_d d8_d d7_d d6_d d5_d d4_d d3_d d2_d d1_d d0_d] kanto_dsm
