@@ -1,15 +1,3 @@
-# kanto-clock: the project's commands.
-#
-#   make demo [FREQ=0.85]   the loop bench's block measurements and settling run at tt, locking at FREQ GHz
-#                           (0.80-1.00; no FREQ: the bench's own default), lock transient in build/demo/
-#   make lock-tt            the whole transistor loop at tt from a phase error (make target, not CI)
-#   make test               unit tests, the modulator's bench and co-simulation check, then
-#                           `signoff run signoff/kanto.toml -v -j 16`; fails when signoff run fails
-#   make unit               the unit tests alone (no ngspice)
-#   make deps               the pinned PyPI packages of requirements.txt, in build/venv
-#   make cosim              the modulator compiled for ngspice's d_cosim (tb/cosim.mk)
-#   make tables             the kit's gm/ID and delay tables, in build/tables/
-
 VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)

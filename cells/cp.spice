@@ -4,18 +4,18 @@
 * transconductors (nmos input above ~0.6 V, pmos below ~1.1 V) add or take only the trim that
 * makes the dummy node VD carry no net current, so VD sits within 40 mV of VCTRL at every code.
 .subckt cp VDD VSS UP UPB DN DNB IB ICP0 ICP1 ICP2 ICP3 ICP4 ICP5 VCTRL
-* ---- bias from IB_CP (15 uA sourced into Mnb) ----
+* bias from IB_CP (15 uA sourced into Mnb)
 XMnb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=0.963 l=2 ad=0.2793 as=0.2793 pd=2.506 ps=2.506 m=10   $ 9.6 fingers: 1.5625 uA a finger at 1.56 uA/um, gm/ID ~11; trimmed to the formula at code 23, tt
 XMnt ntn IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.56 l=2 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 m=2   $ nmos transconductor's tail, 8 uA
 XMnp pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2.56 l=2 ad=0.7424 as=0.7424 pd=5.7 ps=5.7 m=2   $ 8 uA into the pmos tail's diode
 XMpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 XMpt ntp pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2   $ pmos transconductor's tail, 8 uA
-* ---- nmos transconductor: VD up sources more into PG, so Ip falls ----
+* nmos transconductor: VD up sources more into PG, so Ip falls
 XMn1 nl VD ntn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ weak inversion at 4 uA: gm ~100 uS
 XMn2 PG VCTRL ntn VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMp3 nl nl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ mirror load
 XMp4 PG nl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ---- pmos transconductor: Mp2's current comes to PG through two mirrors, Mp1's through one ----
+* pmos transconductor: Mp2's current comes to PG through two mirrors, Mp1's through one
 XMp1 pl VD ntp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ weak inversion at 4 uA
 XMp2 pr VCTRL ntp VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMn3 pl pl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -24,9 +24,9 @@ XMn5 pr pr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.
 XMn6 pm pr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp7 pm pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMp8 PG pm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ sources Mp2's current into PG
-* ---- code: a bit's pmos diode and source share a gate (PG when on, VDD when off), its nmos sink and
+* code: a bit's pmos diode and source share a gate (PG when on, VDD when off), its nmos sink and
 * replica share a gate (IB when on, VSS when off). Units: sink 2/2 um, replica 1.68/8 um (1/4.76),
-* pmos diode 0.93/1 um lvt and source 4.41/1 um (4.76x). ----
+* pmos diode 0.93/1 um lvt and source 4.41/1 um (4.76x).
 XMpd0 PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.205 l=1 ad=0.6394 as=0.6394 pd=4.99 ps=4.99   $ the always-on unit: 1.56 uA at 0.71 uA/um
 XMpm0 nup PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.205 l=1 ad=0.6394 as=0.6394 pd=4.99 ps=4.99 m=2   $ 3.125 uA; Vsd,sat ~0.2 V fits 1.71 - 1.3 V
 XMnm0 ndn IB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2   $ 3.125 uA
@@ -97,13 +97,13 @@ XMpd6 PG GP5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.205 l=1 ad=0.6394 as=0.6394
 XMpm6 nup GP5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.205 l=1 ad=0.6394 as=0.6394 pd=4.99 ps=4.99 m=64
 XMnm6 ndn GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=64
 XMnr6 PG GN5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.965 l=2 ad=0.2798 as=0.2798 pd=2.51 ps=2.51 m=32
-* ---- steering switches, min L for speed; wide, so the sink and source keep their headroom at 2x ----
+* steering switches, min L for speed; wide, so the sink and source keep their headroom at 2x
 XMsu VCTRL UPB nup VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ UP on when UPB = 0
 XMsud VD UP nup VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   $ dummy, equal size: nup keeps its voltage
 XMsd VCTRL DN ndn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ low Vt: more overdrive at VCTRL 0.95 V; wider ones load ndn and move the zero at low codes
 XMsdd VD DNB ndn VSS sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ dummy
 XCd   VD VSS sky130_fd_pr__cap_mim_m3_1 w=35 l=35 m=4   $ 10 pF: the loop's dominant pole
-* ---- wire loads until drawn: 2 fF a net plus 1 fF a fan-out ----
+* wire loads until drawn: 2 fF a net plus 1 fF a fan-out
 Cw1 IB VSS 24f   $ wire load until drawn
 Cw2 ndn VSS 11f   $ wire load until drawn
 Cw3 nup VSS 11f   $ wire load until drawn
