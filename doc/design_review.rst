@@ -8,7 +8,7 @@ DR34–DR38 from the review of that change, and cases 1–4 from the second revi
 gives the failing case in short, its severity (high: a row of the specification fails or the loop
 does not lock; medium: a limit's margin or a calibration; low: a check or a document), the fix or the
 reason for none, the test or run that covers it, and where it stands. "Pending" names the key of
-``signoff/pending``; a key marked "proposed" is not on that list yet. Figures name their run: "the
+``signoff/pending``. Figures name their run: "the
 sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench run names its commit.
 
 .. list-table::
@@ -73,8 +73,10 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - a charge comparison with k = ⅛–¼ gave 11–100 ps
      - high
      - compare in time with k = ½; a line as quiet as the ring
-     - the servo compares the line's edge with REF's fall (k = ½). The line's κ and the monitor's
-       share of jitter are pending (``monitor_jitter``, ``model``)
+     - the servo compares the line's edge with REF's fall (k = ½). The model bench estimates the line's
+       κ from the ring stage's noise, 6.4–8.8·10⁻⁹ √s, a per-update error of 0.63–0.86 ps, and the
+       monitor's share of jitter at tt as 0.5 ps (its timing error) and 8.0 ps (its servo node)
+       (3d50951); the line's own stages and the detector are not measured apart (``monitor_jitter``)
    * - DR10 a plain chain could not steer the ring
      - the chain and the ring moved opposite ways over corners
      - high
@@ -90,8 +92,10 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - IB_RING's own noise gave 15–30 ps through the loop
      - high
      - gate RC filters in the bias cell, and the ring's own copy filtered inside the ring
-     - the ring filters its copy's gate (τ 2 µs, high poly) apart from ICOMP and the V–I. Its
-       ``.noise`` term and the new V–I's come with the model (``dr12_bias_noise``, ``ring_vi_noise``)
+     - the ring filters its copy's gate (τ 2 µs, high poly) apart from ICOMP and the V–I. The model
+       bench measures each path's relative noise on the ring's current: the bias cell's, after its
+       filter, 4.6–6.1·10⁻¹⁷/Hz at 1 MHz; the ring's own mirror, V–I and ICOMP, unfiltered,
+       2.5–5.8·10⁻¹³/Hz in sum (0029027), the jitter row's cause (DR34, ``ring_fast_branch``)
    * - DR13 an untrimmed proportional monitor spread the loop gain
      - the line ran 34 % slow and 25 % fast against kT; the pair saturated; Kvco 20–470 MHz/V
      - high
@@ -146,7 +150,10 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
        most 1.63 % over codes 5–47, sign-off run). The ring's V–I was rebuilt so that its
        relative gain falls with x: Kvco/f at 0.9 V 0.068–0.095/V at ss_hot, 0.109–0.151 at tt,
        0.165–0.257 at ff_cold (ring bench at 61ee089), pump codes 5–23; ff_cold sits on the floor
-       (``pump_code_range``, DR36). KCAL is pending (``sequencer``, ``model``)
+       (``pump_code_range``, DR36). The model chooses the code by KCAL's arithmetic (``model/kcal.py``,
+       which the loop bench uses too): bandwidth 0.97–1.04, 1.16–1.24, 0.83–0.87 MHz and least
+       margin 59.7, 59.0, 55.9° at tt, ss_hot, ff_cold (model bench at 3d50951 and 3fa7880), met.
+       The RTL is pending (``sequencer``)
    * - DR20 the settling run could not fail as the first loop did
      - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
      - high
@@ -178,8 +185,8 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
        corner), the line the same stage at the same density, flicker held by the starvers' area
      - ring_monitor bench (sign-off run): 1.00, 1.10, 0.75 %/% at tt, ss_hot, ff_cold against 1.25,
        1.36, 1.12 bypassed, 0.96–1.02 in the mismatch samples. Open: ``supply_sensitivity``,
-       ``supply_sensitivity_mismatch``, ``ring_starving`` (proposed: the new stage and the period
-       against x at every corner)
+       ``supply_sensitivity_mismatch``, ``ring_starving`` (the new stage and the period against x at
+       every corner)
    * - DR24 a target at REF's fall carried REF's duty
      - a line at the ring's density cannot reach a 9 ns target at 45 % duty with x ≤ 1; a REF/2
        toggle halves the update rate and leaves a 36 mV step's ratio at 0.6–1
@@ -187,28 +194,36 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - the line's edge timed against the REF edge of the same polarity one whole period after its
        launch, updated every cycle
      - ring_monitor runs duty 45, 50 and 55 % (sign-off run) on the half-period monitor as built;
-       the capture test and the supply bench do not exist yet. Open: ``monitor_whole_period``
-       (proposed), ``bench_supply``, ``supply_step``
+       the capture test and the supply bench do not exist yet. Open: ``monitor_whole_period``, ``bench_supply``, ``supply_step``
    * - DR25 x does not scale the ring's whole current
      - the V–I's second gain cell runs on fixed 20 µA, so the share of the ring's current that
        follows x is 0.26–1.23 over VCTRL 0.5–1.3 V; compensation holds only near VREF
      - high
      - x scales every current of the ring; KCAL absorbs the Kvco that results
      - no run holds VCTRL near 0.6 and 1.2 V yet (ring_monitor's points fall where their bands put
-       VCTRL). Open: ``ring_x_scaling`` (proposed)
+       VCTRL). Open: ``ring_x_scaling`` 
    * - DR26 the ring bench's "monitor on" rows used an ideal sink
      - the band decks held ICOMP with an ideal sink sized from a monitor deck, the same at every
        corner, while five rows said "compensation on"
      - medium
      - the band decks carry the monitor cell, started at its settled state
-     - ring bench's band rows: in progress
+     - ring bench's band rows (ring bench at 446c429, 2026-12-21): each monitor-on band deck carries
+       the monitor cell at REF 45, 50 and 55 %, started from every node of a settled servo run and
+       checked to hold VI and VH within 1.5 mV (worst 1.21 mV); the reach moved under 0.2 % (tt
+       0.493–1.529 GHz, ss_hot 0.364–1.215, ff_cold 0.651–1.860). Fixed
    * - DR27 the transistor run's start decided its sign count
      - REF was placed on the DTC table's estimate of FB; the loop then drifted toward the pump's
        zero and cycles between ±5 ps and the zero counted as wrong sign (2 at ss_hot)
      - medium
      - FB measured in the whole deck's probe; the start at the measured equilibrium; a second probe
        at the settling run's final VCTRL within 0.02 %
-     - loop bench's ``cycle_errors`` at every corner: in progress
+     - loop bench at 3d50951 (2026-12-21): the probes read the ring over 150–250 ns, after the
+       monitor settles again in the whole deck (the 50–100 ns window caused the 3–4 ps a cycle drift),
+       a second probe at the fit's VCTRL sets the oscillator, and a hand-off probe on the transistor
+       run's own deck checks it within 0.02 % (−0.0023, +0.0009, −0.0048 %); first aligned errors
+       +12.9, −3.9, +17.7 ps against +11.4, −4.2, +16.3 placed; drift before the step −0.55, −1.20,
+       +0.42 ps a cycle. Fixed; ``cycle_errors`` 0, 5, 2 remain from the pump's zero (``lock_cycles``,
+       ``pump_zero``)
    * - DR28 the pump's zero lies 12–19 ps from zero
      - the switches conduct only near the rails, so make-before-break at the logic is
        break-before-make at the devices; each steered node carries a whole bank (125–170 fF); the
@@ -218,7 +233,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
        switches of a pair conduct
      - pump bench's ``pump_zero`` (sign-off run): worst 15.7, 19.2, 11.6 ps at tt, ss_hot, ff_cold
        against ±2.5; ``lock_cycles`` 2 at ss_hot. Open: ``pump_zero``, ``lock_cycles``,
-       ``pump_cascode`` (proposed: the cell change, with DR38)
+       ``pump_cascode`` (the cell change, with DR38)
    * - DR29 the DTC's INL comes back at the cold corner
      - at ss, 1.71 V, −40 °C one concave bow of 14.5 ps (LSB 4.45 ps), against 1.97 ps at ss_hot:
        the poly RC lag that cancels the input inverter's bow is fitted at three corners
@@ -226,41 +241,50 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - a DTC whose transfer rests on no fitted cancellation, checked at the crossings; one LMS gain
        per eighth of the residue range where a bow remains
      - the DTC bench runs tt, ss_hot and ff_cold only (``dtc_inl`` met there); no project run at
-       the crossings. Open: ``dtc_crossings`` (proposed), ``frac_spur``
+       the crossings. The model's ``frac_spur`` on the DTC bench's table (measured every 32 codes):
+       −57.4, −52.9, −60.2 dBc at tt, ss_hot, ff_cold, met. Open: ``dtc_crossings``
    * - DR30 the bias core may leave saturation at the cold corner
      - its standard-Vt PMOS pair gains about 0.22 V of threshold from 105 to −40 °C, leaving MN2
        about 0.08 V of drain-source voltage at ss, 1.71 V, −40 °C; IB_RING then follows VDD
      - medium
      - low-Vt PMOS in the core and its copies, or less degeneration
      - the bias bench runs tt, ss_hot and ff_cold only; no project run at the crossings. Open:
-       ``bias_crossings`` (proposed)
+       ``bias_crossings`` 
    * - DR31 the settled servo may alternate from cycle to cycle
      - at ff_cold the held servo voltage reads 0.99465, 0.99493, 0.99465 V over three cycles: a
        25 MHz FM of roughly −44 to −30 dBc
      - high
      - the ring's frequency per reference cycle in a ring-and-monitor run; the detector mended if it
        alternates; the ripple carried into the model's spurs
-     - ring_monitor's ripple figure and ``ref_spur``: in progress
+     - the model bench's ring part measures the ring's frequency over each REF cycle in a settled
+       ring-and-monitor run: it does not alternate from cycle to cycle at any corner; folded on REF's
+       cycle it is an FM at REF of 4.7·10⁻⁴, 1.7·10⁻⁴ and 1.5·10⁻³ peak to peak (tt, ss_hot,
+       ff_cold; 0029027), which sets ``ref_spur``: −50.5, −59.5, −40.4 dBc against −35 (model
+       bench at 3d50951 and 3fa7880). Covered; met
    * - DR32 the results table read a sign-off check as an unmeasured row
      - README's table listed ``pending/lock_cycles_typical`` as "not measured"; a crashed bench
        would read the same way
      - low
      - rows of the specification alone; errors written as errors
-     - the results table's own tests: in progress
+     - ``tools/results_table.py`` and its tests (675654d): rows of the locked limits and the
+       project's rows alone, an error read as an error with signoff's cause, stretch rows marked.
+       Fixed
    * - DR33 the analog top carried a meter
      - a 0 V source between the pump and the filter in the product's top, which already broke one
        start
      - low
      - the loop bench places its own meter in its deck
-     - reading the analog top: in progress
+     - ``pll/kanto_pll.spice`` holds the cells alone (361a1a8); the loop bench writes its own
+       metered copy of the top. Fixed
    * - DR34 a fast path into a heavily starved ring carries its noise unfiltered
      - nothing filters ICOMP; the sink and its diode at 25 µA give about 1.3·10⁻¹⁴/Hz of relative
        current noise, about 25 ps at tt and 32 ps at ff_cold against 2 ps budgeted (estimate)
      - high
      - the starvers take a filtered level (τ ≥ 2 µs) carrying IB_RING and the held fraction; the
        fast correction and the tuning enter as small branches beside it (≤ 1·10⁻¹⁶/Hz unfiltered)
-     - none yet; the model's jitter by source is being written. Open: ``ring_fast_branch``
-       (proposed), ``ring_vi_noise``, ``jitter``
+     - the model bench's jitter by source (3d50951, 3fa7880): the ring's mirror, V–I and ICOMP
+       carry 2.5–5.8·10⁻¹³/Hz at 1 MHz and give 31, 33 and 19 ps at tt (jitter 50.0, 22.5, 111.6 ps
+       at tt, ss_hot, ff_cold). Open: ``ring_fast_branch``, ``jitter``
    * - DR35 bypass at x = 1 leaves the bypassed ring out of the band's reach
      - the line runs 1.26 times faster at tt than at ss_hot at x = 1, so the bypassed ring at tt
        runs 1.2–1.5 times faster than with the servo on, and the two supply runs cannot share a band
@@ -268,7 +292,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - BYP holds a plain-bias level x_B from the bias cell, near the servo's level at tt and 1.8 V;
        the residue aimed within 0.4 of the bypassed sensitivity
      - ring_monitor's bypassed figure today is at x = 1 (1.25, 1.36, 1.12 %/%, sign-off run); the
-       supply bench does not exist. Open: ``monitor_bypass_level`` (proposed), ``bench_supply``,
+       supply bench does not exist. Open: ``monitor_bypass_level``, ``bench_supply``,
        ``supply_step``
    * - DR36 the new ring's Kvco/f would lie outside the pump's range
      - 1.0 MHz needs Icp·Kvco/f ≈ 5.1 µA/V; a window of 0.25–0.75/V puts the pump's steps at
@@ -276,8 +300,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - medium
      - VCTRL steers about ±5–8 % of the ring's current, holding Kvco/f within 0.08–0.25/V
      - ring bench at 61ee089: Kvco/f at 0.9 V 0.068–0.257/V over the corners, duty and bypass, pump
-       codes 5–23. Open: ``pump_code_range``; the model's bandwidth rows (``bandwidth_low``,
-       ``bandwidth_high``)
+       codes 5–23. The model's bandwidth rows are met (DR19). Open: ``pump_code_range``
    * - DR37 the whole-period monitor could hold a delay of two periods
      - the least x that reaches T_ref at ff_cold gives 2.3·T_ref at ss_hot; during the bias's start
        the line falls through two periods with REF running, and a two-period hold halves the ring's
@@ -285,7 +308,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - high
      - the least x keeps the slowest line below 1.9·T_ref and the fastest at least 1.1·T_ref; the
        line takes REF only after the bias has settled and the line has idled two periods
-     - none yet (the whole-period monitor is not built). Open: ``monitor_capture`` (proposed)
+     - none yet (the whole-period monitor is not built). Open: ``monitor_capture`` 
    * - DR38 make-before-break at the pump's switches joins VCTRL to the dummy node
      - while both switches of a pair conduct, VD − VCTRL drives charge through them at each
        hand-over, about 0.8–1.6 ps of zero per mV at 75 µA; the buffer holds VD within 40 mV
@@ -293,7 +316,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - each bank's current steered by two cascodes switched at their gates, both saturated at the
        hand-over
      - pump bench's ``pump_zero`` (sign-off run, as DR28). Open: ``pump_zero``, ``pump_cascode``
-       (proposed)
+       
    * - case 1: REF's duty moves the ring out of range
      - at 45 % duty the monitor reads the line 11 % slow and speeds the ring about 8 %
      - high
@@ -301,19 +324,23 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - the ring bench's band rows take the worst of 45, 50, 55 % (project rows ``duty45_band_low``,
        ``duty55_band_high``), met in the sign-off run; with the servo, x lands at 0.58, 0.49, 0.41
        at tt (ring bench, commit not recorded); the ring_monitor
-       bench takes the worst duty; the model is pending (``model``). Fixed for the benches
+       bench takes the worst duty; the model takes the ring's measured duty shift (+2.3 to +4.2 %
+       at 45 %, −2.1 to −4.1 % at 55 %) and the worst duty for every row (model bench). Fixed; the
+       shift itself goes with the whole-period monitor (``monitor_whole_period``)
    * - case 2: an EARLY offset stops the LMS
      - with a 50 ps offset EARLY hardly changes and G stays wrong
      - medium
      - EARLY's decision servoed to the pump's zero; the measured offset in the model
-     - EARLY from the PFD's own edge order, +5.1, −2.3, +3.3 ps from the pump's zero (pump bench at
-       46a2722, 2026-12-21);
-       the servo and the LMS test are not built (``case_early_offset``)
+     - EARLY from the PFD's own edge order, +4.57, −2.35, +2.86 ps from the pump's zero at the
+       loop's code (model bench at 3d50951); the model's LMS servos EARLY to the zero and its tests
+       show a 40 ps offset stalling G 8 % off without the servo and converging with it; the RTL servo
+       and its test are not built (``case_early_offset``)
    * - case 3: near an integer ratio the LMS drives G away
      - r − r̄ keeps one sign over a long ramp and G integrates EARLY's bias
      - medium
      - learn G at a mid-range fraction and hold it near an integer
-     - not built (``case_near_integer``)
+     - the model learns G at N_INT + 0.414 in that frequency's band and holds it within 1/32 of an
+       integer (model tests); the RTL is not built (``case_near_integer``)
    * - case 4: acquisition read as a slip
      - DIVOUT's toggle passes REF's falling edge while the loop pulls in; LOL and a re-search
      - medium
