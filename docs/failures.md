@@ -293,14 +293,28 @@ gives a direction only. The design reviews' findings are in the review table.
 
 ## Loop bench and whole-loop runs
 
-- **Open: two cycles at ss_hot carry charge of the wrong sign** (−8.9 and −10.2 ps; S): the loop
-  starts about −4 ps off and drifts early through the pump's zero, near −8 to −12 ps at code 16 and
-  VCTRL 0.80 V (`lock_cycles`; DR27, DR28).
-- **Open: the transistor run costs 26.8–32.1 core-minutes a corner against 22** (1,960–2,310
-  core-s a simulated µs; S): the whole deck's devices at 20 ps steps (`transistor_run_time`). The
-  deck ran about 3,000–4,100 core-s a µs before: KLU (5 %), device bypass (lost a divider edge:
-  refused) and gear (slower) were tried; wider tolerances (reltol 2e-3, vntol 10 µV, abstol 100 pA;
-  30 % faster, edges moved 2.5–4.7 ps over 25 ns) and `xtrtol=7` are kept.
+- **Open: cycles near the pump's zero carry charge of the wrong sign**: 5 at ss_hot (−7.0 to −10.9
+  ps) and 2 at ff_cold (+6.5 and +12.0 ps), none at tt (loop bench at 3d50951). Cause: the loop
+  holds at the pump's zero, about −11 ps at ss_hot and +14 to +20 ps at ff_cold at the loop's codes,
+  and cycles between 5 ps and the zero count as wrong sign (`lock_cycles`, `pump_zero`; DR28).
+- **The transistor run drifted 2.4–4.4 ps a cycle before its step** at every corner. Cause: the
+  probes read the ring over 50–100 ns, while the monitor's held level was still settling again in
+  the whole deck (+1.5 mV and +0.03 % over the first 100 ns at tt); the same cause put ff_cold's
+  hand-off 0.026 % off. Mend: probes read 150–250 ns, a second probe at the fit's VCTRL sets the
+  oscillator with the whole deck's own slope, REF is placed from FB's edge in the hand-off probe
+  (the transistor run's own deck with the pump off) and the settling run's mean error, and the
+  hand-off is checked within 0.02 % (DR27). Drift now −0.55, −1.20, +0.42 ps a cycle.
+- **A D change was lost at ss_hot and FB jumped 79 ps in the last cycle**: d_cosim dropped a D
+  update that fell within a picosecond of a REF edge the Icarus module drove. Mend: REF and PEN are
+  the deck's own PWL sources; the module keeps REF's times only to log its accumulator. Since then
+  the transistor run takes 5.4–5.8 core-minutes for its 1.0 µs (loop bench at 3d50951, against
+  26.8–32.1 in the sign-off run of 7e50712); that change's share of the speed-up is not isolated.
+- **A run ended 0.4 ps short of its stop** and the new stop check refused it: the deck printed its
+  stop to six digits. Mend: decks state times to the femtosecond.
+- **The settling run's FB edge as the whole deck's own ramp** (a trial) moved the settling run's
+  equilibrium by −12, −6 and −4 ps and left the counts no better (cycle errors 0/6/4). Mend: the
+  20 ps ramp kept; the loop's pull toward its zero over ten cycles is weak, so neither start is
+  shown to be the equilibrium itself.
 - **A first-cycle charge of −52 fC at ss_hot walked the run's error to 232 ps** (sign-off run of
   56f45d5: 19 cycle errors). Cause: a .nodeset of the probe's ncp against an .ic of another VCTRL,
   two nodes that the pump's 0 V probe ties, left ncp at 0 V and VD at 0.18 V without a message; VD's
@@ -360,6 +374,35 @@ gives a direction only. The design reviews' findings are in the review table.
 - **In mismatch samples the servo deck's monitor was not the ring run's**: another device came first
   in instance order, so the sample drew other values. Mend: cells first in every deck (bias,
   monitor, ring), then the bench's devices.
+- **ring_monitor's stop check refused a whole run**: its deck prints the stop rounded to six digits,
+  short of the unrounded sum of its windows. Mend: the check compares with the printed stop.
+- **A band deck started from the monitor cell's held nodes alone kicked VI by 1.5–3.1 mV** in its
+  first cycle at tt: an operating point leaves the line at rest, while a settled line has an edge in
+  flight at REF's rise. Mend: the ring bench starts the cell from every node of a settled servo run,
+  read at a REF rise, and checks that VI and VH hold within 1.5 mV (DR26).
+
+## Model and model bench
+
+- **The monitor's ripple read 6.7·10⁻⁵ from cycle to cycle at tt**, while the ring's frequency moves
+  4.7·10⁻⁴ within each REF cycle: a per-cycle mean averages an FM at REF away. Mend: the ring's
+  period-by-period frequency folded on REF's cycle (DR31).
+- **Measuring every other band left targets between bands at ss_hot**, where a band tunes about one
+  band step over 0.5–1.3 V, and the model bench stopped there. Mend: every band in 0.78–1.03 GHz.
+- **ngspice's switches stay open in `.noise`**, so the pump's UP noise read the loop's (2.1·10⁻¹⁶
+  A²/Hz at 1 kHz against 3.0·10⁻²² with PG and VD held by sources). Mend: PG and VD held by
+  sources at their levels from a run with both switches off.
+- **The pump's DC deck with three copies of the cell drew three mismatches** and could not serve a
+  sampled row. Mend: one pump with its own replica loop, UP and DN switched in turn.
+- **An on bank switch at zero drain voltage gives NaN channel noise** in `.noise` at ff_cold, which
+  ngspice leaves out of the device's total. Mend: the reader accepts a NaN part only where the
+  device's total is finite.
+- **Ring decks stopped with "timestep too small" at ss_hot** where REF's fall and a window's end met
+  round nanoseconds, two breakpoints 10⁻²³ s apart. Mend: REF's fall 0.3 ps off its round time,
+  stops 0.4 ps off a round ns, one retry at a 13 ps ceiling.
+- **A DTC gain learnt at exactly half a cycle's fraction stays free by 8 LSBs**, since D = round(G/16)
+  then takes only two codes, and near an integer ratio the held gain gave about −50 dBc. Mend: the
+  model learns at N_INT + 0x6A09E6/2²⁴ (about 0.414) in that frequency's own band and code; the
+  RTL must carry the same (`lms`).
 
 ## Runner, tables and the Makefile
 
