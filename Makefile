@@ -2,7 +2,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps unit demo lock-tt test tables clean
+.PHONY: all deps unit demo lock-tt model test tables clean
 
 all: test
 
@@ -21,6 +21,10 @@ unit: deps
 demo: deps
 	@mkdir -p build/demo
 	python3 benches/loop.py --demo --corner tt $(if $(FREQ),--freq $(FREQ)) --plot build/demo/lock_transient.png
+
+model: deps
+	@mkdir -p build/model
+	python3 benches/model.py --corner $(or $(CORNER),tt) --plot-dir build/model
 
 lock-tt: deps
 	@mkdir -p build/lock-tt
