@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 import threading
 import time
@@ -695,23 +694,6 @@ def analyse_run(data, vdd, first, t_step, stop, t_div, cycles=RUN_CYCLES, respon
             "sign_cycles": sign_cycles, "hold_cycles": hold_cycles, "ratio_cycles": ratio_cycles, "data": data}
 
 
-class Clock:
-    """Wall time and the children's CPU time (ngspice, iverilog) of each step, for the log."""
-
-    def __init__(self):
-        self.wall, self.cpu = time.time(), self.children()
-
-    @staticmethod
-    def children():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
-    def lap(self, what):
-        wall, cpu = time.time(), self.children()
-        spicerun.say(f"loop: {what}: {(wall - self.wall) / 60:.1f} min wall, {(cpu - self.cpu) / 60:.1f} core-min")
-        self.wall, self.cpu = wall, cpu
-
-
 def log_errors(title, refs, errors, extra=None):
     spicerun.say(title)
     for k, (r, e) in enumerate(zip(refs, errors)):
@@ -749,7 +731,7 @@ def run_bench(args, f_target):
     vdd = spicerun.vdd()
     netlist = netlist_text()
     started = time.time()
-    clock = Clock()
+    clock = spicerun.Clock("loop: ")
     say = spicerun.say
     say(f"loop: corner {spicerun.corner()}, vdd {vdd} V, target {f_target / 1e9:.6f} GHz")
     n_int, frac = cosim.word(f_target)

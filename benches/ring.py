@@ -7,7 +7,6 @@
 import concurrent.futures
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -588,7 +587,7 @@ def main():
     args = parser.parse_args()
     spicerun.lower_priority()
     spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"ring_{name}")
-    clock = Clock()
+    clock = spicerun.Clock()
     vdd = spicerun.vdd()
     jobs = max(1, int(os.environ.get("KANTO_JOBS", "4")))
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -679,23 +678,6 @@ def run_cases(args, pool, cases, vdd, bias, netlist, clock):
         spicerun.figure("fmax_bare_ghz", bare[1])
         spicerun.figure("overlap_bare_pct", bare[2])
     spicerun.figure("drift_pct", abs(drift))     # a magnitude: a row's lone max must not pass a negative creep
-
-
-class Clock:
-    """Wall time and the children's CPU time (every ngspice of the bench), for the log."""
-
-    def __init__(self):
-        self.wall, self.cpu = time.time(), self.children()
-
-    @staticmethod
-    def children():
-        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return usage.ru_utime + usage.ru_stime
-
-    def lap(self, what):
-        wall, cpu = time.time(), self.children()
-        spicerun.say(f"{what}: {(wall - self.wall) / 60:.1f} min wall, {(cpu - self.cpu) / 60:.1f} core-min")
-        self.wall, self.cpu = wall, cpu
 
 
 if __name__ == "__main__":

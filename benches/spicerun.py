@@ -27,6 +27,7 @@ import concurrent.futures
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -384,3 +385,21 @@ def say(text):
     """Progress and tables go to stderr, so that stdout holds only figures."""
     print(text, file=sys.stderr)
     sys.stderr.flush()
+
+
+class Clock:
+    """Wall time and the children's CPU time (every ngspice and iverilog of the bench) of each step, for the log."""
+
+    def __init__(self, prefix=""):
+        self.prefix = prefix
+        self.wall, self.cpu = time.time(), self.children()
+
+    @staticmethod
+    def children():
+        usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return usage.ru_utime + usage.ru_stime
+
+    def lap(self, what):
+        wall, cpu = time.time(), self.children()
+        say(f"{self.prefix}{what}: {(wall - self.wall) / 60:.1f} min wall, {(cpu - self.cpu) / 60:.1f} core-min")
+        self.wall, self.cpu = wall, cpu
