@@ -31,16 +31,18 @@ lock-tt: deps
 	python3 benches/loop.py --full --corner tt --plot build/lock-tt/lock_transient.png
 
 # signoff starts its runs in the order of the specification's rows, the ring's and monitor's eleven
-# before the three whole-loop runs, the longest chain; with 16 workers all of them start at once, and
-# the block benches' ngspice (nice 10) leaves the loop's runs their cores.
-SIGNOFF_WORKERS ?= 16
+# before the three whole-loop runs, the longest chain; with 14 workers all of them start at once, the
+# block benches' ngspice at nice 10. Each bench runs one ngspice at a time (KANTO_JOBS=1): with
+# 40 processes on the 8 cores a whole-deck probe took 546 s of CPU against 70 s with about 8
+# (loop_probe at tt in the stopped CI run of a9b4ebb, and the loop bench at 3d50951).
+SIGNOFF_WORKERS ?= 14
 
 # tb/cosim.mk's modulator check runs its Python from the venv, as the unit tests do
 dsm-test: deps
 
 # signoff's exit status is the verdict: 0 for PASS and OPEN, non-zero for FAIL and ERROR
 test: unit cosim dsm-test cosim-check
-	signoff run signoff/kanto.toml -v -j $(SIGNOFF_WORKERS)
+	KANTO_JOBS=1 signoff run signoff/kanto.toml -v -j $(SIGNOFF_WORKERS)
 
 tables: deps
 	python3 tools/tables.py --corner all
