@@ -44,48 +44,48 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml -j 16`, run by `.ci/run` on a clean clone of commit 7e50712
-with an empty HOME (2026-12-21, 3,091 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
-ff 1.89 V −40 °C; schematics with wire loads). `tools/results_table.py` writes the table from that
-run's report; "worst" is the worst corner's figure, and "(pending)" marks a row on the pending list.
-Nothing here is signed off. The run's verdict was SIGNOFF FAIL for one item alone, the table's last
-line: a check on the pending row of `lock_cycles_typical`, which the run met and which is no longer
-on the list (the table is to show rows of the specification alone, DR32). The CI run of the head
-5bb9356, whose sources differ from 7e50712 in documents, the pending list, the results table's
-reader, bench time-outs, `make lock-tt`'s start and the pump bench's runner, passed (exit 0) in
-2,898 s; its report is not kept.
+From `signoff run signoff/kanto.toml -j 14`, run by `.ci/run` on a clean clone of commit 28b5bff
+with an empty HOME (2026-12-22, 4,029 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
+ff 1.89 V −40 °C; schematics with wire loads). Its verdict is SIGNOFF OPEN: every item that failed
+is on the pending list, and the fault was caught. Nothing here is signed off. `tools/results_table.py`
+writes the table from that run's report; "worst" is the worst corner's figure, and "(pending)" marks a
+row on the pending list.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.65127 | GHz | ff_cold | 0.36355 | 0.65127 | met on the schematic |
-| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.21428 | GHz | ss_hot | 1.2143 | 1.8636 | met on the schematic |
-| Least overlap of two adjacent bands, as a share of their band step | at least 30 | 150.947 | % | ss_hot | 150.95 | 757.54 | met on the schematic |
+| Lowest frequency that the bands reach (ring bench, compensation on) | at most 0.78 | 0.651029 | GHz | ff_cold | 0.36361 | 0.65103 | met on the schematic |
+| Highest frequency that the bands reach (ring bench, compensation on) | at least 1.03 | 1.21463 | GHz | ss_hot | 1.2146 | 1.8603 | met on the schematic |
+| Least overlap of two adjacent bands, as a share of their band step | at least 30 | 152.024 | % | ss_hot | 152.02 | 773.32 | met on the schematic |
 | Ring frequency change per 1 % of supply, compensation on, worst of 0.8, 0.9 and 1.0 GHz (absolute) | at most 0.25 | 1.10373 | %/% | ss_hot | 0.75496 | 1.1037 | missed on the schematic (pending) |
 | Ring frequency change per 1 % of supply, compensation on, with device mismatch: every one of five fixed-seed samples | at most 0.25 | 1.01828 | %/% | tt sample 3 | 0.96227 | 1.0183 | missed on the schematic (pending) |
-| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles, typical corner | at most 50 | 13.797 | ps | tt | 13.797 | 13.797 | met on the schematic |
-| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles | at most 50 | 18.439 | ps | ff_cold | 5.641 | 18.439 | met on the schematic |
+| The same with the monitor bypassed (a bare ring moves about 1 %/%) | no limit (stretch) | 1.24923 | %/% | tt | 1.121 | 1.356 | measured on the schematic (stretch) |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles, typical corner | at most 50 | 13.577 | ps | tt | 13.577 | 13.577 | met on the schematic |
+| Settling run (behavioural oscillator and dividers fitted at the corner, the rest transistors): peak phase error over its last 64 reference cycles | at most 50 | 20.879 | ps | ff_cold | 8.239 | 20.879 | met on the schematic |
 | Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step, typical corner | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step | at most 0 | 2 |  | ss_hot | 0 | 2 | missed on the schematic (pending) |
-| Model against the transistor run on the phase-error response to a 200 ps reference phase step (RMS difference over RMS response) | at most 20 |  | % |  |  |  | not measured (pending) |
-| Power of the transistor run near 1 GHz in lock, output buffer and its load included | at most 36 | 6.19627 | mW | tt | 6.19627 | 6.19627 | met on the schematic |
+| Transistor run (every block transistors, started in lock): cycles with a wrong count, a correction of the wrong sign or a phase error over 100 ps before the step | at most 0 | 5 |  | ss_hot | 0 | 5 | missed on the schematic (pending) |
+| Model against the transistor run on the phase-error response to a 200 ps reference phase step (RMS difference over RMS response) | at most 20 | 16.6524 | % | ff_cold | 3.2153 | 16.652 | met on the schematic |
+| Power of the transistor run near 1 GHz in lock, output buffer and its load included | at most 36 | 6.2327 | mW | tt | 6.2327 | 6.2327 | met on the schematic |
 | Peak phase error after a 36 mV supply step with 1 ns edges, compensation on, over the same with the monitor bypassed | at most 0.5 |  |  |  |  |  | not measured (pending) |
+| Peak phase error after the supply step, compensation on | no limit (stretch) |  | ps |  |  |  | not measured (stretch) |
+| Peak phase error after the supply step, monitor bypassed | no limit (stretch) |  | ps |  |  |  | not measured (stretch) |
 | Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.58923 | ns | ff_cold | 1.5892 | 1.9482 | met on the schematic |
 | Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 |  | ps |  |  |  | not measured (pending) |
-| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 |  | dBc |  |  |  | not measured (pending) |
-| Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 |  | dBc |  |  |  | not measured (pending) |
-| Lock from preset codes, worst output frequency | at most 20 |  | us |  |  |  | not measured (pending) |
-| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 |  | MHz |  |  |  | not measured (pending) |
-| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 |  | MHz |  |  |  | not measured (pending) |
-| Least phase margin over the output frequencies | at least 45 |  | deg |  |  |  | not measured (pending) |
+| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 | 111.626 | ps | ff_cold | 22.485 | 111.63 | missed on the schematic (pending) |
+| Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 (stretch) | 111.626 | ps | ff_cold | 22.485 | 111.63 | missed on the schematic (stretch) |
+| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 | -52.8978 | dBc | ss_hot | -61.566 | -52.898 | met on the schematic |
+| Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 | -40.4213 | dBc | ff_cold | -59.468 | -40.421 | met on the schematic |
+| Lock from preset codes, worst output frequency | at most 20 | 5.1 | us | ss_hot | 4.02 | 5.1 | met on the schematic |
+| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 | 0.828265 | MHz | ff_cold | 0.82827 | 1.1563 | met on the schematic |
+| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 | 1.23639 | MHz | ss_hot | 0.87268 | 1.2364 | met on the schematic |
+| Least phase margin over the output frequencies | at least 45 | 55.8576 | deg | ff_cold | 55.858 | 59.786 | met on the schematic |
 | Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured (pending) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
 | Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured (pending) |
 | Power of the routed logic at the typical library corner | at most 36 |  | mW |  |  |  | not measured (pending) |
 | DTC integral non-linearity against its end-point line, all codes (architecture: INL <= 3 ps, DR5) | at most 3 | 1.96632 | ps | ss_hot | 1.2516 | 1.9663 | met on the schematic |
-| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.65127 | GHz | ff_cold | 0.36355 | 0.65127 | met on the schematic |
-| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.21428 | GHz | ss_hot | 1.2143 | 1.8636 | met on the schematic |
+| Lowest frequency the bands reach with REF at 45 % duty, monitor on | at most 0.78 | 0.651029 | GHz | ff_cold | 0.36361 | 0.65103 | met on the schematic |
+| Highest frequency the bands reach with REF at 55 % duty, monitor on | at least 1.03 | 1.21463 | GHz | ss_hot | 1.2146 | 1.8603 | met on the schematic |
 | Lowest frequency the bands reach, monitor bypassed | at most 0.78 | 0.753039 | GHz | ff_cold | 0.36875 | 0.75304 | met on the schematic |
 | Highest frequency the bands reach, monitor bypassed | at least 1.03 | 1.26889 | GHz | ss_hot | 1.2689 | 2.2339 | met on the schematic |
 | Least overlap of adjacent bands as a share of their step, monitor bypassed | at least 30 | 147.354 | % | ss_hot | 147.35 | 908.79 | met on the schematic |
@@ -96,35 +96,50 @@ reader, bench time-outs, `make lock-tt`'s start and the pump bench's runner, pas
 | UP against DN over VCTRL 0.5-1.3 V, worst over the pump codes in use (absolute) | at most 2 | 1.63314 | % | ss_hot | 0.58362 | 1.6331 | met on the schematic |
 | Pump leakage into VCTRL with UP and DN off (absolute) | at most 1 | 0.00550524 | nA | ss_hot | 0.00081394 | 0.0055052 | met on the schematic |
 | Shortest reset pulse of the PFD at the pump's four switch ports | at least 150 | 172.31 | ps | ff_cold | 172.31 | 256.77 | met on the schematic |
-| Pump's zero (FB - REF where the net charge a cycle is nil), worst over codes and VCTRL, the loop's REF and FB edges | at least -2.5, at most 2.5 | 19.163 | ps | ss_hot | 11.642 | 19.163 | missed on the schematic (pending) |
+| Pump's zero (FB - REF where the net charge a cycle is nil), worst over codes and VCTRL, the loop's REF and FB edges | at least -2.5, at most 2.5 | 19.163 | ps | ss_hot | 11.649 | 19.163 | missed on the schematic (pending) |
 | Thevenin resistance of VREF | at most 5 | 4.7304 | kOhm | ss_hot | 3.354 | 4.7304 | met on the schematic |
 | Thevenin resistance of VREFH | at most 5 | 4.50306 | kOhm | ss_hot | 3.1926 | 4.5031 | met on the schematic |
 | Miscounted cycles of the divider alone, driven through a copy of the ring's buffer above the fastest ring (1.6 GHz or more at ff_cold) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Divider supply power alone at its test clock | at most 3 | 0.809437 | mW | ff_cold | 0.38469 | 0.80944 | met on the schematic |
+| Divider supply power alone at its test clock | at most 3 | 0.809431 | mW | ff_cold | 0.38469 | 0.80943 | met on the schematic |
 | Output buffer's slowest 20-80 % rise into 200 fF | at most 80 | 62.7336 | ps | ss_hot | 44.7 | 62.734 | met on the schematic |
 | Output buffer's slowest 20-80 % fall into 200 fF | at most 80 | 60.523 | ps | ss_hot | 36.509 | 60.523 | met on the schematic |
 | Output buffer's supply power at 1 GHz into 200 fF | at most 4 | 1.32845 | mW | ff_cold | 1.1178 | 1.3284 | met on the schematic |
-| pending/lock_cycles_typical |  |  |  |  |  |  | not measured |
+| UP against DN of one pump with its own replica loop, over VCTRL 0.5-1.3 V and eight codes 5-47: every one of ten fixed-seed mismatch samples (absolute) | at most 2 | 1.52119 | % | tt sample 2 | 0.50513 | 1.5212 | met on the schematic |
 
 The loop locks at every corner in both of its runs: the settling run's peak error over its last 64
-cycles is 13.8, 5.6 and 18.4 ps (tt, ss_hot, ff_cold), and the transistor run holds lock before its
-step with no count error at any corner. At ss_hot two cycles at −8.9 and −10.2 ps carry charge of
-the wrong sign: the pump's zero at code 16 and VCTRL 0.80 V lies near −8 to −12 ps (`pump_zero`,
-`lock_cycles`; DR28). supply_sensitivity misses: the replica line runs at 0.2 of the ring's current
-density so that x can span the corners, and the lightly starved ring follows its current weakly, so
-holding the line at REF's half period corrects only part of the ring's sensitivity (DR23).
+cycles is 13.6, 8.2 and 20.9 ps (tt, ss_hot, ff_cold), and the transistor run, started at the loop's
+measured equilibrium (hand-off within 0.005 % of the fitted oscillator), holds lock before its step
+with no count error at any corner. The phase-domain model follows the transistor run's response to
+the 200 ps step within 6.9, 3.2 and 16.7 % (RMS difference over RMS response). At ss_hot five cycles
+and at ff_cold two carry charge of the wrong sign: the loop holds at the pump's zero, about −11 ps at
+ss_hot and +14 to +20 ps at ff_cold, against the specification's 5 ps floor (`pump_zero`,
+`lock_cycles`; DR28).
+
+The model gives a closed-loop bandwidth of 0.83–1.24 MHz and a least margin of 55.9° over the corners,
+lock from preset codes within 5.1 µs, fractional spurs of −52.9 dBc at worst after the LMS and a
+reference spur of −40.4 dBc at worst (the monitor's ripple within REF's cycle at ff_cold). Its jitter
+misses: 48.6, 22.5 and 111.6 ps against 15. The ring's starving current takes the ring's own mirror,
+its V–I and the ICOMP branch with no filter, 2.5–5.8·10⁻¹³/Hz of relative noise at 1 MHz against
+the architecture's 10⁻¹⁶ (DR34); at tt they give 31.7, 30.4 and 18.6 ps, the monitor's servo node 8.0 ps, the ring's own
+devices 4.5 ps, and the pump, filter, PFD, divider, DTC and reference under 1.2 ps each
+(`docs/plots/phase_noise_tt.png`). supply_sensitivity misses: the replica line runs at 0.2 of the
+ring's current density so that x can span the corners, and the ring follows its current weakly
+(d ln f / d ln I 0.13–0.36), so holding the line at REF's half period corrects only part of the
+ring's sensitivity (DR23).
+
+| plot | what | run |
+|---|---|---|
+| `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png` | the 64 bands' tuning, monitor on at REF 45, 50 and 55 % and bypassed | ring bench's logs in the sign-off run of 28b5bff |
+| `docs/plots/phase_noise_tt.png` | the model's output phase noise by source at 0.90 GHz, tt | `python3 benches/model.py --corner tt --plot-dir docs/plots` at d19cf57 |
+| `docs/plots/lock_transient_model_tt.png` | the model's lock from preset codes at 0.915 GHz, tt | the same run |
+| `docs/plots/lock_transient_tt.png` | VCTRL and FB − REF per cycle of the settling run at tt | `make demo` at 0df7909 |
+| `docs/plots/lock_tt_transistor.png` | VCTRL and FB − REF per cycle of the whole transistor loop at tt | `make lock-tt` started at head be8bb1d (cells as at 03eeec2) |
 
 What is not met or not built is listed, with its reason, in [`signoff/pending`](signoff/pending);
 CI prints that list. Findings of the design reviews, with what covers each:
 [the review table](doc/design_review.rst). Design failures with cause and mend:
 [design failures](docs/failures.md). Run times: [verification](docs/verification.md). Block
 figures and plots: [datasheet](docs/datasheet.md).
-
-| plot | what | run |
-|---|---|---|
-| `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png` | the 64 bands' tuning, monitor on (REF 50 %) and bypassed | ring bench's logs in the sign-off run of 7e50712 |
-| `docs/plots/lock_transient_tt.png` | VCTRL and FB − REF per cycle of the settling run at tt | `make demo` at 0df7909 |
-| `docs/plots/lock_tt_transistor.png` | VCTRL and FB − REF per cycle of the whole transistor loop at tt | `make lock-tt` started at head be8bb1d (cells as at 03eeec2) |
 
 ## Tools the project needs
 
@@ -139,16 +154,18 @@ figures and plots: [datasheet](docs/datasheet.md).
 
 | command | what it does | time |
 |---|---|---|
-| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 16 workers; exits with signoff's status (what CI runs, `.ci/run`) | 3,091 s on 8 cores (7e50712) |
+| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 14 workers and one ngspice a bench; exits with signoff's status (what CI runs, `.ci/run`) | 4,029 s on 8 cores (28b5bff) |
 | `make unit` | the unit tests of every measurement alone (no ngspice) | about 2 s |
 | `make demo [FREQ=0.85]` | the loop bench's block measurements and settling run at tt (0.80 to 1.00 GHz; anything else is refused), its lock transient in `build/demo/` | 12.7 minutes on one core (0df7909) |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
+| `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 34 minutes at tt in the sign-off run of 28b5bff |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |
 | `make tables` | the kit's gm/ID and delay tables, in `build/tables/` | about a core-minute a corner |
 | `make deps` | the pinned packages of `requirements.txt`, in `build/venv` | — |
 
-`make test` gives signoff 16 workers on the 8 cores (`SIGNOFF_WORKERS`), so the three whole-loop
-runs start at once while the block benches run at nice 10 beside them.
+`make test` gives signoff 14 workers on the 8 cores (`SIGNOFF_WORKERS`) and each bench one ngspice at
+a time (`KANTO_JOBS=1`), so the three whole-loop runs start at once while the block benches run at
+nice 10 beside them.
 
 ## Repository
 
@@ -159,7 +176,7 @@ runs start at once while the block benches run at nice 10 beside them.
 | `rtl/` | the logic (SystemVerilog) |
 | `tb/` | the modulator's bench, the co-simulation wrappers, the settling run's behavioural feedback path |
 | `benches/` | ngspice decks and the benches that run them (the loop bench among them) |
-| `model/` | the phase-domain model |
+| `model/` | the phase-domain model (NumPy and SciPy): the loop, its noise by source, the LMS, KCAL's arithmetic, spurs, lock time |
 | `tools/` | the kit's tables, the tuning plot, the results table |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests; `tests/cases/` inputs the project writes itself |
