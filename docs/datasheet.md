@@ -27,81 +27,102 @@ The cells are simulated from schematics with wire loads (nothing is drawn yet). 
 
 ## Blocks, as measured by their benches
 
-Figures at tt / ss_hot / ff_cold. The last column names the run: **S** is the sign-off run
-(`.ci/run` on a clean clone of 7e50712, 2026-12-21); **S\*** means that the sign-off run's report
-gives the same figures at the two corners it names (worst and least), and the third corner's figure
-is from an earlier bench run whose commit is not recorded; a commit is a bench run at that commit
+Figures at tt / ss_hot / ff_cold. The last column names the run: **S** is the sign-off run (`.ci/run`
+on a clean clone of 28b5bff with an empty HOME, 2026-12-22); a commit is a bench run at that commit
 (2026-12-21); **—** marks a figure whose run's commit is not recorded.
 
 | block | figure | tt | ss_hot | ff_cold | bench | run |
 |---|---|---|---|---|---|---|
-| bias | VREF (V) | 0.898 | 0.854 | 0.942 | bias | — |
-| bias | VREFH − VREF (V) | 0.200 | 0.189 | 0.211 | bias | — |
-| bias | Thevenin of VREF / VREFH (kΩ) | 4.01 / 3.82 | 4.73 / 4.50 | 3.35 / 3.19 | bias | S\*; tt VREF also ef8b210 |
-| bias | VWHI / VWLO (V) | 1.254 / 0.552 | 1.227 / 0.540 | 1.272 / 0.560 | bias | 6c180ee |
-| bias | IB_CP (µA), power (mW), start-up (µs) | 15.00, 0.48, 5.2 | 12.75, 0.41, 6.3 | 17.73, 0.57, 3.6 | bias | — |
-| pump | Icp at code 23 (µA, ideal 15 µA in) | 75.03 | 74.83 | 76.06 | pump | tt 73ff56a (before the gated drivers of 026c42a); others — |
+| bias | VREF (V) | 0.898 | 0.854 | 0.942 | bias | S |
+| bias | VREFH − VREF (V) | 0.200 | 0.189 | 0.210 | bias | S |
+| bias | Thevenin of VREF / VREFH (kΩ) | 4.01 / 3.82 | 4.73 / 4.50 | 3.35 / 3.19 | bias | S |
+| bias | VWHI / VWLO (V) | 1.254 / 0.552 | 1.227 / 0.540 | 1.272 / 0.560 | bias | S |
+| bias | IB_CP (µA), power (mW), start-up (µs) | 15.00, 0.48, 5.2 | 12.75, 0.41, 6.3 | 17.73, 0.57, 3.6 | bias | S |
+| pump | Icp at code 23 (µA, ideal 15 µA in) | 75.19 | 75.06 | 76.12 | pump | S |
 | pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.62 | 1.63 | 0.58 | pump | S |
-| pump | leakage (nA) | 0.0008 | 0.0055 | 0.0009 | pump | S\* |
+| pump | UP/DN mismatch of one pump over ten fixed-seed mismatch samples (%) | 0.51–1.52 | — | — | pump_dc | S |
+| pump | leakage (nA) | 0.0008 | 0.0055 | 0.0009 | pump | S |
 | PFD | shortest reset at the pump's ports (ps) | 205 | 257 | 172 | pump | S |
 | PFD | pump's zero, worst over codes 5–23 and VCTRL 0.75–0.95 V (ps; row ±2.5) | 15.7 | 19.2 | 11.6 | pump | S |
-| PFD | pump's zero at the loop's code and VCTRL (ps) | about +1 (code 10) | −8 to −12 (code 16) | +7 to +11 (code 6) | pump | 46a2722 |
-| PFD | EARLY from the zero (ps) | +5.1 | −2.3 | +3.3 | pump | 46a2722 |
-| PFD | LOCKWIN threshold (ps; 500 asked) | 516 | 609 | 399 | pump | 46a2722 |
-| filter | R1 (kΩ); Icp·R1 with the bias's IB_CP | 16.9 | 19.4 (−2.2 %) | 14.5 (+1.4 %) | pump | R1 28a33ad; Icp·R1 — |
-| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring | — |
-| ring | band reach, worst duty, monitor on (GHz), least overlap at 50 % (%) | 0.493–1.529, 436 | 0.364–1.214, 151 | 0.651–1.864, 758 | ring | S |
+| PFD | pump's zero at the loop's code and 0.9 V (ps) | +4.9 (code 13) | +1.6 (code 22) | +9.0 (code 7) | model | S |
+| PFD | EARLY from the zero (ps) | +5.2 | −2.3 | +3.3 | pump | S |
+| PFD | LOCKWIN threshold (ps; 500 asked) | 516 | 609 | 399 | pump | S |
+| filter | R1 (kΩ) | 16.9 | 19.4 | 14.5 | pump | S |
+| ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring | 446c429 |
+| ring | band reach, worst duty, monitor cell in the band decks (GHz); least overlap (%) | 0.493–1.529, 456 | 0.364–1.215, 152 | 0.651–1.860, 773 | ring | S |
 | ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.694, 494 | 0.369–1.269, 147 | 0.753–2.234, 909 | ring | S |
-| ring | band reach and least overlap with the monitor cell in the band decks (DR26) | _to fill_ | _to fill_ | _to fill_ | ring | _to fill_ |
-| ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.109–0.151 | 0.068–0.095 | 0.165–0.257 | ring | 61ee089 |
-| ring | Kvco/f at the loop's band (1/V); pump code | 0.143; 10 | 0.095; 16 | 0.217; 6 | loop | — |
-| ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0001 | 0.0034 | ring | S\* |
+| ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.119–0.147 | 0.071–0.090 | 0.183–0.238 | ring | 446c429 |
+| ring | the loop's band, Kvco/f (1/V) and pump code by KCAL's arithmetic | 17, 0.143, 13 | 6, 0.095, 21 | 33, 0.217, 8 | loop | S |
+| ring | d ln f / d ln I of the starving current; the ring's share of the line's correction | 0.22; 0.28 | 0.13; 0.22 | 0.36; 0.41 | model | 0029027 |
+| ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0002 | 0.0034 | ring | S |
 | monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line | ss_hot delay 9062faa; others — |
-| monitor | per-cycle gain (50 %) | — | 0.24 | 0.67 | monitor_line | — |
+| monitor | per-update gain, REF 45 / 55 % | 0.27 / 0.45 | 0.14 / 0.22 | 0.52 / 0.75 | model | 0029027 |
 | ring + monitor | supply sensitivity, on / bypassed (%/%); five mismatch samples at tt 0.96–1.02 | 1.00 / 1.25 | 1.10 / 1.36 | 0.75 / 1.12 | ring_monitor | S |
-| ring + monitor | servo's cycle-to-cycle ripple (DR31) | _to fill_ | _to fill_ | _to fill_ | ring_monitor | _to fill_ |
+| ring + monitor | ring's frequency ripple, settled servo: from cycle to cycle; within REF's cycle (peak to peak) | 6.8·10⁻⁵; 4.7·10⁻⁴ | 3.6·10⁻⁵; 1.7·10⁻⁴ | 6.2·10⁻⁵; 1.5·10⁻³ | model | S |
 | divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider | S |
-| divider | alone: clock (GHz), errors | 1.743, 0 | 1.314, 0 | 2.294, 0 | divider | clock —; errors S |
-| divider | alone: power (mW) | 0.55 | 0.38 | 0.81 | divider | S\* |
-| DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc | S\* |
-| DTC | INL, DNL (ps) | 1.74, 0.52 | 1.97, 0.41 | 1.25, 0.44 | dtc | INL S\*; DNL — |
-| DTC | code memory (ps) | 0.033 | 0.050 | 0.036 | dtc | S\* |
-| DTC | power (mW) | 0.33 | 0.31 | 0.36 | dtc | ff_cold S; others — |
-| buffer | slowest 20–80 % rise / fall into 200 fF (ps) | 52.1 / 45.9 | 62.7 / 60.5 | 44.7 / 36.5 | buf | S; tt 3589474 |
-| buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | buf | S\* |
+| divider | alone: clock (GHz), errors | 1.778, 0 | 1.332, 0 | 2.349, 0 | divider | S |
+| divider | alone: power (mW) | 0.56 | 0.38 | 0.81 | divider | S |
+| DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc | S |
+| DTC | INL, DNL (ps) | 1.74, 0.52 | 1.97, 0.41 | 1.25, 0.44 | dtc | S |
+| DTC | code memory (ps) | 0.033 | 0.050 | 0.036 | dtc | S |
+| DTC | power (mW) | 0.33 | 0.30 | 0.36 | dtc | S |
+| buffer | slowest 20–80 % rise / fall into 200 fF (ps) | 52.1 / 45.9 | 62.7 / 60.5 | 44.7 / 36.5 | buf | S |
+| buffer | power at 1 GHz into 200 fF (mW) | 1.22 | 1.12 | 1.33 | buf | S |
 
 The monitor's line and servo figures come from `python3 benches/monitor_line.py`, a study bench
-outside the configuration, with the ring's side stood in by an ideal 50 µA into an 8/1 diode.
+outside the configuration, with the ring's side stood in by an ideal 50 µA into an 8/1 diode. The
+model bench's ring part gives the ring's current gain and the servo's per-update gain from ring runs
+at REF 45 and 55 %.
 
 ## The whole loop
 
-The loop bench (`benches/loop.py`) measures the DTC, the divider and the ring at its corner, probes
-the whole transistor deck with the pump off to fit the settling run's oscillator, runs the 6 µs
-settling run from a 2 ns phase error at 0.9961 GHz, and then the 0.87 µs transistor run (every block
-transistors), started in lock from the settling run's state, with a 200 ps step of REF after ten
-cycles. The bench sets the pump code from its own Kvco measurement (Icp·Kvco/f held at the 1.0 MHz
-design value). Figures from the sign-off run (S):
+The loop bench (`benches/loop.py`) measures the DTC, the divider, the ring, the pump's Icp at its code
+and the filter at its corner, probes the whole transistor deck twice with the pump off to fit the
+settling run's oscillator (the ring read over 150–250 ns, once the monitor has settled again in the
+whole deck), runs the 6 µs settling run from a 2 ns phase error at 0.9961 GHz, checks the hand-off
+with a third probe on the transistor run's own deck (within 0.02 %), and runs the 1.0 µs transistor
+run (every block transistors) from the settling run's state, REF placed from the probe's FB edge and
+the settling run's mean error, with a 200 ps step of REF after ten cycles. The pump code comes from
+KCAL's arithmetic (`model/kcal.py`). The model then runs the same step from the transistor run's state
+before it. Figures from S:
 
-| figure | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|
-| settling run: peak error over the last 64 cycles (ps; limit 50) | 13.8 | 5.6 | 18.4 | S |
-| transistor run: cycle errors (count, sign, hold) | 0 | 2 (0, 2, 0) | 0 | S |
-| power in lock (mW) | 6.2 | 5.6 | 7.0 | S |
-| model against the transistor run, step_error_pct (%; limit 20) | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| whole bench, of it the transistor run (minutes, under load) | 46.2, 31.0 | 44.2, 28.5 | 51.1, 33.7 | S |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| settling run: peak error over the last 64 cycles (ps; limit 50) | 13.6 | 8.2 | 20.9 |
+| hand-off probe against the fitted oscillator (%; limit 0.02) | −0.0023 | +0.0009 | −0.0048 |
+| transistor run: first aligned error, placed at (ps) | +12.9, +11.4 | −3.9, −4.2 | +17.7, +16.3 |
+| transistor run: drift before the step (ps a cycle) | −0.55 | −1.20 | +0.42 |
+| transistor run: cycle errors (count, sign, hold) | 0 | 5 (0, 5, 0) | 2 (0, 2, 0) |
+| power in lock (mW) | 6.23 | 5.67 | 7.05 |
+| model against the transistor run, step_error_pct (%; limit 20) | 6.85 | 3.22 | 16.65 |
+| whole bench (minutes); transistor run (core-minutes) | 61.7; 21.9 | 59.8; 20.8 | 66.1; 23.4 |
 
 ## The phase-domain model
 
-The model bench measures the blocks at its corner and runs the phase-domain model.
+The model bench (`benches/model.py`) measures the blocks at its corner (the DTC's table, the divider's
+delay, the pump's Icp, mismatch, leakage, on-time, zero and EARLY offset and its noise, R1, C1 and C2,
+the PFD's, divider's and DTC's random jitter from `.noise` at their switching points, and through
+`benches/model_ring.py` every band's frequency at VREF and VREFH, the duty shift, the ring's impulse
+sensitivity function from 20 charge kicks, its node noise at the kicks' phases, each current path's
+noise, and the servo's gain, timing error and ripple), and runs the phase-domain model (`model/`) over
+`tests/cases/model_frequencies.txt` at REF duty 45, 50 and 55 %. Its random jitter is an estimate
+from `.noise` and sensitivities. Figures from S:
 
-| figure | limit | tt | ss_hot | ff_cold | run |
-|---|---|---|---|---|---|
-| jitter, 10 kHz–25 MHz, worst frequency (ps rms) | 15 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| fractional spur after LMS, worst frequency (dBc) | −30 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| reference spur (dBc) | −35 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| lock from preset codes, worst frequency (µs) | 20 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| closed-loop bandwidth, least and greatest (MHz) | 0.7–1.4 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
-| least phase margin (°) | 45 | _to fill_ | _to fill_ | _to fill_ | _to fill_ |
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| jitter, 10 kHz–25 MHz, worst frequency (ps rms) | 15 | 48.6 | 22.5 | 111.6 |
+| fractional spur after LMS, worst frequency (dBc) | −30 | −57.4 | −52.9 | −61.6 |
+| reference spur (dBc) | −35 | −50.5 | −59.5 | −40.4 |
+| lock from preset codes, worst frequency (µs) | 20 | 4.02 | 5.1 | 4.6 |
+| closed-loop bandwidth, least and greatest (MHz) | 0.7–1.4 | 1.00–1.04 | 1.16–1.24 | 0.83–0.87 |
+| least phase margin (°) | 45 | 59.8 | 59.0 | 55.9 |
+| PFD, divider and DTC random jitter (fs rms; estimate, DTC's line ≤ 1 ps) | — | 175, 327, 334 | 224, 444, 467 | 200, 352, 251 |
+
+Jitter at tt by source, at its worst frequency (0.99995 GHz, REF 55 %), in ps rms: the ring's V–I 31.7,
+its mirror 30.4, its ICOMP branch 18.6, the monitor's servo node 8.0, the ring's devices 3.8 (flicker)
+and 2.3 (white), the pump 1.1, the bias cell 0.7, the monitor's timing error 0.5, R1 0.5, and the
+reference, PFD, divider and DTC under 0.2 each. The ring's own current paths are the cause of the
+jitter row's miss (DR34).
 
 ## Device tables
 
@@ -113,6 +134,8 @@ sizing comments cite them by name.
 
 | plot | what | run |
 |---|---|---|
-| `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png` | the 64 bands' tuning, monitor on (REF 50 %) and bypassed, by `tools/plot_tuning.py`; the bench measures mid-VCTRL only at codes that may reach 0.78–1.03 GHz and fills in the others, which its log marks | ring bench's logs in S |
+| `docs/plots/tuning_tt.png`, `tuning_ss_hot.png`, `tuning_ff_cold.png` | the 64 bands' tuning, monitor on at REF 45, 50 and 55 % and bypassed, by `tools/plot_tuning.py`; the bench measures mid-VCTRL only at codes that may reach 0.78–1.03 GHz and fills in the others, which its log marks | ring bench's logs in S |
 | `docs/plots/lock_tt_transistor.png` | VCTRL and FB − REF per cycle of `make lock-tt`: every block transistors at tt, from a 2 ns phase error and a 0.5 % fast start, the 200 ps step at 2.45 µs | `make lock-tt` started at head be8bb1d (cells as at 03eeec2) |
 | `docs/plots/lock_transient_tt.png` | VCTRL and FB − REF per cycle of the settling run at tt from a 2 ns phase error; the demo's oscillator is fitted from the ring deck, not the whole-deck probe (settle_error_ps 16.3) | `make demo` at 0df7909 |
+| `docs/plots/phase_noise_tt.png` | the model's output phase noise by source at 0.90 GHz, tt | `python3 benches/model.py --corner tt --plot-dir docs/plots` at d19cf57 (jitter 49.96 ps there; every band measured since 3fa7880) |
+| `docs/plots/lock_transient_model_tt.png` | the model's lock from preset codes at 0.915 GHz, tt: FB − REF and VCTRL from release | the same run |
