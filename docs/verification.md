@@ -3,7 +3,8 @@
 What runs where, each run's time against its line, and the runs that gave the documents' figures.
 Times are on this project's machine kind (8 cores, shared with other runs unless said), one ngspice
 thread a run; a core-minute is a minute of one ngspice process. **S** is the sign-off run of
-7e50712 (below).
+28b5bff (below). CI runs the machine's stock ngspice; development runs here use a faster build of the
+same version, about four to seven times quicker a deck, so only CI's times stand against the lines.
 
 ## What runs where
 
@@ -11,10 +12,11 @@ thread a run; a core-minute is a minute of one ngspice process. **S** is the sig
 |---|---|---|
 | `make unit` | the unit tests in `tests/`: every measurement on inputs with known answers, both orders where it picks a worst, garbled and missing input failing; no ngspice | CI, first in `make test` |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | CI, in `make test` |
-| `signoff run signoff/kanto.toml -j 16` | every bench at tt, ss_hot and ff_cold (ring_monitor also on five mismatch samples at tt), judging every row of the specification and the project's own rows | CI (`make test`, by `.ci/run`) |
+| `signoff run signoff/kanto.toml -j 14` | every bench at tt, ss_hot and ff_cold (ring_monitor also on five mismatch samples at tt, pump_dc on ten), one ngspice a bench, judging every row of the specification and the project's own rows, and the fault `cp_switch_widths_swapped` | CI (`make test`, by `.ci/run`) |
 | `signoff sim signoff/kanto.toml BENCH --corner C` | one bench at one corner, in signoff's run folder | by hand, while designing |
 | `python3 benches/BENCH.py --corner C` | one bench at one corner outside signoff | by hand |
 | `make demo` | the loop bench's block measurements and settling run at tt | by hand, not CI |
+| `make model [CORNER=tt]` | the model bench at one corner, with its plots in `build/model/` | by hand |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3.08 µs with REF's 200 ps step after 120 cycles | by hand, not CI; recorded below |
 | `python3 benches/monitor_line.py` | the monitor's line and servo, a study bench outside the configuration | by hand |
 | `make tables` | the kit's gm/ID and delay tables | by hand |
@@ -26,7 +28,7 @@ The architecture's line for the whole run is 60 minutes (aim 30).
 
 | commit | date | wall time | verdict | note |
 |---|---|---|---|---|
-| _to fill_ | _to fill_ | _to fill_ | _to fill_ | the next sign-off run |
+| 28b5bff (S) | 2026-12-22 | 4,029 s (67 min) | SIGNOFF OPEN, exit 0 | alone on the machine; the fault caught; 14 workers, one ngspice a bench. Runs of a9b4ebb (16 workers, benches' own parallel decks, about 40 processes) and a4b64b9 were stopped at 37 and 15 minutes to set the workers and the time-outs |
 | 5bb9356 | 2026-12-21 | 2,898 s (48 min) | exit 0 | CI's run when these sources landed; its log is not kept |
 | 7e50712 (S) | 2026-12-21 | 3,091 s (52 min) | SIGNOFF FAIL | one item alone: the pending row of `lock_cycles_typical`, which the run met (0 at tt); one `make lock-tt` beside it |
 | 56f45d5 | 2026-12-21 | 4,281 s (71 min) | SIGNOFF FAIL | `lock_cycles_typical` alone (1 cycle at tt), not on that clone's pending list |
@@ -34,19 +36,19 @@ The architecture's line for the whole run is 60 minutes (aim 30).
 | ab37684 | 2026-12-21 | 3,009 s (50 min) | SIGNOFF FAIL | `lock_typical`: the tt loop bench stopped on a deck that the commit added |
 | c14c586, 8b682b8 | 2026-12-20 | 82–84 min | — | the first transistor loop (every block transistors, 1.6 µs a run, 66–83 minutes a corner) |
 
-Wall times of the benches in S, from each run folder's first and last file, all runs side by side
-(block benches at nice 10, so about three times their one-core times):
+Wall times of the benches, from each run folder's first and last file, all runs side by side
+(block benches at nice 10); the third column is S, the second the sign-off run of 7e50712:
 
-| bench | minutes | next run |
+| bench | 7e50712 | S |
 |---|---|---|
-| loop | tt 46, ss_hot 44, ff_cold 51 (transistor run 31.0, 28.5, 33.7) | _to fill_ |
-| ring | tt 33, ss_hot 30, ff_cold 34 | _to fill_ |
-| ring_monitor | tt 35, ss_hot 35, ff_cold 36, five samples at tt 34–35 | _to fill_ |
-| dtc | tt 37, ss_hot 36, ff_cold 13 | _to fill_ |
-| pump | tt 14, ss_hot 14, ff_cold 15 | _to fill_ |
-| divider | tt 9, ss_hot 7, ff_cold 8 | _to fill_ |
-| bias, buf | under 1 | _to fill_ |
-| model | — | _to fill_ |
+| loop | tt 46, ss_hot 44, ff_cold 51 (transistor run 31.0, 28.5, 33.7) | tt 62, ss_hot 60, ff_cold 66 (probes 18.9, 18.1, 20.9; hand-off probe 6.5, 6.4, 7.4; transistor run 23.1, 22.1, 23.9) |
+| ring | tt 33, ss_hot 30, ff_cold 34 | tt 43, ss_hot 42, ff_cold 47 (21.3, 20.0, 23.7 core-minutes) |
+| ring_monitor | tt 35, ss_hot 35, ff_cold 36, five samples at tt 34–35 | tt 20, ss_hot 20, ff_cold 22, five samples at tt 20–21 |
+| dtc | tt 37, ss_hot 36, ff_cold 13 | tt 14, ss_hot 13, ff_cold 14 |
+| pump | tt 14, ss_hot 14, ff_cold 15 | tt 12, ss_hot 12, ff_cold 13 |
+| divider | tt 9, ss_hot 7, ff_cold 8 | tt 14, ss_hot 14, ff_cold 15 |
+| bias, buf | under 1 | under 1 |
+| model | — | tt 34, ss_hot 30, ff_cold 27 (22.0, 19.3, 21.5 core-minutes) |
 
 ## Time lines at one corner
 
@@ -55,21 +57,22 @@ list with its time.
 
 | bench | what it runs | line (core-minutes) | last measured (core-minutes) | run | stands |
 |---|---|---|---|---|---|
-| ring | the monitor once a duty, mid-VCTRL decks at the codes that may reach 0.78–1.03 GHz, a 2 µs drift run | 15 | 12.3 tt, 13.4 ss_hot, 16.1 ff_cold | — | over at ff_cold (`ring_bench_time`) |
-| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | 10 | 8.6 tt sample, 10.4 ss_hot, 11.2 ff_cold | — | over at ss_hot and ff_cold (`ring_monitor_bench_time`) |
+| ring | the servo once a duty, band decks carrying the monitor cell at REF 45, 50 and 55 % and bypassed at the codes that may reach 0.78–1.03 GHz, a 2 µs drift run | 15 | 21.3 tt, 20.0 ss_hot, 23.7 ff_cold | S | over (`ring_bench_time`) |
+| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | 10 | 8.6 tt sample, 10.4 ss_hot, 11.2 ff_cold; in S 20–22 minutes of wall time (the bench logs no core-minutes) | — | over at ss_hot and ff_cold (`ring_monitor_bench_time`) |
 | divider | divider alone, fast ring, slow ring | 10 | 8.7–9.0 | — | within |
 | dtc | per-code sweep and memory chain with the loop's DIVOUT timing | 10 | 6.3–7.5 | — | within |
 | pump | codes by DC, operating point, transient points, leakage, PFD reset, EARLY, window, filter, the zero at six code and VCTRL points | 10 | 9.0 tt, 8.6 ss_hot, 9.7 ff_cold | — | within |
 | bias | DC, AC noise, start-up | 10 | about 0.1 | — | within |
 | buf | edges, power, EN | 10 | about 0.1 | — | within |
-| model | block measurements and the phase-domain model | 10 | _to fill_ | _to fill_ | _to fill_ |
-| loop: block measurements | DTC 0.7–1.0, divider 0.7–1.1, monitor alone then the ring's band search 5.1–6.0 | 10 | 6.5–8 | — | within |
-| loop: probe | 0.1 µs of the whole deck, pump off | 4 | 3.3–3.7 | — | within |
-| loop: settling run | 6 µs, oscillator and dividers behavioural | 12 | 4.2–4.6 | — | within |
-| loop: transistor run | 0.87 µs of the whole deck (1,960–2,310 core-s a simulated µs) | 22 | 26.8–32.1 | S | over (`transistor_run_time`) |
+| model | the pump, filter, PFD, divider and DTC measurements, the ring part (every band at VREF and VREFH, ISF kicks, node noise, current paths, the servo at three duties; 16.0, 14.6, 16.4 of the total) and the model over the frequency list | 10 | 22.0 tt, 19.3 ss_hot, 21.5 ff_cold | S | over (`model_bench_time`) |
+| loop: block measurements | DTC 0.7–0.8, divider 0.9–1.0, monitor alone then the ring's band search 4.8–5.2 | 10 | 6.5–6.9 | S | within |
+| loop: probes | two pump-off probes of the whole deck, 0.25 µs each, and the hand-off probe on the transistor run's deck | 4 a probe | 15.9–18.7 for the two, 5.7–6.3 for the hand-off | S | over (`loop_probe_time`) |
+| loop: settling run | 6 µs, oscillator and dividers behavioural | 12 | 5.1–5.6 | S | within |
+| loop: transistor run | 1.0 µs of the whole deck (1,328–1,439 core-s a simulated µs) | 22 | 21.9 tt, 20.8 ss_hot, 23.4 ff_cold | S | over at ff_cold (`transistor_run_time`) |
 | supply | two whole-deck runs with a 36 mV step | 22 each | not built | — | — |
 | `make demo` | block measurements and the settling run at tt | 15 | 12.7 (four other runs beside it; settle_error_ps 16.3) | 0df7909 | within |
-| `make unit` | no ngspice | — | under 0.1 | — | — |
+| `make unit` | no ngspice; 540 tests | — | about 0.2 | 28b5bff | — |
+| `pump_dc` | one pump's UP and DN by DC over VCTRL and eight codes | 10 | under 1 a sample | S | within |
 
 "—" in the run column: development runs of 2026-12-21 through `signoff sim` or the bench's own
 command, with other runs beside them, whose commit is not recorded.
