@@ -9,7 +9,8 @@ gives the failing case in short, its severity (high: a row of the specification 
 does not lock; medium: a limit's margin or a calibration; low: a check or a document), the fix or the
 reason for none, the test or run that covers it, and where it stands. "Pending" names the key of
 ``signoff/pending``. Figures name their run: "the
-sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench run names its commit.
+sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a row names
+28b5bff (2026-12-22); a bench run names its commit.
 
 .. list-table::
    :header-rows: 1
@@ -128,13 +129,13 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - CI took 84 of its 120 minutes
      - high
      - the settling run and the short transistor run; a time table
-     - both runs are built and in sign-off. Settling run (4–6 core-minutes for 6 µs): 13.8, 5.6,
-       18.4 ps at tt, ss_hot, ff_cold (``lock_typical`` and ``lock`` met). Transistor run (0.87 µs,
-       27–32 core-minutes a corner, against 22: ``transistor_run_time``; trtol back at 7 from the 1
-       ngspice sets for XSPICE): no cycle error at tt and ff_cold (``lock_cycles_typical`` met), 2 of
-       sign at ss_hot near the pump's zero (``lock_cycles``, ``pump_zero``); 6.2 mW at tt
-       (``power_analog`` met). CI 52 minutes with the loop benches started first. All from the
-       sign-off run
+     - both runs are built and in sign-off (sign-off run of 28b5bff). Settling run (5.1–5.6
+       core-minutes for 6 µs): 13.6, 8.2, 20.9 ps at tt, ss_hot, ff_cold (``lock_typical`` and
+       ``lock`` met). Transistor run (1.0 µs, 20.8–23.4 core-minutes a corner against 22, over at
+       ff_cold: ``transistor_run_time``): no count error at any corner, no wrong sign at tt
+       (``lock_cycles_typical`` met), 5 at ss_hot and 2 at ff_cold near the pump's zero
+       (``lock_cycles``, ``pump_zero``); 6.23 mW at tt (``power_analog`` met); the three probes
+       22–25 core-minutes a corner (``loop_probe_time``). CI 67 minutes (``ci_time``)
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
      - high
@@ -167,10 +168,11 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21); a bench r
      - medium
      - a behavioural monitor in the settling run; 6 µs; CI ≤ 60 minutes
      - the settling run's oscillator is behavioural (d_osc checked against its table within
-       0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in
-       the project's verification notes; ``make demo`` 12.7 minutes at 0df7909; CI 52 minutes
-       (sign-off run); over their lines and pending: ``ring_bench_time`` (16.1 at ff_cold),
-       ``ring_monitor_bench_time`` (11.2), ``transistor_run_time`` (27–32)
+       0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in the project's
+       verification notes. The sign-off run of 28b5bff took 67 minutes on 8 cores with 14 workers
+       and one ngspice a bench (``ci_time``); over their lines: ``ring_bench_time`` (20.0–23.7),
+       ``ring_monitor_bench_time``, ``model_bench_time`` (19.3–22.0), ``loop_probe_time``,
+       ``transistor_run_time`` (23.4 at ff_cold)
    * - DR22 measurements untested, failures passing quietly
      - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
      - medium
