@@ -409,7 +409,7 @@ gives a direction only. The design reviews' findings are in the review table.
 - **Bench times measured in development runs read four to seven times under CI's**: the machine's
   development runs use a faster ngspice build than CI's stock one, so the ring bench's 4.7–6.8
   core-minutes (446c429) were 20.0–23.7 in the sign-off run of 28b5bff, and the loop bench's 15–19
-  minutes were 60–66. Mend: only CI's times stand against the lines (docs/verification.md).
+  minutes were 60–66. Mend: only CI's times stand against the lines (verification, time lines).
 - **A CI run with 16 workers and each bench's own parallel decks ran about 40 ngspice processes on 8
   cores**, and the model and loop benches came near their time-outs (the stopped run of a9b4ebb).
   Mend: 14 workers, one ngspice a bench (`KANTO_JOBS=1`, which every bench honours), and time-outs
