@@ -35,6 +35,7 @@ import spicerun as sr  # noqa: E402
 import blocks  # noqa: E402
 import pump  # noqa: E402
 import pump_dc  # noqa: E402
+import waves  # noqa: E402
 
 F_REF = 50e6
 REFERENCE_DBC_HZ = -150.0         # the specification's reference
@@ -78,14 +79,6 @@ def icp_per_code(codes, icp):
         raise BenchError("icp_per_code: two or more codes, each with a positive current, are needed")
     x = codes + 1
     return float(np.sum(icp * x) / np.sum(x * x))
-
-
-def signed_worst(values, name="values"):
-    """The value of largest magnitude, with its sign; empty or non-finite input raises."""
-    values = np.asarray(values, float).ravel()
-    if not len(values) or not np.all(np.isfinite(values)):
-        raise BenchError(f"{name}: empty, or values that are not numbers")
-    return float(values[np.argmax(np.abs(values))])
 
 
 def net_leak(ipump, ilf):
@@ -157,13 +150,17 @@ def edge_slopes(t, columns, path, vdd, window):
     t = np.asarray(t, float)
     slopes = {}
     last_node, last_dir, _ = path[-1]
-    anchor = _crossings(t, columns[last_node], vdd / 2, last_dir)
+    try:
+        anchor, _ = waves.crossing_slopes(t, columns[last_node], vdd / 2, last_dir > 0)
+        crossed = {node: waves.crossing_slopes(t, columns[node], vdd / 2, direction > 0) for node, direction, _ in path}
+    except waves.WaveError as err:
+        raise BenchError(f"edge_slopes: {err}") from None
     if not len(anchor):
         raise BenchError(f"edge_slopes: {last_node} never crosses mid-swing")
     anchor = anchor[-1]
     for node, direction, _ in path:
-        times, rates = _crossings(t, columns[node], vdd / 2, direction, slopes=True)
-        m = (times >= anchor[0] - window) & (times <= anchor[0] + 1e-12)
+        times, rates = crossed[node]
+        m = (times >= anchor - window) & (times <= anchor + 1e-12)
         if not m.any():
             raise BenchError(f"edge_slopes: {node} does not cross within {window * 1e9:.2f} ns before {last_node}")
         slope = rates[m][-1]
@@ -171,31 +168,6 @@ def edge_slopes(t, columns, path, vdd, window):
             raise BenchError(f"edge_slopes: {node} crosses the wrong way")
         slopes[node] = float(slope)
     return slopes
-
-
-def _crossings(t, v, level, direction, slopes=False):
-    """Times (and slopes) where v crosses level in direction (+1 rising, -1 falling), by linear
-    interpolation within the sample pair."""
-    v = np.asarray(v, float)
-    if len(v) != len(t) or len(t) < 2 or not np.all(np.isfinite(v)) or np.any(np.diff(t) < 0):
-        raise BenchError("crossings: a record that is short, unsorted or not finite")
-    s = (v - level) * direction
-    idx = np.where((s[:-1] < 0) & (s[1:] >= 0))[0]
-    dt = t[idx + 1] - t[idx]
-    ok = dt > 0
-    idx, dt = idx[ok], dt[ok]
-    times = t[idx] + dt * (-s[idx]) / (s[idx + 1] - s[idx])
-    rates = (v[idx + 1] - v[idx]) / dt
-    if slopes:
-        return times, rates
-    return np.stack([times, rates], axis=1) if len(times) else np.empty((0, 2))
-
-
-def fit_filter(c_low, c_high, r1):
-    """(r1, c1, c2) from the filter's admittance: C1 + C2 near DC and C2 at high frequency."""
-    if not all(math.isfinite(x) and x > 0 for x in (c_low, c_high, r1)) or c_low <= c_high:
-        raise BenchError(f"fit_filter: C(1 kHz) {c_low:.3g}, C(1 GHz) {c_high:.3g}, R1 {r1:.3g}")
-    return r1, c_low - c_high, c_high
 
 
 def require(parts, *names):
@@ -402,6 +374,7 @@ def measure(vdd, corner, folder, netlist):
     (folder / "pump_leak.txt").unlink(missing_ok=True)
     e_jobs, trans, frozen = edge_jobs(vdd, code)
     jobs = [("model_pump_dc", pump_dc.deck(vdd), ()), pump.leak_job(vdd), ("model_lf", sr.template(HERE / "model_lf.spice"), ()),
+            ("model_filter", None, (), lambda n, b, m: blocks.measure_filter(vdd, 0.9)),
             pump_noise_job(vdd, code, 0.9), pfd_early_job(vdd, code),
             pump.zero_job(code, 0.9, vdd, corner) + (pump.run_zero,),
             ("model_dtc", None, (), lambda n, b, m: blocks.measure_dtc(vdd, F_MID)),
@@ -418,7 +391,7 @@ def measure(vdd, corner, folder, netlist):
     codes = sorted(icp)
     mm, (mm_code, mm_vc) = pump_dc.worst_mismatch(points)
     leak = pump.split_sweeps(np.loadtxt(folder / "pump_leak.txt", ndmin=2), len(pump.LEAK_CODES), 9)
-    leak_net = signed_worst(net_leak(leak[:, :, 1], leak[:, :, 3]), "leakage")
+    leak_net = waves.worst(net_leak(leak[:, :, 1], leak[:, :, 3]))
     cyc = pump.pfd_cycles(folder / "model_pump_pfd.txt", pump.EARLY_PHASES, vdd)[2:]
     ph = np.array([c["phase"] for c in cyc])
     q = np.array([c["q"] for c in cyc])
@@ -454,10 +427,10 @@ def measure(vdd, corner, folder, netlist):
 
     # filter and references
     lf = values["model_lf"]
-    for key in ("vref_v", "vrefh_v", "c_low", "c_high", "r1_ohm"):
+    for key in ("vref_v", "vrefh_v"):
         if key not in lf:
             raise BenchError(f"model_lf: {key} missing from the log")
-    r1, c1, c2 = fit_filter(lf["c_low"], lf["c_high"], lf["r1_ohm"])
+    r1, c1, c2 = values["model_filter"]
     parts["filter"] = {"r1": r1, "c1": c1, "c2": c2, "vref": lf["vref_v"], "vrefh": lf["vrefh_v"]}
     sr.say(f"filter: R1 {r1 / 1e3:.3f} kOhm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.3f} pF; VREF {lf['vref_v']:.4f} V, "
            f"VREFH {lf['vrefh_v']:.4f} V")

@@ -52,6 +52,17 @@ def crossings(t, v, level, rising=True):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
+def crossing_slopes(t, v, level, rising=True):
+    """(times, slopes in v per unit t) of the crossings that `crossings` finds, each slope that of the
+    sample pair holding its crossing."""
+    _check(isinstance(level, (int, float, np.floating)) and math.isfinite(level), f"crossings: bad level {level!r}")
+    t, v = samples(t, v, name="crossings")
+    high = v >= level
+    k = np.nonzero(~high[:-1] & high[1:] if rising else high[:-1] & ~high[1:])[0]
+    slopes = (v[k + 1] - v[k]) / (t[k + 1] - t[k])
+    return t[k] + (level - v[k]) / slopes, slopes
+
+
 def rises(t, v, level):
     return crossings(t, v, level, True)
 

@@ -34,18 +34,7 @@ class IcpFit(unittest.TestCase):
                 bench.icp_per_code(codes, icp)
 
 
-class SignedWorst(unittest.TestCase):
-    def test_both_orders(self):
-        self.assertEqual(bench.signed_worst([-3.0, 2.0]), -3.0)
-        self.assertEqual(bench.signed_worst([2.0, -3.0]), -3.0)
-        self.assertEqual(bench.signed_worst([3.0, -2.0]), 3.0)
-        self.assertEqual(bench.signed_worst([-2.0, 3.0]), 3.0)
-
-    def test_empty_or_nan_fails(self):
-        for values in ([], [1.0, float("nan")]):
-            with self.assertRaises(bench.BenchError):
-                bench.signed_worst(values)
-
+class NetLeak(unittest.TestCase):
     def test_net_leak_sign(self):
         self.assertAlmostEqual(float(bench.net_leak([1e-12], [3e-12])[0]), -2e-12, places=20)
         with self.assertRaises(bench.BenchError):
@@ -161,19 +150,6 @@ class FrozenDeck(unittest.TestCase):
         jobs, trans, frozen = bench.edge_jobs(1.8, 12)
         self.assertEqual(len(frozen), sum(len(p) for p in bench.PATHS.values()))
         self.assertEqual(len(jobs), len(frozen) + 3)
-
-
-class Filter(unittest.TestCase):
-    def test_split(self):
-        r1, c1, c2 = bench.fit_filter(50.7e-12, 3.6e-12, 17e3)
-        self.assertAlmostEqual(c1, 47.1e-12, places=18)
-        self.assertAlmostEqual(c2, 3.6e-12, places=18)
-        self.assertEqual(r1, 17e3)
-
-    def test_swapped_or_missing_fails(self):
-        for args in ((3.6e-12, 50.7e-12, 17e3), (50.7e-12, 3.6e-12, float("nan")), (50.7e-12, 0.0, 17e3)):
-            with self.assertRaises(bench.BenchError):
-                bench.fit_filter(*args)
 
 
 def plausible_parts():

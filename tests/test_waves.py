@@ -83,6 +83,33 @@ class Crossings(unittest.TestCase):
             waves.rises([], [], 0.5)
 
 
+class CrossingSlopes(unittest.TestCase):
+    def setUp(self):
+        # rises 0 -> 1.8 V over 0.1 ns from 1 ns, falls back over 0.2 ns from 2 ns
+        self.t = np.linspace(0, 3e-9, 3001)
+        self.v = np.interp(self.t, [0, 1e-9, 1.1e-9, 2e-9, 2.2e-9, 3e-9], [0, 0, 1.8, 1.8, 0, 0])
+
+    def test_known_times_and_slopes(self):
+        times, slopes = waves.crossing_slopes(self.t, self.v, 0.9, True)
+        self.assertEqual(len(times), 1)
+        self.assertAlmostEqual(times[0] / 1.05e-9, 1.0, places=9)
+        self.assertAlmostEqual(slopes[0] / 18e9, 1.0, places=9)
+        times, slopes = waves.crossing_slopes(self.t, self.v, 0.9, False)
+        self.assertAlmostEqual(times[0] / 2.1e-9, 1.0, places=9)
+        self.assertAlmostEqual(slopes[0] / -9e9, 1.0, places=9)
+
+    def test_times_agree_with_crossings(self):
+        for rising in (True, False):
+            times, _ = waves.crossing_slopes(self.t, self.v, 0.9, rising)
+            np.testing.assert_allclose(times, waves.crossings(self.t, self.v, 0.9, rising), rtol=1e-12)
+
+    def test_garbled_fails(self):
+        with self.assertRaises(waves.WaveError):
+            waves.crossing_slopes(self.t, np.where(self.t > 2e-9, np.nan, self.v), 0.9)
+        with self.assertRaises(waves.WaveError):
+            waves.crossing_slopes(self.t[::-1], self.v, 0.9)
+
+
 class PeriodFrequency(unittest.TestCase):
     def test_known_answer(self):
         e = [1e-9, 2e-9, 3e-9, 4e-9]
