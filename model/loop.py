@@ -10,11 +10,13 @@ The bandwidth is the frequency where |H| / N falls through 1/sqrt(2) above its p
 180 deg + arg L at |L| = 1. The linear model is continuous-time: it leaves out the pump's sampling,
 which adds a few degrees of lag near f_ref / 10 and no more.
 
-The simulation (`simulate`) follows every edge: the tri-state PFD with its reset after t_on, the pump
-(UP and DN currents with their mismatch, the leakage, and the pump's zero as an offset in time of the
-FB edge that the pump sees), the filter's exact state over each interval of constant current, the
-ring as f(V) = f0 + Kvco (V - v0), the divider's count from the first-order modulator, and the
-feedback edge delayed by the divider and by the DTC's measured delay at code D. It is noise-free.
+The simulation follows every edge: the tri-state PFD with its reset after t_on, the pump (UP and DN
+currents with their mismatch, the leakage, and the pump's zero as an offset in time of the FB edge
+that the pump sees), the filter's exact state over each interval of constant current, the ring as
+f(V) = f0 + Kvco (V - v0), the divider's count, and the feedback edge delayed by the divider and by
+the DTC's measured delay at code D. It is noise-free. `run` is that loop as a generator whose driver
+supplies each cycle's count and D, so the same loop closes around the Python logic or the RTL;
+`simulate` drives it with the first-order modulator and the LMS of model.lms.
 """
 
 import math
@@ -105,20 +107,26 @@ def vctrl_for(op, f_out):
     return op["v0"] + (f_out - op["f0"]) / op["kvco"]
 
 
-def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
-    """Run the loop for n_cycles reference cycles from a given state; noise-free.
+def run(op, n_cycles, start, ref_phase=None):
+    """The loop's edges as a generator that a driver steps; noise-free.
 
-    op: from `point`. start: {"vctrl": V, "vc1": V, "phase_error": s, "acc": int}: VCTRL and C1's
-    voltage, FB - REF of the cycle before the first (its pump pulse over), and the modulator's 24-bit
-    accumulator after the addition that chose that cycle's ratio. The state is taken at that cycle's
-    DIVOUT edge; the first REF edge counted is one period after that cycle's REF edge.
-    ref_phase: None, or n_cycles REF phase offsets (s, positive = later). lms: None for a fixed
-    G = op["g"], or a model.lms.Lms (updated in place). stop: None, or a function (k, error) that
-    returns True to end the run after cycle k.
+    The loop holds the analog part (PFD, pump, filter, ring, divider's delay, DTC's table); the driver
+    holds the logic (the modulator's ratio and D, the LMS, EARLY's decision). Each event and its reply:
 
-    Returns a dict of per-cycle arrays: error (FB - REF, s), vctrl (V, at REF), p, d, g (the gain
-    that set d), early (0/1), slip (0/1), t_ref (s), cycles (the ring's cycles since the start at each
-    REF edge), and n (the cycles run).
+        ("start", t)                {"len": ring cycles of cycle 0, "d_prev": D of FB edge -1}
+        ("rise", k, t)              {"d": D of FB edge k, "len": ring cycles of cycle k + 1,
+                                     optional "ring": (f0, kvco, v0) from this edge of the ring on}
+        ("ref", k, t)               None
+        ("pair", k, t, err, slip)   None, or {"stop": True} to end the run after pair k
+
+    Times are from REF edge -1: at "start" FB edge -1 (start["phase_error"]), at "rise" DIVOUT's rise
+    k (the ring's edge plus the divider's delay), at "pair" the later of REF k and FB k. Cycle k ends
+    at the ring's edge k; err = FB(k) - REF(k); slip: one input of the PFD had two edges with none of
+    the other since the previous pair. A ring change keeps the filter's state and the ring's phase.
+
+    op, start and ref_phase as in `simulate`. Returns (as StopIteration.value) a dict of per-cycle
+    arrays: error, vctrl (at REF), p (len - 16 of the cycle that ended at edge k), d, slip, t_ref,
+    cycles (the ring's cycles since the start at each REF edge), and n (the cycles run).
     """
     f_ref = op["f_ref"]
     T = 1.0 / f_ref
@@ -129,11 +137,7 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     a_f = op["f0"] - k_v * op["v0"]
     i_up, i_dn, leak, t_on = op["icp_up"], op["icp_dn"], op["leak"], op["t_on"]
     dtc = op["dtc"]
-    n_int, frac = op["n_int"], op["frac"]
-    mask = (1 << 24) - 1
     div_delay, z_x = op["div_delay"], op["z_x"]
-    threshold = op["zero"] + op["early_offset"]
-    gain = lms if lms is not None else lmsmod.Lms(op["g"], enabled=False, servo_step=0.0)
     if ref_phase is None:
         ref_phase = np.zeros(n_cycles)
     ref_phase = np.asarray(ref_phase, dtype=float)
@@ -144,9 +148,10 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     v1 = float(start["vc1"])
     q = c1 * v1 + c2 * v2
     dd = v2 - v1
-    acc = int(start["acc"]) & mask
-    d_prev, _ = gain.code(acc)
-    t = float(start["phase_error"]) - div_delay - dtc[d_prev]
+    t_start = float(start["phase_error"])
+    reply = yield ("start", t_start)
+    t = t_start - div_delay - dtc[reply["d_prev"]]
+    length = target = reply["len"]
     phi = 0.0
 
     def advance(q, dd, i, tau, tau2=tau2, c1=c1, c2=c2, ct=ct, expm1=math.expm1):
@@ -167,24 +172,17 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
                 return tau
         raise RuntimeError("the ring's crossing did not converge")
 
-    out = {key: np.zeros(n_cycles) for key in
-           ["error", "vctrl", "p", "d", "g", "early", "slip", "t_ref", "cycles"]}
+    out = {key: np.zeros(n_cycles) for key in ["error", "vctrl", "p", "d", "slip", "t_ref", "cycles"]}
     up = dn = False
     t_reset = math.inf
     k_ref = k_fb = 0
     t_ref_next = T + ref_phase[0]
-    s = acc + frac
-    carry, acc = s >> 24, s & mask
-    d_next, r_next = gain.code(acc)
-    g_next = gain.g
-    target = n_int + carry
     t_fb = math.inf
     pending = []
-    slip_run = 0
     slipped = False
+    stopped = False
     ref_t = {}
     fb_t = {}
-    code_of = {}
     n_done = n_cycles
     inf = math.inf
 
@@ -207,18 +205,19 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
                 q, dd, _ = advance(q, dd, i, cross)
                 t += cross
                 phi = target
-                fb_real = t + div_delay + dtc[d_next]
+                div_rise = t + div_delay
+                reply = yield ("rise", k_fb, div_rise)
+                d = reply["d"]
+                fb_real = div_rise + dtc[d]
                 t_fb = max(fb_real - z_x, t)
-                out["p"][k_fb] = n_int - 16 + carry
-                out["d"][k_fb] = d_next
-                out["g"][k_fb] = g_next
-                code_of[k_fb] = r_next
+                out["p"][k_fb] = length - 16
+                out["d"][k_fb] = d
                 fb_t[k_fb] = fb_real
-                s = acc + frac
-                carry, acc = s >> 24, s & mask
-                d_next, r_next = gain.code(acc)
-                g_next = gain.g
-                target = phi + n_int + carry
+                if "ring" in reply:
+                    f0, k_v, v0 = (float(x) for x in reply["ring"])
+                    a_f = f0 - k_v * v0
+                length = reply["len"]
+                target = phi + length
                 continue
             q, dd, phi = q1, d1, phi1
         elif t_next == inf:
@@ -242,6 +241,7 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
             k_ref += 1
             t_ref_next = (k_ref + 1) * T + ref_phase[k_ref] if k_ref < n_cycles else inf
             pending.append(k)
+            yield ("ref", k, t)
         else:
             if dn and not up:
                 slipped = True
@@ -255,22 +255,78 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
             k = pending.pop(0)
             err = fb_t[k] - ref_t[k]
             out["error"][k] = err
-            early = gain.early(err, threshold)
-            out["early"][k] = early
             out["slip"][k] = slipped
-            slip_run = 0 if slipped else slip_run + 1
-            gain.update(early, code_of[k], slip_run >= gain.start_after and not slipped)
+            reply = yield ("pair", k, max(fb_t[k], ref_t[k]), err, slipped)
             slipped = False
-            del fb_t[k], ref_t[k], code_of[k]
-            if stop is not None and stop(k, err):
+            del fb_t[k], ref_t[k]
+            if reply is not None and reply.get("stop"):
                 n_done = k + 1
-                t_ref_next = t_fb = t_reset = inf
-                k_fb = n_cycles
-                pending.clear()
+                stopped = True
                 break
+        if stopped:
+            break
         if k_ref >= n_cycles and k_fb >= n_cycles and not up and not dn and not pending:
             break
     for key in out:
         out[key] = out[key][:n_done]
     out["n"] = n_done
+    return out
+
+
+def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
+    """Run the loop for n_cycles reference cycles from a given state, with the first-order modulator
+    and the LMS of model.lms as its logic; noise-free.
+
+    op: from `point`. start: {"vctrl": V, "vc1": V, "phase_error": s, "acc": int}: VCTRL and C1's
+    voltage, FB - REF of the cycle before the first (its pump pulse over), and the modulator's 24-bit
+    accumulator after the addition that chose that cycle's ratio. The state is taken at that cycle's
+    DIVOUT edge; the first REF edge counted is one period after that cycle's REF edge.
+    ref_phase: None, or n_cycles REF phase offsets (s, positive = later). lms: None for a fixed
+    G = op["g"], or a model.lms.Lms (updated in place). stop: None, or a function (k, error) that
+    returns True to end the run after cycle k.
+
+    Returns `run`'s arrays and two more: g (the gain that set d) and early (0/1).
+    """
+    gain = lms if lms is not None else lmsmod.Lms(op["g"], enabled=False, servo_step=0.0)
+    threshold = op["zero"] + op["early_offset"]
+    n_int, frac = op["n_int"], op["frac"]
+    mask = (1 << 24) - 1
+    acc = int(start["acc"]) & mask
+    d_prev, _ = gain.code(acc)
+    g_out, early_out = np.zeros(n_cycles), np.zeros(n_cycles)
+    residue = {}
+    slip_run = 0
+
+    def modulator(acc):
+        s = acc + frac
+        carry, acc = s >> 24, s & mask
+        d, r_code = gain.code(acc)
+        return acc, n_int + carry, d, r_code, gain.g
+
+    acc, length, d, r_code, g = modulator(acc)
+    gen = run(op, n_cycles, start, ref_phase)
+    event = next(gen)
+    reply = {"len": length, "d_prev": d_prev}
+    try:
+        while True:
+            event = gen.send(reply)
+            reply = None
+            if event[0] == "rise":
+                k = event[1]
+                g_out[k] = g
+                residue[k] = r_code
+                reply = {"d": d}
+                acc, reply["len"], d, r_code, g = modulator(acc)
+            elif event[0] == "pair":
+                _, k, _, err, slipped = event
+                early = gain.early(err, threshold)
+                early_out[k] = early
+                slip_run = 0 if slipped else slip_run + 1
+                gain.update(early, residue.pop(k), slip_run >= gain.start_after and not slipped)
+                if stop is not None and stop(k, err):
+                    reply = {"stop": True}
+    except StopIteration as end:
+        out = end.value
+    out["g"] = g_out[:out["n"]]
+    out["early"] = early_out[:out["n"]]
     return out

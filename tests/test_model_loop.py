@@ -167,5 +167,86 @@ class Simulate(unittest.TestCase):
             loop.simulate(op, 10, {"vctrl": 0.9, "vc1": 0.9, "acc": 0})
 
 
+class Run(unittest.TestCase):
+    """The generator's protocol on an open loop: no pump current, VCTRL at v0, the ring at f0."""
+
+    F0, N, D = 0.9e9, 18, 7
+
+    def op(self):
+        codes = np.arange(512)
+        op = loop.point(F_REF, 18, 0, 0, 17e3, 47e-12, 3.6e-12, 0.0, 0.12e9, self.F0, 0.9,
+                        codes, 1e-9 + codes * 4e-12, div_delay=0.5e-9)
+        return dict(op, icp_up=0.0, icp_dn=0.0)
+
+    def start(self):
+        # FB edge -1 at 1.5 ns with D = 0: the ring's edge -1 at t = 0
+        return {"vctrl": 0.9, "vc1": 0.9, "phase_error": 1.5e-9, "acc": 0}
+
+    def drive(self, n, ring_at=None, ring=None, stop_at=None):
+        gen = loop.run(self.op(), n, self.start())
+        events = [next(gen)]
+        reply = {"len": self.N, "d_prev": 0}
+        try:
+            while True:
+                event = gen.send(reply)
+                events.append(event)
+                reply = None
+                if event[0] == "rise":
+                    reply = {"d": self.D, "len": self.N}
+                    if event[1] == ring_at:
+                        reply["ring"] = ring
+                elif event[0] == "pair" and event[1] == stop_at:
+                    reply = {"stop": True}
+        except StopIteration as end:
+            return events, end.value
+
+    def test_open_ring_rises(self):
+        events, out = self.drive(20)
+        self.assertEqual(events[0], ("start", 1.5e-9))
+        rises = [e for e in events if e[0] == "rise"]
+        self.assertEqual([e[1] for e in rises], list(range(20)))
+        for k, t in [(e[1], e[2]) for e in rises]:
+            # DIVOUT rise k: N ring cycles after the ring's edge k - 1, plus the divider's delay
+            self.assertAlmostEqual(t, (k + 1) * self.N / self.F0 + 0.5e-9, delta=1e-18)
+        refs = [e for e in events if e[0] == "ref"]
+        self.assertEqual([e[1] for e in refs], list(range(20)))
+        for _, k, t in refs:
+            self.assertAlmostEqual(t, (k + 1) * T, delta=1e-18)
+        # FB k = DIVOUT k + the DTC's delay at D, REF k = (k + 1) T: the same 0.5 + 1 + 0.028 ns
+        pairs = [e for e in events if e[0] == "pair"]
+        self.assertEqual([e[1] for e in pairs], list(range(20)))
+        for _, k, t, err, slip in pairs:
+            self.assertAlmostEqual(err, 1.528e-9, delta=1e-18)
+            self.assertAlmostEqual(t, (k + 1) * T + 1.528e-9, delta=1e-18)
+            self.assertFalse(slip)
+        self.assertEqual(out["n"], 20)
+        np.testing.assert_array_equal(out["p"], 2)
+        np.testing.assert_array_equal(out["d"], self.D)
+        np.testing.assert_allclose(out["error"], 1.528e-9, rtol=0, atol=1e-18)
+        np.testing.assert_allclose(out["cycles"], (np.arange(20) + 1) * T * self.F0, rtol=1e-12)
+
+    def test_ring_change_moves_the_next_rise(self):
+        # from the ring's edge 4 on: 0.95 GHz at 0.8 V with 0.5 GHz/V, so 1.0 GHz at VCTRL 0.9 V
+        events, out = self.drive(10, ring_at=4, ring=(0.95e9, 0.5e9, 0.8))
+        np.testing.assert_allclose(out["vctrl"], 0.9, rtol=1e-12)
+        rises = {e[1]: e[2] for e in events if e[0] == "rise"}
+        edge4 = 5 * self.N / self.F0
+        for k in range(5, 10):
+            self.assertAlmostEqual(rises[k], edge4 + (k - 4) * self.N / 1.0e9 + 0.5e-9, delta=1e-18)
+        self.assertAlmostEqual(rises[4], edge4 + 0.5e-9, delta=1e-18)
+
+    def test_stop_after_a_pair(self):
+        events, out = self.drive(50, stop_at=6)
+        self.assertEqual(events[-1][:2], ("pair", 6))
+        self.assertEqual(out["n"], 7)
+        self.assertEqual(len(out["error"]), 7)
+
+    def test_reply_missing_len_fails(self):
+        gen = loop.run(self.op(), 5, self.start())
+        next(gen)
+        with self.assertRaises(KeyError):
+            gen.send({"d_prev": 0})
+
+
 if __name__ == "__main__":
     unittest.main()
