@@ -1,0 +1,185 @@
+// sign-sign lms of the dtc gain, with the early servo (dr1, dr8; second review, cases 2 and 3)
+`timescale 1ps / 1ps
+
+module kanto_lms #(
+    parameter int RB = 14
+) (
+    input  logic          clk_n,       // divout, its fall
+    input  logic          rst_n,       // asynchronous assert
+    input  logic          lms_run,
+    input  logic          learn,
+    input  logic          g_load,      // one fall: load the gains
+    input  logic [11:0]   g_init,
+    input  logic [3:0]    mu,
+    input  logic          seg8,
+    input  logic          early_s,     // early of two falls before
+    input  logic          slip_s,      // the lock detector's slip, same sample
+    input  logic [RB-1:0] r_d,         // residue behind the d now on the output
+    output logic [11:0]   g,           // gain for the modulator
+    output logic [8:0]    d_seg,       // piecewise d from the eight gains
+    output logic [6:0]    trim,
+    output logic          ran,
+    output logic          learn_done,
+    output logic [11:0]   g_avg,
+    output logic          g_rail
+);
+
+    localparam int S      = 6;
+    localparam int SEGW   = RB - 3;
+    localparam int MW     = RB + S;
+    localparam int MSW    = SEGW + S;
+    localparam int LEARN  = 4096;
+    localparam int AVG    = 256;
+    localparam int RAIL_N = 256;
+
+    // residue of the sample, two falls behind r_d
+    logic [RB-1:0] r_d1, r_s;
+
+    logic [6:0]  cnt;
+    logic [6:0]  cnt_next;
+    logic        active;
+    assign cnt_next = slip_s ? 7'd0 : (cnt >= 7'd64 ? 7'd64 : cnt + 7'd1);
+    assign active   = lms_run && !slip_s && cnt_next >= 7'd64;
+
+    // one gain
+    logic [MW-1:0]  m;
+    logic signed [MW+1:0] dev;
+    assign dev = $signed({2'b00, r_s, {S{1'b0}}}) - $signed({2'b00, m});
+
+    // eight gains
+    logic [11:0]     gs [8];
+    logic [MSW-1:0]  ms [8];
+    logic [SEGW:0]   b_s [8];
+    logic [SEGW:0]   b_d [8];
+    logic signed [MSW+1:0] devs [8];
+
+    always_comb begin
+        for (int i = 0; i < 8; i++) begin
+            b_s[i] = seg_basis(r_s, i);
+            b_d[i] = seg_basis(r_d, i);
+            devs[i] = $signed({1'b0, b_s[i], {S{1'b0}}}) - $signed({2'b00, ms[i]});
+        end
+    end
+
+    function automatic logic [SEGW:0] seg_basis(input logic [RB-1:0] r, input int i);
+        logic signed [RB+1:0] x;
+        x = $signed({2'b00, r}) - $signed((RB+2)'(i) <<< SEGW);
+        if (x < 0)                          return '0;
+        else if (x > (1 <<< SEGW))          return (SEGW+1)'(1 << SEGW);
+        else                                return x[SEGW:0];
+    endfunction
+
+    function automatic logic [11:0] step_gain(input logic [11:0] gi, input logic e, input int sd,
+                                              input logic [3:0] u);
+        // g -= mu * s_e * sign(dev), saturating at 0 and 4095
+        logic signed [13:0] x;
+        int sgn;
+        sgn = (e ? 1 : -1) * sd;
+        x = $signed({2'b00, gi}) - $signed(14'(sgn) * $signed({10'd0, u}));
+        if (x < 0)          return 12'd0;
+        else if (x > 4095)  return 12'd4095;
+        else                return x[11:0];
+    endfunction
+
+    function automatic int sign_of(input logic signed [MW+1:0] x);
+        return x > 0 ? 1 : (x < 0 ? -1 : 0);
+    endfunction
+
+    function automatic int sign_seg(input logic signed [MSW+1:0] x);
+        return x > 0 ? 1 : (x < 0 ? -1 : 0);
+    endfunction
+
+    // d from the eight gains, for the residue on the output now
+    logic [RB+12+3:0] acc_d;
+    logic [RB+12+3:0] acc_rnd;
+    always_comb begin
+        acc_d = '0;
+        for (int i = 0; i < 8; i++)
+            acc_d = acc_d + (RB+16)'(gs[i]) * (RB+16)'(b_d[i]);
+        acc_rnd = acc_d + (RB+16)'(1 << (RB + 2));
+    end
+    assign d_seg = (acc_rnd >> (RB + 3)) > 511 ? 9'd511 : 9'(acc_rnd >> (RB + 3));
+
+    // learning average and rail
+    logic [12:0] updates;
+    logic [19:0] g_sum;
+    logic [8:0]  rail_cnt;
+    logic        at_rail;
+    always_comb begin
+        at_rail = (g == 12'd0) || (g == 12'd4095);
+        if (seg8)
+            for (int i = 0; i < 8; i++)
+                if (gs[i] == 12'd0 || gs[i] == 12'd4095) at_rail = 1'b1;
+    end
+
+    logic signed [7:0] trim_next;
+    assign trim_next = $signed({trim[6], trim}) + (early_s ? 8'sd1 : -8'sd1);
+
+    always_ff @(negedge clk_n or negedge rst_n) begin
+        if (!rst_n) begin
+            r_d1 <= '0;
+            r_s <= '0;
+            cnt <= '0;
+            m <= MW'(1) << (RB - 1 + S);
+            g <= 12'd2400;
+            trim <= '0;
+            ran <= 1'b0;
+            updates <= '0;
+            g_sum <= '0;
+            g_avg <= '0;
+            learn_done <= 1'b0;
+            rail_cnt <= '0;
+            g_rail <= 1'b0;
+            for (int i = 0; i < 8; i++) begin
+                gs[i] <= 12'd2400;
+                ms[i] <= MSW'(1) << (SEGW - 1 + S);
+            end
+        end else begin
+            r_d1 <= r_d;
+            r_s <= r_d1;
+            cnt <= lms_run ? cnt_next : 7'd0;
+            if (g_load) begin
+                g <= g_init;
+                m <= MW'(1) << (RB - 1 + S);
+                cnt <= '0;
+                ran <= 1'b0;
+                updates <= '0;
+                g_sum <= '0;
+                learn_done <= 1'b0;
+                rail_cnt <= '0;
+                g_rail <= 1'b0;
+                for (int i = 0; i < 8; i++) begin
+                    gs[i] <= g_init;
+                    ms[i] <= MSW'(1) << (SEGW - 1 + S);
+                end
+            end else if (active) begin
+                ran <= 1'b1;
+                if (trim_next > 63)       trim <= 7'sd63;
+                else if (trim_next < -63) trim <= -7'sd63;
+                else                      trim <= trim_next[6:0];
+                m <= MW'($signed({2'b00, m}) + (dev >>> S));
+                g <= step_gain(g, early_s, sign_of(dev), mu);
+                for (int i = 0; i < 8; i++) begin
+                    ms[i] <= MSW'($signed({2'b00, ms[i]}) + (devs[i] >>> S));
+                    gs[i] <= step_gain(gs[i], early_s, sign_seg(devs[i]), mu);
+                end
+                if (learn && !learn_done) begin
+                    updates <= updates + 13'd1;
+                    if (updates >= 13'(LEARN - AVG))
+                        g_sum <= g_sum + 20'(g);
+                    if (updates == 13'(LEARN - 1)) begin
+                        learn_done <= 1'b1;
+                        g_avg <= 12'((g_sum + 20'(g) + 20'd128) >> 8);
+                    end
+                end
+                if (at_rail) begin
+                    if (rail_cnt == 9'(RAIL_N - 1)) g_rail <= 1'b1;
+                    else rail_cnt <= rail_cnt + 9'd1;
+                end else begin
+                    rail_cnt <= '0;
+                end
+            end
+        end
+    end
+
+endmodule
