@@ -219,6 +219,9 @@ async def test_band_written(dut):
     await go_expect(1)
     await spi.write(REGS["NINT"][0], 19)
     await go_expect(0)
+    for name, value in (("ICP", 10), ("MU", 11), ("FRAC0", band), ("CTRL", band << 1)):
+        await spi.write(REGS[name][0], value)
+    await go_expect(0)
     await spi.frame(band << 8 | 7, nbits=9)
     await spi.frame(band << 8 | 7, nbits=15)
     await go_expect(0)
