@@ -2,7 +2,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps unit demo lock-tt model test tables clean
+.PHONY: all deps unit demo lock-tt model logic logic-params test tables clean
 
 all: test
 
@@ -25,6 +25,16 @@ demo: deps
 model: deps
 	@mkdir -p build/model
 	python3 benches/model.py --corner $(or $(CORNER),tt) --plot-dir build/model
+
+# the logic bench alone (Icarus and cocotb): the reset test, each block's cases and the top around the model
+logic: deps
+	python3 benches/logic.py $(if $(ONLY),--only $(ONLY))
+
+# the logic bench's ring, pump and DTC tables: the model bench at each corner, then tools/logic_params.py
+logic-params: deps
+	for c in tt ss_hot ff_cold; do python3 benches/model.py --corner $$c > build/model_bench_$$c.log 2>&1 || exit 1; \
+	  git rev-parse --short HEAD > build/model_bench/$$c/commit; done
+	python3 tools/logic_params.py tt ss_hot ff_cold
 
 lock-tt: deps
 	@mkdir -p build/lock-tt

@@ -3,7 +3,7 @@
 
 module kanto_logic_reset_tb;
 
-    logic RST_N = 1'b0, REF = 1'b0, DIVOUT = 1'b0;
+    logic RST_N = 1'bx, REF = 1'b0, DIVOUT = 1'b0;
     logic EARLY = 1'b0, LOCKWIN = 1'b0, VHI = 1'b0, VLO = 1'b0;
     logic SCLK = 1'b0, CSB = 1'b1, MOSI = 1'b0;
     logic MISO, BYP, PRE, PREH, EN, PEN, FAST, LOCK;
@@ -35,9 +35,11 @@ module kanto_logic_reset_tb;
     endtask
 
     initial begin
+        #100 RST_N = 1'b0;
+        #900;
+        repeat (4) @(posedge REF);
         #1000;
         check("in reset, divout still");
-        repeat (4) @(posedge REF);
         RST_N = 1'b1;
         repeat (8) @(posedge REF);
         check("after reset, divout still");

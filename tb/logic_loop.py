@@ -92,11 +92,15 @@ class Pll:
         self.dtc_scale = dtc_scale
         self.t_ref = None          # last REF rise, simulator ps
         self.trace = []            # one dict a pair while the loop is closed
+        self.samples = []          # the lms's inputs and gain at each fall of the closed loop
         self.falls = 0
 
     # pins
-    def pin(self, name):
-        return int(getattr(self.dut, name).value)
+    def pin(self, name, unknown=None):
+        v = getattr(self.dut, name).value
+        if unknown is not None and not v.is_resolvable:
+            return unknown
+        return int(v)
 
     async def _later(self, t_ps, name, value):
         now = cocotb.utils.get_sim_time("ps")
@@ -106,6 +110,8 @@ class Pll:
 
     async def reset(self):
         d = self.dut
+        d.RST_N.value = 1
+        await Timer(100, "ps")
         for name, value in [("RST_N", 0), ("REF", 0), ("DIVOUT", 0), ("EARLY", 0), ("LOCKWIN", 0),
                             ("VHI", 0), ("VLO", 0), ("SCLK", 0), ("CSB", 1), ("MOSI", 0)]:
             getattr(d, name).value = value
@@ -127,10 +133,10 @@ class Pll:
     async def open_divout(self, stop):
         """DIVOUT of the open ring until stop() is true at a fall; returns the time of that fall."""
         while True:
-            code = self.pin("B")
-            preh = self.pin("PREH")
+            code = self.pin("B", unknown=self.ring.measured[0])
+            preh = self.pin("PREH", unknown=0)
             f = self.ring.open_f(code, preh)
-            n = 16 + self.pin("P")
+            n = 16 + self.pin("P", unknown=0)
             period = n / f
             await Timer(ps(8 / f), "ps")
             self.dut.DIVOUT.value = 0
@@ -225,8 +231,17 @@ class Pll:
             return done.value
 
     async def _fall(self, t):
-        await self._later(t, "DIVOUT", 0)
+        now = cocotb.utils.get_sim_time("ps")
+        if t > now:
+            await Timer(t - now, "ps")
+        d, lms = self.dut, self.dut.u_lms
+        sample = {"early_pin": int(d.EARLY.value), "r_d": int(lms.r_d.value), "slip_d": int(lms.slip_s.value),
+                  "run": int(lms.lms_run.value), "g_load": int(lms.g_load.value), "g_before": int(lms.g.value)}
+        d.DIVOUT.value = 0
         self.falls += 1
+        await Timer(1, "ps")
+        sample["g_after"] = int(lms.g.value)
+        self.samples.append(sample)
 
     async def _pfd(self, t, early, win):
         now = cocotb.utils.get_sim_time("ps")

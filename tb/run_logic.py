@@ -38,11 +38,15 @@ def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kan
     runner = get_runner("icarus")
     runner.build(sources=srcs or sources(rtl_dir), hdl_toplevel=top, build_dir=build_dir, always=True,
                  build_args=["-g2012"], timescale=("1ps", "1ps"))
+    build_dir = build_dir.resolve()
     xml = build_dir / f"{module}.xml"
     if xml.exists():
         xml.unlink()
-    env = {"PYTHONPATH": f"{ROOT}:{ROOT / 'tb'}"}
-    env.update(extra_env or {})
+    # the simulator's Python finds the test modules through this process's path
+    for folder in (str(ROOT), str(ROOT / "tb")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    env = dict(extra_env or {})
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=build_dir,
                 results_xml=str(xml), testcase=testcase, extra_env=env, seed=1)
     return cases(xml)

@@ -154,3 +154,268 @@ async def reset_outputs_known(dut):
         v = getattr(dut, name).value
         assert v.is_resolvable, f"{name} = {v} after reset"
     assert int(dut.EN.value) == 0 and int(dut.PEN.value) == 0, "EN or PEN high after reset"
+
+
+async def converge(dut, f_out, g_scale, cycles, ctrl=EN | LMS_EN | PRESET_EN, phase=0.0, **kw):
+    """From preset codes with G scaled off its true value: (bench, G's true value, the trace)."""
+    b = Bench(dut, **kw)
+    g0 = g_true(b.p, f_out, b.pll.dtc_scale)
+    started = await b.start(f_out, ctrl, g=int(round(g0 * g_scale)))
+    assert started, f"PEN never rose (state {STATE[state(dut)]})"
+    await b.run(cycles, phase=phase)
+    return b, g0, b.pll.trace
+
+
+def settled_gain(trace, last=500):
+    g = np.array([r["g"] for r in trace[-last:]], float)
+    return g.mean(), g.min(), g.max()
+
+
+def dr1_case(f_out, g_scale):
+    async def case(dut):
+        b, g0, trace = await converge(dut, f_out, g_scale, 4500)
+        mean, lo, hi = settled_gain(trace)
+        dut._log.info(f"f {f_out / 1e9:.6f} GHz, G from {g_scale * g0:.0f} to {mean:.1f} "
+                      f"({lo:.0f}-{hi:.0f}) against {g0:.1f}")
+        assert abs(mean - g0) <= 0.01 * g0, f"G settled at {mean:.1f}, {100 * (mean / g0 - 1):+.2f} % off {g0:.1f}"
+        assert hi - lo <= 0.01 * g0, f"G still moves {lo:.0f}-{hi:.0f} over the last 500 cycles"
+    return case
+
+
+# DR1: G started 10 % off either way, fractions 0.001 to 0.999 at N_INT 18
+for _frac in (0.001, 0.1, 0.3, 0.5, 0.7, 0.999):
+    for _scale in (0.9, 1.1):
+        _f = (18 + _frac) * F_REF
+        _name = f"dr1_frac{_frac:g}_g{'low' if _scale < 1 else 'high'}".replace(".", "p")
+        globals()[_name] = cocotb.test(name=_name)(dr1_case(_f, _scale))
+
+
+def dr8_case(f_out, g_scale):
+    async def case(dut):
+        b, g0, trace = await converge(dut, f_out, g_scale, 1500)
+        at = lock_cycle(trace)
+        mean, lo, hi = settled_gain(trace, 100)
+        dut._log.info(f"f {f_out / 1e9:.6f} GHz, G from {g_scale * g0:.0f}: LOCK at cycle {at}, G {mean:.1f} "
+                      f"against {g0:.1f}")
+        assert at is not None and at <= LOCK_TIME_CYCLES, f"no LOCK within {LOCK_TIME_CYCLES} cycles (at {at})"
+        assert abs(mean - g0) <= 8, f"G {mean:.1f} is more than one code (8) from {g0:.1f}"
+    return case
+
+
+# DR8: G started 50 % off at 0.80 and 1.00 GHz, fractions 0.01, 1/2 and 0.99
+for _fo, _frac in [(16, 0.01), (16, 0.5), (15, 0.99), (20, 0.01), (19, 0.5), (19, 0.99)]:
+    for _scale in (0.5, 1.5):
+        _f = (_fo + _frac) * F_REF
+        if not 0.8e9 <= _f <= 1.0e9 + 1:
+            continue
+        _name = f"dr8_{_f / 1e9:.4f}ghz_g{'low' if _scale < 1 else 'high'}".replace(".", "p")
+        globals()[_name] = cocotb.test(name=_name)(dr8_case(_f, _scale))
+
+
+@cocotb.test()
+async def case2_early_offset(dut):
+    """EARLY 20 ps off the pump's zero, G 4 % off at 0.8 GHz with a slow residue: the trim takes the offset."""
+    offset = 20e-12
+    b, g0, trace = await converge(dut, (16 + 0.05) * F_REF, 1.04, 4500, early_offset=offset)
+    mean, lo, hi = settled_gain(trace)
+    trim = np.mean([r["trim"] for r in trace[-500:]])
+    left = offset + trim * 0.5e-12
+    dut._log.info(f"G {mean:.1f} against {g0:.1f}; trim {trim:.1f} codes, EARLY's offset left {left * 1e12:.2f} ps")
+    assert abs(mean - g0) <= 0.01 * g0, f"G {mean:.1f} is {100 * (mean / g0 - 1):+.2f} % off {g0:.1f}"
+    assert abs(left) <= 2e-12, f"EARLY's offset left {left * 1e12:.2f} ps"
+
+
+@cocotb.test()
+async def case3_near_integer(dut):
+    """800.005 MHz (a ramp of 10,000 cycles, far beyond the mean's 64) with EARLY 5 ps off: G stays."""
+    f_out = 800.005e6
+    b, g0, trace = await converge(dut, f_out, 1.0, 9000, early_offset=5e-12)
+    mean, lo, hi = settled_gain(trace, 2000)
+    dut._log.info(f"G over the last 2000 cycles {lo:.0f}-{hi:.0f} (mean {mean:.1f}) against {g0:.1f}")
+    assert abs(mean - g0) <= 0.01 * g0, f"G {mean:.1f} is {100 * (mean / g0 - 1):+.2f} % off {g0:.1f}"
+    assert hi - lo <= 2, f"G moved {lo:.0f}-{hi:.0f} while held"
+
+
+@cocotb.test()
+async def case4_every_start_phase(dut):
+    """From preset codes with AUTO on, every starting phase of the divider: no slip seen, no SEARCH, LOCK."""
+    f_out = 0.9003e9
+    worst, misses = 0, []
+    for j in range(-19, 20):
+        phase = j / 20 * (1 / F_REF)
+        b = Bench(dut)
+        g0 = g_true(b.p, f_out)
+        ok = await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN, g=int(round(g0)))
+        assert ok, "PEN never rose"
+        seen = []
+
+        def watch(rec, seen=seen):
+            seen.append(state(dut))
+            return rec["lock"] == 1
+        await b.run(LOCK_TIME_CYCLES, phase=phase, on_pair=watch)
+        trace = b.pll.trace
+        at = lock_cycle(trace)
+        true_slips = sum(r["slip"] for r in trace)
+        searched = 2 in seen
+        lol = int(dut.u_seq.st_lol.value)
+        if at is None or searched or lol:
+            misses.append(f"phase {j}/20 T: LOCK at {at}, searched {searched}, LOL {lol}, PFD slips {true_slips}")
+        worst = max(worst, at if at is not None else 10 ** 6)
+    dut._log.info(f"worst LOCK over 39 phases at cycle {worst}")
+    assert not misses, "; ".join(misses)
+
+
+@cocotb.test()
+async def dr6_excursion_no_search(dut):
+    """Locked with AUTO on, REF steps 3 ns: LOCK may drop, but no slip, no LOL and no SEARCH (DR6)."""
+    f_out = 0.9003e9
+    b = Bench(dut)
+    assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
+    await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
+    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    step = np.full(800, 3e-9)
+    seen = []
+    await b.run(800, ref_phase=step, on_pair=lambda rec: seen.append(state(dut)) and False)
+    lol = int(dut.u_seq.st_lol.value)
+    slips = sum(r["slip"] for r in b.pll.trace[-800:])
+    dut._log.info(f"after a 3 ns step: states {sorted(set(seen))}, LOL {lol}, PFD slips {slips}")
+    assert 2 not in seen and lol == 0, f"states {sorted(set(seen))}, LOL {lol}"
+
+
+@cocotb.test()
+async def dr6_slips_search(dut):
+    """Locked with AUTO on, REF 10 % fast for good: the loop slips, LOL is set and the band is searched again."""
+    f_out = 0.9003e9
+    b = Bench(dut)
+    assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
+    await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
+    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    ramp = -0.1 / F_REF * np.arange(1, 401)
+    seen = []
+    await b.run(400, ref_phase=ramp, on_pair=lambda rec: seen.append(state(dut)) or state(dut) == 2)
+    lol = int(dut.u_seq.st_lol.value)
+    dut._log.info(f"REF 10 % fast: states {sorted(set(seen))}, LOL {lol}")
+    assert lol == 1 and 2 in seen, f"states {sorted(set(seen))}, LOL {lol}"
+
+
+async def locked_bench(dut, f_out, ctrl=EN | LMS_EN | PRESET_EN):
+    b = Bench(dut)
+    assert await b.start(f_out, ctrl), "PEN never rose"
+    await b.run(800, on_pair=lambda rec: rec["lock"] == 1)
+    assert lock_cycle(b.pll.trace) is not None, "no LOCK"
+    return b
+
+
+def p_ratios(dut_trace):
+    return [16 + r["p"] for r in dut_trace]
+
+
+@cocotb.test()
+async def dr7_frac_far(dut):
+    """Locked at N_INT 16, FRAC 0.02 -> 0.98 in one GO: a move over 1 % searches again."""
+    b = await locked_bench(dut, (16 + 0.02) * F_REF, EN | LMS_EN)
+    frac = int(round(0.98 * 2 ** 24))
+    await b.write({0x02: frac & 0xFF, 0x03: (frac >> 8) & 0xFF, 0x04: frac >> 16})
+    seen = []
+    await b.run(300, on_pair=lambda rec: seen.append(state(dut)) or False)
+    assert 2 in seen or int(dut.PEN.value) == 0, f"no SEARCH after a 5.9 % move (states {sorted(set(seen))})"
+
+
+@cocotb.test()
+async def dr7_two_transactions(dut):
+    """16.99 -> 17.01 written as N_INT then FRAC: the modulator never runs on the mixed word 17.99."""
+    b = await locked_bench(dut, (16 + 0.99) * F_REF, EN | LMS_EN | PRESET_EN)
+    n0 = len(b.pll.trace)
+    await b.spi.write(0x01, 17)
+    await b.run(200)
+    frac = int(round(0.01 * 2 ** 24))
+    mixed = [r for r in b.pll.trace[n0:]]
+    assert all(16 + r["p"] in (16, 17) for r in mixed), "the ratio moved before GO"
+    await b.write({0x02: frac & 0xFF, 0x03: (frac >> 8) & 0xFF, 0x04: frac >> 16})
+    n1 = len(b.pll.trace)
+    await b.run(200)
+    after = [16 + r["p"] for r in b.pll.trace[n1 + 20:]]
+    assert after and set(after) <= {17, 18}, f"ratios after GO: {sorted(set(after))}"
+    assert int(dut.u_dsm.N_INT.value) == 17 and int(dut.u_dsm.FRAC.value) == frac, "the word is not 17.01"
+
+
+@cocotb.test()
+async def dr7_bypass_with_preset(dut):
+    """BYP toggled with PRESET_EN: the band is searched again whatever PRESET_EN says."""
+    b = await locked_bench(dut, 0.9003e9, EN | LMS_EN | PRESET_EN)
+    await b.write({0x00: EN | LMS_EN | PRESET_EN | BYP})
+    seen = []
+    await b.run(300, on_pair=lambda rec: seen.append(state(dut)) or False)
+    assert 2 in seen or int(dut.PEN.value) == 0, f"no SEARCH after BYP changed (states {sorted(set(seen))})"
+
+
+@cocotb.test()
+async def cold_start_kcal(dut):
+    """A cold start at 0.9 GHz: the searched band is the nearer one and KCAL's code is the model's."""
+    b = Bench(dut)
+    f_out = 0.9003e9
+    ok = await b.start(f_out, EN | LMS_EN, band=0, code=0)
+    assert ok, f"PEN never rose (state {STATE[state(dut)]})"
+    band, v = nearest_band(b.pll.ring, f_out)
+    got_band, got_code = int(dut.B.value), int(dut.ICP.value)
+    n_int, frac = word(f_out)
+    n = n_int + frac / 2 ** 24
+    c0 = kcal.count(b.pll.ring.open_f(got_band, 0), n, F_REF)
+    c1 = kcal.count(b.pll.ring.open_f(got_band, 1), n, F_REF)
+    codes = {kcal.code(c0 + i, c1 + j) for i in (-1, 0, 1) for j in (-1, 0, 1)}
+    dut._log.info(f"band {got_band} (nearest {band}, VCTRL {v:.3f} V), code {got_code}, model's {sorted(codes)}")
+    assert got_band == band, f"band {got_band}, the nearer is {band}"
+    assert got_code in codes, f"code {got_code}, the model's arithmetic gives {sorted(codes)} for counts within one"
+
+
+@cocotb.test()
+async def calfail_short_dtc(dut):
+    """A DTC whose range is short of one VCO period: CALFAIL and state FAIL, never LOCK."""
+    b = Bench(dut, dtc_scale=0.4)
+    f_out = (16 + 0.3) * F_REF
+    ok = await b.start(f_out, EN | LMS_EN | PRESET_EN, g=4095)
+    assert ok, "PEN never rose"
+    await b.run(2500)
+    st = state(dut)
+    calfail = int(dut.u_seq.st_calfail.value)
+    locked = any(r["lock"] for r in b.pll.trace)
+    dut._log.info(f"state {STATE[st]}, CALFAIL {calfail}, LOCK seen {locked}")
+    assert calfail == 1 and st == 7 and not locked, f"state {STATE[st]}, CALFAIL {calfail}, LOCK seen {locked}"
+
+
+@cocotb.test()
+async def seg8_bowed_dtc(dut):
+    """A DTC with an 8 ps bow: the eight gains leave less phase error than one gain."""
+    rms = {}
+    for seg in (0, 1):
+        b = Bench(dut)
+        bow = 8e-12 * np.sin(np.pi * np.arange(512) / 511)
+        b.p["dtc"]["delay"] = list(np.asarray(b.p["dtc"]["delay"]) + bow)
+        f_out = (18 + 0.3) * F_REF
+        ok = await b.start(f_out, EN | LMS_EN | PRESET_EN | (SEG8 if seg else 0))
+        assert ok, "PEN never rose"
+        await b.run(5000)
+        err = np.array([r["err"] for r in b.pll.trace[-1500:]])
+        rms[seg] = float(np.std(err))
+    dut._log.info(f"phase error rms: one gain {rms[0] * 1e12:.2f} ps, eight gains {rms[1] * 1e12:.2f} ps")
+    assert rms[1] < rms[0], f"eight gains {rms[1] * 1e12:.2f} ps against one gain {rms[0] * 1e12:.2f} ps"
+
+
+@cocotb.test()
+async def lms_agrees_with_model(dut):
+    """The RTL's LMS and model.lms fed the same EARLY, residues and slips: G equal cycle for cycle."""
+    b, g0, trace = await converge(dut, (18 + 0.3) * F_REF, 1.05, 1500)
+    samples = b.pll.samples
+    assert samples, "no sample of the LMS recorded"
+    ref = lmsmod.Lms(samples[0]["g_before"])
+    ref.enabled = True
+    diffs = 0
+    for s in samples:
+        if s["g_load"]:
+            ref = lmsmod.Lms(s["g_after"])
+            continue
+        ref.fall(s["early"], s["r"], s["slip"], s["run"])
+        if ref.g != s["g_after"]:
+            diffs += 1
+    dut._log.info(f"{len(samples)} falls compared, {diffs} differ")
+    assert diffs == 0, f"{diffs} of {len(samples)} falls differ"
