@@ -1,15 +1,16 @@
 """The model's figures over a list of output frequencies, at REF duty 45, 50 and 55 %.
 
 For each frequency and duty the logic's choices are made as the logic makes them: the band whose
-VCTRL for the target lies nearest VREF, the pump code from KCAL's counts, G preset from the DTC's
-LSB (DTCG = 8 / (f LSB)). Then:
+VCTRL for the target lies nearest VREF, the pump code from KCAL's counts, G preset from the DTCG
+register, the DTC's codes in half a REF period (G = DTCG * 16 / N). Then:
 
     bandwidth, margin   the linear loop at that band's Kvco and the code's Icp (model.loop)
     jitter              the random rss by source (model.noise), plus the deterministic residue of
                         the modulator after the DTC and the LMS: the rms of the settled output
                         phase in 10 kHz-25 MHz, added in power
     frac_spur           the largest tone of the settled output phase other than the reference's
-                        harmonics (model.spectrum), after the LMS has run
+                        harmonics (model.spectrum), after the LMS has run; near an integer ratio
+                        with G learnt at N_INT + LEARN_FRAC over 4,096 updates, rescaled and held
     ref_spur            the pump's locked current waveform (UP and DN pulses with the mismatch,
                         the pump's zero as a charge at the pulses' end, the leakage) through Z and
                         the loop to VCTRL, as FM through Kvco at f_ref and its first harmonics
@@ -37,6 +38,7 @@ LOCK_CYCLES = 1500
 START_PHASES = [j / 8 for j in (-7, -5, -3, -1, 0, 1, 3, 5, 7)]
 SETTLE = 600
 LEARN = 2500
+LEARN_SPARE = 500
 MIN_RECORD = 2048
 MAX_RECORD = 16384
 TONE_BINS = 12
@@ -105,16 +107,17 @@ def choose(params, f_out, duty="0.50"):
     count_lo, count_hi, code = kcal.calibrate(band["f_vref"] * scale, band["f_vrefh"] * scale, n, f_ref)
     icp = pump["icp_per_code"] * (code + 1)
     kvco = band["kvco"] * scale
-    g = max(0, min(lmsmod.G_MAX, int(round(8 / (f_out * dtc["lsb"])))))
+    dtcg = max(0, min(lmsmod.G_MAX, int(round(1 / (2 * f_ref * dtc["lsb"])))))
+    g = lmsmod.preset(dtcg, lmsmod.n_word(n_int, frac))
     op = loop.point(f_ref, n_int, frac, g, filt["r1"], filt["c1"], filt["c2"], icp, kvco,
                     band["f_vref"] * scale, vref, dtc["codes"], dtc["delay"],
                     mismatch=pump["mismatch"], leak=pump["leak"], t_on=pump["t_on"],
                     zero=pump["zero"], early_offset=pump["early_offset"],
                     div_delay=params["divider"]["delay"])
     choice = {"f_out": f_out, "duty": duty, "band": band["code"], "vctrl": v_target, "n": n,
-              "counts": (count_lo, count_hi), "code": code, "icp": icp, "kvco": kvco, "g_preset": g,
-              "op": op, "learn": None}
-    if frac and lmsmod.near_integer(frac):
+              "word": lmsmod.n_word(n_int, frac), "counts": (count_lo, count_hi), "code": code,
+              "icp": icp, "kvco": kvco, "dtcg": dtcg, "g_preset": g, "op": op, "learn": None}
+    if lmsmod.near_integer(frac):
         # the gain is learnt at N_INT + LEARN_FRAC, a frequency of its own band and code
         choice["learn"] = choose(params, (n_int + lmsmod.LEARN_FRAC / 2 ** 24) * f_ref, duty)
     return choice
@@ -144,20 +147,16 @@ def drifting(g_trace):
 
 
 def learn_gain(choice, segments=1):
-    """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS, whether it
-    settled), else None. A gain still drifting gets a run twice, then four times, as long."""
+    """Near an integer ratio: (G learnt at N_INT + LEARN_FRAC and rescaled to N, the LMS, whether its
+    4,096 updates were made), else None. The learn starts from G preset at the learning ratio."""
     if choice["learn"] is None:
         return None
     mid = choice["learn"]
-    mid_op = dict(mid["op"], g=lmsmod.rescale(choice["op"]["g"], choice["n"], mid["n"]))
-    for scale in (1, 2, 4):
-        gain = lmsmod.Lms(mid_op["g"], segments=segments)
-        run = loop.simulate(mid_op, LEARN * scale, locked_start(mid), lms=gain)
-        settled = not drifting(run["g"][LEARN * scale // 2:])
-        if settled:
-            break
-    g_mid = int(round(np.mean(run["g"][-256:])))
-    return lmsmod.rescale(g_mid, mid["n"], choice["n"]), gain, settled
+    gain = lmsmod.Lms(mid["op"]["g"], segments=segments, learn=True)
+    # start, the two flops and a few slips past the updates
+    cycles = lmsmod.LEARN_UPDATES + lmsmod.START_AFTER + 2 + LEARN_SPARE
+    loop.simulate(mid["op"], cycles, locked_start(mid), lms=gain, stop=lambda k, err: gain.learn_done)
+    return lmsmod.rescale(gain.g_avg, mid["word"], choice["word"]), gain, gain.learn_done
 
 
 def fractional(choice, segments=1):
@@ -180,10 +179,9 @@ def fractional(choice, segments=1):
             if settled:
                 break
     else:
-        g_hold, learnt, settled = held
+        # g_load with G held: every gain of the eight takes it too
+        g_hold, _, settled = held
         gain = lmsmod.Lms(g_hold, segments=segments, enabled=False)
-        if segments == 8:
-            gain.gains = [lmsmod.rescale(g, choice["learn"]["n"], choice["n"]) for g in learnt.gains]
         run = loop.simulate(dict(op, g=g_hold), SETTLE + n_rec, locked_start(choice), lms=gain)
     phase = output_phase(run, f_out)[-n_rec:]
     dbc, f_spur, res = spectrum.spur(phase, op["f_ref"])

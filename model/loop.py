@@ -282,8 +282,8 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     accumulator after the addition that chose that cycle's ratio. The state is taken at that cycle's
     DIVOUT edge; the first REF edge counted is one period after that cycle's REF edge.
     ref_phase: None, or n_cycles REF phase offsets (s, positive = later). lms: None for a fixed
-    G = op["g"], or a model.lms.Lms (updated in place). stop: None, or a function (k, error) that
-    returns True to end the run after cycle k.
+    G = op["g"], or a model.lms.Lms (updated in place, one fall a pair). stop: None, or a function
+    (k, error) that returns True to end the run after cycle k.
 
     Returns `run`'s arrays and two more: g (the gain that set d) and early (0/1).
     """
@@ -295,7 +295,6 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
     d_prev, _ = gain.code(acc)
     g_out, early_out = np.zeros(n_cycles), np.zeros(n_cycles)
     residue = {}
-    slip_run = 0
 
     def modulator(acc):
         s = acc + frac
@@ -321,8 +320,7 @@ def simulate(op, n_cycles, start, ref_phase=None, lms=None, stop=None):
                 _, k, _, err, slipped = event
                 early = gain.early(err, threshold)
                 early_out[k] = early
-                slip_run = 0 if slipped else slip_run + 1
-                gain.update(early, residue.pop(k), slip_run >= gain.start_after and not slipped)
+                gain.fall(early, residue.pop(k), slipped)
                 if stop is not None and stop(k, err):
                     reply = {"stop": True}
     except StopIteration as end:

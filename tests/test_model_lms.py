@@ -10,6 +10,7 @@ from model import lms, loop  # noqa: E402
 
 F_REF = 50e6
 LSB = 3.6e-12
+MID = 1 << 13
 
 
 def point(frac=0.3, g_scale=1.0, early_offset=0.0, inl=0.0):
@@ -29,11 +30,24 @@ def start(op):
     return {"vctrl": 0.9, "vc1": 0.9, "phase_error": op["zero"], "acc": 0}
 
 
+def primed(g, early=False, r=MID, **kw):
+    """An LMS after 63 slip-free falls of one sample: the next fall is its first update."""
+    gain = lms.Lms(g, **kw)
+    for _ in range(63):
+        assert not gain.fall(early, r, False)
+    return gain
+
+
+def falls(gain, early, r, n, slip=False):
+    for _ in range(n):
+        gain.fall(early, r, slip)
+
+
 class Flipped(lms.Lms):
     """The update with EARLY's sign reversed: G moves the wrong way."""
 
-    def update(self, early, r_code, active):
-        super().update(not early, r_code, active)
+    def fall(self, early, r_code, slip):
+        return super().fall(not early, r_code, slip)
 
 
 class Converges(unittest.TestCase):
@@ -60,23 +74,161 @@ class Converges(unittest.TestCase):
         self.assertGreater(abs(g[-1] / ideal - 1), 0.2)
 
     def test_biased_early_with_its_servo(self):
-        # 40 ps of EARLY offset: the servo ahead of EARLY brings it back to the pump's zero
+        # 40 ps of EARLY offset: the trim ahead of EARLY brings it back to the pump's zero
         g, ideal = self.run_lms(1.1, 2500, early_offset=40e-12)
         self.assertLess(abs(np.mean(g[-200:]) / ideal - 1), 0.01)
-        # without the servo EARLY hardly changes and G stays wrong (second review, case 2)
+        # without the trim EARLY hardly changes and G stays wrong (second review, case 2)
         op, ideal = point(g_scale=1.1, early_offset=40e-12)
         out = loop.simulate(op, 2500, start(op), lms=lms.Lms(op["g"], servo_step=0.0))
         self.assertGreater(np.mean(out["g"][-200:]) / ideal - 1, 0.03)
 
-    def test_starts_after_slip_free_cycles(self):
+    def test_biased_early_inside_the_trim(self):
+        # 30 ps of EARLY offset needs 60 of the trim's 63 codes
+        op, ideal = point(g_scale=1.1, early_offset=30e-12)
+        gain = lms.Lms(op["g"])
+        out = loop.simulate(op, 2500, start(op), lms=gain)
+        self.assertLess(abs(np.mean(out["g"][-200:]) / ideal - 1), 0.01)
+        self.assertEqual(gain.trim, -60)
+
+    def test_first_update_at_fall_64(self):
         op, _ = point(g_scale=1.2)
-        gain = lms.Lms(op["g"], start_after=64)
-        out = loop.simulate(op, 80, start(op), lms=gain)
-        np.testing.assert_array_equal(out["g"][:64], op["g"])
+        out = loop.simulate(op, 80, start(op), lms=lms.Lms(op["g"]))
+        # pair 63's fall updates; the gain it leaves sets D from edge 65 (D of 64 was made at rise 63)
+        np.testing.assert_array_equal(out["g"][:65], op["g"])
+        self.assertNotEqual(out["g"][65], op["g"])
         self.assertLess(out["g"][-1], op["g"])
 
 
-class Logic(unittest.TestCase):
+class Mean(unittest.TestCase):
+    def test_known_answers(self):
+        gain = primed(2000, r=10000)
+        gain.fall(False, 10000, False)
+        # dev = 640000 - 524288 = 115712, >>> 6 = 1808
+        self.assertEqual(gain.mean, 524288 + 1808)
+        gain = primed(2000, r=0)
+        gain.fall(False, 0, False)
+        self.assertEqual(gain.mean, 524288 - 8192)
+
+    def test_floor_of_a_negative_deviation(self):
+        gain = primed(2000, r=0)
+        gain.mean = 100
+        gain.fall(False, 0, False)
+        # dev = -100: the floor is -2, where a truncation would give -1
+        self.assertEqual(gain.mean, 98)
+        gain.mean = 100
+        gain.delayed = [(False, 3, False)] * 2
+        gain.fall(False, 3, False)
+        # dev = 192 - 100 = 92: +1
+        self.assertEqual(gain.mean, 101)
+
+    def test_a_constant_residue_is_approached_from_below_and_not_reached(self):
+        gain = primed(2000, r=16000)
+        falls(gain, False, 16000, 2000)
+        self.assertEqual((16000 << 6) - gain.mean, 63)
+
+
+class Sign(unittest.TestCase):
+    def test_gain_too_large_falls(self):
+        # G too large: FB late (EARLY) above the mean, early below it; either way G falls
+        for early, r in [(True, 12000), (False, 3000)]:
+            gain = primed(2000, early, r)
+            falls(gain, early, r, 10)
+            self.assertEqual(gain.g, 1990, (early, r))
+
+    def test_flipped_sign_rises(self):
+        for early, r in [(False, 12000), (True, 3000)]:
+            gain = primed(2000, early, r)
+            falls(gain, early, r, 10)
+            self.assertEqual(gain.g, 2010, (early, r))
+
+    def test_mu_and_no_move_on_the_mean(self):
+        gain = primed(2000, True, 12000, mu=5)
+        falls(gain, True, 12000, 3)
+        self.assertEqual(gain.g, 1985)
+        gain = primed(2000, True, MID)
+        falls(gain, True, MID, 3)
+        self.assertEqual(gain.g, 2000)
+
+
+class Pipeline(unittest.TestCase):
+    def test_early_acts_two_falls_later(self):
+        # r above the mean throughout: G rises without EARLY; the one EARLY, at fall 3, turns it at 5
+        gain = primed(2000, False, 12000)
+        g = []
+        for k in range(10):
+            gain.fall(k == 3, 12000, False)
+            g.append(gain.g)
+        self.assertEqual(g, [2001, 2002, 2003, 2004, 2005, 2004, 2005, 2006, 2007, 2008])
+
+    def test_starts_after_64_slip_free_falls(self):
+        gain = lms.Lms(2000)
+        active = [gain.fall(False, MID, False) for _ in range(70)]
+        self.assertEqual(active.index(True), 63)
+        self.assertTrue(all(active[63:]))
+
+    def test_a_slip_counts_again_two_falls_later(self):
+        gain = primed(2000)
+        active = []
+        for k in range(140):
+            active.append(gain.fall(False, MID, k == 10))
+        # the slip of fall 10 is seen at fall 12: no update there, and 64 more falls to count
+        self.assertEqual([k for k, a in enumerate(active) if not a], list(range(12, 12 + 64)))
+
+    def test_held_never_updates_nor_trims(self):
+        gain = primed(2000, True, 12000, enabled=False)
+        falls(gain, True, 12000, 200)
+        self.assertEqual((gain.g, gain.trim, gain.cnt, gain.ran), (2000, 0, 0, False))
+        gain.enabled = True
+        active = [gain.fall(True, 12000, False) for _ in range(64)]
+        self.assertEqual(active.index(True), 63)
+
+
+class Clamps(unittest.TestCase):
+    def test_gain_at_both_rails(self):
+        for g0, mu, early, expect in [(4090, 15, False, 4095), (4095, 1, False, 4095),
+                                      (5, 15, True, 0), (0, 1, True, 0)]:
+            gain = primed(g0, early, 12000, mu=mu)
+            falls(gain, early, 12000, 3)
+            self.assertEqual(gain.g, expect, (g0, mu, early))
+
+    def test_eight_gains_at_both_rails(self):
+        gain = primed(2000, True, 12000, segments=8, mu=15)
+        gain.gains = [10, 4090, 10, 4090, 10, 4090, 10, 4090]
+        gain.delayed = [(True, 12000, False)] * 2
+        gain.fall(True, 12000, False)
+        # r = 12000: b = 2048 on segments 0-4 and 1760 on 5 (dev > 0, down), 0 on 6 and 7 (up)
+        self.assertEqual(gain.gains, [0, 4075, 0, 4075, 0, 4075, 25, 4095])
+
+    def test_trim_both_ways(self):
+        gain = primed(2000, True, MID)
+        falls(gain, True, MID, 200)
+        self.assertEqual(gain.trim, 63)
+        falls(gain, False, MID, 2)
+        self.assertEqual(gain.trim, 63)       # the two flops still hold EARLY
+        falls(gain, False, MID, 10)
+        self.assertEqual(gain.trim, 53)
+        falls(gain, False, MID, 200)
+        self.assertEqual(gain.trim, -63)
+        falls(gain, True, MID, 5)
+        self.assertEqual(gain.trim, -60)
+
+    def test_trim_moves_the_threshold(self):
+        gain = lms.Lms(2000)
+        gain.trim = -4
+        self.assertTrue(gain.early(9.1e-12, 11e-12))      # threshold 11 - 2 ps
+        self.assertFalse(gain.early(8.9e-12, 11e-12))
+
+
+class Segments(unittest.TestCase):
+    def test_one_update_by_hand(self):
+        gain = primed(2000, True, 5000, segments=8)
+        gain.fall(True, 5000, False)
+        # b = 2048, 2048, 904, 0...: dev_i = b << 6 - 65536 = +65536, +65536, -7680, -65536...
+        self.assertEqual(gain.gains, [1999, 1999] + [2001] * 6)
+        self.assertEqual(gain.means, [66560, 66560, 65416] + [64512] * 5)
+        # the one gain alongside: dev = 320000 - 524288
+        self.assertEqual((gain.g, gain.mean), (2001, 524288 - 3192))
+
     def test_code_matches_the_modulator(self):
         # D = round(r G / 8) from the top 14 bits of the residue, saturated at 511
         gain = lms.Lms(2000)
@@ -89,14 +241,131 @@ class Logic(unittest.TestCase):
     def test_eight_segments_equal_gains_match_one(self):
         one, eight = lms.Lms(2400), lms.Lms(2400, segments=8)
         for acc in range(0, 1 << 24, 99991):
-            self.assertAlmostEqual(one.code(acc)[0], eight.code(acc)[0], delta=0)
+            self.assertEqual(one.code(acc)[0], eight.code(acc)[0])
 
-    def test_near_integer_and_rescale(self):
-        self.assertTrue(lms.near_integer(int(0.001 * 2 ** 24)))
-        self.assertTrue(lms.near_integer(int(0.999 * 2 ** 24)))
-        self.assertFalse(lms.near_integer(int(0.5 * 2 ** 24)))
-        self.assertEqual(lms.rescale(2000, 16.5, 16.001), round(2000 * 16.5 / 16.001))
-        self.assertEqual(lms.rescale(4000, 20, 16), 4095)
+    def test_load_keeps_trim_and_flops(self):
+        gain = primed(2000, True, 12000, segments=8)
+        falls(gain, True, 12000, 20)
+        trim, delayed = gain.trim, list(gain.delayed)
+        gain.load(1500)
+        self.assertEqual((gain.g, gain.gains, gain.mean, gain.means, gain.cnt),
+                         (1500, [1500] * 8, 1 << 19, [1 << 16] * 8, 0))
+        self.assertEqual((gain.trim, gain.delayed), (trim, delayed))
+        with self.assertRaises(ValueError):
+            gain.load(4096)
+
+
+class Learn(unittest.TestCase):
+    def learn(self, g0, early):
+        # r above the mean throughout: G moves one step each update, down with EARLY, up without
+        gain = primed(g0, early, 16383, learn=True)
+        g_before = []
+        for _ in range(lms.LEARN_UPDATES):
+            self.assertFalse(gain.learn_done)
+            g_before.append(gain.g)
+            self.assertTrue(gain.fall(early, 16383, False))
+        self.assertTrue(gain.learn_done)
+        return gain, g_before
+
+    def test_falling_ramp(self):
+        gain, g_before = self.learn(4095, True)
+        self.assertEqual(g_before[3840:], list(range(255, -1, -1)))
+        # sum 32640 over 256: 127.5 rounds up
+        self.assertEqual(gain.g_avg, 128)
+
+    def test_rising_ramp(self):
+        gain, g_before = self.learn(0, False)
+        self.assertEqual(g_before[3840:], list(range(3840, 4096)))
+        self.assertEqual(gain.g_avg, 3968)
+
+    def test_done_holds_until_load(self):
+        gain, _ = self.learn(4095, True)
+        falls(gain, True, 16383, 300)
+        self.assertEqual((gain.learn_done, gain.g_avg, gain.updates), (True, 128, 4096))
+        gain.load(2000)
+        self.assertFalse(gain.learn_done)
+        self.assertEqual(gain.updates, 0)
+
+    def test_not_learning_keeps_no_average(self):
+        gain = primed(4095, True, 16383)
+        falls(gain, True, 16383, 5000)
+        self.assertEqual((gain.learn_done, gain.g_avg), (False, 0))
+
+
+class Rail(unittest.TestCase):
+    def test_256_updates_at_either_rail(self):
+        for g0, early in [(0, True), (4095, False)]:
+            gain = primed(g0, early, 16383)
+            falls(gain, early, 16383, 255)
+            self.assertFalse(gain.g_rail, g0)
+            gain.fall(early, 16383, False)
+            self.assertTrue(gain.g_rail, g0)
+
+    def test_leaving_the_rail_counts_again(self):
+        gain = primed(0, True, 16383)
+        falls(gain, True, 16383, 200)
+        # one EARLY low: G leaves 0 for one update and comes back
+        falls(gain, False, 16383, 1)
+        falls(gain, True, 16383, 3)
+        self.assertEqual(gain.g, 0)
+        falls(gain, True, 16383, 250)
+        self.assertFalse(gain.g_rail)
+        falls(gain, True, 16383, 10)
+        self.assertTrue(gain.g_rail)
+
+    def test_slips_neither_count_nor_break(self):
+        gain = primed(0, True, 16383)
+        falls(gain, True, 16383, 100)
+        falls(gain, True, 16383, 1, slip=True)
+        # the slip's fall and the next still update (the flops), the one after does not, then 63
+        # falls count to 64 without updating: 102 updates, and 153 more make 255
+        falls(gain, True, 16383, 2 + 63 + 153)
+        self.assertFalse(gain.g_rail)
+        falls(gain, True, 16383, 1)
+        self.assertTrue(gain.g_rail)
+
+    def test_an_eighth_at_a_rail_only_with_eight_gains(self):
+        for segments, expect in [(1, False), (8, True)]:
+            gain = primed(2000, True, 16383, segments=segments)
+            gain.gains[3] = 0
+            falls(gain, True, 16383, 300)
+            self.assertGreater(gain.g, 0)
+            self.assertEqual(gain.g_rail, expect, segments)
+
+
+class Ratios(unittest.TestCase):
+    def test_near_integer(self):
+        self.assertTrue(lms.near_integer(1))
+        self.assertTrue(lms.near_integer((1 << 19) - 1))
+        self.assertFalse(lms.near_integer(1 << 19))
+        self.assertTrue(lms.near_integer((1 << 24) - (1 << 19) + 1))
+        self.assertFalse(lms.near_integer((1 << 24) - (1 << 19)))
+        self.assertFalse(lms.near_integer(0))
+        self.assertFalse(lms.near_integer(1 << 23))
+
+    def test_rescale_rounds_half_up(self):
+        self.assertEqual(lms.rescale(5, 1, 2), 3)        # 2.5
+        self.assertEqual(lms.rescale(1, 5, 4), 1)        # 1.25
+        self.assertEqual(lms.rescale(1, 7, 4), 2)        # 1.75
+
+    def test_rescale_both_ways_and_clamped(self):
+        w16, w165 = lms.n_word(16, 0), lms.n_word(16, 1 << 23)
+        self.assertEqual(w165, 0x10800000)
+        self.assertEqual(lms.rescale(2000, w165, w16), 2063)    # 2062.5 rounds up
+        self.assertEqual(lms.rescale(2063, w16, w165), 2000)    # 2000.24
+        self.assertEqual(lms.rescale(4000, lms.n_word(20, 0), w16), 4095)
+        self.assertEqual(lms.rescale(3000, w16, lms.n_word(20, 0)), 2400)
+        # the learning ratio to 16.001: 16.414214 / 16.001 of 2708
+        learn, target = lms.n_word(16, lms.LEARN_FRAC), lms.n_word(16, 16777)
+        self.assertEqual(lms.rescale(2708, learn, target), (2708 * learn + target // 2) // target)
+        self.assertEqual(lms.rescale(2708, learn, target), 2778)
+
+    def test_preset(self):
+        self.assertEqual(lms.preset(2400, lms.n_word(18, 0)), 2133)       # 2133.33
+        self.assertEqual(lms.preset(2400, lms.n_word(16, 0)), 2400)
+        self.assertEqual(lms.preset(2778, lms.n_word(16, 1 << 23)), 2694)  # 2693.8
+        self.assertEqual(lms.preset(4095, lms.n_word(16, 0)), 4095)
+        self.assertEqual(lms.preset(0, lms.n_word(20, 0)), 0)
 
 
 if __name__ == "__main__":
