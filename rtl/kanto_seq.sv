@@ -1,7 +1,11 @@
 `timescale 1ps / 1ps
 
 module kanto_seq #(
-    parameter int BIAS_CYCLES = 512                 // 10.24 us of fast bias
+    parameter int BIAS_CYCLES  = 512,               // 10.24 us of fast bias
+    parameter int COUNT_SEARCH = 256,
+    parameter int SETTLE       = 16,
+    parameter int COUNT_KCAL   = 2048,
+    parameter int SETTLE_KCAL  = 32
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -56,15 +60,12 @@ module kanto_seq #(
     output logic [2:0]  st_state
 );
 
-    localparam int COUNT_SEARCH  = 256;
-    localparam int SETTLE        = 16;
-    localparam int COUNT_KCAL    = 2048;
-    localparam int SETTLE_KCAL   = 32;
     localparam int TRACK_TIMEOUT = 2048;
     localparam int VWIN_HOLD     = 64;
     localparam int VWIN_SPAN     = 1024;
     localparam logic [23:0] LEARN_FRAC = 24'h6A09E6;
-    localparam int K_FIXED       = 10696;
+    // 10696 at 2048 cycles (model/kcal.py), scaled with the count so that a code stays the same
+    localparam int K_FIXED       = (10696 * COUNT_KCAL + 1024) / 2048;
     // g_now and g_avg are copies the top refreshes every 64 divout falls
     localparam int G_WAIT        = 160;
     localparam int POST_WAIT     = 8;
