@@ -70,12 +70,12 @@ module kanto_lms #(
     endfunction
 
     function automatic logic [11:0] step_gain(input logic [11:0] gi, input logic e, input int sd,
-                                              input logic [3:0] u);
+                                              input logic [6:0] u);
         // g -= mu * s_e * sign(dev), saturating at 0 and 4095
         logic signed [13:0] x;
         int sgn;
         sgn = (e ? 1 : -1) * sd;
-        x = $signed({2'b00, gi}) - $signed(14'(sgn) * $signed({10'd0, u}));
+        x = $signed({2'b00, gi}) - $signed(14'(sgn) * $signed({7'd0, u}));
         if (x < 0)          return 12'd0;
         else if (x > 4095)  return 12'd4095;
         else                return x[11:0];
@@ -100,6 +100,16 @@ module kanto_lms #(
     end
     assign d_seg = (acc_rnd >> (RB + 3)) > 511 ? 9'd511 : 9'(acc_rnd >> (RB + 3));
 
+    // coarse steps after a load: mu * 8, 4 and 2 for 128 updates each, then mu
+    logic [8:0] geared;
+    logic [6:0] step;
+    always_comb begin
+        if (geared < 9'd128)      step = {mu, 3'b000};
+        else if (geared < 9'd256) step = {1'b0, mu, 2'b00};
+        else if (geared < 9'd384) step = {2'b00, mu, 1'b0};
+        else                      step = {3'b000, mu};
+    end
+
     // learning average and rail
     logic [12:0] updates;
     logic [19:0] g_sum;
@@ -120,6 +130,7 @@ module kanto_lms #(
             r_d1 <= '0;
             r_s <= '0;
             cnt <= '0;
+            geared <= '0;
             m <= MW'(1) << (RB - 1 + S);
             g <= 12'd2400;
             trim <= '0;
@@ -142,6 +153,7 @@ module kanto_lms #(
                 g <= g_init;
                 m <= MW'(1) << (RB - 1 + S);
                 cnt <= '0;
+                geared <= '0;
                 ran <= 1'b0;
                 updates <= '0;
                 g_sum <= '0;
@@ -158,10 +170,11 @@ module kanto_lms #(
                 else if (trim_next < -63) trim <= -7'sd63;
                 else                      trim <= trim_next[6:0];
                 m <= MW'($signed({2'b00, m}) + (dev >>> S));
-                g <= step_gain(g, early_s, sign_of(dev), mu);
+                g <= step_gain(g, early_s, sign_of(dev), step);
+                if (geared != 9'd384) geared <= geared + 9'd1;
                 for (int i = 0; i < 8; i++) begin
                     ms[i] <= MSW'($signed({2'b00, ms[i]}) + (devs[i] >>> S));
-                    gs[i] <= step_gain(gs[i], early_s, sign_seg(devs[i]), mu);
+                    gs[i] <= step_gain(gs[i], early_s, sign_seg(devs[i]), step);
                 end
                 if (learn && !learn_done) begin
                     updates <= updates + 13'd1;

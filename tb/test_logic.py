@@ -87,7 +87,7 @@ class Bench:
             code = kcal_code(self.p, pll.ring, band, f_out)
         if g is None:
             g = int(round(g_true(self.p, f_out, pll.dtc_scale)))
-        dtcg = int(round(g * (n_int + frac / 2 ** 24) / 16))
+        dtcg = min(4095, int(round(g * (n_int + frac / 2 ** 24) / 16)))   # DTCG is G at N = 16, 12 bits
         self.f_out, self.n_int, self.frac = f_out, n_int, frac
         await self.write({0x01: n_int, 0x02: frac & 0xFF, 0x03: (frac >> 8) & 0xFF, 0x04: frac >> 16,
                           0x05: band, 0x06: code, 0x07: dtcg & 0xFF, 0x08: dtcg >> 8, 0x09: mu, 0x00: ctrl},
@@ -385,7 +385,7 @@ async def calfail_short_dtc(dut):
 
 @cocotb.test()
 async def seg8_bowed_dtc(dut):
-    """A DTC with an 8 ps bow: the eight gains leave less phase error than one gain."""
+    """A DTC with an 8 ps bow: the eight gains leave less of the bow's pattern than one gain."""
     rms = {}
     for seg in (0, 1):
         b = Bench(dut)
@@ -394,11 +394,22 @@ async def seg8_bowed_dtc(dut):
         f_out = (18 + 0.3) * F_REF
         ok = await b.start(f_out, EN | LMS_EN | PRESET_EN | (SEG8 if seg else 0))
         assert ok, "PEN never rose"
-        await b.run(5000)
-        err = np.array([r["err"] for r in b.pll.trace[-1500:]])
-        rms[seg] = float(np.std(err))
-    dut._log.info(f"phase error rms: one gain {rms[0] * 1e12:.2f} ps, eight gains {rms[1] * 1e12:.2f} ps")
+        await b.run(6000)
+        rms[seg] = pattern(b.pll.trace[-2000:])
+    dut._log.info(f"the error's pattern over D, peak to peak: one gain {rms[0] * 1e12:.2f} ps, "
+                  f"eight gains {rms[1] * 1e12:.2f} ps")
     assert rms[1] < rms[0], f"eight gains {rms[1] * 1e12:.2f} ps against one gain {rms[0] * 1e12:.2f} ps"
+
+
+def pattern(trace, bins=16):
+    """Peak to peak of FB - REF's mean over bins of the DTC code: the error that follows the residue."""
+    d = np.array([r["d"] for r in trace], float)
+    err = np.array([r["err"] for r in trace])
+    edges = np.linspace(d.min(), d.max() + 1, bins + 1)
+    means = [err[(d >= lo) & (d < hi)].mean() for lo, hi in zip(edges[:-1], edges[1:]) if ((d >= lo) & (d < hi)).any()]
+    if len(means) < bins // 2:
+        raise ValueError("too few codes in the trace to show a pattern")
+    return float(max(means) - min(means))
 
 
 @cocotb.test()
