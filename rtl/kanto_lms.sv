@@ -17,11 +17,12 @@ module kanto_lms #(
     input  logic [RB-1:0] r_d,         // residue behind the d now on the output
     output logic [11:0]   g,           // gain for the modulator
     output logic [8:0]    d_seg,       // piecewise d from the eight gains
-    output logic [6:0]    trim,
+    output logic [7:0]    trim,
     output logic          ran,
     output logic          learn_done,
     output logic [11:0]   g_avg,
-    output logic          g_rail
+    output logic          g_rail,
+    output logic          at_rail      // a gain at 0 or 4095 now
 );
 
     localparam int S      = 6;
@@ -114,7 +115,6 @@ module kanto_lms #(
     logic [12:0] updates;
     logic [19:0] g_sum;
     logic [8:0]  rail_cnt;
-    logic        at_rail;
     always_comb begin
         at_rail = (g == 12'd0) || (g == 12'd4095);
         if (seg8)
@@ -122,8 +122,8 @@ module kanto_lms #(
                 if (gs[i] == 12'd0 || gs[i] == 12'd4095) at_rail = 1'b1;
     end
 
-    logic signed [7:0] trim_next;
-    assign trim_next = $signed({trim[6], trim}) + (early_s ? 8'sd1 : -8'sd1);
+    logic signed [8:0] trim_next;
+    assign trim_next = $signed({trim[7], trim}) + (early_s ? 9'sd1 : -9'sd1);
 
     always_ff @(negedge clk_n or negedge rst_n) begin
         if (!rst_n) begin
@@ -166,9 +166,9 @@ module kanto_lms #(
                 end
             end else if (active) begin
                 ran <= 1'b1;
-                if (trim_next > 63)       trim <= 7'sd63;
-                else if (trim_next < -63) trim <= -7'sd63;
-                else                      trim <= trim_next[6:0];
+                if (trim_next > 127)       trim <= 8'sd127;
+                else if (trim_next < -127) trim <= -8'sd127;
+                else                       trim <= trim_next[7:0];
                 m <= MW'($signed({2'b00, m}) + (dev >>> S));
                 g <= step_gain(g, early_s, sign_of(dev), step);
                 if (geared != 9'd384) geared <= geared + 9'd1;

@@ -44,7 +44,7 @@ module kanto_logic (
     output logic       EN,
     output logic       PEN,
     output logic       FAST,
-    output logic [6:0] ETRIM,
+    output logic [7:0] ETRIM,
     output logic       LOCK
 );
 
@@ -66,7 +66,7 @@ module kanto_logic (
     logic st_lol, st_calfail, st_timeout;
     logic [2:0]  st_state;
     logic [11:0] st_g;
-    logic [6:0]  st_etrim;
+    logic [7:0]  st_etrim;
     logic        lock_r;
 
     kanto_regs u_regs (
@@ -189,22 +189,29 @@ module kanto_logic (
     // lock detector and lms
     logic lock_d, slip_d, lms_ran;
     logic [2:0] slip_cnt_g;
-    logic [6:0] trim;
-    logic ran, learn_done, g_rail;
+    logic [7:0] trim;
+    logic ran, learn_done, g_rail, at_rail;
     logic [11:0] g_avg;
 
+    // kanto_lockdet resets synchronously too: its outputs count only once the domain has run
+    logic lock_q, slip_q;
+    logic [2:0] slip_cnt_q;
     kanto_lockdet u_lockdet (
         .clk_n(DIVOUT), .rst_n(rst_n_d), .run(w_run), .lms_ran(lms_ran),
         .ref_cnt_g(ref_gray_d), .early(early_s), .lockwin(lockwin_s),
-        .lock(lock_d), .slip(slip_d), .slip_cnt_g(slip_cnt_g)
+        .lock(lock_q), .slip(slip_q), .slip_cnt_g(slip_cnt_q)
     );
+    // no lock while the lms holds a gain at a rail: the dtc may not span a period
+    assign lock_d     = dsm_live && lock_q && !(w_lms_run && at_rail);
+    assign slip_d     = dsm_live && slip_q;
+    assign slip_cnt_g = dsm_live ? slip_cnt_q : 3'd0;
     assign lms_ran = ran || !w_lms_run;
 
     kanto_lms #(.RB(RB)) u_lms (
         .clk_n(DIVOUT), .rst_n(rst_n_d), .lms_run(w_lms_run && w_run), .learn(w_learn),
         .g_load(g_load), .g_init(w_g), .mu(w_mu), .seg8(w_seg8), .early_s(early_s),
         .slip_s(slip_d), .r_d(r_d), .g(g), .d_seg(d_seg), .trim(trim), .ran(ran),
-        .learn_done(learn_done), .g_avg(g_avg), .g_rail(g_rail)
+        .learn_done(learn_done), .g_avg(g_avg), .g_rail(g_rail), .at_rail(at_rail)
     );
 
     assign P     = dsm_live ? dsm_p : 4'd0;
@@ -278,17 +285,15 @@ module kanto_logic (
         end
     assign st_g = g_now_r;
 
-    // trim: moves by one code a fall, so it crosses gray coded
-    logic [6:0] trim_gray, trim_gray_r;
+    // trim moves by one code a fall; gray coded (cyclic, so -1 to 0 is one bit too) it crosses safely
+    logic [7:0] trim_gray, trim_gray_r;
     always_ff @(negedge DIVOUT or negedge rst_n_d)
         if (!rst_n_d) trim_gray <= '0;
-        else          trim_gray <= (trim + 7'd64) ^ ((trim + 7'd64) >> 1);
-    kanto_sync #(.W(7)) u_trim (.clk(REF), .rst_n(rst_n), .d(trim_gray), .q(trim_gray_r));
+        else          trim_gray <= trim ^ (trim >> 1);
+    kanto_sync #(.W(8)) u_trim (.clk(REF), .rst_n(rst_n), .d(trim_gray), .q(trim_gray_r));
     always_comb begin
-        logic [6:0] bin;
-        bin[6] = trim_gray_r[6];
-        for (int i = 5; i >= 0; i--) bin[i] = bin[i+1] ^ trim_gray_r[i];
-        st_etrim = bin - 7'd64;
+        st_etrim[7] = trim_gray_r[7];
+        for (int i = 6; i >= 0; i--) st_etrim[i] = st_etrim[i+1] ^ trim_gray_r[i];
     end
 
 endmodule

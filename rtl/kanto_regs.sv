@@ -30,7 +30,7 @@ module kanto_regs (
     input  logic [ 5:0] st_band,
     input  logic [ 5:0] st_icp,
     input  logic [11:0] st_g,
-    input  logic [ 6:0] st_etrim
+    input  logic [ 7:0] st_etrim
 );
 
     localparam logic [6:0] A_CTRL     = 7'h00;
@@ -213,7 +213,7 @@ module kanto_regs (
             A_ICPNOW:   rd_data = {2'b00, st_icp};
             A_GNOW0:    rd_data = gnow0;
             A_GNOW1:    rd_data = gnow1;
-            A_ETRIMNOW: rd_data = {1'b0, st_etrim};
+            A_ETRIMNOW: rd_data = st_etrim;
             default:    rd_data = 8'h00;
         endcase
     end

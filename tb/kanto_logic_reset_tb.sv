@@ -10,7 +10,7 @@ module kanto_logic_reset_tb;
     logic [3:0] P;
     logic [8:0] D;
     logic [5:0] B, ICP;
-    logic [6:0] ETRIM;
+    logic [7:0] ETRIM;
 
     kanto_logic dut (.*);
 
@@ -21,7 +21,7 @@ module kanto_logic_reset_tb;
     integer passed = 0, failed = 0;
 
     task automatic check(input string when);
-        logic [47:0] all;
+        logic [48:0] all;
         all = {MISO, P, D, B, ICP, BYP, PRE, PREH, EN, PEN, FAST, ETRIM, LOCK};
         if ($isunknown(all)) begin
             failed++;

@@ -30,9 +30,9 @@ def ps(t):
     return int(round(t / PS))
 
 
-def signed7(v):
-    v = int(v) & 0x7F
-    return v - 128 if v & 0x40 else v
+def signed8(v):
+    v = int(v) & 0xFF
+    return v - 256 if v & 0x80 else v
 
 
 class Ring:
@@ -92,7 +92,8 @@ class Pll:
         self.dtc_scale = dtc_scale
         self.t_ref = None          # last REF rise, simulator ps
         self.trace = []            # one dict a pair while the loop is closed
-        self.samples = []          # the lms's inputs and gain at each fall of the closed loop
+        self.samples = []          # the lms's inputs and gain at each fall, when record is set
+        self.record = False
         self.falls = 0
 
     # pins
@@ -139,8 +140,7 @@ class Pll:
             n = 16 + self.pin("P", unknown=0)
             period = n / f
             await Timer(ps(8 / f), "ps")
-            self.dut.DIVOUT.value = 0
-            self.falls += 1
+            await self._falling()
             if stop():
                 return cocotb.utils.get_sim_time("ps")
             await Timer(ps(period - 8 / f), "ps")
@@ -216,7 +216,7 @@ class Pll:
                         reply["ring"] = self.ring.line(code)
                 elif kind == "pair":
                     k, err, slip = ev[1], ev[3], ev[4]
-                    trim = signed7(self.pin("ETRIM"))
+                    trim = signed8(self.pin("ETRIM"))
                     early = err > self.zero + self.early_offset + trim * TRIM_STEP_S
                     win = abs(err) < LOCKWIN_S
                     cocotb.start_soon(self._pfd(t + ps(PFD_DELAY_S), early, win))
@@ -234,14 +234,28 @@ class Pll:
         now = cocotb.utils.get_sim_time("ps")
         if t > now:
             await Timer(t - now, "ps")
+        await self._falling()
+
+    async def _falling(self):
+        """DIVOUT falls; the lms's inputs before the edge and its gain and trim after it are kept."""
         d, lms = self.dut, self.dut.u_lms
-        sample = {"early_pin": int(d.EARLY.value), "r_d": int(lms.r_d.value), "slip_d": int(lms.slip_s.value),
-                  "run": int(lms.lms_run.value), "g_load": int(lms.g_load.value), "g_before": int(lms.g.value)}
+        sample = None
+        if self.record:
+            sample = {"early_pin": self.pin("EARLY", 0), "r_d": self.pin_of(lms.r_d), "slip_d": self.pin_of(lms.slip_s),
+                      "run": self.pin_of(lms.lms_run), "g_load": self.pin_of(lms.g_load)}
         d.DIVOUT.value = 0
         self.falls += 1
-        await Timer(1, "ps")
-        sample["g_after"] = int(lms.g.value)
-        self.samples.append(sample)
+        if sample is not None:
+            await Timer(1, "ps")
+            sample["g_after"] = self.pin_of(lms.g)
+            trim = self.pin_of(lms.trim)
+            sample["trim_after"] = None if trim is None else signed8(trim)
+            self.samples.append(sample)
+
+    @staticmethod
+    def pin_of(handle):
+        v = handle.value
+        return int(v) if v.is_resolvable else None
 
     async def _pfd(self, t, early, win):
         now = cocotb.utils.get_sim_time("ps")

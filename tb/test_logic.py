@@ -92,7 +92,7 @@ class Bench:
         await self.write({0x01: n_int, 0x02: frac & 0xFF, 0x03: (frac >> 8) & 0xFF, 0x04: frac >> 16,
                           0x05: band, 0x06: code, 0x07: dtcg & 0xFF, 0x08: dtcg >> 8, 0x09: mu, 0x00: ctrl},
                          go=True)
-        return await pll.open_until(lambda: int(dut.PEN.value) == 1, 4000)
+        return await pll.open_until(lambda: int(dut.PEN.value) == 1, 12000)
 
     async def write(self, regs, go=True):
         task = cocotb.start_soon(self._spi(regs, go))
@@ -414,19 +414,39 @@ def pattern(trace, bins=16):
 
 @cocotb.test()
 async def lms_agrees_with_model(dut):
-    """The RTL's LMS and model.lms fed the same EARLY, residues and slips: G equal cycle for cycle."""
-    b, g0, trace = await converge(dut, (18 + 0.3) * F_REF, 1.05, 1500)
-    samples = b.pll.samples
-    assert samples, "no sample of the LMS recorded"
-    ref = lmsmod.Lms(samples[0]["g_before"])
-    ref.enabled = True
-    diffs = 0
-    for s in samples:
+    """kanto_lms and model.lms given the same EARLY, residues, slips and loads: G and the trim equal at every fall."""
+    b = Bench(dut, early_offset=6e-12)
+    b.pll.record = True
+    g0 = g_true(b.p, (18 + 0.3) * F_REF)
+    assert await b.start((18 + 0.3) * F_REF, EN | LMS_EN | PRESET_EN, g=int(round(g0 * 1.2))), "PEN never rose"
+    await b.run(1500)
+    diffs, updates = agree(b.pll.samples)
+    dut._log.info(f"{len(b.pll.samples)} falls compared, {updates} of them updates, {diffs} differ")
+    assert updates > 1000, f"only {updates} updates compared"
+    assert diffs == 0, f"{diffs} falls differ"
+
+
+def agree(samples):
+    """Feed model.lms the RTL's per-fall inputs (its slip comes two falls late) from the first load on;
+    returns (falls whose G or trim differ, updates compared)."""
+    first = next((i for i, s in enumerate(samples) if s["g_load"] == 1), None)
+    if first is None:
+        raise AssertionError("no load of the gain among the recorded falls")
+    ref = None
+    diffs = updates = 0
+    for k in range(first, len(samples) - 2):
+        s = samples[k]
+        if None in s.values():
+            raise AssertionError(f"fall {k}: an unknown value {s}")
+        slip_in = samples[k + 2]["slip_d"]
         if s["g_load"]:
-            ref = lmsmod.Lms(s["g_after"])
+            if ref is None:
+                ref = lmsmod.Lms(s["g_after"])
+            ref.delayed = [ref.delayed[1], (bool(s["early_pin"]), s["r_d"], bool(slip_in))]
+            ref.load(s["g_after"])
             continue
-        ref.fall(s["early"], s["r"], s["slip"], s["run"])
-        if ref.g != s["g_after"]:
+        ref.enabled = bool(s["run"])
+        updates += ref.fall(bool(s["early_pin"]), s["r_d"], bool(slip_in))
+        if ref.g != s["g_after"] or ref.trim != s["trim_after"]:
             diffs += 1
-    dut._log.info(f"{len(samples)} falls compared, {diffs} differ")
-    assert diffs == 0, f"{diffs} of {len(samples)} falls differ"
+    return diffs, updates
