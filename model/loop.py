@@ -116,7 +116,7 @@ def run(op, n_cycles, start, ref_phase=None):
         ("start", t)                {"len": ring cycles of cycle 0, "d_prev": D of FB edge -1}
         ("rise", k, t)              {"d": D of FB edge k, "len": ring cycles of cycle k + 1,
                                      optional "ring": (f0, kvco, v0) from this edge of the ring on}
-        ("ref", k, t)               None
+        ("ref", k, t, vctrl)        None (VCTRL at REF edge k)
         ("pair", k, t, err, slip)   None, or {"stop": True} to end the run after pair k
 
     Times are from REF edge -1: at "start" FB edge -1 (start["phase_error"]), at "rise" DIVOUT's rise
@@ -241,7 +241,7 @@ def run(op, n_cycles, start, ref_phase=None):
             k_ref += 1
             t_ref_next = (k_ref + 1) * T + ref_phase[k_ref] if k_ref < n_cycles else inf
             pending.append(k)
-            yield ("ref", k, t)
+            yield ("ref", k, t, out["vctrl"][k])
         else:
             if dn and not up:
                 slipped = True

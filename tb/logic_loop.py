@@ -24,6 +24,7 @@ PS = 1e-12
 LOCKWIN_S = 0.5e-9
 PFD_DELAY_S = 100e-12
 TRIM_STEP_S = 0.5e-12
+VHI_V, VLO_V = 1.25, 0.55     # the window comparator's thresholds
 
 
 def ps(t):
@@ -94,6 +95,7 @@ class Pll:
         self.trace = []            # one dict a pair while the loop is closed
         self.samples = []          # the lms's inputs and gain at each fall, when record is set
         self.record = False
+        self.vctrl = []            # VCTRL at each REF edge of the closed loop
         self.falls = 0
 
     # pins
@@ -201,6 +203,10 @@ class Pll:
                 if t > now:
                     await Timer(t - now, "ps")
                 if kind == "ref":
+                    v = ev[3]
+                    self.dut.VHI.value = int(v > VHI_V)
+                    self.dut.VLO.value = int(v < VLO_V)
+                    self.vctrl.append(v)
                     self.dut.REF.value = 1
                     self.t_ref = t
                     cocotb.start_soon(self._later(t + ps(self.duty * self.T), "REF", 0))

@@ -210,8 +210,9 @@ class Run(unittest.TestCase):
             self.assertAlmostEqual(t, (k + 1) * self.N / self.F0 + 0.5e-9, delta=1e-18)
         refs = [e for e in events if e[0] == "ref"]
         self.assertEqual([e[1] for e in refs], list(range(20)))
-        for _, k, t in refs:
+        for _, k, t, v in refs:
             self.assertAlmostEqual(t, (k + 1) * T, delta=1e-18)
+            self.assertEqual(v, out["vctrl"][k])
         # FB k = DIVOUT k + the DTC's delay at D, REF k = (k + 1) T: the same 0.5 + 1 + 0.028 ns
         pairs = [e for e in events if e[0] == "pair"]
         self.assertEqual([e[1] for e in pairs], list(range(20)))
