@@ -95,6 +95,7 @@ class Pll:
         self.trace = []            # one dict a pair while the loop is closed
         self.samples = []          # the lms's inputs and gain at each fall, when record is set
         self.record = False
+        self.ring_moved = False    # set after changing ring.scale: the loop takes it at the next rise
         self.vctrl = []            # VCTRL at each REF edge of the closed loop
         self.falls = 0
 
@@ -217,8 +218,9 @@ class Pll:
                     cocotb.start_soon(self._fall(t + ps(8 / f_now)))
                     reply = {"d": self.pin("D"), "len": n}
                     code = self.pin("B")
-                    if code != band and self.ring.has(code):
+                    if (code != band or self.ring_moved) and self.ring.has(code):
                         band = code
+                        self.ring_moved = False
                         reply["ring"] = self.ring.line(code)
                 elif kind == "pair":
                     k, err, slip = ev[1], ev[3], ev[4]

@@ -450,3 +450,27 @@ def agree(samples):
         if ref.g != s["g_after"] or ref.trim != s["trim_after"]:
             diffs += 1
     return diffs, updates
+
+
+@cocotb.test()
+async def vwin_band_step(dut):
+    """Locked, the ring drifts 4 % slow: VHI held 64 cycles steps to the faster band, and the loop locks again."""
+    f_out = 0.9003e9
+    b = Bench(dut)
+    assert await b.start(f_out, EN | LMS_EN | PRESET_EN), "PEN never rose"
+    await b.run(800, on_pair=lambda rec: rec["lock"] == 1)
+    band0 = int(dut.B.value)
+    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the drift"
+    b.pll.ring.scale = 0.96
+    b.pll.ring_moved = True
+    n0 = len(b.pll.trace)
+    await b.run(2500)
+    after = b.pll.trace[n0:]
+    bands = sorted({r["band"] for r in after})
+    v = b.pll.vctrl[-1]
+    relocked = any(r["lock"] for r in after[-300:])
+    dut._log.info(f"band {band0} -> {bands}, VCTRL at the end {v:.3f} V, LOCK again {relocked}, "
+                  f"LOL {int(dut.u_seq.st_lol.value)}")
+    assert bands[-1] != band0 or bands[0] != band0, f"no band step (bands {bands})"
+    assert int(dut.B.value) == band0 - 1, f"band {int(dut.B.value)}, expected the faster neighbour {band0 - 1}"
+    assert 0.55 < v < 1.25 and relocked, f"VCTRL {v:.3f} V, LOCK again {relocked}"
