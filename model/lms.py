@@ -13,11 +13,13 @@ DIVOUT fall that updates:
 with >>> a floor. EARLY(k) = FB(k) - REF(k) > zero + early_offset + trim * SERVO_STEP: the pump's zero,
 EARLY's offset from it, and the trim that holds EARLY high half the time (second review, case 2):
 
-    trim = clamp(trim + s_e, -63, 63)
+    trim = clamp(trim + s_e, -127, 127)
 
 EARLY, r and the slip reach the update through two flops, so the update at fall k acts on the sample
 given at fall k - 2. A fall updates (is active) when the LMS runs, the sample did not slip and 64
-slip-free samples have been counted (DR8); the trim moves only then.
+slip-free samples have been counted (DR8); the trim moves only then. After a load the step is
+mu * 8, 4 and 2 for 128 updates each, then mu, so that a gain preset 50 % off converges within the
+lock time (DR8).
 
 With SEG8 the logic also learns one gain per eighth of the residue range (DR5, DR29): D is piecewise
 linear in r with slope G_i / 8 on segment i, each G_i updated on its basis b_i(r) = clamp(r - i 2^11,
@@ -35,7 +37,8 @@ MU = 1
 MEAN_SHIFT = 6
 START_AFTER = 64
 SERVO_STEP = 0.5e-12
-TRIM_MAX = 63
+TRIM_MAX = 127
+GEARS = ((128, 3), (256, 2), (384, 1))
 SEGMENT_BITS = RB - 3
 LEARN_FRAC = 0x6A09E6
 LEARN_UPDATES = 4096
@@ -112,6 +115,7 @@ class Lms:
         self.mean = (1 << (RB - 1)) << MEAN_SHIFT
         self.means = [(1 << (SEGMENT_BITS - 1)) << MEAN_SHIFT] * 8
         self.cnt = 0
+        self.geared = 0
         self.ran = False
         self.updates = 0
         self.g_sum = 0
@@ -164,10 +168,19 @@ class Lms:
         else:
             self.rail_cnt = 0
         self.trim = clamp(self.trim + s_e, -TRIM_MAX, TRIM_MAX)
+        step = self.step()
+        self.geared = min(self.geared + 1, GEARS[-1][0])
         dev = (r_s << MEAN_SHIFT) - self.mean
         self.mean += dev >> MEAN_SHIFT
-        self.g = clamp(self.g - self.mu * s_e * sign(dev), 0, G_MAX)
+        self.g = clamp(self.g - step * s_e * sign(dev), 0, G_MAX)
         for i, b in enumerate(basis(r_s)):
             dev = (b << MEAN_SHIFT) - self.means[i]
             self.means[i] += dev >> MEAN_SHIFT
-            self.gains[i] = clamp(self.gains[i] - self.mu * s_e * sign(dev), 0, G_MAX)
+            self.gains[i] = clamp(self.gains[i] - step * s_e * sign(dev), 0, G_MAX)
+
+    def step(self):
+        """mu, shifted up while the updates since the load are few."""
+        for end, shift in GEARS:
+            if self.geared < end:
+                return self.mu << shift
+        return self.mu

@@ -30,9 +30,12 @@ def start(op):
     return {"vctrl": 0.9, "vc1": 0.9, "phase_error": op["zero"], "acc": 0}
 
 
-def primed(g, early=False, r=MID, **kw):
+def primed(g, early=False, r=MID, spent=True, **kw):
     """An LMS after 63 slip-free falls of one sample: the next fall is its first update."""
     gain = lms.Lms(g, **kw)
+    if spent:
+        # gears spent: the step is mu
+        gain.geared = lms.GEARS[-1][0]
     for _ in range(63):
         assert not gain.fall(early, r, False)
     return gain
@@ -41,6 +44,21 @@ def primed(g, early=False, r=MID, **kw):
 def falls(gain, early, r, n, slip=False):
     for _ in range(n):
         gain.fall(early, r, slip)
+
+
+class Traced(lms.Lms):
+    """The LMS with its gain and trim after each update."""
+
+    def __init__(self, *args, **kw):
+        super().__init__(*args, **kw)
+        self.g_trace, self.trims = [], []
+
+    def fall(self, early, r_code, slip):
+        active = super().fall(early, r_code, slip)
+        if active:
+            self.g_trace.append(self.g)
+            self.trims.append(self.trim)
+        return active
 
 
 class Flipped(lms.Lms):
@@ -75,20 +93,39 @@ class Converges(unittest.TestCase):
 
     def test_biased_early_with_its_servo(self):
         # 40 ps of EARLY offset: the trim ahead of EARLY brings it back to the pump's zero
-        g, ideal = self.run_lms(1.1, 2500, early_offset=40e-12)
-        self.assertLess(abs(np.mean(g[-200:]) / ideal - 1), 0.01)
+        op, ideal = point(g_scale=1.1, early_offset=40e-12)
+        gain = Traced(op["g"])
+        out = loop.simulate(op, 2500, start(op), lms=gain)
+        self.assertLess(abs(np.mean(out["g"][-200:]) / ideal - 1), 0.01)
+        self.assertAlmostEqual(np.mean(gain.trims[-200:]), -80, delta=1)
         # without the trim EARLY hardly changes and G stays wrong (second review, case 2)
         op, ideal = point(g_scale=1.1, early_offset=40e-12)
         out = loop.simulate(op, 2500, start(op), lms=lms.Lms(op["g"], servo_step=0.0))
         self.assertGreater(np.mean(out["g"][-200:]) / ideal - 1, 0.03)
 
     def test_biased_early_inside_the_trim(self):
-        # 30 ps of EARLY offset needs 60 of the trim's 63 codes
+        # 30 ps of EARLY offset needs 60 of the trim's 127 codes; it dithers about -60
         op, ideal = point(g_scale=1.1, early_offset=30e-12)
-        gain = lms.Lms(op["g"])
+        gain = Traced(op["g"])
         out = loop.simulate(op, 2500, start(op), lms=gain)
         self.assertLess(abs(np.mean(out["g"][-200:]) / ideal - 1), 0.01)
-        self.assertEqual(gain.trim, -60)
+        self.assertAlmostEqual(np.mean(gain.trims[-200:]), -60, delta=1)
+        self.assertEqual(gain.trim, -59)
+
+    def test_fifty_percent_sooner_with_the_gears(self):
+        for scale in [0.5, 1.5]:
+            updates = []
+            for spent in [False, True]:
+                op, ideal = point(g_scale=scale)
+                gain = Traced(op["g"])
+                if spent:
+                    gain.geared = lms.GEARS[-1][0]
+                loop.simulate(op, 3500, start(op), lms=gain)
+                off = np.abs(np.array(gain.g_trace) / ideal - 1) >= 0.01
+                self.assertFalse(off[-1], (scale, spent))
+                updates.append(int(np.nonzero(off)[0][-1]) + 1)
+            self.assertLess(updates[0], lms.GEARS[-1][0], scale)
+            self.assertLess(updates[0], updates[1], scale)
 
     def test_first_update_at_fall_64(self):
         op, _ = point(g_scale=1.2)
@@ -183,6 +220,60 @@ class Pipeline(unittest.TestCase):
         self.assertEqual(active.index(True), 63)
 
 
+class Gears(unittest.TestCase):
+    def steps(self, gain, n, r=16383, slip=False):
+        """|dG| of the next n updates, r above the mean and EARLY holding G near 2000."""
+        out = []
+        while len(out) < n:
+            before = gain.g
+            if gain.fall(gain.g > 2000, r, slip):
+                out.append(abs(gain.g - before))
+            slip = False
+        return out
+
+    def geared(self, mu, n):
+        return [mu << 3] * 128 + [mu << 2] * 128 + [mu << 1] * 128 + [mu] * (n - 384)
+
+    def test_steps_after_a_load(self):
+        for mu in [1, 3]:
+            gain = primed(2000, r=16383, spent=False, mu=mu)
+            steps = self.steps(gain, 600)
+            self.assertEqual([steps[u] for u in [0, 127, 128, 255, 256, 383, 384]],
+                             [8 * mu, 8 * mu, 4 * mu, 4 * mu, 2 * mu, 2 * mu, mu])
+            self.assertEqual(steps, self.geared(mu, 600))
+            self.assertEqual(gain.geared, 384)
+            gain.load(2000)
+            self.assertEqual(gain.geared, 0)
+            for _ in range(63):
+                self.assertFalse(gain.fall(False, 16383, False))
+            self.assertEqual(self.steps(gain, 129), [8 * mu] * 128 + [4 * mu])
+
+    def test_widest_step(self):
+        # mu 15 << 3 = 120, the RTL's 7-bit step
+        gain = primed(2000, r=16383, spent=False, mu=15)
+        self.assertEqual(self.steps(gain, 1), [120])
+
+    def test_counts_updates_not_falls(self):
+        gain = primed(2000, r=16383, spent=False)
+        steps = self.steps(gain, 100)
+        # the slip's fall and the next still update (the flops), then 64 falls without
+        steps += self.steps(gain, 2, slip=True)
+        self.assertFalse(any(gain.fall(False, 16383, False) for _ in range(64)))
+        gain.enabled = False
+        falls(gain, False, 16383, 50)
+        gain.enabled = True
+        steps += self.steps(gain, 298)
+        self.assertEqual(len(steps), 400)
+        self.assertEqual(steps, self.geared(1, 400))
+
+    def test_eight_gains_take_the_geared_step(self):
+        gain = primed(2000, True, 5000, spent=False, segments=8)
+        gain.fall(True, 5000, False)
+        # the signs of Segments.test_one_update_by_hand, eight times the step
+        self.assertEqual(gain.gains, [1992, 1992] + [2008] * 6)
+        self.assertEqual(gain.g, 2008)
+
+
 class Clamps(unittest.TestCase):
     def test_gain_at_both_rails(self):
         for g0, mu, early, expect in [(4090, 15, False, 4095), (4095, 1, False, 4095),
@@ -201,22 +292,25 @@ class Clamps(unittest.TestCase):
 
     def test_trim_both_ways(self):
         gain = primed(2000, True, MID)
-        falls(gain, True, MID, 200)
-        self.assertEqual(gain.trim, 63)
+        falls(gain, True, MID, 300)
+        self.assertEqual(gain.trim, 127)
         falls(gain, False, MID, 2)
-        self.assertEqual(gain.trim, 63)       # the two flops still hold EARLY
+        self.assertEqual(gain.trim, 127)      # the two flops still hold EARLY
         falls(gain, False, MID, 10)
-        self.assertEqual(gain.trim, 53)
-        falls(gain, False, MID, 200)
-        self.assertEqual(gain.trim, -63)
+        self.assertEqual(gain.trim, 117)
+        falls(gain, False, MID, 300)
+        self.assertEqual(gain.trim, -127)
         falls(gain, True, MID, 5)
-        self.assertEqual(gain.trim, -60)
+        self.assertEqual(gain.trim, -124)
 
     def test_trim_moves_the_threshold(self):
         gain = lms.Lms(2000)
         gain.trim = -4
         self.assertTrue(gain.early(9.1e-12, 11e-12))      # threshold 11 - 2 ps
         self.assertFalse(gain.early(8.9e-12, 11e-12))
+        gain.trim = 127
+        self.assertTrue(gain.early(63.6e-12, 0.0))        # the trim's reach, 63.5 ps
+        self.assertFalse(gain.early(63.4e-12, 0.0))
 
 
 class Segments(unittest.TestCase):
@@ -248,8 +342,8 @@ class Segments(unittest.TestCase):
         falls(gain, True, 12000, 20)
         trim, delayed = gain.trim, list(gain.delayed)
         gain.load(1500)
-        self.assertEqual((gain.g, gain.gains, gain.mean, gain.means, gain.cnt),
-                         (1500, [1500] * 8, 1 << 19, [1 << 16] * 8, 0))
+        self.assertEqual((gain.g, gain.gains, gain.mean, gain.means, gain.cnt, gain.geared),
+                         (1500, [1500] * 8, 1 << 19, [1 << 16] * 8, 0, 0))
         self.assertEqual((gain.trim, gain.delayed), (trim, delayed))
         with self.assertRaises(ValueError):
             gain.load(4096)
