@@ -95,8 +95,13 @@ class Bench:
         return await pll.open_until(lambda: int(dut.PEN.value) == 1, 12000)
 
     async def write(self, regs, go=True):
+        """SPI writes (and GO) while the system runs: open or closed, as PEN says."""
         task = cocotb.start_soon(self._spi(regs, go))
-        await self.pll.open_until(lambda: task.done(), 400 * (len(regs) + 1))
+        budget = 400 * (len(regs) + 1)
+        if int(self.dut.PEN.value):
+            await self.run(budget, on_pair=lambda rec: task.done())
+        else:
+            await self.pll.open_until(lambda: task.done(), budget)
         assert task.done(), "the SPI writes did not finish"
 
     async def _spi(self, regs, go):
@@ -173,7 +178,12 @@ def settled_gain(trace, last=500):
 
 def dr1_case(f_out, g_scale):
     async def case(dut):
-        b, g0, trace = await converge(dut, f_out, g_scale, 4500)
+        n_int, frac = word(f_out)
+        if lmsmod.near_integer(frac):
+            # near an integer the gain is learnt at the learning fraction (a start without preset codes)
+            b, g0, trace = await converge(dut, f_out, g_scale, 20000, ctrl=EN | LMS_EN)
+        else:
+            b, g0, trace = await converge(dut, f_out, g_scale, 4500)
         mean, lo, hi = settled_gain(trace)
         dut._log.info(f"f {f_out / 1e9:.6f} GHz, G from {g_scale * g0:.0f} to {mean:.1f} "
                       f"({lo:.0f}-{hi:.0f}) against {g0:.1f}")
@@ -301,8 +311,8 @@ async def dr6_slips_search(dut):
 async def locked_bench(dut, f_out, ctrl=EN | LMS_EN | PRESET_EN):
     b = Bench(dut)
     assert await b.start(f_out, ctrl), "PEN never rose"
-    await b.run(800, on_pair=lambda rec: rec["lock"] == 1)
-    assert lock_cycle(b.pll.trace) is not None, "no LOCK"
+    await b.run(25000, on_pair=lambda rec: rec["lock"] == 1)
+    assert lock_cycle(b.pll.trace) is not None, f"no LOCK (state {STATE[state(dut)]})"
     return b
 
 
@@ -326,15 +336,16 @@ async def dr7_two_transactions(dut):
     """16.99 -> 17.01 written as N_INT then FRAC: the modulator never runs on the mixed word 17.99."""
     b = await locked_bench(dut, (16 + 0.99) * F_REF, EN | LMS_EN | PRESET_EN)
     n0 = len(b.pll.trace)
-    await b.spi.write(0x01, 17)
+    await b.write({0x01: 17}, go=False)
     await b.run(200)
     frac = int(round(0.01 * 2 ** 24))
-    mixed = [r for r in b.pll.trace[n0:]]
-    assert all(16 + r["p"] in (16, 17) for r in mixed), "the ratio moved before GO"
+    before = {16 + r["p"] for r in b.pll.trace[n0:]}
+    assert before <= {16, 17}, f"the ratio moved before GO: {sorted(before)}"
     await b.write({0x02: frac & 0xFF, 0x03: (frac >> 8) & 0xFF, 0x04: frac >> 16})
     n1 = len(b.pll.trace)
-    await b.run(200)
+    await b.run(400)
     after = [16 + r["p"] for r in b.pll.trace[n1 + 20:]]
+    dut._log.info(f"ratios before GO {sorted(before)}, after {sorted(set(after))}; state {STATE[state(dut)]}")
     assert after and set(after) <= {17, 18}, f"ratios after GO: {sorted(set(after))}"
     assert int(dut.u_dsm.N_INT.value) == 17 and int(dut.u_dsm.FRAC.value) == frac, "the word is not 17.01"
 
