@@ -15,16 +15,13 @@ module kanto_lockdet (
 
     localparam int LOCK_CYCLES = 128;
 
-    // The PFD pairs feedback edge k with reference edge k + p. At the fall a few ns after that
-    // feedback edge, n = (reference rises so far) - (own falls so far) is p, or p + 1 where the
-    // pair's reference edge came so early that the next one has risen too (REF first), or p - 1
-    // where the pair's reference edge is still to come (FB first). So a sample allows n - p = 0
-    // with LOCKWIN, 0 or 1 with EARLY, and -1 or 0 without it. n alone changes wherever a
-    // reference rise crosses the fall, which is not a slip. The detector keeps the pairings that
-    // every sample since the last slip allows, one or two neighbours (p, p + 1), and calls a slip
-    // when a sample allows none of them; the pairing then moves by the least step that fits.
-    // Before the first sample fits one pairing only, a slip of the PFD cannot be told apart from
-    // acquisition and is not counted.
+    // the pfd pairs feedback edge k with reference edge k + p. at the fall after that edge,
+    // n = ref rises less own falls is p, p + 1 (ref first, and the next ref already in) or
+    // p - 1 (fb first, its ref still to come): lockwin allows n - p = 0, early 0 or 1, else
+    // -1 or 0. n alone also moves where a ref rise crosses the fall, which is no slip. the
+    // pairings every sample since the last slip allows are kept (p, or p and p + 1); a sample
+    // that allows none is a slip, and p takes the nearest one it allows. a pfd slip before
+    // one pairing is left looks like acquisition and is not counted.
 
     logic [2:0] own, p, slips, ref_bin, n, d;
     logic       known, two;

@@ -64,8 +64,8 @@ module kanto_seq #(
     localparam int VWIN_HOLD     = 64;
     localparam int VWIN_SPAN     = 1024;
     localparam logic [23:0] LEARN_FRAC = 24'h6A09E6;
-    // 10696 at 2048 cycles (model/kcal.py), scaled with the count so that a code stays the same
-    localparam int K_FIXED       = (10696 * COUNT_KCAL + 1024) / 2048;
+    // 10695 at 2048 cycles (model/kcal.py's K_FIXED), scaled with a shortened count
+    localparam int K_FIXED       = (10695 * COUNT_KCAL + 1024) / 2048;
     // g_now and g_avg are copies the top refreshes every 64 divout falls
     localparam int G_WAIT        = 160;
     localparam int POST_WAIT     = 8;
