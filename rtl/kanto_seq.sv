@@ -97,6 +97,7 @@ module kanto_seq #(
 
     logic [28:0] n_tgt, n_g, n_run, n_new;
     logic        learning, held, g_valid, g_from_avg;
+    logic        was_locked;             // locked since this acquisition began: a slip is then a loss of lock
     logic        go_pend, bw_pend;
     logic [1:0]  r_from;
     logic        r_bw, r_bypch;
@@ -175,6 +176,7 @@ module kanto_seq #(
             n_g <= '0;
             learning <= 1'b0;
             held <= 1'b0;
+            was_locked <= 1'b0;
             g_valid <= 1'b0;
             g_from_avg <= 1'b0;
             go_pend <= 1'b0;
@@ -428,6 +430,7 @@ module kanto_seq #(
                     end
 
                     PH_TDONE: begin
+                        was_locked <= 1'b0;
                         tmr <= 12'(POST_WAIT);
                         to_cnt <= '0;
                         hi_cnt <= '0;
@@ -529,7 +532,7 @@ module kanto_seq #(
                                 learning <= 1'b0;
                                 held <= 1'b1;
                                 ph <= PH_ESEARCH;
-                            end else if (st == S_LOCKED && slip) begin
+                            end else if ((st == S_LOCKED || (st == S_TRACK && was_locked)) && slip) begin
                                 st_lol <= 1'b1;
                                 to_cnt <= '0;
                                 if (cfg_auto) begin
@@ -541,6 +544,7 @@ module kanto_seq #(
                                 to_cnt <= '0;
                             end else if (st == S_TRACK && lock) begin
                                 st <= S_LOCKED;
+                                was_locked <= 1'b1;
                                 if (word[48]) g_valid <= 1'b1;
                             end else if (st != S_LOCKED && to_cnt == 11'(TRACK_TIMEOUT - 1)) begin
                                 st_timeout <= 1'b1;
@@ -563,6 +567,7 @@ module kanto_seq #(
                                     ph <= PH_RECAL;
                                 end else if (can) begin
                                     band <= fl ? band - 6'd1 : band + 6'd1;
+                                    was_locked <= 1'b0;
                                     win_on <= 1'b1;
                                     win_cnt <= '0;
                                     win_hi <= fl;

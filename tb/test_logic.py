@@ -362,9 +362,9 @@ async def dr7_bypass_with_preset(dut):
 
 @cocotb.test()
 async def cold_start_kcal(dut):
-    """A cold start at 0.9 GHz: the searched band is the nearer one and KCAL's code is the model's."""
+    """A cold start at 0.9153 GHz: the searched band is the nearer one and KCAL's code is the model's."""
     b = Bench(dut)
-    f_out = 0.9003e9
+    f_out = 0.9153e9
     ok = await b.start(f_out, EN | LMS_EN, band=0, code=0)
     assert ok, f"PEN never rose (state {STATE[state(dut)]})"
     band, v = nearest_band(b.pll.ring, f_out)
@@ -485,3 +485,24 @@ async def vwin_band_step(dut):
     assert bands[-1] != band0 or bands[0] != band0, f"no band step (bands {bands})"
     assert int(dut.B.value) == band0 - 1, f"band {int(dut.B.value)}, expected the faster neighbour {band0 - 1}"
     assert 0.55 < v < 1.25 and relocked, f"VCTRL {v:.3f} V, LOCK again {relocked}"
+
+
+@cocotb.test()
+async def dr6_two_percent(dut):
+    """Locked with AUTO on, REF 2 % fast: LOL and SEARCH exactly when the PFD slips after LOCKED (DR6)."""
+    f_out = 0.9003e9
+    b = Bench(dut)
+    assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
+    await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
+    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    ramp = -0.02 / F_REF * np.arange(1, 801)
+    seen = []
+    n0 = len(b.pll.trace)
+    await b.run(800, ref_phase=ramp, on_pair=lambda rec: seen.append(state(dut)) or state(dut) == 2)
+    slips = sum(r["slip"] for r in b.pll.trace[n0:])
+    lol = int(dut.u_seq.st_lol.value)
+    dut._log.info(f"REF 2 % fast: PFD slips {slips}, states {sorted(set(seen))}, LOL {lol}")
+    if slips:
+        assert lol == 1 and 2 in seen, f"{slips} slips but LOL {lol}, states {sorted(set(seen))}"
+    else:
+        assert lol == 0 and 2 not in seen, f"no slip but LOL {lol}, states {sorted(set(seen))}"
