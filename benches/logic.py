@@ -28,6 +28,7 @@ MODULES = [
     ("test_logic", "kanto_logic", None),
 ]
 
+DR1_CASES = 12
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$")
 
 
@@ -79,6 +80,10 @@ def main():
             continue
         t0 = time.time()
         cases = run_logic.run(module, folder / module, top=top, srcs=srcs)
+        log = folder / module / f"{module}.log"
+        for line in log.read_text(errors="replace").splitlines() if log.is_file() else []:
+            if " INFO " in line and "cocotb.kanto" in line:
+                sr.say(f"{module}: " + line.split("cocotb.kanto", 1)[1].split(None, 1)[-1])
         sr.say(f"{module} on {top}: {len(cases)} cases in {time.time() - t0:.1f} s")
         results += [(f"{module}.{name}", ok, msg) for name, ok, msg in cases]
     failed = [(name, msg) for name, ok, msg in results if not ok]
@@ -90,6 +95,11 @@ def main():
     sr.say(f"logic bench: {len(results)} checks, {len(failed)} failed, {(time.time() - started) / 60:.2f} min wall, "
            f"{core / 60:.2f} core-minutes")
     sr.figure("failures", len(failed))
+    # DR1's cases alone, the LMS's direction and pairing (the fault lms_sign_flipped is aimed at them)
+    dr1 = [(name, ok) for name, ok, _ in results if name.startswith("test_logic.dr1_")]
+    if len(dr1) != DR1_CASES:
+        raise BenchError(f"{len(dr1)} DR1 cases ran, not {DR1_CASES}")
+    sr.figure("dr1_failures", sum(1 for _, ok in dr1 if not ok))
 
 
 if __name__ == "__main__":

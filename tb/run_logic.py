@@ -36,8 +36,9 @@ def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kan
     build_dir = Path(build_dir)
     build_dir.mkdir(parents=True, exist_ok=True)
     runner = get_runner("icarus")
+    log = build_dir / f"{module}.log"
     runner.build(sources=srcs or sources(rtl_dir), hdl_toplevel=top, build_dir=build_dir, always=True,
-                 build_args=["-g2012"], timescale=("1ps", "1ps"))
+                 build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=build_dir / f"{module}_build.log")
     build_dir = build_dir.resolve()
     xml = build_dir / f"{module}.xml"
     if xml.exists():
@@ -48,7 +49,7 @@ def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kan
             sys.path.insert(0, folder)
     env = dict(extra_env or {})
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=build_dir,
-                results_xml=str(xml), testcase=testcase, extra_env=env, seed=1)
+                results_xml=str(xml), testcase=testcase, extra_env=env, seed=1, log_file=log)
     return cases(xml)
 
 
