@@ -25,9 +25,10 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - ``G += μ·sign(EARLY)·sign(r − ½)`` ran G to a rail; EARLY of edge k was paired with r(k+1)
      - high
      - ``G −= μ·sign(EARLY(k))·sign(r(k) − r̄)``, r(k) the residue that set D(k)
-     - logic bench with G started ±10 % off, and the fault patch with the sign flipped. Not built
-       (pending ``lms``, ``bench_logic``, ``fault_lms_sign``); the modulator already puts out the
-       residue behind each D
+     - ``rtl/kanto_lms.sv``, EARLY and the residue of the same edge through two flops each; logic
+       bench (5ccccba): G started ±10 % off at fractions 0.001, 0.1, 0.3, 0.5, 0.7, 0.999 within 1 %
+       and still in all twelve cases (project row ``logic_dr1``); the fault ``lms_sign_flipped``
+       drove G to 0 and 4095 in all twelve. Fixed
    * - DR2 D changed inside the DTC
      - D changed one clock-to-Q after DIVOUT rose, while the edge still ramped the DTC's load
      - high
@@ -43,12 +44,19 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
        the window comparator steps the band
      - the loop bench's own band search takes the nearer band at VREF; VREF and the window
        comparator are built (window thresholds 1.227–1.272 V and 0.540–0.560 V over the corners,
-       bias bench at 6c180ee). The sequencer is pending (``sequencer``, ``bench_logic``)
+       bias bench at 6c180ee). ``rtl/kanto_seq.sv`` ends the binary search by comparing the two last
+       bands on 2,048-cycle counts; its test over 0.80–1.00 GHz in 1 MHz steps with each corner's
+       ring table puts every VCTRL within 0.55–1.25 V (least margin 0.111 V at ss_hot) and 13
+       targets within 0.56 MHz of a tie on the farther band; a ring 4 % slow while locked steps the
+       band once through VHI (logic bench). Fixed in RTL; the transistor run through SEARCH is
+       pending (``dr4_powerup_run``)
    * - DR4 enables had no wires
      - no enable reached PFD, pump, bias or buffer; SEARCH ran with the pump on
      - high
      - PEN on the PFD, EN on bias and buffer, FAST on the filters, IB on the monitor
-     - wired in ``pll/kanto_pll.spice``; the power-up run needs the sequencer (``dr4_powerup_run``)
+     - wired in ``pll/kanto_pll.spice`` and driven by ``rtl/kanto_seq.sv`` (OFF, BIAS with FAST, SEARCH
+       with PRE and PEN off, KCAL with PREH, TRACK with PEN); the transistor power-up run is pending
+       (``dr4_powerup_run``)
    * - DR5 DTC INL used up the spur row
      - 10 ps of INL is −30 dBc in band; an S-shaped INL fails
      - high
@@ -59,17 +67,26 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - bypassed, 36 mV moved VCTRL 0.3–0.4 V and LOCKWIN misses set LOL and a re-search
      - medium
      - LOL on slips or an uncured window only; the supply bench with AUTO off
-     - pending (``bench_supply``, ``lock_detector``, ``bench_logic``)
+     - ``rtl/kanto_lockdet.sv`` and ``kanto_seq.sv``: LOCKWIN misses drop LOCK only; logic bench: a
+       3 ns REF step while locked with AUTO on gives no LOL and no search, REF 10 % fast slips and
+       searches, REF 2 % fast is tracked with no slip (5ccccba). The supply bench is pending
+       (``bench_supply``)
    * - DR7 register words one at a time
      - separate SPI writes ran the modulator on a mixed word
      - medium
      - shadow registers committed by GO; re-search rules; N_INT clamped
-     - pending (``register_block``, ``bench_logic``); N_INT is clamped in the modulator
+     - ``rtl/kanto_regs.sv``: register tests (every register, GO committing N_INT, FRAC, BAND and BYP
+       in one cycle, the clamp, band_written, a cut frame dropped); logic bench: FRAC 0.02 → 0.98 at
+       N_INT 16 searches again, 16.99 → 17.01 in two frames keeps the ratio in 16–17 until GO, BYP with
+       PRESET_EN searches again (5ccccba). Fixed
    * - DR8 LMS could start only once calibrated
      - the LMS ran only in LOCKED, which a G 30 % off never reached
      - high
      - the LMS from TRACK after 64 slip-free cycles; G reset rules; D clamped
-     - pending (``lms``, ``bench_logic``); D is clamped to 511 in the modulator
+     - the LMS runs from TRACK after 64 slip-free cycles, with steps of 8, 4 and 2 LSB for 128
+       updates each after a load; logic bench: G 50 % off at 0.825 and 0.975 GHz locks at cycles
+       205–223 with G within half a DTC code; at 0.8005 and 0.9995 GHz (fractions 0.01, 0.99) the gain is held
+       near an integer (case 3) and stays off: listed misses of ``logic_bench``
    * - DR9 the monitor's noise broke the jitter limit
      - a charge comparison with k = ⅛–¼ gave 11–100 ps
      - high
@@ -154,7 +171,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
        (``pump_code_range``, DR36). The model chooses the code by KCAL's arithmetic (``model/kcal.py``,
        which the loop bench uses too): bandwidth 0.97–1.04, 1.16–1.24, 0.83–0.87 MHz and least
        margin 59.7, 59.0, 55.9° at tt, ss_hot, ff_cold (model bench at 3d50951 and 3fa7880), met.
-       The RTL is pending (``sequencer``)
+       ``rtl/kanto_seq.sv`` gives the model's code at every target of the sequencer's test
    * - DR20 the settling run could not fail as the first loop did
      - a ring fitted from the ring bench misses the whole deck; a 0.02 % hand-off error spoils the step
      - high
@@ -335,16 +352,24 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - EARLY's decision servoed to the pump's zero; the measured offset in the model
      - EARLY from the PFD's own edge order, +4.57, −2.35, +2.86 ps from the pump's zero at the
        loop's code (model bench at 3d50951); the model's LMS servos EARLY to the zero and its tests
-       show a 40 ps offset stalling G 8 % off without the servo and converging with it; the RTL servo
-       and its test are not built (``case_early_offset``)
+       show a 40 ps offset stalling G 7.4 % off without the servo and within 0.14 % with it. The RTL
+       moves an 8-bit trim (0.5 ps a code) with each update; logic bench: EARLY 20 ps off, G 4 % off
+       at 0.8025 GHz ends within 0.08 % with 0.05 ps of offset left. Fixed in the logic; the PFD's trim
+       input is not built (``pfd_early_trim``)
    * - case 3: near an integer ratio the LMS drives G away
      - r − r̄ keeps one sign over a long ramp and G integrates EARLY's bias
      - medium
      - learn G at a mid-range fraction and hold it near an integer
      - the model learns G at N_INT + 0.414 in that frequency's band and holds it within 1/32 of an
-       integer (model tests); the RTL is not built (``case_near_integer``)
+       integer (model tests); ``rtl/kanto_seq.sv`` learns at N_INT + 0x6A09E6/2²⁴ for 4,096 updates and
+       holds the rescaled average; logic bench: 800.005 MHz with EARLY 5 ps off holds G at 2816
+       (true 2816.4) over the last 2,000 cycles of a 10,000-cycle ramp. Fixed
    * - case 4: acquisition read as a slip
      - DIVOUT's toggle passes REF's falling edge while the loop pulls in; LOL and a re-search
      - medium
      - slips from the PFD's edge order; LOL only after LOCKED; TRACK's timeout
-     - not built (``case_slip_from_edge_order``)
+     - ``rtl/kanto_lockdet.sv`` tracks the PFD's pairing from the REF count, EARLY and LOCKWIN; its
+       test over 40 starting phases counts no slip in 120 acquisitions, where a count of REF rises
+       at DIVOUT's fall alone flags 60; logic bench: 39 starting phases with AUTO on, no LOL, no
+       search, LOCK by cycle 236 (5ccccba). A slip before the pairing has settled can go uncounted
+       (two edge timelines give the same samples), which matters only before LOCKED. Fixed

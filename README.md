@@ -15,7 +15,7 @@ specification at three corners.
 ## Block diagram
 
 ```
-   logic: REF, DIVOUT, EARLY, LOCKWIN, VHI, VLO in; P, D, B, ICP[5:0], BYP, PRE, PREH, EN, PEN, FAST out
+   logic: REF, DIVOUT, EARLY, LOCKWIN, VHI, VLO, SPI in; P, D, B, ICP[5:0], BYP, PRE, PREH, EN, PEN, FAST, ETRIM, LOCK out
 
  ┌───────────────────────────────────────────── FBCK ◄────────────────────────────┐
  ▼                                                                                │
@@ -148,7 +148,7 @@ figures and plots: [datasheet](docs/datasheet.md).
   specification. Its last line is the verdict, and **only SIGNOFF PASS is signed off**; SIGNOFF OPEN
   means that everything that failed is on the pending list.
 - ngspice 45 with XSPICE and its Icarus bridge (`ivlng.so`), Icarus Verilog, the SKY130 kit under
-  `$PDK_ROOT`, GNU make and Python 3 (NumPy; SciPy and matplotlib, installed by `make deps`).
+  `$PDK_ROOT`, GNU make and Python 3 (NumPy; SciPy, matplotlib and cocotb, installed by `make deps`).
 
 ## Commands
 
@@ -159,6 +159,8 @@ figures and plots: [datasheet](docs/datasheet.md).
 | `make demo [FREQ=0.85]` | the loop bench's block measurements and settling run at tt (0.80 to 1.00 GHz; anything else is refused), its lock transient in `build/demo/` | 12.7 minutes on one core (0df7909) |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
 | `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 34 minutes at tt in the sign-off run of 28b5bff |
+| `make logic [ONLY=test_logic]` | the logic bench outside signoff: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (cocotb on Icarus) | 4.2 minutes on one core (5ccccba) |
+| `make logic-params` | the logic bench's ring, pump and DTC tables: the model bench at tt, ss_hot and ff_cold, written to `tests/cases/logic_params_*.json` | about 8 minutes a corner with the fast ngspice |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |
 | `make tables` | the kit's gm/ID and delay tables, in `build/tables/` | about a core-minute a corner |
 | `make deps` | the pinned packages of `requirements.txt`, in `build/venv` | — |
@@ -174,10 +176,10 @@ nice 10 beside them.
 | `cells/` | one block a file, hand-written SPICE |
 | `pll/` | the analog top |
 | `rtl/` | the logic (SystemVerilog) |
-| `tb/` | the modulator's bench, the co-simulation wrappers, the settling run's behavioural feedback path |
+| `tb/` | the logic's cocotb tests and the loop driver around the model, the reset test, the modulator's bench, the co-simulation wrappers, the settling run's behavioural feedback path |
 | `benches/` | ngspice decks and the benches that run them (the loop bench among them) |
 | `model/` | the phase-domain model (NumPy and SciPy): the loop, its noise by source, the LMS, KCAL's arithmetic, spurs, lock time |
-| `tools/` | the kit's tables, the tuning plot, the results table |
+| `tools/` | the kit's tables, the tuning plot, the results table, the logic bench's tables |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | unit tests; `tests/cases/` inputs the project writes itself |
 | `docs/` | datasheet, design failures, verification, plots |

@@ -1,7 +1,7 @@
 # kanto-clock datasheet
 
 Fractional-N ring PLL, SKY130, 1.8 V ±5 %, −40 to 105 °C; 50 MHz reference in, 0.80–1.00 GHz out
-into 200 fF. Every block is hand-written transistors; the first-order modulator is SystemVerilog.
+into 200 fF. Every block is hand-written transistors; the logic is SystemVerilog.
 The cells are simulated from schematics with wire loads (nothing is drawn yet). What is not met is in
 `signoff/pending`; the specification's rows as the sign-off run judged them are in the README.
 
@@ -96,6 +96,105 @@ before it. Figures from S:
 | power in lock (mW) | 6.23 | 5.67 | 7.05 |
 | model against the transistor run, step_error_pct (%; limit 20) | 6.85 | 3.22 | 16.65 |
 | whole bench (minutes); transistor run (core-minutes) | 61.7; 21.9 | 59.8; 20.8 | 66.1; 23.4 |
+
+## The logic (`rtl/`)
+
+Synthesisable SystemVerilog in two clock domains: REF's rising edge (registers, sequencer) and
+DIVOUT's falling edge (modulator, lock detector, LMS). Single bits cross through two flops; the
+committed word crosses by one request and acknowledge; counts and the trim cross as Gray codes. RST_N
+asserts asynchronously and is released in step with each clock. Not yet synthesised (the flow is a
+later issue).
+
+| port | dir | width | what |
+|---|---|---|---|
+| RST_N | in | 1 | power-on reset |
+| REF, DIVOUT | in | 1 | the two clocks |
+| EARLY, LOCKWIN, VHI, VLO | in | 1 | from the PFD and the window comparator |
+| SCLK, CSB, MOSI / MISO | in / out | 1 | SPI, mode 0 |
+| P, D | out | 4, 9 | divider ratio 16 + P and DTC code, changed on DIVOUT's fall |
+| B, ICP | out | 6, 6 | band and pump code |
+| EN, FAST, PRE, PREH, PEN, BYP | out | 1 | the analog top's enables |
+| ETRIM | out | 8 | EARLY's trim, two's complement, 0.5 ps a code, ±127 (the PFD's trim input is not built) |
+| LOCK | out | 1 | the loop is locked (also STATUS bit 0) |
+
+### Registers
+
+A frame is 16 bits, MSB first, while CSB is low: R/W (1 reads), a 7-bit address, 8 data bits. SCLK is
+sampled by REF through two flops, so SCLK may run at REF/4 at most. A write lands in a shadow register
+at the 16th rising edge; a frame cut short is dropped. GO commits every shadow register in one REF
+cycle. MISO changes two to three REF cycles after SCLK rises: at REF/4 it is steady at least 20 ns
+before and 40 ns after each rising edge (register tests, every phase of SCLK against REF). CSB must stay
+high two REF cycles between frames.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0x00 | CTRL | EN 0, BYP 1, AUTO 2, LMS_EN 3, PRESET_EN 4, SEG8 5 | 0x08 |
+| 0x01 | NINT | N_INT[4:0], clamped to 16–20 at GO | 18 |
+| 0x02–0x04 | FRAC0–2 | FRAC[23:0], low byte first | 0 |
+| 0x05 | BAND | band for a start from preset codes; a write searches again at GO | 32 |
+| 0x06 | ICP | pump code for a start from preset codes | 23 |
+| 0x07–0x08 | DTCG0–1 | DTCG[11:0]: DTC codes per VCO period × 8 at N = 16 (G = DTCG·16/N) | 2400 |
+| 0x09 | MU | MU[3:0], the LMS's step | 1 |
+| 0x0F | GO | a write commits the shadow registers | — |
+| 0x10 | STATUS | LOCK 0, LOL 1 (sticky; write 1 to clear), CALFAIL 2, TIMEOUT 3 (sticky) | 0 |
+| 0x11 | STATE | 0 OFF, 1 BIAS, 2 SEARCH, 3 KCAL, 4 TRACK, 5 LOCKED, 6 LEARN, 7 FAIL | 0 |
+| 0x12–0x16 | BANDNOW, ICPNOW, GNOW0–1, ETRIMNOW | band, pump code, gain and trim in use | — |
+
+### Sequencer
+
+| state | outputs | ends |
+|---|---|---|
+| OFF | PRE | GO with EN |
+| BIAS | EN, FAST, PRE | after 512 REF cycles (10.24 µs) |
+| SEARCH | EN, PRE | 6-bit binary search on 256-cycle counts of DIVOUT, then the nearer of the last band and its neighbour on 2,048-cycle counts |
+| KCAL | EN, PRE, PREH | a 2,048-cycle count at VREFH; the pump code from the two counts by `model/kcal.py`'s integer arithmetic |
+| TRACK / LEARN | EN, PEN | LOCK (LOCKED); 2,048 cycles without LOCK set TIMEOUT and LOL (SEARCH with AUTO) |
+| LOCKED | EN, PEN | a LOCKWIN miss returns to TRACK; a slip sets LOL (SEARCH with AUTO) |
+| FAIL | EN, PEN | the LMS held a gain at a rail for 256 updates: CALFAIL; left by GO |
+
+A cold calibration takes about 7,900 REF cycles (158 µs) after BIAS. A start from preset codes
+(PRESET_EN) goes from BIAS to TRACK. LOCK rises after 128 consecutive cycles inside LOCKWIN once the
+LMS has made its first update, and never while the LMS holds a gain at a rail. A slip counts as a loss
+of lock once the loop has locked in that acquisition; LOCKWIN misses never do (DR6). In TRACK and
+LOCKED, VHI or VLO held for 64 cycles steps the band by one code; the same flag again within 1,024
+cycles is a loss of lock. A GO searches again when BYP changes, BAND is written or N moves by more
+than 1 %; otherwise the new word goes out at once with the gain rescaled by N_old/N_new. Near an
+integer ratio (FRAC within 1/32 of one) the gain is learnt first at N_INT + 0x6A09E6/2²⁴ for 4,096
+updates, averaged over the last 256, rescaled and held (second review, case 3); with PRESET_EN it is
+held at DTCG·16/N. If DIVOUT stops, the sequencer waits for its counts and handshakes until RST_N.
+
+### LMS
+
+At each DIVOUT fall the LMS takes EARLY, the residue behind D and the lock detector's slip from two
+falls before (two flops): G −= step·s_E·sign(r − r̄), r̄ a running mean of shift 6, from TRACK after 64
+slip-free cycles and skipping slips (DR1, DR8). The step is MU·8, MU·4 and MU·2 for 128 updates each
+after a load, then MU. The same updates move EARLY's trim by one code (0.5 ps) toward EARLY high half
+the time (second review, case 2). With SEG8 one gain per eighth of the residue range sets D piecewise
+(DR5). `model/lms.py` carries the same integer arithmetic.
+
+### Logic bench
+
+`benches/logic.py` (`make logic`): the reset test in Icarus (every output known after reset, DIVOUT
+still and running), then cocotb on Icarus: the register tests on `kanto_regs`, the sequencer's and the
+lock detector's on their blocks, and the top closed around the model's loop (`model.loop.run`) with
+the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_params_*.json`, made by
+`tools/logic_params.py`). Run at 5ccccba (4.6 core-minutes):
+
+| case | result |
+|---|---|
+| DR1: G 10 % off at fractions 0.001–0.999 | 12 of 12 within 1 % and still; near an integer learnt at its fraction |
+| DR3: targets 0.80–1.00 GHz in 1 MHz steps, each corner's ring table | every VCTRL within 0.55–1.25 V (least margin 0.264, 0.111, 0.271 V at tt, ss_hot, ff_cold); 13 targets within 0.56 MHz of a tie take the farther band |
+| KCAL | the model's code at every target (sequencer test) and in the cold start at 0.9153 GHz (band 22, code 13) |
+| DR6: 3 ns REF step; REF 2 % and 10 % fast | no LOL and no search; 2 %: tracked without a slip; 10 %: slips, LOL, search |
+| DR7: every transaction; FRAC 0.02→0.98; 16.99→17.01 in two frames; BYP with PRESET_EN | as specified (register tests; top) |
+| DR8: G 50 % off at 0.80 and 1.00 GHz | frac ½: LOCK at cycles 205–223, G within 4.1 LSB of G (half a DTC code); frac 0.01 and 0.99: missed (G held near an integer) |
+| case 2: EARLY 20 ps off, G 4 % off at 0.8025 GHz | G within 0.08 %, trim −39.9 codes, offset left 0.05 ps |
+| case 3: 800.005 MHz, EARLY 5 ps off | G held at 2816 over the last 2,000 cycles (true 2816.4) |
+| case 4: 39 starting phases, AUTO on | no false slip, no search, worst LOCK at cycle 236 |
+| VHI: the ring 4 % slow | one band step, LOCK again |
+| DTC short of a VCO period | FAIL with CALFAIL, no LOCK |
+| eight gains against an 8 ps bow | missed: the error's pattern 5.0 ps against 2.7 ps with one gain |
+| RTL against model.lms | 3,356 falls, 1,430 updates: G and trim equal at every fall |
 
 ## The phase-domain model
 

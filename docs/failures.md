@@ -291,6 +291,44 @@ gives a direction only. The design reviews' findings are in the review table.
 - **The rounding term was written `(a + 1) << n`**: `+` binds tighter than `<<`. Mend:
   `a + (1 << n)`, found before the first run.
 
+## Logic
+
+- **Open: eight gains do worse than one against a bowed DTC.** With SEG8 the logic bench's 8 ps bow
+  leaves an error pattern of 5.0 ps peak to peak over D against 2.7 ps with one gain (logic bench at
+  5ccccba), and the model's near-integer case −27.8 against −48.3 dBc (an expected failure in
+  `make unit`). Cause: a gain whose segment the residue is not in still takes a full sign-sign step
+  every update, and the coarse steps after a load make that walk wide; near an integer the one gain
+  that is averaged is not in the loop, and the load drops the eight learnt gains. SEG8 is off by
+  default (`lms_eight_gains`).
+- **Open: a preset gain 50 % off near an integer ratio stays off (DR8 at 0.8005 and 0.9995 GHz).**
+  Near an integer the gain is held (second review, case 3); with PRESET_EN nothing is learnt, and
+  learning at the learning fraction takes 4,096 updates (82 µs), beyond the 20 µs lock time.
+- **Open: the learning average leaves G about 2 LSB off**, so a 2 ps and an 8 ps bow give spurs 9.4 dB
+  apart rather than 12 (model test, an expected failure): each bow is learnt to its own gain.
+- **A 50 % gain error took 1,200 updates at one LSB an update**, beyond the lock time (DR8). Mend: the
+  step is MU·8, ·4 and ·2 for 128 updates each after a load; LOCK came at cycles 205–223 (logic bench at 5ccccba).
+- **EARLY's trim of ±63 codes (31.5 ps) could not take a 40 ps offset** (model test). Mend: 8 bits,
+  ±63.5 ps, the review's 50 ps flip-flop offset inside it.
+- **The search compared a DIVOUT count with 256·N**, as if it counted VCO cycles; DIVOUT divides by N,
+  so the target is 256. Found in the sequencer's first cut against its stand-in.
+- **256-cycle counts picked the farther of two bands** at 34, 23 and 43 of 201 targets (tt, ss_hot,
+  ff_cold), up to 5.5 MHz farther. Mend: the two last bands compared on 2,048-cycle counts, the
+  chosen one's count reused by KCAL; 13 targets within 0.56 MHz of a tie remain, which no 2,048-cycle
+  count can separate.
+- **KCAL's constant was written 10696**; `model/kcal.py` rounds to 10695. Mend: the sequencer's test
+  compares them.
+- **A slip set LOL only in LOCKED**, but LOCK falls at the first LOCKWIN miss, cycles before a slip can
+  come, so REF 10 % fast never set LOL. Mend: a slip is a loss of lock once the loop has locked in
+  that acquisition.
+- **MISO changed on SCLK's fall as seen through two flops**, two to three REF cycles late, which at
+  REF/4 lands on the next rising edge. Mend: MISO changes on the synchronised rising edge.
+- **Outputs of the DIVOUT domain were unknown after reset while DIVOUT was still** (the ring off in
+  OFF), since the modulator and the lock detector reset synchronously. Mend: the top's own flops
+  reset asynchronously, and the modulator's and the lock detector's outputs are gated until the
+  domain has run (reset test).
+- **A DTC short of a VCO period showed LOCK before CALFAIL**: the gain sat at its rail with the error
+  inside LOCKWIN. Mend: no LOCK while the LMS holds a gain at a rail.
+
 ## Loop bench and whole-loop runs
 
 - **Open: cycles near the pump's zero carry charge of the wrong sign**: 5 at ss_hot (−7.0 to −10.9
