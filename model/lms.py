@@ -22,8 +22,15 @@ mu * 8, 4 and 2 for 128 updates each, then mu, so that a gain preset 50 % off co
 lock time (DR8).
 
 With SEG8 the logic also learns one gain per eighth of the residue range (DR5, DR29): D is piecewise
-linear in r with slope G_i / 8 on segment i, each G_i updated on its basis b_i(r) = clamp(r - i 2^11,
-0, 2^11) with a mean M_i of its own. The one gain G is updated alongside and is the one averaged.
+linear in r with slope G_i / 8 on segment i (b_i(r) = clamp(r - i 2^11, 0, 2^11)). Each G_i learns by
+the sign of EARLY and the size of its basis's deviation from its own mean M_i, in an accumulator
+A_i with 11 fraction bits (G_i = A_i >> 11):
+
+    A_i  -=  s_e * ((dev_i >>> 6) * mu) << (2 + gear)
+
+A sign-sign step would give a full vote to a basis that hardly moves (a segment the residue is
+always above or below), and those gains walked wide. The one gain G is updated alongside and is the
+one averaged.
 
 Near an integer ratio (the fraction within 1/32 of one) G is learnt at N_INT + LEARN_FRAC, averaged
 over the last 256 of 4096 updates, rescaled to the ratio and held (second review, case 3). LEARN_FRAC
@@ -38,6 +45,8 @@ MEAN_SHIFT = 6
 START_AFTER = 64
 SERVO_STEP = 0.5e-12
 TRIM_MAX = 127
+SEG_FRAC = 11
+SEG_GAIN_SHIFT = 2
 GEARS = ((128, 3), (256, 2), (384, 1))
 SEGMENT_BITS = RB - 3
 LEARN_FRAC = 0x6A09E6
@@ -112,6 +121,7 @@ class Lms:
             raise ValueError(f"G {g} is not a 12-bit code")
         self.g = g
         self.gains = [g] * 8
+        self.accs = [g << SEG_FRAC] * 8
         self.mean = (1 << (RB - 1)) << MEAN_SHIFT
         self.means = [(1 << (SEGMENT_BITS - 1)) << MEAN_SHIFT] * 8
         self.cnt = 0
@@ -169,18 +179,24 @@ class Lms:
             self.rail_cnt = 0
         self.trim = clamp(self.trim + s_e, -TRIM_MAX, TRIM_MAX)
         step = self.step()
-        self.geared = min(self.geared + 1, GEARS[-1][0])
         dev = (r_s << MEAN_SHIFT) - self.mean
         self.mean += dev >> MEAN_SHIFT
         self.g = clamp(self.g - step * s_e * sign(dev), 0, G_MAX)
+        shift = self.gear_shift()
         for i, b in enumerate(basis(r_s)):
             dev = (b << MEAN_SHIFT) - self.means[i]
             self.means[i] += dev >> MEAN_SHIFT
-            self.gains[i] = clamp(self.gains[i] - step * s_e * sign(dev), 0, G_MAX)
+            delta = ((dev >> MEAN_SHIFT) * self.mu) << (SEG_GAIN_SHIFT + shift)
+            self.accs[i] = clamp(self.accs[i] - s_e * delta, 0, G_MAX << SEG_FRAC)
+            self.gains[i] = self.accs[i] >> SEG_FRAC
+        self.geared = min(self.geared + 1, GEARS[-1][0])
 
-    def step(self):
-        """mu, shifted up while the updates since the load are few."""
+    def gear_shift(self):
+        """How far the step is shifted up while the updates since the load are few."""
         for end, shift in GEARS:
             if self.geared < end:
-                return self.mu << shift
-        return self.mu
+                return shift
+        return 0
+
+    def step(self):
+        return self.mu << self.gear_shift()

@@ -32,6 +32,7 @@ module kanto_lms #(
     localparam int LEARN  = 4096;
     localparam int AVG    = 256;
     localparam int RAIL_N = 256;
+    localparam int SEGF   = 11;     // fraction bits of the eight gains' accumulators
 
     // residue of the sample, two falls behind r_d
     logic [RB-1:0] r_d1, r_s;
@@ -47,18 +48,39 @@ module kanto_lms #(
     logic signed [MW+1:0] dev;
     assign dev = $signed({2'b00, r_s, {S{1'b0}}}) - $signed({2'b00, m});
 
-    // eight gains
+    // coarse steps after a load: mu * 8, 4 and 2 for 128 updates each, then mu
+    logic [8:0] geared;
+    logic [1:0] gear;
+    logic [6:0] step;
+    always_comb begin
+        if (geared < 9'd128)      gear = 2'd3;
+        else if (geared < 9'd256) gear = 2'd2;
+        else if (geared < 9'd384) gear = 2'd1;
+        else                      gear = 2'd0;
+        step = 7'({3'b000, mu} << gear);
+    end
+
+    // eight gains, each by the sign of early and the size of its basis's deviation
+    localparam int AW = 12 + SEGF;
+    logic [AW-1:0]   accs [8];
     logic [11:0]     gs [8];
     logic [MSW-1:0]  ms [8];
     logic [SEGW:0]   b_s [8];
-    logic [SEGW:0]   b_d [8];
     logic signed [MSW+1:0] devs [8];
+    logic signed [AW+2:0]  acc_next [8];
+    logic [2:0]      seg_d;
+    logic [SEGW-1:0] b_d;
+    assign seg_d = r_d[RB-1 -: 3];
+    assign b_d   = r_d[SEGW-1:0];
 
     always_comb begin
         for (int i = 0; i < 8; i++) begin
             b_s[i] = seg_basis(r_s, i);
-            b_d[i] = seg_basis(r_d, i);
             devs[i] = $signed({1'b0, b_s[i], {S{1'b0}}}) - $signed({2'b00, ms[i]});
+            // a - s_e * ((dev >>> 6) * mu) << (2 + gear)
+            acc_next[i] = $signed({3'b000, accs[i]})
+                        - (early_s ? 1 : -1) * ((($signed(devs[i]) >>> S) * $signed({1'b0, mu})) <<< (2 + gear));
+            gs[i] = accs[i][AW-1 -: 12];
         end
     end
 
@@ -86,30 +108,17 @@ module kanto_lms #(
         return x > 0 ? 1 : (x < 0 ? -1 : 0);
     endfunction
 
-    function automatic int sign_seg(input logic signed [MSW+1:0] x);
-        return x > 0 ? 1 : (x < 0 ? -1 : 0);
-    endfunction
 
-    // d from the eight gains, for the residue on the output now
-    logic [RB+12+3:0] acc_d;
+    // d from the eight gains for the residue on the output now: the segments below whole, then a part
+    logic [14:0]      base;
     logic [RB+12+3:0] acc_rnd;
     always_comb begin
-        acc_d = '0;
-        for (int i = 0; i < 8; i++)
-            acc_d = acc_d + (RB+16)'(gs[i]) * (RB+16)'(b_d[i]);
-        acc_rnd = acc_d + (RB+16)'(1 << (RB + 2));
+        base = '0;
+        for (int i = 0; i < 7; i++)
+            if (3'(i) < seg_d) base = base + 15'(gs[i]);
+        acc_rnd = ((RB+16)'(base) << SEGW) + (RB+16)'(gs[seg_d]) * (RB+16)'(b_d) + (RB+16)'(1 << (RB + 2));
     end
     assign d_seg = (acc_rnd >> (RB + 3)) > 511 ? 9'd511 : 9'(acc_rnd >> (RB + 3));
-
-    // coarse steps after a load: mu * 8, 4 and 2 for 128 updates each, then mu
-    logic [8:0] geared;
-    logic [6:0] step;
-    always_comb begin
-        if (geared < 9'd128)      step = {mu, 3'b000};
-        else if (geared < 9'd256) step = {1'b0, mu, 2'b00};
-        else if (geared < 9'd384) step = {2'b00, mu, 1'b0};
-        else                      step = {3'b000, mu};
-    end
 
     // learning average and rail
     logic [12:0] updates;
@@ -142,7 +151,7 @@ module kanto_lms #(
             rail_cnt <= '0;
             g_rail <= 1'b0;
             for (int i = 0; i < 8; i++) begin
-                gs[i] <= 12'd2400;
+                accs[i] <= {12'd2400, {SEGF{1'b0}}};
                 ms[i] <= MSW'(1) << (SEGW - 1 + S);
             end
         end else begin
@@ -161,7 +170,7 @@ module kanto_lms #(
                 rail_cnt <= '0;
                 g_rail <= 1'b0;
                 for (int i = 0; i < 8; i++) begin
-                    gs[i] <= g_init;
+                    accs[i] <= {g_init, {SEGF{1'b0}}};
                     ms[i] <= MSW'(1) << (SEGW - 1 + S);
                 end
             end else if (active) begin
@@ -174,7 +183,9 @@ module kanto_lms #(
                 if (geared != 9'd384) geared <= geared + 9'd1;
                 for (int i = 0; i < 8; i++) begin
                     ms[i] <= MSW'($signed({2'b00, ms[i]}) + (devs[i] >>> S));
-                    gs[i] <= step_gain(gs[i], early_s, sign_seg(devs[i]), step);
+                    if (acc_next[i] < 0)                                   accs[i] <= '0;
+                    else if (acc_next[i] > $signed((AW+3)'(4095) <<< SEGF)) accs[i] <= AW'(4095) << SEGF;
+                    else                                                   accs[i] <= acc_next[i][AW-1:0];
                 end
                 if (learn && !learn_done) begin
                     updates <= updates + 13'd1;

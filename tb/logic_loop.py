@@ -258,6 +258,7 @@ class Pll:
             sample["g_after"] = self.pin_of(lms.g)
             trim = self.pin_of(lms.trim)
             sample["trim_after"] = None if trim is None else signed8(trim)
+            sample["gs_after"] = tuple(self.pin_of(lms.gs[i]) for i in range(8))
             self.samples.append(sample)
 
     @staticmethod

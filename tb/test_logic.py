@@ -396,20 +396,24 @@ async def calfail_short_dtc(dut):
 
 @cocotb.test()
 async def seg8_bowed_dtc(dut):
-    """A DTC with an 8 ps bow: the eight gains leave less of the bow's pattern than one gain."""
-    rms = {}
-    for seg in (0, 1):
-        b = Bench(dut)
-        bow = 8e-12 * np.sin(np.pi * np.arange(512) / 511)
-        b.p["dtc"]["delay"] = list(np.asarray(b.p["dtc"]["delay"]) + bow)
-        f_out = (18 + 0.3) * F_REF
-        ok = await b.start(f_out, EN | LMS_EN | PRESET_EN | (SEG8 if seg else 0))
-        assert ok, "PEN never rose"
-        await b.run(6000)
-        rms[seg] = pattern(b.pll.trace[-2000:])
-    dut._log.info(f"the error's pattern over D, peak to peak: one gain {rms[0] * 1e12:.2f} ps, "
-                  f"eight gains {rms[1] * 1e12:.2f} ps")
-    assert rms[1] < rms[0], f"eight gains {rms[1] * 1e12:.2f} ps against one gain {rms[0] * 1e12:.2f} ps"
+    """A DTC with an 8 ps bow, residues slow enough to put its pattern in band (DR5): the eight gains leave
+    less of it than one gain."""
+    misses = []
+    for n in (18.05, 19.7):
+        pp = {}
+        for seg in (0, 1):
+            b = Bench(dut)
+            bow = 8e-12 * np.sin(np.pi * np.arange(512) / 511)
+            b.p["dtc"]["delay"] = list(np.asarray(b.p["dtc"]["delay"]) + bow)
+            ok = await b.start(n * F_REF, EN | LMS_EN | PRESET_EN | (SEG8 if seg else 0))
+            assert ok, "PEN never rose"
+            await b.run(6000)
+            pp[seg] = pattern(b.pll.trace[-2000:])
+        dut._log.info(f"N {n}: the error's pattern over D, peak to peak: one gain {pp[0] * 1e12:.2f} ps, "
+                      f"eight gains {pp[1] * 1e12:.2f} ps")
+        if not pp[1] < pp[0]:
+            misses.append(f"N {n}: eight gains {pp[1] * 1e12:.2f} ps against one gain {pp[0] * 1e12:.2f} ps")
+    assert not misses, "; ".join(misses)
 
 
 def pattern(trace, bins=16):
@@ -425,7 +429,8 @@ def pattern(trace, bins=16):
 
 @cocotb.test()
 async def lms_agrees_with_model(dut):
-    """kanto_lms and model.lms given the same EARLY, residues, slips and loads: G and the trim equal at every fall."""
+    """kanto_lms and model.lms given the same EARLY, residues, slips and loads: G, the eight gains and the trim
+    equal at every fall."""
     b = Bench(dut, early_offset=6e-12)
     b.pll.record = True
     g0 = g_true(b.p, (18 + 0.3) * F_REF)
@@ -439,7 +444,7 @@ async def lms_agrees_with_model(dut):
 
 def agree(samples):
     """Feed model.lms the RTL's per-fall inputs (its slip comes two falls late) from the first load on;
-    returns (falls whose G or trim differ, updates compared)."""
+    returns (falls whose G, eight gains or trim differ, updates compared)."""
     first = next((i for i, s in enumerate(samples) if s["g_load"] == 1), None)
     if first is None:
         raise AssertionError("no load of the gain among the recorded falls")
@@ -447,7 +452,7 @@ def agree(samples):
     diffs = updates = 0
     for k in range(first, len(samples) - 2):
         s = samples[k]
-        if None in s.values():
+        if None in s.values() or None in s["gs_after"]:
             raise AssertionError(f"fall {k}: an unknown value {s}")
         slip_in = samples[k + 2]["slip_d"]
         if s["g_load"]:
@@ -458,7 +463,7 @@ def agree(samples):
             continue
         ref.enabled = bool(s["run"])
         updates += ref.fall(bool(s["early_pin"]), s["r_d"], bool(slip_in))
-        if ref.g != s["g_after"] or ref.trim != s["trim_after"]:
+        if ref.g != s["g_after"] or ref.trim != s["trim_after"] or tuple(ref.gains) != s["gs_after"]:
             diffs += 1
     return diffs, updates
 

@@ -269,8 +269,8 @@ class Gears(unittest.TestCase):
     def test_eight_gains_take_the_geared_step(self):
         gain = primed(2000, True, 5000, spent=False, segments=8)
         gain.fall(True, 5000, False)
-        # the signs of Segments.test_one_update_by_hand, eight times the step
-        self.assertEqual(gain.gains, [1992, 1992] + [2008] * 6)
+        # Segments.test_one_update_by_hand with eight times the step: A_i -= 32 (dev_i >>> 6)
+        self.assertEqual(gain.gains, [1984, 1984, 2001] + [2016] * 5)
         self.assertEqual(gain.g, 2008)
 
 
@@ -283,12 +283,15 @@ class Clamps(unittest.TestCase):
             self.assertEqual(gain.g, expect, (g0, mu, early))
 
     def test_eight_gains_at_both_rails(self):
-        gain = primed(2000, True, 12000, segments=8, mu=15)
-        gain.gains = [10, 4090, 10, 4090, 10, 4090, 10, 4090]
-        gain.delayed = [(True, 12000, False)] * 2
-        gain.fall(True, 12000, False)
-        # r = 12000: b = 2048 on segments 0-4 and 1760 on 5 (dev > 0, down), 0 on 6 and 7 (up)
-        self.assertEqual(gain.gains, [0, 4075, 0, 4075, 0, 4075, 25, 4095])
+        # r = 12000: b = 2048 on 0-4, 1760 on 5, 0 on 6-7; dev >>> 6 = 1024, 736, -1024; mu 15: A_i moves
+        # 61440, 44160 and 61440 the other way
+        for early, start, expect in [(True, 10, [0] * 6 + [40] * 2), (False, 4090, [4095] * 6 + [4060] * 2)]:
+            gain = primed(2000, early, 12000, segments=8, mu=15)
+            gain.gains = [start] * 8
+            gain.accs = [start << lms.SEG_FRAC] * 8
+            gain.delayed = [(early, 12000, False)] * 2
+            gain.fall(early, 12000, False)
+            self.assertEqual(gain.gains, expect, early)
 
     def test_trim_both_ways(self):
         gain = primed(2000, True, MID)
@@ -317,8 +320,10 @@ class Segments(unittest.TestCase):
     def test_one_update_by_hand(self):
         gain = primed(2000, True, 5000, segments=8)
         gain.fall(True, 5000, False)
-        # b = 2048, 2048, 904, 0...: dev_i = b << 6 - 65536 = +65536, +65536, -7680, -65536...
-        self.assertEqual(gain.gains, [1999, 1999] + [2001] * 6)
+        # b = 2048, 2048, 904, 0...: dev_i >>> 6 = +1024, +1024, -120, -1024...; A_i -= 4 (dev_i >>> 6)
+        # from 2000 << 11: 4091904, 4091904, 4096480, 4100096..., G_i = A_i >> 11
+        self.assertEqual(gain.gains, [1998, 1998, 2000] + [2002] * 5)
+        self.assertEqual(gain.accs, [4091904, 4091904, 4096480] + [4100096] * 5)
         self.assertEqual(gain.means, [66560, 66560, 65416] + [64512] * 5)
         # the one gain alongside: dev = 320000 - 524288
         self.assertEqual((gain.g, gain.mean), (2001, 524288 - 3192))
@@ -421,7 +426,7 @@ class Rail(unittest.TestCase):
     def test_an_eighth_at_a_rail_only_with_eight_gains(self):
         for segments, expect in [(1, False), (8, True)]:
             gain = primed(2000, True, 16383, segments=segments)
-            gain.gains[3] = 0
+            gain.gains[3], gain.accs[3] = 0, 0
             falls(gain, True, 16383, 300)
             self.assertGreater(gain.g, 0)
             self.assertEqual(gain.g_rail, expect, segments)
