@@ -170,7 +170,10 @@ falls before (two flops): G −= step·s_E·sign(r − r̄), r̄ a running mean 
 slip-free cycles and skipping slips (DR1, DR8). The step is MU·8, MU·4 and MU·2 for 128 updates each
 after a load, then MU. The same updates move EARLY's trim by one code (0.5 ps) toward EARLY high half
 the time (second review, case 2). With SEG8 one gain per eighth of the residue range sets D piecewise
-(DR5). `model/lms.py` carries the same integer arithmetic.
+(DR5); each learns by EARLY's sign and the size of its basis's deviation from its own mean, in an
+accumulator with 11 fraction bits. `model/lms.py` carries the same integer arithmetic. A generic
+synthesis (yosys) gives 18,723 cells with 706 flip-flops, far above the architecture's estimate of
+about 1,500 (`logic_area`).
 
 ### Logic bench
 
@@ -178,7 +181,7 @@ the time (second review, case 2). With SEG8 one gain per eighth of the residue r
 still and running), then cocotb on Icarus: the register tests on `kanto_regs`, the sequencer's and the
 lock detector's on their blocks, and the top closed around the model's loop (`model.loop.run`) with
 the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_params_*.json`, made by
-`tools/logic_params.py`). Run at 5ccccba (4.6 core-minutes):
+`tools/logic_params.py`). Run at 5ccccba (4.2 core-minutes); the eight-gain and replay rows at 508be63:
 
 | case | result |
 |---|---|
@@ -193,8 +196,8 @@ the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_param
 | case 4: 39 starting phases, AUTO on | no false slip, no search, worst LOCK at cycle 236 |
 | VHI: the ring 4 % slow | one band step, LOCK again |
 | DTC short of a VCO period | FAIL with CALFAIL, no LOCK |
-| eight gains against an 8 ps bow | missed: the error's pattern 5.0 ps against 2.7 ps with one gain |
-| RTL against model.lms | 3,356 falls, 1,430 updates: G and trim equal at every fall |
+| eight gains against an 8 ps bow, N 18.05 and 19.7 | the error's pattern 1.30 and 1.89 ps against 5.15 and 4.50 ps with one gain |
+| RTL against model.lms | 3,355 falls, 1,430 updates: G, the eight gains and the trim equal at every fall |
 
 ## The phase-domain model
 

@@ -293,13 +293,15 @@ gives a direction only. The design reviews' findings are in the review table.
 
 ## Logic
 
-- **Open: eight gains do worse than one against a bowed DTC.** With SEG8 the logic bench's 8 ps bow
-  leaves an error pattern of 5.0 ps peak to peak over D against 2.7 ps with one gain (logic bench at
-  5ccccba), and the model's near-integer case −27.8 against −48.3 dBc (an expected failure in
-  `make unit`). Cause: a gain whose segment the residue is not in still takes a full sign-sign step
-  every update, and the coarse steps after a load make that walk wide; near an integer the one gain
-  that is averaged is not in the loop, and the load drops the eight learnt gains. SEG8 is off by
-  default (`lms_eight_gains`).
+- **Open: eight gains near an integer ratio** give −27.8 against −48.3 dBc with one gain (model test,
+  an expected failure): the one gain that is averaged while learning is not in the loop and wanders,
+  and the load after learning puts it into all eight (``lms_eight_gains``).
+- **Eight gains did worse than one against a bowed DTC**: 5.0 against 2.7 ps of error pattern (logic
+  bench at 5ccccba), and only-in-segment sign-sign updates 58 ps. Cause: a sign-sign step gives a full
+  vote to a basis that hardly moves, so the gains of segments the residue seldom crossed walked, and
+  wider with the coarse steps. Mend: each gain learns by the size of its basis's deviation, in an
+  accumulator with 11 fraction bits: 1.30 and 1.89 against 5.15 and 4.50 ps with one gain at N 18.05
+  and 19.7 (508be63).
 - **Open: a preset gain 50 % off near an integer ratio stays off (DR8 at 0.8005 and 0.9995 GHz).**
   Near an integer the gain is held (second review, case 3); with PRESET_EN nothing is learnt, and
   learning at the learning fraction takes 4,096 updates (82 µs), beyond the 20 µs lock time.
