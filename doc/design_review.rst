@@ -26,7 +26,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - high
      - ``G −= μ·sign(EARLY(k))·sign(r(k) − r̄)``, r(k) the residue that set D(k)
      - ``rtl/kanto_lms.sv``, EARLY and the residue of the same edge through two flops each; logic
-       bench (5ccccba): G started ±10 % off at fractions 0.001, 0.1, 0.3, 0.5, 0.7, 0.999 within 1 %
+       bench (508be63): G started ±10 % off at fractions 0.001, 0.1, 0.3, 0.5, 0.7, 0.999 within 1 %
        and still in all twelve cases (project row ``logic_dr1``); the fault ``lms_sign_flipped``
        drove G to 0 and 4095 in all twelve. Fixed
    * - DR2 D changed inside the DTC
@@ -69,7 +69,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - LOL on slips or an uncured window only; the supply bench with AUTO off
      - ``rtl/kanto_lockdet.sv`` and ``kanto_seq.sv``: LOCKWIN misses drop LOCK only; logic bench: a
        3 ns REF step while locked with AUTO on gives no LOL and no search, REF 10 % fast slips and
-       searches, REF 2 % fast is tracked with no slip (5ccccba). The supply bench is pending
+       searches, REF 2 % fast is tracked with no slip (508be63). The supply bench is pending
        (``bench_supply``)
    * - DR7 register words one at a time
      - separate SPI writes ran the modulator on a mixed word
@@ -78,7 +78,7 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - ``rtl/kanto_regs.sv``: register tests (every register, GO committing N_INT, FRAC, BAND and BYP
        in one cycle, the clamp, band_written, a cut frame dropped); logic bench: FRAC 0.02 → 0.98 at
        N_INT 16 searches again, 16.99 → 17.01 in two frames keeps the ratio in 16–17 until GO, BYP with
-       PRESET_EN searches again (5ccccba). Fixed
+       PRESET_EN searches again (508be63). Fixed
    * - DR8 LMS could start only once calibrated
      - the LMS ran only in LOCKED, which a G 30 % off never reached
      - high
@@ -371,5 +371,5 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - ``rtl/kanto_lockdet.sv`` tracks the PFD's pairing from the REF count, EARLY and LOCKWIN; its
        test over 40 starting phases counts no slip in 120 acquisitions, where a count of REF rises
        at DIVOUT's fall alone flags 60; logic bench: 39 starting phases with AUTO on, no LOL, no
-       search, LOCK by cycle 236 (5ccccba). A slip before the pairing has settled can go uncounted
+       search, LOCK by cycle 236 (508be63). A slip before the pairing has settled can go uncounted
        (two edge timelines give the same samples), which matters only before LOCKED. Fixed

@@ -297,7 +297,7 @@ gives a direction only. The design reviews' findings are in the review table.
   an expected failure): the one gain that is averaged while learning is not in the loop and wanders,
   and the load after learning puts it into all eight (``lms_eight_gains``).
 - **Eight gains did worse than one against a bowed DTC**: 5.0 against 2.7 ps of error pattern (logic
-  bench at 5ccccba), and only-in-segment sign-sign updates 58 ps. Cause: a sign-sign step gives a full
+  bench at 5ccccba); a trial that updated only the segment holding the residue, not kept, was worse still. Cause: a sign-sign step gives a full
   vote to a basis that hardly moves, so the gains of segments the residue seldom crossed walked, and
   wider with the coarse steps. Mend: each gain learns by the size of its basis's deviation, in an
   accumulator with 11 fraction bits: 1.30 and 1.89 against 5.15 and 4.50 ps with one gain at N 18.05
@@ -308,7 +308,7 @@ gives a direction only. The design reviews' findings are in the review table.
 - **Open: the learning average leaves G about 2 LSB off**, so a 2 ps and an 8 ps bow give spurs 9.4 dB
   apart rather than 12 (model test, an expected failure): each bow is learnt to its own gain.
 - **A 50 % gain error took 1,200 updates at one LSB an update**, beyond the lock time (DR8). Mend: the
-  step is MU·8, ·4 and ·2 for 128 updates each after a load; LOCK came at cycles 205–223 (logic bench at 5ccccba).
+  step is MU·8, ·4 and ·2 for 128 updates each after a load; LOCK came at cycles 205–223 (logic bench at 508be63).
 - **EARLY's trim of ±63 codes (31.5 ps) could not take a 40 ps offset** (model test). Mend: 8 bits,
   ±63.5 ps, the review's 50 ps flip-flop offset inside it.
 - **The search compared a DIVOUT count with 256·N**, as if it counted VCO cycles; DIVOUT divides by N,

@@ -20,6 +20,8 @@ same version, about four to seven times quicker a deck, so only CI's times stand
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3.08 µs with REF's 200 ps step after 120 cycles | by hand, not CI; recorded below |
 | `python3 benches/monitor_line.py` | the monitor's line and servo, a study bench outside the configuration | by hand |
 | `make tables` | the kit's gm/ID and delay tables | by hand |
+| `make logic` | the logic bench alone: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (Icarus and cocotb, no ngspice) | by hand; in CI through signoff's bench `logic` |
+| `make logic-params` | the model bench at the three corners, then the logic bench's tables in `tests/cases/` | by hand |
 
 ## Sign-off runs
 
@@ -71,7 +73,8 @@ list with its time.
 | loop: transistor run | 1.0 µs of the whole deck (1,328–1,439 core-s a simulated µs) | 22 | 21.9 tt, 20.8 ss_hot, 23.4 ff_cold | S | over at ff_cold (`transistor_run_time`) |
 | supply | two whole-deck runs with a 36 mV step | 22 each | not built | — | — |
 | `make demo` | block measurements and the settling run at tt | 15 | 12.7 (four other runs beside it; settle_error_ps 16.3) | 0df7909 | within |
-| `make unit` | no ngspice; 540 tests | — | about 0.2 | 28b5bff | — |
+| `make unit` | no ngspice; 576 tests | — | about 0.1 | 508be63 | — |
+| logic | the reset test, 11 register, 15 sequencer (DR3's 603 targets about 1.9 of it), 7 lock-detector and 37 closed-loop cases | 10 | 4.1 (one process; Icarus and cocotb, no ngspice) | 508be63 | within |
 | `pump_dc` | one pump's UP and DN by DC over VCTRL and eight codes | 10 | under 1 a sample | S | within |
 
 "—" in the run column: development runs of 2026-12-21 through `signoff sim` or the bench's own
