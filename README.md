@@ -44,10 +44,10 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml -j 14`, run by `.ci/run` on a clean clone of commit 28b5bff
-with an empty HOME (2026-12-22, 4,029 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
+From `signoff run signoff/kanto.toml -j 14`, run by `.ci/run` on a clean clone of commit e1da353
+with an empty HOME (2026-12-22, 2,776 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
 ff 1.89 V −40 °C; schematics with wire loads). Its verdict is SIGNOFF OPEN: every item that failed
-is on the pending list, and the fault was caught. Nothing here is signed off. `tools/results_table.py`
+is on the pending list, and both faults were caught. Nothing here is signed off. `tools/results_table.py`
 writes the table from that run's report; "worst" is the worst corner's figure, and "(pending)" marks a
 row on the pending list.
 
@@ -70,15 +70,15 @@ row on the pending list.
 | Peak phase error after the supply step, monitor bypassed | no limit (stretch) |  | ps |  |  |  | not measured (stretch) |
 | Delay range of the DTC from its least to its greatest code | at least 1.5 | 1.58923 | ns | ff_cold | 1.5892 | 1.9482 | met on the schematic |
 | Miscounted output cycles over every ratio 16 to 21, driven by the ring at its fastest and at its slowest setting | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 | 111.626 | ps | ff_cold | 22.485 | 111.63 | missed on the schematic (pending) |
-| Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 (stretch) | 111.626 | ps | ff_cold | 22.485 | 111.63 | missed on the schematic (stretch) |
-| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 | -52.8978 | dBc | ss_hot | -61.566 | -52.898 | met on the schematic |
+| Integrated jitter 10 kHz to 25 MHz, random and deterministic, worst output frequency | at most 15 | 111.667 | ps | ff_cold | 22.488 | 111.67 | missed on the schematic (pending) |
+| Stretch: integrated jitter 10 kHz to 25 MHz, worst output frequency | at most 12 (stretch) | 111.667 | ps | ff_cold | 22.488 | 111.67 | missed on the schematic (stretch) |
+| Worst fractional spur after LMS calibration of the DTC gain, worst output frequency | at most -30 | -52.8978 | dBc | ss_hot | -56.513 | -52.898 | met on the schematic |
 | Reference spur from the pump bench's ripple and leakage and the monitor's per-cycle ripple | at most -35 | -40.4213 | dBc | ff_cold | -59.468 | -40.421 | met on the schematic |
-| Lock from preset codes, worst output frequency | at most 20 | 5.1 | us | ss_hot | 4.02 | 5.1 | met on the schematic |
-| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 | 0.828265 | MHz | ff_cold | 0.82827 | 1.1563 | met on the schematic |
-| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 | 1.23639 | MHz | ss_hot | 0.87268 | 1.2364 | met on the schematic |
-| Least phase margin over the output frequencies | at least 45 | 55.8576 | deg | ff_cold | 55.858 | 59.786 | met on the schematic |
-| Failed checks of the logic's bench | at most 0 |  |  |  |  |  | not measured (pending) |
+| Lock from preset codes, worst output frequency | at most 20 | 5.44 | us | ss_hot | 4.1 | 5.44 | met on the schematic |
+| Least closed-loop bandwidth over the output frequencies (1 MHz nominal) | at least 0.7 | 0.827879 | MHz | ff_cold | 0.82788 | 1.1561 | met on the schematic |
+| Greatest closed-loop bandwidth over the output frequencies (1 MHz nominal) | at most 1.4 | 1.23613 | MHz | ss_hot | 0.87226 | 1.2361 | met on the schematic |
+| Least phase margin over the output frequencies | at least 45 | 55.842 | deg | ff_cold | 55.842 | 59.784 | met on the schematic |
+| Failed checks of the logic's bench | at most 0 | 4 |  | tt | 4 | 4 | missed on the schematic (pending) |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 |  | ns |  |  |  | not measured (pending) |
 | Design-rule violations of the routed logic | at most 0 |  |  |  |  |  | not measured (pending) |
@@ -105,6 +105,7 @@ row on the pending list.
 | Output buffer's slowest 20-80 % fall into 200 fF | at most 80 | 60.523 | ps | ss_hot | 36.509 | 60.523 | met on the schematic |
 | Output buffer's supply power at 1 GHz into 200 fF | at most 4 | 1.32845 | mW | ff_cold | 1.1178 | 1.3284 | met on the schematic |
 | UP against DN of one pump with its own replica loop, over VCTRL 0.5-1.3 V and eight codes 5-47: every one of ten fixed-seed mismatch samples (absolute) | at most 2 | 1.52119 | % | tt sample 2 | 0.50513 | 1.5212 | met on the schematic |
+| Failed DR1 cases of the logic bench: the LMS's direction and pairing, G started 10 % off | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The loop locks at every corner in both of its runs: the settling run's peak error over its last 64
 cycles is 13.6, 8.2 and 20.9 ps (tt, ss_hot, ff_cold), and the transistor run, started at the loop's
@@ -154,13 +155,13 @@ figures and plots: [datasheet](docs/datasheet.md).
 
 | command | what it does | time |
 |---|---|---|
-| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 14 workers and one ngspice a bench; exits with signoff's status (what CI runs, `.ci/run`) | 4,029 s on 8 cores (28b5bff) |
+| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 14 workers and one ngspice a bench; exits with signoff's status (what CI runs, `.ci/run`) | 2,776 s on 8 cores (e1da353) |
 | `make unit` | the unit tests of every measurement alone (no ngspice) | about 2 s |
 | `make demo [FREQ=0.85]` | the loop bench's block measurements and settling run at tt (0.80 to 1.00 GHz; anything else is refused), its lock transient in `build/demo/` | 12.7 minutes on one core (0df7909) |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
-| `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 34 minutes at tt in the sign-off run of 28b5bff |
+| `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 25 minutes at tt in the sign-off run of e1da353 |
 | `make logic [ONLY=test_logic]` | the logic bench outside signoff: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (cocotb on Icarus) | 4.1 minutes on one core (508be63) |
-| `make logic-params` | the logic bench's ring, pump and DTC tables: the model bench at tt, ss_hot and ff_cold, written to `tests/cases/logic_params_*.json` | about 8 minutes a corner with the fast ngspice |
+| `make logic-params` | the logic bench's ring, pump and DTC tables: the model bench at tt, ss_hot and ff_cold, written to `tests/cases/logic_params_*.json` | about 8 minutes a corner, the three at once (d9e3336) |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |
 | `make tables` | the kit's gm/ID and delay tables, in `build/tables/` | about a core-minute a corner |
 | `make deps` | the pinned packages of `requirements.txt`, in `build/venv` | — |

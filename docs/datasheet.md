@@ -208,14 +208,16 @@ the PFD's, divider's and DTC's random jitter from `.noise` at their switching po
 sensitivity function from 20 charge kicks, its node noise at the kicks' phases, each current path's
 noise, and the servo's gain, timing error and ripple), and runs the phase-domain model (`model/`) over
 `tests/cases/model_frequencies.txt` at REF duty 45, 50 and 55 %. Its random jitter is an estimate
-from `.noise` and sensitivities. Figures from S:
+from `.noise` and sensitivities. Figures from the sign-off run of e1da353, the same as S's but for the
+fractional spur and the lock time, which moved with the LMS's integer arithmetic and coarse steps (S:
+−57.4, −52.9, −61.6 dBc and 4.02, 5.1, 4.6 µs):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | jitter, 10 kHz–25 MHz, worst frequency (ps rms) | 15 | 48.6 | 22.5 | 111.6 |
-| fractional spur after LMS, worst frequency (dBc) | −30 | −57.4 | −52.9 | −61.6 |
+| fractional spur after LMS, worst frequency (dBc) | −30 | −56.5 | −52.9 | −54.3 |
 | reference spur (dBc) | −35 | −50.5 | −59.5 | −40.4 |
-| lock from preset codes, worst frequency (µs) | 20 | 4.02 | 5.1 | 4.6 |
+| lock from preset codes, worst frequency (µs) | 20 | 4.1 | 5.44 | 4.6 |
 | closed-loop bandwidth, least and greatest (MHz) | 0.7–1.4 | 1.00–1.04 | 1.16–1.24 | 0.83–0.87 |
 | least phase margin (°) | 45 | 59.8 | 59.0 | 55.9 |
 | PFD, divider and DTC random jitter (fs rms; estimate, DTC's line ≤ 1 ps) | — | 175, 327, 334 | 224, 444, 467 | 200, 352, 251 |
