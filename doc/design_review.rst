@@ -148,11 +148,12 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - the settling run and the short transistor run; a time table
      - both runs are built and in sign-off (sign-off run of 28b5bff). Settling run (5.1–5.6
        core-minutes for 6 µs): 13.6, 8.2, 20.9 ps at tt, ss_hot, ff_cold (``lock_typical`` and
-       ``lock`` met). Transistor run (1.0 µs, 20.8–23.4 core-minutes a corner against 22, over at
-       ff_cold: ``transistor_run_time``): no count error at any corner, no wrong sign at tt
+       ``lock`` met). Transistor run (1.0 µs, 20.8–23.4 core-minutes a corner against 22 in that
+       run, 14.2–17.1 in the sign-off run of e1da353): no count error at any corner, no wrong sign at tt
        (``lock_cycles_typical`` met), 5 at ss_hot and 2 at ff_cold near the pump's zero
        (``lock_cycles``, ``pump_zero``); 6.23 mW at tt (``power_analog`` met); the three probes
-       22–25 core-minutes a corner (``loop_probe_time``). CI 67 minutes (``ci_time``)
+       22–25 core-minutes a corner (``loop_probe_time``). CI 67 minutes; 46 minutes in the sign-off
+       run of e1da353
    * - DR18 the servo could not reach kT at ss_hot
      - at x = 1 the line was already 1.06 kT of fixed delay
      - high
@@ -187,9 +188,8 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - the settling run's oscillator is behavioural (d_osc checked against its table within
        0.01 % over 6 µs, its path kept clear of d_cosim's lost edges); bench times in the project's
        verification notes. The sign-off run of 28b5bff took 67 minutes on 8 cores with 14 workers
-       and one ngspice a bench (``ci_time``); over their lines: ``ring_bench_time`` (20.0–23.7),
-       ``ring_monitor_bench_time``, ``model_bench_time`` (19.3–22.0), ``loop_probe_time``,
-       ``transistor_run_time`` (23.4 at ff_cold)
+       and one ngspice a bench, that of e1da353 46 minutes, within the 60; over their lines in the
+       latter: ``ring_monitor_bench_time``, ``model_bench_time`` (12.8–15.2), ``loop_probe_time``
    * - DR22 measurements untested, failures passing quietly
      - no test of any crossing, period, INL or worst-of; a failed deck or a "fails" message passed
      - medium

@@ -93,7 +93,8 @@ gives a direction only. The design reviews' findings are in the review table.
   shortest reset at the pump's ports is 172 ps (ff_cold, S).
 - **EARLY sat 11–23 ps from the pump's zero**: unequal loads on the two flip-flops' outputs. Mend:
   a 4 fF balancing load and the mutex skewed onto the zero: +5.1, −2.3, +3.3 ps (pump bench at
-  46a2722; `case_early_offset`).
+  46a2722); the logic servos EARLY's trim to the zero (second review, case 2), though the PFD has no
+  trim input yet (`pfd_early_trim`).
 
 ## Charge pump
 
@@ -441,8 +442,8 @@ gives a direction only. The design reviews' findings are in the review table.
   stops 0.4 ps off a round ns, one retry at a 13 ps ceiling.
 - **A DTC gain learnt at exactly half a cycle's fraction stays free by 8 LSBs**, since D = round(G/16)
   then takes only two codes, and near an integer ratio the held gain gave about −50 dBc. Mend: the
-  model learns at N_INT + 0x6A09E6/2²⁴ (about 0.414) in that frequency's own band and code; the
-  RTL must carry the same (`lms`).
+  model learns at N_INT + 0x6A09E6/2²⁴ (about 0.414) in that frequency's own band and code, and
+  the sequencer does the same.
 
 ## Runner, tables and the Makefile
 

@@ -3,8 +3,9 @@
 What runs where, each run's time against its line, and the runs that gave the documents' figures.
 Times are on this project's machine kind (8 cores, shared with other runs unless said), one ngspice
 thread a run; a core-minute is a minute of one ngspice process. **S** is the sign-off run of
-28b5bff (below). CI runs the machine's stock ngspice; development runs here use a faster build of the
-same version, about four to seven times quicker a deck, so only CI's times stand against the lines.
+28b5bff (below). Sessions before 2026-12-22's second had a faster ngspice build beside the stock one
+for development, so only CI's times stand against the lines; the machine of the sign-off run of
+e1da353 has one build, and ran the decks about 1.5 times quicker than the machine of S.
 
 ## What runs where
 
