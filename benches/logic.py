@@ -1,5 +1,6 @@
 """The logic bench: the RTL's reset test in Icarus, then every cocotb module of tb/ on its block or on the
-top closed around the model's loop. Prints failures = the failed checks; every miss is named in the log."""
+top closed around the model's loop, each with its synthesis check. Prints failures = the failed checks;
+every miss is named in the log."""
 
 import argparse
 import os
@@ -80,12 +81,16 @@ def main():
             continue
         t0 = time.time()
         cases = run_logic.run(module, folder / module, top=top, srcs=srcs)
+        # the block's (or the whole logic's) synthesis check
+        cases.append(run_logic.synth(top, srcs or run_logic.sources(), every_flop_reset=top != "kanto_logic"))
         log = folder / module / f"{module}.log"
         for line in log.read_text(errors="replace").splitlines() if log.is_file() else []:
             if " INFO " in line and "cocotb.kanto" in line:
                 sr.say(f"{module}: " + line.split("cocotb.kanto", 1)[1].split(None, 1)[-1])
         sr.say(f"{module} on {top}: {len(cases)} cases in {time.time() - t0:.1f} s")
         results += [(f"{module}.{name}", ok, msg) for name, ok, msg in cases]
+    if not args.only:
+        results.append(run_logic.synth("kanto_lms", [RTL / "kanto_lms.sv"]))
     failed = [(name, msg) for name, ok, msg in results if not ok]
     for name, msg in failed:
         sr.say(f"miss: {name}: {msg}")

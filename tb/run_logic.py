@@ -1,5 +1,11 @@
-"""Build kanto_logic in Icarus and run a cocotb test module on it; returns (tests, failed, per-test lines)."""
+"""Build a logic block in Icarus and run a cocotb test module on it, and the RTL's synthesis check.
 
+Every test the module defines counts: one that the results file does not hold (a crash, a stop) is a
+failure, never a skip.
+"""
+
+import importlib
+import subprocess
 import sys
 import xml.etree.ElementTree as ET
 from pathlib import Path
@@ -16,49 +22,85 @@ def sources(rtl_dir=None):
     return [rtl_dir / name for name in RTL]
 
 
-def cases(xml_path):
-    """Each test case of a cocotb results file as (name, passed, message); a missing file is an error."""
+def defined(module):
+    """The names of the cocotb tests that a test module defines."""
+    for folder in (str(ROOT), str(ROOT / "tb")):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    mod = importlib.import_module(module)
+    return sorted(name for name, value in vars(mod).items() if type(value).__name__ == "TestGenerator")
+
+
+def cases(xml_path, expected=None):
+    """Each test case as (name, passed, message); a test expected but not in the results failed.
+    A missing or empty results file is an error."""
     path = Path(xml_path)
     if not path.is_file():
         raise FileNotFoundError(f"no cocotb results at {path}")
     out = []
     for case in ET.parse(path).getroot().iter("testcase"):
-        bad = case.find("failure") if case.find("failure") is not None else case.find("error")
-        message = "" if bad is None else (bad.get("message") or bad.text or "failed").strip().splitlines()[0]
+        bad = next((child for child in case if child.tag in ("failure", "error", "skipped")), None)
+        message = "" if bad is None else (bad.get("message") or bad.text or bad.tag).strip().splitlines()[0]
         out.append((case.get("name"), bad is None, message))
     if not out:
         raise ValueError(f"{path} holds no test case")
+    seen = {name for name, _, _ in out}
+    for name in expected or []:
+        if name not in seen:
+            out.append((name, False, "did not run"))
     return out
 
 
-def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kanto_logic", srcs=None):
+def synth(top, srcs, every_flop_reset=True):
+    """yosys read_slang, proc, check -assert; then no latch and (every_flop_reset) no flop without a
+    constant reset: (name, passed, message). kanto_dsm resets its accumulator to FRAC, a flop that yosys
+    keeps as one without a reset, so the top is checked without that clause."""
+    select = "t:$dlatch* t:$adlatch*" + (" t:$dff t:$dffe" if every_flop_reset else "")
+    cmd = ["yosys", "-q", "-p", f"read_slang {' '.join(str(s) for s in srcs)}; hierarchy -top {top}; proc; "
+           f"check -assert; opt; select -assert-none {select}"]
+    try:
+        out = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as exc:
+        return (f"synth_{top}", False, f"yosys could not run: {exc!r}")
+    text = (out.stdout + out.stderr).strip().splitlines()
+    return (f"synth_{top}", out.returncode == 0, "" if out.returncode == 0 else (text[-1] if text else "yosys failed"))
+
+
+def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kanto_logic", srcs=None,
+        build_args=("-g2012",)):
     from cocotb_tools.runner import get_runner
-    build_dir = Path(build_dir)
+    build_dir = Path(build_dir).resolve()
     build_dir.mkdir(parents=True, exist_ok=True)
+    srcs = srcs or sources(rtl_dir)
     runner = get_runner("icarus")
-    log = build_dir / f"{module}.log"
-    runner.build(sources=srcs or sources(rtl_dir), hdl_toplevel=top, build_dir=build_dir, always=True,
-                 build_args=["-g2012"], timescale=("1ps", "1ps"), log_file=build_dir / f"{module}_build.log")
-    build_dir = build_dir.resolve()
+    runner.build(sources=srcs, hdl_toplevel=top, build_dir=build_dir, always=True,
+                 build_args=list(build_args), timescale=("1ps", "1ps"), log_file=build_dir / f"{module}_build.log")
     xml = build_dir / f"{module}.xml"
     if xml.exists():
         xml.unlink()
-    # the simulator's Python finds the test modules through this process's path
-    for folder in (str(ROOT), str(ROOT / "tb")):
-        if folder not in sys.path:
-            sys.path.insert(0, folder)
-    env = dict(extra_env or {})
+    expected = defined(module)
+    if testcase:
+        expected = [name for name in expected if name in testcase]
     runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=build_dir,
-                results_xml=str(xml), testcase=testcase, extra_env=env, seed=1, log_file=log)
-    return cases(xml)
+                results_xml=str(xml), testcase=testcase, extra_env=dict(extra_env or {}), seed=1,
+                log_file=build_dir / f"{module}.log")
+    return cases(xml, expected)
+
+
+def report(result):
+    """Prints each failure and 'N passed, N failed'; returns the exit status."""
+    failed = [(name, message) for name, ok, message in result if not ok]
+    for name, message in failed:
+        print(f"FAIL {name}" + (f": {message}" if message else ""))
+    print(f"{len(result) - len(failed)} passed, {len(failed)} failed")
+    return 1 if failed or not result else 0
 
 
 if __name__ == "__main__":
     module = sys.argv[1] if len(sys.argv) > 1 else "test_logic"
     only = sys.argv[2:] or None
     result = run(module, ROOT / "build" / "logic" / module, testcase=only)
-    failed = sum(1 for _, ok, _ in result if not ok)
     for name, ok, message in result:
-        print(f"{'pass' if ok else 'FAIL'} {name}" + (f": {message}" if message else ""))
-    print(f"{len(result) - failed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+        if ok:
+            print(f"pass {name}")
+    sys.exit(report(result))

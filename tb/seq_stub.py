@@ -2,7 +2,6 @@
 table behind it, and the synthesis check both logic unit tests run."""
 
 import json
-import subprocess
 from pathlib import Path
 
 import cocotb
@@ -123,15 +122,3 @@ class DivoutStandIn:
             dut.cnt_done_t.value = 1 - int(dut.cnt_done_t.value)
 
 
-def synth(top, rtl):
-    """yosys read_slang, proc, check -assert; then no latch and no flop without its reset."""
-    cmd = ["yosys", "-q", "-p", f"read_slang {rtl}; hierarchy -top {top}; proc; check -assert; opt; "
-           "select -assert-none t:$dlatch* t:$adlatch* t:$dff t:$dffe"]
-    try:
-        out = subprocess.run(cmd, capture_output=True, text=True, timeout=300)
-    except (OSError, subprocess.TimeoutExpired) as exc:
-        print(f"yosys could not run: {exc!r}")
-        return False
-    if out.returncode:
-        print(out.stdout[-2000:] + out.stderr[-2000:])
-    return out.returncode == 0

@@ -1,7 +1,6 @@
 """Tests of rtl/kanto_regs.sv alone, through its SPI port. Run: python3 tb/test_regs.py [build_dir]"""
 
 import sys
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import cocotb
@@ -406,35 +405,13 @@ async def test_sclk_slower(dut):
 
 
 def run_regs(build_dir=ROOT / "build/regs", rtl=ROOT / "rtl/kanto_regs.sv"):
-    """Builds kanto_regs with Icarus, runs every test; prints 'N passed, N failed', returns 0 only if all pass."""
-    from cocotb_tools.runner import get_runner
-
-    expected = sorted(n for n, v in globals().items() if n.startswith("test_") and type(v).__name__ == "TestGenerator")
-    build_dir = Path(build_dir)
-    results = build_dir / "results.xml"
-    passed, failed = 0, []
-    try:
-        runner = get_runner("icarus")
-        runner.build(sources=[Path(rtl)], hdl_toplevel="kanto_regs", build_dir=build_dir,
-                     build_args=["-Wall"], timescale=("1ps", "1ps"), always=True)
-        runner.test(test_module="test_regs", hdl_toplevel="kanto_regs", build_dir=build_dir,
-                    test_dir=build_dir, results_xml=str(results))
-    except (SystemExit, Exception) as exc:  # a crash is a failure, never a skip
-        print(f"run failed: {exc!r}")
-    ran = {}
-    if results.exists():
-        for case in ET.parse(results).getroot().iter("testcase"):
-            bad = any(child.tag in ("failure", "error", "skipped") for child in case)
-            ran[case.get("name")] = not bad
-    for name in expected:
-        if ran.get(name):
-            passed += 1
-        else:
-            failed.append(name)
-    for name in failed:
-        print(f"FAIL {name}" + ("" if name in ran else " (did not run)"))
-    print(f"{passed} passed, {len(failed)} failed")
-    return 0 if passed and not failed else 1
+    """Builds kanto_regs with Icarus, runs every test and the synthesis check; prints 'N passed, N failed',
+    returns 0 only if all pass."""
+    import run_logic
+    result = run_logic.run("test_regs", build_dir, top="kanto_regs", srcs=[Path(rtl)],
+                           testcase=None, build_args=("-g2012", "-Wall"))
+    result.append(run_logic.synth("kanto_regs", [Path(rtl)]))
+    return run_logic.report(result)
 
 
 if __name__ == "__main__":

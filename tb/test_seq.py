@@ -10,7 +10,6 @@ codes outside it continue its end bands' ratio, which only steers the search's f
 
 import sys
 import time
-import xml.etree.ElementTree as ET
 from pathlib import Path
 
 import cocotb
@@ -25,7 +24,7 @@ for p in (ROOT, TB):
         sys.path.insert(0, str(p))
 
 from model import kcal  # noqa: E402
-from seq_stub import DivoutStandIn, Ring, synth  # noqa: E402
+from seq_stub import DivoutStandIn, Ring  # noqa: E402
 
 F_REF = 50e6
 T_NS = 20
@@ -641,46 +640,13 @@ async def test_fail(dut):
 
 
 def run_seq(tests=None, build_dir=ROOT / "build/seq/seq", rtl=ROOT / "rtl/kanto_seq.sv"):
-    """Builds kanto_seq with Icarus, runs every test and the synthesis check; prints
-    'N passed, N failed', returns 0 only if all pass."""
-    from cocotb_tools.runner import get_runner
-
-    expected = sorted(n for n, v in globals().items() if n.startswith("test_") and type(v).__name__ == "TestGenerator")
-    if tests:
-        expected = [n for n in expected if n in tests]
-    build_dir = Path(build_dir)
-    results = build_dir / "results.xml"
-    if results.exists():
-        results.unlink()
-    passed, failed = 0, []
-    t0 = time.time()
-    try:
-        runner = get_runner("icarus")
-        runner.build(sources=[Path(rtl)], hdl_toplevel="kanto_seq", build_dir=build_dir,
-                     build_args=["-g2012", "-Wall"], timescale=("1ps", "1ps"), always=True)
-        runner.test(test_module="test_seq", hdl_toplevel="kanto_seq", build_dir=build_dir,
-                    test_dir=build_dir, results_xml=str(results), testcase=tests or None)
-    except (SystemExit, Exception) as exc:  # a crash is a failure, never a skip
-        print(f"run failed: {exc!r}")
-    ran = {}
-    if results.exists():
-        for case in ET.parse(results).getroot().iter("testcase"):
-            bad = any(child.tag in ("failure", "error", "skipped") for child in case)
-            ran[case.get("name")] = not bad
-    for name in expected:
-        if ran.get(name):
-            passed += 1
-        else:
-            failed.append(name)
-    if synth("kanto_seq", rtl):
-        passed += 1
-    else:
-        failed.append("synth_yosys")
-    for name in failed:
-        print(f"FAIL {name}" + ("" if name in ran or name == "synth_yosys" else " (did not run)"))
-    print(f"wall time {time.time() - t0:.1f} s")
-    print(f"{passed} passed, {len(failed)} failed")
-    return 0 if passed and not failed else 1
+    """Builds kanto_seq with Icarus, runs every test and the synthesis check; prints 'N passed, N failed',
+    returns 0 only if all pass."""
+    import run_logic
+    result = run_logic.run("test_seq", build_dir, top="kanto_seq", srcs=[Path(rtl)],
+                           testcase=tests, build_args=("-g2012", "-Wall"))
+    result.append(run_logic.synth("kanto_seq", [Path(rtl)]))
+    return run_logic.report(result)
 
 
 if __name__ == "__main__":
