@@ -181,7 +181,7 @@ about 1,500 (`logic_area`).
 still and running), then cocotb on Icarus: the register tests on `kanto_regs`, the sequencer's and the
 lock detector's on their blocks, and the top closed around the model's loop (`model.loop.run`) with
 the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_params_*.json`, made by
-`tools/logic_params.py`). Run at 508be63 (4.1 core-minutes, 71 checks, 4 missed):
+`tools/logic_params.py`), and yosys's synthesis check of each block and of the whole logic (no latch; every flop of a block reset). Run at 125c353 (4.1 core-minutes, 76 checks, 4 missed):
 
 | case | result |
 |---|---|

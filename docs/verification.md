@@ -77,7 +77,7 @@ list with its time.
 | supply | two whole-deck runs with a 36 mV step | 22 each | not built | — | — |
 | `make demo` | block measurements and the settling run at tt | 15 | 12.7 (four other runs beside it; settle_error_ps 16.3) | 0df7909 | within |
 | `make unit` | no ngspice; 576 tests | — | about 0.1 | 508be63 | — |
-| logic | the reset test, 11 register, 15 sequencer (DR3's 603 targets about 1.9 of it), 7 lock-detector and 37 closed-loop cases | 10 | 4.1 (one process; Icarus and cocotb, no ngspice) | 508be63 | within |
+| logic | 5 reset checks, 11 register, 14 sequencer (DR3's 603 targets about 1.9 of it), 6 lock-detector and 35 closed-loop cases, and five synthesis checks | 10 | 4.1 (one process; Icarus and cocotb, no ngspice) | 125c353 | within |
 | `pump_dc` | one pump's UP and DN by DC over VCTRL and eight codes | 10 | under 1 a sample | S | within |
 
 "—" in the run column: development runs of 2026-12-21 through `signoff sim` or the bench's own
