@@ -17,6 +17,7 @@ for p in (ROOT, ROOT / "tb"):
 from logic_loop import Pll, Ring  # noqa: E402
 from spi import SpiMaster  # noqa: E402
 from model import kcal, lms as lmsmod  # noqa: E402
+from cosim import word  # noqa: E402
 
 F_REF = 50e6
 CASES = ROOT / "tests" / "cases"
@@ -29,13 +30,6 @@ def params(corner="tt"):
     return json.loads((CASES / f"logic_params_{corner}.json").read_text())
 
 
-def word(f_out):
-    n = f_out / F_REF
-    n_int = int(n)
-    frac = int(round((n - n_int) * 2 ** 24))
-    if frac == 2 ** 24:
-        n_int, frac = n_int + 1, 0
-    return n_int, frac
 
 
 def g_true(p, f_out, dtc_scale=1.0):
@@ -275,14 +269,19 @@ async def case4_every_start_phase(dut):
     assert not misses, "; ".join(misses)
 
 
-@cocotb.test()
-async def dr6_excursion_no_search(dut):
-    """Locked with AUTO on, REF steps 3 ns: LOCK may drop, but no slip, no LOL and no SEARCH (DR6)."""
-    f_out = 0.9003e9
+async def locked_with_auto(dut, f_out=0.9003e9):
+    """From preset codes with AUTO on, run until LOCK."""
     b = Bench(dut)
     assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
     await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
     assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    return b
+
+
+@cocotb.test()
+async def dr6_excursion_no_search(dut):
+    """Locked with AUTO on, REF steps 3 ns: LOCK may drop, but no slip, no LOL and no SEARCH (DR6)."""
+    b = await locked_with_auto(dut)
     step = np.full(800, 3e-9)
     seen = []
     await b.run(800, ref_phase=step, on_pair=lambda rec: seen.append(state(dut)) and False)
@@ -295,11 +294,7 @@ async def dr6_excursion_no_search(dut):
 @cocotb.test()
 async def dr6_slips_search(dut):
     """Locked with AUTO on, REF 10 % fast for good: the loop slips, LOL is set and the band is searched again."""
-    f_out = 0.9003e9
-    b = Bench(dut)
-    assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
-    await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
-    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    b = await locked_with_auto(dut)
     ramp = -0.1 / F_REF * np.arange(1, 401)
     seen = []
     await b.run(400, ref_phase=ramp, on_pair=lambda rec: seen.append(state(dut)) or state(dut) == 2)
@@ -495,11 +490,7 @@ async def vwin_band_step(dut):
 @cocotb.test()
 async def dr6_two_percent(dut):
     """Locked with AUTO on, REF 2 % fast: LOL and SEARCH exactly when the PFD slips after LOCKED (DR6)."""
-    f_out = 0.9003e9
-    b = Bench(dut)
-    assert await b.start(f_out, EN | AUTO | LMS_EN | PRESET_EN), "PEN never rose"
-    await b.run(600, on_pair=lambda rec: rec["lock"] == 1)
-    assert lock_cycle(b.pll.trace) is not None, "no LOCK before the step"
+    b = await locked_with_auto(dut)
     ramp = -0.02 / F_REF * np.arange(1, 801)
     seen = []
     n0 = len(b.pll.trace)

@@ -24,6 +24,7 @@ for p in (ROOT, TB):
         sys.path.insert(0, str(p))
 
 from model import kcal  # noqa: E402
+import cosim  # noqa: E402
 from seq_stub import DivoutStandIn, Ring  # noqa: E402
 
 F_REF = 50e6
@@ -37,12 +38,7 @@ V_LO, V_HI = 0.55, 1.25
 
 
 def word_of(f_out):
-    n = f_out / F_REF
-    n_int = int(n)
-    frac = int(round((n - n_int) * 2 ** 24))
-    if frac == 2 ** 24:
-        n_int, frac = n_int + 1, 0
-    return n_int, frac
+    return cosim.word(f_out, F_REF)
 
 
 def n_fix(n_int, frac):
