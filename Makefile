@@ -2,7 +2,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps unit demo lock-tt model logic logic-params test tables clean
+.PHONY: all deps unit demo lock-tt powerup model logic logic-params test tables clean
 
 all: test
 
@@ -39,6 +39,13 @@ logic-params: deps
 lock-tt: deps
 	@mkdir -p build/lock-tt
 	python3 benches/loop.py --full --corner tt --plot build/lock-tt/lock_transient.png
+
+# the whole transistor deck at tt from power-up, the logic in co-simulation (DR4); outside CI, hours long.
+# Counts shortened for this run to SEARCH 8 + 64 and KCAL 16 + 256 REF cycles (BIAS keeps 512); the
+# product's are SEARCH 16 + 256 and KCAL 32 + 2048. Log and results in build/powerup/.
+powerup: deps
+	@mkdir -p build/powerup
+	python3 benches/powerup.py --counts 512,8,64,16,256
 
 # signoff starts its runs in the order of the specification's rows, the ring's and monitor's eleven
 # before the three whole-loop runs, the longest chain; with 14 workers all of them start at once, the
