@@ -22,7 +22,7 @@ import cosim  # noqa: E402
 import loop  # noqa: E402
 import run_logic  # noqa: E402
 import waves  # noqa: E402
-from blocks import F_REF, T_REF, REF_EDGE, SUPPLY, Fault, instance, load, subckt_text  # noqa: E402
+from blocks import F_REF, T_REF, SUPPLY, Fault, instance, load, subckt_text  # noqa: E402
 from model import kcal  # noqa: E402
 
 NAME = "powerup"
@@ -30,7 +30,8 @@ DEFAULT_F = 0.9003e9
 CTRL = 0x09                             # EN | LMS_EN
 MU = 1
 RAMP = 200e-9                           # VDD from 0 V
-FIRST = 257e-9                          # REF's first rise, once VDD is up
+FIRST = 250e-9                          # REF's first rise, once VDD is up
+REF_SHARP = 175                         # REF's 10-90 % edges 40 ps, as a 50 ps ramp's
 POR = 400e-9                            # RST_N low until this
 SPI_AFTER = 8                           # REF cycles from POR to the first frame
 FRAMES = 7                              # CTRL, NINT, FRAC0-2, MU, GO
@@ -119,8 +120,10 @@ def deck(vvp, stop, data):
         "* VCTRL) stopped this deck at 0.96 us with its branch current not converging while the bias is off",
         pll,
         f"Vsup vdd 0 PWL(0 0 {RAMP:.6g} {{vdd}})",
-        f"Vref ref 0 PULSE(0 {{vdd}} {FIRST - REF_EDGE / 2:.6g} {REF_EDGE:.6g} {REF_EDGE:.6g} "
-        f"{T_REF / 2 - REF_EDGE:.6g} {T_REF:.6g})",
+        "* REF has no corners: at a PULSE corner, whose breakpoint cuts the step and the order, this deck",
+        "* stopped in OFF at REF's 36th fall (timestep too small), with or without the logic or REF's loads",
+        f"Bref ref 0 V={{vdd/2*(1+tanh({REF_SHARP:g}*sin(2*pi*{F_REF:g}*(time-{FIRST:.9g}))))"
+        f"*(time > {FIRST - T_REF / 4:.9g})}}",
         instance("pll", "kanto_pll", subckt_text(pll, "kanto_pll")[0], SUPPLY),
         f"Cload ckout 0 {loop.LOAD_F:.4g}",
         "* logic: kanto_logic in Icarus (tb/kanto_logic_cosim.sv)",
@@ -358,7 +361,7 @@ def analyse(folder, counts, f_target, n_int, frac, stop, wall, say):
     div_analog = div_analog[div_analog <= t[-1] - EDGE_MATCH]
     ref_analog = waves.rises(t, col["ref"], vdd / 2)
     expected = FIRST + T_REF * np.arange(len(ref_analog))
-    if len(ref_analog) < 2 or np.max(np.abs(ref_analog - expected)) > 1e-12:
+    if len(ref_analog) < 2 or np.max(np.abs(ref_analog - expected)) > 2e-12:
         raise Fault("the deck's REF rises are not where the wrapper expects them")
     ticks = log["tick"]
     moved = ticks[-1][3] if ticks else 0
