@@ -1,5 +1,7 @@
 """The logic bench's readers: cocotb's results file and the 'N passed, N failed' line."""
 
+import contextlib
+import io
 import sys
 import unittest
 import xml.etree.ElementTree as ET
@@ -37,9 +39,13 @@ class Results(unittest.TestCase):
             run_logic.cases(CASES / "logic_results_garbled.xml")
 
     def test_report_counts(self):
-        self.assertEqual(run_logic.report([("a", True, ""), ("b", False, "x")]), 1)
-        self.assertEqual(run_logic.report([("a", True, "")]), 0)
-        self.assertEqual(run_logic.report([]), 1)
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            self.assertEqual(run_logic.report([("a", True, ""), ("b", False, "x")]), 1)
+            self.assertEqual(run_logic.report([("a", True, "")]), 0)
+            self.assertEqual(run_logic.report([]), 1)
+        self.assertEqual(out.getvalue().splitlines(), ["FAIL b: x", "1 passed, 1 failed", "1 passed, 0 failed",
+                                                       "0 passed, 0 failed"])
 
 
 class Summary(unittest.TestCase):

@@ -44,8 +44,8 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 
 ## Results
 
-From `signoff run signoff/kanto.toml -j 14`, run by `.ci/run` on a clean clone of commit e1da353
-with an empty HOME (2026-12-22, 2,776 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
+From `signoff run signoff/kanto.toml -j 14`, run by `.ci/run` on a clean clone of commit ce7d31d
+with an empty HOME (2026-12-22, 2,132 s on 8 cores; corners tt, ss_hot = ss 1.71 V 105 °C, ff_cold =
 ff 1.89 V −40 °C; schematics with wire loads). Its verdict is SIGNOFF OPEN: every item that failed
 is on the pending list, and both faults were caught. Nothing here is signed off. `tools/results_table.py`
 writes the table from that run's report; "worst" is the worst corner's figure, and "(pending)" marks a
@@ -155,11 +155,11 @@ figures and plots: [datasheet](docs/datasheet.md).
 
 | command | what it does | time |
 |---|---|---|
-| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 14 workers and one ngspice a bench; exits with signoff's status (what CI runs, `.ci/run`) | 2,776 s on 8 cores (e1da353) |
+| `make test` | unit tests, the modulator's bench and co-simulation check, then `signoff run` with 14 workers and one ngspice a bench; exits with signoff's status (what CI runs, `.ci/run`) | 2,132 s on 8 cores (ce7d31d) |
 | `make unit` | the unit tests of every measurement alone (no ngspice) | about 2 s |
 | `make demo [FREQ=0.85]` | the loop bench's block measurements and settling run at tt (0.80 to 1.00 GHz; anything else is refused), its lock transient in `build/demo/` | 12.7 minutes on one core (0df7909) |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
-| `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 25 minutes at tt in the sign-off run of e1da353 |
+| `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 19 minutes at tt in the sign-off run of ce7d31d |
 | `make logic [ONLY=test_logic]` | the logic bench outside signoff: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (cocotb on Icarus) | 4.1 minutes on one core (125c353) |
 | `make logic-params` | the logic bench's ring, pump and DTC tables: the model bench at tt, ss_hot and ff_cold, written to `tests/cases/logic_params_*.json` | about 8 minutes a corner, the three at once (d9e3336) |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |

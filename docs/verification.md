@@ -31,6 +31,7 @@ The architecture's line for the whole run is 60 minutes (aim 30).
 
 | commit | date | wall time | verdict | note |
 |---|---|---|---|---|
+| ce7d31d | 2026-12-22 | 2,132 s (36 min) | SIGNOFF OPEN, exit 0 | the same rows and figures as e1da353's (38 of 49 spec items, both faults caught, 262 s), with the logic bench's runner and synthesis checks (76 checks, 4 listed misses); one development ngspice beside it |
 | e1da353 | 2026-12-22 | 2,776 s (46 min) | SIGNOFF OPEN, exit 0 | 38 of 49 spec items passed, every failed item on the pending list; both faults caught (`cp_switch_widths_swapped` by `pump_mismatch_samples`, `lms_sign_flipped` by `logic_dr1`, 279 s); one development ngspice beside it; this machine's ngspice is a single build, and its decks ran about 1.5 times quicker than on the machine of 28b5bff |
 | 28b5bff (S) | 2026-12-22 | 4,029 s (67 min) | SIGNOFF OPEN, exit 0 | alone on the machine; the fault caught; 14 workers, one ngspice a bench. Runs of a9b4ebb (16 workers, benches' own parallel decks, about 40 processes) and a4b64b9 were stopped at 37 and 15 minutes to set the workers and the time-outs |
 | 5bb9356 | 2026-12-21 | 2,898 s (48 min) | exit 0 | CI's run when these sources landed; its log is not kept |
@@ -43,17 +44,17 @@ The architecture's line for the whole run is 60 minutes (aim 30).
 Wall times of the benches in minutes, from each run folder's first and last file, all runs side by
 side (block benches at nice 10); S is 28b5bff:
 
-| bench | 7e50712 | S | e1da353 |
-|---|---|---|---|
-| loop | tt 46, ss_hot 44, ff_cold 51 (transistor run 31.0, 28.5, 33.7) | tt 62, ss_hot 60, ff_cold 66 (probes 18.9, 18.1, 20.9; hand-off probe 6.5, 6.4, 7.4; transistor run 23.1, 22.1, 23.9) | tt 38.5, ss_hot 35.1, ff_cold 41.1 (transistor run 17.0, 15.6, 18.0) |
-| ring | tt 33, ss_hot 30, ff_cold 34 | tt 43, ss_hot 42, ff_cold 47 (21.3, 20.0, 23.7 core-minutes) | tt 28.5, ss_hot 26.1, ff_cold 30.9 (11.8, 10.5, 13.5 core-minutes) |
-| ring_monitor | tt 35, ss_hot 35, ff_cold 36, five samples at tt 34–35 | tt 20, ss_hot 20, ff_cold 22, five samples at tt 20–21 | tt 10.6, ss_hot 9.9, ff_cold 11.4, five samples at tt 10.5–10.9 |
-| dtc | tt 37, ss_hot 36, ff_cold 13 | tt 14, ss_hot 13, ff_cold 14 | tt 8.4, ss_hot 8.1, ff_cold 9.0 |
-| pump | tt 14, ss_hot 14, ff_cold 15 | tt 12, ss_hot 12, ff_cold 13 | tt 11.4, ss_hot 11.0, ff_cold 11.6 |
-| divider | tt 9, ss_hot 7, ff_cold 8 | tt 14, ss_hot 14, ff_cold 15 | tt 8.9, ss_hot 8.6, ff_cold 9.0 |
-| bias, buf | under 1 | under 1 | under 1 |
-| model | — | tt 34, ss_hot 30, ff_cold 27 (22.0, 19.3, 21.5 core-minutes) | tt 25.2, ss_hot 23.2, ff_cold 21.5 (14.4, 12.8, 15.2 core-minutes) |
-| logic | — | — | 6.0 (5.9 core-minutes) |
+| bench | 7e50712 | S | e1da353 | ce7d31d |
+|---|---|---|---|---|
+| loop | tt 46, ss_hot 44, ff_cold 51 (transistor run 31.0, 28.5, 33.7) | tt 62, ss_hot 60, ff_cold 66 (probes 18.9, 18.1, 20.9; hand-off probe 6.5, 6.4, 7.4; transistor run 23.1, 22.1, 23.9) | tt 38.5, ss_hot 35.1, ff_cold 41.1 (transistor run 17.0, 15.6, 18.0) | tt 28.5, ss_hot 27.8, ff_cold 30.7 (transistor run 12.0, 11.8, 12.6) |
+| ring | tt 33, ss_hot 30, ff_cold 34 | tt 43, ss_hot 42, ff_cold 47 (21.3, 20.0, 23.7 core-minutes) | tt 28.5, ss_hot 26.1, ff_cold 30.9 (11.8, 10.5, 13.5 core-minutes) | tt 20.7, ss_hot 19.9, ff_cold 22.9 (9.0, 8.3, 10.4 core-minutes) |
+| ring_monitor | tt 35, ss_hot 35, ff_cold 36, five samples at tt 34–35 | tt 20, ss_hot 20, ff_cold 22, five samples at tt 20–21 | tt 10.6, ss_hot 9.9, ff_cold 11.4, five samples at tt 10.5–10.9 | tt 8.6, ss_hot 8.2, ff_cold 9.8, five samples at tt 8.2–8.8 |
+| dtc | tt 37, ss_hot 36, ff_cold 13 | tt 14, ss_hot 13, ff_cold 14 | tt 8.4, ss_hot 8.1, ff_cold 9.0 | tt 6.0, ss_hot 5.7, ff_cold 6.7 |
+| pump | tt 14, ss_hot 14, ff_cold 15 | tt 12, ss_hot 12, ff_cold 13 | tt 11.4, ss_hot 11.0, ff_cold 11.6 | tt 8.8, ss_hot 8.2, ff_cold 8.5 |
+| divider | tt 9, ss_hot 7, ff_cold 8 | tt 14, ss_hot 14, ff_cold 15 | tt 8.9, ss_hot 8.6, ff_cold 9.0 | tt 5.8, ss_hot 5.6, ff_cold 6.7 |
+| bias, buf | under 1 | under 1 | under 1 | under 1 |
+| model | — | tt 34, ss_hot 30, ff_cold 27 (22.0, 19.3, 21.5 core-minutes) | tt 25.2, ss_hot 23.2, ff_cold 21.5 (14.4, 12.8, 15.2 core-minutes) | tt 18.9, ss_hot 17.0, ff_cold 16.7 (11.3, 9.9, 12.2 core-minutes) |
+| logic | — | — | 6.0 (5.9 core-minutes) | 4.9 (4.7 core-minutes) |
 
 ## Time lines at one corner
 
@@ -62,22 +63,22 @@ list with its time.
 
 | bench | what it runs | line (core-minutes) | last measured (core-minutes) | run | stands |
 |---|---|---|---|---|---|
-| ring | the servo once a duty, band decks carrying the monitor cell at REF 45, 50 and 55 % and bypassed at the codes that may reach 0.78–1.03 GHz, a 2 µs drift run | 15 | 11.8 tt, 10.5 ss_hot, 13.5 ff_cold (21.3, 20.0, 23.7 in S) | e1da353 | within |
-| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | 10 | 8.6 tt sample, 10.4 ss_hot, 11.2 ff_cold; in S 20–22 minutes of wall time (the bench logs no core-minutes) | — | over at ss_hot and ff_cold (`ring_monitor_bench_time`) |
+| ring | the servo once a duty, band decks carrying the monitor cell at REF 45, 50 and 55 % and bypassed at the codes that may reach 0.78–1.03 GHz, a 2 µs drift run | 15 | 9.0 tt, 8.3 ss_hot, 10.4 ff_cold (11.8, 10.5, 13.5 in e1da353; 21.3, 20.0, 23.7 in S) | ce7d31d | within |
+| ring_monitor | servo levels, bands and VCTRL for 0.8, 0.9, 1.0 GHz, one ring run per duty and supply | 10 | 8.2–9.8 minutes of wall time in ce7d31d, 9.9–11.4 in e1da353, 20–22 in S (the bench logs no core-minutes) | ce7d31d | within in ce7d31d, over in e1da353 (`ring_monitor_bench_time`) |
 | divider | divider alone, fast ring, slow ring | 10 | 8.7–9.0 | — | within |
 | dtc | per-code sweep and memory chain with the loop's DIVOUT timing | 10 | 6.3–7.5 | — | within |
 | pump | codes by DC, operating point, transient points, leakage, PFD reset, EARLY, window, filter, the zero at six code and VCTRL points | 10 | 9.0 tt, 8.6 ss_hot, 9.7 ff_cold | — | within |
 | bias | DC, AC noise, start-up | 10 | about 0.1 | — | within |
 | buf | edges, power, EN | 10 | about 0.1 | — | within |
-| model | the pump, filter, PFD, divider and DTC measurements, the ring part (every band at VREF and VREFH, ISF kicks, node noise, current paths, the servo at three duties) and the model over the frequency list | 10 | 14.4 tt, 12.8 ss_hot, 15.2 ff_cold (22.0, 19.3, 21.5 in S) | e1da353 | over (`model_bench_time`) |
-| loop: block measurements | DTC, divider, monitor alone then the ring's band search | 10 | 3.2–3.6 (6.5–6.9 in S) | e1da353 | within |
-| loop: probes | two pump-off probes of the whole deck, 0.25 µs each, and the hand-off probe on the transistor run's deck | 4 a probe | 8.9 tt, 8.1 ss_hot, 9.9 ff_cold for the two; 4.3, 4.0, 4.3 for the hand-off | e1da353 | over (`loop_probe_time`) |
-| loop: settling run | 6 µs, oscillator and dividers behavioural | 12 | 2.2–2.9 (5.1–5.6 in S) | e1da353 | within |
-| loop: transistor run | 1.0 µs of the whole deck | 22 | 16.0 tt, 14.2 ss_hot, 17.1 ff_cold (21.9, 20.8, 23.4 in S) | e1da353 | within |
+| model | the pump, filter, PFD, divider and DTC measurements, the ring part (every band at VREF and VREFH, ISF kicks, node noise, current paths, the servo at three duties) and the model over the frequency list | 10 | 11.3 tt, 9.9 ss_hot, 12.2 ff_cold (14.4, 12.8, 15.2 in e1da353; 22.0, 19.3, 21.5 in S) | ce7d31d | over at tt and ff_cold (`model_bench_time`) |
+| loop: block measurements | DTC, divider, monitor alone then the ring's band search | 10 | 2.6–2.9 (3.2–3.6 in e1da353, 6.5–6.9 in S) | ce7d31d | within |
+| loop: probes | two pump-off probes of the whole deck, 0.25 µs each, and the hand-off probe on the transistor run's deck | 4 a probe | 6.5 tt, 6.5 ss_hot, 7.0 ff_cold for the two; 2.9, 2.7, 3.2 for the hand-off (8.1–9.9 and 4.0–4.3 in e1da353) | ce7d31d | within in ce7d31d, over in e1da353 on the same decks (`loop_probe_time`) |
+| loop: settling run | 6 µs, oscillator and dividers behavioural | 12 | 1.7–2.3 (2.2–2.9 in e1da353, 5.1–5.6 in S) | ce7d31d | within |
+| loop: transistor run | 1.0 µs of the whole deck | 22 | 10.9 tt, 10.6 ss_hot, 11.8 ff_cold (16.0, 14.2, 17.1 in e1da353; 21.9, 20.8, 23.4 in S) | ce7d31d | within |
 | supply | two whole-deck runs with a 36 mV step | 22 each | not built | — | — |
 | `make demo` | block measurements and the settling run at tt | 15 | 12.7 (four other runs beside it; settle_error_ps 16.3) | 0df7909 | within |
 | `make unit` | no ngspice; 576 tests | — | about 0.1 | 508be63 | — |
-| logic | 5 reset checks, 11 register, 14 sequencer (DR3's 603 targets about 1.9 of it), 6 lock-detector and 35 closed-loop cases, and five synthesis checks | 10 | 4.1 (one process; Icarus and cocotb, no ngspice) | 125c353 | within |
+| logic | 5 reset checks, 11 register, 14 sequencer (DR3's 603 targets about 1.9 of it), 6 lock-detector and 35 closed-loop cases, and five synthesis checks | 10 | 4.7 (one process; Icarus and cocotb, no ngspice) | ce7d31d | within |
 | `pump_dc` | one pump's UP and DN by DC over VCTRL and eight codes | 10 | under 1 a sample | S | within |
 
 "—" in the run column: development runs of 2026-12-21 through `signoff sim` or the bench's own
