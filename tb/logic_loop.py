@@ -1,10 +1,5 @@
-"""The logic closed around the model's loop: kanto_logic's pins driven from model.loop.run.
-
-While PEN is low the ring runs open (SEARCH, KCAL): DIVOUT toggles at f(band, VREF or VREFH) / (16 + P).
-While PEN is high the loop is closed: each event of the model's loop becomes an edge on REF or DIVOUT,
-EARLY and LOCKWIN follow each completed pair, and the logic's D, P and band feed the loop back.
-Times in the simulator are integer picoseconds; the model's are seconds from the hand-over REF edge.
-"""
+"""kanto_logic's pins driven from the model's loop (model.loop.run): the ring open while PEN is low, the loop
+closed while it is high. Simulator times are integer picoseconds."""
 
 import math
 import sys

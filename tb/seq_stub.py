@@ -1,5 +1,8 @@
-"""The DIVOUT domain's stand-in for the sequencer's unit tests (tb/test_seq.py), the ring of a corner's
-table behind it, and the synthesis check both logic unit tests run."""
+"""The DIVOUT domain's stand-in for the sequencer's tests (tb/test_seq.py), with a corner's ring table behind it.
+
+The stand-in takes the word three REF cycles after dw_req and acknowledges three cycles later; a count
+over G REF cycles is model/kcal.py's floor(G f(band, V) / (N f_ref)). Codes outside the table continue
+its end bands' ratio, which only steers the search's first trials."""
 
 import json
 from pathlib import Path

@@ -1,10 +1,5 @@
-"""Tests of rtl/kanto_lockdet.sv alone. Run: python3 tb/test_lockdet.py [test ...]
-
-The detector is driven with the samples an explicit edge timeline gives: REF rises every 20 ns, DIVOUT
-rises from a drifting or an acquiring loop, an ideal tri-state PFD in Python pairs the edges (its
-slips are the truth), and REF's Gray count, EARLY and LOCKWIN are sampled at each DIVOUT fall, 8 VCO
-periods after the rise, then pass two flops, as in rtl/kanto_logic.sv.
-"""
+"""Tests of rtl/kanto_lockdet.sv alone, on samples of explicit edge timelines with an ideal PFD in Python.
+Run: python3 tb/test_lockdet.py [test ...]"""
 
 import bisect
 import sys

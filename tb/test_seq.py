@@ -1,12 +1,4 @@
-"""Tests of rtl/kanto_seq.sv alone. Run: python3 tb/test_seq.py [test ...]
-
-A Python stand-in plays the DIVOUT domain: it answers the word's handshake (dw_req -> the word taken
-three REF cycles later -> dw_ack three cycles after that) and the counts (while cnt_gate is high for G
-REF cycles the count is floor(G * f(band, V) / (N * f_ref)), model/kcal.py's count, with f at VREF or
-VREFH as PREH says and N the taken word's; cnt_done_t toggles four cycles after the gate falls). The
-ring is each corner's table (tests/cases/logic_params_<corner>.json, the model bench's figures);
-codes outside it continue its end bands' ratio, which only steers the search's first trials.
-"""
+"""Tests of rtl/kanto_seq.sv alone, its DIVOUT domain played by tb/seq_stub.py. Run: python3 tb/test_seq.py [test ...]"""
 
 import sys
 import time
