@@ -55,8 +55,9 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - high
      - PEN on the PFD, EN on bias and buffer, FAST on the filters, IB on the monitor
      - wired in ``pll/kanto_pll.spice`` and driven by ``rtl/kanto_seq.sv`` (OFF, BIAS with FAST, SEARCH
-       with PRE and PEN off, KCAL with PREH, TRACK with PEN); the transistor power-up run is pending
-       (``dr4_powerup_run``)
+       with PRE and PEN off, KCAL with PREH, TRACK with PEN); ``make powerup`` (the whole transistor deck
+       from 0 V with the logic in co-simulation, counts shortened) reached BIAS with EN, FAST and PRE
+       high and PEN low at 10.3 µs and did not finish within the session (``dr4_powerup_run``)
    * - DR5 DTC INL used up the spur row
      - 10 ps of INL is −30 dBc in band; an S-shaped INL fails
      - high

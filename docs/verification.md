@@ -19,6 +19,7 @@ e1da353 has one build, and ran the decks about 1.5 times quicker than the machin
 | `make demo` | the loop bench's block measurements and settling run at tt | by hand, not CI |
 | `make model [CORNER=tt]` | the model bench at one corner, with its plots in `build/model/` | by hand |
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3.08 µs with REF's 200 ps step after 120 cycles | by hand, not CI; recorded below |
+| `make powerup` | the whole transistor deck at tt from 0 V through OFF, the registers' SPI frames, BIAS, SEARCH, KCAL and TRACK, the logic in co-simulation (DR4); counts shortened to SEARCH 8 + 64 and KCAL 16 + 256 REF cycles (the product's 16 + 256 and 32 + 2048), BIAS 512 | by hand, not CI; recorded below |
 | `python3 benches/monitor_line.py` | the monitor's line and servo, a study bench outside the configuration | by hand |
 | `make tables` | the kit's gm/ID and delay tables | by hand |
 | `make logic` | the logic bench alone: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (Icarus and cocotb, no ngspice) | by hand; in CI through signoff's bench `logic` |
@@ -109,3 +110,15 @@ The settling run's oscillator is an XSPICE `d_osc` at half the ring's rate drivi
 the DTC's delay in Icarus. Before every settling run the loop bench runs it 6 µs at a fixed VCTRL; its
 period must match its table within 0.01 % with no lost or doubled edge, or the bench gives no figure.
 The deck runs with a 200 ps step ceiling, without which ngspice steps over d_osc's own edges.
+
+## make powerup
+
+Started on 2026-12-22 on the sources of 94d5bac (`benches/powerup.py`, one ngspice, the logic through
+d_cosim and Icarus), beside other runs. It had simulated 12.3 of its 53.5 µs after 70 minutes when
+the session ended, and did not finish. What it showed, from the logic's own log: VDD ramped over
+200 ns; the register frames of the wrapper's SPI master (CTRL, NINT, FRAC0–2, MU) landed from 1.9 to
+8.9 µs and GO at 10.27 µs; the sequencer went from OFF to BIAS at 10.31 µs with EN, FAST and PRE high,
+PREH and PEN low, band 32 and pump code 23 (the reset values); no REF rise was lost and no logic error
+was logged. It ran at about 290–340 s a simulated µs in OFF and about 600 in BIAS, so SEARCH, KCAL and
+TRACK would need about seven more hours (`dr4_powerup_run`).
+
