@@ -113,7 +113,7 @@ The deck runs with a 200 ps step ceiling, without which ngspice steps over d_osc
 
 ## make powerup
 
-Started on 2026-12-22 on the sources of 94d5bac (`benches/powerup.py`, one ngspice, the logic through
+Started on 2026-12-22 on the sources of f640474 (`benches/powerup.py`, one ngspice, the logic through
 d_cosim and Icarus), beside other runs. It had simulated 12.3 of its 53.5 µs after 70 minutes when
 the session ended, and did not finish. What it showed, from the logic's own log: VDD ramped over
 200 ns; the register frames of the wrapper's SPI master (CTRL, NINT, FRAC0–2, MU) landed from 1.9 to
