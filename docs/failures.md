@@ -332,6 +332,15 @@ gives a direction only. The design reviews' findings are in the review table.
 - **A DTC short of a VCO period showed LOCK before CALFAIL**: the gain sat at its rail with the error
   inside LOCKWIN. Mend: no LOCK while the LMS holds a gain at a rail.
 
+## Power-up run
+
+- **The whole deck from 0 V stopped in OFF at REF's 36th fall** (timestep too small, about 0.96 µs),
+  with REF a PULSE source, whatever its phase, without the logic, with KLU, gear, gmin 1e-10 or itl4
+  100, without the pump's meter, and with REF driving neither the PFD nor the monitor. Cause: a PULSE
+  corner's breakpoint cuts the step and the integration order. Mend: REF a smooth source (tanh of a
+  sine, the same mid-swing rises and 40 ps edges) with no breakpoints; the run went on past 16 µs
+  (f640474).
+
 ## Loop bench and whole-loop runs
 
 - **Open: cycles near the pump's zero carry charge of the wrong sign**: 5 at ss_hot (−7.0 to −10.9

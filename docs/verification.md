@@ -120,5 +120,8 @@ the session ended, and did not finish. What it showed, from the logic's own log:
 8.9 µs and GO at 10.27 µs; the sequencer went from OFF to BIAS at 10.31 µs with EN, FAST and PRE high,
 PREH and PEN low, band 32 and pump code 23 (the reset values); no REF rise was lost and no logic error
 was logged. It ran at about 290–340 s a simulated µs in OFF and about 600 in BIAS, so SEARCH, KCAL and
-TRACK would need about seven more hours (`dr4_powerup_run`).
+TRACK would need about seven more hours (`dr4_powerup_run`). By the session's end it had reached
+16.25 µs. Its target, 0.9003 GHz, lies within 1/32 of an integer ratio, so it learns at 920.7 MHz
+before tracking the target. The ring's own gate filter (τ 2 µs, no FAST bypass) was still settling
+5.4 µs after EN: band 32 at 615, 678 and 710 MHz at 4.3, 4.9 and 5.4 µs.
 
