@@ -62,20 +62,12 @@ def shortened_line(counts):
     return f"counts shortened to {counts_text(counts)} for this run; the product's are {counts_text(PRODUCT)}"
 
 
-def k_fixed(count_kcal):
-    """The sequencer's KCAL constant at a count length (rtl/kanto_seq.sv): kcal.K_FIXED scaled."""
-    return (kcal.K_FIXED * count_kcal + kcal.CYCLES // 2) // kcal.CYCLES
-
-
 def pump_code(c_vref, c_vrefh, count_kcal):
-    """model/kcal.py's code() with its constant scaled to the count length."""
-    if int(c_vref) != c_vref or int(c_vrefh) != c_vrefh:
-        raise Fault("pump_code: KCAL counts are integers")
-    dc = int(c_vrefh) - int(c_vref)
-    if dc <= 0:
-        return kcal.CODE_MAX
-    plus_one = (k_fixed(count_kcal) + (dc << (kcal.K_BITS - 1))) // (dc << kcal.K_BITS)
-    return max(0, min(kcal.CODE_MAX, plus_one - 1))
+    """model/kcal.py's code for counts of count_kcal REF cycles."""
+    try:
+        return kcal.code(c_vref, c_vrefh, count_kcal)
+    except ValueError as error:
+        raise Fault(f"pump_code: {error}") from None
 
 
 def spi_cycles():
@@ -332,9 +324,9 @@ def analyse(folder, counts, f_target, n_int, frac, stop, wall, say):
     """Everything the run shows; raises on any failed read."""
     log, errors = read_log((folder / f"{NAME}_logic.txt").read_text(errors="replace"))
     params = log["params"][0][1:]
-    if list(params[:5]) != [counts[k] for k in COUNTS] or params[5] != k_fixed(counts["COUNT_KCAL"]):
+    if list(params[:5]) != [counts[k] for k in COUNTS] or params[5] != kcal.k_fixed(counts["COUNT_KCAL"]):
         raise Fault(f"the logic ran with counts {params[:6]}, not the bench's {[counts[k] for k in COUNTS]} "
-                    f"and K {k_fixed(counts['COUNT_KCAL'])}")
+                    f"and K {kcal.k_fixed(counts['COUNT_KCAL'])}")
     say(f"{NAME}: the logic's log: {shortened_line(counts) if counts != PRODUCT else 'the product counts'}; "
         f"K_FIXED {params[5]}; CTRL {params[6]:#04x}, N_INT {params[7]}, FRAC {params[8]}, MU {params[9]}")
     for e in errors:
@@ -420,7 +412,7 @@ def analyse(folder, counts, f_target, n_int, frac, stop, wall, say):
         raise Fault(f"the logic's pump code {code} is not KCAL's arithmetic on its own counts ({own} from "
                     f"{c_vref[-1]} and {c_vrefh[0]})")
     say(f"{NAME}: pump code {code} from counts {c_vref[-1]} (VREF) and {c_vrefh[0]} (VREFH) over {counts['COUNT_KCAL']} "
-        f"cycles, as model/kcal.py's arithmetic with K {k_fixed(counts['COUNT_KCAL'])} gives")
+        f"cycles, as model/kcal.py's arithmetic with K {kcal.k_fixed(counts['COUNT_KCAL'])} gives")
     if chosen in table:
         b = table[chosen]
         product = kcal.calibrate(b["f_vref"], b["f_vrefh"], n_search, F_REF)

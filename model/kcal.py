@@ -29,14 +29,19 @@ def count(f_ring, n, f_ref, cycles=CYCLES):
     return int(cycles * f_ring / (n * f_ref))
 
 
-def code(count_vref, count_vrefh):
+def k_fixed(cycles=CYCLES):
+    """K for counts of `cycles` REF cycles, as the sequencer scales it: K_FIXED * cycles / 2048, rounded."""
+    return (K_FIXED * cycles + CYCLES // 2) // CYCLES
+
+
+def code(count_vref, count_vrefh, cycles=CYCLES):
     """Pump code from the two integer counts: code + 1 = round(K / dc), clamped to 0..63."""
     if int(count_vref) != count_vref or int(count_vrefh) != count_vrefh:
         raise ValueError("KCAL counts are integers")
     dc = int(count_vrefh) - int(count_vref)
     if dc <= 0:
         return CODE_MAX
-    plus_one = (K_FIXED + (dc << (K_BITS - 1))) // (dc << K_BITS)
+    plus_one = (k_fixed(cycles) + (dc << (K_BITS - 1))) // (dc << K_BITS)
     return max(0, min(CODE_MAX, plus_one - 1))
 
 

@@ -108,7 +108,6 @@ module kanto_lms #(
         return x > 0 ? 1 : (x < 0 ? -1 : 0);
     endfunction
 
-
     // d from the eight gains for the residue on the output now: the segments below whole, then a part
     logic [14:0]      base;
     logic [RB+12+3:0] acc_rnd;

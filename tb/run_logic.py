@@ -87,6 +87,13 @@ def run(module, build_dir, rtl_dir=None, testcase=None, extra_env=None, top="kan
     return cases(xml, expected)
 
 
+def run_block(module, top, rtl, build_dir, tests=None):
+    """A block's own test module and its synthesis check, as its file's command runs them; the exit status."""
+    result = run(module, build_dir, top=top, srcs=[Path(rtl)], testcase=tests, build_args=("-g2012", "-Wall"))
+    result.append(synth(top, [Path(rtl)]))
+    return report(result)
+
+
 def report(result):
     """Prints each failure and 'N passed, N failed'; returns the exit status."""
     failed = [(name, message) for name, ok, message in result if not ok]

@@ -390,13 +390,8 @@ async def test_lock_count(dut):
 
 
 def run_lockdet(tests=None, build_dir=ROOT / "build/seq/lockdet", rtl=ROOT / "rtl/kanto_lockdet.sv"):
-    """Builds kanto_lockdet with Icarus, runs every test and the synthesis check; prints 'N passed, N failed',
-    returns 0 only if all pass."""
     import run_logic
-    result = run_logic.run("test_lockdet", build_dir, top="kanto_lockdet", srcs=[Path(rtl)],
-                           testcase=tests, build_args=("-g2012", "-Wall"))
-    result.append(run_logic.synth("kanto_lockdet", [Path(rtl)]))
-    return run_logic.report(result)
+    return run_logic.run_block("test_lockdet", "kanto_lockdet", rtl, build_dir, tests)
 
 
 if __name__ == "__main__":

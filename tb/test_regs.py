@@ -405,13 +405,8 @@ async def test_sclk_slower(dut):
 
 
 def run_regs(build_dir=ROOT / "build/regs", rtl=ROOT / "rtl/kanto_regs.sv"):
-    """Builds kanto_regs with Icarus, runs every test and the synthesis check; prints 'N passed, N failed',
-    returns 0 only if all pass."""
     import run_logic
-    result = run_logic.run("test_regs", build_dir, top="kanto_regs", srcs=[Path(rtl)],
-                           testcase=None, build_args=("-g2012", "-Wall"))
-    result.append(run_logic.synth("kanto_regs", [Path(rtl)]))
-    return run_logic.report(result)
+    return run_logic.run_block("test_regs", "kanto_regs", rtl, build_dir)
 
 
 if __name__ == "__main__":

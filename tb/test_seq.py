@@ -628,13 +628,8 @@ async def test_fail(dut):
 
 
 def run_seq(tests=None, build_dir=ROOT / "build/seq/seq", rtl=ROOT / "rtl/kanto_seq.sv"):
-    """Builds kanto_seq with Icarus, runs every test and the synthesis check; prints 'N passed, N failed',
-    returns 0 only if all pass."""
     import run_logic
-    result = run_logic.run("test_seq", build_dir, top="kanto_seq", srcs=[Path(rtl)],
-                           testcase=tests, build_args=("-g2012", "-Wall"))
-    result.append(run_logic.synth("kanto_seq", [Path(rtl)]))
-    return run_logic.report(result)
+    return run_logic.run_block("test_seq", "kanto_seq", rtl, build_dir, tests)
 
 
 if __name__ == "__main__":

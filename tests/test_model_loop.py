@@ -251,3 +251,18 @@ class Run(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class KcalCycles(unittest.TestCase):
+    def test_k_scaled_with_the_count(self):
+        from model import kcal
+        self.assertEqual(kcal.k_fixed(), kcal.K_FIXED)
+        self.assertEqual(kcal.k_fixed(256), (kcal.K_FIXED * 256 + 1024) // 2048)
+        self.assertEqual(kcal.k_fixed(256), 1337)
+        # dc 40 in 2,048 cycles and dc 5 in 256 are the same tuning: the same code
+        self.assertEqual(kcal.code(2000, 2040), kcal.code(250, 255, cycles=256))
+        self.assertEqual(kcal.code(2000, 2040), 16)
+        # half the count length halves K: dc 40 over 1,024 cycles is twice the tuning, about half the code
+        self.assertEqual(kcal.code(2000, 2040, cycles=1024), 7)
+        with self.assertRaises(ValueError):
+            kcal.code(250.5, 255, cycles=256)
