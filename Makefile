@@ -2,7 +2,7 @@ VENV    := build/venv
 PYTHON  := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps unit demo lock-tt powerup model logic logic-params test tables clean
+.PHONY: all deps unit demo lock-tt powerup model logic logic-params crossings test tables clean
 
 all: test
 
@@ -35,6 +35,11 @@ logic-params: deps
 	for c in tt ss_hot ff_cold; do python3 benches/model.py --corner $$c > build/model_bench_$$c.log 2>&1 || exit 1; \
 	  git rev-parse --short HEAD > build/model_bench/$$c/commit; done
 	python3 tools/logic_params.py tt ss_hot ff_cold
+
+# each block's shortest bench at the four crossings of the specification's ranges (signoff sim on a scratch
+# copy of the configuration in build/crossings/); outside CI. BENCHES=loop runs the loop bench there too.
+crossings: deps
+	python3 tools/crossings.py $(BENCHES) -j $(or $(JOBS),3)
 
 lock-tt: deps
 	@mkdir -p build/lock-tt
