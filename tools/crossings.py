@@ -89,7 +89,7 @@ def main():
             if rc != 0:
                 failed.append(f"{bench} at {corner}")
     if failed:
-        print("crossings: no figures from " + "; ".join(failed) + " (see each folder's sim.log)")
+        print("crossings: signoff sim exited non-zero (a row unmet or no figure) for " + "; ".join(failed) + "; see each folder's sim.log")
         return 1
     return 0
 
