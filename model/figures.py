@@ -202,7 +202,7 @@ def lock_time(choice, phases=START_PHASES, cycles=LOCK_CYCLES, keep=False):
         def held(k, err):
             inside[0] = inside[0] + 1 if abs(err) <= LOCK_WINDOW else 0
             return inside[0] >= LOCK_HOLD
-        gain = lmsmod.Lms(op["g"], enabled=not lmsmod.near_integer(op["frac"]))
+        gain = lmsmod.Lms(op["g"], enabled=not lmsmod.holds(op["frac"]))
         start = {"vctrl": vref, "vc1": vref, "phase_error": p * T, "acc": 0}
         run = loop.simulate(op, cycles, start, lms=gain, stop=held)
         t = run["t_ref"][-1] if inside[0] >= LOCK_HOLD else math.inf

@@ -33,7 +33,8 @@ always above or below), and those gains walked wide. The one gain G is updated a
 one averaged.
 
 Near an integer ratio (the fraction within 1/32 of one) G is learnt at N_INT + LEARN_FRAC, averaged
-over the last 256 of 4096 updates, rescaled to the ratio and held (second review, case 3). LEARN_FRAC
+over the last 256 of 4096 updates, rescaled to the ratio and held (second review, case 3). At an
+integer ratio (FRAC = 0) G is held at its load and never learnt. LEARN_FRAC
 is about 0.414 (sqrt(2) - 1), whose residues spread over the whole range: at exactly 1/2 the residue
 takes two values, D = round(G / 16) leaves G free by 8 LSBs, and a gain learnt there is 0.3 % off.
 """
@@ -73,6 +74,12 @@ def near_integer(frac):
     """True when the fraction lies within 1/32 of an integer ratio (not on it): learnt and held."""
     frac = int(frac)
     return frac != 0 and min(frac, (1 << FRAC_BITS) - frac) < (1 << FRAC_BITS) // 32
+
+
+def holds(frac):
+    """True when the sequencer holds G: at an integer ratio, whose residue is zero at every fall (D is 0
+    whatever G, and sign(r - rbar) would follow the mean's decay alone), and near one, once learnt."""
+    return int(frac) == 0 or near_integer(frac)
 
 
 def divide(num, den):

@@ -132,6 +132,11 @@ module kanto_seq #(
         return f != 24'd0 && (f < 24'h080000 || f > 24'hF80000);
     endfunction
 
+    // at an integer ratio the residue is zero at every fall: d is 0 whatever g, so g is held
+    function automatic logic on_int(input logic [23:0] f);
+        return f == 24'd0;
+    endfunction
+
     // |n_new - n_tgt| * 100 > n_tgt
     logic [28:0] dn;
     logic [35:0] dn100;
@@ -243,7 +248,7 @@ module kanto_seq #(
                              && !big_move && !(near_new && !g_valid && !cfg_preset_en)) begin
                     // small move: same band, new word, g rescaled
                     n_tgt <= n_new;
-                    held <= near_new;
+                    held <= near_new || (cfg_lms_en && on_int(cfg_frac));
                     if (cfg_preset_en) icp_r <= cfg_icp;
                     ph <= PH_SMALL;
                 end else begin
@@ -273,14 +278,14 @@ module kanto_seq #(
                             band <= cfg_band;
                             icp_r <= cfg_icp;
                             learning <= 1'b0;
-                            held <= cfg_lms_en && near_int(n_tgt[23:0]);
+                            held <= cfg_lms_en && (near_int(n_tgt[23:0]) || on_int(n_tgt[23:0]));
                             ph <= PH_ETRACK;
                         end else begin
                             // an automatic re-search keeps a gain learnt for this target
                             learning <= cfg_lms_en && near_int(n_tgt[23:0]) && !cfg_preset_en
                                         && !(r_from == R_AUTO && held && g_valid);
-                            held <= cfg_lms_en && near_int(n_tgt[23:0])
-                                    && (cfg_preset_en || (r_from == R_AUTO && held && g_valid));
+                            held <= cfg_lms_en && (on_int(n_tgt[23:0]) || (near_int(n_tgt[23:0])
+                                    && (cfg_preset_en || (r_from == R_AUTO && held && g_valid))));
                             ph <= PH_ESEARCH;
                         end
                     end

@@ -75,7 +75,7 @@ class Pll:
     """One logic instance and the loop around it."""
 
     def __init__(self, dut, params, ring=None, duty=0.5, dtc_scale=1.0, early_offset=None,
-                 zero=None):
+                 zero=None, trim_step=TRIM_STEP_S):
         self.dut = dut
         self.params = params
         self.ring = ring or Ring(params)
@@ -86,6 +86,7 @@ class Pll:
         self.zero = pump["zero"] if zero is None else zero
         self.early_offset = pump["early_offset"] if early_offset is None else early_offset
         self.dtc_scale = dtc_scale
+        self.trim_step = trim_step     # 0: a PFD that takes no trim, as cells/pfd.spice is now
         self.t_ref = None          # last REF rise, simulator ps
         self.trace = []            # one dict a pair while the loop is closed
         self.samples = []          # the lms's inputs and gain at each fall, when record is set
@@ -220,7 +221,7 @@ class Pll:
                 elif kind == "pair":
                     k, err, slip = ev[1], ev[3], ev[4]
                     trim = signed8(self.pin("ETRIM"))
-                    early = err > self.zero + self.early_offset + trim * TRIM_STEP_S
+                    early = err > self.zero + self.early_offset + trim * self.trim_step
                     win = abs(err) < LOCKWIN_S
                     cocotb.start_soon(self._pfd(t + ps(PFD_DELAY_S), early, win))
                     rec = {"k": k, "err": err, "slip": bool(slip), "early": early, "lockwin": win,

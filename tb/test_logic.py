@@ -502,3 +502,31 @@ async def dr6_two_percent(dut):
         assert lol == 1 and 2 in seen, f"{slips} slips but LOL {lol}, states {sorted(set(seen))}"
     else:
         assert lol == 0 and 2 not in seen, f"no slip but LOL {lol}, states {sorted(set(seen))}"
+
+
+def integer_cold_start_case(n_int, offset):
+    async def case(dut):
+        """A cold start at an integer ratio with DTCG and MU at reset and EARLY off the pump's zero, a PFD
+        with no trim input as the cell is: the residue is zero at every fall, so G stays at DTCG*16/N, and
+        the loop locks."""
+        f_out = n_int * F_REF
+        b = Bench(dut, corner="ff_cold", early_offset=offset, trim_step=0.0)
+        g_reset = lmsmod.preset(2400, lmsmod.n_word(n_int, 0))
+        ok = await b.start(f_out, EN | AUTO | LMS_EN, g=2400 * 16 / n_int, band=0, code=0)
+        assert ok, f"PEN never rose (state {STATE[state(dut)]})"
+        assert int(dut.cfg_dtcg.value) == 2400 and int(dut.cfg_mu.value) == 1, "DTCG or MU not at reset"
+        await b.run(3000)
+        st, g, lock = state(dut), gain(dut), int(dut.LOCK.value)
+        calfail = int(dut.u_seq.st_calfail.value)
+        dut._log.info(f"N {n_int}, EARLY {offset * 1e12:+.0f} ps off: state {STATE[st]}, LOCK {lock}, "
+                      f"CALFAIL {calfail}, G {g} (loaded {g_reset})")
+        assert st == 5 and lock == 1, f"state {STATE[st]}, LOCK {lock}, CALFAIL {calfail}"
+        assert g == g_reset, f"G {g}, moved from {g_reset} at a residue that is always zero"
+    return case
+
+
+# issue 32: integer ratios at 0.80 and 1.00 GHz from a cold start, EARLY 30 ps off either way
+for _n in (16, 20):
+    for _off in (30e-12, -30e-12):
+        _name = f"integer_{_n * F_REF / 1e9:.2f}ghz_early_{'plus' if _off > 0 else 'minus'}30ps".replace(".", "p")
+        globals()[_name] = cocotb.test(name=_name)(integer_cold_start_case(_n, _off))

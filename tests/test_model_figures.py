@@ -183,6 +183,12 @@ class Fractional(unittest.TestCase):
         self.assertEqual(r["spur_dbc"], -math.inf)
         self.assertEqual(r["det_s"], 0.0)
 
+    def test_integer_ratio_holds_the_gain_in_lock(self):
+        c = figures.choose(plausible(), 0.9e9)
+        worst, runs = figures.lock_time(c, phases=[0.3], keep=True)
+        self.assertLess(worst, math.inf)
+        self.assertEqual(set(runs[0.3]["g"]), {c["op"]["g"]})
+
     # miss: 9.4 dB, not 12: G is learnt 2771 and 2759 with the two bows; one G held for both gives 11.5-12.4
     @unittest.expectedFailure
     def test_inl_bow_sets_the_spur(self):

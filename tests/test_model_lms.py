@@ -442,6 +442,35 @@ class Ratios(unittest.TestCase):
         self.assertFalse(lms.near_integer(0))
         self.assertFalse(lms.near_integer(1 << 23))
 
+    def test_held_at_and_near_an_integer(self):
+        self.assertTrue(lms.holds(0))
+        self.assertTrue(lms.holds(1))
+        self.assertTrue(lms.holds((1 << 24) - 1))
+        self.assertFalse(lms.holds(1 << 19))
+        self.assertFalse(lms.holds(1 << 23))
+
+    def test_zero_residue_walks_g_by_early_alone(self):
+        # the cause of holding G at FRAC = 0: r = 0 against a mean decaying from mid-range gives
+        # sign(dev) = -1 at every update, so G follows EARLY's sign with the geared steps
+        # (mu 8, 4, 2 for 128 updates each is 1,792 codes; then mu until the mean reaches 0, about 640
+        # updates in all)
+        for early, g0, rail in [(True, 2400, lms.G_MAX), (False, 1920, 0)]:
+            gain = lms.Lms(g0)
+            falls(gain, early, 0, 63 + 1000)
+            self.assertEqual(gain.g, rail, (early, g0))
+        gain = lms.Lms(2400)
+        falls(gain, True, 0, 63 + 128)
+        self.assertEqual(gain.g, 2400 + 8 * 128)
+        gain = lms.Lms(2400)
+        falls(gain, False, 0, 63 + 1000)
+        self.assertTrue(2400 - 2100 < gain.g < 2400 - 1792, gain.g)
+        g_end = gain.g
+        falls(gain, False, 0, 500)
+        self.assertEqual(gain.g, g_end)
+        gain = lms.Lms(2400, enabled=not lms.holds(0))
+        falls(gain, True, 0, 2000)
+        self.assertEqual(gain.g, 2400)
+
     def test_rescale_rounds_half_up(self):
         self.assertEqual(lms.rescale(5, 1, 2), 3)        # 2.5
         self.assertEqual(lms.rescale(1, 5, 4), 1)        # 1.25
