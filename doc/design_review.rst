@@ -374,3 +374,8 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
        at DIVOUT's fall alone flags 60; logic bench: 39 starting phases with AUTO on, no LOL, no
        search, LOCK by cycle 236 (508be63). A slip before the pairing has settled can go uncounted
        (two edge timelines give the same samples), which matters only before LOCKED. Fixed
+   * - integer ratio: G walked by EARLY alone
+     - at FRAC = 0 the residue never changes; G followed EARLY to a rail, FAIL
+     - high
+     - G held at FRAC = 0
+     - logic bench (01c37cc): cold starts at 0.80 and 1.00 GHz, EARLY ±30 ps off: LOCKED, G unchanged. Fixed

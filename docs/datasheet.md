@@ -158,16 +158,18 @@ LMS has made its first update, and never while the LMS holds a gain at a rail. A
 of lock once the loop has locked in that acquisition; LOCKWIN misses never do (DR6). In TRACK and
 LOCKED, VHI or VLO held for 64 cycles steps the band by one code; the same flag again within 1,024
 cycles is a loss of lock. A GO searches again when BYP changes, BAND is written or N moves by more
-than 1 %; otherwise the new word goes out at once with the gain rescaled by N_old/N_new. Near an
-integer ratio (FRAC within 1/32 of one) the gain is learnt first at N_INT + 0x6A09E6/2²⁴ for 4,096
-updates, averaged over the last 256, rescaled and held (second review, case 3); with PRESET_EN it is
-held at DTCG·16/N. If DIVOUT stops, the sequencer waits for its counts and handshakes until RST_N.
+than 1 %; otherwise the new word goes out at once with the gain rescaled by N_old/N_new. At an
+integer ratio (FRAC = 0) the residue is zero at every fall, so D is 0 whatever the gain: the gain is
+held at its load and never updated, with or without PRESET_EN. Near an integer ratio (FRAC within
+1/32 of one, not 0) the gain is learnt first at N_INT + 0x6A09E6/2²⁴ for 4,096 updates, averaged over
+the last 256, rescaled and held (second review, case 3); with PRESET_EN it is held at DTCG·16/N. If DIVOUT stops, the sequencer waits for its counts and handshakes until RST_N.
 
 ### LMS
 
 At each DIVOUT fall the LMS takes EARLY, the residue behind D and the lock detector's slip from two
 falls before (two flops): G −= step·s_E·sign(r − r̄), r̄ a running mean of shift 6, from TRACK after 64
-slip-free cycles and skipping slips (DR1, DR8). The step is MU·8, MU·4 and MU·2 for 128 updates each
+slip-free cycles and skipping slips (DR1, DR8), unless the sequencer holds the gain (FRAC = 0, or
+near an integer ratio). The step is MU·8, MU·4 and MU·2 for 128 updates each
 after a load, then MU. The same updates move EARLY's trim by one code (0.5 ps) toward EARLY high half
 the time (second review, case 2). With SEG8 one gain per eighth of the residue range sets D piecewise
 (DR5); each learns by EARLY's sign and the size of its basis's deviation from its own mean, in an
@@ -181,7 +183,7 @@ about 1,500 (`logic_area`).
 still and running), then cocotb on Icarus: the register tests on `kanto_regs`, the sequencer's and the
 lock detector's on their blocks, and the top closed around the model's loop (`model.loop.run`) with
 the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_params_*.json`, made by
-`tools/logic_params.py`), and yosys's synthesis check of each block and of the whole logic (no latch; every flop of a block reset). Run at 125c353 (4.1 core-minutes, 76 checks, 4 missed):
+`tools/logic_params.py`), and yosys's synthesis check of each block and of the whole logic (no latch; every flop of a block reset). Run at 01c37cc (8.6 core-minutes beside other work, 80 checks, 4 missed):
 
 | case | result |
 |---|---|
@@ -193,6 +195,7 @@ the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_param
 | DR8: G 50 % off at 0.80 and 1.00 GHz | frac ½: LOCK at cycles 205–223, G within 4.1 LSB of G (half a DTC code); frac 0.01 and 0.99: missed (G held near an integer) |
 | case 2: EARLY 20 ps off, G 4 % off at 0.8025 GHz | G within 0.08 %, trim −39.9 codes, offset left 0.05 ps |
 | case 3: 800.005 MHz, EARLY 5 ps off | G held at 2816 over the last 2,000 cycles (true 2816.4) |
+| integer ratio: cold starts at 0.80 and 1.00 GHz (ff_cold tables), DTCG and MU at reset, EARLY 30 ps off either way, no PFD trim | LOCKED, G held at 2400 and 1920 in all four |
 | case 4: 39 starting phases, AUTO on | no false slip, no search, worst LOCK at cycle 236 |
 | VHI: the ring 4 % slow | one band step, LOCK again |
 | DTC short of a VCO period | FAIL with CALFAIL, no LOCK |

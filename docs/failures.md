@@ -329,6 +329,15 @@ gives a direction only. The design reviews' findings are in the review table.
   OFF), since the modulator and the lock detector reset synchronously. Mend: the top's own flops
   reset asynchronously, and the modulator's and the lock detector's outputs are gated until the
   domain has run (reset test).
+- **At an integer ratio (FRAC = 0) the LMS walked G by EARLY alone**, up to 4095 from 2400 at N = 16
+  with EARLY high, or to 0 from 1920 at N = 20 with it low, and then FAIL with CALFAIL. Cause: the
+  sequencer ran the LMS at FRAC = 0, where the residue is zero at every fall; its mean starts at
+  mid-range and decays over about 640 updates, so sign(r − r̄) is −1 throughout and each geared step
+  follows EARLY's sign, which is one-sided in lock while EARLY's decision point is off the pump's zero
+  (the PFD has no trim input). Mend: at FRAC = 0 the sequencer holds the gain at its load (D is 0
+  whatever G), in `rtl/kanto_seq.sv` and in `model/lms.py`'s `holds`. Logic bench: cold starts at
+  0.80 and 1.00 GHz at ff_cold with EARLY 30 ps off either way and a PFD without trim left G 655,
+  3905, 191 and 3201 before the mend, and LOCKED with G at 2400 and 1920 after it.
 - **A DTC short of a VCO period showed LOCK before CALFAIL**: the gain sat at its rail with the error
   inside LOCKWIN. Mend: no LOCK while the LMS holds a gain at a rail.
 
