@@ -157,6 +157,24 @@ def flip(xs, flags, name):
     return 0.5 * (xs[k] + xs[k + 1])
 
 
+def lock_window(mags, flags, name):
+    """The |phase| below which a flag is high at every sample: midway between the last high sample and
+    the first low one; 0 where it is low at the least phase (the window is closed). A flag high at every
+    sample, or high again past a low one, raises."""
+    mags, flags = np.asarray(mags, float), np.asarray(flags, bool)
+    if len(mags) != len(flags) or len(mags) < 2:
+        raise BenchError(f"{name}: sweep too short")
+    order = np.argsort(mags)
+    mags, flags = mags[order], flags[order]
+    low = np.where(~flags)[0]
+    if not len(low):
+        raise BenchError(f"{name}: high at every phase up to {mags[-1] * 1e12:.0f} ps, the window lies beyond the sweep")
+    k = low[0]
+    if flags[k:].any():
+        raise BenchError(f"{name}: high again past {mags[k] * 1e12:.0f} ps")
+    return 0.0 if k == 0 else 0.5 * (mags[k - 1] + mags[k])
+
+
 def settle_time(t, y, target, tol, start):
     """Time from `start` after which y stays within tol of target to the end of the run."""
     off = np.where(np.abs(np.asarray(y) - target) > tol)[0]
@@ -209,7 +227,7 @@ def leak_job(vdd):
 PFD_T0 = 20e-9
 # no phase is exactly 0: a perfectly symmetric mutual-exclusion element has no solution to converge to
 EARLY_PHASES = [50e-12] * 2 + [p * 1e-12 for p in range(-33, 34, 6)]
-LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in range(50, 451, 50)]
+LOCK_PHASES = [50e-12] * 2 + [s * p * 1e-12 for s in (1, -1) for p in [10] + list(range(30, 451, 30))]
 
 
 def pfd_job(name, phases, vdd, maxstep):
@@ -464,6 +482,20 @@ def main():
     sr.figure("pfd_gain_ua", slope * 1e6)
     sr.figure("early_offset_ps", (flip(ph, [c["early"] for c in cyc], "EARLY") - zero) * 1e12)
 
+    # LOCKWIN's window in FB - REF on each side
+    cyc = pfd_cycles(folder / "pump_pfd_lock.txt", LOCK_PHASES, vdd)[2:]
+    sr.say("|phase| ps  LOCKWIN (REF first)  LOCKWIN (FB first)  OR pulse ps (REF first)")
+    for c in sorted((c for c in cyc if c["phase"] > 0), key=lambda c: c["phase"]):
+        other = min((d for d in cyc if d["phase"] < 0), key=lambda d: abs(d["phase"] + c["phase"]))
+        sr.say(f"{c['phase'] * 1e12:10.0f} {int(c['lockwin']):20d} {int(other['lockwin']):19d} {c['w_or'] * 1e12:14.0f}")
+    sides = {}
+    for sign, key in ((1, "ref"), (-1, "fb")):
+        side = [c for c in cyc if c["phase"] * sign > 0]
+        sides[key] = lock_window([abs(c["phase"]) for c in side], [c["lockwin"] for c in side],
+                                 f"LOCKWIN ({key.upper()} first)")
+        sr.figure(f"lockwin_{key}_ps", sides[key] * 1e12)
+    sr.figure("lockwin_phase_ps", min(sides.values()) * 1e12)
+
     # the pump's zero at the loop's codes and edges, in the loop's convention (FB late gives UP)
     rows = zero_table(folder, vdd)
     sr.say("pump's zero at (code, VCTRL V) " + ", ".join(f"({c}, {v})" for c, v in ZERO_POINTS)
@@ -472,19 +504,6 @@ def main():
     for (code, vc), (z, q0, dv) in rows.items():
         sr.say(f"{code:4d} {vc:8.2f} {UNIT * (code + 1) * 1e6:7.2f} {z * 1e12:8.2f} {q0 * 1e15:14.3f} {dv * 1e3:17.2f}")
     sr.figure("pump_zero_ps", waves.worst([z for z, _, _ in rows.values()]) * 1e12)
-
-    cyc = pfd_cycles(folder / "pump_pfd_lock.txt", LOCK_PHASES, vdd)[2:]
-    widths, phases = [], []
-    for sign in (1, -1):
-        side = [c for c in cyc if c["phase"] * sign > 0]
-        mag = [abs(c["phase"]) for c in side]
-        p = flip(mag, [c["lockwin"] for c in side], f"LOCKWIN ({'REF' if sign > 0 else 'FB'} first)")
-        phases.append(p)
-        widths.append(np.interp(p, mag, [c["w_or"] for c in side]))
-        sr.say(f"LOCKWIN flips at |phase| {p * 1e12:.0f} ps ({'REF' if sign > 0 else 'FB'} first), "
-               f"OR pulse {widths[-1] * 1e12:.0f} ps")
-    sr.figure("lockwin_ps", np.mean(widths) * 1e12)
-    sr.figure("lockwin_phase_ps", np.mean(phases) * 1e12)
 
     # window comparator against ideal references at 1.25 and 0.55 V
     v = read_values(folder / "pump_vwin.log")

@@ -72,19 +72,24 @@ XMe13 eq eb    VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 XMe14 eq EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe15 eq eb    eqs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMe16 eqs EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
-* LOCKWIN: the OR pulse charges an RC, read by the latch as RST ends
+* LOCKWIN: the RC charges only while one flip-flop is set, so it times |FB - REF| and not the reset
+* pulse; it holds through the reset and the latch reads it as RST ends
 XMw1 wor UQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ wor = NAND(UQB, DQB) = UP OR DN
 XMw2 wor DQB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
 XMw3 wor UQB wors VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 XMw4 wors DQB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $
 XMw17 wn wor VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ wn = NOT wor, sized for the 4 um switch
 XMw18 wn wor VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
-XMw19 wp wn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ about 1.2 kOhm on, a tenth of Rw
-XRw   wp wrc VSS sky130_fd_pr__res_high_po_0p35 l=12.5                                      $ 13 kOhm, l sets the threshold; high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
-XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 30 fF of gate, inverted over 0-1 V; thin oxide at ff offsets a little of the poly's low corner
+XMw19 wp wn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ on from the first edge, about 1.2 kOhm
+XRw   wp wq VSS sky130_fd_pr__res_high_po_0p35 l=5.5                                        $ l sets the window; high poly is linear, xhigh poly's voltage-dependent body left wrc singular at DC
+XMw21 wrc nr1 wq VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ pass gate, off once both are set; at the capacitor's side, so wp's charge stays out
+XMw22 wrc wb wq VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ its pmos half carries wrc above VDD - Vtn
+XMw23 wb nr1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ wb = NOT nr1
+XMw24 wb nr1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small: little load on nr1
+XMcw  VDD wrc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 17 fF of gate, inverted below 1.4 V
 XMw20 wrc wn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ empties wrc between pulses
-XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low threshold, where the gate capacitor is still inverted
-XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $
+XMw5 wd1 wrc VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ trips near VDD/2
+XMw6 wd1 wrc VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $
 XMw7 W   wd1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ W drives the latch input firmly
 XMw8 W   wd1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $
 XMw9  lm  RST W  VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ latch input TG, on while RST = 1
@@ -124,6 +129,8 @@ Cw26 wd1 VSS 3f  $ wire load until drawn
 Cw31 wrc VSS 3f  $ wire load until drawn
 Cw32 wn  VSS 4f  $ wire load until drawn
 Cw33 wp  VSS 3f  $ wire load until drawn
+Cw34 wq  VSS 2f  $ wire load until drawn
+Cw35 wb  VSS 3f  $ wire load until drawn
 Cw27 W   VSS 3f  $ wire load until drawn
 Cw28 lm  VSS 4f  $ wire load until drawn
 Cw29 LOCKWIN VSS 4f $ wire load until drawn

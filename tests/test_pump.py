@@ -139,6 +139,29 @@ class Flip(unittest.TestCase):
             pump.flip([1, 2, 3, 4], [0, 1, 0, 1], "x")
 
 
+class LockWindow(unittest.TestCase):
+    MAGS = [10e-12, 30e-12, 60e-12, 90e-12, 120e-12]
+
+    def test_window_midway(self):
+        self.assertAlmostEqual(pump.lock_window(self.MAGS, [1, 1, 1, 0, 0], "x"), 75e-12)
+        # unsorted input, the same answer
+        self.assertAlmostEqual(pump.lock_window(self.MAGS[::-1], [0, 0, 1, 1, 1], "x"), 75e-12)
+        self.assertAlmostEqual(pump.lock_window(self.MAGS, [1, 0, 0, 0, 0], "x"), 20e-12)
+
+    def test_closed_window_is_zero(self):
+        self.assertEqual(pump.lock_window(self.MAGS, [0, 0, 0, 0, 0], "x"), 0.0)
+
+    def test_beyond_the_sweep_or_high_again_raise(self):
+        with self.assertRaises(pump.BenchError):
+            pump.lock_window(self.MAGS, [1, 1, 1, 1, 1], "x")
+        with self.assertRaises(pump.BenchError):
+            pump.lock_window(self.MAGS, [1, 0, 1, 0, 0], "x")
+        with self.assertRaises(pump.BenchError):
+            pump.lock_window(self.MAGS[:1], [1], "x")
+        with self.assertRaises(pump.BenchError):
+            pump.lock_window(self.MAGS, [1, 1, 0], "x")
+
+
 class Settle(unittest.TestCase):
     def test_exponential(self):
         t = np.linspace(0, 10e-6, 10001)
