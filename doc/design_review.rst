@@ -374,6 +374,11 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
        at DIVOUT's fall alone flags 60; logic bench: 39 starting phases with AUTO on, no LOL, no
        search, LOCK by cycle 236 (508be63). A slip before the pairing has settled can go uncounted
        (two edge timelines give the same samples), which matters only before LOCKED. Fixed
+   * - LOCKWIN closed at slow transistors with low poly
+     - an RC threshold on the OR pulse fell below the reset pulse: no LOCK, endless search
+     - high
+     - the RC times |FB − REF| alone
+     - pump bench (c719426), row ``lockwin_phase``: 195–345 ps at CI corners and crossings. Fixed
    * - integer ratio: G walked by EARLY alone
      - at FRAC = 0 the residue never changes; G followed EARLY to a rail, FAIL
      - high

@@ -30,7 +30,7 @@ FBCK ─► MMD ─DIVOUT─► DTC ─FB─► PFD ─UP,DN─► CP ─VCTRL�
 | block | file | what it is |
 |---|---|---|
 | bias | `cells/bias.spice` | constant-gm core for IB_RING and IB_MON (50 µA each through one gate RC filter, FAST shorts it); a PNP-based supply-independent current for IB_CP (15 µA, in the filter's R1 poly, so Icp·R1 tracks) and the window's thresholds VWHI, VWLO; VREF ≈ 0.9 V and VREFH = VREF + 0.2 V from one string |
-| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay (at least 150 ps at the pump's ports) and gated switch drivers, each switch of a pair leaving only once the other's gate has switched; EARLY from its own edge order; LOCKWIN; EN (= PEN) holds it in reset |
+| pfd | `cells/pfd.spice` | tri-state PFD with a reset delay (at least 150 ps at the pump's ports) and gated switch drivers, each switch of a pair leaving only once the other's gate has switched; EARLY from its own edge order; LOCKWIN from the time one flip-flop alone is set (a window in \|FB − REF\|); EN (= PEN) holds it in reset |
 | cp | `cells/cp.spice` | current-steering pump, Icp = 3.125 µA·(code + 1) from ICP[5:0] (75 µA at code 23); its PMOS gate a replica of the sink, the dummy node held at VCTRL |
 | lf | `cells/lf.spice` | passive second-order filter, R1 17 kΩ, C1 47 pF, C2 3.6 pF; PRE ties VCTRL and C1 to VREF, PRE with PREH to VREFH |
 | vwin | `cells/vwin.spice` | window comparator on VCTRL against VWHI and VWLO (VHI, VLO) |

@@ -21,7 +21,7 @@ The cells are simulated from schematics with wire loads (nothing is drawn yet). 
 | P0..P3 | in | divider ratio 16 + P (P = 0..5); P changes on DIVOUT's fall (timing stated in `cells/mmd.spice`) |
 | D0..D8 | in | DTC code, delay grows with code; changes on DIVOUT's fall |
 | DIVOUT | out | divider output, high 8 + P VCO periods; the logic's DIVOUT domain runs on its falling edge |
-| EARLY, LOCKWIN | out | REF before FB; this cycle's pump pulse shorter than the LOCKWIN threshold |
+| EARLY, LOCKWIN | out | REF before FB; this cycle's \|FB − REF\| inside LOCKWIN's window (the time one flip-flop alone is set) |
 | VHI, VLO | out | VCTRL above VWHI (≈ 1.25 V), below VWLO (≈ 0.55 V) |
 | CKOUT | out | the converter's sampling clock |
 
@@ -42,11 +42,11 @@ on a clean clone of 28b5bff with an empty HOME, 2026-12-22); a commit is a bench
 | pump | UP/DN mismatch, codes 5–47, 0.5–1.3 V (%) | 0.62 | 1.63 | 0.58 | pump | S |
 | pump | UP/DN mismatch of one pump over ten fixed-seed mismatch samples (%) | 0.51–1.52 | — | — | pump_dc | S |
 | pump | leakage (nA) | 0.0008 | 0.0055 | 0.0009 | pump | S |
-| PFD | shortest reset at the pump's ports (ps) | 205 | 257 | 172 | pump | S |
-| PFD | pump's zero, worst over codes 5–23 and VCTRL 0.75–0.95 V (ps; row ±2.5) | 15.7 | 19.2 | 11.6 | pump | S |
-| PFD | pump's zero at the loop's code and 0.9 V (ps) | +4.9 (code 13) | +1.6 (code 22) | +9.0 (code 7) | model | S |
-| PFD | EARLY from the zero (ps) | +5.2 | −2.3 | +3.3 | pump | S |
-| PFD | LOCKWIN threshold (ps; 500 asked) | 516 | 609 | 399 | pump | S |
+| PFD | shortest reset at the pump's ports (ps) | 218 | 274 | 183 | pump | c719426 |
+| PFD | pump's zero, worst over codes 5–23 and VCTRL 0.75–0.95 V (ps; row ±2.5) | 15.6 | 19.8 | 11.1 | pump | c719426 |
+| PFD | pump's zero at the loop's code and 0.9 V (ps; before LOCKWIN's rebuild, which moved the row above by under 0.7 ps) | +4.9 (code 13) | +1.6 (code 22) | +9.0 (code 7) | model | S |
+| PFD | EARLY from the zero (ps) | +5.5 | −2.2 | +3.6 | pump | c719426 |
+| PFD | LOCKWIN's window in \|FB − REF\|, REF first / FB first (ps; row 100–400) | 255 / 255 | 315 / 345 | 195 / 195 | pump | c719426 |
 | filter | R1 (kΩ) | 16.9 | 19.4 | 14.5 | pump | S |
 | ring | sink x at REF duty 45 / 50 / 55 % | 0.58 / 0.49 / 0.41 | 0.86 / 0.68 / 0.55 | 0.43 / 0.37 / 0.32 | ring | 446c429 |
 | ring | band reach, worst duty, monitor cell in the band decks (GHz); least overlap (%) | 0.493–1.529, 456 | 0.364–1.215, 152 | 0.651–1.860, 773 | ring | S |

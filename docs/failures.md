@@ -78,15 +78,23 @@ gives a direction only. The design reviews' findings are in the review table.
 
 ## PFD
 
-- **Open: LOCKWIN's threshold is 516, 609 and 399 ps at tt, ss_hot, ff_cold against 0.5 ns** (pump
-  bench at 46a2722): an RC of high poly into a gate capacitor, whose poly moves +15/−14 % with the
-  corners, and the chain's gate delays. Only a delay referred to REF's period would remove the
-  poly's corner (`lockwin_window`). Earlier forms and their faults: a long-L inverter delay (300 to
-  over 700 ps); a weak long-L driver that lost to the latch's feedback (LOCKWIN stuck at 1; mend: the
-  feedback inverter is the weak one); an xhigh-poly RC (singular at DC); a MIM capacitor (high R with
-  high C at the kit's corners, about ±30 % on paper); a standard-Vt gate capacitor (it left inversion
-  near the threshold at ss_hot); gating the latch with RST (a runt of about 1 V left LOCKWIN stuck);
-  a master latch clocked by the pulse's end (it read the previous cycle).
+- **LOCKWIN's window closed at ss, 1.71 V, 105 °C with low R and C** (none on either side) and on the
+  FB-first side at ss, 1.71 V, −40 °C; at the CI corners it was 125–175 ps (pump bench before the
+  mend). Cause: the RC was charged over the whole OR pulse, so its threshold, set by the poly, had to
+  exceed the reset pulse, set by the transistors, and the window was the small difference of two
+  quantities that move apart at slow transistors with low poly. Mend: the RC charges only while one
+  flip-flop alone is set (from wn's fall to nr1's fall, through a transmission gate at the capacitor),
+  holds through the reset, and trips near VDD/2, so it times |FB − REF| and not the reset: 195–345 ps
+  at the CI corners and the crossings (pump bench at c719426). Attempts on the way, not kept: a pmos in
+  series at the supply gated by NOT nr1 (the charge left on its nodes and its slow turn-off gave
+  60–90 ps, and the FB side stayed closed at ss, 105 °C, low R and C); an nmos pass alone with a
+  trip near Vtn (charging stalled near VDD − Vtn, the window over 500 ps at ss). Earlier forms of
+  the absolute threshold and their faults: a long-L inverter delay (300 to over 700 ps); a weak
+  long-L driver that lost to the latch's feedback (LOCKWIN stuck at 1; mend: the feedback inverter
+  is the weak one); an xhigh-poly RC (singular at DC); a MIM capacitor (high R with high C at the
+  kit's corners); a standard-Vt gate capacitor (it left inversion near the threshold at ss_hot);
+  gating the latch with RST (a runt of about 1 V left LOCKWIN stuck); a master latch clocked by the
+  pulse's end (it read the previous cycle).
 - **The reset pulse was 750, then 400 ps**: a long-L delay inverter, four gates in the reset path
   and gates too small for their wire loads. Mend: a two-gate reset path with larger devices. The
   UP port's pulse was then 141 ps at ff_cold; with the gated drivers and a slower RST rise the

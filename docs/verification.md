@@ -85,6 +85,30 @@ list with its time.
 "—" in the run column: development runs of 2026-12-21 through `signoff sim` or the bench's own
 command, with other runs beside them, whose commit is not recorded.
 
+## The crossings
+
+`make crossings` (tools/crossings.py) runs a block's bench through `signoff sim` at four crossings of
+the specification's ranges, corners of a scratch copy of the configuration in `build/crossings/`:
+ss_cold (ss, 1.71 V, −40 °C), ff_hot_low (ff, 1.71 V, 105 °C), ff_cold_rchigh (ff, 1.89 V, −40 °C,
+high R and C) and ss_hot_rclow (ss, 1.71 V, 105 °C, low R and C). Outside CI.
+
+### LOCKWIN's window (issue 33)
+
+The pump bench's `lockwin_ref_ps` / `lockwin_fb_ps` (ps in |FB − REF|), from `signoff sim
+signoff/kanto.toml pump --corner C` and `make crossings BENCHES=pump`, each run on its own core with
+up to fourteen runs at once. Before: the cells of 2416b45, whose bench reported one flip point a side
+on a 50 ps grid (and stopped where LOCKWIN never flipped).
+
+| corner | before (2416b45) | after (c719426) |
+|---|---|---|
+| tt | 175 / 175 | 255 / 255 |
+| ss_hot | 175 / 175 | 315 / 345 |
+| ff_cold | 125 / 125 | 195 / 195 |
+| ss_cold | 75 / closed | 315 / 315 |
+| ff_hot_low | no figure (the zero table stops the bench first) | 255 / 255 (the bench then stops at the zero table, `pump_crossings`) |
+| ff_cold_rchigh | 225 / 225 | 225 / 225 |
+| ss_hot_rclow | closed / closed | 285 / 285 |
+
 ## make lock-tt
 
 One run, started 2026-12-21 16:49 at head be8bb1d (cells as at 03eeec2, before the pump's gated
