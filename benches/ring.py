@@ -2,6 +2,7 @@
 
     python3 benches/ring.py [--corner C]             # the monitor cell itself in the monitor-on decks
     python3 benches/ring.py --x 0.3,0.6,1            # ideal sinks (1 - x) IB_RING instead of the monitor
+    python3 benches/ring.py --servo                  # the monitor's settled x at each duty, and its clamp
 """
 
 import concurrent.futures
@@ -581,9 +582,60 @@ def worst_on(on):
     return columns[0][1], columns[1][0], columns[2][0]
 
 
+CLAMP_READ = (4e-9, 8e-9)   # the sink before the first sample can move VH: REF's first fall is at 10 ns
+
+
+def clamp_deck(vdd, bias, monitor):
+    """The servo deck started with VI and VH at VDD (the sinks at their limit), read before it moves."""
+    a, b = CLAMP_READ
+    meas = [f".meas tran ca avg v(icr) from={a:.5e} to={b:.5e}", f".meas tran cb avg v(icomp) from={a:.5e} to={b:.5e}"]
+    return template("ring_servo.spice", VDD=f"{vdd}", BIAS=bias, MONITOR=icomp_lines(vdd, monitor),
+                    IB=f"{IB_RING:.6g}", TSTOP=f"{b + 1e-9:.5e}", MEAS="\n".join(meas))
+
+
+def servo_margin(xs, x_clamp):
+    """How far the least settled x lies inside the servo's range [x_clamp, 1]: min over the duties of
+    min(x - x_clamp, 1 - x). A range that is empty or inverted raises."""
+    spicerun.check(xs, "servo_margin: no settled x")
+    spicerun.check(0 <= x_clamp < 1, f"servo_margin: clamp x {x_clamp:.3f} leaves no range below 1")
+    return min(min(x - x_clamp, 1 - x) for x in xs)
+
+
+def run_servo(pool, vdd, bias, netlist):
+    """The monitor's settled sink at REF 50 % from x = 1, then 45 and 55 % from there, and its clamp."""
+    mon = monitor_line(subckt_ports(netlist, "monitor"))
+    held = monitor_nodes(netlist)
+    spicerun.check(held, "the monitor cell names no held nodes ('* held nodes:' in cells/monitor.spice)")
+    start = Monitor(DUTIES["on50"], mon, {n: 0.0 for n in held})
+    clamp = pool.submit(spicerun.run, "ring_servo_clamp",
+                        clamp_deck(vdd, bias, Monitor(DUTIES["on50"], mon, {n: vdd for n in held})))
+    nodes = state_nodes(vdd, bias, start)
+    xs = {}
+    sink, end = monitor_settle("ring_servo_on50", vdd, bias, start, T_MON_FIRST, nodes)
+    xs["on50"] = 1 - sink / IB_RING
+    futures = {name: pool.submit(monitor_settle, f"ring_servo_{name}", vdd, bias,
+                                 Monitor(DUTIES[name], mon, end.held, end.state), T_MON, nodes)
+               for name in ("on45", "on55")}
+    ends = {"on50": end}
+    for name, future in futures.items():
+        sink, ends[name] = future.result()
+        xs[name] = 1 - sink / IB_RING
+    values = clamp.result()
+    for key in ("ca", "cb"):
+        spicerun.check(key in values, f"ring_servo_clamp: measure {key} is missing")
+    x_clamp = 1 - (values["ca"] - values["cb"]) / 1e3 / IB_RING
+    for name in DUTIES:
+        spicerun.say(f"[{name}] settled x {xs[name]:.3f} ({levels_text(ends[name].held)})")
+        spicerun.figure(f"x_d{name[2:]}", xs[name])
+    spicerun.say(f"the sinks' limit: x {x_clamp:.3f} with VI and VH at VDD")
+    spicerun.figure("x_clamp", x_clamp)
+    spicerun.figure("servo_margin", servo_margin(list(xs.values()), x_clamp))
+
+
 def main():
     parser = spicerun.corner_option("Ring bench at one corner")
     parser.add_argument("--x", help="ideal sinks (1 - x) IB_RING in place of the monitor, e.g. 0.3,0.6,1")
+    parser.add_argument("--servo", action="store_true", help="the monitor's settled x and its clamp alone")
     args = parser.parse_args()
     spicerun.lower_priority()
     spicerun.use_corner(args.corner, lambda name: spicerun.ROOT / "build" / f"ring_{name}")
@@ -595,6 +647,11 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=jobs)
     spicerun.say(f"ring bench at {spicerun.corner()}, VDD {vdd} V, {jobs} ngspice at once")
 
+    if args.servo:
+        run_servo(pool, vdd, bias, netlist)
+        pool.shutdown()
+        clock.lap("servo")
+        return
     cases = concurrent.futures.ThreadPoolExecutor(max_workers=4)
     try:
         run_cases(args, pool, cases, vdd, bias, netlist, clock)

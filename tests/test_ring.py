@@ -218,6 +218,28 @@ class Sink(unittest.TestCase):
                          {"vi": 0.64215, "vh": 0.64207, "lo": 1.8012})
 
 
+class ServoMargin(unittest.TestCase):
+    def test_nearest_end_of_the_range(self):
+        # 0.7 is 0.3 from the top and 0.5 from a 0.2 clamp; 0.25 is 0.05 above the clamp
+        self.assertAlmostEqual(ring.servo_margin([0.7, 0.5], 0.2), 0.3)
+        self.assertAlmostEqual(ring.servo_margin([0.7, 0.25, 0.5], 0.2), 0.05)
+        self.assertAlmostEqual(ring.servo_margin([0.5, 0.25, 0.7], 0.2), 0.05)
+        self.assertAlmostEqual(ring.servo_margin([0.98, 0.5], 0.2), 0.02)
+        self.assertAlmostEqual(ring.servo_margin([0.5, 0.98], 0.2), 0.02)
+
+    def test_at_or_past_a_rail_is_zero_or_less(self):
+        self.assertAlmostEqual(ring.servo_margin([1.0, 0.6], 0.2), 0.0)
+        self.assertLess(ring.servo_margin([0.6, 0.15], 0.2), 0)
+
+    def test_no_x_or_no_range_raises(self):
+        with self.assertRaises(spicerun.SpiceError):
+            ring.servo_margin([], 0.2)
+        with self.assertRaises(spicerun.SpiceError):
+            ring.servo_margin([0.5], 1.0)
+        with self.assertRaises(spicerun.SpiceError):
+            ring.servo_margin([0.5], -0.1)
+
+
 class Held(unittest.TestCase):
     def test_state(self):
         values = {"s0": 0.6, "s1": 0.59, "s2": -0.02}

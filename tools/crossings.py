@@ -23,6 +23,10 @@ CROSSINGS = [
     ("ff_cold_rchigh", "ff", 1.89, -40, "high"),
     ("ss_hot_rclow", "ss", 1.71, 105, "low"),
 ]
+# every other crossing of supply and temperature with tt, ss and ff transistors (typical passives), in
+# the scratch configuration for benches asked for them by --corner
+SUPPLY_TEMP = [(f"{p}_{'lo' if v < 1.8 else 'hi'}_{'cold' if t < 0 else 'hot'}", p, v, t, None)
+               for p in ("tt", "ss", "ff") for v in (1.71, 1.89) for t in (-40, 105)]
 
 # the shortest bench of each block: bias; buf; cp (pump_dc); pfd, cp, lf, vwin (pump); dtc; mmd
 # (divider); ring and monitor (ring_monitor for the supply, ring for the bands)
@@ -43,7 +47,7 @@ def scratch_config(out=OUT):
     at = limits.find("[[spec]]")
     if at < 0:
         raise SystemExit(f"crossings: no [[spec]] in {LIMITS}")
-    corners = "\n".join(corner_toml(*c) for c in CROSSINGS)
+    corners = "\n".join(corner_toml(*c) for c in CROSSINGS + SUPPLY_TEMP)
     out.mkdir(parents=True, exist_ok=True)
     (out / "limits.toml").write_text(limits[:at] + "# the crossings, in this scratch copy only\n" + corners + "\n" + limits[at:])
     config = CONFIG.read_text()
@@ -75,7 +79,7 @@ def main():
     subprocess.run(["signoff", "validate", str(config)], cwd=ROOT, check=True)
     if args.config_only:
         return 0
-    names = {c[0] for c in CROSSINGS}
+    names = {c[0] for c in CROSSINGS + SUPPLY_TEMP}
     corners = args.corner.split(",")
     for c in corners:
         if c not in names:
