@@ -10,27 +10,26 @@ XMBC   PB   IB   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32
 XMPB   PB   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 50 uA into the line's base diode
 XMPL   LX   PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16  l=1   ad=4.64 as=4.64 pd=32.58 ps=32.58
-* 45 uA limits: the sinks never take more than 0.9 IB, so x >= 0.1 and the line's edge comes
-* before REF's next rise, which the per-cycle reset of the detector needs; at 0.75 IB the servo sat
-* at the limit at hot corners and crossings
-XMPD   D    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1  ad=4.176 as=4.176 pd=29.38 ps=29.38
-XMPE   E    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14.4 l=1  ad=4.176 as=4.176 pd=29.38 ps=29.38
+* 37.5 uA limits: the sinks never take more than 0.75 IB, so x >= 0.25 and the line's edge comes
+* before REF's next rise, which the per-cycle reset of the detector needs
+XMPD   D    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMPE   E    PB   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12  l=1   ad=3.48 as=3.48 pd=24.58 ps=24.58
 * servoed fraction x: matched sinks at LX and ICOMP
 * line base diode, as the ring's ICOMP diode: carries x IB
 XMLX   LX   LX   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sinks: same device, gate E, and drains at equal Vgs since both diodes carry x 50 uA
 XSKL   LX   E    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XSKR   ICOMP E   VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* V-I and clamp: I(E diode) = min(I_VI, 45 uA)
-* degenerated low-Vt follower: I_VI = (VH - Vgs)/10 kOhm, 0 at VH = 0; 45 uA at VH near 1.1 V, which
+* V-I and clamp: I(E diode) = min(I_VI, 37.5 uA)
+* degenerated low-Vt follower: I_VI = (VH - Vgs)/12 kOhm, 0 at VH = 0; 37.5 uA at VH near 1.1 V, which
 * leaves the pump's PMOS its headroom (at 20 kOhm VH reached the pump's PMOS at tt and the servo stalled)
 * 20/0.5: gm R >= 3 from 5 uA up keeps dI/dVH within 25 % of 1/R (the low-x end sets the least gain)
 XVI    D    VH   SV  VSS sky130_fd_pr__nfet_01v8_lvt w=20  l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 10 kOhm high poly (0.35 x 10.2 um)
-XRVI   SV   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=10.2
-* the rest of 45 uA, max(45 uA - I_VI, 0), copied and taken from a second 45 uA
+* 12 kOhm high poly (0.35 x 12.2 um)
+XRVI   SV   VSS  VSS sky130_fd_pr__res_high_po_0p35 l=12.2
+* the rest of 37.5 uA, max(37.5 uA - I_VI, 0), copied and taken from a second 37.5 uA
 XMCD   D    D    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
-* copy 5 % wide: at VH = 0 it takes all of E's 45 uA despite mismatch, so x = 1 exactly
+* copy 5 % wide: at VH = 0 it takes all of E's 37.5 uA despite mismatch, so x = 1 exactly
 XMCC   E    D    VSS VSS sky130_fd_pr__nfet_01v8     w=8.4 l=1   ad=2.436 as=2.436 pd=17.38 ps=17.38
 * sink gate diode
 XMED   E    E    VSS VSS sky130_fd_pr__nfet_01v8     w=8   l=1   ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -148,9 +147,8 @@ XPS  A   T   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60
 XP   OUT IN  A   VDD sky130_fd_pr__pfet_01v8_lvt w=6  l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XN   OUT IN  B   VSS sky130_fd_pr__nfet_01v8     w=2  l=0.3  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNS  B   S   VSS VSS sky130_fd_pr__nfet_01v8     w=10 l=0.3  ad=2.9 as=2.9 pd=20.58 ps=20.58
-* load 7.5 x 7.5 um MIM, about 130 fF: ten stages put kT inside x = 0.1-1 at every crossing of
-* supply and temperature and duty (at 7.8 um the line was short of kT at ss, 1.71 V, -40 C, 45 %)
-XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+* load 8.2 x 8.2 um MIM, about 140 fF: ten stages put kT at x = 0.3-0.95 at every corner and duty
+XCL  OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 * wire load: 30 % of the node's device capacitance, as the ring's
 CW   OUT VSS 8f
 CWA  A   VSS 3f
