@@ -379,11 +379,11 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - high
      - the RC times |FB − REF| alone
      - pump bench (c719426), row ``lockwin_phase``: 195–345 ps at CI corners and crossings. Fixed
-   * - the servo railed at the crossings
+   * - the servo rails at the crossings
      - x = 1 at ss, 1.71 V, −40 °C; the sinks' limit at ff, 1.89 V, 105 °C: no compensation there
      - high
-     - sinks to 0.9 IB_MON; line loads 7.5 µm
-     - servo bench (0e0d657), row ``servo_range``: 15 corners inside, least 0.039. Fixed
+     - none kept: three attempts, each losing capture or the other end
+     - servo bench (92fa6bc), row ``servo_range`` holds at CI corners. Pending (``servo_crossings``)
    * - integer ratio: G walked by EARLY alone
      - at FRAC = 0 the residue never changes; G followed EARLY to a rail, FAIL
      - high

@@ -48,17 +48,16 @@ on a clean clone of 28b5bff with an empty HOME, 2026-12-22); a commit is a bench
 | PFD | EARLY from the zero (ps) | +5.5 | −2.2 | +3.6 | pump | c719426 |
 | PFD | LOCKWIN's window in \|FB − REF\|, REF first / FB first (ps; row 100–400) | 255 / 255 | 315 / 345 | 195 / 195 | pump | c719426 |
 | filter | R1 (kΩ) | 16.9 | 19.4 | 14.5 | pump | S |
-| monitor | settled x at REF duty 45 / 50 / 55 %; the sinks' limit (x at VH = VDD) | 0.520 / 0.436 / 0.371; 0.096 | 0.746 / 0.593 / 0.486; 0.143 | 0.391 / 0.332 / 0.285; 0.077 | servo | 0e0d657 |
-| ring | band reach, worst duty, monitor cell in the band decks (GHz); least overlap (%) | 0.485–1.501, 437 | 0.358–1.199, 160 | 0.637–1.814, 673 | ring | 0e0d657 |
-| ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.694, 494 | 0.369–1.269, 147 | 0.753–2.234, 909 | ring | 0e0d657 |
-| ring | Kvco/f at 0.9 V near 0.98 GHz over duty and bypassed (1/V) | 0.120–0.147 | 0.071–0.087 | 0.183–0.229 | ring | 0e0d657 |
+| monitor | settled x at REF duty 45 / 50 / 55 %; the sinks' limit (x at VH = VDD) | 0.579 / 0.485 / 0.413; 0.242 | 0.862 / 0.676 / 0.551; 0.281 | 0.432 / 0.366 / 0.316; 0.225 | servo | 92fa6bc |
+| ring | band reach, worst duty, monitor cell in the band decks (GHz); least overlap (%) | 0.493–1.529, 456 | 0.364–1.215, 152 | 0.651–1.860, 773 | ring | S |
+| ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.694, 494 | 0.369–1.269, 147 | 0.753–2.234, 909 | ring | S |
+| ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.119–0.147 | 0.071–0.090 | 0.183–0.238 | ring | 446c429 |
 | ring | the loop's band, Kvco/f (1/V) and pump code by KCAL's arithmetic | 17, 0.143, 13 | 6, 0.095, 21 | 33, 0.217, 8 | loop | S |
 | ring | d ln f / d ln I of the starving current; the ring's share of the line's correction | 0.22; 0.28 | 0.13; 0.22 | 0.36; 0.41 | model | 0029027 |
 | ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0002 | 0.0034 | ring | S |
-| monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.08; 0.43 | 7.67; 0.57 | 4.98; 0.35 | monitor_line | 0e0d657 |
+| monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line | ss_hot delay 9062faa; others — |
 | monitor | per-update gain, REF 45 / 55 % | 0.27 / 0.45 | 0.14 / 0.22 | 0.52 / 0.75 | model | 0029027 |
-| ring + monitor | supply sensitivity, on / bypassed (%/%) | 0.99 / 1.25 | 1.10 / 1.37 | 0.73 / 1.11 | ring_monitor | 0e0d657 |
-| ring + monitor | supply sensitivity in five mismatch samples at tt (%/%; before 0e0d657's monitor) | 0.96–1.02 | — | — | ring_monitor | S |
+| ring + monitor | supply sensitivity, on / bypassed (%/%); five mismatch samples at tt 0.96–1.02 | 1.00 / 1.25 | 1.10 / 1.36 | 0.75 / 1.12 | ring_monitor | S |
 | ring + monitor | ring's frequency ripple, settled servo: from cycle to cycle; within REF's cycle (peak to peak) | 6.8·10⁻⁵; 4.7·10⁻⁴ | 3.6·10⁻⁵; 1.7·10⁻⁴ | 6.2·10⁻⁵; 1.5·10⁻³ | model | S |
 | divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider | S |
 | divider | alone: clock (GHz), errors | 1.778, 0 | 1.332, 0 | 2.349, 0 | divider | S |

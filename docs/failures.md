@@ -214,24 +214,26 @@ gives a direction only. The design reviews' findings are in the review table.
   1 to 0.3 against the 1.22× the corners need; the line at 0.2 density (the cell); equal density
   with 12.6 µm MIM loads, which tracked (0.005–0.12 %/% at 50 and 55 % duty, tt) but could not reach
   its target at 45 % (x held at 1, 1.28 %/%). The last two are trial decks.
-- **The servo railed at the crossings**: at ss, 1.71 V, −40 °C and REF 45 % it sat at x = 1 (0.998),
-  and at ff, 1.89 V, 105 °C at its sinks' limit (0.216 against 0.215 at 55 %), as nearly at tt and
-  ff 105 °C at either supply (margins 0.001–0.004, servo bench before the mend). There the ring ran
-  on a fixed bias. Cause: IB_MON comes from the constant-gm core and moves against the line's need
-  (low where the stages are slow and cold, high where they are fast and hot), which adds to the
-  stage delay's own spread, while the sinks could take only 0.75 IB_MON (x ≥ 0.25). Mend, in two
-  steps, both kept: the sinks' limit at 0.9 IB_MON with the V–I at 10 kΩ, which brought every hot
-  crossing inside but left ss, 1.71 V, −40 °C at x = 1 at 45 %; then the line's loads at 7.5 µm (from
-  7.8), so the line is fast enough there at x = 1: every crossing of supply and temperature with tt,
-  ss and ff, and the CI corners, settle inside at REF 45–55 %, the least margin 0.039 (ff, 1.89 V,
-  105 °C; servo bench at 0e0d657). The CI corners' settled x fell by 9–13 % with it.
+- **Open: the servo rails at crossings of supply and temperature** (servo bench at 92fa6bc): at ss,
+  1.71 V, −40 °C and REF 45 % it sits at x = 1 (0.998), and at its sinks' limit at ff, 1.89 V,
+  105 °C (margin 0.001), tt, 1.89 V, 105 °C and ff, 1.71 V, 105 °C (0.004); there the ring runs on a
+  fixed bias (`servo_crossings`). Cause: IB_MON comes from the constant-gm core and moves against the
+  line's need (low where the stages are slow and cold, high where they are fast and hot), while x spans
+  0.25–1 of it. Three attempts, none kept: (1) the sinks' limit at 0.9 IB_MON with the V–I at 10 kΩ:
+  every hot crossing inside, ss, 1.71 V, −40 °C still at x = 1 at 45 %, and a start at the limit no
+  longer captured, since the line at 0.1 IB_MON takes about 28 ns at ff_cold, over a REF period, so
+  its late edge read as fast and the servo ran to its top (the model bench's monitor, started at
+  0.6 VDD, settled at 1.85 V at ff_cold); (2) that and the line's loads at 7.5 µm: all fifteen corners
+  inside (least margin 0.039), with the same capture fault; (3) the 7.5 µm loads alone: ss, 1.71 V,
+  −40 °C inside (0.063), five hot crossings at the limit (0.0006–0.008). A line current that follows
+  the stages' need, or a detector that captures a line slower than a period, would allow both ends.
 - **Open (DR31): the settled servo may alternate from cycle to cycle** (the review read ±0.3–0.7 mV
   at ff_cold, a 25 MHz FM of −44 to −30 dBc by estimate).
 - **The detector held x = 1 at ss_hot**: a free tri-state detector started in its slow state read a
   fast line as a period late. Mend: both latches cleared at each REF rise, and x clamped at 0.25 or
   more so the line's edge comes before the next REF rise.
 - **The servo stalled at tt with a 20 kΩ V–I**: the servo voltage climbed until the pump's PMOS had
-  no headroom. Mend: 12 kΩ, and 10 kΩ since the sinks' limit rose to 0.9 IB_MON.
+  no headroom. Mend: 12 kΩ.
 - **The servo overshot at ff_cold**: sampling at REF's rise landed x's step while the launched edge
   was still in the line. Mend: sample while REF is low and the line high: per-cycle gain 0.24
   (ss_hot) to 0.67 (ff_cold) (monitor_line bench).

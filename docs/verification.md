@@ -115,27 +115,29 @@ The servo bench (`python3 benches/ring.py --servo`: the monitor and the bias cel
 stood in by an ideal 50 µA into its 8/1 diode; x is that diode's current left over 50 µA) at the CI
 corners by `signoff sim` and at every crossing of supply (1.71, 1.89 V) and temperature (−40, 105 °C)
 with tt, ss and ff (typical passives) by `tools/crossings.py servo --corner ...`, five to eight runs
-at once. Each cell: settled x at REF 45 / 50 / 55 %; x at the sinks' limit; `servo_margin` (row
-`servo_range`, at least 0.03). Before: the cells of 8da4ed2; after: 0e0d657 (the sinks' limit at
-0.9 IB_MON, the V–I at 10 kΩ, the line's loads at 7.5 µm).
+at once. The shipped cell (92fa6bc): settled x at REF 45 / 50 / 55 %; x at the sinks' limit; and
+`servo_margin` (row `servo_range`, at least 0.03). Then `servo_margin` of the three attempts, none
+kept (docs/failures.md): (1) the sinks' limit at 0.9 IB_MON and the V–I at 10 kΩ; (2) that and the
+line's loads at 7.5 µm; (3) the 7.5 µm loads alone. Attempts 1 and 2 lost capture from a start at the
+sinks' limit (the model bench at ff_cold), which this bench, started at x = 1, does not show.
 
-| corner | before | after |
-|---|---|---|
-| tt | 0.579 / 0.485 / 0.413; 0.241; 0.171 | 0.520 / 0.436 / 0.371; 0.096; 0.275 |
-| ss_hot | 0.862 / 0.676 / 0.551; 0.281; 0.138 | 0.746 / 0.593 / 0.486; 0.143; 0.254 |
-| ff_cold | 0.432 / 0.366 / 0.316; 0.225; 0.091 | 0.391 / 0.332 / 0.285; 0.077; 0.208 |
-| tt_lo_cold | 0.896 / 0.789 / 0.707; 0.392; 0.104 | 0.830 / 0.735 / 0.661; 0.273; 0.170 |
-| tt_lo_hot | 0.395 / 0.293 / 0.222; 0.195; 0.027 | 0.330 / 0.241 / 0.174; 0.045; 0.130 |
-| tt_hi_cold | 0.757 / 0.669 / 0.600; 0.357; 0.243 | 0.701 / 0.622 / 0.559; 0.231; 0.299 |
-| tt_hi_hot | 0.291 / 0.209 / 0.180; 0.176; 0.004 | 0.236 / 0.160 / 0.103; 0.025; 0.078 |
-| ss_lo_cold | 0.998 / 0.887 / 0.785; 0.381; 0.002 | 0.937 / 0.820 / 0.729; 0.258; 0.063 |
-| ss_lo_hot | 0.482 / 0.349 / 0.255; 0.160; 0.095 | 0.398 / 0.285 / 0.203; 0.011; 0.191 |
-| ss_hi_cold | 0.832 / 0.727 / 0.645; 0.343; 0.168 | 0.766 / 0.672 / 0.597; 0.214; 0.234 |
-| ss_hi_hot | 0.331 / 0.228 / 0.159; 0.137; 0.021 | 0.265 / 0.174 / 0.106; 0.002; 0.104 |
-| ff_lo_cold | 0.815 / 0.727 / 0.658; 0.404; 0.185 | 0.760 / 0.680 / 0.618; 0.288; 0.240 |
-| ff_lo_hot | 0.344 / 0.264 / 0.235; 0.231; 0.004 | 0.290 / 0.217 / 0.162; 0.086; 0.076 |
-| ff_hi_cold | 0.711 / 0.637 / 0.575; 0.371; 0.204 | 0.663 / 0.595 / 0.539; 0.249; 0.290 |
-| ff_hi_hot | 0.269 / 0.222 / 0.216; 0.215; 0.001 | 0.220 / 0.155 / 0.107; 0.067; 0.039 |
+| corner | shipped cell | attempt 1 | attempt 2 | attempt 3 |
+|---|---|---|---|---|
+| tt | 0.579 / 0.485 / 0.413; 0.241; **0.171** | 0.315 | 0.275 | 0.131 |
+| ss_hot | 0.862 / 0.676 / 0.551; 0.281; **0.138** | 0.139 | 0.254 | 0.208 |
+| ff_cold | 0.432 / 0.366 / 0.316; 0.225; **0.091** | 0.237 | 0.208 | 0.063 |
+| tt_lo_cold | 0.896 / 0.789 / 0.707; 0.392; **0.104** | 0.104 | 0.170 | 0.170 |
+| tt_lo_hot | 0.395 / 0.293 / 0.222; 0.195; **0.027** | 0.169 | 0.130 | 0.008 |
+| tt_hi_cold | 0.757 / 0.669 / 0.600; 0.357; **0.243** | 0.244 | 0.299 | 0.203 |
+| tt_hi_hot | 0.291 / 0.209 / 0.180; 0.176; **0.004** | 0.112 | 0.078 | 0.001 |
+| ss_lo_cold | 0.998 / 0.887 / 0.785; 0.381; **0.002** | 0.002 | 0.063 | 0.063 |
+| ss_lo_hot | 0.482 / 0.349 / 0.255; 0.160; **0.095** | 0.240 | 0.191 | 0.048 |
+| ss_hi_cold | 0.832 / 0.727 / 0.645; 0.343; **0.168** | 0.169 | 0.234 | 0.234 |
+| ss_hi_hot | 0.331 / 0.228 / 0.159; 0.137; **0.021** | 0.145 | 0.104 | 0.006 |
+| ff_lo_cold | 0.815 / 0.727 / 0.658; 0.404; **0.185** | 0.186 | 0.240 | 0.216 |
+| ff_lo_hot | 0.344 / 0.264 / 0.235; 0.231; **0.004** | 0.109 | 0.076 | 0.001 |
+| ff_hi_cold | 0.711 / 0.637 / 0.575; 0.371; **0.204** | 0.290 | 0.290 | 0.169 |
+| ff_hi_hot | 0.269 / 0.222 / 0.216; 0.215; **0.001** | 0.068 | 0.039 | 0.001 |
 
 ## make lock-tt
 
