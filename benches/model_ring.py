@@ -361,14 +361,19 @@ def step_pwl(steps, level, edge):
     return pwl(points)
 
 
+VCTRL_SOURCES = {0: "Ectl vctrl 0 vref 0 1", 1: "Ectl vctrl 0 vrefh 0 1",
+                 2: "Bctl vctrl 0 V={2*v(vref)-v(vrefh)}"}
+
+
 def tran_deck(netlist, held, vdd, duty, steps, stop, data, save, kick="0 0 1 0", extra="", meas="",
               tmax=TMAX, options=""):
-    """steps: [(t, (code, sel))], sel 0 for VREF, 1 for VREFH (one level a run)."""
+    """steps: [(t, (code, sel))], sel 0 for VREF, 1 for VREFH, 2 for VREF - (VREFH - VREF) (one level a
+    run)."""
     check(len({s[1] for _, s in steps}) == 1, "tran_deck: VCTRL takes one level a run")
     bits = "\n".join(f"Vb{i} b{i} 0 PWL({step_pwl(steps, lambda s, i=i: vdd * ((s[0] >> i) & 1), BIT_EDGE)})"
                      for i in range(6))
     return shared.template("model_ring_tran.spice", OPTIONS=options, THIGH=f"{duty * T_REF - REF_EDGE + REF_SKEW:.7e}",
-                           VNODE="vrefh" if steps[0][1][1] else "vref", BITS=bits,
+                           VCTRL=VCTRL_SOURCES[steps[0][1][1]], BITS=bits,
                            CELLS=shared.cell_lines(netlist, shared.RING_CELLS), KICK=kick,
                            IC=shared.ring_ic(netlist) + " " + shared.monitor_ic(held, ""), TSTEP="5p",
                            STOP=f"{stop:.6e}", TMAX=tmax, DATA=data, SAVE=save, EXTRA=extra, MEAS=meas)
@@ -587,20 +592,21 @@ def ring_and_monitor(vdd, netlist, folder=None):
     def levels(wins):
         return (f"meas tran vref_v find v(vref) at={wins[0][0]:.6e}\n"
                 f"meas tran vrefh_v find v(vrefh) at={wins[0][0]:.6e}")
+    # and as far below VREF, for the slope at the loop's own VCTRL
     jobs = []
-    for sel in (0, 1):
-        name = f"model_ring_bands_{'vref' if sel == 0 else 'vrefh'}"
-        jobs.append((name, None, (), lambda n, b, m, sel=sel: ring_points(
+    for sel, tag in ((0, "vref"), (1, "vrefh"), (2, "vrefl")):
+        jobs.append((f"model_ring_bands_{tag}", None, (), lambda n, b, m, sel=sel: ring_points(
             n, netlist, held, vdd, [(c, sel) for c in codes], WINDOW, extra="v(vref) v(vrefh)", meas=levels)))
-    (f_lo, v_lo), (f_hi, v_hi) = spicerun.run_many(jobs, workers=WORKERS)
+    (f_lo, v_lo), (f_hi, v_hi), (f_below, _) = spicerun.run_many(jobs, workers=WORKERS)
     vrefh_minus_vref = v_hi["vrefh_v"] - v_hi["vref_v"]
     check(0.05 < vrefh_minus_vref < 0.5, f"VREFH - VREF is {vrefh_minus_vref:.4f} V")
     bands = []
-    for c, a, b in zip(codes, f_lo, f_hi):
-        check(b > a, f"band {c}: the ring does not speed up with VCTRL ({a:.6g}, {b:.6g} Hz)")
-        bands.append({"code": int(c), "f_vref": float(a), "f_vrefh": float(b), "kvco": float((b - a) / vrefh_minus_vref)})
-        spicerun.say(f"model_ring: band {c}: {a / 1e9:.5f} GHz at VREF, {b / 1e9:.5f} GHz at VREFH, "
-                     f"Kvco/f {(b - a) / 0.2 / a:.4f}/V")
+    for c, a, b, l in zip(codes, f_lo, f_hi, f_below):
+        check(l < a < b, f"band {c}: the ring does not speed up with VCTRL ({l:.6g}, {a:.6g}, {b:.6g} Hz)")
+        bands.append({"code": int(c), "f_vref": float(a), "f_vrefh": float(b), "f_vrefl": float(l),
+                      "kvco": float((b - a) / vrefh_minus_vref)})
+        spicerun.say(f"model_ring: band {c}: {l / 1e9:.5f} GHz below VREF, {a / 1e9:.5f} GHz at VREF, "
+                     f"{b / 1e9:.5f} GHz at VREFH, Kvco/f {(b - a) / 0.2 / a:.4f}/V")
 
     # the band near 0.9 GHz: duty, the servo's gain and the ring's current gain
     mid = min(bands, key=lambda b: abs(b["f_vref"] - TARGETS[1]))

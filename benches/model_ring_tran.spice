@@ -5,8 +5,8 @@ Vref ref 0 PULSE(0 {vdd} 1n 50p 50p @THIGH@ 20n)
 Ven en 0 {vdd}
 Vfast fast 0 0
 Vbyp byp 0 0
-* VCTRL follows VREF or VREFH of the bias cell, as the filter's preset does
-Ectl vctrl 0 @VNODE@ 0 1
+* VCTRL follows VREF or VREFH of the bias cell, as the filter's preset does, or lies as far below VREF
+@VCTRL@
 Rlctl vctrl 0 10k
 @BITS@
 @CELLS@

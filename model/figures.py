@@ -86,19 +86,46 @@ def duty_shift(params, duty):
     return 0.0 if duty == "0.50" else float(params["ring"]["duty"][duty])
 
 
+def operating_point(band, f_out, vref, dv, scale=1.0):
+    """(VCTRL, Kvco there) at which a band gives f_out, on the parabola through its three measured
+    levels VREF - dv, VREF and VREF + dv (scaled by the duty's shift): the loop's own slope, not the
+    chord that KCAL counts. The root nearer VREF; a band that never reaches f_out raises."""
+    f_l, f_0, f_h = (band[k] * scale for k in ("f_vrefl", "f_vref", "f_vrefh"))
+    a = (f_h - f_l) / (2 * dv)
+    b = (f_h + f_l - 2 * f_0) / (2 * dv * dv)
+    c = f_0 - f_out
+    if abs(b) * dv < 1e-9 * abs(a):
+        u = -c / a
+    else:
+        disc = a * a - 4 * b * c
+        if disc < 0:
+            raise ModelError(f"band {band['code']} does not reach {f_out / 1e9:.5f} GHz on its parabola")
+        roots = [(-a + sign * math.sqrt(disc)) / (2 * b) for sign in (1, -1)]
+        u = min(roots, key=abs)
+    slope = a + 2 * b * u
+    if slope <= 0:
+        raise ModelError(f"band {band['code']}: the ring slows with VCTRL at {vref + u:.3f} V")
+    return vref + u, slope
+
+
 def choose(params, f_out, duty="0.50"):
     """The logic's choices at one frequency and duty, and the loop's operating point."""
     f_ref = params["f_ref"]
     filt, pump, dtc = params["filter"], params["pump"], params["dtc"]
     vref = filt["vref"]
+    dv = filt["vrefh"] - vref
     scale = 1 + duty_shift(params, duty)
     best = None
     for band in params["ring"]["bands"]:
-        kvco = band["kvco"] * scale
-        v = vref + (f_out - band["f_vref"] * scale) / kvco
+        try:
+            v, kvco = operating_point(band, f_out, vref, dv, scale)
+        except ModelError:
+            continue
         if best is None or abs(v - vref) < abs(best[1] - vref):
-            best = (band, v)
-    band, v_target = best
+            best = (band, v, kvco)
+    if best is None:
+        raise ModelError(f"no band reaches {f_out / 1e9:.5f} GHz")
+    band, v_target, kvco = best
     if not V_RANGE[0] <= v_target <= V_RANGE[1]:
         raise ModelError(f"no band reaches {f_out / 1e9:.5f} GHz at duty {duty} within "
                          f"{V_RANGE[0]}-{V_RANGE[1]} V (nearest: code {band['code']} at {v_target:.3f} V)")
@@ -106,11 +133,10 @@ def choose(params, f_out, duty="0.50"):
     n = n_int + frac / 2 ** 24
     count_lo, count_hi, code = kcal.calibrate(band["f_vref"] * scale, band["f_vrefh"] * scale, n, f_ref)
     icp = pump["icp_per_code"] * (code + 1)
-    kvco = band["kvco"] * scale
     dtcg = max(0, min(lmsmod.G_MAX, int(round(1 / (2 * f_ref * dtc["lsb"])))))
     g = lmsmod.preset(dtcg, lmsmod.n_word(n_int, frac))
     op = loop.point(f_ref, n_int, frac, g, filt["r1"], filt["c1"], filt["c2"], icp, kvco,
-                    band["f_vref"] * scale, vref, dtc["codes"], dtc["delay"],
+                    f_out, v_target, dtc["codes"], dtc["delay"],
                     mismatch=pump["mismatch"], leak=pump["leak"], t_on=pump["t_on"],
                     zero=pump["zero"], early_offset=pump["early_offset"],
                     div_delay=params["divider"]["delay"])

@@ -7,12 +7,21 @@ tuning over VREFH - VREF, and
     Kvco/f = dc / (2048 * DV)        (DV = 0.2 V by design)
     Icp * Kvco/f = ICP_LSB * (code + 1) * dc / (2048 * DV)
 
-The code is the one whose Icp * Kvco/f lies nearest the design value 5.1 uA/V:
+That chord is the slope half a DV above VREF, but the band search leaves the loop anywhere within
+about half a band step of VREF, and the ring's f(VCTRL) bends: its slope falls by a fraction CURVE of
+itself over one DV (0.35 at tt, 0.42 at ss_hot, the model bench's three levels a band). At the loop's
+own VCTRL, u DV from VREF with u = (2048 - count_vref) / dc (the count at lock is 2048), the slope is
 
-    code + 1 = round(K / dc),  K = 5.1 uA/V * 2048 * DV / ICP_LSB = 668.47
+    Kvco = chord * (1 - CURVE u) / (1 - CURVE / 2)
 
-The logic holds K in fixed point with K_BITS fraction bits and rounds by adding half the divisor.
-Its constants are design values: it knows neither the corner's Icp nor its VREFH - VREF.
+The code is the one whose Icp * Kvco/f there lies nearest the design value 5.1 uA/V:
+
+    code + 1 = round(K / (dc - CURVE (2048 - count_vref))),
+    K = 5.1 uA/V * 2048 * DV / ICP_LSB * (1 - CURVE / 2) = 543.13
+
+with CURVE = 3/8. The logic holds K and the divisor in fixed point with K_BITS fraction bits (the
+divisor 16 dc - 6 (2048 - count_vref), exact) and rounds by adding half the divisor. Its constants are
+design values: it knows neither the corner's Icp, its VREFH - VREF nor its curve.
 """
 
 CYCLES = 2048
@@ -20,7 +29,9 @@ DV = 0.2
 ICP_LSB = 3.125e-6
 DESIGN = 5.1e-6
 K_BITS = 4
-K_FIXED = int(round(DESIGN * CYCLES * DV / ICP_LSB * (1 << K_BITS)))
+CURVE_NUM, CURVE_DEN = 3, 8
+CURVE_FIXED = (CURVE_NUM << K_BITS) // CURVE_DEN     # 6: CURVE in K_BITS fraction bits, exact
+K_FIXED = int(round(DESIGN * CYCLES * DV / ICP_LSB * (1 << K_BITS) * (1 - CURVE_NUM / (2 * CURVE_DEN))))
 CODE_MAX = 63
 
 
@@ -34,14 +45,23 @@ def k_fixed(cycles=CYCLES):
     return (K_FIXED * cycles + CYCLES // 2) // CYCLES
 
 
+def divisor(count_vref, count_vrefh, cycles=CYCLES):
+    """16 (dc - CURVE (cycles - count_vref)): the count difference at the loop's own VCTRL."""
+    dc = int(count_vrefh) - int(count_vref)
+    return (dc << K_BITS) - CURVE_FIXED * (cycles - int(count_vref))
+
+
 def code(count_vref, count_vrefh, cycles=CYCLES):
-    """Pump code from the two integer counts: code + 1 = round(K / dc), clamped to 0..63."""
+    """Pump code from the two integer counts: code + 1 = round(K / divisor), clamped to 0..63; 63 when
+    the ring does not speed up between the counts or the divisor is not positive."""
     if int(count_vref) != count_vref or int(count_vrefh) != count_vrefh:
         raise ValueError("KCAL counts are integers")
-    dc = int(count_vrefh) - int(count_vref)
-    if dc <= 0:
+    if int(count_vrefh) - int(count_vref) <= 0:
         return CODE_MAX
-    plus_one = (k_fixed(cycles) + (dc << (K_BITS - 1))) // (dc << K_BITS)
+    den = divisor(count_vref, count_vrefh, cycles)
+    if den <= 0:
+        return CODE_MAX
+    plus_one = (k_fixed(cycles) + den // 2) // den
     return max(0, min(CODE_MAX, plus_one - 1))
 
 

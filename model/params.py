@@ -26,8 +26,9 @@ The model bench writes it from its own block measurements at the corner; `check(
     pump.noise.f      [Hz]    frequencies of the pump's noise
     pump.noise.up, dn [A^2/Hz] single-sided output current noise of each source while it conducts
 
-    ring.bands        [{code, f_vref (Hz), f_vrefh (Hz), kvco (Hz/V near VREF)}], servo settled,
-                      REF 50 %, over the bands that 0.80-1.00 GHz use
+    ring.bands        [{code, f_vref (Hz), f_vrefh (Hz), f_vrefl (Hz), kvco (Hz/V near VREF)}], servo
+                      settled, REF 50 %, over the bands that 0.80-1.00 GHz use; f_vrefl at
+                      VREF - (VREFH - VREF), and kvco the chord from VREF to VREFH
     ring.duty         {"0.45": df, "0.55": df}: relative frequency shift at that REF duty against
                       50 %, same band and VCTRL
     ring.f_isf        Hz      ring frequency at which the ISF and node noise were taken
@@ -158,9 +159,11 @@ def check(params):
     if not isinstance(bands, list) or not bands:
         raise ParamsError("ring.bands is not a non-empty list")
     for i, band in enumerate(bands):
-        for key in ["code", "f_vref", "f_vrefh", "kvco"]:
+        for key in ["code", "f_vref", "f_vrefh", "f_vrefl", "kvco"]:
             if _number(_get(band, key), f"ring.bands[{i}].{key}") <= 0 and key != "code":
                 raise ParamsError(f"ring.bands[{i}].{key} must be positive")
+        if not band["f_vrefl"] < band["f_vref"] < band["f_vrefh"]:
+            raise ParamsError(f"ring.bands[{i}]: f does not rise with VCTRL")
     if not isinstance(ring["duty"], dict):
         raise ParamsError("ring.duty is not a dict")
     for key in DUTIES:

@@ -64,8 +64,8 @@ module kanto_seq #(
     localparam int VWIN_HOLD     = 64;
     localparam int VWIN_SPAN     = 1024;
     localparam logic [23:0] LEARN_FRAC = 24'h6A09E6;
-    // 10695 at 2048 cycles (model/kcal.py's K_FIXED), scaled with a shortened count
-    localparam int K_FIXED       = (10695 * COUNT_KCAL + 1024) / 2048;
+    // 8690 at 2048 cycles (model/kcal.py's K_FIXED), scaled with a shortened count
+    localparam int K_FIXED       = (8690 * COUNT_KCAL + 1024) / 2048;
     // g_now and g_avg are copies the top refreshes every 64 divout falls
     localparam int G_WAIT        = 160;
     localparam int POST_WAIT     = 8;
@@ -160,6 +160,7 @@ module kanto_seq #(
         logic       keep, ev_hi, ev_lo, fl, uncured, can;
         logic [5:0] c;
         logic signed [16:0] dc;
+        logic signed [20:0] den;
         if (!rst_n) begin
             st <= S_OFF;
             ph <= PH_IDLE;
@@ -376,15 +377,17 @@ module kanto_seq #(
                             end
                         end
 
-                    // pump code from the counts at vref and vrefh, as model/kcal.py
+                    // pump code from the counts at vref and vrefh, as model/kcal.py: the divisor is
+                    // 16 dc - 6 (count_kcal - c0), the count difference at the loop's own vctrl
                     PH_KCAL: begin
                         preh <= 1'b0;
                         dc = $signed({1'b0, cnt_r}) - $signed({1'b0, c0});
-                        if (dc <= 17'sd0) begin
+                        den = (dc <<< 4) - 6 * ($signed(17'(COUNT_KCAL)) - $signed({1'b0, c0}));
+                        if (dc <= 17'sd0 || den <= 21'sd0) begin
                             icp_r <= 6'd63;
                             ph <= PH_ETRACK;
                         end else begin
-                            c0 <= dc[15:0];
+                            c0 <= den[15:0];
                             md_sel <= MD_KCAL;
                             md_start <= 1'b1;
                             ret <= PH_KCODE;
@@ -616,7 +619,7 @@ module kanto_seq #(
                     MD_KCAL: begin
                         md_a <= 14'(K_FIXED);
                         md_ms <= 43'd1;
-                        md_den <= {9'd0, c0, 4'd0};
+                        md_den <= {13'd0, c0};
                     end
                     MD_G: begin
                         md_a <= {2'd0, g_from_avg ? g_avg : g_now};

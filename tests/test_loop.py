@@ -94,11 +94,12 @@ class Pump(unittest.TestCase):
             loop.sign_errors([1e-11], [np.nan])
 
     def test_code_by_kcal(self):
-        # 1 GHz at VREF and Kvco/f 0.11/V: 2,056 and 2,101 DIVOUT edges at N 19.922, dc 45, 668.47 / 45 = 14.9
+        # 1 GHz at VREF and Kvco/f 0.11/V: 2,056 and 2,101 DIVOUT edges at N 19.922, dc 45,
+        # 8690 / (16 * 45 + 6 * 8) = 11.3
         counts = loop.pump_code(1e9, 1e9 * (1 + 0.11 * 0.2), 0.9961e9)
-        self.assertEqual(counts, (2056, 2101, 14))
-        # half the tuning: twice the current
-        self.assertEqual(loop.pump_code(1e9, 1e9 * (1 + 0.055 * 0.2), 0.9961e9)[2], 29)
+        self.assertEqual(counts, (2056, 2101, 10))
+        # half the tuning: about twice the current (dc 22, 8690 / 400 = 21.7)
+        self.assertEqual(loop.pump_code(1e9, 1e9 * (1 + 0.055 * 0.2), 0.9961e9)[2], 21)
         with self.assertRaises(loop.Fault):
             loop.pump_code(0.0, 1e9, 0.9961e9)
 

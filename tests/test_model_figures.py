@@ -77,9 +77,10 @@ class Choice(unittest.TestCase):
         bands = p["ring"]["bands"]
         volts = [0.9 + (0.9e9 - b["f_vref"]) / b["kvco"] for b in bands]
         self.assertEqual(c["band"], bands[int(np.argmin(np.abs(np.array(volts) - 0.9)))]["code"])
-        # Kvco/f = 0.125 over VREFH - VREF: code + 1 = round(668.47 / (2048 * 0.025)) = 13
-        self.assertEqual(c["code"], 12)
-        self.assertAlmostEqual(c["icp"], 3.125e-6 * 13)
+        # counts 2038 and 2089: code + 1 = round(8690 / (16 * 51 - 6 * 10)) = round(11.49) = 11
+        self.assertEqual(c["counts"], (2038, 2089))
+        self.assertEqual(c["code"], 10)
+        self.assertAlmostEqual(c["icp"], 3.125e-6 * 11)
 
     def test_duty_moves_the_band(self):
         p = plausible()
@@ -92,6 +93,40 @@ class Choice(unittest.TestCase):
         p["ring"]["bands"] = p["ring"]["bands"][:2]
         with self.assertRaises(figures.ModelError):
             figures.choose(p, 1.0e9)
+
+
+class OperatingPoint(unittest.TestCase):
+    # f = 900 MHz + 100 MHz/V u + 50 MHz/V^2 u^2 about VREF = 0.9 V, levels 0.2 V apart
+    BAND = {"code": 7, "f_vrefl": 900e6 - 20e6 + 2e6, "f_vref": 900e6, "f_vrefh": 900e6 + 20e6 + 2e6}
+
+    def test_straight_band_gives_its_chord(self):
+        band = {"code": 1, "f_vrefl": 880e6, "f_vref": 900e6, "f_vrefh": 920e6}
+        v, k = figures.operating_point(band, 910e6, 0.9, 0.2)
+        self.assertAlmostEqual(v, 1.0)
+        self.assertAlmostEqual(k / 1e6, 100.0)
+
+    def test_slope_at_the_loops_vctrl(self):
+        # f_out 888 MHz: 50 u^2 + 100 u + 12 = 0, u = -0.126 (the root near VREF); slope 100 + 100 u
+        v, k = figures.operating_point(self.BAND, 888e6, 0.9, 0.2)
+        u = (-100 + math.sqrt(100 ** 2 - 4 * 50 * 12)) / 100
+        self.assertAlmostEqual(v, 0.9 + u, places=9)
+        self.assertAlmostEqual(k / 1e6, 100 + 100 * u, places=6)
+        self.assertLess(k, 100e6)
+        v, k = figures.operating_point(self.BAND, 912e6, 0.9, 0.2)
+        self.assertGreater(v, 0.9)
+        self.assertGreater(k, 100e6)
+
+    def test_duty_scale_moves_every_level(self):
+        v1, k1 = figures.operating_point(self.BAND, 900e6 * 1.02, 0.9, 0.2, scale=1.02)
+        self.assertAlmostEqual(v1, 0.9, places=9)
+        self.assertAlmostEqual(k1 / 1e6, 102.0, places=6)
+
+    def test_out_of_reach_or_falling_raises(self):
+        with self.assertRaises(figures.ModelError):
+            figures.operating_point(self.BAND, 800e6, 0.9, 0.2)
+        falling = {"code": 2, "f_vrefl": 950e6, "f_vref": 900e6, "f_vrefh": 951e6}
+        with self.assertRaises(figures.ModelError):
+            figures.operating_point(falling, 899e6, 0.9, 0.2)
 
 
 class RefSpur(unittest.TestCase):
@@ -189,8 +224,6 @@ class Fractional(unittest.TestCase):
         self.assertLess(worst, math.inf)
         self.assertEqual(set(runs[0.3]["g"]), {c["op"]["g"]})
 
-    # miss: 9.4 dB, not 12: G is learnt 2771 and 2759 with the two bows; one G held for both gives 11.5-12.4
-    @unittest.expectedFailure
     def test_inl_bow_sets_the_spur(self):
         # a DTC with a bow of b ps near an integer ratio, where its tone lies in band: the gain is
         # learnt at a mid-range fraction and held, the bow stays, and its spur grows as b

@@ -64,19 +64,31 @@ class Kcal(unittest.TestCase):
         self.assertEqual(kcal.count(0.9e9 * 1.03, 18, F_REF), 2109)
 
     def test_hand_worked_codes(self):
-        # code + 1 = round(668.47 / dc)
-        self.assertEqual(kcal.code(2048, 2115), 9)     # 9.98
-        self.assertEqual(kcal.code(2048, 2081), 19)    # 20.26
-        self.assertEqual(kcal.code(2048, 2148), 6)     # 6.68
-        self.assertEqual(kcal.code(2048, 2099), 12)    # 13.1
-        self.assertEqual(kcal.code(2048, 2051), 63)    # 222.8, clamped
-        self.assertEqual(kcal.code(2048, 4048), 0)     # 0.33, clamped
+        # code + 1 = round(8690 / (16 dc - 6 (2048 - c0))); at c0 = 2048, round(543.125 / dc)
+        self.assertEqual(kcal.code(2048, 2115), 7)     # 8.11
+        self.assertEqual(kcal.code(2048, 2081), 15)    # 16.46
+        self.assertEqual(kcal.code(2048, 2148), 4)     # 5.43
+        self.assertEqual(kcal.code(2048, 2099), 10)    # 10.65
+        self.assertEqual(kcal.code(2048, 2051), 63)    # 181, clamped
+        self.assertEqual(kcal.code(2048, 4048), 0)     # 0.27, clamped
         self.assertEqual(kcal.code(2048, 2048), 63)    # no tuning counted: the largest current
 
+    def test_codes_at_the_loops_own_vctrl(self):
+        # the ring slow at VREF: the loop settles 0.8 DV above it, where the slope is lower: more current
+        self.assertEqual(kcal.divisor(2000, 2060), 672)
+        self.assertEqual(kcal.code(2000, 2060), 12)    # 12.93
+        # fast at VREF: the loop settles below it, where the slope is higher: less current
+        self.assertEqual(kcal.divisor(2100, 2160), 1272)
+        self.assertEqual(kcal.code(2100, 2160), 6)     # 6.83
+        # a divisor that is not positive (the loop would settle 7.4 DV above VREF): the largest current
+        self.assertEqual(kcal.divisor(1900, 1920), -568)
+        self.assertEqual(kcal.code(1900, 1920), 63)
+
     def test_design_product(self):
+        # locked at VREF, where the slope is the chord's over (1 - CURVE / 2)
         for kf in [0.08, 0.12, 0.2, 0.25]:
             c0, c1, code = kcal.calibrate(0.9e9, 0.9e9 * (1 + 0.2 * kf), 18, F_REF)
-            product = kcal.ICP_LSB * (code + 1) * kf
+            product = kcal.ICP_LSB * (code + 1) * kf / (1 - 3 / 16)
             self.assertLess(abs(product / kcal.DESIGN - 1), 0.12, kf)
 
     def test_counts_must_be_integers(self):
@@ -258,11 +270,13 @@ class KcalCycles(unittest.TestCase):
         from model import kcal
         self.assertEqual(kcal.k_fixed(), kcal.K_FIXED)
         self.assertEqual(kcal.k_fixed(256), (kcal.K_FIXED * 256 + 1024) // 2048)
-        self.assertEqual(kcal.k_fixed(256), 1337)
+        self.assertEqual(kcal.k_fixed(256), 1086)
         # dc 40 in 2,048 cycles and dc 5 in 256 are the same tuning: the same code
         self.assertEqual(kcal.code(2000, 2040), kcal.code(250, 255, cycles=256))
-        self.assertEqual(kcal.code(2000, 2040), 16)
+        self.assertEqual(kcal.code(2000, 2040), 24)
         # half the count length halves K: dc 40 over 1,024 cycles is twice the tuning, about half the code
-        self.assertEqual(kcal.code(2000, 2040, cycles=1024), 7)
+        # (locked at VREF: 4345 / 640 = 6.8 against 8690 / 640 = 13.6)
+        self.assertEqual(kcal.code(1024, 1064, cycles=1024), 6)
+        self.assertEqual(kcal.code(2048, 2088), 13)
         with self.assertRaises(ValueError):
             kcal.code(250.5, 255, cycles=256)
