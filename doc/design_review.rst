@@ -384,6 +384,11 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - high
      - none kept: three attempts, each losing capture or the other end
      - servo bench (92fa6bc), row ``servo_range`` holds at CI corners. Pending (``servo_crossings``)
+   * - bandwidth 1.89 MHz below VREF at ss_hot
+     - KCAL sized the pump from the chord above VREF; the loop locks on steeper ground below
+     - medium
+     - Kvco from three levels; KCAL at the loop's VCTRL
+     - model (233938f): 0.75–1.29 MHz over CI corners, PM ≥ 54°. Fixed
    * - integer ratio: G walked by EARLY alone
      - at FRAC = 0 the residue never changes; G followed EARLY to a rail, FAIL
      - high

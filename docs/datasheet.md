@@ -52,7 +52,7 @@ on a clean clone of 28b5bff with an empty HOME, 2026-12-22); a commit is a bench
 | ring | band reach, worst duty, monitor cell in the band decks (GHz); least overlap (%) | 0.493–1.529, 456 | 0.364–1.215, 152 | 0.651–1.860, 773 | ring | S |
 | ring | band reach bypassed (GHz), least overlap (%) | 0.529–1.694, 494 | 0.369–1.269, 147 | 0.753–2.234, 909 | ring | S |
 | ring | Kvco/f at 0.9 V over duty and bypassed (1/V) | 0.119–0.147 | 0.071–0.090 | 0.183–0.238 | ring | 446c429 |
-| ring | the loop's band, Kvco/f (1/V) and pump code by KCAL's arithmetic | 17, 0.143, 13 | 6, 0.095, 21 | 33, 0.217, 8 | loop | S |
+| ring | the loop's band, Kvco/f (1/V) and pump code by KCAL's arithmetic before 233938f | 17, 0.143, 13 | 6, 0.095, 21 | 33, 0.217, 8 | loop | S |
 | ring | d ln f / d ln I of the starving current; the ring's share of the line's correction | 0.22; 0.28 | 0.13; 0.22 | 0.36; 0.41 | model | 0029027 |
 | ring | drift over the last 1.5 µs of 2 µs (%) | 0 | 0.0002 | 0.0034 | ring | S |
 | monitor | line delay at x = 1 (ns); x for kT at 50 % | 6.47; 0.48 | 8.15; 0.64 | 5.29; 0.39 | monitor_line | ss_hot delay 9062faa; others — |
@@ -147,7 +147,7 @@ high two REF cycles between frames.
 | OFF | PRE | GO with EN |
 | BIAS | EN, FAST, PRE | after 512 REF cycles (10.24 µs) |
 | SEARCH | EN, PRE | 6-bit binary search on 256-cycle counts of DIVOUT, then the nearer of the last band and its neighbour on 2,048-cycle counts |
-| KCAL | EN, PRE, PREH | a 2,048-cycle count at VREFH; the pump code from the two counts by `model/kcal.py`'s integer arithmetic |
+| KCAL | EN, PRE, PREH | a 2,048-cycle count at VREFH; the pump code from the two counts by `model/kcal.py`'s integer arithmetic, for the ring's slope at the loop's own VCTRL |
 | TRACK / LEARN | EN, PEN | LOCK (LOCKED); 2,048 cycles without LOCK set TIMEOUT and LOL (SEARCH with AUTO) |
 | LOCKED | EN, PEN | a LOCKWIN miss returns to TRACK; a slip sets LOL (SEARCH with AUTO) |
 | FAIL | EN, PEN | the LMS held a gain at a rail for 256 updates: CALFAIL; left by GO |
@@ -221,9 +221,20 @@ fractional spur and the lock time, which moved with the LMS's integer arithmetic
 | fractional spur after LMS, worst frequency (dBc) | −30 | −56.5 | −52.9 | −54.3 |
 | reference spur (dBc) | −35 | −50.5 | −59.5 | −40.4 |
 | lock from preset codes, worst frequency (µs) | 20 | 4.1 | 5.44 | 4.6 |
-| closed-loop bandwidth, least and greatest (MHz) | 0.7–1.4 | 1.00–1.04 | 1.16–1.24 | 0.83–0.87 |
+| closed-loop bandwidth, least and greatest, Kvco of the band's chord (MHz) | 0.7–1.4 | 1.00–1.04 | 1.16–1.24 | 0.83–0.87 |
 | least phase margin (°) | 45 | 59.8 | 59.0 | 55.9 |
 | PFD, divider and DTC random jitter (fs rms; estimate, DTC's line ≤ 1 ps) | — | 175, 327, 334 | 224, 444, 467 | 200, 352, 251 |
+
+The bandwidth at the loop's operating point, with each band's f(VCTRL) the parabola through VREF − 0.2 V,
+VREF and VREFH and KCAL's code for the slope there (model bench's parameters at 233938f's cells, then
+`python3 -m model` on each; sign-off figures come with the next sign-off run):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| closed-loop bandwidth at the operating point, least and greatest (MHz) | 0.7–1.4 | 0.931–1.047 | 1.147–1.286 | 0.749–0.877 |
+| the same with KCAL's earlier code, for the chord from VREF to VREFH (MHz) | 0.7–1.4 | 1.086–1.362 | 1.034–1.891 | 0.850–1.123 |
+| least phase margin (°) | 45 | 59.5 | 58.7 | 54.3 |
+| jitter, worst frequency (ps rms) | 15 | 51.3 | 22.7 | 122.0 |
 
 Jitter at tt by source, at its worst frequency (0.99995 GHz, REF 55 %), in ps rms: the ring's V–I 31.7,
 its mirror 30.4, its ICOMP branch 18.6, the monitor's servo node 8.0, the ring's devices 3.8 (flicker)

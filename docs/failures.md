@@ -327,8 +327,10 @@ gives a direction only. The design reviews' findings are in the review table.
 - **Open: a preset gain 50 % off near an integer ratio stays off (DR8 at 0.8005 and 0.9995 GHz).**
   Near an integer the gain is held (second review, case 3); with PRESET_EN nothing is learnt, and
   learning at the learning fraction takes 4,096 updates (82 µs), beyond the 20 µs lock time.
-- **Open: the learning average leaves G about 2 LSB off**, so a 2 ps and an 8 ps bow give spurs 9.4 dB
-  apart rather than 12 (model test, an expected failure): each bow is learnt to its own gain.
+- **The learning average left G about 2 LSB off**, so a 2 ps and an 8 ps bow gave spurs 9.4 dB apart
+  rather than 12 (model test, then an expected failure): each bow is learnt to its own gain. With
+  KCAL's code at the loop's own VCTRL (issue 35) the same test gives 12.1 dB (G learnt 2773 and 2759),
+  and it passes; the gains still differ by 14 codes between the bows.
 - **A 50 % gain error took 1,200 updates at one LSB an update**, beyond the lock time (DR8). Mend: the
   step is MU·8, ·4 and ·2 for 128 updates each after a load; LOCK came at cycles 205–223 (logic bench at 508be63).
 - **EARLY's trim of ±63 codes (31.5 ps) could not take a 40 ps offset** (model test). Mend: 8 bits,
@@ -463,6 +465,17 @@ gives a direction only. The design reviews' findings are in the review table.
 
 ## Model and model bench
 
+- **The closed-loop bandwidth reached 1.89 MHz at ss_hot** where the loop locks below VREF (1.03–1.89
+  at ss_hot, 1.09–1.36 at tt, 0.85–1.12 at ff_cold at the operating point; model bench's parameters
+  at 233938f's cells, `python3 -m model`), while the model, which took each band's chord from VREF to
+  VREFH as its Kvco, read 1.16–1.24. Cause: KCAL sizes the pump from that chord, the slope half a DV
+  above VREF, but the band search leaves the loop anywhere within about half a band step of VREF (at
+  ss_hot, 0.72–1.0 V), and the ring's slope falls by 35–42 % of itself over one DV. Mend: the model
+  bench measures every band at a third level, VREF − DV, and the model takes the parabola through the
+  three; KCAL divides by the count difference at the loop's own VCTRL, 16 dc − 6 (2048 − count_vref)
+  (the slope's fall taken as 3/8 a DV), with K 13/16 of the chord's: 0.93–1.05, 1.15–1.29 and
+  0.75–0.88 MHz. Scaling the design target alone would have had to fit the 1.83× spread at ss_hot
+  into the row's 2×, leaving ff_cold's least bandwidth near 0.6 MHz (its 0.85 × 0.70).
 - **The monitor's ripple read 6.7·10⁻⁵ from cycle to cycle at tt**, while the ring's frequency moves
   4.7·10⁻⁴ within each REF cycle: a per-cycle mean averages an FM at REF away. Mend: the ring's
   period-by-period frequency folded on REF's cycle (DR31).
