@@ -161,7 +161,7 @@ figures and plots: [datasheet](docs/datasheet.md).
 | `make lock-tt` | the whole transistor loop at tt from a 2 ns phase error, 3 µs (not in CI) | 124 minutes on one core (be8bb1d) |
 | `make powerup` | the whole transistor deck at tt from power-up with the logic in co-simulation (DR4), counts shortened (not in CI) | not finished: 12.3 of 53.5 µs in 70 minutes (f640474) |
 | `make model [CORNER=tt]` | the model bench at one corner outside signoff: the blocks' measurements, the phase-domain model's figures, jitter by source in its log, and its two plots in `build/model/` | 19 minutes at tt in the sign-off run of ce7d31d |
-| `make logic [ONLY=test_logic]` | the logic bench outside signoff: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (cocotb on Icarus) | 8.6 core-minutes beside other work (01c37cc) |
+| `make logic [ONLY=test_logic]` | the logic bench outside signoff: the reset test, the register, sequencer and lock-detector tests, and the logic closed around the model's loop (cocotb on Icarus) | 8.7 core-minutes beside other work (233938f) |
 | `make logic-params` | the logic bench's ring, pump and DTC tables: the model bench at tt, ss_hot and ff_cold, written to `tests/cases/logic_params_*.json` | about 8 minutes a corner, the three at once (d9e3336) |
 | `make dsm-test`, `make cosim-check` | the modulator's RTL bench and phase check; its co-simulation in ngspice | — |
 | `make tables` | the kit's gm/ID and delay tables, in `build/tables/` | about a core-minute a corner |

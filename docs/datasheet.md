@@ -183,15 +183,15 @@ about 1,500 (`logic_area`).
 still and running), then cocotb on Icarus: the register tests on `kanto_regs`, the sequencer's and the
 lock detector's on their blocks, and the top closed around the model's loop (`model.loop.run`) with
 the ring, pump and DTC tables of the model bench at tt (`tests/cases/logic_params_*.json`, made by
-`tools/logic_params.py`), and yosys's synthesis check of each block and of the whole logic (no latch; every flop of a block reset). Run at 01c37cc (8.6 core-minutes beside other work, 80 checks, 4 missed):
+`tools/logic_params.py`), and yosys's synthesis check of each block and of the whole logic (no latch; every flop of a block reset). Run at 233938f (8.7 core-minutes beside other work, 80 checks, 5 missed):
 
 | case | result |
 |---|---|
 | DR1: G 10 % off at fractions 0.001–0.999 | 12 of 12 within 1 % and still; near an integer learnt at its fraction |
 | DR3: targets 0.80–1.00 GHz in 1 MHz steps, each corner's ring table | every VCTRL within 0.55–1.25 V (least margin 0.264, 0.111, 0.271 V at tt, ss_hot, ff_cold); 13 targets within 0.56 MHz of a tie take the farther band |
-| KCAL | the model's code at every target (sequencer test) and in the cold start at 0.9153 GHz (band 22, code 13) |
+| KCAL | the model's code at every target (sequencer test) and in the cold start at 0.9153 GHz (band 22, code 11) |
 | DR6: 3 ns REF step; REF 2 % and 10 % fast | no LOL and no search; 2 %: tracked without a slip; 10 %: slips, LOL, search |
-| DR7: every transaction; FRAC 0.02→0.98; 16.99→17.01 in two frames; BYP with PRESET_EN | as specified (register tests; top) |
+| DR7: every transaction; FRAC 0.02→0.98; 16.99→17.01 in two frames; BYP with PRESET_EN | as specified (register tests; top), but for 16.99→17.01: one cycle at ratio 16 at the 28th pair after the GO write, where the case allows 20 (a listed miss) |
 | DR8: G 50 % off at 0.80 and 1.00 GHz | frac ½: LOCK at cycles 205–223, G within 4.1 LSB of G (half a DTC code); frac 0.01 and 0.99: missed (G held near an integer) |
 | case 2: EARLY 20 ps off, G 4 % off at 0.8025 GHz | G within 0.08 %, trim −39.9 codes, offset left 0.05 ps |
 | case 3: 800.005 MHz, EARLY 5 ps off | G held at 2816 over the last 2,000 cycles (true 2816.4) |

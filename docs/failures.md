@@ -254,6 +254,15 @@ gives a direction only. The design reviews' findings are in the review table.
 
 ## Divider
 
+- **The divider stopped at the ring's fastest setting at ss, 1.71 V, −40 °C** (band 0, 1.3 V,
+  1.604 GHz): 8 DIVOUT cycles, then none (divider bench through `make crossings`, cells of 233938f);
+  alone it counted at 1.35 GHz and stopped at 1.5. Cause: at −40 °C the ring runs faster than at
+  105 °C, while cell 1, a static master-slave cell of minimum devices clocked at up to CKIN/2, could
+  not toggle at 0.8 GHz at 1.71 V, and cell 0's TSPC output stage swung q1b to 1.2 V only. Mend:
+  cell 1 at twice every width (`mmd_cell_x2`), cell 0's q1 driver at twice its width for that load,
+  and cell 0's second and third stages 1.5–2× wider in both flip-flops; alone the divider then
+  counts at 1.8 GHz at ss, 1.71 V, −40 °C. Tried first: cell 1 and the driver alone (errors from
+  1.6 GHz, the TSPC's q1b weaker still under the driver's gate), and cell 1 alone (stopped at 1.6 GHz).
 - **The static flip-flops never switched** (master node near 0.7 V): the NOR's pull-up through the
   transmission gate could not overpower an always-on weak keeper. Mend: clocked feedback inverters.
 - **A retiming flop clocked on CKIN missed its edge at ss_hot** (data settled 0.53 ns after the edge
