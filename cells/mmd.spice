@@ -9,7 +9,7 @@
 * on DIVOUT's fall: a P changed on the fall after rise k sets the cycle from rise k+1 to rise k+2.
 * sizes from the kit's L 0.15 inverter delay rows: Wp = 2 Wn; minimum devices off the CKIN path.
 
-*================ cell 0: TSPC, clock CKIN ================
+* cell 0: TSPC, clock CKIN
 * FF1_0: Q1b_0 <= NAND(q1b_0, q2b_0) = Q1 + Q2 = NOT(Q1 next)
 * stage 1 (transparent while CKIN low): parallel pMOS wide enough to charge x1 in half a period
 XA01 n01a q1b_0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 3x min: charges x1 within 357 ps at ss_hot
@@ -18,20 +18,20 @@ XA03 x1_0 CKIN n01a VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 
 XA04 x1_0 q1b_0 n01b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack pull-down at 2x min = one min nMOS
 XA05 n01b q2b_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA04
 * stage 2 (precharged while CKIN low, evaluates while high)
-XA06 y1_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge: 2x min pMOS, half a period is ample
-XA07 y1_0 x1_0 n01c VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ evaluate stack 2x min: y falls in ~1 FO4
-XA08 n01c CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA07
+XA06 y1_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ precharge 3x min: y1 rises within the half period at 1.7 GHz, ss, 1.71 V, -40 C
+XA07 y1_0 x1_0 n01c VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ evaluate stack 3x min
+XA08 n01c CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ as XA07
 * stage 3 (output, holds while CKIN low)
-XA09 q1b_0 y1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ drives 3 gates + inverter: 1.5x the stack below
-XA10 q1b_0 CKIN n01d VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack at 2x min
-XA11 n01d y1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA10
+XA09 q1b_0 y1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 6x min: q1b swung to 1.2 V only at 1.7 GHz, ss, -40 C, at 1.26 um
+XA10 q1b_0 CKIN n01d VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ 2-stack at 4x min
+XA11 n01d y1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ as XA10
 * weak keeper: q1b_0 floats half a CKIN period and feeds static logic; every leakage path into a
 * floating node of cell 0 runs through an off clock device in series with a data device
 XA12 q1b_0 q1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak: 1/7 of the stage-3 drive, holds against leakage
 XA13 q1b_0 q1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up half of the keeper
 * Q1 of cell 0 = C_1, the clock of cell 1 (6 gates + wire)
-XA14 q1_0 q1b_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x min: ~15 fF of clock load in ~1 FO4
-XA15 q1_0 q1b_0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ Wp = 2 Wn
+XA14 q1_0 q1b_0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ 4x min: cell 1's clock, twice the load of a static cell
+XA15 q1_0 q1b_0 VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3 $ Wp = 2 Wn
 
 * FF2_0: Q2b_0 <= NOT(Q1.Q2.P0 + Q1b.Q2b.mi), mi = q1_1.q2_1 (mod line of cell 1)
 * stage 1 pull-up: (Q1 | Q2 | P0) in series with (Q1b | Q2b | q1_1 | q2_1) in series with clock
@@ -52,22 +52,23 @@ XB13 n02e q2b_0 n02f VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244
 XB14 n02f q1_1 n02g VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XB12
 XB15 n02g q2_1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XB12
 * stages 2 and 3 as in FF1_0
-XB16 y2_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA06
-XB17 y2_0 x2_0 n02h VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA07
-XB18 n02h CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA08
-XB19 q2b_0 y2_0 VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ as XA09
-XB20 q2b_0 CKIN n02i VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA10
-XB21 n02i y2_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA11
+XB16 y2_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ as XA06
+XB17 y2_0 x2_0 n02h VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ as XA07
+XB18 n02h CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ as XA08
+XB19 q2b_0 y2_0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ as XA09
+XB20 q2b_0 CKIN n02i VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ as XA10
+XB21 n02i y2_0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ as XA11
 XB22 q2_0 q2b_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ Q2 of cell 0: 2 gates, min inverter
 XB23 q2_0 q2b_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ Wp = 2 Wn
 * no keeper on q2b_0: the inverter XB22/23 reads it, and it floats for half a period only
 
-*================ cells 1-3: static CMOS, clock C_k = q1 of cell k-1 ================
-Xc1 VDD VSS q1_0 P1 q1_2 q2_2 q1_1 q2_1 b_1 mmd_cell
+* cells 1-3: static CMOS, clock C_k = q1 of cell k-1
+* cell 1 at twice the widths: clocked at up to CKIN/2, it stopped at 0.8 GHz at ss, 1.71 V, -40 C
+Xc1 VDD VSS q1_0 P1 q1_2 q2_2 q1_1 q2_1 b_1 mmd_cell_x2
 Xc2 VDD VSS q1_1 P2 q1_3 q2_3 q1_2 q2_2 b_2 mmd_cell
 Xc3 VDD VSS q1_2 P3 VDD VDD q1_3 q2_3 b_3 mmd_cell
 
-*================ output retimed on cell 1's clock ================
+* output retimed on cell 1's clock
 * the chain's own edge (NOT Q1 of cell 3) comes four clock-to-Q after its CKIN edge, near a whole
 * ring period at ff_cold, with the jitter of all four cells. A flop on q1_0 takes it again: with
 * cells 1 and 2 in state B, the rise of q1_0 is the CKIN edge that clocks cell 3, and the flop then
@@ -208,3 +209,70 @@ Cw10 Q2 VSS 6f $ wire load until drawn: inverter, NOR, AOI, previous AOI
 Cw11 q2b VSS 3f $ wire load until drawn: keeper
 Cw12 P VSS 3f $ wire load until drawn
 .ends mmd_cell
+
+.subckt mmd_cell_x2 VDD VSS C P Q1N Q2N Q1 Q2 D1
+* mmd_cell at twice every device width, its wire loads as the cell's
+XI1 cb C VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XI2 cb C VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XN1 D1 Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN2 D1 Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XN3 nn1 Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XN4 D1 Q2 nn1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG1 g2 Q1 ng1 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG2 ng1 Q2 ng2 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG3 ng2 P VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG4 g2 D1 ng3 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG5 ng3 Q1N ng4 VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG6 ng4 Q2N VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1
+XG7 ng5 Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG8 ng5 Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG9 ng5 P VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG10 g2 D1 ng5 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG11 g2 Q1N ng5 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XG12 g2 Q2N ng5 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XF1 D1 cb m1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF2 D1 C m1 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XF3 mb1 m1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF4 mb1 m1 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XF5 kf1 mb1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF6 m1 cb kf1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF5b m1 C kf2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF6b kf2 mb1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF7 mb1 C q1b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF8 mb1 cb q1b VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XF9 Q1 q1b VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XF10 Q1 q1b VDD VDD sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
+XF11 kf3 Q1 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF12 q1b C kf3 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF11b q1b cb kf4 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XF12b kf4 Q1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH1 g2 cb m2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH2 g2 C m2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XH3 mb2 m2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH4 mb2 m2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XH5 kh1 mb2 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH6 m2 cb kh1 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH5b m2 C kh2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH6b kh2 mb2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH7 mb2 C Q2 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH8 mb2 cb Q2 VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XH9 q2b Q2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH10 q2b Q2 VDD VDD sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94
+XH11 kh3 q2b VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH12 Q2 C kh3 VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH11b Q2 cb kh4 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XH12b kh4 q2b VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* wire load until drawn: 2 fF a net + 1 fF a fan-out
+Cw1 cb VSS 6f $ wire load until drawn: 4 TG gates
+Cw2 D1 VSS 5f $ wire load until drawn: TG, AOI, output logic
+Cw3 g2 VSS 3f $ wire load until drawn: TG
+Cw4 m1 VSS 3f $ wire load until drawn
+Cw5 mb1 VSS 4f $ wire load until drawn: TG, keeper
+Cw6 q1b VSS 3f $ wire load until drawn
+Cw7 Q1 VSS 11f $ wire load until drawn: NOR, AOI, keeper, previous AOI, next cell clock (inverter + 4 TG)
+Cw8 m2 VSS 3f $ wire load until drawn
+Cw9 mb2 VSS 4f $ wire load until drawn: TG, keeper
+Cw10 Q2 VSS 6f $ wire load until drawn: inverter, NOR, AOI, previous AOI
+Cw11 q2b VSS 3f $ wire load until drawn: keeper
+Cw12 P VSS 3f $ wire load until drawn
+.ends mmd_cell_x2
