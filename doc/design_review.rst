@@ -389,6 +389,11 @@ sign-off run" is ``.ci/run`` on a clean clone of 7e50712 (2026-12-21) unless a r
      - medium
      - Kvco from three levels; KCAL at the loop's VCTRL
      - model (233938f): 0.75–1.29 MHz over CI corners, PM ≥ 54°. Fixed
+   * - the divider stopped at the fastest ring, ss, 1.71 V, −40 °C
+     - cell 1 could not toggle at 0.8 GHz; no DIVOUT at 1.604 GHz
+     - low
+     - cell 1 at twice its widths; cell 0's driver and stages wider
+     - divider bench (c7e895b): 0 errors at CI corners and every crossing run. Fixed
    * - integer ratio: G walked by EARLY alone
      - at FRAC = 0 the residue never changes; G followed EARLY to a rail, FAIL
      - high

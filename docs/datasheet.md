@@ -59,9 +59,9 @@ on a clean clone of 28b5bff with an empty HOME, 2026-12-22); a commit is a bench
 | monitor | per-update gain, REF 45 / 55 % | 0.27 / 0.45 | 0.14 / 0.22 | 0.52 / 0.75 | model | 0029027 |
 | ring + monitor | supply sensitivity, on / bypassed (%/%); five mismatch samples at tt 0.96–1.02 | 1.00 / 1.25 | 1.10 / 1.36 | 0.75 / 1.12 | ring_monitor | S |
 | ring + monitor | ring's frequency ripple, settled servo: from cycle to cycle; within REF's cycle (peak to peak) | 6.8·10⁻⁵; 4.7·10⁻⁴ | 3.6·10⁻⁵; 1.7·10⁻⁴ | 6.2·10⁻⁵; 1.5·10⁻³ | model | S |
-| divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider | S |
-| divider | alone: clock (GHz), errors | 1.778, 0 | 1.332, 0 | 2.349, 0 | divider | S |
-| divider | alone: power (mW) | 0.56 | 0.38 | 0.81 | divider | S |
+| divider | miscounted cycles, fastest and slowest ring | 0 | 0 | 0 | divider | c7e895b |
+| divider | alone: clock (GHz), errors | 1.778, 0 | 1.332, 0 | 2.351, 0 | divider | c7e895b |
+| divider | alone: power (mW) | 0.71 | 0.49 | 1.02 | divider | c7e895b |
 | DTC | range (ns), LSB (ps) | 1.810, 3.54 | 1.948, 3.81 | 1.589, 3.11 | dtc | S |
 | DTC | INL, DNL (ps) | 1.74, 0.52 | 1.97, 0.41 | 1.25, 0.44 | dtc | S |
 | DTC | code memory (ps) | 0.033 | 0.050 | 0.036 | dtc | S |

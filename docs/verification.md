@@ -139,6 +139,33 @@ sinks' limit (the model bench at ff_cold), which this bench, started at x = 1, d
 | ff_hi_cold | 0.711 / 0.637 / 0.575; 0.371; **0.204** | 0.290 | 0.290 | 0.169 |
 | ff_hi_hot | 0.269 / 0.222 / 0.216; 0.215; **0.001** | 0.068 | 0.039 | 0.001 |
 
+### The divider at the ring's fastest setting (issue 36)
+
+The divider bench (`signoff sim signoff/kanto.toml divider --corner C` at the CI corners, `make
+crossings BENCHES=divider` with `--corner` at the crossings, six to nine runs at once) on the cells of
+c7e895b. Before (233938f) at ss_cold: the fast ring at 1.604 GHz gave 8 DIVOUT cycles and then none,
+and the bench stopped without a figure; alone the divider counted at 1.35 GHz and not at 1.5.
+
+| corner | fast ring (GHz) | miscounted, fast and slow ring | alone: clock (GHz), errors | alone: power (mW) |
+|---|---|---|---|---|
+| tt | 1.6935 | 0 | 1.778, 0 | 0.71 |
+| ss_hot | 1.2689 | 0 | 1.332, 0 | 0.49 |
+| ff_cold | 2.2386 | 0 | 2.350, 0 | 1.02 |
+| ss_cold | 1.6037 | 0 | 1.684, 0 | 0.58 |
+| ff_hot_low | 1.5093 | 0 | 1.600, 0 | 0.60 |
+| ff_cold_rchigh | 2.1504 | 0 | 2.258, 0 | 0.98 |
+| ss_hot_rclow | 1.2879 | 0 | 1.600, 0 | 0.58 |
+| tt_lo_cold | 1.7749 | 0 | 1.864, 0 | 0.65 |
+| tt_lo_hot | 1.3961 | 0 | 1.600, 0 | 0.59 |
+| tt_hi_cold | 2.0209 | 0 | 2.122, 0 | 0.92 |
+| tt_hi_hot | 1.5772 | 0 | 1.656, 0 | 0.76 |
+| ss_lo_hot | 1.2788 | 0 | 1.600, 0 | 0.58 |
+| ss_hi_cold | 1.8373 | 0 | 1.929, 0 | 0.83 |
+| ss_hi_hot | 1.4537 | 0 | 1.600, 0 | 0.72 |
+| ff_lo_cold | 1.9355 | 0 | 2.032, 0 | 0.71 |
+| ff_hi_cold | 2.1914 | 0 | 2.301, 0 | 1.00 |
+| ff_hi_hot | 1.6968 | 0 | 1.782, 0 | 0.83 |
+
 ## make lock-tt
 
 One run, started 2026-12-21 16:49 at head be8bb1d (cells as at 03eeec2, before the pump's gated
