@@ -18,11 +18,11 @@ XA03 x1_0 CKIN n01a VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.365 as=0.365 
 XA04 x1_0 q1b_0 n01b VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2-stack pull-down at 2x min = one min nMOS
 XA05 n01b q2b_0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ as XA04
 * stage 2 (precharged while CKIN low, evaluates while high)
-XA06 y1_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ precharge 3x min: y1 rises within the half period at 1.7 GHz, ss, 1.71 V, -40 C
+XA06 y1_0 CKIN VDD VDD sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ precharge 3x min: y1 rises within half a period of the fastest ring at ss and -40 C
 XA07 y1_0 x1_0 n01c VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ evaluate stack 3x min
 XA08 n01c CKIN VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.366 as=0.366 pd=3.1 ps=3.1 $ as XA07
 * stage 3 (output, holds while CKIN low)
-XA09 q1b_0 y1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 6x min: q1b swung to 1.2 V only at 1.7 GHz, ss, -40 C, at 1.26 um
+XA09 q1b_0 y1_0 VDD VDD sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 6x min: q1b swings rail to rail into the wider q1 driver
 XA10 q1b_0 CKIN n01d VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ 2-stack at 4x min
 XA11 n01d y1_0 VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.488 as=0.488 pd=3.94 ps=3.94 $ as XA10
 * weak keeper: q1b_0 floats half a CKIN period and feeds static logic; every leakage path into a
@@ -63,7 +63,7 @@ XB23 q2_0 q2b_0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 
 * no keeper on q2b_0: the inverter XB22/23 reads it, and it floats for half a period only
 
 * cells 1-3: static CMOS, clock C_k = q1 of cell k-1
-* cell 1 at twice the widths: clocked at up to CKIN/2, it stopped at 0.8 GHz at ss, 1.71 V, -40 C
+* cell 1 at twice the widths: it is clocked at up to CKIN/2, the fastest of the static cells
 Xc1 VDD VSS q1_0 P1 q1_2 q2_2 q1_1 q2_1 b_1 mmd_cell_x2
 Xc2 VDD VSS q1_1 P2 q1_3 q2_3 q1_2 q2_2 b_2 mmd_cell
 Xc3 VDD VSS q1_2 P3 VDD VDD q1_3 q2_3 b_3 mmd_cell
