@@ -32,7 +32,7 @@ The architecture's line for the whole run is 60 minutes (aim 30).
 
 | commit | date | wall time | verdict | note |
 |---|---|---|---|---|
-| 4d8dde7 | 2026-12-23 | over 71 min (started 08:24) | not recorded here | the issues 32–36; alone on the machine; at 71 minutes the loop benches' transistor runs and the model benches were still running, their decks about three times as slow as in ce7d31d's run (`ci_time`); the session ended before its verdict. Printed by 75 minutes: the model bench at tt and ss_hot (bandwidth 0.931–1.047 and 1.147–1.286 MHz, jitter 51.3 and 22.7 ps, as the development runs of 233938f), the loop bench at ss_hot (settle_error 6.2 ps, cycle_errors 5 as listed, step_error 8.7 %, 6.05 mW) |
+| 4d8dde7 | 2026-12-23 | over 71 min (started 08:24) | not recorded here | the issues 32–36; alone on the machine; at 71 minutes the loop benches' transistor runs and the model benches were still running, their decks about three times as slow as in ce7d31d's run (`ci_time`); the session ended before its verdict. Printed by 75 minutes: the model bench at tt and ss_hot (bandwidth 0.931–1.047 and 1.147–1.286 MHz, jitter 51.3 and 22.7 ps, as the development runs of 233938f), the loop bench at ss_hot (settle_error 6.2 ps, cycle_errors 5 as listed, step_error 8.7 %, 6.05 mW) and, by 83 minutes, at tt (14.8 ps, 0, 2.0 %, 6.69 mW); the loop and model benches at ff_cold were still running |
 | ce7d31d | 2026-12-22 | 2,132 s (36 min) | SIGNOFF OPEN, exit 0 | the same rows and figures as e1da353's (38 of 49 spec items, both faults caught, 262 s), with the logic bench's runner and synthesis checks (76 checks, 4 listed misses); one development ngspice beside it |
 | e1da353 | 2026-12-22 | 2,776 s (46 min) | SIGNOFF OPEN, exit 0 | 38 of 49 spec items passed, every failed item on the pending list; both faults caught (`cp_switch_widths_swapped` by `pump_mismatch_samples`, `lms_sign_flipped` by `logic_dr1`, 279 s); one development ngspice beside it; this machine's ngspice is a single build, and its decks ran about 1.5 times quicker than on the machine of 28b5bff |
 | 28b5bff (S) | 2026-12-22 | 4,029 s (67 min) | SIGNOFF OPEN, exit 0 | alone on the machine; the fault caught; 14 workers, one ngspice a bench. Runs of a9b4ebb (16 workers, benches' own parallel decks, about 40 processes) and a4b64b9 were stopped at 37 and 15 minutes to set the workers and the time-outs |
